@@ -1,0 +1,53 @@
+# yarrow-duplex build and checks
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+
+.PHONY: all setup netlist channel test lane check clean
+
+all: netlist
+
+# SCHEMATICS TO SPICE
+# xschem runs that start in the same second can exit 1 without a netlist
+# when HOME has no .xschem, so the folder is made first and undo kept in memory.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# CHANNEL
+# spice/channel.spice is generated and committed; this remakes it.
+channel:
+	$(PYTHON) -m duplex.channel --write spice/channel.spice --plot doc/img/channel_loss.png
+
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+
+lane: setup netlist
+	signoff sim signoff/duplex.toml lane --corner tt
+	$(PYTHON) -m duplex.eyeplot build/signoff/duplex.sim.lane/spec/lane/tt doc/img/eye_tt.png
+
+# Every configuration is run, and the target fails if any of them failed.
+check: test
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

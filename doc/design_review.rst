@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working from the requirements and the plan
+alone. Each finding below has a failing case worked through by hand or with a linear model of the
+channel, a severity, the fix taken into the plan, and the test or run that now covers it. Rows
+named here are rows of ``signoff/duplex.toml``. Where the part that covers a finding is not built
+yet, the finding stands in ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The slicer's common mode follows the own bit (0.22 V for own 0, 0.92 V for own 1 at
+       ss_hot), so one input pair decides in each state and one trim leaves 10 to 20 mV.
+     - breaks offset
+     - Two trims a slicer, trim_n through the NMOS pair and trim_p through the PMOS pair, found
+       with the own driver held high and then low and the far end quiet.
+     - ``slicer`` bench (both trim ranges and steps, rows ``slicer_trim_*``); the lane's trim
+       search and row ``prbs_tt``. The offset bench is pending (``offset_bench``).
+   * - R2
+     - At 30 ps edges the pad moves 12.8 mV/ps, so 2 ps of replica skew is 34 mV of echo at
+       ff_cold.
+     - breaks echo at ff_cold
+     - Echo budgeted at the own-edge instants. Pad edges 55 to 100 ps with the predriver
+       following the ZQ code, replica skew at most 1 ps, R_a + R_b = 4 Z_in(0).
+     - ``edges`` bench, rows ``pad_edge_min``, ``pad_edge_max`` and ``replica_skew``; lane
+       ``echo_mv``.
+   * - R3
+     - Four slicers put 48 fF on both nodes, so with route and network the ref node is 20 %
+       above a quarter of the pad's, 16 to 28 mV of echo.
+     - costs most of the echo margin
+     - Balance with MIM at the pad, never by starving ref. Slicer inputs at most 8 fF.
+     - ``caps`` bench, row ``cref_match``; ``slicer`` bench, row ``slicer_cin``. The extracted
+       check waits for the layout (``layout_ref_net``).
+   * - R4
+     - A whole-UI wrap of the clock path gives 1.77 ns of latency against 1.5 ns.
+     - breaks latency
+     - D_clk is UI/2 exactly. Fixed path at most 350 ps at ss_hot, line range at least 300 ps
+       at ff_cold, search from code 0.
+     - ``clkpath`` bench, rows ``clk_fixed``, ``clk_range`` and ``clk_step``; lane
+       ``latency_ns``.
+   * - R5
+     - Counting in ngspice makes the offset bench take 1 to 3 hours on 8 cores.
+     - breaks the CI time limit
+     - One decision a SAR step in ngspice, counting kept in the model and the logic's bench.
+     - The lane's trim search takes one decision a step. The offset bench is pending
+       (``offset_bench``).
+   * - R6
+     - Fixed-length SAR loops never time out, so an open precision resistor trains a 65 ohm
+       driver with no flag.
+     - breaks the logic bench
+     - A validity check at the end of every loop, a status code and the driver held quiet.
+     - Pending with the logic (``logic_bench``).
+   * - R7
+     - Every rotation of PRBS7 is PRBS7, so word alignment locks on the first slip tried.
+     - breaks word alignment
+     - A training word whose 16 rotations differ.
+     - Pending with the logic (``logic_bench``).
+   * - R8
+     - Slicer 0 resolves 50 to 100 ps after ck0 at ff_cold, under the flop's hold, so a bit
+       lands a word early.
+     - breaks prbs at ff_cold
+     - q0 and q1 retimed onto ck2, then all four onto ck0.
+     - ``des4`` bench at every corner with 250 mV slicer inputs, rows ``des4_setup`` and
+       ``des4_hold``; lane at every corner.
+   * - R9
+     - One word cycle a SAR step samples the own pattern's echo, and serial counting over 32
+       slicers takes 84 us.
+     - breaks training or offset
+     - Trims with the own bit static, every slicer in parallel.
+     - The lane's trim search holds the own bit static. Training time is pending with the model
+       and logic (``model``, ``logic_bench``).
+   * - R10
+     - The conducting side sees 0.455 V in data mode and 0.227 V with the far end quiet, so 5
+       ohm of slice nonlinearity is 14 mV of eye centre that neither trim sees.
+     - costs most of model_agreement
+     - Slice resistance within 1.5 % from 0.2 to 0.5 V across it, 75 % or more in rppd.
+     - ``slice`` bench, row ``slice_flatness``.
+   * - R11
+     - Budgets were taken at 1.2 V. At 1.14 V the far eye is 432 mV.
+     - minor
+     - Budgets recomputed at the corner's supply, replica and network at most 2.8 mW at
+       ff_cold.
+     - Every bench runs at the corner's supply.
