@@ -57,15 +57,15 @@ cfsh frep 0 {far_csh}
 rfclk fclk_s fclk 50
 xwin ckpad fclk wire
 xclkpath ckpad code5 code4 code3 code2 code1 code0 ck0r ck1r ck2r ck3r wckr vdd_ck 0 clk_path
-xclktx ck0t ck1t ck2t ck3t quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0
-+ ckout vdd_ck 0 clk_lane_tx
-xwout ckout ckfar wire
+* This die's own forwarded-clock lane runs in its own short deck (clklane.sp),
+* which gives its energy, so its 1300 devices stay out of the long run.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+option klu
 save pad ref fpad frep far_s ck0t ck1t ck2t ck3t ck0r ck1r ck2r ck3r q0 q1 q2 q3 rq0 rq1 rq2 rq3 ckpad i(vtx) i(vrx) i(vck)
 tran {tstep} {tstop} 0 {tmax}
 wrdata lane.txt v(pad) v(ref) v(fpad) v(frep) v(far_s) v(ck0t) v(ck1t) v(ck2t) v(ck3t) v(ck0r) v(ck1r) v(ck2r) v(ck3r) v(q0) v(q1) v(q2) v(q3) v(rq0) v(rq1) v(rq2) v(rq3) v(ckpad) i(vtx) i(vrx) i(vck)

@@ -23,7 +23,7 @@ SEED_OWN = 0x7F
 SEED_FAR = 0x35
 SEED_NEIGHBOUR = {"n1": 0x11, "n2": 0x4C, "fn1": 0x26, "fn2": 0x5A}
 
-COMPARED_BITS = 136
+COMPARED_BITS = 128
 
 
 @dataclass
@@ -48,10 +48,10 @@ class Timing:
 
 @dataclass
 class Plan:
-    settle_words: int = 4
-    static_words: int = 3
-    echo_words: int = 12
-    both_words: int = 40
+    settle_words: int = 3
+    static_words: int = 2
+    echo_words: int = 8
+    both_words: int = 36
     far_shift: float = 0.0
     far_edge: float = 90e-12
     ck0_tx: float = 0.0
@@ -225,9 +225,25 @@ def setup_from_environment(args):
             path = spice.ROOT / f"build/netlist/{cell}.spice"
             if not path.exists():
                 raise spice.SpiceError(f"missing netlist {path}: run make netlist")
-            parts.append(path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends"))
+            parts.append(uncomment_top(path.read_text()))
     vdd = spice.CORNERS[args.corner]["vdd"]
     return Setup(folder, header, "\n".join(parts), vdd, args.corner, False)
+
+
+def uncomment_top(netlist):
+    """xschem comments out the top cell's .subckt, its continuation lines and .ends."""
+    lines, in_header = [], False
+    for line in netlist.splitlines():
+        if line.startswith("**.subckt"):
+            line, in_header = line[2:], True
+        elif in_header and line.startswith("*+"):
+            line = line[1:]
+        else:
+            in_header = False
+            if line.startswith("**.ends"):
+                line = line[2:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def write_lane_deck(setup, sub, stim, tstop):
@@ -267,17 +283,32 @@ def search_delay(setup, codes):
     codes.delay = int(found["code_for_400"])
 
 
+def hybrid_rest(setup, codes):
+    """Pad and ref with the own driver held high and low, far end and neighbours quiet."""
+    folder = spice.prepare_folder(setup.folder / "hybrid")
+    text = (spice.ROOT / "benches/hybrid_dc.sp").read_text()
+    deck = spice.compose_deck(folder, "hybrid_dc.sp", text, setup.header, setup.cells)
+    (folder / "hybrid_codes.inc").write_text(code_sources(codes, setup.vdd))
+    found = spice.figures(spice.run(folder, deck.name))
+    names = ("pad_high", "ref_high", "pad_low", "ref_low")
+    if any(name not in found for name in names):
+        raise spice.SpiceError("the hybrid deck printed no resting levels")
+    return {name: found[name] for name in names}
+
+
 def search_trims(setup, codes):
     """SAR on both trims of the four slicers at once, one decision a step."""
+    rest = hybrid_rest(setup, codes)
     folder = spice.prepare_folder(setup.folder / "trim")
     text = (spice.ROOT / "benches/trim.sp").read_text()
     deck = spice.compose_deck(folder, "trim.sp", text, setup.header, setup.cells)
+    levels = ".param " + " ".join(f"{name}={value:.6f}" for name, value in rest.items()) + "\n"
     trim_n, trim_p = [0] * 4, [0] * 4
     for bit in range(5, -1, -1):
         test_n = [code | (1 << bit) for code in trim_n]
         test_p = [code | (1 << bit) for code in trim_p]
         trial = Codes(codes.zqp, codes.zqn, codes.zqt, codes.delay, test_n, test_p)
-        (folder / "trim_step.inc").write_text(code_sources(trial, setup.vdd))
+        (folder / "trim_step.inc").write_text(levels + code_sources(trial, setup.vdd))
         found = spice.figures(spice.run(folder, deck.name, f"trim_bit{bit}.log"))
         for k in range(4):
             high, low = found.get(f"qhigh_{k}"), found.get(f"qlow_{k}")
@@ -289,6 +320,22 @@ def search_trims(setup, codes):
             if low > setup.vdd / 2:
                 trim_p[k] = test_p[k]
     codes.trim_n, codes.trim_p = trim_n, trim_p
+    return rest
+
+
+def clock_lane_energy(setup, codes):
+    """This die's forwarded-clock lane, its share of one wire's energy per bit."""
+    folder = spice.prepare_folder(setup.folder / "clklane")
+    text = (spice.ROOT / "benches/clklane.sp").read_text()
+    deck = spice.compose_deck(folder, "clklane.sp", text, setup.header, setup.cells)
+    (folder / "clklane_codes.inc").write_text(code_sources(codes, setup.vdd))
+    found = spice.figures(spice.run(folder, deck.name))
+    for name in ("clklane_avg_i", "ckfar_high", "ckfar_low"):
+        if name not in found:
+            raise spice.SpiceError(f"clock lane deck printed no {name}")
+    if found["ckfar_high"] - found["ckfar_low"] < setup.vdd / 2:
+        raise spice.SpiceError("the forwarded clock does not toggle at the far end")
+    return -setup.vdd * found["clklane_avg_i"] / 8 / (2 * RATE) * 1e12
 
 
 # WAVEFORM ANALYSIS
@@ -473,7 +520,7 @@ def main(argv=None):
         print(f"trim_n{k}_code = {codes.trim_n[k]}\ntrim_p{k}_code = {codes.trim_p[k]}")
 
     # short run: phases of the own edges and of the sampling instants
-    plan = Plan(settle_words=6, both_words=0, echo_words=4, static_words=1, pre_run=True)
+    plan = Plan(settle_words=3, both_words=0, echo_words=3, static_words=1, pre_run=True)
     stim, *_ = stimulus(plan, codes, setup.vdd)
     folder = write_lane_deck(setup, "phase", stim, plan.word_start(plan.total_words))
     spice.run(folder, "lane.sp")
@@ -481,12 +528,15 @@ def main(argv=None):
     shift = (timing.own_edge_phase - timing.sample_phase) % UI
 
     # whole lane: echo with the far end quiet, then PRBS7 both ways with both neighbours
-    plan = Plan(settle_words=6, far_shift=shift, far_edge=timing.pad_edge / 0.6,
+    plan = Plan(settle_words=3, far_shift=shift, far_edge=timing.pad_edge / 0.6,
                 ck0_tx=timing.ck0_tx)
     stim, far_t0, far_start, far_bits, own_bits, total = stimulus(plan, codes, setup.vdd)
     folder = write_lane_deck(setup, "lane", stim, total)
     spice.run(folder, "lane.sp")
     results, _ = analyse_lane(folder, setup.vdd, plan, far_t0, far_start, far_bits, own_bits, timing.flight)
+    clock_lane = clock_lane_energy(setup, codes)
+    results["energy_clock_lane_pj_per_bit"] = clock_lane
+    results["energy_pj_per_bit"] += clock_lane
     print(f"pad_edge_ps = {1e12 * timing.pad_edge:.1f}")
     print(f"flight_ps = {1e12 * timing.flight:.1f}")
     for name, value in results.items():

@@ -17,7 +17,7 @@ CORNERS = {
 
 LEVELS = ["sst_drv", "replica_seg", "clk_path", "lane_tx", "lane_rx", "clk_lane_tx"]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
 class SpiceError(RuntimeError):

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=pad dir=in}
+L 4 -80 -20 -60 -20 {}
+T {pad} -55 -25 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=ck dir=out}
+L 4 60 -20 80 -20 {}
+T {ck} 55 -25 0 1 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
+L 4 -80 20 -60 20 {}
+T {vdd} -55 15 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
+L 4 60 20 80 20 {}
+T {vss} 55 15 0 1 0.15 0.15 {}
+T {@symname} -40 -5 0 0 0.2 0.2 {}
+T {@name} -40 -85 0 0 0.2 0.2 {}

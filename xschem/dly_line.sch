@@ -1,0 +1,212 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1p l=0.13u w=2.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=stage1}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {2.3u: this ratio cancels the slower falling edges of the three banks} 45 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1n l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=stage1}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
+T {1.5u: about 110 ps of range a node at ff_cold} 345 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2p l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=stage1}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=out}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
+T {P/N 1.6: equal rise and fall into the divider} 645 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2n l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=stage1}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
+T {same drive as stage 1} 945 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Ca1 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=in}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=in_1}
+T {3.37 fF: a third of bit 1, times 1.4 for the clk_rx drive, times 0.85 to match twice bit 0} 1245 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Ma1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l19 lab=in_1}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=code1}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
+T {minimum width, on the bottom plate so an open bit leaves only its junction} 1545 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=Ca2 model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 220 0 0 {name=l23 lab=in}
+C {devices/lab_pin.sym} 0 280 0 0 {name=l24 lab=in_2}
+T {7.93 fF: a third of bit 2, times 1.4 for the clk_rx drive} 45 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=Ma2 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l25 lab=in_2}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l26 lab=code2}
+C {devices/lab_pin.sym} 320 280 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l28 lab=vss}
+T {0.32u: 0.04u a fF, the same RC for every bit} 345 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=Ca3 model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 220 0 0 {name=l29 lab=in}
+C {devices/lab_pin.sym} 600 280 0 0 {name=l30 lab=in_3}
+T {15.87 fF: a third of bit 3, times 1.4 for the clk_rx drive} 645 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=Ma3 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 220 0 0 {name=l31 lab=in_3}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l32 lab=code3}
+C {devices/lab_pin.sym} 920 280 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 920 250 0 0 {name=l34 lab=vss}
+T {0.63u: 0.04u a fF, the same RC for every bit} 945 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=Ca4 model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 220 0 0 {name=l35 lab=in}
+C {devices/lab_pin.sym} 1200 280 0 0 {name=l36 lab=in_4}
+T {31.73 fF: a third of bit 4, times 1.4 for the clk_rx drive} 1245 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=Ma4 l=0.13u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 220 0 0 {name=l37 lab=in_4}
+C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=code4}
+C {devices/lab_pin.sym} 1520 280 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1520 250 0 0 {name=l40 lab=vss}
+T {1.27u: 0.04u a fF, the same RC for every bit} 1545 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=Ca5 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l41 lab=in}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l42 lab=in_5}
+T {63.47 fF: a third of bit 5, times 1.4 for the clk_rx drive} 45 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=Ma5 l=0.13u w=2.54u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l43 lab=in_5}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l44 lab=code5}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 320 500 0 0 {name=l46 lab=vss}
+T {2.54u: 0.04u a fF, the same RC for every bit} 345 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=Cwa model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 600 470 0 0 {name=l47 lab=in}
+C {devices/lab_pin.sym} 600 530 0 0 {name=l48 lab=vss}
+T {bank wiring} 645 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=Cb0 model=cap_cmim w=1.68e-6 l=1.68e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 470 0 0 {name=l49 lab=stage1}
+C {devices/lab_pin.sym} 900 530 0 0 {name=l50 lab=stage1_0}
+T {4.25 fF: all of bit 0 sits here, a third would be under the MIM minimum} 945 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mb0 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l51 lab=stage1_0}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l52 lab=code0}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l54 lab=vss}
+T {0.17u: 0.04u a fF, the same RC for every bit} 1245 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=Cb1 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 470 0 0 {name=l55 lab=stage1}
+C {devices/lab_pin.sym} 1500 530 0 0 {name=l56 lab=stage1_1}
+T {2.41 fF: a third of bit 1, times 0.85 to match twice bit 0} 1545 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=Mb1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l57 lab=stage1_1}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l58 lab=code1}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l60 lab=vss}
+T {minimum width} 45 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=Cb2 model=cap_cmim w=1.94e-6 l=1.94e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 720 0 0 {name=l61 lab=stage1}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l62 lab=stage1_2}
+T {5.67 fF: a third of bit 2} 345 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=Mb2 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 720 0 0 {name=l63 lab=stage1_2}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l64 lab=code2}
+C {devices/lab_pin.sym} 620 780 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l66 lab=vss}
+T {0.23u: 0.04u a fF, the same RC for every bit} 645 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 750 0 0 {name=Cb3 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 720 0 0 {name=l67 lab=stage1}
+C {devices/lab_pin.sym} 900 780 0 0 {name=l68 lab=stage1_3}
+T {11.33 fF: a third of bit 3} 945 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=Mb3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l69 lab=stage1_3}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l70 lab=code3}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l72 lab=vss}
+T {0.45u: 0.04u a fF, the same RC for every bit} 1245 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 750 0 0 {name=Cb4 model=cap_cmim w=3.89e-6 l=3.89e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 720 0 0 {name=l73 lab=stage1}
+C {devices/lab_pin.sym} 1500 780 0 0 {name=l74 lab=stage1_4}
+T {22.67 fF: a third of bit 4} 1545 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mb4 l=0.13u w=0.91u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l75 lab=stage1_4}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l76 lab=code4}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l78 lab=vss}
+T {0.91u: 0.04u a fF, the same RC for every bit} 45 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=Cb5 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 970 0 0 {name=l79 lab=stage1}
+C {devices/lab_pin.sym} 300 1030 0 0 {name=l80 lab=stage1_5}
+T {45.33 fF: a third of bit 5} 345 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mb5 l=0.13u w=1.81u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l81 lab=stage1_5}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l82 lab=code5}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l84 lab=vss}
+T {1.81u: 0.04u a fF, the same RC for every bit} 645 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=Cwb model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 900 970 0 0 {name=l85 lab=stage1}
+C {devices/lab_pin.sym} 900 1030 0 0 {name=l86 lab=vss}
+T {bank wiring} 945 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=Cc1 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l87 lab=out}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l88 lab=out_1}
+T {2.41 fF: a third of bit 1, times 0.85 to match twice bit 0} 1245 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mc1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l89 lab=out_1}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l90 lab=code1}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=l92 lab=vss}
+T {minimum width} 1545 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=Cc2 model=cap_cmim w=1.94e-6 l=1.94e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1220 0 0 {name=l93 lab=out}
+C {devices/lab_pin.sym} 0 1280 0 0 {name=l94 lab=out_2}
+T {5.67 fF: a third of bit 2} 45 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=Mc2 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1220 0 0 {name=l95 lab=out_2}
+C {devices/lab_pin.sym} 280 1250 0 0 {name=l96 lab=code2}
+C {devices/lab_pin.sym} 320 1280 0 0 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 320 1250 0 0 {name=l98 lab=vss}
+T {0.23u: 0.04u a fF, the same RC for every bit} 345 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=Cc3 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1220 0 0 {name=l99 lab=out}
+C {devices/lab_pin.sym} 600 1280 0 0 {name=l100 lab=out_3}
+T {11.33 fF: a third of bit 3} 645 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mc3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1220 0 0 {name=l101 lab=out_3}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=l102 lab=code3}
+C {devices/lab_pin.sym} 920 1280 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 920 1250 0 0 {name=l104 lab=vss}
+T {0.45u: 0.04u a fF, the same RC for every bit} 945 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1250 0 0 {name=Cc4 model=cap_cmim w=3.89e-6 l=3.89e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1220 0 0 {name=l105 lab=out}
+C {devices/lab_pin.sym} 1200 1280 0 0 {name=l106 lab=out_4}
+T {22.67 fF: a third of bit 4} 1245 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Mc4 l=0.13u w=0.91u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1220 0 0 {name=l107 lab=out_4}
+C {devices/lab_pin.sym} 1480 1250 0 0 {name=l108 lab=code4}
+C {devices/lab_pin.sym} 1520 1280 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 1520 1250 0 0 {name=l110 lab=vss}
+T {0.91u: 0.04u a fF, the same RC for every bit} 1545 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Cc5 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l111 lab=out}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l112 lab=out_5}
+T {45.33 fF: a third of bit 5} 45 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=Mc5 l=0.13u w=1.81u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l113 lab=out_5}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l114 lab=code5}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l116 lab=vss}
+T {1.81u: 0.04u a fF, the same RC for every bit} 345 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=Cwc model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l117 lab=out}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l118 lab=vss}
+T {bank wiring} 645 1440 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
+C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=code5}
+C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=code4}
+C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=code3}
+C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=code2}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=code1}
+C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=code0}
+C {devices/opin.sym} -400 -160 0 0 {name=p8 lab=out}
+C {devices/iopin.sym} -400 -140 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 -120 0 0 {name=p10 lab=vss}
