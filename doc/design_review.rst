@@ -92,3 +92,67 @@ First review
      - Budgets recomputed at the corner's supply, replica and network at most 2.8 mW at
        ff_cold.
      - Every bench runs at the corner's supply.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, gave five more cases. We
+ran the shortest bench that shows each where one exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The delay search has no eye edge within reach. With a fixed path of 154 ps and a range of
+       327 ps at ff_cold (``clkpath`` bench), every code samples inside the open eye, so a
+       search that looks for far transitions either never ends or stops at code 0, 246 ps early.
+     - breaks training
+     - A matched copy of the clock path's delay in series, clocking a training-only edge
+       sampler. Both codes step together until the copy samples the far data transition, and
+       one copy is then UI/2. The lane bench is not affected, because it measures D_clk on the
+       clock path directly.
+     - Not built, stands in ``signoff/pending`` as ``review_delay_search``.
+   * - S2
+     - The two ends fall out of step when their delay searches take different times, because
+       the schedule has no handshake. The end that finishes first sends its training word
+       before the other listens.
+     - breaks training
+     - Every training step gets a fixed slot counted from reset, with guard cycles for reset
+       skew. Early finishers wait and time-outs expire at the slot's end. The logic bench gets a
+       case with two sequencers and unequal search times.
+     - Not built, ``review_training_slots``.
+   * - S3
+     - echo_mv as first defined subtracts the mean over PRBS7 samples of the same own level. A
+       replica lagging by 6 ps at 8 mV/ps leaves 48 mV at rising own edges and 0 elsewhere, and
+       the mean reports 24 mV.
+     - hides echo
+     - echo_mv subtracts the static pad-minus-reference levels with the own driver held high and
+       low, as the trim search sees them, and at an own edge the level that leaves the larger
+       residue.
+     - ``duplex.measure.echo_peak`` and its test with exactly that case (48 mV, not 24 mV); lane
+       row ``echo``.
+   * - S4
+     - Each trim is found near one rail, where one input pair decides, but half the decisions in
+       data fall near 0.6 V with both pairs conducting. A latch error shared by both pairs can
+       then be corrected twice.
+     - may break offset
+     - The offset bench must also measure the residual offset at mid-rail common mode with both
+       final trim codes applied and include it in offset_mv. A shared latch gets a trim of its
+       own if that residue exceeds 10 mV.
+     - Not built with the offset bench, ``review_midrail_offset``.
+   * - S5
+     - The delay code is frozen after training. At ff, -40 C, the code trained at 1.26 V (48)
+       gives D_clk = 405 ps, the same code at 1.14 V gives 511 ps, and at 1.14 V and 105 C 501 ps
+       (``clkpath`` bench run at ff_cold with vdd and temp set outside CI). 106 ps of drift takes the 269 ps margin to 163 ps,
+       0.20 UI against 0.25 UI.
+     - breaks timing margin over supply drift
+     - A drift term in the timing budget, and background tracking of the delay code during
+       traffic by a phase detector. A model case that trains at one end of the range and
+       measures the margin at the other.
+     - Open, ``review_clock_drift``.

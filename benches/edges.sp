@@ -1,0 +1,207 @@
+Pad and replica edges of the driver and hybrid into the channel, far end quiet
+
+.include $ROOT/spice/sst_drv.spice
+.include $ROOT/spice/replica_seg.spice
+.include $ROOT/spice/channel.spice
+
+vdd vdd 0 {vdd}
+vmain vmain 0 0
+vhyb vhyb 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* ZQ CODES
+* The plain search of zq_search.sp on copies that see only the resistor. The driver side
+* sits on vmain, held at 0 V during the sweep to keep it short.
+vcode code 0 0
+bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
+bc1 c1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
+bc2 c2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
+bc3 c3 0 v = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
+bc4 c4 0 v = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
+xzup 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 zup vdd 0 sst_slice
+rzup zup 0 400
+xzdn 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 zdn vdd 0 sst_slice
+rzdn zdn vdd 400
+xznet zref c4 c3 c2 c1 c0 vdd 0 ref_net
+rznet zref 0 {0.82*400}
+
+vzqp4 zqp4 0 0
+vzqp3 zqp3 0 0
+vzqp2 zqp2 0 0
+vzqp1 zqp1 0 0
+vzqp0 zqp0 0 0
+vzqn4 zqn4 0 0
+vzqn3 zqn3 0 0
+vzqn2 zqn2 0 0
+vzqn1 zqn1 0 0
+vzqn0 zqn0 0 0
+vzqt4 zqt4 0 0
+vzqt3 zqt3 0 0
+vzqt2 zqt2 0 0
+vzqt1 zqt1 0 0
+vzqt0 zqt0 0 0
+
+* OWN DATA
+* One rise at 1.5 ns and one fall at 5.5 ns, 50 ps edges through the source resistance
+* of a modest CMOS output.
+vdata data 0 pwl(0 0 1.5n 0 1.583n {vdd} 5.5n {vdd} 5.583n 0)
+rdata data in 300
+
+* DRIVER, REPLICA AND HYBRID
+* Replica and network draw from vhyb so their power can be read alone.
+xpre in zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 pre vmain 0 predrv
+xdrv pre 0 zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 pad vmain 0 sst_drv
+xrep pre 0 zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 ref vhyb 0 replica_seg
+xnet ref zqt4 zqt3 zqt2 zqt1 zqt0 vhyb 0 ref_net
+
+* SLICER INPUTS
+* Four slicers on pad and ref, clocks held low, trims at mid code.
+iref vmain iref 50u
+xs0 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q0 qb0 vmain 0 slicer
+xs1 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q1 qb1 vmain 0 slicer
+xs2 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q2 qb2 vmain 0 slicer
+xs3 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q3 qb3 vmain 0 slicer
+
+* CHANNEL, FAR END AND NEIGHBOURS QUIET
+xch n1 pad n2 f1 f0 f2 channel
+rn1 n1 mid 50
+rn2 n2 mid 50
+rf1 f1 mid 50
+rf0 f0 mid 50
+rf2 f2 mid 50
+
+.control
+dc vcode 0 31 1
+let supply = v(vdd)[0]
+let error_p = abs(v(zup) - supply/2)
+let error_n = abs(v(zdn) - supply/2)
+let error_t = abs(v(zref) - supply/4)
+let best_p = 0
+let best_n = 0
+let best_t = 0
+let k = 1
+while k < 32
+  if error_p[k] < error_p[best_p]
+    let best_p = k
+  end
+  if error_n[k] < error_n[best_n]
+    let best_n = k
+  end
+  if error_t[k] < error_t[best_t]
+    let best_t = k
+  end
+  let k = k + 1
+end
+set rail = "$&supply"
+
+* APPLY CODES AND POWER UP
+alter vmain dc = $rail
+let k = 0
+while k < 5
+  set bit = "$&k"
+  let level = (floor(best_p/2^k) - 2*floor(best_p/2^(k+1)))*supply
+  alter vzqp$bit dc = $&level
+  let level = (floor(best_n/2^k) - 2*floor(best_n/2^(k+1)))*supply
+  alter vzqn$bit dc = $&level
+  let level = (floor(best_t/2^k) - 2*floor(best_t/2^(k+1)))*supply
+  alter vzqt$bit dc = $&level
+  let k = k + 1
+end
+
+tran 5p 9.5n
+let half = $rail/2
+set failed = 0
+
+* EDGES
+* Each node's own step runs from its level just before the edge to its level half a UI
+* after the 50 % crossing, the centre of the own bit.
+foreach node pad ref
+  foreach edge 1 2
+    if $edge = 1
+      set start = 1.5n
+      set settled = 5.4n
+      set way = rise
+    else
+      set start = 5.5n
+      set settled = 9.4n
+      set way = fall
+    end
+    let before = -1
+    let after = -1
+    meas tran before find v($node) at=$start > /dev/null
+    meas tran after find v($node) at=$settled > /dev/null
+    let level = (before + after)/2
+    let crossing = -1
+    meas tran crossing when v($node)=$&level td=$start $way=1 > /dev/null
+    let late = crossing + 400p
+    let after = -1
+    meas tran after find v($node) at=$&late > /dev/null
+    if before < 0 | crossing < 0 | after < 0 | abs(after - before) < 0.2*half
+      set failed = 1
+    end
+    let level = before + 0.2*(after - before)
+    let t20 = -1
+    meas tran t20 when v($node)=$&level td=$start $way=1 > /dev/null
+    let level = before + 0.5*(after - before)
+    let t50 = -1
+    meas tran t50 when v($node)=$&level td=$start $way=1 > /dev/null
+    let level = before + 0.8*(after - before)
+    let t80 = -1
+    meas tran t80 when v($node)=$&level td=$start $way=1 > /dev/null
+    if t20 < 0 | t50 < 0 | t80 < 0
+      set failed = 1
+    end
+    let edge_$node$edge = (t80 - t20)*1e12
+    let t50_$node$edge = t50
+  end
+end
+
+* PREDRIVER DELAY
+let delay = 0
+foreach edge 1 2
+  if $edge = 1
+    set start = 1.5n
+    set way = rise
+  else
+    set start = 5.5n
+    set way = fall
+  end
+  let t_in = -1
+  let t_pre = -1
+  meas tran t_in when v(in)=$&half td=$start $way=1 > /dev/null
+  meas tran t_pre when v(pre)=$&half td=$start $way=1 > /dev/null
+  if t_in < 0 | t_pre < 0
+    set failed = 1
+  end
+  if t_pre - t_in > delay
+    let delay = t_pre - t_in
+  end
+end
+
+* HYBRID POWER
+* Averaged over equal times at both own levels.
+let current = 1
+meas tran current avg i(vhyb) from=1.5n to=9.5n > /dev/null
+if current >= 0
+  set failed = 1
+end
+let power = -current*$rail*1e3
+
+if $failed = 0
+  let low = min(edge_pad1, edge_pad2)
+  let high = max(edge_pad1, edge_pad2)
+  let rep = max(edge_ref1, edge_ref2)
+  let skew = max(abs(t50_pad1 - t50_ref1), abs(t50_pad2 - t50_ref2))*1e12
+  let delay = delay*1e12
+  echo "pad_edge_min_ps = $&low"
+  echo "pad_edge_max_ps = $&high"
+  echo "rep_edge_ps = $&rep"
+  echo "replica_skew_ps = $&skew"
+  echo "predrv_ps = $&delay"
+  echo "hybrid_mw = $&power"
+else
+  echo "edges: an edge or crossing was not found"
+end
+quit
+.endc
+.end

@@ -1,0 +1,82 @@
+Slice resistance across ZQ codes at 0.2 V and 0.5 V across the conducting side
+
+vdd vdd 0 {vdd}
+
+* CODE SWEEP
+vcode code 0 0
+bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
+bc1 c1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
+bc2 c2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
+bc3 c3 0 v = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
+bc4 c4 0 v = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
+
+* PULL-UP, OUT HELD 0.2 V AND 0.5 V BELOW VDD
+xu2 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 u2 vdd 0 sst_slice
+vu2 u2 0 {vdd-0.2}
+xu5 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 u5 vdd 0 sst_slice
+vu5 u5 0 {vdd-0.5}
+
+* PULL-DOWN, OUT HELD 0.2 V AND 0.5 V ABOVE VSS
+xd2 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 d2 vdd 0 sst_slice
+vd2 d2 0 0.2
+xd5 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 d5 vdd 0 sst_slice
+vd5 d5 0 0.5
+
+.control
+dc vcode 0 31 1
+let supply = v(vdd)[0]
+let r_up2 = 0.2/abs(i(vu2))
+let r_up5 = 0.5/abs(i(vu5))
+let r_dn2 = 0.2/abs(i(vd2))
+let r_dn5 = 0.5/abs(i(vd5))
+let r_up = (r_up2 + r_up5)/2
+let r_dn = (r_dn2 + r_dn5)/2
+
+* CODE NEAREST 400 OHM
+let up = 0
+let dn = 0
+let k = 1
+while k < 32
+  if abs(r_up[k] - 400) < abs(r_up[up] - 400)
+    let up = k
+  end
+  if abs(r_dn[k] - 400) < abs(r_dn[dn] - 400)
+    let dn = k
+  end
+  let k = k + 1
+end
+
+* FLATNESS AT THE NEAREST AND THE MID CODE
+let flat_up = abs(r_up2/r_up5 - 1)*100
+let flat_dn = abs(r_dn2/r_dn5 - 1)*100
+let flat = max(max(flat_up[up], flat_dn[dn]), max(flat_up[16], flat_dn[16]))
+
+* POLY SHARE
+* Taken on the always-on finger with 0.5 V across, where the FET takes its largest share.
+let share_up = (v(xu5.dpb) - v(u5))/(supply - v(u5))*100
+let share_dn = (v(d5) - v(xd5.dnb))/v(d5)*100
+let share = min(share_up[up], share_dn[dn])
+
+* CODE RANGE
+* The weaker side at code 0 and the stronger side at code 31 bound the range.
+let low = min(r_up[0], r_dn[0])
+let high = max(r_up[31], r_dn[31])
+
+* A code at an end stop means the range missed 400 ohm.
+if up > 0 & up < 31 & dn > 0 & dn < 31
+  let slice_up_ohm = r_up[up]
+  let slice_dn_ohm = r_dn[dn]
+  echo "slice_up_code = $&up"
+  echo "slice_dn_code = $&dn"
+  echo "slice_up_ohm = $&slice_up_ohm"
+  echo "slice_dn_ohm = $&slice_dn_ohm"
+  echo "slice_flat_pct = $&flat"
+  echo "slice_rppd_pct = $&share"
+else
+  echo "slice: the code nearest 400 ohm sits at an end stop"
+end
+echo "zq_low_ohm = $&low"
+echo "zq_high_ohm = $&high"
+quit
+.endc
+.end

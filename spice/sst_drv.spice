@@ -1,0 +1,25 @@
+.subckt sst_drv in quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss
+
+* SLICES FORCED UP WHEN QUIET
+x0 in quiet vss zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+x1 in quiet vss zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+x2 in quiet vss zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+x3 in quiet vss zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+
+* SLICES FORCED DOWN WHEN QUIET
+x4 in vss quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+x5 in vss quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+x6 in vss quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+x7 in vss quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss sst_slice
+
+* WIRE LOADS
+* out counts the strap over the slices and the route to the four slicers.
+xcin in vss cparasitic C=12f
+xcout out vss cparasitic C=13f
+
+* PAD BALANCE
+* The ref node holds more than a quarter of the pad's capacitance, mostly network poly
+* and C_b bottom plates that C_b couples onto ref at the edge. We add the difference
+* here, 4 fF for each fF of excess, rather than trim ref. Sized for zero replica skew.
+xcbal out vss cap_cmim w=7.91e-6 l=7.91e-6 m=1
+.ends
