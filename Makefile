@@ -1,5 +1,3 @@
-# yarrow-duplex build and checks
-
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2

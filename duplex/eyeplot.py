@@ -1,5 +1,3 @@
-"""Eye of pad minus reference at the slicers, folded on the sampling instants of a lane run."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -20,7 +18,7 @@ def fold(t, diff, instants, points=161):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Eye of pad minus ref folded on the sampling instants of a lane run.")
     parser.add_argument("run", help="the lane bench's run folder for one corner")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.2)

@@ -1,5 +1,3 @@
-"""The lane bench: the whole transistor lane at one corner, PRBS7 both ways at once."""
-
 import argparse
 import os
 import sys
@@ -495,7 +493,7 @@ def analyse_lane(folder, vdd, plan, far_t0, far_start, far_bits, own_bits, fligh
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="The whole transistor lane at one corner, PRBS7 both ways at once.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--folder")
     parser.add_argument("--standin", help="comma list of leaf cells (or all) run as behavioural stand-ins")
