@@ -259,38 +259,35 @@ def write_lane_deck(setup, sub, stim, tstop):
 
 # CODE SEARCHES
 
-def run_deck(setup, sub, bench):
+def run_deck(setup, sub, bench, inputs=None, names=()):
+    """Run one of the benches' decks in its own folder; every name must come back as a figure."""
     folder = spice.prepare_folder(setup.folder / sub)
     text = (spice.ROOT / "benches" / bench).read_text()
     deck = spice.compose_deck(folder, bench, text, setup.header, setup.cells)
-    return folder, spice.figures(spice.run(folder, deck.name))
+    for name, content in (inputs or {}).items():
+        (folder / name).write_text(content)
+    found = spice.figures(spice.run(folder, deck.name))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SpiceError(f"{bench} printed no {', '.join(missing)}")
+    return folder, found
 
 
 def search_zq(setup, codes):
-    _, found = run_deck(setup, "zq", "zq_search.sp")
-    for name in ("zqp_code", "zqn_code", "zqt_code"):
-        if name not in found:
-            raise spice.SpiceError(f"zq search printed no {name}")
+    _, found = run_deck(setup, "zq", "zq_search.sp", names=("zqp_code", "zqn_code", "zqt_code"))
     codes.zqp, codes.zqn, codes.zqt = (int(found[n]) for n in ("zqp_code", "zqn_code", "zqt_code"))
 
 
 def search_delay(setup, codes):
-    _, found = run_deck(setup, "delay", "clkpath.sp")
-    if "code_for_400" not in found:
-        raise spice.SpiceError("clock path bench printed no code_for_400")
+    _, found = run_deck(setup, "delay", "clkpath.sp", names=("code_for_400",))
     codes.delay = int(found["code_for_400"])
 
 
 def hybrid_rest(setup, codes):
     """Pad and ref with the own driver held high and low, far end and neighbours quiet."""
-    folder = spice.prepare_folder(setup.folder / "hybrid")
-    text = (spice.ROOT / "benches/hybrid_dc.sp").read_text()
-    deck = spice.compose_deck(folder, "hybrid_dc.sp", text, setup.header, setup.cells)
-    (folder / "hybrid_codes.inc").write_text(code_sources(codes, setup.vdd))
-    found = spice.figures(spice.run(folder, deck.name))
     names = ("pad_high", "ref_high", "pad_low", "ref_low")
-    if any(name not in found for name in names):
-        raise spice.SpiceError("the hybrid deck printed no resting levels")
+    _, found = run_deck(setup, "hybrid", "hybrid_dc.sp",
+                        {"hybrid_codes.inc": code_sources(codes, setup.vdd)}, names)
     return {name: found[name] for name in names}
 
 
@@ -323,14 +320,9 @@ def search_trims(setup, codes):
 
 def clock_lane_energy(setup, codes):
     """This die's forwarded-clock lane, its share of one wire's energy per bit."""
-    folder = spice.prepare_folder(setup.folder / "clklane")
-    text = (spice.ROOT / "benches/clklane.sp").read_text()
-    deck = spice.compose_deck(folder, "clklane.sp", text, setup.header, setup.cells)
-    (folder / "clklane_codes.inc").write_text(code_sources(codes, setup.vdd))
-    found = spice.figures(spice.run(folder, deck.name))
-    for name in ("clklane_avg_i", "ckfar_high", "ckfar_low"):
-        if name not in found:
-            raise spice.SpiceError(f"clock lane deck printed no {name}")
+    _, found = run_deck(setup, "clklane", "clklane.sp",
+                        {"clklane_codes.inc": code_sources(codes, setup.vdd)},
+                        ("clklane_avg_i", "ckfar_high", "ckfar_low"))
     if found["ckfar_high"] - found["ckfar_low"] < setup.vdd / 2:
         raise spice.SpiceError("the forwarded clock does not toggle at the far end")
     return -setup.vdd * found["clklane_avg_i"] / 8 / (2 * RATE) * 1e12

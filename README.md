@@ -33,9 +33,11 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make lane` | installs the Python packages, netlists the schematics, runs the transistor lane at tt through `signoff sim` and writes its eye plot to `doc/img/eye_tt.png` |
-| `make check` | installs, netlists, runs the tests (`pytest`) and `signoff run` on every configuration in `signoff/` |
+| `make check` | installs, netlists, runs the tests and `signoff run` on every configuration in `signoff/` |
 
-`make check` is the test command, and CI runs it from `.ci/run` in a clean clone.
+The test command is `make test` (pytest on the netlists, the channel model and the lane's
+measurements). CI runs it from `.ci/run` in a clean clone, then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`.
 
 The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, GNU make,
 Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (installed from
