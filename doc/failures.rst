@@ -1,0 +1,288 @@
+Design failures
+===============
+
+Each entry is a failure met while closing the lane on first-cut transistors, with its cause and
+the fix taken. Blocks come in signal order.
+
+Channel
+-------
+
+Skin-effect branches fitted to a complex target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We first fitted the series R-L branches to the complex impedance
+R_dc sqrt(1 + j f / f_s). To meet -3.0 dB at 625 MHz the fit moved f_s down to
+314 MHz, which gave 5.4 nH of internal inductance at 625 MHz (70 % of the
+external 7.8 nH) and a 185 ohm branch at 7.5 GHz, because the target grows
+without bound at the top of the band. We now fit only the real part,
+R_dc sqrt(1 + f / f_s), and let the minimum-phase branches supply the
+reactance. The fit gives f_s = 1.16 GHz, with 40.1 ohm and 3.5 nH at 625 MHz
+and no branch above 81 ohm.
+
+Note that any causal R(f) that rises from 32 to 40 ohm by 625 MHz carries
+several nH of internal inductance. This raises Z_in and the phase delay at
+625 MHz above their lossless values.
+
+Coupling for -30 dB of near-end crosstalk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a coupling of 2.5 % on both the K elements and Cm / C, NEXT at 625 MHz
+was -39.4 dB, far below the -30 dB target. The 25 mm line is only 70 degrees
+long on the round trip at 625 MHz, and its loss halves the backward wave from
+the far end. We fit the coupling to the target instead, which gives k = 0.074
+for both inductive and capacitive coupling (a backward coefficient
+(k_L + k_C) / 4 of 3.7 %).
+
+Driver and hybrid
+-----------------
+
+Poly substrate terminal floated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``body=sub!`` on rppd, ngspice scoped ``sub!`` to each subcircuit, so the
+resistors' substrate capacitance hung on a floating node (it settled at 0.70 V
+in an operating point). We tie the body of every rppd in sst_slice and ref_net
+to vss, which is the substrate. Other cells that still use ``sub!`` have the
+same fault.
+
+Predriver took twice its delay budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first predriver was a small inverter driving a coded final stage. The data
+gates of all 31 coded units loaded the small stage whether enabled or not, and
+the ten slices put about 300 fF on pre, so in to pre was 230 ps at tt and
+340 ps at ss_hot. We cut the slice input to 21 to 25 fF by moving the static
+force and enable devices of each gate driver to the rail side at twice the
+width of the input device, made the first stage 8u/17u, and kept the coded
+share of the final stage small. In to pre is now 127 ps at ss_hot.
+
+Shared force device pulled enabled gates high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One cut shared a single fu PMOS among all OAI pull-ups. With fu high and in low,
+the disabled fingers held their gates at vdd, the shared node followed them
+through their input PMOS, and it fought the enabled finger's gate. The pull-up
+read 1.7 Mohm at code 0. Each finger has its own series force device again.
+
+Pad edges hardly follow pre
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slice's own gate drivers set the pad edge. Slowing pre from 50 to 150 ps
+moved the ff_cold pad edge by only 5 %, so the ZQ-coded predriver could not keep
+ff_cold above 55 ps on its own, and the rise spread 1.65 to 1 between ss_hot and
+ff_cold. We size the gate drivers for the window, give the coded fingers'
+drivers 1.8 times the relative strength of the always-on finger so the edge
+speeds up as the code rises, and keep the NMOS turn-off slow, which sharpens the
+rise at ss_hot. The pad edges now run from 65 ps (ff_cold) to 91 ps (ss_hot).
+
+Replica lagged the pad by 3 to 4 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ref node carried about 45 fF of network capacitance (poly, the C_b bottom
+plates that C_b couples onto ref at the edge, and the route), against the
+22 fF that 4 C_ref = C_pad leaves for it with 5 fF slicer inputs. We removed
+C_sh and placed 95 fF of MIM at the pad in sst_drv. The skew is now 0.52 ps
+or less at every corner and 4 C_ref matches C_pad within 1.6 %.
+
+Network time constant follows the poly sheet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each ref_net finger carries its own share of R_b and C_b, so every finger has
+the same R_b C_b. ZQ trims the total resistance, but the number of enabled C_b
+shares grows with the sheet resistance, so tau follows the poly and MIM corners
+together: 135 ps at ff_cold, 163 ps at tt and 198 ps at ss_hot, outside the
+150 to 200 ps range at ff_cold. A linear model of the channel gives under
+0.5 mV of extra echo at the own-edge instants over that spread, so we left it.
+
+Bench traps
+~~~~~~~~~~~
+
+Three bench faults cost runs. ``meas`` prints ``name = value`` lines that the
+sign-off reads as figures, so every ``meas`` in a deck is redirected to
+/dev/null. Vectors in an AC plot are complex, and a comparison between complex
+values was always false, so the network fit chose its first trial until we took
+real parts. A 3000-step loop over a vector in a plot of a large circuit took
+70 s, so the fit finds its minimum with vector operations instead.
+
+Serialiser and deserialiser
+---------------------------
+
+NAND select too slow for the serialiser budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ser4 selected each window with a NAND3 of the retimed bit, ck_k and
+ck_(k+3), and combined the four windows in a NAND4. Select edge to so was
+100 to 170 ps at tt against 80 ps at ss_hot, because the path is two gates and
+the NAND4 falls through a four-high NMOS stack loaded by so and its own drains.
+A fanout-of-four inverter alone takes 61 ps at ss_hot in this process, so no
+two-gate select can meet the budget. We moved to one switch level that drives
+so directly.
+
+Clocked-inverter mux delay set by data history
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four clocked inverters on so (opening phase next to so, closing phase in the
+middle, bit at the rail) reached 58 to 86 ps at ss_hot with 10 fF on so. The
+spread came from charge sharing. While window k is open, the opening device of
+window k-1 is still on, and the stack nodes under it, as well as the unused
+half of window k, float at levels left by earlier words. Wider bit devices at
+the rail helped, while reordering the stack made it worse. We replaced the
+clocked inverters with two transmission gates in series per window, the opening
+phase on so and the closing phase on the retimed bit. A 10u/20u inverter drives
+each bit, so the one node per window that so can see is held by a strong
+driver. Select edge to so fell to 60 ps at ss_hot, with no runt above 11 mV
+between equal bits.
+
+Predriver input grew
+~~~~~~~~~~~~~~~~~~~~
+
+When the predriver input became a 7u/14u inverter (about 30 fF), the mux above
+gave 79 ps at ss_hot. We widened the opening gates to 4u/8u, the closing gates
+to 10u/20u and the bit drivers to 14u/28u, which gives 67 ps. Each clock phase
+now takes about 77 fF (charge per edge over vdd at tt), and clk_div has to
+drive that with 40 ps edges. With 80 ps clock edges the delay at ss_hot rises
+by 10 ps, and ck_(k+2) falling 15 ps after ck_k rises adds 12 ps.
+
+Comparisons in ngspice control lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first bench ``let expected = applied > half`` returned the voltage
+itself and ``if low < -0.5`` never held, because ngspice reads ``>`` and ``<``
+as redirection in control lines. The benches use ``gt``, ``lt``, ``ge``,
+``le``, ``eq`` and ``ne`` throughout.
+
+Clock path
+----------
+
+Fixed delay far over 350 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut (a two-inverter receiver with a 5 ns AC coupling, four loaded
+inverters in the line and four master-slave flops) took about 610 ps from pad
+to ck0 at tt with the line at code 0, and a leaner second cut still took 440 ps
+at ss_hot. Every stage was close to its fan-out optimum, so we removed stages
+instead. The receiver is now one inverter whose coupling network (100 fF into
+2.7 kohm) puts the crossing at the start of the pad's fast edge, the divider is a ring of two latches instead of four flops, and the line
+has two inverters. The path is 333 ps at ss_hot.
+
+Phases of the divider 10 to 20 ps off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the complement clock one inversion behind the true clock, the latch that
+opens on the rising edge was switched by its PMOS and the other by its NMOS,
+so ck1 and ck3 came 10 to 20 ps early. We now make the true clock with two
+inversions and the complement with a pass gate and one inversion, and set the
+pass gate width (0.5u) so both latches capture alike. The error from a clean
+clock is under 4 ps at every corner.
+
+Top codes at ss_hot never reached the rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With loads on only two nodes, 300 ps of range at ff_cold meant about 300 ps per
+node at ss_hot, and at code 63 the line output swung between 0.30 and 0.99 V.
+We put a third bank on the line input, which clk_rx drives, so no node carries
+more than a third of the range. At code 63 and ss_hot the line output now swings from 0.07 to 1.03 V and the
+divider runs.
+
+Switch junctions slowed code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Transmission gates on the top plate of each load put about 19u of junction on
+every node, and each stage took 40 ps at code 0 and tt. The MIM bottom plate is now switched by one NMOS to vss, so
+an open bit adds only its small junction in series with the MIM.
+
+Bottom-plate switches load falling edges more than rising ones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a falling node the bottom plate goes below vss and the NMOS conducts harder,
+so each bank alone moved the duty cycle by about 20 ps at code 63 and tt.
+Three banks do not pair off. We set the P/N ratio of stage 1 (2.3u against
+1.5u) so the three cancel, and the duty-cycle error at the divider input stays
+under 0.3 % at the trained code at every corner.
+
+Non-monotonic steps at 7 to 8 and 15 to 16
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bits carried on different nodes, with minimum-width switches on the small
+pieces, had unequal weight, and the delay fell by up to 6 ps at ss_hot at the
+bit 3 carry. Every bit except bit 0 is now spread evenly over the three nodes,
+switch width follows the MIM (0.04u a fF), and bit 1 is trimmed to 0.85. The
+smallest step is above 3.5 ps at every corner.
+
+Receiver duty cycle 13.6 ps at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A P/N ratio of 2.5 in the receiver gave equal trip points but unequal dynamic
+delay on the AC-coupled input. A ratio of 1.9, with the replica at the same
+ratio, brings it under 2 ps.
+
+Bench could not find the source crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot code 39 the path delay came within 1 ps of a whole number of UIs, and
+the search for the pad crossing in the UI before the clock edge failed. The
+bench now looks half a UI either side of where the previous code's delay puts
+the crossing.
+
+Measurement failures
+--------------------
+
+Paired wrdata header read as single scale
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A file written with ``wr_vecnames`` in the paired layout (``time v(a) time v(b)``)
+was accepted when read as single scale, with a vector named ``time``. Its four
+columns matched the single-scale count of one scale and three vectors. We now
+reject a single-scale header whose scale name appears again among the vectors.
+
+Echo reference case off by a small fraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The test that shows a per-level mean halving the edge echo put 48 mV on rising
+edges and -48 mV on falling edges. The mean-subtracting figure came out at
+24.4 mV instead of 24 mV, because PRBS7 holds 64 ones and 63 zeros and the
+falling-edge mean is 32/63 of the residue. We put the residue on rising edges
+only, where exactly half of the ones follow a zero.
+
+Edge rule of the echo test not exercised
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first test of the own-edge rule still passed with the rule removed,
+because the chosen edge was a falling one where the static level of the own
+bit already left the larger residue. The test now covers a rising and a
+falling edge, each placed so that only the edge rule gives 40 mV.
+
+Lane bench
+----------
+
+Lane too slow with the clock lane inside
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first transistor lane ran at about 10 s of CPU a UI, four times the plan's figure, because
+the driver slices carry 138 devices each and the forwarded-clock lane added eight more slices to
+the ten of the data wire. The clock lane only adds energy to the data wire's figures, so we moved
+it to its own 16 ns deck (``benches/clklane.sp``) and add an eighth of its energy. We also cut
+the settling and quiet phases to what the waveforms showed was needed.
+
+Trim search in transient took longer than the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A SAR step on the whole hybrid in transient took about 19 ns of simulated time, so twelve runs
+cost more than the lane itself. Nothing moves while the trims are found, so we now take the pad
+and ref levels from two operating points of the hybrid (``benches/hybrid_dc.sp``) and run the SAR
+on the four slicers alone, fed those levels through the driver's and the replica's source
+impedances (``benches/trim.sp``). A step is 9 ns of four slicers.
+
+Slicer netlist lost its ports outside sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+xschem comments out the top cell's ``.subckt`` line and its ``+`` continuation. Design runs of
+the lane restored only the first line, so ngspice saw the slicer with 17 ports. The lane bench
+now restores the continuation lines too.
+
+Measure lines with trailing fields were not read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice prints ``name = value from= ...`` for an ``avg`` measure, and the reader took only lines
+that end after the number, so the clock-lane energy came back missing. The reader now accepts
+trailing fields and still fails when a figure is absent.
