@@ -25,8 +25,9 @@ First review
      - breaks offset
      - Two trims a slicer, trim_n through the NMOS pair and trim_p through the PMOS pair, found
        with the own driver held high and then low and the far end quiet.
-     - ``slicer`` bench (both trim ranges and steps, rows ``slicer_trim_*``); the lane's trim
-       search and row ``prbs_tt``. The offset bench is pending (``offset_bench``).
+     - The lane's trim search (both trims of every slicer) and rows ``prbs_tt`` and ``prbs``.
+       The slicer's own bench (``slicer_bench``) and the offset bench (``offset_bench``) are
+       pending.
    * - R2
      - At 30 ps edges the pad moves 12.8 mV/ps, so 2 ps of replica skew is 34 mV of echo at
        ff_cold.
@@ -40,8 +41,9 @@ First review
        above a quarter of the pad's, 16 to 28 mV of echo.
      - costs most of the echo margin
      - Balance with MIM at the pad, never by starving ref. Slicer inputs at most 8 fF.
-     - ``caps`` bench, row ``cref_match``; ``slicer`` bench, row ``slicer_cin``. The extracted
-       check waits for the layout (``layout_ref_net``).
+     - ``caps`` bench with the real slicers on both nodes, row ``cref_match``. The slicer's
+       input capacitance row waits for its bench (``slicer_bench``), and the extracted check for
+       the layout (``layout_ref_net``).
    * - R4
      - A whole-UI wrap of the clock path gives 1.77 ns of latency against 1.5 ns.
      - breaks latency
