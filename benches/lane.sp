@@ -29,6 +29,14 @@ xrx pad ref zqt4 zqt3 zqt2 zqt1 zqt0 ck0r ck1r ck2r ck3r
 + tn35 tn34 tn33 tn32 tn31 tn30 tp35 tp34 tp33 tp32 tp31 tp30
 + iref q0 q1 q2 q3 rq0 rq1 rq2 rq3 vdd_rx 0 lane_rx
 
+* core flops behind the deserialiser and the word clocks
+crq0 rq0 0 5f
+crq1 rq1 0 5f
+crq2 rq2 0 5f
+crq3 rq3 0 5f
+cwckt wckt 0 10f
+cwckr wckr 0 10f
+
 * reference current from the bench, with a finite source impedance
 iref vdd_b iref 50u
 riref vdd_b iref 1meg
