@@ -25,8 +25,8 @@ Each direction forwards a 625 MHz half-rate clock on its own wire.
 ## Results
 
 Every figure below comes from the schematics (first-cut transistors with estimated wire loads),
-none from a model or an extracted layout yet. Each was made by `signoff sim signoff/duplex.toml
-BENCH --corner CORNER` on this commit's cells, the bench named in the first column. The lane
+none from a model or an extracted layout yet. Each was made by `signoff run signoff/duplex.toml`
+in a clean clone of this commit (the CI run), by the bench named in the first column. The lane
 compares 128 bits each way in one transient, which shows no low error rate. ngspice's devices
 are silent in transient, so no noise or jitter is in these runs.
 
@@ -37,19 +37,19 @@ are silent in transient, so no noise or jitter is in these runs.
 | eye height, pad minus ref, worst slicer (lane) | 415 mV | 393 mV | 436 mV | at least 100 mV |
 | residual echo at the sampling instants, far end quiet (lane) | 19.7 mV | 25.4 mV | 22.7 mV | at most 30 mV (stretch 15) |
 | latency, select edge to pad plus far crossing to SR latch (lane) | 0.99 ns | 1.18 ns | 0.85 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions (lane) | 2.58 pJ | 2.30 pJ | 2.86 pJ | stretch, at most 3.0 pJ |
+| energy per bit of one wire, both directions (lane) | 2.59 pJ | 2.30 pJ | 2.86 pJ | stretch, at most 3.0 pJ |
 | own edges from the sampling instants, worst (lane) | 46 ps | 75 ps | 28 ps | see `signoff/pending` |
 | slice resistance at the ZQ code, up / down (slice) | 404 / 396 ohm | 396 / 403 ohm | 399 / 400 ohm | 360 to 440 ohm |
 | slice resistance change from 0.2 to 0.5 V (slice) | 0.55 % | 1.01 % | 0.34 % | at most 1.5 % |
 | pad edge 20-80 %, fastest / slowest (edges) | 73 / 77 ps | 90 / 91 ps | 65 / 70 ps | 55 to 100 ps |
 | replica skew against the pad (edges) | 0.40 ps | 0.51 ps | 0.40 ps | at most 1 ps |
 | replica and network power (edges) | 1.85 mW | 1.67 mW | 2.02 mW | at most 2.8 mW |
-| 4 C_ref against C_pad (caps) | 1.6 % | 2.2 % | 0.6 % | at most 5 % |
+| 4 C_ref against C_pad (caps) | 1.2 % | 1.5 % | 1.1 % | at most 5 % |
 | clock path delay at code 0 (clkpath) | 227 ps | 333 ps | 154 ps | at most 350 ps |
 | delay line range / largest step (clkpath) | 524 / 11 ps | 795 / 18 ps | 327 / 6.5 ps | at least 300 / at most 20 ps |
 | D_clk at the code nearest UI/2 (clkpath) | 399 ps | 400 ps | 405 ps | 390 to 410 ps |
 | ser4 select edge to so (ser4) | 54 ps | 71 ps | 41 ps | at most 80 ps |
-| des4 setup / hold margin with 250 mV slicer inputs (des4) | 577 / 1671 ps | 497 / 1697 ps | 633 / 1654 ps | at least 150 ps |
+| des4 setup / hold margin with 250 mV slicer inputs (des4) | 578 / 1671 ps | 499 / 1697 ps | 633 / 1654 ps | at least 150 ps |
 
 The codes behind the lane's figures, found by the bench itself (see below):
 
@@ -70,7 +70,7 @@ prints.
 ![Eye at tt](doc/img/eye_tt.png)
 
 The eye above is pad minus ref folded on each slicer's clock in the lane at tt, PRBS7 both ways
-with both neighbours, from the schematics. `make lane` remakes it with `duplex/eyeplot.py`.
+with both neighbours, from the schematics (the CI run's lane at tt). `make lane` remakes it with `duplex/eyeplot.py`.
 
 ## Use
 
