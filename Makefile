@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane check clean
+.PHONY: all setup netlist channel test lane check clean rtl-check rtl-synth
 
 all: netlist
 
@@ -32,6 +32,19 @@ channel:
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC
+RTL := $(wildcard rtl/*.sv)
+
+rtl-check:
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top phy_ctrl; proc; check -assert"
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s phy_ctrl -o build/rtl/phy_ctrl.vvp $(RTL)
+
+rtl-synth:
+	@mkdir -p build/rtl
+	yosys -p "read_slang $(RTL); synth -top phy_ctrl; stat" > build/rtl/synth.log
+	sed -n '/Printing statistics/,$$p' build/rtl/synth.log
 
 lane: setup netlist
 	signoff sim signoff/duplex.toml lane --corner tt
