@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane check clean rtl-check rtl-synth
+.PHONY: all setup netlist channel test lane bathtub check clean rtl-check rtl-synth
 
 all: netlist
 
@@ -49,6 +49,12 @@ rtl-synth:
 lane: setup netlist
 	signoff sim signoff/duplex.toml lane --corner tt
 	$(PYTHON) -m duplex.eyeplot build/signoff/duplex.sim.lane/spec/lane/tt doc/img/eye_tt.png
+
+# TIMING BATHTUB
+# The model's bathtub at tt, from a parameter file written by the blocks bench.
+BATHTUB_PARAMS ?= duplex/data/tt.json
+bathtub: setup
+	$(PYTHON) -m duplex.bathtub $(BATHTUB_PARAMS) doc/img/bathtub_tt.png
 
 # Every configuration is run, and the target fails if any of them failed.
 check: test

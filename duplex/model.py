@@ -1,0 +1,448 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.special import ndtr
+
+from duplex import bathtub, eye
+
+WIRES = 8
+SLICERS = 4
+TRIM_CODES = 64
+ZQ_CODES = 32
+DELAY_CODES = 64
+PAIRS = ("n", "p")
+LEGS = ("p", "n", "t")
+R_EXT = 400.0             # ohm, precision resistor
+IREF = 50e-6              # A, ZQ comparator bias from the bench
+WIRE_SKEW_PS = 15.0       # uncorrected skew between the clock wire and a data wire
+MISMATCH_SEED = 0x5D1C    # with the wire index, seeds that wire's slicer offsets and skew
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# PARAMETER FILE
+# A leaf is a scalar (None), a series of at least two samples (0), a table of fixed length
+# (n), or a table of tables (rows, n). Tables marked nullable may be null.
+SCHEMA = {
+    "corner": str,
+    "vdd": None,
+    "temp": None,
+    "ui_ps": None,
+    "pulse": {
+        "dt_ps": None, "own": 0, "far": 0, "next1": 0, "next2": 0, "fext1": 0, "fext2": 0,
+        "own_start_ps": None, "far_start_ps": None,
+    },
+    "hybrid": {
+        "diff_high": None, "diff_low": None, "pad_high": None, "ref_high": None,
+        "pad_low": None, "ref_low": None,
+    },
+    "slicers": {
+        "threshold_n": (SLICERS, TRIM_CODES), "threshold_p": (SLICERS, TRIM_CODES),
+        "offset_sigma_n": None, "offset_sigma_p": None, "noise_rms": None,
+    },
+    "zq": {
+        "p_ohm": ZQ_CODES, "n_ohm": ZQ_CODES, "t_ohm": ZQ_CODES,
+        "target_p": None, "target_n": None, "target_t": None, "cmp_offset_v": None, "cmp_sigma_v": None,
+    },
+    "slice_ohm": {"up_low": ZQ_CODES, "up_high": ZQ_CODES, "down_low": ZQ_CODES, "down_high": ZQ_CODES},
+    "clock": {
+        "main_ps": DELAY_CODES, "copy_ps": DELAY_CODES,
+        "drift_main_ps": ("nullable", DELAY_CODES), "drift_copy_ps": ("nullable", DELAY_CODES),
+        "jitter_rms_ps": None, "dcd_ps": None, "phase_error_ps": None,
+    },
+    "timing": {"tx_rise_fall_ps": None, "pipeline_qclk": None, "aperture_ps": None},
+}
+
+NON_NEGATIVE = {"offset_sigma_n", "offset_sigma_p", "noise_rms", "cmp_sigma_v", "jitter_rms_ps",
+                "dcd_ps", "phase_error_ps", "tx_rise_fall_ps", "aperture_ps"}
+POSITIVE = {"vdd", "ui_ps", "dt_ps", "target_p", "target_n", "target_t"}
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where}: expected a finite number, got {value!r}")
+    return float(value)
+
+
+def _table(value, length, where):
+    if not isinstance(value, list):
+        raise ParameterError(f"{where}: expected a list, got {type(value).__name__}")
+    if length == 0 and len(value) < 2:
+        raise ParameterError(f"{where}: expected at least two samples, got {len(value)}")
+    if length and len(value) != length:
+        raise ParameterError(f"{where}: expected {length} values, got {len(value)}")
+    return np.array([_number(x, f"{where}[{i}]") for i, x in enumerate(value)])
+
+
+def _read(node, schema, where):
+    if not isinstance(node, dict):
+        raise ParameterError(f"{where or 'file'}: expected an object")
+    out = {}
+    for key, kind in schema.items():
+        path = f"{where}.{key}" if where else key
+        if key not in node:
+            raise ParameterError(f"{path}: missing")
+        value = node[key]
+        if isinstance(kind, dict):
+            out[key] = _read(value, kind, path)
+        elif kind is str:
+            if not isinstance(value, str) or not value:
+                raise ParameterError(f"{path}: expected a name")
+            out[key] = value
+        elif kind is None:
+            out[key] = _number(value, path)
+            if key in POSITIVE and out[key] <= 0:
+                raise ParameterError(f"{path}: must be positive, got {value}")
+            if key in NON_NEGATIVE and out[key] < 0:
+                raise ParameterError(f"{path}: must not be negative, got {value}")
+        elif isinstance(kind, tuple) and kind[0] == "nullable":
+            out[key] = None if value is None else _table(value, kind[1], path)
+        elif isinstance(kind, tuple):
+            rows, length = kind
+            if not isinstance(value, list) or len(value) != rows:
+                raise ParameterError(f"{path}: expected {rows} rows")
+            out[key] = np.array([_table(row, length, f"{path}[{i}]") for i, row in enumerate(value)])
+        else:
+            out[key] = _table(value, kind, path)
+    return out
+
+
+@dataclass
+class Pulse:
+    samples: np.ndarray   # V, one every dt_ps from the launch
+    dt: float             # ps
+    start: float          # ps, the grid's bit boundary in this record
+
+    def cursors(self, phase, ui):
+        return eye.cursors(self.samples, self.dt, self.start + phase, ui)
+
+
+class Corner:
+    """Parameters of one corner from the block benches, and the responses built on them."""
+
+    def __init__(self, data, source="?"):
+        p = _read(data, SCHEMA, "")
+        self.source = str(data.get("source", source))
+        self.name = p["corner"]
+        self.vdd = p["vdd"]
+        self.temp = p["temp"]
+        self.ui = p["ui_ps"]
+        self.hybrid = p["hybrid"]
+        self.slicers = p["slicers"]
+        self.zq = p["zq"]
+        self.slice_ohm = p["slice_ohm"]
+        self.clock = p["clock"]
+        self.timing = p["timing"]
+        self.pipeline_qclk = int(round(p["timing"]["pipeline_qclk"]))
+        if self.pipeline_qclk != p["timing"]["pipeline_qclk"] or self.pipeline_qclk < 0:
+            raise ParameterError("timing.pipeline_qclk: expected a whole number of cycles")
+
+        # own and near-end neighbours on the own grid, far and far-end neighbours on the far grid
+        pulse = p["pulse"]
+        dt = pulse["dt_ps"]
+        grid = {"own": "own_start_ps", "next1": "own_start_ps", "next2": "own_start_ps",
+                "far": "far_start_ps", "fext1": "far_start_ps", "fext2": "far_start_ps"}
+        self.pulse = {name: Pulse(pulse[name], dt, pulse[start]) for name, start in grid.items()}
+
+        self._offsets = {}
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ParameterError(f"{path}: {error}") from error
+        return cls(data, source=str(path))
+
+    # MISMATCH
+    def _wire(self, wire):
+        if isinstance(wire, bool) or not isinstance(wire, (int, np.integer)) or not 0 <= wire < WIRES:
+            raise ValueError(f"wire must be 0..{WIRES - 1}, got {wire!r}")
+        if wire not in self._offsets:
+            rng = np.random.default_rng([MISMATCH_SEED, int(wire)])
+            offsets = {
+                "n": rng.normal(0.0, 1.0, SLICERS) * self.slicers["offset_sigma_n"],
+                "p": rng.normal(0.0, 1.0, SLICERS) * self.slicers["offset_sigma_p"],
+            }
+            skew = rng.uniform(-WIRE_SKEW_PS, WIRE_SKEW_PS)
+            self._offsets[wire] = (offsets, skew)
+        return self._offsets[wire]
+
+    def slicer_offset(self, wire, slicer, pair):
+        """Mismatch offset (V) of one pair, fixed for the wire."""
+        _check_pair(pair)
+        return float(self._wire(wire)[0][pair][_index(slicer, SLICERS, "slicer")])
+
+    def wire_skew_ps(self, wire):
+        return float(self._wire(wire)[1])
+
+    # ZQ COMPARATOR
+    def zq_strong(self, leg, code, r_ext=R_EXT, iref=IREF):
+        """True when the leg at code is below its target.
+
+        The pull-up and the replica leg sit above the precision resistor, so their
+        target follows r_ext. The pull-down sits below the pull-up at the code that
+        the pull-up would settle on, so with r_ext out of the pull-up's reach it
+        follows that end stop. Without bias the comparator keeps its reset state,
+        which reads weak.
+        """
+        if leg not in LEGS:
+            raise ValueError(f"leg must be one of {LEGS}, got {leg!r}")
+        code = _index(code, ZQ_CODES, "ZQ code")
+        if not r_ext > 0:
+            raise ValueError(f"r_ext must be positive, got {r_ext!r}")
+        if iref <= 0:
+            return False
+
+        half = self.vdd / 2
+        offset = self.zq["cmp_offset_v"]
+        resistance = self.zq[f"{leg}_ohm"][code]
+        if leg == "n":
+            reference = self._pullup_settled(r_ext) * self.zq["target_n"] / self.zq["target_p"]
+            middle = self.vdd * resistance / (resistance + reference)
+            return bool(middle < half + offset)
+        reference = self.zq[f"target_{leg}"] * r_ext / R_EXT
+        middle = self.vdd * reference / (reference + resistance) if math.isfinite(reference) else self.vdd
+        return bool(middle > half + offset)
+
+    def _pullup_settled(self, r_ext):
+        target = self.zq["target_p"] * r_ext / R_EXT
+        table = self.zq["p_ohm"]
+        return float(table[np.argmin(np.abs(table - target))]) if math.isfinite(target) else float(table.max())
+
+    # SLICERS
+    def threshold(self, wire, slicer, pair, code):
+        """Pad minus ref (V) at which the slicer flips, its mismatch offset included."""
+        _check_pair(pair)
+        slicer = _index(slicer, SLICERS, "slicer")
+        code = _index(code, TRIM_CODES, "trim code")
+        return float(self.slicers[f"threshold_{pair}"][slicer][code]) + self.slicer_offset(wire, slicer, pair)
+
+    def static_level(self, pair):
+        """Pad minus ref with the far end quiet and the own driver held high (n) or low (p)."""
+        _check_pair(pair)
+        return self.hybrid["diff_high"] if pair == "n" else self.hybrid["diff_low"]
+
+    def slicer_probability(self, wire, slicer, pair, code, rng=None):
+        """Chance of a high decision with the own bit static and the far end quiet.
+
+        The value is exact, so rng is not drawn from. The logic bench draws its
+        decisions from the returned value with its own generator.
+        """
+        margin = self.static_level(pair) - self.threshold(wire, slicer, pair, code)
+        return _gauss_above(margin, self.slicers["noise_rms"])
+
+    def trained_trim(self, wire, slicer, pair):
+        """Code whose threshold lies nearest the static level: where the trim SAR ends."""
+        level = self.static_level(pair)
+        thresholds = [self.threshold(wire, slicer, pair, code) for code in range(TRIM_CODES)]
+        return int(np.argmin(np.abs(np.array(thresholds) - level)))
+
+    def trim_residue(self, wire, slicer, pair, code):
+        """Threshold less static level (V), positive when the slicer leans towards zero."""
+        return self.threshold(wire, slicer, pair, code) - self.static_level(pair)
+
+    # CLOCK PATH
+    def _delay(self, table, code, drift):
+        code = _index(code, DELAY_CODES, "delay code")
+        if not 0.0 <= drift <= 1.0:
+            raise ValueError(f"drift must be 0..1, got {drift!r}")
+        nominal = self.clock[table][code]
+        drifted = self.clock[f"drift_{table}"]
+        if drifted is None:
+            return float(nominal)
+        return float((1 - drift) * nominal + drift * drifted[code])
+
+    def d_clk_ps(self, code, drift=0.0):
+        return self._delay("main_ps", code, drift)
+
+    def copy_ps(self, code, drift=0.0):
+        return self._delay("copy_ps", code, drift)
+
+    def vote_jitter_ps(self):
+        """The far clock and the receive path jitter independently."""
+        return math.sqrt(2) * self.clock["jitter_rms_ps"]
+
+    def edge_late_probability(self, code, drift=0.0):
+        """The edge slicer samples the clock wire D_clk plus the copy's delay after an edge, so
+        a vote is late when that passes the next edge one UI on."""
+        excess = self.d_clk_ps(code, drift) + self.copy_ps(code, drift) - self.ui
+        return _gauss_above(excess, self.vote_jitter_ps())
+
+    def trained_delay(self, drift=0.0):
+        """Code at which the votes turn from early to late: where the delay SAR ends."""
+        excess = [self.d_clk_ps(c, drift) + self.copy_ps(c, drift) - self.ui for c in range(DELAY_CODES)]
+        return int(np.argmin(np.abs(excess)))
+
+    # EYES
+    def eye_height(self, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0):
+        """Worst eye over the slicers by superposing the pulse responses on the given bits.
+
+        Bits are 0 or 1, and 0.5 for a quiet driver. Far bit n is sampled at phase_ps
+        (default UI/2) after its boundary on the far grid, and own bit n starts at the
+        same instant, so own edges land on the sampling instants as in the lane.
+        Far bit n goes to slicer (first_slicer + n) mod 4. Returns an eye.Superposed.
+        """
+        phase = self.ui / 2 if phase_ps is None else phase_ps
+        sources = {"own": own, "far": far, "next1": next1, "next2": next2, "fext1": fext1, "fext2": fext2}
+        return eye.superpose(self.hybrid["diff_low"], self._cursors(phase), sources, first_slicer)
+
+    def _cursors(self, phase, own_offset=0.0):
+        """Cursors of every source for a sampling instant phase after the far bit boundary."""
+        shift = phase - self.ui / 2 + own_offset
+        out = {}
+        for name, pulse in self.pulse.items():
+            out[name] = pulse.cursors(phase if name in ("far", "fext1", "fext2") else shift, self.ui)
+        return out
+
+    def slice_mode_v(self):
+        """Eye centre shift from the slice resistance between far-quiet and data mode.
+
+        Trims are taken with 0.227 V across a slice and data mode puts 0.455 V across
+        the conducting one when the far bit opposes the own. The pad moves by
+        vdd Z/(R + Z)^2 for every ohm of the 50 ohm driver, with Z the channel's 82 ohm
+        at DC and the far end's 50 ohm.
+        """
+        z = 82.0
+        r = 50.0
+        up = np.max(np.abs(self.slice_ohm["up_high"] - self.slice_ohm["up_low"]))
+        down = np.max(np.abs(self.slice_ohm["down_high"] - self.slice_ohm["down_low"]))
+        return float(self.vdd * z / (r + z) ** 2 * max(up, down) / 8)
+
+    def offset_after_trim(self, wires=range(WIRES)):
+        """Worst threshold residue (V) over the wires, slicers and pairs at their trained codes."""
+        return max(abs(self.trim_residue(w, k, pair, self.trained_trim(w, k, pair)))
+                   for w in wires for k in range(SLICERS) for pair in PAIRS)
+
+    def pda(self, phase_ps=None, offset=None):
+        """Worst eye by peak distortion at one sampling phase, in the slicers' frame."""
+        phase = self.ui / 2 if phase_ps is None else phase_ps
+        return eye.peak_distortion(
+            self._cursors(phase),
+            static_step=self.hybrid["diff_high"] - self.hybrid["diff_low"],
+            offset=self.offset_after_trim() if offset is None else offset,
+            slice_mode=self.slice_mode_v(),
+        )
+
+    def bit_error_probability(self, wire, dly_code, trims_n, trims_p, drift=0.0):
+        """Chance of a wrong bit, averaged over the four slicers and the own bit.
+
+        The far levels are the worst-case ones of peak distortion at the wire's
+        sampling phase, so this is an upper estimate. Slicer noise is the only random term.
+        """
+        if len(trims_n) != SLICERS or len(trims_p) != SLICERS:
+            raise ValueError("need one trim_n and one trim_p code for every slicer")
+        phase = self.d_clk_ps(dly_code, drift) + self.wire_skew_ps(wire)
+        worst = self.pda(phase, offset=0.0)
+        sigma = self.slicers["noise_rms"]
+        errors = []
+        for k in range(SLICERS):
+            for pair, code in (("n", trims_n[k]), ("p", trims_p[k])):
+                residue = self.trim_residue(wire, k, pair, code)
+                errors.append(_gauss_above(-(worst.top - residue), sigma))
+                errors.append(_gauss_above(-(worst.top + residue), sigma))
+        return float(np.mean(errors))
+
+    # TIMING
+    def timing_budget(self):
+        code = self.trained_delay()
+        main = self.clock["main_ps"]
+        steps = np.diff(main)
+        dither = max(abs(steps[max(code - 1, 0)]), abs(steps[min(code, steps.size - 1)]))
+        return bathtub.Budget(
+            ui=self.ui,
+            random_rms=self.vote_jitter_ps(),
+            left_ddj=self.ddj_ps()[0],
+            right_ddj=self.ddj_ps()[1],
+            items={
+                "wire skew": WIRE_SKEW_PS,
+                "tracking dither": float(dither),
+                "copy mismatch": abs(self.clock["copy_ps"][code] - main[code]) / 2,
+                "far rise and fall": self.timing["tx_rise_fall_ps"],
+                "duty-cycle error": self.clock["dcd_ps"],
+                "clk_div phase error": self.clock["phase_error_ps"],
+                "slicer aperture": self.timing["aperture_ps"],
+            },
+        )
+
+    def ddj_ps(self, step=1.0):
+        """Data-dependent jitter each side: how far the worst-case eye's edges sit inside the UI."""
+        phases = np.arange(-self.ui / 2, 1.5 * self.ui + step / 2, step)
+        heights = np.array([self.pda(t, offset=0.0).eye for t in phases])
+        return eye.edges_inside(phases, heights, self.ui)
+
+    def summary(self):
+        budget = self.timing_budget()
+        left, right = budget.margins()
+        worst = self.pda()
+        return {
+            "margin_ui_left": left / self.ui,
+            "margin_ui_right": right / self.ui,
+            "margin_ui": min(left, right) / self.ui,
+            "ddj_left_ps": budget.left_ddj,
+            "ddj_right_ps": budget.right_ddj,
+            "pda_eye_mv": 1e3 * worst.eye,
+            "pda_main_mv": 1e3 * worst.main,
+            "pda_isi_mv": 1e3 * worst.isi,
+            "pda_echo_mv": 1e3 * worst.echo,
+            "pda_next_mv": 1e3 * worst.next,
+            "pda_fext_mv": 1e3 * worst.fext,
+            "pda_offset_mv": 1e3 * worst.offset,
+            "pda_slice_mode_mv": 1e3 * worst.slice_mode,
+            "delay_code": self.trained_delay(),
+            "d_clk_ps": self.d_clk_ps(self.trained_delay()),
+        }
+
+
+def model_error_pct(model_eye, lane_eye):
+    """Model eye height against the transistor lane's, in percent of the lane's."""
+    if not (math.isfinite(model_eye) and math.isfinite(lane_eye)) or lane_eye <= 0:
+        raise ValueError(f"need finite eyes and an open lane eye, got {model_eye!r} and {lane_eye!r}")
+    return 100.0 * abs(model_eye - lane_eye) / lane_eye
+
+
+# HELPERS
+def _gauss_above(mean, sigma):
+    """P(mean + noise > 0) for Gaussian noise of sigma; a step when sigma is zero."""
+    if sigma > 0:
+        return float(ndtr(mean / sigma))
+    return 1.0 if mean > 0 else 0.0 if mean < 0 else 0.5
+
+
+def _index(value, count, what):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
+        raise ValueError(f"{what} must be 0..{count - 1}, got {value!r}")
+    return int(value)
+
+
+def _check_pair(pair):
+    if pair not in PAIRS:
+        raise ValueError(f"pair must be one of {PAIRS}, got {pair!r}")
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye and timing figures of one corner's parameter file.")
+    parser.add_argument("params", type=Path)
+    args = parser.parse_args(argv)
+    corner = Corner.load(args.params)
+    print(f"model: {corner.name} from {corner.source}")
+    for name, value in corner.summary().items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
