@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub check clean rtl-check rtl-synth
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth
 
 all: netlist
 
@@ -55,6 +55,17 @@ lane: setup netlist
 BATHTUB_PARAMS ?= duplex/data/tt.json
 bathtub: setup
 	$(PYTHON) -m duplex.bathtub $(BATHTUB_PARAMS) doc/img/bathtub_tt.png
+
+# LOGIC BENCH
+# Two phy_ctrl ends on the model in Icarus; prints failures and reset_unknowns.
+logic: setup
+	$(PYTHON) -m tb.run
+
+# The training trace of doc/img/training_tt.png, from the tt parameters.
+training-plot: setup
+	@mkdir -p build/tb
+	$(PYTHON) -m tb.train duplex/data/tt.json --out build/tb/train_tt.json --trace build/tb/trace_tt.json
+	$(PYTHON) -m tb.plot_training build/tb/trace_tt.json doc/img/training_tt.png
 
 # Every configuration is run, and the target fails if any of them failed.
 check: test

@@ -1,0 +1,365 @@
+import math
+from collections import deque
+from dataclasses import dataclass, field
+
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+QCLK_NS = 3.2
+WCLK_NS = 12.8
+FLIGHT_PS = 156.0
+ZQ_LEGS = {0: "p", 1: "n", 2: "t"}
+OUTPUTS = ("prdata", "pready", "pslverr", "rx_data", "link_up", "status", "ser_d", "drv_quiet",
+           "zqp", "zqn", "zqt", "zq_en", "zq_sel", "dly_code", "trim_n", "trim_p")
+
+
+# TRAINING SLOTS
+# Word-clock cycles counted from the release of reset, each slot followed by
+# 16 guard cycles.
+SLOTS = (("settle", 16), ("zq", 144), ("trims_a", 288), ("trims_b", 288),
+         ("delay", 160), ("align", 128), ("confirm", 16))
+GUARD = 16
+
+
+def slot_bounds(name):
+    start = 0
+    for slot, length in SLOTS:
+        if slot == name:
+            return start, start + length
+        start += length + GUARD
+    raise KeyError(name)
+
+
+TRAINING_CYCLES = slot_bounds("confirm")[1] + GUARD
+
+
+def unpack(value, wires):
+    bits = (np.uint64(value) >> np.arange(wires * 4, dtype=np.uint64)) & np.uint64(1)
+    return bits.astype(np.uint8).reshape(wires, 4)
+
+
+def pack(bits):
+    flat = bits.reshape(-1).astype(np.uint64)
+    return int((flat << np.arange(flat.size, dtype=np.uint64)).sum())
+
+
+def rotate(previous, current, shift):
+    """Quarter words seen by a receiver whose word boundary lags the sender's by shift bits (0..3)."""
+    joined = np.concatenate([previous, current], axis=1)
+    return joined[:, 4 - shift:8 - shift]
+
+
+def known(value):
+    """An unknown code reads as 0, which the comparator and slicers then answer as for code 0."""
+    return int(value) if value.is_resolvable else 0
+
+
+def codes_of(value, wires):
+    """Per-wire 6-bit codes of a trim vector, shape (wires, 4)."""
+    fields = (value >> (6 * np.arange(wires * 4, dtype=object))) & 0x3F
+    return np.array(fields, dtype=np.int64).reshape(wires, 4)
+
+
+def delay_excess(corner, code, drift):
+    """How far D_clk at code lies from UI/2 beyond one step of quantisation and one of dither."""
+    d_clk = corner.d_clk_ps(code, drift)
+    steps = [abs(corner.d_clk_ps(other, drift) - d_clk) for other in (code - 1, code + 1) if 0 <= other < 64]
+    bound = 2.0 * max(steps)
+    return abs(d_clk - corner.ui / 2) - bound, d_clk, bound
+
+
+@dataclass
+class Conditions:
+    r_ext: float = 400.0
+    iref: float = 50e-6
+    far_present: bool = True
+    rotation: int = 0  # bits by which this end's received word boundary lags the far end's
+    edge_polarity: int = 0  # level of the clock wire before the edge that a late vote has crossed
+    phase_ns: float = 0.0  # start of this end's transmit clocks
+
+
+@dataclass
+class Trace:
+    release_ns: float | None = None
+    cycles: list = field(default_factory=list)  # (cycle, status, link_up, drv_quiet, zqp, zqn, zqt, dly_code, trim_n0, trim_p0)
+    link_up_cycle: int | None = None
+    link_up_ns: float | None = None
+    flag_cycle: int | None = None
+    flag_status: int | None = None
+    quiet_lost: list = field(default_factory=list)
+    received: list = field(default_factory=list)  # (far word count, rx_data)
+    worst_delay_excess_ps: float = -math.inf
+    delay_samples: list = field(default_factory=list)  # (cycle, drift, d_clk_ps, bound_ps)
+
+
+class End:
+    def __init__(self, dut, name, wires):
+        self.dut = dut
+        self.name = name
+        self.wires = wires
+        self.conditions = Conditions()
+        self.trace = Trace()
+        self.history = deque(maxlen=16)
+        self.sent = []
+        self.unknown = set()
+        self.quarters = 0
+        self.words = 0
+        self.cycle = None
+        self.data_rng = None
+        self.reset_cycles = None
+        self.reset_seen = False
+        self.idle = False
+
+    def __getattr__(self, port):
+        return getattr(self.dut, f"{self.name}_{port}")
+
+
+class Link:
+    """The channel, comparator, slicers and clock path of both dies, from the model."""
+
+    def __init__(self, dut, corner, wires, seed, conditions_a=None, conditions_b=None):
+        self.dut = dut
+        self.corner = corner
+        self.wires = wires
+        self.rng = np.random.default_rng(seed)
+        self.drift = 0.0
+        self.ends = {"a": End(dut, "a", wires), "b": End(dut, "b", wires)}
+        self.ends["a"].conditions = conditions_a or Conditions()
+        self.ends["b"].conditions = conditions_b or Conditions(phase_ns=1.1)
+        for index, end in enumerate(self.ends.values()):
+            end.data_rng = np.random.default_rng(seed * 7 + index + 1)
+        self.pipeline = int(corner.pipeline_qclk)
+        if self.pipeline < 1:
+            raise ValueError(f"pipeline of {self.pipeline} quarter clocks leaves no time to deliver a bit")
+        self._slicer_cache = {}
+        self._error_cache = {}
+        self._late_cache = {}
+        self.tasks = []
+
+    def far(self, end):
+        return self.ends["b" if end.name == "a" else "a"]
+
+    # START
+    async def start(self, soon):
+        for end in self.ends.values():
+            end.far_clock.value = int(end.conditions.far_present)
+            end.rx_delay_ps.value = round(FLIGHT_PS + self.corner.d_clk_ps(0, 0.0))
+        for end in sorted(self.ends.values(), key=lambda end: end.conditions.phase_ns):
+            self.tasks.append(soon(self._clocks(end)))
+        for end in self.ends.values():
+            self.tasks.append(soon(self._transmit(end)))
+            self.tasks.append(soon(self._receive(end)))
+            self.tasks.append(soon(self._word(end)))
+            self.tasks.append(soon(self._received_words(end)))
+            self.tasks.append(soon(self._watch_link_up(end)))
+
+    async def _clocks(self, end):
+        if end.conditions.phase_ns:
+            await Timer(round(end.conditions.phase_ns * 1000), unit="ps")
+        Clock(end.tx_qclk, QCLK_NS, unit="ns").start()
+        Clock(end.tx_wclk, WCLK_NS, unit="ns").start()
+
+    # TRANSMIT SIDE
+    async def _transmit(self, end):
+        while True:
+            await FallingEdge(end.tx_qclk)
+            serial = end.ser_d.value
+            quiet = end.drv_quiet.value
+            if not (serial.is_resolvable and quiet.is_resolvable):
+                end.history.append((np.zeros((self.wires, 4), np.uint8), True))
+            else:
+                end.history.append((unpack(int(serial), self.wires), bool(quiet)))
+            end.quarters += 1
+
+    # RECEIVE SIDE
+    def _slicer_table(self, wire_codes_n, wire_codes_p):
+        key = (wire_codes_n.tobytes(), wire_codes_p.tobytes())
+        table = self._slicer_cache.get(key)
+        if table is None:
+            table = np.empty((self.wires, 4, 2))
+            for wire in range(self.wires):
+                for slicer in range(4):
+                    table[wire, slicer, 0] = self.corner.slicer_probability(
+                        wire, slicer, "p", int(wire_codes_p[wire, slicer]), self.rng)
+                    table[wire, slicer, 1] = self.corner.slicer_probability(
+                        wire, slicer, "n", int(wire_codes_n[wire, slicer]), self.rng)
+            self._slicer_cache[key] = table
+        return table
+
+    def _error_table(self, delay_code, wire_codes_n, wire_codes_p):
+        drift = round(self.drift, 3)
+        key = (delay_code, wire_codes_n.tobytes(), wire_codes_p.tobytes(), drift)
+        table = self._error_cache.get(key)
+        if table is None:
+            table = np.array([
+                self.corner.bit_error_probability(
+                    wire, delay_code, [int(code) for code in wire_codes_n[wire]],
+                    [int(code) for code in wire_codes_p[wire]], drift)
+                for wire in range(self.wires)])
+            self._error_cache[key] = table[:, None]
+        return self._error_cache[key]
+
+    def _late_probability(self, delay_code):
+        key = (delay_code, round(self.drift, 3))
+        probability = self._late_cache.get(key)
+        if probability is None:
+            probability = self._late_cache[key] = self.corner.edge_late_probability(delay_code, key[1])
+        return probability
+
+    def _far_bits(self, end):
+        """The far quarter word due at this end's next rx_qclk edge, and which of its bits were quiet."""
+        far = self.far(end)
+        whole, shift = divmod(end.conditions.rotation, 4)
+        back = self.pipeline + whole
+        if len(far.history) < back + 2:
+            quiet = np.ones((self.wires, 4), bool)
+            return np.zeros((self.wires, 4), np.uint8), quiet
+        previous_bits, previous_quiet = far.history[-back - 2]
+        current_bits, current_quiet = far.history[-back - 1]
+        bits = rotate(previous_bits, current_bits, shift)
+        quiet = rotate(np.full((self.wires, 4), previous_quiet), np.full((self.wires, 4), current_quiet), shift)
+        return bits, quiet
+
+    async def _receive(self, end):
+        while True:
+            await FallingEdge(end.rx_qclk)
+            far_bits, far_quiet = self._far_bits(end)
+            if end.history:
+                own_bits, own_quiet = end.history[-1]
+            else:
+                own_bits, own_quiet = np.zeros((self.wires, 4), np.uint8), True
+
+            codes_n = codes_of(known(end.trim_n.value), self.wires)
+            codes_p = codes_of(known(end.trim_p.value), self.wires)
+            delay_code = known(end.dly_code.value)
+            draws = self.rng.random((self.wires, 4))
+
+            # far data through the eye at this end's codes
+            errors = draws < self._error_table(delay_code, codes_n, codes_p)
+            decisions = far_bits ^ errors.astype(np.uint8)
+
+            # far end quiet: echo residue and offset against the trims
+            if far_quiet.any():
+                if own_quiet:
+                    probability = np.full((self.wires, 4), 0.5)
+                else:
+                    table = self._slicer_table(codes_n, codes_p)
+                    probability = np.take_along_axis(table, own_bits[..., None].astype(np.intp), axis=2)[..., 0]
+                quiet_decisions = (draws < probability).astype(np.uint8)
+                decisions = np.where(far_quiet, quiet_decisions, decisions)
+            end.des_q.value = pack(decisions)
+
+            # edge vote on the forwarded clock
+            late = self.rng.random() < self._late_probability(delay_code)
+            end.edge_q.value = int(late) ^ end.conditions.edge_polarity
+
+    # WORD CLOCK: ZQ COMPARATOR, DELAY LINE, CORE DATA, MONITOR
+    async def _word(self, end):
+        decision = 0
+        delay_code = None
+        drift = None
+        while True:
+            await FallingEdge(end.tx_wclk)
+            end.words += 1
+            conditions = end.conditions
+
+            # reset, asserted and released on falling edges
+            if end.reset_cycles is not None:
+                if end.reset_cycles > 0:
+                    if end.rst_n.value == 0:
+                        end.reset_seen = True
+                    end.rst_n.value = 0
+                    end.cycle = None
+                    end.reset_cycles -= 1
+                else:
+                    end.rst_n.value = 1
+                    end.reset_cycles = None
+                    end.trace = Trace(release_ns=get_sim_time(unit="ns"))
+                    end.cycle = 0
+            elif end.cycle is not None:
+                end.cycle += 1
+                self._monitor(end)
+            if end.reset_seen:
+                self._check_known(end)
+
+            # comparator, one cycle behind the code it saw
+            end.zq_strong.value = decision
+            enable, select = end.zq_en.value, end.zq_sel.value
+            decision = 0
+            if enable.is_resolvable and select.is_resolvable and int(enable) and int(select) in ZQ_LEGS:
+                leg = ZQ_LEGS[int(select)]
+                code = getattr(end, f"zq{leg}").value
+                if code.is_resolvable:
+                    decision = int(self.corner.zq_strong(leg, int(code), conditions.r_ext, conditions.iref))
+
+            # receive clock after flight and D_clk at this end's code
+            code = end.dly_code.value
+            if code.is_resolvable and (int(code) != delay_code or self.drift != drift):
+                delay_code, drift = int(code), self.drift
+                end.rx_delay_ps.value = round(FLIGHT_PS + self.corner.d_clk_ps(delay_code, drift))
+
+            # core data, one random word a wire a cycle, or zero while idle
+            if end.idle:
+                words = np.zeros(self.wires, np.int64)
+            else:
+                words = end.data_rng.integers(0, 1 << 16, self.wires)
+            end.tx_data.value = sum(int(word) << (16 * wire) for wire, word in enumerate(words))
+            end.sent.append(words)
+
+    def _check_known(self, end):
+        for port in OUTPUTS:
+            if not getattr(end, port).value.is_resolvable:
+                end.unknown.add(port)
+
+    def _monitor(self, end):
+        trace = end.trace
+        values = {}
+        for port in ("status", "link_up", "drv_quiet", "zqp", "zqn", "zqt", "dly_code", "trim_n", "trim_p"):
+            value = getattr(end, port).value
+            values[port] = int(value) if value.is_resolvable else None
+        if values["status"] is None or values["link_up"] is None or values["drv_quiet"] is None:
+            return
+        status = values["status"]
+        if values["link_up"] and trace.link_up_cycle is None:
+            trace.link_up_cycle = end.cycle
+        if status >= 2 and trace.flag_cycle is None:
+            trace.flag_cycle, trace.flag_status = end.cycle, status
+        if trace.flag_cycle is not None and not values["drv_quiet"]:
+            trace.quiet_lost.append(end.cycle)
+        trim_n0 = values["trim_n"] & 0xFFFFFF if values["trim_n"] is not None else None
+        trim_p0 = values["trim_p"] & 0xFFFFFF if values["trim_p"] is not None else None
+        trace.cycles.append((end.cycle, status, values["link_up"], values["drv_quiet"], values["zqp"],
+                             values["zqn"], values["zqt"], values["dly_code"], trim_n0, trim_p0))
+
+        # D_clk against UI/2 once trained
+        if values["link_up"] and values["dly_code"] is not None:
+            excess, d_clk, bound = delay_excess(self.corner, values["dly_code"], self.drift)
+            trace.worst_delay_excess_ps = max(trace.worst_delay_excess_ps, excess)
+            trace.delay_samples.append((end.cycle, self.drift, d_clk, bound))
+
+    async def _watch_link_up(self, end):
+        while True:
+            await RisingEdge(end.link_up)
+            trace = end.trace
+            if trace.release_ns is not None and trace.link_up_ns is None:
+                trace.link_up_ns = get_sim_time(unit="ns")
+
+    async def _received_words(self, end):
+        far = self.far(end)
+        while True:
+            await FallingEdge(end.rx_wclk)
+            value = end.rx_data.value
+            if end.trace.link_up_cycle is not None and value.is_resolvable:
+                word = int(value)
+                words = [(word >> (16 * wire)) & 0xFFFF for wire in range(self.wires)]
+                end.trace.received.append((far.words, words))
+
+    # RESET
+    def reset(self, end, hold_cycles=8):
+        end.reset_cycles = hold_cycles
+
+    async def wait_cycles(self, end, count):
+        for _ in range(count):
+            await FallingEdge(end.tx_wclk)

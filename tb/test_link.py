@@ -1,0 +1,321 @@
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge
+
+from tb.link import GUARD, TRAINING_CYCLES, Conditions, Link, slot_bounds
+from tb.corners import corner_file, load_corner
+
+ROOT = Path(__file__).resolve().parent.parent
+RESET_SYNC_CYCLES = 4  # release synchroniser and status register behind the slot counter
+TRAFFIC_WORDS = 96
+
+
+# RESULTS
+class Record:
+    def __init__(self):
+        self.notes = []
+        self.figures = {}
+        self.misses = []
+
+    def note(self, text):
+        cocotb.log.info(text)
+        self.notes.append(text)
+
+    def check(self, condition, text):
+        if not condition:
+            cocotb.log.error(text)
+            self.misses.append(text)
+
+    def finish(self):
+        path = os.environ.get("TB_RESULT")
+        if path:
+            with open(path, "w") as handle:
+                json.dump({"notes": self.notes, "figures": self.figures, "misses": self.misses}, handle, indent=1)
+        assert not self.misses, "; ".join(self.misses)
+
+
+def wires_of(dut):
+    return len(dut.a_ser_d) // 4
+
+
+def end_codes(end):
+    wires = end.wires
+    trim_n = int(end.trim_n.value)
+    trim_p = int(end.trim_p.value)
+    return {
+        "zqp_code": int(end.zqp.value),
+        "zqn_code": int(end.zqn.value),
+        "zqt_code": int(end.zqt.value),
+        "delay_code": int(end.dly_code.value),
+        "trim_n": [(trim_n >> (6 * slicer)) & 0x3F for slicer in range(4)],
+        "trim_p": [(trim_p >> (6 * slicer)) & 0x3F for slicer in range(4)],
+        "wires": wires,
+    }
+
+
+# BRING-UP
+async def bring_up(dut, corner, seed, record, conditions_a=None, conditions_b=None, skew=(0, 0), present=("a", "b")):
+    link = Link(dut, corner, wires_of(dut), seed, conditions_a, conditions_b)
+    await link.start(cocotb.start_soon)
+    for name, end in link.ends.items():
+        link.reset(end, 8 + skew[name == "b"] if name in present else 10**9)
+    await link.wait_cycles(link.ends["a"], 4)
+    record.note(f"corner {corner.name} from {corner.path}, {link.wires} wires, seed {seed}")
+    return link
+
+
+async def until_trained(link, present=("a", "b"), extra=64):
+    ends = [link.ends[name] for name in present]
+    last = TRAINING_CYCLES + RESET_SYNC_CYCLES + extra
+    while any(end.cycle is None or end.cycle < last for end in ends):
+        if all(end.trace.link_up_cycle is not None and end.cycle >= end.trace.link_up_cycle + extra for end in ends):
+            break
+        await FallingEdge(ends[0].tx_wclk)
+
+
+def check_trained(link, record, present=("a", "b")):
+    deadline = TRAINING_CYCLES + RESET_SYNC_CYCLES
+    for name in present:
+        end = link.ends[name]
+        trace = end.trace
+        record.check(trace.flag_cycle is None, f"end {name} flagged status {trace.flag_status} at cycle {trace.flag_cycle}")
+        record.check(trace.link_up_cycle is not None and trace.link_up_cycle <= deadline,
+                     f"end {name} link_up at cycle {trace.link_up_cycle}, due by {deadline}")
+        if trace.link_up_ns is not None:
+            train_us = (trace.link_up_ns - trace.release_ns) / 1000.0
+            record.figures[f"train_us_{name}"] = round(train_us, 3)
+            record.figures[f"codes_{name}"] = end_codes(end)
+            record.note(f"end {name} up at cycle {trace.link_up_cycle} ({train_us:.2f} us), codes {end_codes(end)}")
+
+
+def check_known(link, record, present=("a", "b")):
+    for name in present:
+        unknown = sorted(link.ends[name].unknown)
+        record.check(not unknown, f"end {name} drove unknown values on {', '.join(unknown)} after reset")
+
+
+def traffic_errors(end, far, after_count):
+    """Word errors in what end received from far, after the far end's word count passed after_count."""
+    received = [(count, words) for count, words in end.trace.received if count > after_count]
+    if len(received) < 16:
+        return None, 0
+    for latency in range(1, 48):
+        if all(list(far.sent[count - latency]) == words for count, words in received[:8]):
+            break
+    else:
+        return None, len(received)
+    errors = sum(list(far.sent[count - latency]) != words for count, words in received)
+    return errors, len(received)
+
+
+async def check_traffic(link, record, words=TRAFFIC_WORDS, label="traffic"):
+    start = {name: link.ends[name].words for name in link.ends}
+    await link.wait_cycles(link.ends["a"], words + 32)
+    for name, end in link.ends.items():
+        far = link.far(end)
+        errors, count = traffic_errors(end, far, start[far.name] + 16)
+        record.check(errors == 0, f"{label}: end {name} received {errors} bad words of {count} (None: no word latency fits)")
+        record.figures[f"{label}_bits_{name}"] = count * 16 * link.wires
+        record.note(f"{label}: end {name} received {count} words, {errors} bad")
+
+
+def check_flagged(link, record, name, slot, partner=True):
+    end = link.ends[name]
+    trace = end.trace
+    _, slot_end = slot_bounds(slot)
+    deadline = slot_end + GUARD + RESET_SYNC_CYCLES
+    record.check(trace.flag_cycle is not None and trace.flag_cycle <= deadline,
+                 f"end {name} flagged at cycle {trace.flag_cycle} (status {trace.flag_status}), due in slot {slot} by {deadline}")
+    record.check(not trace.quiet_lost, f"end {name} drove the wire after its flag, cycles {trace.quiet_lost[:4]}")
+    record.check(trace.link_up_cycle is None, f"end {name} raised link_up at cycle {trace.link_up_cycle} after a failure")
+    if partner:
+        other = link.far(end).trace
+        record.check(other.link_up_cycle is None, f"end {link.far(end).name} came up at cycle {other.link_up_cycle} with its far end failed")
+    record.figures[f"flag_{name}"] = {"cycle": trace.flag_cycle, "status": trace.flag_status}
+    record.note(f"end {name} flagged status {trace.flag_status} at cycle {trace.flag_cycle}, slot {slot} ends at {slot_end}")
+
+
+# CORNERS
+async def corner_case(dut, name, seed, polarity):
+    record = Record()
+    corner = load_corner(corner_file(name))
+    link = await bring_up(dut, corner, seed, record, Conditions(edge_polarity=polarity[0]),
+                          Conditions(edge_polarity=polarity[1], phase_ns=1.1))
+    await until_trained(link)
+    check_trained(link, record)
+    await check_traffic(link, record)
+    check_known(link, record)
+    record.finish()
+
+
+@cocotb.test()
+async def corner_tt(dut):
+    await corner_case(dut, "tt", 11, (0, 1))
+
+
+@cocotb.test()
+async def corner_ss_hot(dut):
+    await corner_case(dut, "ss_hot", 12, (1, 0))
+
+
+@cocotb.test()
+async def corner_ff_cold(dut):
+    await corner_case(dut, "ff_cold", 13, (1, 1))
+
+
+# CALIBRATION THAT CAN'T SUCCEED
+async def failure_case(dut, seed, faulty, slot, conditions, present=("a", "b")):
+    record = Record()
+    corner = load_corner(corner_file("tt"))
+    conditions_of = {"a": Conditions(), "b": Conditions(phase_ns=0.7)}
+    conditions_of[faulty] = conditions
+    link = await bring_up(dut, corner, seed, record, conditions_of["a"], conditions_of["b"], present=present)
+    await until_trained(link, present)
+    check_flagged(link, record, faulty, slot, partner=len(present) == 2)
+    check_known(link, record, present)
+    record.finish()
+
+
+@cocotb.test()
+async def resistor_open(dut):
+    await failure_case(dut, 21, "a", "zq", Conditions(r_ext=math.inf))
+
+
+@cocotb.test()
+async def resistor_triple(dut):
+    await failure_case(dut, 22, "b", "zq", Conditions(r_ext=1200.0, phase_ns=0.7))
+
+
+@cocotb.test()
+async def iref_missing(dut):
+    await failure_case(dut, 23, "a", "zq", Conditions(iref=0.0))
+
+
+@cocotb.test()
+async def far_absent_a(dut):
+    await failure_case(dut, 24, "a", "trims_a", Conditions(far_present=False), present=("a",))
+
+
+@cocotb.test()
+async def far_absent_b(dut):
+    await failure_case(dut, 25, "b", "trims_b", Conditions(far_present=False, phase_ns=0.7), present=("b",))
+
+
+# WORD ROTATIONS
+async def rotation_case(dut, rotation):
+    record = Record()
+    corner = load_corner(corner_file("tt"))
+    link = await bring_up(dut, corner, 100 + rotation, record, Conditions(rotation=(16 - rotation) % 16),
+                          Conditions(rotation=rotation, phase_ns=0.3 + 0.15 * rotation, edge_polarity=rotation % 2))
+    await until_trained(link)
+    check_trained(link, record)
+    await check_traffic(link, record)
+    check_known(link, record)
+    record.finish()
+
+
+def rotation_test(rotation):
+    async def run(dut):
+        await rotation_case(dut, rotation)
+    run.__name__ = run.__qualname__ = f"rotation_{rotation}"
+    return cocotb.test()(run)
+
+
+for _rotation in range(1, 16):
+    globals()[f"rotation_{_rotation}"] = rotation_test(_rotation)
+
+
+# RESETS APART
+async def skew_case(dut, skew, seed):
+    record = Record()
+    corner = load_corner(corner_file("tt"))
+    link = await bring_up(dut, corner, seed, record, Conditions(), Conditions(phase_ns=2.3), skew=skew)
+    await until_trained(link)
+    check_trained(link, record)
+    await check_traffic(link, record)
+    check_known(link, record)
+    record.finish()
+
+
+@cocotb.test()
+async def reset_skew_a_first(dut):
+    await skew_case(dut, (0, 8), 31)
+
+
+@cocotb.test()
+async def reset_skew_b_first(dut):
+    await skew_case(dut, (8, 0), 32)
+
+
+# DELAY DRIFT
+async def drift_case(dut, idle, seed, ramp_words=625, hold_words=160):
+    record = Record()
+    corner = load_corner(corner_file("ff_cold"))
+    link = await bring_up(dut, corner, seed, record, Conditions(), Conditions(phase_ns=1.9, edge_polarity=1))
+    await until_trained(link)
+    check_trained(link, record)
+    if idle:
+        for end in link.ends.values():
+            end.idle = True
+    start = {name: end.words for name, end in link.ends.items()}
+    for step in range(ramp_words):
+        link.drift = (step + 1) / ramp_words
+        await FallingEdge(link.ends["a"].tx_wclk)
+    await link.wait_cycles(link.ends["a"], hold_words)
+    if idle:
+        for end in link.ends.values():
+            end.idle = False
+        await check_traffic(link, record, label="after idle")
+    else:
+        for name, end in link.ends.items():
+            far = link.far(end)
+            errors, count = traffic_errors(end, far, start[far.name])
+            record.check(errors == 0, f"end {name} received {errors} bad words of {count} while the delay drifted")
+            record.figures[f"drift_bits_{name}"] = count * 16 * link.wires
+    for name, end in link.ends.items():
+        excess = end.trace.worst_delay_excess_ps
+        codes = sorted({entry[7] for entry in end.trace.cycles if entry[2]})
+        record.figures[f"delay_excess_ps_{name}"] = round(excess, 2)
+        record.check(excess <= 0.0, f"end {name}: D_clk left UI/2 by {excess:.1f} ps more than one step and the dither")
+        record.note(f"end {name}: worst D_clk distance beyond the bound {excess:.1f} ps, codes used {codes}")
+    check_known(link, record)
+    record.finish()
+
+
+@cocotb.test()
+async def drift_traffic(dut):
+    await drift_case(dut, False, 41)
+
+
+@cocotb.test()
+async def drift_idle(dut):
+    await drift_case(dut, True, 42)
+
+
+# RESET TEST
+@cocotb.test()
+async def reset_unknowns(dut):
+    record = Record()
+    corner = load_corner(corner_file("tt"))
+    link = await bring_up(dut, corner, 51, record)
+    await until_trained(link, extra=32)
+    unknown = [f"{name}.{port}" for name, end in link.ends.items() for port in sorted(end.unknown)]
+    record.figures["reset_unknowns"] = len(unknown)
+    record.check(not unknown, f"unknown outputs after reset: {', '.join(unknown)}")
+    record.finish()
+
+
+# TRAINING FOR THE BLOCKS BENCH
+@cocotb.test()
+async def train_link(dut):
+    record = Record()
+    corner = load_corner(os.environ["TB_PARAMS"])
+    link = await bring_up(dut, corner, 61, record, Conditions(), Conditions(phase_ns=1.1, edge_polarity=1))
+    await until_trained(link, extra=16)
+    check_trained(link, record)
+    record.figures["trace"] = {name: end.trace.cycles for name, end in link.ends.items()}
+    record.finish()

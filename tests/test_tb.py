@@ -1,0 +1,127 @@
+import json
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import tb.run
+from tb.link import TRAINING_CYCLES, codes_of, delay_excess, pack, rotate, slot_bounds, unpack
+from tb.test_link import traffic_errors
+
+
+# BIT PACKING
+def test_unpack_places_wire_and_bit():
+    bits = unpack(0x8421, 4)
+    assert bits.tolist() == [[1, 0, 0, 0], [0, 1, 0, 0], [0, 0, 1, 0], [0, 0, 0, 1]]
+    assert pack(bits) == 0x8421
+    assert pack(unpack(0xDEADBEEF, 8)) == 0xDEADBEEF
+
+
+def test_codes_of_reads_six_bit_fields_per_slicer():
+    value = sum(code << (6 * index) for index, code in enumerate([1, 2, 3, 63, 0, 5, 6, 7]))
+    assert codes_of(value, 2).tolist() == [[1, 2, 3, 63], [0, 5, 6, 7]]
+
+
+# WORD ROTATION
+def test_rotation_lags_by_whole_bits():
+    previous = np.array([[0, 0, 0, 1]], np.uint8)
+    current = np.array([[1, 0, 1, 1]], np.uint8)
+    assert rotate(previous, current, 0).tolist() == [[1, 0, 1, 1]]
+    assert rotate(previous, current, 1).tolist() == [[1, 1, 0, 1]]
+    assert rotate(previous, current, 3).tolist() == [[0, 0, 1, 1]]
+
+
+# SLOTS
+def test_slots_add_up_to_the_training_time():
+    assert slot_bounds("settle") == (0, 16)
+    assert slot_bounds("zq") == (32, 176)
+    assert slot_bounds("trims_b") == (496, 784)
+    assert TRAINING_CYCLES == 1152
+    with pytest.raises(KeyError):
+        slot_bounds("lock")
+
+
+# D_CLK BOUND
+class LinearLine:
+    ui = 800.0
+
+    def __init__(self, start, step, drifted_start=None):
+        self.start, self.step, self.drifted_start = start, step, drifted_start
+
+    def d_clk_ps(self, code, drift=0.0):
+        start = self.start if self.drifted_start is None else (1 - drift) * self.start + drift * self.drifted_start
+        return start + self.step * code
+
+
+def test_delay_bound_is_two_steps():
+    line = LinearLine(200.0, 10.0)
+    assert delay_excess(line, 20, 0.0)[0] == pytest.approx(-20.0)
+    assert delay_excess(line, 22, 0.0)[0] == pytest.approx(0.0)
+    assert delay_excess(line, 23, 0.0)[0] == pytest.approx(10.0)
+    assert delay_excess(line, 17, 0.0)[0] == pytest.approx(10.0)
+
+
+def test_delay_bound_follows_the_drift():
+    line = LinearLine(200.0, 10.0, drifted_start=300.0)
+    assert delay_excess(line, 20, 1.0)[0] == pytest.approx(80.0)
+    assert delay_excess(line, 10, 1.0)[0] == pytest.approx(-20.0)
+
+
+def test_delay_bound_at_the_end_codes():
+    line = LinearLine(400.0, 10.0)
+    assert delay_excess(line, 0, 0.0)[0] == pytest.approx(-20.0)
+
+
+# TRAFFIC CHECK
+def traffic(latency, bad=(), count=40):
+    rng = np.random.default_rng(3)
+    far = SimpleNamespace(sent=[rng.integers(0, 1 << 16, 2) for _ in range(count + 60)])
+    received = []
+    for index in range(count):
+        words = [int(word) for word in far.sent[20 + index - latency]]
+        if index in bad:
+            words[1] ^= 0x0100
+        received.append((20 + index, words))
+    return SimpleNamespace(trace=SimpleNamespace(received=received)), far
+
+
+def test_traffic_finds_the_latency_and_counts_bad_words():
+    end, far = traffic(5)
+    assert traffic_errors(end, far, 0) == (0, 40)
+    end, far = traffic(5, bad=(12, 30))
+    assert traffic_errors(end, far, 0) == (2, 40)
+
+
+def test_traffic_with_no_fitting_latency_is_no_pass():
+    end, far = traffic(5, bad=(0,))
+    assert traffic_errors(end, far, 0)[0] is None
+    end, far = traffic(5, count=10)
+    assert traffic_errors(end, far, 0)[0] is None
+
+
+# RUNNER
+def test_runner_without_sources_cannot_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(tb.run, "ROOT", tmp_path)
+    monkeypatch.setattr(tb.run, "BUILD", tmp_path / "build")
+    assert tb.run.main(["corner_tt"]) == 2
+    assert "can't run" in capsys.readouterr().err
+
+
+def test_runner_with_a_build_error_cannot_run(monkeypatch, tmp_path, capsys):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "phy_ctrl.sv").write_text("module phy_ctrl (input logic a;\nendmodule\n")
+    monkeypatch.setattr(tb.run, "ROOT", tmp_path)
+    monkeypatch.setattr(tb.run, "BUILD", tmp_path / "build")
+    assert tb.run.main(["corner_tt"]) == 2
+    assert "build" in capsys.readouterr().err
+
+
+def test_runner_rejects_an_unknown_case():
+    with pytest.raises(SystemExit):
+        tb.run.main(["corner_xx"])
+
+
+def test_synthetic_corner_is_current(tmp_path):
+    from tb.synthetic import corner
+    with open(tb.run.ROOT / "tests" / "cases" / "corner_synthetic.json") as handle:
+        assert json.load(handle) == json.loads(json.dumps(corner()))
