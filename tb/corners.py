@@ -1,12 +1,9 @@
 from pathlib import Path
 
+from duplex.model import Corner
+
 ROOT = Path(__file__).resolve().parent.parent
 SYNTHETIC = ROOT / "tests" / "cases" / "corner_synthetic.json"
-
-try:
-    from duplex.model import Corner
-except ImportError:
-    from tb.stand_in_model import Corner
 
 
 def corner_file(name):
@@ -16,6 +13,7 @@ def corner_file(name):
 
 
 def load_corner(path):
-    corner = Corner.load(str(path))
-    corner.path = str(Path(path).resolve().relative_to(ROOT)) if Path(path).resolve().is_relative_to(ROOT) else str(path)
+    corner = Corner.load(path)
+    resolved = Path(path).resolve()
+    corner.path = str(resolved.relative_to(ROOT)) if resolved.is_relative_to(ROOT) else str(resolved)
     return corner
