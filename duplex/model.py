@@ -373,6 +373,11 @@ class Corner:
             },
         )
 
+    def margin_ui(self):
+        """Timing margin (UI) left and right of the sampling point at the estimated 1e-12."""
+        left, right = self.timing_budget().margins()
+        return left / self.ui, right / self.ui
+
     def ddj_ps(self, step=1.0):
         """Data-dependent jitter each side: how far the worst-case eye's edges sit inside the UI."""
         phases = np.arange(-self.ui / 2, 1.5 * self.ui + step / 2, step)
@@ -383,6 +388,8 @@ class Corner:
         budget = self.timing_budget()
         left, right = budget.margins()
         worst = self.pda()
+        own = self.pulse["own"].cursors(0.0, self.ui)[1]
+        static_step = self.hybrid["diff_high"] - self.hybrid["diff_low"]
         return {
             "margin_ui_left": left / self.ui,
             "margin_ui_right": right / self.ui,
@@ -397,9 +404,16 @@ class Corner:
             "pda_fext_mv": 1e3 * worst.fext,
             "pda_offset_mv": 1e3 * worst.offset,
             "pda_slice_mode_mv": 1e3 * worst.slice_mode,
+            "own_dc_error_mv": 1e3 * (float(np.sum(own)) - static_step),
             "delay_code": self.trained_delay(),
             "d_clk_ps": self.d_clk_ps(self.trained_delay()),
         }
+
+
+def compare_with_lane(corner, lane_eye, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0):
+    """The model's eye on the lane's own bits, and its error against the lane's eye (both in V)."""
+    model_eye = corner.eye_height(own, far, next1, next2, fext1, fext2, phase_ps, first_slicer).height
+    return model_eye, model_error_pct(model_eye, lane_eye)
 
 
 def model_error_pct(model_eye, lane_eye):

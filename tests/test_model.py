@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from duplex import bathtub, channel, eye, pulse
-from duplex.model import Corner, ParameterError, model_error_pct
+from duplex.model import Corner, ParameterError, compare_with_lane, model_error_pct
 from duplex.prbs import prbs7
 
 from test_channel import run_ngspice, terminated
@@ -75,8 +75,9 @@ def test_channel_pulse_from_s_matches_ngspice_transient(tmp_path):
     """The inverse FFT of the Python ladder's S against a transient of spice/channel.spice.
 
     A 1.2 V source behind 50 ohm sends a one-UI pulse with 100 ps edges, once at the far
-    end (b0) and once at a near-end neighbour (a1), every other port in 50 ohm. The near
-    pad (a0) must agree within 1 % of the far pulse's peak at every 5 ps.
+    end (b0) and once at a near-end neighbour (a1), every other port in 50 ohm. At every
+    5 ps the near pad (a0) must agree within 0.5 % of the far pulse's peak, and the
+    crosstalk within 2 % of its own peak.
     """
     dt, count, edge, launch = 5e-12, 1600, 100e-12, 200e-12
     ui = UI * 1e-12
@@ -100,9 +101,9 @@ def test_channel_pulse_from_s_matches_ngspice_transient(tmp_path):
     predicted = pulse.channel_pulses(1.2, ui, dt, count, edge, launch)
     peak = far.max()
     assert 0.40 < peak < 0.47
-    assert np.max(np.abs(far - predicted["far"])) < 0.01 * peak
-    assert np.max(np.abs(near - predicted["next1"])) < 0.01 * peak
-    assert np.max(np.abs(near)) > 0.01
+    assert np.max(np.abs(far - predicted["far"])) < 0.005 * peak
+    assert 0.01 < np.max(np.abs(near)) < 0.03
+    assert np.max(np.abs(near - predicted["next1"])) < 0.02 * np.max(np.abs(near))
 
     # the step level from S at DC, which places far_start
     assert pulse.step_level("far", 1.2) == pytest.approx(0.6 * 100 / 132, rel=1e-6)
@@ -207,6 +208,11 @@ def test_model_error_pct():
     for bad in ((0.3, 0.0), (0.3, -0.1), (math.nan, 0.4)):
         with pytest.raises(ValueError):
             model_error_pct(*bad)
+
+    far = bits(1016, 0x35)
+    quiet, low = np.full(far.size, 0.5), np.zeros(far.size)
+    model_eye, error = compare_with_lane(two_tap(0.1), 0.25, low, far, quiet, quiet, quiet, quiet)
+    assert model_eye == pytest.approx(0.3) and error == pytest.approx(20.0)
 
 
 # PEAK DISTORTION
@@ -520,5 +526,6 @@ def test_synthetic_corner_figures():
     corner = Corner.load(SYNTHETIC)
     figures = corner.summary()
     assert figures["margin_ui"] == pytest.approx(0.36, abs=0.02)
+    assert min(corner.margin_ui()) == pytest.approx(figures["margin_ui"])
     assert 300 < figures["pda_eye_mv"] < 420
     assert figures["delay_code"] == 20
