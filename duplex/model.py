@@ -283,21 +283,26 @@ class Corner:
         return int(np.argmin(np.abs(excess)))
 
     # EYES
-    def eye_height(self, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0):
+    def eye_height(self, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0, own_offset_ps=0.0):
         """Worst eye over the slicers by superposing the pulse responses on the given bits.
 
         Bits are 0 or 1, and 0.5 for a quiet driver. Far bit n is sampled at phase_ps
-        (default UI/2) after its boundary on the far grid, and own bit n starts at the
-        same instant, so own edges land on the sampling instants as in the lane.
-        Far bit n goes to slicer (first_slicer + n) mod 4. Returns an eye.Superposed.
+        (default UI/2) after its boundary on the far grid, and own bit n starts at that
+        instant, or own_offset_ps after it. The near-end neighbours' bit n starts with
+        own bit n and the far-end neighbours' with far bit n. Far bit n goes to slicer
+        (first_slicer + n) mod 4. Returns an eye.Superposed.
         """
         phase = self.ui / 2 if phase_ps is None else phase_ps
         sources = {"own": own, "far": far, "next1": next1, "next2": next2, "fext1": fext1, "fext2": fext2}
-        return eye.superpose(self.hybrid["diff_low"], self._cursors(phase), sources, first_slicer)
+        return eye.superpose(self.hybrid["diff_low"], self._cursors(phase, own_offset_ps), sources, first_slicer)
 
     def _cursors(self, phase, own_offset=0.0):
-        """Cursors of every source for a sampling instant phase after the far bit boundary."""
-        shift = phase - self.ui / 2 + own_offset
+        """Cursors of every source for a sampling instant phase after the far bit boundary.
+
+        An own edge placed own_offset after the instant is sampled own_offset before
+        the own bit boundary.
+        """
+        shift = phase - self.ui / 2 - own_offset
         out = {}
         for name, pulse in self.pulse.items():
             out[name] = pulse.cursors(phase if name in ("far", "fext1", "fext2") else shift, self.ui)
@@ -410,9 +415,12 @@ class Corner:
         }
 
 
-def compare_with_lane(corner, lane_eye, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0):
-    """The model's eye on the lane's own bits, and its error against the lane's eye (both in V)."""
-    model_eye = corner.eye_height(own, far, next1, next2, fext1, fext2, phase_ps, first_slicer).height
+def compare_with_lane(corner, lane_eye, own, far, next1, next2, fext1, fext2, **placement):
+    """The model's eye on the lane's own bits, and its error against the lane's eye (both in V).
+
+    placement takes eye_height's phase_ps, first_slicer and own_offset_ps.
+    """
+    model_eye = corner.eye_height(own, far, next1, next2, fext1, fext2, **placement).height
     return model_eye, model_error_pct(model_eye, lane_eye)
 
 

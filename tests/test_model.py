@@ -189,6 +189,21 @@ def test_superposition_sampling_phase():
     assert corner.eye_height(low, far, quiet, quiet, quiet, quiet, phase_ps=600.0).height == pytest.approx(0.2)
 
 
+def test_superposition_own_edges_off_the_instants():
+    # own pulse 0.02 in its first half UI and 0.01 in its second
+    data = params(pulse__far=steps(0.4), pulse__own=[0.02] * 40 + [0.01] * 40 + [0.0] * 320)
+    corner = Corner(data)
+    far, own = bits(1016, 0x35), bits(1016, 0x11)
+    quiet = np.full(far.size, 0.5)
+    assert corner.eye_height(own, far, quiet, quiet, quiet, quiet).height == pytest.approx(0.38)
+
+    # an own edge 200 ps after the instant leaves the previous bit's second half under it
+    late = corner.eye_height(own, far, quiet, quiet, quiet, quiet, own_offset_ps=200.0)
+    assert late.height == pytest.approx(0.39)
+    early = corner.eye_height(own, far, quiet, quiet, quiet, quiet, own_offset_ps=-200.0)
+    assert early.height == pytest.approx(0.38)
+
+
 def test_superposition_rejects_bad_streams():
     corner = two_tap(0.1)
     far = bits(64, 0x35)
