@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -51,3 +52,61 @@ def test_broken_copy_is_refused(tmp_path):
         copies.append(target)
     assert elaborate(copies).returncode != 0
     assert compile_icarus(copies, tmp_path / "broken.vvp").returncode != 0
+
+
+# PAIR OF ENDS IN ICARUS
+# tests/cases/phy_ctrl_pair_tb.sv joins two ends through a bit-level stand-in
+# for the lane: deterministic slicers, a ZQ comparator at a fixed code and an
+# edge slicer that turns late at a fixed delay code.
+PAIR_TB = ROOT / "tests" / "cases" / "phy_ctrl_pair_tb.sv"
+RESULT = re.compile(r"^RESULT status_a=(\d+) status_b=(\d+) cycles=(\d+)$", re.M)
+DONE = re.compile(r"^DONE failures=(\d+)$", re.M)
+
+
+@pytest.fixture(scope="module")
+def pair_sim(tmp_path_factory):
+    output = tmp_path_factory.mktemp("pair") / "pair.vvp"
+    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "phy_ctrl_pair_tb",
+               "-o", str(output), str(PAIR_TB)] + [str(f) for f in RTL]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return output
+
+
+def run_pair(simulation, *plusargs):
+    result = subprocess.run([tool("vvp"), "-n", str(simulation), *plusargs],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = RESULT.search(result.stdout)
+    done = DONE.search(result.stdout)
+    assert found and done, "the pair bench printed no result:\n" + result.stdout
+    assert "FAIL" not in result.stdout, result.stdout
+    assert int(done.group(1)) == 0, result.stdout
+    return int(found.group(1)), int(found.group(2)), int(found.group(3))
+
+
+@pytest.mark.parametrize("plusargs", [(), ("+skew=8",), ("+rotation=0",), ("+rotation=15", "+skew=3"),
+                                      ("+rotation=9",)])
+def test_pair_trains(pair_sim, plusargs):
+    status_a, status_b, cycles = run_pair(pair_sim, *plusargs)
+    assert (status_a, status_b) == (1, 1)
+    assert 1140 <= cycles <= 1160
+
+
+@pytest.mark.parametrize("target", [99, 0])
+def test_pair_zq_end_stop_fails_in_its_slot(pair_sim, target):
+    status_a, status_b, cycles = run_pair(pair_sim, f"+zq={target}")
+    assert status_a == 2
+    assert 32 <= cycles < 192
+
+
+def test_pair_far_end_absent(pair_sim):
+    status_a, _, cycles = run_pair(pair_sim, "+absent")
+    assert status_a == 7
+    assert 192 <= cycles < 496
+
+
+def test_pair_no_edges(pair_sim):
+    status_a, _, cycles = run_pair(pair_sim, "+stuck")
+    assert status_a == 8
+    assert 800 <= cycles < 976

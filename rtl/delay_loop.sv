@@ -1,0 +1,138 @@
+// Delay code search on the edge slicer's votes, then tracking during traffic and idle.
+module delay_loop (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       abort,
+    input  logic       track,
+    input  logic [3:0] votes,        // four edge samples a word, oldest in bit 0
+    output logic [5:0] dly_code,
+    output logic       polarity,     // edge_q level that means early
+    output logic       locked,
+    output logic       finish,
+    output logic       pass,
+    output logic       reason        // 0 no edge seen, 1 check failed
+);
+
+    localparam logic [3:0] STEP_LAST  = 4'd15;
+    localparam logic [5:0] HALF_VOTES = 6'd28;    // 14 words counted a step
+    localparam logic [3:0] STEP_LOW   = 4'd7;     // final code minus one
+    localparam logic [3:0] STEP_HIGH  = 4'd8;     // final code plus one
+    localparam logic signed [7:0] TRACK_LIMIT = 8'sd64;
+
+    logic       busy;
+    logic [3:0] step;            // 0 polarity at code 0, 1 to 6 SAR bits, 7 and 8 check
+    logic [3:0] cycle;
+    logic [5:0] ones;
+    logic [5:0] early;
+    logic [5:0] result;
+    logic       seen_high;
+    logic       seen_low;
+    logic       low_ok;
+    logic [2:0] ones_word;
+    logic [2:0] late_word;
+    logic signed [7:0] net;
+
+    assign ones_word = 3'(votes[0]) + 3'(votes[1]) + 3'(votes[2]) + 3'(votes[3]);
+    assign late_word = polarity ? 3'd4 - ones_word : ones_word;
+    assign early     = polarity ? ones : 6'd56 - ones;
+
+    // SEARCH
+    // Votes are counted in cycles 2 to 15 of a step, which leaves the line's
+    // slew-limited bank switches two words to settle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy      <= 1'b0;
+            step      <= 4'd0;
+            cycle     <= 4'd0;
+            ones      <= 6'd0;
+            result    <= 6'd0;
+            seen_high <= 1'b0;
+            seen_low  <= 1'b0;
+            low_ok    <= 1'b0;
+            polarity  <= 1'b0;
+            locked    <= 1'b0;
+            finish    <= 1'b0;
+            pass      <= 1'b0;
+            reason    <= 1'b0;
+            dly_code  <= 6'd0;
+            net       <= 8'sd0;
+        end else begin
+            finish <= 1'b0;
+            if (start) begin
+                busy      <= 1'b1;
+                locked    <= 1'b0;
+                pass      <= 1'b0;
+                step      <= 4'd0;
+                cycle     <= 4'd0;
+                ones      <= 6'd0;
+                result    <= 6'd0;
+                seen_high <= 1'b0;
+                seen_low  <= 1'b0;
+                dly_code  <= 6'd0;
+                net       <= 8'sd0;
+            end else if (busy && abort) begin
+                busy <= 1'b0;
+            end else if (busy) begin
+                cycle <= cycle + 4'd1;
+                if (cycle >= 4'd2) begin
+                    ones      <= ones + 6'(ones_word);
+                    seen_high <= seen_high || ones_word != 3'd0;
+                    seen_low  <= seen_low || ones_word != 3'd4;
+                end
+
+                if (cycle == STEP_LAST) begin
+                    ones <= 6'd0;
+                    step <= step + 4'd1;
+                    case (step)
+                        4'd0: begin
+                            polarity <= ones > HALF_VOTES;
+                            dly_code <= 6'd32;
+                        end
+                        4'd1, 4'd2, 4'd3, 4'd4, 4'd5: begin
+                            result   <= (early > HALF_VOTES) ? dly_code : result;
+                            dly_code <= ((early > HALF_VOTES) ? dly_code : result) | (6'd16 >> (step - 4'd1));
+                        end
+                        4'd6: begin
+                            result   <= (early > HALF_VOTES) ? dly_code : result;
+                            dly_code <= ((early > HALF_VOTES) ? dly_code : result) - {5'd0, ((early > HALF_VOTES) ? dly_code : result) != 6'd0};
+                        end
+                        STEP_LOW: begin
+                            low_ok   <= early > HALF_VOTES;
+                            dly_code <= (result == 6'd63) ? result : result + 6'd1;
+                        end
+                        default: begin
+                            dly_code <= result;
+                            busy     <= 1'b0;
+                            finish   <= 1'b1;
+                            if (!(seen_high && seen_low)) begin
+                                pass   <= 1'b0;
+                                reason <= 1'b0;
+                            end else if (!low_ok || early >= HALF_VOTES
+                                         || result == 6'd0 || result == 6'd63) begin
+                                pass   <= 1'b0;
+                                reason <= 1'b1;
+                            end else begin
+                                pass   <= 1'b1;
+                                locked <= 1'b1;
+                            end
+                        end
+                    endcase
+                end
+            end else if (track && locked) begin
+                // TRACKING
+                // Late votes shorten the delay, early votes lengthen it.
+                if (net + 8'sd2 * $signed({5'd0, late_word}) - 8'sd4 >= TRACK_LIMIT) begin
+                    net      <= 8'sd0;
+                    dly_code <= (dly_code == 6'd0) ? dly_code : dly_code - 6'd1;
+                end else if (net + 8'sd2 * $signed({5'd0, late_word}) - 8'sd4 <= -TRACK_LIMIT) begin
+                    net      <= 8'sd0;
+                    dly_code <= (dly_code == 6'd63) ? dly_code : dly_code + 6'd1;
+                end else begin
+                    net <= net + 8'sd2 * $signed({5'd0, late_word}) - 8'sd4;
+                end
+            end
+        end
+    end
+
+endmodule

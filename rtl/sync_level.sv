@@ -1,0 +1,24 @@
+// Two-flop synchroniser for levels that change far less often than the clock.
+module sync_level #(
+    parameter int             WIDTH = 1,
+    parameter logic [WIDTH-1:0] RESET = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= RESET;
+            q    <= RESET;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+    end
+
+endmodule
