@@ -145,11 +145,14 @@ class Corner:
             raise ParameterError("timing.pipeline_qclk: expected a whole number of cycles")
 
         # own and near-end neighbours on the own grid, far and far-end neighbours on the far grid
+        # The neighbours' sources sit at their own ports, so their records start on their bit
+        # boundary unless the file gives next_start_ps.
         pulse = p["pulse"]
         dt = pulse["dt_ps"]
-        grid = {"own": "own_start_ps", "next1": "own_start_ps", "next2": "own_start_ps",
-                "far": "far_start_ps", "fext1": "far_start_ps", "fext2": "far_start_ps"}
-        self.pulse = {name: Pulse(pulse[name], dt, pulse[start]) for name, start in grid.items()}
+        next_start = _number(data["pulse"].get("next_start_ps", 0.0), "pulse.next_start_ps")
+        starts = {"own": pulse["own_start_ps"], "next1": next_start, "next2": next_start,
+                  "far": pulse["far_start_ps"], "fext1": pulse["far_start_ps"], "fext2": pulse["far_start_ps"]}
+        self.pulse = {name: Pulse(pulse[name], dt, start) for name, start in starts.items()}
 
         self._offsets = {}
 

@@ -204,6 +204,21 @@ def test_superposition_own_edges_off_the_instants():
     assert early.height == pytest.approx(0.38)
 
 
+def test_near_end_neighbours_start_on_their_own_boundary():
+    record = [0.02] * 40 + [0.01] * 40 + [0.0] * 320
+    far, near = bits(1016, 0x35), bits(1016, 0x4C)
+    quiet, low = np.full(far.size, 0.5), np.zeros(far.size)
+    for start, closure in ((None, 0.02), (400.0, 0.01)):
+        data = params(pulse__far=steps(0.4), pulse__next2=record, pulse__own_start_ps=400.0)
+        if start is not None:
+            data["pulse"]["next_start_ps"] = start
+        corner = Corner(data)
+        assert corner.eye_height(low, far, quiet, near, quiet, quiet).height == pytest.approx(0.4 - closure)
+    data["pulse"]["next_start_ps"] = "late"
+    with pytest.raises(ParameterError):
+        Corner(data)
+
+
 def test_superposition_rejects_bad_streams():
     corner = two_tap(0.1)
     far = bits(64, 0x35)

@@ -76,6 +76,7 @@ def main():
             **{name: list(responses[name]) for name in ("far", "next1", "next2", "fext1", "fext2")},
             "own_start_ps": own_start * 1e12,
             "far_start_ps": far_start * 1e12,
+            "next_start_ps": (LAUNCH + EDGE / 2) * 1e12,
         },
         "hybrid": {
             "diff_high": diff_high, "diff_low": diff_low,
