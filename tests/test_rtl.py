@@ -110,3 +110,23 @@ def test_pair_no_edges(pair_sim):
     status_a, _, cycles = run_pair(pair_sim, "+stuck")
     assert status_a == 8
     assert 800 <= cycles < 976
+
+
+def test_trim_fault_is_caught(tmp_path):
+    patch = ROOT / "tests" / "faults" / "trim_sar_wrong_way.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    for source in RTL:
+        (copy / "rtl" / source.name).write_text(source.read_text())
+    applied = subprocess.run([tool("patch"), "-p1", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    output = tmp_path / "pair.vvp"
+    command = [tool("iverilog"), "-g2012", "-Wno-timescale", "-s", "phy_ctrl_pair_tb", "-o", str(output),
+               str(PAIR_TB)] + sorted(str(f) for f in (copy / "rtl").glob("*.sv"))
+    built = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    assert built.returncode == 0, built.stdout + built.stderr
+    status_a, _, cycles = run_pair(output)
+    assert status_a == 5
+    assert 192 <= cycles < 496
