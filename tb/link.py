@@ -1,4 +1,5 @@
 import math
+import re
 from collections import deque
 from dataclasses import dataclass, field
 
@@ -11,6 +12,7 @@ QCLK_NS = 3.2
 WCLK_NS = 12.8
 FLIGHT_PS = 156.0
 ZQ_LEGS = {0: "p", 1: "n", 2: "t"}
+BINARY = re.compile("[01]+")
 OUTPUTS = ("prdata", "pready", "pslverr", "rx_data", "link_up", "status", "ser_d", "drv_quiet",
            "zqp", "zqn", "zqt", "zq_en", "zq_sel", "dly_code", "trim_n", "trim_p")
 
@@ -51,9 +53,10 @@ def rotate(previous, current, shift):
     return joined[:, 4 - shift:8 - shift]
 
 
-def known(value):
-    """An unknown code reads as 0, which the comparator and slicers then answer as for code 0."""
-    return int(value) if value.is_resolvable else 0
+def read(handle):
+    """The port's value, or None when any bit is X or Z."""
+    text = str(handle.value)
+    return int(text, 2) if BINARY.fullmatch(text) else None
 
 
 def codes_of(value, wires):
@@ -110,6 +113,8 @@ class End:
         self.data_rng = None
         self.reset_cycles = None
         self.reset_seen = False
+        self.code_key = None
+        self.codes = None
         self.idle = False
 
     def __getattr__(self, port):
@@ -144,6 +149,7 @@ class Link:
     # START
     async def start(self, soon):
         for end in self.ends.values():
+            end.rst_n.value = 0
             end.far_clock.value = int(end.conditions.far_present)
             end.rx_delay_ps.value = round(FLIGHT_PS + self.corner.d_clk_ps(0, 0.0))
         for end in sorted(self.ends.values(), key=lambda end: end.conditions.phase_ns):
@@ -165,12 +171,11 @@ class Link:
     async def _transmit(self, end):
         while True:
             await FallingEdge(end.tx_qclk)
-            serial = end.ser_d.value
-            quiet = end.drv_quiet.value
-            if not (serial.is_resolvable and quiet.is_resolvable):
+            serial, quiet = read(end.ser_d), read(end.drv_quiet)
+            if serial is None or quiet is None:
                 end.history.append((np.zeros((self.wires, 4), np.uint8), True))
             else:
-                end.history.append((unpack(int(serial), self.wires), bool(quiet)))
+                end.history.append((unpack(serial, self.wires), bool(quiet)))
             end.quarters += 1
 
     # RECEIVE SIDE
@@ -208,6 +213,15 @@ class Link:
             probability = self._late_cache[key] = self.corner.edge_late_probability(delay_code, key[1])
         return probability
 
+    def _codes(self, end):
+        """Trims and delay code in force; an unknown code reads as 0."""
+        key = (str(end.trim_n.value), str(end.trim_p.value), str(end.dly_code.value))
+        if key != end.code_key:
+            values = [int(text, 2) if BINARY.fullmatch(text) else 0 for text in key]
+            end.code_key = key
+            end.codes = (codes_of(values[0], self.wires), codes_of(values[1], self.wires), values[2])
+        return end.codes
+
     def _far_bits(self, end):
         """The far quarter word due at this end's next rx_qclk edge, and which of its bits were quiet."""
         far = self.far(end)
@@ -231,9 +245,7 @@ class Link:
             else:
                 own_bits, own_quiet = np.zeros((self.wires, 4), np.uint8), True
 
-            codes_n = codes_of(known(end.trim_n.value), self.wires)
-            codes_p = codes_of(known(end.trim_p.value), self.wires)
-            delay_code = known(end.dly_code.value)
+            codes_n, codes_p, delay_code = self._codes(end)
             draws = self.rng.random((self.wires, 4))
 
             # far data through the eye at this end's codes
@@ -268,7 +280,7 @@ class Link:
             # reset, asserted and released on falling edges
             if end.reset_cycles is not None:
                 if end.reset_cycles > 0:
-                    if end.rst_n.value == 0:
+                    if read(end.rst_n) == 0:
                         end.reset_seen = True
                     end.rst_n.value = 0
                     end.cycle = None
@@ -286,18 +298,18 @@ class Link:
 
             # comparator, one cycle behind the code it saw
             end.zq_strong.value = decision
-            enable, select = end.zq_en.value, end.zq_sel.value
+            enable, select = read(end.zq_en), read(end.zq_sel)
             decision = 0
-            if enable.is_resolvable and select.is_resolvable and int(enable) and int(select) in ZQ_LEGS:
-                leg = ZQ_LEGS[int(select)]
-                code = getattr(end, f"zq{leg}").value
-                if code.is_resolvable:
-                    decision = int(self.corner.zq_strong(leg, int(code), conditions.r_ext, conditions.iref))
+            if enable and select in ZQ_LEGS:
+                leg = ZQ_LEGS[select]
+                code = read(getattr(end, f"zq{leg}"))
+                if code is not None:
+                    decision = int(self.corner.zq_strong(leg, code, conditions.r_ext, conditions.iref))
 
             # receive clock after flight and D_clk at this end's code
-            code = end.dly_code.value
-            if code.is_resolvable and (int(code) != delay_code or self.drift != drift):
-                delay_code, drift = int(code), self.drift
+            code = read(end.dly_code)
+            if code is not None and (code != delay_code or self.drift != drift):
+                delay_code, drift = code, self.drift
                 end.rx_delay_ps.value = round(FLIGHT_PS + self.corner.d_clk_ps(delay_code, drift))
 
             # core data, one random word a wire a cycle, or zero while idle
@@ -310,15 +322,14 @@ class Link:
 
     def _check_known(self, end):
         for port in OUTPUTS:
-            if not getattr(end, port).value.is_resolvable:
+            if read(getattr(end, port)) is None:
                 end.unknown.add(port)
 
     def _monitor(self, end):
         trace = end.trace
         values = {}
         for port in ("status", "link_up", "drv_quiet", "zqp", "zqn", "zqt", "dly_code", "trim_n", "trim_p"):
-            value = getattr(end, port).value
-            values[port] = int(value) if value.is_resolvable else None
+            values[port] = read(getattr(end, port))
         if values["status"] is None or values["link_up"] is None or values["drv_quiet"] is None:
             return
         status = values["status"]
@@ -350,9 +361,8 @@ class Link:
         far = self.far(end)
         while True:
             await FallingEdge(end.rx_wclk)
-            value = end.rx_data.value
-            if end.trace.link_up_cycle is not None and value.is_resolvable:
-                word = int(value)
+            word = read(end.rx_data)
+            if end.trace.link_up_cycle is not None and word is not None:
                 words = [(word >> (16 * wire)) & 0xFFFF for wire in range(self.wires)]
                 end.trace.received.append((far.words, words))
 

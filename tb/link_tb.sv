@@ -8,7 +8,7 @@ module link_tb #(
   // END A
   logic                 a_tx_wclk = 1'b0;
   logic                 a_tx_qclk = 1'b0;
-  logic                 a_rst_n = 1'b0;
+  logic                 a_rst_n;  // asserted by the bench, so its falling edge resets every domain
   logic                 a_psel = 1'b0;
   logic                 a_penable = 1'b0;
   logic                 a_pwrite = 1'b0;
@@ -37,7 +37,7 @@ module link_tb #(
   // END B
   logic                 b_tx_wclk = 1'b0;
   logic                 b_tx_qclk = 1'b0;
-  logic                 b_rst_n = 1'b0;
+  logic                 b_rst_n;
   logic                 b_psel = 1'b0;
   logic                 b_penable = 1'b0;
   logic                 b_pwrite = 1'b0;

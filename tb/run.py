@@ -28,7 +28,7 @@ CASES = (
      ("far_absent_a", SMALL_WIRES), ("far_absent_b", SMALL_WIRES),
      ("reset_skew_a_first", SMALL_WIRES), ("reset_skew_b_first", SMALL_WIRES),
      ("drift_traffic", SMALL_WIRES), ("drift_idle", SMALL_WIRES),
-     ]
+     ("registers", SMALL_WIRES)]
     + [(f"rotation_{rotation}", SMALL_WIRES) for rotation in range(1, 16)]
 )
 
@@ -94,6 +94,8 @@ def summary(result):
     figures = result["figures"]
     parts = [f"{key} {value}" for key, value in figures.items()
              if not isinstance(value, (dict, list)) and not key.startswith("codes")]
+    parts += [f"end {key[-1]} status {value['status']} at cycle {value['cycle']}"
+              for key, value in figures.items() if key.startswith("flag_")]
     return ", ".join(parts)
 
 

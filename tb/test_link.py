@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from tb.link import GUARD, TRAINING_CYCLES, Conditions, Link, slot_bounds
+from tb.link import GUARD, TRAINING_CYCLES, Conditions, Link, read, slot_bounds
 from tb.corners import corner_file, load_corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -294,6 +294,142 @@ async def drift_traffic(dut):
 @cocotb.test()
 async def drift_idle(dut):
     await drift_case(dut, True, 42)
+
+
+# REGISTERS
+ADDRESS_ID = 0x000
+ADDRESS_STATUS = 0x004
+ADDRESS_CONTROL = 0x008
+ADDRESS_ZQ = 0x00C
+ADDRESS_DELAY = 0x010
+ADDRESS_TRIM = 0x100  # trim_n then trim_p, 8 bytes a wire
+TRACK_ENABLE, ZQ_OVERRIDE, TRIM_OVERRIDE, DELAY_OVERRIDE = 0x01, 0x04, 0x08, 0x10
+
+
+class Apb:
+    """APB requester on the end's word clock: drives on falling edges, samples on rising edges."""
+
+    def __init__(self, end):
+        self.end = end
+
+    async def transfer(self, address, write=False, data=0):
+        end = self.end
+        await FallingEdge(end.tx_wclk)
+        end.psel.value, end.penable.value, end.pwrite.value = 1, 0, int(write)
+        end.paddr.value, end.pwdata.value = address, data
+        await FallingEdge(end.tx_wclk)
+        end.penable.value = 1
+        for _ in range(16):
+            await RisingEdge(end.tx_wclk)
+            if read(end.pready):
+                break
+        else:
+            raise AssertionError(f"end {end.name}: pready stayed low at {address:#05x}")
+        value, error = read(end.prdata), read(end.pslverr)
+        await FallingEdge(end.tx_wclk)
+        end.psel.value, end.penable.value, end.pwrite.value = 0, 0, 0
+        if value is None or error is None:
+            raise AssertionError(f"end {end.name}: unknown prdata or pslverr at {address:#05x}")
+        return value, error
+
+    async def read(self, address):
+        value, error = await self.transfer(address)
+        return value, error
+
+    async def write(self, address, data):
+        return (await self.transfer(address, True, data))[1]
+
+
+def trims_word(codes):
+    return sum(code << (8 * slicer) for slicer, code in enumerate(codes))
+
+
+def port_trims(end, pair, wire):
+    return [(int(getattr(end, pair).value) >> (24 * wire + 6 * slicer)) & 0x3F for slicer in range(4)]
+
+
+async def check_readback(link, record, name):
+    end = link.ends[name]
+    apb = Apb(end)
+    identity, _ = await apb.read(ADDRESS_ID)
+    record.check(identity & 0xFF == link.wires, f"end {name}: ID reads {identity:#x}, WIRES is {link.wires}")
+    status, _ = await apb.read(ADDRESS_STATUS)
+    record.check(status & 0x1F == 0x11, f"end {name}: STATUS reads {status:#x} with the link up")
+    zq, _ = await apb.read(ADDRESS_ZQ)
+    ports = [int(end.zqp.value), int(end.zqn.value), int(end.zqt.value)]
+    record.check([zq & 0x1F, (zq >> 8) & 0x1F, (zq >> 16) & 0x1F] == ports, f"end {name}: ZQ reads {zq:#x}, ports {ports}")
+    delay, _ = await apb.read(ADDRESS_DELAY)
+    record.check(delay & 0x3F == int(end.dly_code.value), f"end {name}: DELAY reads {delay:#x}, port {int(end.dly_code.value)}")
+    for wire in range(link.wires):
+        for offset, pair in ((0, "trim_n"), (4, "trim_p")):
+            value, _ = await apb.read(ADDRESS_TRIM + 8 * wire + offset)
+            expected = port_trims(end, pair, wire)
+            record.check(value == trims_word(expected), f"end {name}: {pair} of wire {wire} reads {value:#x}, ports {expected}")
+
+
+@cocotb.test()
+async def registers(dut):
+    record = Record()
+    corner = load_corner(corner_file("tt"))
+    link = await bring_up(dut, corner, 71, record, Conditions(), Conditions(phase_ns=0.4))
+    end_a, end_b = link.ends["a"], link.ends["b"]
+    apb_a, apb_b = Apb(end_a), Apb(end_b)
+
+    # ZQ forced on end A before its slot, once the reset has been released
+    while end_a.cycle is None or end_a.cycle < RESET_SYNC_CYCLES:
+        await FallingEdge(end_a.tx_wclk)
+    forced_zq = (14, 13, 12)
+    await apb_a.write(ADDRESS_ZQ, forced_zq[0] | forced_zq[1] << 8 | forced_zq[2] << 16)
+    await apb_a.write(ADDRESS_CONTROL, TRACK_ENABLE | ZQ_OVERRIDE)
+    record.check(end_a.cycle is not None and end_a.cycle < slot_bounds("zq")[0],
+                 f"end A override written at cycle {end_a.cycle}, after the ZQ slot began")
+    await until_trained(link)
+    check_trained(link, record)
+    zq_seen = {(entry[4], entry[5], entry[6]) for entry in end_a.trace.cycles if entry[0] >= slot_bounds("zq")[0]}
+    record.check(zq_seen == {forced_zq}, f"end A drove ZQ codes {sorted(zq_seen)} under the override")
+
+    # read-back of every code
+    await check_readback(link, record, "a")
+    await check_readback(link, record, "b")
+
+    # delay override on end B
+    trained_delay = int(end_b.dly_code.value)
+    forced_delay = trained_delay + 2 if trained_delay < 60 else trained_delay - 2
+    await apb_b.write(ADDRESS_DELAY, forced_delay)
+    await apb_b.write(ADDRESS_CONTROL, TRACK_ENABLE | DELAY_OVERRIDE)
+    await link.wait_cycles(end_b, 4)
+    record.check(int(end_b.dly_code.value) == forced_delay, f"end B dly_code {int(end_b.dly_code.value)} under an override to {forced_delay}")
+    delay, _ = await apb_b.read(ADDRESS_DELAY)
+    record.check(delay & 0x3F == forced_delay, f"end B DELAY reads {delay:#x} under an override to {forced_delay}")
+
+    # trim override on end A, wire 1 and the rest at their forced reset value
+    trained_n = port_trims(end_a, "trim_n", 1)
+    trained_p = port_trims(end_a, "trim_p", 1)
+    forced_n, forced_p = [3, 17, 40, 62], [60, 33, 9, 1]
+    await apb_a.write(ADDRESS_TRIM + 8, trims_word(forced_n))
+    await apb_a.write(ADDRESS_TRIM + 12, trims_word(forced_p))
+    await apb_a.write(ADDRESS_CONTROL, TRACK_ENABLE | ZQ_OVERRIDE | TRIM_OVERRIDE)
+    await link.wait_cycles(end_a, 4)
+    record.check(port_trims(end_a, "trim_n", 1) == forced_n and port_trims(end_a, "trim_p", 1) == forced_p,
+                 f"end A wire 1 trims {port_trims(end_a, 'trim_n', 1)} / {port_trims(end_a, 'trim_p', 1)} under an override")
+    value, _ = await apb_a.read(ADDRESS_TRIM + 8)
+    record.check(value == trims_word(forced_n), f"end A trim_n of wire 1 reads {value:#x} under an override")
+
+    # release
+    await apb_a.write(ADDRESS_CONTROL, TRACK_ENABLE)
+    await apb_b.write(ADDRESS_CONTROL, TRACK_ENABLE)
+    await link.wait_cycles(end_a, 4)
+    record.check(port_trims(end_a, "trim_n", 1) == trained_n and port_trims(end_a, "trim_p", 1) == trained_p,
+                 "end A wire 1 trims did not return to their trained values")
+    record.check(abs(int(end_b.dly_code.value) - trained_delay) <= 1,
+                 f"end B dly_code {int(end_b.dly_code.value)} after the override, trained {trained_delay}")
+
+    # unmapped address
+    _, error = await apb_a.read(0xFFC)
+    record.check(error == 1, "end A gave no pslverr at an unmapped address")
+    await check_traffic(link, record, words=48)
+    check_known(link, record)
+    record.finish()
 
 
 # RESET TEST
