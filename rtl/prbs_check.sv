@@ -15,6 +15,7 @@ module prbs_check #(
 );
 
     localparam logic [3:0] CONFIRM_WORDS = 4'd8;
+    localparam logic [4:0] RESYNC_ERRORS = 5'd4;   // more wrong bits in one word reseed the wire
 
     logic                busy;
     logic [3:0]          checked;
@@ -90,7 +91,11 @@ module prbs_check #(
                     for (int w = 0; w < WIRES; w++)
                         state[7*w +: 7] <= seed_from(aligned[16*w +: 16]);
                 end else begin
-                    state <= state_next;
+                    // A wire that has lost the sequence (far end restarted or a
+                    // slip) reseeds at once rather than counting every word wrong.
+                    for (int w = 0; w < WIRES; w++)
+                        state[7*w +: 7] <= (wrong[w] > RESYNC_ERRORS) ? seed_from(aligned[16*w +: 16])
+                                                                      : state_next[7*w +: 7];
                     for (int w = 0; w < WIRES; w++)
                         errors[16*w +: 16] <= (errors[16*w +: 16] > 16'hFFFF - 16'(wrong[w]))
                                             ? 16'hFFFF : errors[16*w +: 16] + 16'(wrong[w]);

@@ -100,6 +100,12 @@ def test_pair_zq_end_stop_fails_in_its_slot(pair_sim, target):
     assert 32 <= cycles < 192
 
 
+@pytest.mark.parametrize("plusargs", [("+forced",), ("+drift",), ("+prbs",)])
+def test_pair_registers_tracking_and_counters(pair_sim, plusargs):
+    status_a, status_b, _ = run_pair(pair_sim, *plusargs)
+    assert (status_a, status_b) == (1, 1)
+
+
 def test_pair_far_end_absent(pair_sim):
     status_a, _, cycles = run_pair(pair_sim, "+absent")
     assert status_a == 7

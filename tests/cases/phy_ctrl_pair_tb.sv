@@ -10,6 +10,11 @@ module phy_ctrl_pair_tb;
     int    zq_target;            // code at which zq_strong turns high, 99 for an open resistor
     bit    b_absent;             // B sends no clock and no data
     bit    edges_stuck;          // A's edge slicer never changes
+    bit    drift;                // A's edge slicer turns late at a growing code after link up
+    bit    forced;               // A's ZQ and trims are overridden before training
+    bit    prbs;                 // both ends send and count PRBS7 after link up
+    bit    corrupt = 0;          // flips one bit a word on wire 2 towards A
+    int    lock_a = 21;
     int    max_cycles;
 
     // CLOCKS
@@ -49,7 +54,7 @@ module phy_ctrl_pair_tb;
     logic                edge_a = 0, edge_b = 0;
     logic [31:0]         prdata_a, prdata_b;
     logic                pready_a, pready_b, pslverr_a, pslverr_b;
-    logic                psel = 0, penable = 0, pwrite = 0;
+    logic                psel = 0, psel_b = 0, penable = 0, pwrite = 0;
     logic [11:0]         paddr = 0;
     logic [31:0]         pwdata = 0;
 
@@ -65,7 +70,7 @@ module phy_ctrl_pair_tb;
 
     phy_ctrl #(.WIRES(WIRES)) end_b (
         .tx_wclk(wclk_b), .tx_qclk(qclk_b), .rst_n(rst_b_n), .end_a(1'b0),
-        .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(12'd0), .pwdata(32'd0),
+        .psel(psel_b), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata_b), .pready(pready_b), .pslverr(pslverr_b),
         .tx_data(tx_data_b), .rx_data(rx_data_b), .link_up(link_b), .status(status_b),
         .ser_d(ser_b), .drv_quiet(quiet_b), .zqp(zqp_b), .zqn(zqn_b), .zqt(zqt_b),
@@ -123,14 +128,14 @@ module phy_ctrl_pair_tb;
     always @(posedge qclk_b) begin
         for (int w = 0; w < WIRES; w++)
             for (int k = 0; k < 4; k++)
-                des_a[4*w+k] <= decide(quiet_history_b[2], stream_b[w][4 + 3 - k],
+                des_a[4*w+k] <= (corrupt && w == 2 && k == 1 && divider_b == 2'd0) ^ decide(quiet_history_b[2], stream_b[w][4 + 3 - k],
                                        quiet_a, ser_a[4*w+k], trim_n_a[24*w+6*k +: 6], trim_p_a[24*w+6*k +: 6],
                                        0, 4 * w + k, noise[k]);
     end
 
     // EDGE SLICERS
     // High means early, up to the lock code of each end.
-    always @(posedge qclk_b) edge_a <= edges_stuck ? 1'b1 : (dly_a < 6'd21);
+    always @(posedge qclk_b) edge_a <= edges_stuck ? 1'b1 : (dly_a < lock_a);
     always @(posedge qclk_a) edge_b <= dly_b < 6'd40;
 
     // CORE DATA
@@ -149,13 +154,13 @@ module phy_ctrl_pair_tb;
         psel = 0; penable = 0;
     endtask
 
-    task automatic apb_write(input logic [11:0] address, input logic [31:0] data);
+    task automatic apb_write(input logic [11:0] address, input logic [31:0] data, input bit to_b = 0);
         @(negedge wclk_a);
-        psel = 1; paddr = address; pwrite = 1; pwdata = data;
+        psel = !to_b; psel_b = to_b; paddr = address; pwrite = 1; pwdata = data;
         @(negedge wclk_a);
         penable = 1;
         @(negedge wclk_a);
-        psel = 0; penable = 0; pwrite = 0;
+        psel = 0; psel_b = 0; penable = 0; pwrite = 0;
     endtask
 
     // CHECKS
@@ -194,6 +199,9 @@ module phy_ctrl_pair_tb;
         if (!$value$plusargs("zq=%d", zq_target))           zq_target = 14;
         if (!$value$plusargs("cycles=%d", max_cycles))      max_cycles = 1400;
         b_absent    = $test$plusargs("absent");
+        drift       = $test$plusargs("drift");
+        forced      = $test$plusargs("forced");
+        prbs        = $test$plusargs("prbs");
         edges_stuck = $test$plusargs("stuck");
         clocks_b_on = !b_absent;
         for (int w = 0; w < WIRES; w++) begin
@@ -213,6 +221,11 @@ module phy_ctrl_pair_tb;
         rst_b_n = 1;
         repeat (4) @(posedge wclk_a);
         expect_known("after reset");
+        if (forced) begin
+            apb_write(12'h00C, 32'h0009_0807);
+            apb_write(12'h10C, 32'h0506_0708);
+            apb_write(12'h008, 32'h0000_000D);
+        end
 
         cycles = 0;
         while (cycles < max_cycles && !(link_a && link_b) && !(status_a > 1 || status_b > 1)) begin
@@ -244,6 +257,72 @@ module phy_ctrl_pair_tb;
             $display("A rotations %h", value);
             apb_read(12'h7F0, value, error);
             expect_equal("pslverr on an unmapped address", error, 1);
+            apb_read(12'h102, value, error);
+            expect_equal("pslverr on an unaligned address", error, 1);
+            apb_read(12'h000, value, error);
+            expect_equal("no pslverr on ID", error, 0);
+            expect_equal("ID", value, 32'h108);
+        end
+        if (link_a && link_b && forced) begin
+            expect_equal("forced zqp", zqp_a, 7);
+            expect_equal("forced zqn", zqn_a, 8);
+            expect_equal("forced zqt", zqt_a, 9);
+            expect_equal("forced trim_p wire 1 slicer 0", trim_p_a[24 +: 6], 8);
+            expect_equal("forced trim_p wire 1 slicer 3", trim_p_a[24 + 18 +: 6], 5);
+            expect_equal("trim_n wire 1 not forced by a trim_p write", trim_n_a[24 +: 6], 32);
+            apb_read(12'h10C, value, error);
+            expect_equal("forced trims read back", value, 32'h0506_0708);
+            apb_write(12'h008, 32'h0000_0001);
+            repeat (20) @(posedge wclk_a);
+            apb_read(12'h10C, value, error);
+            expect_equal("trained trim_p wire 1 read back", value[5:0], trim_p_a[24 +: 6]);
+            expect_equal("skipped trim_p wire 1 slicer 0 at its reset code", trim_p_a[24 +: 6], 32);
+        end
+        if (link_a && link_b && drift) begin
+            // The lock point moves up by 6 codes, one code every 200 words.
+            for (int step = 0; step < 6; step++) begin
+                lock_a++;
+                repeat (200) @(posedge wclk_a);
+            end
+            repeat (100) @(posedge wclk_a);
+            $display("A dly after drift %0d", dly_a);
+            if (dly_a < lock_a - 1 || dly_a > lock_a) begin
+                $display("FAIL tracking left dly_code at %0d with the lock point at %0d", dly_a, lock_a);
+                failures++;
+            end
+            apb_write(12'h008, 32'h0000_0000);
+            repeat (4) @(posedge wclk_a);
+            first_word = 16'(dly_a);
+            lock_a -= 4;
+            repeat (300) @(posedge wclk_a);
+            expect_equal("tracking disabled holds the code", dly_a, first_word);
+            apb_write(12'h008, 32'h0000_0001);
+            repeat (300) @(posedge wclk_a);
+            if (dly_a < lock_a - 1 || dly_a > lock_a) begin
+                $display("FAIL tracking enabled again left dly_code at %0d with the lock point at %0d", dly_a, lock_a);
+                failures++;
+            end
+        end
+        if (link_a && link_b && prbs) begin
+            apb_write(12'h008, 32'h0000_0003);
+            apb_write(12'h008, 32'h0000_0003, 1);
+            repeat (10) @(posedge wclk_a);
+            apb_write(12'h01C, 32'h1);
+            repeat (60) @(posedge wclk_a);
+            apb_read(12'h048, value, error);
+            expect_equal("PRBS7 errors on a clean wire", value, 0);
+            corrupt = 1;
+            repeat (10) @(posedge wclk_a);
+            corrupt = 0;
+            repeat (20) @(posedge wclk_a);
+            apb_read(12'h048, value, error);
+            expect_equal("PRBS7 errors with 10 flipped bits", value, 10);
+            apb_read(12'h044, value, error);
+            expect_equal("PRBS7 errors on the neighbour", value, 0);
+            apb_write(12'h01C, 32'h1);
+            repeat (20) @(posedge wclk_a);
+            apb_read(12'h048, value, error);
+            expect_equal("PRBS7 errors after clear", value, 0);
         end
         $display("DONE failures=%0d", failures);
         $finish;
