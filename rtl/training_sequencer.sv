@@ -67,6 +67,7 @@ module training_sequencer (
     localparam logic [2:0] CONTENT_DATA  = 3'd5;
 
     logic       pending;
+    logic [1:0] pending_task;    // the next slot's task may already be set when the verdict comes
     logic       own_task;
     logic [1:0] next_task;
     logic [8:0] work_last;
@@ -105,20 +106,22 @@ module training_sequencer (
     // SLOT COUNTER AND VERDICTS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slot    <= SLOT_SETTLE;
-            guard   <= 1'b0;
-            count   <= 9'd0;
-            status  <= STATUS_TRAINING;
-            link_up <= 1'b0;
-            failed  <= 1'b0;
-            pending <= 1'b0;
-            rx_task <= TASK_TRIM;
+            slot         <= SLOT_SETTLE;
+            guard        <= 1'b0;
+            count        <= 9'd0;
+            status       <= STATUS_TRAINING;
+            link_up      <= 1'b0;
+            failed       <= 1'b0;
+            pending      <= 1'b0;
+            pending_task <= TASK_TRIM;
+            rx_task      <= TASK_TRIM;
         end else if (!failed) begin
             if (guard) begin
                 if (count == GUARD_LAST) begin
-                    guard   <= 1'b0;
-                    count   <= 9'd0;
-                    pending <= own_task;
+                    guard        <= 1'b0;
+                    count        <= 9'd0;
+                    pending      <= own_task;
+                    pending_task <= rx_task;
                     if (slot == SLOT_DONE) begin
                         link_up <= 1'b1;
                         status  <= STATUS_LINK_UP;
@@ -141,7 +144,7 @@ module training_sequencer (
                 pending <= 1'b0;
                 if (!rx_pass) begin
                     failed <= 1'b1;
-                    case (rx_task)
+                    case (pending_task)
                         TASK_TRIM:  status <= rx_reason ? STATUS_TRIM_P : STATUS_TRIM_N;
                         TASK_DELAY: status <= rx_reason ? STATUS_DELAY_CHECK : STATUS_DELAY_NO_EDGE;
                         TASK_ALIGN: status <= STATUS_ALIGN;
@@ -151,7 +154,7 @@ module training_sequencer (
             end else if (pending && guard && count == VERDICT_CYCLE) begin
                 pending <= 1'b0;
                 failed  <= 1'b1;
-                case (rx_task)
+                case (pending_task)
                     TASK_TRIM:  status <= STATUS_TRIM_SILENT;
                     TASK_DELAY: status <= STATUS_DELAY_NO_EDGE;
                     TASK_ALIGN: status <= STATUS_ALIGN;

@@ -85,8 +85,8 @@ def run_pair(simulation, *plusargs):
     return int(found.group(1)), int(found.group(2)), int(found.group(3))
 
 
-@pytest.mark.parametrize("plusargs", [(), ("+skew=8",), ("+rotation=0",), ("+rotation=15", "+skew=3"),
-                                      ("+rotation=9",)])
+@pytest.mark.parametrize("plusargs", [(), ("+skew=8",), ("+skew=-8", "+rotation=3"), ("+rotation=0",),
+                                      ("+rotation=15", "+skew=3"), ("+rotation=9",)])
 def test_pair_trains(pair_sim, plusargs):
     status_a, status_b, cycles = run_pair(pair_sim, *plusargs)
     assert (status_a, status_b) == (1, 1)
@@ -110,6 +110,14 @@ def test_pair_far_end_absent(pair_sim):
     status_a, _, cycles = run_pair(pair_sim, "+absent")
     assert status_a == 7
     assert 192 <= cycles < 496
+
+
+def test_pair_far_clock_lost_fails_the_trims_of_that_end(pair_sim):
+    # B trims in trims B, and its verdict comes in the delay slot's guard.
+    # B then stays quiet, so A can't align.
+    status_a, status_b, cycles = run_pair(pair_sim, "+lost")
+    assert status_b == 7
+    assert status_a in (0, 10)
 
 
 def test_pair_no_edges(pair_sim):

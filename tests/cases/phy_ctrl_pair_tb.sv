@@ -6,9 +6,10 @@ module phy_ctrl_pair_tb;
 
     // CASE SELECTION
     int    rotation_bits;        // lane delay from A to B in bits, sets B's rotation
-    int    reset_skew;           // B's reset released this many word cycles after A's
+    int    reset_skew;           // B's reset released this many word cycles after A's (negative: before)
     int    zq_target;            // code at which zq_strong turns high, 99 for an open resistor
     bit    b_absent;             // B sends no clock and no data
+    bit    a_clock_lost;         // A's forwarded clock never reaches B
     bit    edges_stuck;          // A's edge slicer never changes
     bit    drift;                // A's edge slicer turns late at a growing code after link up
     bit    forced;               // A's ZQ and trims are overridden before training
@@ -75,7 +76,7 @@ module phy_ctrl_pair_tb;
         .tx_data(tx_data_b), .rx_data(rx_data_b), .link_up(link_b), .status(status_b),
         .ser_d(ser_b), .drv_quiet(quiet_b), .zqp(zqp_b), .zqn(zqn_b), .zqt(zqt_b),
         .zq_en(zq_en_b), .zq_sel(zq_sel_b), .zq_strong(strong_b),
-        .rx_wclk(wclk_a), .rx_qclk(qclk_a), .des_q(des_b), .edge_q(edge_b),
+        .rx_wclk(wclk_a && !a_clock_lost), .rx_qclk(qclk_a && !a_clock_lost), .des_q(des_b), .edge_q(edge_b),
         .dly_code(dly_b), .trim_n(trim_n_b), .trim_p(trim_p_b));
 
     // ZQ COMPARATORS
@@ -200,6 +201,7 @@ module phy_ctrl_pair_tb;
         if (!$value$plusargs("cycles=%d", max_cycles))      max_cycles = 1400;
         b_absent    = $test$plusargs("absent");
         drift       = $test$plusargs("drift");
+        a_clock_lost = $test$plusargs("lost");
         forced      = $test$plusargs("forced");
         prbs        = $test$plusargs("prbs");
         edges_stuck = $test$plusargs("stuck");
@@ -216,9 +218,15 @@ module phy_ctrl_pair_tb;
         #0.5;
         expect_known("in reset");
         repeat (5) @(posedge wclk_a);
-        rst_a_n = 1;
-        repeat (reset_skew) @(posedge wclk_a);
-        rst_b_n = 1;
+        if (reset_skew >= 0) begin
+            rst_a_n = 1;
+            repeat (reset_skew) @(posedge wclk_a);
+            rst_b_n = 1;
+        end else begin
+            rst_b_n = 1;
+            repeat (-reset_skew) @(posedge wclk_a);
+            rst_a_n = 1;
+        end
         repeat (4) @(posedge wclk_a);
         expect_known("after reset");
         if (forced) begin
