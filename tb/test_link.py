@@ -43,17 +43,14 @@ def wires_of(dut):
 
 
 def end_codes(end):
-    wires = end.wires
-    trim_n = int(end.trim_n.value)
-    trim_p = int(end.trim_p.value)
+    trim_n, trim_p = read(end.trim_n) or 0, read(end.trim_p) or 0
     return {
-        "zqp_code": int(end.zqp.value),
-        "zqn_code": int(end.zqn.value),
-        "zqt_code": int(end.zqt.value),
-        "delay_code": int(end.dly_code.value),
+        "zqp_code": read(end.zqp),
+        "zqn_code": read(end.zqn),
+        "zqt_code": read(end.zqt),
+        "delay_code": read(end.dly_code),
         "trim_n": [(trim_n >> (6 * slicer)) & 0x3F for slicer in range(4)],
         "trim_p": [(trim_p >> (6 * slicer)) & 0x3F for slicer in range(4)],
-        "wires": wires,
     }
 
 
@@ -82,6 +79,8 @@ def check_trained(link, record, present=("a", "b")):
     for name in present:
         end = link.ends[name]
         trace = end.trace
+        if trace.flag_cycle is not None:
+            record.note(f"end {name} flagged status {trace.flag_status} at cycle {trace.flag_cycle} with codes {end_codes(end)}")
         record.check(trace.flag_cycle is None, f"end {name} flagged status {trace.flag_status} at cycle {trace.flag_cycle}")
         record.check(trace.link_up_cycle is not None and trace.link_up_cycle <= deadline,
                      f"end {name} link_up at cycle {trace.link_up_cycle}, due by {deadline}")
