@@ -394,6 +394,34 @@ The trim and delay codes leave the block as static levels. An override selects t
 ahead of the trained one with a multiplexer at the output, so overrides work with the receive clock
 absent.
 
+Timing constraints
+------------------
+
+The word and quarter clocks of one side are synchronous, with a word clock edge on every fourth
+quarter clock edge. The two sides are asynchronous to each other. The flow needs these exceptions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - paths
+     - constraint
+     - reason
+   * - between the tx clocks and the rx clocks
+     - asynchronous clock groups
+     - every crossing ends in a synchroniser or a handshake
+   * - ``tx_pattern`` words and quiet flag to the ``tx_gearbox`` shadow, ``ser_d`` and
+       ``drv_quiet`` flops
+     - multicycle, 2 quarter cycles for setup
+     - the quarter clock side loads the word 2 quarter cycles after the word clock edge
+   * - ``rx_gearbox`` words and votes to the receive word clock logic
+     - multicycle, 2 quarter cycles for setup
+     - the word is loaded 2 quarter cycles before the word clock edge that reads it
+   * - ``rst_n``, and the static codes ``zqp``, ``zqn``, ``zqt``, ``dly_code``, ``trim_n``,
+       ``trim_p``
+     - false path
+     - asynchronous reset with synchronised release, and levels that settle long before they are
+       used
+
 Tests
 -----
 

@@ -60,8 +60,12 @@ module word_align #(
         end else begin
             previous <= words;
             finish   <= 1'b0;
+            // A wire passes data only once it has locked, so rx_data stays
+            // defined whatever the slicers gave before training.
             for (int w = 0; w < WIRES; w++)
-                aligned[16*w +: 16] <= window({words[16*w +: 16], previous[16*w +: 16]}, rotation[4*w +: 4]);
+                aligned[16*w +: 16] <= locked[w] ? window({words[16*w +: 16], previous[16*w +: 16]},
+                                                          rotation[4*w +: 4])
+                                                 : 16'd0;
 
             if (abort) begin
                 busy <= 1'b0;
