@@ -45,13 +45,19 @@ def sources():
 
 
 def build_at(wires, directory, always):
-    """A runner with the bench built at this width; compiles only when always is set or a source changed."""
+    """A runner with the bench built at this width.
+
+    Without always, the runner is only set up for a build that exists, so the
+    cases of one run never recompile, even when a source changes meanwhile.
+    """
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise CannotRun("Icarus Verilog (iverilog, vvp) is not on PATH")
     runner = get_runner("icarus")
     directory.mkdir(parents=True, exist_ok=True)
+    if not always and not (directory / "sim.vvp").is_file():
+        raise CannotRun(f"no build in {directory}")
     try:
-        runner.build(sources=sources(), hdl_toplevel="link_tb", parameters={"WIRES": wires},
+        runner.build(sources=sources() if always else [], hdl_toplevel="link_tb", parameters={"WIRES": wires},
                      build_args=["-g2012"], timescale=("1ns", "1ps"), build_dir=directory, always=always,
                      log_file=directory / "build.log")
     except BaseException as error:
@@ -70,8 +76,8 @@ def run_case(name, wires, extra_env=None, build_dir=None, directory=None):
     environment = {"TB_RESULT": str(result_file)}
     environment.update(extra_env or {})
     try:
-        runner.test(test_module="tb.test_link", hdl_toplevel="link_tb", testcase=name, seed=1,
-                    build_dir=build_dir, test_dir=directory, results_xml="results.xml",
+        runner.test(test_module="tb.test_link", hdl_toplevel="link_tb", hdl_toplevel_lang="verilog",
+                    testcase=name, seed=1, build_dir=build_dir, test_dir=directory, results_xml="results.xml",
                     extra_env=environment, log_file=directory / "sim.log")
     except BaseException as error:
         raise CannotRun(f"simulation of {name} did not finish ({error!r}); see {directory / 'sim.log'}") from error
