@@ -1,5 +1,6 @@
 import argparse
 import json
+import logging
 import shutil
 import sys
 import time
@@ -54,8 +55,10 @@ def build_at(wires, directory, always):
         raise CannotRun("Icarus Verilog (iverilog, vvp) is not on PATH")
     runner = get_runner("icarus")
     directory.mkdir(parents=True, exist_ok=True)
-    if not always and not (directory / "sim.vvp").is_file():
-        raise CannotRun(f"no build in {directory}")
+    if not always:
+        if not (directory / "sim.vvp").is_file():
+            raise CannotRun(f"no build in {directory}")
+        runner.log.setLevel(logging.ERROR)
     try:
         runner.build(sources=sources() if always else [], hdl_toplevel="link_tb", parameters={"WIRES": wires},
                      build_args=["-g2012"], timescale=("1ns", "1ps"), build_dir=directory, always=always,
@@ -95,6 +98,9 @@ def run_case(name, wires, extra_env=None, build_dir=None, directory=None):
 
 
 def summary(result):
+    flags = [miss for miss in result["misses"] if "flagged status" in miss]
+    if flags:
+        return "; ".join(flags)
     if result["misses"]:
         return result["misses"][0]
     figures = result["figures"]

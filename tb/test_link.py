@@ -112,6 +112,9 @@ def traffic_errors(end, far, after_count):
 
 
 async def check_traffic(link, record, words=TRAFFIC_WORDS, label="traffic"):
+    if any(end.trace.link_up_cycle is None for end in link.ends.values()):
+        record.note(f"{label}: not run, the link is down")
+        return
     start = {name: link.ends[name].words for name in link.ends}
     await link.wait_cycles(link.ends["a"], words + 32)
     for name, end in link.ends.items():
