@@ -227,8 +227,12 @@ applies a code, waits 2 word cycles for the line's slew-limited bank switches, a
 - Step 0 is taken at code 0, where every vote is early. The level seen most there becomes the
   early level (``polarity``).
 - Steps 1 to 6 are a SAR from code 32. A bit is kept when most votes are early.
-- The check needs the final code minus 1 to vote early and plus 1 to vote late. A final code of 0
-  or 63 fails.
+- Step 7 measures the SAR result plus 1. If most of its votes are late, the result stands and
+  step 8 needs the result minus 1 to vote early. Otherwise that code sits at the crossing and
+  becomes the result. The code below it voted early in the SAR, and step 8 needs the code above it
+  to vote late. Either way the codes one step either side of the final code vote in
+  opposite directions, and a code that votes near 50 % can't fail the search on its own. A final
+  code of 0 or 63 fails.
 - If every vote of the search had the same level, no edge was seen and the step fails with its
   own code.
 

@@ -16,26 +16,27 @@ module delay_loop (
 
     localparam logic [3:0] STEP_LAST  = 4'd15;
     localparam logic [5:0] HALF_VOTES = 6'd28;    // 14 words counted a step
-    localparam logic [3:0] STEP_LOW   = 4'd7;     // final code minus one
-    localparam logic [3:0] STEP_HIGH  = 4'd8;     // final code plus one
+    localparam logic [3:0] STEP_UPPER = 4'd7;     // SAR result plus one
     localparam logic signed [7:0] TRACK_LIMIT = 8'sd64;
 
     logic       busy;
-    logic [3:0] step;            // 0 polarity at code 0, 1 to 6 SAR bits, 7 and 8 check
+    logic [3:0] step;            // 0 polarity at code 0, 1 to 6 SAR bits, 7 result plus one, 8 check
     logic [3:0] cycle;
     logic [5:0] ones;
+    logic [5:0] ones_total;      // including the word of the step's last cycle
     logic [5:0] early;
     logic [5:0] result;
     logic       seen_high;
     logic       seen_low;
-    logic       low_ok;
+    logic       check_low;       // the check step measures below the result
     logic [2:0] ones_word;
     logic [2:0] late_word;
     logic signed [7:0] net;
 
-    assign ones_word = 3'(votes[0]) + 3'(votes[1]) + 3'(votes[2]) + 3'(votes[3]);
-    assign late_word = polarity ? 3'd4 - ones_word : ones_word;
-    assign early     = polarity ? ones : 6'd56 - ones;
+    assign ones_word  = 3'(votes[0]) + 3'(votes[1]) + 3'(votes[2]) + 3'(votes[3]);
+    assign late_word  = polarity ? 3'd4 - ones_word : ones_word;
+    assign ones_total = ones + 6'(ones_word);
+    assign early      = polarity ? ones_total : 6'd56 - ones_total;
 
     // SEARCH
     // Votes are counted in cycles 2 to 15 of a step, which leaves the line's
@@ -49,7 +50,7 @@ module delay_loop (
             result    <= 6'd0;
             seen_high <= 1'b0;
             seen_low  <= 1'b0;
-            low_ok    <= 1'b0;
+            check_low <= 1'b0;
             polarity  <= 1'b0;
             locked    <= 1'b0;
             finish    <= 1'b0;
@@ -86,7 +87,7 @@ module delay_loop (
                     step <= step + 4'd1;
                     case (step)
                         4'd0: begin
-                            polarity <= ones > HALF_VOTES;
+                            polarity <= ones_total > HALF_VOTES;
                             dly_code <= 6'd32;
                         end
                         4'd1, 4'd2, 4'd3, 4'd4, 4'd5: begin
@@ -95,20 +96,31 @@ module delay_loop (
                         end
                         4'd6: begin
                             result   <= (early > HALF_VOTES) ? dly_code : result;
-                            dly_code <= ((early > HALF_VOTES) ? dly_code : result) - {5'd0, ((early > HALF_VOTES) ? dly_code : result) != 6'd0};
+                            if (early > HALF_VOTES)
+                                dly_code <= (dly_code == 6'd63) ? dly_code : dly_code + 6'd1;
+                            else
+                                dly_code <= result + 6'd1;
                         end
-                        STEP_LOW: begin
-                            low_ok   <= early > HALF_VOTES;
-                            dly_code <= (result == 6'd63) ? result : result + 6'd1;
+                        STEP_UPPER: begin
+                            // A code above the result that is not clearly late sits at
+                            // the crossing, so it becomes the result and the check moves
+                            // one code up. A single code near 50 % then can't fail the search.
+                            check_low <= early < HALF_VOTES;
+                            if (early < HALF_VOTES) begin
+                                dly_code <= (result == 6'd0) ? result : result - 6'd1;
+                            end else begin
+                                result   <= dly_code;
+                                dly_code <= (dly_code == 6'd63) ? dly_code : dly_code + 6'd1;
+                            end
                         end
                         default: begin
                             dly_code <= result;
                             busy     <= 1'b0;
                             finish   <= 1'b1;
-                            if (!(seen_high && seen_low)) begin
+                            if (!((seen_high || ones_word != 3'd0) && (seen_low || ones_word != 3'd4))) begin
                                 pass   <= 1'b0;
                                 reason <= 1'b0;
-                            end else if (!low_ok || early >= HALF_VOTES
+                            end else if ((check_low ? early <= HALF_VOTES : early >= HALF_VOTES)
                                          || result == 6'd0 || result == 6'd63) begin
                                 pass   <= 1'b0;
                                 reason <= 1'b1;

@@ -93,6 +93,14 @@ def test_pair_trains(pair_sim, plusargs):
     assert 1140 <= cycles <= 1160
 
 
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_pair_delay_search_with_a_code_at_the_crossing(pair_sim, seed):
+    # A votes late with probability 0.15, 0.5 and 0.85 around its lock code,
+    # and B votes at random at its own.
+    status_a, status_b, _ = run_pair(pair_sim, "+soft", f"+seed={seed}")
+    assert (status_a, status_b) == (1, 1)
+
+
 @pytest.mark.parametrize("target", [99, 0])
 def test_pair_zq_end_stop_fails_in_its_slot(pair_sim, target):
     status_a, status_b, cycles = run_pair(pair_sim, f"+zq={target}")

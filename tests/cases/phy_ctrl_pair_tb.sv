@@ -135,9 +135,19 @@ module phy_ctrl_pair_tb;
     end
 
     // EDGE SLICERS
-    // High means early, up to the lock code of each end.
-    always @(posedge qclk_b) edge_a <= edges_stuck ? 1'b1 : (dly_a < lock_a);
-    always @(posedge qclk_a) edge_b <= dly_b < 6'd40;
+    // A's early level is high and B's is low. B's votes are random at code 40.
+    // With +soft, A's votes are late with probability 0.15, 0.5 and 0.85 at
+    // one code below, at and above its lock code.
+    bit soft_votes;
+    int seed = 1;
+    function automatic logic soft_vote(input int code, input int lock, input int draw);
+        if (code < lock - 1) return 1'b1;
+        if (code > lock + 1) return 1'b0;
+        return draw >= (code == lock - 1 ? 150 : (code == lock ? 500 : 850));
+    endfunction
+    always @(posedge qclk_b)
+        edge_a <= edges_stuck ? 1'b1 : (soft_votes ? soft_vote(dly_a, lock_a, $urandom(seed) % 1000) : (dly_a < lock_a));
+    always @(posedge qclk_a) edge_b <= (dly_b == 6'd40) ? noise[3] : (dly_b > 6'd40);
 
     // CORE DATA
     always @(posedge wclk_a) for (int w = 0; w < WIRES; w++) tx_data_a[16*w +: 16] <= tx_data_a[16*w +: 16] + 16'd1;
@@ -201,6 +211,8 @@ module phy_ctrl_pair_tb;
         if (!$value$plusargs("cycles=%d", max_cycles))      max_cycles = 1400;
         b_absent    = $test$plusargs("absent");
         drift       = $test$plusargs("drift");
+        soft_votes  = $test$plusargs("soft");
+        void'($value$plusargs("seed=%d", seed));
         a_clock_lost = $test$plusargs("lost");
         forced      = $test$plusargs("forced");
         prbs        = $test$plusargs("prbs");
