@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from tb.link import GUARD, TRAINING_CYCLES, Conditions, Link, read, slot_bounds
+from tb.link import GUARD, TRAINING_CYCLES, Conditions, Link, codes_of, read, slot_bounds
 from tb.corners import corner_file, load_corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,6 +91,40 @@ def check_trained(link, record, present=("a", "b")):
             record.note(f"end {name} up at cycle {trace.link_up_cycle} ({train_us:.2f} us), codes {end_codes(end)}")
 
 
+def check_codes(link, record, name):
+    """The codes an end trained against the model's own answers at its conditions."""
+    corner, end = link.corner, link.ends[name]
+    conditions = end.conditions
+
+    # ZQ within one code of the comparator's flip
+    for leg in ("p", "n", "t"):
+        code = read(getattr(end, f"zq{leg}"))
+        sides = {corner.zq_strong(leg, other, conditions.r_ext, conditions.iref)
+                 for other in (code - 1, code, code + 1) if 0 <= other < 32}
+        record.check(len(sides) == 2, f"end {name}: zq{leg} {code} is not within one code of the comparator's flip")
+
+    # trims within two codes of the model's 50 % point
+    codes_n, codes_p = codes_of(read(end.trim_n), link.wires), codes_of(read(end.trim_p), link.wires)
+    worst = 0
+    for wire in range(link.wires):
+        for slicer in range(4):
+            for pair, codes in (("n", codes_n), ("p", codes_p)):
+                probability = [corner.slicer_probability(wire, slicer, pair, code, None) for code in range(64)]
+                ideal = min(range(64), key=lambda code: abs(probability[code] - 0.5))
+                distance = abs(int(codes[wire, slicer]) - ideal)
+                worst = max(worst, distance)
+                record.check(distance <= 2, f"end {name}: trim_{pair} of wire {wire} slicer {slicer} is "
+                                            f"{int(codes[wire, slicer])}, the model's 50 % point {ideal}")
+    record.figures[f"trim_distance_{name}"] = worst
+
+    # delay within one code of the votes' 50 % point
+    code = read(end.dly_code)
+    late = [corner.edge_late_probability(other, link.drift) for other in range(64)]
+    ideal = min(range(64), key=lambda other: abs(late[other] - 0.5))
+    record.check(abs(code - ideal) <= 1, f"end {name}: dly_code {code}, the votes' 50 % point {ideal}")
+    record.figures[f"delay_distance_{name}"] = abs(code - ideal)
+
+
 def check_known(link, record, present=("a", "b")):
     for name in present:
         unknown = sorted(link.ends[name].unknown)
@@ -149,6 +183,9 @@ async def corner_case(dut, name, seed, polarity):
                           Conditions(edge_polarity=polarity[1], phase_ns=1.1))
     await until_trained(link)
     check_trained(link, record)
+    for name in link.ends:
+        if link.ends[name].trace.link_up_cycle is not None:
+            check_codes(link, record, name)
     await check_traffic(link, record)
     check_known(link, record)
     record.finish()
@@ -257,6 +294,9 @@ async def reset_skew_b_first(dut):
 async def drift_case(dut, idle, seed, ramp_words=625, hold_words=160):
     record = Record()
     corner = load_corner(corner_file("ff_cold"))
+    moved = max(abs(corner.d_clk_ps(code, 1.0) - corner.d_clk_ps(code, 0.0)) for code in range(64))
+    record.check(moved > 0.0, f"{corner.path} has no drifted delay table, so nothing drifts")
+    record.figures["table_drift_ps"] = round(moved, 1)
     link = await bring_up(dut, corner, seed, record, Conditions(), Conditions(phase_ns=1.9, edge_polarity=1))
     await until_trained(link)
     check_trained(link, record)

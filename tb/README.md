@@ -47,8 +47,13 @@ at any word cycle after reset fails the case.
 | `far_absent_a`, `far_absent_b` | 2 | one end alone, with no far data and no forwarded clock; must flag in its own trim slot |
 | `rotation_1` to `rotation_15` | 2 | B's word boundary lags A's by 1 to 15 bits beyond the pipeline, A's by 16 less that |
 | `reset_skew_a_first`, `reset_skew_b_first` | 2 | one end's reset released 8 word cycles after the other's |
-| `drift_traffic`, `drift_idle` | 2 | after training at ff_cold, the delay table moves to its drifted values (ff, 105 C, 1.14 V) over 625 word cycles (8 us) with traffic or idle, then holds for 160 cycles |
+| `drift_traffic`, `drift_idle` | 2 | after training at ff_cold, the delay table moves to its drifted values (ff, 105 C, 1.14 V) over 625 word cycles (8 us) with traffic or idle, then holds for 160 cycles; a corner file without a drifted table fails the case |
 | `registers` | 2 | reads every code through APB and compares it with the ports, and overrides ZQ (before training), delay and trims |
+
+In the corner cases every code that an end trained is also checked against the model's own
+answers at that end's conditions: each ZQ code must lie within one code of the comparator's flip,
+each trim within two codes of the code where `slicer_probability` is nearest 0.5, and `dly_code`
+within one code of the code where `edge_late_probability` is nearest 0.5.
 
 In the drift cases D_clk at the code in force must stay within two steps of UI/2 (one step of
 quantisation and one of tracking dither, the steps taken from the table at that drift) at every
