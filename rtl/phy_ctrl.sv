@@ -89,6 +89,8 @@ module phy_ctrl #(
     logic [WIRES*16-1:0] tx_words;
     logic                tx_quiet;
     logic [BUNDLE-1:0]   bundle_tx;
+    logic                track_level;
+    logic                monitor_level;
 
     // RECEIVE DOMAIN SIGNALS
     logic [WIRES*16-1:0] rx_words;
@@ -195,8 +197,8 @@ module phy_ctrl #(
         .rst_n        (rx_wclk_rst_n),
         .run          (rx_run),
         .task_id      (rx_task),
-        .track        (track_enable && link_up && !delay_override),
-        .monitor      (prbs_enable && link_up),
+        .track        (track_level),
+        .monitor      (monitor_level),
         .error_clear  (error_clear_rx),
         .words        (rx_words),
         .votes        (rx_votes),
@@ -221,6 +223,17 @@ module phy_ctrl #(
     assign dly_code = delay_override ? dly_forced : dly_trained;
 
     // CROSSINGS
+    // Levels are registered before they cross, so no gate glitch reaches a synchroniser.
+    always_ff @(posedge tx_wclk or negedge tx_wclk_rst_n) begin
+        if (!tx_wclk_rst_n) begin
+            track_level   <= 1'b0;
+            monitor_level <= 1'b0;
+        end else begin
+            track_level   <= track_enable && link_up && !delay_override;
+            monitor_level <= prbs_enable && link_up;
+        end
+    end
+
     sync_level #(.WIDTH(3)) u_result_sync (
         .clk   (tx_wclk),
         .rst_n (tx_wclk_rst_n),
