@@ -84,6 +84,8 @@ def check_trained(link, record, present=("a", "b")):
         record.check(trace.flag_cycle is None, f"end {name} flagged status {trace.flag_status} at cycle {trace.flag_cycle}")
         record.check(trace.link_up_cycle is not None and trace.link_up_cycle <= deadline,
                      f"end {name} link_up at cycle {trace.link_up_cycle}, due by {deadline}")
+        if trace.link_up_cycle is not None:
+            record.check(read(end.status) == 1, f"end {name} shows status {read(end.status)} with link_up high")
         if trace.link_up_ns is not None:
             train_us = (trace.link_up_ns - trace.release_ns) / 1000.0
             record.figures[f"train_us_{name}"] = round(train_us, 3)
