@@ -18,7 +18,7 @@ def fields(value, count):
 def plot(trace, corner, out):
     entries = [entry for entry in trace["a"] if None not in entry]
     time_us = [entry[0] * WCLK_US for entry in entries]
-    figure, (zq_axis, trim_axis, delay_axis) = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    figure, (zq_axis, trim_axis, delay_axis) = plt.subplots(3, 1, figsize=(7.6, 5.6), sharex=True)
 
     for column, label in ((4, "zqp"), (5, "zqn"), (6, "zqt")):
         zq_axis.step(time_us, [entry[column] for entry in entries], where="post", label=label)
@@ -38,16 +38,16 @@ def plot(trace, corner, out):
     delay_axis.set_ylim(-1, 64)
     delay_axis.set_xlabel("time from reset release (us)")
 
-    # slot boundaries
+    # slots, each with its guard
     start = 0
-    for _, length in SLOTS:
+    for name, length in SLOTS:
+        zq_axis.text((start + length / 2) * WCLK_US, 33, name, fontsize=6, ha="center", va="bottom")
         start += length + GUARD
         for axis in (zq_axis, trim_axis, delay_axis):
             axis.axvline(start * WCLK_US, color="0.8", linewidth=0.6)
     for axis in (zq_axis, trim_axis, delay_axis):
-        axis.legend(fontsize=6, ncol=4, loc="upper left")
-        axis.grid(False)
-    zq_axis.set_title(f"Training of end A at {corner} (logic bench on the model)", fontsize=9)
+        axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    zq_axis.set_title(f"Training of end A at {corner}, logic bench on the model", fontsize=9, pad=14)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
