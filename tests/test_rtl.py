@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -63,19 +64,42 @@ RESULT = re.compile(r"^RESULT status_a=(\d+) status_b=(\d+) cycles=(\d+)$", re.M
 DONE = re.compile(r"^DONE failures=(\d+)$", re.M)
 
 
-@pytest.fixture(scope="module")
-def pair_sim(tmp_path_factory):
-    output = tmp_path_factory.mktemp("pair") / "pair.vvp"
+PAIR_CASES = {
+    "nominal": (),
+    "b_late_8": ("+skew=8",),
+    "a_late_8": ("+skew=-8", "+rotation=3"),
+    "rotation_0": ("+rotation=0",),
+    "rotation_15": ("+rotation=15", "+skew=3"),
+    "rotation_9": ("+rotation=9",),
+    "crossing_1": ("+soft", "+seed=1"),
+    "crossing_2": ("+soft", "+seed=2"),
+    "crossing_3": ("+soft", "+seed=3"),
+    "crossing_4": ("+soft", "+seed=4"),
+    "zq_open": ("+zq=99",),
+    "zq_zero": ("+zq=0",),
+    "forced": ("+forced",),
+    "drift": ("+drift",),
+    "prbs": ("+prbs",),
+    "absent": ("+absent",),
+    "lost": ("+lost",),
+    "stuck": ("+stuck",),
+}
+
+
+def compile_pair(files, output):
     command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "phy_ctrl_pair_tb",
-               "-o", str(output), str(PAIR_TB)] + [str(f) for f in RTL]
+               "-o", str(output), str(PAIR_TB)] + [str(f) for f in files]
     result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     return output
 
 
-def run_pair(simulation, *plusargs):
-    result = subprocess.run([tool("vvp"), "-n", str(simulation), *plusargs],
-                            capture_output=True, text=True, timeout=600)
+def simulate(simulation, plusargs):
+    return subprocess.run([tool("vvp"), "-n", str(simulation), *plusargs],
+                          capture_output=True, text=True, timeout=600)
+
+
+def parse_pair(result):
     assert result.returncode == 0, result.stdout + result.stderr
     found = RESULT.search(result.stdout)
     done = DONE.search(result.stdout)
@@ -85,51 +109,59 @@ def run_pair(simulation, *plusargs):
     return int(found.group(1)), int(found.group(2)), int(found.group(3))
 
 
-@pytest.mark.parametrize("plusargs", [(), ("+skew=8",), ("+skew=-8", "+rotation=3"), ("+rotation=0",),
-                                      ("+rotation=15", "+skew=3"), ("+rotation=9",)])
-def test_pair_trains(pair_sim, plusargs):
-    status_a, status_b, cycles = run_pair(pair_sim, *plusargs)
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    """Every case of the pair bench, run four at a time."""
+    simulation = compile_pair(RTL, tmp_path_factory.mktemp("pair") / "pair.vvp")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = {name: pool.submit(simulate, simulation, plusargs) for name, plusargs in PAIR_CASES.items()}
+        return {name: run.result() for name, run in runs.items()}
+
+
+@pytest.mark.parametrize("case", ["nominal", "b_late_8", "a_late_8", "rotation_0", "rotation_15", "rotation_9"])
+def test_pair_trains(pair, case):
+    status_a, status_b, cycles = parse_pair(pair[case])
     assert (status_a, status_b) == (1, 1)
     assert 1140 <= cycles <= 1160
 
 
-@pytest.mark.parametrize("seed", [1, 2, 3, 4])
-def test_pair_delay_search_with_a_code_at_the_crossing(pair_sim, seed):
+@pytest.mark.parametrize("case", ["crossing_1", "crossing_2", "crossing_3", "crossing_4"])
+def test_pair_delay_search_with_a_code_at_the_crossing(pair, case):
     # A votes late with probability 0.15, 0.5 and 0.85 around its lock code,
     # and B votes at random at its own.
-    status_a, status_b, _ = run_pair(pair_sim, "+soft", f"+seed={seed}")
+    status_a, status_b, _ = parse_pair(pair[case])
     assert (status_a, status_b) == (1, 1)
 
 
-@pytest.mark.parametrize("target", [99, 0])
-def test_pair_zq_end_stop_fails_in_its_slot(pair_sim, target):
-    status_a, status_b, cycles = run_pair(pair_sim, f"+zq={target}")
+@pytest.mark.parametrize("case", ["zq_open", "zq_zero"])
+def test_pair_zq_end_stop_fails_in_its_slot(pair, case):
+    status_a, status_b, cycles = parse_pair(pair[case])
     assert status_a == 2
     assert 32 <= cycles < 192
 
 
-@pytest.mark.parametrize("plusargs", [("+forced",), ("+drift",), ("+prbs",)])
-def test_pair_registers_tracking_and_counters(pair_sim, plusargs):
-    status_a, status_b, _ = run_pair(pair_sim, *plusargs)
+@pytest.mark.parametrize("case", ["forced", "drift", "prbs"])
+def test_pair_registers_tracking_and_counters(pair, case):
+    status_a, status_b, _ = parse_pair(pair[case])
     assert (status_a, status_b) == (1, 1)
 
 
-def test_pair_far_end_absent(pair_sim):
-    status_a, _, cycles = run_pair(pair_sim, "+absent")
+def test_pair_far_end_absent(pair):
+    status_a, _, cycles = parse_pair(pair["absent"])
     assert status_a == 7
     assert 192 <= cycles < 496
 
 
-def test_pair_far_clock_lost_fails_the_trims_of_that_end(pair_sim):
+def test_pair_far_clock_lost_fails_the_trims_of_that_end(pair):
     # B trims in trims B, and its verdict comes in the delay slot's guard.
     # B then stays quiet, so A can't align.
-    status_a, status_b, cycles = run_pair(pair_sim, "+lost")
+    status_a, status_b, cycles = parse_pair(pair["lost"])
     assert status_b == 7
     assert status_a in (0, 10)
 
 
-def test_pair_no_edges(pair_sim):
-    status_a, _, cycles = run_pair(pair_sim, "+stuck")
+def test_pair_no_edges(pair):
+    status_a, _, cycles = parse_pair(pair["stuck"])
     assert status_a == 8
     assert 800 <= cycles < 976
 
@@ -144,11 +176,7 @@ def test_trim_fault_is_caught(tmp_path):
     applied = subprocess.run([tool("patch"), "-p1", "-i", str(patch)], cwd=copy,
                              capture_output=True, text=True, timeout=60)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    output = tmp_path / "pair.vvp"
-    command = [tool("iverilog"), "-g2012", "-Wno-timescale", "-s", "phy_ctrl_pair_tb", "-o", str(output),
-               str(PAIR_TB)] + sorted(str(f) for f in (copy / "rtl").glob("*.sv"))
-    built = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    assert built.returncode == 0, built.stdout + built.stderr
-    status_a, _, cycles = run_pair(output)
+    simulation = compile_pair(sorted((copy / "rtl").glob("*.sv")), tmp_path / "pair.vvp")
+    status_a, _, cycles = parse_pair(simulate(simulation, ()))
     assert status_a == 5
     assert 192 <= cycles < 496
