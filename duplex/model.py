@@ -398,13 +398,14 @@ class Corner:
         worst = self.pda()
         own = self.pulse["own"].cursors(0.0, self.ui)[1]
         static_step = self.hybrid["diff_high"] - self.hybrid["diff_low"]
-        return {
+        figures = {
             "margin_ui_left": left / self.ui,
             "margin_ui_right": right / self.ui,
             "margin_ui": min(left, right) / self.ui,
             "ddj_left_ps": budget.left_ddj,
             "ddj_right_ps": budget.right_ddj,
             "pda_eye_mv": 1e3 * worst.eye,
+            "pda_eye_1e12_mv": 1e3 * (worst.eye - 2 * bathtub.Q * self.slicers["noise_rms"]),
             "pda_main_mv": 1e3 * worst.main,
             "pda_isi_mv": 1e3 * worst.isi,
             "pda_echo_mv": 1e3 * worst.echo,
@@ -416,6 +417,7 @@ class Corner:
             "delay_code": self.trained_delay(),
             "d_clk_ps": self.d_clk_ps(self.trained_delay()),
         }
+        return {name: float(value) for name, value in figures.items()}
 
 
 def compare_with_lane(corner, lane_eye, own, far, next1, next2, fext1, fext2, **placement):
