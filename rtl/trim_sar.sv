@@ -43,21 +43,6 @@ module trim_sar #(
     assign counting   = !gap && cycle != 5'd0 && cycle != cycle_last;
     assign step_end   = cycle == cycle_last;
 
-    // DECISIONS PER WORD
-    // Slicer k of a wire gives bits k, k+4, k+8 and k+12 of the word.
-    for (genvar i = 0; i < SLICERS; i++) begin : g_slicer
-        localparam int W = i / 4;
-        localparam int K = i % 4;
-        assign decisions[i] = 3'(words[16*W + K]) + 3'(words[16*W + 4 + K])
-                            + 3'(words[16*W + 8 + K]) + 3'(words[16*W + 12 + K]);
-        assign slicer_ok[i] = low_ok[i] && count[i] < 7'd16
-                            && result[i] != 6'd0 && result[i] != 6'd63;
-        assign applied[i]   = pair ? code_p[i] : code_n[i];
-        assign stepped[i]   = after_step(step, result[i], applied[i], count[i]);
-        assign trim_n[6*i +: 6] = code_n[i];
-        assign trim_p[6*i +: 6] = code_p[i];
-    end
-
     // NEXT CODE AFTER A STEP
     // A bit is kept when most decisions were high, because a slicer that
     // reads high with a static input wants a higher threshold.
@@ -78,6 +63,21 @@ module trim_sar #(
         end
         return {decided, next};
     endfunction
+
+    // DECISIONS PER WORD
+    // Slicer k of a wire gives bits k, k+4, k+8 and k+12 of the word.
+    for (genvar i = 0; i < SLICERS; i++) begin : g_slicer
+        localparam int W = i / 4;
+        localparam int K = i % 4;
+        assign decisions[i] = 3'(words[16*W + K]) + 3'(words[16*W + 4 + K])
+                            + 3'(words[16*W + 8 + K]) + 3'(words[16*W + 12 + K]);
+        assign slicer_ok[i] = low_ok[i] && count[i] < 7'd16
+                            && result[i] != 6'd0 && result[i] != 6'd63;
+        assign applied[i]   = pair ? code_p[i] : code_n[i];
+        assign stepped[i]   = after_step(step, result[i], applied[i], count[i]);
+        assign trim_n[6*i +: 6] = code_n[i];
+        assign trim_p[6*i +: 6] = code_p[i];
+    end
 
     // STEPS
     always_ff @(posedge clk or negedge rst_n) begin
