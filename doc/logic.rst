@@ -1,7 +1,8 @@
 Link logic
 ==========
 
-``phy_ctrl`` trains one direction pair of the link and then carries its traffic. It is
+``phy_ctrl`` trains one end of the link, both directions of every wire, and then carries its
+traffic. It is
 synthesisable SystemVerilog with a ``WIRES`` parameter (8 in the product), one module a file
 under ``rtl/``. The transmit word clock ``tx_wclk`` (78.125 MHz) runs the training sequencer, the
 ZQ loop and the APB registers. The receive word clock ``rx_wclk`` comes from the far end and runs
@@ -248,13 +249,16 @@ The training word ``0xED14`` differs from each of its 15 other rotations in at l
 every wire the receiver compares all 16 windows of the previous and current word with it, and the
 wire locks once the same rotation has matched for 16 words in a row. Alignment fails unless every
 wire locks. Rotation ``r`` gives ``rx_data`` the bits ``r`` to ``r+15`` of the 32 bits received
-over two words, where bit 0 of the previous word is the earliest.
+over two words, where bit 0 of the previous word is the earliest. A wire's ``rx_data`` reads zero
+until it has locked.
 
-PRBS7 follows x^7 + x^6 + 1 with 16 bits a word. Each wire and end starts from its own seed, the
-state after ``(7i mod 127) + 1`` with ``i = 2w`` at end A and ``2w + 1`` at end B, so neighbouring
-wires never switch together. A checker seeds itself from one received word and then predicts the
-rest, so the phase of the far sequence does not matter. The confirm step checks 8 words a wire and
-passes only with no error.
+PRBS7 follows x^7 + x^6 + 1 with 16 bits a word, and the newest bit is held in bit 0 of the 7-bit
+register. Each wire and end loads its own seed, ``(7i mod 127) + 1`` with ``i = 2w`` at end A and
+``i = 2w + 1`` at end B, so neighbouring wires carry different phases of the sequence. A checker
+seeds itself from one received word and then predicts the rest, so the phase of the far sequence
+does not matter. A word with more than 4 wrong bits reseeds that wire's checker, so a restarted
+sender costs a few words of errors rather than a count that never stops. The confirm step checks
+8 words a wire and passes only with no error.
 
 Status codes
 ------------
