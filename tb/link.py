@@ -79,7 +79,7 @@ class Conditions:
     iref: float = 50e-6
     far_present: bool = True
     rotation: int = 0  # bits by which this end's received word boundary lags the far end's
-    edge_polarity: int = 0  # level of the clock wire before the edge that a late vote has crossed
+    edge_polarity: int = 0  # edge_q for an early vote: the clock wire's level just before the edge
     phase_ns: float = 0.0  # start of this end's transmit clocks
 
 
@@ -94,7 +94,6 @@ class Trace:
     quiet_lost: list = field(default_factory=list)
     received: list = field(default_factory=list)  # (far word count, rx_data)
     worst_delay_excess_ps: float = -math.inf
-    delay_samples: list = field(default_factory=list)  # (cycle, drift, d_clk_ps, bound_ps)
 
 
 class End:
@@ -107,7 +106,6 @@ class End:
         self.history = deque(maxlen=16)
         self.sent = []
         self.unknown = set()
-        self.quarters = 0
         self.words = 0
         self.cycle = None
         self.data_rng = None
@@ -176,7 +174,6 @@ class Link:
                 end.history.append((np.zeros((self.wires, 4), np.uint8), True))
             else:
                 end.history.append((unpack(serial, self.wires), bool(quiet)))
-            end.quarters += 1
 
     # RECEIVE SIDE
     def _slicer_table(self, wire_codes_n, wire_codes_p):
@@ -346,9 +343,8 @@ class Link:
 
         # D_clk against UI/2 once trained
         if values["link_up"] and values["dly_code"] is not None:
-            excess, d_clk, bound = delay_excess(self.corner, values["dly_code"], self.drift)
+            excess = delay_excess(self.corner, values["dly_code"], self.drift)[0]
             trace.worst_delay_excess_ps = max(trace.worst_delay_excess_ps, excess)
-            trace.delay_samples.append((end.cycle, self.drift, d_clk, bound))
 
     async def _watch_link_up(self, end):
         while True:

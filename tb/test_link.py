@@ -1,7 +1,6 @@
 import json
 import math
 import os
-from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
@@ -9,7 +8,6 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from tb.link import GUARD, TRAINING_CYCLES, Conditions, Link, codes_of, read, slot_bounds
 from tb.corners import corner_file, load_corner
 
-ROOT = Path(__file__).resolve().parent.parent
 RESET_SYNC_CYCLES = 4  # release synchroniser and status register behind the slot counter
 TRAFFIC_WORDS = 96
 
