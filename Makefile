@@ -38,6 +38,7 @@ RTL := $(wildcard rtl/*.sv)
 
 rtl-check:
 	yosys -q -p "read_slang $(RTL); hierarchy -check -top phy_ctrl; proc; check -assert"
+	yosys -q -p "read_verilog -defer -sv $(RTL); hierarchy -check -top phy_ctrl; proc; check -assert"
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s phy_ctrl -o build/rtl/phy_ctrl.vvp $(RTL)
 

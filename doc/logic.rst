@@ -435,7 +435,8 @@ Tests
 
 ``tests/test_rtl.py`` elaborates the design with Yosys (``read_slang``, ``hierarchy -check``,
 ``proc``, ``check -assert``) and compiles it with Icarus (``-g2012``), and both must refuse a copy
-with an undeclared signal. It then runs two ends joined by a bit-level stand-in for the lane
+with an undeclared signal. Yosys's own parser (``read_verilog -sv``) must elaborate it as well
+without a latch, so the flow's synthesis can take either front end. It then runs two ends joined by a bit-level stand-in for the lane
 (``tests/cases/phy_ctrl_pair_tb.sv``), where a slicer reads high while its trim is below a fixed
 code, the ZQ comparator turns strong above a fixed code and the edge slicer turns late above a
 fixed delay code. Both ends must reach ``link_up`` at cycle 1152 with resets up to 8 cycles apart

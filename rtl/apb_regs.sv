@@ -57,6 +57,12 @@ module apb_regs #(
 
     logic        write;
     logic        mapped;
+    logic        errors_hit;
+    logic        trim_hit;
+    logic [11:0] errors_offset;
+    logic [11:0] trim_offset;
+    logic [3:0]  errors_wire;
+    logic [3:0]  trim_wire;
     logic [31:0] read_value;
     logic [14:0] zq_read;
     logic [5:0]  dly_read;
@@ -72,14 +78,23 @@ module apb_regs #(
 
     // Four 6-bit trims of one wire go in one word, a byte each.
     function automatic logic [31:0] trims_word(input logic [23:0] codes);
-        return {2'b00, codes[23:18], 2'b00, codes[17:12], 2'b00, codes[11:6], 2'b00, codes[5:0]};
+        trims_word = {2'b00, codes[23:18], 2'b00, codes[17:12], 2'b00, codes[11:6], 2'b00, codes[5:0]};
     endfunction
 
     function automatic logic [23:0] trims_field(input logic [31:0] word);
-        return {word[29:24], word[21:16], word[13:8], word[5:0]};
+        trims_field = {word[29:24], word[21:16], word[13:8], word[5:0]};
     endfunction
 
     // DECODE
+    // Per-wire registers are found by offset, a word a wire for the error
+    // counters and two words a wire for the trims.
+    assign errors_offset = paddr - ADDR_ERRORS;
+    assign trim_offset   = paddr - ADDR_TRIM;
+    assign errors_wire   = errors_offset[5:2];
+    assign trim_wire     = trim_offset[6:3];
+    assign errors_hit    = paddr >= ADDR_ERRORS && errors_offset < 12'(4 * WIRES) && paddr[1:0] == 2'd0;
+    assign trim_hit      = paddr >= ADDR_TRIM && trim_offset < 12'(8 * WIRES) && paddr[1:0] == 2'd0;
+
     always @* begin
         mapped     = 1'b1;
         read_value = 32'd0;
@@ -94,21 +109,12 @@ module apb_regs #(
             ADDR_ALIGNED:     read_value = 32'(aligned);
             ADDR_ERROR_CLEAR: read_value = 32'd0;
             default: begin
-                mapped = 1'b0;
-                for (int w = 0; w < WIRES; w++) begin
-                    if (paddr == ADDR_ERRORS + 12'(4 * w)) begin
-                        mapped     = 1'b1;
-                        read_value = {16'd0, errors[16*w +: 16]};
-                    end
-                    if (paddr == ADDR_TRIM + 12'(8 * w)) begin
-                        mapped     = 1'b1;
-                        read_value = trims_word(trim_n_read[24*w +: 24]);
-                    end
-                    if (paddr == ADDR_TRIM + 12'(8 * w + 4)) begin
-                        mapped     = 1'b1;
-                        read_value = trims_word(trim_p_read[24*w +: 24]);
-                    end
-                end
+                mapped = errors_hit || trim_hit;
+                if (errors_hit)
+                    read_value = {16'd0, errors[16*errors_wire +: 16]};
+                else if (trim_hit)
+                    read_value = trims_word(paddr[2] ? trim_p_read[24*trim_wire +: 24]
+                                                     : trim_n_read[24*trim_wire +: 24]);
             end
         endcase
     end
@@ -149,12 +155,10 @@ module apb_regs #(
                     ADDR_ZQ:    zq_forced  <= {pwdata[20:16], pwdata[12:8], pwdata[4:0]};
                     ADDR_DELAY: dly_forced <= pwdata[5:0];
                     default: begin
-                        for (int w = 0; w < WIRES; w++) begin
-                            if (paddr == ADDR_TRIM + 12'(8 * w))
-                                trim_n_forced[24*w +: 24] <= trims_field(pwdata);
-                            if (paddr == ADDR_TRIM + 12'(8 * w + 4))
-                                trim_p_forced[24*w +: 24] <= trims_field(pwdata);
-                        end
+                        if (trim_hit && paddr[2])
+                            trim_p_forced[24*trim_wire +: 24] <= trims_field(pwdata);
+                        else if (trim_hit)
+                            trim_n_forced[24*trim_wire +: 24] <= trims_field(pwdata);
                     end
                 endcase
             end

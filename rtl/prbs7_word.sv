@@ -13,7 +13,7 @@ module prbs7_word (
             bits[i]  = register[6] ^ register[5];
             register = {register[5:0], bits[i]};
         end
-        return {register, bits};
+        advance = {register, bits};
     endfunction
 
     assign {state_next, word} = advance(state);

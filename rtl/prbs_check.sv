@@ -32,7 +32,7 @@ module prbs_check #(
         total = 5'd0;
         for (int i = 0; i < 16; i++)
             total = total + 5'(bits[i]);
-        return total;
+        ones = total;
     endfunction
 
     // The newest bit sits in bit 0 of the state, so a seed is the last seven
@@ -41,7 +41,7 @@ module prbs_check #(
         logic [6:0] seed;
         for (int j = 0; j < 7; j++)
             seed[j] = word[15 - j];
-        return seed;
+        seed_from = seed;
     endfunction
 
     // EXPECTED WORDS

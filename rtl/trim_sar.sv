@@ -61,7 +61,7 @@ module trim_sar #(
         end else begin
             next = decided;
         end
-        return {decided, next};
+        after_step = {decided, next};
     endfunction
 
     // DECISIONS PER WORD

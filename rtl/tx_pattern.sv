@@ -30,7 +30,7 @@ module tx_pattern #(
     function automatic logic [6:0] seed(input int lane, input logic is_end_a);
         int index;
         index = 2 * lane + (is_end_a ? 0 : 1);
-        return 7'((index * 7) % 127 + 1);
+        seed = 7'((index * 7) % 127 + 1);
     endfunction
 
     // PRBS7 PER WIRE

@@ -26,7 +26,7 @@ module word_align #(
     // The window holds the previous word in its low half, so bit j is the
     // j-th bit received.
     function automatic logic [15:0] window(input logic [31:0] bits, input logic [3:0] offset);
-        return 16'(bits >> offset);
+        window = 16'(bits >> offset);
     endfunction
 
     function automatic logic [3:0] first_set(input logic [15:0] flags);
@@ -34,7 +34,7 @@ module word_align #(
         index = 4'd0;
         for (int r = 15; r >= 0; r--)
             if (flags[r]) index = 4'(r);
-        return index;
+        first_set = index;
     endfunction
 
     // ROTATION SEARCH

@@ -36,6 +36,15 @@ def test_yosys_elaborates():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def test_yosys_native_frontend_elaborates():
+    # The flow's synthesis can read the sources with Yosys's own parser as well.
+    files = " ".join(str(f) for f in RTL)
+    script = f"read_verilog -defer -sv {files}; hierarchy -check -top phy_ctrl; proc; check -assert"
+    result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Latch inferred" not in result.stdout + result.stderr
+
+
 def test_icarus_compiles(tmp_path):
     result = compile_icarus(RTL, tmp_path / "phy_ctrl.vvp")
     assert result.returncode == 0, result.stdout + result.stderr
