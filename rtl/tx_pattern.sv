@@ -25,8 +25,8 @@ module tx_pattern #(
     logic [WIRES*7-1:0]  prbs_state_next;
     logic [WIRES*16-1:0] prbs_words;
 
-    // Every wire and end starts at its own place in the sequence, so no two
-    // wires switch together.
+    // Every wire and end starts at its own place in the sequence, so
+    // neighbours and the far end carry different phases of it.
     function automatic logic [6:0] seed(input int lane, input logic is_end_a);
         int index;
         index = 2 * lane + (is_end_a ? 0 : 1);
