@@ -44,8 +44,8 @@ rtl-check:
 
 rtl-synth:
 	@mkdir -p build/rtl
-	yosys -p "read_slang $(RTL); synth -top phy_ctrl; stat" > build/rtl/synth.log
-	sed -n '/Printing statistics/,$$p' build/rtl/synth.log
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL); synth -top phy_ctrl; tee -o build/rtl/synth_stat.txt stat"
+	cat build/rtl/synth_stat.txt
 
 lane: setup netlist
 	signoff sim signoff/duplex.toml lane --corner tt
