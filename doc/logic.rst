@@ -436,11 +436,22 @@ Tests
 ``tests/test_rtl.py`` elaborates the design with Yosys (``read_slang``, ``hierarchy -check``,
 ``proc``, ``check -assert``) and compiles it with Icarus (``-g2012``), and both must refuse a copy
 with an undeclared signal. Yosys's own parser (``read_verilog -sv``) must elaborate it as well
-without a latch, so the flow's synthesis can take either front end. It then runs two ends joined by a bit-level stand-in for the lane
-(``tests/cases/phy_ctrl_pair_tb.sv``), where a slicer reads high while its trim is below a fixed
-code, the ZQ comparator turns strong above a fixed code and the edge slicer turns late above a
-fixed delay code. Both ends must reach ``link_up`` at cycle 1152 with resets up to 8 cycles apart
-and rotations 0, 5, 9 and 15, and each end must fail in its slot with the right code for a ZQ end
-stop, an absent far end and an edge slicer that never changes. A copy with
-``tests/faults/trim_sar_wrong_way.patch`` applied must fail in trims A with code 5. The loops
-closed around the model are in the logic testbench.
+without a latch, so the flow's synthesis can take either front end.
+
+The same test runs two ends joined by a bit-level stand-in for the lane
+(``tests/cases/phy_ctrl_pair_tb.sv``). A slicer reads high while its trim is below a fixed code,
+the ZQ comparator turns strong above a fixed code and the edge slicer turns late above a fixed
+delay code. The cases are:
+
+- both ends reach ``link_up`` with resets up to 8 cycles apart either way and rotations 0, 3, 5,
+  9 and 15;
+- both ends train with edge votes that are random at one code or late with probability 0.15,
+  0.5 and 0.85 around the lock code;
+- overridden ZQ codes and trims reach the outputs and read back, tracking follows a lock point
+  that moves by 6 codes and holds while disabled, and the PRBS7 counters count exactly 10 flipped
+  bits and clear;
+- each end fails in its slot with the right code for a ZQ end stop, an absent far end, a lost
+  forwarded clock and an edge slicer that never changes;
+- a copy with ``tests/faults/trim_sar_wrong_way.patch`` applied fails in trims A with code 5.
+
+The loops closed around the model are in the logic testbench.
