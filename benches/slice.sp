@@ -1,4 +1,4 @@
-Slice resistance across ZQ codes at 0.2 V and 0.5 V across the conducting side
+Slice resistance across ZQ codes at 0.2, 0.227, 0.455 and 0.5 V across the conducting side
 
 vdd vdd 0 {vdd}
 
@@ -16,11 +16,24 @@ vu2 u2 0 {vdd-0.2}
 xu5 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 u5 vdd 0 sst_slice
 vu5 u5 0 {vdd-0.5}
 
+* PULL-UP AT THE MODEL'S OPERATING POINTS
+* 0.227 V across with the far end quiet and 0.455 V in data mode.
+xul 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 ul vdd 0 sst_slice
+vul ul 0 {vdd-0.227}
+xuh 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 uh vdd 0 sst_slice
+vuh uh 0 {vdd-0.455}
+
 * PULL-DOWN, OUT HELD 0.2 V AND 0.5 V ABOVE VSS
 xd2 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 d2 vdd 0 sst_slice
 vd2 d2 0 0.2
 xd5 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 d5 vdd 0 sst_slice
 vd5 d5 0 0.5
+
+* PULL-DOWN AT THE MODEL'S OPERATING POINTS
+xdl 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 dl vdd 0 sst_slice
+vdl dl 0 0.227
+xdh 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 dh vdd 0 sst_slice
+vdh dh 0 0.455
 
 .control
 dc vcode 0 31 1
@@ -77,6 +90,29 @@ else
 end
 echo "zq_low_ohm = $&low"
 echo "zq_high_ohm = $&high"
+
+* TABLES FOR THE MODEL
+let up_low = 0.227/abs(i(vul))
+let up_high = 0.455/abs(i(vuh))
+let down_low = 0.227/abs(i(vdl))
+let down_high = 0.455/abs(i(vdh))
+let k = 0
+while k < 32
+  let a = up_low[k]
+  let b = up_high[k]
+  let c = down_low[k]
+  let d = down_high[k]
+  if k < 10
+    set tag = "0$&k"
+  else
+    set tag = "$&k"
+  end
+  echo "slice_up_low_ohm_c$tag = $&a"
+  echo "slice_up_high_ohm_c$tag = $&b"
+  echo "slice_dn_low_ohm_c$tag = $&c"
+  echo "slice_dn_high_ohm_c$tag = $&d"
+  let k = k + 1
+end
 quit
 .endc
 .end

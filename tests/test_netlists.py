@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic"}
-LEVELS = ["sst_drv", "replica_seg", "clk_path", "lane_tx", "lane_rx", "clk_lane_tx"]
+LEVELS = ["sst_drv", "replica_seg", "clk_path", "lane_tx", "lane_rx", "clk_lane_tx", "zq_cal"]
 
 
 def listed_cells():

@@ -1,0 +1,314 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from duplex.waves import read_wrdata
+
+CODES = 32
+RAIL = 0.1  # a decision is resolved when each output is within 10 % of a rail
+
+
+class ZqError(ValueError):
+    pass
+
+
+# DECISIONS
+
+def resolved(q, qb, vdd):
+    """True for high, False for low; an output pair that is not complementary raises."""
+    low, high = RAIL * vdd, (1 - RAIL) * vdd
+    if q >= high and qb <= low:
+        return True
+    if q <= low and qb >= high:
+        return False
+    raise ZqError(f"unresolved decision: q {q:.3f} V, qb {qb:.3f} V")
+
+
+# OFFSET SEARCH
+
+STEP = re.compile(r"^zq step (\d+) (\S+) (\S+) (\S+)\s*$")
+HALF = re.compile(r"^zq half (\S+)\s*$")
+
+
+def read_search(log):
+    """The bisection steps and vdd/2 that the zq deck echoes."""
+    steps, half = [], None
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("zq step"):
+            match = STEP.match(line)
+            if not match:
+                raise ZqError(f"unreadable search line {line!r}")
+            try:
+                steps.append((int(match.group(1)), *(float(match.group(k)) for k in (2, 3, 4))))
+            except ValueError:
+                raise ZqError(f"unreadable search line {line!r}") from None
+        elif line.startswith("zq half"):
+            match = HALF.match(line)
+            if not match:
+                raise ZqError(f"unreadable line {line!r}")
+            try:
+                half = float(match.group(1))
+            except ValueError:
+                raise ZqError(f"unreadable line {line!r}") from None
+    if half is None:
+        raise ZqError("the log gives no vdd/2")
+    if not steps:
+        raise ZqError("the log holds no search steps")
+    return half, steps
+
+
+def search_offset(half, steps, span, count):
+    """Input offset from a bisection on [half - span, half + span]: trip point less vdd/2.
+
+    Each step must be resolved and follow from the ones before it. A search whose every
+    decision fell on one side ended at the edge of its range, which is no measurement.
+    """
+    if len(steps) != count:
+        raise ZqError(f"{len(steps)} search steps, expected {count}")
+    vdd = 2 * half
+    low, high = half - span, half + span
+    seen = set()
+    for index, (number, level, q, qb) in enumerate(steps):
+        if number != index:
+            raise ZqError(f"search step {number} where {index} was due")
+        middle = (low + high) / 2
+        if abs(level - middle) > 1e-6 * vdd:
+            raise ZqError(f"step {index} applied {level:.6f} V, bisection wants {middle:.6f} V")
+        above = resolved(q, qb, vdd)
+        seen.add(above)
+        if above:
+            high = middle
+        else:
+            low = middle
+    if len(seen) < 2:
+        raise ZqError("every search decision fell on one side: the offset is beyond the search range")
+    return (low + high) / 2 - half
+
+
+# DECISION TIME
+
+def crossings(time, values, level, rising):
+    """Linearly interpolated instants at which values cross level in one direction."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def decision_times(time, clock, q, qb, vdd):
+    """Clock rise to output crossing for every change of q, with q and qb checked complementary
+    just before each clock edge that follows a decision."""
+    half = vdd / 2
+    edges = crossings(time, clock, half, True)
+    if edges.size < 2:
+        raise ZqError("fewer than two clock edges")
+    changes = sorted([(t, True) for t in crossings(time, q, half, True)]
+                     + [(t, False) for t in crossings(time, q, half, False)])
+    if not changes:
+        raise ZqError("q never changed")
+    delays = []
+    for instant, rising in changes:
+        before = edges[edges < instant]
+        if before.size == 0:
+            continue
+        delays.append((instant - before[-1], rising))
+        later = edges[edges > instant]
+        if later.size:
+            probe = later[0] - 50e-12
+            level_q = float(np.interp(probe, time, q))
+            level_qb = float(np.interp(probe, time, qb))
+            if resolved(level_q, level_qb, vdd) != rising:
+                raise ZqError(f"q changed at {instant:.3e} s but reads the other side at the next edge")
+    if not any(r for _, r in delays) or all(r for _, r in delays):
+        raise ZqError("the timing run needs a rising and a falling decision")
+    return delays
+
+
+def stays_stuck(time, enable, q, qb, vdd):
+    """True when, after enable, q stays low and qb high: the comparator makes no decision."""
+    start = crossings(time, enable, vdd / 2, True)
+    if start.size == 0:
+        raise ZqError("enable never rose")
+    after = time > start[0] + 1e-9
+    if not np.any(after):
+        raise ZqError("no time after enable")
+    return bool(np.all(q[after] < RAIL * vdd) and np.all(qb[after] > (1 - RAIL) * vdd))
+
+
+# TABLES
+
+def decisions(levels, threshold, below_is_strong=False):
+    """Strong (1) or weak (0) at each code from the comparator input levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,):
+        raise ZqError(f"{levels.size} levels, expected {CODES}")
+    strong = levels < threshold if below_is_strong else levels > threshold
+    return strong.astype(int)
+
+
+def switch_code(strong):
+    """Lowest code from which every code is strong. The code must change side exactly once
+    and not sit at an end stop."""
+    strong = np.asarray(strong, dtype=int)
+    if strong.shape != (CODES,):
+        raise ZqError(f"{strong.size} decisions, expected {CODES}")
+    if np.any(np.diff(strong) < 0):
+        raise ZqError("the decisions are not monotonic in the code")
+    if strong[0]:
+        raise ZqError("strong at code 0: the code sits at its lower end stop")
+    if not strong[-1]:
+        raise ZqError(f"weak at code {CODES - 1}: the code sits at its upper end stop")
+    return int(np.argmax(strong))
+
+
+def nearest_code(resistances, target):
+    """Code whose resistance is nearest the target, the lower code on a tie. End stops fail."""
+    resistances = np.asarray(resistances, dtype=float)
+    if resistances.shape != (CODES,):
+        raise ZqError(f"{resistances.size} resistances, expected {CODES}")
+    if not np.all(np.isfinite(resistances)) or np.any(resistances <= 0):
+        raise ZqError("a resistance is not a positive number")
+    code = int(np.argmin(np.abs(resistances - target)))
+    if code in (0, CODES - 1):
+        raise ZqError(f"the code nearest {target:.1f} ohm sits at an end stop ({code})")
+    return code
+
+
+def leg_up(levels, supply, r_ext):
+    """Pull-up resistance from the level it makes against r_ext to ground."""
+    levels = np.asarray(levels, dtype=float)
+    if np.any(levels <= 0) or np.any(levels >= supply):
+        raise ZqError("a level lies outside the rails")
+    return r_ext * (supply - levels) / levels
+
+
+def leg_down(levels, supply, r_up):
+    """Pull-down resistance from the level it makes against a pull-up of r_up."""
+    levels = np.asarray(levels, dtype=float)
+    if np.any(levels <= 0) or np.any(levels >= supply):
+        raise ZqError("a level lies outside the rails")
+    return r_up * levels / (supply - levels)
+
+
+# DRIVER CODES
+
+def driver_codes(zqp, zqn, vdd):
+    """Include text for benches/driver.sp: each code bit through 1 kohm, as the lane's code sources."""
+    lines = []
+    for prefix, value in (("zqp", zqp), ("zqn", zqn)):
+        if not 0 <= value < CODES:
+            raise ZqError(f"{prefix} {value} is not a 5-bit code")
+        for bit in range(4, -1, -1):
+            node = f"{prefix}{bit}"
+            level = vdd if (value >> bit) & 1 else 0.0
+            lines.append(f"v{node} {node}_s 0 dc {level}\nr{node} {node}_s {node} 1k")
+    return "\n".join(lines) + "\n"
+
+
+# POST SCRIPTS
+
+def _table(path, name):
+    codes, vectors = read_wrdata(path, True)
+    if name not in vectors:
+        raise ZqError(f"{path}: no column {name}")
+    if not np.allclose(codes, np.arange(CODES)):
+        raise ZqError(f"{path}: the sweep is not codes 0 to {CODES - 1}")
+    return vectors[name]
+
+
+REFERENCE = re.compile(r"^zq reference (\d+) supply (\S+)\s*$")
+
+
+def table_figures(folder, r_ext=400.0):
+    folder = Path(folder)
+    log = (folder / "run.log").read_text()
+    found = [REFERENCE.match(line.strip()) for line in log.splitlines()]
+    found = [m for m in found if m]
+    if len(found) != 1:
+        raise ZqError("run.log gives no single 'zq reference' line")
+    reference, supply = int(found[0].group(1)), float(found[0].group(2))
+    half = supply / 2
+
+    up = _table(folder / "zq_up.txt", "v(zq)")
+    term = _table(folder / "zq_term.txt", "v(zq)")
+    down = _table(folder / "zq_down.txt", "v(xcal.mid)")
+
+    r_up = leg_up(up, supply, r_ext)
+    r_term = leg_up(term, supply, r_ext)
+    if nearest_code(r_up, r_ext) != reference:
+        raise ZqError(f"the deck held zqp {reference}, the nearest code is {nearest_code(r_up, r_ext)}")
+    r_down = leg_down(down, supply, r_up[reference])
+
+    figures = {}
+    legs = (("zqp", up, r_up, r_ext, False), ("zqn", down, r_down, r_up[reference], True),
+            ("zqt", term, r_term, r_ext, False))
+    for prefix, levels, ohms, target, below in legs:
+        strong = decisions(levels, half, below)
+        figures[f"{prefix}_switch_code"] = switch_code(strong)
+        figures[f"{prefix}_code"] = nearest_code(ohms, target)
+        figures[f"{prefix}_target_ohm"] = target
+        figures[f"{prefix}_weakest_ohm"] = ohms[0]
+        for code in range(CODES):
+            figures[f"{prefix}_c{code:02d}"] = int(strong[code])
+        for code in range(CODES):
+            figures[f"{prefix}_ohm_c{code:02d}"] = ohms[code]
+    return figures
+
+
+SEARCH_SPAN = 0.016
+SEARCH_STEPS = 9
+
+
+def comparator_figures(folder):
+    folder = Path(folder)
+    half, steps = read_search((folder / "run.log").read_text())
+    offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS)
+    vdd = 2 * half
+    time, waves = read_wrdata(folder / "zq_clock.txt", True)
+    needed = ["v(clk)", "v(q)", "v(qb)", "v(stuck)", "v(stuckb)", "v(late)"]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise ZqError(f"zq_clock.txt lacks {', '.join(missing)}")
+    delays = decision_times(time, waves["v(clk)"], waves["v(q)"], waves["v(qb)"], vdd)
+    stuck = stays_stuck(time, waves["v(late)"], waves["v(stuck)"], waves["v(stuckb)"], vdd)
+    return {
+        "zq_offset_mv": offset * 1e3,
+        "zq_decision_ns": max(delay for delay, _ in delays) * 1e9,
+        "zq_iref_stuck": int(stuck),
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {float(value):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the zq and zq_table benches")
+    parser.add_argument("bench", choices=["comparator", "table"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    try:
+        figures = comparator_figures(args.folder) if args.bench == "comparator" else table_figures(args.folder)
+    except (ZqError, ValueError, OSError) as error:
+        print(f"zq {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
