@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params
 
 all: netlist
 
@@ -50,6 +50,18 @@ rtl-synth:
 lane: setup netlist
 	signoff sim signoff/duplex.toml lane --corner tt
 	$(PYTHON) -m duplex.eyeplot build/signoff/duplex.sim.lane/spec/lane/tt doc/img/eye_tt.png
+
+# MODEL PARAMETERS
+# duplex/data/CORNER.json are generated from the schematics by the blocks bench's
+# characterisation and committed, so the logic bench and the model run without a corner.
+# Every corner is written even when another fails, and the target fails with it.
+MODEL_CORNERS := tt ss_hot ff_cold
+model-params: setup netlist
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  $(PYTHON) -m duplex.blocks --corner $$corner --params duplex/data/$$corner.json --params-only || status=1; \
+	done; \
+	exit $$status
 
 # TIMING BATHTUB
 # The model's bathtub at tt, from a parameter file written by the blocks bench.

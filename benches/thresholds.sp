@@ -3,10 +3,13 @@ yarrow-duplex slicer thresholds: four slicers against offsets on the hybrid's re
 * pad and ref levels with their Thevenin resistances, each slicer's offset and trim
 * codes word by word, and the run's length. Each slicer sits on its own copy of the
 * hybrid's sources, so one slicer's offset can change while another decides.
+* state.inc sets every node to where a long clocked run left it, because the p trim
+* DAC's bias takes some 50 ns of clocking to settle from its DC operating point.
 
 .include header.spice
 .include cells.spice
 .include thresholds.inc
+.include state.inc
 
 vrx vdd_rx 0 {vdd}
 vbench vdd_b 0 {vdd}
@@ -50,15 +53,20 @@ crq3 rq3 0 5f
 iref vdd_b iref 50u
 riref vdd_b iref 1meg
 
+.csparam keep_state={keep_state}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
 option klu
-save ck0 ck1 ck2 ck3 q0 q1 q2 q3 qb0 qb1 qb2 qb3
-tran 5p {tstop} 0 {tmax}
+tran 5p {tstop} {tstart} 20p
 wrdata thresholds.txt v(ck0) v(ck1) v(ck2) v(ck3) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+if keep_state = 1
+  set filetype=ascii
+  write state.raw
+end
 quit
 .endc
 .end

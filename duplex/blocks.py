@@ -1,7 +1,10 @@
 import argparse
 import json
 import os
+import re
+import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +16,13 @@ from duplex.waves import read_wrdata
 
 UI = 800e-12
 WORD = 4 * UI
-LEAF_CELLS = ["ser4", "predrv", "sst_slice", "ref_net", "slicer", "des4", "clk_rx", "dly_line", "clk_div"]
+
+
+def leaf_cells():
+    """The library's leaf cells, as sign-off lists them."""
+    config = tomllib.loads((spice.ROOT / "signoff/duplex.toml").read_text())
+    return list(config["library"]["cells"])
+
 
 # PULSE RESPONSES
 DT = 5e-12                 # s, sample spacing of every response
@@ -53,7 +62,7 @@ class Setup:
 def setup_from_environment(corner=None, folder=None):
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        missing = [cell for cell in LEAF_CELLS if f".subckt {cell} " not in cells.lower()]
+        missing = [cell for cell in leaf_cells() if f".subckt {cell} " not in cells.lower()]
         if missing:
             raise BlockError(f"the sign-off netlist lacks {', '.join(missing)}")
         return Setup(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
@@ -62,7 +71,7 @@ def setup_from_environment(corner=None, folder=None):
 
     corner = corner or "tt"
     parts = []
-    for cell in LEAF_CELLS:
+    for cell in leaf_cells():
         path = spice.ROOT / f"build/netlist/{cell}.spice"
         if not path.exists():
             raise BlockError(f"missing netlist {path}: run make netlist")
@@ -207,9 +216,8 @@ def run_pulse_deck(setup, name, stimulus, stop):
     return read_wrdata(folder / "pulse.txt", single_scale=True)
 
 
-def run_own(setup, pulsed, plan, codes):
-    name = "pulse_own" if pulsed else "pulse_own_steady"
-    return run_pulse_deck(setup, name, own_stimulus(pulsed, plan, codes, setup.vdd), plan.own_stop)
+def run_own(setup, plan, codes):
+    return run_pulse_deck(setup, "pulse_own", own_stimulus(True, plan, codes, setup.vdd), plan.own_stop)
 
 
 def run_sequence(setup, names, plan, codes, edge):
@@ -220,18 +228,6 @@ def run_sequence(setup, names, plan, codes, edge):
 
 # PULSE ANALYSIS
 
-def difference(pulse_run, steady_run, start, length, dt=DT):
-    """Pad minus ref of a pulse run less that of its steady run, on a grid from start."""
-    grid = start + dt * np.arange(int(round(length / dt)))
-    values = []
-    for t, v in (pulse_run, steady_run):
-        if grid[0] < t[0] or grid[-1] > t[-1]:
-            raise BlockError(f"a run covers {t[0]:.3g} to {t[-1]:.3g} s, not the response "
-                             f"from {grid[0]:.3g} to {grid[-1]:.3g} s")
-        values.append(np.interp(grid, t, v["v(pad)"] - v["v(ref)"]))
-    return values[0] - values[1]
-
-
 def split_sequence(run, names, plan, edge, dt=DT, tolerance=0.1e-3):
     """Responses of a run in which the named sources pulsed in turn from rest.
 
@@ -241,12 +237,7 @@ def split_sequence(run, names, plan, edge, dt=DT, tolerance=0.1e-3):
     """
     t, v = run
     diff = v["v(pad)"] - v["v(ref)"]
-    before = (t > plan.first_launch - edge / 2 - 200e-12) & (t < plan.first_launch - edge / 2)
-    if np.count_nonzero(before) < 2:
-        raise BlockError("the sequence run has no rest level before its first pulse")
-    rest = float(np.mean(diff[before]))
-    if np.ptp(diff[before]) > tolerance:
-        raise BlockError(f"pad minus ref moves by {1e3 * np.ptp(diff[before]):.3f} mV at rest")
+    rest = rest_level(t, diff, plan.first_launch - edge / 2, tolerance)
     length = RESPONSE_UI * UI
     responses = {}
     for index, name in enumerate(names):
@@ -260,11 +251,21 @@ def split_sequence(run, names, plan, edge, dt=DT, tolerance=0.1e-3):
     return responses
 
 
-def own_launch(pulse_run, steady_run, vdd):
+def rest_level(t, y, until, tolerance=0.1e-3):
+    """Mean of y over the 200 ps before until, which must be flat within tolerance."""
+    before = (t > until - 200e-12) & (t < until)
+    if np.count_nonzero(before) < 2:
+        raise BlockError("the run has no rest level before its first pulse")
+    if np.ptp(y[before]) > tolerance:
+        raise BlockError(f"pad minus ref moves by {1e3 * np.ptp(y[before]):.3f} mV at rest")
+    return float(np.mean(y[before]))
+
+
+def own_launch(run, vdd, rest_until=None):
     """Select edge of the own bit, the pad's 50 % crossings and its 20-80 % rise."""
-    t, v = pulse_run
-    t_s, v_s = steady_run
-    pad = v["v(pad)"] - np.interp(t, t_s, v_s["v(pad)"])
+    t, v = run
+    rest_until = PulsePlan().data_start if rest_until is None else rest_until
+    pad = v["v(pad)"] - rest_level(t, v["v(pad)"], rest_until)
     peak = float(np.max(pad))
     if peak < 0.2 * vdd:
         raise BlockError(f"the own bit moved the pad by only {1e3 * peak:.1f} mV")
@@ -293,6 +294,21 @@ def own_launch(pulse_run, steady_run, vdd):
             "fall_delay": float(falls[0] - closing[0])}
 
 
+def own_response(run, launch, rest_until, dt=DT):
+    """Pad minus ref from the own bit's launch, against its level before the bit was applied.
+
+    The transmit clocks leave pad minus ref still to well under a microvolt while the
+    data is steady, so the rest level stands for a steady run.
+    """
+    t, v = run
+    diff = v["v(pad)"] - v["v(ref)"]
+    rest = rest_level(t, diff, rest_until)
+    grid = launch + dt * np.arange(int(round(RESPONSE_UI * UI / dt)))
+    if grid[-1] > t[-1]:
+        raise BlockError(f"the own run ends at {t[-1]:.3g} s, inside its response")
+    return np.interp(grid, t, diff) - rest
+
+
 def arrival(response, dt=DT):
     """Time from launch to the first 50 % point of the response's largest excursion."""
     response = np.asarray(response, dtype=float)
@@ -311,15 +327,13 @@ SEQUENCES = (("far", "next1", "fext1"), ("next2", "fext2"))
 
 def pulse_responses(setup, codes, pool):
     plan = PulsePlan()
-    own = pool.submit(run_own, setup, True, plan, codes)
-    quiet = pool.submit(run_own, setup, False, plan, codes)
-    own_run, quiet_run = own.result(), quiet.result()
-    tx = own_launch(own_run, quiet_run, setup.vdd)
+    own_run = pool.submit(run_own, setup, plan, codes).result()
+    tx = own_launch(own_run, setup.vdd, plan.data_start)
 
     # the far die and the neighbours switch with the edges of this corner's pad
     edge = tx["pad_edge"] / 0.6
     runs = [(names, pool.submit(run_sequence, setup, names, plan, codes, edge)) for names in SEQUENCES]
-    responses = {"own": difference(own_run, quiet_run, tx["launch"], RESPONSE_UI * UI)}
+    responses = {"own": own_response(own_run, tx["launch"], plan.data_start)}
     for names, future in runs:
         responses.update(split_sequence(future.result(), names, plan, edge))
     for name in PULSE_SOURCES:
@@ -333,9 +347,7 @@ def pulse_responses(setup, codes, pool):
 def hybrid_levels(setup, codes):
     """Pad and ref with the own driver held high and low, far end quiet, and their source resistances."""
     names = [f"{node}_{own}" for own in ("high", "low") for node in ("pad", "ref", "pad_ohm", "ref_ohm")]
-    folder, log = run_in(setup, "hybrid", "hybrid_dc.sp",
-                         {"header.spice": setup.header, "cells.spice": setup.cells,
-                          "hybrid_codes.inc": code_sources(codes, setup.vdd)})
+    _, log = composed_run(setup, "hybrid", "hybrid_dc.sp", {"hybrid_codes.inc": code_sources(codes, setup.vdd)})
     found = figures_of(log, names, "hybrid_dc.sp")
     for own in ("high", "low"):
         for node in ("pad", "ref"):
@@ -360,6 +372,7 @@ THRESHOLD_CODES = (0, 21, 42, 63)     # slicer k holds code k of these for the w
 THRESHOLD_WINDOW = 0.16         # V either side of the resting pad minus ref
 THRESHOLD_WORDS = 4             # decisions of each slicer in one run, after a word of settling
 THRESHOLD_ROUNDS = 4            # 320 mV / 5^4, 0.5 mV
+SETTLE_WORDS = 16               # clocked words before the state is kept, three times the bias's time constant
 THRESHOLD_START = 0.55e-9       # first change, half a UI clear of the local clock's edges
 READ_DELAY = 1.4e-9             # clock edge to reading the SR latch
 
@@ -368,7 +381,7 @@ def word_start(word):
     return THRESHOLD_START + word * WORD
 
 
-def threshold_stimulus(pair, levels, codes, offsets, vdd, rest_code=32):
+def threshold_stimulus(pair, levels, codes, offsets, vdd, rest_code=32, keep_state=False):
     """thresholds.inc for one run: each slicer's trim code and its offset word by word.
 
     offsets[w][k] is slicer k's pad minus ref above the resting level in word w. The
@@ -377,7 +390,8 @@ def threshold_stimulus(pair, levels, codes, offsets, vdd, rest_code=32):
     """
     own = "high" if pair == "n" else "low"
     pad, ref = levels[f"pad_{own}"], levels[f"ref_{own}"]
-    text = [f".param pad_ohm={levels[f'pad_ohm_{own}']:.6g} ref_ohm={levels[f'ref_ohm_{own}']:.6g}\n"]
+    text = [f".param pad_ohm={levels[f'pad_ohm_{own}']:.6g} ref_ohm={levels[f'ref_ohm_{own}']:.6g} "
+            f"keep_state={int(keep_state)}\n"]
     edge = 20e-12
 
     def steps(values):
@@ -482,22 +496,471 @@ def fit_thresholds(codes, thresholds, degree=2):
     return table, residue
 
 
+def state_lines(raw_text):
+    """.ic lines for every plain node at the last point of an ngspice ASCII raw file.
+
+    Nodes inside devices (with a #) are left to the operating point, and nodes that a
+    bench source drives (the *_s nodes and the supplies) or that the offsets move are
+    left out.
+    """
+    lines = raw_text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BlockError("the settling run wrote no readable state") from None
+    names = [lines[first + i].split() for i in range(count)]
+    values = " ".join(lines[values_at:]).split()
+    if len(values) % (count + 1) != 0 or len(values) < count + 1:
+        raise BlockError(f"the settling state holds {len(values)} numbers for {count} variables")
+    last = values[-count:]
+    out = []
+    for (index, name, kind), value in zip(names, last):
+        node = name[2:-1] if name.startswith("v(") else name
+        if kind != "voltage" or "#" in node or node.endswith("_s") or node.startswith(("vdd", "pad", "ref")):
+            continue
+        out.append(f".ic v({node})={float(value):.6g}")
+    if not any("vbp" in line for line in out):
+        raise BlockError("the settling state lacks the slicers' bias nodes")
+    return "\n".join(out) + "\n"
+
+
 def measure_thresholds(setup, pair, levels, codes=THRESHOLD_CODES, words=THRESHOLD_WORDS):
     """Threshold of one pair at each tested code, pad minus ref in volts."""
-    stop = word_start(words + 1) + READ_DELAY + 0.2e-9
     own = "high" if pair == "n" else "low"
     rest = levels[f"pad_{own}"] - levels[f"ref_{own}"]
+    inputs = {"header.spice": setup.header, "cells.spice": setup.cells, "state.inc": ""}
+    sub = f"thresholds_{pair}"
+
+    # the slicers clocked at rest until their bias has settled
+    settle = SETTLE_WORDS * WORD
+    inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, [[0.0] * 4], setup.vdd, keep_state=True)
+    folder, _ = run_in(setup, sub, "thresholds.sp", inputs,
+                       {"tstop": f"{settle * 1e9:.4f}n", "tstart": f"{(settle - 5e-12) * 1e9:.4f}n"}, "settle.log")
+    inputs["state.inc"] = state_lines((folder / "state.raw").read_text())
+
+    stop = word_start(words + 1) + READ_DELAY + 0.2e-9
     count = [0]
 
     def run_step(offsets):
-        # word 0 settles the trim DAC and is not read
+        # word 0 settles the inputs and is not read
         applied = [list(offsets[0])] + [list(row) for row in offsets]
-        stimulus = threshold_stimulus(pair, levels, codes, applied, setup.vdd)
-        folder, _ = run_in(setup, f"thresholds_{pair}", "thresholds.sp",
-                           {"header.spice": setup.header, "cells.spice": setup.cells, "thresholds.inc": stimulus},
-                           {"tstop": f"{stop * 1e9:.4f}n", "tmax": "20p"}, f"round{count[0]}.log")
+        inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, applied, setup.vdd)
+        folder, _ = run_in(setup, sub, "thresholds.sp", inputs, {"tstop": f"{stop * 1e9:.4f}n", "tstart": "0"},
+                           f"round{count[0]}.log")
         count[0] += 1
         return decisions(read_wrdata(folder / "thresholds.txt", single_scale=True), setup.vdd, words + 1)[1:]
 
     offsets, spread = search_thresholds(run_step, words)
     return rest + offsets, spread
+
+
+# OTHER BLOCK BENCHES
+
+def composed_run(setup, sub, bench, inputs=None):
+    """A plain deck of benches/ with the corner's header and cells written in ahead of it."""
+    folder = spice.prepare_folder(setup.folder / sub)
+    for name, content in (inputs or {}).items():
+        (folder / name).write_text(content)
+    deck = spice.compose_deck(folder, bench, (spice.ROOT / "benches" / bench).read_text(), setup.header, setup.cells)
+    return folder, spice.run(folder, deck.name)
+
+
+def zq_codes(setup):
+    """Codes nearest the targets, which the block runs use before the logic has trained."""
+    _, log = composed_run(setup, "zq_search", "zq_search.sp")
+    found = figures_of(log, ("zqp_code", "zqn_code", "zqt_code"), "zq_search.sp")
+    return Codes(int(found["zqp_code"]), int(found["zqn_code"]), int(found["zqt_code"]))
+
+
+def zq_tables(setup):
+    """Leg resistance at every code in the zq_cal arrangement, with the codes nearest the targets.
+
+    Returns None while the ZQ table bench is not in the project.
+    """
+    if not (spice.ROOT / "benches/zq_table.sp").exists():
+        return None
+    from duplex import zq
+    folder = spice.prepare_folder(setup.folder / "zq_table")
+    deck = spice.compose_deck(folder, "zq_table.sp", (spice.ROOT / "benches/zq_table.sp").read_text(),
+                              setup.header, setup.cells)
+    spice.run(folder, deck.name, "run.log")
+    try:
+        found = zq.table_figures(folder)
+    except (zq.ZqError, ValueError, OSError) as error:
+        raise BlockError(f"zq_table.sp: {error}") from None
+    table = {}
+    for leg, prefix in (("p", "zqp"), ("n", "zqn"), ("t", "zqt")):
+        table[f"{leg}_ohm"] = [round(float(found[f"{prefix}_ohm_c{code:02d}"]), 3) for code in range(32)]
+        table[f"target_{leg}"] = round(float(found[f"{prefix}_target_ohm"]), 3)
+    codes = Codes(int(found["zqp_code"]), int(found["zqn_code"]), int(found["zqt_code"]))
+    return table, codes
+
+
+SLICE_TABLES = {"up_low": "slice_up_low_ohm", "up_high": "slice_up_high_ohm",
+                "down_low": "slice_dn_low_ohm", "down_high": "slice_dn_high_ohm"}
+
+
+def slice_tables(log):
+    """One slice's resistance at every ZQ code at 0.227 V and 0.455 V, or None if the bench gives none."""
+    found = spice.figures(log)
+    if not any(name.startswith("slice_up_low_ohm_c") for name in found):
+        return None
+    tables = {}
+    for key, prefix in SLICE_TABLES.items():
+        names = [f"{prefix}_c{code:02d}" for code in range(32)]
+        absent = [name for name in names if name not in found]
+        if absent:
+            raise BlockError(f"slice.sp printed no {', '.join(absent[:3])}")
+        tables[key] = [round(found[name], 3) for name in names]
+    return tables
+
+
+def slice_resistance(setup):
+    _, log = composed_run(setup, "slice", "slice.sp")
+    return slice_tables(log)
+
+
+DELAY_LINE = re.compile(r"^code (\d+): delay ([-+0-9.eE]+) ps$")
+
+
+def clock_path(setup):
+    """D_clk at every delay code through the main path, and the path's duty and phase errors."""
+    _, log = composed_run(setup, "clkpath", "clkpath.sp")
+    found = figures_of(log, ("dcd_pct", "phase_err_ps", "dclk_ps"), "clkpath.sp")
+    return {"main_ps": delay_table(log, "clkpath.sp"),
+            "dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12,
+            "phase_error_ps": found["phase_err_ps"]}
+
+
+def delay_table(log, bench):
+    """The 64 delays of lines 'code N: delay X ps', each code exactly once."""
+    delays = {}
+    for line in log.splitlines():
+        match = DELAY_LINE.match(line.strip())
+        if match:
+            code = int(match.group(1))
+            if code in delays:
+                raise BlockError(f"{bench} printed code {code} twice")
+            delays[code] = float(match.group(2))
+    if sorted(delays) != list(range(64)):
+        raise BlockError(f"{bench} printed delays for {len(delays)} of 64 codes")
+    return [delays[code] for code in range(64)]
+
+
+# PARAMETER FILE
+
+SYNTHETIC = spice.ROOT / "tests/cases/corner_synthetic.json"
+
+# Figures that no block bench gives yet, taken from the plan's budgets and the design review.
+ASSUMED = {
+    "slicers.offset_sigma_n": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench"),
+    "slicers.offset_sigma_p": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench"),
+    "slicers.noise_rms": (1e-3, "input noise assumed by the model, ngspice transients being noiseless"),
+    "clock.jitter_rms_ps": (3.0, "random jitter per clock assumed by the specification"),
+    "timing.aperture_ps": (10.0, "slicer aperture offset of the timing budget, until the slicer bench"),
+    "zq.cmp_offset_v": (0.0, "zq_cmp's own offset is measured by the zq bench, not here"),
+    "zq.cmp_sigma_v": (2e-3, "zq_cmp's offset budget of 6 mV at three sigma"),
+    "timing.pipeline_qclk": (3, "ser4 one word, des4 and the gearbox one word, pad to pad under one word"),
+}
+
+
+def placeholder(path):
+    """A table that no bench at this corner gave, from the synthetic corner."""
+    node = json.loads(SYNTHETIC.read_text())
+    for key in path.split("."):
+        node = node[key]
+    return node
+
+
+def rounded(values, digits):
+    return [round(float(x), digits) + 0.0 for x in values]
+
+
+def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices, missing):
+    """The corner's parameter file as a dictionary, its first key saying how it was made."""
+    ui_ps = UI * 1e12
+    data = {
+        "generated": (f"by duplex/blocks.py (make model-params) from the schematics at {setup.corner}; "
+                      "every table is a block bench's unless listed under missing or assumed; do not edit"),
+        "source": f"blocks bench, schematics, {setup.corner}",
+        "corner": setup.corner,
+        "vdd": setup.vdd,
+        "temp": setup.temp,
+        "ui_ps": ui_ps,
+        "pulse": {
+            "dt_ps": DT * 1e12,
+            **{name: rounded(responses[name], 6) for name in PULSE_SOURCES},
+            "own_start_ps": round(tx["rise_delay"] * 1e12, 2),
+            "far_start_ps": round(arrival(responses["far"]) * 1e12, 2),
+            "next_start_ps": 0.0,
+            "about": ("pad minus ref for a one-UI pulse against the rest level before it, from the pulse's "
+                      "launch: the own bit's ser4 select edge, the 50 % point of every other source's edge at "
+                      "its port; own_start_ps is the own pad's 50 % crossing and far_start_ps the far pulse's "
+                      "arrival at half its peak"),
+        },
+        "hybrid": {
+            "diff_high": levels["pad_high"] - levels["ref_high"],
+            "diff_low": levels["pad_low"] - levels["ref_low"],
+            **{name: levels[name] for name in ("pad_high", "ref_high", "pad_low", "ref_low",
+                                                "pad_ohm_high", "ref_ohm_high", "pad_ohm_low", "ref_ohm_low")},
+        },
+        "slicers": {
+            "threshold_n": [rounded(thresholds["n"]["table"], 6)] * 4,
+            "threshold_p": [rounded(thresholds["p"]["table"], 6)] * 4,
+            "offset_sigma_n": ASSUMED["slicers.offset_sigma_n"][0],
+            "offset_sigma_p": ASSUMED["slicers.offset_sigma_p"][0],
+            "noise_rms": ASSUMED["slicers.noise_rms"][0],
+            "measured_codes": list(THRESHOLD_CODES),
+            "measured_n": rounded(thresholds["n"]["measured"], 6),
+            "measured_p": rounded(thresholds["p"]["measured"], 6),
+            "about": ("the four slicers are one schematic on equal source impedances, so they share one table, "
+                      "a square fit in the code through the thresholds measured at measured_codes"),
+        },
+        "zq": zq or placeholder("zq"),
+        "slice_ohm": slices or placeholder("slice_ohm"),
+        "clock": {
+            "main_ps": rounded(clock["main_ps"], 2),
+            "copy_ps": rounded(clock.get("copy_ps", clock["main_ps"]), 2),
+            "drift_main_ps": clock.get("drift_main_ps"),
+            "drift_copy_ps": clock.get("drift_copy_ps"),
+            "jitter_rms_ps": ASSUMED["clock.jitter_rms_ps"][0],
+            "dcd_ps": round(clock["dcd_ps"], 3),
+            "phase_error_ps": round(clock["phase_error_ps"], 3),
+        },
+        "timing": {
+            "tx_rise_fall_ps": round(abs(tx["rise_delay"] - tx["fall_delay"]) * 1e12, 2),
+            "pipeline_qclk": ASSUMED["timing.pipeline_qclk"][0],
+            "aperture_ps": ASSUMED["timing.aperture_ps"][0],
+            "tx_rise_ps": round(tx["rise_delay"] * 1e12, 2),
+            "tx_fall_ps": round(tx["fall_delay"] * 1e12, 2),
+            "pad_edge_ps": round(tx["pad_edge"] * 1e12, 2),
+        },
+        "codes_used": {"zqp": codes.zqp, "zqn": codes.zqn, "zqt": codes.zqt,
+                       "about": "ZQ codes nearest the targets, under which the pulse, hybrid and slicer runs were made"},
+        "missing": missing,
+        "assumed": {key: reason for key, (_, reason) in ASSUMED.items()},
+    }
+    return data
+
+
+DRIFT = spice.ROOT / "duplex/data/clock_drift.json"
+
+
+def drift_tables(corner):
+    """The clock path at ff, 105 C, 1.14 V, towards which a link trained at ff_cold drifts."""
+    if corner != "ff_cold" or not DRIFT.exists():
+        return {}
+    drift = json.loads(DRIFT.read_text())
+    tables = {f"drift_{path}": drift.get(path) for path in ("main_ps", "copy_ps")}
+    if any(not isinstance(table, list) or len(table) != 64 for table in tables.values()):
+        raise BlockError(f"{DRIFT.relative_to(spice.ROOT)} holds no 64-code main and copy tables")
+    return tables
+
+
+def characterise(setup, pool):
+    """Every block bench of the corner, then its parameter file as a dictionary.
+
+    pool runs one ngspice each. The pulse responses wait on their own runs, so they
+    are followed from a thread of their own, never from one of the pool's.
+    """
+    missing = {}
+    found = zq_tables(setup)
+    if found is None:
+        zq, codes = None, zq_codes(setup)
+        missing["zq"] = "the zq table bench is not in the project, so the zq tables are the synthetic corner's"
+    else:
+        zq, codes = found
+        for key in ("cmp_offset_v", "cmp_sigma_v"):
+            zq[key] = ASSUMED[f"zq.{key}"][0]
+    hybrid = pool.submit(hybrid_levels, setup, codes)
+    clock = pool.submit(clock_path, setup)
+    slices = pool.submit(slice_resistance, setup)
+    pulses = ThreadPoolExecutor(1).submit(pulse_responses, setup, codes, pool)
+    levels = hybrid.result()
+    thresholds = {}
+    searches = {pair: pool.submit(measure_thresholds, setup, pair, levels) for pair in ("n", "p")}
+    for pair, future in searches.items():
+        measured, spread = future.result()
+        table, residue = fit_thresholds(THRESHOLD_CODES, measured)
+        thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue}
+    responses, tx, edge = pulses.result()
+
+    slice_table = slices.result()
+    if slice_table is None:
+        missing["slice_ohm"] = "slice.sp gives no table per code, so the slice tables are the synthetic corner's"
+    clock_table = clock.result()
+    clock_table.update(drift_tables(setup.corner))
+    if "copy_ps" not in clock_table:
+        missing["clock.copy_ps"] = "clk_copy is not benched, so copy_ps repeats main_ps"
+    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slice_table, missing)
+    return data, thresholds
+
+
+def write_parameters(data, path):
+    """The file with every table of numbers on one line."""
+    text = json.dumps(data, indent=1)
+    text = re.sub(r"\[\s+([-+0-9.eE,\s]*?)\s+\]", lambda match: "[" + " ".join(match.group(1).split()) + "]", text)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    return path
+
+
+# MODEL AND LOGIC
+
+def model_figures(path):
+    """The model's timing margins and peak-distortion eye on the parameter file."""
+    from duplex import model
+    corner = model.Corner.load(path)
+    summary = corner.summary()
+    left, right = corner.margin_ui()
+    return {"margin_left": left, "margin_right": right, "pda_eye_mv": summary["pda_eye_mv"],
+            "delay_code": summary["delay_code"], "d_clk_ps": summary["d_clk_ps"]}
+
+
+TRAINED = re.compile(r"^(?:a_)?(zqp_code|zqn_code|zqt_code|delay_code|trim_n_\d|trim_p_\d|train_us) = ([-+0-9.eE]+)$")
+
+
+def train(path):
+    """Codes that phy_ctrl found on the model at this corner (end A, wire 0) and the training time."""
+    result = subprocess.run([sys.executable, "-m", "tb.train", str(path)], cwd=spice.ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        tail = " | ".join(result.stdout.strip().splitlines()[-3:])
+        raise BlockError(f"tb.train exited {result.returncode}: {tail}")
+    return trained_codes(result.stdout)
+
+
+def trained_codes(text):
+    """End A's codes and the longer training time of the two ends from tb.train's output."""
+    found = {}
+    for line in text.splitlines():
+        match = TRAINED.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    needed = ["zqp_code", "zqn_code", "zqt_code", "delay_code", "train_us"] + \
+             [f"trim_{pair}_{k}" for pair in "np" for k in range(4)]
+    absent = [name for name in needed if name not in found]
+    if absent:
+        raise BlockError(f"tb.train printed no {', '.join(absent)}")
+    whole = [name for name in needed if name != "train_us"]
+    if any(found[name] != int(found[name]) for name in whole):
+        raise BlockError("tb.train printed a code that is not a whole number")
+    codes = Codes(int(found["zqp_code"]), int(found["zqn_code"]), int(found["zqt_code"]), int(found["delay_code"]),
+                  [int(found[f"trim_n_{k}"]) for k in range(4)], [int(found[f"trim_p_{k}"]) for k in range(4)])
+    return codes, found["train_us"]
+
+
+def driver_ohm(setup, codes):
+    """Pull-up and pull-down of the whole driver on transistors at the logic's ZQ codes."""
+    bench = spice.ROOT / "benches/driver.sp"
+    if not bench.exists():
+        raise BlockError("benches/driver.sp is missing, so the driver is not measured at the logic's codes")
+    _, log = composed_run(setup, "driver", "driver.sp", {"driver_codes.inc": code_sources(codes, setup.vdd)})
+    found = figures_of(log, ("driver_up_ohm", "driver_dn_ohm"), "driver.sp")
+    return found["driver_up_ohm"], found["driver_dn_ohm"]
+
+
+# RUN
+
+def run(setup, params_path=None, train_logic=True):
+    """Block benches, parameter file, model and logic at one corner.
+
+    Returns the figures and the codes that phy_ctrl found on the model, which the lane
+    bench then uses on transistors. Raises BlockError on the first part that can't run.
+    """
+    with ThreadPoolExecutor(workers()) as pool:
+        data, thresholds = characterise(setup, pool)
+    path = write_parameters(data, params_path or setup.folder / f"{setup.corner}.json")
+    figures = {"params": str(path), "missing": data["missing"], "thresholds": thresholds,
+               "tx": data["timing"], "model": model_figures(path)}
+    if train_logic:
+        figures["codes"], figures["train_us"] = train(path)
+    return figures
+
+
+# MAIN
+
+def print_codes(codes):
+    print(f"zqp_code = {codes.zqp}\nzqn_code = {codes.zqn}\nzqt_code = {codes.zqt}\ndelay_code = {codes.delay}")
+    for k in range(4):
+        print(f"trim_n{k}_code = {codes.trim_n[k]}\ntrim_p{k}_code = {codes.trim_p[k]}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block benches, the model's parameter file, the model and the logic at one corner.")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--folder", help="run folder outside sign-off")
+    parser.add_argument("--params", help="where to write the parameter file")
+    parser.add_argument("--params-only", action="store_true", help="stop once the parameter file is written")
+    args = parser.parse_args(argv)
+
+    setup = setup_from_environment(args.corner, args.folder)
+    failures = []
+    with ThreadPoolExecutor(workers()) as pool:
+        data, thresholds = characterise(setup, pool)
+    path = write_parameters(data, args.params or setup.folder / f"{setup.corner}.json")
+    print(f"blocks: {setup.corner} from the schematics, parameters in {path}")
+    for name, reason in data["missing"].items():
+        print(f"missing: {name}: {reason}")
+        failures.append(name)
+    for name, reason in data["assumed"].items():
+        print(f"assumed: {name}: {reason}")
+
+    # BLOCK FIGURES
+    print(f"zq codes of the block runs: {data['codes_used']['zqp']} / {data['codes_used']['zqn']} / {data['codes_used']['zqt']}")
+    for pair in ("n", "p"):
+        print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
+        print(f"threshold_{pair}_spread_mv = {1e3 * thresholds[pair]['spread']:.4g}")
+        print(f"trim_{pair}_lsb_mv = {1e3 * (thresholds[pair]['table'][63] - thresholds[pair]['table'][0]) / 63:.4g}")
+    for name in ("tx_rise_ps", "tx_fall_ps", "tx_rise_fall_ps", "pad_edge_ps"):
+        print(f"{name} = {data['timing'][name]}")
+    print(f"far_peak_mv = {1e3 * max(data['pulse']['far']):.4g}")
+    print(f"own_peak_mv = {1e3 * max(abs(x) for x in data['pulse']['own']):.4g}")
+    if args.params_only:
+        return 1 if failures else 0
+
+    # MODEL
+    try:
+        model = model_figures(path)
+        print(f"pda_eye_mv = {model['pda_eye_mv']:.4g}")
+        print(f"margin_ui = {model['margin_left']:.4g}\nmargin_ui = {model['margin_right']:.4g}")
+    except (ImportError, ValueError) as error:
+        print(f"blocks: the model did not run: {error}", file=sys.stderr)
+        failures.append("model")
+
+    # LOGIC ON THE MODEL
+    codes = None
+    try:
+        codes, train_us = train(path)
+        print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, trims of wire 0)")
+        print_codes(codes)
+        print(f"train_us = {train_us:.4g}")
+    except BlockError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        failures.append("logic")
+
+    # DRIVER AT THE LOGIC'S CODES
+    try:
+        if codes is None:
+            raise BlockError("no codes from the logic, so the driver is not measured")
+        up, down = driver_ohm(setup, codes)
+        print(f"driver_ohm = {up:.4g}\ndriver_ohm = {down:.4g}")
+    except (BlockError, spice.SpiceError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        failures.append("driver")
+
+    if failures:
+        print(f"blocks: failed or missing: {', '.join(failures)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BlockError, spice.SpiceError, ValueError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,325 @@
+import numpy as np
+import pytest
+
+from duplex import blocks
+from duplex.blocks import BlockError
+
+UI = blocks.UI
+PS = 1e-12
+
+
+# PULSE RUNS
+
+def triangle(t, start, peak, width=UI):
+    """A known pulse: rises from start to its peak over half a width and falls back over the other half."""
+    rise = np.clip((t - start) / (width / 2), 0, 1)
+    fall = np.clip((t - start - width / 2) / (width / 2), 0, 1)
+    return peak * (rise - fall)
+
+
+def sequence_run(plan, names, peaks, rest=0.0123, edge=100 * PS, tail=None):
+    t = np.arange(0.0, plan.stop(len(names)), 2 * PS)
+    diff = np.full_like(t, rest)
+    for index, peak in enumerate(peaks):
+        diff += triangle(t, plan.launch(index) + 150 * PS, peak)
+        if tail is not None:
+            diff += tail * np.exp(-(t - plan.launch(index)) / (4 * UI)) * (t > plan.launch(index))
+    pad = 0.3 + diff
+    return t, {"v(pad)": pad, "v(ref)": pad - diff}
+
+
+def test_sequence_gives_each_known_pulse_against_the_rest_level():
+    plan = blocks.PulsePlan()
+    names = ("far", "next1", "fext1")
+    run = sequence_run(plan, names, (0.44, -0.016, 0.008))
+    responses = blocks.split_sequence(run, names, plan, 100 * PS)
+    grid = np.arange(int(round(blocks.RESPONSE_UI * UI / blocks.DT))) * blocks.DT
+    for name, peak in zip(names, (0.44, -0.016, 0.008)):
+        assert responses[name] == pytest.approx(triangle(grid, 150 * PS, peak), abs=1e-6)
+    # the far pulse arrives at its half height a quarter UI after its start
+    assert blocks.arrival(responses["far"]) == pytest.approx(150 * PS + UI / 4, abs=0.5 * PS)
+
+
+def test_sequence_fails_when_a_response_runs_into_the_next():
+    plan = blocks.PulsePlan()
+    names = ("far", "next1")
+    run = sequence_run(plan, names, (0.44, 0.016), tail=0.01)
+    with pytest.raises(BlockError, match="died away"):
+        blocks.split_sequence(run, names, plan, 100 * PS)
+
+
+def test_sequence_fails_when_the_run_ends_early():
+    plan = blocks.PulsePlan()
+    names = ("far", "next1")
+    t, v = sequence_run(plan, names, (0.44, 0.016))
+    keep = t < plan.launch(1) + 2 * UI
+    with pytest.raises(BlockError, match="ends"):
+        blocks.split_sequence((t[keep], {k: x[keep] for k, x in v.items()}), names, plan, 100 * PS)
+
+
+def test_sequence_fails_without_a_quiet_rest():
+    plan = blocks.PulsePlan()
+    t, v = sequence_run(plan, ("far",), (0.44,))
+    v["v(pad)"] = v["v(pad)"] + 1e-3 * np.sin(2 * np.pi * t / (100 * PS))
+    with pytest.raises(BlockError, match="at rest"):
+        blocks.split_sequence((t, v), ("far",), plan, 100 * PS)
+
+
+def own_run(select, rise_delay, fall_delay, vdd=1.2, swing=0.75):
+    t = np.arange(0.0, 12e-9, 2 * PS)
+    clocks = {}
+    for k in range(4):
+        phase = (select + k * UI) % (4 * UI)
+        clocks[f"v(ck{k}t)"] = np.where(((t - phase) % (4 * UI)) < 2 * UI, vdd, 0.0)
+    rise, fall = select + rise_delay, select + UI + fall_delay
+    pad = 0.2 + swing * (np.clip((t - rise) / (100 * PS) + 0.5, 0, 1) - np.clip((t - fall) / (100 * PS) + 0.5, 0, 1))
+    ref = 0.2 + 0.25 * (pad - 0.2)
+    return t, {"v(pad)": pad, "v(ref)": ref, **clocks}
+
+
+def test_own_launch_finds_select_edge_and_both_delays():
+    run = own_run(select=5.6e-9, rise_delay=380 * PS, fall_delay=320 * PS)
+    tx = blocks.own_launch(run, 1.2)
+    assert tx["launch"] == pytest.approx(5.6e-9, abs=3 * PS)
+    assert tx["rise_delay"] == pytest.approx(380 * PS, abs=3 * PS)
+    assert tx["fall_delay"] == pytest.approx(320 * PS, abs=3 * PS)
+    assert tx["pad_edge"] == pytest.approx(60 * PS, abs=3 * PS)
+
+
+def test_own_launch_keeps_rise_and_fall_apart():
+    run = own_run(select=5.6e-9, rise_delay=320 * PS, fall_delay=380 * PS)
+    tx = blocks.own_launch(run, 1.2)
+    assert tx["rise_delay"] < tx["fall_delay"]
+
+
+def test_own_launch_fails_on_a_pulse_of_two_bits():
+    t, v = own_run(select=5.6e-9, rise_delay=380 * PS, fall_delay=320 * PS + UI)
+    with pytest.raises(BlockError, match="one UI"):
+        blocks.own_launch((t, v), 1.2)
+
+
+def test_own_launch_fails_when_the_bit_never_left():
+    t, v = own_run(select=5.6e-9, rise_delay=380 * PS, fall_delay=320 * PS, swing=0.01)
+    with pytest.raises(BlockError, match="only"):
+        blocks.own_launch((t, v), 1.2)
+
+
+def test_own_response_is_taken_against_its_own_rest():
+    t, v = own_run(select=5.6e-9, rise_delay=380 * PS, fall_delay=320 * PS)
+    response = blocks.own_response((t, v), 5.6e-9, 1.35e-9)
+    grid = 5.6e-9 + blocks.DT * np.arange(response.size)
+    assert response == pytest.approx(np.interp(grid, t, v["v(pad)"] - v["v(ref)"]), abs=1e-9)
+    assert np.max(response) == pytest.approx(0.75 * 0.75, abs=1e-6)
+
+
+# SLICER DECISIONS
+
+def slicer_run(decided, vdd=1.2, resolved=True, skip=None):
+    """Four slicers clocked a UI apart from 1.1 ns, deciding the given bits word by word."""
+    t = np.arange(0.0, blocks.word_start(len(decided)) + 2e-9, 5 * PS)
+    v = {}
+    for k in range(4):
+        first = 1.1e-9 + k * UI
+        clock = np.where(((t - first) % (4 * UI) < 2 * UI) & (t >= first), vdd, 0.0)
+        q = np.zeros_like(t)
+        edges = first + 4 * UI * np.arange(len(decided) + 1)
+        for word, edge in enumerate(edges[:len(decided)]):
+            level = vdd * decided[word][k] if (resolved or word != 1) else vdd / 2
+            q = np.where(t >= edge + 100 * PS, level, q)
+        if skip == k:
+            clock = np.where((t > edges[1] - UI) & (t < edges[1] + 3 * UI), 0.0, clock)
+        v[f"v(ck{k})"] = clock
+        v[f"v(q{k})"] = q
+        v[f"v(qb{k})"] = np.where(q == vdd / 2, vdd / 2, vdd - q)
+    return t, v
+
+
+def test_decisions_follow_each_slicer_in_each_word():
+    decided = [[1, 0, 1, 1], [0, 0, 1, 0], [1, 1, 0, 0]]
+    found = blocks.decisions(slicer_run(decided), 1.2, 3)
+    assert found.tolist() == decided
+
+
+def test_an_unresolved_latch_fails():
+    with pytest.raises(BlockError, match="qb"):
+        blocks.decisions(slicer_run([[1, 0, 1, 1], [0, 0, 1, 0]], resolved=False), 1.2, 2)
+
+
+def test_a_missing_clock_edge_fails():
+    with pytest.raises(BlockError, match="clocked"):
+        blocks.decisions(slicer_run([[1, 0, 1, 1], [0, 0, 1, 0], [1, 1, 1, 1]], skip=2), 1.2, 3)
+
+
+# THRESHOLD SEARCH
+
+def comparator(thresholds, memory=0.0):
+    """Decisions of four ideal slicers whose threshold moves by memory away from their last decision."""
+    last = np.zeros(4)
+
+    def run_step(offsets):
+        found = np.zeros(np.shape(offsets), dtype=int)
+        for word, row in enumerate(offsets):
+            for k in range(4):
+                found[word, k] = int(row[k] > thresholds[k] + memory * (2 * last[k] - 1))
+                last[k] = found[word, k]
+        return found
+    return run_step
+
+
+def test_search_finds_unequal_thresholds():
+    truth = [-0.0743, 0.0212, -0.0011, 0.0689]
+    found, spread = blocks.search_thresholds(comparator(truth))
+    resolution = 2 * blocks.THRESHOLD_WINDOW / (blocks.THRESHOLD_WORDS + 1) ** blocks.THRESHOLD_ROUNDS
+    assert found == pytest.approx(truth, abs=resolution)
+    assert spread == 0.0
+
+
+def test_search_keeps_flips_inside_and_reports_memory():
+    truth = [-0.05, 0.0, 0.02, 0.05]
+    found, spread = blocks.search_thresholds(comparator(truth, memory=1e-3))
+    assert found == pytest.approx(truth, abs=2e-3)
+    assert 0.0 < spread < 5e-3
+
+
+def test_search_fails_outside_its_window():
+    with pytest.raises(BlockError, match="outside"):
+        blocks.search_thresholds(comparator([0.0, 0.0, 0.25, 0.0]))
+    with pytest.raises(BlockError, match="outside"):
+        blocks.search_thresholds(comparator([0.0, -0.25, 0.0, 0.0]))
+
+
+def test_search_fails_on_a_garbled_run():
+    with pytest.raises(BlockError, match="decisions"):
+        blocks.search_thresholds(lambda offsets: np.zeros((2, 4), dtype=int))
+    with pytest.raises(BlockError, match="decisions"):
+        blocks.search_thresholds(lambda offsets: np.full(np.shape(offsets), 2))
+
+
+# THRESHOLD FIT
+
+def test_fit_recovers_a_known_curve():
+    codes = np.array(blocks.THRESHOLD_CODES)
+    curve = lambda c: -0.075 + 2.4e-3 * c - 4e-6 * c ** 2
+    table, residue = blocks.fit_thresholds(codes, curve(codes))
+    assert table == pytest.approx(curve(np.arange(64)), abs=1e-9)
+    assert residue == pytest.approx(0.0, abs=1e-9)
+    assert table[32] - table[31] == pytest.approx(2.4e-3 - 4e-6 * 63, rel=1e-6)
+
+
+def test_fit_reports_a_step_it_can_not_follow():
+    codes = np.array(blocks.THRESHOLD_CODES)
+    values = -0.075 + 2.4e-3 * codes + np.where(codes >= 32, 8e-3, 0.0)
+    _, residue = blocks.fit_thresholds(codes, values)
+    assert residue > 1e-3
+
+
+def test_fit_fails_on_a_trim_that_falls():
+    with pytest.raises(BlockError, match="rise"):
+        blocks.fit_thresholds(blocks.THRESHOLD_CODES, [0.07, 0.02, -0.02, -0.07])
+
+
+def test_fit_fails_on_missing_or_repeated_codes():
+    with pytest.raises(BlockError):
+        blocks.fit_thresholds([0, 63, 21], [-0.07, 0.07])
+    with pytest.raises(BlockError):
+        blocks.fit_thresholds([0, 21, 21, 63], [-0.07, -0.02, -0.02, 0.07])
+    with pytest.raises(BlockError):
+        blocks.fit_thresholds([0, 21, 42, 63], [-0.07, float("nan"), 0.02, 0.07])
+
+
+# DECK AND COMMAND OUTPUT
+
+def test_delay_table_reads_every_code():
+    log = "\n".join(f"code {code}: delay {200 + 5.25 * code} ps" for code in range(64))
+    table = blocks.delay_table("noise\n" + log + "\nfixed_delay_ps = 200", "clkpath.sp")
+    assert table[0] == 200 and table[63] == pytest.approx(200 + 5.25 * 63)
+
+
+def test_delay_table_fails_on_a_missing_or_repeated_code():
+    lines = [f"code {code}: delay {200 + 5 * code} ps" for code in range(64)]
+    with pytest.raises(BlockError, match="63 of 64"):
+        blocks.delay_table("\n".join(lines[:40] + lines[41:]), "clkpath.sp")
+    with pytest.raises(BlockError, match="twice"):
+        blocks.delay_table("\n".join(lines + lines[5:6]), "clkpath.sp")
+
+
+def test_figures_must_all_be_printed():
+    log = "pad_high = 0.97\nref_high = 0.97\npad_low = oops\n"
+    with pytest.raises(BlockError, match="pad_low"):
+        blocks.figures_of(log, ("pad_high", "ref_high", "pad_low"), "hybrid_dc.sp")
+
+
+TRAIN_OUTPUT = """a_zqp_code = 12
+a_zqn_code = 11
+a_zqt_code = 11
+a_delay_code = 21
+{trims}
+a_train_us = 14.7
+b_zqp_code = 13
+b_train_us = 14.9
+train_us = 14.9
+"""
+
+
+def trims(a_n=(31, 32, 33, 30), a_p=(32, 32, 34, 29)):
+    lines = [f"a_trim_n_{k} = {code}" for k, code in enumerate(a_n)]
+    lines += [f"a_trim_p_{k} = {code}" for k, code in enumerate(a_p)]
+    lines += [f"b_trim_n_{k} = 5" for k in range(4)]
+    return "\n".join(lines)
+
+
+def test_trained_codes_are_end_a_and_the_longer_time():
+    codes, train_us = blocks.trained_codes(TRAIN_OUTPUT.format(trims=trims()))
+    assert (codes.zqp, codes.zqn, codes.zqt, codes.delay) == (12, 11, 11, 21)
+    assert codes.trim_n == [31, 32, 33, 30] and codes.trim_p == [32, 32, 34, 29]
+    assert train_us == 14.9
+
+
+def test_trained_codes_fail_on_a_missing_trim():
+    text = TRAIN_OUTPUT.format(trims=trims()).replace("a_trim_p_2 = 34\n", "")
+    with pytest.raises(BlockError, match="trim_p_2"):
+        blocks.trained_codes(text)
+
+
+# SETTLED STATE
+
+RAW = """Title: thresholds
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xs0.vbp)\tvoltage
+\t2\tv(n.xs0.xm1.nsg13_lv_pmos#gp)\tvoltage
+\t3\tv(pad_s0)\tvoltage
+\t4\tv(ck0)\tvoltage
+\t5\ti(vrx)\tcurrent
+Values:
+ 0\t5.1195e-08
+\t0.70
+\t0.5
+\t0.97
+\t0.0
+\t-1e-3
+ 1\t5.12e-08
+\t7.4123e-01
+\t0.6
+\t0.98
+\t1.2e-3
+\t-2e-3
+"""
+
+
+def test_state_keeps_the_last_point_of_plain_nodes():
+    lines = blocks.state_lines(RAW).splitlines()
+    assert lines == [".ic v(xs0.vbp)=0.74123", ".ic v(ck0)=0.0012"]
+
+
+def test_state_fails_on_a_cut_file_or_without_the_bias():
+    with pytest.raises(BlockError, match="numbers"):
+        blocks.state_lines(RAW[:RAW.rindex("\t1.2e-3")])
+    with pytest.raises(BlockError, match="bias"):
+        blocks.state_lines(RAW.replace("xs0.vbp", "xs0.other"))
+    with pytest.raises(BlockError, match="no readable state"):
+        blocks.state_lines("Title: thresholds\n")
