@@ -80,7 +80,7 @@ def plot(corner, path):
     axes.set_xlabel("sampling point from D_clk = UI/2 (UI)")
     axes.set_ylabel("bit error rate")
     axes.annotate("1e-12", (-0.49, BER), xytext=(0, 3), textcoords="offset points", fontsize=8, color="grey")
-    axes.set_title(f"Timing bathtub at {corner.name}, model (parameters: {corner.source})", fontsize=9)
+    axes.set_title(f"Timing bathtub at {corner.name}, model on {corner.path} ({corner.source})", fontsize=8)
     axes.grid(True, which="major", alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=80)

@@ -129,6 +129,7 @@ class Corner:
 
     def __init__(self, data, source="?"):
         p = _read(data, SCHEMA, "")
+        self.path = source
         self.source = str(data.get("source", source))
         self.name = p["corner"]
         self.vdd = p["vdd"]
