@@ -15,7 +15,7 @@ def fields(value, count):
     return [(value >> (6 * index)) & 0x3F for index in range(count)]
 
 
-def plot(trace, corner, out):
+def plot(trace, corner, source, out):
     entries = [entry for entry in trace["a"] if None not in entry]
     time_us = [entry[0] * WCLK_US for entry in entries]
     figure, (zq_axis, trim_axis, delay_axis) = plt.subplots(3, 1, figsize=(7.6, 5.6), sharex=True)
@@ -47,7 +47,8 @@ def plot(trace, corner, out):
             axis.axvline(start * WCLK_US, color="0.8", linewidth=0.6)
     for axis in (zq_axis, trim_axis, delay_axis):
         axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
-    zq_axis.set_title(f"Training of end A at {corner}, logic bench on the model", fontsize=9, pad=14)
+    origin = f", parameters from the {source}" if source else ""
+    zq_axis.set_title(f"Training of end A at {corner}: phy_ctrl in Icarus on the model{origin}", fontsize=8, pad=14)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -60,7 +61,7 @@ def main(argv=None):
     with open(arguments.trace) as handle:
         data = json.load(handle)
     corner = data.get("corner") or data["params"].rsplit("/", 1)[-1].removesuffix(".json")
-    plot(data["trace"], corner, arguments.out)
+    plot(data["trace"], corner, data.get("source"), arguments.out)
 
 
 if __name__ == "__main__":

@@ -63,8 +63,9 @@ def main(argv=None):
             handle.write("\n")
     if arguments.trace:
         with open(arguments.trace, "w") as handle:
-            corner = json.loads(params.read_text()).get("corner", params.stem)
-            json.dump({"params": str(params), "corner": corner, "trace": figures["trace"]}, handle)
+            parameters = json.loads(params.read_text())
+            json.dump({"params": str(params), "corner": parameters.get("corner", params.stem),
+                       "source": parameters.get("source"), "trace": figures["trace"]}, handle)
     shutil.rmtree(folder, ignore_errors=True)
     return 0
 

@@ -68,6 +68,18 @@ The corner cases read `duplex/data/CORNER.json` from the block benches. While a 
 missing, the case runs on `tests/cases/corner_synthetic.json` (written by `python3 -m tb.synthetic`)
 and says so in its log.
 
+## Training trace
+
+![Training of end A at tt](../doc/img/training_tt.png)
+
+The trace shows end A's codes against time from its reset release, with the slot boundaries in
+grey. It comes from `make training-plot`, which trains one link with `python3 -m tb.train` on
+`duplex/data/tt.json` (the blocks bench on the schematics at tt) and plots it with
+`tb/plot_training.py`. In that parameter file the ZQ and slice tables are still those of the
+synthetic corner and the copy's delay repeats the main path's, as the file itself lists, so the
+ZQ steps are the model's answers on synthetic tables. The figure comes from the model, not from
+a transistor run.
+
 ## Use
 
 | command | what it does |
