@@ -559,3 +559,11 @@ def test_synthetic_corner_figures():
     assert min(corner.margin_ui()) == pytest.approx(figures["margin_ui"])
     assert 300 < figures["pda_eye_mv"] < 420
     assert figures["delay_code"] == 20
+
+
+def test_bathtub_command_writes_a_small_plot(tmp_path):
+    png = tmp_path / "bathtub.png"
+    result = subprocess.run([sys.executable, "-m", "duplex.bathtub", str(SYNTHETIC), str(png)], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    assert "margin_ui_left = 0.36" in result.stdout
+    assert 5_000 < png.stat().st_size < 60_000
