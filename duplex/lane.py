@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,12 +17,32 @@ WORD = 4 * UI
 RATE = 1.25e9
 LEAF_CELLS = ["ser4", "predrv", "sst_slice", "ref_net", "slicer", "des4", "clk_rx", "dly_line", "clk_div"]
 
-# seeds of the bench's PRBS7 sources
+# PRBS7 seeds, one for each end and each wire
 SEED_OWN = 0x7F
 SEED_FAR = 0x35
-SEED_NEIGHBOUR = {"n1": 0x11, "n2": 0x4C, "fn1": 0x26, "fn2": 0x5A}
+SEED_NEAR = {"n1": 0x11, "n2": 0x4C}
+SEED_FAR_NEIGHBOUR = {"fn1": 0x26, "fn2": 0x5A}
 
 COMPARED_BITS = 128
+PRBS_WORDS = 38                 # 152 UI of data both ways
+SETTLE_WORDS = 3
+TAIL_WORDS = 2
+MAX_LAG = 24
+WORKERS = 2                     # simulations at once
+TMAX = 20e-12
+
+# The far die's sources ramp linearly over 125 ps (75 ps from 20 to 80 %), the
+# middle of the pad edge window. The forwarded clock gets the same ramp in the
+# clock phase run and in the long runs, because its edge moves ck0.
+FAR_EDGE = 125e-12
+
+# ser4 sends bit k of a word in the window that ck_k opens one word after the
+# word's launch edge.
+SELECT_WORDS = 1
+
+# own bits of the transmit phase run: after a word of zeros, every ser4 slot
+# rises and falls at least once
+PHASE_BITS = [0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0]
 
 
 @dataclass
@@ -35,48 +56,70 @@ class Codes:
 
 
 @dataclass
-class Timing:
-    """Phases found by the short run: TX word grid, own pad edges, sampling instants."""
-    ck0_tx: float
-    own_edge_phase: float
-    sample_phase: float
-    pad_edge: float
-    flight: float
-
-
-@dataclass
 class Plan:
-    settle_words: int = 3
-    static_words: int = 2
-    echo_words: int = 8
-    both_words: int = 36
-    far_shift: float = 0.0
-    far_edge: float = 90e-12
+    """One transient of the lane: the own bits after the settling words and the far side's grid."""
+    own_bits: np.ndarray
+    settle_words: int = SETTLE_WORDS
     ck0_tx: float = 0.0
-    pre_run: bool = False
+    far_t0: float = 0.0
+    far_active: bool = False
+    near_t0: float = 0.0
+    near_edge: float = FAR_EDGE
+    near_active: bool = False
+
+    @property
+    def data_words(self):
+        return len(self.own_bits) // 4
+
+    @property
+    def total_words(self):
+        return self.settle_words + self.data_words + TAIL_WORDS
+
+    @property
+    def stop(self):
+        return self.word_start(self.total_words)
 
     def word_start(self, word):
         return self.ck0_tx + word * WORD
 
-    @property
-    def static_high(self):
-        return self.settle_words
+    def launch(self, word):
+        return self.word_start(word) + 0.5 * UI
 
-    @property
-    def static_low(self):
-        return self.settle_words + self.static_words
+    def slots(self, t0):
+        return int((self.stop - t0) / UI) + 2
 
-    @property
-    def echo_start(self):
-        return self.settle_words + 2 * self.static_words
+    def first_slot(self, t0):
+        """First slot of a grid at t0 that starts after the own data does."""
+        return int(np.ceil((self.word_start(self.settle_words) - t0) / UI))
 
-    @property
-    def both_start(self):
-        return self.echo_start + self.echo_words
+    def far_bits(self):
+        return prbs7(self.slots(self.far_t0) - self.first_slot(self.far_t0), SEED_FAR)
 
-    @property
-    def total_words(self):
-        return self.both_start + self.both_words + 2
+
+def de_bruijn(order):
+    """Binary de Bruijn sequence: every word of the given length once in one cycle."""
+    word = [0] * (order + 1)
+    sequence = []
+
+    def extend(t, p):
+        if t > order:
+            if order % p == 0:
+                sequence.extend(word[1:p + 1])
+            return
+        word[t] = word[t - p]
+        extend(t + 1, p)
+        for value in range(word[t - p] + 1, 2):
+            word[t] = value
+            extend(t + 1, t)
+
+    extend(1, 1)
+    return np.array(sequence, dtype=np.uint8)
+
+
+def echo_bits():
+    """A word of zeros, then every 5-bit history once: the order-5 cycle and its first four bits again."""
+    cycle = de_bruijn(5)
+    return np.concatenate([np.zeros(4, dtype=np.uint8), cycle, cycle[:4]])
 
 
 # STIMULUS
@@ -101,9 +144,9 @@ def source(name, node, text, impedance, target):
 def code_sources(codes, vdd):
     lines = []
 
-    def bus(prefix, value, width, nodes=None):
+    def bus(prefix, value, width):
         for bit in range(width - 1, -1, -1):
-            node = f"{prefix}{bit}" if nodes is None else nodes[bit]
+            node = f"{prefix}{bit}"
             level = vdd if (value >> bit) & 1 else 0.0
             lines.append(f"v{node} {node}_s 0 dc {level}\nr{node} {node}_s {node} 1k")
 
@@ -119,8 +162,7 @@ def code_sources(codes, vdd):
 
 def far_network():
     """Ideal copy of the replica termination for the far die's hybrid."""
-    z = [channel_model.input_impedance(1e3, pad=False)]
-    r_total = float(np.real(z[0]))
+    r_total = float(np.real(channel_model.input_impedance(1e3, pad=False)))
     r_a = 50.0
     r_b = r_total - r_a
     return {
@@ -131,58 +173,61 @@ def far_network():
     }
 
 
-def stimulus(plan, codes, vdd):
-    mid = vdd / 2
+def local_clock(vdd):
     edge = 50e-12
-    total = plan.word_start(plan.total_words)
+    return f"vloc loc_s 0 pulse(0 {vdd} 100p {edge} {edge} {UI - edge} {2 * UI})\n"
+
+
+def own_sources(plan, vdd):
+    """d0..d3 and quiet: the driver quiet while the lane settles, then the own bits a word at a time."""
+    edge = 50e-12
+    words = [[0, 0, 0, 0]] * plan.settle_words
+    words += [list(plan.own_bits[4 * w:4 * w + 4]) for w in range(plan.data_words)]
+    words += [[plan.own_bits[-1]] * 4] * TAIL_WORDS
+    quiet = [vdd] * plan.settle_words + [0.0] * (plan.data_words + TAIL_WORDS)
+    launch = plan.launch(0)
     text = []
-
-    # local 625 MHz clock and quarter-rate words
-    text.append(f"vloc loc_s 0 pulse(0 {vdd} 100p {edge} {edge} {UI - edge} {2 * UI})\n")
-    words = plan.total_words
-    own = prbs7(4 * words, SEED_OWN)
-    quiet = []
-    data = [[] for _ in range(4)]
-    for word in range(words):
-        if plan.pre_run:
-            bits = [1, 0, 1, 0]
-            quiet.append(vdd if word < plan.settle_words else 0.0)
-        elif word < plan.static_high:
-            bits = [0, 0, 0, 0]
-            quiet.append(vdd)
-        elif word < plan.static_low:
-            bits = [1, 1, 1, 1]
-            quiet.append(0.0)
-        elif word < plan.echo_start:
-            bits = [0, 0, 0, 0]
-            quiet.append(0.0)
-        else:
-            bits = list(own[4 * word:4 * word + 4])
-            quiet.append(0.0)
-        for k in range(4):
-            data[k].append(vdd * bits[k])
-    launch = plan.word_start(0) + 0.5 * UI
     for k in range(4):
-        text.append(source(f"d{k}", f"d{k}_s", pwl(data[k], launch, WORD, edge, data[k][0]), 100, f"d{k}"))
+        levels = [vdd * word[k] for word in words]
+        text.append(source(f"d{k}", f"d{k}_s", pwl(levels, launch, WORD, edge, levels[0]), 100, f"d{k}"))
     text.append(source("quiet", "quiet_s", pwl(quiet, launch, WORD, edge, vdd), 100, "quiet"))
+    return "".join(text)
 
-    # far die and neighbours on the far grid
-    far_t0 = plan.far_shift % (2 * UI)
-    slots = int((total - far_t0) / UI) + 2
-    far_start = int(np.ceil((plan.word_start(plan.both_start) - far_t0) / UI))
-    far_bits = prbs7(slots, SEED_FAR)
-    far = [mid if (j < far_start or plan.pre_run) else vdd * far_bits[j] for j in range(slots)]
-    clock = [vdd if j % 2 == 0 else 0.0 for j in range(slots)]
-    text.append(f"vfar far_s 0 pwl({pwl(far, far_t0, UI, plan.far_edge, mid)})\n")
-    text.append(f"vfclk fclk_s 0 pwl({pwl(clock, far_t0, UI, plan.far_edge, 0.0)})\n")
-    for name, seed in SEED_NEIGHBOUR.items():
-        bits = prbs7(slots, seed)
-        levels = [mid if (j < far_start or plan.pre_run) else vdd * bits[j] for j in range(slots)]
-        text.append(f"v{name} {name}_s 0 pwl({pwl(levels, far_t0, UI, plan.far_edge, mid)})\n")
 
-    text.append(code_sources(codes, vdd))
-    text.append(".param " + " ".join(f"{k}={v:.6g}" for k, v in far_network().items()) + "\n")
-    return "".join(text), far_t0, far_start, far_bits, own, total
+def grid_source(name, plan, t0, edge, seed, active, vdd):
+    """A 50 ohm Thevenin source on a grid at t0: mid-rail, then PRBS7 from the first data slot."""
+    mid = vdd / 2
+    slots = plan.slots(t0)
+    first = plan.first_slot(t0)
+    levels = [mid] * slots
+    if active:
+        bits = prbs7(slots - first, seed)
+        levels[first:] = [vdd * b for b in bits]
+    return f"v{name} {name}_s 0 pwl({pwl(levels, t0, UI, edge, mid)})\n"
+
+
+def far_sources(plan, vdd):
+    """The far die and the far-end neighbours, all on the far grid."""
+    text = [grid_source("far", plan, plan.far_t0, FAR_EDGE, SEED_FAR, plan.far_active, vdd)]
+    for name, seed in SEED_FAR_NEIGHBOUR.items():
+        text.append(grid_source(name, plan, plan.far_t0, FAR_EDGE, seed, plan.far_active, vdd))
+    return "".join(text)
+
+
+def forwarded_clock(plan, vdd):
+    slots = plan.slots(plan.far_t0)
+    levels = [vdd if j % 2 == 0 else 0.0 for j in range(slots)]
+    return f"vfclk fclk_s 0 pwl({pwl(levels, plan.far_t0, UI, FAR_EDGE, 0.0)})\n"
+
+
+def near_sources(plan, vdd):
+    """Near-end neighbours on this die's transmit grid, so their crosstalk lands on the instants."""
+    return "".join(grid_source(name, plan, plan.near_t0, plan.near_edge, seed, plan.near_active, vdd)
+                   for name, seed in SEED_NEAR.items())
+
+
+def network_params():
+    return ".param " + " ".join(f"{k}={v:.6g}" for k, v in far_network().items()) + "\n"
 
 
 # RUN FOLDER
@@ -195,6 +240,7 @@ class Setup:
     vdd: float
     corner: str
     signoff: bool
+    tmax: float = TMAX
 
 
 def setup_from_environment(args):
@@ -225,7 +271,7 @@ def setup_from_environment(args):
                 raise spice.SpiceError(f"missing netlist {path}: run make netlist")
             parts.append(uncomment_top(path.read_text()))
     vdd = spice.CORNERS[args.corner]["vdd"]
-    return Setup(folder, header, "\n".join(parts), vdd, args.corner, False)
+    return Setup(folder, header, "\n".join(parts), vdd, args.corner, False, args.tmax * 1e-12)
 
 
 def uncomment_top(netlist):
@@ -244,17 +290,31 @@ def uncomment_top(netlist):
     return "\n".join(lines) + "\n"
 
 
-def write_lane_deck(setup, sub, stim, tstop):
+def write_lane_deck(setup, sub, bench, stim, tstop):
     folder = spice.prepare_folder(setup.folder / sub)
     (folder / "header.spice").write_text(setup.header)
     (folder / "cells.spice").write_text(setup.cells)
     (folder / "levels.spice").write_text(spice.levels_text())
     (folder / "channel.spice").write_text((spice.ROOT / "spice/channel.spice").read_text())
     (folder / "stimulus.inc").write_text(stim)
-    deck = (spice.ROOT / "benches/lane.sp").read_text()
-    deck = deck.replace("{tstep}", "2p").replace("{tstop}", f"{tstop * 1e9:.3f}n").replace("{tmax}", "10p")
-    (folder / "lane.sp").write_text(deck)
+    deck = spice.expand_root((spice.ROOT / "benches" / bench).read_text())
+    deck = deck.replace("{tstep}", "2p").replace("{tstop}", f"{tstop * 1e9:.3f}n")
+    deck = deck.replace("{tmax}", f"{setup.tmax * 1e12:g}p")
+    (folder / bench).write_text(deck)
     return folder
+
+
+def run_lane_deck(setup, sub, bench, stim, tstop):
+    folder = write_lane_deck(setup, sub, bench, stim, tstop)
+    spice.run(folder, bench)
+    return folder
+
+
+def parallel(*calls):
+    """Run (function, arguments...) tuples at most WORKERS at a time; results in call order."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(call[0], *call[1:]) for call in calls]
+        return [future.result() for future in futures]
 
 
 # CODE SEARCHES
@@ -273,14 +333,14 @@ def run_deck(setup, sub, bench, inputs=None, names=()):
     return folder, found
 
 
-def search_zq(setup, codes):
+def search_zq(setup):
     _, found = run_deck(setup, "zq", "zq_search.sp", names=("zqp_code", "zqn_code", "zqt_code"))
-    codes.zqp, codes.zqn, codes.zqt = (int(found[n]) for n in ("zqp_code", "zqn_code", "zqt_code"))
+    return tuple(int(found[n]) for n in ("zqp_code", "zqn_code", "zqt_code"))
 
 
-def search_delay(setup, codes):
+def search_delay(setup):
     _, found = run_deck(setup, "delay", "clkpath.sp", names=("code_for_400",))
-    codes.delay = int(found["code_for_400"])
+    return int(found["code_for_400"])
 
 
 def hybrid_rest(setup, codes):
@@ -314,8 +374,20 @@ def search_trims(setup, codes):
                 trim_n[k] = test_n[k]
             if low > setup.vdd / 2:
                 trim_p[k] = test_p[k]
-    codes.trim_n, codes.trim_p = trim_n, trim_p
-    return rest
+    return trim_n, trim_p
+
+
+def obtain_codes(setup):
+    """ZQ and delay searches side by side, then the trims on the ZQ codes."""
+    def zq_then_trims():
+        codes = Codes()
+        codes.zqp, codes.zqn, codes.zqt = search_zq(setup)
+        codes.trim_n, codes.trim_p = search_trims(setup, codes)
+        return codes
+
+    codes, delay = parallel((zq_then_trims,), (search_delay, setup))
+    codes.delay = delay
+    return codes
 
 
 def clock_lane_energy(setup, codes):
@@ -348,22 +420,60 @@ def phase(times, period):
     return (mean % (2 * np.pi)) * period / (2 * np.pi)
 
 
+def centre_phase(times, period):
+    """Middle of the spread of event times modulo period, so the worst distance to it is least."""
+    times = np.asarray(times, dtype=float)
+    mean = phase(times, period)
+    offsets = (times - mean + period / 2) % period - period / 2
+    return (mean + 0.5 * (offsets.max() + offsets.min())) % period
+
+
+def read_run(folder, names):
+    """A run's lane.txt, which must hold every named vector."""
+    t, v = read_wrdata(Path(folder) / "lane.txt", single_scale=True)
+    missing = [name for name in names if name not in v]
+    if missing:
+        raise ValueError(f"{folder}/lane.txt lacks {', '.join(missing)}")
+    return t, v
+
+
+TX_CLOCKS = [f"v(ck{k}t)" for k in range(4)]
+RX_CLOCKS = [f"v(ck{k}r)" for k in range(4)]
+
+
 def sampling_instants(t, v, vdd, after):
     instants = [(k, s) for k in range(4) for s in rising(t, v[f"v(ck{k}r)"], vdd, after)]
     instants.sort(key=lambda pair: pair[1])
     return instants
 
 
-def analyse_pre_run(folder, vdd, plan):
-    t, v = read_wrdata(folder / "lane.txt", single_scale=True)
-    after = plan.word_start(plan.settle_words) + WORD
+def select_edges(t, v, vdd, plan):
+    """Select edge of every own bit after the settling words, by its ser4 slot."""
+    ck0 = rising(t, v["v(ck0t)"], vdd)
+    edges = []
+    for n in range(len(plan.own_bits)):
+        word, k = divmod(n, 4)
+        later = ck0[ck0 > plan.launch(plan.settle_words + word)]
+        if later.size <= SELECT_WORDS - 1:
+            raise spice.SpiceError(f"no ck0 to select own bit {n}")
+        opening = later[SELECT_WORDS - 1]
+        ck = rising(t, v[f"v(ck{k}t)"], vdd, opening - UI / 4)
+        if ck.size == 0:
+            raise spice.SpiceError(f"no ck{k} to select own bit {n}")
+        edges.append(ck[0])
+    return np.array(edges)
+
+
+def analyse_tx_phase(folder, vdd, plan):
+    """Own pad edges by phase, the pad's 20-80 % time and the flight to the far pad."""
+    t, v = read_run(folder, ["v(pad)", "v(fpad)", "v(frep)"] + TX_CLOCKS)
+    after = plan.word_start(plan.settle_words + 2) - UI / 2
     ck0 = rising(t, v["v(ck0t)"], vdd)
     if ck0.size < 4:
         raise spice.SpiceError("the transmit divider gave no ck0")
     pad_edges = both_edges(t, v["v(pad)"], vdd / 2, after)
-    instants = [s for _, s in sampling_instants(t, v, vdd, after)]
-    if pad_edges.size < 4 or len(instants) < 4:
-        raise spice.SpiceError("no own pad edges or no sampling instants in the short run")
+    if pad_edges.size < 8:
+        raise spice.SpiceError(f"{pad_edges.size} own pad edges in the transmit phase run, expected 8 or more")
 
     # own pad swing and its 20-80 % edge
     top, bottom = np.percentile(v["v(pad)"][t > after], [95, 5])
@@ -372,117 +482,169 @@ def analyse_pre_run(folder, vdd, plan):
     rise80 = measure.crossings(t, v["v(pad)"], high, "rise")
     rise20, rise80 = rise20[rise20 > after], rise80[rise80 > after]
     count = min(rise20.size, rise80.size)
+    if count == 0:
+        raise spice.SpiceError("no whole rising pad edge in the transmit phase run")
     pad_edge = float(np.median(rise80[:count] - rise20[:count]))
 
     # flight to the far pad, seen through the far hybrid
     far_edges = both_edges(t, v["v(fpad)"] - v["v(frep)"], 0.0, after)
     flights = [far_edges[far_edges > e][0] - e for e in pad_edges if np.any(far_edges > e)]
-    flight = float(np.median(flights))
-    return Timing(ck0_tx=phase(ck0[ck0 > after - WORD], WORD), own_edge_phase=phase(pad_edges, UI), sample_phase=phase(instants, UI),
-                  pad_edge=pad_edge, flight=flight)
+    if not flights:
+        raise spice.SpiceError("no own edge reached the far pad")
+    return {
+        "ck0_tx": phase(ck0[ck0 > plan.word_start(1)], WORD),
+        "own_edge_phase": centre_phase(pad_edges, UI),
+        "pad_edge": pad_edge,
+        "flight": float(np.median(flights)),
+    }
 
 
-def analyse_lane(folder, vdd, plan, far_t0, far_start, far_bits, own_bits, flight):
-    t, v = read_wrdata(folder / "lane.txt", single_scale=True)
+def analyse_clock_phase(folder, vdd, plan):
+    """Sampling instants by phase against a far grid at plan.far_t0."""
+    t, v = read_run(folder, RX_CLOCKS)
+    instants = [s for _, s in sampling_instants(t, v, vdd, plan.word_start(plan.settle_words))]
+    if len(instants) < 8:
+        raise spice.SpiceError(f"{len(instants)} sampling instants in the clock phase run, expected 8 or more")
+    return (centre_phase(instants, UI) - plan.far_t0) % UI
+
+
+def analyse_echo(folder, vdd, plan, rest):
+    """Echo, own edges against the instants and the transmit latency, far end quiet."""
+    t, v = read_run(folder, ["v(pad)", "v(ref)"] + TX_CLOCKS + RX_CLOCKS)
     diff = v["v(pad)"] - v["v(ref)"]
+    static_high = rest["pad_high"] - rest["ref_high"]
+    static_low = rest["pad_low"] - rest["ref_low"]
+    middle = 0.5 * (rest["pad_high"] + rest["pad_low"])
     results = {}
 
-    # sampling instants by window
-    def window(first_word, last_word, margin=UI):
-        lo, hi = plan.word_start(first_word) + margin, plan.word_start(last_word)
-        return [(k, s) for k, s in sampling_instants(t, v, vdd, 0.0) if lo <= s < hi]
+    # own edges after the leading zeros, each by its own bit's select edge
+    selects = select_edges(t, v, vdd, plan)
+    first = 4
+    pad_edges = both_edges(t, v["v(pad)"], middle, selects[first])
+    bits = plan.own_bits[first - 1:]
+    tx = measure.tx_latency(selects[first:], bits, pad_edges, UI)
+    results["latency_tx_ns"] = 1e9 * tx
 
-    # static levels, as the trim search sees them (late in each window)
-    high_window = window(plan.static_low - 1, plan.static_low + 1, UI)[-6:]
-    low_window = window(plan.echo_start - 1, plan.echo_start + 1, UI)[-6:]
-    if len(high_window) < 4 or len(low_window) < 4:
-        raise spice.SpiceError("too few sampling instants in the static windows")
-    static_high = float(np.median(value_at(t, diff, [s for _, s in high_window])))
-    static_low = float(np.median(value_at(t, diff, [s for _, s in low_window])))
-
-    # echo with the far end quiet: own levels half a UI either side of each instant
-    echo_window = window(plan.echo_start + 2, plan.both_start)
-    instants = np.array([s for _, s in echo_window])
-    before = value_at(t, v["v(pad)"], instants - UI / 2) > vdd / 2
-    after = value_at(t, v["v(pad)"], instants + UI / 2) > vdd / 2
+    # instants over every own history
+    lo, hi = selects[first], selects[-1] + UI
+    instants = np.array([s for _, s in sampling_instants(t, v, vdd, lo) if s < hi])
+    if instants.size < len(plan.own_bits) - first - 2:
+        raise spice.SpiceError(f"{instants.size} sampling instants in the echo window")
+    before = value_at(t, v["v(pad)"], instants - UI / 2) > middle
+    after = value_at(t, v["v(pad)"], instants + UI / 2) > middle
     echo = measure.echo_peak(value_at(t, diff, instants), before.astype(np.uint8),
                              static_high, static_low, before != after)
     results["echo_mv"] = 1e3 * echo
     results["static_high_mv"] = 1e3 * static_high
     results["static_low_mv"] = 1e3 * static_low
 
-    # own edges against the sampling instants
-    pad_edges = both_edges(t, v["v(pad)"], vdd / 2, instants[0])
-    pad_edges = pad_edges[pad_edges < instants[-1]]
-    nearest = np.array([instants[np.argmin(np.abs(instants - e))] - e for e in pad_edges])
+    # own edges against the nearest instant
+    edges = pad_edges[(pad_edges > instants[0] - UI / 2) & (pad_edges < instants[-1] + UI / 2)]
+    if edges.size == 0:
+        raise spice.SpiceError("no own edge among the echo run's instants")
+    nearest = np.array([instants[np.argmin(np.abs(instants - e))] - e for e in edges])
     results["own_edge_offset_ps"] = 1e12 * float(np.max(np.abs(nearest)))
+    return results
+
+
+def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
+    """Errors both ways, eye, receive latency and energy with PRBS7 everywhere."""
+    names = ["v(pad)", "v(ref)", "v(fpad)", "v(frep)", "i(vtx)", "i(vrx)", "i(vck)"] + RX_CLOCKS
+    t, v = read_run(folder, names + [f"v(q{k})" for k in range(4)] + [f"v(rq{k})" for k in range(4)])
+    diff = v["v(pad)"] - v["v(ref)"]
+    far_start = plan.first_slot(plan.far_t0)
+    far_bits = plan.far_bits()
+    results = {}
 
     # far to near: des4 words on ck0 against the far PRBS7
-    ck0r = rising(t, v["v(ck0r)"], vdd, plan.word_start(plan.both_start))
+    ck0r = rising(t, v["v(ck0r)"], vdd, plan.word_start(plan.settle_words))
     ck0r = ck0r[ck0r + WORD / 2 < t[-1]]
+    if ck0r.size == 0:
+        raise spice.SpiceError("no receive word clock in the PRBS7 run")
     words = np.array([[value_at(t, v[f"v(rq{k})"], [e + WORD / 2])[0] > vdd / 2 for k in range(4)]
                       for e in ck0r], dtype=np.uint8)
-    received = words.reshape(-1)
-    sent = far_bits[far_start:far_start + COMPARED_BITS]
-    errors_rx, compared_rx, lag_rx = measure.align_and_compare(sent, received, 24, COMPARED_BITS)
+    errors_rx, compared_rx, _ = measure.align_and_compare(far_bits[:compared], words.reshape(-1),
+                                                          MAX_LAG, compared)
 
     # near to far: the far die's ideal hybrid, sampled mid-eye
-    own_phase = phase(pad_edges, UI)
-    far_instants = np.arange(plan.word_start(plan.both_start) + own_phase + flight + UI / 2,
-                             t[-1] - UI, UI)
-    far_diff = v["v(fpad)"] - v["v(frep)"]
-    received_far = measure.decide(t, far_diff, far_instants, 0.0)
-    first_own = 4 * plan.both_start
-    sent_own = own_bits[first_own:first_own + COMPARED_BITS]
-    errors_tx, compared_tx, lag_tx = measure.align_and_compare(sent_own, received_far, 24, COMPARED_BITS)
-
+    flight = timing["flight"]
+    start = plan.word_start(plan.settle_words)
+    first_far = start + (timing["own_edge_phase"] + flight + UI / 2 - start) % UI
+    far_instants = np.arange(first_far, t[-1] - UI, UI)
+    received_far = measure.decide(t, v["v(fpad)"] - v["v(frep)"], far_instants, 0.0)
+    errors_tx, compared_tx, _ = measure.align_and_compare(plan.own_bits[:compared], received_far,
+                                                          MAX_LAG, compared)
     results["errors"] = errors_rx + errors_tx
     results["errors_far_to_near"] = errors_rx
     results["errors_near_to_far"] = errors_tx
     results["bits_each_way"] = min(compared_rx, compared_tx)
 
     # eye at the slicer input by the far bit under each instant
-    both = window(plan.both_start + 2, plan.total_words - 2)
+    lo, hi = plan.word_start(plan.settle_words + 2), plan.word_start(plan.total_words - TAIL_WORDS)
+    both = [(k, s) for k, s in sampling_instants(t, v, vdd, lo) if s < hi]
+    if len(both) < 8:
+        raise spice.SpiceError(f"{len(both)} sampling instants in the PRBS7 window")
     samples, bits = [[] for _ in range(4)], [[] for _ in range(4)]
     for k, s in both:
-        index = int(np.floor((s - flight - far_t0) / UI))
-        if far_start <= index < far_bits.size:
+        index = int(np.floor((s - flight - plan.far_t0) / UI)) - far_start
+        if 0 <= index < far_bits.size:
             samples[k].append(value_at(t, diff, [s])[0])
             bits[k].append(far_bits[index])
-    eye, worst = measure.worst_eye_height([np.array(x) for x in samples], [np.array(b) for b in bits])
+    eye, _ = measure.worst_eye_height([np.array(x) for x in samples], [np.array(b) for b in bits])
     results["eye_height_mv"] = 1e3 * eye
 
-    # latency: select edge to pad with the far end quiet, far crossing to SR latch in the data window
-    lo, hi = plan.word_start(plan.echo_start + 2), plan.word_start(plan.both_start)
-    pad_tx = both_edges(t, v["v(pad)"], vdd / 2, lo)
-    pad_tx = pad_tx[pad_tx < hi]
-    selects = np.sort(np.concatenate([rising(t, v[f"v(ck{k}t)"], vdd, lo - UI) for k in range(4)]))
-    launching = np.array([e for e in selects if np.any((pad_tx > e) & (pad_tx < e + UI))])
-    q_changes = np.sort(np.concatenate([both_edges(t, v[f"v(q{k})"], vdd / 2, 0.0) for k in range(4)]))
-    far_cross = both_edges(t, diff, 0.0, both[0][1])
-    far_cross = far_cross[far_cross < both[-1][1] - UI]
-    instants_both = np.array([s for _, s in both])
-    slicer_of = {s: k for k, s in both}
-    resolved = []
-    for c in far_cross:
-        s = instants_both[instants_both > c][0]
-        own_q = both_edges(t, v[f"v(q{slicer_of[s]})"], vdd / 2, s)
-        if own_q.size and own_q[0] < s + UI:
-            resolved.append(c)
-    total, tx, rx = measure.latency(launching, pad_tx, np.array(resolved), q_changes)
-    results["latency_tx_ns"] = 1e9 * tx
-    results["latency_rx_ns"] = 1e9 * rx
-    results["latency_ns"] = 1e9 * total
+    # receive latency: far crossing to its own slicer's SR latch
+    instants = np.array([s for _, s in both])
+    slicers = np.array([k for k, _ in both])
+    crossings = both_edges(t, diff, 0.0, instants[0])
+    crossings = crossings[crossings < instants[-1] - UI]
+    q_edges = [both_edges(t, v[f"v(q{k})"], vdd / 2, instants[0]) for k in range(4)]
+    results["latency_rx_ns"] = 1e9 * measure.rx_latency(crossings, instants, slicers, q_edges, UI)
 
     # energy of this die's wire over the data window, clocking shared by eight wires
-    t0, t1 = plan.word_start(plan.both_start + 2), plan.word_start(plan.total_words - 2)
-    wire = sum(measure.energy_pj_per_bit(t, v[f"i({s})"], vdd, t0, t1, 2 * RATE) for s in ("vtx", "vrx"))
-    clocks = measure.energy_pj_per_bit(t, v["i(vck)"], vdd, t0, t1, 2 * RATE) / 8
-    results["energy_pj_per_bit"] = wire + clocks
-    return results, (t, v, both, far_bits, far_t0, flight)
+    wire = sum(measure.energy_pj_per_bit(t, v[f"i({s})"], vdd, lo, hi, 2 * RATE) for s in ("vtx", "vrx"))
+    clocks = measure.energy_pj_per_bit(t, v["i(vck)"], vdd, lo, hi, 2 * RATE) / 8
+    results["energy_wire_pj_per_bit"] = wire + clocks
+    return results
 
 
 # MAIN
+
+def phase_runs(setup, codes):
+    """Transmit side and clock side in parallel; far and near grids for the long runs."""
+    tx_plan = Plan(own_bits=np.array(PHASE_BITS, dtype=np.uint8))
+    clock_plan = Plan(own_bits=np.zeros(8, dtype=np.uint8))
+    tx_stim = local_clock(setup.vdd) + own_sources(tx_plan, setup.vdd) + far_sources(tx_plan, setup.vdd) \
+        + near_sources(tx_plan, setup.vdd) + code_sources(codes, setup.vdd) + network_params()
+    clock_stim = forwarded_clock(clock_plan, setup.vdd) + code_sources(codes, setup.vdd)
+    tx_folder, clock_folder = parallel(
+        (run_lane_deck, setup, "phase_tx", "lane_tx_phase.sp", tx_stim, tx_plan.stop),
+        (run_lane_deck, setup, "phase_clock", "lane_clock_phase.sp", clock_stim, clock_plan.stop))
+    timing = analyse_tx_phase(tx_folder, setup.vdd, tx_plan)
+    timing["sample_phase"] = analyse_clock_phase(clock_folder, setup.vdd, clock_plan)
+    return timing
+
+
+def long_plans(timing):
+    """Echo and PRBS7 runs with the instants moved onto the own edges."""
+    far_t0 = (timing["own_edge_phase"] - timing["sample_phase"]) % UI
+    near_t0 = (timing["own_edge_phase"] - timing["pad_edge"] / 0.6 / 2) % UI
+    common = dict(ck0_tx=timing["ck0_tx"], far_t0=far_t0, near_t0=near_t0, near_edge=timing["pad_edge"] / 0.6)
+    echo = Plan(own_bits=echo_bits(), **common)
+    prbs = Plan(own_bits=prbs7(4 * PRBS_WORDS, SEED_OWN), far_active=True, near_active=True, **common)
+    return echo, prbs
+
+
+def long_stimulus(plan, codes, vdd):
+    return local_clock(vdd) + own_sources(plan, vdd) + far_sources(plan, vdd) + near_sources(plan, vdd) \
+        + forwarded_clock(plan, vdd) + code_sources(codes, vdd) + network_params()
+
+
+def print_codes(codes):
+    print(f"zqp_code = {codes.zqp}\nzqn_code = {codes.zqn}\nzqt_code = {codes.zqt}\ndelay_code = {codes.delay}")
+    for k in range(4):
+        print(f"trim_n{k}_code = {codes.trim_n[k]}\ntrim_p{k}_code = {codes.trim_p[k]}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The whole transistor lane at one corner, PRBS7 both ways at once.")
@@ -490,45 +652,42 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--standin", help="comma list of leaf cells (or all) run as behavioural stand-ins")
     parser.add_argument("--codes", help="zqp,zqn,zqt,delay to skip the searches (design runs only)")
+    parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step in ps (design runs only)")
     args = parser.parse_args(argv)
 
     setup = setup_from_environment(args)
-    if setup.signoff and (args.standin or args.codes):
-        raise SystemExit("stand-ins and fixed codes are for design runs only")
-    codes = Codes()
+    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12):
+        raise SystemExit("stand-ins, fixed codes and another tmax are for design runs only")
+
+    # CODES
     if args.codes:
+        codes = Codes()
         codes.zqp, codes.zqn, codes.zqt, codes.delay = (int(x) for x in args.codes.split(","))
     else:
-        search_zq(setup, codes)
-        search_delay(setup, codes)
-        search_trims(setup, codes)
-    print("codes: plain search at the corner inside this bench (ZQ against the precision resistor, "
-          "trims with the far end quiet and the own driver static, delay code from a sweep), "
-          "not yet the logic's")
-    print(f"zqp_code = {codes.zqp}\nzqn_code = {codes.zqn}\nzqt_code = {codes.zqt}\ndelay_code = {codes.delay}")
-    for k in range(4):
-        print(f"trim_n{k}_code = {codes.trim_n[k]}\ntrim_p{k}_code = {codes.trim_p[k]}")
+        codes = obtain_codes(setup)
+        print("codes: plain search at the corner inside this bench (ZQ against the precision resistor, "
+              "trims with the far end quiet and the own driver static, delay code from a sweep), "
+              "not yet the logic's")
+    print_codes(codes)
+    rest = hybrid_rest(setup, codes)
 
-    # short run: phases of the own edges and of the sampling instants
-    plan = Plan(settle_words=3, both_words=0, echo_words=3, static_words=1, pre_run=True)
-    stim, *_ = stimulus(plan, codes, setup.vdd)
-    folder = write_lane_deck(setup, "phase", stim, plan.word_start(plan.total_words))
-    spice.run(folder, "lane.sp")
-    timing = analyse_pre_run(folder, setup.vdd, plan)
-    shift = (timing.own_edge_phase - timing.sample_phase) % UI
+    # PHASES
+    timing = phase_runs(setup, codes)
+    echo_plan, prbs_plan = long_plans(timing)
 
-    # whole lane: echo with the far end quiet, then PRBS7 both ways with both neighbours
-    plan = Plan(settle_words=3, far_shift=shift, far_edge=timing.pad_edge / 0.6,
-                ck0_tx=timing.ck0_tx)
-    stim, far_t0, far_start, far_bits, own_bits, total = stimulus(plan, codes, setup.vdd)
-    folder = write_lane_deck(setup, "lane", stim, total)
-    spice.run(folder, "lane.sp")
-    results, _ = analyse_lane(folder, setup.vdd, plan, far_t0, far_start, far_bits, own_bits, timing.flight)
-    clock_lane = clock_lane_energy(setup, codes)
+    # ECHO AND PRBS7 RUNS, CLOCK LANE
+    echo_folder, prbs_folder, clock_lane = parallel(
+        (run_lane_deck, setup, "echo", "lane.sp", long_stimulus(echo_plan, codes, setup.vdd), echo_plan.stop),
+        (run_lane_deck, setup, "lane", "lane.sp", long_stimulus(prbs_plan, codes, setup.vdd), prbs_plan.stop),
+        (clock_lane_energy, setup, codes))
+    results = analyse_echo(echo_folder, setup.vdd, echo_plan, rest)
+    results.update(analyse_prbs(prbs_folder, setup.vdd, prbs_plan, timing))
+    results["latency_ns"] = results["latency_tx_ns"] + results["latency_rx_ns"]
     results["energy_clock_lane_pj_per_bit"] = clock_lane
-    results["energy_pj_per_bit"] += clock_lane
-    print(f"pad_edge_ps = {1e12 * timing.pad_edge:.1f}")
-    print(f"flight_ps = {1e12 * timing.flight:.1f}")
+    results["energy_pj_per_bit"] = results.pop("energy_wire_pj_per_bit") + clock_lane
+
+    print(f"pad_edge_ps = {1e12 * timing['pad_edge']:.1f}")
+    print(f"flight_ps = {1e12 * timing['flight']:.1f}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -152,32 +152,65 @@ def echo_peak(diff_samples, own_bits_at_instant, static_high, static_low, own_ed
 
 # LATENCY
 
-def _pair_following(causes, effects, what):
-    following = np.searchsorted(effects, causes, side="right")
-    if np.any(following == effects.size):
-        cause = causes[np.argmax(following == effects.size)]
-        raise ValueError(f"{what}: no event follows {cause:g} s")
-    if np.any(np.diff(following) == 0):
-        cause = causes[np.argmax(np.diff(following) == 0)]
-        raise ValueError(f"{what}: the event after {cause:g} s also follows the next one")
-    return effects[following] - causes
+def tx_latency(t_select, bits, t_pad, ui):
+    """Worst delay from a bit's select edge to its own pad crossing.
 
-
-def latency(t_select, t_pad, t_far_cross, t_q):
-    """Worst latency through the lane, TX part plus RX part.
-
-    Every ser4 select edge is paired with the pad crossing that follows it
-    nearest (TX part), and every pad crossing of the far data with the
-    SR-latch output change that follows it nearest (RX part). Each event must
-    have a partner of its own. Returns (worst TX + worst RX, worst TX, worst RX).
+    bits holds the bit sent before the first select edge and then the bit of
+    every select edge, so the n-th pad crossing belongs to the n-th change of
+    bits. Each delay must lie between 0 and one UI. A longer path is an error,
+    never paired with the next bit's select edge.
     """
     t_select = _events("t_select", t_select)
+    bits = _bits("bits", bits)
+    if bits.size != t_select.size + 1:
+        raise ValueError(f"{bits.size} bits for {t_select.size} select edges, expected one more")
+    changes = np.flatnonzero(bits[1:] != bits[:-1])
+    if changes.size == 0:
+        raise ValueError("the bits never change, so no pad crossing can be paired")
     t_pad = _events("t_pad", t_pad)
-    t_far_cross = _events("t_far_cross", t_far_cross)
-    t_q = _events("t_q", t_q)
-    tx = float(np.max(_pair_following(t_select, t_pad, "TX")))
-    rx = float(np.max(_pair_following(t_far_cross, t_q, "RX")))
-    return tx + rx, tx, rx
+    if t_pad.size != changes.size:
+        raise ValueError(f"{t_pad.size} pad crossings for {changes.size} bit changes")
+    delays = t_pad - t_select[changes]
+    outside = (delays <= 0) | (delays >= ui)
+    if np.any(outside):
+        index = int(np.argmax(outside))
+        raise ValueError(f"TX: the pad crossing at {t_pad[index]:g} s is {delays[index]:g} s after "
+                         f"its select edge, outside 0 to 1 UI")
+    return float(np.max(delays))
+
+
+def rx_latency(t_cross, t_instant, slicer, t_q, ui):
+    """Worst delay from a far crossing to the SR-latch output of the slicer that decides it.
+
+    A crossing is decided at the first sampling instant after it, which must
+    come within one UI. That slicer's q (t_q[slicer]) changes at its first edge
+    after the instant and before the same slicer's next instant. A crossing
+    whose slicer keeps its output gives no delay, and at least one must.
+    """
+    t_cross = _events("t_cross", t_cross)
+    t_instant = _events("t_instant", t_instant)
+    slicer = np.asarray(slicer)
+    if slicer.shape != t_instant.shape or not np.issubdtype(slicer.dtype, np.integer):
+        raise ValueError("slicer must give an integer for every instant")
+    if np.any(slicer < 0) or np.any(slicer >= len(t_q)):
+        raise ValueError(f"slicer index outside 0 to {len(t_q) - 1}")
+    edges = [np.asarray(q, dtype=float) for q in t_q]
+
+    delays = []
+    for cross in t_cross:
+        index = int(np.searchsorted(t_instant, cross, side="right"))
+        if index == t_instant.size or t_instant[index] - cross >= ui:
+            raise ValueError(f"RX: no sampling instant within one UI of the crossing at {cross:g} s")
+        instant, own = t_instant[index], slicer[index]
+        later = t_instant[index + 1:][slicer[index + 1:] == own]
+        if later.size == 0:
+            continue
+        changes = edges[own][(edges[own] > instant) & (edges[own] < later[0])]
+        if changes.size:
+            delays.append(changes[0] - cross)
+    if not delays:
+        raise ValueError("RX: no slicer output changed after any crossing")
+    return float(np.max(delays))
 
 
 # ENERGY

@@ -10,13 +10,16 @@ def read_wrdata(path, single_scale, names=None):
     then one column a vector), False for the default (a time column before
     every vector). With names=None the file must start with the header that
     `set wr_vecnames` writes, and the vectors take its names. Otherwise the
-    file has no header and names gives the vectors in column order.
+    file has no header and names gives the vectors in column order. Lines
+    starting with # are allowed only at the top, for generated test files.
     """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines()]
     lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    while lines and lines[0][1][0].startswith("#"):
+        lines.pop(0)
     if not lines:
         raise ValueError(f"{path}: empty file")
 

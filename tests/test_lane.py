@@ -1,7 +1,14 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from duplex import lane
+
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))
+import lane_case  # noqa: E402
 
 
 # PHASES AND EDGES
@@ -69,20 +76,170 @@ def test_xschem_top_cell_is_restored_with_its_continuation():
     assert "\n.ends" in text
 
 
+# SEQUENCES AND PLANS
+
+def test_echo_bits_hold_every_five_bit_history():
+    bits = lane.echo_bits()
+    assert bits.size % 4 == 0
+    assert list(bits[:4]) == [0, 0, 0, 0]
+    histories = {tuple(bits[n - 4:n + 1]) for n in range(8, bits.size)}
+    assert len(histories) == 32
+
+
+def test_phase_bits_rise_and_fall_in_every_slot():
+    bits = lane.PHASE_BITS
+    changes = {(n % 4, bits[n]) for n in range(1, len(bits)) if bits[n] != bits[n - 1]}
+    assert changes == {(k, b) for k in range(4) for b in (0, 1)}
+
+
+def test_long_runs_put_the_instants_on_the_own_edges():
+    timing = {"own_edge_phase": 0.70e-9, "sample_phase": 0.25e-9, "pad_edge": 75e-12, "ck0_tx": 0.1e-9}
+    echo, prbs = lane.long_plans(timing)
+    assert echo.far_t0 == pytest.approx(0.45e-9, abs=1e-15)
+    assert (echo.far_t0 + timing["sample_phase"]) % lane.UI == pytest.approx(0.70e-9, abs=1e-15)
+    # near-end ramps centred on the own edges, far ramps as in the clock phase run
+    assert prbs.near_t0 + prbs.near_edge / 2 == pytest.approx(0.70e-9, abs=1e-15)
+    assert not echo.far_active and not echo.near_active
+    assert prbs.far_active and prbs.near_active
+    assert 4 * prbs.data_words >= 148
+
+
+def test_forwarded_clock_edges_are_the_same_in_every_run():
+    phase_run = lane.forwarded_clock(lane.Plan(own_bits=np.zeros(8, dtype=np.uint8)), 1.2)
+    echo, prbs = lane.long_plans({"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9,
+                                  "pad_edge": 91e-12, "ck0_tx": 0.1e-9})
+    for text in (phase_run, lane.forwarded_clock(prbs, 1.2)):
+        values = text[text.index("(") + 1:text.rindex(")")].split()
+        times = [float(field.rstrip("p")) for field in values[::2]]
+        assert times[2] - times[1] == pytest.approx(lane.FAR_EDGE * 1e12, abs=1e-3)
+
+
+def test_near_neighbours_follow_the_own_grid_and_far_ones_the_far_grid():
+    plan = lane.Plan(own_bits=np.zeros(8, dtype=np.uint8), far_t0=0.2e-9, near_t0=0.55e-9,
+                     near_edge=120e-12, far_active=True, near_active=True)
+    near = lane.near_sources(plan, 1.2)
+    far = lane.far_sources(plan, 1.2)
+    for line in near.splitlines():
+        times = [float(field.rstrip("p")) * 1e-12 for field in line.split("(")[1].split()[::2]][1:]
+        assert all(abs(((t - 0.55e-9) % lane.UI) - offset) < 1e-15 or abs(((t - 0.55e-9) % lane.UI) - offset - lane.UI) < 1e-15
+                   for t, offset in zip(times, [0.0, 120e-12] * len(times)))
+    for line in far.splitlines():
+        times = [float(field.rstrip("p")) * 1e-12 for field in line.split("(")[1].split()[::2]][1:]
+        assert all(min((t - 0.2e-9) % lane.UI, lane.UI - (t - 0.2e-9) % lane.UI) < 1e-15 for t in times[::2])
+
+
+def test_every_wire_and_end_has_its_own_seed():
+    seeds = [lane.SEED_OWN, lane.SEED_FAR, *lane.SEED_NEAR.values(), *lane.SEED_FAR_NEIGHBOUR.values()]
+    assert len(set(seeds)) == len(seeds)
+
+
+def test_tail_holds_the_last_own_bit():
+    plan = lane.Plan(own_bits=np.array([1, 0, 1, 1], dtype=np.uint8), settle_words=1)
+    text = lane.own_sources(plan, 1.2)
+    for k in range(4):
+        line = next(line for line in text.splitlines() if line.startswith(f"vd{k} "))
+        values = [float(field) for field in line.split("(")[1].rstrip(")").split()[1::2]]
+        assert values[-1] == pytest.approx(1.2 * plan.own_bits[-1])
+
+
+# KNOWN ANSWERS FROM A SYNTHETIC RUN
+
+def test_synthetic_echo_run():
+    results = lane.analyse_echo(CASES / "lane_echo", 1.2, lane_case.echo_plan(), lane_case.REST)
+    assert results["echo_mv"] == pytest.approx(17.0, abs=1e-6)
+    assert results["own_edge_offset_ps"] == pytest.approx(25.0, abs=1e-3)
+    assert results["latency_tx_ns"] == pytest.approx(0.350, abs=1e-9)
+    assert results["static_high_mv"] == pytest.approx(5.0, abs=1e-9)
+    assert results["static_low_mv"] == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_synthetic_prbs_run():
+    results = lane.analyse_prbs(CASES / "lane_prbs", 1.2, lane_case.prbs_plan(), lane_case.prbs_timing(),
+                                lane_case.COMPARED)
+    assert results["errors_far_to_near"] == 2
+    assert results["errors_near_to_far"] == 1
+    assert results["errors"] == 3
+    assert results["bits_each_way"] == 48
+    assert results["eye_height_mv"] == pytest.approx(180.0, abs=1e-6)
+    assert results["latency_rx_ns"] == pytest.approx(0.73, abs=1e-9)
+    assert results["energy_wire_pj_per_bit"] == pytest.approx(7.68, rel=1e-9)
+
+
+def test_synthetic_runs_match_their_generator(tmp_path):
+    lane_case.main(tmp_path)
+    for name in ("lane_echo", "lane_prbs"):
+        assert (tmp_path / name / "lane.txt").read_text() == (CASES / name / "lane.txt").read_text()
+
+
 # FAILURES
 
-def test_missing_run_fails(tmp_path):
-    plan = lane.Plan(pre_run=True)
+def run_copy(tmp_path, name, edit):
+    folder = tmp_path / name
+    folder.mkdir()
+    lines = (CASES / name / "lane.txt").read_text().splitlines()
+    (folder / "lane.txt").write_text("\n".join(edit(lines)) + "\n")
+    return folder
+
+
+def analyse(name, folder):
+    if name == "lane_echo":
+        return lane.analyse_echo(folder, 1.2, lane_case.echo_plan(), lane_case.REST)
+    return lane.analyse_prbs(folder, 1.2, lane_case.prbs_plan(), lane_case.prbs_timing(), lane_case.COMPARED)
+
+
+@pytest.mark.parametrize("name", ["lane_echo", "lane_prbs"])
+def test_missing_run_fails(tmp_path, name):
     with pytest.raises(ValueError):
-        lane.analyse_pre_run(tmp_path, 1.2, plan)
+        analyse(name, tmp_path)
 
 
-def test_pre_run_without_a_transmit_clock_fails(tmp_path):
-    names = ["v(pad)", "v(ref)", "v(fpad)", "v(frep)", "v(far_s)"] + \
-        [f"v(ck{k}t)" for k in range(4)] + [f"v(ck{k}r)" for k in range(4)]
-    t = np.linspace(0, 40e-9, 200)
-    rows = [" ".join(["time"] + names)]
-    rows += [" ".join(f"{x:.6e}" for x in [time] + [0.0] * len(names)) for time in t]
-    (tmp_path / "lane.txt").write_text("\n".join(rows) + "\n")
-    with pytest.raises(lane.spice.SpiceError):
-        lane.analyse_pre_run(tmp_path, 1.2, lane.Plan(pre_run=True))
+def garble_number(lines):
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    fields[1] = "0.6x"
+    return lines[:middle] + [" ".join(fields)] + lines[middle + 1:]
+
+
+def drop_vector(lines, vector):
+    header = lines[1].split()
+    index = header.index(vector)
+    return lines[:1] + [" ".join(f for i, f in enumerate(line.split()) if i != index) for line in lines[1:]]
+
+
+@pytest.mark.parametrize("name", ["lane_echo", "lane_prbs"])
+@pytest.mark.parametrize("edit", [
+    garble_number,
+    lambda lines: lines[:100] + [" ".join(lines[100].split()[:-1])] + lines[101:],
+    lambda lines: lines[:100] + lines[102:99:-1] + lines[103:],
+    lambda lines: lines[:1],
+    lambda lines: lines[:len(lines) // 2],
+    lambda lines: drop_vector(lines, "v(ck1r)"),
+    lambda lines: drop_vector(lines, "v(ref)"),
+], ids=["number", "short_line", "time_backwards", "no_data", "cut_short", "no_clock", "no_ref"])
+def test_garbled_run_fails(tmp_path, name, edit):
+    with pytest.raises((ValueError, lane.spice.SpiceError)):
+        analyse(name, run_copy(tmp_path, name, edit))
+
+
+def test_prbs_run_without_slicer_outputs_fails(tmp_path):
+    folder = run_copy(tmp_path, "lane_prbs", lambda lines: drop_vector(lines, "v(q2)"))
+    with pytest.raises(ValueError, match="v\\(q2\\)"):
+        analyse("lane_prbs", folder)
+
+
+def test_echo_run_with_a_missing_own_edge_fails(tmp_path):
+    # the pad held high over the second half: crossings no longer match the bits
+    def hold(lines):
+        header = lines[1].split()
+        pad = header.index("v(pad)")
+        ref = header.index("v(ref)")
+        cut = len(lines) // 2
+        rows = []
+        for line in lines[cut:]:
+            fields = line.split()
+            fields[ref] = f"{float(fields[ref]) - float(fields[pad]) + 0.82:.6g}"
+            fields[pad] = "0.82"
+            rows.append(" ".join(fields))
+        return lines[:cut] + rows
+    with pytest.raises(ValueError):
+        analyse("lane_echo", run_copy(tmp_path, "lane_echo", hold))

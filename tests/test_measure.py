@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from duplex.measure import (align_and_compare, crossings, decide, echo_peak, energy_pj_per_bit,
-                            eye_height, latency, worst_eye_height)
+                            eye_height, rx_latency, tx_latency, worst_eye_height)
 from duplex.prbs import PERIOD, prbs7
 from duplex.waves import read_wrdata
 
@@ -217,40 +217,78 @@ def test_echo_bad_input(samples, own, edge):
 
 # LATENCY
 
-SELECT = np.array([0.0, 0.8, 1.6]) * NS
-FAR = np.array([0.0, 1.6]) * NS
+UI = 0.8 * NS
+SELECT = np.arange(6) * UI
+BITS = np.array([0, 1, 1, 1, 0, 1])   # the bit before the first select edge, then one a select edge
 
 
-def test_latency_worst_tx_last_rx_first():
-    pad = np.array([-0.05, 0.30, 1.12, 1.92]) * NS
-    q = np.array([0.70, 2.29]) * NS
-    total, tx, rx = latency(SELECT, pad, FAR, q)
-    assert tx == pytest.approx(0.32 * NS, abs=1e-15)
-    assert rx == pytest.approx(0.70 * NS, abs=1e-15)
-    assert total == pytest.approx(1.02 * NS, abs=1e-15)
+def test_tx_pairs_each_crossing_with_its_own_bit():
+    # BITS change at select edges 0, 3 and 4
+    pad = SELECT[[0, 3, 4]] + np.array([0.30, 0.36, 0.31]) * NS
+    assert tx_latency(SELECT[:5], BITS, pad, UI) == pytest.approx(0.36 * NS, abs=1e-15)
+    pad = SELECT[[0, 3, 4]] + np.array([0.36, 0.30, 0.31]) * NS
+    assert tx_latency(SELECT[:5], BITS, pad, UI) == pytest.approx(0.36 * NS, abs=1e-15)
 
 
-def test_latency_worst_tx_first_rx_last():
-    pad = np.array([0.32, 1.10, 1.90]) * NS
-    q = np.array([0.69, 2.30]) * NS
-    total, tx, rx = latency(SELECT, pad, FAR, q)
-    assert tx == pytest.approx(0.32 * NS, abs=1e-15)
-    assert rx == pytest.approx(0.70 * NS, abs=1e-15)
-    assert total == pytest.approx(1.02 * NS, abs=1e-15)
+def test_tx_over_one_ui_is_not_read_800_ps_short():
+    # a 0.95 ns path puts each crossing 0.15 ns after the next bit's select edge
+    pad = SELECT[[0, 3, 4]] + 0.95 * NS
+    with pytest.raises(ValueError, match="outside 0 to 1 UI"):
+        tx_latency(SELECT[:5], BITS, pad, UI)
 
 
-@pytest.mark.parametrize("select, pad, far, q", [
-    (SELECT, np.array([0.30, 1.10]) * NS, FAR, np.array([0.7, 2.3]) * NS),
-    (SELECT, np.array([0.30, 1.90]) * NS, FAR, np.array([0.7, 2.3]) * NS),
-    (SELECT, np.array([0.30, 1.10, 1.60]) * NS, FAR, np.array([0.7, 2.3]) * NS),
-    (SELECT, np.array([0.30, 1.10, 1.90]) * NS, FAR, np.array([2.3]) * NS),
-    (SELECT, np.array([0.30, 1.10, 1.90]) * NS, FAR, np.array([-0.2, 0.7]) * NS),
-    (SELECT[::-1], np.array([0.30, 1.10, 1.90]) * NS, FAR, np.array([0.7, 2.3]) * NS),
-    (SELECT, [], FAR, np.array([0.7, 2.3]) * NS),
+@pytest.mark.parametrize("select, bits, pad", [
+    (SELECT[:5], BITS[:5], SELECT[[0, 3, 4]] + 0.3 * NS),
+    (SELECT[:5], BITS, SELECT[[0, 3]] + 0.3 * NS),
+    (SELECT[:5], BITS, SELECT[[0, 2, 3, 4]] + 0.3 * NS),
+    (SELECT[:5], BITS, SELECT[[0, 3, 4]] - 0.1 * NS),
+    (SELECT[:5], np.zeros(6), [0.3 * NS]),
+    (SELECT[:5][::-1], BITS, SELECT[[0, 3, 4]] + 0.3 * NS),
+    (SELECT[:5], BITS, []),
 ])
-def test_latency_without_partner(select, pad, far, q):
+def test_tx_bad_input(select, bits, pad):
     with pytest.raises(ValueError):
-        latency(select, pad, far, q)
+        tx_latency(select, bits, pad, UI)
+
+
+# instants of slicers 3, 0, 1, 2, 3, 0 ... one UI apart from 0.6 ns
+INSTANTS = 0.6 * NS + np.arange(10) * UI
+SLICERS = (np.arange(10) + 3) % 4
+
+
+def test_rx_takes_the_deciding_slicer_not_a_slow_neighbour():
+    # crossing at 1.0 ns, decided by slicer 0 at 1.4 ns (q0 at 1.75 ns); slicer 3's
+    # slow output from 0.6 ns lands at 1.05 ns
+    q = [np.array([1.75]) * NS, np.array([]), np.array([]), np.array([1.05]) * NS]
+    assert rx_latency([1.0 * NS], INSTANTS, SLICERS, q, UI) == pytest.approx(0.75 * NS, abs=1e-15)
+
+
+def test_rx_worst_in_both_orders():
+    crossings = np.array([1.0, 1.8]) * NS
+    q = [np.array([1.70]) * NS, np.array([2.62]) * NS, np.array([]), np.array([])]
+    assert rx_latency(crossings, INSTANTS, SLICERS, q, UI) == pytest.approx(0.82 * NS, abs=1e-15)
+    q = [np.array([1.82]) * NS, np.array([2.50]) * NS, np.array([]), np.array([])]
+    assert rx_latency(crossings, INSTANTS, SLICERS, q, UI) == pytest.approx(0.82 * NS, abs=1e-15)
+
+
+def test_rx_skips_a_slicer_that_keeps_its_output():
+    crossings = np.array([1.0, 1.8]) * NS
+    q = [np.array([1.70]) * NS, np.array([5.4]) * NS, np.array([]), np.array([])]
+    assert rx_latency(crossings, INSTANTS, SLICERS, q, UI) == pytest.approx(0.70 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("crossings, instants, slicers, q", [
+    ([1.0 * NS], INSTANTS, SLICERS, [[], [], [], []]),
+    ([8.0 * NS], INSTANTS, SLICERS, [[1.75 * NS], [], [], []]),
+    ([0.2 * NS, 1.0 * NS], INSTANTS[1:], SLICERS[1:], [[1.75 * NS], [], [], []]),
+    ([1.0 * NS], INSTANTS, SLICERS[:9], [[1.75 * NS], [], [], []]),
+    ([1.0 * NS], INSTANTS, SLICERS + 1, [[1.75 * NS], [], [], []]),
+    ([1.0 * NS], INSTANTS[::-1], SLICERS, [[1.75 * NS], [], [], []]),
+    ([], INSTANTS, SLICERS, [[1.75 * NS], [], [], []]),
+])
+def test_rx_bad_input(crossings, instants, slicers, q):
+    with pytest.raises(ValueError):
+        rx_latency(crossings, instants, slicers, q, UI)
 
 
 # ENERGY

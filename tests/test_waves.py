@@ -110,3 +110,27 @@ def test_value_at_outside(instants):
 def test_value_at_bad_trace(time, values):
     with pytest.raises(ValueError):
         value_at(time, values, [0.5e-9])
+
+
+# COMMENT LINES
+
+def test_comment_lines_at_the_top_are_skipped(tmp_path):
+    text = (CASES / "wrdata_single_names.txt").read_text()
+    (tmp_path / "noted.txt").write_text("# generated\n#\n" + text)
+    time, vectors = read_wrdata(tmp_path / "noted.txt", single_scale=True)
+    same_time, same = read_wrdata(CASES / "wrdata_single_names.txt", single_scale=True)
+    assert np.array_equal(time, same_time)
+    assert np.array_equal(vectors["v(a)"], same["v(a)"])
+
+
+def test_comment_line_inside_the_data_fails(tmp_path):
+    lines = (CASES / "wrdata_single_names.txt").read_text().splitlines()
+    (tmp_path / "noted.txt").write_text("\n".join(lines[:5] + ["# note"] + lines[5:]) + "\n")
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "noted.txt", single_scale=True)
+
+
+def test_comment_lines_alone_fail(tmp_path):
+    (tmp_path / "noted.txt").write_text("# generated\n")
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "noted.txt", single_scale=True)

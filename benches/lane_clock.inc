@@ -1,0 +1,5 @@
+* FORWARDED CLOCK
+rfclk fclk_s fclk 50
+xwin ckpad fclk wire
+xclkpath ckpad code5 code4 code3 code2 code1 code0 ck0r ck1r ck2r ck3r wckr vdd_ck 0 clk_path
+cwckr wckr 0 10f
