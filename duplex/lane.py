@@ -387,6 +387,9 @@ def obtain_codes(setup):
 
     codes, delay = parallel((zq_then_trims,), (search_delay, setup))
     codes.delay = delay
+    print("codes: plain search at the corner inside this bench (ZQ against the precision resistor, "
+          "trims with the far end quiet and the own driver static, delay code from a sweep), "
+          "not yet the logic's")
     return codes
 
 
@@ -447,9 +450,20 @@ def sampling_instants(t, v, vdd, after):
     return instants
 
 
+def check_divider(t, v, vdd, plan):
+    """The transmit divider must run on the word grid that the data was launched on."""
+    ck0 = rising(t, v["v(ck0t)"], vdd, plan.word_start(1))
+    if ck0.size == 0:
+        raise spice.SpiceError("the transmit divider gave no ck0")
+    error = (phase(ck0, WORD) - plan.ck0_tx + WORD / 2) % WORD - WORD / 2
+    if abs(error) > UI / 4:
+        raise spice.SpiceError(f"ck0 runs {error * 1e12:.0f} ps from the phase run's word grid")
+    return ck0
+
+
 def select_edges(t, v, vdd, plan):
     """Select edge of every own bit after the settling words, by its ser4 slot."""
-    ck0 = rising(t, v["v(ck0t)"], vdd)
+    ck0 = check_divider(t, v, vdd, plan)
     edges = []
     for n in range(len(plan.own_bits)):
         word, k = divmod(n, 4)
@@ -549,8 +563,9 @@ def analyse_echo(folder, vdd, plan, rest):
 
 def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
     """Errors both ways, eye, receive latency and energy with PRBS7 everywhere."""
-    names = ["v(pad)", "v(ref)", "v(fpad)", "v(frep)", "i(vtx)", "i(vrx)", "i(vck)"] + RX_CLOCKS
+    names = ["v(pad)", "v(ref)", "v(fpad)", "v(frep)", "i(vtx)", "i(vrx)", "i(vck)"] + TX_CLOCKS + RX_CLOCKS
     t, v = read_run(folder, names + [f"v(q{k})" for k in range(4)] + [f"v(rq{k})" for k in range(4)])
+    check_divider(t, v, vdd, plan)
     diff = v["v(pad)"] - v["v(ref)"]
     far_start = plan.first_slot(plan.far_t0)
     far_bits = plan.far_bits()
@@ -651,7 +666,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--folder")
     parser.add_argument("--standin", help="comma list of leaf cells (or all) run as behavioural stand-ins")
-    parser.add_argument("--codes", help="zqp,zqn,zqt,delay to skip the searches (design runs only)")
+    parser.add_argument("--codes", help="zqp,zqn,zqt,delay and optionally trim_n0..3,trim_p0..3 "
+                        "to skip the searches (design runs only)")
     parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step in ps (design runs only)")
     args = parser.parse_args(argv)
 
@@ -661,13 +677,14 @@ def main(argv=None):
 
     # CODES
     if args.codes:
-        codes = Codes()
-        codes.zqp, codes.zqn, codes.zqt, codes.delay = (int(x) for x in args.codes.split(","))
+        values = [int(x) for x in args.codes.split(",")]
+        if len(values) not in (4, 12):
+            raise SystemExit("--codes takes 4 or 12 numbers")
+        codes = Codes(*values[:4])
+        if len(values) == 12:
+            codes.trim_n, codes.trim_p = values[4:8], values[8:12]
     else:
         codes = obtain_codes(setup)
-        print("codes: plain search at the corner inside this bench (ZQ against the precision resistor, "
-              "trims with the far end quiet and the own driver static, delay code from a sweep), "
-              "not yet the logic's")
     print_codes(codes)
     rest = hybrid_rest(setup, codes)
 

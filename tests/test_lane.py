@@ -221,6 +221,17 @@ def test_garbled_run_fails(tmp_path, name, edit):
         analyse(name, run_copy(tmp_path, name, edit))
 
 
+@pytest.mark.parametrize("name", ["lane_echo", "lane_prbs"])
+def test_divider_half_a_word_off_fails(name):
+    plan = lane_case.echo_plan() if name == "lane_echo" else lane_case.prbs_plan()
+    plan.ck0_tx += lane.WORD / 2
+    with pytest.raises(lane.spice.SpiceError, match="word grid"):
+        if name == "lane_echo":
+            lane.analyse_echo(CASES / name, 1.2, plan, lane_case.REST)
+        else:
+            lane.analyse_prbs(CASES / name, 1.2, plan, lane_case.prbs_timing(), lane_case.COMPARED)
+
+
 def test_prbs_run_without_slicer_outputs_fails(tmp_path):
     folder = run_copy(tmp_path, "lane_prbs", lambda lines: drop_vector(lines, "v(q2)"))
     with pytest.raises(ValueError, match="v\\(q2\\)"):

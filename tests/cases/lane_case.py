@@ -234,7 +234,8 @@ def prbs_case(folder):
         wave.step(hi + 1e-9, 5 * level)
         currents[name] = wave
 
-    waves = {"v(pad)": pad, "v(ref)": Wave(MID), "v(fpad)": fpad, "v(frep)": frep, **rx_clocks(instants, stop)}
+    waves = {"v(pad)": pad, "v(ref)": Wave(MID), "v(fpad)": fpad, "v(frep)": frep,
+             **tx_clocks(plan, stop), **rx_clocks(instants, stop)}
     waves.update({f"v(q{k})": q[k] for k in range(4)})
     waves.update({f"v(rq{k})": rq[k] for k in range(4)})
     waves.update(currents)
