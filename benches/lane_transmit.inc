@@ -1,11 +1,7 @@
 * LOCAL CLOCK AND TRANSMIT PHASES
-* The divider can start in either of two states half a word apart, and the
-* operating point picks one by the deck around it. The nodeset fixes the state,
-* so the data launched on the phase run's ck0 meets the same ck0 in every run.
 rloc loc_s ckloc 50
 xdivtx ckloc ck0t ck1t ck2t ck3t wckt vdd_ck 0 clk_div
 cwckt wckt 0 10f
-.nodeset v(ck0t)=0 v(ck2t)={vdd}
 
 * THIS DIE'S DRIVER AND REPLICA
 xtx d0 d1 d2 d3 ck0t ck1t ck2t ck3t quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0

@@ -290,7 +290,8 @@ def uncomment_top(netlist):
     return "\n".join(lines) + "\n"
 
 
-def write_lane_deck(setup, sub, bench, stim, tstop):
+def write_lane_deck(setup, sub, bench, stim, tstop, operating_point=False):
+    """A lane deck in its run folder; operating_point swaps the transient for an op that prints ck0t."""
     folder = spice.prepare_folder(setup.folder / sub)
     (folder / "header.spice").write_text(setup.header)
     (folder / "cells.spice").write_text(setup.cells)
@@ -300,6 +301,11 @@ def write_lane_deck(setup, sub, bench, stim, tstop):
     deck = spice.expand_root((spice.ROOT / "benches" / bench).read_text())
     deck = deck.replace("{tstep}", "2p").replace("{tstop}", f"{tstop * 1e9:.3f}n")
     deck = deck.replace("{tmax}", f"{setup.tmax * 1e12:g}p")
+    if operating_point:
+        lines = [line for line in deck.splitlines() if not line.startswith("wrdata")]
+        index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+        lines[index:index + 1] = ["op", "let start_ck0 = v(ck0t)", 'echo "start_ck0 = $&start_ck0"']
+        deck = "\n".join(lines) + "\n"
     (folder / bench).write_text(deck)
     return folder
 
@@ -308,6 +314,25 @@ def run_lane_deck(setup, sub, bench, stim, tstop):
     folder = write_lane_deck(setup, sub, bench, stim, tstop)
     spice.run(folder, bench)
     return folder
+
+
+def start_high(setup, codes):
+    """ck0t at the long deck's operating point.
+
+    The transmit divider can start in either of two states half a word apart,
+    and the operating point picks one by the whole deck around it, so the phase
+    run's divider may start in the other one. A nodeset or .ic on ck0t does not
+    hold through the gmin and source stepping that the lane's operating point
+    needs. Every source of the long runs starts at the same level, so one op
+    serves both.
+    """
+    plan = Plan(own_bits=np.zeros(4, dtype=np.uint8))
+    folder = write_lane_deck(setup, "start", "lane.sp", long_stimulus(plan, codes, setup.vdd), plan.stop,
+                             operating_point=True)
+    found = spice.figures(spice.run(folder, "lane.sp"))
+    if "start_ck0" not in found:
+        raise spice.SpiceError("the long deck's operating point printed no start_ck0")
+    return found["start_ck0"] > setup.vdd / 2
 
 
 def parallel(*calls):
@@ -506,6 +531,7 @@ def analyse_tx_phase(folder, vdd, plan):
     if not flights:
         raise spice.SpiceError("no own edge reached the far pad")
     return {
+        "start_high": bool(v["v(ck0t)"][0] > vdd / 2),
         "ck0_tx": phase(ck0[ck0 > plan.word_start(1)], WORD),
         "own_edge_phase": centre_phase(pad_edges, UI),
         "pad_edge": pad_edge,
@@ -632,11 +658,14 @@ def phase_runs(setup, codes):
     tx_stim = local_clock(setup.vdd) + own_sources(tx_plan, setup.vdd) + far_sources(tx_plan, setup.vdd) \
         + near_sources(tx_plan, setup.vdd) + code_sources(codes, setup.vdd) + network_params()
     clock_stim = forwarded_clock(clock_plan, setup.vdd) + code_sources(codes, setup.vdd)
-    tx_folder, clock_folder = parallel(
+    tx_folder, clock_folder, long_start_high = parallel(
         (run_lane_deck, setup, "phase_tx", "lane_tx_phase.sp", tx_stim, tx_plan.stop),
-        (run_lane_deck, setup, "phase_clock", "lane_clock_phase.sp", clock_stim, clock_plan.stop))
+        (run_lane_deck, setup, "phase_clock", "lane_clock_phase.sp", clock_stim, clock_plan.stop),
+        (start_high, setup, codes))
     timing = analyse_tx_phase(tx_folder, setup.vdd, tx_plan)
     timing["sample_phase"] = analyse_clock_phase(clock_folder, setup.vdd, clock_plan)
+    if long_start_high != timing["start_high"]:
+        timing["ck0_tx"] = (timing["ck0_tx"] + WORD / 2) % WORD
     return timing
 
 

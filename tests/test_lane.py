@@ -142,6 +142,31 @@ def test_tail_holds_the_last_own_bit():
         assert values[-1] == pytest.approx(1.2 * plan.own_bits[-1])
 
 
+def test_operating_point_deck_has_no_transient(tmp_path):
+    setup = lane.Setup(tmp_path, "* header\n", "* cells\n", 1.2, "tt", False)
+    plan = lane.Plan(own_bits=np.zeros(4, dtype=np.uint8))
+    stimulus = lane.long_stimulus(plan, lane.Codes(), 1.2)
+    lines = (lane.write_lane_deck(setup, "start", "lane.sp", stimulus, plan.stop, operating_point=True)
+             / "lane.sp").read_text().splitlines()
+    assert "op" in lines and 'echo "start_ck0 = $&start_ck0"' in lines
+    assert not any(line.startswith(("tran", "wrdata")) for line in lines)
+    lines = (lane.write_lane_deck(setup, "long", "lane.sp", stimulus, plan.stop)
+             / "lane.sp").read_text().splitlines()
+    assert f"tran 2p {plan.stop * 1e9:.3f}n 0 20p" in lines and "op" not in lines
+
+
+def test_long_runs_start_from_the_same_levels():
+    echo, prbs = lane.long_plans({"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9,
+                                  "pad_edge": 91e-12, "ck0_tx": 0.1e-9})
+    start = lane.Plan(own_bits=np.zeros(4, dtype=np.uint8))
+
+    def first_levels(plan):
+        text = lane.long_stimulus(plan, lane.Codes(), 1.2)
+        return {line.split()[0]: line.split("(")[1].rstrip(")").split()[:2] for line in text.splitlines()
+                if "pwl(" in line}
+    assert first_levels(echo) == first_levels(prbs) == first_levels(start)
+
+
 # KNOWN ANSWERS FROM A SYNTHETIC RUN
 
 def test_synthetic_echo_run():
