@@ -114,18 +114,28 @@ def test_forwarded_clock_edges_are_the_same_in_every_run():
         assert times[2] - times[1] == pytest.approx(lane.FAR_EDGE * 1e12, abs=1e-3)
 
 
+def ramps(line):
+    values = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(field.rstrip("p")) * 1e-12 for field in values[2::2]]
+    return list(zip(times[0::2], times[1::2]))
+
+
+def on_grid(time, t0):
+    offset = (time - t0) % lane.UI
+    return min(offset, lane.UI - offset) < 2e-15
+
+
 def test_near_neighbours_follow_the_own_grid_and_far_ones_the_far_grid():
     plan = lane.Plan(own_bits=np.zeros(8, dtype=np.uint8), far_t0=0.2e-9, near_t0=0.55e-9,
                      near_edge=120e-12, far_active=True, near_active=True)
-    near = lane.near_sources(plan, 1.2)
-    far = lane.far_sources(plan, 1.2)
-    for line in near.splitlines():
-        times = [float(field.rstrip("p")) * 1e-12 for field in line.split("(")[1].split()[::2]][1:]
-        assert all(abs(((t - 0.55e-9) % lane.UI) - offset) < 1e-15 or abs(((t - 0.55e-9) % lane.UI) - offset - lane.UI) < 1e-15
-                   for t, offset in zip(times, [0.0, 120e-12] * len(times)))
-    for line in far.splitlines():
-        times = [float(field.rstrip("p")) * 1e-12 for field in line.split("(")[1].split()[::2]][1:]
-        assert all(min((t - 0.2e-9) % lane.UI, lane.UI - (t - 0.2e-9) % lane.UI) < 1e-15 for t in times[::2])
+    for line in lane.near_sources(plan, 1.2).splitlines():
+        assert len(ramps(line)) > 4
+        for start, stop in ramps(line):
+            assert on_grid(start, 0.55e-9) and stop - start == pytest.approx(120e-12, abs=2e-15)
+    for line in lane.far_sources(plan, 1.2).splitlines():
+        assert len(ramps(line)) > 4
+        for start, stop in ramps(line):
+            assert on_grid(start, 0.2e-9) and stop - start == pytest.approx(lane.FAR_EDGE, abs=2e-15)
 
 
 def test_every_wire_and_end_has_its_own_seed():
