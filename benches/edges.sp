@@ -71,6 +71,9 @@ rf0 f0 mid 50
 rf2 f2 mid 50
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 dc vcode 0 31 1
 let supply = v(vdd)[0]
 let error_p = abs(v(zup) - supply/2)
@@ -108,100 +111,10 @@ while k < 5
   let k = k + 1
 end
 
+* WAVEFORMS FOR THE POST SCRIPT
+save v(vmain) v(in) v(pre) v(pad) v(ref) i(vhyb)
 tran 5p 9.5n
-let half = $rail/2
-set failed = 0
-
-* EDGES
-* Each node's own step runs from its level just before the edge to its level half a UI
-* after the 50 % crossing, the centre of the own bit.
-foreach node pad ref
-  foreach edge 1 2
-    if $edge = 1
-      set start = 1.5n
-      set settled = 5.4n
-      set way = rise
-    else
-      set start = 5.5n
-      set settled = 9.4n
-      set way = fall
-    end
-    let before = -1
-    let after = -1
-    meas tran before find v($node) at=$start > /dev/null
-    meas tran after find v($node) at=$settled > /dev/null
-    let level = (before + after)/2
-    let crossing = -1
-    meas tran crossing when v($node)=$&level td=$start $way=1 > /dev/null
-    let late = crossing + 400p
-    let after = -1
-    meas tran after find v($node) at=$&late > /dev/null
-    if before < 0 | crossing < 0 | after < 0 | abs(after - before) < 0.2*half
-      set failed = 1
-    end
-    let level = before + 0.2*(after - before)
-    let t20 = -1
-    meas tran t20 when v($node)=$&level td=$start $way=1 > /dev/null
-    let level = before + 0.5*(after - before)
-    let t50 = -1
-    meas tran t50 when v($node)=$&level td=$start $way=1 > /dev/null
-    let level = before + 0.8*(after - before)
-    let t80 = -1
-    meas tran t80 when v($node)=$&level td=$start $way=1 > /dev/null
-    if t20 < 0 | t50 < 0 | t80 < 0
-      set failed = 1
-    end
-    let edge_$node$edge = (t80 - t20)*1e12
-    let t50_$node$edge = t50
-  end
-end
-
-* PREDRIVER DELAY
-let delay = 0
-foreach edge 1 2
-  if $edge = 1
-    set start = 1.5n
-    set way = rise
-  else
-    set start = 5.5n
-    set way = fall
-  end
-  let t_in = -1
-  let t_pre = -1
-  meas tran t_in when v(in)=$&half td=$start $way=1 > /dev/null
-  meas tran t_pre when v(pre)=$&half td=$start $way=1 > /dev/null
-  if t_in < 0 | t_pre < 0
-    set failed = 1
-  end
-  if t_pre - t_in > delay
-    let delay = t_pre - t_in
-  end
-end
-
-* HYBRID POWER
-* Averaged over equal times at both own levels.
-let current = 1
-meas tran current avg i(vhyb) from=1.5n to=9.5n > /dev/null
-if current >= 0
-  set failed = 1
-end
-let power = -current*$rail*1e3
-
-if $failed = 0
-  let low = min(edge_pad1, edge_pad2)
-  let high = max(edge_pad1, edge_pad2)
-  let rep = max(edge_ref1, edge_ref2)
-  let skew = max(abs(t50_pad1 - t50_ref1), abs(t50_pad2 - t50_ref2))*1e12
-  let delay = delay*1e12
-  echo "pad_edge_min_ps = $&low"
-  echo "pad_edge_max_ps = $&high"
-  echo "rep_edge_ps = $&rep"
-  echo "replica_skew_ps = $&skew"
-  echo "predrv_ps = $&delay"
-  echo "hybrid_mw = $&power"
-else
-  echo "edges: an edge or crossing was not found"
-end
+wrdata edges.txt v(vmain) v(in) v(pre) v(pad) v(ref) i(vhyb)
 quit
 .endc
 .end

@@ -1,165 +1,138 @@
-* ser4 select edge to so and word order
+ser4 in the transmit path clocked by clk_div, select edge to so and to the pad
 
-* SUPPLY AND CLOCKS
-* Quarter phases one UI apart with 40 ps edges. ck2 and ck3 start high as the
-* complements of ck0 and ck1.
+.include $ROOT/spice/sst_drv.spice
+.include $ROOT/spice/replica_seg.spice
+.include $ROOT/spice/channel.spice
+
+* SUPPLIES
+* The transmit path sits on vmain, held at 0 V during the ZQ sweep to keep it short.
 vdd vdd 0 {vdd}
-vck0 ck0_src 0 pulse(0 {vdd} 980p 40p 40p 1560p 3200p)
-vck1 ck1_src 0 pulse(0 {vdd} 1780p 40p 40p 1560p 3200p)
-vck2 ck2_src 0 pulse({vdd} 0 980p 40p 40p 1560p 3200p)
-vck3 ck3_src 0 pulse({vdd} 0 1780p 40p 40p 1560p 3200p)
-rck0 ck0_src ck0 50
-rck1 ck1_src ck1 50
-rck2 ck2_src ck2 50
-rck3 ck3_src ck3 50
+vmain vmain 0 0
+vmid mid 0 {vdd/2}
+
+* LOCAL CLOCK AND DIVIDER
+* 625 MHz with 50 ps edges through 50 ohm, as in the lane. The initial condition picks
+* the divider phase in which ck0 rises about 0.3 ns after each even clock edge, so
+* every data word is held from 1.2 ns before its retiming edge to 2 ns after it.
+vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
+rloc loc_s ckloc 50
+xdiv ckloc ck0 ck1 ck2 ck3 wck vmain 0 clk_div
+cwck wck 0 10f
+.ic v(xdiv.u0)={vdd} v(xdiv.u2)=0 v(xdiv.u1)={vdd} v(xdiv.u3)=0
 
 * DATA WORDS
-* Eight words d0..d3 (1110 1011 1001 0110 1101 0101 0100 0010), launched 400 ps
-* after ck0 rises, put 00, 01, 10 and 11 on every window boundary.
-vd0 d0_src 0 pwl(0 0 1375p 0 1425p {vdd} 10975p {vdd} 11025p 0 14175p 0 14225p {vdd} 17375p {vdd} 17425p 0)
-vd1 d1_src 0 pwl(0 0 1375p 0 1425p {vdd} 4575p {vdd} 4625p 0 10975p 0 11025p {vdd} 23775p {vdd} 23825p 0)
-vd2 d2_src 0 pwl(0 {vdd} 7775p {vdd} 7825p 0 10975p 0 11025p {vdd} 14175p {vdd} 14225p 0 23775p 0 23825p {vdd})
-vd3 d3_src 0 pwl(0 0 4575p 0 4625p {vdd} 10975p {vdd} 11025p 0 14175p 0 14225p {vdd} 20575p {vdd} 20625p 0)
-rd0 d0_src d0 500
-rd1 d1_src d1 500
-rd2 d2_src d2 500
-rd3 d3_src d3 500
+* Two quiet words, then 1110 1011 1001 0110 1101 0101 0100 0010, which put 00, 01, 10
+* and 11 on every window boundary, then one quiet word. Word j is applied at
+* 0.7 ns + j x 3.2 ns through the source resistance of a core flop.
+vd0 d0_s 0 pwl(0 0 7075p 0 7125p {vdd} 16675p {vdd} 16725p 0 19875p 0 19925p {vdd} 23075p {vdd} 23125p 0)
+vd1 d1_s 0 pwl(0 0 7075p 0 7125p {vdd} 10275p {vdd} 10325p 0 16675p 0 16725p {vdd} 29475p {vdd} 29525p 0)
+vd2 d2_s 0 pwl(0 {vdd} 13475p {vdd} 13525p 0 16675p 0 16725p {vdd} 19875p {vdd} 19925p 0 29475p 0 29525p {vdd})
+vd3 d3_s 0 pwl(0 0 10275p 0 10325p {vdd} 16675p {vdd} 16725p 0 19875p 0 19925p {vdd} 26275p {vdd} 26325p 0)
+rd0 d0_s d0 500
+rd1 d1_s d1 500
+rd2 d2_s d2 500
+rd3 d3_s d3 500
 
-* SERIALISER AND PREDRIVER
-* The predriver runs at mid ZQ code (10000). 300 fF on pre stands for the gates
-* of ten slices, about 30 fF each.
-xdut d0 d1 d2 d3 ck0 ck1 ck2 ck3 so vdd 0 ser4
-xpre so vdd 0 0 0 0 vdd 0 0 0 0 pre vdd 0 predrv
-cpre pre 0 300f
+* ZQ CODES
+* The plain search of zq_search.sp on copies that see only the resistor.
+vcode code 0 0
+bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
+bc1 c1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
+bc2 c2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
+bc3 c3 0 v = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
+bc4 c4 0 v = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
+xzup 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 zup vdd 0 sst_slice
+rzup zup 0 400
+xzdn 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 zdn vdd 0 sst_slice
+rzdn zdn vdd 400
+xznet zref c4 c3 c2 c1 c0 vdd 0 ref_net
+rznet zref 0 {0.82*400}
+
+vzqp4 zqp4 0 0
+vzqp3 zqp3 0 0
+vzqp2 zqp2 0 0
+vzqp1 zqp1 0 0
+vzqp0 zqp0 0 0
+vzqn4 zqn4 0 0
+vzqn3 zqn3 0 0
+vzqn2 zqn2 0 0
+vzqn1 zqn1 0 0
+vzqn0 zqn0 0 0
+vzqt4 zqt4 0 0
+vzqt3 zqt3 0 0
+vzqt2 zqt2 0 0
+vzqt1 zqt1 0 0
+vzqt0 zqt0 0 0
+
+* TRANSMIT PATH
+xdut d0 d1 d2 d3 ck0 ck1 ck2 ck3 so vmain 0 ser4
+xpre so zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 pre vmain 0 predrv
+xdrv pre 0 zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 pad vmain 0 sst_drv
+xrep pre 0 zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 ref vmain 0 replica_seg
+xnet ref zqt4 zqt3 zqt2 zqt1 zqt0 vmain 0 ref_net
+
+* SLICER INPUTS
+* Four slicers on pad and ref, clocks held low, trims at mid code.
+iref vmain iref 50u
+xs0 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q0 qb0 vmain 0 slicer
+xs1 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q1 qb1 vmain 0 slicer
+xs2 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q2 qb2 vmain 0 slicer
+xs3 pad ref 0 vmain 0 0 0 0 0 vmain 0 0 0 0 0 iref q3 qb3 vmain 0 slicer
+
+* CHANNEL, FAR END AND NEIGHBOURS QUIET
+xch n1 pad n2 f1 f0 f2 channel
+rn1 n1 mid 50
+rn2 n2 mid 50
+rf1 f1 mid 50
+rf0 f0 mid 50
+rf2 f2 mid 50
 
 .control
-tran 5p 30n
+set wr_singlescale
+set wr_vecnames
+option klu
 
-* BIT LOOP
-* Word j is launched at 1.4 ns + j x 3.2 ns. Its d_k leaves on so in the window
-* that opens with ck_k at 4.2 ns + j x 3.2 ns + k x 0.8 ns.
+dc vcode 0 31 1
 let supply = v(vdd)[0]
-let half = supply/2
-let worst_delay = 0
-let worst_runt = 0
-let worst_margin = 1
-let errors = 0
-let failures = 0
-let previous = -1
-
-let i = 0
-while i lt 32
-  let word = floor(i/4)
-  let k = i - 4*word
-  set phase = "$&k"
-  let window = 4.2e-9 + 3.2e-9*word + 0.8e-9*k
-  let launch = 3.0e-9 + 3.2e-9*word
-  let middle = window + 0.4e-9
-  let guard_start = window - 0.2e-9
-  let guard_end = window + 0.3e-9
-
-  * bit sent against bit applied
-  let applied = -1
-  meas tran applied find v(d$phase) at=$&launch > /dev/null
-  let sent = -1
-  meas tran sent find v(so) at=$&middle > /dev/null
-  if applied lt -0.5 or sent lt -0.5
-    let failures = failures + 1
+let error_p = abs(v(zup) - supply/2)
+let error_n = abs(v(zdn) - supply/2)
+let error_t = abs(v(zref) - supply/4)
+let best_p = 0
+let best_n = 0
+let best_t = 0
+let k = 1
+while k < 32
+  if error_p[k] < error_p[best_p]
+    let best_p = k
   end
-  let expected = applied gt half
-  if expected eq 1 and sent lt 0.9*supply
-    let errors = errors + 1
+  if error_n[k] < error_n[best_n]
+    let best_n = k
   end
-  if expected eq 0 and sent gt 0.1*supply
-    let errors = errors + 1
+  if error_t[k] < error_t[best_t]
+    let best_t = k
   end
+  let k = k + 1
+end
+set rail = "$&supply"
 
-  * retimed bit against its own window
-  * r_k may change only between the close of its window in the last word and
-  * the opening in this one.
-  if word ge 1
-    let launch_before = launch - 3.2e-9
-    let applied_before = -1
-    meas tran applied_before find v(d$phase) at=$&launch_before > /dev/null
-    if applied_before lt -0.5
-      let failures = failures + 1
-    end
-    if (applied gt half) ne (applied_before gt half)
-      let last_close = window - 2.4e-9
-      let retimed = -1
-      meas tran retimed when v(xdut.r$phase)=$&half cross=1 from=$&last_close > /dev/null
-      if retimed lt 0
-        let failures = failures + 1
-      end
-      if window - retimed lt worst_margin
-        let worst_margin = window - retimed
-      end
-      if retimed - last_close lt worst_margin
-        let worst_margin = retimed - last_close
-      end
-    end
-  end
-
-  * select edge to so
-  if previous ge 0 and expected ne previous
-    let edge = -1
-    meas tran edge when v(ck$phase)=$&half rise=1 from=$&guard_start > /dev/null
-    let crossing = -1
-    meas tran crossing when v(so)=$&half cross=1 from=$&guard_start > /dev/null
-    if edge lt 0 or crossing lt 0
-      let failures = failures + 1
-    end
-    let delay = crossing - edge
-    if delay lt 0 or delay gt 0.4e-9
-      let errors = errors + 1
-    end
-    if delay gt worst_delay
-      let worst_delay = delay
-    end
-  end
-
-  * runt between equal bits
-  if previous ge 0 and expected eq previous
-    let low = -1
-    meas tran low min v(so) from=$&guard_start to=$&guard_end > /dev/null
-    let high = -1
-    meas tran high max v(so) from=$&guard_start to=$&guard_end > /dev/null
-    if low lt -0.5 or high lt -0.5
-      let failures = failures + 1
-    end
-    let runt = supply - low
-    if expected eq 0
-      let runt = high
-    end
-    if runt gt worst_runt
-      let worst_runt = runt
-    end
-  end
-
-  let previous = expected
-  let i = i + 1
+* APPLY CODES AND POWER UP
+alter vmain dc = $rail
+let k = 0
+while k < 5
+  set bit = "$&k"
+  let level = (floor(best_p/2^k) - 2*floor(best_p/2^(k+1)))*supply
+  alter vzqp$bit dc = $&level
+  let level = (floor(best_n/2^k) - 2*floor(best_n/2^(k+1)))*supply
+  alter vzqn$bit dc = $&level
+  let level = (floor(best_t/2^k) - 2*floor(best_t/2^(k+1)))*supply
+  alter vzqt$bit dc = $&level
+  let k = k + 1
 end
 
-* FIGURES
-if worst_runt gt 0.1*supply
-  let errors = errors + 1
-end
-if failures eq 0
-  let delay_ps = worst_delay*1e12
-  let runt_mv = worst_runt*1e3
-  let margin_ps = worst_margin*1e12
-  echo "ser4_delay_ps = $&delay_ps"
-  echo "ser4_runt_mv = $&runt_mv"
-  echo "ser4_margin_ps = $&margin_ps"
-  if errors eq 0
-    echo "ser4_ok = 1"
-  else
-    echo "ser4_ok = 0"
-  end
-else
-  echo "ser4: $&failures measures failed"
-  echo "ser4_ok = 0"
-end
+* WAVEFORMS FOR THE POST SCRIPT
+save v(vmain) v(ck0) v(ck1) v(ck2) v(ck3) v(d0) v(d1) v(d2) v(d3) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(so) v(pre) v(pad)
+tran 2p 37n 0 10p
+wrdata ser4.txt v(vmain) v(ck0) v(ck1) v(ck2) v(ck3) v(d0) v(d1) v(d2) v(d3) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(so) v(pre) v(pad)
+quit
 .endc
-
 .end

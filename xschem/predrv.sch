@@ -70,12 +70,12 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=l42 lab=in}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l43 lab=a}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l44 lab=vdd}
 T {w 17u: fan-out 5 onto D} 465 -45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=MAb l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=MAb l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 110 0 0 {name=l45 lab=a}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l46 lab=in}
 C {devices/lab_pin.sym} 440 170 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 440 140 0 0 {name=l48 lab=vss}
-T {w 8u: fan-out 5 onto D} 465 95 0 0 0.15 0.15 {}
+T {w 10u: a falls at the same so level as it rises, because so has slow edges} 465 95 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MDa l=0.13u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 400 280 0 0 {name=l50 lab=a}
