@@ -626,12 +626,27 @@ DELAY_LINE = re.compile(r"^code (\d+): delay ([-+0-9.eE]+) ps$")
 
 
 def clock_path(setup):
-    """D_clk at every delay code through the main path, and the path's duty and phase errors."""
+    """D_clk at every delay code through the main path and the copy, and the path's duty and phase errors."""
     _, log = composed_run(setup, "clkpath", "clkpath.sp")
-    found = figures_of(log, ("dcd_pct", "phase_err_ps", "dclk_ps"), "clkpath.sp")
-    return {"main_ps": delay_table(log, "clkpath.sp"),
-            "dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12,
-            "phase_error_ps": found["phase_err_ps"]}
+    return clock_tables(log)
+
+
+def clock_tables(log, bench="clkpath.sp"):
+    """The clock path's tables from its log: main_cNN_ps and copy_cNN_ps where the bench
+    gives the copy, otherwise lines 'code N: delay X ps' for the main path alone."""
+    found = figures_of(log, ("dcd_pct", "phase_err_ps"), bench)
+    tables = {"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"]}
+    figures = spice.figures(log)
+    if "main_c00_ps" in figures:
+        for path in ("main", "copy"):
+            names = [f"{path}_c{code:02d}_ps" for code in range(64)]
+            absent = [name for name in names if name not in figures]
+            if absent:
+                raise BlockError(f"{bench} printed no {', '.join(absent[:3])}")
+            tables[f"{path}_ps"] = [figures[name] for name in names]
+    else:
+        tables["main_ps"] = delay_table(log, bench)
+    return tables
 
 
 def delay_table(log, bench):
@@ -678,6 +693,15 @@ def rounded(values, digits):
     return [round(float(x), digits) + 0.0 for x in values]
 
 
+def corner_temp(setup):
+    temp = getattr(setup, "temp", None)
+    if temp is None or temp != temp:
+        temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS.get(setup.corner, {}).get("temp", "nan")))
+    if temp != temp:
+        raise BlockError(f"no temperature known for corner {setup.corner}")
+    return temp
+
+
 def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices, missing):
     """The corner's parameter file as a dictionary, its first key saying how it was made."""
     ui_ps = UI * 1e12
@@ -687,7 +711,7 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
         "source": f"blocks bench, schematics, {setup.corner}",
         "corner": setup.corner,
         "vdd": setup.vdd,
-        "temp": setup.temp,
+        "temp": corner_temp(setup),
         "ui_ps": ui_ps,
         "pulse": {
             "dt_ps": DT * 1e12,
@@ -865,20 +889,24 @@ def driver_ohm(setup, codes):
 
 # RUN
 
-def run(setup, params_path=None, train_logic=True):
+def run(setup, params_path=None):
     """Block benches, parameter file, model and logic at one corner.
 
-    Returns the figures and the codes that phy_ctrl found on the model, which the lane
-    bench then uses on transistors. Raises BlockError on the first part that can't run.
+    setup needs folder, header, cells, vdd and corner. Returns the parameter file's
+    path and contents, the model's figures and the codes that phy_ctrl found on the
+    model, which the lane bench then uses on transistors. Raises BlockError, or
+    spice.SpiceError, on the first part that can't run.
     """
     with ThreadPoolExecutor(workers()) as pool:
         data, thresholds = characterise(setup, pool)
-    path = write_parameters(data, params_path or setup.folder / f"{setup.corner}.json")
-    figures = {"params": str(path), "missing": data["missing"], "thresholds": thresholds,
-               "tx": data["timing"], "model": model_figures(path)}
-    if train_logic:
-        figures["codes"], figures["train_us"] = train(path)
-    return figures
+    path = write_parameters(data, params_path or Path(setup.folder) / f"{setup.corner}.json")
+    try:
+        model = model_figures(path)
+    except ValueError as error:
+        raise BlockError(f"the model did not run: {error}") from None
+    codes, train_us = train(path)
+    return {"params": path, "data": data, "thresholds": thresholds, "model": model,
+            "codes": codes, "train_us": train_us}
 
 
 # MAIN

@@ -323,3 +323,25 @@ def test_state_fails_on_a_cut_file_or_without_the_bias():
         blocks.state_lines(RAW.replace("xs0.vbp", "xs0.other"))
     with pytest.raises(BlockError, match="no readable state"):
         blocks.state_lines("Title: thresholds\n")
+
+
+def clock_log(copy=True, skip=None):
+    lines = ["dcd_pct = 0.3", "phase_err_ps = 3.9"]
+    for path in ("main", "copy") if copy else ("main",):
+        lines += [f"{path}_c{code:02d}_ps = {150 + 5 * code + (3 if path == 'copy' else 0)}"
+                  for code in range(64) if (path, code) != skip]
+    return "\n".join(lines)
+
+
+def test_clock_tables_take_main_and_copy_apart():
+    tables = blocks.clock_tables(clock_log())
+    assert tables["main_ps"][10] == 200 and tables["copy_ps"][10] == 203
+    assert tables["dcd_ps"] == pytest.approx(0.3 / 100 * 1600)
+    assert tables["phase_error_ps"] == 3.9
+
+
+def test_clock_tables_fail_on_a_missing_code():
+    with pytest.raises(BlockError, match="copy_c17_ps"):
+        blocks.clock_tables(clock_log(skip=("copy", 17)))
+    with pytest.raises(BlockError, match="dcd_pct"):
+        blocks.clock_tables(clock_log().replace("dcd_pct = 0.3", ""))
