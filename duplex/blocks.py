@@ -180,7 +180,7 @@ class PulsePlan:
         return self.launch(count - 1) + (RESPONSE_UI + 0.5) * UI
 
 
-def own_stimulus(pulsed, plan, codes, vdd):
+def own_stimulus(plan, codes, vdd):
     """The own bit in d1 for exactly one word, far end and neighbours quiet at mid-rail."""
     text = [code_sources(codes, vdd), "vquiet quiet 0 0\n",
             f"vloc loc_s 0 pwl({pwl_text(local_clock(vdd, plan.clock_stop))})\n"]
@@ -188,7 +188,7 @@ def own_stimulus(pulsed, plan, codes, vdd):
         text.append(f"v{node} {node} 0 dc {vdd / 2}\n")
     for k in range(4):
         points = [(0.0, 0.0)]
-        if pulsed and k == 1:
+        if k == 1:
             points += pulse_points(0.0, vdd, plan.data_start, WORD, CLOCK_EDGE)
         text.append(f"vd{k} d{k}_s 0 pwl({pwl_text(points)})\nrd{k} d{k}_s d{k} 100\n")
     return "".join(text)
@@ -217,7 +217,7 @@ def run_pulse_deck(setup, name, stimulus, stop):
 
 
 def run_own(setup, plan, codes):
-    return run_pulse_deck(setup, "pulse_own", own_stimulus(True, plan, codes, setup.vdd), plan.own_stop)
+    return run_pulse_deck(setup, "pulse_own", own_stimulus(plan, codes, setup.vdd), plan.own_stop)
 
 
 def run_sequence(setup, names, plan, codes, edge):
@@ -321,7 +321,7 @@ def arrival(response, dt=DT):
     return dt * (index - 1 + (level - before) / (after - before))
 
 
-# The neighbours that switch at the same time as the far data share a run with it.
+# two runs side by side, each source in a run long after the one before it
 SEQUENCES = (("far", "next1", "fext1"), ("next2", "fext2"))
 
 

@@ -345,3 +345,25 @@ def test_clock_tables_fail_on_a_missing_code():
         blocks.clock_tables(clock_log(skip=("copy", 17)))
     with pytest.raises(BlockError, match="dcd_pct"):
         blocks.clock_tables(clock_log().replace("dcd_pct = 0.3", ""))
+
+
+# COMMITTED PARAMETER FILES
+
+@pytest.mark.parametrize("path", sorted((blocks.spice.ROOT / "duplex/data").glob("*.json")),
+                         ids=lambda path: path.stem)
+def test_parameter_file_says_how_it_was_made_and_loads(path):
+    import json
+    from duplex import model
+    if path.stem == "clock_drift":
+        pytest.skip("the drifted clock table is no corner's parameter file")
+    data = json.loads(path.read_text())
+    first = next(iter(data))
+    assert first == "generated" and "schematics" in data[first] and "duplex/blocks.py" in data[first]
+    corner = model.Corner.load(path)
+    assert corner.name == path.stem
+    assert len(data["pulse"]["own"]) == blocks.RESPONSE_UI * round(blocks.UI / blocks.DT)
+
+
+def test_written_tables_sit_on_one_line(tmp_path):
+    path = blocks.write_parameters({"generated": "by a test", "table": [0.1, -0.0 + 0.0, 2e-06]}, tmp_path / "x.json")
+    assert '"table": [0.1, 0.0, 2e-06]' in path.read_text()
