@@ -374,7 +374,7 @@ THRESHOLD_WORDS = 4             # decisions of each slicer in one run, after a w
 THRESHOLD_ROUNDS = 4            # 320 mV / 5^4, 0.5 mV
 SETTLE_WORDS = 16               # clocked words before the state is kept, three times the bias's time constant
 THRESHOLD_START = 0.55e-9       # first change, half a UI clear of the local clock's edges
-READ_DELAY = 1.4e-9             # clock edge to reading the SR latch
+READ_DELAY = 3.05e-9            # clock edge to reading the SR latch, just before the next edge
 
 
 def word_start(word):
@@ -414,21 +414,24 @@ def threshold_stimulus(pair, levels, codes, offsets, vdd, rest_code=32, keep_sta
     return "".join(text)
 
 
-def decisions(run, vdd, words):
-    """Each slicer's decision in each word, 1 when pad minus ref was above its threshold.
+def decisions(run, vdd, words, first=0):
+    """Each slicer's decision in words first to words - 1, 1 when pad minus ref was above its threshold.
 
     A slicer decides on its clock's rising edge and is read READ_DELAY later, when its
-    SR latch must hold complementary rail levels. Every word must hold exactly one
+    SR latch must hold complementary rail levels. A decision within a fraction of a
+    millivolt of the threshold can take over a nanosecond at ss_hot, so the latch is
+    read just before the slicer's next edge. Every word must hold exactly one
     decision of every slicer.
     """
     t, v = run
-    result = np.zeros((words, 4), dtype=int)
+    result = np.zeros((words - first, 4), dtype=int)
     for k in range(4):
         edges = measure.crossings(t, v[f"v(ck{k})"], vdd / 2, "rise")
         edges = edges[(edges >= word_start(0)) & (edges < word_start(words))]
         index = np.floor((edges - word_start(0)) / WORD).astype(int)
         if edges.size != words or np.any(index != np.arange(words)):
             raise BlockError(f"slicer {k} was clocked {edges.size} times in {words} words")
+        edges = edges[first:]
         if edges[-1] + READ_DELAY > t[-1]:
             raise BlockError("the thresholds run ends before the last decision is read")
         q = np.interp(edges + READ_DELAY, t, v[f"v(q{k})"])
@@ -436,8 +439,8 @@ def decisions(run, vdd, words):
         high = (q > 0.8 * vdd) & (qb < 0.2 * vdd)
         low = (q < 0.2 * vdd) & (qb > 0.8 * vdd)
         if not np.all(high | low):
-            word = int(np.flatnonzero(~(high | low))[0])
-            raise BlockError(f"slicer {k} left q {q[word]:.2f} V and qb {qb[word]:.2f} V in word {word}")
+            word = int(np.flatnonzero(~(high | low))[0]) + first
+            raise BlockError(f"slicer {k} left q {q[word - first]:.2f} V and qb {qb[word - first]:.2f} V in word {word}")
         result[:, k] = high.astype(int)
     return result
 
@@ -550,7 +553,7 @@ def measure_thresholds(setup, pair, levels, codes=THRESHOLD_CODES, words=THRESHO
         folder, _ = run_in(setup, sub, "thresholds.sp", inputs, {"tstop": f"{stop * 1e9:.4f}n", "tstart": "0"},
                            f"round{count[0]}.log")
         count[0] += 1
-        return decisions(read_wrdata(folder / "thresholds.txt", single_scale=True), setup.vdd, words + 1)[1:]
+        return decisions(read_wrdata(folder / "thresholds.txt", single_scale=True), setup.vdd, words + 1, first=1)
 
     offsets, spread = search_thresholds(run_step, words)
     return rest + offsets, spread

@@ -116,7 +116,7 @@ def test_own_response_is_taken_against_its_own_rest():
 
 def slicer_run(decided, vdd=1.2, resolved=True, skip=None):
     """Four slicers clocked a UI apart from 1.1 ns, deciding the given bits word by word."""
-    t = np.arange(0.0, blocks.word_start(len(decided)) + 2e-9, 5 * PS)
+    t = np.arange(0.0, blocks.word_start(len(decided)) + 3.5e-9, 5 * PS)
     v = {}
     for k in range(4):
         first = 1.1e-9 + k * UI
@@ -124,7 +124,7 @@ def slicer_run(decided, vdd=1.2, resolved=True, skip=None):
         q = np.zeros_like(t)
         edges = first + 4 * UI * np.arange(len(decided) + 1)
         for word, edge in enumerate(edges[:len(decided)]):
-            level = vdd * decided[word][k] if (resolved or word != 1) else vdd / 2
+            level = vdd * decided[word][k] if (resolved or word not in (0, 1)) else vdd / 2
             q = np.where(t >= edge + 100 * PS, level, q)
         if skip == k:
             clock = np.where((t > edges[1] - UI) & (t < edges[1] + 3 * UI), 0.0, clock)
@@ -143,6 +143,11 @@ def test_decisions_follow_each_slicer_in_each_word():
 def test_an_unresolved_latch_fails():
     with pytest.raises(BlockError, match="qb"):
         blocks.decisions(slicer_run([[1, 0, 1, 1], [0, 0, 1, 0]], resolved=False), 1.2, 2)
+
+
+def test_words_before_first_are_not_read():
+    run = slicer_run([[1, 0, 1, 1], [0, 0, 1, 0], [1, 1, 0, 0]], resolved=False)
+    assert blocks.decisions(run, 1.2, 3, first=2).tolist() == [[1, 1, 0, 0]]
 
 
 def test_a_missing_clock_edge_fails():
