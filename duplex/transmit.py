@@ -269,7 +269,8 @@ def ser4_figures(path, first_word=0.7e-9, words=11, settle=6.4e-9):
     }
 
 
-def edges_figures(path, steps=((1.5e-9, 5.4e-9, "rise"), (5.5e-9, 9.4e-9, "fall")), power_window=(1.5e-9, 9.5e-9)):
+def edges_figures(path, steps=((1.5e-9, 5.4e-9, "rise"), (5.5e-9, 9.4e-9, "fall")),
+                  power_window=(1.5e-9, 9.5e-9)):
     t, v = read_wrdata(path, single_scale=True)
     supply = float(np.median(_vector(v, "v(vmain)")[t > steps[0][0]]))
     pad = _vector(v, "v(pad)")

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duplex.transmit import (UI, WORD, MeasureError, align_words, applied_bits, main, mean_power,
-                             replica_skew, rise_fall_difference, runt, select_edges, ser4_figures,
-                             step_times, transition_delays, window_bits, worst_delay)
+from duplex.transmit import (UI, WORD, MeasureError, align_words, applied_bits, edges_figures, main,
+                             mean_power, replica_skew, rise_fall_difference, runt, select_edges,
+                             ser4_figures, step_times, transition_delays, window_bits, worst_delay)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -78,7 +78,8 @@ def test_select_edges_of_a_stopped_phase_fail():
 
 # DELAYS ON KNOWN ANSWERS
 
-BITS = np.array([int(bit) for bit in "0010" "1110" "1011" "1001" "0110" "1101" "0101" "0100" "0010"], dtype=np.uint8)
+BITS = np.array([int(bit) for bit in "0010" "1110" "1011" "1001" "0110" "1101" "0101" "0100" "0010"],
+                dtype=np.uint8)
 
 
 def known_serial(rise_delay, fall_delay):
@@ -269,7 +270,8 @@ def test_ser4_figures_without_the_pad_fail(tmp_path):
         ser4_figures(path)
 
 
-@pytest.mark.parametrize("case", ["wrdata_bad_number.txt", "wrdata_empty.txt", "wrdata_header_only.txt", "missing.txt"])
+@pytest.mark.parametrize("case", ["wrdata_bad_number.txt", "wrdata_empty.txt", "wrdata_header_only.txt",
+                                  "missing.txt"])
 def test_post_script_fails_on_garbled_or_missing_waveforms(tmp_path, case, capsys):
     if (CASES / case).exists():
         (tmp_path / "ser4.txt").write_text((CASES / case).read_text())
@@ -277,3 +279,36 @@ def test_post_script_fails_on_garbled_or_missing_waveforms(tmp_path, case, capsy
     assert main(["ser4", "--folder", str(tmp_path)]) == 1
     assert main(["edges", "--folder", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def write_edges_run(path, pre_delays=(100 * PS, 90 * PS), shifts=(0.5 * PS, -1.0 * PS)):
+    t, pad, ref = pad_and_ref(*shifts, step=5 * PS)
+    signal = wave(t, [1.54 * NS, 5.54 * NS], [0.0, VDD, 0.0], 50 * PS)
+    pre = wave(t, [1.54 * NS + pre_delays[0], 5.54 * NS + pre_delays[1]], [0.0, VDD, 0.0], 60 * PS)
+    columns = {"v(vmain)": np.full_like(t, VDD), "v(in)": signal, "v(pre)": pre, "v(pad)": pad,
+               "v(ref)": ref, "i(vhyb)": np.full_like(t, -1.5e-3)}
+    with open(path, "w") as out:
+        out.write(" time " + " ".join(columns) + "\n")
+        for row in range(t.size):
+            out.write(f" {t[row]:.9e} " + " ".join(f"{columns[name][row]:.6e}" for name in columns) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("pre_delays", [(100 * PS, 90 * PS), (90 * PS, 100 * PS)])
+def test_edges_figures_of_a_synthetic_run(tmp_path, pre_delays):
+    figures = edges_figures(write_edges_run(tmp_path / "edges.txt", pre_delays))
+    edge = 75 / 0.6 * np.arctanh(0.6) / np.arctanh(0.8)    # 20-80 % of the tanh step
+    assert figures["pad_edge_min_ps"] == pytest.approx(edge, abs=0.3)
+    assert figures["pad_edge_max_ps"] == pytest.approx(edge, abs=0.3)
+    assert figures["rep_edge_ps"] == pytest.approx(edge, abs=0.3)
+    assert figures["replica_skew_ps"] == pytest.approx(1.0, abs=0.1)
+    assert figures["predrv_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["hybrid_mw"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_edges_figures_without_the_supply_current_fail(tmp_path):
+    path = write_edges_run(tmp_path / "edges.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="i\\(vhyb\\)"):
+        edges_figures(path)
