@@ -8,6 +8,7 @@ iref vdd bias 50u
 * clk_div from a 625 MHz source through 50 ohm, loaded like the core's clock pin.
 vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
 rloc loc_s ckloc 50
+rrest ckloc 0 10k
 xdiv ckloc ck0 ck1 ck2 ck3 wck vdd 0 clk_div
 ccore wck 0 10f
 rwck wck clk 20
@@ -43,9 +44,7 @@ set wr_vecnames
 option numdgt=7
 op
 let half = v(vdd)/2
-let supply = v(vdd)
 set half = "$&half"
-set supply = "$&supply"
 let lo = half - 0.016
 let hi = half + 0.016
 set lo = "$&lo"
@@ -55,7 +54,7 @@ destroy all
 
 * OFFSET SEARCH
 * Bisection over 32 mV around vdd/2, nine steps, each read after the second clock edge.
-alter @vloc[pulse] = [ 0 0 100p 50p 50p 750p 1.6n ]
+alter rloc = 1e9
 alter rwck = 1e9
 alter rstep = 100
 alter @vtoggle[pulse] = [ 0 0 0.5n 50p 50p 12.75n 25.6n ]
@@ -69,7 +68,8 @@ repeat 9
   let last = length(v(q)) - 1
   let qend = v(q)[last]
   let qbend = v(qb)[last]
-  echo "zq step $k $mid $&qend $&qbend"
+  let tend = time[last]
+  echo "zq step $k $mid $&qend $&qbend $&tend"
   if qend > $half
     set hi = "$mid"
   else
@@ -83,7 +83,7 @@ end
 * DECISION TIME AND MISSING BIAS
 let trip = ($lo + $hi)/2
 alter vtrip dc = $&trip
-alter @vloc[pulse] = [ 0 $supply 100p 50p 50p 750p 1.6n ]
+alter rloc = 50
 alter @vstep[pulse] = [ 0 0 3n 120p 120p 6.28n 12.8n ]
 alter rstep = 1e9
 alter rwck = 20

@@ -30,24 +30,75 @@ bt3 t3 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/8) - 2*floor(floor(v(tcode)+0.5)/1
 bt4 t4 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/16) - 2*floor(floor(v(tcode)+0.5)/32))
 
 * ZQ_CAL
-* Enabled with its clock held low. Only the DC levels at the comparator input are read here.
+* The sweeps read the DC levels at the comparator input with the clock low. The decisions
+* either side of each switch code then run as transients, each restarted, so the clock is
+* a pulse with the word clock's edge through 100 ohm rather than clk_div.
 vsel1 sel1 0 0
 vsel0 sel0 0 0
 ven en 0 {vdd}
-vclk clk 0 0
+vclk clk_s 0 pulse(0 {vdd} 3n 120p 120p 6.28n 12.8n)
+rclk clk_s clk 100
 xcal zq bias clk en sel1 sel0 p4 p3 p2 p1 p0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 strong vdd 0 zq_cal
 rzq zq 0 {rzq}
+
+* TRIP POINT SOURCE
+* With select 3 no leg drives zq, so a source through a second 400 ohm sets its level.
+* It is left open for the sweeps.
+vdrive drive 0 {vdd}
+rdrive drive zq 1e12
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+op
+let supply = v(vdd)
+let half = supply/2
+set supply = "$&supply"
+set half = "$&half"
+echo "zq half $half"
+
+* TRIP POINT
+* Bisection of zq over 32 mV around vdd/2 with select 3, read after the second clock edge.
+alter vsel1 dc = $supply
+alter vsel0 dc = $supply
+alter rdrive = 400
+let lo = half - 0.016
+let hi = half + 0.016
+set lo = "$&lo"
+set hi = "$&hi"
+let k = 0
+set k = "$&k"
+destroy all
+repeat 9
+  let mid = ($lo + $hi)/2
+  let drive = 2*mid
+  set mid = "$&mid"
+  alter vdrive dc = $&drive
+  tran 0.5n 21n
+  let last = length(v(strong)) - 1
+  let q = v(xcal.q)[last]
+  let qb = v(xcal.qb)[last]
+  let end = time[last]
+  echo "zq step $k $mid $&q $&qb $&end"
+  if q > $half
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+  let k = $k + 1
+  set k = "$&k"
+  destroy all
+end
+let trip = ($lo + $hi)/2
+set trip = "$&trip"
+alter rdrive = 1e12
+alter vsel1 dc = 0
+alter vsel0 dc = 0
 
 * PULL-UP AGAINST THE RESISTOR
 dc vpc 0 31 1
-let supply = v(vdd)[0]
-set supply = "$&supply"
 let rup = rzq*(v(vdd) - v(zq))/v(zq)
 let best = 0
 let k = 1
@@ -58,11 +109,21 @@ while k < 32
   let k = k + 1
 end
 set best = "$&best"
+let edge = 31
+while edge > 0 & v(zq)[edge - 1] > $trip
+  let edge = edge - 1
+end
+set up = "$&edge"
 wrdata zq_up.txt v(zq)
 
 * REPLICA NETWORK LEG AGAINST THE RESISTOR
 alter vsel1 dc = $supply
 dc vtc 0 31 1
+let edge = 31
+while edge > 0 & v(zq)[edge - 1] > $trip
+  let edge = edge - 1
+end
+set term = "$&edge"
 wrdata zq_term.txt v(zq)
 
 * PULL-DOWN AGAINST THE PULL-UP NEAREST 400 OHM
@@ -70,8 +131,75 @@ alter vsel1 dc = 0
 alter vsel0 dc = $supply
 alter vpc dc = $best
 dc vnc 0 31 1
+let edge = 31
+while edge > 0 & v(xcal.mid)[edge - 1] < $trip
+  let edge = edge - 1
+end
+set down = "$&edge"
 wrdata zq_down.txt v(xcal.mid)
 echo "zq reference $best supply $supply"
+destroy all
+
+* DECISIONS ON TRANSISTORS
+* zq_strong at each switch code against the trip point and one code below it.
+alter vsel0 dc = 0
+alter vpc dc = $up - 1
+tran 0.5n 21n
+let last = length(v(strong)) - 1
+let out = v(strong)[last]
+let q = v(xcal.q)[last]
+let qb = v(xcal.qb)[last]
+let end = time[last]
+echo "zq decision up $up -1 $&out $&q $&qb $&end"
+destroy all
+alter vpc dc = $up
+tran 0.5n 21n
+let last = length(v(strong)) - 1
+let out = v(strong)[last]
+let q = v(xcal.q)[last]
+let qb = v(xcal.qb)[last]
+let end = time[last]
+echo "zq decision up $up 0 $&out $&q $&qb $&end"
+destroy all
+alter vsel0 dc = $supply
+alter vpc dc = $best
+alter vnc dc = $down - 1
+tran 0.5n 21n
+let last = length(v(strong)) - 1
+let out = v(strong)[last]
+let q = v(xcal.q)[last]
+let qb = v(xcal.qb)[last]
+let end = time[last]
+echo "zq decision down $down -1 $&out $&q $&qb $&end"
+destroy all
+alter vnc dc = $down
+tran 0.5n 21n
+let last = length(v(strong)) - 1
+let out = v(strong)[last]
+let q = v(xcal.q)[last]
+let qb = v(xcal.qb)[last]
+let end = time[last]
+echo "zq decision down $down 0 $&out $&q $&qb $&end"
+destroy all
+alter vsel0 dc = 0
+alter vsel1 dc = $supply
+alter vtc dc = $term - 1
+tran 0.5n 21n
+let last = length(v(strong)) - 1
+let out = v(strong)[last]
+let q = v(xcal.q)[last]
+let qb = v(xcal.qb)[last]
+let end = time[last]
+echo "zq decision term $term -1 $&out $&q $&qb $&end"
+destroy all
+alter vtc dc = $term
+tran 0.5n 21n
+let last = length(v(strong)) - 1
+let out = v(strong)[last]
+let q = v(xcal.q)[last]
+let qb = v(xcal.qb)[last]
+let end = time[last]
+echo "zq decision term $term 0 $&out $&q $&qb $&end"
 quit
 .endc
 .end

@@ -30,7 +30,7 @@ def resolved(q, qb, vdd):
 
 # OFFSET SEARCH
 
-STEP = re.compile(r"^zq step (\d+) (\S+) (\S+) (\S+)\s*$")
+STEP = re.compile(r"^zq step (\d+) (\S+) (\S+) (\S+) (\S+)\s*$")
 HALF = re.compile(r"^zq half (\S+)\s*$")
 
 
@@ -44,7 +44,7 @@ def read_search(log):
             if not match:
                 raise ZqError(f"unreadable search line {line!r}")
             try:
-                steps.append((int(match.group(1)), *(float(match.group(k)) for k in (2, 3, 4))))
+                steps.append((int(match.group(1)), *(float(match.group(k)) for k in (2, 3, 4, 5))))
             except ValueError:
                 raise ZqError(f"unreadable search line {line!r}") from None
         elif line.startswith("zq half"):
@@ -62,20 +62,23 @@ def read_search(log):
     return half, steps
 
 
-def search_offset(half, steps, span, count):
+def search_offset(half, steps, span, count, stop=None):
     """Input offset from a bisection on [half - span, half + span]: trip point less vdd/2.
 
-    Each step must be resolved and follow from the ones before it. A search whose every
-    decision fell on one side ended at the edge of its range, which is no measurement.
+    Each step must reach its stop time, be resolved and follow from the ones before it.
+    A search whose every decision fell on one side ended at the edge of its range, which
+    is no measurement.
     """
     if len(steps) != count:
         raise ZqError(f"{len(steps)} search steps, expected {count}")
     vdd = 2 * half
     low, high = half - span, half + span
     seen = set()
-    for index, (number, level, q, qb) in enumerate(steps):
+    for index, (number, level, q, qb, end) in enumerate(steps):
         if number != index:
             raise ZqError(f"search step {number} where {index} was due")
+        if stop is not None and end < 0.999 * stop:
+            raise ZqError(f"search step {index} stopped at {end:.3e} s, short of {stop:.3e} s")
         middle = (low + high) / 2
         if abs(level - middle) > 1e-6 * vdd:
             raise ZqError(f"step {index} applied {level:.6f} V, bisection wants {middle:.6f} V")
@@ -225,6 +228,45 @@ def _table(path, name):
 
 
 REFERENCE = re.compile(r"^zq reference (\d+) supply (\S+)\s*$")
+DECISION = re.compile(r"^zq decision (up|down|term) (\d+) (-1|0) (\S+) (\S+) (\S+) (\S+)\s*$")
+LEG = {"up": "zqp", "down": "zqn", "term": "zqt"}
+
+
+def read_decisions(log):
+    """zq_strong, q and qb of the zq_cal transients, keyed by (leg prefix, code)."""
+    found = {}
+    for line in log.splitlines():
+        line = line.strip()
+        if not line.startswith("zq decision"):
+            continue
+        match = DECISION.match(line)
+        if not match:
+            raise ZqError(f"unreadable decision line {line!r}")
+        try:
+            values = [float(match.group(k)) for k in (4, 5, 6, 7)]
+        except ValueError:
+            raise ZqError(f"unreadable decision line {line!r}") from None
+        code = int(match.group(2)) + int(match.group(3))
+        found[(LEG[match.group(1)], code)] = values
+    return found
+
+
+def check_decisions(found, switch, vdd, stop):
+    """Each leg must read weak one code below its switch code and strong at it, on zq_strong
+    and on a complementary q and qb."""
+    for prefix, code in switch.items():
+        for probe, expected in ((code - 1, 0), (code, 1)):
+            if (prefix, probe) not in found:
+                raise ZqError(f"no transistor decision for {prefix} at code {probe}")
+            strong, q, qb, end = found[(prefix, probe)]
+            if end < 0.999 * stop:
+                raise ZqError(f"{prefix} code {probe}: the transient stopped at {end:.3e} s")
+            resolved(q, qb, vdd)
+            if RAIL * vdd < strong < (1 - RAIL) * vdd:
+                raise ZqError(f"{prefix} code {probe}: zq_strong at {strong:.3f} V")
+            if int(strong > vdd / 2) != expected:
+                raise ZqError(f"{prefix} code {probe}: zq_strong reads {int(strong > vdd / 2)}, "
+                              f"the levels give {expected}")
 
 
 def table_figures(folder, r_ext=400.0):
@@ -235,7 +277,11 @@ def table_figures(folder, r_ext=400.0):
     if len(found) != 1:
         raise ZqError("run.log gives no single 'zq reference' line")
     reference, supply = int(found[0].group(1)), float(found[0].group(2))
-    half = supply / 2
+    half, steps = read_search(log)
+    if abs(2 * half - supply) > 1e-6:
+        raise ZqError("the supply and vdd/2 of the log disagree")
+    offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS, SEARCH_STOP)
+    trip = half + offset
 
     up = _table(folder / "zq_up.txt", "v(zq)")
     term = _table(folder / "zq_term.txt", "v(zq)")
@@ -247,12 +293,14 @@ def table_figures(folder, r_ext=400.0):
         raise ZqError(f"the deck held zqp {reference}, the nearest code is {nearest_code(r_up, r_ext)}")
     r_down = leg_down(down, supply, r_up[reference])
 
-    figures = {}
+    figures = {"zq_cal_offset_mv": offset * 1e3}
+    switch = {}
     legs = (("zqp", up, r_up, r_ext, False), ("zqn", down, r_down, r_up[reference], True),
             ("zqt", term, r_term, r_ext, False))
     for prefix, levels, ohms, target, below in legs:
-        strong = decisions(levels, half, below)
-        figures[f"{prefix}_switch_code"] = switch_code(strong)
+        strong = decisions(levels, trip, below)
+        switch[prefix] = switch_code(strong)
+        figures[f"{prefix}_switch_code"] = switch[prefix]
         figures[f"{prefix}_code"] = nearest_code(ohms, target)
         figures[f"{prefix}_target_ohm"] = target
         figures[f"{prefix}_weakest_ohm"] = ohms[0]
@@ -260,19 +308,24 @@ def table_figures(folder, r_ext=400.0):
             figures[f"{prefix}_c{code:02d}"] = int(strong[code])
         for code in range(CODES):
             figures[f"{prefix}_ohm_c{code:02d}"] = ohms[code]
+    check_decisions(read_decisions(log), switch, supply, SEARCH_STOP)
     return figures
 
 
 SEARCH_SPAN = 0.016
 SEARCH_STEPS = 9
+SEARCH_STOP = 21e-9
+TIMING_STOP = 44e-9
 
 
 def comparator_figures(folder):
     folder = Path(folder)
     half, steps = read_search((folder / "run.log").read_text())
-    offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS)
+    offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS, SEARCH_STOP)
     vdd = 2 * half
     time, waves = read_wrdata(folder / "zq_clock.txt", True)
+    if time[-1] < 0.999 * TIMING_STOP:
+        raise ZqError(f"the timing run stopped at {time[-1]:.3e} s")
     needed = ["v(clk)", "v(q)", "v(qb)", "v(stuck)", "v(stuckb)", "v(late)"]
     missing = [name for name in needed if name not in waves]
     if missing:

@@ -85,19 +85,21 @@ xra4 s4 m4 vss rppd w=1.64e-6 l=3.299e-6 m=1 b=0
 xrb4 m4 zq vss rppd w=1.64e-6 l=2.474e-6 m=1 b=0
 
 * COMPARATOR
-xm1a zq downb cin vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm1b zq down cin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xm2a mid down cin vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm2b mid downb cin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* The mux is wide because the preamp pair puts about 0.5 pF on cin. At 300 ohm it
+* settles a change of select to 1 mV within half a word clock.
+xm1a zq down cin vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xm1b zq downb cin vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xm2a mid downb cin vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xm2b mid down cin vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xcmp cin clk en iref q qb vdd vss zq_cmp
 
 * OUTPUT
 * The pull-down leg sits below its node, so strong is qb while down is selected.
 * q or qb, then a buffer to the route
-xo1a q downb o vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xo1b q down o vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xo2a qb down o vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xo2b qb downb o vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xo1a q down o vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xo1b q downb o vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xo2a qb downb o vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xo2b qb down o vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xo3a ob o vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xo3b ob o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xo4a strong ob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1

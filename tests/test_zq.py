@@ -17,7 +17,7 @@ def search_log(trip, span=zq.SEARCH_SPAN, count=zq.SEARCH_STEPS, q_high=VDD, q_l
         middle = (low + high) / 2
         above = middle > trip
         q, qb = (q_high, q_low) if above else (q_low, q_high)
-        lines.append(f"zq step {step} {middle:.9g} {q:.6g} {qb:.6g}")
+        lines.append(f"zq step {step} {middle:.9g} {q:.6g} {qb:.6g} {zq.SEARCH_STOP:.6g}")
         if above:
             high = middle
         else:
@@ -46,7 +46,7 @@ def test_offset_beyond_range_fails():
 
 
 def test_unresolved_step_fails():
-    text = search_log(HALF + 1e-3).replace(f"{VDD:.6g} 0\n", "0.7 0.65\n", 1)
+    text = search_log(HALF + 1e-3).replace(f"{VDD:.6g} 0 ", "0.7 0.65 ", 1)
     half, steps = zq.read_search(text)
     with pytest.raises(zq.ZqError, match="unresolved"):
         zq.search_offset(half, steps, zq.SEARCH_SPAN, zq.SEARCH_STEPS)
@@ -55,6 +55,13 @@ def test_unresolved_step_fails():
 def test_both_outputs_high_fails():
     with pytest.raises(zq.ZqError, match="unresolved"):
         zq.resolved(1.2, 1.2, VDD)
+
+
+def test_step_cut_short_fails():
+    text = search_log(HALF + 1e-3).replace(f" {zq.SEARCH_STOP:.6g}\n", " 2.14e-09\n", 1)
+    half, steps = zq.read_search(text)
+    with pytest.raises(zq.ZqError, match="short of"):
+        zq.search_offset(half, steps, zq.SEARCH_SPAN, zq.SEARCH_STEPS, zq.SEARCH_STOP)
 
 
 def test_missing_step_fails():
@@ -67,27 +74,27 @@ def test_missing_step_fails():
 
 def test_wrong_level_fails():
     half, steps = zq.read_search(search_log(HALF + 1e-3))
-    number, level, q, qb = steps[2]
-    steps[2] = (number, level + 2e-3, q, qb)
+    number, level, q, qb, end = steps[2]
+    steps[2] = (number, level + 2e-3, q, qb, end)
     with pytest.raises(zq.ZqError, match="bisection wants"):
         zq.search_offset(half, steps, zq.SEARCH_SPAN, zq.SEARCH_STEPS)
 
 
 def test_garbled_line_fails():
     with pytest.raises(zq.ZqError, match="unreadable"):
-        zq.read_search(f"zq half {HALF}\nzq step 0 0.6 high low\n")
+        zq.read_search(f"zq half {HALF}\nzq step 0 0.6 high low 2.1e-08\n")
 
 
 def test_no_half_fails():
     with pytest.raises(zq.ZqError, match="vdd/2"):
-        zq.read_search("zq step 0 0.6 1.2 0\n")
+        zq.read_search("zq step 0 0.6 1.2 0 2.1e-08\n")
 
 
 # DECISION TIME
 
 def clock_run(delay_rise, delay_fall, period=12.8e-9, first=2e-9, count=3):
     """Clock edges every period and q toggling after each edge by the given delays."""
-    time = np.linspace(0, first + count * period, 20001)
+    time = np.linspace(0, max(first + count * period, zq.TIMING_STOP), 20001)
     clock = np.zeros_like(time)
     q = np.zeros_like(time)
     for edge in range(count):
@@ -225,7 +232,20 @@ def write_table(path, name, levels):
     path.write_text("\n".join(rows) + "\n")
 
 
-def table_run(folder, reference=12):
+def decision_lines(switch, flip=None):
+    lines = []
+    for leg, prefix in (("up", "zqp"), ("down", "zqn"), ("term", "zqt")):
+        for offset in (-1, 0):
+            strong = offset == 0
+            if flip == (prefix, offset):
+                strong = not strong
+            out = VDD if strong else 0.0
+            q, qb = (VDD, 0.0) if strong != (prefix == "zqn") else (0.0, VDD)
+            lines.append(f"zq decision {leg} {switch[prefix]} {offset} {out} {q} {qb} {zq.SEARCH_STOP}")
+    return "\n".join(lines) + "\n"
+
+
+def table_run(folder, reference=12, flip=None):
     """A zq_table run: pull-up and leg tables against 400 ohm, pull-down against the pull-up."""
     codes = np.arange(zq.CODES)
     r_up = 540.0 - 11.6 * codes
@@ -238,7 +258,9 @@ def table_run(folder, reference=12):
     write_table(folder / "zq_up.txt", "v(zq)", up)
     write_table(folder / "zq_term.txt", "v(zq)", term)
     write_table(folder / "zq_down.txt", "v(xcal.mid)", down)
-    (folder / "run.log").write_text(f"noise\nzq reference {reference} supply {VDD}\n")
+    switch = {"zqp": 12, "zqt": 12, "zqn": int(np.argmax(r_down < r_up[reference]))}
+    log = search_log(HALF + 0.2e-3) + f"noise\nzq reference {reference} supply {VDD}\n"
+    (folder / "run.log").write_text(log + decision_lines(switch, flip))
     return r_up, r_term, r_down
 
 
@@ -253,6 +275,20 @@ def test_table_figures_known_answer(tmp_path):
     assert figures["zqn_switch_code"] == int(np.argmax(r_down < 396.0))
     assert figures["zqp_ohm_c05"] == pytest.approx(r_up[5], rel=1e-5)
     assert figures["zqt_weakest_ohm"] == pytest.approx(538.0, rel=1e-5)
+
+
+def test_table_transistor_disagrees_fails(tmp_path):
+    table_run(tmp_path, flip=("zqt", -1))
+    with pytest.raises(zq.ZqError, match="zqt code 11"):
+        zq.table_figures(tmp_path)
+
+
+def test_table_unresolved_decision_fails(tmp_path):
+    table_run(tmp_path)
+    log = (tmp_path / "run.log").read_text().replace("zq decision up 12 0 1.2 1.2 0.0", "zq decision up 12 0 1.2 1.2 1.2")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(zq.ZqError, match="unresolved"):
+        zq.table_figures(tmp_path)
 
 
 def test_table_figures_wrong_reference_fails(tmp_path):

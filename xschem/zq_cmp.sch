@@ -196,26 +196,26 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l122 lab=ck}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l123 lab=xb}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=Ms1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {set, one inverter load on la} 2030 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=Ms1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak: s rises only once la is well below the other side} 2030 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l126 lab=la}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l127 lab=s}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=Ms2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {set, one inverter load on la} 2230 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 600 0 0 {name=Ms2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong: trip near 0.35 V, after the latch has split} 2230 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l129 lab=s}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l130 lab=la}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mr1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset, the same load on lb} 30 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mr1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches Ms1} 30 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l134 lab=lb}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l135 lab=r}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=Mr2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset, the same load on lb} 230 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=Mr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches Ms2} 230 940 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 870 0 0 {name=l137 lab=r}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l138 lab=lb}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l139 lab=vss}
