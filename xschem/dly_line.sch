@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=in_1}
 T {3.37 fF: a third of bit 1, times 1.4 for the clk_rx drive, times 0.85 to match twice bit 0} 1245 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Ma1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l19 lab=in_1}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=code1}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=gate1}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
 T {minimum width, on the bottom plate so an open bit leaves only its junction} 1545 -60 0 0 0.15 0.15 {}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 0 280 0 0 {name=l24 lab=in_2}
 T {7.93 fF: a third of bit 2, times 1.4 for the clk_rx drive} 45 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=Ma2 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l25 lab=in_2}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l26 lab=code2}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l26 lab=gate2}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l28 lab=vss}
 T {0.32u: 0.04u a fF, the same RC for every bit} 345 190 0 0 0.15 0.15 {}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 600 280 0 0 {name=l30 lab=in_3}
 T {15.87 fF: a third of bit 3, times 1.4 for the clk_rx drive} 645 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=Ma3 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l31 lab=in_3}
-C {devices/lab_pin.sym} 880 250 0 0 {name=l32 lab=code3}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l32 lab=gate3}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l34 lab=vss}
 T {0.63u: 0.04u a fF, the same RC for every bit} 945 190 0 0 0.15 0.15 {}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1200 280 0 0 {name=l36 lab=in_4}
 T {31.73 fF: a third of bit 4, times 1.4 for the clk_rx drive} 1245 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=Ma4 l=0.13u w=1.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l37 lab=in_4}
-C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=code4}
+C {devices/lab_pin.sym} 1480 250 0 0 {name=l38 lab=gate4}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l40 lab=vss}
 T {1.27u: 0.04u a fF, the same RC for every bit} 1545 190 0 0 0.15 0.15 {}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 0 530 0 0 {name=l42 lab=in_5}
 T {63.47 fF: a third of bit 5, times 1.4 for the clk_rx drive} 45 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=Ma5 l=0.13u w=2.54u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l43 lab=in_5}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l44 lab=code5}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l44 lab=gate5}
 C {devices/lab_pin.sym} 320 530 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l46 lab=vss}
 T {2.54u: 0.04u a fF, the same RC for every bit} 345 440 0 0 0.15 0.15 {}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 900 530 0 0 {name=l50 lab=stage1_0}
 T {4.25 fF: all of bit 0 sits here, a third would be under the MIM minimum} 945 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mb0 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l51 lab=stage1_0}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l52 lab=code0}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l52 lab=gate0}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l54 lab=vss}
 T {0.17u: 0.04u a fF, the same RC for every bit} 1245 440 0 0 0.15 0.15 {}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1500 530 0 0 {name=l56 lab=stage1_1}
 T {2.41 fF: a third of bit 1, times 0.85 to match twice bit 0} 1545 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=Mb1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l57 lab=stage1_1}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l58 lab=code1}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l58 lab=gate1}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l60 lab=vss}
 T {minimum width} 45 690 0 0 0.15 0.15 {}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 300 780 0 0 {name=l62 lab=stage1_2}
 T {5.67 fF: a third of bit 2} 345 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=Mb2 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l63 lab=stage1_2}
-C {devices/lab_pin.sym} 580 750 0 0 {name=l64 lab=code2}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l64 lab=gate2}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l66 lab=vss}
 T {0.23u: 0.04u a fF, the same RC for every bit} 645 690 0 0 0.15 0.15 {}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 900 780 0 0 {name=l68 lab=stage1_3}
 T {11.33 fF: a third of bit 3} 945 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=Mb3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l69 lab=stage1_3}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l70 lab=code3}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l70 lab=gate3}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l72 lab=vss}
 T {0.45u: 0.04u a fF, the same RC for every bit} 1245 690 0 0 0.15 0.15 {}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1500 780 0 0 {name=l74 lab=stage1_4}
 T {22.67 fF: a third of bit 4} 1545 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mb4 l=0.13u w=0.91u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l75 lab=stage1_4}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l76 lab=code4}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l76 lab=gate4}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l78 lab=vss}
 T {0.91u: 0.04u a fF, the same RC for every bit} 45 940 0 0 0.15 0.15 {}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 300 1030 0 0 {name=l80 lab=stage1_5}
 T {45.33 fF: a third of bit 5} 345 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mb5 l=0.13u w=1.81u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l81 lab=stage1_5}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l82 lab=code5}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l82 lab=gate5}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l84 lab=vss}
 T {1.81u: 0.04u a fF, the same RC for every bit} 645 940 0 0 0.15 0.15 {}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1200 1030 0 0 {name=l88 lab=out_1}
 T {2.41 fF: a third of bit 1, times 0.85 to match twice bit 0} 1245 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mc1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l89 lab=out_1}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l90 lab=code1}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l90 lab=gate1}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l92 lab=vss}
 T {minimum width} 1545 940 0 0 0.15 0.15 {}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 0 1280 0 0 {name=l94 lab=out_2}
 T {5.67 fF: a third of bit 2} 45 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=Mc2 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1220 0 0 {name=l95 lab=out_2}
-C {devices/lab_pin.sym} 280 1250 0 0 {name=l96 lab=code2}
+C {devices/lab_pin.sym} 280 1250 0 0 {name=l96 lab=gate2}
 C {devices/lab_pin.sym} 320 1280 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 320 1250 0 0 {name=l98 lab=vss}
 T {0.23u: 0.04u a fF, the same RC for every bit} 345 1190 0 0 0.15 0.15 {}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 600 1280 0 0 {name=l100 lab=out_3}
 T {11.33 fF: a third of bit 3} 645 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mc3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 0 {name=l101 lab=out_3}
-C {devices/lab_pin.sym} 880 1250 0 0 {name=l102 lab=code3}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=l102 lab=gate3}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 920 1250 0 0 {name=l104 lab=vss}
 T {0.45u: 0.04u a fF, the same RC for every bit} 945 1190 0 0 0.15 0.15 {}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1200 1280 0 0 {name=l106 lab=out_4}
 T {22.67 fF: a third of bit 4} 1245 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Mc4 l=0.13u w=0.91u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l107 lab=out_4}
-C {devices/lab_pin.sym} 1480 1250 0 0 {name=l108 lab=code4}
+C {devices/lab_pin.sym} 1480 1250 0 0 {name=l108 lab=gate4}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l110 lab=vss}
 T {0.91u: 0.04u a fF, the same RC for every bit} 1545 1190 0 0 0.15 0.15 {}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 0 1530 0 0 {name=l112 lab=out_5}
 T {45.33 fF: a third of bit 5} 45 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=Mc5 l=0.13u w=1.81u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l113 lab=out_5}
-C {devices/lab_pin.sym} 280 1500 0 0 {name=l114 lab=code5}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l114 lab=gate5}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l116 lab=vss}
 T {1.81u: 0.04u a fF, the same RC for every bit} 345 1440 0 0 0.15 0.15 {}
@@ -200,6 +200,55 @@ C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=Cwc model=cparasitic C=2f spicepr
 C {devices/lab_pin.sym} 600 1470 0 0 {name=l117 lab=out}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l118 lab=vss}
 T {bank wiring} 645 1440 0 0 0.15 0.15 {}
+T {SLEW-LIMITED BANK SWITCHES} 0 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=Rs5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l119 lab=code5}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l120 lab=gate5}
+T {20 kohm: with 42 fF a time constant of 0.84 ns, so the switch gate takes 1.5 ns or more from 10 to 90 %} 945 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=Cs5 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l121 lab=gate5}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l122 lab=vss}
+T {35 fF: with the 6.2 um of switch gate, 42 fF on every bit} 1245 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 1500 0 0 {name=Rs4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 1470 0 0 {name=l123 lab=code4}
+C {devices/lab_pin.sym} 1500 1530 0 0 {name=l124 lab=gate4}
+T {20 kohm, the same time constant on every bit} 1545 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=Cs4 model=cap_cmim w=5.07e-6 l=5.07e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1720 0 0 {name=l125 lab=gate4}
+C {devices/lab_pin.sym} 0 1780 0 0 {name=l126 lab=vss}
+T {38.5 fF: with the 3.1 um of switch gate, 42 fF on every bit} 45 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 1750 0 0 {name=Rs3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1720 0 0 {name=l127 lab=code3}
+C {devices/lab_pin.sym} 300 1780 0 0 {name=l128 lab=gate3}
+T {20 kohm, the same time constant on every bit} 345 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1750 0 0 {name=Cs3 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1720 0 0 {name=l129 lab=gate3}
+C {devices/lab_pin.sym} 600 1780 0 0 {name=l130 lab=vss}
+T {40 fF: with the 1.5 um of switch gate, 42 fF on every bit} 645 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 1750 0 0 {name=Rs2 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1720 0 0 {name=l131 lab=code2}
+C {devices/lab_pin.sym} 900 1780 0 0 {name=l132 lab=gate2}
+T {20 kohm, the same time constant on every bit} 945 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1750 0 0 {name=Cs2 model=cap_cmim w=5.23e-6 l=5.23e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1720 0 0 {name=l133 lab=gate2}
+C {devices/lab_pin.sym} 1200 1780 0 0 {name=l134 lab=vss}
+T {41 fF: with the 0.8 um of switch gate, 42 fF on every bit} 1245 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 1750 0 0 {name=Rs1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 1720 0 0 {name=l135 lab=code1}
+C {devices/lab_pin.sym} 1500 1780 0 0 {name=l136 lab=gate1}
+T {20 kohm, the same time constant on every bit} 1545 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=Cs1 model=cap_cmim w=5.26e-6 l=5.26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l137 lab=gate1}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l138 lab=vss}
+T {41.5 fF: with the 0.45 um of switch gate, 42 fF on every bit} 45 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 2000 0 0 {name=Rs0 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1970 0 0 {name=l139 lab=code0}
+C {devices/lab_pin.sym} 300 2030 0 0 {name=l140 lab=gate0}
+T {20 kohm, the same time constant on every bit} 345 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=Cs0 model=cap_cmim w=5.29e-6 l=5.29e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1970 0 0 {name=l141 lab=gate0}
+C {devices/lab_pin.sym} 600 2030 0 0 {name=l142 lab=vss}
+T {42 fF: with the 0.17 um of switch gate, 42 fF on every bit} 645 1940 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=code5}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=code4}
