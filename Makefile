@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift
 
 all: netlist
 
@@ -79,6 +79,12 @@ training-plot: setup
 	@mkdir -p build/tb
 	$(PYTHON) -m tb.train duplex/data/tt.json --out build/tb/train_tt.json --trace build/tb/trace_tt.json
 	$(PYTHON) -m tb.plot_training build/tb/trace_tt.json doc/img/training_tt.png
+
+# DRIFTED CLOCK TABLE
+# Main and copy delay at every code at ff, 105 C, 1.14 V for the logic bench's drift case.
+clock-drift: setup netlist
+	signoff sim signoff/duplex.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 --out build/clock_drift
+	$(PYTHON) -m duplex.clock_drift build/clock_drift duplex/data/clock_drift.json
 
 # Every configuration is run, and the target fails if any of them failed.
 check: test

@@ -1,0 +1,63 @@
+yarrow-duplex clock path: delay code stepped across the 31/32 and 47/48 carries at sixteen clock phases
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/clk_path.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+riref vdd iref 1meg
+
+* FAR CLOCK
+* One far driver feeds two clock wires, one for each carry under test.
+vfar far_s 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.525n {vdd} 1.3n {vdd} 1.35n 0 2.1n 0 2.15n {vdd} 2.9n {vdd}) r=1.3n
+rfara far_s fara 50
+rfarb far_s farb 50
+xwirea fara pada wire
+xwireb farb padb wire
+
+* DELAY CODES
+* The code toggles every 9.8 ns from 12 ns on, 16 steps in all. Each step lands 0.2 ns
+* later in the ck0 cycle than the one before, so the rising and the falling steps each
+* meet eight phases 0.4 ns apart.
+.param first=12n dwell=9.8n
+vlow low_s 0 pulse({vdd} 0 {first - 25p} 50p 50p {dwell - 50p} {2 * dwell})
+vhigh high_s 0 pulse(0 {vdd} {first - 25p} 50p 50p {dwell - 50p} {2 * dwell})
+vone one_s 0 {vdd}
+rlow low_s low 1k
+rhigh high_s high 1k
+rone one_s one 1k
+
+* 31 (011111) against 32 (100000)
+xpatha pada high low low low low low iref ck0a ck1a ck2a ck3a wcka edge_qa vdd 0 clk_path
+* 47 (101111) against 48 (110000)
+xpathb padb one high low low low low iref ck0b ck1b ck2b ck3b wckb edge_qb vdd 0 clk_path
+
+* LOADS
+* slicer clock inputs on every phase, des4 on ck0 and ck2, core flops on wck and edge_q
+cs0a ck0a 0 16f
+cs1a ck1a 0 6f
+cs2a ck2a 0 16f
+cs3a ck3a 0 6f
+cwa wcka 0 10f
+cea edge_qa 0 5f
+cs0b ck0b 0 16f
+cs1b ck1b 0 6f
+cs2b ck2b 0 16f
+cs3b ck3b 0 6f
+cwb wckb 0 10f
+ceb edge_qb 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save ck0a wcka ck0b wckb vdd xpatha.xline.gate5 xpatha.xline.gate4 xpatha.xline.gate0 xpatha.xcopyline.gate5
+tran 5p 172n
+wrdata clkstep.txt v(ck0a) v(wcka) v(ck0b) v(wckb) v(vdd) v(xpatha.xline.gate5) v(xpatha.xline.gate4)
++ v(xpatha.xline.gate0) v(xpatha.xcopyline.gate5)
+shell PYTHONPATH=$ROOT python3 -m duplex.clocks step clkstep.txt --start 8n --steps 12n:9.8n:16 --clock ck0a --word wcka --tag c31
++ --gate xpatha.xline.gate5 --gate xpatha.xline.gate4 --gate xpatha.xline.gate0 --gate xpatha.xcopyline.gate5
+shell PYTHONPATH=$ROOT python3 -m duplex.clocks step clkstep.txt --start 8n --steps 12n:9.8n:16 --clock ck0b --word wckb --tag c47
+.endc
+.end

@@ -1,0 +1,374 @@
+import argparse
+import sys
+
+import numpy as np
+
+from duplex.measure import crossings
+from duplex.waves import read_wrdata, value_at
+
+UI = 800e-12
+QUARTER = 4 * UI          # ck0 period
+WORD = 16 * UI            # wck period
+TARGET = UI / 2
+CODES = 64
+SETTLE = 1e-9             # SR latch output read this long after the edge clock
+STEP_SETTLE = 6e-9        # bank switches settled this long after a code step
+
+
+class ClockError(ValueError):
+    pass
+
+
+def _times(name, times):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ClockError(f"{name} must be finite and increasing")
+    return times
+
+
+def _table(name, values, length=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ClockError(f"{name} must be a non-empty 1-D array of finite values")
+    if length is not None and values.size != length:
+        raise ClockError(f"{name} has {values.size} entries, expected {length}")
+    return values
+
+
+# CODE TABLES
+
+def nearest_code(delays, target=TARGET):
+    """Code whose delay is nearest target; of two equally near, the lower code."""
+    delays = _table("delays", delays)
+    distance = np.round(np.abs(delays - target) / 1e-15)    # whole femtoseconds, so ties are exact
+    return int(np.argmin(distance))
+
+
+def steps(delays):
+    delays = _table("delays", delays)
+    if delays.size < 2:
+        raise ClockError("a step needs two codes")
+    return np.diff(delays)
+
+
+def copy_match(main, copy):
+    """Largest |copy - main| over the codes."""
+    main = _table("main", main)
+    copy = _table("copy", copy, main.size)
+    return float(np.max(np.abs(copy - main)))
+
+
+def vote_boundary(votes, delays):
+    """Early-to-late boundaries of the votes, and the main delay at the first one.
+
+    Code 0 votes early by definition, so early is the level of the first vote. A
+    late-to-early change is no boundary: it is where the edge clock reaches the
+    clock edge after next (main plus copy delay past 2 UI). The delay returned is the
+    mean of the two codes around the first boundary, or None where there is none.
+    """
+    votes = _votes(votes)
+    delays = _table("delays", delays, votes.size)
+    early = votes[0]
+    rises = np.flatnonzero((votes[:-1] == early) & (votes[1:] != early)) + 1
+    if rises.size == 0:
+        return 0, None
+    first = rises[0]
+    return int(rises.size), float((delays[first - 1] + delays[first]) / 2)
+
+
+def vote_mismatches(votes, main, copy, guard=20e-12):
+    """Codes whose vote disagrees with the delay tables, up to the wrap.
+
+    The edge clock samples the clock wire main + copy after the edge that launched
+    ck0, so a vote is late where that sum exceeds 1 UI. Codes whose sum is within
+    guard of 1 UI are left out, because there the slicer's aperture and offset
+    decide, and so are codes past 2 UI less guard, which lie beyond the whole-UI
+    wrap that the delay search never reaches.
+    """
+    votes = _votes(votes)
+    main = _table("main", main, votes.size)
+    copy = _table("copy", copy, votes.size)
+    reach = main + copy
+    late = reach > UI
+    judged = (np.abs(reach - UI) >= guard) & (reach < 2 * UI - guard)
+    wrong = (votes != votes[0]) != late
+    return int(np.count_nonzero(wrong & judged))
+
+
+def _votes(votes):
+    votes = np.asarray(votes)
+    if votes.ndim != 1 or votes.size == 0 or not np.all((votes == 0) | (votes == 1)):
+        raise ClockError("votes must be a non-empty 1-D array of 0 and 1")
+    return votes.astype(int)
+
+
+def period_error(edges, period):
+    """Largest |interval - period| between successive edges."""
+    edges = _times("edges", edges)
+    if edges.size < 2:
+        raise ClockError("a period needs two edges")
+    return float(np.max(np.abs(np.diff(edges) - period)))
+
+
+def transitions(time, wave, low, high):
+    """10-90 % style transition times: each crossing of one level paired with the next crossing of the other."""
+    if not low < high:
+        raise ClockError("low must be below high")
+    found = []
+    for first, second, edge in ((low, high, "rise"), (high, low, "fall")):
+        starts = crossings(time, wave, first, edge)
+        ends = crossings(time, wave, second, edge)
+        for start in starts:
+            later = ends[ends > start]
+            if later.size:
+                found.append(later[0] - start)
+    if not found:
+        raise ClockError("no complete transition")
+    return np.array(found)
+
+
+# WAVEFORM HELPERS
+
+def _one(name, values):
+    if values.size != 1:
+        raise ClockError(f"{name}: found {values.size} candidates, expected one")
+    return float(values[0])
+
+
+def _between(times, low, high):
+    return times[(times > low) & (times <= high)]
+
+
+def _level(value, half, name):
+    if value > 1.6 * half:
+        return 1
+    if value < 0.4 * half:
+        return 0
+    raise ClockError(f"{name} is unresolved at {value:.3f} V")
+
+
+# CODE SWEEP
+
+def sweep(time, vectors, hold, window):
+    """Figures of the code sweep: one code a window from hold on, codes 0 to 63.
+
+    Each code is read on the last ck0 rise in the second half of its window, at
+    least 1.6 ns before the code changes again.
+    """
+    need = ["v(pad)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)", "v(wck)", "v(xpath.ck)",
+            "v(xpath.ck_edge)", "v(edge_q)", "v(xpath.edge_ref)", "v(vdd)"]
+    missing = [name for name in need if name not in vectors]
+    if missing:
+        raise ClockError(f"missing vectors {', '.join(missing)}")
+    if not (hold > 0 and window >= 2 * QUARTER):
+        raise ClockError("hold must be positive and a window at least two ck0 periods")
+    if time[-1] < hold + CODES * window - 1e-12:
+        raise ClockError(f"the run ends at {time[-1]:g} s, before the last code's window")
+
+    supply = vectors["v(vdd)"]
+    half = float(np.median(supply)) / 2
+    pad = np.sort(np.concatenate([crossings(time, vectors["v(pad)"], half, "rise"),
+                                  crossings(time, vectors["v(pad)"], half, "fall")]))
+    rises = {k: crossings(time, vectors[f"v(ck{k})"], half, "rise") for k in range(4)}
+    edge_clock = crossings(time, vectors["v(xpath.ck_edge)"], half, "rise")
+
+    main = np.zeros(CODES)
+    copy = np.zeros(CODES)
+    votes = np.zeros(CODES, dtype=int)
+    reads = np.zeros(CODES)
+    samples = np.zeros(CODES)
+    previous = None
+    for code in range(CODES):
+        start = hold + code * window
+        stop = start + window
+        ck0 = _between(rises[0], start + window / 2, stop - 2 * UI)
+        if ck0.size == 0:
+            raise ClockError(f"code {code}: no ck0 rise in its window")
+        edge = ck0[-1]
+        reads[code] = edge
+
+        # main path, from the pad crossing that launched this edge
+        if previous is None:
+            source = _between(pad, edge - UI, edge)[-1:]
+        else:
+            source = _between(pad, edge - previous - UI / 2, edge - previous + UI / 2)
+        main[code] = edge - _one(f"code {code}: pad crossing", source)
+        previous = main[code]
+
+        # copy, from this ck0 rise to the edge clock it launched
+        launched = _between(edge_clock, edge, edge + QUARTER)
+        if launched.size == 0:
+            raise ClockError(f"code {code}: no edge clock after ck0")
+        copy[code] = launched[0] - edge
+        samples[code] = launched[0]
+        votes[code] = _level(value_at(time, vectors["v(edge_q)"], [launched[0] + SETTLE])[0], half,
+                             f"code {code}: edge_q")
+
+    figures = {}
+    chosen = nearest_code(main)
+    span = main[-1] - main[0]
+    step = steps(main)
+    count, boundary = vote_boundary(votes, main)
+
+    # four phases, fixed delay and D_clk
+    def phase_delays(code):
+        edge = reads[code]
+        found = []
+        for k in range(4):
+            if k == 0:
+                own = edge
+            else:
+                own = _one(f"code {code}: ck{k} rise", _between(rises[k], edge + (k - 0.5) * UI, edge + (k + 0.5) * UI))
+            source = _between(pad, own - main[code] - UI / 2, own - main[code] + UI / 2)
+            found.append((own, own - _one(f"code {code}: pad crossing for ck{k}", source)))
+        return found
+
+    fixed = np.mean([delay for _, delay in phase_delays(0)])
+    at_target = phase_delays(chosen)
+    dclk = np.mean([delay for _, delay in at_target])
+    offsets = np.array([own for own, _ in at_target]) - at_target[0][0]
+    phase_err = np.max(np.abs(offsets - np.arange(4) * UI))
+
+    # duty cycle at the divider input, code nearest UI/2
+    start = hold + chosen * window
+    ck = vectors["v(xpath.ck)"]
+    rise = _between(crossings(time, ck, half, "rise"), start + window / 2, start + window - 2 * UI)
+    if rise.size == 0:
+        raise ClockError("no rise of the divider input at the chosen code")
+    fall = _between(crossings(time, ck, half, "fall"), rise[-1], rise[-1] + 2 * UI)
+    if fall.size == 0:
+        raise ClockError("no fall of the divider input at the chosen code")
+    dcd = abs(fall[0] - rise[-1] - UI) / (2 * UI) * 100
+
+    # the vote at code 0 must be the pad level before the next edge
+    pad_level = value_at(time, vectors["v(pad)"], [samples[0]])[0] > half
+    early_ok = int(votes[0] == int(pad_level))
+
+    # edge_ref against VDD/2 once the divider has settled
+    settled = time >= hold
+    ref_error = np.max(np.abs(vectors["v(xpath.edge_ref)"][settled] - supply[settled] / 2))
+
+    figures.update({
+        "fixed_delay_ps": fixed * 1e12,
+        "range_ps": span * 1e12,
+        "step_max_ps": np.max(step) * 1e12,
+        "step_min_ps": np.min(step) * 1e12,
+        "code_for_400": chosen,
+        "dclk_ps": dclk * 1e12,
+        "dcd_pct": dcd,
+        "phase_err_ps": phase_err * 1e12,
+        "copy_match_ps": copy_match(main, copy) * 1e12,
+        "vote_boundaries": count,
+        "vote_mismatches": vote_mismatches(votes, main, copy),
+        "vote_early_ok": early_ok,
+        "edge_ref_error_mv": ref_error * 1e3,
+    })
+    if boundary is not None:
+        figures["vote_boundary_ps"] = boundary * 1e12
+    for code in range(CODES):
+        figures[f"main_c{code:02d}_ps"] = main[code] * 1e12
+    for code in range(CODES):
+        figures[f"copy_c{code:02d}_ps"] = copy[code] * 1e12
+    for code in range(CODES):
+        figures[f"vote_c{code:02d}"] = votes[code]
+    return figures
+
+
+# CODE STEPS
+
+def code_steps(time, vectors, start, steps, clock="v(ck0)", word="v(wck)", gates=()):
+    """Figures of a run whose code steps at the given times, clocks checked from start on.
+
+    The period errors include the clock's excursion while the bank switches ramp. A
+    slip is a ck0 edge that, once a step has settled, sits UI/2 or more off the grid
+    of the edges before the first step; a runt that steps the divider moves it a
+    whole UI, and an excursion dies out within the settling time.
+    """
+    for name in (clock, word, "v(vdd)", *gates):
+        if name not in vectors:
+            raise ClockError(f"missing vector {name}")
+    steps = _times("steps", steps)
+    if steps[0] <= start + QUARTER:
+        raise ClockError("the first step must leave a ck0 period after the start")
+    half = float(np.median(vectors["v(vdd)"])) / 2
+    ck0 = crossings(time, vectors[clock], half, "rise")
+    words = crossings(time, vectors[word], half, "rise")
+    ck0 = ck0[ck0 > start]
+    words = words[words > start]
+    span = time[-1] - start
+    if ck0.size < span / QUARTER - 1 or words.size < span / WORD - 1:
+        raise ClockError("too few clock edges after the start")
+
+    reference = ck0[ck0 < steps[0]][-1]
+    ends = np.append(steps[1:], time[-1])
+    settled = np.concatenate([ck0[(ck0 > step + STEP_SETTLE) & (ck0 < end)] for step, end in zip(steps, ends)])
+    if settled.size < steps.size:
+        raise ClockError("a step leaves no settled ck0 edge")
+    offset = (settled - reference + QUARTER / 2) % QUARTER - QUARTER / 2
+
+    found = {
+        "step_ck0_error_ps": period_error(ck0, QUARTER) * 1e12,
+        "step_wck_error_ps": period_error(words, WORD) * 1e12,
+        "step_offset_ps": float(np.max(np.abs(offset))) * 1e12,
+        "step_slip": int(np.max(np.abs(offset)) >= UI / 2),
+    }
+    if gates:
+        slews = [transitions(time, vectors[gate], 0.2 * half, 1.8 * half).min() for gate in gates]
+        found["switch_slew_ps"] = min(slews) * 1e12
+    return found
+
+
+# COMMAND LINE
+
+def seconds(text):
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # ngspice only passes stdout on, and a bad command line must not read as a quiet pass
+        print(f"error: clock measurement not run: {message}")
+        sys.exit(1)
+
+
+def step_times(text):
+    try:
+        first, spacing, count = text.split(":")
+        return seconds(first) + seconds(spacing) * np.arange(int(count))
+    except ValueError:
+        raise ClockError(f"steps must read FIRST:SPACING:COUNT, not {text!r}") from None
+
+
+def main(argv=None):
+    parser = Parser(description="clock-path measurements on an ngspice wrdata file")
+    parser.add_argument("mode", choices=["sweep", "step"])
+    parser.add_argument("file")
+    parser.add_argument("--hold", type=seconds, default=12e-9)
+    parser.add_argument("--window", type=seconds, default=9.6e-9)
+    parser.add_argument("--start", type=seconds, default=12e-9)
+    parser.add_argument("--steps", default="", help="first step, spacing and count, as 12n:9.8n:16")
+    parser.add_argument("--clock", default="ck0", help="node of the quarter clock")
+    parser.add_argument("--word", default="wck", help="node of the word clock")
+    parser.add_argument("--gate", action="append", default=[], help="a bank-switch gate node")
+    parser.add_argument("--tag", default="", help="prefix of the figure names")
+    args = parser.parse_args(argv)
+    try:
+        time, vectors = read_wrdata(args.file, single_scale=True)
+        if args.mode == "sweep":
+            found = sweep(time, vectors, args.hold, args.window)
+        else:
+            gates = [f"v({gate})" for gate in args.gate]
+            found = code_steps(time, vectors, args.start, step_times(args.steps),
+                               f"v({args.clock})", f"v({args.word})", gates)
+    except ValueError as error:
+        print(f"error: clock measurement failed: {error}")
+        return 1
+    prefix = f"{args.tag}_" if args.tag else ""
+    for name, value in found.items():
+        print(f"{prefix}{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,408 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from duplex import clocks
+from duplex.clocks import (CODES, QUARTER, UI, ClockError, code_steps, copy_match, nearest_code,
+                           period_error, sweep, transitions, vote_boundary, vote_mismatches)
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+EDGE = 20 * PS
+HOLD = 12 * NS
+WINDOW = 9.6 * NS
+
+
+# NEAREST CODE
+
+def test_nearest_code_with_misses_on_both_sides():
+    delays = np.array([370, 391, 404, 412]) * PS
+    assert nearest_code(delays) == 2
+    assert nearest_code(delays[::-1]) == 1
+
+
+def test_nearest_code_miss_below_wins():
+    delays = np.array([380, 397, 405, 420]) * PS
+    assert nearest_code(delays) == 1
+    assert nearest_code(delays[::-1]) == 2
+
+
+def test_nearest_code_tie_takes_the_lower_code():
+    assert nearest_code(np.array([300, 395, 405, 500]) * PS) == 1
+
+
+@pytest.mark.parametrize("delays", [[], [[1e-10, 2e-10]], [1e-10, np.nan]])
+def test_nearest_code_bad_table(delays):
+    with pytest.raises(ClockError):
+        nearest_code(delays)
+
+
+# COPY MATCH AND VOTES
+
+def test_copy_match_takes_the_largest_difference_of_either_sign():
+    main = np.array([200, 300, 400, 500]) * PS
+    copy = np.array([205, 282, 407, 500]) * PS
+    assert copy_match(main, copy) == pytest.approx(18 * PS)
+    assert copy_match(copy, main) == pytest.approx(18 * PS)
+    assert copy_match(main[::-1], copy[::-1]) == pytest.approx(18 * PS)
+
+
+def test_copy_match_needs_equal_tables():
+    with pytest.raises(ClockError):
+        copy_match(np.ones(4) * PS, np.ones(3) * PS)
+
+
+def test_vote_boundary_either_polarity():
+    delays = np.array([300, 350, 390, 410, 450]) * PS
+    count, boundary = vote_boundary([0, 0, 0, 1, 1], delays)
+    assert count == 1
+    assert boundary == pytest.approx(400 * PS)
+    count, boundary = vote_boundary([1, 1, 0, 0, 0], delays)
+    assert count == 1
+    assert boundary == pytest.approx(370 * PS)
+
+
+def test_vote_boundary_counts_early_to_late_changes_only():
+    delays = np.arange(6) * 100 * PS
+    assert vote_boundary([0, 0, 1, 0, 1, 1], delays)[0] == 2
+    assert vote_boundary([1, 0, 1, 0, 1, 0], delays)[0] == 3
+    assert vote_boundary([0, 0, 1, 1, 0, 0], delays) == (1, pytest.approx(150 * PS))
+    assert vote_boundary([1, 1, 1, 1, 1, 1], delays) == (0, None)
+
+
+def test_vote_mismatches_follow_the_tables_up_to_the_wrap():
+    main = np.array([300, 380, 420, 500, 770, 820, 900]) * PS
+    copy = main + 5 * PS
+    # sums 605, 765, 845, 1005, 1545, 1645, 1805; the last two are past the wrap
+    votes = np.array([0, 0, 1, 1, 1, 1, 0])
+    assert vote_mismatches(votes, main, copy) == 0
+    assert vote_mismatches(1 - votes, main, copy) == 0
+    assert vote_mismatches([0, 0, 1, 1, 1, 0, 1], main, copy) == 0
+    assert vote_mismatches([0, 1, 0, 1, 1, 1, 1], main, copy) == 2
+    main, copy, votes = main[[0, 2, 3, 4]], copy[[0, 2, 3, 4]], np.array([0, 1, 1, 1])
+    assert vote_mismatches(votes, main, copy) == 0
+    assert vote_mismatches(votes, main[::-1], copy[::-1]) == 2
+
+
+def test_vote_mismatches_skip_codes_at_a_boundary():
+    main = np.array([300, 398, 405]) * PS
+    copy = main
+    assert vote_mismatches([0, 0, 0], main, copy) == 0
+    assert vote_mismatches([0, 0, 0], main, copy, guard=5 * PS) == 1
+
+
+@pytest.mark.parametrize("votes", [[0, 2, 1], [], [0.5, 1, 1]])
+def test_vote_boundary_bad_votes(votes):
+    with pytest.raises(ClockError):
+        vote_boundary(votes, np.arange(len(votes)) * PS)
+
+
+# PERIODS
+
+def test_period_error_finds_the_worst_interval_in_both_orders():
+    intervals = np.array([3.2, 3.2, 3.23, 3.18, 3.2]) * NS
+    edges = np.concatenate([[0.0], np.cumsum(intervals)])
+    assert period_error(edges, QUARTER) == pytest.approx(30 * PS)
+    reverse = np.concatenate([[0.0], np.cumsum(intervals[::-1])])
+    assert period_error(reverse, QUARTER) == pytest.approx(30 * PS)
+
+
+def test_period_error_needs_increasing_edges():
+    with pytest.raises(ClockError):
+        period_error([0.0, 3.2 * NS, 3.1 * NS], QUARTER)
+
+
+# GATE TRANSITIONS
+
+def rc_gate(tau, time):
+    """Gate driven high at 10 ns and low at 30 ns through an RC."""
+    high = np.where(time > 10 * NS, 1 - np.exp(-(time - 10 * NS) / tau), 0.0)
+    level = np.where(time > 30 * NS, high[np.searchsorted(time, 30 * NS)] * np.exp(-(time - 30 * NS) / tau), high)
+    return VDD * level
+
+
+def test_transitions_of_an_rc_gate():
+    time = np.arange(0.0, 50 * NS, 2 * PS)
+    slews = transitions(time, rc_gate(0.8 * NS, time), 0.1 * VDD, 0.9 * VDD)
+    assert slews == pytest.approx([0.8 * NS * np.log(9)] * 2, rel=1e-3)
+
+
+def test_code_steps_report_the_fastest_gate():
+    time, vectors = stepped_clocks()
+    for gates in (("v(g1)", "v(g2)"), ("v(g2)", "v(g1)")):
+        vectors["v(g1)"] = rc_gate(0.8 * NS, time)
+        vectors["v(g2)"] = rc_gate(0.4 * NS, time)
+        found = code_steps(time, vectors, 12 * NS, STEPS, gates=gates)
+        assert found["switch_slew_ps"] == pytest.approx(400 * np.log(9), rel=1e-3)
+
+
+def test_transitions_need_a_whole_edge():
+    time = np.arange(0.0, 20 * NS, 2 * PS)
+    with pytest.raises(ClockError):
+        transitions(time, np.full_like(time, 0.5 * VDD), 0.1 * VDD, 0.9 * VDD)
+
+
+# SYNTHETIC CLOCK PATH
+# Pad crossings every UI, falling at p(4m); ck_k rises D(code) after p(4m + k), the
+# edge clock C(code) after ck0, and edge_q takes the pad level at the edge clock.
+
+def main_delay(code):
+    return (205 + 8 * code) * PS
+
+
+def copy_delay(code):
+    return main_delay(code) + (-7 * PS if code == 40 else 4 * PS)
+
+
+def wave(rises, falls, high=VDD):
+    """Breakpoints of a square wave with symmetric edges centred on the given times."""
+    events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    state = 1 - events[0][1]
+    points = [(0.0, high * state)]
+    for t, up in events:
+        if up != state:
+            points += [(t - EDGE / 2, high * state), (t + EDGE / 2, high * up)]
+            state = up
+    return points
+
+
+def sample(points, time):
+    t, y = zip(*points)
+    return np.interp(time, t, y)
+
+
+def code_at(t):
+    return int(np.clip((t - HOLD) // WINDOW, 0, CODES - 1))
+
+
+def synthetic_path(ck2_skew=6 * PS, duty=8 * PS, ref_bump=3e-3):
+    stop = HOLD + CODES * WINDOW + 2 * NS
+    pad_times = np.arange(0.4 * NS, stop, UI)
+    pad_rises = pad_times[1::2]
+    pad_falls = pad_times[0::2]
+    ck = {k: ([], []) for k in range(4)}
+    edge_rises, edge_falls, votes = [], [], []
+    for n in range(0, pad_times.size - 4, 4):
+        code = code_at(pad_times[n])
+        for k in range(4):
+            rise = pad_times[n + k] + main_delay(code) + (ck2_skew if k == 2 else 0.0)
+            ck[k][0].append(rise)
+            ck[k][1].append(rise + 2 * UI)
+        clock = ck[0][0][-1] + copy_delay(code)
+        edge_rises.append(clock)
+        edge_falls.append(clock + 2 * UI)
+        index = np.searchsorted(pad_times, clock) - 1
+        votes.append((clock, int(index % 2 == 1)))
+
+    grid = np.arange(0.0, stop, 5 * PS)
+    time = np.unique(np.concatenate([grid] + [np.array(t) + d for t in
+                                              (pad_times, *[ck[k][0] for k in range(4)], edge_rises)
+                                              for d in (-EDGE / 2, EDGE / 2)]))
+    time = time[(time >= 0) & (time < stop)]
+    vectors = {"v(pad)": sample(wave(pad_rises, pad_falls), time)}
+    for k in range(4):
+        vectors[f"v(ck{k})"] = sample(wave(*ck[k]), time)
+    vectors["v(wck)"] = sample(wave(ck[0][0][::4], ck[2][0][::4]), time)
+    divider_rises = pad_falls + 150 * PS
+    vectors["v(xpath.ck)"] = sample(wave(divider_rises, divider_rises + UI + duty), time)
+    vectors["v(xpath.ck_edge)"] = sample(wave(edge_rises, edge_falls), time)
+    vote_rises = [t + 300 * PS for t, v in votes if v]
+    vote_falls = [t + 300 * PS for t, v in votes if not v]
+    vectors["v(edge_q)"] = sample(wave(vote_rises, vote_falls), time)
+    ref = np.full_like(time, VDD / 2)
+    ref[(time > 5 * NS) & (time < 6 * NS)] += 0.05
+    ref[(time > 300 * NS) & (time < 301 * NS)] -= ref_bump
+    vectors["v(xpath.edge_ref)"] = ref
+    vectors["v(vdd)"] = np.full_like(time, VDD)
+    return time, vectors
+
+
+@pytest.fixture(scope="module")
+def path():
+    return synthetic_path()
+
+
+@pytest.fixture(scope="module")
+def figures(path):
+    return sweep(*path, HOLD, WINDOW)
+
+
+def test_sweep_tables(figures):
+    for code in (0, 17, 40, 63):
+        assert figures[f"main_c{code:02d}_ps"] == pytest.approx(main_delay(code) / PS, abs=0.05)
+        assert figures[f"copy_c{code:02d}_ps"] == pytest.approx(copy_delay(code) / PS, abs=0.05)
+    assert figures["range_ps"] == pytest.approx(63 * 8, abs=0.1)
+    assert figures["step_max_ps"] == pytest.approx(8, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(8, abs=0.1)
+
+
+def test_sweep_code_nearest_half_ui(figures):
+    # 397 ps at code 24, 405 ps at code 25
+    assert figures["code_for_400"] == 24
+    assert figures["dclk_ps"] == pytest.approx(397 + 1.5, abs=0.1)
+
+
+def test_sweep_phase_duty_and_fixed_delay(figures):
+    assert figures["phase_err_ps"] == pytest.approx(6, abs=0.1)
+    assert figures["dcd_pct"] == pytest.approx(0.5, abs=0.01)
+    assert figures["fixed_delay_ps"] == pytest.approx(205 + 1.5, abs=0.1)
+
+
+def test_sweep_copy_match_and_votes(figures):
+    assert figures["copy_match_ps"] == pytest.approx(7, abs=0.05)
+    # early while D + C < UI: code 24 is 397 + 401, code 25 is 405 + 409
+    assert figures["vote_c24"] == 0
+    assert figures["vote_c25"] == 1
+    assert figures["vote_boundaries"] == 1
+    assert figures["vote_mismatches"] == 0
+    assert figures["vote_boundary_ps"] == pytest.approx(401, abs=0.1)
+    assert figures["vote_early_ok"] == 1
+
+
+def test_sweep_reference_error_after_the_hold(figures):
+    assert figures["edge_ref_error_mv"] == pytest.approx(3, abs=0.01)
+
+
+def test_sweep_vote_against_the_pad_fails_the_early_check(path):
+    time, vectors = path
+    flipped = dict(vectors)
+    flipped["v(edge_q)"] = VDD - vectors["v(edge_q)"]
+    found = sweep(time, flipped, HOLD, WINDOW)
+    assert found["vote_early_ok"] == 0
+    assert found["vote_boundaries"] == 1
+    assert found["vote_mismatches"] == 0
+
+
+def test_sweep_unresolved_vote_fails(path):
+    time, vectors = path
+    stuck = dict(vectors)
+    stuck["v(edge_q)"] = np.full_like(time, VDD / 2)
+    with pytest.raises(ClockError, match="unresolved"):
+        sweep(time, stuck, HOLD, WINDOW)
+
+
+def test_sweep_missing_vector_fails(path):
+    time, vectors = path
+    partial = {name: value for name, value in vectors.items() if name != "v(xpath.ck_edge)"}
+    with pytest.raises(ClockError, match="missing"):
+        sweep(time, partial, HOLD, WINDOW)
+
+
+def test_sweep_short_run_fails(path):
+    time, vectors = path
+    keep = time < HOLD + 40 * WINDOW
+    with pytest.raises(ClockError, match="ends"):
+        sweep(time[keep], {name: value[keep] for name, value in vectors.items()}, HOLD, WINDOW)
+
+
+def test_sweep_stopped_clock_fails(path):
+    time, vectors = path
+    stopped = dict(vectors)
+    stopped["v(ck0)"] = np.where(time > HOLD + 30 * WINDOW, 0.0, vectors["v(ck0)"])
+    with pytest.raises(ClockError):
+        sweep(time, stopped, HOLD, WINDOW)
+
+
+# CODE STEPS
+
+STEPS = 20 * NS + 20 * NS * np.arange(8)
+
+
+def stepped_clocks(moves=()):
+    """ck0 every 3.2 ns from 1 ns; each move (time, shift, length) shifts the edges after
+    time by shift, for length seconds or for good."""
+    ck0 = np.arange(1 * NS, 200 * NS, QUARTER)
+    shifted = ck0.copy()
+    for at, shift, length in moves:
+        shifted[(ck0 > at) & (ck0 < at + length)] += shift
+    word = shifted[::4]
+    time = np.arange(0.0, 200 * NS, 5 * PS)
+    vectors = {"v(ck0)": sample(wave(shifted, shifted + 2 * UI), time),
+               "v(wck)": sample(wave(word, word + 8 * UI), time),
+               "v(vdd)": np.full_like(time, VDD)}
+    return time, vectors
+
+
+def test_code_steps_small_move():
+    found = code_steps(*stepped_clocks([(100 * NS, 15 * PS, np.inf)]), 12 * NS, STEPS)
+    assert found["step_ck0_error_ps"] == pytest.approx(15, abs=0.1)
+    assert found["step_offset_ps"] == pytest.approx(15, abs=0.1)
+    assert found["step_slip"] == 0
+    found = code_steps(*stepped_clocks([(100 * NS, -25 * PS, np.inf)]), 12 * NS, STEPS)
+    assert found["step_ck0_error_ps"] == pytest.approx(25, abs=0.1)
+
+
+def test_code_steps_excursion_is_no_slip():
+    # one edge 450 ps early, then back on the grid
+    found = code_steps(*stepped_clocks([(101 * NS, -450 * PS, 3 * NS)]), 12 * NS, STEPS)
+    assert found["step_ck0_error_ps"] == pytest.approx(450, abs=0.1)
+    assert found["step_offset_ps"] == pytest.approx(0, abs=0.1)
+    assert found["step_slip"] == 0
+
+
+@pytest.mark.parametrize("shift", [UI, -UI])
+def test_code_steps_catch_a_divider_slip(shift):
+    found = code_steps(*stepped_clocks([(100 * NS, shift, np.inf)]), 12 * NS, STEPS)
+    assert found["step_offset_ps"] == pytest.approx(800, abs=0.1)
+    assert found["step_slip"] == 1
+
+
+def test_code_steps_stopped_clock_fails():
+    time, vectors = stepped_clocks()
+    vectors["v(wck)"] = np.zeros_like(time)
+    with pytest.raises(ClockError):
+        code_steps(time, vectors, 12 * NS, STEPS)
+
+
+def test_code_steps_need_time_before_the_first_step():
+    with pytest.raises(ClockError):
+        code_steps(*stepped_clocks(), 12 * NS, STEPS - 6 * NS)
+
+
+# COMMAND LINE
+
+def write_wrdata(path, time, vectors):
+    names = list(vectors)
+    rows = np.column_stack([time] + [vectors[name] for name in names])
+    lines = [" ".join(["time"] + names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    write_wrdata(tmp_path / "steps.txt", *stepped_clocks([(100 * NS, 15 * PS, np.inf)]))
+    assert clocks.main(["step", str(tmp_path / "steps.txt"), "--start", "12n", "--steps", "20n:20n:8"]) == 0
+    assert "step_slip = 0" in capsys.readouterr().out
+
+
+def test_command_line_tags_the_figures(tmp_path, capsys):
+    write_wrdata(tmp_path / "steps.txt", *stepped_clocks([(100 * NS, 15 * PS, np.inf)]))
+    assert clocks.main(["step", str(tmp_path / "steps.txt"), "--start", "12n", "--steps", "20n:20n:8",
+                        "--tag", "c31"]) == 0
+    out = capsys.readouterr().out
+    assert "c31_step_slip = 0" in out
+    assert "\nstep_slip" not in out
+
+
+def test_command_line_needs_the_steps(tmp_path, capsys):
+    write_wrdata(tmp_path / "steps.txt", *stepped_clocks())
+    assert clocks.main(["step", str(tmp_path / "steps.txt"), "--start", "12n"]) == 1
+    assert capsys.readouterr().out.startswith("error:")
+
+
+def test_command_line_fails_on_a_bad_argument(tmp_path, capsys):
+    write_wrdata(tmp_path / "steps.txt", *stepped_clocks())
+    with pytest.raises(SystemExit) as stop:
+        clocks.main(["step", str(tmp_path / "steps.txt"), "--gates", "a,b"])
+    assert stop.value.code == 1
+    assert capsys.readouterr().out.startswith("error:")
+
+
+@pytest.mark.parametrize("name", ["wrdata_bad_number.txt", "wrdata_empty.txt", "no_such_file.txt"])
+def test_command_line_fails_on_bad_input(name, capsys):
+    assert clocks.main(["sweep", str(CASES / name)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("error:")
+    assert " = " not in out
