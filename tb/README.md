@@ -47,7 +47,7 @@ at any word cycle after reset fails the case.
 | `far_absent_a`, `far_absent_b` | 2 | one end alone, with no far data and no forwarded clock; must flag in its own trim slot |
 | `rotation_1` to `rotation_15` | 2 | B's word boundary lags A's by 1 to 15 bits beyond the pipeline, A's by 16 less that |
 | `reset_skew_a_first`, `reset_skew_b_first` | 2 | one end's reset released 8 word cycles after the other's |
-| `drift_traffic`, `drift_idle` | 2 | after training at ff_cold, the delay table moves to its drifted values (ff, 105 C, 1.14 V) over 625 word cycles (8 us) with traffic or idle, then holds for 160 cycles; a corner file without a drifted table fails the case |
+| `drift_traffic`, `drift_idle` | 2 | after training at ff_cold, the delay table moves to its drifted values (ff, 105 C, 1.14 V) over 625 word cycles (8 us) with traffic or idle, then holds for 160 cycles |
 | `registers` | 2 | reads every code through APB and compares it with the ports, and overrides ZQ (before training), delay and trims |
 
 In the corner cases every code that an end trained is also checked against the model's own
@@ -66,7 +66,8 @@ four CPU-minutes.
 
 The corner cases read `duplex/data/CORNER.json` from the block benches. While a corner's file is
 missing, the case runs on `tests/cases/corner_synthetic.json` (written by `python3 -m tb.synthetic`)
-and says so in its log.
+and says so in its log. The drift cases do the same while `duplex/data/ff_cold.json` has no
+drifted delay table, and print the file they used as `drift_table`.
 
 ## Training trace
 
