@@ -536,12 +536,15 @@ def measure_thresholds(setup, pair, levels, codes=THRESHOLD_CODES, words=THRESHO
     inputs = {"header.spice": setup.header, "cells.spice": setup.cells, "state.inc": ""}
     sub = f"thresholds_{pair}"
 
-    # the slicers clocked at rest until their bias has settled
-    settle = SETTLE_WORDS * WORD
-    inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, [[0.0] * 4], setup.vdd, keep_state=True)
-    folder, _ = run_in(setup, sub, "thresholds.sp", inputs,
-                       {"tstop": f"{settle * 1e9:.4f}n", "tstart": f"{(settle - 5e-12) * 1e9:.4f}n"}, "settle.log")
-    inputs["state.inc"] = state_lines((folder / "state.raw").read_text())
+    # the slicers clocked at rest until the p trim DAC's bias has settled
+    # The n trim DAC mirrors straight from iref, and its thresholds came out the same
+    # within 0.5 mV with and without this run at tt and ss_hot, so it is spared.
+    if pair == "p":
+        settle = SETTLE_WORDS * WORD
+        inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, [[0.0] * 4], setup.vdd, keep_state=True)
+        folder, _ = run_in(setup, sub, "thresholds.sp", inputs,
+                           {"tstop": f"{settle * 1e9:.4f}n", "tstart": f"{(settle - 5e-12) * 1e9:.4f}n"}, "settle.log")
+        inputs["state.inc"] = state_lines((folder / "state.raw").read_text())
 
     stop = word_start(words + 1) + READ_DELAY + 0.2e-9
     count = [0]
