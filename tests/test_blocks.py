@@ -372,3 +372,23 @@ def test_parameter_file_says_how_it_was_made_and_loads(path):
 def test_written_tables_sit_on_one_line(tmp_path):
     path = blocks.write_parameters({"generated": "by a test", "table": [0.1, -0.0 + 0.0, 2e-06]}, tmp_path / "x.json")
     assert '"table": [0.1, 0.0, 2e-06]' in path.read_text()
+
+
+def slice_log(skip=None):
+    lines = ["slice_up_ohm = 404"]
+    for prefix in ("slice_up_low_ohm", "slice_up_high_ohm", "slice_dn_low_ohm", "slice_dn_high_ohm"):
+        lines += [f"{prefix}_c{code:02d} = {540 - 5 * code + (1 if 'high' in prefix else 0)}"
+                  for code in range(32) if (prefix, code) != skip]
+    return "\n".join(lines)
+
+
+def test_slice_tables_by_side_and_operating_point():
+    tables = blocks.slice_tables(slice_log())
+    assert tables["up_low"][2] == 530 and tables["up_high"][2] == 531
+    assert tables["down_low"][31] == 385 and tables["down_high"][0] == 541
+
+
+def test_slice_tables_absent_or_cut():
+    assert blocks.slice_tables("slice_up_ohm = 404\n") is None
+    with pytest.raises(BlockError, match="slice_dn_high_ohm_c07"):
+        blocks.slice_tables(slice_log(skip=("slice_dn_high_ohm", 7)))
