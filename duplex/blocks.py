@@ -573,20 +573,8 @@ def composed_run(setup, sub, bench, inputs=None):
     return folder, spice.run(folder, deck.name)
 
 
-def zq_codes(setup):
-    """Codes nearest the targets, which the block runs use before the logic has trained."""
-    _, log = composed_run(setup, "zq_search", "zq_search.sp")
-    found = figures_of(log, ("zqp_code", "zqn_code", "zqt_code"), "zq_search.sp")
-    return Codes(int(found["zqp_code"]), int(found["zqn_code"]), int(found["zqt_code"]))
-
-
 def zq_tables(setup):
-    """Leg resistance at every code in the zq_cal arrangement, with the codes nearest the targets.
-
-    Returns None while the ZQ table bench is not in the project.
-    """
-    if not (spice.ROOT / "benches/zq_table.sp").exists():
-        return None
+    """Leg resistance at every code in the zq_cal arrangement, with the codes nearest the targets."""
     from duplex import zq
     folder = spice.prepare_folder(setup.folder / "zq_table")
     deck = spice.compose_deck(folder, "zq_table.sp", (spice.ROOT / "benches/zq_table.sp").read_text(),
@@ -609,10 +597,8 @@ SLICE_TABLES = {"up_low": "slice_up_low_ohm", "up_high": "slice_up_high_ohm",
 
 
 def slice_tables(log):
-    """One slice's resistance at every ZQ code at 0.227 V and 0.455 V, or None if the bench gives none."""
+    """One slice's resistance at every ZQ code at 0.227 V and 0.455 V."""
     found = spice.figures(log)
-    if not any(name.startswith("slice_up_low_ohm_c") for name in found):
-        return None
     tables = {}
     for key, prefix in SLICE_TABLES.items():
         names = [f"{prefix}_c{code:02d}" for code in range(32)]
@@ -628,9 +614,6 @@ def slice_resistance(setup):
     return slice_tables(log)
 
 
-DELAY_LINE = re.compile(r"^code (\d+): delay ([-+0-9.eE]+) ps$")
-
-
 def clock_path(setup):
     """D_clk at every delay code through the main path and the copy, and the path's duty and phase errors."""
     _, log = composed_run(setup, "clkpath", "clkpath.sp")
@@ -638,41 +621,21 @@ def clock_path(setup):
 
 
 def clock_tables(log, bench="clkpath.sp"):
-    """The clock path's tables from its log: main_cNN_ps and copy_cNN_ps where the bench
-    gives the copy, otherwise lines 'code N: delay X ps' for the main path alone."""
+    """D_clk at every code through the main path (main_cNN_ps) and the copy (copy_cNN_ps),
+    with the received clock's duty-cycle error and the divider's phase error."""
     found = figures_of(log, ("dcd_pct", "phase_err_ps"), bench)
     tables = {"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"]}
     figures = spice.figures(log)
-    if "main_c00_ps" in figures:
-        for path in ("main", "copy"):
-            names = [f"{path}_c{code:02d}_ps" for code in range(64)]
-            absent = [name for name in names if name not in figures]
-            if absent:
-                raise BlockError(f"{bench} printed no {', '.join(absent[:3])}")
-            tables[f"{path}_ps"] = [figures[name] for name in names]
-    else:
-        tables["main_ps"] = delay_table(log, bench)
+    for path in ("main", "copy"):
+        names = [f"{path}_c{code:02d}_ps" for code in range(64)]
+        absent = [name for name in names if name not in figures]
+        if absent:
+            raise BlockError(f"{bench} printed no {', '.join(absent[:3])}")
+        tables[f"{path}_ps"] = [figures[name] for name in names]
     return tables
 
 
-def delay_table(log, bench):
-    """The 64 delays of lines 'code N: delay X ps', each code exactly once."""
-    delays = {}
-    for line in log.splitlines():
-        match = DELAY_LINE.match(line.strip())
-        if match:
-            code = int(match.group(1))
-            if code in delays:
-                raise BlockError(f"{bench} printed code {code} twice")
-            delays[code] = float(match.group(2))
-    if sorted(delays) != list(range(64)):
-        raise BlockError(f"{bench} printed delays for {len(delays)} of 64 codes")
-    return [delays[code] for code in range(64)]
-
-
 # PARAMETER FILE
-
-SYNTHETIC = spice.ROOT / "tests/cases/corner_synthetic.json"
 
 # Figures that no block bench gives yet, taken from the plan's budgets and the design review.
 ASSUMED = {
@@ -685,14 +648,6 @@ ASSUMED = {
     "zq.cmp_sigma_v": (2e-3, "zq_cmp's offset budget of 6 mV at three sigma"),
     "timing.pipeline_qclk": (3, "ser4 one word, des4 and the gearbox one word, pad to pad under one word"),
 }
-
-
-def placeholder(path):
-    """A table that no bench at this corner gave, from the synthetic corner."""
-    node = json.loads(SYNTHETIC.read_text())
-    for key in path.split("."):
-        node = node[key]
-    return node
 
 
 def rounded(values, digits):
@@ -748,11 +703,11 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
             "about": ("the four slicers are one schematic on equal source impedances, so they share one table, "
                       "a square fit in the code through the thresholds measured at measured_codes"),
         },
-        "zq": zq or placeholder("zq"),
-        "slice_ohm": slices or placeholder("slice_ohm"),
+        "zq": zq,
+        "slice_ohm": slices,
         "clock": {
             "main_ps": rounded(clock["main_ps"], 2),
-            "copy_ps": rounded(clock.get("copy_ps", clock["main_ps"]), 2),
+            "copy_ps": rounded(clock["copy_ps"], 2),
             "drift_main_ps": clock.get("drift_main_ps"),
             "drift_copy_ps": clock.get("drift_copy_ps"),
             "jitter_rms_ps": ASSUMED["clock.jitter_rms_ps"][0],
@@ -796,14 +751,9 @@ def characterise(setup, pool):
     are followed from a thread of their own, never from one of the pool's.
     """
     missing = {}
-    found = zq_tables(setup)
-    if found is None:
-        zq, codes = None, zq_codes(setup)
-        missing["zq"] = "the zq table bench is not in the project, so the zq tables are the synthetic corner's"
-    else:
-        zq, codes = found
-        for key in ("cmp_offset_v", "cmp_sigma_v"):
-            zq[key] = ASSUMED[f"zq.{key}"][0]
+    zq, codes = zq_tables(setup)
+    for key in ("cmp_offset_v", "cmp_sigma_v"):
+        zq[key] = ASSUMED[f"zq.{key}"][0]
     hybrid = pool.submit(hybrid_levels, setup, codes)
     clock = pool.submit(clock_path, setup)
     slices = pool.submit(slice_resistance, setup)
@@ -817,14 +767,11 @@ def characterise(setup, pool):
         thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue}
     responses, tx, edge = pulses.result()
 
-    slice_table = slices.result()
-    if slice_table is None:
-        missing["slice_ohm"] = "slice.sp gives no table per code, so the slice tables are the synthetic corner's"
     clock_table = clock.result()
     clock_table.update(drift_tables(setup.corner))
-    if "copy_ps" not in clock_table:
-        missing["clock.copy_ps"] = "clk_copy is not benched, so copy_ps repeats main_ps"
-    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slice_table, missing)
+    if setup.corner == "ff_cold" and "drift_main_ps" not in clock_table:
+        missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
+    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slices.result(), missing)
     return data, thresholds
 
 

@@ -234,20 +234,6 @@ def test_fit_fails_on_missing_or_repeated_codes():
 
 # DECK AND COMMAND OUTPUT
 
-def test_delay_table_reads_every_code():
-    log = "\n".join(f"code {code}: delay {200 + 5.25 * code} ps" for code in range(64))
-    table = blocks.delay_table("noise\n" + log + "\nfixed_delay_ps = 200", "clkpath.sp")
-    assert table[0] == 200 and table[63] == pytest.approx(200 + 5.25 * 63)
-
-
-def test_delay_table_fails_on_a_missing_or_repeated_code():
-    lines = [f"code {code}: delay {200 + 5 * code} ps" for code in range(64)]
-    with pytest.raises(BlockError, match="63 of 64"):
-        blocks.delay_table("\n".join(lines[:40] + lines[41:]), "clkpath.sp")
-    with pytest.raises(BlockError, match="twice"):
-        blocks.delay_table("\n".join(lines + lines[5:6]), "clkpath.sp")
-
-
 def test_figures_must_all_be_printed():
     log = "pad_high = 0.97\nref_high = 0.97\npad_low = oops\n"
     with pytest.raises(BlockError, match="pad_low"):
@@ -330,9 +316,9 @@ def test_state_fails_on_a_cut_file_or_without_the_bias():
         blocks.state_lines("Title: thresholds\n")
 
 
-def clock_log(copy=True, skip=None):
+def clock_log(skip=None):
     lines = ["dcd_pct = 0.3", "phase_err_ps = 3.9"]
-    for path in ("main", "copy") if copy else ("main",):
+    for path in ("main", "copy"):
         lines += [f"{path}_c{code:02d}_ps = {150 + 5 * code + (3 if path == 'copy' else 0)}"
                   for code in range(64) if (path, code) != skip]
     return "\n".join(lines)
@@ -388,7 +374,8 @@ def test_slice_tables_by_side_and_operating_point():
     assert tables["down_low"][31] == 385 and tables["down_high"][0] == 541
 
 
-def test_slice_tables_absent_or_cut():
-    assert blocks.slice_tables("slice_up_ohm = 404\n") is None
+def test_slice_tables_cut():
+    with pytest.raises(BlockError, match="slice_up_low_ohm_c00"):
+        blocks.slice_tables("slice_up_ohm = 404\n")
     with pytest.raises(BlockError, match="slice_dn_high_ohm_c07"):
         blocks.slice_tables(slice_log(skip=("slice_dn_high_ohm", 7)))
