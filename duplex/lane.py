@@ -241,6 +241,7 @@ class Setup:
     corner: str
     signoff: bool
     tmax: float = TMAX
+    workers: int = WORKERS
 
 
 def setup_from_environment(args):
@@ -335,9 +336,9 @@ def start_high(setup, codes):
     return found["start_ck0"] > setup.vdd / 2
 
 
-def parallel(*calls):
-    """Run (function, arguments...) tuples at most WORKERS at a time; results in call order."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+def parallel(*calls, workers=WORKERS):
+    """Run (function, arguments...) tuples at most workers at a time; results in call order."""
+    with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(call[0], *call[1:]) for call in calls]
         return [future.result() for future in futures]
 
@@ -410,7 +411,7 @@ def obtain_codes(setup):
         codes.trim_n, codes.trim_p = search_trims(setup, codes)
         return codes
 
-    codes, delay = parallel((zq_then_trims,), (search_delay, setup))
+    codes, delay = parallel((zq_then_trims,), (search_delay, setup), workers=setup.workers)
     codes.delay = delay
     print("codes: plain search at the corner inside this bench (ZQ against the precision resistor, "
           "trims with the far end quiet and the own driver static, delay code from a sweep), "
@@ -661,7 +662,7 @@ def phase_runs(setup, codes):
     tx_folder, clock_folder, long_start_high = parallel(
         (run_lane_deck, setup, "phase_tx", "lane_tx_phase.sp", tx_stim, tx_plan.stop),
         (run_lane_deck, setup, "phase_clock", "lane_clock_phase.sp", clock_stim, clock_plan.stop),
-        (start_high, setup, codes))
+        (start_high, setup, codes), workers=setup.workers)
     timing = analyse_tx_phase(tx_folder, setup.vdd, tx_plan)
     timing["sample_phase"] = analyse_clock_phase(clock_folder, setup.vdd, clock_plan)
     if long_start_high != timing["start_high"]:
@@ -698,11 +699,13 @@ def main(argv=None):
     parser.add_argument("--codes", help="zqp,zqn,zqt,delay and optionally trim_n0..3,trim_p0..3 "
                         "to skip the searches (design runs only)")
     parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step in ps (design runs only)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (design runs only)")
     args = parser.parse_args(argv)
 
     setup = setup_from_environment(args)
-    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12):
-        raise SystemExit("stand-ins, fixed codes and another tmax are for design runs only")
+    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12 or args.workers != WORKERS):
+        raise SystemExit("stand-ins, fixed codes, another tmax and other workers are for design runs only")
+    setup.workers = max(1, args.workers)
 
     # CODES
     if args.codes:
@@ -725,7 +728,7 @@ def main(argv=None):
     echo_folder, prbs_folder, clock_lane = parallel(
         (run_lane_deck, setup, "echo", "lane.sp", long_stimulus(echo_plan, codes, setup.vdd), echo_plan.stop),
         (run_lane_deck, setup, "lane", "lane.sp", long_stimulus(prbs_plan, codes, setup.vdd), prbs_plan.stop),
-        (clock_lane_energy, setup, codes))
+        (clock_lane_energy, setup, codes), workers=setup.workers)
     results = analyse_echo(echo_folder, setup.vdd, echo_plan, rest)
     results.update(analyse_prbs(prbs_folder, setup.vdd, prbs_plan, timing))
     results["latency_ns"] = results["latency_tx_ns"] + results["latency_rx_ns"]
