@@ -1,31 +1,20 @@
-yarrow-duplex ZQ comparator: input offset, decision time at the word clock and a missing bias
+yarrow-duplex ZQ comparator: input offset over mismatch and a missing bias
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref vdd bias 50u
 
 * WORD CLOCK
-* clk_div from a 625 MHz source through 50 ohm, loaded like the core's clock pin.
-vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
-rloc loc_s ckloc 50
-rrest ckloc 0 10k
-xdiv ckloc ck0 ck1 ck2 ck3 wck vdd 0 clk_div
-ccore wck 0 10f
-rwck wck clk 20
-
-* OFFSET SEARCH CLOCK
-* Each search step restarts the transient, and clk_div takes up to 15 ns to start, so the
-* steps use a pulse with the word clock's edge through 100 ohm. Only one clock is
-* connected at a time.
-vstep step_s 0 pulse(0 {vdd} 3n 120p 120p 6.28n 12.8n)
-rstep step_s clk 1e9
+* Each search step restarts the transient, and clk_div needs up to 15 ns to start, so this
+* deck clocks the comparator from a pulse with the word clock's edge (90 to 145 ps, 20 to
+* 80 %) through 100 ohm. The decision time is taken on clk_div in zq_table.sp.
+vclk clk_s 0 pulse(0 {vdd} 3n 120p 120p 6.28n 12.8n)
+rclk clk_s clk 100
 
 * COMPARATOR
 * The input comes through 200 ohm and 0.3 pF, the zq node near balance (400 ohm each way).
-* During the timing run it alternates 1 mV either side of the trip point found first.
 ven en 0 {vdd}
-vtrip trip 0 {vdd/2}
-vtoggle in_s trip pulse(-1m 1m 0.5n 50p 50p 12.75n 25.6n)
+vin in_s 0 {vdd/2}
 rin in_s in 200
 cin in 0 0.3p
 xcmp in clk en bias q qb vdd 0 zq_cmp
@@ -35,7 +24,7 @@ xcmp in clk en bias q qb vdd 0 zq_cmp
 vlate late 0 pwl(0 0 1n 0 1.1n {vdd})
 vswing swing_s 0 pulse({vdd/2 - 0.1} {vdd/2 + 0.1} 0.5n 50p 50p 12.75n 25.6n)
 rswing swing_s swing 200
-xnobias swing wck late nobias stuck stuckb vdd 0 zq_cmp
+xnobias swing clk late nobias stuck stuckb vdd 0 zq_cmp
 
 .control
 set num_threads=1
@@ -54,16 +43,12 @@ destroy all
 
 * OFFSET SEARCH
 * Bisection over 32 mV around vdd/2, nine steps, each read after the second clock edge.
-alter rloc = 1e9
-alter rwck = 1e9
-alter rstep = 100
-alter @vtoggle[pulse] = [ 0 0 0.5n 50p 50p 12.75n 25.6n ]
 let k = 0
 set k = "$&k"
 repeat 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
-  alter vtrip dc = $mid
+  alter vin dc = $mid
   tran 0.5n 21n
   let last = length(v(q)) - 1
   let qend = v(q)[last]
@@ -80,16 +65,9 @@ repeat 9
   destroy all
 end
 
-* DECISION TIME AND MISSING BIAS
-let trip = ($lo + $hi)/2
-alter vtrip dc = $&trip
-alter rloc = 50
-alter @vstep[pulse] = [ 0 0 3n 120p 120p 6.28n 12.8n ]
-alter rstep = 1e9
-alter rwck = 20
-alter @vtoggle[pulse] = [ -1m 1m 0.5n 50p 50p 12.75n 25.6n ]
-tran 100p 44n
-wrdata zq_clock.txt v(clk) v(in) v(q) v(qb) v(stuck) v(stuckb) v(late)
+* MISSING BIAS
+tran 0.5n 44n
+wrdata zq_stuck.txt v(stuck) v(stuckb) v(late)
 quit
 .endc
 .end

@@ -29,22 +29,37 @@ bt2 t2 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/4) - 2*floor(floor(v(tcode)+0.5)/8
 bt3 t3 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/8) - 2*floor(floor(v(tcode)+0.5)/16))
 bt4 t4 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/16) - 2*floor(floor(v(tcode)+0.5)/32))
 
+* WORD CLOCK
+* clk_div from a 625 MHz source through 50 ohm, loaded like the core's clock pin. It
+* clocks zq_cal only in the timing run and is held still before that.
+vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
+rloc loc_s ckloc 1e12
+rrest ckloc 0 10k
+xdiv ckloc ck0 ck1 ck2 ck3 wck vdd 0 clk_div
+ccore wck 0 10f
+rwck wck clk 1e12
+
+* STEP CLOCK
+* The trip search and the decisions either side of each switch code restart the transient
+* every time, and clk_div needs up to 15 ns to start, so they take a pulse with the word
+* clock's edge through 100 ohm.
+vstep step_s 0 pulse(0 {vdd} 3n 120p 120p 6.28n 12.8n)
+rstep step_s clk 100
+
 * ZQ_CAL
-* The sweeps read the DC levels at the comparator input with the clock low. The decisions
-* either side of each switch code then run as transients, each restarted, so the clock is
-* a pulse with the word clock's edge through 100 ohm rather than clk_div.
+* The sweeps read the DC levels at the comparator input with the clock low.
 vsel1 sel1 0 0
 vsel0 sel0 0 0
 ven en 0 {vdd}
-vclk clk_s 0 pulse(0 {vdd} 3n 120p 120p 6.28n 12.8n)
-rclk clk_s clk 100
 xcal zq bias clk en sel1 sel0 p4 p3 p2 p1 p0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 strong vdd 0 zq_cal
 rzq zq 0 {rzq}
 
 * TRIP POINT SOURCE
 * With select 3 no leg drives zq, so a source through a second 400 ohm sets its level.
-* It is left open for the sweeps.
-vdrive drive 0 {vdd}
+* It is left open for the sweeps. In the timing run it alternates 2 mV either side of
+* twice the trip point, which puts zq 1 mV either side of it.
+vdrive drive_dc 0 {vdd}
+vtoggle drive drive_dc pulse(0 0 0.5n 50p 50p 12.75n 25.6n)
 rdrive drive zq 1e12
 
 .control
@@ -200,6 +215,21 @@ let q = v(xcal.q)[last]
 let qb = v(xcal.qb)[last]
 let end = time[last]
 echo "zq decision term $term 0 $&out $&q $&qb $&end"
+destroy all
+
+* DECISION TIME
+* zq_strong from the word clock, select 3 and zq 1 mV either side of the trip point.
+alter vsel0 dc = $supply
+alter vsel1 dc = $supply
+alter rdrive = 400
+let drive = 2*$trip
+alter vdrive dc = $&drive
+alter @vtoggle[pulse] = [ -2m 2m 0.5n 50p 50p 12.75n 25.6n ]
+alter rstep = 1e12
+alter rloc = 50
+alter rwck = 20
+tran 100p 44n
+wrdata zq_clock.txt v(wck) v(strong) v(xcal.qb)
 quit
 .endc
 .end

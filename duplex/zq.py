@@ -309,6 +309,7 @@ def table_figures(folder, r_ext=400.0):
         for code in range(CODES):
             figures[f"{prefix}_ohm_c{code:02d}"] = ohms[code]
     check_decisions(read_decisions(log), switch, supply, SEARCH_STOP)
+    figures.update(timing_figures(folder, supply))
     return figures
 
 
@@ -323,20 +324,26 @@ def comparator_figures(folder):
     half, steps = read_search((folder / "run.log").read_text())
     offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS, SEARCH_STOP)
     vdd = 2 * half
-    time, waves = read_wrdata(folder / "zq_clock.txt", True)
+    time, waves = read_wrdata(folder / "zq_stuck.txt", True)
+    if time[-1] < 0.999 * TIMING_STOP:
+        raise ZqError(f"the missing-bias run stopped at {time[-1]:.3e} s")
+    missing = [name for name in ("v(stuck)", "v(stuckb)", "v(late)") if name not in waves]
+    if missing:
+        raise ZqError(f"zq_stuck.txt lacks {', '.join(missing)}")
+    stuck = stays_stuck(time, waves["v(late)"], waves["v(stuck)"], waves["v(stuckb)"], vdd)
+    return {"zq_offset_mv": offset * 1e3, "zq_iref_stuck": int(stuck)}
+
+
+def timing_figures(folder, vdd):
+    """Word clock rise to zq_strong, worst of both directions, from the zq_table timing run."""
+    time, waves = read_wrdata(Path(folder) / "zq_clock.txt", True)
     if time[-1] < 0.999 * TIMING_STOP:
         raise ZqError(f"the timing run stopped at {time[-1]:.3e} s")
-    needed = ["v(clk)", "v(q)", "v(qb)", "v(stuck)", "v(stuckb)", "v(late)"]
-    missing = [name for name in needed if name not in waves]
+    missing = [name for name in ("v(wck)", "v(strong)", "v(xcal.qb)") if name not in waves]
     if missing:
         raise ZqError(f"zq_clock.txt lacks {', '.join(missing)}")
-    delays = decision_times(time, waves["v(clk)"], waves["v(q)"], waves["v(qb)"], vdd)
-    stuck = stays_stuck(time, waves["v(late)"], waves["v(stuck)"], waves["v(stuckb)"], vdd)
-    return {
-        "zq_offset_mv": offset * 1e3,
-        "zq_decision_ns": max(delay for delay, _ in delays) * 1e9,
-        "zq_iref_stuck": int(stuck),
-    }
+    delays = decision_times(time, waves["v(wck)"], waves["v(strong)"], waves["v(xcal.qb)"], vdd)
+    return {"zq_decision_ns": max(delay for delay, _ in delays) * 1e9}
 
 
 def print_figures(figures):

@@ -261,6 +261,8 @@ def table_run(folder, reference=12, flip=None):
     switch = {"zqp": 12, "zqt": 12, "zqn": int(np.argmax(r_down < r_up[reference]))}
     log = search_log(HALF + 0.2e-3) + f"noise\nzq reference {reference} supply {VDD}\n"
     (folder / "run.log").write_text(log + decision_lines(switch, flip))
+    time, clock, q, qb = clock_run(0.9e-9, 1.1e-9)
+    write_waves(folder / "zq_clock.txt", time, {"v(wck)": clock, "v(strong)": q, "v(xcal.qb)": qb})
     return r_up, r_term, r_down
 
 
@@ -275,6 +277,7 @@ def test_table_figures_known_answer(tmp_path):
     assert figures["zqn_switch_code"] == int(np.argmax(r_down < 396.0))
     assert figures["zqp_ohm_c05"] == pytest.approx(r_up[5], rel=1e-5)
     assert figures["zqt_weakest_ohm"] == pytest.approx(538.0, rel=1e-5)
+    assert figures["zq_decision_ns"] == pytest.approx(1.1, abs=0.01)
 
 
 def test_table_transistor_disagrees_fails(tmp_path):
@@ -304,32 +307,41 @@ def test_table_figures_missing_file_fails(tmp_path):
         zq.table_figures(tmp_path)
 
 
+def write_waves(path, time, columns):
+    rows = [" time " + " ".join(columns)]
+    values = list(columns.values())
+    for index in range(0, time.size, 5):
+        rows.append(" ".join(f"{value:.7e}" for value in [time[index]] + [c[index] for c in values]))
+    path.write_text("\n".join(rows) + "\n")
+
+
 def comparator_run(folder, trip=HALF + 1.5e-3, stuck_toggles=False):
     (folder / "run.log").write_text(search_log(trip))
-    time, clock, q, qb = clock_run(0.9e-9, 1.1e-9)
+    time = np.linspace(0, zq.TIMING_STOP, 4001)
     late = np.where(time > 1e-9, VDD, 0.0)
     stuck = np.zeros_like(time)
     if stuck_toggles:
         stuck[time > 20e-9] = VDD
-    names = ["v(clk)", "v(in)", "v(q)", "v(qb)", "v(stuck)", "v(stuckb)", "v(late)"]
-    columns = [clock, np.full_like(time, HALF), q, qb, stuck, VDD - stuck, late]
-    rows = [" time " + " ".join(names)]
-    for index in range(0, time.size, 5):
-        rows.append(" ".join(f"{value:.7e}" for value in [time[index]] + [c[index] for c in columns]))
-    (folder / "zq_clock.txt").write_text("\n".join(rows) + "\n")
+    write_waves(folder / "zq_stuck.txt", time, {"v(stuck)": stuck, "v(stuckb)": VDD - stuck, "v(late)": late})
 
 
 def test_comparator_figures_known_answer(tmp_path):
     comparator_run(tmp_path)
     figures = zq.comparator_figures(tmp_path)
     assert figures["zq_offset_mv"] == pytest.approx(1.5, abs=0.07)
-    assert figures["zq_decision_ns"] == pytest.approx(1.1, abs=0.01)
     assert figures["zq_iref_stuck"] == 1
 
 
 def test_comparator_figures_bias_not_stuck(tmp_path):
     comparator_run(tmp_path, stuck_toggles=True)
     assert zq.comparator_figures(tmp_path)["zq_iref_stuck"] == 0
+
+
+def test_comparator_missing_waves_fails(tmp_path):
+    comparator_run(tmp_path)
+    (tmp_path / "zq_stuck.txt").unlink()
+    with pytest.raises(ValueError):
+        zq.comparator_figures(tmp_path)
 
 
 def test_main_fails_on_empty_folder(tmp_path):
