@@ -588,6 +588,8 @@ def zq_tables(setup):
     for leg, prefix in (("p", "zqp"), ("n", "zqn"), ("t", "zqt")):
         table[f"{leg}_ohm"] = [round(float(found[f"{prefix}_ohm_c{code:02d}"]), 3) for code in range(32)]
         table[f"target_{leg}"] = round(float(found[f"{prefix}_target_ohm"]), 3)
+    if "zq_cal_offset_mv" in found:
+        table["cmp_offset_v"] = round(float(found["zq_cal_offset_mv"]) * 1e-3, 6)
     codes = Codes(int(found["zqp_code"]), int(found["zqn_code"]), int(found["zqt_code"]))
     return table, codes
 
@@ -644,7 +646,7 @@ ASSUMED = {
     "slicers.noise_rms": (1e-3, "input noise assumed by the model, ngspice transients being noiseless"),
     "clock.jitter_rms_ps": (3.0, "random jitter per clock assumed by the specification"),
     "timing.aperture_ps": (10.0, "slicer aperture offset of the timing budget, until the slicer bench"),
-    "zq.cmp_offset_v": (0.0, "zq_cmp's own offset is measured by the zq bench, not here"),
+    "zq.cmp_offset_v": (0.0, "used only where the zq table bench gives no offset of zq_cal"),
     "zq.cmp_sigma_v": (2e-3, "zq_cmp's offset budget of 6 mV at three sigma"),
     "timing.pipeline_qclk": (3, "ser4 one word, des4 and the gearbox one word, pad to pad under one word"),
 }
@@ -752,8 +754,9 @@ def characterise(setup, pool):
     """
     missing = {}
     zq, codes = zq_tables(setup)
+    assumed = {key: reason for key, (_, reason) in ASSUMED.items() if key.removeprefix("zq.") not in zq}
     for key in ("cmp_offset_v", "cmp_sigma_v"):
-        zq[key] = ASSUMED[f"zq.{key}"][0]
+        zq.setdefault(key, ASSUMED[f"zq.{key}"][0])
     hybrid = pool.submit(hybrid_levels, setup, codes)
     clock = pool.submit(clock_path, setup)
     slices = pool.submit(slice_resistance, setup)
@@ -772,6 +775,7 @@ def characterise(setup, pool):
     if setup.corner == "ff_cold" and "drift_main_ps" not in clock_table:
         missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
     data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slices.result(), missing)
+    data["assumed"] = assumed
     return data, thresholds
 
 
