@@ -1,8 +1,10 @@
 yarrow-duplex ZQ comparator: input offset over mismatch and a missing bias
 
 * SUPPLY AND BIAS
+* The bias line carries 1 pF of route and decoupling from the bench's reference.
 vdd vdd 0 {vdd}
 iref vdd bias 50u
+cbias bias 0 1p
 
 * WORD CLOCK
 * Each search step restarts the transient, and clk_div needs up to 15 ns to start, so this
@@ -66,6 +68,8 @@ repeat 9
 end
 
 * MISSING BIAS
+* The biased comparator is disabled for this run, since only the other one is read.
+alter ven dc = 0
 tran 0.5n 44n
 wrdata zq_stuck.txt v(stuck) v(stuckb) v(late)
 quit
