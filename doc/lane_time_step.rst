@@ -9,9 +9,9 @@ the CPU time in CI and a longer step cuts the time points that tmax forces.
 Check against 10 ps
 -------------------
 
-We ran the whole lane at tt twice from the schematic netlists, once with each tmax, with the same
-codes (those the bench's own searches find at tt) and nothing else changed. The figures below are
-the lane's own printout of each run.
+We ran the whole lane at tt twice from the schematic netlists of commit 14ec4ae, once with each
+tmax, with the same codes (those the bench's own searches find at tt) and nothing else changed.
+The figures below are the lane's own printout of each run.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +80,9 @@ at tmax with 10 ps, and 15,000 points remain with 20 ps, because the step contro
 around every edge whatever tmax is. CPU time is the user time of each command on a machine shared
 with other runs, so it is good to a few percent.
 
-Note that the own edges miss their 10 ps row in both runs for the same reason: the transmit
-path's rising edge lags its falling edge by about 50 ps, so the rising edges land after the
-sampling instants and the falling edges before them.
+Note that the own edges miss their 10 ps row in both runs for the same reason. In those
+schematics the transmit path's rising edge lags its falling edge by about 50 ps, so the rising
+edges land 23 to 37 ps after the sampling instants and the falling edges 20 to 28 ps before them.
 
 Commands
 --------
