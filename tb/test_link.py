@@ -409,8 +409,12 @@ async def check_readback(link, record, name):
     zq, _ = await apb.read(ADDRESS_ZQ)
     ports = [int(end.zqp.value), int(end.zqn.value), int(end.zqt.value)]
     record.check([zq & 0x1F, (zq >> 8) & 0x1F, (zq >> 16) & 0x1F] == ports, f"end {name}: ZQ reads {zq:#x}, ports {ports}")
+    # Tracking may move the code while the read-back crosses from the receive
+    # domain, so any code the port held in the last 16 cycles is accepted.
+    first = end.cycle - 16
     delay, _ = await apb.read(ADDRESS_DELAY)
-    record.check(delay & 0x3F == int(end.dly_code.value), f"end {name}: DELAY reads {delay:#x}, port {int(end.dly_code.value)}")
+    held = {entry[7] for entry in end.trace.cycles if entry[0] >= first}
+    record.check(delay & 0x3F in held, f"end {name}: DELAY reads {delay:#x}, port held {sorted(held)}")
     for wire in range(link.wires):
         for offset, pair in ((0, "trim_n"), (4, "trim_p")):
             value, _ = await apb.read(ADDRESS_TRIM + 8 * wire + offset)
