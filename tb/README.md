@@ -76,9 +76,9 @@ drifted delay table, and print the file they used as `drift_table`.
 The trace shows end A's codes against time from its reset release, with the slot boundaries in
 grey. It comes from `make training-plot`, which trains one link with `python3 -m tb.train` on
 `duplex/data/tt.json` (the blocks bench on the schematics at tt) and plots it with
-`tb/plot_training.py`. In that parameter file the copy's delay still repeats the main path's, as
-the file itself lists. End A settles on zqp, zqn and zqt 11 and delay code 21 at 14.77 us. The
-figure comes from the model, not from a transistor run.
+`tb/plot_training.py`. End A settles on zqp, zqn and zqt 11 and delay code 20, and raises
+`link_up` 14.77 us after its reset release. The figure comes from the model, not from a transistor
+run.
 
 ## Use
 
