@@ -20,6 +20,9 @@ vin in_s 0 {vdd/2}
 rin in_s in 200
 cin in 0 0.3p
 xcmp in clk en bias q qb vdd 0 zq_cmp
+* The output latch is bistable with both inputs at rest and its operating point can sit
+* half way, so each transient starts it low.
+.ic v(xcmp.qn)=0 v(xcmp.qbn)={vdd}
 
 * MISSING BIAS
 * The same cell with nothing on iref, enabled at 1 ns and driven 100 mV either way.

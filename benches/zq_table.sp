@@ -53,6 +53,9 @@ vsel0 sel0 0 0
 ven en 0 {vdd}
 xcal zq bias clk en sel1 sel0 p4 p3 p2 p1 p0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 strong vdd 0 zq_cal
 rzq zq 0 {rzq}
+* The comparator's output latch is bistable at rest and its operating point can sit half
+* way, so each transient starts it low.
+.ic v(xcal.xcmp.qn)=0 v(xcal.xcmp.qbn)={vdd}
 
 * TRIP POINT SOURCE
 * With select 3 no leg drives zq, so a source through a second 400 ohm sets its level.
