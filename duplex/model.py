@@ -21,6 +21,7 @@ R_EXT = 400.0             # ohm, precision resistor
 IREF = 50e-6              # A, ZQ comparator bias from the bench
 WIRE_SKEW_PS = 15.0       # uncorrected skew between the clock wire and a data wire
 MISMATCH_SEED = 0x5D1C    # with the wire index, seeds that wire's slicer offsets and skew
+NOMINAL_WIRE = 0          # the transistor lane's wire, free of mismatch
 
 
 class ParameterError(ValueError):
@@ -170,6 +171,10 @@ class Corner:
     def _wire(self, wire):
         if isinstance(wire, bool) or not isinstance(wire, (int, np.integer)) or not 0 <= wire < WIRES:
             raise ValueError(f"wire must be 0..{WIRES - 1}, got {wire!r}")
+        if wire == NOMINAL_WIRE:
+            # the wire that the transistor lane simulates has no mismatch, so the
+            # codes trained on it are the ones the schematic lane needs
+            return {"n": np.zeros(SLICERS), "p": np.zeros(SLICERS)}, 0.0
         if wire not in self._offsets:
             rng = np.random.default_rng([MISMATCH_SEED, int(wire)])
             offsets = {
