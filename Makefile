@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift crossed
 
 all: netlist
 
@@ -85,6 +85,30 @@ training-plot: setup
 clock-drift: setup netlist
 	signoff sim signoff/duplex.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 --out build/clock_drift
 	$(PYTHON) -m duplex.clock_drift build/clock_drift duplex/data/clock_drift.json
+
+# CROSSED CORNERS
+# Design runs outside CI at the crossings of supply, temperature, process and passives
+# (doc/crossed_corners.rst), one bench at one corner a run, two runs at a time. The list
+# keeps to about an hour of CPU, so the costly benches run at some crossings only. The
+# zq bench runs without its mismatch samples. Every run goes on when another misses a
+# row, and the target fails with it.
+CROSSED_RUNS := \
+  slice:ss_cold slice:ff_hot slice:fs slice:sf slice:ss_hot_fast_passives slice:ff_cold_slow_passives \
+  zq:ss_cold zq:ff_hot zq:fs zq:sf zq:ss_hot_fast_passives zq:ff_cold_slow_passives \
+  caps:ss_cold caps:ff_hot caps:ss_hot_fast_passives caps:ff_cold_slow_passives \
+  des4:ss_cold des4:ff_hot des4:fs \
+  edges:ss_cold edges:ff_cold_slow_passives \
+  ser4:ss_cold ser4:fs ser4:sf \
+  clkpath:ss_cold clkpath:fs clkpath:sf
+
+crossed: setup netlist
+	@mkdir -p build/crossed
+	printf '%s\n' $(CROSSED_RUNS) | tr ':' ' ' | xargs -P 2 -L 1 sh -c ' \
+	  case $$0 in zq) samples="--samples 0";; *) samples="";; esac; \
+	  signoff sim corners/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 -j 2 $$samples \
+	    > build/crossed/$$0_$$1.log 2>&1; \
+	  status=$$?; grep -h "^row" build/crossed/$$0_$$1.log; \
+	  test $$status -eq 0 || { echo "$$0 at $$1 exited $$status (build/crossed/$$0_$$1.log)"; exit 1; }'
 
 # Every configuration is run, and the target fails if any of them failed.
 check: test
