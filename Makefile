@@ -87,14 +87,12 @@ clock-drift: setup netlist
 	$(PYTHON) -m duplex.clock_drift build/clock_drift duplex/data/clock_drift.json
 
 # CROSSED CORNERS
-# Design runs outside CI at the crossings of supply, temperature, process and passives
-# (doc/crossed_corners.rst), one bench at one corner a run, two runs at a time. The list
-# keeps to about an hour of CPU, so the costly benches run at some crossings only. The
-# zq bench runs without its mismatch samples. Every run goes on when another misses a
-# row, and the target fails with it.
+# Design runs outside CI, two at a time. The costly benches run at some crossings only, to
+# keep the set near an hour of CPU, and zq runs without its mismatch samples. Every run
+# goes on when another misses a row, and the target fails afterwards.
 CROSSED_RUNS := \
   slice:ss_cold slice:ff_hot slice:fs slice:sf slice:ss_hot_fast_passives slice:ff_cold_slow_passives \
-  zq:ss_cold zq:ff_hot zq:fs zq:sf zq:ss_hot_fast_passives zq:ff_cold_slow_passives \
+  zq:ss_cold zq:ff_hot zq:fs zq:sf zq:ss_hot_fast_passives zq:ff_cold_slow_passives zq_table:sf \
   caps:ss_cold caps:ff_hot caps:ss_hot_fast_passives caps:ff_cold_slow_passives \
   des4:ss_cold des4:ff_hot des4:fs \
   edges:ss_cold edges:ff_cold_slow_passives \
