@@ -59,9 +59,8 @@ loads), none from the model or an extracted layout. Each run was made by::
 The zq bench was run with ``--samples 0`` added, so only its nominal run counts and the
 ``zq_offset`` row (3 sigma over 30 mismatch samples) was left out. That leaves it the
 ``zq_no_bias`` row. The comparator's decision time comes from the zq_table bench, which was run
-at sf alone. ``make crossed`` reruns the
-whole set, two runs at a time, prints every row and fails when a row misses or a run gives no
-value.
+at sf alone. ``make crossed`` reruns the whole set, two runs at a time, prints every row and
+fails when a row misses or a run gives no value.
 
 .. list-table::
    :header-rows: 1
@@ -103,12 +102,12 @@ value.
      - 147 s at sf
      - sf
 
-The first seven benches at all six crossings would take about 120 CPU-minutes, judging by
+Every bench but zq_table at all six crossings would take about 120 CPU-minutes, judging by
 ss_cold. To keep near an hour we ran the costly benches only where they are stressed most:
 
 - caps ran first at the passive crossings and ff_hot. edges then ran at the crossing with the
-  largest C_ref error after ss_cold (ff_cold_slow_passives, 2.50 %), because the replica skew
-  follows that error.
+  largest C_ref error after ss_cold (ff_cold_slow_passives, 2.50 %), because a C_ref error
+  leaves ref lighter or heavier than pad.
 - ser4 and clkpath ran at fs and sf, where the rise and fall of the transmit path and the clock
   duty cycle are unbalanced, and at ss_cold.
 - des4 has no rppd or MIM, and its margins were more than three times their limit at the three
@@ -454,8 +453,8 @@ Four rows miss or give no value. None of them was mended here, since each fix ch
 other benches and the lane depend on.
 
 - ``slice_flatness`` at ss_hot_fast_passives is 1.56 % against 1.5 %. Fast poly lowers the rppd
-  share of the slice to 79.1 %, so more of its resistance sits in the slow, hot transistor, whose
-  resistance changes with the voltage across it.
+  share of the slice to 79.1 % (86.3 % at ss_cold), so the slow, hot transistor, whose
+  resistance depends on the voltage across it, carries more of the slice.
 - ``replica_skew`` at ss_cold is 1.17 ps against 1 ps. Ref leads pad by 0.91 ps on the rising step
   and 1.17 ps on the falling step. The caps bench at the same corner gives the largest C_ref error
   of the crossings (3.96 %, 4 C_ref below C_pad), so ref is the lighter node. At
