@@ -98,7 +98,7 @@ fails when a row misses or a run gives no value.
      - 9 s
      - all six
    * - zq_table
-     - zq_cmp in zq_cal, clocked by clk_div, with the slice and ref_net tables
+     - zq_cmp in zq_cal with sst_slice, clocked by clk_div
      - 147 s at sf
      - sf
 
