@@ -66,6 +66,12 @@ def extract(out):
     return table(spice.figures(log))
 
 
+def dump(data):
+    """JSON with one key a line and each table on its own line."""
+    lines = [f" {json.dumps(key)}: {json.dumps(value)}" for key, value in data.items()]
+    return "{\n" + ",\n".join(lines) + "\n}\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="drifted clock table from a clkpath run")
     parser.add_argument("out", help="the signoff sim output folder")
@@ -77,7 +83,7 @@ def main(argv=None):
         print(f"error: {error}")
         return 1
     Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(args.json).write_text(dump(data))
     return 0
 
 
