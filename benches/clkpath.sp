@@ -2,10 +2,8 @@ yarrow-duplex clock path: forwarded clock into clk_path, main path, copy and edg
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/clk_path.spice
 
-* SUPPLY AND BIAS
+* SUPPLY
 vdd vdd 0 {vdd}
-iref vdd iref 50u
-riref vdd iref 1meg
 
 * FAR CLOCK
 * The far driver rests at its quiet level (vdd/2) and then sends 1010 at 1.25 Gb/s
@@ -33,7 +31,7 @@ rcode1 code1_s code1 1k
 rcode0 code0_s code0 1k
 
 * PATH AND ITS LOADS
-xpath pad code5 code4 code3 code2 code1 code0 iref ck0 ck1 ck2 ck3 wck edge_q vdd 0 clk_path
+xpath pad code5 code4 code3 code2 code1 code0 ck0 ck1 ck2 ck3 wck edge_q vdd 0 clk_path
 * slicer clock input on every phase, des4 clock pins on ck0 and ck2, core flops on wck and edge_q
 cslicer0 ck0 0 6f
 cslicer1 ck1 0 6f

@@ -2,10 +2,8 @@ yarrow-duplex clock path: delay code stepped across the 31/32 and 47/48 carries 
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/clk_path.spice
 
-* SUPPLY AND BIAS
+* SUPPLY
 vdd vdd 0 {vdd}
-iref vdd iref 50u
-riref vdd iref 1meg
 
 * FAR CLOCK
 * One far driver feeds two clock wires, one for each carry under test.
@@ -28,9 +26,9 @@ rhigh high_s high 1k
 rone one_s one 1k
 
 * 31 (011111) against 32 (100000)
-xpatha pada high low low low low low iref ck0a ck1a ck2a ck3a wcka edge_qa vdd 0 clk_path
+xpatha pada high low low low low low ck0a ck1a ck2a ck3a wcka edge_qa vdd 0 clk_path
 * 47 (101111) against 48 (110000)
-xpathb padb one high low low low low iref ck0b ck1b ck2b ck3b wckb edge_qb vdd 0 clk_path
+xpathb padb one high low low low low ck0b ck1b ck2b ck3b wckb edge_qb vdd 0 clk_path
 
 * LOADS
 * slicer clock inputs on every phase, des4 on ck0 and ck2, core flops on wck and edge_q

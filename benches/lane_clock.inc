@@ -1,8 +1,6 @@
 * FORWARDED CLOCK
 rfclk fclk_s fclk 50
 xwin ckpad fclk wire
-xclkpath ckpad code5 code4 code3 code2 code1 code0 irefck ck0r ck1r ck2r ck3r wckr edge_q vdd_ck 0 clk_path
+xclkpath ckpad code5 code4 code3 code2 code1 code0 ck0r ck1r ck2r ck3r wckr edge_q vdd_ck 0 clk_path
 cedge edge_q 0 5f
-irefck vdd_b irefck 50u
-rirefck vdd_b irefck 1meg
 cwckr wckr 0 10f

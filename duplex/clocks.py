@@ -299,8 +299,10 @@ def code_steps(time, vectors, start, steps, clock="v(ck0)", word="v(wck)", gates
     if ck0.size < span / QUARTER - 1 or words.size < span / WORD - 1:
         raise ClockError("too few clock edges after the start")
 
+    # the last step's window is as long as the others, since the bench's code keeps toggling
     reference = ck0[ck0 < steps[0]][-1]
-    ends = np.append(steps[1:], time[-1])
+    spacing = steps[-1] - steps[-2] if steps.size > 1 else time[-1] - steps[-1]
+    ends = np.append(steps[1:], min(steps[-1] + spacing, time[-1]))
     settled = np.concatenate([ck0[(ck0 > step + STEP_SETTLE) & (ck0 < end)] for step, end in zip(steps, ends)])
     if settled.size < steps.size:
         raise ClockError("a step leaves no settled ck0 edge")

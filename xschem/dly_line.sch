@@ -201,54 +201,222 @@ C {devices/lab_pin.sym} 600 1470 0 0 {name=l117 lab=out}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l118 lab=vss}
 T {bank wiring} 645 1440 0 0 0.15 0.15 {}
 T {SLEW-LIMITED BANK SWITCHES} 0 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=Rs5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 1470 0 0 {name=l119 lab=code5}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=l120 lab=gate5}
-T {20 kohm: with 42 fF a time constant of 0.84 ns, so the switch gate takes 1.5 ns or more from 10 to 90 %} 945 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=Cs5 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1470 0 0 {name=l121 lab=gate5}
 C {devices/lab_pin.sym} 1200 1530 0 0 {name=l122 lab=vss}
 T {35 fF: with the 6.2 um of switch gate, 42 fF on every bit} 1245 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1500 0 0 {name=Rs4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 1470 0 0 {name=l123 lab=code4}
-C {devices/lab_pin.sym} 1500 1530 0 0 {name=l124 lab=gate4}
-T {20 kohm, the same time constant on every bit} 1545 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=Cs4 model=cap_cmim w=5.07e-6 l=5.07e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1720 0 0 {name=l125 lab=gate4}
 C {devices/lab_pin.sym} 0 1780 0 0 {name=l126 lab=vss}
 T {38.5 fF: with the 3.1 um of switch gate, 42 fF on every bit} 45 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 1750 0 0 {name=Rs3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 1720 0 0 {name=l127 lab=code3}
-C {devices/lab_pin.sym} 300 1780 0 0 {name=l128 lab=gate3}
-T {20 kohm, the same time constant on every bit} 345 1690 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1750 0 0 {name=Cs3 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1720 0 0 {name=l129 lab=gate3}
 C {devices/lab_pin.sym} 600 1780 0 0 {name=l130 lab=vss}
 T {40 fF: with the 1.5 um of switch gate, 42 fF on every bit} 645 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 1750 0 0 {name=Rs2 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 1720 0 0 {name=l131 lab=code2}
-C {devices/lab_pin.sym} 900 1780 0 0 {name=l132 lab=gate2}
-T {20 kohm, the same time constant on every bit} 945 1690 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1750 0 0 {name=Cs2 model=cap_cmim w=5.23e-6 l=5.23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1720 0 0 {name=l133 lab=gate2}
 C {devices/lab_pin.sym} 1200 1780 0 0 {name=l134 lab=vss}
 T {41 fF: with the 0.8 um of switch gate, 42 fF on every bit} 1245 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1750 0 0 {name=Rs1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 1720 0 0 {name=l135 lab=code1}
-C {devices/lab_pin.sym} 1500 1780 0 0 {name=l136 lab=gate1}
-T {20 kohm, the same time constant on every bit} 1545 1690 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=Cs1 model=cap_cmim w=5.26e-6 l=5.26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l137 lab=gate1}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l138 lab=vss}
 T {41.5 fF: with the 0.45 um of switch gate, 42 fF on every bit} 45 1940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 2000 0 0 {name=Rs0 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 1970 0 0 {name=l139 lab=code0}
-C {devices/lab_pin.sym} 300 2030 0 0 {name=l140 lab=gate0}
-T {20 kohm, the same time constant on every bit} 345 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=Cs0 model=cap_cmim w=5.29e-6 l=5.29e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1970 0 0 {name=l141 lab=gate0}
 C {devices/lab_pin.sym} 600 2030 0 0 {name=l142 lab=vss}
 T {42 fF: with the 0.17 um of switch gate, 42 fF on every bit} 645 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=Mi5p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l144 lab=code5}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=l145 lab=codeb5}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l146 lab=vdd}
+T {light load on the logic's output} 945 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=Mi5n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=l147 lab=codeb5}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l148 lab=code5}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=l150 lab=vss}
+T {minimum} 1245 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=Mu5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1970 0 0 {name=l151 lab=up5}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=l152 lab=codeb5}
+C {devices/lab_pin.sym} 1520 2030 0 0 {name=l153 lab=gate5}
+C {devices/lab_pin.sym} 1520 2000 0 0 {name=l154 lab=vdd}
+T {1u: under 2 kohm, so Ru sets the rise} 1545 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=Md5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2220 0 0 {name=l155 lab=gate5}
+C {devices/lab_pin.sym} -20 2250 0 0 {name=l156 lab=codeb5}
+C {devices/lab_pin.sym} 20 2280 0 0 {name=l157 lab=dn5}
+C {devices/lab_pin.sym} 20 2250 0 0 {name=l158 lab=vss}
+T {0.5u: under 2 kohm, so Rd sets the fall} 45 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 2250 0 0 {name=Ru5 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 2220 0 0 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 300 2280 0 0 {name=l160 lab=up5}
+T {14 kohm: with 42 fF the switch gate rises in about 2 ns (10 to 90 %) at tt} 345 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 2250 0 0 {name=Rd5 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2220 0 0 {name=l161 lab=dn5}
+C {devices/lab_pin.sym} 600 2280 0 0 {name=l162 lab=vss}
+T {22 kohm: the gate falls 1.5 times slower than it rises, so a carry's new bank takes hold as the old ones let go} 645 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2250 0 0 {name=Mi4p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2220 0 0 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 880 2250 0 0 {name=l164 lab=code4}
+C {devices/lab_pin.sym} 920 2280 0 0 {name=l165 lab=codeb4}
+C {devices/lab_pin.sym} 920 2250 0 0 {name=l166 lab=vdd}
+T {as bit 5} 945 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=Mi4n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2220 0 0 {name=l167 lab=codeb4}
+C {devices/lab_pin.sym} 1180 2250 0 0 {name=l168 lab=code4}
+C {devices/lab_pin.sym} 1220 2280 0 0 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 1220 2250 0 0 {name=l170 lab=vss}
+T {as bit 5} 1245 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2250 0 0 {name=Mu4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2220 0 0 {name=l171 lab=up4}
+C {devices/lab_pin.sym} 1480 2250 0 0 {name=l172 lab=codeb4}
+C {devices/lab_pin.sym} 1520 2280 0 0 {name=l173 lab=gate4}
+C {devices/lab_pin.sym} 1520 2250 0 0 {name=l174 lab=vdd}
+T {as bit 5} 1545 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=Md4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 0 {name=l175 lab=gate4}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l176 lab=codeb4}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l177 lab=dn4}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l178 lab=vss}
+T {as bit 5} 45 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 2500 0 0 {name=Ru4 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 2470 0 0 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 300 2530 0 0 {name=l180 lab=up4}
+T {14 kohm, as bit 5} 345 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 2500 0 0 {name=Rd4 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2470 0 0 {name=l181 lab=dn4}
+C {devices/lab_pin.sym} 600 2530 0 0 {name=l182 lab=vss}
+T {22 kohm, as bit 5} 645 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=Mi3p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2470 0 0 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 880 2500 0 0 {name=l184 lab=code3}
+C {devices/lab_pin.sym} 920 2530 0 0 {name=l185 lab=codeb3}
+C {devices/lab_pin.sym} 920 2500 0 0 {name=l186 lab=vdd}
+T {as bit 5} 945 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=Mi3n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2470 0 0 {name=l187 lab=codeb3}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l188 lab=code3}
+C {devices/lab_pin.sym} 1220 2530 0 0 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 1220 2500 0 0 {name=l190 lab=vss}
+T {as bit 5} 1245 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2500 0 0 {name=Mu3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2470 0 0 {name=l191 lab=up3}
+C {devices/lab_pin.sym} 1480 2500 0 0 {name=l192 lab=codeb3}
+C {devices/lab_pin.sym} 1520 2530 0 0 {name=l193 lab=gate3}
+C {devices/lab_pin.sym} 1520 2500 0 0 {name=l194 lab=vdd}
+T {as bit 5} 1545 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2750 0 0 {name=Md3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2720 0 0 {name=l195 lab=gate3}
+C {devices/lab_pin.sym} -20 2750 0 0 {name=l196 lab=codeb3}
+C {devices/lab_pin.sym} 20 2780 0 0 {name=l197 lab=dn3}
+C {devices/lab_pin.sym} 20 2750 0 0 {name=l198 lab=vss}
+T {as bit 5} 45 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 2750 0 0 {name=Ru3 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 2720 0 0 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 300 2780 0 0 {name=l200 lab=up3}
+T {14 kohm, as bit 5} 345 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 2750 0 0 {name=Rd3 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2720 0 0 {name=l201 lab=dn3}
+C {devices/lab_pin.sym} 600 2780 0 0 {name=l202 lab=vss}
+T {22 kohm, as bit 5} 645 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2750 0 0 {name=Mi2p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2720 0 0 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 880 2750 0 0 {name=l204 lab=code2}
+C {devices/lab_pin.sym} 920 2780 0 0 {name=l205 lab=codeb2}
+C {devices/lab_pin.sym} 920 2750 0 0 {name=l206 lab=vdd}
+T {as bit 5} 945 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2750 0 0 {name=Mi2n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2720 0 0 {name=l207 lab=codeb2}
+C {devices/lab_pin.sym} 1180 2750 0 0 {name=l208 lab=code2}
+C {devices/lab_pin.sym} 1220 2780 0 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 1220 2750 0 0 {name=l210 lab=vss}
+T {as bit 5} 1245 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2750 0 0 {name=Mu2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2720 0 0 {name=l211 lab=up2}
+C {devices/lab_pin.sym} 1480 2750 0 0 {name=l212 lab=codeb2}
+C {devices/lab_pin.sym} 1520 2780 0 0 {name=l213 lab=gate2}
+C {devices/lab_pin.sym} 1520 2750 0 0 {name=l214 lab=vdd}
+T {as bit 5} 1545 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=Md2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l215 lab=gate2}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l216 lab=codeb2}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l217 lab=dn2}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l218 lab=vss}
+T {as bit 5} 45 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 3000 0 0 {name=Ru2 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 2970 0 0 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 300 3030 0 0 {name=l220 lab=up2}
+T {14 kohm, as bit 5} 345 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 3000 0 0 {name=Rd2 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2970 0 0 {name=l221 lab=dn2}
+C {devices/lab_pin.sym} 600 3030 0 0 {name=l222 lab=vss}
+T {22 kohm, as bit 5} 645 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3000 0 0 {name=Mi1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2970 0 0 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=l224 lab=code1}
+C {devices/lab_pin.sym} 920 3030 0 0 {name=l225 lab=codeb1}
+C {devices/lab_pin.sym} 920 3000 0 0 {name=l226 lab=vdd}
+T {as bit 5} 945 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=Mi1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2970 0 0 {name=l227 lab=codeb1}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l228 lab=code1}
+C {devices/lab_pin.sym} 1220 3030 0 0 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 1220 3000 0 0 {name=l230 lab=vss}
+T {as bit 5} 1245 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3000 0 0 {name=Mu1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2970 0 0 {name=l231 lab=up1}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=l232 lab=codeb1}
+C {devices/lab_pin.sym} 1520 3030 0 0 {name=l233 lab=gate1}
+C {devices/lab_pin.sym} 1520 3000 0 0 {name=l234 lab=vdd}
+T {as bit 5} 1545 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3250 0 0 {name=Md1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3220 0 0 {name=l235 lab=gate1}
+C {devices/lab_pin.sym} -20 3250 0 0 {name=l236 lab=codeb1}
+C {devices/lab_pin.sym} 20 3280 0 0 {name=l237 lab=dn1}
+C {devices/lab_pin.sym} 20 3250 0 0 {name=l238 lab=vss}
+T {as bit 5} 45 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 3250 0 0 {name=Ru1 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 3220 0 0 {name=l239 lab=vdd}
+C {devices/lab_pin.sym} 300 3280 0 0 {name=l240 lab=up1}
+T {14 kohm, as bit 5} 345 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 3250 0 0 {name=Rd1 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 3220 0 0 {name=l241 lab=dn1}
+C {devices/lab_pin.sym} 600 3280 0 0 {name=l242 lab=vss}
+T {22 kohm, as bit 5} 645 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3250 0 0 {name=Mi0p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 3220 0 0 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 880 3250 0 0 {name=l244 lab=code0}
+C {devices/lab_pin.sym} 920 3280 0 0 {name=l245 lab=codeb0}
+C {devices/lab_pin.sym} 920 3250 0 0 {name=l246 lab=vdd}
+T {as bit 5} 945 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3250 0 0 {name=Mi0n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3220 0 0 {name=l247 lab=codeb0}
+C {devices/lab_pin.sym} 1180 3250 0 0 {name=l248 lab=code0}
+C {devices/lab_pin.sym} 1220 3280 0 0 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 1220 3250 0 0 {name=l250 lab=vss}
+T {as bit 5} 1245 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3250 0 0 {name=Mu0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3220 0 0 {name=l251 lab=up0}
+C {devices/lab_pin.sym} 1480 3250 0 0 {name=l252 lab=codeb0}
+C {devices/lab_pin.sym} 1520 3280 0 0 {name=l253 lab=gate0}
+C {devices/lab_pin.sym} 1520 3250 0 0 {name=l254 lab=vdd}
+T {as bit 5} 1545 3190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=Md0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3470 0 0 {name=l255 lab=gate0}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l256 lab=codeb0}
+C {devices/lab_pin.sym} 20 3530 0 0 {name=l257 lab=dn0}
+C {devices/lab_pin.sym} 20 3500 0 0 {name=l258 lab=vss}
+T {as bit 5} 45 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 3500 0 0 {name=Ru0 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 3470 0 0 {name=l259 lab=vdd}
+C {devices/lab_pin.sym} 300 3530 0 0 {name=l260 lab=up0}
+T {14 kohm, as bit 5} 345 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 3500 0 0 {name=Rd0 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 3470 0 0 {name=l261 lab=dn0}
+C {devices/lab_pin.sym} 600 3530 0 0 {name=l262 lab=vss}
+T {22 kohm, as bit 5} 645 3440 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=code5}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=code4}

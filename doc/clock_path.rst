@@ -1,0 +1,98 @@
+Clock path
+==========
+
+The forwarded 625 MHz clock enters ``clk_path`` at its pad. ``clk_rx`` squares it, ``dly_line``
+delays it by a 6-bit code, and ``clk_div`` makes the four quarter-rate phases ``ck0`` to ``ck3``
+one UI apart and the word clock ``wck``. Slicer ``k`` of every data wire samples on ``ck_k``, so
+the sampling instant is the far clock edge at the pad plus D_clk, and training must bring D_clk
+to UI/2 (400 ps).
+
+The data slicers cannot see where UI/2 lies, so ``clk_path`` also holds an edge slicer on the
+clock pad. It is an instance of ``slicer`` against ``edge_ref`` (VDD/2), clocked by the edge
+clock, which is ``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock
+wire 2 D_clk after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2,
+so the vote is early below UI/2 and late above it. At code 0 every vote is early, and the logic
+learns there which level of ``edge_q`` means early. One edge slicer serves the eight wires of a
+direction and loads no data wire.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``pad``
+     - in
+     - forwarded clock pad
+   * - ``code5`` .. ``code0``
+     - in
+     - delay code of both lines, higher code more delay (``dly_code``)
+   * - ``ck0`` .. ``ck3``, ``wck``
+     - out
+     - quarter-rate phases and word clock
+   * - ``edge_q``
+     - out
+     - edge vote, valid from 1 ns after the edge clock until the next one (``ck0`` domain)
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Edge clock
+----------
+
+The copy is ``clk_copy`` and a second ``dly_line`` on the same code. The line is the real cell,
+so the variable part of D_clk is copied exactly. ``clk_copy`` copies the fixed part:
+
+- the line is driven by 0.88 of the ``clk_rx`` output stage, because the real stage is slowed by
+  the slow edge at its AC-coupled input and the copy's input is the sharp ``ck0``;
+- the line is loaded by the input stage of ``clk_div``, device for device;
+- two inversions after the line drive the edge slicer's clock, and one inversion at ``ck0``
+  stands for the divider's gate stage.
+
+The copy matches the main path within 20 ps at every code and corner. A copy error d moves the
+lock point by d/2.
+
+The edge slicer's trims are tied to mid-code and its trim DACs get no bias current, so it runs
+untrimmed. Its offset moves the boundary by only a few picoseconds on the pad's fast crossing. The
+DAC bias must stay off: the clock pad swings rail to rail, and a biased DAC's current through the
+fully-on input pair holds the latch out of precharge at ss_hot, after which ``edge_q`` never
+changes.
+
+Code changes
+------------
+
+Every bank switch of ``dly_line`` is driven through a slew-limited gate: an inverter pair whose
+output works through 14 kohm up and 22 kohm down into 42 fF. The switch gate takes about 2 ns from
+10 to 90 % at tt. A code change, a carry included, therefore moves the line's nodes gradually and
+never makes a runt that steps the divider.
+
+The fall is slower than the rise so that, at a carry, the new bank takes hold while the old ones
+let go. With equal edges the old banks let go first, and a one-step change at the 31/32 carry
+moved a ``ck0`` edge by up to 235 ps (tt) and 401 ps (ss_hot). With the gate falling 1.5 times
+slower than it rises, the worst moves are 74 ps (tt) and 164 ps (ss_hot). This is no slip, and
+every settled edge is within one step of the grid, but the sampling instant still moves for a
+cycle or two while tracking steps across the 31/32 carry.
+
+Testbenches
+-----------
+
+Both decks drive the pad from a 50 ohm far source through the clock wire, load every phase with
+its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which prints the figures.
+
+- ``benches/clkpath.sp`` sweeps codes 0 to 63, one every 9.6 ns (three ``ck0`` cycles), and
+  gives the main and copy delay at every code (``main_cNN_ps``, ``copy_cNN_ps``), the vote at
+  every code (``vote_cNN``), the code nearest UI/2 and the path's rows.
+- ``benches/clkstep.sp`` steps the code across 31/32 and across 47/48, sixteen times each, every
+  step 0.2 ns later in the ``ck0`` cycle than the one before. It prints the worst ``ck0`` and
+  ``wck`` period error, the largest offset of a settled ``ck0`` edge from the grid, a slip flag,
+  and the fastest switch-gate edge.
+- ``make clock-drift`` runs the sweep at ff, 105 C, 1.14 V and writes
+  ``duplex/data/clock_drift.json``, the drifted table of the logic bench.
+
+Note that at ss_hot the line reaches past one UI. From code 40 on, main plus copy delay exceeds
+2 UI there, and the vote turns early again. The delay search never reaches that region, because
+code 32 already votes late at ss_hot, but a model of the vote that only compares the sum against
+1 UI is wrong there.
