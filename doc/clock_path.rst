@@ -92,6 +92,69 @@ its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which pr
 - ``make clock-drift`` runs the sweep at ff, 105 C, 1.14 V and writes
   ``duplex/data/clock_drift.json``, the drifted table of the logic bench.
 
+Results
+-------
+
+Schematic figures (first-cut transistors with estimated wire loads) from ``signoff sim
+signoff/duplex.toml clkpath`` and ``clkstep`` at each corner. ngspice is noiseless, so the votes
+carry no jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - fixed delay at code 0 (ps)
+     - 228.2
+     - 334.2
+     - 155.7
+   * - range, largest and smallest step (ps)
+     - 523.5, 11.0, 5.2
+     - 795.4, 17.1, 5.4
+     - 326.1, 6.5, 3.3
+   * - code nearest UI/2 and its D_clk (ps)
+     - 21, 400.0
+     - 6, 400.6
+     - 47, 401.2
+   * - duty-cycle error (%), phase error (ps)
+     - 0.29, 2.1
+     - 0.17, 3.6
+     - 0.26, 5.0
+   * - copy against main path, worst code (ps)
+     - 10.0
+     - 9.6
+     - 14.1
+   * - main-path D_clk at the vote boundary (ps)
+     - 411.4
+     - 408.3
+     - 411.7
+   * - codes whose vote disagrees with the tables
+     - 0
+     - 1
+     - 1
+   * - edge_ref against VDD/2 (mV)
+     - 0.67
+     - 0.54
+     - 0.80
+   * - worst ``ck0`` period error at 31/32 and 47/48 (ps)
+     - 74, 34
+     - 164, 57
+     - 42, 28
+   * - settled ``ck0`` edge off the grid, worst (ps)
+     - 9.2
+     - 16.0
+     - 5.1
+   * - fastest switch-gate edge, 10 to 90 % (ps)
+     - 2007
+     - 2606
+     - 1538
+
+The disagreeing code at ss_hot and ff_cold lies just outside the 20 ps guard around a boundary.
+The untrimmed edge slicer needs the pad 20 to 30 ps past its crossing before it votes late, so
+the boundary sits 8 to 12 ps of D_clk above UI/2 at every corner.
+
 Note that at ss_hot the line reaches past one UI. From code 40 on, main plus copy delay exceeds
 2 UI there, and the vote turns early again. The delay search never reaches that region, because
 code 32 already votes late at ss_hot, but a model of the vote that only compares the sum against
