@@ -36,6 +36,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* Gear integration, because the trapezoidal rule stalls on the latch's edge in a few
+* mismatch samples.
+option method=gear
 op
 let half = v(vdd)/2
 set half = "$&half"
