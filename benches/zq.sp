@@ -1,10 +1,12 @@
 yarrow-duplex ZQ comparator: input offset over mismatch and a missing bias
 
 * SUPPLY AND BIAS
-* The bias line carries 1 pF of route and decoupling from the bench's reference.
+* The bias line carries 1 pF of route and decoupling and 1 Mohm of leakage, 0.4 uA. An
+* ideal source alone on the diode node stalled the time step in a few mismatch samples.
 vdd vdd 0 {vdd}
 iref vdd bias 50u
 cbias bias 0 1p
+rbias bias 0 1meg
 
 * WORD CLOCK
 * Each search step restarts the transient, and clk_div needs up to 15 ns to start, so this
