@@ -15,7 +15,7 @@ from duplex.waves import read_wrdata, value_at
 UI = 800e-12
 WORD = 4 * UI
 RATE = 1.25e9
-LEAF_CELLS = ["ser4", "predrv", "sst_slice", "ref_net", "slicer", "des4", "clk_rx", "dly_line", "clk_div", "clk_copy", "edge_ref"]
+LEAF_CELLS = ["ser4", "predrv", "sst_slice", "ref_net", "slicer", "des4", "clk_rx", "dly_line", "clk_div", "zq_cmp", "clk_copy", "edge_ref"]
 
 # PRBS7 seeds, one for each end and each wire
 SEED_OWN = 0x7F
@@ -419,6 +419,21 @@ def obtain_codes(setup):
     return codes
 
 
+def codes_from_logic(setup):
+    """Block benches, the model and phy_ctrl trained on it at this corner, as the blocks bench runs them."""
+    from duplex import blocks
+    found = blocks.run(setup)
+    for name, value in found["model"].items():
+        if isinstance(value, (int, float)):
+            print(f"blocks_{name} = {value:.6g}")
+    print(f"train_us = {found['train_us']:.6g}")
+    logic = found["codes"]
+    codes = Codes(logic.zqp, logic.zqn, logic.zqt, logic.delay, list(logic.trim_n), list(logic.trim_p))
+    print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, wire 0), "
+          f"from this corner's block benches on the schematics")
+    return codes, found["params"]
+
+
 def clock_lane_energy(setup, codes):
     """This die's forwarded-clock lane, its share of one wire's energy per bit."""
     _, found = run_deck(setup, "clklane", "clklane.sp",
@@ -634,6 +649,7 @@ def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
             bits[k].append(far_bits[index])
     eye, _ = measure.worst_eye_height([np.array(x) for x in samples], [np.array(b) for b in bits])
     results["eye_height_mv"] = 1e3 * eye
+    results["_patterns"] = lane_patterns(t, v, vdd, plan, timing, both, lo)
 
     # receive latency: far crossing to its own slicer's SR latch
     instants = np.array([s for _, s in both])
@@ -648,6 +664,77 @@ def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
     clocks = measure.energy_pj_per_bit(t, v["i(vck)"], vdd, lo, hi, 2 * RATE) / 8
     results["energy_wire_pj_per_bit"] = wire + clocks
     return results
+
+
+# MODEL AGREEMENT
+
+HISTORY_UI = 12                 # instants ahead of the eye window that only give the model its history
+
+
+def grid_bits(plan, t0, seed, active, count_from, instants, edge):
+    """Bit of a grid source whose 50 % point falls nearest each instant; 0.5 while it is quiet."""
+    slots = plan.slots(t0)
+    first = plan.first_slot(t0)
+    bits = prbs7(slots - first, seed) if active else None
+    out = []
+    for s in instants:
+        j = int(round((s - count_from - t0 - edge / 2) / UI))
+        out.append(0.5 if bits is None or j < first or j - first >= bits.size else float(bits[j - first]))
+    return np.array(out)
+
+
+def lane_patterns(t, v, vdd, plan, timing, both, lo):
+    """Every source's bit at each sampling instant of the PRBS7 run, in the model's terms.
+
+    Far bit n is the one that the instant samples, and own bit n the one whose edge the
+    instant sits on, read from ref half a UI later because ref carries no far signal.
+    """
+    flight = timing["flight"]
+    window = [s for _, s in sampling_instants(t, v, vdd, lo - HISTORY_UI * UI) if s < both[-1][1] + UI / 4]
+    slicers = {s: k for k, s in sampling_instants(t, v, vdd, lo - HISTORY_UI * UI)}
+    instants = np.array(window)
+    if instants.size < HISTORY_UI + 8 or np.any(np.abs(np.diff(instants) - UI) > UI / 4):
+        raise spice.SpiceError("the sampling instants of the PRBS7 run are not one UI apart")
+
+    # far grid, its boundary at the pad
+    far = grid_bits(plan, plan.far_t0, SEED_FAR, plan.far_active, flight, instants, FAR_EDGE)
+    fext = [grid_bits(plan, plan.far_t0, seed, plan.far_active, flight, instants, FAR_EDGE)
+            for seed in SEED_FAR_NEIGHBOUR.values()]
+    boundaries = plan.far_t0 + FAR_EDGE / 2 + flight
+    phase = float(np.median((instants - boundaries) % UI))
+
+    # own grid: own bit from ref, near-end neighbours by their ramps
+    ref = v["v(ref)"]
+    window_ref = ref[(t >= instants[0]) & (t <= instants[-1])]
+    middle = 0.5 * (np.percentile(window_ref, 95) + np.percentile(window_ref, 5))
+    own = (value_at(t, ref, instants + UI / 2) > middle).astype(float)
+    near = [grid_bits(plan, plan.near_t0, seed, plan.near_active, 0.0, instants, plan.near_edge)
+            for seed in SEED_NEAR.values()]
+    pad_edges = both_edges(t, v["v(pad)"], vdd / 2, instants[0])
+    pad_edges = pad_edges[pad_edges < instants[-1]]
+    offsets = [e - instants[np.argmin(np.abs(instants - e))] for e in pad_edges]
+    return {"own": own, "far": far, "next1": near[0], "next2": near[1], "fext1": fext[0], "fext2": fext[1],
+            "phase_ps": 1e12 * phase, "own_offset_ps": 1e12 * float(np.median(offsets)) if offsets else 0.0,
+            "first_slicer": slicers[instants[0]], "history": int(np.sum(instants < lo)),
+            "eye_from": int(np.sum(instants < both[0][1]))}
+
+
+def model_agreement(params, patterns, lane_eye):
+    """The model's eye on the lane's own bits against the lane's eye (V), in percent."""
+    from duplex import model
+    corner = model.Corner.load(params)
+    superposed = corner.eye_height(patterns["own"], patterns["far"], patterns["next1"], patterns["next2"],
+                                   patterns["fext1"], patterns["fext2"], phase_ps=patterns["phase_ps"],
+                                   first_slicer=patterns["first_slicer"], own_offset_ps=patterns["own_offset_ps"])
+    start = patterns["eye_from"]
+    levels = np.asarray(superposed.levels)[start:]
+    far = patterns["far"][start:]
+    slicer_of = (patterns["first_slicer"] + start + np.arange(levels.size)) % 4
+    chosen = far != 0.5
+    heights = [measure.eye_height(levels[chosen & (slicer_of == k)], far[chosen & (slicer_of == k)].astype(np.uint8))
+               for k in range(4)]
+    model_eye = min(heights)
+    return model_eye, model.model_error_pct(model_eye, lane_eye)
 
 
 # MAIN
@@ -715,8 +802,9 @@ def main(argv=None):
         codes = Codes(*values[:4])
         if len(values) == 12:
             codes.trim_n, codes.trim_p = values[4:8], values[8:12]
+        params = None
     else:
-        codes = obtain_codes(setup)
+        codes, params = codes_from_logic(setup)
     print_codes(codes)
     rest = hybrid_rest(setup, codes)
 
@@ -734,6 +822,14 @@ def main(argv=None):
     results["latency_ns"] = results["latency_tx_ns"] + results["latency_rx_ns"]
     results["energy_clock_lane_pj_per_bit"] = clock_lane
     results["energy_pj_per_bit"] = results.pop("energy_wire_pj_per_bit") + clock_lane
+
+    patterns = results.pop("_patterns")
+    if params is not None:
+        model_eye, error = model_agreement(params, patterns, 1e-3 * results["eye_height_mv"])
+        results["model_eye_height_mv"] = 1e3 * model_eye
+        results["model_error_pct"] = error
+    else:
+        print("model_error_pct: not computed, the codes were given by hand")
 
     print(f"pad_edge_ps = {1e12 * timing['pad_edge']:.1f}")
     print(f"flight_ps = {1e12 * timing['flight']:.1f}")
