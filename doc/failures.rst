@@ -286,3 +286,119 @@ Measure lines with trailing fields were not read
 ngspice prints ``name = value from= ...`` for an ``avg`` measure, and the reader took only lines
 that end after the number, so the clock-lane energy came back missing. The reader now accepts
 trailing fields and still fails when a figure is absent.
+
+Training the lane
+-----------------
+
+The entries below were met while the lane gained its logic, its model, the edge slicer and the
+ZQ comparator, and while the review findings on the built lane were repaired.
+
+Transmit rise waited for a falling clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A rising bit in ser4 waited for ck_(k+2) to fall, and clk_div's falling edges lag its rising
+ones by 39 to 47 ps at tt. Each phase now gets its own true and complement signal from its
+rising edge, so every mux gate switches on one rising edge. The slice's N-leg gate driver also
+turned on 35 ps before the P-leg turned off on a falling edge, which drew crowbar current and
+made pre to pad 135 ps rising against 123 ps falling. The gate drivers were resized so turn-off
+leads turn-on on both edges, and the transmit path's rise and fall now differ by 1.3 to 3.5 ps.
+The predriver then rose about 10 ps late on ser4's slower edges, so its first NMOS went from 8u
+to 10u.
+
+ser4 delay out of reach on real clock phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the ser4 bench took its phases from clk_div, select edge to so read 108 ps at tt and 151 ps
+at ss_hot against 80 ps. clk_div's phases rise in 77 ps (10 to 90 %) and the four-window mux
+loads its own output. A second splitter stage gave 103 ps, one stage 86 to 108 ps, a NAND3 and
+NAND4 mux 150 to 175 ps, a swapped gate order 77 to 90 ps with a data-dependent spread, and
+doubled clk_div drivers 5 to 8 ps less. The row stands unmet in ``signoff/pending``.
+
+ser4 bench data landed on the retiming edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clk_div's start phase changed with the load on its outputs, so the bench's data could land on
+the retiming edge. An initial condition on the divider latch fixes the phase, and the post
+script checks the word order.
+
+Transmit divider started half a word off in the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of the long lane deck picked the other of clk_div's two states than the
+phase run, so data reached ser4 2.5 UI after ck0. A nodeset was ignored, because the operating
+point goes through gmin and source stepping, and an initial condition made it fail. An operating
+point of the long deck now runs beside the phase runs, the launch moves by half a word when
+needed, and every long run checks ck0 against the launch grid.
+
+Clock copy too long, then edge slicer stuck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clk_copy was 78 ps long at tt, because clk_rx's AC-coupled input crosses its trip
+point at the start of the pad edge and adds almost no delay. We dropped the copy's gate-and-latch
+stage, drove its line with 0.88 of clk_rx's output stage and added 8 fF on the edge-clock route.
+A copy that sent a falling edge through its line was 56 ps long at ss_hot, so it now sends the
+same rising edge as the main path. At ss_hot the edge slicer never changed state, because the
+trim DAC current through the fully-on input pair beat the precharge device on a rail-to-rail
+clock pad. Its DAC bias is off, with both trims tied at mid-code.
+
+Runts at delay-code carries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With equal rise and fall on the slew-limited bank switches, the 32 to 31 step moved ck0 by
+235 ps at tt and 401 ps at ss_hot. Unequal rise and fall (14 and 22 kohm into 42 fF) cut this
+to 74 and 164 ps with no divider slip. The remaining excursion stands in ``signoff/pending``.
+
+ZQ comparator
+~~~~~~~~~~~~~
+
+The zq_cal mux had its transmission-gate gates swapped, so the comparator input floated and
+zq_strong always read low. A 1u switch then did not settle against about 0.5 pF of preamp gate,
+so it was widened to 8u/16u. At 1 mV of input the current-limited latch fired set and reset
+together for about 0.2 ns, which skewed set and reset inverters stop. An sst_slice can't conduct
+up and down at once, so zq_cal compares the pull-down against a second pull-up slice.
+
+Stalled transients read as decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bistable start states (clk_div's ring, the comparator's NOR latch) left half way after the
+operating point made ngspice stall in some mismatch samples, and a stalled run passed its last
+values to the bisection as a decision. Each step's end time is now checked, the latch gets an
+initial condition and the bias line 1 pF and 1 Mohm, and the deck integrates with Gear. One tt
+sample still stalls, which ``signoff/pending`` records.
+
+Slicer p-trim bias drifts under clocking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The p-pair threshold at code 0 read -102 mV from the operating point against -75 mV settled,
+because the p-trim bias ``vbp`` rises from 0.684 to 0.744 V over about 50 ns of clocking. The
+threshold bench now clocks the slicers for 51 ns and restores that state for each search run.
+Trim codes changed between words gave thresholds up to 50 mV off, because the DAC units' drains
+and the shared iref settle in nanoseconds, so each run holds its codes throughout. Near the
+threshold at ss_hot the latch had not resolved 1.4 ns after the edge, so decisions are read just
+before the next edge.
+
+Logic sequencing
+~~~~~~~~~~~~~~~~
+
+The sequencer set the next slot's task before a late receive verdict arrived, so a trims-B
+time-out read as a delay failure. The task is now latched when its step starts. The delay search
+dropped the last word of each step (52 of 56 votes), and its check failed half the time when one
+code sat at 50 %, so the result moves up a code when the code above votes near 50 %. A PRBS7
+checker that was enabled before its sender never recovered, so a word with more than 4 wrong
+bits reseeds that wire. The trims slot had no room for the driver to turn between the pairs, so
+each check step counts 32 decisions.
+
+Logic bench
+~~~~~~~~~~~
+
+With ``rst_n`` low from time zero the receive flops of the far-absent cases stayed unknown,
+because they saw no edge and no clock. The bench drives reset low from unknown. Reading ports
+bit by bit took about 60 % of the run, so ports are read as strings. The register case compared
+a delay code read over APB with the live port while tracking moved it, so any code the port held
+in the last 16 cycles is accepted.
+
+Channel pulse by FFT
+~~~~~~~~~~~~~~~~~~~~
+
+The 24-section ladder's S-parameters blow up above its cut-off (|S21| about 5e5 at 80 GHz),
+which ruined the inverse FFT of the channel's pulse. S is taken as zero above 25 GHz.
