@@ -62,12 +62,13 @@ First review
        driver with no flag.
      - breaks the logic bench
      - A validity check at the end of every loop, a status code and the driver held quiet.
-     - Pending with the logic (``logic_bench``).
+     - Logic bench cases with the precision resistor open and three times too large, iref missing
+       and the far end absent, row ``logic_bench``; the zq bench's ``zq_no_bias``.
    * - R7
      - Every rotation of PRBS7 is PRBS7, so word alignment locks on the first slip tried.
      - breaks word alignment
      - A training word whose 16 rotations differ.
-     - Pending with the logic (``logic_bench``).
+     - Logic bench cases for rotations 1 to 15, row ``logic_bench``.
    * - R8
      - Slicer 0 resolves 50 to 100 ps after ck0 at ff_cold, under the flop's hold, so a bit
        lands a word early.
@@ -80,8 +81,9 @@ First review
        slicers takes 84 us.
      - breaks training or offset
      - Trims with the own bit static, every slicer in parallel.
-     - The lane's trim search holds the own bit static. Training time is pending with the model
-       and logic (``model``, ``logic_bench``).
+     - phy_ctrl's trim SARs hold the own bit static and count 64 decisions a step for every
+       slicer at once. Training time from the logic bench on the model, row ``training``
+       (``blocks`` bench).
    * - R10
      - The conducting side sees 0.455 V in data mode and 0.227 V with the far end quiet, so 5
        ohm of slice nonlinearity is 14 mV of eye centre that neither trim sees.
@@ -119,7 +121,9 @@ ran the shortest bench that shows each where one exists.
        sampler. Both codes step together until the copy samples the far data transition, and
        one copy is then UI/2. The lane bench is not affected, because it measures D_clk on the
        clock path directly.
-     - Not built, stands in ``signoff/pending`` as ``review_delay_search``.
+     - The edge slicer on the clock wire, clocked by ``clk_copy`` (revised by A1). Rows
+       ``clk_copy_match``, ``clk_vote_boundary``, ``clk_vote_single`` and ``clk_vote_early`` of
+       the ``clkpath`` bench, and the logic bench's delay search at every corner.
    * - S2
      - The two ends fall out of step when their delay searches take different times, because
        the schedule has no handshake. The end that finishes first sends its training word
@@ -128,7 +132,8 @@ ran the shortest bench that shows each where one exists.
      - Every training step gets a fixed slot counted from reset, with guard cycles for reset
        skew. Early finishers wait and time-outs expire at the slot's end. The logic bench gets a
        case with two sequencers and unequal search times.
-     - Not built, ``review_training_slots``.
+     - phy_ctrl's slot sequencer, and the logic bench's case with resets 8 cycles apart (revised
+       by A4).
    * - S3
      - echo_mv as first defined subtracts the mean over PRBS7 samples of the same own level. A
        replica lagging by 6 ps at 8 mV/ps leaves 48 mV at rising own edges and 0 elsewhere, and
@@ -157,4 +162,124 @@ ran the shortest bench that shows each where one exists.
      - A drift term in the timing budget, and background tracking of the delay code during
        traffic by a phase detector. A model case that trains at one end of the range and
        measures the margin at the other.
-     - Open, ``review_clock_drift``.
+     - Tracking on the edge slicer's votes, one step per 64 net votes (revised by A1). The logic
+       bench drifts the delay table from its ff_cold values to ff, 105 C, 1.14 V during traffic
+       and during idle.
+
+Review of the built lane
+------------------------
+
+Two reviewers read the landed netlists, benches and measurement code and ran short decks at tt
+outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At tt a rising bit left ser4 117 to 126 ps after its select edge against 85 ps falling,
+       because it waited for ck_(k+2) to fall, and the slice's N-leg gate driver made pre to pad
+       122 ps rising against 110 ps falling. Own edges landed 28 to 75 ps off the instants.
+     - breaks the echo measurement
+     - Each ser4 window is switched from one clock edge, and the slice's gate drivers turn off
+       before they turn on on both edges.
+     - Row ``tx_rise_fall`` of the ``ser4`` bench, clocked by clk_div, at every corner.
+   * - D2
+     - The phase run drove the forwarded clock with other edges than the long run, the near-end
+       neighbours switched on the far grid, and echo_mv covered 17 of 32 own 5-bit histories
+       against transient medians.
+     - echo row untested
+     - Both runs take their clock edges from one deck, near-end neighbours switch on the own
+       grid, and the echo run sends every own 5-bit history against the hybrid's DC levels.
+     - Lane rows ``own_edge`` (own edges within 10 ps of the instants) and ``echo`` at every
+       corner.
+   * - D3
+     - The ser4 bench clocked the mux from ideal phases that switched together, so ser4_delay read
+       54 ps against the 126 ps that clk_div's phases give.
+     - hides a failing row
+     - The bench clocks ser4 from clk_div through a source impedance.
+     - Row ``ser4_delay`` at every corner.
+   * - D4
+     - The receive half of latency could pair a crossing with another slicer's output (0.05 ns
+       read for 0.75 ns), and a transmit path over 1 UI read 800 ps short.
+     - latency can read low
+     - Each crossing is paired with its own slicer's output, and each pad crossing with its own
+       bit's select edge.
+     - Known-answer tests of both cases in ``tests/test_measure.py``; lane row ``latency``.
+   * - D5
+     - The trim DAC units sit in weak inversion, so the step at mid-code can go backwards in 27 %
+       of mismatch samples.
+     - costs most of the offset budget
+     - Larger units in strong inversion, every sample's trims checked monotonic.
+     - Not built yet. Stands in ``signoff/pending`` with the slicer bench (``slicer_bench``) and
+       the offset bench (``offset_bench``).
+   * - D6
+     - The slicer has no bench of its own, and kickback moves ref four times as far as pad.
+     - risk to decision time, offset and echo
+     - A slicer bench at every corner.
+     - Not built yet, ``slicer_bench`` in ``signoff/pending``.
+   * - D7
+     - CI took 35 minutes with the lane as its whole critical path.
+     - CI time
+     - tmax of 20 ps after a comparison with 10 ps at tt, split phase runs, the echo and PRBS7
+       runs side by side.
+     - The time-step note in ``doc/lane_time_step.rst``; CI's wall and CPU time are recorded with
+       each CI run.
+   * - D8
+     - The lane's analysis and the decks' measurements had no known-answer tests, and the trim
+       search accepted unresolved latches and end-stop codes.
+     - figures unproven
+     - Known-answer cases for each measurement that gates a row.
+     - Synthetic lane runs in ``tests/test_lane.py``, and the tests of ``duplex.transmit``,
+       ``duplex.clocks``, ``duplex.zq`` and ``duplex.blocks``.
+
+Review of revision 2
+--------------------
+
+One reviewer read revision 2 of the plan and worked its cases by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Tracking on data votes stalls in idle traffic. Trained at ff, -40 C, 1.26 V and idle while
+       the supply settles to 1.14 V, D_clk is 111 ps late and the margin 0.19 UI.
+     - breaks timing_margin
+     - Votes are taken from the forwarded clock's wire, which has an edge every UI.
+     - The edge slicer in ``clk_path``, and the logic bench's drift cases during idle and traffic.
+   * - A2
+     - The PRBS7 run needs at least 148 UI, and an offset bench on the hybrid's transient would
+       take about 490 CPU-minutes.
+     - breaks the CI aim
+     - Offset bench on the slicers alone with the hybrid's DC levels, short phase runs.
+     - CI time in each run's record. The offset bench is pending (``offset_bench``).
+   * - A3
+     - At the 31/32 carry bank 5 switches on against a node that is high and pulls it down 0.7 to
+       1 V, which can step the divider.
+     - breaks traffic under tracking
+     - Bank switches driven through slew-limited gates (1 ns or more).
+     - The ``clkstep`` bench, rows ``clk_code_step_31``, ``clk_code_step_47`` and
+       ``clk_switch_slew``, at every corner.
+   * - A4
+     - 8 guard cycles covered reset skew but not the pipeline, so 11 of the 16 confirm cycles
+       carried the training word.
+     - breaks training
+     - 16 guard cycles, senders switch at slot start and receivers count after the guard.
+     - The logic bench's case with resets 8 cycles apart.
+   * - A5
+     - One edge slicer on one data wire loads that wire alone and moves 4 C_ref against C_pad by 4
+       to 8 %.
+     - costs echo and margin
+     - The edge slicer sits on the clock wire.
+     - ``caps`` bench unchanged, row ``cref_match``.
