@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vmain vmain 0 0
 
 * ZQ CODES
-* The same plain search as zq_search.sp, on copies that see only the resistor. The
+* A plain ZQ search against the precision resistor, on copies that see only it. The
 * cells under test sit on vmain, which is held at 0 V during the sweep to keep it short.
 vcode code 0 0
 bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))

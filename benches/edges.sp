@@ -10,7 +10,7 @@ vhyb vhyb 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * ZQ CODES
-* The plain search of zq_search.sp on copies that see only the resistor. The driver side
+* A plain ZQ search against the precision resistor, on copies that see only it. The driver side
 * sits on vmain, held at 0 V during the sweep to keep it short.
 vcode code 0 0
 bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))

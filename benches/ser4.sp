@@ -34,7 +34,7 @@ rd2 d2_s d2 500
 rd3 d3_s d3 500
 
 * ZQ CODES
-* The plain search of zq_search.sp on copies that see only the resistor.
+* A plain ZQ search against the precision resistor, on copies that see only it.
 vcode code 0 0
 bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
 bc1 c1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))

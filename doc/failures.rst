@@ -271,7 +271,7 @@ A SAR step on the whole hybrid in transient took about 19 ns of simulated time, 
 cost more than the lane itself. Nothing moves while the trims are found, so we now take the pad
 and ref levels from two operating points of the hybrid (``benches/hybrid_dc.sp``) and run the SAR
 on the four slicers alone, fed those levels through the driver's and the replica's source
-impedances (``benches/trim.sp``). A step is 9 ns of four slicers.
+impedances. A step was 9 ns of four slicers. The threshold bench (``benches/thresholds.sp``) now does this for the model.
 
 Slicer netlist lost its ports outside sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -359,64 +359,12 @@ def run_deck(setup, sub, bench, inputs=None, names=()):
     return folder, found
 
 
-def search_zq(setup):
-    _, found = run_deck(setup, "zq", "zq_search.sp", names=("zqp_code", "zqn_code", "zqt_code"))
-    return tuple(int(found[n]) for n in ("zqp_code", "zqn_code", "zqt_code"))
-
-
-def search_delay(setup):
-    _, found = run_deck(setup, "delay", "clkpath.sp", names=("code_for_400",))
-    return int(found["code_for_400"])
-
-
 def hybrid_rest(setup, codes):
     """Pad and ref with the own driver held high and low, far end and neighbours quiet."""
     names = ("pad_high", "ref_high", "pad_low", "ref_low")
     _, found = run_deck(setup, "hybrid", "hybrid_dc.sp",
                         {"hybrid_codes.inc": code_sources(codes, setup.vdd)}, names)
     return {name: found[name] for name in names}
-
-
-def search_trims(setup, codes):
-    """SAR on both trims of the four slicers at once, one decision a step."""
-    rest = hybrid_rest(setup, codes)
-    folder = spice.prepare_folder(setup.folder / "trim")
-    text = (spice.ROOT / "benches/trim.sp").read_text()
-    deck = spice.compose_deck(folder, "trim.sp", text, setup.header, setup.cells)
-    levels = ".param " + " ".join(f"{name}={value:.6f}" for name, value in rest.items()) + "\n"
-    trim_n, trim_p = [0] * 4, [0] * 4
-    for bit in range(5, -1, -1):
-        test_n = [code | (1 << bit) for code in trim_n]
-        test_p = [code | (1 << bit) for code in trim_p]
-        trial = Codes(codes.zqp, codes.zqn, codes.zqt, codes.delay, test_n, test_p)
-        (folder / "trim_step.inc").write_text(levels + code_sources(trial, setup.vdd))
-        found = spice.figures(spice.run(folder, deck.name, f"trim_bit{bit}.log"))
-        for k in range(4):
-            high, low = found.get(f"qhigh_{k}"), found.get(f"qlow_{k}")
-            if high is None or low is None:
-                raise spice.SpiceError(f"trim step {bit} gave no decision for slicer {k}")
-            # q high: the input is above the threshold, so the code may rise
-            if high > setup.vdd / 2:
-                trim_n[k] = test_n[k]
-            if low > setup.vdd / 2:
-                trim_p[k] = test_p[k]
-    return trim_n, trim_p
-
-
-def obtain_codes(setup):
-    """ZQ and delay searches side by side, then the trims on the ZQ codes."""
-    def zq_then_trims():
-        codes = Codes()
-        codes.zqp, codes.zqn, codes.zqt = search_zq(setup)
-        codes.trim_n, codes.trim_p = search_trims(setup, codes)
-        return codes
-
-    codes, delay = parallel((zq_then_trims,), (search_delay, setup), workers=setup.workers)
-    codes.delay = delay
-    print("codes: plain search at the corner inside this bench (ZQ against the precision resistor, "
-          "trims with the far end quiet and the own driver static, delay code from a sweep), "
-          "not yet the logic's")
-    return codes
 
 
 def codes_from_logic(setup):
