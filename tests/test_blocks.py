@@ -340,19 +340,33 @@ def test_clock_tables_fail_on_a_missing_code():
 
 # COMMITTED PARAMETER FILES
 
-@pytest.mark.parametrize("path", sorted((blocks.spice.ROOT / "duplex/data").glob("*.json")),
-                         ids=lambda path: path.stem)
+# The drifted clock table beside them is no corner's file.
+CORNER_FILES = [path for path in sorted((blocks.spice.ROOT / "duplex/data").glob("*.json"))
+                if path.stem != "clock_drift"]
+
+
+@pytest.mark.parametrize("path", CORNER_FILES, ids=lambda path: path.stem)
 def test_parameter_file_says_how_it_was_made_and_loads(path):
     import json
     from duplex import model
-    if path.stem == "clock_drift":
-        pytest.skip("the drifted clock table is no corner's parameter file")
     data = json.loads(path.read_text())
     first = next(iter(data))
     assert first == "generated" and "schematics" in data[first] and "duplex/blocks.py" in data[first]
     corner = model.Corner.load(path)
     assert corner.name == path.stem
     assert len(data["pulse"]["own"]) == blocks.RESPONSE_UI * round(blocks.UI / blocks.DT)
+
+
+def test_committed_drift_table_says_how_it_was_made():
+    import json
+    data = json.loads((blocks.spice.ROOT / "duplex/data/clock_drift.json").read_text())
+    assert next(iter(data)) == "generated" and "make clock-drift" in data["generated"]
+    assert len(data["main_ps"]) == len(data["copy_ps"]) == 64
+    assert all(b > a for a, b in zip(data["main_ps"], data["main_ps"][1:]))
+
+
+def test_every_corner_has_a_parameter_file():
+    assert [path.stem for path in CORNER_FILES] == ["ff_cold", "ss_hot", "tt"]
 
 
 def test_written_tables_sit_on_one_line(tmp_path):
