@@ -43,6 +43,8 @@ ccore wck 0 10f
 cvote edge_q 0 5f
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

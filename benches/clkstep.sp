@@ -46,6 +46,8 @@ cwb wckb 0 10f
 ceb edge_qb 0 5f
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -24,6 +24,8 @@ vbench vdd_b 0 {vdd}
 * which gives its energy, so its 1300 devices stay out of the long run.
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

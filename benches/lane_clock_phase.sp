@@ -25,6 +25,8 @@ vref ref_s 0 {vdd/2}
 rref ref_s ref 200
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

@@ -25,6 +25,8 @@ xdivrx cklocr ck0r ck1r ck2r ck3r wckr vdd_ck 0 clk_div
 cwckr wckr 0 10f
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

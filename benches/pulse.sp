@@ -58,6 +58,8 @@ rfn2 fn2_s fnbr2 50
 rfar far_s fpad 50
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

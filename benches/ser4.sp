@@ -88,6 +88,8 @@ rf0 f0 mid 50
 rf2 f2 mid 50
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set wr_singlescale
 set wr_vecnames
 option klu

@@ -56,6 +56,8 @@ riref vdd_b iref 1meg
 .csparam keep_state={keep_state}
 
 .control
+* wrdata times to 12 digits, because two points a femtosecond apart print alike with fewer
+option numdgt=12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
