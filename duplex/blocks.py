@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from duplex import measure, spice
+from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
 
 UI = 800e-12
@@ -79,22 +80,6 @@ def setup_from_environment(corner=None, folder=None):
     table = spice.CORNERS[corner]
     return Setup(Path(folder or f"build/blocks/{corner}"), spice.corner_header(corner), "\n".join(parts),
                  table["vdd"], corner, False, table["temp"])
-
-
-def uncomment_top(netlist):
-    """xschem comments out the top cell's .subckt, its continuation lines and .ends."""
-    lines, in_header = [], False
-    for line in netlist.splitlines():
-        if line.startswith("**.subckt"):
-            line, in_header = line[2:], True
-        elif in_header and line.startswith("*+"):
-            line = line[1:]
-        else:
-            in_header = False
-            if line.startswith("**.ends"):
-                line = line[2:]
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def code_sources(codes, vdd):

@@ -9,6 +9,7 @@ import numpy as np
 
 from duplex import channel as channel_model
 from duplex import measure, spice
+from duplex.spice import uncomment_top
 from duplex.prbs import prbs7
 from duplex.waves import read_wrdata, value_at
 
@@ -273,22 +274,6 @@ def setup_from_environment(args):
             parts.append(uncomment_top(path.read_text()))
     vdd = spice.CORNERS[args.corner]["vdd"]
     return Setup(folder, header, "\n".join(parts), vdd, args.corner, False, args.tmax * 1e-12)
-
-
-def uncomment_top(netlist):
-    """xschem comments out the top cell's .subckt, its continuation lines and .ends."""
-    lines, in_header = [], False
-    for line in netlist.splitlines():
-        if line.startswith("**.subckt"):
-            line, in_header = line[2:], True
-        elif in_header and line.startswith("*+"):
-            line = line[1:]
-        else:
-            in_header = False
-            if line.startswith("**.ends"):
-                line = line[2:]
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def write_lane_deck(setup, sub, bench, stim, tstop, operating_point=False):

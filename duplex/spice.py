@@ -57,6 +57,22 @@ def expand_root(text):
     return text.replace("$ROOT", str(ROOT))
 
 
+def uncomment_top(netlist):
+    """xschem comments out the top cell's .subckt, its continuation lines and .ends."""
+    lines, in_header = [], False
+    for line in netlist.splitlines():
+        if line.startswith("**.subckt"):
+            line, in_header = line[2:], True
+        elif in_header and line.startswith("*+"):
+            line = line[1:]
+        else:
+            in_header = False
+            if line.startswith("**.ends"):
+                line = line[2:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def levels_text():
     parts = []
     for name in LEVELS:
