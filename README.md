@@ -8,102 +8,154 @@ source-series-terminated driver, fed from the same predriver net, works into a n
 four times the channel's input impedance, so pad minus reference carries only the far end's eye.
 Each direction forwards a 625 MHz half-rate clock on its own wire.
 
+The lane trains itself. `phy_ctrl`, synthesisable SystemVerilog, calibrates the driver and the
+replica network against a precision resistor through a ZQ comparator, trims both input pairs of
+every slicer with the far end quiet, sets the receive clock's delay line from an edge slicer on the
+forwarded clock wire, aligns the words and checks PRBS7, all in fixed slots from reset. It then
+tracks the clock's drift on the same edge votes during traffic and idle.
+
 ## Block diagram
 
 ```
                        this die                                   |  package  |   far die (bench)
- d0..d3 --> ser4 --> predrv --pre--+--> sst_drv (8 x 400 ohm) ----- pad ===== channel ===== Thevenin 50 ohm
- ck0..ck3 (TX clk_div)             |                                  |       (3 coupled    PRBS7, quiet at VDD/2,
-                                   +--> replica_seg (2 x 400 ohm) -- ref      lines, NEXT   ideal hybrid and sampler
-                                                          ref_net --'  |       from both
-                                                                       v       neighbours)
-                      slicer x4 (pad against ref, trim_n, trim_p) --> q0..q3 --> des4 --> rq0..rq3
+ tx_data --> phy_ctrl gearbox --> d0..d3 --> ser4 --> predrv --pre--+--> sst_drv (8 x 400 ohm) --- pad ===== channel ===== Thevenin 50 ohm
+             ck0..ck3 (TX clk_div)                                 |                                |       (3 coupled    PRBS7, quiet at VDD/2,
+                                                                   +--> replica_seg (2 x 400 ohm) - ref      lines, NEXT   ideal hybrid and sampler
+                                                                                    ref_net (zqt) --'  |       from both
+                                                                                                       v       neighbours)
+                      slicer x4 (pad against ref, trim_n, trim_p) --> q0..q3 --> des4 --> rq0..rq3 --> phy_ctrl (trims, PRBS7, alignment)
                            ^ ck0..ck3
- clock pad --> clk_rx --> dly_line --> clk_div ----------------------------- forwarded 625 MHz clock
+ clock pad --> clk_rx --> dly_line --> clk_div ------------------------------------------- forwarded 625 MHz clock
+     |                       ^ dly_code      | ck0
+     +--> edge slicer <-- clk_copy + dly_line (same code)    edge_q --> phy_ctrl (delay SAR, tracking)
+            ^ edge_ref (VDD/2)
+ zq_cal: sst_slice, ref_net leg, zq_cmp against the 400 ohm resistor --> zq_strong --> phy_ctrl (zqp, zqn, zqt)
 ```
 
 ## Results
 
-Every figure below comes from the schematics (first-cut transistors with estimated wire loads),
-none from a model or an extracted layout yet. Each was made by `signoff run signoff/duplex.toml`
-in a clean clone of this commit (the CI run), by the bench named in the first column. The lane
-compares 128 bits each way in one transient, which shows no low error rate. ngspice's devices
-are silent in transient, so no noise or jitter is in these runs.
+Every figure below was printed by `signoff run signoff/duplex.toml` in a clean clone of commit
+773728a (the CI run), by the bench named in its row, with two exceptions. In that run the lane at
+ss_hot stopped on a waveform file whose times were printed too coarsely, and two of the ZQ
+comparator's 90 mismatch samples stalled. The decks were mended, so the ss_hot lane column comes from
+`signoff sim signoff/duplex.toml lane --corner ss_hot` on commit c04634a, and the ZQ offset row
+from `signoff sim signoff/duplex.toml zq` at each corner with the deck of commit f4f34e3. Figures marked schematic come from
+ngspice on the schematics (first-cut transistors with estimated wire loads), figures marked model
+from the Python model on parameters that the block benches measured at the same corner in the
+same run, and figures marked logic from phy_ctrl in Icarus on that model. None comes from an
+extracted layout yet. The lane compares 128 bits each way in one transient, which shows no low
+error rate, and ngspice's devices are silent in transient, so no noise or jitter is in these runs.
 
-| figure (bench) | tt | ss_hot | ff_cold | limit |
+### The lane on transistors, trained by the logic
+
+| figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| PRBS7 errors both ways, far end, neighbours and own driver all active (lane) | 0 | 0 | 0 | 0 |
-| bits compared each way (lane) | 128 | 128 | 128 | at least 127 |
-| eye height, pad minus ref, worst slicer (lane) | 415 mV | 393 mV | 436 mV | at least 100 mV |
-| residual echo at the sampling instants, far end quiet (lane) | 19.7 mV | 25.4 mV | 22.7 mV | at most 30 mV (stretch 15) |
-| latency, select edge to pad plus far crossing to SR latch (lane) | 0.99 ns | 1.18 ns | 0.85 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions (lane) | 2.59 pJ | 2.30 pJ | 2.86 pJ | stretch, at most 3.0 pJ |
-| own edges from the sampling instants, worst (lane) | 46 ps | 75 ps | 28 ps | see `signoff/pending` |
-| slice resistance at the ZQ code, up / down (slice) | 404 / 396 ohm | 396 / 403 ohm | 399 / 400 ohm | 360 to 440 ohm |
-| slice resistance change from 0.2 to 0.5 V (slice) | 0.55 % | 1.01 % | 0.34 % | at most 1.5 % |
-| pad edge 20-80 %, fastest / slowest (edges) | 73 / 77 ps | 90 / 91 ps | 65 / 70 ps | 55 to 100 ps |
-| replica skew against the pad (edges) | 0.40 ps | 0.51 ps | 0.40 ps | at most 1 ps |
-| replica and network power (edges) | 1.85 mW | 1.67 mW | 2.02 mW | at most 2.8 mW |
-| 4 C_ref against C_pad (caps) | 1.2 % | 1.5 % | 1.1 % | at most 5 % |
-| clock path delay at code 0 (clkpath) | 227 ps | 333 ps | 154 ps | at most 350 ps |
-| delay line range / largest step (clkpath) | 524 / 11 ps | 795 / 18 ps | 327 / 6.5 ps | at least 300 / at most 20 ps |
-| D_clk at the code nearest UI/2 (clkpath) | 399 ps | 400 ps | 405 ps | 390 to 410 ps |
-| ser4 select edge to so (ser4) | 54 ps | 71 ps | 41 ps | at most 80 ps |
-| des4 setup / hold margin with 250 mV slicer inputs (des4) | 578 / 1671 ps | 499 / 1697 ps | 633 / 1654 ps | at least 150 ps |
+| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | 0 | 0 | 0 |
+| bits compared each way (lane, schematic) | 128 | 128 | 128 | at least 127 |
+| eye height, pad minus ref, worst slicer (lane, schematic) | 397 mV | 370 mV | 416 mV | at least 100 mV |
+| model's eye on the lane's own bits (lane, model) | 386 mV | 330 mV | 400 mV |  |
+| model against the lane's eye height (lane, model and schematic) | 2.61 % | 10.9 % | 3.93 % | at most 20 % |
+| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 17.5 mV | 13.4 mV | 19.7 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst (lane, schematic) | 5.01 ps | 6.37 ps | 4.02 ps | at most 10 ps |
+| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 0.971 ns | 1.16 ns | 0.837 ns | at most 1.5 ns |
+| energy per bit of one wire, both directions (lane, schematic) | 2.56 pJ | 2.29 pJ | 2.83 pJ | stretch, at most 3.0 pJ |
 
-The codes behind the lane's figures, found by the bench itself (see below):
+The lane runs on exactly the codes that phy_ctrl found on the model of its corner (end A, wire 0):
 
 | corner | zqp / zqn / zqt | delay code | trim_n (slicers 0..3) | trim_p (slicers 0..3) |
 |---|---|---|---|---|
-| tt | 12 / 11 / 11 | 21 | 32 31 32 32 | 32 32 32 31 |
-| ss_hot | 18 / 17 / 16 | 6 | 32 32 32 32 | 32 32 32 32 |
-| ff_cold | 6 / 6 / 6 | 48 | 31 31 31 31 | 32 32 32 31 |
+| tt | 11 / 11 / 10 | 20 | 33 33 33 33 | 31 31 32 32 |
+| ss_hot | 17 / 17 / 16 | 5 | 32 32 32 32 | 32 32 32 32 |
+| ff_cold | 5 / 6 / 6 | 46 | 31 31 31 31 | 31 31 32 32 |
 
-The replica network's R_b C_b follows the poly and MIM corners together, 163 ps at tt, 198 ps at
-ss_hot and 135 ps at ff_cold (caps bench), a little under the 150 ps that the plan assumed at
-ff_cold. The echo row holds at every corner with it.
+### Model and logic
 
-Rows not met yet, and every part that is not built (the logic, the model, the offset bench, the
-layouts, the faults, the eight-wire link and the datasheet), stand in `signoff/pending`, which CI
-prints.
+| figure (bench, source) | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.6 / 49.6 ohm | 50.7 / 49.5 ohm | 51.3 / 50.1 ohm | 45 to 55 ohm |
+| timing margin at an estimated 1e-12, left / right (blocks, model) | 0.38 / 0.379 UI | 0.374 / 0.371 UI | 0.389 / 0.389 UI | at least 0.25 UI |
+| training from reset to link up (blocks, logic on the model) | 14.77 us | 14.77 us | 14.77 us | at most 20 us |
+| peak-distortion eye, worst (blocks, model) | 371 mV | 341 mV | 387 mV |  |
+| cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
+| outputs unknown after reset in Icarus (logic) | 0 (no corner) | | | 0 |
+
+The logic bench runs two phy_ctrl ends in Icarus, joined through the model, over 29 cases: the
+model of each corner, the precision resistor open and three times too large, iref missing, the far
+end absent, word rotations 1 to 15, resets 8 cycles apart, the delay table drifting from its
+ff_cold values to ff, 105 C, 1.14 V during traffic and idle, and register reads and overrides.
+It runs on the parameter files in `duplex/data/`, which `make model-params` generates from the
+schematics.
+
+### Blocks
+
+| figure (bench, source) | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| ser4 select edge to so, clk_div's phases (ser4), schematic | 108 ps | 151 ps | 79.6 ps | at most 80 ps |
+| transmit rise minus fall, select edge to pad (ser4), schematic | 3.41 ps | 1.3 ps | 3.46 ps | at most 8 ps |
+| slice resistance at the ZQ code, pull-up (slice), schematic | 404 ohm | 396 ohm | 399 ohm | 360 to 440 ohm |
+| slice resistance at the ZQ code, pull-down (slice), schematic | 396 ohm | 403 ohm | 400 ohm | 360 to 440 ohm |
+| slice resistance change from 0.2 to 0.5 V (slice), schematic | 0.547 % | 1.01 % | 0.345 % | at most 1.5 % |
+| fastest pad edge 20-80 % (edges), schematic | 75.9 ps | 96.0 ps | 65.7 ps | at least 55 ps |
+| slowest pad edge 20-80 % (edges), schematic | 78.1 ps | 96.1 ps | 67.4 ps | at most 100 ps |
+| replica skew against the pad (edges), schematic | 0.348 ps | 0.312 ps | 0.473 ps | at most 1 ps |
+| replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
+| 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
+| clock path delay at code 0 (clkpath), schematic | 228 ps | 334 ps | 156 ps | at most 350 ps |
+| delay line range (clkpath), schematic | 523 ps | 795 ps | 326 ps | at least 300 ps |
+| largest delay step (clkpath), schematic | 11.0 ps | 17.1 ps | 6.54 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (clkpath), schematic | 400 ps | 401 ps | 401 ps | 390 to 410 ps |
+| clk_copy against the main path, worst code (clkpath), schematic | 10.0 ps | 9.63 ps | 14.1 ps | at most 20 ps |
+| main-path D_clk at the edge votes' boundary (clkpath), schematic | 411 ps | 408 ps | 412 ps | 380 to 420 ps |
+| ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.51 mV | 3.82 mV | 3.53 mV | at most 6 mV |
+| ZQ decision time on the word clock (zq_table), schematic | 1.56 ns | 1.99 ns | 1 ns | at most 6.4 ns |
+| des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 633 ps | at least 150 ps |
+| des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
+
+Rows not met, and every part that is not built yet (the slicer and offset benches, the layouts,
+the logic's OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
+`signoff/pending` with their best figures, and CI prints that list. The crossed corners
+(slow and cold, fast and hot, fs, sf, passives against transistors) were run once outside CI, and
+`doc/crossed_corners.rst` gives their figures.
 
 ![Eye at tt](doc/img/eye_tt.png)
 
 The eye above is pad minus ref folded on each slicer's clock in the lane at tt, PRBS7 both ways
-with both neighbours, from the schematics (the CI run's lane at tt). `make lane` remakes it with `duplex/eyeplot.py`.
+with both neighbours, from the schematics (the CI run's lane at tt). `make lane` remakes it.
+
+![Timing bathtub at tt](doc/img/bathtub_tt.png)
+
+The timing bathtub at tt is from the model, on the block benches' parameters of the schematics
+in `duplex/data/tt.json`, with 3 ps rms of random jitter per clock and plus or minus 15 ps of wire
+skew. `make bathtub` remakes it.
+
+![Training at tt](doc/img/training_tt.png)
+
+The codes of end A against time from reset at tt are from the logic, phy_ctrl in Icarus on the
+model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes it.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine:
-
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages, netlists the schematics, runs the transistor lane at tt through `signoff sim` and writes its eye plot to `doc/img/eye_tt.png` |
-| `make check` | installs, netlists, runs the tests and `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, netlists the schematics and runs pytest, which also elaborates phy_ctrl in Yosys (read_slang) and Icarus |
+| `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
+| `make lane` | the transistor lane at tt through `signoff sim`, and its eye plot |
+| `make logic` | the logic bench in Icarus on the model |
+| `make model-params` | the model's parameter files for the three corners, from the block benches |
+| `make bathtub`, `make training-plot` | the bathtub and training plots |
+| `make clock-drift` | the clock path's delay table at ff, 105 C, 1.14 V for the logic bench's drift cases |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make rtl-check`, `make rtl-synth` | phy_ctrl through Yosys and Icarus, and its generic cell count |
 
-The test command is `make test` (pytest on the netlists, the channel model and the lane's
-measurements). CI runs it from `.ci/run` in a clean clone, then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+The test command is `make test`. CI runs it from `.ci/run` in a clean clone, then `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`.
 
-The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, GNU make,
-Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (installed from
-`requirements.txt`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-
-## Codes used by the lane
-
-The logic that trains the lane is not built yet. Until it is, the lane bench finds its codes by a
-plain search at the corner inside the bench, and says so in its output:
-
-- ZQ codes by comparing one slice, and one leg of the replica network, against the 400 ohm
-  precision resistor (`benches/zq_search.sp`).
-- The delay code by a sweep of the clock path for a sampling instant half a UI after the far
-  clock edge (`benches/clkpath.sp`).
-- The eight trim codes by a 6-step SAR, one decision a step, with the far end quiet and the own
-  driver held high (trim_n) and then low (trim_p) (`benches/trim.sp`).
-
-The codes that the logic will find on the model stand in `signoff/pending`.
+The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog
+13, Yosys with read_slang, GNU make, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest
+and cocotb 2.1.0 (installed from `requirements.txt`), the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -112,7 +164,11 @@ The codes that the logic will find on the model stand in `signoff/pending`.
 | `xschem/` | leaf cells, one schematic and symbol each |
 | `spice/` | levels above the leaf cells, and the generated channel model |
 | `benches/` | ngspice decks, and behavioural stand-ins used only while closing the lane |
-| `duplex/` | the channel generator, the lane bench and its measurements |
+| `rtl/` | phy_ctrl, one module a file |
+| `tb/` | the cocotb logic bench and the training command |
+| `duplex/` | the channel generator, the model, the blocks and lane benches and their measurements, the model's parameter files |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, failure notes and plots |
-| `tests/` | pytest tests, with their own inputs in `tests/cases/` |
+| `corners/` | the crossed corners for design runs outside CI |
+| `doc/` | design review, failure notes, engineering notes and plots |
+| `tests/` | pytest tests, with their own inputs in `tests/cases/` and deliberate test bugs in `tests/faults/` |
+
