@@ -6,12 +6,13 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from duplex import measure, spice
+from duplex.lane import Codes
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
 
@@ -35,16 +36,6 @@ NODE_OF = {"far": "far_s", "next1": "n1_s", "next2": "n2_s", "fext1": "fn1_s", "
 
 class BlockError(RuntimeError):
     pass
-
-
-@dataclass
-class Codes:
-    zqp: int = 16
-    zqn: int = 16
-    zqt: int = 16
-    delay: int = 0
-    trim_n: list = field(default_factory=lambda: [32] * 4)
-    trim_p: list = field(default_factory=lambda: [32] * 4)
 
 
 @dataclass

@@ -360,8 +360,7 @@ def codes_from_logic(setup):
         if isinstance(value, (int, float)):
             print(f"blocks_{name} = {value:.6g}")
     print(f"train_us = {found['train_us']:.6g}")
-    logic = found["codes"]
-    codes = Codes(logic.zqp, logic.zqn, logic.zqt, logic.delay, list(logic.trim_n), list(logic.trim_p))
+    codes = found["codes"]
     print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, wire 0), "
           f"from this corner's block benches on the schematics")
     return codes, found["params"]
