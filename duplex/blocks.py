@@ -729,13 +729,19 @@ def characterise(setup, pool):
     are followed from a thread of their own, never from one of the pool's.
     """
     missing = {}
-    zq, codes = zq_tables(setup)
+
+    # the ZQ tables, and beside them the runs that need no ZQ codes
+    # The clock path is the longest run, so it goes ahead of the slices.
+    zq_run = pool.submit(zq_tables, setup)
+    clock = pool.submit(clock_path, setup)
+    slices = pool.submit(slice_resistance, setup)
+    zq, codes = zq_run.result()
     assumed = {key: reason for key, (_, reason) in ASSUMED.items() if key.removeprefix("zq.") not in zq}
     for key in ("cmp_offset_v", "cmp_sigma_v"):
         zq.setdefault(key, ASSUMED[f"zq.{key}"][0])
+
+    # runs at the ZQ codes
     hybrid = pool.submit(hybrid_levels, setup, codes)
-    clock = pool.submit(clock_path, setup)
-    slices = pool.submit(slice_resistance, setup)
     pulses = ThreadPoolExecutor(1).submit(pulse_responses, setup, codes, pool)
     levels = hybrid.result()
     thresholds = {}
