@@ -97,6 +97,7 @@ def store(folder, key, payload):
     handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{key[:12]}.", suffix=".part")
     try:
         with os.fdopen(handle, "w") as file:
+            os.fchmod(file.fileno(), 0o644)
             json.dump(entry, file)
             file.flush()
             os.fsync(file.fileno())
