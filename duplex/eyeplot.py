@@ -23,20 +23,26 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--from-ns", type=float, default=None,
-                        help="start of the PRBS7 window; default the last 60 % of the run")
+                        help="start of the PRBS7 window in every part; default the last 60 %% of each part")
     args = parser.parse_args(argv)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    t, v = read_wrdata(Path(args.run) / "lane" / "lane.txt", single_scale=True)
-    start = args.from_ns * 1e-9 if args.from_ns is not None else t[0] + 0.4 * (t[-1] - t[0])
-    diff = v["v(pad)"] - v["v(ref)"]
+    parts = sorted(Path(args.run).glob("prbs[0-9]*/lane.txt"))
+    if not parts:
+        raise ValueError(f"no part of the PRBS7 run in {args.run}")
+    runs = [read_wrdata(path, single_scale=True) for path in parts]
     figure, axes = plt.subplots(1, 4, figsize=(10, 3.2), sharey=True)
     for k, axis in enumerate(axes):
-        instants = rising(t, v[f"v(ck{k}r)"], args.vdd, start)
-        offsets, traces = fold(t, diff, instants)
+        folded = []
+        for t, v in runs:
+            start = args.from_ns * 1e-9 if args.from_ns is not None else t[0] + 0.4 * (t[-1] - t[0])
+            instants = rising(t, v[f"v(ck{k}r)"], args.vdd, start)
+            offsets, traces = fold(t, v["v(pad)"] - v["v(ref)"], instants)
+            folded.append(traces)
+        traces = np.concatenate(folded)
         for trace in traces:
             axis.plot(offsets * 1e12, trace * 1e3, color="tab:blue", alpha=0.25, linewidth=0.6)
         axis.axvline(0, color="black", linewidth=0.6)

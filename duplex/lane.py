@@ -25,11 +25,17 @@ SEED_NEAR = {"n1": 0x11, "n2": 0x4C}
 SEED_FAR_NEIGHBOUR = {"fn1": 0x26, "fn2": 0x5A}
 
 COMPARED_BITS = 128
-PRBS_WORDS = 38                 # 152 UI of data both ways
 SETTLE_WORDS = 3
 TAIL_WORDS = 2
 MAX_LAG = 24
-WORKERS = 2                     # simulations at once
+WORKERS = 3                     # simulations at once
+
+# The PRBS7 run is split into parts that run side by side, each comparing its
+# share of the bits. A later part's settling words carry the bits that come
+# before its data, so its first bits see the same history as in one long run.
+PRBS_PARTS = 2
+PART_WORDS = 18                 # 64 compared bits, 8 more for the receive pipeline's lag
+SEAM_WORDS = 17                 # data word where the eye window passes to the next part
 TMAX = 20e-12
 
 # The far die's sources ramp linearly over 125 ps (75 ps from 20 to 80 %), the
@@ -58,7 +64,14 @@ class Codes:
 
 @dataclass
 class Plan:
-    """One transient of the lane: the own bits after the settling words and the far side's grid."""
+    """One transient of the lane: the own bits after the settling words and the far side's grid.
+
+    offset is the index, in every source's own sequence, of the bit in the first data slot.
+    own_history holds the own bits sent in the last settling words, and the grid sources
+    likewise send the bits before offset over the settling words. compared is the count of
+    bits compared each way from the first data slot, and window the data words, first and
+    last (None for the end of the data), of the eye, latency and energy.
+    """
     own_bits: np.ndarray
     settle_words: int = SETTLE_WORDS
     ck0_tx: float = 0.0
@@ -67,6 +80,10 @@ class Plan:
     near_t0: float = 0.0
     near_edge: float = FAR_EDGE
     near_active: bool = False
+    offset: int = 0
+    own_history: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.uint8))
+    compared: int = COMPARED_BITS
+    window: tuple = (2, None)
 
     @property
     def data_words(self):
@@ -94,7 +111,35 @@ class Plan:
         return int(np.ceil((self.word_start(self.settle_words) - t0) / UI))
 
     def far_bits(self):
-        return prbs7(self.slots(self.far_t0) - self.first_slot(self.far_t0), SEED_FAR)
+        """The far die's bits from the first data slot on."""
+        return grid_sequence(self, self.far_t0, SEED_FAR, True)[self.first_slot(self.far_t0):].astype(np.uint8)
+
+    def window_times(self):
+        first, last = self.window
+        last = self.data_words if last is None else last
+        if not 0 <= first < last <= self.data_words:
+            raise ValueError(f"window of data words {first} to {last} outside the {self.data_words} data words")
+        return self.word_start(self.settle_words + first), self.word_start(self.settle_words + last)
+
+
+def grid_sequence(plan, t0, seed, active):
+    """Bit of every slot of a grid at t0, or -1 while the source rests at mid-rail.
+
+    The first data slot carries bit plan.offset of the source's sequence. Slots before
+    it carry the bits that precede it, from the start of the settling words, but
+    never a slot at time zero, because the operating point sees every source at rest.
+    """
+    slots = plan.slots(t0)
+    first = plan.first_slot(t0)
+    levels = np.full(slots, -1, dtype=int)
+    if not active:
+        return levels
+    sequence = prbs7(plan.offset + slots - first, seed)
+    earliest = max(first - 4 * plan.settle_words, first - plan.offset)
+    if t0 + earliest * UI < 1e-12:
+        earliest += 1
+    levels[earliest:] = sequence[plan.offset + earliest - first:]
+    return levels
 
 
 def de_bruijn(order):
@@ -180,30 +225,34 @@ def local_clock(vdd):
 
 
 def own_sources(plan, vdd):
-    """d0..d3 and quiet: the driver quiet while the lane settles, then the own bits a word at a time."""
+    """d0..d3 and quiet: the driver quiet while the lane settles, then the own bits a word at a time.
+
+    Settling words that carry own history drive it with the driver on. Every source
+    starts low, and quiet high, whatever the plan, so one operating point serves all.
+    """
     edge = 50e-12
-    words = [[0, 0, 0, 0]] * plan.settle_words
+    history = np.asarray(plan.own_history, dtype=np.uint8)
+    if history.size % 4 or history.size > 4 * plan.settle_words:
+        raise ValueError(f"{history.size} own history bits do not fill whole settling words")
+    resting = plan.settle_words - history.size // 4
+    words = [[0, 0, 0, 0]] * resting
+    words += [list(history[4 * w:4 * w + 4]) for w in range(history.size // 4)]
     words += [list(plan.own_bits[4 * w:4 * w + 4]) for w in range(plan.data_words)]
     words += [[plan.own_bits[-1]] * 4] * TAIL_WORDS
-    quiet = [vdd] * plan.settle_words + [0.0] * (plan.data_words + TAIL_WORDS)
+    quiet = [vdd] * resting + [0.0] * (len(words) - resting)
     launch = plan.launch(0)
     text = []
     for k in range(4):
         levels = [vdd * word[k] for word in words]
-        text.append(source(f"d{k}", f"d{k}_s", pwl(levels, launch, WORD, edge, levels[0]), 100, f"d{k}"))
+        text.append(source(f"d{k}", f"d{k}_s", pwl(levels, launch, WORD, edge, 0.0), 100, f"d{k}"))
     text.append(source("quiet", "quiet_s", pwl(quiet, launch, WORD, edge, vdd), 100, "quiet"))
     return "".join(text)
 
 
 def grid_source(name, plan, t0, edge, seed, active, vdd):
-    """A 50 ohm Thevenin source on a grid at t0: mid-rail, then PRBS7 from the first data slot."""
+    """A 50 ohm Thevenin source on a grid at t0: mid-rail, then its PRBS7 sequence."""
     mid = vdd / 2
-    slots = plan.slots(t0)
-    first = plan.first_slot(t0)
-    levels = [mid] * slots
-    if active:
-        bits = prbs7(slots - first, seed)
-        levels[first:] = [vdd * b for b in bits]
+    levels = [mid if bit < 0 else vdd * bit for bit in grid_sequence(plan, t0, seed, active)]
     return f"v{name} {name}_s 0 pwl({pwl(levels, t0, UI, edge, mid)})\n"
 
 
@@ -535,15 +584,17 @@ def analyse_echo(folder, vdd, plan, rest):
     return results
 
 
-def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
-    """Errors both ways, eye, receive latency and energy with PRBS7 everywhere."""
+def analyse_prbs_part(folder, vdd, plan, timing):
+    """One part of the PRBS7 run: its compared bits both ways, eye samples, receive latency and energy."""
     names = ["v(pad)", "v(ref)", "v(fpad)", "v(frep)", "i(vtx)", "i(vrx)", "i(vck)"] + TX_CLOCKS + RX_CLOCKS
     t, v = read_run(folder, names + [f"v(q{k})" for k in range(4)] + [f"v(rq{k})" for k in range(4)])
     check_divider(t, v, vdd, plan)
+    if t[-1] < plan.stop - UI / 4:
+        raise spice.SpiceError(f"{folder} stops at {t[-1] * 1e9:.3f} ns, short of its {plan.stop * 1e9:.3f} ns")
     diff = v["v(pad)"] - v["v(ref)"]
     far_start = plan.first_slot(plan.far_t0)
     far_bits = plan.far_bits()
-    results = {}
+    part = {}
 
     # far to near: des4 words on ck0 against the far PRBS7
     ck0r = rising(t, v["v(ck0r)"], vdd, plan.word_start(plan.settle_words))
@@ -552,8 +603,8 @@ def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
         raise spice.SpiceError("no receive word clock in the PRBS7 run")
     words = np.array([[value_at(t, v[f"v(rq{k})"], [e + WORD / 2])[0] > vdd / 2 for k in range(4)]
                       for e in ck0r], dtype=np.uint8)
-    errors_rx, compared_rx, _ = measure.align_and_compare(far_bits[:compared], words.reshape(-1),
-                                                          MAX_LAG, compared)
+    part["far_to_near"] = measure.align_and_compare(far_bits[:plan.compared], words.reshape(-1),
+                                                    MAX_LAG, plan.compared)
 
     # near to far: the far die's ideal hybrid, sampled mid-eye
     flight = timing["flight"]
@@ -561,15 +612,11 @@ def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
     first_far = start + (timing["own_edge_phase"] + flight + UI / 2 - start) % UI
     far_instants = np.arange(first_far, t[-1] - UI, UI)
     received_far = measure.decide(t, v["v(fpad)"] - v["v(frep)"], far_instants, 0.0)
-    errors_tx, compared_tx, _ = measure.align_and_compare(plan.own_bits[:compared], received_far,
-                                                          MAX_LAG, compared)
-    results["errors"] = errors_rx + errors_tx
-    results["errors_far_to_near"] = errors_rx
-    results["errors_near_to_far"] = errors_tx
-    results["bits_each_way"] = min(compared_rx, compared_tx)
+    part["near_to_far"] = measure.align_and_compare(plan.own_bits[:plan.compared], received_far,
+                                                    MAX_LAG, plan.compared)
 
     # eye at the slicer input by the far bit under each instant
-    lo, hi = plan.word_start(plan.settle_words + 2), plan.word_start(plan.total_words - TAIL_WORDS)
+    lo, hi = plan.window_times()
     both = [(k, s) for k, s in sampling_instants(t, v, vdd, lo) if s < hi]
     if len(both) < 8:
         raise spice.SpiceError(f"{len(both)} sampling instants in the PRBS7 window")
@@ -579,9 +626,9 @@ def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
         if 0 <= index < far_bits.size:
             samples[k].append(value_at(t, diff, [s])[0])
             bits[k].append(far_bits[index])
-    eye, _ = measure.worst_eye_height([np.array(x) for x in samples], [np.array(b) for b in bits])
-    results["eye_height_mv"] = 1e3 * eye
-    results["_patterns"] = lane_patterns(t, v, vdd, plan, timing, both, lo)
+    part["samples"] = [np.array(x) for x in samples]
+    part["bits"] = [np.array(b, dtype=np.uint8) for b in bits]
+    part["patterns"] = lane_patterns(t, v, vdd, plan, timing, both, lo)
 
     # receive latency: far crossing to its own slicer's SR latch
     instants = np.array([s for _, s in both])
@@ -589,12 +636,69 @@ def analyse_prbs(folder, vdd, plan, timing, compared=COMPARED_BITS):
     crossings = both_edges(t, diff, 0.0, instants[0])
     crossings = crossings[crossings < instants[-1] - UI]
     q_edges = [both_edges(t, v[f"v(q{k})"], vdd / 2, instants[0]) for k in range(4)]
-    results["latency_rx_ns"] = 1e9 * measure.rx_latency(crossings, instants, slicers, q_edges, UI)
+    part["latency_rx"] = measure.rx_latency(crossings, instants, slicers, q_edges, UI)
 
-    # energy of this die's wire over the data window, clocking shared by eight wires
+    # energy of this die's wire over the window, clocking shared by eight wires
     wire = sum(measure.energy_pj_per_bit(t, v[f"i({s})"], vdd, lo, hi, 2 * RATE) for s in ("vtx", "vrx"))
     clocks = measure.energy_pj_per_bit(t, v["i(vck)"], vdd, lo, hi, 2 * RATE) / 8
-    results["energy_wire_pj_per_bit"] = wire + clocks
+    part["energy_pj_per_bit"] = wire + clocks
+    part["window_s"] = hi - lo
+    return part
+
+
+def check_parts(plans, compared):
+    """The parts must take the compared bits and the eye window in turn, each exactly once, on one grid."""
+    if not plans:
+        raise ValueError("no part of the PRBS7 run")
+    grid = ("settle_words", "ck0_tx", "far_t0", "far_active", "near_t0", "near_edge", "near_active")
+    offset, seam = 0, None
+    for number, plan in enumerate(plans, 1):
+        if any(getattr(plan, name) != getattr(plans[0], name) for name in grid):
+            raise ValueError(f"part {number} of the PRBS7 run is not on the first part's grids")
+        if plan.offset != offset or plan.offset % 4:
+            raise ValueError(f"part {number} starts at bit {plan.offset}, expected {offset}")
+        if not 0 < plan.compared <= len(plan.own_bits):
+            raise ValueError(f"part {number} compares {plan.compared} of its {len(plan.own_bits)} bits")
+        first, last = plan.window
+        last = plan.data_words if last is None else last
+        if seam is not None and plan.offset // 4 + first != seam:
+            raise ValueError(f"part {number}'s window starts at word {plan.offset // 4 + first}, expected {seam}")
+        offset += plan.compared
+        seam = plan.offset // 4 + last
+    if offset != compared:
+        raise ValueError(f"the parts compare {offset} bits each way, expected {compared}")
+
+
+def analyse_prbs(runs, vdd, timing, compared=COMPARED_BITS):
+    """Errors both ways, eye, receive latency and energy with PRBS7 everywhere, over the parts of the run.
+
+    runs holds (folder, plan) of each part in sequence order. Every direction must
+    align at one lag in every part, because a part that slipped against the others
+    would compare its bits against the wrong part of the sequence.
+    """
+    check_parts([plan for _, plan in runs], compared)
+    parts = [analyse_prbs_part(folder, vdd, plan, timing) for folder, plan in runs]
+    results = {}
+    for way in ("far_to_near", "near_to_far"):
+        lags = [part[way][2] for part in parts]
+        if len(set(lags)) > 1:
+            errors = [part[way][0] for part in parts]
+            raise spice.SpiceError(f"{way.replace('_', ' ')}: the parts align at lags {lags} "
+                                   f"with errors {errors}, so they do not join")
+        results[f"errors_{way}"] = sum(part[way][0] for part in parts)
+        results[f"compared_{way}"] = sum(part[way][1] for part in parts)
+    results["errors"] = results["errors_far_to_near"] + results["errors_near_to_far"]
+    results["bits_each_way"] = min(results.pop("compared_far_to_near"), results.pop("compared_near_to_far"))
+
+    samples = [np.concatenate([part["samples"][k] for part in parts]) for k in range(4)]
+    bits = [np.concatenate([part["bits"][k] for part in parts]) for k in range(4)]
+    eye, _ = measure.worst_eye_height(samples, bits)
+    results["eye_height_mv"] = 1e3 * eye
+    results["latency_rx_ns"] = 1e9 * max(part["latency_rx"] for part in parts)
+    windows = np.array([part["window_s"] for part in parts])
+    energies = np.array([part["energy_pj_per_bit"] for part in parts])
+    results["energy_wire_pj_per_bit"] = float(np.sum(energies * windows) / np.sum(windows))
+    results["_patterns"] = [part["patterns"] for part in parts]
     return results
 
 
@@ -605,13 +709,11 @@ HISTORY_UI = 12                 # instants ahead of the eye window that only giv
 
 def grid_bits(plan, t0, seed, active, count_from, instants, edge):
     """Bit of a grid source whose 50 % point falls nearest each instant; 0.5 while it is quiet."""
-    slots = plan.slots(t0)
-    first = plan.first_slot(t0)
-    bits = prbs7(slots - first, seed) if active else None
+    levels = grid_sequence(plan, t0, seed, active)
     out = []
     for s in instants:
         j = int(round((s - count_from - t0 - edge / 2) / UI))
-        out.append(0.5 if bits is None or j < first or j - first >= bits.size else float(bits[j - first]))
+        out.append(0.5 if j < 0 or j >= levels.size or levels[j] < 0 else float(levels[j]))
     return np.array(out)
 
 
@@ -652,18 +754,30 @@ def lane_patterns(t, v, vdd, plan, timing, both, lo):
 
 
 def model_agreement(params, patterns, lane_eye):
-    """The model's eye on the lane's own bits against the lane's eye (V), in percent."""
+    """The model's eye on the lane's own bits against the lane's eye (V), in percent.
+
+    patterns is one run's patterns or a list of them, one for each part of the run,
+    whose levels are pooled by slicer.
+    """
     from duplex import model
     corner = model.Corner.load(params)
-    superposed = corner.eye_height(patterns["own"], patterns["far"], patterns["next1"], patterns["next2"],
-                                   patterns["fext1"], patterns["fext2"], phase_ps=patterns["phase_ps"],
-                                   first_slicer=patterns["first_slicer"], own_offset_ps=patterns["own_offset_ps"])
-    start = patterns["eye_from"]
-    levels = np.asarray(superposed.levels)[start:]
-    far = patterns["far"][start:]
-    slicer_of = (patterns["first_slicer"] + start + np.arange(levels.size)) % 4
-    chosen = far != 0.5
-    heights = [measure.eye_height(levels[chosen & (slicer_of == k)], far[chosen & (slicer_of == k)].astype(np.uint8))
+    parts = [patterns] if isinstance(patterns, dict) else list(patterns)
+    if not parts:
+        raise ValueError("no patterns for the model")
+    levels_by_slicer, far_by_slicer = [[] for _ in range(4)], [[] for _ in range(4)]
+    for part in parts:
+        superposed = corner.eye_height(part["own"], part["far"], part["next1"], part["next2"],
+                                       part["fext1"], part["fext2"], phase_ps=part["phase_ps"],
+                                       first_slicer=part["first_slicer"], own_offset_ps=part["own_offset_ps"])
+        start = part["eye_from"]
+        levels = np.asarray(superposed.levels)[start:]
+        far = np.asarray(part["far"])[start:]
+        slicer_of = (part["first_slicer"] + start + np.arange(levels.size)) % 4
+        chosen = far != 0.5
+        for k in range(4):
+            levels_by_slicer[k].append(levels[chosen & (slicer_of == k)])
+            far_by_slicer[k].append(far[chosen & (slicer_of == k)])
+    heights = [measure.eye_height(np.concatenate(levels_by_slicer[k]), np.concatenate(far_by_slicer[k]).astype(np.uint8))
                for k in range(4)]
     model_eye = min(heights)
     return model_eye, model.model_error_pct(model_eye, lane_eye)
@@ -689,14 +803,35 @@ def phase_runs(setup, codes):
     return timing
 
 
-def long_plans(timing):
-    """Echo and PRBS7 runs with the instants moved onto the own edges."""
+def long_plans(timing, parts=PRBS_PARTS):
+    """Echo run and the PRBS7 run's parts, with the instants moved onto the own edges."""
     far_t0 = (timing["own_edge_phase"] - timing["sample_phase"]) % UI
     near_t0 = (timing["own_edge_phase"] - timing["pad_edge"] / 0.6 / 2) % UI
     common = dict(ck0_tx=timing["ck0_tx"], far_t0=far_t0, near_t0=near_t0, near_edge=timing["pad_edge"] / 0.6)
     echo = Plan(own_bits=echo_bits(), **common)
-    prbs = Plan(own_bits=prbs7(4 * PRBS_WORDS, SEED_OWN), far_active=True, near_active=True, **common)
-    return echo, prbs
+    return echo, prbs_parts(common, parts)
+
+
+def prbs_parts(common, parts):
+    """Parts of the PRBS7 run, each comparing its share of the bits.
+
+    Part p sends every sequence from bit p * share on, after the bits of its settling
+    words, and owns the eye window from SEAM_WORDS of the part before it.
+    """
+    share = COMPARED_BITS // parts
+    if share * parts != COMPARED_BITS or share % 4 or 4 * PART_WORDS < share + 4 \
+            or not share // 4 < SEAM_WORDS <= PART_WORDS:
+        raise ValueError(f"{COMPARED_BITS} compared bits do not split into {parts} parts of {PART_WORDS} words")
+    history = 4 * SETTLE_WORDS
+    plans = []
+    for number in range(parts):
+        offset = number * share
+        own = prbs7(offset + 4 * PART_WORDS, SEED_OWN)
+        first = 2 if number == 0 else SEAM_WORDS - share // 4
+        last = SEAM_WORDS if number < parts - 1 else None
+        plans.append(Plan(own_bits=own[offset:], own_history=own[max(0, offset - history):offset], offset=offset,
+                          compared=share, window=(first, last), far_active=True, near_active=True, **common))
+    return plans
 
 
 def long_stimulus(plan, codes, vdd):
@@ -719,11 +854,15 @@ def main(argv=None):
                         "to skip the searches (design runs only)")
     parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step in ps (design runs only)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (design runs only)")
+    parser.add_argument("--params", help="the model's parameter file, for model_error_pct with fixed codes "
+                        "(design runs only)")
     args = parser.parse_args(argv)
 
     setup = setup_from_environment(args)
-    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12 or args.workers != WORKERS):
-        raise SystemExit("stand-ins, fixed codes, another tmax and other workers are for design runs only")
+    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12 or args.workers != WORKERS
+                          or args.params):
+        raise SystemExit("stand-ins, fixed codes, another tmax, other workers and a parameter file are for "
+                         "design runs only")
     setup.workers = max(1, args.workers)
 
     # CODES
@@ -734,7 +873,7 @@ def main(argv=None):
         codes = Codes(*values[:4])
         if len(values) == 12:
             codes.trim_n, codes.trim_p = values[4:8], values[8:12]
-        params = None
+        params = Path(args.params) if args.params else None
     else:
         codes, params = codes_from_logic(setup)
     print_codes(codes)
@@ -742,15 +881,17 @@ def main(argv=None):
 
     # PHASES
     timing = phase_runs(setup, codes)
-    echo_plan, prbs_plan = long_plans(timing)
+    echo_plan, prbs_plans = long_plans(timing)
 
     # ECHO AND PRBS7 RUNS, CLOCK LANE
-    echo_folder, prbs_folder, clock_lane = parallel(
-        (run_lane_deck, setup, "echo", "lane.sp", long_stimulus(echo_plan, codes, setup.vdd), echo_plan.stop),
-        (run_lane_deck, setup, "lane", "lane.sp", long_stimulus(prbs_plan, codes, setup.vdd), prbs_plan.stop),
-        (clock_lane_energy, setup, codes), workers=setup.workers)
+    # The echo run and the parts start together and the clock lane takes the first free worker.
+    calls = [(run_lane_deck, setup, "echo", "lane.sp", long_stimulus(echo_plan, codes, setup.vdd), echo_plan.stop)]
+    calls += [(run_lane_deck, setup, f"prbs{number}", "lane.sp", long_stimulus(plan, codes, setup.vdd), plan.stop)
+              for number, plan in enumerate(prbs_plans, 1)]
+    echo_folder, *prbs_folders, clock_lane = parallel(*calls, (clock_lane_energy, setup, codes),
+                                                      workers=setup.workers)
     results = analyse_echo(echo_folder, setup.vdd, echo_plan, rest)
-    results.update(analyse_prbs(prbs_folder, setup.vdd, prbs_plan, timing))
+    results.update(analyse_prbs(list(zip(prbs_folders, prbs_plans)), setup.vdd, timing))
     results["latency_ns"] = results["latency_tx_ns"] + results["latency_rx_ns"]
     results["energy_clock_lane_pj_per_bit"] = clock_lane
     results["energy_pj_per_bit"] = results.pop("energy_wire_pj_per_bit") + clock_lane
@@ -761,7 +902,7 @@ def main(argv=None):
         results["model_eye_height_mv"] = 1e3 * model_eye
         results["model_error_pct"] = error
     else:
-        print("model_error_pct: not computed, the codes were given by hand")
+        print("model_error_pct: not computed, the codes were given by hand with no parameter file")
 
     print(f"pad_edge_ps = {1e12 * timing['pad_edge']:.1f}")
     print(f"flight_ps = {1e12 * timing['flight']:.1f}")

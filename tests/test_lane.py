@@ -9,6 +9,7 @@ from duplex import lane
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
 import lane_case  # noqa: E402
+from duplex.prbs import prbs7  # noqa: E402
 
 
 # PHASES AND EDGES
@@ -94,24 +95,109 @@ def test_phase_bits_rise_and_fall_in_every_slot():
 
 def test_long_runs_put_the_instants_on_the_own_edges():
     timing = {"own_edge_phase": 0.70e-9, "sample_phase": 0.25e-9, "pad_edge": 75e-12, "ck0_tx": 0.1e-9}
-    echo, prbs = lane.long_plans(timing)
+    echo, parts = lane.long_plans(timing)
     assert echo.far_t0 == pytest.approx(0.45e-9, abs=1e-15)
     assert (echo.far_t0 + timing["sample_phase"]) % lane.UI == pytest.approx(0.70e-9, abs=1e-15)
-    # near-end ramps centred on the own edges, far ramps as in the clock phase run
-    assert prbs.near_t0 + prbs.near_edge / 2 == pytest.approx(0.70e-9, abs=1e-15)
     assert not echo.far_active and not echo.near_active
-    assert prbs.far_active and prbs.near_active
-    assert 4 * prbs.data_words >= 148
+    # near-end ramps centred on the own edges, far ramps as in the clock phase run
+    for prbs in parts:
+        assert prbs.near_t0 + prbs.near_edge / 2 == pytest.approx(0.70e-9, abs=1e-15)
+        assert prbs.far_t0 == echo.far_t0 and prbs.ck0_tx == echo.ck0_tx
+        assert prbs.far_active and prbs.near_active
+
+
+# PARTS OF THE PRBS7 RUN
+
+TIMING = {"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9, "pad_edge": 91e-12, "ck0_tx": 0.1e-9}
+
+
+def test_prbs_parts_compare_every_bit_once():
+    _, parts = lane.long_plans(TIMING)
+    assert len(parts) == 2
+    assert [plan.offset for plan in parts] == [0, 64]
+    assert [plan.compared for plan in parts] == [64, 64]
+    lane.check_parts(parts, lane.COMPARED_BITS)
+    # the receive pipeline lags about 5 bits, so every part sends 8 bits past its compared ones
+    for plan in parts:
+        assert len(plan.own_bits) >= plan.compared + 8
+    # part one's window ends where part two's starts, counted in the data words of one long run
+    assert parts[0].window == (2, lane.SEAM_WORDS)
+    assert parts[1].offset // 4 + parts[1].window[0] == lane.SEAM_WORDS
+    # the eye windows together hold one whole PRBS7 period
+    windows = [plan.window_times() for plan in parts]
+    assert sum(hi - lo for lo, hi in windows) >= 127 * lane.UI
+
+
+def waveform(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+    values = line[line.index("(") + 1:line.rindex(")")].split()
+    return np.array([float(x.rstrip("p")) * 1e-12 for x in values[::2]]), np.array([float(x) for x in values[1::2]])
+
+
+def test_later_part_sends_what_one_long_run_sends():
+    _, parts = lane.long_plans(TIMING)
+    later = parts[1]
+    common = {name: getattr(later, name) for name in ("ck0_tx", "far_t0", "near_t0", "near_edge")}
+    whole = lane.Plan(own_bits=prbs7(later.offset + 4 * lane.PART_WORDS, lane.SEED_OWN),
+                      far_active=True, near_active=True, **common)
+    shift = later.offset * lane.UI
+    assert shift % lane.WORD == 0
+    part_text = lane.long_stimulus(later, lane.Codes(), 1.2)
+    whole_text = lane.long_stimulus(whole, lane.Codes(), 1.2)
+
+    # from the end of the first slot of history to the end of the data, every source matches the
+    # long run a shift later
+    times = np.arange(later.word_start(0) + lane.UI + 0.2e-9,
+                      later.word_start(later.settle_words + later.data_words), 1e-12)
+    for name in ("d0", "d1", "d2", "d3", "quiet", "far", "fn1", "fn2", "n1", "n2", "fclk"):
+        t_part, v_part = waveform(part_text, name)
+        t_whole, v_whole = waveform(whole_text, name)
+        assert np.allclose(np.interp(times, t_part, v_part), np.interp(times + shift, t_whole, v_whole), atol=1e-6), name
+
+    # the settling words hold twelve bits of history on the own driver and on every grid
+    assert np.array_equal(later.own_history, whole.own_bits[later.offset - 12:later.offset])
+    for t0, seed in ((later.far_t0, lane.SEED_FAR), (later.near_t0, lane.SEED_NEAR["n1"])):
+        sequence = lane.grid_sequence(later, t0, seed, True)
+        first = later.first_slot(t0)
+        assert np.all(sequence[first - 12:] >= 0) and np.all(sequence[:first - 12] < 0)
+    assert np.array_equal(later.far_bits()[:64], whole.far_bits()[64:128])
+
+
+def test_first_part_sends_what_one_long_run_sends():
+    _, parts = lane.long_plans(TIMING)
+    first = parts[0]
+    common = {name: getattr(first, name) for name in ("ck0_tx", "far_t0", "near_t0", "near_edge")}
+    whole = lane.Plan(own_bits=prbs7(152, lane.SEED_OWN), far_active=True, near_active=True, **common)
+    assert first.own_history.size == 0
+    part_text = lane.long_stimulus(first, lane.Codes(), 1.2)
+    whole_text = lane.long_stimulus(whole, lane.Codes(), 1.2)
+    times = np.arange(0.0, first.word_start(first.settle_words + first.data_words), 1e-12)
+    for name in ("d0", "d1", "d2", "d3", "quiet", "far", "fn1", "fn2", "n1", "n2", "fclk"):
+        t_part, v_part = waveform(part_text, name)
+        t_whole, v_whole = waveform(whole_text, name)
+        assert np.allclose(np.interp(times, t_part, v_part), np.interp(times, t_whole, v_whole), atol=1e-6), name
+
+
+def test_own_history_must_fill_settling_words():
+    plan = lane.Plan(own_bits=np.zeros(8, dtype=np.uint8), own_history=np.ones(6, dtype=np.uint8))
+    with pytest.raises(ValueError, match="history"):
+        lane.own_sources(plan, 1.2)
+    plan = lane.Plan(own_bits=np.zeros(8, dtype=np.uint8), own_history=np.ones(16, dtype=np.uint8))
+    with pytest.raises(ValueError, match="history"):
+        lane.own_sources(plan, 1.2)
 
 
 def test_forwarded_clock_edges_are_the_same_in_every_run():
     phase_run = lane.forwarded_clock(lane.Plan(own_bits=np.zeros(8, dtype=np.uint8)), 1.2)
-    echo, prbs = lane.long_plans({"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9,
-                                  "pad_edge": 91e-12, "ck0_tx": 0.1e-9})
-    for text in (phase_run, lane.forwarded_clock(prbs, 1.2)):
+    echo, parts = lane.long_plans({"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9,
+                                   "pad_edge": 91e-12, "ck0_tx": 0.1e-9})
+    for text in (phase_run, *(lane.forwarded_clock(plan, 1.2) for plan in (echo, *parts))):
         values = text[text.index("(") + 1:text.rindex(")")].split()
         times = [float(field.rstrip("p")) for field in values[::2]]
         assert times[2] - times[1] == pytest.approx(lane.FAR_EDGE * 1e12, abs=1e-3)
+    # both parts toggle on one grid from the start
+    first, second = (lane.forwarded_clock(plan, 1.2) for plan in parts)
+    assert first == second
 
 
 def ramps(line):
@@ -166,15 +252,20 @@ def test_operating_point_deck_has_no_transient(tmp_path):
 
 
 def test_long_runs_start_from_the_same_levels():
-    echo, prbs = lane.long_plans({"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9,
-                                  "pad_edge": 91e-12, "ck0_tx": 0.1e-9})
+    echo, parts = lane.long_plans(TIMING)
     start = lane.Plan(own_bits=np.zeros(4, dtype=np.uint8))
 
     def first_levels(plan):
         text = lane.long_stimulus(plan, lane.Codes(), 1.2)
         return {line.split()[0]: line.split("(")[1].rstrip(")").split()[:2] for line in text.splitlines()
                 if "pwl(" in line}
-    assert first_levels(echo) == first_levels(prbs) == first_levels(start)
+    assert first_levels(echo) == first_levels(parts[0]) == first_levels(parts[1]) == first_levels(start)
+    # and nothing moves before the first word's launch, so the operating point is the same
+    text = lane.long_stimulus(parts[1], lane.Codes(), 1.2)
+    for line in text.splitlines():
+        if "pwl(" in line and not line.startswith("vfclk"):
+            values = line.split("(")[1].rstrip(")").split()
+            assert float(values[2].rstrip("p")) * 1e-12 >= parts[1].word_start(0) - 1e-15
 
 
 # KNOWN ANSWERS FROM A SYNTHETIC RUN
@@ -189,7 +280,7 @@ def test_synthetic_echo_run():
 
 
 def test_synthetic_prbs_run():
-    results = lane.analyse_prbs(CASES / "lane_prbs", 1.2, lane_case.prbs_plan(), lane_case.prbs_timing(),
+    results = lane.analyse_prbs([(CASES / "lane_prbs", lane_case.prbs_plan())], 1.2, lane_case.prbs_timing(),
                                 lane_case.COMPARED)
     assert results["errors_far_to_near"] == 2
     assert results["errors_near_to_far"] == 1
@@ -200,9 +291,38 @@ def test_synthetic_prbs_run():
     assert results["energy_wire_pj_per_bit"] == pytest.approx(7.68, rel=1e-9)
 
 
+def split_runs(part1=CASES / "lane_prbs_part1", part2=CASES / "lane_prbs_part2", plans=None):
+    plans = plans or lane_case.split_plans()
+    return lane.analyse_prbs([(part1, plans[0]), (part2, plans[1])], 1.2, lane_case.prbs_timing(),
+                             lane_case.SPLIT_COMPARED)
+
+
+def test_synthetic_split_run():
+    results = split_runs()
+    # flips at 10 and 23 in part one, at 24 and 39 in part two: the seam's two bits count once each
+    assert results["errors_far_to_near"] == 4
+    assert results["errors_near_to_far"] == 2
+    assert results["errors"] == 6
+    assert results["bits_each_way"] == 48
+    # slicer 2's lowest one is in part one and its highest zero in part two
+    assert results["eye_height_mv"] == pytest.approx(180.0, abs=1e-6)
+    assert results["latency_rx_ns"] == pytest.approx(0.73, abs=1e-9)
+    # 5 words at 7.68 pJ and 9 words at twice that, weighted by time
+    assert results["energy_wire_pj_per_bit"] == pytest.approx((5 * 7.68 + 9 * 15.36) / 14, rel=1e-9)
+    assert len(results["_patterns"]) == 2
+
+
+def test_each_part_alone_gives_a_wider_eye():
+    plans = lane_case.split_plans()
+    for number, plan in enumerate(plans, 1):
+        part = lane.analyse_prbs_part(CASES / f"lane_prbs_part{number}", 1.2, plan, lane_case.prbs_timing())
+        eye, _ = lane.measure.worst_eye_height(part["samples"], part["bits"])
+        assert eye > 0.2
+
+
 def test_synthetic_runs_match_their_generator(tmp_path):
     lane_case.main(tmp_path)
-    for name in ("lane_echo", "lane_prbs"):
+    for name in ("lane_echo", "lane_prbs", "lane_prbs_part1", "lane_prbs_part2"):
         assert (tmp_path / name / "lane.txt").read_text() == (CASES / name / "lane.txt").read_text()
 
 
@@ -219,7 +339,7 @@ def run_copy(tmp_path, name, edit):
 def analyse(name, folder):
     if name == "lane_echo":
         return lane.analyse_echo(folder, 1.2, lane_case.echo_plan(), lane_case.REST)
-    return lane.analyse_prbs(folder, 1.2, lane_case.prbs_plan(), lane_case.prbs_timing(), lane_case.COMPARED)
+    return lane.analyse_prbs([(folder, lane_case.prbs_plan())], 1.2, lane_case.prbs_timing(), lane_case.COMPARED)
 
 
 @pytest.mark.parametrize("name", ["lane_echo", "lane_prbs"])
@@ -264,7 +384,7 @@ def test_divider_half_a_word_off_fails(name):
         if name == "lane_echo":
             lane.analyse_echo(CASES / name, 1.2, plan, lane_case.REST)
         else:
-            lane.analyse_prbs(CASES / name, 1.2, plan, lane_case.prbs_timing(), lane_case.COMPARED)
+            lane.analyse_prbs([(CASES / name, plan)], 1.2, lane_case.prbs_timing(), lane_case.COMPARED)
 
 
 def test_prbs_run_without_slicer_outputs_fails(tmp_path):
@@ -289,3 +409,62 @@ def test_echo_run_with_a_missing_own_edge_fails(tmp_path):
         return lines[:cut] + rows
     with pytest.raises(ValueError):
         analyse("lane_echo", run_copy(tmp_path, "lane_echo", hold))
+
+
+# PARTS THAT DO NOT JOIN
+
+def test_missing_part_fails(tmp_path):
+    plans = lane_case.split_plans()
+    with pytest.raises(ValueError, match="compare 24 bits"):
+        lane.analyse_prbs([(CASES / "lane_prbs_part1", plans[0])], 1.2, lane_case.prbs_timing(),
+                          lane_case.SPLIT_COMPARED)
+    with pytest.raises(ValueError, match="starts at bit 24"):
+        lane.analyse_prbs([(CASES / "lane_prbs_part2", plans[1])], 1.2, lane_case.prbs_timing(),
+                          lane_case.SPLIT_COMPARED)
+    with pytest.raises(ValueError):
+        split_runs(part2=tmp_path)
+
+
+@pytest.mark.parametrize("part", [1, 2])
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:len(lines) // 2],
+    lambda lines: lines[:-40],
+    garble_number,
+], ids=["half", "last_points", "number"])
+def test_truncated_part_fails(tmp_path, edit, part):
+    folder = run_copy(tmp_path, f"lane_prbs_part{part}", edit)
+    with pytest.raises((ValueError, lane.spice.SpiceError)):
+        split_runs(**{f"part{part}": folder})
+
+
+def test_parts_in_the_wrong_order_fail():
+    plans = lane_case.split_plans()
+    with pytest.raises(ValueError, match="starts at bit"):
+        lane.analyse_prbs([(CASES / "lane_prbs_part2", plans[1]), (CASES / "lane_prbs_part1", plans[0])], 1.2,
+                          lane_case.prbs_timing(), lane_case.SPLIT_COMPARED)
+
+
+@pytest.mark.parametrize("change, match", [
+    (dict(offset=28), "starts at bit"),
+    (dict(offset=20), "starts at bit"),
+    (dict(compared=28), "compare"),
+    (dict(window=(2, None)), "window starts"),
+    (dict(far_t0=lane_case.FAR_T0 + 10e-12), "grids"),
+    (dict(ck0_tx=lane_case.PRBS_CK0 + lane.UI), "grids"),
+], ids=["gap", "overlap", "too_many_bits", "window_overlap", "far_grid", "word_grid"])
+def test_parts_that_do_not_join_fail(change, match):
+    plans = lane_case.split_plans()
+    for name, value in change.items():
+        setattr(plans[1], name, value)
+    with pytest.raises(ValueError, match=match):
+        lane.check_parts(plans, lane_case.SPLIT_COMPARED)
+
+
+def test_part_that_slipped_a_bit_fails(tmp_path):
+    # part two's far bits arrive one bit later than part one's: no error, but not the same sequence position
+    lane_case.split_case(tmp_path / "slipped", 1, lag_far_to_near=lane_case.LAG_FAR_TO_NEAR + 1)
+    with pytest.raises(lane.spice.SpiceError, match="do not join"):
+        split_runs(part2=tmp_path / "slipped")
+    lane_case.split_case(tmp_path / "late", 1, lag_near_to_far=lane_case.LAG_NEAR_TO_FAR - 1)
+    with pytest.raises(lane.spice.SpiceError, match="do not join"):
+        split_runs(part2=tmp_path / "late")

@@ -102,3 +102,41 @@ def test_model_agreement_refuses_a_closed_lane_eye_and_a_missing_file(tmp_path):
         lane.model_agreement(SYNTHETIC, patterns(), 0.0)
     with pytest.raises(model.ParameterError):
         lane.model_agreement(tmp_path / "none.json", patterns(), 0.3)
+
+
+def test_model_agreement_pools_the_parts_by_slicer():
+    corner = model.Corner.load(SYNTHETIC)
+    parts = [patterns(seed=3), patterns(seed=4, start=15)]
+    parts[1]["first_slicer"] = 2
+    ones, zeros = [[] for _ in range(4)], [[] for _ in range(4)]
+    for found in parts:
+        superposed = corner.eye_height(found["own"], found["far"], found["next1"], found["next2"], found["fext1"],
+                                       found["fext2"], phase_ps=found["phase_ps"], first_slicer=found["first_slicer"])
+        start = found["eye_from"]
+        levels = np.asarray(superposed.levels)[start:]
+        far = found["far"][start:]
+        slicer = (found["first_slicer"] + start + np.arange(levels.size)) % 4
+        for k in range(4):
+            ones[k] += list(levels[(slicer == k) & (far == 1)])
+            zeros[k] += list(levels[(slicer == k) & (far == 0)])
+    expected = min(min(ones[k]) - max(zeros[k]) for k in range(4))
+    pooled, _ = lane.model_agreement(SYNTHETIC, parts, 0.3)
+    assert pooled == pytest.approx(expected, rel=1e-9)
+    # no part alone gives the pooled eye here, so neither the first nor the last part is enough
+    alone = [lane.model_agreement(SYNTHETIC, found, 0.3)[0] for found in parts]
+    assert all(eye > pooled + 1e-6 for eye in alone)
+    assert lane.model_agreement(SYNTHETIC, [parts[0], parts[0]], 0.3)[0] == pytest.approx(alone[0], rel=1e-12)
+
+
+def test_model_agreement_refuses_no_parts():
+    with pytest.raises(ValueError):
+        lane.model_agreement(SYNTHETIC, [], 0.3)
+
+
+def test_grid_history_never_starts_at_time_zero():
+    later = lane.Plan(own_bits=np.zeros(40, dtype=np.uint8), far_t0=0.0, ck0_tx=0.0, offset=64, far_active=True)
+    first = later.first_slot(0.0)
+    assert first == 12
+    sequence = lane.grid_sequence(later, 0.0, lane.SEED_FAR, True)
+    assert sequence[0] < 0 and np.all(sequence[1:] >= 0)
+    assert sequence[first] == prbs7(65, lane.SEED_FAR)[64]

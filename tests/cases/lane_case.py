@@ -1,4 +1,4 @@
-"""Writes the synthetic lane runs lane_echo/lane.txt and lane_prbs/lane.txt beside this file.
+"""Writes the synthetic lane runs lane_echo, lane_prbs and lane_prbs_part1 and 2 (lane.txt each) beside this file.
 
 Every waveform is piecewise linear with its corners on a 25 ps grid, so the
 file holds it exactly and each figure of the lane's analysis has a known value.
@@ -47,6 +47,14 @@ RX_DELAY = 0.3e-9               # instant to q, so far crossing to q is 0.7 ns
 RX_SLOW = 0.33e-9               # one slow decision: 0.73 ns
 CURRENTS = {"i(vtx)": -0.010, "i(vrx)": -0.005, "i(vck)": -0.008}
 
+# PRBS7 RUN IN TWO PARTS
+SPLIT_COMPARED = 48
+SPLIT_WORDS = 10
+SPLIT_SEAM = 7
+SPLIT_FLIPS_FAR_TO_NEAR = ((10, 23), (0, 15))     # 23 and 0 either side of the seam
+SPLIT_FLIPS_NEAR_TO_FAR = ((23,), (7,))
+SPLIT_CURRENT_SCALE = 2.0
+
 
 def echo_plan():
     return lane.Plan(own_bits=lane.echo_bits(), ck0_tx=ECHO_CK0)
@@ -54,7 +62,7 @@ def echo_plan():
 
 def prbs_plan():
     return lane.Plan(own_bits=prbs7(4 * DATA_WORDS, lane.SEED_OWN), ck0_tx=PRBS_CK0, far_t0=FAR_T0,
-                     far_active=True, near_active=True)
+                     far_active=True, near_active=True, compared=COMPARED)
 
 
 def prbs_timing():
@@ -166,27 +174,28 @@ def echo_case(folder):
 
 # PRBS7 CASE
 
-def prbs_case(folder):
-    plan = prbs_plan()
+def prbs_case(folder, plan, lag_far_to_near=LAG_FAR_TO_NEAR, flips_far_to_near=FLIPS_FAR_TO_NEAR,
+              lag_near_to_far=LAG_NEAR_TO_FAR, flips_near_to_far=FLIPS_NEAR_TO_FAR,
+              narrow=((1, 1, 0.12), (2, 1, 0.15), (2, 0, -0.03)), narrow_slots=(24, 70), slow=True,
+              current_scale=1.0):
+    """One PRBS7 run of plan; narrow holds (slicer, far bit, level) set at its first slot in narrow_slots."""
     stop = plan.stop
     far_start = plan.first_slot(FAR_T0)
-    far_bits = prbs7(plan.slots(FAR_T0) - far_start, lane.SEED_FAR)
+    sequence = lane.grid_sequence(plan, FAR_T0, lane.SEED_FAR, True)
+    far_bits = plan.far_bits()
 
     # sampling instants mid-eye of the far bits, slicer j % 4
     slots = np.arange(int((stop - FAR_T0) / UI))
     instants = FAR_T0 + slots * UI + FLIGHT + UI / 2
     keep = instants + 2 * UI + RAMP < stop
     slots, instants = slots[keep], instants[keep]
-    far_at = np.array([far_bits[j - far_start] if j >= far_start else -1 for j in slots])
+    far_at = np.array([sequence[j] if j >= far_start else -1 for j in slots])
 
-    # pad less ref by the far bit, with a narrow eye on slicers 1 and 2
+    # pad less ref by the far bit, with a narrow eye on chosen slicers
     value = np.where(far_at == 1, FAR_LEVEL, np.where(far_at == 0, -FAR_LEVEL, 0.0))
-    window = [j for j in slots if 24 <= j <= 70]
-    ones = [j for j in window if far_at[j] == 1]
-    zeros = [j for j in window if far_at[j] == 0]
-    value[next(j for j in ones if j % 4 == 1)] = 0.12
-    value[next(j for j in ones if j % 4 == 2)] = 0.15
-    value[next(j for j in zeros if j % 4 == 2)] = -0.03
+    window = [j for j in slots if narrow_slots[0] <= j <= narrow_slots[1]]
+    for slicer, bit, level in narrow:
+        value[next(j for j in window if far_at[j] == bit and j % 4 == slicer)] = level
     diff = Wave(0.0)
     for j, instant in zip(slots, instants):
         if j > 0 and far_at[j] != far_at[j - 1] and far_at[j - 1] >= 0:
@@ -196,42 +205,42 @@ def prbs_case(folder):
     pad.points = [(t, MID + y) for t, y in diff.points]
 
     # SR-latch outputs: each slicer's decision 0.3 ns after its instant, one slow
-    slow = next(j for j in window if j >= 30 and far_at[j] != far_at[j - 1] and far_at[j] != far_at[j - 4])
+    late = [j for j in window if j >= 30 and far_at[j] != far_at[j - 1] and far_at[j] != far_at[j - 4]]
     q = [Wave(0.0) for _ in range(4)]
     for j, instant in zip(slots, instants):
-        delay = RX_SLOW if j == slow else RX_DELAY
+        delay = RX_SLOW if slow and j == late[0] else RX_DELAY
         q[j % 4].step(instant + delay, VDD if value[j] > 0 else 0.0)
 
-    # des4 words on ck0: the far bits a fixed lag late, two of them flipped
-    received = np.concatenate([np.zeros(LAG_FAR_TO_NEAR, dtype=np.uint8), far_bits])
-    for index in FLIPS_FAR_TO_NEAR:
-        received[LAG_FAR_TO_NEAR + index] ^= 1
+    # des4 words on ck0: the far bits a fixed lag late, some of them flipped
+    received = np.concatenate([np.zeros(lag_far_to_near, dtype=np.uint8), far_bits])
+    for index in flips_far_to_near:
+        received[lag_far_to_near + index] ^= 1
     words = instants[(slots % 4 == 0) & (instants > plan.word_start(plan.settle_words))]
     rq = [Wave(0.0) for _ in range(4)]
     for m, edge in enumerate(words):
         for k in range(4):
             rq[k].step(edge + UI, VDD * received[4 * m + k])
 
-    # far pad through the far hybrid: the own bits a fixed lag late, one flipped
+    # far pad through the far hybrid: the own bits a fixed lag late, some flipped
     start = plan.word_start(plan.settle_words)
     first = start + (OWN_EDGE_PHASE + FLIGHT + UI / 2 - start) % UI
     far_instants = np.arange(first, stop, UI)
-    sent = np.concatenate([np.zeros(LAG_NEAR_TO_FAR, dtype=np.uint8), plan.own_bits,
+    sent = np.concatenate([np.zeros(lag_near_to_far, dtype=np.uint8), plan.own_bits,
                            np.zeros(far_instants.size, dtype=np.uint8)])
-    for index in FLIPS_NEAR_TO_FAR:
-        sent[LAG_NEAR_TO_FAR + index] ^= 1
+    for index in flips_near_to_far:
+        sent[lag_near_to_far + index] ^= 1
     fpad = Wave(MID)
     for m, instant in enumerate(far_instants):
         fpad.corner(instant, MID + FAR_LEVEL * (2 * int(sent[m]) - 1))
     frep = Wave(MID)
 
     # supply currents, higher outside the energy window
-    lo, hi = plan.word_start(plan.settle_words + 2), plan.word_start(plan.total_words - lane.TAIL_WORDS)
+    lo, hi = plan.window_times()
     currents = {}
     for name, level in CURRENTS.items():
-        wave = Wave(5 * level)
-        wave.step(lo - 1e-9, level)
-        wave.step(hi + 1e-9, 5 * level)
+        wave = Wave(5 * current_scale * level)
+        wave.step(lo - 1e-9, current_scale * level)
+        wave.step(hi + 1e-9, 5 * current_scale * level)
         currents[name] = wave
 
     waves = {"v(pad)": pad, "v(ref)": Wave(MID), "v(fpad)": fpad, "v(frep)": frep,
@@ -242,10 +251,48 @@ def prbs_case(folder):
     write(folder, waves, stop)
 
 
+# PRBS7 RUN IN TWO PARTS
+
+def split_plans():
+    """Two parts of SPLIT_COMPARED bits; part two carries the twelve bits before it as history."""
+    share = SPLIT_COMPARED // 2
+    plans = []
+    for number in range(2):
+        offset = number * share
+        own = prbs7(offset + 4 * SPLIT_WORDS, lane.SEED_OWN)
+        window = (2, SPLIT_SEAM) if number == 0 else (SPLIT_SEAM - share // 4, None)
+        plans.append(lane.Plan(own_bits=own[offset:], own_history=own[max(0, offset - 12):offset], offset=offset,
+                               compared=share, window=window, ck0_tx=PRBS_CK0, far_t0=FAR_T0,
+                               far_active=True, near_active=True))
+    return plans
+
+
+def split_slots(plan):
+    """Far slots whose instants lie well inside the plan's eye window."""
+    lo, hi = plan.window_times()
+    first = int(np.ceil((lo - FAR_T0 - FLIGHT - UI / 2) / UI)) + 2
+    last = int(np.floor((hi - FAR_T0 - FLIGHT - UI / 2) / UI)) - 2
+    return first, last
+
+
+def split_case(folder, part, **changes):
+    plan = split_plans()[part]
+    if part == 0:
+        settings = dict(flips_far_to_near=SPLIT_FLIPS_FAR_TO_NEAR[0], flips_near_to_far=SPLIT_FLIPS_NEAR_TO_FAR[0],
+                        narrow=((1, 1, 0.12), (2, 1, 0.15)), slow=False)
+    else:
+        settings = dict(flips_far_to_near=SPLIT_FLIPS_FAR_TO_NEAR[1], flips_near_to_far=SPLIT_FLIPS_NEAR_TO_FAR[1],
+                        narrow=((2, 0, -0.03),), slow=True, current_scale=SPLIT_CURRENT_SCALE)
+    settings.update(changes)
+    prbs_case(folder, plan, narrow_slots=split_slots(plan), **settings)
+
+
 def main(folder=HERE):
     folder = Path(folder)
     echo_case(folder / "lane_echo")
-    prbs_case(folder / "lane_prbs")
+    prbs_case(folder / "lane_prbs", prbs_plan())
+    for part in range(2):
+        split_case(folder / f"lane_prbs_part{part + 1}", part)
 
 
 if __name__ == "__main__":
