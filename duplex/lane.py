@@ -35,7 +35,7 @@ WORKERS = 3                     # simulations at once
 # before its data, so its first bits see the same history as in one long run.
 PRBS_PARTS = 2
 PART_WORDS = 18                 # 64 compared bits, 8 more for the receive pipeline's lag
-SEAM_WORDS = 17                 # data word where the eye window passes to the next part
+SEAM_WORDS = 18                 # data word where the eye window passes to the next part
 TMAX = 20e-12
 
 # The far die's sources ramp linearly over 125 ps (75 ps from 20 to 80 %), the
