@@ -698,7 +698,7 @@ def analyse_prbs(runs, vdd, timing, compared=COMPARED_BITS):
     windows = np.array([part["window_s"] for part in parts])
     energies = np.array([part["energy_pj_per_bit"] for part in parts])
     results["energy_wire_pj_per_bit"] = float(np.sum(energies * windows) / np.sum(windows))
-    results["_patterns"] = [part["patterns"] for part in parts]
+    results["_patterns"] = place_patterns([part["patterns"] for part in parts])
     return results
 
 
@@ -735,7 +735,7 @@ def lane_patterns(t, v, vdd, plan, timing, both, lo):
     fext = [grid_bits(plan, plan.far_t0, seed, plan.far_active, flight, instants, FAR_EDGE)
             for seed in SEED_FAR_NEIGHBOUR.values()]
     boundaries = plan.far_t0 + FAR_EDGE / 2 + flight
-    phase = float(np.median((instants - boundaries) % UI))
+    phases = (instants[instants >= lo] - boundaries) % UI
 
     # own grid: own bit from ref, near-end neighbours by their ramps
     ref = v["v(ref)"]
@@ -744,13 +744,34 @@ def lane_patterns(t, v, vdd, plan, timing, both, lo):
     own = (value_at(t, ref, instants + UI / 2) > middle).astype(float)
     near = [grid_bits(plan, plan.near_t0, seed, plan.near_active, 0.0, instants, plan.near_edge)
             for seed in SEED_NEAR.values()]
-    pad_edges = both_edges(t, v["v(pad)"], vdd / 2, instants[0])
-    pad_edges = pad_edges[pad_edges < instants[-1]]
-    offsets = [e - instants[np.argmin(np.abs(instants - e))] for e in pad_edges]
+
+    # own edges from ref against the nearest instant, each edge in one part's window only
+    crossings = np.sort(np.concatenate([measure.crossings(t, ref, middle, edge) for edge in ("rise", "fall")]))
+    crossings = crossings[(crossings >= lo) & (crossings < both[-1][1])]
+    offsets = np.array([e - instants[np.argmin(np.abs(instants - e))] for e in crossings])
     return {"own": own, "far": far, "next1": near[0], "next2": near[1], "fext1": fext[0], "fext2": fext[1],
-            "phase_ps": 1e12 * phase, "own_offset_ps": 1e12 * float(np.median(offsets)) if offsets else 0.0,
+            "phase_ps": 1e12 * float(np.median(phases)), "own_offset_ps": 1e12 * own_edge_offset(offsets),
             "first_slicer": slicers[instants[0]], "history": int(np.sum(instants < lo)),
-            "eye_from": int(np.sum(instants < both[0][1]))}
+            "eye_from": int(np.sum(instants < both[0][1])), "phases": phases, "own_offsets": offsets}
+
+
+def own_edge_offset(offsets):
+    """Mean own edge against the instants, from ref's crossings.
+
+    Pad crossings are no use here, because the far bit moves them by about 50 ps either
+    way. Ref carries no far signal, but its edges still spread over a few ps in two
+    clusters, so the mean is taken, which moves little with the mix of edges.
+    """
+    if len(offsets) == 0:
+        raise spice.SpiceError("no own edge on ref in the PRBS7 window")
+    return float(np.mean(offsets))
+
+
+def place_patterns(parts):
+    """One sampling phase and one own edge offset for every part, from the instants and edges of all."""
+    phase = float(np.median(np.concatenate([part["phases"] for part in parts])))
+    offset = own_edge_offset(np.concatenate([part["own_offsets"] for part in parts]))
+    return [dict(part, phase_ps=1e12 * phase, own_offset_ps=1e12 * offset) for part in parts]
 
 
 def model_agreement(params, patterns, lane_eye):

@@ -289,6 +289,10 @@ def test_synthetic_prbs_run():
     assert results["eye_height_mv"] == pytest.approx(180.0, abs=1e-6)
     assert results["latency_rx_ns"] == pytest.approx(0.73, abs=1e-9)
     assert results["energy_wire_pj_per_bit"] == pytest.approx(7.68, rel=1e-9)
+    # own edges 25 ps after the instants on ref, far boundaries half a UI less half a ramp before them
+    (patterns,) = results["_patterns"]
+    assert patterns["own_offset_ps"] == pytest.approx(25.0, abs=1e-6)
+    assert patterns["phase_ps"] == pytest.approx(400.0 - 62.5, abs=1e-6)
 
 
 def split_runs(part1=CASES / "lane_prbs_part1", part2=CASES / "lane_prbs_part2", plans=None):
@@ -310,6 +314,25 @@ def test_synthetic_split_run():
     # 5 words at 7.68 pJ and 9 words at twice that, weighted by time
     assert results["energy_wire_pj_per_bit"] == pytest.approx((5 * 7.68 + 9 * 15.36) / 14, rel=1e-9)
     assert len(results["_patterns"]) == 2
+    for patterns in results["_patterns"]:
+        assert patterns["own_offset_ps"] == pytest.approx(25.0, abs=1e-6)
+        assert patterns["phase_ps"] == pytest.approx(400.0 - 62.5, abs=1e-6)
+
+
+def test_placement_is_pooled_over_the_parts():
+    few = {"phases": np.array([1e-12, 2e-12, 3e-12]), "own_offsets": np.array([10e-12, 10e-12, 10e-12])}
+    one = {"phases": np.array([10e-12]), "own_offsets": np.array([40e-12])}
+    for parts in ([few, one], [one, few]):
+        placed = lane.place_patterns(parts)
+        for part in placed:
+            assert part["phase_ps"] == pytest.approx(2.5, abs=1e-9)
+            assert part["own_offset_ps"] == pytest.approx(17.5, abs=1e-9)
+
+
+def test_own_edge_offset_needs_an_edge():
+    assert lane.own_edge_offset(np.array([-4e-12, 8e-12])) == pytest.approx(2e-12, abs=1e-18)
+    with pytest.raises(lane.spice.SpiceError):
+        lane.own_edge_offset(np.array([]))
 
 
 def test_each_part_alone_gives_a_wider_eye():

@@ -46,6 +46,8 @@ FAR_LEVEL = 0.2
 RX_DELAY = 0.3e-9               # instant to q, so far crossing to q is 0.7 ns
 RX_SLOW = 0.33e-9               # one slow decision: 0.73 ns
 CURRENTS = {"i(vtx)": -0.010, "i(vrx)": -0.005, "i(vck)": -0.008}
+OWN_SWING = 0.11                # ref either side of mid-rail
+OWN_EDGE_AFTER = 25e-12         # own edges on ref after their instants, so own_offset_ps is 25
 
 # PRBS7 RUN IN TWO PARTS
 SPLIT_COMPARED = 48
@@ -201,8 +203,15 @@ def prbs_case(folder, plan, lag_far_to_near=LAG_FAR_TO_NEAR, flips_far_to_near=F
         if j > 0 and far_at[j] != far_at[j - 1] and far_at[j - 1] >= 0:
             diff.corner(instant - UI / 2, 0.0)
         diff.corner(instant, value[j])
+
+    # ref: the own bits with every edge OWN_EDGE_AFTER an instant, and pad = ref + diff
+    own = np.concatenate([plan.own_history, plan.own_bits])
+    ref = Wave(MID - OWN_SWING)
+    for n, instant in enumerate(instants[4:]):
+        ref.step(instant + OWN_EDGE_AFTER, MID + OWN_SWING * (2 * int(own[n % own.size]) - 1))
+    times = np.array(sorted({t for t, _ in diff.points} | {t for t, _ in ref.points}))
     pad = Wave(MID)
-    pad.points = [(t, MID + y) for t, y in diff.points]
+    pad.points = list(zip(times, ref.at(times) + diff.at(times)))
 
     # SR-latch outputs: each slicer's decision 0.3 ns after its instant, one slow
     late = [j for j in window if j >= 30 and far_at[j] != far_at[j - 1] and far_at[j] != far_at[j - 4]]
@@ -243,7 +252,7 @@ def prbs_case(folder, plan, lag_far_to_near=LAG_FAR_TO_NEAR, flips_far_to_near=F
         wave.step(hi + 1e-9, 5 * current_scale * level)
         currents[name] = wave
 
-    waves = {"v(pad)": pad, "v(ref)": Wave(MID), "v(fpad)": fpad, "v(frep)": frep,
+    waves = {"v(pad)": pad, "v(ref)": ref, "v(fpad)": fpad, "v(frep)": frep,
              **tx_clocks(plan, stop), **rx_clocks(instants, stop)}
     waves.update({f"v(q{k})": q[k] for k in range(4)})
     waves.update({f"v(rq{k})": rq[k] for k in range(4)})
