@@ -14,15 +14,18 @@ xwire far pad wire
 
 * DELAY CODE
 * Code 0 for the first 12 ns, then codes 0 to 63, one every 9.6 ns (three ck0 cycles),
-* which leaves the slew-limited bank switches more than 6 ns to settle before the
-* last ck0 edge of a window.
-.param hold=12n window=9.6n
-vcode5 code5_s 0 pulse(0 {vdd} {hold + 32 * window - 25p} 50p 50p {32 * window - 50p} {64 * window})
-vcode4 code4_s 0 pulse(0 {vdd} {hold + 16 * window - 25p} 50p 50p {16 * window - 50p} {32 * window})
-vcode3 code3_s 0 pulse(0 {vdd} {hold + 8 * window - 25p} 50p 50p {8 * window - 50p} {16 * window})
-vcode2 code2_s 0 pulse(0 {vdd} {hold + 4 * window - 25p} 50p 50p {4 * window - 50p} {8 * window})
-vcode1 code1_s 0 pulse(0 {vdd} {hold + 2 * window - 25p} 50p 50p {2 * window - 50p} {4 * window})
-vcode0 code0_s 0 pulse(0 {vdd} {hold + window - 25p} 50p 50p {window - 50p} {2 * window})
+* which leaves the slew-limited bank switches more than 4.8 ns to settle before the
+* ck0 edge that is read. With a shorter window some codes would be read 4.2 ns after
+* their change, where the delay at tt is still up to 0.6 ps short.
+* first is 0 or 32. From 32 the code rests at 31 through the hold and then counts up
+* from 32, so code 32 meets the same carry and window as in the whole sweep.
+.param hold=12n window=9.6n first=0 held={first / 32}
+vcode5 code5_s 0 pulse(0 {vdd} {hold + (32 - first) * window - 25p} 50p 50p {32 * window - 50p} {64 * window})
+vcode4 code4_s 0 pulse({held * vdd} {(1 - held) * vdd} {hold + (1 - held) * 16 * window - 25p} 50p 50p {16 * window - 50p} {32 * window})
+vcode3 code3_s 0 pulse({held * vdd} {(1 - held) * vdd} {hold + (1 - held) * 8 * window - 25p} 50p 50p {8 * window - 50p} {16 * window})
+vcode2 code2_s 0 pulse({held * vdd} {(1 - held) * vdd} {hold + (1 - held) * 4 * window - 25p} 50p 50p {4 * window - 50p} {8 * window})
+vcode1 code1_s 0 pulse({held * vdd} {(1 - held) * vdd} {hold + (1 - held) * 2 * window - 25p} 50p 50p {2 * window - 50p} {4 * window})
+vcode0 code0_s 0 pulse({held * vdd} {(1 - held) * vdd} {hold + (1 - held) * window - 25p} 50p 50p {window - 50p} {2 * window})
 rcode5 code5_s code5 1k
 rcode4 code4_s code4 1k
 rcode3 code3_s code3 1k
@@ -49,8 +52,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+option klu
 save pad ck0 ck1 ck2 ck3 wck edge_q vdd xpath.ck xpath.ck_edge xpath.edge_ref
-tran 5p 630n 0 10p
+tran 20p 630n 0 20p
 wrdata clkpath.txt v(pad) v(ck0) v(ck1) v(ck2) v(ck3) v(wck) v(xpath.ck) v(xpath.ck_edge) v(edge_q) v(xpath.edge_ref) v(vdd)
 shell PYTHONPATH=$ROOT python3 -m duplex.clocks sweep clkpath.txt --hold 12n --window 9.6n
 .endc

@@ -13,6 +13,7 @@ TARGET = UI / 2
 CODES = 64
 SETTLE = 1e-9             # SR latch output read this long after the edge clock
 STEP_SETTLE = 6e-9        # bank switches settled this long after a code step
+LAUNCH = "fall"           # pad crossing that launches a ck0 rise
 
 
 class ClockError(ValueError):
@@ -149,11 +150,16 @@ def _level(value, half, name):
 
 # CODE SWEEP
 
-def sweep(time, vectors, hold, window):
-    """Figures of the code sweep: one code a window from hold on, codes 0 to 63.
+def sweep(time, vectors, hold, window, first=0, count=CODES):
+    """Figures of the code sweep: one code a window from hold on, codes first to first + count - 1.
 
-    Each code is read on the last ck0 rise in the second half of its window, at
-    least 1.6 ns before the code changes again.
+    Each code is read on the last ck0 rise of its window that comes at least 2 UI
+    before the code changes again and at least half a window after it changed. A
+    run from code 0 tracks the delay from code to code, since code 0 is less than
+    a UI long at every corner. A run that starts further up takes its first delay
+    from the last pad crossing of the launching polarity, which is unique within
+    2 UI. Only a run over all 64 codes gives the path's rows; a part gives its
+    tables and the figures at its own code nearest UI/2.
     """
     need = ["v(pad)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)", "v(wck)", "v(xpath.ck)",
             "v(xpath.ck_edge)", "v(edge_q)", "v(xpath.edge_ref)", "v(vdd)"]
@@ -162,68 +168,72 @@ def sweep(time, vectors, hold, window):
         raise ClockError(f"missing vectors {', '.join(missing)}")
     if not (hold > 0 and window >= 2 * QUARTER):
         raise ClockError("hold must be positive and a window at least two ck0 periods")
-    if time[-1] < hold + CODES * window - 1e-12:
+    if not (0 <= first and 1 <= count and first + count <= CODES):
+        raise ClockError(f"codes {first} to {first + count - 1} are not within 0 to {CODES - 1}")
+    if time[-1] < hold + count * window - 1e-12:
         raise ClockError(f"the run ends at {time[-1]:g} s, before the last code's window")
+    whole = first == 0 and count == CODES
 
     supply = vectors["v(vdd)"]
     half = float(np.median(supply)) / 2
+    launching = crossings(time, vectors["v(pad)"], half, LAUNCH)
     pad = np.sort(np.concatenate([crossings(time, vectors["v(pad)"], half, "rise"),
                                   crossings(time, vectors["v(pad)"], half, "fall")]))
     rises = {k: crossings(time, vectors[f"v(ck{k})"], half, "rise") for k in range(4)}
     edge_clock = crossings(time, vectors["v(xpath.ck_edge)"], half, "rise")
 
-    main = np.zeros(CODES)
-    copy = np.zeros(CODES)
-    votes = np.zeros(CODES, dtype=int)
-    reads = np.zeros(CODES)
-    samples = np.zeros(CODES)
+    codes = np.arange(first, first + count)
+    main = np.zeros(count)
+    copy = np.zeros(count)
+    votes = np.zeros(count, dtype=int)
+    reads = np.zeros(count)
+    samples = np.zeros(count)
     previous = None
-    for code in range(CODES):
-        start = hold + code * window
+    for index, code in enumerate(codes):
+        start = hold + index * window
         stop = start + window
         ck0 = _between(rises[0], start + window / 2, stop - 2 * UI)
         if ck0.size == 0:
             raise ClockError(f"code {code}: no ck0 rise in its window")
         edge = ck0[-1]
-        reads[code] = edge
+        reads[index] = edge
 
         # main path, from the pad crossing that launched this edge
-        if previous is None:
-            source = _between(pad, edge - UI, edge)[-1:]
-        else:
+        if previous is not None:
             source = _between(pad, edge - previous - UI / 2, edge - previous + UI / 2)
-        main[code] = edge - _one(f"code {code}: pad crossing", source)
-        previous = main[code]
+        elif first == 0:
+            source = _between(pad, edge - UI, edge)[-1:]
+            if not np.all(np.isin(source, launching)):
+                raise ClockError(f"code 0: ck0 was not launched by a pad {LAUNCH}, so a part of the sweep would misread")
+        else:
+            source = _between(launching, edge - 2 * UI, edge)[-1:]
+        main[index] = edge - _one(f"code {code}: pad crossing", source)
+        previous = main[index]
 
         # copy, from this ck0 rise to the edge clock it launched
         launched = _between(edge_clock, edge, edge + QUARTER)
         if launched.size == 0:
             raise ClockError(f"code {code}: no edge clock after ck0")
-        copy[code] = launched[0] - edge
-        samples[code] = launched[0]
-        votes[code] = _level(value_at(time, vectors["v(edge_q)"], [launched[0] + SETTLE])[0], half,
-                             f"code {code}: edge_q")
+        copy[index] = launched[0] - edge
+        samples[index] = launched[0]
+        votes[index] = _level(value_at(time, vectors["v(edge_q)"], [launched[0] + SETTLE])[0], half,
+                              f"code {code}: edge_q")
 
-    figures = {}
-    chosen = nearest_code(main)
-    span = main[-1] - main[0]
-    step = steps(main)
-    count, boundary = vote_boundary(votes, main)
-
-    # four phases, fixed delay and D_clk
-    def phase_delays(code):
-        edge = reads[code]
+    # four phases and D_clk at a code
+    def phase_delays(index):
+        edge = reads[index]
         found = []
         for k in range(4):
             if k == 0:
                 own = edge
             else:
-                own = _one(f"code {code}: ck{k} rise", _between(rises[k], edge + (k - 0.5) * UI, edge + (k + 0.5) * UI))
-            source = _between(pad, own - main[code] - UI / 2, own - main[code] + UI / 2)
-            found.append((own, own - _one(f"code {code}: pad crossing for ck{k}", source)))
+                own = _one(f"code {codes[index]}: ck{k} rise",
+                           _between(rises[k], edge + (k - 0.5) * UI, edge + (k + 0.5) * UI))
+            source = _between(pad, own - main[index] - UI / 2, own - main[index] + UI / 2)
+            found.append((own, own - _one(f"code {codes[index]}: pad crossing for ck{k}", source)))
         return found
 
-    fixed = np.mean([delay for _, delay in phase_delays(0)])
+    chosen = nearest_code(main)
     at_target = phase_delays(chosen)
     dclk = np.mean([delay for _, delay in at_target])
     offsets = np.array([own for own, _ in at_target]) - at_target[0][0]
@@ -240,37 +250,49 @@ def sweep(time, vectors, hold, window):
         raise ClockError("no fall of the divider input at the chosen code")
     dcd = abs(fall[0] - rise[-1] - UI) / (2 * UI) * 100
 
-    # the vote at code 0 must be the pad level before the next edge
-    pad_level = value_at(time, vectors["v(pad)"], [samples[0]])[0] > half
-    early_ok = int(votes[0] == int(pad_level))
-
     # edge_ref against VDD/2 once the divider has settled
     settled = time >= hold
     ref_error = np.max(np.abs(vectors["v(xpath.edge_ref)"][settled] - supply[settled] / 2))
 
+    figures = {}
+    if whole:
+        span = main[-1] - main[0]
+        step = steps(main)
+        count_changes, boundary = vote_boundary(votes, main)
+        fixed = np.mean([delay for _, delay in phase_delays(0)])
+
+        # the vote at code 0 must be the pad level before the next edge
+        pad_level = value_at(time, vectors["v(pad)"], [samples[0]])[0] > half
+        early_ok = int(votes[0] == int(pad_level))
+
+        figures.update({
+            "fixed_delay_ps": fixed * 1e12,
+            "range_ps": span * 1e12,
+            "step_max_ps": np.max(step) * 1e12,
+            "step_min_ps": np.min(step) * 1e12,
+        })
     figures.update({
-        "fixed_delay_ps": fixed * 1e12,
-        "range_ps": span * 1e12,
-        "step_max_ps": np.max(step) * 1e12,
-        "step_min_ps": np.min(step) * 1e12,
-        "code_for_400": chosen,
+        "code_for_400": int(codes[chosen]),
         "dclk_ps": dclk * 1e12,
         "dcd_pct": dcd,
         "phase_err_ps": phase_err * 1e12,
-        "copy_match_ps": copy_match(main, copy) * 1e12,
-        "vote_boundaries": count,
-        "vote_mismatches": vote_mismatches(votes, main, copy),
-        "vote_early_ok": early_ok,
-        "edge_ref_error_mv": ref_error * 1e3,
     })
-    if boundary is not None:
+    if whole:
+        figures.update({
+            "copy_match_ps": copy_match(main, copy) * 1e12,
+            "vote_boundaries": count_changes,
+            "vote_mismatches": vote_mismatches(votes, main, copy),
+            "vote_early_ok": early_ok,
+        })
+    figures["edge_ref_error_mv"] = ref_error * 1e3
+    if whole and boundary is not None:
         figures["vote_boundary_ps"] = boundary * 1e12
-    for code in range(CODES):
-        figures[f"main_c{code:02d}_ps"] = main[code] * 1e12
-    for code in range(CODES):
-        figures[f"copy_c{code:02d}_ps"] = copy[code] * 1e12
-    for code in range(CODES):
-        figures[f"vote_c{code:02d}"] = votes[code]
+    for index, code in enumerate(codes):
+        figures[f"main_c{code:02d}_ps"] = main[index] * 1e12
+    for index, code in enumerate(codes):
+        figures[f"copy_c{code:02d}_ps"] = copy[index] * 1e12
+    for index, code in enumerate(codes):
+        figures[f"vote_c{code:02d}"] = votes[index]
     return figures
 
 
@@ -348,6 +370,8 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--hold", type=seconds, default=12e-9)
     parser.add_argument("--window", type=seconds, default=9.6e-9)
+    parser.add_argument("--first", type=int, default=0, help="first code of the sweep")
+    parser.add_argument("--count", type=int, default=CODES, help="codes in the sweep")
     parser.add_argument("--start", type=seconds, default=12e-9)
     parser.add_argument("--steps", default="", help="first step, spacing and count, as 12n:9.8n:16")
     parser.add_argument("--clock", default="ck0", help="node of the quarter clock")
@@ -358,7 +382,7 @@ def main(argv=None):
     try:
         time, vectors = read_wrdata(args.file, single_scale=True)
         if args.mode == "sweep":
-            found = sweep(time, vectors, args.hold, args.window)
+            found = sweep(time, vectors, args.hold, args.window, args.first, args.count)
         else:
             gates = [f"v({gate})" for gate in args.gate]
             found = code_steps(time, vectors, args.start, step_times(args.steps),
