@@ -592,25 +592,82 @@ def slice_resistance(setup):
     return slice_tables(log)
 
 
-def clock_path(setup):
-    """D_clk at every delay code through the main path and the copy, and the path's duty and phase errors."""
-    _, log = composed_run(setup, "clkpath", "clkpath.sp")
-    return clock_tables(log)
+CLOCK_HALVES = (0, 32)          # first code of each clkpath run
 
 
-def clock_tables(log, bench="clkpath.sp"):
+def clock_half_deck(first):
+    """clkpath.sp cut to the 32 codes from first, with the hold and window of the whole sweep."""
+    from duplex.clocks import seconds
+    deck = (spice.ROOT / "benches/clkpath.sp").read_text()
+    timing = re.search(r"^\.param hold=(\S+) window=(\S+) first=0\b", deck, re.MULTILINE)
+    if timing is None:
+        raise BlockError("clkpath.sp has no '.param hold=... window=... first=0' line")
+    stop = seconds(timing.group(1)) + 32 * seconds(timing.group(2)) + 3.6e-9
+    edits = ((r"(^\.param hold=\S+ window=\S+ first=)0\b", rf"\g<1>{first}"),
+             (r"^(tran \S+ )\S+( .*)$", rf"\g<1>{stop * 1e9:.1f}n\g<2>"),
+             (r"^(shell .*duplex\.clocks sweep clkpath\.txt .*)$", rf"\g<1> --first {first} --count 32"))
+    for pattern, replacement in edits:
+        deck, found = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
+        if found != 1:
+            raise BlockError(f"clkpath.sp: {found} lines match {pattern!r}, expected one")
+    return deck
+
+
+def clock_half(setup, first):
+    folder = spice.prepare_folder(setup.folder / f"clkpath_{first:02d}")
+    deck = spice.compose_deck(folder, "clkpath.sp", clock_half_deck(first), setup.header, setup.cells)
+    return spice.run(folder, deck.name)
+
+
+class ClockPath:
+    """The clock tables, once both halves of the codes have run."""
+
+    def __init__(self, halves):
+        self.halves = halves
+
+    def result(self):
+        return clock_tables([half.result() for half in self.halves])
+
+
+def clock_path(setup, pool):
+    """D_clk at every delay code through the main path and the copy, and the path's duty and phase errors.
+
+    The codes run as two halves side by side on pool. Each half starts with the code
+    before it held, so its first code meets the same change and window as in the whole
+    sweep.
+    """
+    return ClockPath([pool.submit(clock_half, setup, first) for first in CLOCK_HALVES])
+
+
+def clock_tables(logs, bench="clkpath.sp"):
     """D_clk at every code through the main path (main_cNN_ps) and the copy (copy_cNN_ps),
-    with the received clock's duty-cycle error and the divider's phase error."""
-    found = figures_of(log, ("dcd_pct", "phase_err_ps"), bench)
-    tables = {"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"]}
-    figures = spice.figures(log)
+    with the received clock's duty-cycle error and the divider's phase error.
+
+    logs is one log of the whole sweep or the logs of its parts. The duty-cycle and
+    phase errors come from the part that holds the code nearest UI/2.
+    """
+    from duplex.clocks import nearest_code
+    if isinstance(logs, str):
+        logs = [logs]
+    parts = [spice.figures(log) for log in logs]
+    tables = {}
     for path in ("main", "copy"):
-        names = [f"{path}_c{code:02d}_ps" for code in range(64)]
-        absent = [name for name in names if name not in figures]
-        if absent:
-            raise BlockError(f"{bench} printed no {', '.join(absent[:3])}")
-        tables[f"{path}_ps"] = [figures[name] for name in names]
-    return tables
+        table = []
+        for code in range(64):
+            name = f"{path}_c{code:02d}_ps"
+            holders = [part for part in parts if name in part]
+            if len(holders) != 1:
+                raise BlockError(f"{bench} printed {name} in {len(holders)} of its runs, expected one")
+            table.append(holders[0][name])
+        tables[f"{path}_ps"] = table
+
+    chosen = nearest_code(np.array(tables["main_ps"]) * 1e-12)
+    holder = [log for log, part in zip(logs, parts) if f"main_c{chosen:02d}_ps" in part][0]
+    found = figures_of(holder, ("dcd_pct", "phase_err_ps"), bench)
+    if len(logs) > 1 and figures_of(holder, ("code_for_400",), bench)["code_for_400"] != chosen:
+        raise BlockError(f"{bench}: the run that holds code {chosen} took another code as nearest UI/2")
+    tables.update({"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"]})
+    return {key: tables[key] for key in ("dcd_ps", "phase_error_ps", "main_ps", "copy_ps")}
 
 
 # PARAMETER FILE
@@ -733,7 +790,7 @@ def characterise(setup, pool):
     # the ZQ tables, and beside them the runs that need no ZQ codes
     # The clock path is the longest run, so it goes ahead of the slices.
     zq_run = pool.submit(zq_tables, setup)
-    clock = pool.submit(clock_path, setup)
+    clock = clock_path(setup, pool)
     slices = pool.submit(slice_resistance, setup)
     zq, codes = zq_run.result()
     assumed = {key: reason for key, (_, reason) in ASSUMED.items() if key.removeprefix("zq.") not in zq}

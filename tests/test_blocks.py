@@ -338,6 +338,42 @@ def test_clock_tables_fail_on_a_missing_code():
         blocks.clock_tables(clock_log().replace("dcd_pct = 0.3", ""))
 
 
+def half_log(first, nearest, dcd):
+    lines = [f"dcd_pct = {dcd}", "phase_err_ps = 3.9", f"code_for_400 = {nearest}"]
+    for path in ("main", "copy"):
+        lines += [f"{path}_c{code:02d}_ps = {150 + 5 * code + (3 if path == 'copy' else 0)}"
+                  for code in range(first, first + 32)]
+    return "\n".join(lines)
+
+
+def test_clock_tables_join_two_halves_in_either_order():
+    # 400 ps falls on code 50, in the upper half
+    lower, upper = half_log(0, 31, 0.7), half_log(32, 50, 0.2)
+    for logs in ([lower, upper], [upper, lower]):
+        tables = blocks.clock_tables(logs)
+        assert tables["main_ps"][10] == 200 and tables["copy_ps"][50] == 403
+        assert len(tables["main_ps"]) == 64
+        assert tables["dcd_ps"] == pytest.approx(0.2 / 100 * 1600)
+
+
+def test_clock_tables_fail_on_halves_that_overlap_or_disagree():
+    with pytest.raises(BlockError, match="main_c32_ps in 2 of its runs"):
+        blocks.clock_tables([half_log(0, 31, 0.7), half_log(32, 50, 0.2), half_log(32, 50, 0.2)])
+    with pytest.raises(BlockError, match="main_c00_ps in 0"):
+        blocks.clock_tables([half_log(32, 50, 0.2)])
+    with pytest.raises(BlockError, match="another code"):
+        blocks.clock_tables([half_log(0, 31, 0.7), half_log(32, 49, 0.2)])
+
+
+@pytest.mark.parametrize("first", [0, 32])
+def test_clock_half_deck_cuts_the_sweep(first):
+    lines = blocks.clock_half_deck(first).splitlines()
+    assert [line for line in lines if line.startswith(".param hold=")][0].split()[3] == f"first={first}"
+    assert [line for line in lines if line.startswith("tran ")][0].split()[2] == "322.8n"
+    shell = [line for line in lines if "duplex.clocks sweep" in line][0]
+    assert shell.endswith(f"--first {first} --count 32")
+
+
 # COMMITTED PARAMETER FILES
 
 # The drifted clock table beside them is no corner's file.

@@ -149,12 +149,12 @@ def test_transitions_need_a_whole_edge():
 # Pad crossings every UI, falling at p(4m); ck_k rises D(code) after p(4m + k), the
 # edge clock C(code) after ck0, and edge_q takes the pad level at the edge clock.
 
-def main_delay(code):
-    return (205 + 8 * code) * PS
+def main_delay(code, slope=8):
+    return (205 + slope * code) * PS
 
 
-def copy_delay(code):
-    return main_delay(code) + (-7 * PS if code == 40 else 4 * PS)
+def copy_delay(code, slope=8):
+    return main_delay(code, slope) + (-7 * PS if code == 40 else 4 * PS)
 
 
 def wave(rises, falls, high=VDD):
@@ -174,24 +174,25 @@ def sample(points, time):
     return np.interp(time, t, y)
 
 
-def code_at(t):
-    return int(np.clip((t - HOLD) // WINDOW, 0, CODES - 1))
+def code_at(t, first=0, count=CODES):
+    """The code at t: the one before first through the hold (code 0 from code 0 on)."""
+    return max(first + int(np.clip((t - HOLD) // WINDOW, -1, count - 1)), 0)
 
 
-def synthetic_path(ck2_skew=6 * PS, duty=8 * PS, ref_bump=3e-3):
-    stop = HOLD + CODES * WINDOW + 2 * NS
+def synthetic_path(ck2_skew=6 * PS, duty=8 * PS, ref_bump=3e-3, first=0, count=CODES, slope=8):
+    stop = HOLD + count * WINDOW + 2 * NS
     pad_times = np.arange(0.4 * NS, stop, UI)
     pad_rises = pad_times[1::2]
     pad_falls = pad_times[0::2]
     ck = {k: ([], []) for k in range(4)}
     edge_rises, edge_falls, votes = [], [], []
     for n in range(0, pad_times.size - 4, 4):
-        code = code_at(pad_times[n])
+        code = code_at(pad_times[n], first, count)
         for k in range(4):
-            rise = pad_times[n + k] + main_delay(code) + (ck2_skew if k == 2 else 0.0)
+            rise = pad_times[n + k] + main_delay(code, slope) + (ck2_skew if k == 2 else 0.0)
             ck[k][0].append(rise)
             ck[k][1].append(rise + 2 * UI)
-        clock = ck[0][0][-1] + copy_delay(code)
+        clock = ck[0][0][-1] + copy_delay(code, slope)
         edge_rises.append(clock)
         edge_falls.append(clock + 2 * UI)
         index = np.searchsorted(pad_times, clock) - 1
@@ -304,6 +305,45 @@ def test_sweep_stopped_clock_fails(path):
     stopped["v(ck0)"] = np.where(time > HOLD + 30 * WINDOW, 0.0, vectors["v(ck0)"])
     with pytest.raises(ClockError):
         sweep(time, stopped, HOLD, WINDOW)
+
+
+# PARTS OF THE SWEEP
+
+def test_sweep_from_code_32_gives_the_upper_tables():
+    # 845 ps at code 32, past one UI, so the first delay rests on the launching polarity
+    whole = sweep(*synthetic_path(slope=20), HOLD, WINDOW)
+    upper = sweep(*synthetic_path(first=32, count=32, slope=20), HOLD, WINDOW, 32, 32)
+    assert upper["main_c32_ps"] == pytest.approx(845, abs=0.05)
+    for code in (32, 40, 63):
+        for path in ("main", "copy"):
+            assert upper[f"{path}_c{code:02d}_ps"] == pytest.approx(whole[f"{path}_c{code:02d}_ps"], abs=0.05)
+        assert upper[f"vote_c{code:02d}"] == whole[f"vote_c{code:02d}"]
+    assert "main_c31_ps" not in upper
+    assert upper["code_for_400"] == 32
+
+
+def test_sweep_lower_half_has_the_tables_and_no_path_rows():
+    lower = sweep(*synthetic_path(count=32), HOLD, WINDOW, 0, 32)
+    assert lower["main_c17_ps"] == pytest.approx(main_delay(17) / PS, abs=0.05)
+    assert lower["code_for_400"] == 24
+    assert lower["phase_err_ps"] == pytest.approx(6, abs=0.1)
+    assert "main_c32_ps" not in lower
+    for name in ("fixed_delay_ps", "range_ps", "copy_match_ps", "vote_mismatches", "vote_boundary_ps"):
+        assert name not in lower
+
+
+def test_sweep_launched_by_the_other_pad_edge_fails(path):
+    time, vectors = path
+    flipped = dict(vectors)
+    flipped["v(pad)"] = VDD - vectors["v(pad)"]
+    with pytest.raises(ClockError, match="launched"):
+        sweep(time, flipped, HOLD, WINDOW)
+
+
+@pytest.mark.parametrize("first, count", [(-1, 32), (32, 33), (0, 0)])
+def test_sweep_codes_out_of_range_fail(path, first, count):
+    with pytest.raises(ClockError, match="not within"):
+        sweep(*path, HOLD, WINDOW, first, count)
 
 
 # CODE STEPS
