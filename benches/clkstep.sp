@@ -52,7 +52,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-option klu
 save ck0a wcka ck0b wckb vdd xpatha.xline.gate5 xpatha.xline.gate4 xpatha.xline.gate0 xpatha.xcopyline.gate5
 tran 10p 172n 0 10p
 wrdata clkstep.txt v(ck0a) v(wcka) v(ck0b) v(wckb) v(vdd) v(xpatha.xline.gate5) v(xpatha.xline.gate4)
