@@ -52,7 +52,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-option klu
 save pad ck0 ck1 ck2 ck3 wck edge_q vdd xpath.ck xpath.ck_edge xpath.edge_ref
 tran 5p 630n 0 10p
 wrdata clkpath.txt v(pad) v(ck0) v(ck1) v(ck2) v(ck3) v(wck) v(xpath.ck) v(xpath.ck_edge) v(edge_q) v(xpath.edge_ref) v(vdd)
