@@ -159,3 +159,116 @@ Note that at ss_hot the line reaches past one UI. From code 40 on, main plus cop
 2 UI there, and the vote turns early again. The delay search never reaches that region, because
 code 32 already votes late at ss_hot, but a model of the vote that only compares the sum against
 1 UI is wrong there.
+
+Time step and run time
+----------------------
+
+``clkpath`` runs with a largest step of 10 ps and the sparse solver, and ``clkstep`` with a
+largest step of 10 ps (it had 5 ps, the default of ``tran 5p 172n``) and the sparse solver. Each
+candidate was run at tt with ``/usr/bin/time signoff sim signoff/duplex.toml BENCH --corner tt``
+on the schematics, with nothing else changed, and kept only if every printed figure moved by less
+than 1 ps and no vote or flag changed. CPU time is the user time of the whole command on a machine
+shared with other runs, so it is good to about 10 %.
+
+.. list-table:: ``clkpath`` at tt
+   :header-rows: 1
+
+   * - figure
+     - tmax 10 ps (a0e40bc)
+     - tmax 20 ps, KLU (6602aff)
+     - tmax 10 ps, KLU (378eda2)
+   * - fixed delay at code 0 (ps)
+     - 228.168
+     - 229.389
+     - 228.168
+   * - range, largest and smallest step (ps)
+     - 523.491, 10.952, 5.170
+     - 520.939, 11.139, 4.823
+     - 523.494, 10.950, 5.168
+   * - code nearest UI/2 and its D_clk (ps)
+     - 21, 400.037
+     - 21, 398.233
+     - 21, 400.036
+   * - duty-cycle error (%), phase error (ps)
+     - 0.289, 2.074
+     - 0.273, 2.123
+     - 0.289, 2.076
+   * - copy against main path (ps)
+     - 10.025
+     - 8.806
+     - 10.017
+   * - vote boundary (ps), boundaries, mismatches, early check
+     - 411.401, 1, 0, 1
+     - 409.406, 1, 0, 1
+     - 411.402, 1, 0, 1
+   * - edge_ref against VDD/2 (mV)
+     - 0.674
+     - 0.672
+     - 0.674
+   * - largest change of the 64 main and 64 copy delays (ps)
+     -
+     - 2.371, 1.386
+     - 0.002, 0.012
+   * - votes changed
+     -
+     - 0
+     - 0
+   * - CPU time (s), wall time
+     - 475, 8:46
+     - 551, 9:12
+     - 498, 8:18
+
+.. list-table:: ``clkstep`` at tt
+   :header-rows: 1
+
+   * - figure
+     - tmax 5 ps (a0e40bc)
+     - tmax 20 ps, KLU (6602aff)
+     - tmax 10 ps, KLU (378eda2)
+     - tmax 10 ps (d68f24c)
+   * - ``ck0`` period error at 31/32 and 47/48 (ps)
+     - 74.243, 33.893
+     - 74.638, 33.715
+     - 74.494, 33.779
+     - 74.494, 33.782
+   * - ``wck`` period error at 31/32 and 47/48 (ps)
+     - 64.304, 34.277
+     - 42.992, 22.739
+     - 42.596, 22.909
+     - 64.611, 34.184
+   * - settled ``ck0`` edge off the grid (ps)
+     - 9.227, 8.928
+     - 9.193, 8.967
+     - 9.228, 8.935
+     - 9.231, 8.939
+   * - slips
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - fastest switch-gate edge (ps)
+     - 2007.08
+     - 2007.08
+     - 2007.10
+     - 2007.10
+   * - CPU time (s), wall time
+     - 509, 9:27
+     - 360, 6:01
+     - 347, 5:47
+     - 379, 6:25
+
+A 20 ps step moves the sweep's delays by up to 2.4 ps, because the delays are read from
+crossings interpolated between time points, and saves no time, since only 8 % of the sweep's
+points then sit at the largest step. KLU moves no ``clkpath`` figure but saves no time either, so
+neither is kept. In ``clkstep``, KLU moves the worst ``wck`` period error by 21 ps whatever the
+step. That figure is the excursion of one word-clock edge while the banks ramp across a carry,
+and it follows the divider's exact state at the step, so a change of solver picks another case.
+The 10 ps step without KLU moves every figure by less than 0.4 ps and saves about a quarter of the
+CPU time, so it is kept.
+
+The code window stays at three ``ck0`` cycles (9.6 ns). At tt, a delay read on the ``ck0`` rise
+4.0 to 4.4 ns after a code change is still up to 0.6 ps short of the settled value, and 0.03 ps
+short at 4.8 ns. A window of 2.5 cycles would read half the codes about 4.2 ns after their change,
+and the switch gates are about 1.3 times slower at ss_hot (2.6 ns against 2.0 ns from 10 to 90 %),
+so the settled promise would not hold there. These settling figures were read from the tt
+waveform of the a0e40bc run above, on every ``ck0`` rise of every window.
