@@ -166,7 +166,7 @@ Time step and run time
 ``clkpath`` runs with a largest step of 10 ps and the sparse solver, and ``clkstep`` with a
 largest step of 10 ps (it had 5 ps, the default of ``tran 5p 172n``) and the sparse solver. Each
 candidate was run at tt with ``/usr/bin/time signoff sim signoff/duplex.toml BENCH --corner tt``
-on the schematics, with nothing else changed, and kept only if every printed figure moved by less
+on the schematics of a0e40bc and the deck of the commit named, with nothing else changed, and kept only if every printed figure moved by less
 than 1 ps and no vote or flag changed. CPU time is the user time of the whole command on a machine
 shared with other runs, so it is good to about 10 %.
 
@@ -175,8 +175,8 @@ shared with other runs, so it is good to about 10 %.
 
    * - figure
      - tmax 10 ps (a0e40bc)
-     - tmax 20 ps, KLU (6602aff)
-     - tmax 10 ps, KLU (378eda2)
+     - tmax 20 ps, KLU (7f2482a)
+     - tmax 10 ps, KLU (ad5e4d5)
    * - fixed delay at code 0 (ps)
      - 228.168
      - 229.389
@@ -223,9 +223,9 @@ shared with other runs, so it is good to about 10 %.
 
    * - figure
      - tmax 5 ps (a0e40bc)
-     - tmax 20 ps, KLU (6602aff)
-     - tmax 10 ps, KLU (378eda2)
-     - tmax 10 ps (d68f24c)
+     - tmax 20 ps, KLU (7f2482a)
+     - tmax 10 ps, KLU (ad5e4d5)
+     - tmax 10 ps (e46c3e8)
    * - ``ck0`` period error at 31/32 and 47/48 (ps)
      - 74.243, 33.893
      - 74.638, 33.715
@@ -265,6 +265,11 @@ step. That figure is the excursion of one word-clock edge while the banks ramp a
 and it follows the divider's exact state at the step, so a change of solver picks another case.
 The 10 ps step without KLU moves every figure by less than 0.4 ps and saves about a quarter of the
 CPU time, so it is kept.
+
+The kept ``clkstep`` settings were run once at the other corners. At ss_hot they give 164.0 and
+57.2 ps of ``ck0`` period error, 15.9 ps off the grid, no slip and a 2606 ps switch edge, and at
+ff_cold 41.5 and 28.4 ps, 5.1 ps, no slip and 1538 ps, the figures of the results table above
+(CPU time 383 s and 262 s).
 
 The code window stays at three ``ck0`` cycles (9.6 ns). At tt, a delay read on the ``ck0`` rise
 4.0 to 4.4 ns after a code change is still up to 0.6 ps short of the settled value, and 0.03 ps
