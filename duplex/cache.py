@@ -42,9 +42,16 @@ def source_files(root):
                     yield Path(folder) / file
 
 
+def without_comments(text):
+    """SPICE text less its comment lines, which ngspice never reads."""
+    return "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+
+
 def key(corner, header, cells, conditions=(), root=spice.ROOT):
     """SHA-256 over the corner, its conditions, the header and netlist text and every source file.
 
+    Comment lines of the header and netlist are left out, because sign-off names the
+    bench in the netlist's first line and the blocks and lane benches must share a key.
     Each part goes in with its name and length, so no two different sets of inputs
     run together into the same bytes.
     """
@@ -57,8 +64,8 @@ def key(corner, header, cells, conditions=(), root=spice.ROOT):
     part("corner", corner.encode())
     for name, value in conditions:
         part(name, repr(value).encode())
-    part("header", header.encode())
-    part("cells", cells.encode())
+    part("header", without_comments(header).encode())
+    part("cells", without_comments(cells).encode())
     for path in source_files(root):
         part("file " + path.relative_to(root).as_posix(), path.read_bytes())
     return digest.hexdigest()

@@ -64,11 +64,27 @@ def test_key_follows_a_new_file(project):
     assert key_of(project) != before
 
 
+NETLIST = """* The cells of bench blocks
+.subckt sst_slice pad en vdd vss
+* pull-up leg
+xr1 pad mid vdd rppd w=0.5e-6 l=2.2e-6
+xm1 mid en vdd vdd sg13_lv_pmos w=4e-6 l=0.13e-6 ng=2
+.ends
+"""
+
+
 def test_key_follows_one_byte_of_the_netlist_and_header(project):
-    cells = (CASES / "wrdata_cases.sp").read_text()
-    before = key_of(project, cells=cells)
-    assert key_of(project, cells=cells.replace("1", "2", 1)) != before
-    assert key_of(project, cells=cells, header="* tt\n.temp 26\n") != before
+    before = key_of(project, cells=NETLIST)
+    assert key_of(project, cells=NETLIST.replace("w=4e-6", "w=5e-6")) != before
+    assert key_of(project, cells=NETLIST.replace("rppd", "rppe")) != before
+    assert key_of(project, cells=NETLIST, header="* tt\n.temp 26\n") != before
+
+
+def test_key_leaves_out_comment_lines(project):
+    before = key_of(project, cells=NETLIST)
+    assert key_of(project, cells=NETLIST.replace("bench blocks", "bench lane")) == before
+    assert key_of(project, cells=NETLIST.replace("* pull-up leg\n", "")) == before
+    assert key_of(project, cells=NETLIST, header="* tt sample\n.temp 25\n") == before
 
 
 def test_key_follows_the_corner_and_conditions(project):
