@@ -60,6 +60,10 @@ vnet net 0 dc 0 ac 1
 xnet net zqt4 zqt3 zqt2 zqt1 zqt0 vmain 0 ref_net
 
 .control
+* 1 Tohm from every node to ground gives the off stacks of the ZQ copies a DC path, so no
+* code of the sweep falls back on gmin stepping. It halves the sweep's iterations.
+option rshunt=1e12
+
 dc vcode 0 31 1
 let supply = v(vdd)[0]
 let error_p = abs(v(zup) - supply/2)
