@@ -47,7 +47,9 @@ crq2 rq2 0 5f
 crq3 rq3 0 5f
 
 .control
-tran 5p 35n
+option klu
+* 10 ps largest step, where tran 5p alone would force a point every 5 ps
+tran 5p 35n 0 10p
 
 * FLOP INPUTS AND THEIR CLOCKS
 * Word j is sampled from 1 ns + j x 3.2 ns on. For each flop input: the slicer it

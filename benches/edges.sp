@@ -119,6 +119,7 @@ end
 
 * WAVEFORMS FOR THE POST SCRIPT
 save v(vmain) v(in) v(pre) v(pad) v(ref) i(vhyb)
+* 10 ps largest step, where tran 5p alone would force a point every 5 ps
 tran 5p 9.5n 0 10p
 wrdata edges.txt v(vmain) v(in) v(pre) v(pad) v(ref) i(vhyb)
 quit
