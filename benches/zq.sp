@@ -59,8 +59,8 @@ repeat 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vin dc = $mid
-  * 20 ps largest step, because the default let the bias node stall two of 90 samples
-  tran 0.5n 21n 0 20p
+  * 40 ps largest step, because the default let the bias node stall two of 90 samples
+  tran 0.5n 21n 0 40p
   let last = length(v(q)) - 1
   let qend = v(q)[last]
   let qbend = v(qb)[last]
