@@ -70,6 +70,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option klu
 op
 let supply = v(vdd)
 let half = supply/2
@@ -221,6 +222,8 @@ echo "zq decision term $term 0 $&out $&q $&qb $&end"
 destroy all
 
 * DECISION TIME
+* Back to the default solver, because the operating point picks clk_div's phase here.
+option sparse
 * zq_strong from the word clock, select 3 and zq 1 mV either side of the trip point.
 alter vsel0 dc = $supply
 alter vsel1 dc = $supply
