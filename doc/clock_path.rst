@@ -8,7 +8,7 @@ the sampling instant is the far clock edge at the pad plus D_clk, and training m
 to UI/2 (400 ps).
 
 The data slicers cannot see where UI/2 lies, so ``clk_path`` also holds an edge slicer on the
-clock pad. It is an instance of ``slicer`` against ``edge_ref`` (VDD/2), clocked by the edge
+clock pad. It is ``edge_slicer`` against ``edge_ref`` (VDD/2), clocked by the edge
 clock, which is ``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock
 wire 2 D_clk after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2,
 so the vote is early below UI/2 and late above it. At code 0 every vote is early, and the logic
@@ -55,11 +55,64 @@ so the variable part of D_clk is copied exactly. ``clk_copy`` copies the fixed p
 The copy matches the main path within 20 ps at every code and corner. A copy error d moves the
 lock point by d/2.
 
-The edge slicer's trims are tied to mid-code and its trim DACs get no bias current, so it runs
-untrimmed. Its offset moves the boundary by only a few picoseconds on the pad's fast crossing. The
-DAC bias must stay off: the clock pad swings rail to rail, and a biased DAC's current through the
-fully-on input pair holds the latch out of precharge at ss_hot, after which ``edge_q`` never
-changes.
+Edge slicer
+-----------
+
+``edge_slicer`` is the data slicer's input stage, latch and SR latch, device for device, without
+the trim DAC. The edge slicer never trims, and a biased DAC would be harmful there: the clock pad
+swings rail to rail, and the DAC's current through the fully-on input pair held the latch out of
+precharge at ss_hot, after which ``edge_q`` never changed.
+
+Where the slicer takes its decision depends on the charge held on its input pairs' source
+nodes, which follow the pad between decisions. A rising pad is read late by the time the NMOS
+sources (``sna``, ``snb``) take to follow it up from the low level, and a falling pad by the time
+the PMOS sources (``spa``, ``spb``) take to follow it down. With the idle DAC units on those
+nodes, the slicer decided on the rising pad as it was 27 ps before the edge clock's 50 %
+crossing (tt), so the votes turned late only once the edge clock was that far past the pad
+crossing. With nothing on the nodes it decided 22 ps after the crossing. A 4.6 fF MIM capacitor
+on each NMOS source and 18.4 fF on each PMOS source put the rising pad's decision within 5 ps
+of the edge clock's crossing at every corner, and keep the falling pad's within the 20 ps guard
+at ss_hot, the only corner whose sweep reaches the wrap at 2 UI:
+
+.. list-table:: Edge clock past the pad crossing at which the vote changes (ps)
+   :header-rows: 1
+
+   * - pad edge
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rising, DAC units (slicer)
+     - 27
+     -
+     -
+   * - rising, no capacitors
+     - -22
+     -
+     -
+   * - rising, 4.6 fF on all four sources
+     - -4 (with 3.8 fF)
+     - -6
+     - 4
+   * - falling, 4.6 fF on all four sources
+     - -24
+     - -54
+     -
+   * - rising, 4.6 fF and 18.4 fF (kept)
+     - 5
+     - 2
+     - 4
+   * - falling, 4.6 fF and 18.4 fF (kept)
+     - 41
+     - -14
+     - not run
+
+A negative figure means the slicer reads the new level although the edge clock crossed before
+the pad did. The figures come from a deck outside the benches that holds the delay line at code 0
+and lets ``ck0`` (a 70 ps edge through 200 ohm) drift 1 to 4 ps a cycle against the forwarded
+clock, on the schematics, so each is good to the drift step. The rising edge decides the
+early-to-late boundary near one UI, and the falling edge the wrap near 2 UI, which the sweep
+reaches only at ss_hot. The untrimmed offset moves both by only a few picoseconds on the pad's
+fast crossing (about 5 mV/ps).
 
 Code changes
 ------------
@@ -89,6 +142,13 @@ its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which pr
   step 0.2 ns later in the ``ck0`` cycle than the one before. It prints the worst ``ck0`` and
   ``wck`` period error, the largest offset of a settled ``ck0`` edge from the grid, a slip flag,
   and the fastest switch-gate edge.
+- The blocks bench's characterisation runs ``clkpath.sp`` as two halves side by side on its
+  pool, codes 0 to 31 and codes 32 to 63. The second half (``first=32``) holds code 31 through
+  the 12 ns start, so code 32 meets the same carry and window as in the whole sweep, and it
+  takes its first delay from the last falling pad crossing before ``ck0``, since a ``ck0`` rise
+  is always launched by a falling pad crossing and the delay stays below 2 UI. Each half prints
+  its tables and the duty-cycle and phase errors at its own code nearest UI/2, and the half that
+  holds the code nearest UI/2 of all 64 gives them.
 - ``make clock-drift`` runs the sweep at ff, 105 C, 1.14 V and writes
   ``duplex/data/clock_drift.json``, the drifted table of the logic bench.
 
@@ -96,7 +156,8 @@ Results
 -------
 
 Schematic figures (first-cut transistors with estimated wire loads) from ``signoff sim
-signoff/duplex.toml clkpath`` and ``clkstep`` at each corner. ngspice is noiseless, so the votes
+signoff/duplex.toml clkpath`` and ``clkstep`` at each corner, the ``clkpath`` figures with
+``edge_slicer`` as drawn in the schematics of this note. ngspice is noiseless, so the votes
 carry no jitter.
 
 .. list-table::
@@ -108,11 +169,11 @@ carry no jitter.
      - ff_cold
    * - fixed delay at code 0 (ps)
      - 228.2
-     - 334.2
+     - 334.3
      - 155.7
    * - range, largest and smallest step (ps)
      - 523.5, 11.0, 5.2
-     - 795.4, 17.1, 5.4
+     - 795.5, 16.9, 5.1
      - 326.1, 6.5, 3.3
    * - code nearest UI/2 and its D_clk (ps)
      - 21, 400.0
@@ -123,21 +184,21 @@ carry no jitter.
      - 0.17, 3.6
      - 0.26, 5.0
    * - copy against main path, worst code (ps)
-     - 10.0
-     - 9.6
+     - 10.1
+     - 9.4
      - 14.1
    * - main-path D_clk at the vote boundary (ps)
-     - 411.4
-     - 408.3
-     - 411.7
+     - 403.5
+     - 395.6
+     - 401.6
    * - codes whose vote disagrees with the tables
      - 0
-     - 1
-     - 1
+     - 0
+     - 0
    * - edge_ref against VDD/2 (mV)
-     - 0.67
-     - 0.54
-     - 0.80
+     - 0.96
+     - 0.74
+     - 1.19
    * - worst ``ck0`` period error at 31/32 and 47/48 (ps)
      - 74, 34
      - 164, 57
@@ -151,11 +212,11 @@ carry no jitter.
      - 2606
      - 1538
 
-The disagreeing code at ss_hot and ff_cold lies just outside the 20 ps guard around a boundary.
-The untrimmed edge slicer needs the pad 20 to 30 ps past its crossing before it votes late, so
-the boundary sits 8 to 12 ps of D_clk above UI/2 at every corner.
+The edge slicer's decision sits within 5 ps of the edge clock's crossing on the rising pad at
+every corner, so the vote boundary lies within half a step of UI/2 plus half the copy's error,
+and no code outside the 20 ps guard votes against the tables.
 
-Note that at ss_hot the line reaches past one UI. From code 40 on, main plus copy delay exceeds
+Note that at ss_hot the line reaches past one UI. From code 36 on, main plus copy delay exceeds
 2 UI there, and the vote turns early again. The delay search never reaches that region, because
 code 32 already votes late at ss_hot, but a model of the vote that only compares the sum against
 1 UI is wrong there.

@@ -348,6 +348,23 @@ With equal rise and fall on the slew-limited bank switches, the 32 to 31 step mo
 235 ps at tt and 401 ps at ss_hot. Unequal rise and fall (14 and 22 kohm into 42 fF) cut this
 to 74 and 164 ps with no divider slip. The remaining excursion stands in ``signoff/pending``.
 
+Edge votes a code late at ss_hot and ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The edge slicer, an instance of the data slicer with its trim DAC idle, turned its vote late only
+once the edge clock was 20 to 30 ps past the pad crossing, so one code at ss_hot and one at
+ff_cold voted against the delay tables (clk_vote_table). The DAC's idle units loaded the input
+pairs' source nodes, and those nodes follow the pad with a lag. The edge slicer became a cell of
+its own, ``edge_slicer``, the slicer without the DAC and with MIM capacitors on the source nodes
+in its place. With 4.6 fF on all four nodes the rising pad was read within 6 ps of the edge
+clock's crossing, and the table row was met at tt and ff_cold, but at ss_hot the falling pad was
+still read 54 ps after the crossing, so code 35, 27 ps short of the wrap at 2 UI, voted early
+against the tables. The falling edge depends on the PMOS sources, which now carry 18.4 fF
+while the NMOS sources keep 4.6 fF. The falling pad is then read 14 ps after the crossing at
+ss_hot (41 ps before it at tt, where the sweep never reaches the wrap), the rising pad within
+5 ps at every corner, and clk_vote_table is met at all three corners with clk_copy_match
+(10.1, 9.4 and 14.1 ps) and clk_vote_boundary (403.5, 395.6 and 401.6 ps) still met.
+
 ZQ comparator
 ~~~~~~~~~~~~~
 

@@ -16,7 +16,7 @@ from duplex.waves import read_wrdata, value_at
 UI = 800e-12
 WORD = 4 * UI
 RATE = 1.25e9
-LEAF_CELLS = ["ser4", "predrv", "sst_slice", "ref_net", "slicer", "des4", "clk_rx", "dly_line", "clk_div", "zq_cmp", "clk_copy", "edge_ref"]
+LEAF_CELLS = ["ser4", "predrv", "sst_slice", "ref_net", "slicer", "des4", "clk_rx", "dly_line", "clk_div", "zq_cmp", "clk_copy", "edge_ref", "edge_slicer"]
 
 # PRBS7 seeds, one for each end and each wire
 SEED_OWN = 0x7F

@@ -10,11 +10,10 @@ xcopy ck0 copy_out copy_in ck_edge vdd vss clk_copy
 xcopyline copy_in code5 code4 code3 code2 code1 code0 copy_out vdd vss dly_line
 
 * EDGE SLICER
-* Both trims are tied to mid-code 32 at the rails and the trim DACs get no bias, so the
-* slicer runs untrimmed. The clock pad swings rail to rail, and a biased DAC's current
-* through the fully-on input pair holds the latch out of precharge at ss_hot. The pad
-* slews about 5 mV/ps at its crossing, so 20 mV of offset moves the boundary 4 ps.
+* edge_slicer is the data slicer's input stage and latch without the trim DAC, which the
+* edge slicer never used. The DAC's idle units on the pairs' sources made the slicer vote on
+* the pad as it was about 27 ps before its clock. Caps of its own on the sources put the
+* decision on a rising pad within 5 ps of the edge clock's crossing.
 xref edge_ref vdd vss edge_ref
-xedge pad edge_ref ck_edge vdd vss vss vss vss vss vdd vss vss vss vss vss
-+ vss edge_q edge_qb vdd vss slicer
+xedge pad edge_ref ck_edge edge_q edge_qb vdd vss edge_slicer
 .ends
