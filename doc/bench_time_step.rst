@@ -28,7 +28,7 @@ The decks now differ from those of commit a0e40bc as follows.
    * - zq
      - a largest step of 40 ps in the offset search (was 20 ps)
    * - zq_table
-     - unchanged (see below)
+     - ``option klu`` up to the timing run, and ``option sparse`` before it (see below)
 
 Shunts in the ZQ sweep
 ----------------------
@@ -305,35 +305,46 @@ zq_decision_ns, which fell from 1.56 to 1.27 ns. The deck's timing run gives clk
 condition, so its operating point picks the divider's phase, and the other solver started the
 word clock 3.2 ns later (first rise at 5.32 ns against 2.12 ns). The 1.56 ns is the decision at
 the edge at 2.12 ns, and the first decision of the later phase took 1.24 ns. The figure therefore
-depends on how the operating point converges, and the deck was left as it was until its divider
-gets a fixed start.
+depends on how the operating point converges. The deck now uses KLU for the trip search, the
+sweeps and the decisions, and goes back to the default solver for the timing run, which then
+starts in the same phase as before. The shunts are left out, since they would reach the timing
+run too.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - zq_table at tt
      - deck of a0e40bc
-     - with KLU
-     - with KLU and shunts
+     - KLU
+     - KLU and shunts
+     - deck of d22d4b7
    * - zq_decision_ns
      - 1.56064
      - 1.2693
      - 1.2693
+     - 1.56064
    * - the other 205 figures
      -
+     - equal
      - equal
      - equal
    * - CPU seconds (user and system)
      - 195
      - 169
      - 133
+     - 168
+
+The last column ran side by side with a second run of the old deck, which took 218 CPU seconds
+and printed the same figures as the first.
 
 Other corners
 -------------
 
 Each changed deck ran once more at ss_hot and ff_cold, as changed (the commits named above). The
-zq deck ran its 30 mismatch samples at each corner, and no search step stalled.
+zq deck ran its 30 mismatch samples at each corner, and no search step stalled. The decision
+times of zq_table at ss_hot and ff_cold agree with those of the CI run of commit 773728a (1.99
+and 1 ns), so the word clock started in the same phase there too.
 
 .. list-table:: ser4
    :header-rows: 1
@@ -461,6 +472,50 @@ zq deck ran its 30 mismatch samples at each corner, and no search step stalled.
    * - CPU seconds (user and system)
      - 321
      - 341
+
+.. list-table:: zq_table (the per-code decisions and resistances left out)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - zq_cal_offset_mv
+     - -0.09375
+     - -0.21875
+   * - zqp_code
+     - 18
+     - 6
+   * - zqn_code
+     - 17
+     - 6
+   * - zqt_code
+     - 16
+     - 6
+   * - zqp_switch_code
+     - 18
+     - 6
+   * - zqn_switch_code
+     - 17
+     - 7
+   * - zqt_switch_code
+     - 17
+     - 7
+   * - zqp_weakest_ohm
+     - 626.665
+     - 476.437
+   * - zqn_weakest_ohm
+     - 615.609
+     - 478.518
+   * - zqt_weakest_ohm
+     - 602.774
+     - 478.869
+   * - zq_decision_ns
+     - 1.99026
+     - 1.00066
+   * - CPU seconds (user and system)
+     - 144
+     - 130
 
 Commands
 --------
