@@ -1,10 +1,10 @@
 Lane time step
 ==============
 
-The lane bench runs four transients at each corner: the transmit phase run, the clock phase run,
+The lane bench runs five transients at each corner: the transmit phase run, the clock phase run,
 the echo run (far end quiet, every own 5-bit history) and the PRBS7 run (both ends, all four
-neighbours). All four use a largest time step (tmax) of 20 ps, because the lane takes most of
-the CPU time in CI and a longer step cuts the time points that tmax forces.
+neighbours) in two parts. All of them use a largest time step (tmax) of 20 ps, because the lane
+takes most of the CPU time in CI and a longer step cuts the time points that tmax forces.
 
 Check against 10 ps
 -------------------
@@ -84,6 +84,154 @@ Note that the own edges miss their 10 ps row in both runs for the same reason. I
 schematics the transmit path's rising edge lags its falling edge by about 50 ps, so the rising
 edges land 23 to 37 ps after the sampling instants and the falling edges 20 to 28 ps before them.
 
+PRBS7 run in two parts
+----------------------
+
+The PRBS7 run was the longest transient of the lane (43 words, 137.6 ns), so it set the lane's
+wall time at every corner. It now runs as two transients side by side, on the same deck, the same
+forwarded-clock edges, the same grids and the timing of the same phase runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Part one
+     - Part two
+   * - Bits compared each way (index in one long run)
+     - 0 to 63
+     - 64 to 127
+   * - Settling words
+     - 3, driver quiet, far end and neighbours at mid-rail
+     - 3, carrying bits 52 to 63 of every source
+   * - Data words, then tail words
+     - 18, then 2
+     - 18, then 2
+   * - Eye, receive latency and energy window (data words of one long run)
+     - 2 to 18
+     - 18 to 34
+
+Every source of part two (own driver, far die, both far-end and both near-end neighbours)
+continues its own sequence from its own seed, so the first compared bits see the same
+inter-symbol interference and crosstalk as in one long run. The settling words still start
+from the levels of the operating-point deck, so both dividers start in the same state in every
+run. Each part sends 8 bits beyond its compared ones, because the receive pipeline aligns at a
+lag of 5 bits each way at tt. The two windows together span 128 UI, one whole PRBS7 period on
+every source, where the one run took words 2 to 38 (144 UI).
+
+The parts are joined as follows:
+
+- Errors and compared bits add up. Each direction must align at the same lag in both parts,
+  otherwise the bench fails, because a part that slipped would compare the wrong bits.
+- The eye samples are pooled by slicer before the worst eye is taken.
+- The receive latency is the worst of the two parts, and the energy is weighted by window length.
+- The model's levels are pooled by slicer, with one sampling phase and one own edge offset
+  taken from both parts.
+
+The echo run and the two parts run at once, and the clock-lane energy run starts when the echo
+run ends, so the lane never runs more than three simulations.
+
+The model placed the own edges at the median pad crossing of VDD/2. With the far signal on
+the pad these crossings fall into two clusters, near -40 ps and +60 ps from the instants by
+the far bit, so the median followed the mix of edges. It was 10.3 ps in the one run (36 edges
+in each cluster) and -30.9 and +54.5 ps in the two parts. The offset is now the mean of ref's
+crossings of its mid-level, which carries no far signal (1.75 ps in the one run). The echo
+run's worst own edge, 5.0 ps, agrees with this.
+
+Check against the one run
+-------------------------
+
+We ran the lane at tt from the schematic netlists twice with the codes of the README's tt row,
+once on commit a0e40bc (one PRBS7 run) and once on commit c74a7c7 (two parts), on a shared
+machine with other simulations running. The model rows are from the analysis of commit 16d3e5b
+on the waveforms of both runs, with the parameters in ``duplex/data/tt.json``. Every other
+figure is the lane's own printout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - One run
+     - Two parts
+     - Change
+   * - errors, both ways (far to near, near to far)
+     - 0 (0, 0)
+     - 0 (0, 0)
+     - 0
+   * - bits_each_way
+     - 128
+     - 128
+     - 0
+   * - eye_height_mv
+     - 396.643
+     - 396.634
+     - 0.009 mV
+   * - echo_mv (echo run)
+     - 17.505
+     - 17.505
+     - 0
+   * - own_edge_offset_ps (echo run)
+     - 5.007
+     - 5.007
+     - 0
+   * - latency_ns
+     - 0.97115
+     - 0.97115
+     - 0
+   * - latency_tx_ns (echo run)
+     - 0.37810
+     - 0.37810
+     - 0
+   * - latency_rx_ns
+     - 0.59305
+     - 0.59305
+     - 0
+   * - energy_pj_per_bit
+     - 2.5566
+     - 2.5922
+     - 1.4 %
+   * - model_eye_height_mv
+     - 378.90
+     - 378.75
+     - 0.15 mV
+   * - model_error_pct
+     - 4.47
+     - 4.51
+     - 0.04
+   * - pad_edge_ps, flight_ps (phase runs)
+     - 78.3, 176.6
+     - 78.3, 176.6
+     - 0
+   * - time points of the PRBS7 transients
+     - 15,119
+     - 7,945 and 8,495
+     - 8.7 %
+   * - wall time of the PRBS7 transients
+     - 24.2 min
+     - 16.1 and 17.0 min
+     - -30 %
+   * - wall time of the whole command
+     - 27.2 min
+     - 20.9 min
+     - -23 %
+   * - CPU time of the whole command
+     - 37.7 min
+     - 47.5 min
+     - 26 %
+
+Every figure that a row judges agrees within 0.01 mV and 0.01 ps, the error counts are equal
+and 128 bits are compared each way. The energy moves only with its window: the one run's
+waveform over words 2 to 34 gives 2.5923 pJ, against 2.5922 pJ from the two parts. The model's
+eye with the old offset was 386.27 mV (2.61 %) in the one run and 375.32 mV (5.37 %) in the
+two parts, which is what led to the ref crossings.
+
+The CPU time grows by more than the 8.7 % of time points that the second part's settling and
+the extra tail add. The two parts took about 110 ms of CPU a time point, while the one run took
+about 82 ms if its other transients cost what they did in the second command. The second command
+ran three long transients at once beside other jobs, so some of the rest is likely the shared
+machine. We have not run the two commands on a quiet machine to separate the two.
+
 Commands
 --------
 
@@ -98,3 +246,13 @@ Both runs were made from the repository root after ``make netlist``:
 
 The codes are zqp, zqn, zqt, the delay code, trim_n of slicers 0 to 3 and trim_p of slicers 0
 to 3.
+
+The check of the two parts ran both commits the same way, each in its own checkout after
+``make netlist``:
+
+.. code-block:: sh
+
+   /usr/bin/time -v python3 -m duplex.lane --corner tt --folder build/one \
+       --codes 11,11,10,20,33,33,33,33,31,31,32,32
+   /usr/bin/time -v python3 -m duplex.lane --corner tt --folder build/split_tt \
+       --codes 11,11,10,20,33,33,33,33,31,31,32,32 --params duplex/data/tt.json
