@@ -659,6 +659,11 @@ def check_parts(plans, compared):
             raise ValueError(f"part {number} starts at bit {plan.offset}, expected {offset}")
         if not 0 < plan.compared <= len(plan.own_bits):
             raise ValueError(f"part {number} compares {plan.compared} of its {len(plan.own_bits)} bits")
+        history = len(plan.own_history)
+        own = prbs7(plan.offset + len(plan.own_bits), SEED_OWN)
+        if history > plan.offset or not np.array_equal(plan.own_history, own[plan.offset - history:plan.offset]) \
+                or not np.array_equal(plan.own_bits, own[plan.offset:]):
+            raise ValueError(f"part {number} does not send the own sequence from bit {plan.offset}")
         first, last = plan.window
         last = plan.data_words if last is None else last
         if seam is not None and plan.offset // 4 + first != seam:

@@ -483,6 +483,17 @@ def test_parts_that_do_not_join_fail(change, match):
         lane.check_parts(plans, lane_case.SPLIT_COMPARED)
 
 
+def test_part_that_sends_the_wrong_own_bits_fails():
+    plans = lane_case.split_plans()
+    plans[1].own_bits = plans[0].own_bits
+    with pytest.raises(ValueError, match="own sequence"):
+        lane.check_parts(plans, lane_case.SPLIT_COMPARED)
+    plans = lane_case.split_plans()
+    plans[1].own_history = plans[1].own_history[::-1]
+    with pytest.raises(ValueError, match="own sequence"):
+        lane.check_parts(plans, lane_case.SPLIT_COMPARED)
+
+
 def test_part_that_slipped_a_bit_fails(tmp_path):
     # part two's far bits arrive one bit later than part one's: no error, but not the same sequence position
     lane_case.split_case(tmp_path / "slipped", 1, lag_far_to_near=lane_case.LAG_FAR_TO_NEAR + 1)
