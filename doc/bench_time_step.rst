@@ -285,7 +285,11 @@ the trip point.
 Every figure moves by less than 1 ps, 1 mV and 0.1 % for resistances and capacitances, and no flag
 or code changes, so the changes are kept.
 
-Some steps were tried and dropped, because a figure moved too far:
+The caps pair in the table ran one after the other. An earlier run of the changed deck, at a
+busier time, took 64 CPU seconds against 62 for the old deck, so the caps saving is the least
+certain of the set.
+
+Some settings were tried and dropped:
 
 - edges with a largest step of 20 ps: the slowest pad edge moved by 1.14 ps and the replica edge
   by 1.22 ps, and the run was no cheaper, since the ZQ sweep took most of it.
