@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duplex import cache, measure, spice
+from duplex import measure, spice
 from duplex.lane import Codes
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
@@ -885,11 +885,17 @@ def driver_ohm(setup, codes):
 
 # RUN
 
-def fresh_run(setup, path):
-    """Block benches, parameter file at path, model and logic at one corner, with no cache."""
+def run(setup, params_path=None):
+    """Block benches, parameter file, model and logic at one corner.
+
+    setup needs folder, header, cells, vdd and corner. Returns the parameter file's
+    path and contents, the model's figures and the codes that phy_ctrl found on the
+    model, which the lane bench then uses on transistors. Raises BlockError, or
+    spice.SpiceError, on the first part that can't run.
+    """
     with ThreadPoolExecutor(workers()) as pool:
         data, thresholds = characterise(setup, pool)
-    path = write_parameters(data, path)
+    path = write_parameters(data, params_path or Path(setup.folder) / f"{setup.corner}.json")
     try:
         model = model_figures(path)
     except ValueError as error:
@@ -897,106 +903,6 @@ def fresh_run(setup, path):
     codes, train_us = train(path)
     return {"params": path, "data": data, "thresholds": thresholds, "model": model,
             "codes": codes, "train_us": train_us}
-
-
-def run_key(setup):
-    """The cache key of a corner's run: everything that decides its result."""
-    conditions = (("vdd", float(setup.vdd)), ("temp", corner_temp(setup)))
-    return cache.key(setup.corner, setup.header, setup.cells, conditions)
-
-
-def plain(value):
-    return value.item() if isinstance(value, np.generic) else value
-
-
-def encode_run(found):
-    """A run's result as JSON types, the parameter file's path left out."""
-    thresholds = {pair: {"measured": [float(x) for x in found["thresholds"][pair]["measured"]],
-                         "spread": float(found["thresholds"][pair]["spread"]),
-                         "table": [float(x) for x in found["thresholds"][pair]["table"]],
-                         "residue": float(found["thresholds"][pair]["residue"])} for pair in ("n", "p")}
-    codes = found["codes"]
-    return {"data": found["data"], "thresholds": thresholds,
-            "model": {name: plain(value) for name, value in found["model"].items()},
-            "codes": {"zqp": codes.zqp, "zqn": codes.zqn, "zqt": codes.zqt, "delay": codes.delay,
-                      "trim_n": list(codes.trim_n), "trim_p": list(codes.trim_p)},
-            "train_us": float(found["train_us"])}
-
-
-PARAMETER_SECTIONS = ("corner", "vdd", "temp", "pulse", "hybrid", "slicers", "zq", "slice_ohm", "clock",
-                      "timing", "codes_used", "missing", "assumed")
-MODEL_FIGURES = ("margin_left", "margin_right", "pda_eye_mv", "delay_code", "d_clk_ps")
-
-
-def decode_run(payload):
-    """A stored run's result; raises CacheError on anything missing or of the wrong kind."""
-    def number(value, what):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise cache.CacheError(f"the entry's {what} is not a number")
-        return value
-
-    def whole(value, what, low, high):
-        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
-            raise cache.CacheError(f"the entry's {what} is not a code from {low} to {high}")
-        return value
-
-    def vector(values, length, what):
-        if not isinstance(values, list) or len(values) != length:
-            raise cache.CacheError(f"the entry's {what} does not hold {length} numbers")
-        array = np.array([number(x, what) for x in values], dtype=float)
-        if not np.all(np.isfinite(array)):
-            raise cache.CacheError(f"the entry's {what} is not finite")
-        return array
-
-    if not isinstance(payload, dict):
-        raise cache.CacheError("the entry holds no run")
-    data = payload["data"]
-    if not isinstance(data, dict) or any(section not in data for section in PARAMETER_SECTIONS):
-        raise cache.CacheError("the entry's parameter file is incomplete")
-    thresholds = {}
-    for pair in ("n", "p"):
-        stored = payload["thresholds"][pair]
-        thresholds[pair] = {"measured": vector(stored["measured"], len(THRESHOLD_CODES), f"thresholds {pair}"),
-                            "spread": number(stored["spread"], f"spread {pair}"),
-                            "table": vector(stored["table"], 64, f"threshold table {pair}"),
-                            "residue": number(stored["residue"], f"residue {pair}")}
-    model = {name: number(payload["model"][name], f"model figure {name}") for name in MODEL_FIGURES}
-    stored = payload["codes"]
-    trims = {pair: [whole(x, f"trim_{pair}", 0, 63) for x in stored[f"trim_{pair}"]] for pair in ("n", "p")}
-    if any(len(trims[pair]) != 4 for pair in trims):
-        raise cache.CacheError("the entry does not hold four trims of each pair")
-    codes = Codes(whole(stored["zqp"], "zqp", 0, 31), whole(stored["zqn"], "zqn", 0, 31),
-                  whole(stored["zqt"], "zqt", 0, 31), whole(stored["delay"], "delay code", 0, 63),
-                  trims["n"], trims["p"])
-    train_us = number(payload["train_us"], "train_us")
-    if not np.isfinite(train_us):
-        raise cache.CacheError("the entry's train_us is not finite")
-    return {"data": data, "thresholds": thresholds, "model": model, "codes": codes, "train_us": train_us}
-
-
-def run(setup, params_path=None, cache_folder=None):
-    """Block benches, parameter file, model and logic at one corner, once for each set of inputs.
-
-    setup needs folder, header, cells, vdd and corner. Returns the parameter file's
-    path and contents, the model's figures and the codes that phy_ctrl found on the
-    model, which the lane bench then uses on transistors. The blocks and lane benches
-    start together at each corner, so the first to take the key's lock runs the work
-    and the other reuses its cache entry. Raises BlockError, or spice.SpiceError, on
-    the first part that can't run.
-    """
-    path = Path(params_path or Path(setup.folder) / f"{setup.corner}.json")
-    key = run_key(setup)
-    found, outcome = cache.once(key, lambda: fresh_run(setup, path), encode_run, decode_run,
-                                cache_folder or cache.FOLDER)
-    if outcome.ran:
-        note = f" (stored entry not used: {outcome.reason})" if outcome.reason else ""
-        print(f"blocks: ran the characterisation, model and logic at {setup.corner}, "
-              f"cache entry {key[:12]}, {outcome.waited_s:.0f} s at its lock{note}", flush=True)
-    else:
-        found["params"] = write_parameters(found["data"], path)
-        print(f"blocks: reused cache entry {key[:12]} at {setup.corner} "
-              f"after {outcome.waited_s:.0f} s at its lock", flush=True)
-    return found
 
 
 # MAIN
@@ -1016,15 +922,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     setup = setup_from_environment(args.corner, args.folder)
-    path = Path(args.params or setup.folder / f"{setup.corner}.json")
     failures = []
-    if args.params_only:
-        with ThreadPoolExecutor(workers()) as pool:
-            data, thresholds = characterise(setup, pool)
-        write_parameters(data, path)
-    else:
-        found = run(setup, path)
-        data, thresholds = found["data"], found["thresholds"]
+    with ThreadPoolExecutor(workers()) as pool:
+        data, thresholds = characterise(setup, pool)
+    path = write_parameters(data, args.params or setup.folder / f"{setup.corner}.json")
     print(f"blocks: {setup.corner} from the schematics, parameters in {path}")
     for name, reason in data["missing"].items():
         print(f"missing: {name}: {reason}")
@@ -1045,16 +946,30 @@ def main(argv=None):
     if args.params_only:
         return 1 if failures else 0
 
-    # MODEL AND LOGIC
-    model, codes = found["model"], found["codes"]
-    print(f"pda_eye_mv = {model['pda_eye_mv']:.4g}")
-    print(f"margin_ui = {model['margin_left']:.4g}\nmargin_ui = {model['margin_right']:.4g}")
-    print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, trims of wire 0)")
-    print_codes(codes)
-    print(f"train_us = {found['train_us']:.4g}")
+    # MODEL
+    try:
+        model = model_figures(path)
+        print(f"pda_eye_mv = {model['pda_eye_mv']:.4g}")
+        print(f"margin_ui = {model['margin_left']:.4g}\nmargin_ui = {model['margin_right']:.4g}")
+    except (ImportError, ValueError) as error:
+        print(f"blocks: the model did not run: {error}", file=sys.stderr)
+        failures.append("model")
+
+    # LOGIC ON THE MODEL
+    codes = None
+    try:
+        codes, train_us = train(path)
+        print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, trims of wire 0)")
+        print_codes(codes)
+        print(f"train_us = {train_us:.4g}")
+    except BlockError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        failures.append("logic")
 
     # DRIVER AT THE LOGIC'S CODES
     try:
+        if codes is None:
+            raise BlockError("no codes from the logic, so the driver is not measured")
         up, down = driver_ohm(setup, codes)
         print(f"driver_ohm = {up:.4g}\ndriver_ohm = {down:.4g}")
     except (BlockError, spice.SpiceError) as error:
@@ -1070,6 +985,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BlockError, cache.CacheError, spice.SpiceError, ValueError) as error:
+    except (BlockError, spice.SpiceError, ValueError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         sys.exit(1)
