@@ -534,3 +534,48 @@ example:
 
 The runs of the old decks used a copy of ``signoff/duplex.toml`` whose ``deck`` entries point at
 copies of the decks of commit a0e40bc, with the same command otherwise.
+
+Order of the block runs
+-----------------------
+
+The blocks and lane benches each characterise the blocks at their corner (``duplex.blocks.run``). Only the hybrid, pulse and threshold runs need the ZQ codes. The ZQ table run now starts together
+with the clock-path runs and the slice run, which need none, and the runs at the ZQ codes follow
+when the ZQ table is read. The parameter file is unchanged by the order: at tt the file of the
+new order equals that of the old one number for number.
+
+We timed ``BLOCKS_WORKERS=2 python3 -m duplex.blocks --corner tt`` on the schematics, with the
+clock path still one sweep, on a machine whose eight cores were shared with other simulations
+(load average 4 to 6). Start and end are the first and last file of each run folder, in seconds
+from the start of the ZQ table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Run
+     - ZQ first (a0e40bc)
+     - ZQ beside (77a887b)
+   * - zq_table
+     - 0 to 186
+     - 0 to 155
+   * - clkpath
+     - 186 to 660
+     - 0 to 499
+   * - last pulse or threshold run
+     - 606
+     - 574
+   * - driver, end
+     - 694
+     - 612
+   * - wall time of the command
+     - 695 s
+     - 614 s
+   * - CPU time of the command
+     - 1104 s
+     - 1182 s
+
+With two workers the clock path takes one worker for the whole run, so the other runs queue on
+the second and the saving is the ZQ table's time less what the queue adds, about 80 s. With the
+default four workers the runs at the ZQ codes no longer wait behind the clock path, and the
+clock-path sweep alone sets the length. Both columns hold the same work. The CPU time of one
+commit varied by up to 17 % between runs with the load of the machine.

@@ -419,3 +419,28 @@ Channel pulse by FFT
 
 The 24-section ladder's S-parameters blow up above its cut-off (|S21| about 5e5 at 80 GHz),
 which ruined the inverse FFT of the channel's pulse. S is taken as zero above 25 GHz.
+
+Run time
+--------
+
+A cache shared between benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The blocks and lane benches both characterise the blocks at their corner, so for a while the
+second bench to start reused the first one's result through a locked cache entry keyed on every
+input. Sign-off's benches must share no results, so the cache was removed, and each bench again
+characterises its corner itself (about 15 CPU-minutes a corner each).
+
+ZQ sweep on gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 32-code ZQ sweep at the start of the caps, edges and ser4 decks fell back on gmin stepping at
+four codes, because inner nodes of the off transistor stacks in the ZQ copies have no DC path.
+With ``option rshunt=1e12`` the sweep needs half the Newton iterations, and no figure moves.
+
+Solver and the divider's start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+KLU in the zq_table timing run moved zq_decision_ns at tt from 1.56 to 1.27 ns, because the run
+gives clk_div no initial condition and the operating point then picks the word clock's phase.
+That run keeps the default solver.
