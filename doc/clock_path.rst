@@ -221,6 +221,45 @@ Note that at ss_hot the line reaches past one UI. From code 36 on, main plus cop
 code 32 already votes late at ss_hot, but a model of the vote that only compares the sum against
 1 UI is wrong there.
 
+Characterisation in two halves
+------------------------------
+
+The blocks bench splits the sweep in two halves so that the clock path, its longest run, takes
+about half the wall time when the pool has a worker for each half. We checked at tt that the
+halves give the whole sweep's tables. The whole sweep is the ``signoff sim signoff/duplex.toml
+clkpath --corner tt`` run of the results above, and the halves come from ``BLOCKS_WORKERS=2
+python3 -m duplex.blocks --corner tt --folder build/blocks_tt --params-only``, both on the
+schematics of commit b24a1a3 (the parameter file rounds the delays to 0.01 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - whole sweep
+     - two halves
+   * - largest difference of the 64 main delays (ps)
+     -
+     - 0.006
+   * - largest difference of the 64 copy delays (ps)
+     -
+     - 0.005
+   * - main and copy delay at code 31 (ps)
+     - 483.175, 486.646
+     - 483.18, 486.65
+   * - main and copy delay at code 32 (ps)
+     - 492.371, 495.573
+     - 492.37, 495.57
+   * - duty-cycle error (ps), phase error (ps)
+     - 4.634, 2.061
+     - 4.634, 2.061
+   * - wall time of the clock-path runs
+     - 6:52
+     - 4:48 and 3:29
+
+With two workers the ZQ table run took the second worker first, so the upper half started when
+the lower one ended, and the blocks bench took 10:56 of wall time and 1120 s of CPU time in all.
+With the bench's usual four workers both halves start at once.
+
 Time step and run time
 ----------------------
 
