@@ -574,6 +574,9 @@ SLICE_TABLES = {"up_low": "slice_up_low_ohm", "up_high": "slice_up_high_ohm",
                 "down_low": "slice_dn_low_ohm", "down_high": "slice_dn_high_ohm"}
 
 
+SLICE_OPEN_OHM = 1e5             # ohm, far above one slice at code 0
+
+
 def slice_tables(log):
     """One slice's resistance at every ZQ code at 0.227 V and 0.455 V."""
     found = spice.figures(log)
@@ -583,7 +586,11 @@ def slice_tables(log):
         absent = [name for name in names if name not in found]
         if absent:
             raise BlockError(f"slice.sp printed no {', '.join(absent[:3])}")
-        tables[key] = [round(found[name], 3) for name in names]
+        values = [found[name] for name in names]
+        wrong = [name for name, value in zip(names, values) if not 0 < value < SLICE_OPEN_OHM]
+        if wrong:
+            raise BlockError(f"slice.sp gave {', '.join(wrong[:3])} outside 0 to {SLICE_OPEN_OHM:g} ohm, an open slice")
+        tables[key] = [round(value, 3) for value in values]
     return tables
 
 

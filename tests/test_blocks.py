@@ -429,3 +429,12 @@ def test_slice_tables_cut():
         blocks.slice_tables("slice_up_ohm = 404\n")
     with pytest.raises(BlockError, match="slice_dn_high_ohm_c07"):
         blocks.slice_tables(slice_log(skip=("slice_dn_high_ohm", 7)))
+
+
+def test_slice_tables_open_side():
+    log = slice_log().replace("slice_dn_low_ohm_c05 = 515", "slice_dn_low_ohm_c05 = 3.1e8")
+    with pytest.raises(BlockError, match="slice_dn_low_ohm_c05"):
+        blocks.slice_tables(log)
+    log = slice_log().replace("slice_up_high_ohm_c00 = 541", "slice_up_high_ohm_c00 = -2")
+    with pytest.raises(BlockError, match="slice_up_high_ohm_c00"):
+        blocks.slice_tables(log)
