@@ -319,29 +319,30 @@ SEARCH_STOP = 21e-9
 TIMING_STOP = 44e-9
 
 
+def timing_run(path, what, names):
+    """Waveforms of a 44 ns run, which must reach its end and hold every name."""
+    time, waves = read_wrdata(path, True)
+    if time[-1] < 0.999 * TIMING_STOP:
+        raise ZqError(f"{what} stopped at {time[-1]:.3e} s")
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ZqError(f"{path.name} lacks {', '.join(missing)}")
+    return time, waves
+
+
 def comparator_figures(folder):
     folder = Path(folder)
     half, steps = read_search((folder / "run.log").read_text())
     offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS, SEARCH_STOP)
     vdd = 2 * half
-    time, waves = read_wrdata(folder / "zq_stuck.txt", True)
-    if time[-1] < 0.999 * TIMING_STOP:
-        raise ZqError(f"the missing-bias run stopped at {time[-1]:.3e} s")
-    missing = [name for name in ("v(stuck)", "v(stuckb)", "v(late)") if name not in waves]
-    if missing:
-        raise ZqError(f"zq_stuck.txt lacks {', '.join(missing)}")
+    time, waves = timing_run(folder / "zq_stuck.txt", "the missing-bias run", ("v(stuck)", "v(stuckb)", "v(late)"))
     stuck = stays_stuck(time, waves["v(late)"], waves["v(stuck)"], waves["v(stuckb)"], vdd)
     return {"zq_offset_mv": offset * 1e3, "zq_iref_stuck": int(stuck)}
 
 
 def timing_figures(folder, vdd):
     """Word clock rise to zq_strong, worst of both directions, from the zq_table timing run."""
-    time, waves = read_wrdata(Path(folder) / "zq_clock.txt", True)
-    if time[-1] < 0.999 * TIMING_STOP:
-        raise ZqError(f"the timing run stopped at {time[-1]:.3e} s")
-    missing = [name for name in ("v(wck)", "v(strong)", "v(xcal.qb)") if name not in waves]
-    if missing:
-        raise ZqError(f"zq_clock.txt lacks {', '.join(missing)}")
+    time, waves = timing_run(Path(folder) / "zq_clock.txt", "the timing run", ("v(wck)", "v(strong)", "v(xcal.qb)"))
     delays = decision_times(time, waves["v(wck)"], waves["v(strong)"], waves["v(xcal.qb)"], vdd)
     return {"zq_decision_ns": max(delay for delay, _ in delays) * 1e9}
 
