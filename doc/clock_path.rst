@@ -104,7 +104,7 @@ at ss_hot, the only corner whose sweep reaches the wrap at 2 UI:
    * - falling, 4.6 fF and 18.4 fF (kept)
      - 41
      - -14
-     - not run
+     - 52
 
 A negative figure means the slicer reads the new level although the edge clock crossed before
 the pad did. The figures come from a deck outside the benches that holds the delay line at code 0
