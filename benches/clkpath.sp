@@ -52,6 +52,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+* trtol 25 halves the points below tmax and moves every figure by less than 0.5 ps at tt
+option trtol=25
 save pad ck0 ck1 ck2 ck3 wck edge_q vdd xpath.ck xpath.ck_edge xpath.edge_ref
 tran 5p 630n 0 10p
 wrdata clkpath.txt v(pad) v(ck0) v(ck1) v(ck2) v(ck3) v(wck) v(xpath.ck) v(xpath.ck_edge) v(edge_q) v(xpath.edge_ref) v(vdd)
