@@ -232,6 +232,89 @@ about 82 ms if its other transients cost what they did in the second command. Th
 ran three long transients at once beside other jobs, so some of the rest is likely the shared
 machine. We have not run the two commands on a quiet machine to separate the two.
 
+Truncation-error tolerance
+--------------------------
+
+Below tmax, the step around every edge is set by ngspice's truncation-error control, whose
+tolerance ``trtol`` is 7 by default. We ran the lane at tt twice side by side on commit 66af440,
+one worker each, with the codes of the README's tt row. The first run used that commit's decks,
+and the second had ``option trtol=25`` added to ``lane.sp``, ``lane_tx_phase.sp`` and
+``lane_clock_phase.sp``, with nothing else changed. The figures are the lane's own printout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - trtol 7
+     - trtol 25
+     - Change
+   * - errors, both ways (far to near, near to far)
+     - 0 (0, 0)
+     - 0 (0, 0)
+     - 0
+   * - bits_each_way
+     - 128
+     - 128
+     - 0
+   * - eye_height_mv
+     - 396.645
+     - 396.511
+     - -0.134 mV
+   * - echo_mv (echo run)
+     - 17.855
+     - 17.501
+     - -0.354 mV
+   * - static_high_mv, static_low_mv
+     - -2.504, 3.545
+     - -2.504, 3.545
+     - 0
+   * - own_edge_offset_ps (echo run)
+     - 5.425
+     - 5.630
+     - +0.20 ps
+   * - latency_ns
+     - 0.970702
+     - 0.972157
+     - +1.46 ps
+   * - latency_tx_ns (echo run)
+     - 0.378449
+     - 0.378887
+     - +0.44 ps
+   * - latency_rx_ns
+     - 0.592253
+     - 0.593271
+     - +1.02 ps
+   * - energy_pj_per_bit (clock lane 0.243837)
+     - 2.59227
+     - 2.59227
+     - 0
+   * - pad_edge_ps, flight_ps (phase runs)
+     - 78.3, 176.6
+     - 78.3, 176.6
+     - 0
+   * - time points: transmit phase, clock phase, echo
+     - 1,700, 1,703, 4,242
+     - 1,655, 1,324, 3,370
+     - -3 %, -22 %, -21 %
+   * - time points: PRBS7 parts one and two
+     - 7,954, 8,510
+     - 5,788, 6,016
+     - -27 %, -29 %
+   * - CPU time of the whole command (user and system)
+     - 2,597 s
+     - 2,031 s
+     - -22 %
+   * - wall time of the whole command
+     - 43:19
+     - 33:51
+     - -22 %
+
+trtol 25 is not kept. The receive latency moves by 1.02 ps and the whole latency by 1.46 ps,
+beyond the 1 ps that a kept setting may move a figure, although every other figure stays
+within 0.4 mV and 0.2 ps. The clock lane's own deck was not changed, so its energy is equal in
+both runs. A tolerance between 7 and 25 (for example 15) has not been run on the lane.
+
 Commands
 --------
 
@@ -256,3 +339,11 @@ The check of the two parts ran both commits the same way, each in its own checko
        --codes 11,11,10,20,33,33,33,33,31,31,32,32
    /usr/bin/time -v python3 -m duplex.lane --corner tt --folder build/split_tt \
        --codes 11,11,10,20,33,33,33,33,31,31,32,32 --params duplex/data/tt.json
+
+The check of the truncation-error tolerance ran both decks the same way, the first in a checkout
+of commit 66af440 and the second in one with the option added, each after ``make netlist``:
+
+.. code-block:: sh
+
+   /usr/bin/time -v python3 -m duplex.lane --corner tt --folder build/lane_base \
+       --codes 11,11,10,20,33,33,33,33,31,31,32,32 --workers 1
