@@ -377,3 +377,98 @@ short at 4.8 ns. A window of 2.5 cycles would read half the codes about 4.2 ns a
 and the switch gates are about 1.3 times slower at ss_hot (2.6 ns against 2.0 ns from 10 to 90 %),
 so the settled promise would not hold there. These settling figures were read from the tt
 waveform of the a0e40bc run above, on every ``ck0`` rise of every window.
+
+Truncation-error tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``clkpath`` also sets ``option trtol=25`` (the ngspice default is 7), so the truncation-error
+control takes longer steps around the edges. The sweep ran at tt twice side by side with
+``/usr/bin/time signoff sim signoff/duplex.toml clkpath --corner tt`` on commit 354764a, once with
+that commit's deck and once with the one option added, with nothing else changed.
+
+.. list-table:: ``clkpath`` at tt, commit 354764a
+   :header-rows: 1
+
+   * - figure
+     - trtol 7
+     - trtol 25
+   * - fixed delay at code 0 (ps)
+     - 228.168
+     - 228.438
+   * - range, largest and smallest step (ps)
+     - 523.491, 10.952, 5.170
+     - 523.537, 11.000, 5.061
+   * - code nearest UI/2 and its D_clk (ps)
+     - 21, 400.037
+     - 21, 400.289
+   * - duty-cycle error (%), phase error (ps)
+     - 0.2886, 2.074
+     - 0.2854, 2.075
+   * - copy against main path (ps)
+     - 10.025
+     - 10.192
+   * - vote boundary (ps), boundaries, mismatches, early check
+     - 411.401, 1, 0, 1
+     - 411.651, 1, 0, 1
+   * - edge_ref against VDD/2 (mV)
+     - 0.6745
+     - 0.6737
+   * - largest change of the 64 main and 64 copy delays (ps)
+     -
+     - 0.453 (code 52), 0.271 (code 14)
+   * - votes changed
+     -
+     - 0
+   * - time points, of them below the 10 ps step
+     - 71,206, 15,574
+     - 68,051, 8,393
+   * - CPU time (s), wall time
+     - 540, 9:20
+     - 518, 8:56
+
+Every figure moves by less than 0.5 ps and 0.001 mV, and no vote changes, so trtol 25 is kept.
+The main delays all move the same way (0.29 ps on average), because the crossings are
+interpolated between the longer steps near each edge. The saving is small. At a 10 ps step the
+sweep is mostly held by tmax, since 88 % of its simulated time lies in steps at tmax with trtol
+7 and 95 % with trtol 25. The looser control halves the points below tmax, but the whole sweep
+loses only 4 % of its points and of its CPU time. trtol 15 was not run, as 25 already met every
+bar.
+
+The sweep with trtol 25 ran once more at ss_hot and ff_cold on commit d57cae8, whose schematics
+hold ``edge_slicer``. Every row is met, and each figure lies within 0.5 ps of the results table
+above, which was run with trtol 7.
+
+.. list-table:: ``clkpath`` with trtol 25, commit d57cae8
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_cold
+   * - fixed delay at code 0 (ps)
+     - 334.531
+     - 156.016
+   * - range, largest and smallest step (ps)
+     - 795.617, 16.979, 5.081
+     - 326.095, 6.435, 3.490
+   * - code nearest UI/2 and its D_clk (ps)
+     - 6, 400.893
+     - 47, 401.488
+   * - duty-cycle error (%), phase error (ps)
+     - 0.1681, 3.622
+     - 0.2571, 5.020
+   * - copy against main path (ps)
+     - 9.061
+     - 13.601
+   * - vote boundary (ps), boundaries, mismatches, early check
+     - 395.822, 1, 0, 1
+     - 401.868, 1, 0, 1
+   * - edge_ref against VDD/2 (mV)
+     - 0.7437
+     - 1.1850
+   * - CPU time (s), wall time
+     - 358, 5:57
+     - 347, 5:46
+
+Both corners took the same 68,051 time points as the tt run, each within 0.02 ps of its tt
+instant. With trtol 25 the step is therefore set everywhere by tmax and by the breakpoints of
+the pad and code sources, and a still larger trtol cannot save more.
