@@ -226,10 +226,12 @@ outside CI.
    * - D7
      - CI took 35 minutes with the lane as its whole critical path.
      - CI time
-     - tmax of 20 ps after a comparison with 10 ps at tt, split phase runs, the echo and PRBS7
-       runs side by side.
-     - The time-step note in ``doc/lane_time_step.rst``; CI's wall and CPU time are recorded with
-       each CI run.
+     - tmax of 20 ps after a comparison with 10 ps at tt, split phase runs, the echo run and the
+       two halves of the PRBS7 run side by side, shunts, KLU and longer steps in the block decks
+       where every figure holds, the characterisation's clock path in two halves.
+     - The notes Lane time step, Bench time step and Clock path (Time step and run time). CI is
+       still over its time, and ``ci_time`` in ``signoff/pending`` gives the figures of the last
+       run.
    * - D8
      - The lane's analysis and the decks' measurements had no known-answer tests, and the trim
        search accepted unresolved latches and end-stop codes.
