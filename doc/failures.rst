@@ -420,6 +420,16 @@ Channel pulse by FFT
 The 24-section ladder's S-parameters blow up above its cut-off (|S21| about 5e5 at 80 GHz),
 which ruined the inverse FFT of the channel's pulse. S is taken as zero above 25 GHz.
 
+Model's own-edge offset from the pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the PRBS7 run was split into two halves, the model's eye on the lane's bits moved by 11 mV at
+tt. The model placed the own edges by the median of the pad's crossings of VDD/2, but with far
+data on the pad those crossings fall into two clusters (near -40 and +60 ps) set by the far bit,
+so the median jumped between them with the mix of each run. The offset is now the mean of ref's
+crossings of its mid-level, which carries no far signal, pooled over both halves: 1.75 ps on the
+one run and 1.54 ps on the halves.
+
 Run time
 --------
 

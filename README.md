@@ -35,16 +35,13 @@ tracks the clock's drift on the same edge votes during traffic and idle.
 ## Results
 
 Every figure below was printed by `signoff run signoff/duplex.toml` in a clean clone of commit
-773728a (the CI run), by the bench named in its row, with two exceptions. In that run the lane at
-ss_hot stopped on a waveform file whose times were printed too coarsely, and two of the ZQ
-comparator's 90 mismatch samples stalled. The decks were mended, so the ss_hot lane column comes from
-`signoff sim signoff/duplex.toml lane --corner ss_hot` on commit c04634a, and the ZQ offset row
-from `signoff sim signoff/duplex.toml zq` at each corner with the deck of commit f4f34e3. Figures marked schematic come from
-ngspice on the schematics (first-cut transistors with estimated wire loads), figures marked model
-from the Python model on parameters that the block benches measured at the same corner in the
-same run, and figures marked logic from phy_ctrl in Icarus on that model. None comes from an
-extracted layout yet. The lane compares 128 bits each way in one transient, which shows no low
-error rate, and ngspice's devices are silent in transient, so no noise or jitter is in these runs.
+4c4a9ab (the CI run), by the bench named in its row. Figures marked schematic come from ngspice on
+the schematics (first-cut transistors with estimated wire loads), figures marked model from the
+Python model on parameters that the block benches measured at the same corner in the same run,
+and figures marked logic from phy_ctrl in Icarus on that model. None comes from an extracted
+layout yet. The lane compares 128 bits each way in two transients side by side, 64 bits each way
+in each, the second starting on every source's true PRBS7 history. That shows no low error rate,
+and ngspice's devices are silent in transient, so no noise or jitter is in these runs.
 
 ### The lane on transistors, trained by the logic
 
@@ -53,12 +50,12 @@ error rate, and ngspice's devices are silent in transient, so no noise or jitter
 | PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | 0 | 0 | 0 |
 | bits compared each way (lane, schematic) | 128 | 128 | 128 | at least 127 |
 | eye height, pad minus ref, worst slicer (lane, schematic) | 397 mV | 370 mV | 416 mV | at least 100 mV |
-| model's eye on the lane's own bits (lane, model) | 386 mV | 330 mV | 400 mV |  |
-| model against the lane's eye height (lane, model and schematic) | 2.61 % | 10.9 % | 3.93 % | at most 20 % |
-| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 17.5 mV | 13.4 mV | 19.7 mV | at most 30 mV (stretch 15) |
-| own edges from the sampling instants, worst (lane, schematic) | 5.01 ps | 6.37 ps | 4.02 ps | at most 10 ps |
-| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 0.971 ns | 1.16 ns | 0.837 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions (lane, schematic) | 2.56 pJ | 2.29 pJ | 2.83 pJ | stretch, at most 3.0 pJ |
+| model's eye on the lane's own bits (lane, model) | 379 mV | 352 mV | 394 mV |  |
+| model against the lane's eye height (lane, model and schematic) | 4.50 % | 4.81 % | 5.29 % | at most 20 % |
+| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 17.9 mV | 13.2 mV | 19.5 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst (lane, schematic) | 5.43 ps | 6.39 ps | 4.01 ps | at most 10 ps |
+| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 0.971 ns | 1.16 ns | 0.836 ns | at most 1.5 ns |
+| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 2.59 pJ | 2.33 pJ | 2.87 pJ | stretch, at most 3.0 pJ |
 
 The lane runs on exactly the codes that phy_ctrl found on the model of its corner (end A, wire 0):
 
@@ -73,9 +70,9 @@ The lane runs on exactly the codes that phy_ctrl found on the model of its corne
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.6 / 49.6 ohm | 50.7 / 49.5 ohm | 51.3 / 50.1 ohm | 45 to 55 ohm |
-| timing margin at an estimated 1e-12, left / right (blocks, model) | 0.38 / 0.379 UI | 0.374 / 0.371 UI | 0.389 / 0.389 UI | at least 0.25 UI |
+| timing margin at an estimated 1e-12, left / right (blocks, model) | 0.380 / 0.379 UI | 0.375 / 0.371 UI | 0.389 / 0.389 UI | at least 0.25 UI |
 | training from reset to link up (blocks, logic on the model) | 14.77 us | 14.77 us | 14.77 us | at most 20 us |
-| peak-distortion eye, worst (blocks, model) | 371 mV | 341 mV | 387 mV |  |
+| peak-distortion eye, worst (lane, model) | 371 mV | 341 mV | 387 mV |  |
 | cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
 | outputs unknown after reset in Icarus (logic) | 0 (no corner) | | | 0 |
 
@@ -84,38 +81,39 @@ model of each corner, the precision resistor open and three times too large, ire
 end absent, word rotations 1 to 15, resets 8 cycles apart, the delay table drifting from its
 ff_cold values to ff, 105 C, 1.14 V during traffic and idle, and register reads and overrides.
 It runs on the parameter files in `duplex/data/`, which `make model-params` generates from the
-schematics.
+schematics (last at commit 4c4a9ab).
 
 ### Blocks
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| ser4 select edge to so, clk_div's phases (ser4), schematic | 108 ps | 151 ps | 79.6 ps | at most 80 ps |
-| transmit rise minus fall, select edge to pad (ser4), schematic | 3.41 ps | 1.3 ps | 3.46 ps | at most 8 ps |
+| ser4 select edge to so, clk_div's phases (ser4), schematic | 108 ps | 150 ps | 79.7 ps | at most 80 ps |
+| transmit rise minus fall, select edge to pad (ser4), schematic | 3.49 ps | 1.34 ps | 3.84 ps | at most 8 ps |
 | slice resistance at the ZQ code, pull-up (slice), schematic | 404 ohm | 396 ohm | 399 ohm | 360 to 440 ohm |
 | slice resistance at the ZQ code, pull-down (slice), schematic | 396 ohm | 403 ohm | 400 ohm | 360 to 440 ohm |
 | slice resistance change from 0.2 to 0.5 V (slice), schematic | 0.547 % | 1.01 % | 0.345 % | at most 1.5 % |
-| fastest pad edge 20-80 % (edges), schematic | 75.9 ps | 96.0 ps | 65.7 ps | at least 55 ps |
-| slowest pad edge 20-80 % (edges), schematic | 78.1 ps | 96.1 ps | 67.4 ps | at most 100 ps |
-| replica skew against the pad (edges), schematic | 0.348 ps | 0.312 ps | 0.473 ps | at most 1 ps |
+| fastest pad edge 20-80 % (edges), schematic | 76.2 ps | 96.2 ps | 66.0 ps | at least 55 ps |
+| slowest pad edge 20-80 % (edges), schematic | 78.1 ps | 96.2 ps | 67.7 ps | at most 100 ps |
+| replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0 (clkpath), schematic | 228 ps | 334 ps | 156 ps | at most 350 ps |
-| delay line range (clkpath), schematic | 523 ps | 795 ps | 326 ps | at least 300 ps |
-| largest delay step (clkpath), schematic | 11.0 ps | 17.1 ps | 6.54 ps | at most 20 ps |
+| clock path delay at code 0 (clkpath), schematic | 228 ps | 335 ps | 156 ps | at most 350 ps |
+| delay line range (clkpath), schematic | 524 ps | 796 ps | 326 ps | at least 300 ps |
+| largest delay step (clkpath), schematic | 11.0 ps | 17.0 ps | 6.43 ps | at most 20 ps |
 | D_clk at the code nearest UI/2 (clkpath), schematic | 400 ps | 401 ps | 401 ps | 390 to 410 ps |
-| clk_copy against the main path, worst code (clkpath), schematic | 10.0 ps | 9.63 ps | 14.1 ps | at most 20 ps |
-| main-path D_clk at the edge votes' boundary (clkpath), schematic | 411 ps | 408 ps | 412 ps | 380 to 420 ps |
-| ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.51 mV | 3.82 mV | 3.53 mV | at most 6 mV |
-| ZQ decision time on the word clock (zq_table), schematic | 1.56 ns | 1.99 ns | 1 ns | at most 6.4 ns |
-| des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 633 ps | at least 150 ps |
+| clk_copy against the main path, worst code (clkpath), schematic | 10.2 ps | 9.06 ps | 13.6 ps | at most 20 ps |
+| main-path D_clk at the edge votes' boundary (clkpath), schematic | 404 ps | 396 ps | 402 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (clkpath), schematic | 0 | 0 | 0 | 0 |
+| ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
+| ZQ decision time on the word clock (zq_table), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
+| des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
 Rows not met, and every part that is not built yet (the slicer and offset benches, the layouts,
 the logic's OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
 `signoff/pending` with their best figures, and CI prints that list. The crossed corners
 (slow and cold, fast and hot, fs, sf, passives against transistors) were run once outside CI, and
-`doc/crossed_corners.rst` gives their figures.
+the note Crossed corners gives their figures.
 
 ![Eye at tt](doc/img/eye_tt.png)
 
