@@ -56,13 +56,19 @@ def patterns(count=200, seed=3, start=12):
             "phase_ps": 400.0, "own_offset_ps": 0.0, "first_slicer": 1, "history": start, "eye_from": start}
 
 
-def eye_by_hand(corner, found):
+def sampled_levels(corner, found):
+    """The model's level at each compared bit, that bit's far value and the slicer that takes it."""
     superposed = corner.eye_height(found["own"], found["far"], found["next1"], found["next2"], found["fext1"],
                                    found["fext2"], phase_ps=found["phase_ps"], first_slicer=found["first_slicer"])
     start = found["eye_from"]
     levels = np.asarray(superposed.levels)[start:]
     far = found["far"][start:]
     slicer = (found["first_slicer"] + start + np.arange(levels.size)) % 4
+    return levels, far, slicer
+
+
+def eye_by_hand(corner, found):
+    levels, far, slicer = sampled_levels(corner, found)
     lows = [levels[(slicer == k) & (far == 1)].min() - levels[(slicer == k) & (far == 0)].max() for k in range(4)]
     return min(lows)
 
@@ -110,12 +116,7 @@ def test_model_agreement_pools_the_parts_by_slicer():
     parts[1]["first_slicer"] = 2
     ones, zeros = [[] for _ in range(4)], [[] for _ in range(4)]
     for found in parts:
-        superposed = corner.eye_height(found["own"], found["far"], found["next1"], found["next2"], found["fext1"],
-                                       found["fext2"], phase_ps=found["phase_ps"], first_slicer=found["first_slicer"])
-        start = found["eye_from"]
-        levels = np.asarray(superposed.levels)[start:]
-        far = found["far"][start:]
-        slicer = (found["first_slicer"] + start + np.arange(levels.size)) % 4
+        levels, far, slicer = sampled_levels(corner, found)
         for k in range(4):
             ones[k] += list(levels[(slicer == k) & (far == 1)])
             zeros[k] += list(levels[(slicer == k) & (far == 0)])
