@@ -279,15 +279,20 @@ def test_synthetic_echo_run():
     assert results["static_low_mv"] == pytest.approx(-3.0, abs=1e-9)
 
 
-def test_synthetic_prbs_run():
-    results = lane.analyse_prbs([(CASES / "lane_prbs", lane_case.prbs_plan())], 1.2, lane_case.prbs_timing(),
-                                lane_case.COMPARED)
-    assert results["errors_far_to_near"] == 2
-    assert results["errors_near_to_far"] == 1
-    assert results["errors"] == 3
+def assert_prbs_figures(results, far_to_near, near_to_far):
+    """Errors, bits, eye and receive latency of the synthetic PRBS7 cases."""
+    assert results["errors_far_to_near"] == far_to_near
+    assert results["errors_near_to_far"] == near_to_far
+    assert results["errors"] == far_to_near + near_to_far
     assert results["bits_each_way"] == 48
     assert results["eye_height_mv"] == pytest.approx(180.0, abs=1e-6)
     assert results["latency_rx_ns"] == pytest.approx(0.73, abs=1e-9)
+
+
+def test_synthetic_prbs_run():
+    results = lane.analyse_prbs([(CASES / "lane_prbs", lane_case.prbs_plan())], 1.2, lane_case.prbs_timing(),
+                                lane_case.COMPARED)
+    assert_prbs_figures(results, far_to_near=2, near_to_far=1)
     assert results["energy_wire_pj_per_bit"] == pytest.approx(7.68, rel=1e-9)
     # own edges 25 ps after the instants on ref, far boundaries half a UI less half a ramp before them
     (patterns,) = results["_patterns"]
@@ -304,13 +309,8 @@ def split_runs(part1=CASES / "lane_prbs_part1", part2=CASES / "lane_prbs_part2",
 def test_synthetic_split_run():
     results = split_runs()
     # flips at 10 and 23 in part one, at 24 and 39 in part two: the seam's two bits count once each
-    assert results["errors_far_to_near"] == 4
-    assert results["errors_near_to_far"] == 2
-    assert results["errors"] == 6
-    assert results["bits_each_way"] == 48
     # slicer 2's lowest one is in part one and its highest zero in part two
-    assert results["eye_height_mv"] == pytest.approx(180.0, abs=1e-6)
-    assert results["latency_rx_ns"] == pytest.approx(0.73, abs=1e-9)
+    assert_prbs_figures(results, far_to_near=4, near_to_far=2)
     # 5 words at 7.68 pJ and 9 words at twice that, weighted by time
     assert results["energy_wire_pj_per_bit"] == pytest.approx((5 * 7.68 + 9 * 15.36) / 14, rel=1e-9)
     assert len(results["_patterns"]) == 2
