@@ -107,9 +107,12 @@ at ss_hot, the only corner whose sweep reaches the wrap at 2 UI:
      - 52
 
 A negative figure means the slicer reads the new level although the edge clock crossed before
-the pad did. The figures come from a deck outside the benches that holds the delay line at code 0
-and lets ``ck0`` (a 70 ps edge through 200 ohm) drift 1 to 4 ps a cycle against the forwarded
-clock, on the schematics, so each is good to the drift step. The rising edge decides the
+the pad did. The figures come from a design deck that holds the delay line at code 0 and lets ``ck0`` (a
+70 ps edge through 200 ohm, not clk_div) drift 1 to 4 ps a cycle against the forwarded clock, on
+the schematics, so each is good to the drift step. That deck is not committed and can't be rerun
+from the repository, so these figures stand only as design notes; the committed check of the
+edge slicer is the vote table of the ``clkpath`` bench, and ``edge_slicer_bench`` in
+``signoff/pending`` holds the missing bench. The rising edge decides the
 early-to-late boundary near one UI, and the falling edge the wrap near 2 UI, which the sweep
 reaches only at ss_hot. The untrimmed offset moves both by only a few picoseconds on the pad's
 fast crossing (about 5 mV/ps).
