@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift crossed
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift crossed layout
 
 all: netlist
 
@@ -20,6 +20,21 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# LAYOUT
+# Each drawn cell is a Magic Tcl script, layout/CELL.tcl, run from build/gds/magic. It writes
+# CELL.gds there, and layout/finish_gds.py adds the layers that Magic leaves out of IHP's
+# resistors. GDS is built, never committed.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
+
+build/gds/%.gds: layout/%.tcl layout/finish_gds.py
+	@mkdir -p build/gds/magic
+	cd build/gds/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s build/gds/magic/$*.gds || { echo "magic wrote no GDS for $* (build/gds/magic/$*.log)"; exit 1; }
+	$(PYTHON) layout/finish_gds.py build/gds/magic/$*.gds $@
 
 # PYTHON PACKAGES
 setup:
