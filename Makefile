@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift crossed layout
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift crossed layout layout-png
 
 all: netlist
 
@@ -35,6 +35,13 @@ build/gds/%.gds: layout/%.tcl layout/finish_gds.py
 	cd build/gds/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s build/gds/magic/$*.gds || { echo "magic wrote no GDS for $* (build/gds/magic/$*.log)"; exit 1; }
 	$(PYTHON) layout/finish_gds.py build/gds/magic/$*.gds $@
+
+# A small PNG of every drawn cell, committed once the cell passes LVS.
+layout-png: layout
+	@mkdir -p doc/img
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) layout/plot_gds.py build/gds/$$cell.gds doc/img/layout_$$cell.png || exit 1; \
+	done
 
 # PYTHON PACKAGES
 setup:
