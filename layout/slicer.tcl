@@ -1,0 +1,366 @@
+cellname rename (UNNAMED) slicer
+drc off
+
+# Every device is the kit's own PCell with Metal1 only. Wiring follows one pattern: drains and
+# sources drop to Metal2 below their row and gates rise to Metal2 above it, each reaching its
+# net's own Metal3 track in the channel beside the row, and Metal4 trunks join a net's tracks
+# across rows. The cell is mirrored about x = 0, a-side nets on the left.
+
+# GEOMETRY
+set pitch 0.5
+set gap 0.6
+
+proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stub {layer x y0 y1} {
+    if {$y0 > $y1} { set t $y0; set y0 $y1; set y1 $t }
+    rect $layer [expr {$x - 0.1}] [expr {$y0 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
+}
+
+# Metal1 to Metal4 at one point, with pads large enough for the minimum areas
+proc stack {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via1 $x $y
+    via via2 $x $y
+    via via3 $x $y
+}
+
+proc label_point {name} {
+    findlabel $name
+    set b [box values]
+    return [lrange $b 0 1]
+}
+
+# PLACEMENT
+# A row is a list of mirrored pairs, from the axis outwards. The right device is the left one
+# flipped, so its drain and source columns are the mirror image of the left one's.
+array set track_y {}
+array set trunk_y {}
+set terminals {}
+set rows {}
+
+proc place {name type params x y flip} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    if {[string match *mos $type]} {
+        eval magic::gencell sg13g2::$type $name $params topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    } else {
+        eval magic::gencell sg13g2::$type $name $params
+    }
+    select cell $name
+    if {$flip} { sideways }
+    select cell $name
+    return [box values]
+}
+
+proc move_cell {name x y} {
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    select cell $name
+    return [box values]
+}
+
+# Terminals of a placed MOSFET: one entry per drain or source column and per gate
+proc mos_terminals {name nf nets} {
+    global terminals
+    lassign $nets drain gate source
+    if {$nf == 1} {
+        lappend terminals [list sd $drain {*}[label_point $name/D] $name]
+        lappend terminals [list sd $source {*}[label_point $name/S] $name]
+        lappend terminals [list g $gate {*}[label_point $name/G] $name]
+        return
+    }
+    set first [label_point $name/D0]
+    set second [label_point $name/S1]
+    set step [expr {[lindex $second 0] - [lindex $first 0]}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 ? $source : $drain}]
+        lappend terminals [list sd $net [expr {[lindex $first 0] + $i * $step}] [lindex $first 1] $name]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set point [label_point $name/G$i]
+        lappend gates $point
+        lappend terminals [list g $gate {*}$point $name]
+    }
+
+    # Gate pads of one device joined in Metal1, which also clears their spacing
+    set y [lindex [lindex $gates 0] 1]
+    rect m1 [expr {[lindex [lindex $gates 0] 0] - 0.15}] [expr {$y - 0.105}] \
+        [expr {[lindex [lindex $gates end] 0] + 0.15}] [expr {$y + 0.105}]
+}
+
+proc res_terminals {name nets} {
+    global terminals
+    lassign $nets top bottom
+    lappend terminals [list g $top {*}[label_point $name/R1] $name]
+    lappend terminals [list sd $bottom {*}[label_point $name/R2] $name]
+}
+
+# One row: its rail, the drain and source channel below, the devices, the gate channel above.
+# kind is n, p or r; base is the bottom of the row's rail. Returns the next row's base.
+proc row {row_name kind base pairs} {
+    global gap pitch terminals rows
+    set first [llength $terminals]
+
+    # place at a parking height, then move once the channel heights are known
+    set park [expr {$base + 200.0}]
+    set x $gap
+    set x [expr {$gap / 2.0}]
+    set height 0
+    set placed {}
+    foreach pair $pairs {
+        lassign $pair left right type params nets_left nets_right
+        set bbox [place $left $type $params 0 $park 0]
+        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        set height [expr {max($height, [lindex $bbox 3] - [lindex $bbox 1])}]
+        move_cell $left [expr {-$x - $width}] $park
+        if {$right ne ""} {
+            place $right $type $params $x $park 1
+        }
+        lappend placed [list $left $right $type $params $nets_left $nets_right]
+        set x [expr {$x + $width + $gap}]
+    }
+    set half [expr {$x - $gap / 2.0}]
+
+    # nets of the two channels, one track each, in order of appearance
+    set sd_nets {}
+    set g_nets {}
+    set rail [dict get {n vss p vdd r {}} $kind]
+    foreach item $placed {
+        lassign $item left right type params nets_left nets_right
+        foreach nets [list $nets_left $nets_right] {
+            if {$type eq "rppd"} {
+                set sd [lindex $nets 1]
+                set g [lindex $nets 0]
+            } else {
+                set sd [list [lindex $nets 0] [lindex $nets 2]]
+                set g [lindex $nets 1]
+            }
+            foreach net $sd { if {$net ne $rail && [lsearch $sd_nets $net] < 0} { lappend sd_nets $net } }
+            foreach net $g { if {[lsearch $g_nets $net] < 0} { lappend g_nets $net } }
+        }
+    }
+
+    # vertical plan
+    set rail_y [expr {$base + 0.25}]
+    set sd_first [expr {$base + 1.1}]
+    set via_y [expr {$sd_first + [llength $sd_nets] * $pitch + 0.2}]
+    set bottom [expr {$via_y + 0.45}]
+    set top [expr {$bottom + $height}]
+    set g_first [expr {$top + 0.7}]
+    set next [expr {$g_first + [llength $g_nets] * $pitch + 0.5}]
+
+    foreach item $placed {
+        lassign $item left right type params nets_left nets_right
+        foreach name [list $left $right] nets [list $nets_left $nets_right] {
+            if {$name eq ""} continue
+            select cell $name
+            set b [box values]
+            move_cell $name [lindex $b 0] $bottom
+            if {$type eq "rppd"} {
+                res_terminals $name $nets
+            } else {
+                mos_terminals $name [dict get $params nf] $nets
+            }
+        }
+    }
+
+    # rail with its substrate or well tap
+    if {$kind eq "n"} {
+        rect psd [expr {-$half - 0.1}] [expr {$base + 0.1}] [expr {$half + 0.1}] [expr {$base + 0.4}]
+        rect psc [expr {-$half}] [expr {$base + 0.1}] $half [expr {$base + 0.4}]
+        rect m1 [expr {-$half}] $base $half [expr {$base + 0.5}]
+    } elseif {$kind eq "p"} {
+        rect nsd [expr {-$half - 0.1}] [expr {$base + 0.1}] [expr {$half + 0.1}] [expr {$base + 0.4}]
+        rect nsc [expr {-$half}] [expr {$base + 0.1}] $half [expr {$base + 0.4}]
+        rect m1 [expr {-$half}] $base $half [expr {$base + 0.5}]
+        rect nwell [expr {-$half - 0.4}] [expr {$base - 0.35}] [expr {$half + 0.4}] [expr {$top + 0.35}]
+    }
+
+    lappend rows [list $row_name $kind $rail $rail_y $half $first [llength $terminals] \
+        $sd_nets $sd_first $g_nets $g_first $via_y]
+    return $next
+}
+
+# WIRING
+# Each terminal reaches its net's track: drains and sources by Metal1 down to a via below the
+# row (or straight into the rail), gates by a via on their pad and Metal2 up.
+proc wire_rows {} {
+    global rows terminals pitch track_y track_x
+    foreach row $rows {
+        lassign $row row_name kind rail rail_y half first last sd_nets sd_first g_nets g_first via_y
+        foreach terminal [lrange $terminals $first [expr {$last - 1}]] {
+            lassign $terminal side net x y device
+            if {$side eq "sd"} {
+                if {$net eq $rail} {
+                    rect m1 [expr {$x - 0.125}] $rail_y [expr {$x + 0.125}] $y
+                    continue
+                }
+                set track [expr {$sd_first + [lsearch $sd_nets $net] * $pitch}]
+                if {$kind eq "r"} {
+                    stub m2 $x $y $track
+                } else {
+                    rect m1 [expr {$x - 0.125}] [expr {$via_y - 0.175}] [expr {$x + 0.125}] $y
+                    via via1 $x $via_y
+                    stub m2 $x $via_y $track
+                }
+                set key "$row_name.sd.$net"
+                set track_y($key) $track
+            } else {
+                set track [expr {$g_first + [lsearch $g_nets $net] * $pitch}]
+                if {$kind ne "r"} {
+                    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.215}]
+                    via via1 $x $y
+                }
+                stub m2 $x $y $track
+                set key "$row_name.g.$net"
+                set track_y($key) $track
+            }
+            via via2 $x $track
+            lappend track_x($key) $x
+        }
+    }
+}
+
+# Metal3 tracks, each long enough for its trunks, and the Metal4 trunks with their vias
+proc wire_trunks {trunk_pairs trunk_first supply_x} {
+    global rows pitch track_y track_x
+    array set trunks {}
+    set k 0
+    foreach pair $trunk_pairs {
+        lassign $pair left right
+        set x [expr {$trunk_first + $k * $pitch}]
+        lappend trunks($left) [expr {-$x}]
+        lappend trunks($right) $x
+        incr k
+    }
+    foreach {net x} $supply_x { lappend trunks($net) [expr {-$x}] $x }
+
+    foreach key [array names track_y] {
+        set net [lindex [split $key .] end]
+        set xs $track_x($key)
+        if {[info exists trunks($net)]} { lappend xs {*}$trunks($net) }
+        set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.5) - 0.15}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 0.65) + 0.15}]
+        set y $track_y($key)
+        rect m3 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
+        if {[info exists trunks($net)]} {
+            foreach x $trunks($net) { via via3 $x $y }
+        }
+    }
+
+    # supply rails run out to their trunks
+    foreach row $rows {
+        lassign $row row_name kind rail rail_y half
+        if {$rail eq ""} continue
+        foreach x $trunks($rail) {
+            set edge [expr {$x < 0 ? $x - 0.15 : $x + 0.15}]
+            rect m1 [expr {min($edge, -$half)}] [expr {$rail_y - 0.25}] [expr {max($edge, $half)}] [expr {$rail_y + 0.25}]
+            stack $x $rail_y
+        }
+        lappend ys($rail) $rail_y
+    }
+
+    foreach net [array names trunks] {
+        foreach key [array names track_y *.$net] { lappend ys($net) $track_y($key) }
+        if {![info exists ys($net)]} continue
+        set y0 [tcl::mathfunc::min {*}$ys($net)]
+        set y1 [tcl::mathfunc::max {*}$ys($net)]
+        set y1 [expr {max($y1, $y0 + 0.5)}]
+        foreach x $trunks($net) { stub m4 $x $y0 $y1 }
+        set trunk_at($net) [list [lindex $trunks($net) 0] [expr {($y0 + $y1) / 2.0}]]
+    }
+    return [array get trunk_at]
+}
+
+# Port labels on Metal4 trunks, or on the Metal3 track where a net has no trunk
+proc label_ports {ports trunk_list} {
+    global track_y track_x
+    array set trunk_at $trunk_list
+    foreach port $ports {
+        if {[info exists trunk_at($port)]} {
+            lassign $trunk_at($port) x y
+            rect m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            label $port c m4
+            continue
+        }
+        set keys [array names track_y *.$port]
+        if {[llength $keys] == 0} { error "port $port has no wire" }
+        set key [lindex $keys 0]
+        set x [lindex $track_x($key) 0]
+        set y $track_y($key)
+        box [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+        label $port c m3
+    }
+}
+
+# CORE
+# Input pairs are split in single fingers and placed ABBA about the axis, tails halved
+# outside them. Every other pair is a-side on the left and its b-side mirror on the right;
+# shared devices are halved so both halves of the cell carry the same load.
+set nmos sg13_lv_nmos
+set pmos sg13_lv_pmos
+set resistor {w 0.5 l 5.6 bar 0}
+
+set y 0.0
+set y [row rn r $y [list \
+    [list Rn1 Rn2 rppd $resistor {sna sn} {snb sn}] ]]
+
+set y [row a n $y [list \
+    [list Mn2_l Mn2_r $nmos {w 1 l 0.13 nf 1} {dnb inn snb} {dnb inn snb}] \
+    [list Mn1_l Mn1_r $nmos {w 1 l 0.13 nf 1} {dna inp sna} {dna inp sna}] \
+    [list Mtn_l Mtn_r $nmos {w 1.05 l 0.13 nf 1} {sn clk vss} {sn clk vss}] ]]
+
+set y [row b n $y [list \
+    [list Mt2_l Mt2_r $nmos {w 0.98 l 0.13 nf 1} {t2 clk vss} {t2 clk vss}] \
+    [list Ml1 Ml2 $nmos {w 1.4 l 0.13 nf 2} {oa ob t2} {ob oa t2}] \
+    [list Mia2 Mib2 $nmos {w 0.15 l 0.13 nf 1} {ina dna vss} {inb dnb vss}] \
+    [list Mrp1 Mrp2 $nmos {w 0.21 l 0.13 nf 1} {dpa clkb vss} {dpb clkb vss}] \
+    [list Mo2 Mo4 $nmos {w 0.6 l 0.13 nf 1} {oai oa vss} {obi ob vss}] \
+    [list Ms2 Ms4 $nmos {w 2 l 0.13 nf 1} {q obi vss} {qb oai vss}] \
+    [list Ms1 Ms3 $nmos {w 1 l 0.13 nf 1} {vdd oai q} {vdd obi qb}] \
+    [list Mk2 Mk4 $nmos {w 0.3 l 0.13 nf 1} {q qb vss} {qb q vss}] \
+    [list Mck2_l Mck2_r $nmos {w 1 l 0.13 nf 1} {clkb clk vss} {clkb clk vss}] ]]
+
+set y [row c p $y [list \
+    [list Ml3 Ml4 $pmos {w 0.21 l 0.13 nf 1} {oa ob vdd} {ob oa vdd}] \
+    [list Mh1 Mh3 $pmos {w 1.4 l 0.13 nf 1} {oa ina ha} {ob inb hb}] \
+    [list Mh2 Mh4 $pmos {w 1.4 l 0.13 nf 1} {ha dpb vdd} {hb dpa vdd}] \
+    [list Mrn1 Mrn2 $pmos {w 0.3 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] \
+    [list Mia1 Mib1 $pmos {w 0.6 l 0.13 nf 1} {ina dna vdd} {inb dnb vdd}] \
+    [list Mo1 Mo3 $pmos {w 1.2 l 0.13 nf 1} {oai oa vdd} {obi ob vdd}] \
+    [list Mk1 Mk3 $pmos {w 1 l 0.13 nf 1} {q qb vdd} {qb q vdd}] \
+    [list Mck1_l Mck1_r $pmos {w 2 l 0.13 nf 1} {clkb clk vdd} {clkb clk vdd}] ]]
+
+set y [row d p $y [list \
+    [list Mp2_l Mp2_r $pmos {w 1.25 l 0.13 nf 1} {dpb inn spb} {dpb inn spb}] \
+    [list Mp1_l Mp1_r $pmos {w 1.25 l 0.13 nf 1} {dpa inp spa} {dpa inp spa}] \
+    [list Mtp_l Mtp_r $pmos {w 2.1 l 0.13 nf 1} {sp clkb vdd} {sp clkb vdd}] ]]
+
+set y [row rp r $y [list \
+    [list Rp1 Rp2 rppd $resistor {spa sp} {spb sp}] ]]
+
+# ROUTING
+wire_rows
+set trunk_list [wire_trunks {
+    {inp inn} {clk clk} {clkb clkb} {sna snb} {sn sn} {spa spb} {sp sp} {dna dnb} {dpa dpb}
+    {ina inb} {oa ob} {t2 t2} {ha hb} {oai obi} {q qb}
+} 0.25 {vss 16.0 vdd 16.6}]
+
+label_ports {inp inn clk q qb vdd vss} $trunk_list
+
+select top cell
+save slicer
+gds write slicer.gds
+quit -noprompt
