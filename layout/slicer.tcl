@@ -71,7 +71,8 @@ proc move_cell {name x y} {
 }
 
 # Terminals of a placed MOSFET: one entry per drain or source column and per gate
-proc mos_terminals {name nf nets} {
+proc mos_terminals {name params nets} {
+    set nf [dict get $params nf]
     global terminals
     lassign $nets drain gate source
     if {$nf == 1} {
@@ -94,7 +95,8 @@ proc mos_terminals {name nf nets} {
         lappend terminals [list g $gate {*}$point $name]
     }
 
-    # Gate pads of one device joined in Metal1, which also clears their spacing
+    # Short gates: pads joined in Metal1, which also clears their spacing
+    if {[dict get $params l] > 0.5} return
     set y [lindex [lindex $gates 0] 1]
     rect m1 [expr {[lindex [lindex $gates 0] 0] - 0.15}] [expr {$y - 0.105}] \
         [expr {[lindex [lindex $gates end] 0] + 0.15}] [expr {$y + 0.105}]
@@ -171,7 +173,7 @@ proc row {row_name kind base pairs} {
             if {$type eq "rppd"} {
                 res_terminals $name $nets
             } else {
-                mos_terminals $name [dict get $params nf] $nets
+                mos_terminals $name $params $nets
             }
         }
     }
@@ -305,15 +307,81 @@ proc label_ports {ports trunk_list} {
     }
 }
 
-# CORE
-# Input pairs are split in single fingers and placed ABBA about the axis, tails halved
-# outside them. Every other pair is a-side on the left and its b-side mirror on the right;
-# shared devices are halved so both halves of the cell carry the same load.
+# DEVICES
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
 set resistor {w 0.5 l 5.6 bar 0}
 
+# TRIM DACS
+# Each DAC row holds the a-side units and switches on the left and their b-side mirror on the
+# right. A unit is one finger, so every bit is built of identical fingers; bits above 8 units
+# take several rows, joined by trunks on their middle node.
+set unit_n {w 0.15 l 1}
+set switch_n {w 0.3 l 0.13}
+set unit_p {w 0.3 l 1}
+set switch_p {w 0.5 l 0.13}
+
+proc dac_pairs {side pieces} {
+    global nmos pmos unit_n switch_n unit_p switch_p
+    set pairs {}
+    foreach piece $pieces {
+        lassign $piece bit nf index
+        if {$side eq "n"} {
+            set unit [list Mnua$bit$index Mnub$bit$index $nmos [list {*}$unit_n nf $nf] \
+                [list sna iref xna$bit] [list snb iref xnb$bit]]
+            set switch [list Mnsa$bit$index Mnsb$bit$index $nmos [list {*}$switch_n nf $nf] \
+                [list xna$bit nbar$bit vss] [list xnb$bit trim_n$bit vss]]
+            if {$bit eq "f"} {
+                set unit [list Mnuf Mnud $nmos [list {*}$unit_n nf 1] {sna iref xnf} {snb iref xnd}]
+                set switch [list Mnsf Mnsd $nmos [list {*}$switch_n nf 1] {xnf vdd vss} {xnd vss vss}]
+            }
+        } else {
+            set unit [list Mpua$bit$index Mpub$bit$index $pmos [list {*}$unit_p nf $nf] \
+                [list spa vbp xpa$bit] [list spb vbp xpb$bit]]
+            set switch [list Mpsa$bit$index Mpsb$bit$index $pmos [list {*}$switch_p nf $nf] \
+                [list xpa$bit pbar$bit vdd] [list xpb$bit trim_p$bit vdd]]
+            if {$bit eq "f"} {
+                set unit [list Mpud Mpuf $pmos [list {*}$unit_p nf 1] {spa vbp xpd} {spb vbp xpf}]
+                set switch [list Mpsd Mpsf $pmos [list {*}$switch_p nf 1] {xpd vdd vdd} {xpf vss vdd}]
+            }
+        }
+        lappend pairs $switch $unit
+    }
+    return $pairs
+}
+
+set dac_rows {
+    {{5 8 _0}} {{5 8 _1}} {{5 8 _2}} {{5 8 _3}} {{4 8 _0}} {{4 8 _1}} {{3 8 {}}}
+    {{2 4 {}} {1 2 {}} {0 1 {}} {f 1 {}}}
+}
+
+# Inverters for the a-side switches, and the bias mirrors
 set y 0.0
+set y [row ninv_p p $y [list \
+    [list Mni0 Mni1 $pmos {w 0.3 l 0.13 nf 1} {nbar0 trim_n0 vdd} {nbar1 trim_n1 vdd}] \
+    [list Mni2 Mni3 $pmos {w 0.3 l 0.13 nf 1} {nbar2 trim_n2 vdd} {nbar3 trim_n3 vdd}] \
+    [list Mni4 Mni5 $pmos {w 0.3 l 0.13 nf 1} {nbar4 trim_n4 vdd} {nbar5 trim_n5 vdd}] ]]
+set y [row ninv_n n $y [list \
+    [list Mnj0 Mnj1 $nmos {w 0.15 l 0.13 nf 1} {nbar0 trim_n0 vss} {nbar1 trim_n1 vss}] \
+    [list Mnj2 Mnj3 $nmos {w 0.15 l 0.13 nf 1} {nbar2 trim_n2 vss} {nbar3 trim_n3 vss}] \
+    [list Mnj4 Mnj5 $nmos {w 0.15 l 0.13 nf 1} {nbar4 trim_n4 vss} {nbar5 trim_n5 vss}] \
+    [list Mbn_l Mbn_r $nmos [list {*}$unit_n nf 2] {vbp iref vss} {vbp iref vss}] ]]
+
+# iref's diode is built of the same unit, 20 fingers a side
+set y [row mdn0 n $y [list [list Mdn_l0 Mdn_r0 $nmos [list {*}$unit_n nf 8] {iref iref vss} {iref iref vss}]]]
+set y [row mdn1 n $y [list [list Mdn_l1 Mdn_r1 $nmos [list {*}$unit_n nf 8] {iref iref vss} {iref iref vss}]]]
+set y [row mdn2 n $y [list [list Mdn_l2 Mdn_r2 $nmos [list {*}$unit_n nf 4] {iref iref vss} {iref iref vss}]]]
+
+set k 0
+foreach pieces [lreverse $dac_rows] {
+    set y [row ndac$k n $y [dac_pairs n $pieces]]
+    incr k
+}
+
+# CORE
+# Input pairs are split in single fingers and placed ABBA about the axis, tails halved
+# outside them. Every other pair is a-side on the left and its b-side mirror on the right;
+# shared devices are halved so both halves of the cell carry the same load.
 set y [row rn r $y [list \
     [list Rn1 Rn2 rppd $resistor {sna sn} {snb sn}] ]]
 
@@ -351,14 +419,36 @@ set y [row d p $y [list \
 set y [row rp r $y [list \
     [list Rp1 Rp2 rppd $resistor {spa sp} {spb sp}] ]]
 
+set k 0
+foreach pieces $dac_rows {
+    set y [row pdac$k p $y [dac_pairs p $pieces]]
+    incr k
+}
+
+set y [row pinv_p p $y [list \
+    [list Mpi0 Mpi1 $pmos {w 0.3 l 0.13 nf 1} {pbar0 trim_p0 vdd} {pbar1 trim_p1 vdd}] \
+    [list Mpi2 Mpi3 $pmos {w 0.3 l 0.13 nf 1} {pbar2 trim_p2 vdd} {pbar3 trim_p3 vdd}] \
+    [list Mpi4 Mpi5 $pmos {w 0.3 l 0.13 nf 1} {pbar4 trim_p4 vdd} {pbar5 trim_p5 vdd}] \
+    [list Mbp_l Mbp_r $pmos [list {*}$unit_p nf 3] {vbp vbp vdd} {vbp vbp vdd}] ]]
+set y [row pinv_n n $y [list \
+    [list Mpj0 Mpj1 $nmos {w 0.15 l 0.13 nf 1} {pbar0 trim_p0 vss} {pbar1 trim_p1 vss}] \
+    [list Mpj2 Mpj3 $nmos {w 0.15 l 0.13 nf 1} {pbar2 trim_p2 vss} {pbar3 trim_p3 vss}] \
+    [list Mpj4 Mpj5 $nmos {w 0.15 l 0.13 nf 1} {pbar4 trim_p4 vss} {pbar5 trim_p5 vss}] ]]
+
 # ROUTING
 wire_rows
+set half 0
+foreach row $rows { set half [expr {max($half, [lindex $row 4])}] }
 set trunk_list [wire_trunks {
     {inp inn} {clk clk} {clkb clkb} {sna snb} {sn sn} {spa spb} {sp sp} {dna dnb} {dpa dpb}
-    {ina inb} {oa ob} {t2 t2} {ha hb} {oai obi} {q qb}
-} 0.25 {vss 16.0 vdd 16.6}]
+    {ina inb} {oa ob} {t2 t2} {ha hb} {oai obi} {q qb} {iref iref} {vbp vbp}
+    {xna5 xnb5} {xna4 xnb4} {xpa5 xpb5} {xpa4 xpb4}
+    {nbar0 trim_n0} {nbar1 trim_n1} {nbar2 trim_n2} {nbar3 trim_n3} {nbar4 trim_n4} {nbar5 trim_n5}
+    {pbar0 trim_p0} {pbar1 trim_p1} {pbar2 trim_p2} {pbar3 trim_p3} {pbar4 trim_p4} {pbar5 trim_p5}
+} 0.25 [list vss [expr {$half + 0.8}] vdd [expr {$half + 1.4}]]]
 
-label_ports {inp inn clk q qb vdd vss} $trunk_list
+label_ports {inp inn clk trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
+    trim_p5 trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 iref q qb vdd vss} $trunk_list
 
 select top cell
 save slicer
