@@ -46,9 +46,69 @@ proc label_point {name} {
 # A row is a list of mirrored pairs, from the axis outwards. The right device is the left one
 # flipped, so its drain and source columns are the mirror image of the left one's.
 array set track_y {}
-array set trunk_y {}
+array set mirror {}
+array set trunk_x {}
 set terminals {}
 set rows {}
+
+# Trunk columns in mirrored pairs from the axis outwards; "-" leaves a column empty
+proc trunk_columns {pairs first} {
+    global pitch mirror trunk_x
+    set k 0
+    foreach pair $pairs {
+        lassign $pair left right
+        set x [expr {$first + $k * $pitch}]
+        lappend trunk_x($left) [expr {-$x}]
+        lappend trunk_x($right) $x
+        if {$left ne $right} {
+            set mirror($left) $right
+            set mirror($right) $left
+        }
+        incr k
+    }
+}
+
+proc trunks_of {net} {
+    global trunk_x
+    if {[info exists trunk_x($net)]} { return $trunk_x($net) }
+    return {}
+}
+
+# Extent of a Metal3 track over its points, at least long enough for the minimum area
+proc extent {xs} {
+    set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.5) - 0.15}]
+    set x1 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 0.65) + 0.15}]
+    return [list $x0 $x1]
+}
+
+# Tracks of one channel. Nets that are their own mirror come first, then a spare track, then
+# the mirrored pairs, which share one track where the a-side net stays left of the b-side
+# one, so both see the same neighbours.
+proc assign_tracks {nets points} {
+    global mirror
+    array set xs $points
+    set own {}
+    set paired {}
+    foreach net $nets {
+        if {[info exists mirror($net)]} { lappend paired $net } else { lappend own $net }
+    }
+    set slot 0
+    foreach net $own { set index($net) $slot; incr slot }
+    if {[llength $own] && [llength $paired]} { incr slot }
+    foreach net $paired {
+        if {[info exists index($net)]} continue
+        set index($net) $slot
+        set other $mirror($net)
+        if {[info exists xs($other)] && ![info exists index($other)]} {
+            lassign [extent [concat $xs($net) [trunks_of $net]]] a0 a1
+            lassign [extent [concat $xs($other) [trunks_of $other]]] b0 b1
+            if {$a1 + 0.3 > $b0 && $b1 + 0.3 > $a0} { incr slot }
+            set index($other) $slot
+        }
+        incr slot
+    }
+    return [list [array get index] $slot]
+}
 
 proc place {name type params x y flip} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
@@ -97,9 +157,9 @@ proc mos_terminals {name params nets} {
 
     # Short gates: pads joined in Metal1, which also clears their spacing
     if {[dict get $params l] > 0.5} return
-    set y [lindex [lindex $gates 0] 1]
-    rect m1 [expr {[lindex [lindex $gates 0] 0] - 0.15}] [expr {$y - 0.105}] \
-        [expr {[lindex [lindex $gates end] 0] + 0.15}] [expr {$y + 0.105}]
+    set x0 [lindex [lindex $gates 0] 0]
+    set x1 [lindex [lindex $gates end] 0]
+    lappend terminals [list bar $gate [expr {min($x0, $x1)}] [lindex [lindex $gates 0] 1] $name [expr {max($x0, $x1)}]]
 }
 
 proc res_terminals {name nets} {
@@ -117,7 +177,6 @@ proc row {row_name kind base pairs} {
 
     # place at a parking height, then move once the channel heights are known
     set park [expr {$base + 200.0}]
-    set x $gap
     set x [expr {$gap / 2.0}]
     set height 0
     set placed {}
@@ -129,47 +188,17 @@ proc row {row_name kind base pairs} {
         move_cell $left [expr {-$x - $width}] $park
         if {$right ne ""} {
             place $right $type $params $x $park 1
+            move_cell $right $x $park
         }
         lappend placed [list $left $right $type $params $nets_left $nets_right]
         set x [expr {$x + $width + $gap}]
     }
     set half [expr {$x - $gap / 2.0}]
 
-    # nets of the two channels, one track each, in order of appearance
-    set sd_nets {}
-    set g_nets {}
-    set rail [dict get {n vss p vdd r {}} $kind]
-    foreach item $placed {
-        lassign $item left right type params nets_left nets_right
-        foreach nets [list $nets_left $nets_right] {
-            if {$type eq "rppd"} {
-                set sd [lindex $nets 1]
-                set g [lindex $nets 0]
-            } else {
-                set sd [list [lindex $nets 0] [lindex $nets 2]]
-                set g [lindex $nets 1]
-            }
-            foreach net $sd { if {$net ne $rail && [lsearch $sd_nets $net] < 0} { lappend sd_nets $net } }
-            foreach net $g { if {[lsearch $g_nets $net] < 0} { lappend g_nets $net } }
-        }
-    }
-
-    # vertical plan
-    set rail_y [expr {$base + 0.25}]
-    set sd_first [expr {$base + 1.1}]
-    set via_y [expr {$sd_first + [llength $sd_nets] * $pitch + 0.2}]
-    set bottom [expr {$via_y + 0.45}]
-    set top [expr {$bottom + $height}]
-    set g_first [expr {$top + 0.7}]
-    set next [expr {$g_first + [llength $g_nets] * $pitch + 0.5}]
-
     foreach item $placed {
         lassign $item left right type params nets_left nets_right
         foreach name [list $left $right] nets [list $nets_left $nets_right] {
             if {$name eq ""} continue
-            select cell $name
-            set b [box values]
-            move_cell $name [lindex $b 0] $bottom
             if {$type eq "rppd"} {
                 res_terminals $name $nets
             } else {
@@ -177,6 +206,52 @@ proc row {row_name kind base pairs} {
             }
         }
     }
+
+    # terminal columns of each channel, in order of appearance
+    set rail [dict get {n vss p vdd r {}} $kind]
+    set sd_nets {}
+    set g_nets {}
+    array set sd_points {}
+    array set g_points {}
+    foreach terminal [lrange $terminals $first end] {
+        lassign $terminal side net x
+        if {$side eq "bar"} continue
+        if {$side eq "sd"} {
+            if {$net eq $rail} continue
+            if {![info exists sd_points($net)]} { lappend sd_nets $net }
+            lappend sd_points($net) $x
+        } else {
+            if {![info exists g_points($net)]} { lappend g_nets $net }
+            lappend g_points($net) $x
+        }
+    }
+    lassign [assign_tracks $sd_nets [array get sd_points]] sd_index sd_count
+    lassign [assign_tracks $g_nets [array get g_points]] g_index g_count
+
+    # vertical plan
+    set rail_y [expr {$base + 0.25}]
+    set sd_first [expr {$base + 1.1}]
+    set via_y [expr {$sd_first + $sd_count * $pitch + 0.2}]
+    set bottom [expr {$via_y + 0.45}]
+    set top [expr {$bottom + $height}]
+    set g_first [expr {$top + 0.7}]
+    set next [expr {$g_first + $g_count * $pitch + 0.5}]
+
+    set shift [expr {$bottom - $park}]
+    foreach item $placed {
+        lassign $item left right
+        foreach name [list $left $right] {
+            if {$name eq ""} continue
+            select cell $name
+            move_cell $name [lindex [box values] 0] $bottom
+        }
+    }
+    set moved {}
+    foreach terminal [lrange $terminals $first end] {
+        lset terminal 3 [expr {[lindex $terminal 3] + $shift}]
+        lappend moved $terminal
+    }
+    set terminals [lreplace $terminals $first end {*}$moved]
 
     # rail with its substrate or well tap
     if {$kind eq "n"} {
@@ -191,7 +266,7 @@ proc row {row_name kind base pairs} {
     }
 
     lappend rows [list $row_name $kind $rail $rail_y $half $first [llength $terminals] \
-        $sd_nets $sd_first $g_nets $g_first $via_y]
+        $sd_index $sd_first $g_index $g_first $via_y]
     return $next
 }
 
@@ -201,15 +276,19 @@ proc row {row_name kind base pairs} {
 proc wire_rows {} {
     global rows terminals pitch track_y track_x
     foreach row $rows {
-        lassign $row row_name kind rail rail_y half first last sd_nets sd_first g_nets g_first via_y
+        lassign $row row_name kind rail rail_y half first last sd_index sd_first g_index g_first via_y
         foreach terminal [lrange $terminals $first [expr {$last - 1}]] {
-            lassign $terminal side net x y device
+            lassign $terminal side net x y device x1
+            if {$side eq "bar"} {
+                rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x1 + 0.15}] [expr {$y + 0.105}]
+                continue
+            }
             if {$side eq "sd"} {
                 if {$net eq $rail} {
                     rect m1 [expr {$x - 0.125}] $rail_y [expr {$x + 0.125}] $y
                     continue
                 }
-                set track [expr {$sd_first + [lsearch $sd_nets $net] * $pitch}]
+                set track [expr {$sd_first + [dict get $sd_index $net] * $pitch}]
                 if {$kind eq "r"} {
                     stub m2 $x $y $track
                 } else {
@@ -220,7 +299,7 @@ proc wire_rows {} {
                 set key "$row_name.sd.$net"
                 set track_y($key) $track
             } else {
-                set track [expr {$g_first + [lsearch $g_nets $net] * $pitch}]
+                set track [expr {$g_first + [dict get $g_index $net] * $pitch}]
                 if {$kind ne "r"} {
                     rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.215}]
                     via via1 $x $y
@@ -236,25 +315,16 @@ proc wire_rows {} {
 }
 
 # Metal3 tracks, each long enough for its trunks, and the Metal4 trunks with their vias
-proc wire_trunks {trunk_pairs trunk_first supply_x} {
-    global rows pitch track_y track_x
-    array set trunks {}
-    set k 0
-    foreach pair $trunk_pairs {
-        lassign $pair left right
-        set x [expr {$trunk_first + $k * $pitch}]
-        lappend trunks($left) [expr {-$x}]
-        lappend trunks($right) $x
-        incr k
-    }
+proc wire_trunks {supply_x} {
+    global rows pitch track_y track_x trunk_x
+    array set trunks [array get trunk_x]
     foreach {net x} $supply_x { lappend trunks($net) [expr {-$x}] $x }
 
     foreach key [array names track_y] {
         set net [lindex [split $key .] end]
         set xs $track_x($key)
         if {[info exists trunks($net)]} { lappend xs {*}$trunks($net) }
-        set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.5) - 0.15}]
-        set x1 [expr {max([tcl::mathfunc::max {*}$xs], $x0 + 0.65) + 0.15}]
+        lassign [extent $xs] x0 x1
         set y $track_y($key)
         rect m3 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
         if {[info exists trunks($net)]} {
@@ -311,6 +381,16 @@ proc label_ports {ports trunk_list} {
 set nmos sg13_lv_nmos
 set pmos sg13_lv_pmos
 set resistor {w 0.5 l 5.6 bar 0}
+
+# TRUNK COLUMNS
+# The inputs' trunks have empty columns beside them.
+trunk_columns {
+    {inp inn} {- -} {clk clk} {clkb clkb} {sna snb} {sn sn} {spa spb} {sp sp} {dna dnb} {dpa dpb}
+    {ina inb} {oa ob} {t2 t2} {ha hb} {oai obi} {q qb} {iref iref} {vbp vbp}
+    {xna5 xnb5} {xna4 xnb4} {xpa5 xpb5} {xpa4 xpb4}
+    {nbar0 trim_n0} {nbar1 trim_n1} {nbar2 trim_n2} {nbar3 trim_n3} {nbar4 trim_n4} {nbar5 trim_n5}
+    {pbar0 trim_p0} {pbar1 trim_p1} {pbar2 trim_p2} {pbar3 trim_p3} {pbar4 trim_p4} {pbar5 trim_p5}
+} 0.25
 
 # TRIM DACS
 # Each DAC row holds the a-side units and switches on the left and their b-side mirror on the
@@ -379,18 +459,23 @@ foreach pieces [lreverse $dac_rows] {
 }
 
 # CORE
-# Input pairs are split in single fingers and placed ABBA about the axis, tails halved
-# outside them. Every other pair is a-side on the left and its b-side mirror on the right;
-# shared devices are halved so both halves of the cell carry the same load.
+# Input pairs are split in single fingers and placed ABBA about the axis, and the two pair
+# rows are stacked with nothing else on their gate channels: every fF on inn is counted four
+# times on the ref node, so its wire is kept short and away from the clocks. Every other pair
+# is a-side on the left and its b-side mirror on the right, and shared devices are halved.
 set y [row rn r $y [list \
     [list Rn1 Rn2 rppd $resistor {sna sn} {snb sn}] ]]
 
 set y [row a n $y [list \
     [list Mn2_l Mn2_r $nmos {w 1 l 0.13 nf 1} {dnb inn snb} {dnb inn snb}] \
-    [list Mn1_l Mn1_r $nmos {w 1 l 0.13 nf 1} {dna inp sna} {dna inp sna}] \
-    [list Mtn_l Mtn_r $nmos {w 1.05 l 0.13 nf 1} {sn clk vss} {sn clk vss}] ]]
+    [list Mn1_l Mn1_r $nmos {w 1 l 0.13 nf 1} {dna inp sna} {dna inp sna}] ]]
+
+set y [row d p $y [list \
+    [list Mp2_l Mp2_r $pmos {w 1.25 l 0.13 nf 1} {dpb inn spb} {dpb inn spb}] \
+    [list Mp1_l Mp1_r $pmos {w 1.25 l 0.13 nf 1} {dpa inp spa} {dpa inp spa}] ]]
 
 set y [row b n $y [list \
+    [list Mtn_l Mtn_r $nmos {w 1.05 l 0.13 nf 1} {sn clk vss} {sn clk vss}] \
     [list Mt2_l Mt2_r $nmos {w 0.98 l 0.13 nf 1} {t2 clk vss} {t2 clk vss}] \
     [list Ml1 Ml2 $nmos {w 1.4 l 0.13 nf 2} {oa ob t2} {ob oa t2}] \
     [list Mia2 Mib2 $nmos {w 0.15 l 0.13 nf 1} {ina dna vss} {inb dnb vss}] \
@@ -402,6 +487,7 @@ set y [row b n $y [list \
     [list Mck2_l Mck2_r $nmos {w 1 l 0.13 nf 1} {clkb clk vss} {clkb clk vss}] ]]
 
 set y [row c p $y [list \
+    [list Mtp_l Mtp_r $pmos {w 2.1 l 0.13 nf 1} {sp clkb vdd} {sp clkb vdd}] \
     [list Ml3 Ml4 $pmos {w 0.21 l 0.13 nf 1} {oa ob vdd} {ob oa vdd}] \
     [list Mh1 Mh3 $pmos {w 1.4 l 0.13 nf 1} {oa ina ha} {ob inb hb}] \
     [list Mh2 Mh4 $pmos {w 1.4 l 0.13 nf 1} {ha dpb vdd} {hb dpa vdd}] \
@@ -410,11 +496,6 @@ set y [row c p $y [list \
     [list Mo1 Mo3 $pmos {w 1.2 l 0.13 nf 1} {oai oa vdd} {obi ob vdd}] \
     [list Mk1 Mk3 $pmos {w 1 l 0.13 nf 1} {q qb vdd} {qb q vdd}] \
     [list Mck1_l Mck1_r $pmos {w 2 l 0.13 nf 1} {clkb clk vdd} {clkb clk vdd}] ]]
-
-set y [row d p $y [list \
-    [list Mp2_l Mp2_r $pmos {w 1.25 l 0.13 nf 1} {dpb inn spb} {dpb inn spb}] \
-    [list Mp1_l Mp1_r $pmos {w 1.25 l 0.13 nf 1} {dpa inp spa} {dpa inp spa}] \
-    [list Mtp_l Mtp_r $pmos {w 2.1 l 0.13 nf 1} {sp clkb vdd} {sp clkb vdd}] ]]
 
 set y [row rp r $y [list \
     [list Rp1 Rp2 rppd $resistor {spa sp} {spb sp}] ]]
@@ -439,13 +520,7 @@ set y [row pinv_n n $y [list \
 wire_rows
 set half 0
 foreach row $rows { set half [expr {max($half, [lindex $row 4])}] }
-set trunk_list [wire_trunks {
-    {inp inn} {clk clk} {clkb clkb} {sna snb} {sn sn} {spa spb} {sp sp} {dna dnb} {dpa dpb}
-    {ina inb} {oa ob} {t2 t2} {ha hb} {oai obi} {q qb} {iref iref} {vbp vbp}
-    {xna5 xnb5} {xna4 xnb4} {xpa5 xpb5} {xpa4 xpb4}
-    {nbar0 trim_n0} {nbar1 trim_n1} {nbar2 trim_n2} {nbar3 trim_n3} {nbar4 trim_n4} {nbar5 trim_n5}
-    {pbar0 trim_p0} {pbar1 trim_p1} {pbar2 trim_p2} {pbar3 trim_p3} {pbar4 trim_p4} {pbar5 trim_p5}
-} 0.25 [list vss [expr {$half + 0.8}] vdd [expr {$half + 1.4}]]]
+set trunk_list [wire_trunks [list vss [expr {$half + 0.8}] vdd [expr {$half + 1.4}]]]
 
 label_ports {inp inn clk trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
     trim_p5 trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 iref q qb vdd vss} $trunk_list
