@@ -22,19 +22,21 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # LAYOUT
-# Each drawn cell is a Magic Tcl script, layout/CELL.tcl, run from build/gds/magic. It writes
-# CELL.gds there, and layout/finish_gds.py adds the layers that Magic leaves out of IHP's
-# resistors. GDS is built, never committed.
+# Each drawn cell is a Magic Tcl script, layout/CELL.tcl, run in an empty build/gds/magic/CELL,
+# because Magic would load a .mag left there by the last build. It writes CELL.gds there, and
+# layout/finish_gds.py adds the layers that Magic leaves out of IHP's resistors. GDS is built,
+# never committed.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
 
 build/gds/%.gds: layout/%.tcl layout/finish_gds.py
-	@mkdir -p build/gds/magic
-	cd build/gds/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
-	@test -s build/gds/magic/$*.gds || { echo "magic wrote no GDS for $* (build/gds/magic/$*.log)"; exit 1; }
-	$(PYTHON) layout/finish_gds.py build/gds/magic/$*.gds $@
+	rm -rf build/gds/magic/$*
+	@mkdir -p build/gds/magic/$*
+	cd build/gds/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s build/gds/magic/$*/$*.gds || { echo "magic wrote no GDS for $* (build/gds/magic/$*/$*.log)"; exit 1; }
+	$(PYTHON) layout/finish_gds.py build/gds/magic/$*/$*.gds $@
 
 # A small PNG of every drawn cell, committed once the cell passes LVS.
 layout-png: layout
