@@ -1,0 +1,97 @@
+yarrow-duplex hybrid at rest for the offset bench: pad and ref with the own driver held high and low
+* duplex.offset writes offset_codes.inc with the ZQ codes that offset_zq.sp found on the
+* same sample, so the levels carry the mismatch of the driver, the replica and the network.
+
+.include $ROOT/spice/sst_drv.spice
+.include $ROOT/spice/replica_seg.spice
+.include $ROOT/spice/channel.spice
+.include offset_codes.inc
+
+vtx vdd_tx 0 {vdd}
+vrx vdd_rx 0 {vdd}
+
+* ZQ CODES
+vhpc hpcode 0 {zqp_code}
+vhnc hncode 0 {zqn_code}
+vhtc htcode 0 {zqt_code}
+bhp0 hp0 0 v = {vdd}*(floor(v(hpcode)+0.5) - 2*floor(floor(v(hpcode)+0.5)/2))
+bhp1 hp1 0 v = {vdd}*(floor(floor(v(hpcode)+0.5)/2) - 2*floor(floor(v(hpcode)+0.5)/4))
+bhp2 hp2 0 v = {vdd}*(floor(floor(v(hpcode)+0.5)/4) - 2*floor(floor(v(hpcode)+0.5)/8))
+bhp3 hp3 0 v = {vdd}*(floor(floor(v(hpcode)+0.5)/8) - 2*floor(floor(v(hpcode)+0.5)/16))
+bhp4 hp4 0 v = {vdd}*(floor(floor(v(hpcode)+0.5)/16) - 2*floor(floor(v(hpcode)+0.5)/32))
+bhn0 hn0 0 v = {vdd}*(floor(v(hncode)+0.5) - 2*floor(floor(v(hncode)+0.5)/2))
+bhn1 hn1 0 v = {vdd}*(floor(floor(v(hncode)+0.5)/2) - 2*floor(floor(v(hncode)+0.5)/4))
+bhn2 hn2 0 v = {vdd}*(floor(floor(v(hncode)+0.5)/4) - 2*floor(floor(v(hncode)+0.5)/8))
+bhn3 hn3 0 v = {vdd}*(floor(floor(v(hncode)+0.5)/8) - 2*floor(floor(v(hncode)+0.5)/16))
+bhn4 hn4 0 v = {vdd}*(floor(floor(v(hncode)+0.5)/16) - 2*floor(floor(v(hncode)+0.5)/32))
+bht0 ht0 0 v = {vdd}*(floor(v(htcode)+0.5) - 2*floor(floor(v(htcode)+0.5)/2))
+bht1 ht1 0 v = {vdd}*(floor(floor(v(htcode)+0.5)/2) - 2*floor(floor(v(htcode)+0.5)/4))
+bht2 ht2 0 v = {vdd}*(floor(floor(v(htcode)+0.5)/4) - 2*floor(floor(v(htcode)+0.5)/8))
+bht3 ht3 0 v = {vdd}*(floor(floor(v(htcode)+0.5)/8) - 2*floor(floor(v(htcode)+0.5)/16))
+bht4 ht4 0 v = {vdd}*(floor(floor(v(htcode)+0.5)/16) - 2*floor(floor(v(htcode)+0.5)/32))
+
+* OWN DRIVER, STATIC
+* The predriver is left out because nothing moves. pre is held at a rail.
+vown own 0 {vdd}
+rown own pre 100
+vquiet quiet 0 0
+xdrv pre quiet hp4 hp3 hp2 hp1 hp0 hn4 hn3 hn2 hn1 hn0 pad vdd_tx 0 sst_drv
+xrep pre quiet hp4 hp3 hp2 hp1 hp0 hn4 hn3 hn2 hn1 hn0 ref vdd_tx 0 replica_seg
+xnet ref ht4 ht3 ht2 ht1 ht0 vdd_rx 0 ref_net
+
+* TEST CURRENTS
+ipad 0 pad dc 0 ac 1
+itest 0 ref dc 0 ac 1
+
+* QUIET CHANNEL
+* The far die and both neighbours rest at mid-rail through 50 ohm.
+vmid mid_s 0 {vdd/2}
+xch nbr1 pad nbr2 fnbr1 fpad fnbr2 channel
+rn1 mid_s nbr1 50
+rn2 mid_s nbr2 50
+rfn1 mid_s fnbr1 50
+rfn2 mid_s fnbr2 50
+rfar mid_s fpad 50
+
+.control
+option klu
+option rshunt=1e12
+
+* BOTH OWN LEVELS
+* Levels and Thevenin resistances from a small sweep of test current into each node, and
+* capacitance from the admittance at 5 GHz, where the channel looks like its line
+* impedance and the network's C_b shorts R_b. Both nodes are driven at once in .ac,
+* because pad and ref meet only through the predriver net, which a source holds.
+set failures = 0
+foreach state 1 0
+  set own = high
+  if $state eq 0
+    set own = low
+    alter vown dc = 0
+  end
+  dc ipad -1m 1m 1m itest -1m 1m 1m
+  if length(v(pad)) ne 9
+    let failures = $failures + 1
+    set failures = "$&failures"
+  else
+    let level = v(pad)[4]
+    echo "pad_$own = $&level"
+    let level = v(ref)[4]
+    echo "ref_$own = $&level"
+    let ohm = (v(pad)[5] - v(pad)[3])/2e-3
+    echo "pad_ohm_$own = $&ohm"
+    let ohm = (v(ref)[7] - v(ref)[1])/2e-3
+    echo "ref_ohm_$own = $&ohm"
+  end
+  ac lin 1 5e9 5e9
+  let cap = imag(1/v(pad))/(2*pi*5e9)
+  echo "pad_cap_$own = $&cap"
+  let cap = imag(1/v(ref))/(2*pi*5e9)
+  echo "ref_cap_$own = $&cap"
+end
+if $failures ne 0
+  echo "offset: the hybrid's sweep came back short"
+end
+quit
+.endc
+.end

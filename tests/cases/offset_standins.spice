@@ -1,0 +1,43 @@
+* Stand-ins for clk_div, slicer and des4 in benches/offset.sp.
+* The divider gives four fixed phases one UI apart. The slicer samples pad minus ref on
+* its clock's rising edge against a threshold that is linear in each trim code:
+* off_n + lsb_n (trim_n - 32) when the common mode is high, off_p + lsb_p (trim_p - 32)
+* when it is low, and their mean plus off_m at mid-rail. From glitch_at up, trim_n's threshold drops
+* by glitch, which makes the DAC go backwards there.
+.subckt clk_div ck ck0 ck1 ck2 ck3 wck vdd vss
+v0 ck0 vss pulse(0 {vdd} 1.3n 40p 40p 1.56n 3.2n)
+v1 ck1 vss pulse(0 {vdd} 2.1n 40p 40p 1.56n 3.2n)
+v2 ck2 vss pulse(0 {vdd} 0.5n 40p 40p 1.56n 3.2n)
+v3 ck3 vss pulse(0 {vdd} 2.9n 40p 40p 1.56n 3.2n)
+v4 wck vss 0
+.ends
+
+.subckt slicer inp inn clk trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 trim_p5 trim_p4 trim_p3 trim_p2
++ trim_p1 trim_p0 iref q qb vdd vss off_n=0 off_p=0 off_m=0 lsb_n=4m lsb_p=4m glitch=0 glitch_at=99
+bcn cn vss v = (32*v(trim_n5) + 16*v(trim_n4) + 8*v(trim_n3) + 4*v(trim_n2) + 2*v(trim_n1) + v(trim_n0))/v(vdd,vss)
+bcp cp vss v = (32*v(trim_p5) + 16*v(trim_p4) + 8*v(trim_p3) + 4*v(trim_p2) + 2*v(trim_p1) + v(trim_p0))/v(vdd,vss)
+bth_n thn vss v = {off_n} + {lsb_n}*(floor(v(cn) + 0.5) - 32) - {glitch}*(v(cn) > {glitch_at} - 0.5)
+bth_p thp vss v = {off_p} + {lsb_p}*(floor(v(cp) + 0.5) - 32)
+bcm cm vss v = (v(inp,vss) + v(inn,vss))/2/v(vdd,vss)
+bth th vss v = (v(cm) > 0.65)*v(thn) + (v(cm) < 0.35)*v(thp) + (v(cm) >= 0.35)*(v(cm) <= 0.65)*((v(thn) + v(thp))/2 + {off_m})
+bd d vss v = v(vdd,vss)*(v(inp,inn) > v(th))
+rdelay clk clkd 30k
+cdelay clkd vss 1f
+bhold vss hold i = 10m*(v(d,vss) - v(hold,vss))*(v(clk,vss) > 0.5*v(vdd,vss))*(v(clkd,vss) < 0.5*v(vdd,vss))
+chold hold vss 10f
+rhold hold vss 1g
+bq q vss v = v(hold,vss)
+bqb qb vss v = v(vdd,vss) - v(hold,vss)
+riref iref vss 10k
+.ends
+
+.subckt des4 q0 q1 q2 q3 ck0 ck2 rq0 rq1 rq2 rq3 vdd vss
+c0 q0 vss 5f
+c1 q1 vss 5f
+c2 q2 vss 5f
+c3 q3 vss 5f
+r0 rq0 vss 1meg
+r1 rq1 vss 1meg
+r2 rq2 vss 1meg
+r3 rq3 vss 1meg
+.ends

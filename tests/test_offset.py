@@ -1,0 +1,196 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from duplex import offset
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/offset.sp"
+STANDINS = Path(__file__).parent / "cases/offset_standins.spice"
+VDD = 1.2
+
+LEVELS = {"pad_high": 0.95, "ref_high": 0.9529, "pad_ohm_high": 31.3, "ref_ohm_high": 126.0,
+          "pad_cap_high": 604e-15, "ref_cap_high": 135e-15,
+          "pad_low": 0.25, "ref_low": 0.2465, "pad_ohm_low": 31.4, "ref_ohm_low": 126.4,
+          "pad_cap_low": 667e-15, "ref_cap_low": 151e-15}
+REST_HIGH = LEVELS["pad_high"] - LEVELS["ref_high"]
+REST_LOW = LEVELS["pad_low"] - LEVELS["ref_low"]
+LSB = 4e-3
+
+# per slicer: off_n, off_p, the offset that only shows at mid-rail, and a drop of trim_n's
+# threshold from a code up. Slicer 2's drop sits at its final code, so its step from the
+# code below goes backwards.
+SLICERS = [(7.3e-3, -5.2e-3, 6.1e-3, None), (-11.1e-3, 9.7e-3, -3.3e-3, None), (2.05e-3, 0.6e-3, 0.0, (6e-3, 32)),
+           (30.0e-3, -21.3e-3, 9.4e-3, None)]
+
+
+# REFERENCE OF THE STAND-IN
+
+def threshold(offset_volts, code, glitch=None, glitch_at=99):
+    value = offset_volts + LSB * (code - 32)
+    if glitch and code >= glitch_at:
+        value -= glitch
+    return value
+
+
+def sar(level, rest):
+    """The logic's trim SAR: keep the trial bit on a high decision."""
+    prefix, trial = 0, 32
+    for index in range(6):
+        if rest > level(trial):
+            prefix = trial
+        trial = prefix + (16 >> index) if index < 5 else prefix
+    return prefix
+
+
+def expected(slicer):
+    off_n, off_p, off_m, glitch = slicer
+    level_n = lambda code: threshold(off_n, code, *(glitch or (None, 99)))
+    level_p = lambda code: threshold(off_p, code)
+    code_n, code_p = sar(level_n, REST_HIGH), sar(level_p, REST_LOW)
+    residue_n = level_n(code_n) - REST_HIGH
+    residue_p = level_p(code_p) - REST_LOW
+    middle = (level_n(code_n) + level_p(code_p)) / 2 + off_m
+    return code_n, code_p, residue_n, residue_p, middle
+
+
+def run_deck(tmp_path, text_edit=None, levels=True):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    standins = STANDINS.read_text()
+    lines = DECK.read_text().splitlines()
+    body = "\n".join(lines[1:])
+    for k, (off_n, off_p, off_m, glitch) in enumerate(SLICERS):
+        extra = f" off_n={off_n!r} off_p={off_p!r} off_m={off_m!r}"
+        if glitch:
+            extra += f" glitch={glitch[0]!r} glitch_at={glitch[1]}"
+        body = body.replace(f"iref q{k} qb{k} vdd_rx 0 slicer", f"iref q{k} qb{k} vdd_rx 0 slicer{extra}")
+    if text_edit:
+        standins = text_edit(standins)
+    if levels:
+        (tmp_path / "offset_levels.inc").write_text(offset.levels_include(LEVELS))
+    (tmp_path / "offset.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", standins, body, ""]))
+    result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    return result.stdout + result.stderr
+
+
+# KNOWN ANSWERS ON THE STAND-IN
+
+def test_offsets_of_known_slicers(tmp_path):
+    log = run_deck(tmp_path)
+    offset.check_log(log, pauses_allowed=True)
+    offsets, flags = offset.slicer_figures(log)
+    for k, slicer in enumerate(SLICERS):
+        _, _, residue_n, residue_p, middle = expected(slicer)
+        assert offsets[3 * k] == pytest.approx(1e3 * abs(residue_n), abs=0.38), log
+        assert offsets[3 * k + 1] == pytest.approx(1e3 * abs(residue_p), abs=0.38)
+        assert offsets[3 * k + 2] == pytest.approx(1e3 * abs(middle), abs=0.76)
+
+
+def test_offsets_differ_between_slicers(tmp_path):
+    """Unequal slicers in both orders of size, so a swapped or shared result shows."""
+    log = run_deck(tmp_path)
+    offsets, _ = offset.slicer_figures(log)
+    middle = offsets[2::3]
+    assert len(set(round(value, 1) for value in middle)) == 4
+    assert middle[0] > middle[1] and middle[3] > middle[2]
+
+
+def test_trim_codes_follow_the_sar(tmp_path):
+    log = run_deck(tmp_path)
+    steps = [line.split() for line in log.splitlines() if line.startswith("trim step ")]
+    for k, slicer in enumerate(SLICERS):
+        code_n, code_p, *_ = expected(slicer)
+        by_step = {int(step[2]): step for step in steps if step[4] == str(k)}
+        assert int(float(by_step[6][8])) == code_n, by_step[6]
+        assert int(float(by_step[19][9])) == code_p, by_step[19]
+
+
+def test_backward_step_fails_monotonic(tmp_path):
+    log = run_deck(tmp_path)
+    _, flags = offset.slicer_figures(log)
+    assert flags == [1, 1, 1, 1, 0, 1, 1, 1]
+
+
+def test_unresolved_slicer_fails(tmp_path):
+    log = run_deck(tmp_path, lambda text: text.replace("bqb qb vss v = v(vdd,vss) - v(hold,vss)",
+                                                       "bqb qb vss v = v(hold,vss)"))
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log, pauses_allowed=True)
+    with pytest.raises(offset.OffsetError):
+        offset.slicer_figures(log)
+
+
+def test_missing_levels_fail(tmp_path):
+    log = run_deck(tmp_path, levels=False)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log, pauses_allowed=True)
+
+
+# LOG READERS
+
+HYBRID_LOG = """zqp = 11
+zqn = 10
+zqt = 10
+pad_high = 0.971593
+ref_high = 0.974462
+pad_ohm_high = 31.2849
+ref_ohm_high = 126.014
+pad_cap_high = 6.03964E-13
+ref_cap_high = 1.35308E-13
+pad_low = 0.228905
+ref_low = 0.226197
+pad_ohm_low = 31.3481
+ref_ohm_low = 126.406
+pad_cap_low = 6.67179E-13
+ref_cap_low = 1.50936E-13
+"""
+
+
+def test_hybrid_levels_read():
+    levels = offset.hybrid_levels(HYBRID_LOG)
+    assert levels["zqn"] == 10
+    assert levels["ref_ohm_low"] == pytest.approx(126.406)
+    assert levels["pad_cap_high"] == pytest.approx(603.964e-15)
+    text = offset.levels_include(levels)
+    assert "pad_high=0.971593" in text and "ref_cap_low=1.50936e-13" in text
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("ref_cap_low = 1.50936E-13\n", ""),
+    lambda log: log.replace("zqt = 10", "zqt = 31"),
+    lambda log: log.replace("zqp = 11", "zqp = 10.5"),
+    lambda log: log.replace("pad_low = 0.228905", "pad_low = 0.98"),
+    lambda log: log.replace("ref_ohm_high = 126.014", "ref_ohm_high = -126.014"),
+    lambda log: log.replace("pad_cap_low = 6.67179E-13", "pad_cap_low = nan"),
+])
+def test_hybrid_levels_refuse_bad_logs(edit):
+    with pytest.raises(offset.OffsetError):
+        offset.hybrid_levels(edit(HYBRID_LOG))
+
+
+def test_slicer_figures_count_and_range():
+    good = "\n".join(["offset_mv = 1.5"] * 12 + ["trim_monotonic = 1"] * 8)
+    offsets, flags = offset.slicer_figures(good)
+    assert offsets == [1.5] * 12 and flags == [1.0] * 8
+    with pytest.raises(offset.OffsetError):
+        offset.slicer_figures("\n".join(["offset_mv = 1.5"] * 11 + ["trim_monotonic = 1"] * 8))
+    with pytest.raises(offset.OffsetError):
+        offset.slicer_figures("\n".join(["offset_mv = -1.5"] * 12 + ["trim_monotonic = 1"] * 8))
+    with pytest.raises(offset.OffsetError):
+        offset.slicer_figures("\n".join(["offset_mv = 1.5"] * 12 + ["trim_monotonic = 2"] * 8))
+
+
+def test_pause_lines_pass_only_after_a_stop():
+    paused = "1 : condition met: stop  when time > 3.4e-09\ndoAnalyses: Too many iterations without convergence\n\n" \
+             "tran simulation interrupted\nedge = 1e-9\n"
+    offset.check_log(paused, pauses_allowed=True)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(paused, pauses_allowed=False)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log("edge = 1e-9\ndoAnalyses: Too many iterations without convergence\n", pauses_allowed=True)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log("offset: 2 decisions or measures failed\n", pauses_allowed=True)
