@@ -29,6 +29,14 @@ vd2 d2 0 0.2
 xd5 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 d5 vdd 0 sst_slice
 vd5 d5 0 0.5
 
+* ZQ SEARCH AGAINST THE PRECISION RESISTOR
+* Copies that see only the 400 ohm resistor, as calibration sets them: the pull-up over it to
+* ground, the pull-down under it from vdd.
+xzup 0 vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 zup vdd 0 sst_slice
+rzup zup 0 400
+xzdn 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 zdn vdd 0 sst_slice
+rzdn zdn vdd 400
+
 * PULL-DOWN AT THE MODEL'S OPERATING POINTS
 xdl 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 dl vdd 0 sst_slice
 vdl dl 0 0.227
@@ -55,6 +63,21 @@ while k < 32
   end
   if abs(r_dn[k] - 400) < abs(r_dn[dn] - 400)
     let dn = k
+  end
+  let k = k + 1
+end
+
+* ZQ CODES
+* The code whose divider sits nearest half the supply, on each side.
+let zq_up = 0
+let zq_dn = 0
+let k = 1
+while k < 32
+  if abs(v(zup)[k] - supply/2) < abs(v(zup)[zq_up] - supply/2)
+    let zq_up = k
+  end
+  if abs(v(zdn)[k] - supply/2) < abs(v(zdn)[zq_dn] - supply/2)
+    let zq_dn = k
   end
   let k = k + 1
 end
@@ -87,6 +110,16 @@ if up > 0 & up < 31 & dn > 0 & dn < 31
   echo "slice_rppd_pct = $&share"
 else
   echo "slice: the code nearest 400 ohm sits at an end stop"
+end
+if zq_up > 0 & zq_up < 31 & zq_dn > 0 & zq_dn < 31
+  let zq_up_ohm = r_up[zq_up]
+  let zq_dn_ohm = r_dn[zq_dn]
+  echo "slice_zq_up_code = $&zq_up"
+  echo "slice_zq_dn_code = $&zq_dn"
+  echo "slice_ohm = $&zq_up_ohm"
+  echo "slice_ohm = $&zq_dn_ohm"
+else
+  echo "slice: the ZQ code against the precision resistor sits at an end stop"
 end
 echo "zq_low_ohm = $&low"
 echo "zq_high_ohm = $&high"

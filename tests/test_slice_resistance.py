@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/slice.sp"
@@ -13,6 +14,7 @@ VDD = 1.2
 CODES = np.arange(32)
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+SLICE_OHM = re.compile(r"^slice_ohm = ([-+0-9.eE]+)\s*$", re.M)
 
 UP = dict(g0=1 / 1500, gs=1 / 6500, b0=0.05, b1=0.0, rp=300.0)
 DOWN = dict(g0=1 / 1600, gs=1 / 10200, b0=0.03, b1=0.0, rp=330.0)
@@ -63,6 +65,33 @@ def test_codes_and_resistances_of_known_slices(tmp_path):
     assert figures["slice_dn_code"] == 19
     assert figures["slice_up_ohm"] == pytest.approx(1.0175 / (UP["g0"] + 12 * UP["gs"]), rel=1e-4)
     assert figures["slice_dn_ohm"] == pytest.approx(1.0105 / (DOWN["g0"] + 19 * DOWN["gs"]), rel=1e-4)
+
+
+def zq_code(side, pull_up):
+    """Code whose divider against the 400 ohm precision resistor sits nearest VDD/2."""
+    def divider(code):
+        g = side["g0"] + side["gs"] * code
+        b = side["b0"] + side["b1"] * code
+        # slice voltage V: V g / (1 + b V) = (VDD - V) / 400
+        volts = brentq(lambda v: v * g / (1 + b * v) - (VDD - v) / 400.0, 0.0, VDD)
+        return VDD - volts if pull_up else volts
+    return int(np.argmin([abs(divider(code) - VDD / 2) for code in CODES]))
+
+
+def slice_ohm(log):
+    return [float(value) for value in SLICE_OHM.findall(log)]
+
+
+def test_slice_ohm_at_the_codes_found_against_the_precision_resistor(tmp_path):
+    up = dict(UP, b0=0.3)
+    figures, log, status = run_slice(tmp_path, up, DOWN)
+    assert status == 0, log
+    codes = zq_code(up, True), zq_code(DOWN, False)
+    assert codes != (nearest(up), nearest(DOWN))
+    assert (figures["slice_zq_up_code"], figures["slice_zq_dn_code"]) == codes
+    expected = [(resistance(up, 0.2, codes[0]) + resistance(up, 0.5, codes[0])) / 2,
+                (resistance(DOWN, 0.2, codes[1]) + resistance(DOWN, 0.5, codes[1])) / 2]
+    assert slice_ohm(log) == pytest.approx(expected, rel=1e-4), log
 
 
 def test_model_tables_at_both_operating_points(tmp_path):
@@ -130,6 +159,7 @@ def test_range_that_misses_400_ohm_gives_no_slice_figures(tmp_path):
     figures, log, status = run_slice(tmp_path, dict(UP, gs=1 / 60000), DOWN)
     assert "slice_up_ohm" not in figures, log
     assert "slice_flat_pct" not in figures
+    assert slice_ohm(log) == []
     assert "end stop" in log
 
 
@@ -137,6 +167,7 @@ def test_open_pull_down_gives_no_slice_figures(tmp_path):
     figures, log, status = run_slice(tmp_path, UP, dict(DOWN, g0=0.0, gs=0.0))
     assert "slice_dn_ohm" not in figures, log
     assert "slice_up_ohm" not in figures
+    assert slice_ohm(log) == []
 
 
 def test_missing_poly_node_fails(tmp_path):
