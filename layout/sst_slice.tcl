@@ -1,14 +1,16 @@
 # sst_slice: one 400 ohm slice of the SST driver, drawn on the kit's own devices.
 #
-# Every leg (the base leg b and ZQ legs 0 to 4) is one column. The pull-up FET and its rppd sit
-# above the pad net, the pull-down rppd and FET below it, mirrored, so both halves of a leg see
-# the same wiring. The rppd bodies stand side by side in two rows. The gating logic and the
-# predrivers of each leg sit under its pull-down FET.
+# Every leg (the base leg b and ZQ legs 0 to 4) is one column. Its predrivers sit in the
+# middle, the pull-up FET and rppd above them and the pull-down FET and rppd below, mirrored,
+# so both halves of a leg see the same wiring and each driver gate is one channel away from
+# its predriver. The rppd bodies stand side by side in two rows; the pad net joins their
+# outer heads, where its few femtofarads see only the 25 ohm of the driven line. The static
+# gating logic sits at the bottom.
 #
 # Wiring: every terminal leaves its device on Metal2 straight up or down into the channel
 # between two rows, where each net has a Metal3 track. A net with tracks in more than one
-# channel is joined by a vertical Metal4 spine at the right of its column (one leg's nets) or
-# of the cell (nets shared by all legs).
+# channel is joined by a vertical Metal4 spine over its column (one leg's nets) or at the
+# right of the cell (nets common to all legs).
 
 set cell sst_slice
 
@@ -28,15 +30,17 @@ proc rect {layer x1 y1 x2 y2} {
 
 # DEVICE TABLE
 # Leg columns from left to right, and rows from top to bottom with the side their gate
-# contacts face. The rppd rows line up on the pad net's side, to keep its stubs short.
+# contacts face. The two predriver rows stand in pairs, each PMOS over the NMOS with the same
+# gate net, so one track serves both. The rppd rows line up on the pad net's side, to keep its
+# stubs short.
 set columns {b 0 1 2 3 4}
 set rows {
-    {driver_p   up}
-    {rppd_p     low}
-    {rppd_n     high}
-    {driver_n   down}
-    {predrv_n   down}
-    {predrv_p   up}
+    {rppd_p     high}
+    {driver_p   down}
+    {predrv_p   down pair}
+    {predrv_n   up   pair}
+    {driver_n   up}
+    {rppd_n     low}
     {gating_p   down}
     {gating_n   up}
 }
@@ -49,8 +53,8 @@ proc device {args} { lappend ::devices $args }
 
 # Output legs: W from the ZQ weights, rppd for at least 75 % of R.
 device MPb pmos driver_p b 25.6 13 gpb dpb vdd
-device RPb rppd rppd_p b 2.0 3.322 dpb out
-device RNb rppd rppd_n b 2.0 3.322 out dnb
+device RPb rppd rppd_p b 2.0 3.322 out dpb
+device RNb rppd rppd_n b 2.0 3.322 dnb out
 device MNb nmos driver_n b 10.24 6 gnb dnb vss
 set leg_sizes {
     0 0.8  1 0.32 0.5 28.73
@@ -62,8 +66,8 @@ set leg_sizes {
 foreach {k wp ngp wn rw rl} $leg_sizes {
     set ngn [expr {$k == 4 ? 3 : ($k == 3 ? 2 : 1)}]
     device MP$k pmos driver_p $k $wp $ngp gp$k dp$k vdd
-    device RP$k rppd rppd_p $k $rw $rl dp$k out
-    device RN$k rppd rppd_n $k $rw $rl out dn$k
+    device RP$k rppd rppd_p $k $rw $rl out dp$k
+    device RN$k rppd rppd_n $k $rw $rl dn$k out
     device MN$k nmos driver_n $k $wn $ngn gn$k dn$k vss
 }
 
@@ -131,6 +135,12 @@ foreach {k wa wc wd we wba wbb wbd wbf} $predrv_sizes {
 # each row instead.
 proc finger {w ng} { return [expr {round($w / $ng * 100.0) / 100.0}] }
 
+# An rppd over 10 um long is drawn as three bars in series, joined on Metal2 at alternate
+# ends, so the rppd rows stay as short as the 7 um bars. Each extra pair of heads adds about
+# 2 % of contact resistance to the two weakest legs, which the ZQ code takes up.
+proc bars {l} { return [expr {$l > 10.0 ? 3 : 1}] }
+set bar_gap 1.0
+
 # Identical devices share one generated cell, which Magic will not place twice on one spot,
 # so every device starts at a spot of its own far to the right.
 set scratch 0
@@ -140,8 +150,8 @@ foreach entry $devices {
     set side [lindex [lsearch -index 0 -inline $rows $row] 1]
     if {$kind eq "rppd"} {
         set generator rppd
-        set params "w $a l $b bar 0 guard 0"
-        set nf 1
+        set nf [bars $b]
+        set params "w $a l [snap [expr {$b / $nf}]] bar 0 guard 0"
     } else {
         set generator sg13_lv_$kind
         set nf $b
@@ -149,14 +159,23 @@ foreach entry $devices {
         set params "w [finger $a $b] l 0.13 nf $nf guard 0 topc $top botc [expr {1 - $top}]\
             conn_gates 1 viasrc 0 viadrn 0 viagate 0"
     }
-    incr scratch
-    set x [um [expr {1000.0 + 40.0 * $scratch}]]
-    box $x 0 $x 0
-    eval magic::gencell sg13g2::$generator $name $params
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    set info($name) [list $kind $row $col $side $nf [expr {$x2 - $x1}] [expr {$y2 - $y1}] $a \
-        [lrange $entry 6 end]]
+    set cells $name
+    if {$kind eq "rppd" && $nf > 1} {
+        set cells {}
+        for {set i 0} {$i < $nf} {incr i} { lappend cells $name$i }
+    }
+    foreach instance $cells {
+        incr scratch
+        set x [um [expr {1000.0 + 40.0 * $scratch}]]
+        box $x 0 $x 0
+        eval magic::gencell sg13g2::$generator $instance $params
+        select cell $instance
+        lassign [select bbox] x1 y1 x2 y2
+    }
+    set width [expr {$x2 - $x1}]
+    if {$kind eq "rppd"} { set width [expr {$nf * $width + ($nf - 1) * $bar_gap}] }
+    set info($name) [list $kind $row $col $side $nf $width [expr {$y2 - $y1}] $a \
+        [lrange $entry 6 end] $cells]
 }
 
 # TERMINAL NETS
@@ -179,8 +198,9 @@ proc terminal_nets {name} {
 
 # CHANNELS
 # Channel c lies above row c. Its upper zone takes the terminals that leave row c-1
-# downwards, its lower zone those that leave row c upwards, so no stub crosses another. The
-# pad net alone keeps one track for both, where the rppd heads above and below it line up.
+# downwards, its lower zone those that leave row c upwards, so no stub crosses another.
+# Between the predriver pairs each net keeps one track for both zones, because the stubs of a
+# pair meet on one line and carry one net.
 set nrows [llength $rows]
 array set zone_nets {}
 foreach name [array names info] {
@@ -208,6 +228,9 @@ for {set c 0} {$c <= $nrows} {incr c} {
         if {[lsearch $zone_nets($c,lower) $net] >= 0} { lappend both $net }
     }
     set shared [expr {[lsearch $both out] >= 0 ? "out" : ""}]
+    if {$c > 0 && $c < $nrows && [lindex $rows $c-1 2] eq "pair" && [lindex $rows $c 2] eq "pair"} {
+        set shared $both
+    }
     set zone_nets($c,shared) $shared
     foreach z {upper lower} {
         set rest {}
@@ -220,10 +243,18 @@ for {set c 0} {$c <= $nrows} {incr c} {
 
 # The pad path and the leg nodes carry the slice current, up to 3 mA.
 proc wire_width {net} {
-    if {$net eq "out"} { return 2.0 }
-    if {$net eq "vdd" || $net eq "vss"} { return 1.0 }
-    if {[regexp {^d[pn].$} $net]} { return 0.6 }
+    if {$net eq "vdd" || $net eq "vss"} { return 0.8 }
+    if {$net eq "out"} { return 0.5 }
+    if {[regexp {^d[pn].$} $net]} { return 0.4 }
     return 0.3
+}
+
+# Room beside a track. The data input and the driver gates switch every bit, and each
+# femtofarad on them is paid ten times over in the driver.
+proc clearance {net} {
+    if {$net eq "in"} { return 1.2 }
+    if {$net eq "out" || [regexp {^g[pn].$} $net]} { return 0.7 }
+    return 0.35
 }
 proc spine_width {net} { return [expr {max(0.4, [wire_width $net])}] }
 
@@ -281,13 +312,20 @@ array set tap_y {}
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
     set y [expr {$y - $margin}]
+    set room 0.0
     foreach z {upper shared lower} {
         foreach slot [zone_slots $zone_nets($c,$z)] {
             set w 0.0
-            foreach net $slot { set w [expr {max($w, [wire_width $net])}] }
+            set gap $spacing
+            foreach net $slot {
+                set w [expr {max($w, [wire_width $net])}]
+                set gap [expr {max($gap, [clearance $net])}]
+            }
+            set y [expr {$y - max(0.0, $gap - $room)}]
             set centre [snap [expr {$y - $w / 2.0}]]
             foreach net $slot { set track_y($c,$z,$net) $centre }
-            set y [expr {$y - $w - $spacing}]
+            set y [expr {$y - $w - $gap}]
+            set room $gap
         }
     }
     set y [expr {$y - $margin}]
@@ -317,20 +355,47 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set row_height($c) $height
 }
 
-# Columns: FETs stand 0.5 um apart, the rppd 1 um, and a leg's spines follow its widest row.
+# Columns: FETs stand 0.5 um apart, the rppd 1 um. A leg's spines run on Metal4 over its
+# own devices, and the spines of nets common to all legs at the right.
 array set corner {}
 array set spine_x {}
 set x 0.0
 foreach col $columns {
+    set left $x
     set widest 0.0
+    # slot widths of the predriver pairs
+    set pair_rows {}
+    foreach entry $rows { if {[lindex $entry 2] eq "pair"} { lappend pair_rows [lindex $entry 0] } }
+    set slots {}
+    foreach row $pair_rows {
+        set i 0
+        foreach entry $devices {
+            lassign $entry name kind drow dcol
+            if {$dcol ne $col || $drow ne $row} { continue }
+            set width [lindex $info($name) 5]
+            if {$i < [llength $slots]} {
+                lset slots $i [expr {max([lindex $slots $i], $width)}]
+            } else {
+                lappend slots $width
+            }
+            incr i
+        }
+    }
     for {set r 0} {$r < $nrows} {incr r} {
-        lassign [lindex $rows $r] row side
+        lassign [lindex $rows $r] row side pair
         set cursor $x
+        set i 0
         foreach entry $devices {
             lassign $entry name kind drow dcol
             if {$dcol ne $col || $drow ne $row} { continue }
             set width [lindex $info($name) 5]
             set height [lindex $info($name) 6]
+            set slot $width
+            if {$pair eq "pair"} {
+                set slot [lindex $slots $i]
+                set cursor [expr {$cursor + ($slot - $width) / 2.0}]
+            }
+            incr i
             switch $side {
                 up { set y0 [expr {$row_edge($r) - $height}] }
                 down { set y0 $row_edge($r) }
@@ -338,22 +403,24 @@ foreach col $columns {
                 high { set y0 [expr {$row_edge($r) - $height}] }
             }
             set corner($name) [list [snap $cursor] [snap $y0]]
-            set cursor [expr {$cursor + $width + ($kind eq "rppd" ? 1.0 : 0.5)}]
+            set cursor [expr {$cursor + $width + ($slot - $width) / 2.0 + ($kind eq "rppd" ? 1.0 : 0.5)}]
         }
         set widest [expr {max($widest, $cursor - $x)}]
     }
-    set x [expr {$x + $widest + 0.5}]
+    set cursor [expr {$left + 0.3}]
     foreach net $spines {
         if {![is_global $net] && [column_of $net] eq $col} {
             set w [spine_width $net]
-            set spine_x($net) [snap [expr {$x + $w / 2.0}]]
-            set x [expr {$x + $w + 0.4}]
+            set spine_x($net) [snap [expr {$cursor + $w / 2.0}]]
+            set cursor [expr {$cursor + $w + 0.4}]
         }
     }
-    set x [expr {$x + 1.0}]
+    set x [expr {max($left + $widest, $cursor) + 1.0}]
 }
+# The pad net's spine runs alone at the left edge, clear of every other track.
+if {[lsearch $spines out] >= 0} { set spine_x(out) [snap [expr {-1.5 - [spine_width out] / 2.0}]] }
 foreach net $spines {
-    if {[is_global $net]} {
+    if {[is_global $net] && $net ne "out"} {
         set w [spine_width $net]
         set spine_x($net) [snap [expr {$x + $w / 2.0}]]
         set x [expr {$x + $w + 0.4}]
@@ -363,8 +430,14 @@ set right $x
 
 # PLACE
 foreach name [array names corner] {
-    select cell $name
-    move to [um [lindex $corner($name) 0]] [um [lindex $corner($name) 1]]
+    lassign $corner($name) x y
+    set cells [lindex $info($name) 9]
+    foreach instance $cells {
+        select cell $instance
+        move to [um $x] [um $y]
+        lassign [select bbox] x1 y1 x2 y2
+        set x [expr {$x2 + $bar_gap}]
+    }
 }
 
 # WIRING
@@ -405,12 +478,20 @@ foreach name [array names corner] {
     # An rppd head is tied across its width on the pad net; the long way to the leg node
     # is narrower, to keep its capacitance down.
     if {$kind eq "rppd"} {
-        foreach label {R1 R2} t $nets_out c [list $r [expr {$r + 1}]] z {lower upper} {
+        set cells [lindex $info($name) 9]
+        set pad [expr {$w - 0.14}]
+        foreach label {R1 R2} t $nets_out c [list $r [expr {$r + 1}]] z {lower upper} \
+            instance [list [lindex $cells 0] [lindex $cells end]] {
             set net [lindex $t 0]
-            set stub_w [expr {$w - 0.14}]
-            if {$net ne "out"} { set stub_w [expr {min($stub_w, 0.6)}] }
-            lassign [label_at $name/$label] x yh
+            set stub_w [expr {$net eq "out" ? $pad : min($pad, 0.4)}]
+            lassign [label_at $instance/$label] x yh
             stub $net $c $z $x $yh $stub_w
+        }
+        for {set i 1} {$i < [llength $cells]} {incr i} {
+            set label [expr {$i % 2 ? "R2" : "R1"}]
+            lassign [label_at [lindex $cells [expr {$i - 1}]]/$label] xa yh
+            lassign [label_at [lindex $cells $i]/$label] xb yh
+            rect metal2 [expr {$xa - $pad / 2.0}] [expr {$yh - 0.185}] [expr {$xb + $pad / 2.0}] [expr {$yh + 0.185}]
         }
         continue
     }
@@ -439,8 +520,10 @@ foreach name [array names corner] {
         stub $net $c $z $x [expr {$yv - 0.15 * $sign}] 0.2
     }
 
-    # Gate: a Metal1 pad on the strap, grown away from the device for via1's enclosure.
+    # Gate: a Metal1 pad on the strap at the device's centre, grown away from the device for
+    # via1's enclosure.
     lassign [label_at $name/G] xg yg
+    set xg [snap [expr {$x0 + $width / 2.0}]]
     set gate [lindex $nets_out end 0]
     if {$side eq "up"} {
         set yv [expr {$yg + 0.05}]
