@@ -14,8 +14,6 @@
 
 set cell sst_slice
 
-# Magic would read a stale sst_slice.mag from an earlier run, with its devices missing.
-file delete -force $cell.mag
 load $cell
 snap internal
 
