@@ -1,0 +1,76 @@
+Offset bench
+============
+
+The offset bench gives the slicer offset after trim on every mismatch sample, at tt, ss_hot and
+ff_cold, 30 samples each. It trims the four slicers of one wire the way the logic does, with the
+far end quiet and the own driver held high and then low, on the levels that the sample's own
+hybrid gives. Sign-off runs ``python3 -m duplex.offset`` once a sample, and that command runs three
+decks in turn on the same header, so every deck draws its devices' mismatch from the sample's seed.
+
+Decks
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - What it does
+   * - ``offset_zq.sp``
+     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. One DC sweep over
+       the 32 codes of each leg, then the logic's SAR on those levels (start at 16, a trial bit
+       is dropped where the leg is stronger than its target). A code at an end stop fails the run.
+   * - ``offset_hybrid.sp``
+     - The driver's 8 slices, the replica's 2 and ref_net on those codes, the channel with the far
+       end and both neighbours at mid-rail through 50 ohm. For the own driver held high and then
+       low: pad and ref from a small sweep of test current into both nodes, their Thevenin
+       resistances from its slopes, and their capacitances from the admittance at 5 GHz.
+   * - ``offset.sp``
+     - Four slicers clocked by clk_div, loaded by des4, each on its own copy of the hybrid's
+       sources (level, resistance and capacitance), so every slicer takes its own step at once.
+
+The hybrid cannot sit in the slicers' deck. With its 1,900 transistors in the matrix a transient
+of the four slicers costs 2.8 CPU-s a simulated ns against 0.64 alone (tt, measured on the
+schematics), and the slicers need about 100 ns.
+
+Schedule of the slicer deck
+---------------------------
+
+Each slicer decides once a word on its own phase. The deck pauses the transient 1.3 ns after
+each slicer's clock edge, reads q and qb, and sets that slicer's next input and trim codes, which
+then have 1.9 ns to settle before its next edge. A decision whose q and qb are not at
+complementary rails (within 20 % of the supply) fails the run, as does a pause that falls short
+of its time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Steps
+     - Decision
+   * - 0
+     - warm-up, not read
+   * - 1 to 6
+     - trim_n SAR from 32 with the own driver's levels held high, a trial bit kept on a high
+       decision as in the logic
+   * - 7 to 11
+     - bisection of the input at the final trim_n, +-12 mV, 0.75 mV at the end
+   * - 12, 13
+     - trim_n one code up at the bisection's upper bound (must decide low) and one code down at
+       its lower bound (must decide high)
+   * - 14 to 26
+     - the same for trim_p with the own driver's levels held low, trim_n held at its code
+   * - 27 to 30
+     - bisection at mid-rail (pad and ref at VDD/2 through the mean of both states' impedances),
+       both trims applied, +-12 mV, 1.5 mV at the end
+
+The input steps are split evenly between pad and ref, so the common mode stays put. An offset
+outside the +-12 mV window reads at least 11.6 mV and fails the 10 mV row. The bench prints 12
+``offset_mv`` values a sample (trim_n, trim_p and mid-rail for each slicer) and 8
+``trim_monotonic`` flags (each slicer and pair). A trim at an end stop has no code beyond it and
+its flag is 0.
+
+The deck's arithmetic is tested on behavioural stand-ins for clk_div, the slicer and des4
+(``tests/test_offset.py``): four slicers of known offsets reach the SAR's codes and residues, a
+DAC step that goes backwards at the final code clears its flag, a slicer that never resolves
+fails the run, and a missing level file fails it.
