@@ -119,6 +119,8 @@ let tstop = word*(steps + 1) + read + 0.2e-9
 
 let code_n = vector(4)*0 + 32
 let code_p = vector(4)*0 + 32
+let final_n = vector(4)*0 + 32
+let final_p = vector(4)*0 + 32
 let prefix = vector(4)*0
 let trial = vector(4)*0 + 32
 let low = vector(4)*0 - window
@@ -217,8 +219,10 @@ while j lt steps
       end
       if j le 6
         let code_n[$k] = trial[$k]
+        let final_n[$k] = trial[$k]
       else
         let code_p[$k] = trial[$k]
+        let final_p[$k] = trial[$k]
       end
     end
 
@@ -238,10 +242,10 @@ while j lt steps
     if j eq 11 or j eq 24
       if j eq 11
         let residue_n[$k] = offset[$k]
-        let code_n[$k] = code_n[$k] + 1
+        let code_n[$k] = final_n[$k] + 1
       else
         let residue_p[$k] = offset[$k]
-        let code_p[$k] = code_p[$k] + 1
+        let code_p[$k] = final_p[$k] + 1
       end
       let offset[$k] = high[$k]
     end
@@ -254,9 +258,9 @@ while j lt steps
         let monotonic[slot] = 0
       end
       if j eq 12
-        let code_n[$k] = code_n[$k] - 2
+        let code_n[$k] = final_n[$k] - 1
       else
-        let code_p[$k] = code_p[$k] - 2
+        let code_p[$k] = final_p[$k] - 1
       end
       let offset[$k] = low[$k]
     end
@@ -272,7 +276,7 @@ while j lt steps
       let high[$k] = window
       let offset[$k] = 0
       if j eq 13
-        let code_n[$k] = code_n[$k] + 1
+        let code_n[$k] = final_n[$k]
         let prefix[$k] = 0
         let trial[$k] = 32
         let base_pad[$k] = pad_low
@@ -282,7 +286,7 @@ while j lt steps
         alter cpad$k = $&pad_cap_low
         alter cref$k = $&ref_cap_low
       else
-        let code_p[$k] = code_p[$k] + 1
+        let code_p[$k] = final_p[$k]
         let base_pad[$k] = half
         let base_ref[$k] = half
         alter rpad$k = $&pad_ohm_mid
@@ -339,6 +343,12 @@ if failures eq 0
     echo "trim_monotonic = $&value"
     let value = monotonic[2*$k + 1]
     echo "trim_monotonic = $&value"
+  end
+  foreach k 0 1 2 3
+    let value = final_n[$k]
+    echo "trim_n_code = $&value"
+    let value = final_p[$k]
+    echo "trim_p_code = $&value"
   end
 else
   echo "offset: $&failures decisions or measures failed"

@@ -20,6 +20,7 @@ Decks
      - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. One DC sweep over
        the 32 codes of each leg, then the logic's SAR on those levels (start at 16, a trial bit
        is dropped where the leg is stronger than its target). A code at an end stop fails the run.
+       The comparator decides at exactly VDD/2 here, because its own offset is the zq bench's.
    * - ``offset_hybrid.sp``
      - The driver's 8 slices, the replica's 2 and ref_net on those codes, the channel with the far
        end and both neighbours at mid-rail through 50 ohm. For the own driver held high and then

@@ -83,23 +83,24 @@ def levels_include(levels):
 def slicer_figures(log):
     """offset_mv and trim_monotonic lines of the slicer deck, in order.
 
-    The deck prints three offsets (trim_n, trim_p, mid-rail) and two monotonic flags for
-    each of the four slicers, and nothing else under those names.
+    The deck prints three offsets (trim_n, trim_p, mid-rail), two monotonic flags and two
+    final trim codes for each of the four slicers, and nothing else under those names.
     """
-    offsets, flags = [], []
+    found = {"offset_mv": [], "trim_monotonic": [], "trim_n_code": [], "trim_p_code": []}
     for line in log.splitlines():
         match = spice.FIGURE.match(line)
-        if not match:
-            continue
-        if match.group(1) == "offset_mv":
-            offsets.append(float(match.group(2)))
-        elif match.group(1) == "trim_monotonic":
-            flags.append(float(match.group(2)))
-    if len(offsets) != 12 or len(flags) != 8:
-        raise OffsetError(f"the slicer deck printed {len(offsets)} offsets and {len(flags)} monotonic flags, not 12 and 8")
+        if match and match.group(1) in found:
+            found[match.group(1)].append(float(match.group(2)))
+    offsets, flags = found["offset_mv"], found["trim_monotonic"]
+    codes = found["trim_n_code"] + found["trim_p_code"]
+    if len(offsets) != 12 or len(flags) != 8 or len(codes) != 8:
+        raise OffsetError(f"the slicer deck printed {len(offsets)} offsets, {len(flags)} monotonic flags and "
+                          f"{len(codes)} codes, not 12, 8 and 8")
     if any(value < 0 for value in offsets) or any(flag not in (0.0, 1.0) for flag in flags):
         raise OffsetError("the slicer deck printed a negative offset or a flag other than 0 or 1")
-    return offsets, flags
+    if any(code not in range(64) for code in codes):
+        raise OffsetError("the slicer deck printed a trim code outside 0 to 63")
+    return offsets, flags, found["trim_n_code"], found["trim_p_code"]
 
 
 def setup_from_environment(corner, folder):
@@ -162,11 +163,14 @@ def main(argv=None):
     print(f"rest_low_mv = {difference['low']:.4g}")
 
     log = run_deck(setup, "offset.sp", {"offset_levels.inc": levels_include(levels)}, pauses_allowed=True)
-    offsets, flags = slicer_figures(log)
+    offsets, flags, codes_n, codes_p = slicer_figures(log)
     for value in offsets:
         print(f"offset_mv = {value:.4g}")
     for flag in flags:
         print(f"trim_monotonic = {flag:g}")
+    for code_n, code_p in zip(codes_n, codes_p):
+        print(f"trim_n_code = {code_n:g}")
+        print(f"trim_p_code = {code_p:g}")
     return 0
 
 

@@ -56,13 +56,13 @@ def expected(slicer):
     return code_n, code_p, residue_n, residue_p, middle
 
 
-def run_deck(tmp_path, text_edit=None, levels=True):
+def run_deck(tmp_path, text_edit=None, levels=True, slicers=SLICERS):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     standins = STANDINS.read_text()
     lines = DECK.read_text().splitlines()
     body = "\n".join(lines[1:])
-    for k, (off_n, off_p, off_m, glitch) in enumerate(SLICERS):
+    for k, (off_n, off_p, off_m, glitch) in enumerate(slicers):
         extra = f" off_n={off_n!r} off_p={off_p!r} off_m={off_m!r}"
         if glitch:
             extra += f" glitch={glitch[0]!r} glitch_at={glitch[1]}"
@@ -82,9 +82,10 @@ def run_deck(tmp_path, text_edit=None, levels=True):
 def test_offsets_of_known_slicers(tmp_path):
     log = run_deck(tmp_path)
     offset.check_log(log, pauses_allowed=True)
-    offsets, flags = offset.slicer_figures(log)
+    offsets, flags, codes_n, codes_p = offset.slicer_figures(log)
     for k, slicer in enumerate(SLICERS):
-        _, _, residue_n, residue_p, middle = expected(slicer)
+        code_n, code_p, residue_n, residue_p, middle = expected(slicer)
+        assert (codes_n[k], codes_p[k]) == (code_n, code_p)
         assert offsets[3 * k] == pytest.approx(1e3 * abs(residue_n), abs=0.38), log
         assert offsets[3 * k + 1] == pytest.approx(1e3 * abs(residue_p), abs=0.38)
         assert offsets[3 * k + 2] == pytest.approx(1e3 * abs(middle), abs=0.76)
@@ -93,7 +94,7 @@ def test_offsets_of_known_slicers(tmp_path):
 def test_offsets_differ_between_slicers(tmp_path):
     """Unequal slicers in both orders of size, so a swapped or shared result shows."""
     log = run_deck(tmp_path)
-    offsets, _ = offset.slicer_figures(log)
+    offsets, *_ = offset.slicer_figures(log)
     middle = offsets[2::3]
     assert len(set(round(value, 1) for value in middle)) == 4
     assert middle[0] > middle[1] and middle[3] > middle[2]
@@ -111,8 +112,18 @@ def test_trim_codes_follow_the_sar(tmp_path):
 
 def test_backward_step_fails_monotonic(tmp_path):
     log = run_deck(tmp_path)
-    _, flags = offset.slicer_figures(log)
+    _, flags, *_ = offset.slicer_figures(log)
     assert flags == [1, 1, 1, 1, 0, 1, 1, 1]
+
+
+def test_end_stop_keeps_its_code_and_fails_monotonic(tmp_path):
+    """A slicer beyond the trim's reach ends at code 0, keeps it, and clears its flag."""
+    log = run_deck(tmp_path, slicers=[(0.2, -5.2e-3, 6.1e-3, None)] + SLICERS[1:])
+    offsets, flags, codes_n, _ = offset.slicer_figures(log)
+    assert codes_n[0] == 0 and flags[0] == 0
+    assert offsets[0] > 10
+    steps = [line.split() for line in log.splitlines() if line.startswith("trim step 19 slicer 0 ")]
+    assert len(steps) == 1 and int(float(steps[0][8])) == 0, steps
 
 
 def test_unresolved_slicer_fails(tmp_path):
@@ -172,16 +183,20 @@ def test_hybrid_levels_refuse_bad_logs(edit):
         offset.hybrid_levels(edit(HYBRID_LOG))
 
 
+CODES = ["trim_n_code = 31", "trim_p_code = 33"] * 4
+
+
 def test_slicer_figures_count_and_range():
-    good = "\n".join(["offset_mv = 1.5"] * 12 + ["trim_monotonic = 1"] * 8)
-    offsets, flags = offset.slicer_figures(good)
-    assert offsets == [1.5] * 12 and flags == [1.0] * 8
-    with pytest.raises(offset.OffsetError):
-        offset.slicer_figures("\n".join(["offset_mv = 1.5"] * 11 + ["trim_monotonic = 1"] * 8))
-    with pytest.raises(offset.OffsetError):
-        offset.slicer_figures("\n".join(["offset_mv = -1.5"] * 12 + ["trim_monotonic = 1"] * 8))
-    with pytest.raises(offset.OffsetError):
-        offset.slicer_figures("\n".join(["offset_mv = 1.5"] * 12 + ["trim_monotonic = 2"] * 8))
+    good = "\n".join(["offset_mv = 1.5"] * 12 + ["trim_monotonic = 1"] * 8 + CODES)
+    offsets, flags, codes_n, codes_p = offset.slicer_figures(good)
+    assert offsets == [1.5] * 12 and flags == [1.0] * 8 and codes_n == [31] * 4 and codes_p == [33] * 4
+    for bad in (["offset_mv = 1.5"] * 11 + ["trim_monotonic = 1"] * 8 + CODES,
+                ["offset_mv = -1.5"] * 12 + ["trim_monotonic = 1"] * 8 + CODES,
+                ["offset_mv = 1.5"] * 12 + ["trim_monotonic = 2"] * 8 + CODES,
+                ["offset_mv = 1.5"] * 12 + ["trim_monotonic = 1"] * 8 + CODES[:7],
+                ["offset_mv = 1.5"] * 12 + ["trim_monotonic = 1"] * 8 + CODES[:7] + ["trim_p_code = 64"]):
+        with pytest.raises(offset.OffsetError):
+            offset.slicer_figures("\n".join(bad))
 
 
 def test_pause_lines_pass_only_after_a_stop():
