@@ -133,10 +133,11 @@ foreach {k wa wc wd we wba wbb wbd wbf} $predrv_sizes {
 # each row instead.
 proc finger {w ng} { return [expr {round($w / $ng * 100.0) / 100.0}] }
 
-# An rppd over 10 um long is drawn as three bars in series, joined on Metal2 at alternate
-# ends, so the rppd rows stay as short as the 7 um bars. Each extra pair of heads adds about
-# 2 % of contact resistance to the two weakest legs, which the ZQ code takes up.
-proc bars {l} { return [expr {$l > 10.0 ? 3 : 1}] }
+# An rppd over 7 um long is drawn as an odd number of bars in series, joined on Metal2 at
+# alternate ends, so the rppd rows stay as short as the 7 um bars and the pad net's spine
+# short with them. The extra heads add about 4 % of contact resistance to the two weakest
+# legs, which the ZQ code takes up.
+proc bars {l} { return [expr {$l > 20.0 ? 5 : ($l > 7.0 ? 3 : 1)}] }
 set bar_gap 1.0
 
 # Identical devices share one generated cell, which Magic will not place twice on one spot,
