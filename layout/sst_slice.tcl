@@ -1,23 +1,13 @@
-# sst_slice: one 400 ohm slice of the SST driver, drawn on the kit's own devices.
-#
-# Every leg (the base leg b and ZQ legs 0 to 4) is one column. Its predrivers sit in the
-# middle, the pull-up FET and rppd above them and the pull-down FET and rppd below, mirrored,
-# so both halves of a leg see the same wiring and each driver gate is one channel away from
-# its predriver. The rppd bodies stand side by side in two rows; the pad net joins their
-# outer heads, where its few femtofarads see only the 25 ohm of the driven line. The static
-# gating logic sits at the bottom.
-#
-# Wiring: every terminal leaves its device on Metal2 straight up or down into the channel
-# between two rows, where each net has a Metal3 track. A net with tracks in more than one
-# channel is joined by a vertical Metal4 spine over its column (one leg's nets) or at the
-# right of the cell (nets common to all legs).
-
 set cell sst_slice
 
 load $cell
 snap internal
 
 # GRID
+# Every terminal leaves its device on Metal2 straight up or down into the channel between
+# two rows, where each net has a Metal3 track. A net with tracks in more than one channel is
+# joined by a vertical Metal4 spine over its column (one leg's nets) or at the right of the
+# cell (nets common to all legs).
 proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
 proc um {value} { return [format "%.3fum" [snap $value]] }
 
@@ -27,10 +17,15 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # DEVICE TABLE
-# Leg columns from left to right, and rows from top to bottom with the side their gate
-# contacts face. The two predriver rows stand in pairs, each PMOS over the NMOS with the same
-# gate net, so one track serves both. The rppd rows line up on the pad net's side, to keep its
-# stubs short.
+# Every leg (the base leg b and ZQ legs 0 to 4) is one column. Its predrivers sit in the
+# middle, the pull-up FET and rppd above them and the pull-down FET and rppd below, mirrored,
+# so both halves of a leg see the same wiring and each driver gate is one channel away from
+# its predriver. The rppd bodies stand side by side in two rows, lined up on the pad net's
+# side to keep its stubs short. The static gating logic sits at the bottom.
+#
+# Rows are listed from top to bottom with the side their gate contacts face. The two
+# predriver rows stand in pairs, each PMOS over the NMOS with the same gate net, so one track
+# serves both.
 set columns {b 0 1 2 3 4}
 set rows {
     {rppd_p     high}
@@ -425,7 +420,6 @@ foreach net $spines {
         set x [expr {$x + $w + 0.4}]
     }
 }
-set right $x
 
 # PLACE
 foreach name [array names corner] {
