@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Add the layers that Magic leaves out of IHP SG13G2 poly resistors to a GDS.
-
-Usage: finish_gds.py IN.gds OUT.gds
-"""
 import sys
 from pathlib import Path
 
