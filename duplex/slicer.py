@@ -1,0 +1,252 @@
+"""Slicer figures from the slicer and slicer_sys decks: thresholds, trim steps, decision time, kickback."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from duplex.measure import crossings
+from duplex.waves import read_wrdata, value_at
+
+PERIOD = 3.2e-9
+SWITCH = 6.0e-9
+SETTLE = 2.0e-9
+RESOLVE = 1.5e-9
+BITS = 6
+
+
+class SlicerError(ValueError):
+    pass
+
+
+# TRIALS
+# name: (clock, common mode, x1, x2, pair whose code is set, code). Matches the decks.
+TRIALS = {
+    "n0": ("c00", 0.95, -0.0776, -0.0696, "n", 0),
+    "n1": ("c01", 0.95, -0.0753, -0.0673, "n", 1),
+    "n2": ("c02", 0.95, -0.0730, -0.0650, "n", 2),
+    "n4": ("c03", 0.95, -0.0684, -0.0604, "n", 4),
+    "n8": ("c10", 0.95, -0.0592, -0.0512, "n", 8),
+    "n16": ("c11", 0.95, -0.0408, -0.0328, "n", 16),
+    "n31": ("c12", 0.95, -0.0063, 0.0017, "n", 31),
+    "n32": ("c13", 0.95, -0.0040, 0.0040, "n", 32),
+    "n33": ("c20", 0.95, -0.0017, 0.0063, "n", 33),
+    "n63": ("c21", 0.95, 0.0673, 0.0753, "n", 63),
+    "p0": ("c22", 0.25, -0.0776, -0.0696, "p", 0),
+    "p1": ("c23", 0.25, -0.0753, -0.0673, "p", 1),
+    "p2": ("c30", 0.25, -0.0730, -0.0650, "p", 2),
+    "p4": ("c31", 0.25, -0.0684, -0.0604, "p", 4),
+    "p8": ("c32", 0.25, -0.0592, -0.0512, "p", 8),
+    "p16": ("c33", 0.25, -0.0408, -0.0328, "p", 16),
+    "p31": ("c40", 0.25, -0.0063, 0.0017, "p", 31),
+    "p32": ("c41", 0.25, -0.0040, 0.0040, "p", 32),
+    "p33": ("c42", 0.25, -0.0017, 0.0063, "p", 33),
+    "p63": ("c43", 0.25, 0.0673, 0.0753, "p", 63),
+    "m32": ("c50", 0.6, -0.0040, 0.0040, "n", 32),
+    "dh0": ("c51", 0.95, 0.010, -0.010, "n", 32),
+    "dh1": ("c52", 0.95, -0.010, 0.010, "n", 32),
+    "dm0": ("c53", 0.6, 0.010, -0.010, "n", 32),
+    "dm1": ("c60", 0.6, -0.010, 0.010, "n", 32),
+    "dl0": ("c61", 0.25, 0.010, -0.010, "n", 32),
+    "dl1": ("c62", 0.25, -0.010, 0.010, "n", 32),
+}
+KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
+OFFSET_TRIALS = (("n32", 0.95), ("m32", 0.6), ("p32", 0.25))
+SYS_TRIALS = {
+    "s25": ("c00", 0.25, -0.0040, 0.0040, "n", 32),
+    "s60": ("c01", 0.6, -0.0040, 0.0040, "n", 32),
+    "s95": ("c02", 0.95, -0.0040, 0.0040, "n", 32),
+}
+
+
+# EDGES AND READINGS
+
+def window_edge(t, clock, supply, start, stop):
+    """The last rising clock crossing in [start, stop], the most settled decision there."""
+    edges = crossings(t, clock, supply / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        raise SlicerError(f"no clock edge between {start:g} and {stop:g} s")
+    return float(edges[-1])
+
+
+def release_reading(t, stages, edge, supply):
+    """Time by which side b of the latch is released after side a, after the edge.
+
+    stages holds ina, inb, dpa and dpb. Side a lets go of its output when ina (the
+    NMOS stage) or dpb (the PMOS stage) rises through mid-rail, side b when inb or dpa
+    does, and the side released first decides: a positive reading means q high. Near
+    the threshold the reading is close to linear in the input. A stage that does not
+    move within the resolve time is left out.
+    """
+    def first(name):
+        times = crossings(t, stages[name], supply / 2, "rise")
+        times = times[(times > edge) & (times < edge + RESOLVE)]
+        return float(times[0]) if times.size else np.inf
+
+    side_a = min(first("ina"), first("dpb"))
+    side_b = min(first("inb"), first("dpa"))
+    if not (np.isfinite(side_a) and np.isfinite(side_b)):
+        raise SlicerError(f"a side of the latch was not released within {RESOLVE * 1e9:g} ns of {edge:g} s")
+    return side_b - side_a
+
+
+def decision(t, q, edge, supply):
+    """1 when q is high a resolve time after the edge."""
+    return int(value_at(t, q, [edge + RESOLVE])[0] > supply / 2)
+
+
+def zero_crossing(x1, d1, x2, d2):
+    """Input at which a reading that is linear in the input passes zero."""
+    if x1 == x2:
+        raise SlicerError("the two trial levels are equal")
+    if d1 == d2:
+        raise SlicerError("the latch reads the same at both levels")
+    return x1 - d1 * (x2 - x1) / (d2 - d1)
+
+
+def decision_time(t, q, edge, supply):
+    """Clock edge to q's mid-rail crossing, either way, within the resolve time."""
+    times = np.concatenate([crossings(t, q, supply / 2, way) for way in ("rise", "fall")])
+    times = times[(times > edge) & (times < edge + RESOLVE)]
+    if times.size == 0:
+        raise SlicerError(f"q did not change within {RESOLVE * 1e9:g} ns of the edge at {edge:g} s")
+    return float(np.min(times) - edge)
+
+
+# TRIM TABLE
+
+def superposed_table(weights):
+    """Thresholds at every code from code 0's threshold and each bit's weight.
+
+    weights[0] is the threshold at code 0 and weights[1 + i] the threshold at code 2^i
+    less it. Equal units make the DAC add its bits, which the trials at codes 31, 33
+    and 63 check.
+    """
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (BITS + 1,) or not np.all(np.isfinite(weights)):
+        raise SlicerError(f"need {BITS + 1} finite weights")
+    codes = np.arange(2 ** BITS)
+    bits = (codes[:, None] >> np.arange(BITS)) & 1
+    return weights[0] + bits @ weights[1:]
+
+
+def trim_figures(thresholds):
+    """Reach both ways from code 32, largest and smallest step and the superposition residue.
+
+    thresholds maps codes 0, 1, 2, 4, 8, 16, 31, 32, 33 and 63 to their threshold.
+    """
+    needed = [0, 1, 2, 4, 8, 16, 31, 32, 33, 63]
+    missing = [code for code in needed if code not in thresholds]
+    if missing:
+        raise SlicerError(f"no threshold at codes {missing}")
+    base = thresholds[0]
+    table = superposed_table([base] + [thresholds[2 ** i] - base for i in range(BITS - 1)]
+                             + [thresholds[32] - base])
+    residue = max(abs(table[code] - thresholds[code]) for code in (31, 33, 63))
+    steps = list(np.diff(table)) + [thresholds[32] - thresholds[31], thresholds[33] - thresholds[32]]
+    return {
+        "down": thresholds[32] - thresholds[0],
+        "up": thresholds[63] - thresholds[32],
+        "step_max": float(max(steps)),
+        "step_min": float(min(steps)),
+        "residue": float(residue),
+    }
+
+
+# RUN READERS
+
+def trial_thresholds(t, vectors, supply, trials):
+    """Threshold of every trial, pad minus ref, from its two release readings."""
+    found = {}
+    for name, (clock, _, _, _, _, _) in trials.items():
+        x, d = [], []
+        for start, stop in ((SETTLE, SWITCH - 0.3e-9), (SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)):
+            edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, start, stop)
+            diff = _vector(vectors, f"v(x{name}.pad)") - _vector(vectors, f"v(x{name}.ref)")
+            x.append(float(value_at(t, diff, [edge])[0]))
+            stages = {stage: _vector(vectors, f"v(x{name}.xs.{stage})") for stage in ("ina", "inb", "dpa", "dpb")}
+            d.append(release_reading(t, stages, edge, supply))
+        found[name] = zero_crossing(x[0], d[0], x[1], d[1])
+    return found
+
+
+def kickback(t, vectors, supply):
+    """Largest move of pad minus ref at any slicer's sampling instant from its resting value."""
+    worst = 0.0
+    for level, clocks in KICK_CLOCKS.items():
+        diff = _vector(vectors, f"v(pad{level})") - _vector(vectors, f"v(ref{level})")
+        rest = diff[0]
+        instants = np.concatenate([crossings(t, _vector(vectors, f"v({clock})"), supply / 2, "rise")
+                                   for clock in clocks])
+        instants = instants[instants > SETTLE]
+        if instants.size < 8:
+            raise SlicerError(f"only {instants.size} sampling instants on the {level} hybrid")
+        worst = max(worst, float(np.max(np.abs(value_at(t, diff, instants) - rest))))
+    return worst
+
+
+def _vector(vectors, name):
+    if name not in vectors:
+        raise SlicerError(f"{name} is not in the run's data")
+    return vectors[name]
+
+
+def _supply(vectors):
+    clocks = [y for name, y in vectors.items() if name.startswith("v(c")]
+    if not clocks:
+        raise SlicerError("no clock in the run's data")
+    return float(max(np.max(y) for y in clocks))
+
+
+def slicer_figures(path):
+    t, vectors = read_wrdata(path, single_scale=True)
+    supply = _supply(vectors)
+    found = trial_thresholds(t, vectors, supply, {k: v for k, v in TRIALS.items() if not k.startswith("d")})
+    figures = []
+    for pair in ("n", "p"):
+        trim = trim_figures({code: found[f"{pair}{code}"] for code in (0, 1, 2, 4, 8, 16, 31, 32, 33, 63)})
+        figures += [(f"trim_{pair}_reach_mv", abs(trim["down"]) * 1e3), (f"trim_{pair}_reach_mv", abs(trim["up"]) * 1e3),
+                    ("trim_step_max_mv", trim["step_max"] * 1e3), ("trim_step_min_mv", trim["step_min"] * 1e3),
+                    (f"trim_{pair}_residue_mv", trim["residue"] * 1e3)]
+    for name, _ in OFFSET_TRIALS:
+        figures.append(("offset_sys_mv", abs(found[name]) * 1e3))
+
+    times = []
+    for name in (name for name in TRIALS if name.startswith("d")):
+        clock = TRIALS[name][0]
+        edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)
+        times.append(decision_time(t, _vector(vectors, f"v(x{name}.q)"), edge, supply))
+    figures.append(("decision_ps", max(times) * 1e12))
+    figures.append(("kickback_mv", kickback(t, vectors, supply) * 1e3))
+    return figures
+
+
+def sys_figures(path):
+    t, vectors = read_wrdata(path, single_scale=True)
+    found = trial_thresholds(t, vectors, _supply(vectors), SYS_TRIALS)
+    return [("offset_sys_mv", abs(found[name]) * 1e3) for name in SYS_TRIALS]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", choices=("slicer", "sys"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        if args.deck == "slicer":
+            figures = slicer_figures(folder / "slicer.txt")
+        else:
+            figures = sys_figures(folder / "slicer_sys.txt")
+    except (SlicerError, ValueError) as error:
+        print(f"slicer: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
