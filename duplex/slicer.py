@@ -158,17 +158,30 @@ def trim_figures(thresholds):
 # RUN READERS
 
 def trial_thresholds(t, vectors, supply, trials):
-    """Threshold of every trial, pad minus ref, from its two release readings."""
+    """Threshold of every trial, pad minus ref, from its two release readings.
+
+    Each reading must have the sign of its own decision, and the threshold must lie
+    within the trial's two levels or half their distance beyond them: a reading that
+    disagrees with q or a far extrapolation stops the run.
+    """
     found = {}
     for name, (clock, _, _, _, _, _) in trials.items():
         x, d = [], []
         for start, stop in ((SETTLE, SWITCH - 0.3e-9), (SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)):
             edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, start, stop)
             diff = _vector(vectors, f"v(x{name}.pad)") - _vector(vectors, f"v(x{name}.ref)")
-            x.append(float(value_at(t, diff, [edge])[0]))
             stages = {stage: _vector(vectors, f"v(x{name}.xs.{stage})") for stage in ("ina", "inb", "dpa", "dpb")}
-            d.append(release_reading(t, stages, edge, supply))
-        found[name] = zero_crossing(x[0], d[0], x[1], d[1])
+            reading = release_reading(t, stages, edge, supply)
+            if (reading > 0) != bool(decision(t, _vector(vectors, f"v(x{name}.q)"), edge, supply)):
+                raise SlicerError(f"trial {name}: the release order at {edge:g} s disagrees with q")
+            x.append(float(value_at(t, diff, [edge])[0]))
+            d.append(reading)
+        threshold = zero_crossing(x[0], d[0], x[1], d[1])
+        reach = abs(x[1] - x[0]) / 2
+        if not min(x) - reach <= threshold <= max(x) + reach:
+            raise SlicerError(f"trial {name}: threshold {threshold * 1e3:.1f} mV lies far outside its levels "
+                              f"{x[0] * 1e3:.1f} and {x[1] * 1e3:.1f} mV")
+        found[name] = threshold
     return found
 
 
@@ -200,33 +213,60 @@ def _supply(vectors):
     return float(max(np.max(y) for y in clocks))
 
 
+def _per_trial(t, vectors, supply, trials, errors):
+    """Thresholds of the trials that can be read; the others go to errors."""
+    found = {}
+    for name, trial in trials.items():
+        try:
+            found.update(trial_thresholds(t, vectors, supply, {name: trial}))
+        except SlicerError as error:
+            errors.append(str(error))
+    return found
+
+
 def slicer_figures(path):
+    """Figures of the slicer deck and the errors of those it could not measure."""
     t, vectors = read_wrdata(path, single_scale=True)
     supply = _supply(vectors)
-    found = trial_thresholds(t, vectors, supply, {k: v for k, v in TRIALS.items() if not k.startswith("d")})
+    errors = []
+    found = _per_trial(t, vectors, supply, {k: v for k, v in TRIALS.items() if not k.startswith("d")}, errors)
     figures = []
     for pair in ("n", "p"):
-        trim = trim_figures({code: found[f"{pair}{code}"] for code in (0, 1, 2, 4, 8, 16, 31, 32, 33, 63)})
+        try:
+            trim = trim_figures({code: found[f"{pair}{code}"] for code in (0, 1, 2, 4, 8, 16, 31, 32, 33, 63)
+                                 if f"{pair}{code}" in found})
+        except SlicerError as error:
+            errors.append(f"{pair} trim: {error}")
+            continue
         figures += [(f"trim_{pair}_reach_mv", abs(trim["down"]) * 1e3), (f"trim_{pair}_reach_mv", abs(trim["up"]) * 1e3),
                     ("trim_step_max_mv", trim["step_max"] * 1e3), ("trim_step_min_mv", trim["step_min"] * 1e3),
                     (f"trim_{pair}_residue_mv", trim["residue"] * 1e3)]
     for name, _ in OFFSET_TRIALS:
-        figures.append(("offset_sys_mv", abs(found[name]) * 1e3))
+        if name in found:
+            figures.append(("offset_sys_mv", abs(found[name]) * 1e3))
 
     times = []
     for name in (name for name in TRIALS if name.startswith("d")):
         clock = TRIALS[name][0]
-        edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)
-        times.append(decision_time(t, _vector(vectors, f"v(x{name}.q)"), edge, supply))
-    figures.append(("decision_ps", max(times) * 1e12))
-    figures.append(("kickback_mv", kickback(t, vectors, supply) * 1e3))
-    return figures
+        try:
+            edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)
+            times.append(decision_time(t, _vector(vectors, f"v(x{name}.q)"), edge, supply))
+        except SlicerError as error:
+            errors.append(f"trial {name}: {error}")
+    if len(times) == sum(1 for name in TRIALS if name.startswith("d")):
+        figures.append(("decision_ps", max(times) * 1e12))
+    try:
+        figures.append(("kickback_mv", kickback(t, vectors, supply) * 1e3))
+    except SlicerError as error:
+        errors.append(f"kickback: {error}")
+    return figures, errors
 
 
 def sys_figures(path):
     t, vectors = read_wrdata(path, single_scale=True)
-    found = trial_thresholds(t, vectors, _supply(vectors), SYS_TRIALS)
-    return [("offset_sys_mv", abs(found[name]) * 1e3) for name in SYS_TRIALS]
+    errors = []
+    found = _per_trial(t, vectors, _supply(vectors), SYS_TRIALS, errors)
+    return [("offset_sys_mv", abs(found[name]) * 1e3) for name in SYS_TRIALS if name in found], errors
 
 
 def main(argv=None):
@@ -237,16 +277,17 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         if args.deck == "slicer":
-            figures = slicer_figures(folder / "slicer.txt")
+            figures, errors = slicer_figures(folder / "slicer.txt")
         else:
-            figures = sys_figures(folder / "slicer_sys.txt")
+            figures, errors = sys_figures(folder / "slicer_sys.txt")
     except (SlicerError, ValueError) as error:
         print(f"slicer: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    return 0
-
+    for error in errors:
+        print(f"slicer: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 if __name__ == "__main__":
     sys.exit(main())

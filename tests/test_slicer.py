@@ -193,6 +193,11 @@ def sys_run(path, thresholds):
             stages["inb"] += (edge(t, start + 100 * PS + lead, 20 * PS, 0, VDD)) * window * (t > start)
         for stage, wave in stages.items():
             columns[f"v(x{name}.xs.{stage})"] = wave
+        q = np.zeros_like(t)
+        for start in starts:
+            high = np.where(start < SWITCH, x1, x2) > thresholds[name]
+            q = np.where(t > start + 200 * PS, VDD * high, q)
+        columns[f"v(x{name}.q)"] = q
     names = list(columns)
     with open(path, "w") as out:
         out.write(" ".join(["time"] + names) + "\n")
@@ -202,8 +207,17 @@ def sys_run(path, thresholds):
 
 def test_sys_figures_known_offsets(tmp_path):
     sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 1e-3, "s95": 3e-3})
-    figures = dict((name + str(i), value) for i, (name, value) in enumerate(sys_figures(tmp_path / "slicer_sys.txt")))
-    assert list(figures.values()) == pytest.approx([2.0, 1.0, 3.0], abs=0.05)
+    figures, errors = sys_figures(tmp_path / "slicer_sys.txt")
+    assert errors == []
+    assert [value for _, value in figures] == pytest.approx([2.0, 1.0, 3.0], abs=0.05)
+
+
+def test_sys_figures_refuse_a_threshold_far_outside_the_levels(tmp_path):
+    sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 30e-3, "s95": 3e-3})
+    figures, errors = sys_figures(tmp_path / "slicer_sys.txt")
+    assert [value for _, value in figures] == pytest.approx([2.0, 3.0], abs=0.05)
+    assert len(errors) == 1 and "s60" in errors[0]
+    assert main(["sys", "--folder", str(tmp_path)]) == 1
 
 
 def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
