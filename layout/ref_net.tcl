@@ -1,10 +1,15 @@
-# Replica termination network: twelve legs of switch, R_a and R_b || C_b, and the
-# zqt inverters. Coordinates in um; device origins are the centres of their cells.
 load ref_net
 drc off
 snap internal
 
+# A rebuild runs where the last one saved ref_net.mag, so the cell is cleared first.
+box -1000um -1000um 1000um 1000um
+select area
+delete
+select clear
+
 # DRAWING HELPERS
+# Coordinates in um. A kit device is placed by its origin, the centre of its cell.
 proc rect {layer x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2)}]
     set xb [expr {max($x1, $x2)}]
@@ -78,18 +83,19 @@ proc mos_geometry {w} {
 set vss_y {0 1.6}
 set vdd_y {2.2 3.8}
 proc line_y {index} { return [expr {4.8 + 0.8 * $index}] }
-set source_bar_y {12.7 13.1}
-set drain_low_y 13.75
-set tap_y 14.6
-set bus_y {72.6 75.6}
+set inverter_tap_y 14.6
+set bus_y {73.6 75.24}
+set gap 2.0
 
 # Places a switch or inverter transistor above its own well or substrate tie.
-# Sources (even strips) run down to the rail on metal2 and are tied to the tap,
+# Sources (even strips) meet a metal2 bar under the tie and run down to the rail,
 # drains (odd strips) meet a metal3 strap, the gate bar leaves to the right.
 # Narrow devices have metal1 strips only, so they get their own via1 below the
 # channel. Returns {drain strap y, strap x left, strap x right, gate x, gate y}.
-proc transistor {device name x w nf rail} {
-    global source_bar_y drain_low_y tap_y vss_y vdd_y
+proc transistor {device name x tap_y w nf rail} {
+    global vss_y vdd_y
+    set source_bar_y [list [expr {$tap_y - 1.9}] [expr {$tap_y - 1.5}]]
+    set drain_low_y [expr {$tap_y - 0.85}]
     lassign [mos_geometry $w] strip_low strip_high gate_low active_low pitch_half
     set narrow [expr {$w < 0.5}]
     set y [expr {$tap_y + 1.1 - $active_low}]
@@ -186,36 +192,39 @@ proc gate_drop {x y target} {
 }
 
 # LEGS
-# Each half holds its legs in order of weight from the centre out, so the two
-# base legs sit either side of the middle and the ref bus is symmetric about it.
-# Per leg: device, switch finger width and count, gate net, R_a w l, R_b w l, C_b.
+# Pull-up legs to the left of the middle, pull-down legs mirrored to the right, each
+# half in order of weight from the centre out. The two base legs sit either side of
+# the ref pin and the ref bus is symmetric about it.
+# Per leg: weight, switch finger width and count, gate net, R_a w l, R_b w l, C_b side.
 set pull_up {
-    b  1.9 16 vss 2 3.289 2 2.467 17.55
-    4  1.9 8  9   1 3.299 1 2.474 12.4
-    3  1.9 4  8   1 6.868 1 5.22  8.75
-    2  1.9 2  7   0.5 6.909 0.5 5.251 6.17
-    1  1.9 1  6   0.5 14.09 0.5 10.77 4.35
-    0  0.95 1 5   0.5 28.45 0.5 21.82 3.06
+    b  1.9 16 vss 2 3.289 2 2.467 13.0
+    4  1.9 8  9   1 3.299 1 2.474 9.18
+    3  1.9 4  8   1 6.868 1 5.22  6.48
+    2  1.9 2  7   0.5 6.909 0.5 5.251 4.56
+    1  1.9 1  6   0.5 14.09 0.5 10.77 3.21
+    0  0.95 1 5   0.5 28.45 0.5 21.82 2.26
 }
 # 1.87 um fingers: 11.2 and 5.6 um in six and three fingers are off the 10 nm grid.
 set pull_down {
-    b  1.87 6 vdd 2 3.289 2 2.467 17.55
-    4  1.87 3 4   1 3.299 1 2.474 12.4
-    3  1.4  2 3   1 6.868 1 5.22  8.75
-    2  1.4  1 2   0.5 6.909 0.5 5.251 6.17
-    1  0.7  1 1   0.5 14.09 0.5 10.77 4.35
-    0  0.35 1 0   0.5 28.45 0.5 21.82 3.06
+    b  1.87 6 vdd 2 3.289 2 2.467 13.0
+    4  1.87 3 4   1 3.299 1 2.474 9.18
+    3  1.4  2 3   1 6.868 1 5.22  6.48
+    2  1.4  1 2   0.5 6.909 0.5 5.251 4.56
+    1  0.7  1 1   0.5 14.09 0.5 10.77 3.21
+    0  0.35 1 0   0.5 28.45 0.5 21.82 2.26
 }
 
 proc leg {side key xc w nf gate ra_w ra_l rb_w rb_l c} {
-    global bus_y
+    global bus_y gap
     set bus_low [lindex $bus_y 0]
-    set bus_high [lindex $bus_y 1]
-    set x_res [expr {$xc - 1.5}]
-    set x_mid [expr {$xc + 1.0}]
+    set outward [expr {$side == "p" ? -1 : 1}]
+    set x_res [expr {$xc + $outward * ($c / 2.0 + 0.6 + $gap / 2.0)}]
+    # The middle node climbs at the bottom plate's edge next to the resistors, because
+    # its wiring reaches ref through C_b at the edge.
+    set x_mid [expr {$x_res - $outward * 1.3}]
 
-    # R_b hangs from the ref bus, R_a below it
-    set rb_y [expr {$bus_low - 0.7 - ($rb_l / 2.0 + 0.43)}]
+    # R_b hangs from the MIM row in the gap beside its C_b, R_a below it
+    set rb_y [expr {$bus_low - 0.4 - ($rb_l / 2.0 + 0.43)}]
     set ra_y [expr {$rb_y - ($rb_l / 2.0 + 0.43) - 0.8 - ($ra_l / 2.0 + 0.43)}]
     place rppd RB$side$key $x_res $rb_y w $rb_w l $rb_l bar 0 guard 0
     place rppd RA$side$key $x_res $ra_y w $ra_w l $ra_l bar 0 guard 0
@@ -224,39 +233,38 @@ proc leg {side key xc w nf gate ra_w ra_l rb_w rb_l c} {
     set ra_top [expr {$ra_y + $ra_l / 2.0 + 0.24}]
     set ra_bottom [expr {$ra_y - $ra_l / 2.0 - 0.24}]
 
-    # ref: R_b's head straight up into the bus. The heads carry their own via1.
+    # ref: R_b's head straight up into the bus between the bottom plates. The
+    # heads carry their own via1.
     stack $x_res $rb_top 2 5
-    set via_y [expr {$bus_low + 0.9}]
+    set via_y [expr {$bus_low + 0.82}]
     rect metal5 [expr {$x_res - 0.32}] $rb_top [expr {$x_res + 0.32}] $via_y
     stack $x_res $via_y 5 6
 
-    # middle node: heads joined on metal1, up to the bottom plate on metal5
+    # middle node: heads joined, then up to the bottom plate on metal5
     rect metal1 [expr {$x_res - 0.15}] $ra_top [expr {$x_res + 0.15}] $rb_bottom
     rect metal2 [expr {$x_res - 0.15}] $ra_top [expr {$x_res + 0.15}] $rb_bottom
     set mid_y [expr {($ra_top + $rb_bottom) / 2.0}]
     rect metal1 $x_res [expr {$mid_y - 0.15}] $x_mid [expr {$mid_y + 0.15}]
     stack $x_mid $mid_y 1 5
-    set cap_y [expr {$bus_high + 0.5 + $c / 2.0 + 0.6}]
-    rect metal5 [expr {$x_mid - 0.3}] $mid_y [expr {$x_mid + 0.3}] [expr {$cap_y - $c / 2.0}]
+    set cap_bottom [expr {$bus_low - 1.0}]
+    rect metal5 [expr {$x_mid - 0.15}] $mid_y [expr {$x_mid + 0.15}] $cap_bottom
 
-    # C_b above the bus, top plate strapped down into it
-    place cap_cmim CB$side$key $xc $cap_y w $c l $c
-    set plate [expr {$c / 2.0 - 0.2}]
-    rect metal6 [expr {$xc - $plate}] [expr {$bus_high - 0.1}] [expr {$xc + $plate}] $cap_y
+    # C_b with the ref bus across the foot of its top plate
+    place cap_cmim CB$side$key $xc [expr {$cap_bottom + $c / 2.0 + 0.6}] w $c l $c
 
-    # switch below the resistors, drain strap carried to R_a's foot on metal4
+    # Switch right under R_a, so the switch node stays short. Off legs hang their
+    # switch node on ref through R_a, while the rail and gate wires below are quiet.
     if {$side == "p"} { set device sg13_lv_pmos; set rail vdd } else { set device sg13_lv_nmos; set rail vss }
-    lassign [transistor $device MS$side$key $xc $w $nf $rail] strap_y left right gate_x gate_y
-    if {$x_res < $left} {
-        rect metal3 [expr {$x_res - 0.2}] [expr {$strap_y - 0.2}] $left [expr {$strap_y + 0.2}]
-    }
+    lassign [mos_geometry $w] strip_low strip_high gate_low active_low
+    set tap_y [expr {$ra_y - $ra_l / 2.0 - 0.43 - 1.0 - (1.6 - $active_low + $gate_low)}]
+    lassign [transistor $device MS$side$key $xc $tap_y $w $nf $rail] strap_y left right gate_x gate_y
+    rect metal3 [expr {min($x_res - 0.2, $left)}] [expr {$strap_y - 0.2}] [expr {max($x_res + 0.2, $right)}] [expr {$strap_y + 0.2}]
     stack $x_res $ra_bottom 2 4
     rect metal4 [expr {$x_res - 0.2}] $strap_y [expr {$x_res + 0.2}] $ra_bottom
     stack $x_res $strap_y 3 4
     gate_drop $gate_x $gate_y $gate
 }
 
-set gap 2.0
 set x_edge -1.5
 foreach {key w nf gate ra_w ra_l rb_w rb_l c} $pull_up {
     set width [expr {$c + 1.2}]
@@ -280,8 +288,8 @@ set x_inv [expr {$x_left - 1.0}]
 for {set k 0} {$k < 5} {incr k} {
     set xn [expr {$x_inv - 0.9}]
     set xp [expr {$xn - 3.0}]
-    lassign [transistor sg13_lv_nmos MI${k}b $xn 0.15 1 vss] strap_y n_left n_right n_gate_x n_gate_y
-    lassign [transistor sg13_lv_pmos MI${k}a $xp 0.3 1 vdd] strap_y p_left p_right p_gate_x p_gate_y
+    lassign [transistor sg13_lv_nmos MI${k}b $xn $inverter_tap_y 0.15 1 vss] strap_y n_left n_right n_gate_x n_gate_y
+    lassign [transistor sg13_lv_pmos MI${k}a $xp $inverter_tap_y 0.3 1 vdd] strap_y p_left p_right p_gate_x p_gate_y
     rect metal3 $p_left [expr {$strap_y - 0.2}] $n_right [expr {$strap_y + 0.2}]
     gate_drop $n_gate_x $n_gate_y $k
     gate_drop $p_gate_x $p_gate_y $k
@@ -294,13 +302,13 @@ for {set k 0} {$k < 5} {incr k} {
 set x_min [expr {$x_inv + 0.5}]
 
 # RAILS, CODE LINES AND REF BUS
-rect metal3 $x_min [lindex $vss_y 0] [expr {$x_right + 1.0}] [lindex $vss_y 1]
-rect metal3 $x_min [lindex $vdd_y 0] [expr {$x_right + 1.0}] [lindex $vdd_y 1]
+rect metal3 $x_min [lindex $vss_y 0] [expr {$x_right + 2.0}] [lindex $vss_y 1]
+rect metal3 $x_min [lindex $vdd_y 0] [expr {$x_right + 2.0}] [lindex $vdd_y 1]
 for {set k 0} {$k < 5} {incr k} {
     rect metal4 $x_min [line_y $k] $x_right [expr {[line_y $k] + 0.4}]
     rect metal4 $x_min [line_y [expr {5 + $k}]] -1.5 [expr {[line_y [expr {5 + $k}]] + 0.4}]
 }
-rect metal6 [expr {$x_left + $gap}] [lindex $bus_y 0] $x_right [lindex $bus_y 1]
+rect metal6 [expr {$x_left + 0.5}] [lindex $bus_y 0] [expr {$x_right + 1.5}] [lindex $bus_y 1]
 
 # PORTS
 pin ref metal6 -1.0 [lindex $bus_y 0] 1.0 [lindex $bus_y 1]

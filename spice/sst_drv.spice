@@ -18,8 +18,9 @@ xcin in vss cparasitic C=12f
 xcout out vss cparasitic C=13f
 
 * PAD BALANCE
-* The ref node holds more than a quarter of the pad's capacitance, mostly network poly
-* and C_b bottom plates that C_b couples onto ref at the edge. We add the difference
-* here, 4 fF for each fF of excess, rather than trim ref. Sized for zero replica skew.
-xcbal out vss cap_cmim w=7.91e-6 l=7.91e-6 m=1
+* The ref node holds more than a quarter of the pad's capacitance, mostly the extracted
+* C_b bottom plates that C_b couples onto ref at the edge, and the ref bus. We add the
+* difference here, 4 fF for each fF of excess, rather than trim ref. 195 fF sits between
+* 4 C_ref = C_pad at tt and the slowest pad edge at ss_hot.
+xcbal out vss cap_cmim w=11.35e-6 l=11.35e-6 m=1
 .ends
