@@ -29,15 +29,14 @@ let supply = v(vdd)
 set rail = "$&supply"
 
 * CHANNEL INPUT IMPEDANCE
-* The channel model holds the near pad's 150 fF, which the hybrid matches with
-* C_ref and not with the network, so it is taken out of the admittance.
+* The channel model as it stands, its pad capacitance at both ends included.
 ac lin 1 1 1
 let value = real(1/(-i(vin)))
 set zin_dc = "$&value"
 let value = 4*value
 set target = "$&value"
 ac lin 1 625e6 625e6
-let value = mag(1/(-i(vin) - j(1)*2*pi*625e6*150e-15))
+let value = mag(1/(-i(vin)))
 set zin_ac = "$&value"
 
 * ZQT CODE NEAREST 4 Z_in(0)

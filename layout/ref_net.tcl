@@ -2,12 +2,6 @@ load ref_net
 drc off
 snap internal
 
-# A rebuild runs where the last one saved ref_net.mag, so the cell is cleared first.
-box -1000um -1000um 1000um 1000um
-select area
-delete
-select clear
-
 # DRAWING HELPERS
 # Coordinates in um. A kit device is placed by its origin, the centre of its cell.
 proc rect {layer x1 y1 x2 y2} {
@@ -197,21 +191,21 @@ proc gate_drop {x y target} {
 # the ref pin and the ref bus is symmetric about it.
 # Per leg: weight, switch finger width and count, gate net, R_a w l, R_b w l, C_b side.
 set pull_up {
-    b  1.9 16 vss 2 3.289 2 2.467 13.0
-    4  1.9 8  9   1 3.299 1 2.474 9.18
-    3  1.9 4  8   1 6.868 1 5.22  6.48
-    2  1.9 2  7   0.5 6.909 0.5 5.251 4.56
-    1  1.9 1  6   0.5 14.09 0.5 10.77 3.21
-    0  0.95 1 5   0.5 28.45 0.5 21.82 2.26
+    b  1.9 16 vss 2 3.289 2 2.467 14.36
+    4  1.9 8  9   1 3.299 1 2.474 10.14
+    3  1.9 4  8   1 6.868 1 5.22  7.15
+    2  1.9 2  7   0.5 6.909 0.5 5.251 5.04
+    1  1.9 1  6   0.5 14.09 0.5 10.77 3.55
+    0  0.95 1 5   0.5 28.45 0.5 21.82 2.5
 }
 # 1.87 um fingers: 11.2 and 5.6 um in six and three fingers are off the 10 nm grid.
 set pull_down {
-    b  1.87 6 vdd 2 3.289 2 2.467 13.0
-    4  1.87 3 4   1 3.299 1 2.474 9.18
-    3  1.4  2 3   1 6.868 1 5.22  6.48
-    2  1.4  1 2   0.5 6.909 0.5 5.251 4.56
-    1  0.7  1 1   0.5 14.09 0.5 10.77 3.21
-    0  0.35 1 0   0.5 28.45 0.5 21.82 2.26
+    b  1.87 6 vdd 2 3.289 2 2.467 14.36
+    4  1.87 3 4   1 3.299 1 2.474 10.14
+    3  1.4  2 3   1 6.868 1 5.22  7.15
+    2  1.4  1 2   0.5 6.909 0.5 5.251 5.04
+    1  0.7  1 1   0.5 14.09 0.5 10.77 3.55
+    0  0.35 1 0   0.5 28.45 0.5 21.82 2.5
 }
 
 proc leg {side key xc w nf gate ra_w ra_l rb_w rb_l c} {
@@ -252,12 +246,13 @@ proc leg {side key xc w nf gate ra_w ra_l rb_w rb_l c} {
     # C_b with the ref bus across the foot of its top plate
     place cap_cmim CB$side$key $xc [expr {$cap_bottom + $c / 2.0 + 0.6}] w $c l $c
 
-    # Switch right under R_a, so the switch node stays short. Off legs hang their
-    # switch node on ref through R_a, while the rail and gate wires below are quiet.
+    # Switch right under R_a's foot, so the switch node stays short. Off legs hang
+    # their switch node on ref through R_a, while the rail and gate wires are quiet.
     if {$side == "p"} { set device sg13_lv_pmos; set rail vdd } else { set device sg13_lv_nmos; set rail vss }
     lassign [mos_geometry $w] strip_low strip_high gate_low active_low
     set tap_y [expr {$ra_y - $ra_l / 2.0 - 0.43 - 1.0 - (1.6 - $active_low + $gate_low)}]
-    lassign [transistor $device MS$side$key $xc $tap_y $w $nf $rail] strap_y left right gate_x gate_y
+    set x_switch [expr {$x_res - $outward * ($nf * 0.255 + 0.6)}]
+    lassign [transistor $device MS$side$key $x_switch $tap_y $w $nf $rail] strap_y left right gate_x gate_y
     rect metal3 [expr {min($x_res - 0.2, $left)}] [expr {$strap_y - 0.2}] [expr {max($x_res + 0.2, $right)}] [expr {$strap_y + 0.2}]
     stack $x_res $ra_bottom 2 4
     rect metal4 [expr {$x_res - 0.2}] $strap_y [expr {$x_res + 0.2}] $ra_bottom
@@ -305,7 +300,7 @@ set x_min [expr {$x_inv + 0.5}]
 rect metal3 $x_min [lindex $vss_y 0] [expr {$x_right + 2.0}] [lindex $vss_y 1]
 rect metal3 $x_min [lindex $vdd_y 0] [expr {$x_right + 2.0}] [lindex $vdd_y 1]
 for {set k 0} {$k < 5} {incr k} {
-    rect metal4 $x_min [line_y $k] $x_right [expr {[line_y $k] + 0.4}]
+    rect metal4 $x_min [line_y $k] [expr {$x_right + 2.0}] [expr {[line_y $k] + 0.4}]
     rect metal4 $x_min [line_y [expr {5 + $k}]] -1.5 [expr {[line_y [expr {5 + $k}]] + 0.4}]
 }
 rect metal6 [expr {$x_left + 0.5}] [lindex $bus_y 0] [expr {$x_right + 1.5}] [lindex $bus_y 1]

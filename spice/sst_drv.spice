@@ -20,7 +20,8 @@ xcout out vss cparasitic C=13f
 * PAD BALANCE
 * The ref node holds more than a quarter of the pad's capacitance, mostly the extracted
 * C_b bottom plates that C_b couples onto ref at the edge, and the ref bus. We add the
-* difference here, 4 fF for each fF of excess, rather than trim ref. 195 fF sits between
-* 4 C_ref = C_pad at tt and the slowest pad edge at ss_hot.
-xcbal out vss cap_cmim w=11.35e-6 l=11.35e-6 m=1
+* difference here, 4 fF for each fF of excess, rather than trim ref. 204 fF keeps
+* 4 C_ref = C_pad within 5 % at ff_cold, where ref is heaviest, and the replica skew at
+* ss_hot under 1 ps.
+xcbal out vss cap_cmim w=11.61e-6 l=11.61e-6 m=1
 .ends

@@ -44,9 +44,9 @@ def run_net(tmp_path, standin, **values):
 def test_channel_input_impedance(tmp_path):
     status, figures, log = run_net(tmp_path, SWITCHED.format(bit="zqt4", worse="zqt0"), r=328)
     assert status == 0, log
-    # the channel model without its near pad: 82.0 ohm at DC, 82.0 - j14.9 ohm at 625 MHz
+    # the channel model with its pads: 82.0 ohm at DC, 80.4 - j18.6 ohm at 625 MHz
     assert figures["z_in_dc_ohm"] == pytest.approx(82.0, abs=0.1)
-    assert figures["z_in_625_ohm"] == pytest.approx(abs(82.0 - 14.9j), abs=0.3)
+    assert figures["z_in_625_ohm"] == pytest.approx(abs(80.4 - 18.6j), abs=0.3)
 
 
 def test_code_follows_the_bit_that_meets_four_z_in(tmp_path):

@@ -78,10 +78,10 @@ C {sg13g2_pr/rppd.sym} 420 280 0 0 {name=RBpb w=2e-6 l=2.467e-6 model=rppd body=
 C {devices/lab_pin.sym} 420 250 0 0 {name=l47 lab=mpb}
 C {devices/lab_pin.sym} 420 310 0 0 {name=l48 lab=ref}
 T {355 ohm: 2 R_b share of 32 units} 465 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 420 0 0 {name=CBpb model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 420 0 0 {name=CBpb model=cap_cmim w=14.36e-6 l=14.36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l49 lab=ref}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l50 lab=mpb}
-T {255.7 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 465 375 0 0 0.15 0.15 {}
+T {311.6 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 465 375 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 700 0 0 {name=MSp0 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 670 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 400 700 0 0 {name=l54 lab=zqtb0}
@@ -96,10 +96,10 @@ C {sg13g2_pr/rppd.sym} 420 980 0 0 {name=RBp0 w=0.5e-6 l=21.82e-6 model=rppd bod
 C {devices/lab_pin.sym} 420 950 0 0 {name=l59 lab=mp0}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l60 lab=ref}
 T {11352 ohm: 2 R_b share of 1 unit} 465 935 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1120 0 0 {name=CBp0 model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 1120 0 0 {name=CBp0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1090 0 0 {name=l61 lab=ref}
 C {devices/lab_pin.sym} 420 1150 0 0 {name=l62 lab=mp0}
-T {8.0 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 465 1075 0 0 0.15 0.15 {}
+T {9.7 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 465 1075 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1260 0 0 {name=MSp1 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 400 1260 0 0 {name=l64 lab=zqtb1}
@@ -114,10 +114,10 @@ C {sg13g2_pr/rppd.sym} 420 1540 0 0 {name=RBp1 w=0.5e-6 l=10.77e-6 model=rppd bo
 C {devices/lab_pin.sym} 420 1510 0 0 {name=l69 lab=mp1}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l70 lab=ref}
 T {5676 ohm: 2 R_b share of 2 units} 465 1495 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1680 0 0 {name=CBp1 model=cap_cmim w=3.21e-6 l=3.21e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 1680 0 0 {name=CBp1 model=cap_cmim w=3.55e-6 l=3.55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1650 0 0 {name=l71 lab=ref}
 C {devices/lab_pin.sym} 420 1710 0 0 {name=l72 lab=mp1}
-T {16.0 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 465 1635 0 0 0.15 0.15 {}
+T {19.5 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 465 1635 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1960 0 0 {name=MSp2 l=0.13u w=3.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1930 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 400 1960 0 0 {name=l76 lab=zqtb2}
@@ -132,10 +132,10 @@ C {sg13g2_pr/rppd.sym} 420 2240 0 0 {name=RBp2 w=0.5e-6 l=5.251e-6 model=rppd bo
 C {devices/lab_pin.sym} 420 2210 0 0 {name=l81 lab=mp2}
 C {devices/lab_pin.sym} 420 2270 0 0 {name=l82 lab=ref}
 T {2838 ohm: 2 R_b share of 4 units} 465 2195 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2380 0 0 {name=CBp2 model=cap_cmim w=4.56e-6 l=4.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 2380 0 0 {name=CBp2 model=cap_cmim w=5.04e-6 l=5.04e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2350 0 0 {name=l83 lab=ref}
 C {devices/lab_pin.sym} 420 2410 0 0 {name=l84 lab=mp2}
-T {31.9 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 465 2335 0 0 0.15 0.15 {}
+T {38.9 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 465 2335 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MSp3 l=0.13u w=7.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l88 lab=zqtb3}
@@ -150,10 +150,10 @@ C {sg13g2_pr/rppd.sym} 840 280 0 0 {name=RBp3 w=1e-6 l=5.22e-6 model=rppd body=v
 C {devices/lab_pin.sym} 840 250 0 0 {name=l93 lab=mp3}
 C {devices/lab_pin.sym} 840 310 0 0 {name=l94 lab=ref}
 T {1419 ohm: 2 R_b share of 8 units} 885 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 420 0 0 {name=CBp3 model=cap_cmim w=6.48e-6 l=6.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 420 0 0 {name=CBp3 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 390 0 0 {name=l95 lab=ref}
 C {devices/lab_pin.sym} 840 450 0 0 {name=l96 lab=mp3}
-T {64.0 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 885 375 0 0 0.15 0.15 {}
+T {77.9 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 885 375 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 700 0 0 {name=MSp4 l=0.13u w=15.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 670 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l100 lab=zqtb4}
@@ -168,10 +168,10 @@ C {sg13g2_pr/rppd.sym} 840 980 0 0 {name=RBp4 w=1e-6 l=2.474e-6 model=rppd body=
 C {devices/lab_pin.sym} 840 950 0 0 {name=l105 lab=mp4}
 C {devices/lab_pin.sym} 840 1010 0 0 {name=l106 lab=ref}
 T {710 ohm: 2 R_b share of 16 units} 885 935 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1120 0 0 {name=CBp4 model=cap_cmim w=9.18e-6 l=9.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1120 0 0 {name=CBp4 model=cap_cmim w=10.14e-6 l=10.14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1090 0 0 {name=l107 lab=ref}
 C {devices/lab_pin.sym} 840 1150 0 0 {name=l108 lab=mp4}
-T {127.8 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 885 1075 0 0 0.15 0.15 {}
+T {155.8 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 885 1075 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=MSnb l=0.13u w=11.2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 1370 0 0 {name=l111 lab=snb}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l112 lab=vdd}
@@ -186,10 +186,10 @@ C {sg13g2_pr/rppd.sym} 840 1680 0 0 {name=RBnb w=2e-6 l=2.467e-6 model=rppd body
 C {devices/lab_pin.sym} 840 1650 0 0 {name=l117 lab=mnb}
 C {devices/lab_pin.sym} 840 1710 0 0 {name=l118 lab=ref}
 T {355 ohm: 2 R_b share of 32 units} 885 1635 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1820 0 0 {name=CBnb model=cap_cmim w=13.0e-6 l=13.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1820 0 0 {name=CBnb model=cap_cmim w=14.36e-6 l=14.36e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1790 0 0 {name=l119 lab=ref}
 C {devices/lab_pin.sym} 840 1850 0 0 {name=l120 lab=mnb}
-T {255.7 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 885 1775 0 0 0.15 0.15 {}
+T {311.6 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 885 1775 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2100 0 0 {name=MSn0 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 2070 0 0 {name=l123 lab=sn0}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l124 lab=zqt0}
@@ -204,10 +204,10 @@ C {sg13g2_pr/rppd.sym} 840 2380 0 0 {name=RBn0 w=0.5e-6 l=21.82e-6 model=rppd bo
 C {devices/lab_pin.sym} 840 2350 0 0 {name=l129 lab=mn0}
 C {devices/lab_pin.sym} 840 2410 0 0 {name=l130 lab=ref}
 T {11352 ohm: 2 R_b share of 1 unit} 885 2335 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2520 0 0 {name=CBn0 model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 2520 0 0 {name=CBn0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2490 0 0 {name=l131 lab=ref}
 C {devices/lab_pin.sym} 840 2550 0 0 {name=l132 lab=mn0}
-T {8.0 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 885 2475 0 0 0.15 0.15 {}
+T {9.7 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 885 2475 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MSn1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l133 lab=sn1}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l134 lab=zqt1}
@@ -222,10 +222,10 @@ C {sg13g2_pr/rppd.sym} 1260 280 0 0 {name=RBn1 w=0.5e-6 l=10.77e-6 model=rppd bo
 C {devices/lab_pin.sym} 1260 250 0 0 {name=l139 lab=mn1}
 C {devices/lab_pin.sym} 1260 310 0 0 {name=l140 lab=ref}
 T {5676 ohm: 2 R_b share of 2 units} 1305 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 420 0 0 {name=CBn1 model=cap_cmim w=3.21e-6 l=3.21e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 420 0 0 {name=CBn1 model=cap_cmim w=3.55e-6 l=3.55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 390 0 0 {name=l141 lab=ref}
 C {devices/lab_pin.sym} 1260 450 0 0 {name=l142 lab=mn1}
-T {16.0 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 1305 375 0 0 0.15 0.15 {}
+T {19.5 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 1305 375 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 700 0 0 {name=MSn2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 670 0 0 {name=l145 lab=sn2}
 C {devices/lab_pin.sym} 1240 700 0 0 {name=l146 lab=zqt2}
@@ -240,10 +240,10 @@ C {sg13g2_pr/rppd.sym} 1260 980 0 0 {name=RBn2 w=0.5e-6 l=5.251e-6 model=rppd bo
 C {devices/lab_pin.sym} 1260 950 0 0 {name=l151 lab=mn2}
 C {devices/lab_pin.sym} 1260 1010 0 0 {name=l152 lab=ref}
 T {2838 ohm: 2 R_b share of 4 units} 1305 935 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1120 0 0 {name=CBn2 model=cap_cmim w=4.56e-6 l=4.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1120 0 0 {name=CBn2 model=cap_cmim w=5.04e-6 l=5.04e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1090 0 0 {name=l153 lab=ref}
 C {devices/lab_pin.sym} 1260 1150 0 0 {name=l154 lab=mn2}
-T {31.9 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 1305 1075 0 0 0.15 0.15 {}
+T {38.9 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 1305 1075 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1400 0 0 {name=MSn3 l=0.13u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1370 0 0 {name=l157 lab=sn3}
 C {devices/lab_pin.sym} 1240 1400 0 0 {name=l158 lab=zqt3}
@@ -258,10 +258,10 @@ C {sg13g2_pr/rppd.sym} 1260 1680 0 0 {name=RBn3 w=1e-6 l=5.22e-6 model=rppd body
 C {devices/lab_pin.sym} 1260 1650 0 0 {name=l163 lab=mn3}
 C {devices/lab_pin.sym} 1260 1710 0 0 {name=l164 lab=ref}
 T {1419 ohm: 2 R_b share of 8 units} 1305 1635 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1820 0 0 {name=CBn3 model=cap_cmim w=6.48e-6 l=6.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1820 0 0 {name=CBn3 model=cap_cmim w=7.15e-6 l=7.15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1790 0 0 {name=l165 lab=ref}
 C {devices/lab_pin.sym} 1260 1850 0 0 {name=l166 lab=mn3}
-T {64.0 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 1305 1775 0 0 0.15 0.15 {}
+T {77.9 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 1305 1775 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2100 0 0 {name=MSn4 l=0.13u w=5.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2070 0 0 {name=l169 lab=sn4}
 C {devices/lab_pin.sym} 1240 2100 0 0 {name=l170 lab=zqt4}
@@ -276,10 +276,10 @@ C {sg13g2_pr/rppd.sym} 1260 2380 0 0 {name=RBn4 w=1e-6 l=2.474e-6 model=rppd bod
 C {devices/lab_pin.sym} 1260 2350 0 0 {name=l175 lab=mn4}
 C {devices/lab_pin.sym} 1260 2410 0 0 {name=l176 lab=ref}
 T {710 ohm: 2 R_b share of 16 units} 1305 2335 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2520 0 0 {name=CBn4 model=cap_cmim w=9.18e-6 l=9.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 2520 0 0 {name=CBn4 model=cap_cmim w=10.14e-6 l=10.14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 2490 0 0 {name=l177 lab=ref}
 C {devices/lab_pin.sym} 1260 2550 0 0 {name=l178 lab=mn4}
-T {127.8 fF: C_b share for tau near 90 ps, bottom plate on the R_a side} 1305 2475 0 0 0.15 0.15 {}
+T {155.8 fF: C_b share for tau near 110 ps, bottom plate on the R_a side} 1305 2475 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -460 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 -440 0 0 {name=p2 lab=zqt4}
 C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=zqt3}
