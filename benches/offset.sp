@@ -183,9 +183,12 @@ while j lt steps
     stop when time > $&at
     resume
     let last = length(time) - 1
-    if time[last] lt at
+    * The stop time goes through a six-digit string, so the pause may land up to 0.1 ps
+    * short of the time asked for.
+    let reached = time[last]
+    if reached lt at - 1e-12
       let failures = failures + 1
-      echo "offset: the transient stopped at $&time[last] short of $&at"
+      echo "offset: the transient stopped at $&reached short of $&at"
     end
     let qend = v(q$k)[last]
     let qbend = v(qb$k)[last]
