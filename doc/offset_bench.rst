@@ -75,3 +75,59 @@ The deck's arithmetic is tested on behavioural stand-ins for clk_div, the slicer
 (``tests/test_offset.py``): four slicers of known offsets reach the SAR's codes and residues, a
 DAC step that goes backwards at the final code clears its flag, a slicer that never resolves
 fails the run, and a missing level file fails it.
+
+Results
+-------
+
+The runs below are ``signoff sim signoff/duplex.toml offset --corner CORNER --samples 30 -j 2``
+outside CI, on the slicer schematic of commit 8c9fe96 (the circuit frozen for layout), with the
+extracted sst_slice and the other cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - samples with figures
+     - 29 of 30
+     - (running)
+     - (running)
+   * - samples with every offset within 10 mV
+     - 0
+     -
+     -
+   * - worst offset_mv, pairs after trim
+     - 11.6 (outside the window)
+     -
+     -
+   * - worst offset_mv, mid-rail
+     - 11.2 (outside the window)
+     -
+     -
+   * - trim_monotonic flags cleared
+     - 204 of 232
+     -
+     -
+   * - final trim codes at an end stop
+     - 82 of 232
+     -
+     -
+   * - CPU time a sample
+     - 138 s
+     -
+     -
+
+Sample 14 at tt stopped on the deck's own check of its pause times, which compared the
+six-digit stop time against the exact one. The check now allows 1 ps.
+
+The trims do not converge, because the slicer does not decide small inputs by their sign when
+clk_div clocks it. At tt without mismatch, with pad and ref at VDD/2 and pad 20 mV above ref
+through the hybrid's impedances, all four slicers decided low, and with pad 20 mV below ref three
+of four decided high. With des4's bench clocks (40 ps edges through 50 ohm) in place of clk_div,
+the same slicers decided both cases correctly. These were short design decks outside CI, not
+committed. In the waveforms the latch nodes split about 80 ps after the clock's 50 % point,
+before the n-pair inverters or the p-pair drains have moved, so the decision comes from the
+latch's own imbalance and not from the input.
