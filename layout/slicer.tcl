@@ -7,7 +7,10 @@ drc off
 # across rows. The cell is mirrored about x = 0, a-side nets on the left.
 
 # GEOMETRY
-set pitch 0.5
+# Tracks and trunks are spaced wider than the rules ask, so that coupling stays off the
+# latch's dynamic nodes and the pair's sources.
+set pitch 0.8
+set trunk_pitch 1.0
 set gap 0.6
 
 proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -53,11 +56,11 @@ set rows {}
 
 # Trunk columns in mirrored pairs from the axis outwards; "-" leaves a column empty
 proc trunk_columns {pairs first} {
-    global pitch mirror trunk_x
+    global trunk_pitch mirror trunk_x
     set k 0
     foreach pair $pairs {
         lassign $pair left right
-        set x [expr {$first + $k * $pitch}]
+        set x [expr {$first + $k * $trunk_pitch}]
         lappend trunk_x($left) [expr {-$x}]
         lappend trunk_x($right) $x
         if {$left ne $right} {
@@ -390,15 +393,15 @@ trunk_columns {
     {xna5 xnb5} {xna4 xnb4} {xpa5 xpb5} {xpa4 xpb4}
     {nbar0 trim_n0} {nbar1 trim_n1} {nbar2 trim_n2} {nbar3 trim_n3} {nbar4 trim_n4} {nbar5 trim_n5}
     {pbar0 trim_p0} {pbar1 trim_p1} {pbar2 trim_p2} {pbar3 trim_p3} {pbar4 trim_p4} {pbar5 trim_p5}
-} 0.25
+} 0.5
 
 # TRIM DACS
 # Each DAC row holds the a-side units and switches on the left and their b-side mirror on the
 # right. A unit is one finger, so every bit is built of identical fingers; bits above 8 units
 # take several rows, joined by trunks on their middle node.
-set unit_n {w 0.15 l 1}
+set unit_n {w 0.3 l 2}
 set switch_n {w 0.3 l 0.13}
-set unit_p {w 0.3 l 1}
+set unit_p {w 0.6 l 2}
 set switch_p {w 0.5 l 0.13}
 
 proc dac_pairs {side pieces} {
@@ -447,10 +450,9 @@ set y [row ninv_n n $y [list \
     [list Mnj4 Mnj5 $nmos {w 0.15 l 0.13 nf 1} {nbar4 trim_n4 vss} {nbar5 trim_n5 vss}] \
     [list Mbn_l Mbn_r $nmos [list {*}$unit_n nf 2] {vbp iref vss} {vbp iref vss}] ]]
 
-# iref's diode is built of the same unit, 20 fingers a side
+# iref's diode is built of the same unit, 16 fingers a side
 set y [row mdn0 n $y [list [list Mdn_l0 Mdn_r0 $nmos [list {*}$unit_n nf 8] {iref iref vss} {iref iref vss}]]]
 set y [row mdn1 n $y [list [list Mdn_l1 Mdn_r1 $nmos [list {*}$unit_n nf 8] {iref iref vss} {iref iref vss}]]]
-set y [row mdn2 n $y [list [list Mdn_l2 Mdn_r2 $nmos [list {*}$unit_n nf 4] {iref iref vss} {iref iref vss}]]]
 
 set k 0
 foreach pieces [lreverse $dac_rows] {
@@ -479,7 +481,7 @@ set y [row b n $y [list \
     [list Mt2_l Mt2_r $nmos {w 0.98 l 0.13 nf 1} {t2 clk vss} {t2 clk vss}] \
     [list Ml1 Ml2 $nmos {w 1.4 l 0.13 nf 2} {oa ob t2} {ob oa t2}] \
     [list Mia2 Mib2 $nmos {w 0.15 l 0.13 nf 1} {ina dna vss} {inb dnb vss}] \
-    [list Mrp1 Mrp2 $nmos {w 0.21 l 0.13 nf 1} {dpa clkb vss} {dpb clkb vss}] \
+    [list Mrp1 Mrp2 $nmos {w 0.6 l 0.13 nf 1} {dpa clkb vss} {dpb clkb vss}] \
     [list Mo2 Mo4 $nmos {w 0.6 l 0.13 nf 1} {oai oa vss} {obi ob vss}] \
     [list Ms2 Ms4 $nmos {w 2 l 0.13 nf 1} {q obi vss} {qb oai vss}] \
     [list Ms1 Ms3 $nmos {w 1 l 0.13 nf 1} {vdd oai q} {vdd obi qb}] \
@@ -491,7 +493,7 @@ set y [row c p $y [list \
     [list Ml3 Ml4 $pmos {w 0.21 l 0.13 nf 1} {oa ob vdd} {ob oa vdd}] \
     [list Mh1 Mh3 $pmos {w 1.4 l 0.13 nf 1} {oa ina ha} {ob inb hb}] \
     [list Mh2 Mh4 $pmos {w 1.4 l 0.13 nf 1} {ha dpb vdd} {hb dpa vdd}] \
-    [list Mrn1 Mrn2 $pmos {w 0.3 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] \
+    [list Mrn1 Mrn2 $pmos {w 1 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] \
     [list Mia1 Mib1 $pmos {w 0.6 l 0.13 nf 1} {ina dna vdd} {inb dnb vdd}] \
     [list Mo1 Mo3 $pmos {w 1.2 l 0.13 nf 1} {oai oa vdd} {obi ob vdd}] \
     [list Mk1 Mk3 $pmos {w 1 l 0.13 nf 1} {q qb vdd} {qb q vdd}] \
@@ -520,6 +522,7 @@ set y [row pinv_n n $y [list \
 wire_rows
 set half 0
 foreach row $rows { set half [expr {max($half, [lindex $row 4])}] }
+foreach net [array names trunk_x] { set half [expr {max($half, [tcl::mathfunc::max {*}$trunk_x($net)])}] }
 set trunk_list [wire_trunks [list vss [expr {$half + 0.8}] vdd [expr {$half + 1.4}]]]
 
 label_ports {inp inn clk trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
