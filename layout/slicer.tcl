@@ -51,6 +51,7 @@ proc label_point {name} {
 array set track_y {}
 array set mirror {}
 array set trunk_x {}
+array set crossings {}
 set terminals {}
 set rows {}
 
@@ -88,7 +89,7 @@ proc extent {xs} {
 # the mirrored pairs, which share one track where the a-side net stays left of the b-side
 # one, so both see the same neighbours.
 proc assign_tracks {nets points} {
-    global mirror
+    global mirror crossings
     array set xs $points
     set own {}
     set paired {}
@@ -105,7 +106,18 @@ proc assign_tracks {nets points} {
         if {[info exists xs($other)] && ![info exists index($other)]} {
             lassign [extent [concat $xs($net) [trunks_of $net]]] a0 a1
             lassign [extent [concat $xs($other) [trunks_of $other]]] b0 b1
-            if {$a1 + 0.3 > $b0 && $b1 + 0.3 > $a0} { incr slot }
+            if {$a1 + 0.3 > $b0 && $b1 + 0.3 > $a0} {
+                # a pair that crosses takes two tracks, in the opposite order each time
+                set key [lsort [list $net $other]]
+                if {[incr crossings($key)] % 2 == 0} {
+                    set index($other) $slot
+                    incr slot
+                    set index($net) $slot
+                    incr slot
+                    continue
+                }
+                incr slot
+            }
             set index($other) $slot
         }
         incr slot
@@ -388,8 +400,8 @@ set resistor {w 0.5 l 5.6 bar 0}
 # TRUNK COLUMNS
 # The inputs' trunks have empty columns beside them.
 trunk_columns {
-    {inp inn} {- -} {clk clk} {clkb clkb} {sna snb} {sn sn} {spa spb} {sp sp} {dna dnb} {dpa dpb}
-    {ina inb} {oa ob} {t2 t2} {ha hb} {oai obi} {q qb} {iref iref} {vbp vbp}
+    {inp inn} {- -} {oa ob} {- -} {q qb} {- -} {oai obi} {t2 t2} {ina inb} {dna dnb} {dpa dpb} {ha hb}
+    {clk clk} {clkb clkb} {sna snb} {sn sn} {spa spb} {sp sp} {iref iref} {vbp vbp}
     {xna5 xnb5} {xna4 xnb4} {xpa5 xpb5} {xpa4 xpb4}
     {nbar0 trim_n0} {nbar1 trim_n1} {nbar2 trim_n2} {nbar3 trim_n3} {nbar4 trim_n4} {nbar5 trim_n5}
     {pbar0 trim_p0} {pbar1 trim_p1} {pbar2 trim_p2} {pbar3 trim_p3} {pbar4 trim_p4} {pbar5 trim_p5}
@@ -477,26 +489,26 @@ set y [row d p $y [list \
     [list Mp1_l Mp1_r $pmos {w 1.25 l 0.13 nf 1} {dpa inp spa} {dpa inp spa}] ]]
 
 set y [row b n $y [list \
-    [list Mtn_l Mtn_r $nmos {w 1.05 l 0.13 nf 1} {sn clk vss} {sn clk vss}] \
     [list Mt2_l Mt2_r $nmos {w 0.98 l 0.13 nf 1} {t2 clk vss} {t2 clk vss}] \
     [list Ml1 Ml2 $nmos {w 1.4 l 0.13 nf 2} {oa ob t2} {ob oa t2}] \
+    [list Ms2 Ms4 $nmos {w 2 l 0.13 nf 1} {q obi vss} {qb oai vss}] \
+    [list Mk2 Mk4 $nmos {w 0.3 l 0.13 nf 1} {q qb vss} {qb q vss}] \
+    [list Ms1 Ms3 $nmos {w 1 l 0.13 nf 1} {vdd oai q} {vdd obi qb}] \
+    [list Mo2 Mo4 $nmos {w 0.6 l 0.13 nf 1} {oai oa vss} {obi ob vss}] \
     [list Mia2 Mib2 $nmos {w 0.15 l 0.13 nf 1} {ina dna vss} {inb dnb vss}] \
     [list Mrp1 Mrp2 $nmos {w 0.6 l 0.13 nf 1} {dpa clkb vss} {dpb clkb vss}] \
-    [list Mo2 Mo4 $nmos {w 0.6 l 0.13 nf 1} {oai oa vss} {obi ob vss}] \
-    [list Ms2 Ms4 $nmos {w 2 l 0.13 nf 1} {q obi vss} {qb oai vss}] \
-    [list Ms1 Ms3 $nmos {w 1 l 0.13 nf 1} {vdd oai q} {vdd obi qb}] \
-    [list Mk2 Mk4 $nmos {w 0.3 l 0.13 nf 1} {q qb vss} {qb q vss}] \
+    [list Mtn_l Mtn_r $nmos {w 1.05 l 0.13 nf 1} {sn clk vss} {sn clk vss}] \
     [list Mck2_l Mck2_r $nmos {w 1 l 0.13 nf 1} {clkb clk vss} {clkb clk vss}] ]]
 
 set y [row c p $y [list \
-    [list Mtp_l Mtp_r $pmos {w 2.1 l 0.13 nf 1} {sp clkb vdd} {sp clkb vdd}] \
     [list Ml3 Ml4 $pmos {w 0.21 l 0.13 nf 1} {oa ob vdd} {ob oa vdd}] \
+    [list Mk1 Mk3 $pmos {w 1 l 0.13 nf 1} {q qb vdd} {qb q vdd}] \
+    [list Mo1 Mo3 $pmos {w 1.2 l 0.13 nf 1} {oai oa vdd} {obi ob vdd}] \
     [list Mh1 Mh3 $pmos {w 1.4 l 0.13 nf 1} {oa ina ha} {ob inb hb}] \
     [list Mh2 Mh4 $pmos {w 1.4 l 0.13 nf 1} {ha dpb vdd} {hb dpa vdd}] \
-    [list Mrn1 Mrn2 $pmos {w 1 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] \
     [list Mia1 Mib1 $pmos {w 0.6 l 0.13 nf 1} {ina dna vdd} {inb dnb vdd}] \
-    [list Mo1 Mo3 $pmos {w 1.2 l 0.13 nf 1} {oai oa vdd} {obi ob vdd}] \
-    [list Mk1 Mk3 $pmos {w 1 l 0.13 nf 1} {q qb vdd} {qb q vdd}] \
+    [list Mrn1 Mrn2 $pmos {w 1 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] \
+    [list Mtp_l Mtp_r $pmos {w 2.1 l 0.13 nf 1} {sp clkb vdd} {sp clkb vdd}] \
     [list Mck1_l Mck1_r $pmos {w 2 l 0.13 nf 1} {clkb clk vdd} {clkb clk vdd}] ]]
 
 set y [row rp r $y [list \
