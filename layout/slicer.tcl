@@ -474,19 +474,25 @@ foreach pieces [lreverse $dac_rows] {
 
 # CORE
 # Input pairs are split in single fingers and placed ABBA about the axis, and the two pair
-# rows are stacked with nothing else on their gate channels: every fF on inn is counted four
-# times on the ref node, so its wire is kept short and away from the clocks. Every other pair
-# is a-side on the left and its b-side mirror on the right, and shared devices are halved.
+# rows are stacked: every fF on inn is counted four times on the ref node, so its wire is kept
+# short. The drain resets and the first inverters sit beside the pairs, because dna and dpa
+# lose the race against the latch at ss_hot once their wires run through the latch rows.
+# Every other pair is a-side on the left and its b-side mirror on the right, and shared
+# devices are halved.
 set y [row rn r $y [list \
     [list Rn1 Rn2 rppd $resistor {sna sn} {snb sn}] ]]
 
 set y [row a n $y [list \
     [list Mn2_l Mn2_r $nmos {w 1 l 0.13 nf 1} {dnb inn snb} {dnb inn snb}] \
-    [list Mn1_l Mn1_r $nmos {w 1 l 0.13 nf 1} {dna inp sna} {dna inp sna}] ]]
+    [list Mn1_l Mn1_r $nmos {w 1 l 0.13 nf 1} {dna inp sna} {dna inp sna}] \
+    [list Mia2 Mib2 $nmos {w 0.15 l 0.13 nf 1} {ina dna vss} {inb dnb vss}] \
+    [list Mrp1 Mrp2 $nmos {w 0.6 l 0.13 nf 1} {dpa clkb vss} {dpb clkb vss}] ]]
 
 set y [row d p $y [list \
     [list Mp2_l Mp2_r $pmos {w 1.25 l 0.13 nf 1} {dpb inn spb} {dpb inn spb}] \
-    [list Mp1_l Mp1_r $pmos {w 1.25 l 0.13 nf 1} {dpa inp spa} {dpa inp spa}] ]]
+    [list Mp1_l Mp1_r $pmos {w 1.25 l 0.13 nf 1} {dpa inp spa} {dpa inp spa}] \
+    [list Mia1 Mib1 $pmos {w 0.6 l 0.13 nf 1} {ina dna vdd} {inb dnb vdd}] \
+    [list Mrn1 Mrn2 $pmos {w 1 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] ]]
 
 set y [row b n $y [list \
     [list Mt2_l Mt2_r $nmos {w 0.98 l 0.13 nf 1} {t2 clk vss} {t2 clk vss}] \
@@ -495,8 +501,6 @@ set y [row b n $y [list \
     [list Mk2 Mk4 $nmos {w 0.3 l 0.13 nf 1} {q qb vss} {qb q vss}] \
     [list Ms1 Ms3 $nmos {w 1 l 0.13 nf 1} {vdd oai q} {vdd obi qb}] \
     [list Mo2 Mo4 $nmos {w 0.6 l 0.13 nf 1} {oai oa vss} {obi ob vss}] \
-    [list Mia2 Mib2 $nmos {w 0.15 l 0.13 nf 1} {ina dna vss} {inb dnb vss}] \
-    [list Mrp1 Mrp2 $nmos {w 0.6 l 0.13 nf 1} {dpa clkb vss} {dpb clkb vss}] \
     [list Mtn_l Mtn_r $nmos {w 1.05 l 0.13 nf 1} {sn clk vss} {sn clk vss}] \
     [list Mck2_l Mck2_r $nmos {w 1 l 0.13 nf 1} {clkb clk vss} {clkb clk vss}] ]]
 
@@ -506,8 +510,6 @@ set y [row c p $y [list \
     [list Mo1 Mo3 $pmos {w 1.2 l 0.13 nf 1} {oai oa vdd} {obi ob vdd}] \
     [list Mh1 Mh3 $pmos {w 1.4 l 0.13 nf 1} {oa ina ha} {ob inb hb}] \
     [list Mh2 Mh4 $pmos {w 1.4 l 0.13 nf 1} {ha dpb vdd} {hb dpa vdd}] \
-    [list Mia1 Mib1 $pmos {w 0.6 l 0.13 nf 1} {ina dna vdd} {inb dnb vdd}] \
-    [list Mrn1 Mrn2 $pmos {w 1 l 0.13 nf 1} {dna clk vdd} {dnb clk vdd}] \
     [list Mtp_l Mtp_r $pmos {w 2.1 l 0.13 nf 1} {sp clkb vdd} {sp clkb vdd}] \
     [list Mck1_l Mck1_r $pmos {w 2 l 0.13 nf 1} {clkb clk vdd} {clkb clk vdd}] ]]
 
