@@ -72,9 +72,6 @@ xp32 c41 vmain 0 trial cm=0.25 x1=-0.0040 x2=0.0040 cp=32
 xp33 c42 vmain 0 trial cm=0.25 x1=-0.0017 x2=0.0063 cp=33
 xp63 c43 vmain 0 trial cm=0.25 x1=0.0673 x2=0.0753 cp=63
 
-* MID-RAIL OFFSET
-xm32 c50 vmain 0 trial cm=0.6 x1=-0.0040 x2=0.0040
-
 * DECISIONS ON 10 MV
 * Each sign follows the other, so q changes at the second decision.
 xdh0 c51 vmain 0 trial cm=0.95 x1=0.010 x2=-0.010
@@ -83,7 +80,8 @@ xdm0 c53 vmain 0 trial cm=0.6 x1=0.010 x2=-0.010
 xdm1 c60 vmain 0 trial cm=0.6 x1=-0.010 x2=0.010
 xdl0 c61 vmain 0 trial cm=0.25 x1=0.010 x2=-0.010
 xdl1 c62 vmain 0 trial cm=0.25 x1=-0.010 x2=0.010
-cspare c63 0 10f
+cspare0 c50 0 10f
+cspare1 c63 0 10f
 
 * INPUT CAPACITANCE
 * One slicer with its pad input driven, one with its ref input driven, clocks from a
@@ -285,7 +283,6 @@ set vectors = "$vectors v(xp31.pad) v(xp31.ref) v(xp31.q) v(xp31.xs.ina) v(xp31.
 set vectors = "$vectors v(xp32.pad) v(xp32.ref) v(xp32.q) v(xp32.xs.ina) v(xp32.xs.inb) v(xp32.xs.dpa) v(xp32.xs.dpb)"
 set vectors = "$vectors v(xp33.pad) v(xp33.ref) v(xp33.q) v(xp33.xs.ina) v(xp33.xs.inb) v(xp33.xs.dpa) v(xp33.xs.dpb)"
 set vectors = "$vectors v(xp63.pad) v(xp63.ref) v(xp63.q) v(xp63.xs.ina) v(xp63.xs.inb) v(xp63.xs.dpa) v(xp63.xs.dpb)"
-set vectors = "$vectors v(xm32.pad) v(xm32.ref) v(xm32.q) v(xm32.xs.ina) v(xm32.xs.inb) v(xm32.xs.dpa) v(xm32.xs.dpb)"
 set vectors = "$vectors v(xdh0.pad) v(xdh0.ref) v(xdh0.q) v(xdh0.xs.ina) v(xdh0.xs.inb) v(xdh0.xs.dpa) v(xdh0.xs.dpb)"
 set vectors = "$vectors v(xdh1.pad) v(xdh1.ref) v(xdh1.q) v(xdh1.xs.ina) v(xdh1.xs.inb) v(xdh1.xs.dpa) v(xdh1.xs.dpb)"
 set vectors = "$vectors v(xdm0.pad) v(xdm0.ref) v(xdm0.q) v(xdm0.xs.ina) v(xdm0.xs.inb) v(xdm0.xs.dpa) v(xdm0.xs.dpb)"

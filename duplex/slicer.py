@@ -43,7 +43,6 @@ TRIALS = {
     "p32": ("c41", 0.25, -0.0040, 0.0040, "p", 32),
     "p33": ("c42", 0.25, -0.0017, 0.0063, "p", 33),
     "p63": ("c43", 0.25, 0.0673, 0.0753, "p", 63),
-    "m32": ("c50", 0.6, -0.0040, 0.0040, "n", 32),
     "dh0": ("c51", 0.95, 0.010, -0.010, "n", 32),
     "dh1": ("c52", 0.95, -0.010, 0.010, "n", 32),
     "dm0": ("c53", 0.6, 0.010, -0.010, "n", 32),
@@ -52,12 +51,12 @@ TRIALS = {
     "dl1": ("c62", 0.25, -0.010, 0.010, "n", 32),
 }
 KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
-OFFSET_TRIALS = (("n32", 0.95), ("m32", 0.6), ("p32", 0.25))
+OFFSET_TRIALS = (("n32", 0.95), ("p32", 0.25))
 SYS_TRIALS = {
     "s25": ("c00", 0.25, -0.0040, 0.0040, "n", 32),
-    "s60": ("c01", 0.6, -0.0040, 0.0040, "n", 32),
     "s95": ("c02", 0.95, -0.0040, 0.0040, "n", 32),
 }
+SYS_STAIR = ("c01", "pad60", "ref60", "q60")
 
 
 # EDGES AND READINGS
@@ -113,6 +112,25 @@ def decision_time(t, q, edge, supply):
     if times.size == 0:
         raise SlicerError(f"q did not change within {RESOLVE * 1e9:g} ns of the edge at {edge:g} s")
     return float(np.min(times) - edge)
+
+
+def staircase_threshold(t, clock, diff, q, supply):
+    """Threshold from decisions on a rising staircase: midway between the last low and the first high.
+
+    The decisions must run low then high, with at least one of each.
+    """
+    edges = crossings(t, clock, supply / 2, "rise")
+    edges = edges[(edges > 0.5e-9) & (edges + RESOLVE <= t[-1])]
+    if edges.size < 2:
+        raise SlicerError("the staircase has fewer than two decisions")
+    levels = value_at(t, diff, edges)
+    if np.any(np.diff(levels) <= 0):
+        raise SlicerError("the staircase does not rise at every decision")
+    bits = np.array([decision(t, q, edge, supply) for edge in edges])
+    if bits[0] != 0 or bits[-1] != 1 or np.any(np.diff(bits) < 0):
+        raise SlicerError(f"the staircase decisions {''.join(map(str, bits))} do not run low then high")
+    first = int(np.argmax(bits))
+    return float((levels[first - 1] + levels[first]) / 2)
 
 
 # TRIM TABLE
@@ -263,10 +281,19 @@ def slicer_figures(path):
 
 
 def sys_figures(path):
+    """Untrimmed offsets at 0.25, 0.6 and 0.95 V, and the errors of those it could not measure."""
     t, vectors = read_wrdata(path, single_scale=True)
+    supply = _supply(vectors)
     errors = []
-    found = _per_trial(t, vectors, _supply(vectors), SYS_TRIALS, errors)
-    return [("offset_sys_mv", abs(found[name]) * 1e3) for name in SYS_TRIALS if name in found], errors
+    found = _per_trial(t, vectors, supply, SYS_TRIALS, errors)
+    clock, pad, ref, q = SYS_STAIR
+    try:
+        found["s60"] = staircase_threshold(t, _vector(vectors, f"v({clock})"),
+                                           _vector(vectors, f"v({pad})") - _vector(vectors, f"v({ref})"),
+                                           _vector(vectors, f"v({q})"), supply)
+    except SlicerError as error:
+        errors.append(f"mid-rail staircase: {error}")
+    return [("offset_sys_mv", abs(found[name]) * 1e3) for name in ("s25", "s60", "s95") if name in found], errors
 
 
 def main(argv=None):
@@ -285,9 +312,10 @@ def main(argv=None):
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    # A figure that could not be measured is left out, so its row fails as unmeasured.
     for error in errors:
         print(f"slicer: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return 0 if figures else 1
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duplex.slicer import (PERIOD, SWITCH, SYS_TRIALS, TRIALS, SlicerError, decision_time, kickback,
+from duplex.slicer import (PERIOD, SWITCH, SYS_STAIR, SYS_TRIALS, staircase_threshold, TRIALS, SlicerError, decision_time, kickback,
                            release_reading, main, superposed_table, sys_figures, trim_figures, window_edge,
                            zero_crossing)
 
@@ -132,6 +132,34 @@ def test_trim_figures_need_every_code():
         trim_figures(found)
 
 
+def staircase(values, bits):
+    t = np.linspace(0, 30 * NS, 30001)
+    clock = np.zeros_like(t)
+    starts = [1 * NS + k * PERIOD for k in range(len(values))]
+    for start in starts:
+        clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
+    changes = np.array([start - 1.6 * NS for start in starts])
+    diff = np.asarray(values)[np.clip(np.searchsorted(changes, t, side="right") - 1, 0, len(values) - 1)]
+    q = np.zeros_like(t)
+    for start, bit in zip(starts, bits):
+        q = np.where(t > start + 200 * PS, VDD * bit, q)
+    return t, clock, diff, q
+
+
+def test_staircase_threshold_midway():
+    t, clock, diff, q = staircase([-3e-3, -1e-3, 1e-3, 3e-3], [0, 0, 1, 1])
+    assert staircase_threshold(t, clock, diff, q, VDD) == pytest.approx(0, abs=0.05e-3)
+    t, clock, diff, q = staircase([-3e-3, -1e-3, 1e-3, 3e-3], [0, 1, 1, 1])
+    assert staircase_threshold(t, clock, diff, q, VDD) == pytest.approx(-2e-3, abs=0.05e-3)
+
+
+def test_staircase_threshold_needs_low_then_high():
+    for bits in ([0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [1, 1, 0, 0]):
+        t, clock, diff, q = staircase([-3e-3, -1e-3, 1e-3, 3e-3], bits)
+        with pytest.raises(SlicerError):
+            staircase_threshold(t, clock, diff, q, VDD)
+
+
 # KICKBACK
 
 def kick_run(step, kick):
@@ -169,7 +197,7 @@ def test_kickback_from_the_resting_value():
 
 def sys_run(path, thresholds):
     """A synthetic slicer_sys.txt: every trial releases its latch ahead in proportion to its input less its threshold."""
-    t = np.linspace(0, 11.2 * NS, 22401)
+    t = np.linspace(0, 29.6 * NS, 29601)
     columns = {}
     for name, (clock, mode, x1, x2, _, _) in SYS_TRIALS.items():
         phase = int(clock[-1])
@@ -198,6 +226,24 @@ def sys_run(path, thresholds):
             high = np.where(start < SWITCH, x1, x2) > thresholds[name]
             q = np.where(t > start + 200 * PS, VDD * high, q)
         columns[f"v(x{name}.q)"] = q
+    clock, pad, ref, q = SYS_STAIR
+    wave = np.zeros_like(t)
+    starts = []
+    start = 1.15 * NS
+    while start < 28 * NS:
+        wave += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
+        starts.append(start)
+        start += PERIOD
+    columns[f"v({clock})"] = wave
+    level = np.full_like(t, -6e-3)
+    for k, start in enumerate(starts[:-1]):
+        level = np.where(t > start + 1.6 * NS, -6e-3 + 1.5e-3 * (k + 1), level)
+    columns[f"v({pad})"] = 0.6 + level
+    columns[f"v({ref})"] = np.full_like(t, 0.6)
+    decided = np.zeros_like(t)
+    for start in starts:
+        decided = np.where(t > start + 200 * PS, VDD * float(np.interp(start, t, level) > thresholds["s60"]), decided)
+    columns[f"v({q})"] = decided
     names = list(columns)
     with open(path, "w") as out:
         out.write(" ".join(["time"] + names) + "\n")
@@ -209,15 +255,17 @@ def test_sys_figures_known_offsets(tmp_path):
     sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 1e-3, "s95": 3e-3})
     figures, errors = sys_figures(tmp_path / "slicer_sys.txt")
     assert errors == []
-    assert [value for _, value in figures] == pytest.approx([2.0, 1.0, 3.0], abs=0.05)
+    # the staircase reads to its half step of 0.75 mV
+    assert [value for _, value in figures] == pytest.approx([2.0, 0.75, 3.0], abs=0.05)
 
 
 def test_sys_figures_refuse_a_threshold_far_outside_the_levels(tmp_path):
-    sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 30e-3, "s95": 3e-3})
+    sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 1e-3, "s95": 30e-3})
     figures, errors = sys_figures(tmp_path / "slicer_sys.txt")
-    assert [value for _, value in figures] == pytest.approx([2.0, 3.0], abs=0.05)
-    assert len(errors) == 1 and "s60" in errors[0]
-    assert main(["sys", "--folder", str(tmp_path)]) == 1
+    assert [value for _, value in figures] == pytest.approx([2.0, 0.75], abs=0.05)
+    assert len(errors) == 1 and "s95" in errors[0]
+    # the other offsets still print, and the missing one leaves its row unmeasured
+    assert main(["sys", "--folder", str(tmp_path)]) == 0
 
 
 def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
