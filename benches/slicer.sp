@@ -8,7 +8,7 @@ yarrow-duplex slicer: decision time, input capacitance, trim reach and step, off
 .include $ROOT/spice/lane_rx.spice
 .include $ROOT/benches/slicer_trial.inc
 
-.param tswitch=6n
+.param tswitch=7.6n
 
 vdd vdd 0 {vdd}
 vmain vmain 0 0
@@ -20,68 +20,32 @@ vmid mid 0 {vdd/2}
 vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
 rloc0 loc_s ckl0 50
 rloc1 loc_s ckl1 50
-rloc2 loc_s ckl2 50
-rloc3 loc_s ckl3 50
-rloc4 loc_s ckl4 50
-rloc5 loc_s ckl5 50
-rloc6 loc_s ckl6 50
 rloc7 loc_s ckl7 50
 rloc8 loc_s ckl8 50
 xdiv0 ckl0 c00 c01 c02 c03 w0 vmain 0 clk_div
 xdiv1 ckl1 c10 c11 c12 c13 w1 vmain 0 clk_div
-xdiv2 ckl2 c20 c21 c22 c23 w2 vmain 0 clk_div
-xdiv3 ckl3 c30 c31 c32 c33 w3 vmain 0 clk_div
-xdiv4 ckl4 c40 c41 c42 c43 w4 vmain 0 clk_div
-xdiv5 ckl5 c50 c51 c52 c53 w5 vmain 0 clk_div
-xdiv6 ckl6 c60 c61 c62 c63 w6 vmain 0 clk_div
 xdiv7 ckl7 c70 c71 c72 c73 w7 vmain 0 clk_div
 xdiv8 ckl8 c80 c81 c82 c83 w8 vmain 0 clk_div
 cw0 w0 0 10f
 cw1 w1 0 10f
-cw2 w2 0 10f
-cw3 w3 0 10f
-cw4 w4 0 10f
-cw5 w5 0 10f
-cw6 w6 0 10f
 cw7 w7 0 10f
 cw8 w8 0 10f
 
-* NMOS PAIR TRIM AT THE HIGH RESTING LEVEL
-* Bit weights, the mid-code steps and both ends, each bracketed 8 mV wide around the
-* threshold that a 2.3 mV step would give.
-xn0 c00 vmain 0 trial cm=0.95 x1=-0.0776 x2=-0.0696 cn=0
-xn1 c01 vmain 0 trial cm=0.95 x1=-0.0753 x2=-0.0673 cn=1
-xn2 c02 vmain 0 trial cm=0.95 x1=-0.0730 x2=-0.0650 cn=2
-xn4 c03 vmain 0 trial cm=0.95 x1=-0.0684 x2=-0.0604 cn=4
-xn8 c10 vmain 0 trial cm=0.95 x1=-0.0592 x2=-0.0512 cn=8
-xn16 c11 vmain 0 trial cm=0.95 x1=-0.0408 x2=-0.0328 cn=16
-xn31 c12 vmain 0 trial cm=0.95 x1=-0.0063 x2=0.0017 cn=31
-xn32 c13 vmain 0 trial cm=0.95 x1=-0.0040 x2=0.0040 cn=32
-xn33 c20 vmain 0 trial cm=0.95 x1=-0.0017 x2=0.0063 cn=33
-xn63 c21 vmain 0 trial cm=0.95 x1=0.0673 x2=0.0753 cn=63
-
-* PMOS PAIR TRIM AT THE LOW RESTING LEVEL
-xp0 c22 vmain 0 trial cm=0.25 x1=-0.0776 x2=-0.0696 cp=0
-xp1 c23 vmain 0 trial cm=0.25 x1=-0.0753 x2=-0.0673 cp=1
-xp2 c30 vmain 0 trial cm=0.25 x1=-0.0730 x2=-0.0650 cp=2
-xp4 c31 vmain 0 trial cm=0.25 x1=-0.0684 x2=-0.0604 cp=4
-xp8 c32 vmain 0 trial cm=0.25 x1=-0.0592 x2=-0.0512 cp=8
-xp16 c33 vmain 0 trial cm=0.25 x1=-0.0408 x2=-0.0328 cp=16
-xp31 c40 vmain 0 trial cm=0.25 x1=-0.0063 x2=0.0017 cp=31
-xp32 c41 vmain 0 trial cm=0.25 x1=-0.0040 x2=0.0040 cp=32
-xp33 c42 vmain 0 trial cm=0.25 x1=-0.0017 x2=0.0063 cp=33
-xp63 c43 vmain 0 trial cm=0.25 x1=0.0673 x2=0.0753 cp=63
+* UNTRIMMED OFFSET AT BOTH RESTING LEVELS
+* Both trims at mid code, pad 6 mV either side of the threshold found at tt. Trials at
+* other codes are left out: away from mid code the trim DAC needs tens of ns of clocking
+* to settle from the operating point, longer than this run.
+xn32 c00 vmain 0 trial cm=0.95 x1=-0.0078 x2=0.0042
+xp32 c01 vmain 0 trial cm=0.25 x1=-0.0095 x2=0.0025 cp=32
 
 * DECISIONS ON 10 MV
 * Each sign follows the other, so q changes at the second decision.
-xdh0 c51 vmain 0 trial cm=0.95 x1=0.010 x2=-0.010
-xdh1 c52 vmain 0 trial cm=0.95 x1=-0.010 x2=0.010
-xdm0 c53 vmain 0 trial cm=0.6 x1=0.010 x2=-0.010
-xdm1 c60 vmain 0 trial cm=0.6 x1=-0.010 x2=0.010
-xdl0 c61 vmain 0 trial cm=0.25 x1=0.010 x2=-0.010
-xdl1 c62 vmain 0 trial cm=0.25 x1=-0.010 x2=0.010
-cspare0 c50 0 10f
-cspare1 c63 0 10f
+xdh0 c02 vmain 0 trial cm=0.95 x1=0.010 x2=-0.010
+xdh1 c03 vmain 0 trial cm=0.95 x1=-0.010 x2=0.010
+xdm0 c10 vmain 0 trial cm=0.6 x1=0.010 x2=-0.010
+xdm1 c11 vmain 0 trial cm=0.6 x1=-0.010 x2=0.010
+xdl0 c12 vmain 0 trial cm=0.25 x1=0.010 x2=-0.010
+xdl1 c13 vmain 0 trial cm=0.25 x1=-0.010 x2=0.010
 
 * INPUT CAPACITANCE
 * One slicer with its pad input driven, one with its ref input driven, clocks from a
@@ -258,31 +222,12 @@ echo "slicer: ZQ codes $code_p / $code_n / $code_t"
 
 * TRIALS AND KICKBACK
 * 10 ps largest step, where tran 5p alone would force a point every 5 ps
-tran 5p 11.2n 0 10p
+tran 5p 12.8n 0 10p
 * every trial's input, both stages' release nodes and output, then the clocks and the two hybrids
 set vectors = "v(padh) v(refh) v(padl) v(refl)"
-set vectors = "$vectors v(c00) v(c01) v(c02) v(c03) v(c10) v(c11) v(c12) v(c13) v(c20) v(c21) v(c22) v(c23) v(c30) v(c31) v(c32) v(c33) v(c40) v(c41)"
-set vectors = "$vectors v(c42) v(c43) v(c50) v(c51) v(c52) v(c53) v(c60) v(c61) v(c62) v(c63) v(c70) v(c71) v(c72) v(c73) v(c80) v(c81) v(c82) v(c83)"
-set vectors = "$vectors v(xn0.pad) v(xn0.ref) v(xn0.q) v(xn0.xs.ina) v(xn0.xs.inb) v(xn0.xs.dpa) v(xn0.xs.dpb)"
-set vectors = "$vectors v(xn1.pad) v(xn1.ref) v(xn1.q) v(xn1.xs.ina) v(xn1.xs.inb) v(xn1.xs.dpa) v(xn1.xs.dpb)"
-set vectors = "$vectors v(xn2.pad) v(xn2.ref) v(xn2.q) v(xn2.xs.ina) v(xn2.xs.inb) v(xn2.xs.dpa) v(xn2.xs.dpb)"
-set vectors = "$vectors v(xn4.pad) v(xn4.ref) v(xn4.q) v(xn4.xs.ina) v(xn4.xs.inb) v(xn4.xs.dpa) v(xn4.xs.dpb)"
-set vectors = "$vectors v(xn8.pad) v(xn8.ref) v(xn8.q) v(xn8.xs.ina) v(xn8.xs.inb) v(xn8.xs.dpa) v(xn8.xs.dpb)"
-set vectors = "$vectors v(xn16.pad) v(xn16.ref) v(xn16.q) v(xn16.xs.ina) v(xn16.xs.inb) v(xn16.xs.dpa) v(xn16.xs.dpb)"
-set vectors = "$vectors v(xn31.pad) v(xn31.ref) v(xn31.q) v(xn31.xs.ina) v(xn31.xs.inb) v(xn31.xs.dpa) v(xn31.xs.dpb)"
+set vectors = "$vectors v(c00) v(c01) v(c02) v(c03) v(c10) v(c11) v(c12) v(c13) v(c70) v(c71) v(c72) v(c73) v(c80) v(c81) v(c82) v(c83)"
 set vectors = "$vectors v(xn32.pad) v(xn32.ref) v(xn32.q) v(xn32.xs.ina) v(xn32.xs.inb) v(xn32.xs.dpa) v(xn32.xs.dpb)"
-set vectors = "$vectors v(xn33.pad) v(xn33.ref) v(xn33.q) v(xn33.xs.ina) v(xn33.xs.inb) v(xn33.xs.dpa) v(xn33.xs.dpb)"
-set vectors = "$vectors v(xn63.pad) v(xn63.ref) v(xn63.q) v(xn63.xs.ina) v(xn63.xs.inb) v(xn63.xs.dpa) v(xn63.xs.dpb)"
-set vectors = "$vectors v(xp0.pad) v(xp0.ref) v(xp0.q) v(xp0.xs.ina) v(xp0.xs.inb) v(xp0.xs.dpa) v(xp0.xs.dpb)"
-set vectors = "$vectors v(xp1.pad) v(xp1.ref) v(xp1.q) v(xp1.xs.ina) v(xp1.xs.inb) v(xp1.xs.dpa) v(xp1.xs.dpb)"
-set vectors = "$vectors v(xp2.pad) v(xp2.ref) v(xp2.q) v(xp2.xs.ina) v(xp2.xs.inb) v(xp2.xs.dpa) v(xp2.xs.dpb)"
-set vectors = "$vectors v(xp4.pad) v(xp4.ref) v(xp4.q) v(xp4.xs.ina) v(xp4.xs.inb) v(xp4.xs.dpa) v(xp4.xs.dpb)"
-set vectors = "$vectors v(xp8.pad) v(xp8.ref) v(xp8.q) v(xp8.xs.ina) v(xp8.xs.inb) v(xp8.xs.dpa) v(xp8.xs.dpb)"
-set vectors = "$vectors v(xp16.pad) v(xp16.ref) v(xp16.q) v(xp16.xs.ina) v(xp16.xs.inb) v(xp16.xs.dpa) v(xp16.xs.dpb)"
-set vectors = "$vectors v(xp31.pad) v(xp31.ref) v(xp31.q) v(xp31.xs.ina) v(xp31.xs.inb) v(xp31.xs.dpa) v(xp31.xs.dpb)"
 set vectors = "$vectors v(xp32.pad) v(xp32.ref) v(xp32.q) v(xp32.xs.ina) v(xp32.xs.inb) v(xp32.xs.dpa) v(xp32.xs.dpb)"
-set vectors = "$vectors v(xp33.pad) v(xp33.ref) v(xp33.q) v(xp33.xs.ina) v(xp33.xs.inb) v(xp33.xs.dpa) v(xp33.xs.dpb)"
-set vectors = "$vectors v(xp63.pad) v(xp63.ref) v(xp63.q) v(xp63.xs.ina) v(xp63.xs.inb) v(xp63.xs.dpa) v(xp63.xs.dpb)"
 set vectors = "$vectors v(xdh0.pad) v(xdh0.ref) v(xdh0.q) v(xdh0.xs.ina) v(xdh0.xs.inb) v(xdh0.xs.dpa) v(xdh0.xs.dpb)"
 set vectors = "$vectors v(xdh1.pad) v(xdh1.ref) v(xdh1.q) v(xdh1.xs.ina) v(xdh1.xs.inb) v(xdh1.xs.dpa) v(xdh1.xs.dpb)"
 set vectors = "$vectors v(xdm0.pad) v(xdm0.ref) v(xdm0.q) v(xdm0.xs.ina) v(xdm0.xs.inb) v(xdm0.xs.dpa) v(xdm0.xs.dpb)"

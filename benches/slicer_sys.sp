@@ -4,7 +4,7 @@ yarrow-duplex slicer alone: untrimmed offset at three common modes
 
 .include $ROOT/benches/slicer_trial.inc
 
-.param tswitch=6n
+.param tswitch=7.6n
 
 vdd vdd 0 {vdd}
 

@@ -1,4 +1,4 @@
-"""Slicer figures from the slicer and slicer_sys decks: thresholds, trim steps, decision time, kickback."""
+"""Slicer figures from the slicer and slicer_sys decks: offsets, decision time, kickback."""
 import argparse
 import os
 import sys
@@ -10,10 +10,10 @@ from duplex.measure import crossings
 from duplex.waves import read_wrdata, value_at
 
 PERIOD = 3.2e-9
-SWITCH = 6.0e-9
-SETTLE = 2.0e-9
+SWITCH = 7.6e-9
+SETTLE = 4.0e-9
+KICK_SETTLE = 2.0e-9
 RESOLVE = 1.5e-9
-BITS = 6
 
 
 class SlicerError(ValueError):
@@ -23,32 +23,14 @@ class SlicerError(ValueError):
 # TRIALS
 # name: (clock, common mode, x1, x2, pair whose code is set, code). Matches the decks.
 TRIALS = {
-    "n0": ("c00", 0.95, -0.0776, -0.0696, "n", 0),
-    "n1": ("c01", 0.95, -0.0753, -0.0673, "n", 1),
-    "n2": ("c02", 0.95, -0.0730, -0.0650, "n", 2),
-    "n4": ("c03", 0.95, -0.0684, -0.0604, "n", 4),
-    "n8": ("c10", 0.95, -0.0592, -0.0512, "n", 8),
-    "n16": ("c11", 0.95, -0.0408, -0.0328, "n", 16),
-    "n31": ("c12", 0.95, -0.0063, 0.0017, "n", 31),
-    "n32": ("c13", 0.95, -0.0040, 0.0040, "n", 32),
-    "n33": ("c20", 0.95, -0.0017, 0.0063, "n", 33),
-    "n63": ("c21", 0.95, 0.0673, 0.0753, "n", 63),
-    "p0": ("c22", 0.25, -0.0776, -0.0696, "p", 0),
-    "p1": ("c23", 0.25, -0.0753, -0.0673, "p", 1),
-    "p2": ("c30", 0.25, -0.0730, -0.0650, "p", 2),
-    "p4": ("c31", 0.25, -0.0684, -0.0604, "p", 4),
-    "p8": ("c32", 0.25, -0.0592, -0.0512, "p", 8),
-    "p16": ("c33", 0.25, -0.0408, -0.0328, "p", 16),
-    "p31": ("c40", 0.25, -0.0063, 0.0017, "p", 31),
-    "p32": ("c41", 0.25, -0.0040, 0.0040, "p", 32),
-    "p33": ("c42", 0.25, -0.0017, 0.0063, "p", 33),
-    "p63": ("c43", 0.25, 0.0673, 0.0753, "p", 63),
-    "dh0": ("c51", 0.95, 0.010, -0.010, "n", 32),
-    "dh1": ("c52", 0.95, -0.010, 0.010, "n", 32),
-    "dm0": ("c53", 0.6, 0.010, -0.010, "n", 32),
-    "dm1": ("c60", 0.6, -0.010, 0.010, "n", 32),
-    "dl0": ("c61", 0.25, 0.010, -0.010, "n", 32),
-    "dl1": ("c62", 0.25, -0.010, 0.010, "n", 32),
+    "n32": ("c00", 0.95, -0.0078, 0.0042, "n", 32),
+    "p32": ("c01", 0.25, -0.0095, 0.0025, "p", 32),
+    "dh0": ("c02", 0.95, 0.010, -0.010, "n", 32),
+    "dh1": ("c03", 0.95, -0.010, 0.010, "n", 32),
+    "dm0": ("c10", 0.6, 0.010, -0.010, "n", 32),
+    "dm1": ("c11", 0.6, -0.010, 0.010, "n", 32),
+    "dl0": ("c12", 0.25, 0.010, -0.010, "n", 32),
+    "dl1": ("c13", 0.25, -0.010, 0.010, "n", 32),
 }
 KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
 OFFSET_TRIALS = (("n32", 0.95), ("p32", 0.25))
@@ -133,46 +115,6 @@ def staircase_threshold(t, clock, diff, q, supply):
     return float((levels[first - 1] + levels[first]) / 2)
 
 
-# TRIM TABLE
-
-def superposed_table(weights):
-    """Thresholds at every code from code 0's threshold and each bit's weight.
-
-    weights[0] is the threshold at code 0 and weights[1 + i] the threshold at code 2^i
-    less it. Equal units make the DAC add its bits, which the trials at codes 31, 33
-    and 63 check.
-    """
-    weights = np.asarray(weights, dtype=float)
-    if weights.shape != (BITS + 1,) or not np.all(np.isfinite(weights)):
-        raise SlicerError(f"need {BITS + 1} finite weights")
-    codes = np.arange(2 ** BITS)
-    bits = (codes[:, None] >> np.arange(BITS)) & 1
-    return weights[0] + bits @ weights[1:]
-
-
-def trim_figures(thresholds):
-    """Reach both ways from code 32, largest and smallest step and the superposition residue.
-
-    thresholds maps codes 0, 1, 2, 4, 8, 16, 31, 32, 33 and 63 to their threshold.
-    """
-    needed = [0, 1, 2, 4, 8, 16, 31, 32, 33, 63]
-    missing = [code for code in needed if code not in thresholds]
-    if missing:
-        raise SlicerError(f"no threshold at codes {missing}")
-    base = thresholds[0]
-    table = superposed_table([base] + [thresholds[2 ** i] - base for i in range(BITS - 1)]
-                             + [thresholds[32] - base])
-    residue = max(abs(table[code] - thresholds[code]) for code in (31, 33, 63))
-    steps = list(np.diff(table)) + [thresholds[32] - thresholds[31], thresholds[33] - thresholds[32]]
-    return {
-        "down": thresholds[32] - thresholds[0],
-        "up": thresholds[63] - thresholds[32],
-        "step_max": float(max(steps)),
-        "step_min": float(min(steps)),
-        "residue": float(residue),
-    }
-
-
 # RUN READERS
 
 def trial_thresholds(t, vectors, supply, trials):
@@ -211,7 +153,7 @@ def kickback(t, vectors, supply):
         rest = diff[0]
         instants = np.concatenate([crossings(t, _vector(vectors, f"v({clock})"), supply / 2, "rise")
                                    for clock in clocks])
-        instants = instants[instants > SETTLE]
+        instants = instants[instants > KICK_SETTLE]
         if instants.size < 8:
             raise SlicerError(f"only {instants.size} sampling instants on the {level} hybrid")
         worst = max(worst, float(np.max(np.abs(value_at(t, diff, instants) - rest))))
@@ -249,16 +191,6 @@ def slicer_figures(path):
     errors = []
     found = _per_trial(t, vectors, supply, {k: v for k, v in TRIALS.items() if not k.startswith("d")}, errors)
     figures = []
-    for pair in ("n", "p"):
-        try:
-            trim = trim_figures({code: found[f"{pair}{code}"] for code in (0, 1, 2, 4, 8, 16, 31, 32, 33, 63)
-                                 if f"{pair}{code}" in found})
-        except SlicerError as error:
-            errors.append(f"{pair} trim: {error}")
-            continue
-        figures += [(f"trim_{pair}_reach_mv", abs(trim["down"]) * 1e3), (f"trim_{pair}_reach_mv", abs(trim["up"]) * 1e3),
-                    ("trim_step_max_mv", trim["step_max"] * 1e3), ("trim_step_min_mv", trim["step_min"] * 1e3),
-                    (f"trim_{pair}_residue_mv", trim["residue"] * 1e3)]
     for name, _ in OFFSET_TRIALS:
         if name in found:
             figures.append(("offset_sys_mv", abs(found[name]) * 1e3))

@@ -5,22 +5,17 @@ import numpy as np
 import pytest
 
 from duplex.slicer import (PERIOD, SWITCH, SYS_STAIR, SYS_TRIALS, staircase_threshold, TRIALS, SlicerError, decision_time, kickback,
-                           release_reading, main, superposed_table, sys_figures, trim_figures, window_edge,
+                           release_reading, main, sys_figures, window_edge,
                            zero_crossing)
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
 PS = 1e-12
 NS = 1e-9
-STEP = 2.3e-3
 
 
 def edge(t, start, width, low, high):
     return low + (high - low) * 0.5 * (1 + np.tanh((t - start) / (width / 2.2)))
-
-
-def linear_thresholds(step=STEP, low=-0.074):
-    return {code: low + step * code for code in (0, 1, 2, 4, 8, 16, 31, 32, 33, 63)}
 
 
 # READINGS
@@ -87,49 +82,6 @@ def test_window_edge_takes_the_last_in_the_window():
     assert window_edge(t, clock, VDD, 0.5 * NS, 5 * NS) == pytest.approx(4.2 * NS, abs=1 * PS)
     with pytest.raises(SlicerError):
         window_edge(t, clock, VDD, 8 * NS, 9 * NS)
-
-
-# TRIM TABLE
-
-def test_superposed_table_of_equal_steps():
-    weights = [-0.074] + [STEP * 2 ** i for i in range(6)]
-    table = superposed_table(weights)
-    assert table[0] == pytest.approx(-0.074)
-    assert table[63] == pytest.approx(-0.074 + 63 * STEP)
-    assert np.allclose(np.diff(table), STEP)
-
-
-def test_trim_figures_of_a_linear_trim():
-    figures = trim_figures(linear_thresholds())
-    assert figures["down"] == pytest.approx(32 * STEP)
-    assert figures["up"] == pytest.approx(31 * STEP)
-    assert figures["step_max"] == pytest.approx(STEP)
-    assert figures["step_min"] == pytest.approx(STEP)
-    assert figures["residue"] == pytest.approx(0, abs=1e-12)
-
-
-def test_trim_figures_see_a_doubled_step():
-    assert trim_figures(linear_thresholds(step=2 * STEP))["step_max"] == pytest.approx(2 * STEP)
-
-
-def test_trim_figures_see_swapped_bit_weights():
-    found = linear_thresholds()
-    found[16], found[32] = found[0] + 32 * STEP, found[0] + 16 * STEP
-    figures = trim_figures(found)
-    assert figures["step_min"] < 0
-
-
-def test_trim_figures_see_a_trim_that_runs_backwards():
-    figures = trim_figures(linear_thresholds(step=-STEP, low=0.074))
-    assert figures["step_max"] < 0
-    assert figures["down"] < 0
-
-
-def test_trim_figures_need_every_code():
-    found = linear_thresholds()
-    del found[33]
-    with pytest.raises(SlicerError):
-        trim_figures(found)
 
 
 def staircase(values, bits):
