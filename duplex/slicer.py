@@ -34,11 +34,11 @@ TRIALS = {
 }
 KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
 OFFSET_TRIALS = (("n32", 0.95), ("p32", 0.25))
-SYS_TRIALS = {
-    "s25": ("c00", 0.25, -0.0040, 0.0040, "n", 32),
-    "s95": ("c02", 0.95, -0.0040, 0.0040, "n", 32),
+SYS_STAIRS = {                  # common mode: clock, pad, ref, q
+    0.25: ("c00", "pad25", "ref25", "q25"),
+    0.6: ("c01", "pad60", "ref60", "q60"),
+    0.95: ("c02", "pad95", "ref95", "q95"),
 }
-SYS_STAIR = ("c01", "pad60", "ref60", "q60")
 
 
 # EDGES AND READINGS
@@ -216,16 +216,17 @@ def sys_figures(path):
     """Untrimmed offsets at 0.25, 0.6 and 0.95 V, and the errors of those it could not measure."""
     t, vectors = read_wrdata(path, single_scale=True)
     supply = _supply(vectors)
-    errors = []
-    found = _per_trial(t, vectors, supply, SYS_TRIALS, errors)
-    clock, pad, ref, q = SYS_STAIR
-    try:
-        found["s60"] = staircase_threshold(t, _vector(vectors, f"v({clock})"),
-                                           _vector(vectors, f"v({pad})") - _vector(vectors, f"v({ref})"),
-                                           _vector(vectors, f"v({q})"), supply)
-    except SlicerError as error:
-        errors.append(f"mid-rail staircase: {error}")
-    return [("offset_sys_mv", abs(found[name]) * 1e3) for name in ("s25", "s60", "s95") if name in found], errors
+    figures, errors = [], []
+    for mode, (clock, pad, ref, q) in SYS_STAIRS.items():
+        try:
+            threshold = staircase_threshold(t, _vector(vectors, f"v({clock})"),
+                                            _vector(vectors, f"v({pad})") - _vector(vectors, f"v({ref})"),
+                                            _vector(vectors, f"v({q})"), supply)
+        except SlicerError as error:
+            errors.append(f"staircase at {mode} V: {error}")
+            continue
+        figures.append(("offset_sys_mv", abs(threshold) * 1e3))
+    return figures, errors
 
 
 def main(argv=None):

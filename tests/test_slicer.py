@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duplex.slicer import (PERIOD, SWITCH, SYS_STAIR, SYS_TRIALS, staircase_threshold, TRIALS, SlicerError, decision_time, kickback,
+from duplex.slicer import (PERIOD, SWITCH, SYS_STAIRS, staircase_threshold, TRIALS, SlicerError, decision_time, kickback,
                            release_reading, main, sys_figures, window_edge,
                            zero_crossing)
 
@@ -148,54 +148,24 @@ def test_kickback_from_the_resting_value():
 # RUN FILES
 
 def sys_run(path, thresholds):
-    """A synthetic slicer_sys.txt: every trial releases its latch ahead in proportion to its input less its threshold."""
-    t = np.linspace(0, 29.6 * NS, 29601)
+    """A synthetic slicer_sys.txt: three staircases of 3 mV steps from -18 mV, one decision a step."""
+    t = np.linspace(0, 42.4 * NS, 42401)
     columns = {}
-    for name, (clock, mode, x1, x2, _, _) in SYS_TRIALS.items():
-        phase = int(clock[-1])
+    for (mode, (clock, pad, ref, q)), first in zip(SYS_STAIRS.items(), (0.35 * NS, 1.15 * NS, 1.95 * NS)):
+        starts = [first + k * PERIOD for k in range(13)]
         wave = np.zeros_like(t)
-        start = 1 * NS + phase * 0.8 * NS
-        starts = []
-        while start < 11 * NS:
+        for start in starts:
             wave += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
-            starts.append(start)
-            start += PERIOD
+        level = np.full_like(t, -18e-3)
+        for k, start in enumerate(starts[1:], 1):
+            level = np.where(t > start - 1.6 * NS, -18e-3 + 3e-3 * k, level)
+        decided = np.zeros_like(t)
+        for start in starts:
+            decided = np.where(t > start + 200 * PS, VDD * float(np.interp(start, t, level) > thresholds[mode]), decided)
         columns[f"v({clock})"] = wave
-        x = np.where(t < SWITCH, x1, x2)
-        columns[f"v(x{name}.pad)"] = mode + x
-        columns[f"v(x{name}.ref)"] = np.full_like(t, mode)
-        stages = {stage: np.zeros_like(t) for stage in ("ina", "inb", "dpa", "dpb")}
-        for start in starts:
-            # 1 ps of release time per mV from the threshold, side a first above it
-            lead = 1e-9 * (np.where(start < SWITCH, x1, x2) - thresholds[name]) / 2
-            window = t < start + 1.6 * NS
-            stages["ina"] += (edge(t, start + 100 * PS - lead, 20 * PS, 0, VDD)) * window * (t > start)
-            stages["inb"] += (edge(t, start + 100 * PS + lead, 20 * PS, 0, VDD)) * window * (t > start)
-        for stage, wave in stages.items():
-            columns[f"v(x{name}.xs.{stage})"] = wave
-        q = np.zeros_like(t)
-        for start in starts:
-            high = np.where(start < SWITCH, x1, x2) > thresholds[name]
-            q = np.where(t > start + 200 * PS, VDD * high, q)
-        columns[f"v(x{name}.q)"] = q
-    clock, pad, ref, q = SYS_STAIR
-    wave = np.zeros_like(t)
-    starts = []
-    start = 1.15 * NS
-    while start < 28 * NS:
-        wave += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
-        starts.append(start)
-        start += PERIOD
-    columns[f"v({clock})"] = wave
-    level = np.full_like(t, -6e-3)
-    for k, start in enumerate(starts[:-1]):
-        level = np.where(t > start + 1.6 * NS, -6e-3 + 1.5e-3 * (k + 1), level)
-    columns[f"v({pad})"] = 0.6 + level
-    columns[f"v({ref})"] = np.full_like(t, 0.6)
-    decided = np.zeros_like(t)
-    for start in starts:
-        decided = np.where(t > start + 200 * PS, VDD * float(np.interp(start, t, level) > thresholds["s60"]), decided)
-    columns[f"v({q})"] = decided
+        columns[f"v({pad})"] = mode + level
+        columns[f"v({ref})"] = np.full_like(t, mode)
+        columns[f"v({q})"] = decided
     names = list(columns)
     with open(path, "w") as out:
         out.write(" ".join(["time"] + names) + "\n")
@@ -204,18 +174,18 @@ def sys_run(path, thresholds):
 
 
 def test_sys_figures_known_offsets(tmp_path):
-    sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 1e-3, "s95": 3e-3})
+    sys_run(tmp_path / "slicer_sys.txt", {0.25: -2e-3, 0.6: 1e-3, 0.95: 7e-3})
     figures, errors = sys_figures(tmp_path / "slicer_sys.txt")
     assert errors == []
-    # the staircase reads to its half step of 0.75 mV
-    assert [value for _, value in figures] == pytest.approx([2.0, 0.75, 3.0], abs=0.05)
+    # each staircase reads to its half step, 1.5 mV
+    assert [value for _, value in figures] == pytest.approx([1.5, 1.5, 7.5], abs=0.05)
 
 
-def test_sys_figures_refuse_a_threshold_far_outside_the_levels(tmp_path):
-    sys_run(tmp_path / "slicer_sys.txt", {"s25": -2e-3, "s60": 1e-3, "s95": 30e-3})
+def test_sys_figures_refuse_an_offset_beyond_the_staircase(tmp_path):
+    sys_run(tmp_path / "slicer_sys.txt", {0.25: -2e-3, 0.6: 1e-3, 0.95: -30e-3})
     figures, errors = sys_figures(tmp_path / "slicer_sys.txt")
-    assert [value for _, value in figures] == pytest.approx([2.0, 0.75], abs=0.05)
-    assert len(errors) == 1 and "s95" in errors[0]
+    assert [value for _, value in figures] == pytest.approx([1.5, 1.5], abs=0.05)
+    assert len(errors) == 1 and "0.95" in errors[0]
     # the other offsets still print, and the missing one leaves its row unmeasured
     assert main(["sys", "--folder", str(tmp_path)]) == 0
 
@@ -246,5 +216,8 @@ def test_slicer_deck_matches_the_trial_table():
     assert deck_trials("benches/slicer.sp") == TRIALS
 
 
-def test_sys_deck_matches_the_trial_table():
-    assert deck_trials("benches/slicer_sys.sp") == SYS_TRIALS
+def test_sys_deck_holds_the_staircase_nodes():
+    deck = (ROOT / "benches/slicer_sys.sp").read_text()
+    for clock, pad, ref, q in SYS_STAIRS.values():
+        for node in (clock, pad, ref, q):
+            assert f"v({node})" in deck
