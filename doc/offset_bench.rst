@@ -79,9 +79,11 @@ fails the run, and a missing level file fails it.
 Results
 -------
 
-The runs below are ``signoff sim signoff/duplex.toml offset --corner CORNER --samples 30 -j 2``
-outside CI, on the slicer schematic of commit 8c9fe96 (the circuit frozen for layout), with the
-extracted sst_slice and the other cells from their schematics.
+The runs below are ``signoff sim signoff/duplex.toml offset --corner CORNER --samples 30`` outside
+CI, on the slicer schematic of commit 8c9fe96 (the circuit frozen for layout) and the extracted
+sst_slice. The tt run used the ref_net schematic. The ss_hot and ff_cold runs used the extracted
+ref_net and the pad balance of commit 6550dcc, one sample at a time each, side by side, and were
+stopped after 17 samples each to keep the time left, so they hold 16 samples with figures.
 
 .. list-table::
    :header-rows: 1
@@ -91,37 +93,50 @@ extracted sst_slice and the other cells from their schematics.
      - tt
      - ss_hot
      - ff_cold
-   * - samples with figures
-     - 29 of 30
-     - (running)
-     - (running)
+   * - samples run, with figures
+     - 30, 29
+     - 17, 16
+     - 16, 16
    * - samples with every offset within 10 mV
      - 0
-     -
-     -
+     - 0
+     - 0
    * - worst offset_mv, pairs after trim
      - 11.6 (outside the window)
-     -
-     -
+     - 11.6 (outside the window)
+     - 11.6 (outside the window)
    * - worst offset_mv, mid-rail
      - 11.2 (outside the window)
-     -
-     -
+     - 11.2 (outside the window)
+     - 11.2 (outside the window)
+   * - pair offsets within 10 mV
+     - 21 of 232
+     - 17 of 128
+     - 8 of 128
    * - trim_monotonic flags cleared
      - 204 of 232
-     -
-     -
+     - 117 of 128
+     - 122 of 128
    * - final trim codes at an end stop
      - 82 of 232
-     -
-     -
+     - 74 of 128
+     - 105 of 128
+   * - ZQ codes found (zqp, zqn, zqt)
+     - 11-12, 9-11, 11
+     - 17-18, 15-17, 16
+     - 5-6, 4-6, 6
    * - CPU time a sample
      - 138 s
-     -
-     -
+     - about 145 s
+     - about 150 s
+
+The tt figure is the run's user time over its 30 samples. The other two are the wall time a
+sample with two runs side by side on a shared machine.
 
 Sample 14 at tt stopped on the deck's own check of its pause times, which compared the
-six-digit stop time against the exact one. The check now allows 1 ps.
+six-digit stop time against the exact one. The check now allows 1 ps. Sample 10 at ss_hot stopped
+with a time step too small at ckloc, the divider's input, at 40.4 ns, and the deck's pause check
+failed the run as it should. Its cause was not found.
 
 The trims do not converge, because the slicer does not decide small inputs by their sign when
 clk_div clocks it. At tt without mismatch, with pad and ref at VDD/2 and pad 20 mV above ref
