@@ -430,6 +430,110 @@ so the median jumped between them with the mix of each run. The offset is now th
 crossings of its mid-level, which carries no far signal, pooled over both halves: 1.75 ps on the
 one run and 1.54 ps on the halves.
 
+Slicer
+------
+
+Large trim units on the pair's source node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Trim units of 4 um2 (0.5 x 8 um) put about 0.9 pF of triode channel on sna. The drain reset no
+longer finished within the low half period at ss_hot, and the NMOS pair decided wrong. Isolating
+the array behind 2.9 kohm let the array node sag, and its periodic current disturbed the pair. We
+took 0.3 x 2 um NMOS and 0.6 x 2 um PMOS units, four times the old area, raised the unit current by
+25 % (the diode went from 40 to 32 units) to keep the reach above 60 mV, and widened the drain
+resets (Mrn 1 um, Mrp 0.6 um). The units are still below the 4 um2 that finding D5 asks for.
+
+Reset lost behind a drawn slicer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With about 12 fF of wire on dna, the 0.3 um reset PMOS could not both carry the trim DAC's current
+through the pair and charge dna within 1.6 ns at ss_hot, so q stuck. Widening Mrn to 1 um cleared
+it in the des4 deck on the extracted slicer.
+
+Latch resolving before the pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This one is open. Clocked from clk_div (about 70 ps edges), the slicer does not decide small
+inputs by their sign. The latch tail switches on with the clock, both latch outputs fall together,
+and regeneration starts from about 1 ps of release difference between the two first stages, so
+the latch's own imbalance decides. The slicer bench reads 278 ps at tt and 398 ps at ss_hot for a
+10 mV input, the offset bench's trims do not converge, and the drawn slicer, whose internal nodes
+carry a few fF of asymmetric coupling, decides 2 of 20 bits wrong in the des4 deck at tt. A
+stronger PMOS latch pair and larger keepers did not help. The 2.9 kohm source degeneration cuts the
+first stage's gain about four times (finding D6), and it also sets the trim step, so the repair is
+a slicer redesign: a delayed latch tail or a first stage with more gain and a trim of its own
+current.
+
+Trim DAC settling in a short run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Away from code 32 the trim DAC's nodes take tens of ns of clocking to settle from the operating
+point, longer than the slicer bench's trials. The bench therefore prints no trim reach, step or
+monotonic figures; the blocks characterisation, which clocks each code long enough, gives them
+instead.
+
+Offset bench
+------------
+
+Hybrid and slicers in one transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the hybrid's 1,900 transistors in the matrix the slicer transient cost 2.8 CPU-s a simulated
+ns, against 0.64 without them, and the ZQ sweeps beside the hybrid took 106 s against 15 s alone.
+The bench runs three decks a sample on the same seed: ZQ codes, hybrid levels and source
+impedances, then the four slicers fed through those impedances.
+
+End stop lost its code
+~~~~~~~~~~~~~~~~~~~~~~
+
+The check one code either side of the final code was computed from the clipped code, so a trim at
+an end stop came back one off. A separate final-code vector keeps it, with a test.
+
+Layout
+------
+
+Devices of equal parameters missing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's generator gives devices with identical parameters one shared definition and refuses a
+second instance on the same spot, so devices went missing. Each device is now generated at its
+own spot and then moved.
+
+Generator guard rings and vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a guard ring and gate contacts on one side, every FET failed pSD.i or pSD.j, and the
+generator's vias on fingers under about 0.5 um failed M1.b, M2.b and V1.b. The cells use no guard
+ring, a tap strip along each row, Metal1 only from the generator and vias of their own beside the
+device. On rppd heads of 1 um or wider the stacks start at via2, because the head already carries
+via1 and a small Metal2 pad.
+
+A stale cell under a rebuild
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A script that loaded its cell read the .mag that the last build had saved and drew over it,
+shorting ports. ``make layout`` now runs each script in an empty folder of its own.
+
+ref_net against the channel of today
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C_b was sized for a Z_in of 74 - j22 ohm at 625 MHz, but the channel model gives 80.4 - j18.6 ohm
+with its pads, so |Z| missed by 12.1 % even on the schematic. C_b went to 0.67 of its area.
+Extraction then put about 30 fF more on the ref node (bottom plates, tabs and resistor heads
+through C_b, and the off legs' switch nodes through R_a). The bus was moved onto the MIM top
+plates, the switches under R_a's foot, and the pad's balancing MIM was raised from 95 to 204 fF.
+
+The drawn slice slows the pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This one is open. The drawn sst_slice raises C_pad from 592 to 1043 fF at tt, with about 650 fF
+of wiring in each slice, most of it on the drain and gate nets. The slowest pad edge went from
+96 to 143 ps at ss_hot against 100 ps. Four floorplans gave 161, 144, 143 and 143 ps. Predrivers
+1.5 times wider gave 125 ps in the extracted netlist, and three times wider with a 2.5 times
+predrv output stage gave 104 ps but 180 ps of predriver delay. At ss_hot the schematic had 4 ps of
+margin with no wiring at all, so the transmit chain needs a redesign against the drawn slice's
+capacitance.
+
 Run time
 --------
 
