@@ -325,8 +325,8 @@ def setup_from_environment(args):
     return Setup(folder, header, "\n".join(parts), vdd, args.corner, False, args.tmax * 1e-12)
 
 
-def write_lane_deck(setup, sub, bench, stim, tstop, operating_point=False):
-    """A lane deck in its run folder; operating_point swaps the transient for an op that prints ck0t."""
+def write_lane_deck(setup, sub, bench, stim, tstop):
+    """A lane deck in its run folder."""
     folder = spice.prepare_folder(setup.folder / sub)
     (folder / "header.spice").write_text(setup.header)
     (folder / "cells.spice").write_text(setup.cells)
@@ -336,11 +336,6 @@ def write_lane_deck(setup, sub, bench, stim, tstop, operating_point=False):
     deck = spice.expand_root((spice.ROOT / "benches" / bench).read_text())
     deck = deck.replace("{tstep}", "2p").replace("{tstop}", f"{tstop * 1e9:.3f}n")
     deck = deck.replace("{tmax}", f"{setup.tmax * 1e12:g}p")
-    if operating_point:
-        lines = [line for line in deck.splitlines() if not line.startswith("wrdata")]
-        index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
-        lines[index:index + 1] = ["op", "let start_ck0 = v(ck0t)", 'echo "start_ck0 = $&start_ck0"']
-        deck = "\n".join(lines) + "\n"
     (folder / bench).write_text(deck)
     return folder
 
@@ -351,23 +346,31 @@ def run_lane_deck(setup, sub, bench, stim, tstop):
     return folder
 
 
-def start_high(setup, codes):
-    """ck0t at the long deck's operating point.
+def long_ck0_phase(setup, codes):
+    """ck0t's phase on the word grid in the long deck's own first words.
 
-    The transmit divider can start in either of two states half a word apart,
-    and the operating point picks one by the whole deck around it, so the phase
-    run's divider may start in the other one. A nodeset or .ic on ck0t does not
-    hold through the gmin and source stepping that the lane's operating point
-    needs. Every source of the long runs starts at the same level, so one op
-    serves both.
+    The transmit divider can start in either of two states half a word apart, and the
+    operating point picks one by the whole deck around it. Its level at the operating
+    point can't tell which: the phase run at tt once started with ck0t high and the
+    other phases in a state that resolved half a word late. So the long deck runs its
+    first words, and its own ck0 edges give the grid. Every source of the long runs
+    starts at the same level, so one start serves all.
     """
     plan = Plan(own_bits=np.zeros(4, dtype=np.uint8))
-    folder = write_lane_deck(setup, "start", "lane.sp", long_stimulus(plan, codes, setup.vdd), plan.stop,
-                             operating_point=True)
-    found = spice.figures(spice.run(folder, "lane.sp"))
-    if "start_ck0" not in found:
-        raise spice.SpiceError("the long deck's operating point printed no start_ck0")
-    return found["start_ck0"] > setup.vdd / 2
+    folder = run_lane_deck(setup, "start", "lane.sp", long_stimulus(plan, codes, setup.vdd), START_WORDS * WORD)
+    t, v = read_run(folder, ["v(ck0t)"])
+    ck0 = rising(t, v["v(ck0t)"], setup.vdd, plan.word_start(1))
+    if ck0.size == 0:
+        raise spice.SpiceError("the long deck's first words gave no ck0")
+    return phase(ck0, WORD)
+
+
+def long_grid(ck0_tx, long_phase):
+    """The phase run's ck0 phase, moved half a word where the long deck's divider started in the other state."""
+    error = (long_phase - ck0_tx + WORD / 2) % WORD - WORD / 2
+    if abs(error) > WORD / 4:
+        return (ck0_tx + WORD / 2) % WORD
+    return ck0_tx
 
 
 def parallel(*calls, workers=WORKERS):
@@ -528,7 +531,6 @@ def analyse_tx_phase(folder, vdd, plan):
     if not flights:
         raise spice.SpiceError("no own edge reached the far pad")
     return {
-        "start_high": bool(v["v(ck0t)"][0] > vdd / 2),
         "ck0_tx": phase(ck0[ck0 > plan.word_start(1)], WORD),
         "own_edge_phase": centre_phase(pad_edges, UI),
         "pad_edge": pad_edge,
@@ -709,6 +711,7 @@ def analyse_prbs(runs, vdd, timing, compared=COMPARED_BITS):
 
 # MODEL AGREEMENT
 
+START_WORDS = 3                 # the long deck's first words, for its divider's grid
 HISTORY_UI = 12                 # instants ahead of the eye window that only give the model its history
 
 
@@ -818,14 +821,13 @@ def phase_runs(setup, codes):
     tx_stim = local_clock(setup.vdd) + own_sources(tx_plan, setup.vdd) + far_sources(tx_plan, setup.vdd) \
         + near_sources(tx_plan, setup.vdd) + code_sources(codes, setup.vdd) + network_params()
     clock_stim = forwarded_clock(clock_plan, setup.vdd) + code_sources(codes, setup.vdd)
-    tx_folder, clock_folder, long_start_high = parallel(
+    tx_folder, clock_folder, long_phase = parallel(
         (run_lane_deck, setup, "phase_tx", "lane_tx_phase.sp", tx_stim, tx_plan.stop),
         (run_lane_deck, setup, "phase_clock", "lane_clock_phase.sp", clock_stim, clock_plan.stop),
-        (start_high, setup, codes), workers=setup.workers)
+        (long_ck0_phase, setup, codes), workers=setup.workers)
     timing = analyse_tx_phase(tx_folder, setup.vdd, tx_plan)
     timing["sample_phase"] = analyse_clock_phase(clock_folder, setup.vdd, clock_plan)
-    if long_start_high != timing["start_high"]:
-        timing["ck0_tx"] = (timing["ck0_tx"] + WORD / 2) % WORD
+    timing["ck0_tx"] = long_grid(timing["ck0_tx"], long_phase)
     return timing
 
 

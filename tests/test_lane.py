@@ -238,18 +238,28 @@ def test_tail_holds_the_last_own_bit():
         assert values[-1] == pytest.approx(1.2 * plan.own_bits[-1])
 
 
-def test_operating_point_deck_has_no_transient(tmp_path):
+def test_start_deck_runs_the_first_words(tmp_path):
     setup = lane.Setup(tmp_path, "* header\n", "* cells\n", 1.2, "tt", False)
     plan = lane.Plan(own_bits=np.zeros(4, dtype=np.uint8))
     stimulus = lane.long_stimulus(plan, lane.Codes(), 1.2)
-    lines = (lane.write_lane_deck(setup, "start", "lane.sp", stimulus, plan.stop, operating_point=True)
+    lines = (lane.write_lane_deck(setup, "start", "lane.sp", stimulus, lane.START_WORDS * lane.WORD)
              / "lane.sp").read_text().splitlines()
-    assert "op" in lines and 'echo "start_ck0 = $&start_ck0"' in lines
-    assert not any(line.startswith(("tran", "wrdata")) for line in lines)
-    lines = (lane.write_lane_deck(setup, "long", "lane.sp", stimulus, plan.stop)
-             / "lane.sp").read_text().splitlines()
-    assert f"tran 2p {plan.stop * 1e9:.3f}n 0 20p" in lines and "op" not in lines
+    assert f"tran 2p {lane.START_WORDS * lane.WORD * 1e9:.3f}n 0 20p" in lines
+    assert any(line.startswith("wrdata") for line in lines)
 
+
+def test_long_grid_moves_half_a_word_only_for_the_other_state():
+    word = lane.WORD
+    # the tt case: phase run 0.30 ns, long deck 1.90 ns
+    assert lane.long_grid(0.30e-9, 1.90e-9) == pytest.approx(1.90e-9)
+    assert lane.long_grid(1.90e-9, 0.30e-9) == pytest.approx(0.30e-9)
+    # same state, a few ps apart either way and across the wrap
+    assert lane.long_grid(1.000e-9, 1.004e-9) == pytest.approx(1.000e-9)
+    assert lane.long_grid(0.002e-9, word - 0.003e-9) == pytest.approx(0.002e-9)
+    assert lane.long_grid(word - 0.003e-9, 0.002e-9) == pytest.approx(word - 0.003e-9)
+    # a quarter word off either way is a state, not a jitter
+    assert lane.long_grid(1.0e-9, 1.0e-9 + 0.3 * word) == pytest.approx(1.0e-9 + word / 2)
+    assert lane.long_grid(1.0e-9, 1.0e-9 - 0.3 * word) == pytest.approx(1.0e-9 + word / 2)
 
 def test_long_runs_start_from_the_same_levels():
     echo, parts = lane.long_plans(TIMING)

@@ -136,6 +136,8 @@ model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes
 | command | what it does |
 |---|---|
 | `make test` | installs the Python packages, netlists the schematics and runs pytest, which also elaborates phy_ctrl in Yosys (read_slang) and Icarus |
+| `make layout` | builds the GDS of every drawn cell from its Magic script in `layout/` |
+| `make layout-png` | the layout plots in `doc/img/`, from the built GDS |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 | `make lane` | the transistor lane at tt through `signoff sim`, and its eye plot |
 | `make logic` | the logic bench in Icarus on the model |
@@ -145,12 +147,13 @@ model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 | `make rtl-check`, `make rtl-synth` | phy_ctrl through Yosys and Icarus, and its generic cell count |
 
-The test command is `make test`. CI runs it from `.ci/run` in a clean clone, then `signoff run` on
-every configuration in `signoff/`, and prints `signoff/pending`.
+The test command is `make test`. CI runs it from `.ci/run` in a clean clone, then `make layout` and
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, Icarus Verilog
-13, Yosys with read_slang, GNU make, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest
-and cocotb 2.1.0 (installed from `requirements.txt`), the IHP SG13G2 PDK under `$PDK_ROOT`, and
+The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen,
+KLayout, Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11 with numpy, scipy,
+scikit-rf, matplotlib, pytest, cocotb 2.1.0 and the klayout module (installed from
+`requirements.txt`), the IHP SG13G2 PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
@@ -161,11 +164,12 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each |
 | `spice/` | levels above the leaf cells, and the generated channel model |
+| `layout/` | one Magic script for each drawn cell, the GDS finishing step and the layout plot |
 | `benches/` | ngspice decks, and behavioural stand-ins used only while closing the lane |
 | `rtl/` | phy_ctrl, one module a file |
 | `tb/` | the cocotb logic bench and the training command |
 | `duplex/` | the channel generator, the model, the blocks and lane benches and their measurements, the model's parameter files |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the lane, and each drawn cell on its own), the locked limits and the pending list |
 | `corners/` | the crossed corners for design runs outside CI |
 | `doc/` | design review, failure notes, engineering notes and plots |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and deliberate test bugs in `tests/faults/` |
