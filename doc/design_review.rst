@@ -216,13 +216,19 @@ outside CI.
        of mismatch samples.
      - costs most of the offset budget
      - Larger units in strong inversion, every sample's trims checked monotonic.
-     - Not built yet. Stands in ``signoff/pending`` with the slicer bench (``slicer_bench``) and
-       the offset bench (``offset_bench``).
+     - Units four times the old area (0.3 x 2 um NMOS, 0.6 x 2 um PMOS), short of 4 um2 because
+       larger units on the pair's source node lost the drain reset at ss_hot. The offset bench
+       checks every sample's trims one code either side (row ``trim_monotonic``), which can't
+       confirm them while the trims don't converge. ``review_trim_units`` in ``signoff/pending``.
    * - D6
      - The slicer has no bench of its own, and kickback moves ref four times as far as pad.
      - risk to decision time, offset and echo
      - A slicer bench at every corner.
-     - Not built yet, ``slicer_bench`` in ``signoff/pending``.
+     - The ``slicer`` bench prints decision time, input capacitance, offsets and kickback
+       (0.07 to 0.08 mV, met). Decision time misses (278 ps at tt, 398 ps at ss_hot against 200),
+       because the latch resolves before the input pairs' signal arrives, and the trim rows print
+       nothing yet. The failure note Latch resolving before the pairs, and the slicer rows in
+       ``signoff/pending``.
    * - D7
      - CI took 35 minutes with the lane as its whole critical path.
      - CI time

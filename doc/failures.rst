@@ -287,6 +287,16 @@ ngspice prints ``name = value from= ...`` for an ``avg`` measure, and the reader
 that end after the number, so the clock-lane energy came back missing. The reader now accepts
 trailing fields and still fails when a figure is absent.
 
+Transmit divider started half a word late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drawn ref_net in the lane, the phase run at tt started with ck0t high but ck1t and ck2t
+in a state that resolved half a word later than in the long runs, and the lane stopped with ck0
+1600 ps off the phase run's word grid. The bench had told the two start states apart by ck0t's
+level at the long deck's operating point, which was the same in both. It now runs the long deck's
+first three words and takes its grid from their ck0 edges, so the long runs start on the grid
+they are planned on.
+
 Training the lane
 -----------------
 
