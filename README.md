@@ -115,6 +115,32 @@ the logic's OpenROAD flow, the eight-wire link, return loss and the datasheet), 
 (slow and cold, fast and hot, fs, sf, passives against transistors) were run once outside CI, and
 the note Crossed corners gives their figures.
 
+### Drawn cells
+
+sst_slice, ref_net and slicer are drawn in Magic, each by its own script in `layout/`, and each
+has a sign-off configuration of its own. The figures below were printed by `signoff run
+signoff/CELL.toml` on the integrated tree of commit 7df1f38 (design runs outside CI), on the
+extracted cells.
+
+| cell | area | DRC | LVS | row (bench) | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|---|---|
+| sst_slice | 8054 um2 | clean | match | slice_ohm up / down at the ZQ code (slice) | 394.6 / 396.8 ohm | 396.6 / 394.5 ohm | 399.7 / 400.9 ohm | 360 to 440 ohm |
+| ref_net | 13919 um2 | clean | match | z_error_pct, worst of DC and 625 MHz (net) | 7.54 % | 9.84 % | 5.89 % | at most 10 % |
+| slicer | 23107 um2 | clean | fails on the schematic's wire loads | offset_sys_mv (slicer) | no value | no value | no value | at most 15 mV |
+
+sst_slice and ref_net run extracted in every bench of `signoff/duplex.toml`. The slicer does
+not yet: its latch resolves before the input pairs' signal arrives, and the drawn cell's
+capacitance makes that decide 2 of 20 bits wrong in the des4 deck at tt, so the lane still
+simulates its schematic with estimated wire loads. The drawn slice doubles the pad's capacitance
+(592 to 1043 fF at tt), and the pad edge, the replica's edge, the predriver delay and the own
+edges' distance from the sampling instants now miss their rows. `signoff/pending` lists each
+miss, and the failure notes Latch resolving before the pairs and The drawn slice slows the pad
+give the causes and what was tried.
+
+![sst_slice layout](doc/img/layout_sst_slice.png)
+![ref_net layout](doc/img/layout_ref_net.png)
+![slicer layout](doc/img/layout_slicer.png)
+
 ![Eye at tt](doc/img/eye_tt.png)
 
 The eye above is pad minus ref folded on each slicer's clock in the lane at tt, PRBS7 both ways
