@@ -38,8 +38,9 @@ Every figure below was printed by `signoff run signoff/duplex.toml` in a clean c
 4c4a9ab (the CI run), by the bench named in its row. Figures marked schematic come from ngspice on
 the schematics (first-cut transistors with estimated wire loads), figures marked model from the
 Python model on parameters that the block benches measured at the same corner in the same run,
-and figures marked logic from phy_ctrl in Icarus on that model. None comes from an extracted
-layout yet. The lane compares 128 bits each way in two transients side by side, 64 bits each way
+and figures marked logic from phy_ctrl in Icarus on that model. None of these comes from an
+extracted layout. The section Drawn cells gives the figures of the extracted cells, which moved
+several of the rows below. The lane compares 128 bits each way in two transients side by side, 64 bits each way
 in each, the second starting on every source's true PRBS7 history. That shows no low error rate,
 and ngspice's devices are silent in transient, so no noise or jitter is in these runs.
 
