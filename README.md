@@ -138,6 +138,21 @@ edges' distance from the sampling instants now miss their rows. `signoff/pending
 miss, and the failure notes Latch resolving before the pairs and The drawn slice slows the pad
 give the causes and what was tried.
 
+The lane with the extracted sst_slice and ref_net (slicer on its schematic) gave the figures
+below. tt is from the lane of the CI run of commit 9361184, ss_hot and ff_cold from design runs of
+`signoff sim signoff/duplex.toml lane` on commit 7df1f38, whose lane differs only in how it finds
+the transmit divider's start state.
+
+| figure (lane) | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| PRBS7 errors both ways / bits compared each way | 0 / 128 | 0 / 128 | 0 / 128 | 0 / at least 127 |
+| eye height, pad minus ref, worst slicer | 396 mV | 373 mV | 412 mV | at least 100 mV |
+| model against the lane's eye height | 2.21 % | 2.18 % | 0.65 % | at most 20 % |
+| residual echo at the sampling instants | 16.2 mV | 9.35 mV | 19.2 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst | 13.1 ps | 19.1 ps | 11.3 ps | at most 10 ps |
+| latency | 1.05 ns | 1.28 ns | 0.892 ns | at most 1.5 ns |
+| energy per bit of one wire | 2.84 pJ | 2.51 pJ | 3.14 pJ | stretch, at most 3.0 pJ |
+
 ![sst_slice layout](doc/img/layout_sst_slice.png)
 ![ref_net layout](doc/img/layout_ref_net.png)
 ![slicer layout](doc/img/layout_slicer.png)
