@@ -209,3 +209,37 @@ def test_pause_lines_pass_only_after_a_stop():
         offset.check_log("edge = 1e-9\ndoAnalyses: Too many iterations without convergence\n", pauses_allowed=True)
     with pytest.raises(offset.OffsetError):
         offset.check_log("offset: 2 decisions or measures failed\n", pauses_allowed=True)
+
+
+# HYBRID DECK ON LINEAR STAND-INS
+
+HYBRID_DECK = ROOT / "benches/offset_hybrid.sp"
+HYBRID_STANDINS = Path(__file__).parent / "cases/offset_hybrid_standins.spice"
+
+
+def run_hybrid(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = HYBRID_DECK.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include $root"))
+    (tmp_path / "offset_codes.inc").write_text(".param zqp_code=11 zqn_code=10 zqt_code=11\n")
+    (tmp_path / "offset_hybrid.sp").write_text("\n".join([lines[0], f".param vdd={VDD}",
+                                                          HYBRID_STANDINS.read_text(), body, ""]))
+    result = subprocess.run(["ngspice", "-b", "offset_hybrid.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    return result.stdout + result.stderr
+
+
+def test_hybrid_deck_reads_known_nodes(tmp_path):
+    """pad: 40 ohm and 800 fF beside 1 kohm to mid-rail; ref: 150 ohm and 150 fF."""
+    log = run_hybrid(tmp_path)
+    offset.check_log(log)
+    levels = offset.hybrid_levels(log + "zqp = 11\nzqn = 10\nzqt = 11\n")
+    pad_ohm = 1 / (1 / 40 + 1 / 1000)
+    for own, pad_source, ref_source in (("high", 0.95, 0.96), ("low", 0.25, 0.24)):
+        assert levels[f"pad_{own}"] == pytest.approx(pad_source + (VDD / 2 - pad_source) * pad_ohm / 1000, abs=1e-4)
+        assert levels[f"ref_{own}"] == pytest.approx(ref_source, abs=1e-4)
+        assert levels[f"pad_ohm_{own}"] == pytest.approx(pad_ohm, rel=1e-3)
+        assert levels[f"ref_ohm_{own}"] == pytest.approx(150, rel=1e-3)
+        assert levels[f"pad_cap_{own}"] == pytest.approx(800e-15, rel=0.02)
+        assert levels[f"ref_cap_{own}"] == pytest.approx(150e-15, rel=0.02)
