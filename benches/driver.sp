@@ -19,6 +19,8 @@ vdl dl 0 0.227
 
 .control
 set num_threads=1
+* The default solver takes about 2.5 s an iteration on the extracted slices, KLU 0.06 s.
+option klu
 op
 let up = 0.455/abs(i(vuh))
 let up_low = 0.227/abs(i(vul))

@@ -44,6 +44,7 @@ xdh 0 0 vdd c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 dh vdd 0 sst_slice
 vdh dh 0 0.455
 
 .control
+option klu
 dc vcode 0 31 1
 let supply = v(vdd)[0]
 let r_up2 = 0.2/abs(i(vu2))
