@@ -35,6 +35,7 @@ rfar mid fpad 50
 
 .control
 set num_threads=1
+option klu
 
 * OWN DRIVER HIGH
 op
