@@ -464,48 +464,49 @@ Latch resolving before the pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 This one is open. Clocked from clk_div (about 70 ps edges), the slicer does not decide small
-inputs by their sign. The latch tail switches on with the clock, both latch outputs fall together,
-and regeneration starts from about 1 ps of release difference between the two first stages, so
-the latch's own imbalance decides. The slicer bench reads 278 ps at tt and 398 ps at ss_hot for a
-10 mV input, the offset bench's trims do not converge, and the drawn slicer, whose internal nodes
-carry a few fF of asymmetric coupling, decides 2 of 20 bits wrong in the des4 deck at tt. A
-stronger PMOS latch pair and larger keepers did not help. The 2.9 kohm source degeneration cuts the
-first stage's gain about four times (finding D6), and it also sets the trim step.
+inputs by their sign. Its latch is held high by series PMOS gated by ina (dna inverted) and dpb,
+under an NMOS tail on clk. The tail pulls both outputs from 1.2 V to about 0.77 V within 60 ps of
+the clock edge, while ina and inb cross mid-rail only about 200 ps after it at 0.6 V (tt). The
+input reaches the latch in the few ps in which the inverters switch, so any imbalance of the latch
+nodes turns the earlier common-mode fall into a difference first. The slicer bench reads 278 ps at
+tt and 398 ps at ss_hot for a 10 mV input, the offset bench's trims do not converge, and the drawn
+slicer decides 2 of 20 bits wrong in the des4 deck at tt.
 
 A design deck shows how thin the margin is. It drives four schematic slicers from one clk_div
 through the slicer bench's source impedances, with 10 mV of alternating sign at every decision, at
-0.25, 0.6 and 0.95 V. At tt the latch outputs fall from 1.2 V to about 0.77 V within 60 ps of the
-clock edge, while ina and inb cross mid-rail only about 200 ps after it at 0.6 V. The input reaches
-the latch in the few ps in which ina and inb cross, so any imbalance of the latch nodes turns the
-earlier common-mode fall into a difference first. With 0.05 fF added to oa alone, every 10 mV
-decision went the same way at all three common modes, and with 0.2 fF so did every 50 mV decision
-(200 mV still decided right). No drawn layout balances oa and ob that well.
+0.25, 0.6 and 0.95 V. There, 0.05 fF added to oa alone turned every 10 mV decision the same way at
+tt, and 0.2 fF every 50 mV decision (200 mV still decided right). No drawn layout balances oa and
+ob that well. We tried these changes on the schematic in that deck (deck not committed):
 
-We tried these changes on the schematic in that deck (tt unless named, deck not committed):
-
-- Source degeneration halved to 1.45 kohm, with the trim mirror at 16 units so that the trim
-  reach stays: 261 ps.
-- 1 kohm with the mirror at 11 units, both tails twice as wide and 1 um latch PMOS: 263 ps, and
-  368 ps at ss_hot.
-- The same with 3 um pull-ups (Mh1 to Mh4): 340 ps at ss_hot. The outputs then wait at 0.9 V
-  instead of 0.77 V, but they still fall before the release.
-- With 2 um PMOS in the first inverters as well: 271 ps, and 0.5 fF on oa still turned every 10 mV
-  decision the same way.
-- In addition output pull-ups driven from oa and ob: 205 to 214 ps at 0.25 and 0.95 V and 282 to
-  313 ps at ss_hot, but wrong at 0.6 V, because the output PMOS loads oa differently after each
-  decision.
+- Less source degeneration (down to about 300 ohm, with the trim mirror scaled to keep the reach),
+  wider tails, a 1 um latch PMOS pair, 3 um hold devices and 2 um PMOS in the first inverters: at
+  best 261 ps at tt and 340 ps at ss_hot, and with all of them together 0.5 fF on oa still
+  decided. With 3 um hold devices the outputs wait at 0.9 V instead of 0.77 V, but they still fall
+  before the release.
+- Output pull-ups driven straight from oa and ob: 205 to 214 ps at tt at 0.25 and 0.95 V, but wrong
+  at 0.6 V, because they load the outputs differently after each decision.
 - A self-timed latch tail, switched by ina, inb, dpa and dpb or by a dynamic OR of dna, dnb and
-  the inverted dpa and dpb: wrong at most decisions and 280 to 600 ps, because the pull-up that
-  turns off first lifts its own node with its channel charge.
-- The second stage turned over (outputs reset low by NMOS stacks on dna and the inverted dpb, PMOS
-  tail on clkb): wrong at 0.95 V, where dna is down before clkb switches the tail on.
+  the inverted dpa and dpb: wrong at most decisions, because the hold device that turns off first
+  lifts its own node with its channel charge.
+- The second stage turned over into a double-tail latch: oa and ob held low through reset by NMOS
+  stacks (1 um, gated by dna and pb on the a side, pb being dpb inverted), a 6 um PMOS tail on clkb,
+  a CMOS latch (2 um NMOS, 3 um PMOS), the NMOS stage's 1 um tail on clkd one inverter behind clkb,
+  and the SR stage's pull-downs on oa and ob. With 1.8 and 2.3 um input pairs it decided every
+  10 mV input right, also with 0.5 fF on oa at tt and ss_hot, in 305 ps at tt, 413 ps at ss_hot and
+  224 ps at ff_cold, with 7.55 fF of input capacitance at ff_cold. It is not in the schematic. In
+  the layout script (DRC clean, LVS matching without the wire loads) the extracted cell took about
+  500 ps at tt and up to 1 ns at ss_hot, and at 0.25 V at tt it read q high for every 10 mV input,
+  with 15 fF of wiring on oa and ob and 35 fF on clkb. Its margin at 0.25 V seems to rest on dna
+  floating above the supply there, since with dna buffered through two inverters 0.5 fF on oa
+  decided again at every common mode (tt and ss_hot). It also has no ina and inb, whose rising edges the slicer bench reads as the
+  release order.
+- The original orientation sized as that double-tail latch (2.5 um hold devices, 2.5 um tail, a
+  CMOS latch, 1.2 um PMOS in the first inverters): 334 ps at tt, and 0.5 fF on oa decided, because
+  the outputs still fall to 0.9 V before the release.
 
-The first stage is the other limit at 0.6 V. Even 300 ohm of degeneration only brings the crossing
-of ina to about 150 ps at tt, and 1 kohm brings it to 180 ps at ss_hot, against 200 ps for the whole
-decision. The input capacitance leaves no room for wider pairs (8.25 fF at ff_cold with 1 kohm). The
-repair therefore needs a second stage that takes the pairs' signal as a current while its outputs
-are still held at the rail, as a double-tail latch does, and a first stage that reaches that point
-within about 100 ps at 0.6 V at ss_hot.
+A repair needs a second stage that takes the pairs' signal while its outputs are held at the rail,
+without relying on a floating node, and a layout with far less wiring on the latch nodes and clkb.
+The slicer bench's release readings will have to follow whatever internal nodes that design has.
 
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
