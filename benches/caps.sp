@@ -60,9 +60,9 @@ vnet net 0 dc 0 ac 1
 xnet net zqt4 zqt3 zqt2 zqt1 zqt0 vmain 0 ref_net
 
 .control
+option klu
 * 1 Tohm from every node to ground gives the off stacks of the ZQ copies a DC path, so no
 * code of the sweep falls back on gmin stepping. It halves the sweep's iterations.
-option klu
 option rshunt=1e12
 
 dc vcode 0 31 1
