@@ -58,10 +58,10 @@ option klu
 option rshunt=1e12
 
 * BOTH OWN LEVELS
-* Levels from the operating point, Thevenin resistances at 1 Hz and capacitances from
-* the admittance at 5 GHz, where the channel looks like its line impedance and the
-* network's C_b shorts R_b. Both nodes are driven at once in .ac, because pad and ref
-* meet only through the predriver net, which a source holds.
+* Levels and Thevenin resistances from a small sweep of test current into each node, and
+* capacitance from the admittance at 5 GHz, where the channel looks like its line
+* impedance and the network's C_b shorts R_b. Both nodes are driven at once in .ac,
+* because pad and ref meet only through the predriver net, which a source holds.
 set failures = 0
 foreach state 1 0
   set own = high
@@ -69,28 +69,28 @@ foreach state 1 0
     set own = low
     alter vown dc = 0
   end
-  op
-  let level = v(pad)
-  echo "pad_$own = $&level"
-  let level = v(ref)
-  echo "ref_$own = $&level"
-  ac lin 3 1 5e9
-  if length(v(pad)) ne 3
+  dc ipad -1m 1m 1m itest -1m 1m 1m
+  if length(v(pad)) ne 9
     let failures = $failures + 1
     set failures = "$&failures"
   else
-    let ohm = real(v(pad)[0])
+    let level = v(pad)[4]
+    echo "pad_$own = $&level"
+    let level = v(ref)[4]
+    echo "ref_$own = $&level"
+    let ohm = (v(pad)[5] - v(pad)[3])/2e-3
     echo "pad_ohm_$own = $&ohm"
-    let ohm = real(v(ref)[0])
+    let ohm = (v(ref)[7] - v(ref)[1])/2e-3
     echo "ref_ohm_$own = $&ohm"
-    let cap = imag(1/v(pad)[2])/(2*pi*5e9)
-    echo "pad_cap_$own = $&cap"
-    let cap = imag(1/v(ref)[2])/(2*pi*5e9)
-    echo "ref_cap_$own = $&cap"
   end
+  ac lin 1 5e9 5e9
+  let cap = imag(1/v(pad))/(2*pi*5e9)
+  echo "pad_cap_$own = $&cap"
+  let cap = imag(1/v(ref))/(2*pi*5e9)
+  echo "ref_cap_$own = $&cap"
 end
 if $failures ne 0
-  echo "offset: the hybrid's admittance came back short"
+  echo "offset: the hybrid's sweep came back short"
 end
 quit
 .endc

@@ -24,8 +24,8 @@ Decks
    * - ``offset_hybrid.sp``
      - The driver's 8 slices, the replica's 2 and ref_net on those codes, the channel with the far
        end and both neighbours at mid-rail through 50 ohm. For the own driver held high and then
-       low: pad and ref from the operating point, their Thevenin resistances from the
-       impedance at 1 Hz, and their capacitances from the admittance at 5 GHz.
+       low: pad and ref from a small sweep of test current into both nodes, their Thevenin
+       resistances from its slopes, and their capacitances from the admittance at 5 GHz.
    * - ``offset.sp``
      - Four slicers clocked by clk_div, loaded by des4, each on its own copy of the hybrid's
        sources (level, resistance and capacitance), so every slicer takes its own step at once.
