@@ -1,13 +1,11 @@
 * TRIAL SLICER
 * One slicer behind the hybrid's Thevenin resistances at its resting level: 31 ohm and
-* 150 fF at pad, 123 ohm and 40 fF at ref (the hybrid_dc and caps figures at tt). pad
-* sits x1 above ref until tswitch and x2 above it after. The trims are set from the codes
-* cn and cp, and q and qb carry 5 fF each for des4's input and its wire.
-.subckt trial ck vdd vss cm=0.6 x1=0 x2=0 cn=32 cp=32
-vpad pad_s vss pwl(0 {cm+x1} {tswitch} {cm+x1} {tswitch+50p} {cm+x2})
+* 150 fF at pad, 123 ohm and 40 fF at ref (the hybrid_dc and caps figures at tt). The
+* bench drives pad_s and ref_s. The trims are set from the codes cn and cp for the whole
+* run, and q and qb carry 5 fF each for des4's input and its wire.
+.subckt trial ck pad_s ref_s q qb vdd vss cn=32 cp=32
 rpad pad_s pad 31
 cpad pad vss 150f
-vref ref_s vss {cm}
 rref ref_s ref 123
 cref ref vss 40f
 

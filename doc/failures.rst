@@ -511,10 +511,21 @@ The slicer bench's release readings will have to follow whatever internal nodes 
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Away from code 32 the trim DAC's nodes take tens of ns of clocking to settle from the operating
-point, longer than the slicer bench's trials. The bench therefore prints no trim reach, step or
-monotonic figures; the blocks characterisation, which clocks each code long enough, gives them
-instead.
+The slicer bench printed no trim figures, because away from code 32 its trials ran from the
+operating point into a few clocked words and the trim DAC had not settled. Two mirror nodes are
+slow. When clocking starts, the drains of the PMOS units swing with the pair's sources and kick
+``vbp`` by up to 70 mV through about 1 pF of unit gates, and the bias diode, at 1.6 uA, restores
+its cycle mean with 40 to 80 ns. In clocked operation ``vbp`` also swings about 90 mV within
+every cycle. ``iref`` takes a kick of about 30 mV from the NMOS units and settles with about
+5 ns. The operating point lies within about 2 mV of the clocked mean of ``vbp``, so the error is
+the kick and not the point itself.
+
+The bench now gives every code a slicer of its own from the start. A first run of three clock
+cycles reads each trial's kick on both nodes, and the measuring run starts them off by the kick
+the other way, so that their cycle means start near the operating point. Each trim trial then
+bisects its threshold over eight decisions and the threshold is read from the release order of
+the two decisions that bracket it. The bench also lost its lane receive side and its input
+capacitance slicers, which now have benches of their own (``slicer_kick`` and ``slicer_cap``).
 
 Offset bench
 ------------

@@ -1,4 +1,4 @@
-"""Slicer figures from the slicer and slicer_sys decks: offsets, decision time, kickback."""
+"""Slicer figures from the slicer, slicer_kick and slicer_sys decks: trims, offsets, decision time, kickback."""
 import argparse
 import os
 import sys
@@ -10,8 +10,6 @@ from duplex.measure import crossings
 from duplex.waves import read_wrdata, value_at
 
 PERIOD = 3.2e-9
-SWITCH = 7.6e-9
-SETTLE = 4.0e-9
 KICK_SETTLE = 2.0e-9
 RESOLVE = 1.5e-9
 
@@ -21,19 +19,16 @@ class SlicerError(ValueError):
 
 
 # TRIALS
-# name: (clock, common mode, x1, x2, pair whose code is set, code). Matches the decks.
-TRIALS = {
-    "n32": ("c00", 0.95, -0.0078, 0.0042, "n", 32),
-    "p32": ("c01", 0.25, -0.0095, 0.0025, "p", 32),
-    "dh0": ("c02", 0.95, 0.010, -0.010, "n", 32),
-    "dh1": ("c03", 0.95, -0.010, 0.010, "n", 32),
-    "dm0": ("c10", 0.6, 0.010, -0.010, "n", 32),
-    "dm1": ("c11", 0.6, -0.010, 0.010, "n", 32),
-    "dl0": ("c12", 0.25, 0.010, -0.010, "n", 32),
-    "dl1": ("c13", 0.25, -0.010, 0.010, "n", 32),
-}
+# index: (name, common mode, pair whose code is set, code). Matches the slicer deck.
+TRIM_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 33, 63)
+TRIALS = {}
+for _pair, _mode in (("n", 0.95), ("p", 0.25)):
+    for _code in TRIM_CODES:
+        TRIALS[len(TRIALS)] = (f"{_pair}{_code}", _mode, _pair, _code)
+DECISION_TRIALS = {20: ("d95", 0.95), 21: ("d60", 0.6), 22: ("d25", 0.25)}
+STEPS = 8
+READ = 1.3e-9
 KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
-OFFSET_TRIALS = (("n32", 0.95), ("p32", 0.25))
 SYS_STAIRS = {                  # common mode: clock, pad, ref, q
     0.25: ("c00", "pad25", "ref25", "q25"),
     0.6: ("c01", "pad60", "ref60", "q60"),
@@ -115,35 +110,103 @@ def staircase_threshold(t, clock, diff, q, supply):
     return float((levels[first - 1] + levels[first]) / 2)
 
 
-# RUN READERS
+# THRESHOLD SEARCH
 
-def trial_thresholds(t, vectors, supply, trials):
-    """Threshold of every trial, pad minus ref, from its two release readings.
+def search_steps(t, vectors, index, supply, steps=STEPS):
+    """Level, decision and edge of every step of one trial's search, pad minus ref.
 
-    Each reading must have the sign of its own decision, and the threshold must lie
-    within the trial's two levels or half their distance beyond them: a reading that
-    disagrees with q or a far extrapolation stops the run.
+    The search takes one decision a word from the trial's third clock edge on, read
+    READ after the edge, where q and qb must sit at opposite rails.
     """
-    found = {}
-    for name, (clock, _, _, _, _, _) in trials.items():
-        x, d = [], []
-        for start, stop in ((SETTLE, SWITCH - 0.3e-9), (SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)):
-            edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, start, stop)
-            diff = _vector(vectors, f"v(x{name}.pad)") - _vector(vectors, f"v(x{name}.ref)")
-            stages = {stage: _vector(vectors, f"v(x{name}.xs.{stage})") for stage in ("ina", "inb", "dpa", "dpb")}
-            reading = release_reading(t, stages, edge, supply)
-            if (reading > 0) != bool(decision(t, _vector(vectors, f"v(x{name}.q)"), edge, supply)):
-                raise SlicerError(f"trial {name}: the release order at {edge:g} s disagrees with q")
-            x.append(float(value_at(t, diff, [edge])[0]))
-            d.append(reading)
-        threshold = zero_crossing(x[0], d[0], x[1], d[1])
-        reach = abs(x[1] - x[0]) / 2
-        if not min(x) - reach <= threshold <= max(x) + reach:
-            raise SlicerError(f"trial {name}: threshold {threshold * 1e3:.1f} mV lies far outside its levels "
-                              f"{x[0] * 1e3:.1f} and {x[1] * 1e3:.1f} mV")
-        found[name] = threshold
-    return found
+    clock = _vector(vectors, f"v(ck{index})")
+    edges = crossings(t, clock, supply / 2, "rise")[2:2 + steps]
+    if edges.size < steps or edges[-1] + READ > t[-1]:
+        raise SlicerError(f"trial {index} has {edges.size} of its {steps} decisions in the run")
+    diff = _vector(vectors, f"v(xt{index}.pad)") - _vector(vectors, f"v(xt{index}.ref)")
+    levels = value_at(t, diff, edges)
+    q = value_at(t, _vector(vectors, f"v(q{index})"), edges + READ)
+    qb = value_at(t, _vector(vectors, f"v(qb{index})"), edges + READ)
+    high = (q > 0.8 * supply) & (qb < 0.2 * supply)
+    low = (q < 0.2 * supply) & (qb > 0.8 * supply)
+    if not np.all(high | low):
+        step = int(np.flatnonzero(~(high | low))[0])
+        raise SlicerError(f"trial {index} left q {q[step]:.2f} V and qb {qb[step]:.2f} V at step {step}")
+    return levels, high.astype(int), edges
 
+
+def bracket(levels, decisions):
+    """Steps of the highest level decided low and the lowest decided high.
+
+    A level decided high below one decided low means the decisions do not follow the
+    input, and the search fails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if not (np.any(decisions == 0) and np.any(decisions == 1)):
+        raise SlicerError("the search decided one way only, so its threshold lies outside the window")
+    lows = np.flatnonzero(decisions == 0)
+    highs = np.flatnonzero(decisions == 1)
+    below = int(lows[np.argmax(levels[lows])])
+    above = int(highs[np.argmin(levels[highs])])
+    if levels[below] >= levels[above]:
+        raise SlicerError(f"decided high at {levels[above] * 1e3:.2f} mV and low at {levels[below] * 1e3:.2f} mV")
+    return below, above
+
+
+def search_threshold(t, vectors, index, supply):
+    """Threshold of one trim trial from the release readings at the two levels that bracket it."""
+    levels, decisions, edges = search_steps(t, vectors, index, supply)
+    below, above = bracket(levels, decisions)
+    stages = {stage: _vector(vectors, f"v(xt{index}.xs.{stage})") for stage in ("ina", "inb", "dpa", "dpb")}
+    readings = []
+    for step in (below, above):
+        reading = release_reading(t, stages, edges[step], supply)
+        if (reading > 0) != bool(decisions[step]):
+            raise SlicerError(f"trial {index}: the release order at step {step} disagrees with q")
+        readings.append(reading)
+    x1, x2 = levels[below], levels[above]
+    threshold = zero_crossing(x1, readings[0], x2, readings[1])
+    if not x1 <= threshold <= x2:
+        raise SlicerError(f"trial {index}: threshold {threshold * 1e3:.2f} mV lies outside its bracket "
+                          f"{x1 * 1e3:.2f} to {x2 * 1e3:.2f} mV")
+    return threshold
+
+
+# TRIM FIGURES
+
+def bit_weights(thresholds):
+    """Weight of each trim bit from code 0, signed so that the full range counts positive."""
+    sign = np.sign(thresholds[63] - thresholds[0])
+    if sign == 0:
+        raise SlicerError("the thresholds at codes 0 and 63 are equal")
+    return sign, [sign * (thresholds[1 << bit] - thresholds[0]) for bit in range(6)]
+
+
+def trim_figures(pair, thresholds):
+    """Reach each way, steps and additivity residue of one trim, in mV.
+
+    thresholds maps every code of TRIM_CODES to its threshold in volts. The step into
+    bit j from the code below is bit j's weight less the weights of the bits below it,
+    and the mid-code steps 31 to 32 and 32 to 33 are taken as measured too.
+    """
+    missing = [code for code in TRIM_CODES if code not in thresholds]
+    if missing:
+        raise SlicerError(f"{pair} trim: no threshold at codes {missing}")
+    sign, weights = bit_weights(thresholds)
+    steps = [weights[bit] - sum(weights[:bit]) for bit in range(6)]
+    steps += [sign * (thresholds[32] - thresholds[31]), sign * (thresholds[33] - thresholds[32])]
+    residue = max(abs(sign * (thresholds[code] - thresholds[0])
+                      - sum(weights[bit] for bit in range(6) if code >> bit & 1))
+                  for code in (31, 33, 63))
+    return {
+        "reach": [abs(thresholds[0] - thresholds[32]) * 1e3, abs(thresholds[63] - thresholds[32]) * 1e3],
+        "step_max": max(steps) * 1e3,
+        "step_min": min(steps) * 1e3,
+        "residue": residue * 1e3,
+    }
+
+
+# KICKBACK
 
 def kickback(t, vectors, supply):
     """Largest move of pad minus ref at any slicer's sampling instant from its resting value."""
@@ -160,6 +223,8 @@ def kickback(t, vectors, supply):
     return worst
 
 
+# RUN READERS
+
 def _vector(vectors, name):
     if name not in vectors:
         raise SlicerError(f"{name} is not in the run's data")
@@ -167,49 +232,62 @@ def _vector(vectors, name):
 
 
 def _supply(vectors):
-    clocks = [y for name, y in vectors.items() if name.startswith("v(c")]
+    clocks = [y for name, y in vectors.items() if name.startswith(("v(c", "v(ck"))]
     if not clocks:
         raise SlicerError("no clock in the run's data")
     return float(max(np.max(y) for y in clocks))
-
-
-def _per_trial(t, vectors, supply, trials, errors):
-    """Thresholds of the trials that can be read; the others go to errors."""
-    found = {}
-    for name, trial in trials.items():
-        try:
-            found.update(trial_thresholds(t, vectors, supply, {name: trial}))
-        except SlicerError as error:
-            errors.append(str(error))
-    return found
 
 
 def slicer_figures(path):
     """Figures of the slicer deck and the errors of those it could not measure."""
     t, vectors = read_wrdata(path, single_scale=True)
     supply = _supply(vectors)
-    errors = []
-    found = _per_trial(t, vectors, supply, {k: v for k, v in TRIALS.items() if not k.startswith("d")}, errors)
-    figures = []
-    for name, _ in OFFSET_TRIALS:
-        if name in found:
-            figures.append(("offset_sys_mv", abs(found[name]) * 1e3))
-
-    times = []
-    for name in (name for name in TRIALS if name.startswith("d")):
-        clock = TRIALS[name][0]
+    errors, figures = [], []
+    found = {"n": {}, "p": {}}
+    for index, (name, _, pair, code) in TRIALS.items():
         try:
-            edge = window_edge(t, _vector(vectors, f"v({clock})"), supply, SWITCH + 0.3e-9, SWITCH + PERIOD + 0.4e-9)
-            times.append(decision_time(t, _vector(vectors, f"v(x{name}.q)"), edge, supply))
+            found[pair][code] = search_threshold(t, vectors, index, supply)
         except SlicerError as error:
             errors.append(f"trial {name}: {error}")
-    if len(times) == sum(1 for name in TRIALS if name.startswith("d")):
+
+    trims = {}
+    for pair in ("n", "p"):
+        try:
+            trims[pair] = trim_figures(pair, found[pair])
+        except SlicerError as error:
+            errors.append(str(error))
+    for pair, trim in trims.items():
+        for reach in trim["reach"]:
+            figures.append((f"trim_{pair}_reach_mv", reach))
+        figures.append((f"trim_{pair}_residue_mv", trim["residue"]))
+    if len(trims) == 2:
+        figures.append(("trim_step_max_mv", max(trim["step_max"] for trim in trims.values())))
+        figures.append(("trim_step_min_mv", min(trim["step_min"] for trim in trims.values())))
+    for pair in ("n", "p"):
+        if 32 in found[pair]:
+            figures.append(("offset_sys_mv", abs(found[pair][32]) * 1e3))
+
+    times = []
+    for index, (name, _) in DECISION_TRIALS.items():
+        try:
+            _, _, edges = search_steps(t, vectors, index, supply)
+            q = _vector(vectors, f"v(q{index})")
+            times += [decision_time(t, q, edge, supply) for edge in edges[1:]]
+        except SlicerError as error:
+            errors.append(f"trial {name}: {error}")
+    if len(times) == len(DECISION_TRIALS) * (STEPS - 1):
         figures.append(("decision_ps", max(times) * 1e12))
-    try:
-        figures.append(("kickback_mv", kickback(t, vectors, supply) * 1e3))
-    except SlicerError as error:
-        errors.append(f"kickback: {error}")
     return figures, errors
+
+
+def kick_figures(path):
+    """Kickback of the lane's receive side, and the errors of what could not be measured."""
+    t, vectors = read_wrdata(path, single_scale=True)
+    supply = _supply(vectors)
+    try:
+        return [("kickback_mv", kickback(t, vectors, supply) * 1e3)], []
+    except SlicerError as error:
+        return [], [f"kickback: {error}"]
 
 
 def sys_figures(path):
@@ -231,13 +309,15 @@ def sys_figures(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", choices=("slicer", "sys"))
+    parser.add_argument("deck", choices=("slicer", "kick", "sys"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         if args.deck == "slicer":
             figures, errors = slicer_figures(folder / "slicer.txt")
+        elif args.deck == "kick":
+            figures, errors = kick_figures(folder / "slicer_kick.txt")
         else:
             figures, errors = sys_figures(folder / "slicer_sys.txt")
     except (SlicerError, ValueError) as error:

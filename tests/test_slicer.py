@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duplex.slicer import (PERIOD, SWITCH, SYS_STAIRS, staircase_threshold, TRIALS, SlicerError, decision_time, kickback,
-                           release_reading, main, sys_figures, window_edge,
-                           zero_crossing)
+from duplex.slicer import (DECISION_TRIALS, PERIOD, READ, STEPS, SYS_STAIRS, TRIALS, TRIM_CODES, SlicerError, bracket,
+                           decision_time, kickback, main, release_reading, search_steps, slicer_figures,
+                           staircase_threshold, sys_figures, trim_figures, window_edge, zero_crossing)
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
@@ -196,24 +196,193 @@ def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
     assert main(["sys", "--folder", str(tmp_path)]) == 1
     (tmp_path / "slicer.txt").write_text("time v(c00)\n0 0.1\n1e-9 0.2\n")
     assert main(["slicer", "--folder", str(tmp_path)]) == 1
+    assert main(["kick", "--folder", str(tmp_path)]) == 1
+
+
+# TRIM ARITHMETIC
+
+def staircase_thresholds(step, start=-0.1, weights=None):
+    """Thresholds at the tested codes of a binary trim, code 0 at start, from per-bit weights in volts."""
+    weights = weights or [step * (1 << bit) for bit in range(6)]
+    return {code: start + sum(weights[bit] for bit in range(6) if code >> bit & 1) for code in TRIM_CODES}
+
+
+def test_trim_figures_of_an_ideal_staircase():
+    trim = trim_figures("n", staircase_thresholds(2.5e-3, start=-0.08))
+    # code 32 sits 80 mV above code 0 and 77.5 mV below code 63
+    assert trim["reach"] == pytest.approx([80.0, 77.5])
+    assert trim["step_max"] == pytest.approx(2.5)
+    assert trim["step_min"] == pytest.approx(2.5)
+    assert trim["residue"] == pytest.approx(0, abs=1e-9)
+
+
+def test_trim_figures_of_a_falling_staircase_count_positive():
+    trim = trim_figures("p", staircase_thresholds(-2e-3, start=0.07))
+    assert trim["reach"] == pytest.approx([64.0, 62.0])
+    assert trim["step_min"] == pytest.approx(2.0)
+
+
+def test_trim_figures_flag_a_code_that_goes_backwards():
+    # bit 5 worth 16 steps and bit 4 worth 32: the carry into bit 5 steps back by 31
+    weights = [1e-3 * w for w in (1, 2, 4, 8, 32, 16)]
+    trim = trim_figures("n", staircase_thresholds(0, weights=weights))
+    assert trim["step_min"] == pytest.approx(16 - 47)
+    assert trim["step_max"] == pytest.approx(32 - 15)
+
+
+def test_trim_residue_from_a_code_off_its_weights():
+    thresholds = staircase_thresholds(2e-3)
+    thresholds[33] += 0.6e-3
+    thresholds[63] -= 0.4e-3
+    assert trim_figures("n", thresholds)["residue"] == pytest.approx(0.6)
+    thresholds[33] -= 0.6e-3
+    thresholds[31] += 0.9e-3
+    assert trim_figures("n", thresholds)["residue"] == pytest.approx(0.9)
+
+
+def test_trim_figures_need_every_code():
+    thresholds = staircase_thresholds(2e-3)
+    del thresholds[16]
+    with pytest.raises(SlicerError):
+        trim_figures("n", thresholds)
+
+
+def test_bracket_takes_the_nearest_levels_either_side():
+    levels = [0.0, -0.064, -0.032, -0.048, -0.040, -0.036, -0.038, -0.037]
+    decisions = [1, 0, 1, 0, 0, 1, 0, 1]
+    assert bracket(levels, decisions) == (6, 7)
+    with pytest.raises(SlicerError):
+        bracket(levels, [0] * 8)
+    with pytest.raises(SlicerError):
+        bracket([0.0, 0.01, -0.01], [1, 0, 0])
+
+
+# SEARCH RUN FILES
+
+def search_run(thresholds, first=7.0 * NS):
+    """A synthetic slicer.txt: every trial bisects its threshold from its third edge, one step a word."""
+    t = np.linspace(0, first + (STEPS + 1) * PERIOD, 16001)
+    columns = {}
+    for index in list(TRIALS) + list(DECISION_TRIALS):
+        clock = np.zeros_like(t)
+        for cycle in range(STEPS + 3):
+            start = first + (cycle - 2) * PERIOD
+            clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
+        threshold = thresholds.get(index, 0.0)
+        low, high = -0.128, 0.128
+        level = 0.010 if index in DECISION_TRIALS else 0.0
+        diff = np.full_like(t, level)
+        q = np.zeros_like(t)
+        stages = {name: np.zeros_like(t) for name in ("ina", "inb", "dpa", "dpb")}
+        for step in range(STEPS):
+            at = first + step * PERIOD
+            decided = int(level > threshold)
+            q = np.where(t > at + 200 * PS, VDD * decided, q)
+            # side a released first by 5 ps a mV above the threshold
+            lead = (level - threshold) * 5e3 * PS
+            stages["ina"] += edge(t, at + 100 * PS - lead / 2, 10 * PS, 0, VDD) - edge(t, at + 1.6 * NS, 10 * PS, 0, VDD)
+            stages["inb"] += edge(t, at + 100 * PS + lead / 2, 10 * PS, 0, VDD) - edge(t, at + 1.6 * NS, 10 * PS, 0, VDD)
+            if index in DECISION_TRIALS:
+                level = 0.010 if step % 2 else -0.010
+            else:
+                low, high = (low, level) if decided else (level, high)
+                level = (low + high) / 2
+            diff = np.where(t > at + READ, level, diff)
+        columns[f"v(ck{index})"] = clock
+        columns[f"v(q{index})"] = q
+        columns[f"v(qb{index})"] = VDD - q
+        columns[f"v(xt{index}.pad)"] = 0.6 + diff
+        columns[f"v(xt{index}.ref)"] = np.full_like(t, 0.6)
+        for name, wave in stages.items():
+            columns[f"v(xt{index}.xs.{name})"] = wave
+    return t, columns
+
+
+def write_run(path, t, columns):
+    names = list(columns)
+    with open(path, "w") as out:
+        out.write(" ".join(["time"] + names) + "\n")
+        for i in range(t.size):
+            out.write(" ".join(f"{value:.12e}" for value in [t[i]] + [columns[n][i] for n in names]) + "\n")
+
+
+def trial_thresholds(n_step, p_step):
+    found = {}
+    for index, (_, _, pair, code) in TRIALS.items():
+        step = n_step if pair == "n" else p_step
+        found[index] = -0.075 + step * code + (0.0013 if pair == "n" else -0.0021)
+    return found
+
+
+def test_search_steps_read_every_decision():
+    t, columns = search_run(trial_thresholds(2.4e-3, 2.2e-3))
+    levels, decisions, edges = search_steps(t, columns, 0, VDD)
+    assert levels[0] == pytest.approx(0)
+    assert list(decisions[:3]) == [1, 1, 0]
+    assert np.diff(edges) == pytest.approx(np.full(STEPS - 1, PERIOD), abs=2 * PS)
+
+
+def test_slicer_figures_from_a_known_search(tmp_path):
+    write_run(tmp_path / "slicer.txt", *search_run(trial_thresholds(2.4e-3, 2.2e-3)))
+    figures, errors = slicer_figures(tmp_path / "slicer.txt")
+    assert errors == []
+    found = {}
+    for name, value in figures:
+        found.setdefault(name, []).append(value)
+    assert found["trim_n_reach_mv"] == pytest.approx([76.8, 74.4], abs=0.05)
+    assert found["trim_p_reach_mv"] == pytest.approx([70.4, 68.2], abs=0.05)
+    # the n step is the larger and the p step the smaller, whichever pair is named first
+    assert found["trim_step_max_mv"] == pytest.approx([2.4], abs=0.05)
+    assert found["trim_step_min_mv"] == pytest.approx([2.2], abs=0.05)
+    assert found["trim_n_residue_mv"][0] == pytest.approx(0, abs=0.05)
+    # mid-code thresholds 3.1 mV above and 6.7 mV below zero
+    assert found["offset_sys_mv"] == pytest.approx([3.1, 6.7], abs=0.05)
+    assert found["decision_ps"][0] == pytest.approx(200, abs=2)
+
+
+def test_slicer_figures_pick_the_worst_in_both_orders(tmp_path):
+    write_run(tmp_path / "slicer.txt", *search_run(trial_thresholds(2.2e-3, 2.6e-3)))
+    figures, _ = slicer_figures(tmp_path / "slicer.txt")
+    found = dict(figures)
+    assert found["trim_step_max_mv"] == pytest.approx(2.6, abs=0.05)
+    assert found["trim_step_min_mv"] == pytest.approx(2.2, abs=0.05)
+
+
+def test_slicer_figures_leave_out_a_threshold_beyond_the_window(tmp_path):
+    thresholds = trial_thresholds(2.4e-3, 2.2e-3)
+    thresholds[9] = 0.2
+    write_run(tmp_path / "slicer.txt", *search_run(thresholds))
+    figures, errors = slicer_figures(tmp_path / "slicer.txt")
+    names = [name for name, _ in figures]
+    assert "trim_n_reach_mv" not in names and "trim_step_max_mv" not in names
+    assert "trim_p_reach_mv" in names
+    assert any("n63" in error for error in errors)
 
 
 # DECKS AGAINST THE TABLES
 
 def deck_trials(path):
     found = {}
-    for line in (ROOT / path).read_text().splitlines():
-        match = re.match(r"x(\w+) (c\d\d) \w+ 0 trial (.*)$", line)
+    text = (ROOT / path).read_text()
+    for line in text.splitlines():
+        match = re.match(r"xt(\d+) ck(\d+) pad(\d+) ref(\d+) q\d+ qb\d+ vdd 0 trial ?(.*)$", line)
         if match:
-            keys = dict(item.split("=") for item in match.group(3).split())
+            index = int(match.group(1))
+            assert {int(match.group(2)), int(match.group(3)), int(match.group(4))} == {index}
+            keys = dict(item.split("=") for item in match.group(5).split())
+            mode = float(re.search(rf"^vref{index} ref{index} 0 (\S+)$", text, re.M).group(1))
             pair, code = ("p", int(keys["cp"])) if "cp" in keys else ("n", int(keys.get("cn", 32)))
-            found[match.group(1)] = (match.group(2), float(keys["cm"]), float(keys["x1"]), float(keys["x2"]),
-                                     pair, code)
+            found[index] = (mode, pair, code)
     return found
 
 
 def test_slicer_deck_matches_the_trial_table():
-    assert deck_trials("benches/slicer.sp") == TRIALS
+    found = deck_trials("benches/slicer.sp")
+    assert {index: found[index] for index in TRIALS} == {index: (mode, pair, code)
+                                                           for index, (_, mode, pair, code) in TRIALS.items()}
+    assert {index: found[index] for index in DECISION_TRIALS} == {index: (mode, "n", 32)
+                                                                    for index, (_, mode) in DECISION_TRIALS.items()}
+    assert len(found) == len(TRIALS) + len(DECISION_TRIALS)
 
 
 def test_sys_deck_holds_the_staircase_nodes():
