@@ -146,3 +146,10 @@ the same slicers decided both cases correctly. These were short design decks out
 committed. In the waveforms the latch nodes split about 80 ps after the clock's 50 % point,
 before the n-pair inverters or the p-pair drains have moved, so the decision comes from the
 latch's own imbalance and not from the input.
+
+A second cause may lie in the trim DAC's PMOS bias. When clocking starts, the PMOS units' drains
+kick ``vbp`` by up to 70 mV, and the bias diode restores its cycle mean with 40 to 80 ns (failure
+note Trim DAC settling in a short run). This bench starts from the operating point and changes the
+p-trim code every word, so its p-trim decisions see a bias that has not settled. A code change
+switches units on the same node and may kick it too, which was not simulated. The slicer bench
+avoids both by giving each code a slicer of its own and starting its bias off by the kick.

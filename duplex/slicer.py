@@ -26,7 +26,7 @@ for _pair, _mode in (("n", 0.95), ("p", 0.25)):
     for _code in TRIM_CODES:
         TRIALS[len(TRIALS)] = (f"{_pair}{_code}", _mode, _pair, _code)
 DECISION_TRIALS = {20: ("d95", 0.95), 21: ("d60", 0.6), 22: ("d25", 0.25)}
-STEPS = 8
+STEPS = 10
 READ = 1.3e-9
 KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
 SYS_STAIRS = {                  # common mode: clock, pad, ref, q
@@ -116,7 +116,8 @@ def search_steps(t, vectors, index, supply, steps=STEPS):
     """Level, decision and edge of every step of one trial's search, pad minus ref.
 
     The search takes one decision a word from the trial's third clock edge on, read
-    READ after the edge, where q and qb must sit at opposite rails.
+    READ after the edge. A decision is the side that q and qb lean to, as in the deck,
+    because one within a fraction of a millivolt of the threshold may not have resolved.
     """
     clock = _vector(vectors, f"v(ck{index})")
     edges = crossings(t, clock, supply / 2, "rise")[2:2 + steps]
@@ -126,12 +127,7 @@ def search_steps(t, vectors, index, supply, steps=STEPS):
     levels = value_at(t, diff, edges)
     q = value_at(t, _vector(vectors, f"v(q{index})"), edges + READ)
     qb = value_at(t, _vector(vectors, f"v(qb{index})"), edges + READ)
-    high = (q > 0.8 * supply) & (qb < 0.2 * supply)
-    low = (q < 0.2 * supply) & (qb > 0.8 * supply)
-    if not np.all(high | low):
-        step = int(np.flatnonzero(~(high | low))[0])
-        raise SlicerError(f"trial {index} left q {q[step]:.2f} V and qb {qb[step]:.2f} V at step {step}")
-    return levels, high.astype(int), edges
+    return levels, (q > qb).astype(int), edges
 
 
 def bracket(levels, decisions):
@@ -154,22 +150,23 @@ def bracket(levels, decisions):
 
 
 def search_threshold(t, vectors, index, supply):
-    """Threshold of one trim trial from the release readings at the two levels that bracket it."""
+    """Threshold of one trim trial and whether the release readings refined it.
+
+    The decisions bracket the threshold. Where the release readings at the two bracketing
+    levels agree with their decisions, their zero crossing inside the bracket is taken;
+    otherwise the latch decided against its first stages and the bracket's middle is taken.
+    """
     levels, decisions, edges = search_steps(t, vectors, index, supply)
     below, above = bracket(levels, decisions)
-    stages = {stage: _vector(vectors, f"v(xt{index}.xs.{stage})") for stage in ("ina", "inb", "dpa", "dpb")}
-    readings = []
-    for step in (below, above):
-        reading = release_reading(t, stages, edges[step], supply)
-        if (reading > 0) != bool(decisions[step]):
-            raise SlicerError(f"trial {index}: the release order at step {step} disagrees with q")
-        readings.append(reading)
     x1, x2 = levels[below], levels[above]
-    threshold = zero_crossing(x1, readings[0], x2, readings[1])
-    if not x1 <= threshold <= x2:
-        raise SlicerError(f"trial {index}: threshold {threshold * 1e3:.2f} mV lies outside its bracket "
-                          f"{x1 * 1e3:.2f} to {x2 * 1e3:.2f} mV")
-    return threshold
+    stages = {stage: _vector(vectors, f"v(xt{index}.xs.{stage})") for stage in ("ina", "inb", "dpa", "dpb")}
+    try:
+        readings = [release_reading(t, stages, edges[step], supply) for step in (below, above)]
+    except SlicerError:
+        return (x1 + x2) / 2, False
+    if readings[0] >= 0 or readings[1] <= 0:
+        return (x1 + x2) / 2, False
+    return zero_crossing(x1, readings[0], x2, readings[1]), True
 
 
 # TRIM FIGURES
@@ -244,11 +241,18 @@ def slicer_figures(path):
     supply = _supply(vectors)
     errors, figures = [], []
     found = {"n": {}, "p": {}}
+    unrefined = []
     for index, (name, _, pair, code) in TRIALS.items():
         try:
-            found[pair][code] = search_threshold(t, vectors, index, supply)
+            found[pair][code], refined = search_threshold(t, vectors, index, supply)
         except SlicerError as error:
             errors.append(f"trial {name}: {error}")
+            continue
+        if not refined:
+            unrefined.append(name)
+    if unrefined:
+        print(f"slicer: thresholds of {', '.join(unrefined)} are the middles of their brackets, "
+              f"because the latch decided against the first stages' release order there", file=sys.stderr)
 
     trims = {}
     for pair in ("n", "p"):

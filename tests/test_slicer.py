@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from duplex.slicer import (DECISION_TRIALS, PERIOD, READ, STEPS, SYS_STAIRS, TRIALS, TRIM_CODES, SlicerError, bracket,
-                           decision_time, kickback, main, release_reading, search_steps, slicer_figures,
+                           decision_time, kickback, main, release_reading, search_steps, search_threshold, slicer_figures,
                            staircase_threshold, sys_figures, trim_figures, window_edge, zero_crossing)
 
 ROOT = Path(__file__).parent.parent
@@ -259,7 +259,7 @@ def test_bracket_takes_the_nearest_levels_either_side():
 
 # SEARCH RUN FILES
 
-def search_run(thresholds, first=7.0 * NS):
+def search_run(thresholds, first=7.0 * NS, against=()):
     """A synthetic slicer.txt: every trial bisects its threshold from its third edge, one step a word."""
     t = np.linspace(0, first + (STEPS + 1) * PERIOD, 16001)
     columns = {}
@@ -269,7 +269,7 @@ def search_run(thresholds, first=7.0 * NS):
             start = first + (cycle - 2) * PERIOD
             clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
         threshold = thresholds.get(index, 0.0)
-        low, high = -0.128, 0.128
+        low, high = -0.192, 0.192
         level = 0.010 if index in DECISION_TRIALS else 0.0
         diff = np.full_like(t, level)
         q = np.zeros_like(t)
@@ -279,7 +279,7 @@ def search_run(thresholds, first=7.0 * NS):
             decided = int(level > threshold)
             q = np.where(t > at + 200 * PS, VDD * decided, q)
             # side a released first by 5 ps a mV above the threshold
-            lead = (level - threshold) * 5e3 * PS
+            lead = (level - threshold) * 5e3 * PS * (-1 if index in against else 1)
             stages["ina"] += edge(t, at + 100 * PS - lead / 2, 10 * PS, 0, VDD) - edge(t, at + 1.6 * NS, 10 * PS, 0, VDD)
             stages["inb"] += edge(t, at + 100 * PS + lead / 2, 10 * PS, 0, VDD) - edge(t, at + 1.6 * NS, 10 * PS, 0, VDD)
             if index in DECISION_TRIALS:
@@ -310,7 +310,7 @@ def trial_thresholds(n_step, p_step):
     found = {}
     for index, (_, _, pair, code) in TRIALS.items():
         step = n_step if pair == "n" else p_step
-        found[index] = -0.075 + step * code + (0.0013 if pair == "n" else -0.0021)
+        found[index] = -0.075 + step * code + (0.00131 if pair == "n" else -0.00213)
     return found
 
 
@@ -318,8 +318,19 @@ def test_search_steps_read_every_decision():
     t, columns = search_run(trial_thresholds(2.4e-3, 2.2e-3))
     levels, decisions, edges = search_steps(t, columns, 0, VDD)
     assert levels[0] == pytest.approx(0)
-    assert list(decisions[:3]) == [1, 1, 0]
+    assert list(decisions[:3]) == [1, 0, 1]
     assert np.diff(edges) == pytest.approx(np.full(STEPS - 1, PERIOD), abs=2 * PS)
+
+
+def test_search_threshold_falls_back_on_the_bracket_when_the_latch_disagrees():
+    thresholds = trial_thresholds(2.4e-3, 2.2e-3)
+    t, columns = search_run(thresholds, against=(3,))
+    found, refined = search_threshold(t, columns, 3, VDD)
+    assert not refined
+    # ten decisions over +-192 mV leave a bracket of 0.375 mV
+    assert found == pytest.approx(thresholds[3], abs=0.19e-3)
+    found, refined = search_threshold(t, columns, 4, VDD)
+    assert refined and found == pytest.approx(thresholds[4], abs=0.02e-3)
 
 
 def test_slicer_figures_from_a_known_search(tmp_path):
@@ -335,8 +346,8 @@ def test_slicer_figures_from_a_known_search(tmp_path):
     assert found["trim_step_max_mv"] == pytest.approx([2.4], abs=0.05)
     assert found["trim_step_min_mv"] == pytest.approx([2.2], abs=0.05)
     assert found["trim_n_residue_mv"][0] == pytest.approx(0, abs=0.05)
-    # mid-code thresholds 3.1 mV above and 6.7 mV below zero
-    assert found["offset_sys_mv"] == pytest.approx([3.1, 6.7], abs=0.05)
+    # mid-code thresholds 3.11 mV above and 6.73 mV below zero
+    assert found["offset_sys_mv"] == pytest.approx([3.11, 6.73], abs=0.05)
     assert found["decision_ps"][0] == pytest.approx(200, abs=2)
 
 
