@@ -65,48 +65,49 @@ foreach {k wp ngp wn rw rl} $leg_sizes {
 }
 
 # Base leg predrivers and the force inverters.
-device MAba nmos predrv_n b 1.181 1 in  gpb axb
+device MAba nmos predrv_n b 5.31  3 in  gpb axb
 device MAbb nmos predrv_n b 0.15  1 fu  gpb axb
-device MAbc nmos predrv_n b 2.362 2 fdb axb vss
-device MBba nmos predrv_n b 0.97  1 in  gnb bxb
-device MBbb nmos predrv_n b 1.94  1 fdb bxb vss
+device MAbc nmos predrv_n b 10.62 6 fdb axb vss
+device MBba nmos predrv_n b 4.38  3 in  gnb bxb
+device MBbb nmos predrv_n b 8.75  5 fdb bxb vss
 device MBbc nmos predrv_n b 0.15  1 fu  gnb vss
-device MAbd pmos predrv_p b 4.0   2 in  gpb ayb
-device MAbe pmos predrv_p b 8.0   3 fu  ayb vdd
+device MAbd pmos predrv_p b 13.8  6 in  gpb ayb
+device MAbe pmos predrv_p b 27.61 11 fu  ayb vdd
 device MAbf pmos predrv_p b 0.3   1 fdb gpb vdd
-device MBbd pmos predrv_p b 1.21  1 in  gnb byb
+device MBbd pmos predrv_p b 9.08  4 in  gnb byb
 device MBbe pmos predrv_p b 0.3   1 fdb gnb byb
-device MBbf pmos predrv_p b 2.42  2 fu  byb vdd
+device MBbf pmos predrv_p b 18.13 7 fu  byb vdd
 device MFU1 pmos gating_p b 0.3  1 fu fub vdd
 device MFD1 pmos gating_p b 0.3  1 fd fdb vdd
 device MFU2 nmos gating_n b 0.15 1 fu fub vss
 device MFD2 nmos gating_n b 0.15 1 fd fdb vss
 
-# ZQ legs: predriver sizes follow the leg, gating is the same in every leg.
+# ZQ legs: predriver sizes follow the leg, gating is the same in every leg. A finger is at most
+# 2 um (NMOS) or 2.7 um (PMOS), the predriver rows' height.
 set predrv_sizes {
-    0 0.15  0.3   0.41 0.82 0.2  0.4  0.22 0.44
-    1 0.15  0.3   0.45 0.9  0.2  0.4  0.22 0.44
-    2 0.262 0.524 0.89 1.78 0.22 0.44 0.27 0.54
-    3 0.525 1.05  1.78 3.56 0.43 0.86 0.54 1.08
-    4 1.05  2.1   3.56 7.12 0.87 1.74 1.08 2.16
+    0 0.67  1.35  1.41  2.82  0.9   1.8   1.65  3.3
+    1 0.67  1.35  1.55  3.1   0.9   1.8   1.65  3.3
+    2 1.18  2.36  3.08  6.15  0.99  1.98  2.03  4.06
+    3 2.36  4.74  6.15  12.3  1.94  3.88  4.06  8.1
+    4 4.74  9.45  12.3  24.6  3.92  7.84  8.1   16.2
+}
+proc fingers {kind w} {
+    set most [expr {$kind eq "nmos" ? 2.0 : 2.7}]
+    return [expr {max(1, int(ceil($w / $most - 1e-6)))}]
 }
 foreach {k wa wc wd we wba wbb wbd wbf} $predrv_sizes {
-    set ngc [expr {$k == 4 ? 2 : 1}]
-    set ngd [expr {$k == 4 ? 2 : 1}]
-    set nge [expr {$k == 4 ? 3 : ($k == 3 ? 2 : 1)}]
-    set ngf [expr {$k == 4 ? 2 : 1}]
-    device MA${k}a nmos predrv_n $k $wa 1 in gp$k ax$k
+    device MA${k}a nmos predrv_n $k $wa [fingers nmos $wa] in gp$k ax$k
     device MA${k}b nmos predrv_n $k 0.15 1 fu gp$k ax$k
-    device MA${k}c nmos predrv_n $k $wc $ngc enp$k ax$k vss
-    device MB${k}a nmos predrv_n $k $wba 1 in gn$k bx$k
-    device MB${k}b nmos predrv_n $k $wbb 1 fdb bx$k vss
+    device MA${k}c nmos predrv_n $k $wc [fingers nmos $wc] enp$k ax$k vss
+    device MB${k}a nmos predrv_n $k $wba [fingers nmos $wba] in gn$k bx$k
+    device MB${k}b nmos predrv_n $k $wbb [fingers nmos $wbb] fdb bx$k vss
     device MB${k}c nmos predrv_n $k 0.15 1 ennb$k gn$k vss
-    device MA${k}d pmos predrv_p $k $wd $ngd in gp$k ay$k
-    device MA${k}e pmos predrv_p $k $we $nge fu ay$k vdd
+    device MA${k}d pmos predrv_p $k $wd [fingers pmos $wd] in gp$k ay$k
+    device MA${k}e pmos predrv_p $k $we [fingers pmos $we] fu ay$k vdd
     device MA${k}f pmos predrv_p $k 0.3 1 enp$k gp$k vdd
-    device MB${k}d pmos predrv_p $k $wbd 1 in gn$k by$k
+    device MB${k}d pmos predrv_p $k $wbd [fingers pmos $wbd] in gn$k by$k
     device MB${k}e pmos predrv_p $k 0.3 1 fdb gn$k by$k
-    device MB${k}f pmos predrv_p $k $wbf $ngf ennb$k by$k vdd
+    device MB${k}f pmos predrv_p $k $wbf [fingers pmos $wbf] ennb$k by$k vdd
 
     device MZP$k  pmos gating_p $k 0.3 1 zqp$k zqpb$k vdd
     device MEP${k}a pmos gating_p $k 0.3 1 zqpb$k enpx$k vdd
@@ -123,7 +124,7 @@ foreach {k wa wc wd we wba wbb wbd wbf} $predrv_sizes {
 # GENERATE
 # The generator's w is one finger's width. Fingers are rounded to 10 nm, because a finger
 # under 0.3 um that is no multiple of 10 nm is drawn without contacts; the largest change
-# (0.262 to 0.26 um) is under 1 %. FETs carry Metal1 only and no guard ring: the generator's
+# (MNb, 10.24 to 10.26 um) is 0.2 %. FETs carry Metal1 only and no guard ring: the generator's
 # vias crowd narrow fingers and its ring cuts into the gate's implant, so taps run along
 # each row instead.
 proc finger {w ng} { return [expr {round($w / $ng * 100.0) / 100.0}] }
