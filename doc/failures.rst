@@ -581,13 +581,35 @@ plates, the switches under R_a's foot, and the pad's balancing MIM was raised fr
 The drawn slice slows the pad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This one is open. The drawn sst_slice raises C_pad from 592 to 1043 fF at tt, with about 650 fF
-of wiring in each slice, most of it on the drain and gate nets. The slowest pad edge went from
-96 to 143 ps at ss_hot against 100 ps. Four floorplans gave 161, 144, 143 and 143 ps. Predrivers
-1.5 times wider gave 125 ps in the extracted netlist, and three times wider with a 2.5 times
-predrv output stage gave 104 ps but 180 ps of predriver delay. At ss_hot the schematic had 4 ps of
-margin with no wiring at all, so the transmit chain needs a redesign against the drawn slice's
-capacitance.
+The drawn sst_slice raised C_pad from 592 to 1043 fF at tt. Most of its 650 fF of wiring sits on
+the static force and enable nets, which never switch. The switching nets carry in (23 fF), out
+(21 fF), each driver gate (11 to 14 fF) and the leg drains (2 to 12 fF). The slowest pad edge
+went from 96 to 147 ps at ss_hot against 100 ps, and the predriver delay to 152 ps against
+140 ps. Four floorplans gave 161, 144, 143 and 143 ps.
+
+The cause was the slice's own predrivers. Their turn-on devices (1.2 um) drove the driver gates
+over the drawn wiring in 184 ps (PMOS) and 238 ps (NMOS), 20 to 80 %, at ss_hot. We resized the
+transmit chain against the extracted slice, trying each step at ss_hot in a design deck of the
+edges bench with the extracted netlist's devices scaled:
+
+- Turn-on twice and turn-off 1.5 times wider with predrv's stages 1.5 and 2 times wider gave 115
+  ps. Turn-on three times wider gave 108 ps. Turn-off left as it was gave 113 ps, because the
+  opposing leg then holds the pad at mid-swing.
+- Even six times wider turn-on left the fall at 100 ps, because the P legs' drain nets empty
+  into the pad through their rppd after the P leg turns off. Without their 31 fF of wiring a
+  slice the fall took 87 ps against 103 ps, while the pad's 204 fF balancing MIM costs 8 ps. One track for
+  each drain net in place of two saved nothing in the extraction.
+- A stronger fall side (NMOS turn-on 7.5 and PMOS turn-off 3.45 times) met the edge at 98 ps,
+  but the pad then rose 39 ps later than it fell. The rise side went to 4.5 times to bring the
+  two within 3 ps, as the transmit path's rise-fall row needs.
+- predrv went to 80/40 um in and 125/72 um out. A four-stage predrv with the old 17/10 um input
+  stage gave 200 ps. Larger stages no longer help, because the input's own edge slows.
+
+The drawn slice with these sizes (120 x 92 um) passes DRC and LVS. Design runs of the edges bench
+on the extracted sst_slice and ref_net gave the slowest pad edge as 94.6 / 99.6 / 92.3 ps and the
+edge at ref as 89.7 / 96.3 / 87.9 ps at tt / ss_hot / ff_cold, so both rows are met, at ss_hot
+with under 1 ps to spare. The predriver delay fell to 148 ps at ss_hot and still misses. More margin
+on the pad fall would need less wiring on the P legs' drain nets, which a compact slice could give.
 
 Run time
 --------

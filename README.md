@@ -121,22 +121,26 @@ the note Crossed corners gives their figures.
 sst_slice, ref_net and slicer are drawn in Magic, each by its own script in `layout/`, and each
 has a sign-off configuration of its own. The figures below were printed by `signoff run
 signoff/CELL.toml` on the integrated tree of commit 7df1f38 (design runs outside CI), on the
-extracted cells.
+extracted cells. sst_slice was run again after its predrivers were resized, and only its area
+moved.
 
 | cell | area | DRC | LVS | row (bench) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|---|
-| sst_slice | 8054 um2 | clean | match | slice_ohm up / down at the ZQ code (slice) | 394.6 / 396.8 ohm | 396.6 / 394.5 ohm | 399.7 / 400.9 ohm | 360 to 440 ohm |
+| sst_slice | 11041 um2 | clean | match | slice_ohm up / down at the ZQ code (slice) | 394.6 / 396.8 ohm | 396.6 / 394.5 ohm | 399.7 / 400.9 ohm | 360 to 440 ohm |
 | ref_net | 13919 um2 | clean | match | z_error_pct, worst of DC and 625 MHz (net) | 7.54 % | 9.84 % | 5.89 % | at most 10 % |
 | slicer | 23107 um2 | clean | fails on the schematic's wire loads | offset_sys_mv (slicer) | no value | no value | no value | at most 15 mV |
 
 sst_slice and ref_net run extracted in every bench of `signoff/duplex.toml`. The slicer does
 not yet: its latch resolves before the input pairs' signal arrives, and the drawn cell's
 capacitance makes that decide 2 of 20 bits wrong in the des4 deck at tt, so the lane still
-simulates its schematic with estimated wire loads. The drawn slice doubles the pad's capacitance
-(592 to 1043 fF at tt), and the pad edge, the replica's edge, the predriver delay and the own
-edges' distance from the sampling instants now miss their rows. `signoff/pending` lists each
-miss, and the failure notes Latch resolving before the pairs and The drawn slice slows the pad
-give the causes and what was tried.
+simulates its schematic with estimated wire loads. The drawn slice nearly doubled the pad's capacitance
+(592 to 1043 fF at tt), and its predrivers and predrv were resized against the extracted cell.
+Design runs of `signoff sim signoff/duplex.toml edges` on the extracted sst_slice and ref_net
+now give the slowest pad edge as 94.6 / 99.6 / 92.3 ps and the edge at ref as 89.7 / 96.3 /
+87.9 ps at tt / ss_hot / ff_cold, within their rows. The predriver delay (148 ps at ss_hot) still
+misses, as do the replica skew at ff_cold and the own edges' distance from the sampling instants.
+`signoff/pending` lists each miss, and the failure notes Latch resolving before the pairs and The
+drawn slice slows the pad give the causes and what was tried.
 
 The lane with the extracted sst_slice and ref_net (slicer on its schematic) gave the figures
 below. tt is from the lane of the CI run of commit 9361184, ss_hot and ff_cold from design runs of
