@@ -602,13 +602,16 @@ edges bench with the extracted netlist's devices scaled:
 - A stronger fall side (NMOS turn-on 7.5 and PMOS turn-off 3.45 times) met the edge at 98 ps,
   but the pad then rose 39 ps later than it fell. The rise side went to 4.5 times to bring the
   two within 3 ps, as the transmit path's rise-fall row needs.
-- predrv went to 80/40 um in and 125/72 um out. A four-stage predrv with the old 17/10 um input
-  stage gave 200 ps. Larger stages no longer help, because the input's own edge slows.
+- predrv went to 125/72 um out. With 80/40 um in it gave 148 ps, but in the ser4 bench at
+  ff_cold the pad then rose 34 ps later than it fell, because so's slow edges cross the high
+  threshold of a P-heavy input stage late on the rise. 60/40 um in brings that to 6.6 ps, for
+  158 ps of predriver delay. A four-stage predrv with the old 17/10 um input stage gave 200 ps,
+  and larger stages no longer help, because the input's own edge slows.
 
 The drawn slice with these sizes (120 x 92 um) passes DRC and LVS. Design runs of the edges bench
-on the extracted sst_slice and ref_net gave the slowest pad edge as 94.6 / 99.6 / 92.3 ps and the
-edge at ref as 89.7 / 96.3 / 87.9 ps at tt / ss_hot / ff_cold, so both rows are met, at ss_hot
-with under 1 ps to spare. The predriver delay fell to 148 ps at ss_hot and still misses. More margin
+on the extracted sst_slice and ref_net gave the slowest pad edge as 94.5 / 99.4 / 92.2 ps and the
+edge at ref as 89.6 / 96.4 / 88.0 ps at tt / ss_hot / ff_cold, so both rows are met, at ss_hot
+with under 1 ps to spare. The predriver delay is 158 ps at ss_hot and still misses. More margin
 on the pad fall would need less wiring on the P legs' drain nets, which a compact slice could give.
 
 Run time

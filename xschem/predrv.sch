@@ -64,18 +64,18 @@ C {devices/lab_pin.sym} -20 1260 0 0 {name=l38 lab=zqp4}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 1260 0 0 {name=l40 lab=vss}
 T {min: static code} 45 1215 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MAa l=0.13u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MAa l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l42 lab=in}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l43 lab=a}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l44 lab=vdd}
-T {w 80u: fan-out 3 onto D, wider than MAb because a rises through it when so falls} 465 -45 0 0 0.15 0.15 {}
+T {w 60u: fan-out 3 onto D} 465 -45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=MAb l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 110 0 0 {name=l45 lab=a}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l46 lab=in}
 C {devices/lab_pin.sym} 440 170 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 440 140 0 0 {name=l48 lab=vss}
-T {w 40u: a falls at the same so level as it rises, because so has slow edges} 465 95 0 0 0.15 0.15 {}
+T {w 40u: holds the threshold of a low, so the rise and fall delays to the pad match on the slow edges of so} 465 95 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MDa l=0.13u w=125u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 400 280 0 0 {name=l50 lab=a}

@@ -136,8 +136,8 @@ capacitance makes that decide 2 of 20 bits wrong in the des4 deck at tt, so the 
 simulates its schematic with estimated wire loads. The drawn slice nearly doubled the pad's capacitance
 (592 to 1043 fF at tt), and its predrivers and predrv were resized against the extracted cell.
 Design runs of `signoff sim signoff/duplex.toml edges` on the extracted sst_slice and ref_net
-now give the slowest pad edge as 94.6 / 99.6 / 92.3 ps and the edge at ref as 89.7 / 96.3 /
-87.9 ps at tt / ss_hot / ff_cold, within their rows. The predriver delay (148 ps at ss_hot) still
+now give the slowest pad edge as 94.5 / 99.4 / 92.2 ps and the edge at ref as 89.6 / 96.4 /
+88.0 ps at tt / ss_hot / ff_cold, within their rows. The predriver delay (158 ps at ss_hot) still
 misses, as do the replica skew at ff_cold and the own edges' distance from the sampling instants.
 `signoff/pending` lists each miss, and the failure notes Latch resolving before the pairs and The
 drawn slice slows the pad give the causes and what was tried.
