@@ -503,10 +503,22 @@ ob that well. We tried these changes on the schematic in that deck (deck not com
 - The original orientation sized as that double-tail latch (2.5 um hold devices, 2.5 um tail, a
   CMOS latch, 1.2 um PMOS in the first inverters): 334 ps at tt, and 0.5 fF on oa decided, because
   the outputs still fall to 0.9 V before the release.
+- The original circuit with 6 um hold devices (two fingers), a 4 um tail on clk, a CMOS latch
+  (1.5 um NMOS, 2 um PMOS), 1.2 um PMOS in the first inverters, 1.8 and 2.3 um input pairs and
+  the PMOS stage's tail at 2.5 um (4.2 um gave the same figures at ss_hot in the deck). The
+  outputs wait within 0.2 V of the supply until a first stage lets go, and it decided every 10 mV
+  input right with 0.5 fF on oa at tt and ss_hot. It took 377 ps at tt in the deck and 368 to
+  473 ps at ss_hot in the trials of the slicer bench before 00383e9, which also read 6.75 fF of
+  input capacitance and 0.04 to 0.84 mV of untrimmed offset. It samples late, though. At ss_hot it
+  decided on the input of 60 ps after the clock edge at every common mode, so that bench's trial
+  at 0.25 V, whose input steps 60 ps after its edge, read a wrong decision and printed no decision
+  time. This is the closest so far, and it keeps the nodes the bench reads. It was drawn in the
+  layout script (DRC clean, LVS matching without the wire loads), where oa and ob differ by about
+  0.4 fF in their coupling to obi and qb. Its extracted cell was not simulated.
 
-A repair needs a second stage that takes the pairs' signal while its outputs are held at the rail,
-without relying on a floating node, and a layout with far less wiring on the latch nodes and clkb.
-The slicer bench's release readings will have to follow whatever internal nodes that design has.
+A repair needs a second stage that keeps its outputs at the rail until the pairs' signal arrives,
+without relying on a floating node, a first stage fast enough that the slicer still samples near
+its clock edge, and a layout with far less wiring on the latch nodes and clkb.
 
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
