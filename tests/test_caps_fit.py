@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/caps.sp"
 
 # Ideal stand-ins with the cells' ports, so the deck's own fit runs on known capacitances.
+# Every node has a DC path (1 Tohm leaks, 10 kohm for the mirror's diode at iref), since KLU
+# finds the matrix singular on a node held by a capacitor or a current source alone.
 STANDINS = """
 .param vdd=1.2
 .subckt sst_slice in fu fd zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss
@@ -16,9 +18,11 @@ rslice out vdd 400
 .ends
 .subckt sst_drv in quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss
 cdrv out vss {cdrv}
+rdrv out vss 1e12
 .ends
 .subckt replica_seg in quiet zqp4 zqp3 zqp2 zqp1 zqp0 zqn4 zqn3 zqn2 zqn1 zqn0 out vdd vss
 crep out vss {crep}
+rrep out vss 1e12
 .ends
 .subckt ref_net ref zqt4 zqt3 zqt2 zqt1 zqt0 vdd vss
 cnet ref vss {cnet}
@@ -29,6 +33,11 @@ cb middle vss {cb}
 .subckt slicer inp inn clk tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 iref q qb vdd vss
 cinp inp vss {cslicer}
 cinn inn vss {cslicer}
+rinp inp vss 1e12
+rinn inn vss 1e12
+rq q vss 1e12
+rqb qb vss 1e12
+riref iref vss 10k
 .ends
 """
 
