@@ -659,3 +659,12 @@ Solver and the divider's start
 KLU in the zq_table timing run moved zq_decision_ns at tt from 1.56 to 1.27 ns, because the run
 gives clk_div no initial condition and the operating point then picks the word clock's phase.
 That run keeps the default solver.
+
+Driver deck on the extracted slices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once sst_slice was simulated from its layout, the blocks bench ran out of its 20 minutes in the
+driver deck, whose one operating point of four drivers (32 extracted slices) took 572 CPU-s at tt
+on the default solver, about 2.5 s an iteration. The driver, hybrid_dc, slice and caps decks now
+use KLU. The driver deck takes 28 CPU-s in 221 iterations against 218, with the same figures (note CI
+time).

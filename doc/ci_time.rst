@@ -1,0 +1,220 @@
+CI time
+=======
+
+CI runs ``make test``, ``make layout`` and ``signoff run`` on each configuration in ``signoff/``.
+Most of its CPU time goes to the benches of ``signoff/duplex.toml``, each at tt, ss_hot and
+ff_cold, with the offset and zq benches once for each of 30 mismatch samples at each corner. CI
+must finish within 120 minutes of wall time on a machine that may have only 2 cores, so the whole
+run should stay near 200 CPU-minutes.
+
+Measurement
+-----------
+
+We ran each bench alone at tt with ``/usr/bin/time -v signoff sim signoff/duplex.toml BENCH
+--corner tt -j 1``, on commit 12d2bac and, for the blocks bench, again on the changed decks. CPU
+time is user plus system time of the whole command. It includes every ngspice run that signoff
+and the bench's own script waited for (the offset bench's two samples took 417 s, where a run
+that stopped before its first simulation took 2 s). The machine has 8 cores, and other design runs kept its load between 7
+and 12 throughout, so a CPU figure is good to about 20 to 30 %. Where a deck change is compared,
+both decks ran on the same composed netlist and seed, side by side or one right after the other.
+
+The blocks bench ran with ``BLOCKS_WORKERS=2`` and the offset bench with ``--samples 2``, so that
+no more than two ngspice processes ran at once. The lane bench was not run, because it always
+runs three simulations at once. Its figure is the last one recorded in the note Lane time step,
+from before sst_slice and ref_net were extracted.
+
+.. list-table:: Benches of ``signoff/duplex.toml`` at tt
+   :header-rows: 1
+   :widths: 18 16 16 50
+
+   * - Bench
+     - CPU s
+     - Wall
+     - Notes
+   * - offset
+     - 208 a sample
+     - 3:29 a sample
+     - 6,240 s for the 30 samples of one corner
+   * - lane
+     - 2,597
+     - 43:19
+     - recorded in the note Lane time step, not run here
+   * - blocks, 12d2bac
+     - more than 1,598
+     - 20:04
+     - stopped by its 20-minute limit in the driver deck
+   * - blocks, changed
+     - 1,833
+     - 16:30
+     - KLU in the driver and hybrid decks, see below
+   * - clkpath
+     - 703
+     - 11:48
+     -
+   * - zq
+     - 533
+     - 9:00
+     - 30 samples and the nominal run
+   * - clkstep
+     - 495
+     - 8:34
+     -
+   * - zq_table
+     - 388
+     - 6:43
+     -
+   * - caps
+     - 99
+     - 1:39
+     -
+   * - des4
+     - 91
+     - 1:31
+     -
+   * - slice
+     - 72
+     - 1:14
+     -
+   * - slicer
+     - 1,699
+     - 28:51
+     -
+   * - edges
+     - 187
+     - 3:07
+     -
+   * - ser4
+     - 653
+     - 11:03
+     -
+   * - logic
+     - 482
+     - 4:16
+     - once, with no corners; Icarus runs side by side
+
+Solver on the extracted slices
+------------------------------
+
+Since sst_slice is simulated from its layout, a deck with many slices holds a large matrix of
+wiring capacitors. The default sparse solver then takes seconds an iteration, where KLU takes a
+few tens of milliseconds. Four decks had no ``option klu`` and now have it. Each ran twice on the
+same composed netlist at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Deck
+     - CPU s, default
+     - CPU s, KLU
+     - Figures
+   * - driver (blocks), four drivers, one operating point
+     - 572
+     - 28
+     - every printed figure the same, 218 and 221 iterations
+   * - hybrid_dc (blocks)
+     - 82
+     - 28
+     - pad_low 0.225829 V against 0.225824 V, pad_ohm_low 30.9304 against 30.9303 ohm, the rest
+       the same
+   * - slice
+     - 56
+     - 48
+     - all 141 figures the same
+   * - caps
+     - 116
+     - 95
+     - all 11 figures the same
+
+The driver deck was the step that the blocks bench had not finished when its 20-minute limit
+ran out in our run, and at 572 CPU-s a corner it also held up the CI run of commit 9361184. With
+both changes the blocks bench printed the same figures as before up to the driver, and
+driver_ohm 49.69 and 50.67 ohm. The clock path deck was also run with KLU, and it took 330 s
+against 341 s, within the noise, so it was left as it is.
+
+Offset bench
+------------
+
+Sample 1 ran its three decks alone at tt, on its composed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Deck
+     - CPU s
+     - Of which
+   * - offset_zq, 3 sweeps of 32 codes
+     - 22
+     - 2.8 s to read the netlist, 3,301 Newton iterations at about 6.6 ms
+   * - offset_hybrid
+     - 27
+     - 10 s to read the netlist with the channel, 774 iterations
+   * - offset, the slicer deck
+     - 124
+     - 17,731 iterations at about 5.9 ms and 3,540 time points over about 101 ns
+
+None of these was cut, for the reasons below.
+
+- ZQ deck. A step of the sweep takes about 34 iterations, while every fresh operating point of
+  zq_cal needs gmin stepping (about 220 iterations). The five codes that the SAR visits would
+  cost as much as the 32-point sweep, and ``noopiter`` made it 6 % dearer.
+- Hybrid deck. Levels from one operating point a state, with the resistances from the
+  impedance at 1 Hz in the same ``.ac`` as the capacitances, took 572 iterations against 774.
+  That operating point lands up to 0.14 mV from the fully converged level at the default
+  tolerance, against 0.01 mV for the sweep's middle point, which moved rest_high_mv on sample 2
+  from -0.376 to -0.243 mV. With ``reltol=1e-5`` it agrees to 1 uV but costs as much as the
+  sweep (25.5 against 23.4 CPU-s side by side), so the sweep was kept.
+- Slicer deck. Each slicer decides once a word on its own clk_div phase, so the 31 steps of the
+  schedule take 31 words whatever the settling allows. A plain transient over the same 104 ns,
+  without pauses, took as long as the deck. ``trtol=25`` with a largest step of 100 ps cut the
+  iterations by 16 %, but on the slicer of commit 8c9fe96 it changed most final trim codes
+  (slicer 0 from 63 and 63 to 0 and 27), because that slicer decides small inputs by its latch's
+  own imbalance (note Offset bench). ``method=gear`` took 27 % more iterations, and a looser
+  ``abstol`` and ``vntol`` or ``rshunt`` changed nothing.
+
+Whole CI
+--------
+
+Three times each bench's tt figure, with 30 offset samples a corner, gives the CPU time below.
+ss_hot and ff_cold were not run, and ss_hot runs slower than tt in most benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - CPU-minutes
+     - Source
+   * - offset, 90 samples
+     - 312
+     - measured at tt
+   * - lane
+     - 130
+     - recorded, before the extracted cells
+   * - blocks
+     - 92
+     - measured at tt, changed decks (about 30 more before)
+   * - slicer
+     - 85
+     - measured at tt
+   * - clkpath, zq, clkstep, zq_table
+     - 106
+     - measured at tt
+   * - ser4, edges, caps, des4, slice
+     - 55
+     - measured at tt
+   * - logic
+     - 8
+     - measured, one run
+   * - the faults, sst_slice, ref_net and slicer configurations, make test and make layout
+     - not measured
+     -
+
+The parts measured come to about 790 CPU-minutes, so a 2-core machine would need at least
+395 minutes of wall time, far over its 120. On a quiet machine the CPU figures would be lower
+(the offset bench was recorded at 138 CPU-s a sample at tt, against 208 here), which still leaves
+at least two to three times the 200 CPU-minutes. The offset bench alone is over that budget, and
+it is set by the slicer deck's 31 words on four slicers. The blocks bench also needs about 30
+CPU-minutes within its 20 minutes of wall time at each corner, which a 2-core machine running
+other benches beside it cannot give.
