@@ -11,17 +11,19 @@ Measurement
 -----------
 
 We ran each bench alone at tt with ``/usr/bin/time -v signoff sim signoff/duplex.toml BENCH
---corner tt -j 1``, on commit 12d2bac and, for the blocks bench, again on the changed decks. CPU
-time is user plus system time of the whole command. It includes every ngspice run that signoff
-and the bench's own script waited for (the offset bench's two samples took 417 s, where a run
-that stopped before its first simulation took 2 s). The machine has 8 cores, and other design runs kept its load between 7
-and 12 throughout, so a CPU figure is good to about 20 to 30 %. Where a deck change is compared,
-both decks ran on the same composed netlist and seed, side by side or one right after the other.
+--corner tt -j 1``. Slice, caps, des4, zq, zq_table and offset ran on commit 12d2bac, and the
+others on 30c437e, which differs from it only in the four decks changed below, notes and
+tests. CPU time is user plus system time of the whole command. It includes every ngspice run
+that signoff and the bench's own script waited for (the offset bench's two samples took 417 s,
+where a run that stopped before its first simulation took 2 s). The machine has 8 cores, and
+other design runs kept its load between 7 and 12 throughout, so a CPU figure is good to about
+20 to 30 %. Where a deck change is compared, both decks ran on the same composed netlist and
+seed, side by side or one right after the other.
 
 The blocks bench ran with ``BLOCKS_WORKERS=2`` and the offset bench with ``--samples 2``, so that
 no more than two ngspice processes ran at once. The lane bench was not run, because it always
-runs three simulations at once. Its figure is the last one recorded in the note Lane time step,
-from before sst_slice and ref_net were extracted.
+runs three simulations at once. Its figure is the one recorded in the note Lane time step for
+the deck as kept, from before sst_slice and ref_net were extracted.
 
 .. list-table:: Benches of ``signoff/duplex.toml`` at tt
    :header-rows: 1
