@@ -542,8 +542,9 @@ capacitance slicers, which now have benches of their own (``slicer_kick`` and ``
 The trim figures are now printed, and most of them miss. In the tt run of the slicer bench on the
 schematic (``signoff sim signoff/duplex.toml slicer --corner tt``) the NMOS trim is monotonic,
 with 107 mV of reach down and 135 mV up, but its top codes reach further than the sum of the bit
-weights (residue 40 mV). The low PMOS codes scatter by up to 16 mV, so that trim goes backwards. The ss_hot run
-reads the same picture, with the PMOS reach down to 57.7 mV one way.
+weights (residue 40 mV). The low PMOS codes scatter by up to 16 mV, so that trim goes backwards. The ss_hot and
+ff_cold runs read the same picture. The NMOS reach is met at all three corners, and the PMOS
+reach falls to 57.7 mV one way at ss_hot.
 At 19 of the 20 codes the latch decides against the first stages' release order near the
 threshold (note Latch resolving before the pairs), so the thresholds are the middles of
 0.375 mV brackets and not the release readings' zero crossings.
