@@ -220,3 +220,23 @@ at least two to three times the 200 CPU-minutes. The offset bench alone is over 
 it is set by the slicer deck's 31 words on four slicers. The blocks bench also needs about 30
 CPU-minutes within its 20 minutes of wall time at each corner, which a 2-core machine running
 other benches beside it cannot give.
+
+The CI run of commit 90be858
+----------------------------
+
+``.ci/run`` ran in a fresh clone of commit 90be858 on this 8-core machine, with nothing else
+running beside it, from 02:55. ``make test`` (560 passed) and ``make layout`` took about
+4 minutes, and ``signoff run signoff/duplex.toml`` then kept the load between 12 and 28. It
+started the blocks and lane benches at three corners first, with two offset samples beside them.
+At 04:19, after 84 minutes:
+
+- The blocks bench had finished at all three corners.
+- The lane bench had finished its echo runs (about 33 minutes each) and was in its PRBS7 runs.
+- The offset bench had started 48 of its 90 samples.
+- No other bench of ``signoff/duplex.toml`` had started, and none of the faults or the three
+  cell configurations.
+
+Two earlier starts of the same run were stopped. In the first, the first two offset samples were
+killed at their 10-minute limit, because CI's load stretched their 3.5 CPU-minutes past it. The
+limits were then raised to fit each bench's CPU time under that load (blocks 45, lane 120,
+offset 30, ser4 45 and slicer 120 minutes).
