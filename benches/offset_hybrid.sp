@@ -31,8 +31,10 @@ bht3 ht3 0 v = {vdd}*(floor(floor(v(htcode)+0.5)/8) - 2*floor(floor(v(htcode)+0.
 bht4 ht4 0 v = {vdd}*(floor(floor(v(htcode)+0.5)/16) - 2*floor(floor(v(htcode)+0.5)/32))
 
 * OWN DRIVER, STATIC
-* The predriver is left out because nothing moves. pre is held at a rail.
-vown own 0 {vdd}
+* The predriver is left out because nothing moves. pre is held at a rail, and the
+* sweep takes it from high to low in four steps.
+vown own_s 0 {vdd}
+bown own own_s v = -{vdd}*min(max((v(step) - 8)/4, 0), 1)
 rown own pre 100
 vquiet quiet 0 0
 xdrv pre quiet hp4 hp3 hp2 hp1 hp0 hn4 hn3 hn2 hn1 hn0 pad vdd_tx 0 sst_drv
@@ -40,8 +42,15 @@ xrep pre quiet hp4 hp3 hp2 hp1 hp0 hn4 hn3 hn2 hn1 hn0 ref vdd_tx 0 replica_seg
 xnet ref ht4 ht3 ht2 ht1 ht0 vdd_rx 0 ref_net
 
 * TEST CURRENTS
+* Points 0 to 8 of the sweep hold the own driver high, 12 to 20 low, and each state steps
+* pad's current inside ref's from -1 to 1 mA.
+vstep step 0 0
 ipad 0 pad dc 0 ac 1
 itest 0 ref dc 0 ac 1
+bipad 0 pad i = v(step) < 8.5 ? 1m*(floor(v(step) + 0.5) - 3*floor((v(step) + 0.5)/3) - 1) :
++ (v(step) > 11.5 ? 1m*(floor(v(step) + 0.5) - 3*floor((v(step) + 0.5)/3) - 1) : 0)
+bitest 0 ref i = v(step) < 8.5 ? 1m*(floor((v(step) + 0.5)/3) - 1) :
++ (v(step) > 11.5 ? 1m*(floor((v(step) + 0.5)/3) - 5) : 0)
 
 * QUIET CHANNEL
 * The far die and both neighbours rest at mid-rail through 50 ohm.
@@ -58,30 +67,40 @@ option klu
 option rshunt=1e12
 
 * BOTH OWN LEVELS
-* Levels and Thevenin resistances from a small sweep of test current into each node, and
+* Levels and Thevenin resistances from one sweep of test current into each node, and
 * capacitance from the admittance at 5 GHz, where the channel looks like its line
 * impedance and the network's C_b shorts R_b. Both nodes are driven at once in .ac,
 * because pad and ref meet only through the predriver net, which a source holds.
+* Every fresh operating point here ends in gmin stepping, so the first try is skipped.
+option noopiter
 set failures = 0
+dc vstep 0 20 1
+if length(v(pad)) ne 21
+  let failures = $failures + 1
+  set failures = "$&failures"
+else
+  foreach state 1 0
+    set own = high
+    let first = 0
+    if $state eq 0
+      set own = low
+      let first = 12
+    end
+    let level = v(pad)[first + 4]
+    echo "pad_$own = $&level"
+    let level = v(ref)[first + 4]
+    echo "ref_$own = $&level"
+    let ohm = (v(pad)[first + 5] - v(pad)[first + 3])/2e-3
+    echo "pad_ohm_$own = $&ohm"
+    let ohm = (v(ref)[first + 7] - v(ref)[first + 1])/2e-3
+    echo "ref_ohm_$own = $&ohm"
+  end
+end
 foreach state 1 0
   set own = high
   if $state eq 0
     set own = low
     alter vown dc = 0
-  end
-  dc ipad -1m 1m 1m itest -1m 1m 1m
-  if length(v(pad)) ne 9
-    let failures = $failures + 1
-    set failures = "$&failures"
-  else
-    let level = v(pad)[4]
-    echo "pad_$own = $&level"
-    let level = v(ref)[4]
-    echo "ref_$own = $&level"
-    let ohm = (v(pad)[5] - v(pad)[3])/2e-3
-    echo "pad_ohm_$own = $&ohm"
-    let ohm = (v(ref)[7] - v(ref)[1])/2e-3
-    echo "ref_ohm_$own = $&ohm"
   end
   ac lin 1 5e9 5e9
   let cap = imag(1/v(pad))/(2*pi*5e9)

@@ -8,23 +8,26 @@ vdd vdd 0 {vdd}
 iref vdd bias 50u
 
 * CODE BUSES
-vpc pcode 0 16
-vnc ncode 0 16
-vtc tcode 0 16
-bp0 p0 0 v = {vdd}*(floor(v(pcode)+0.5) - 2*floor(floor(v(pcode)+0.5)/2))
-bp1 p1 0 v = {vdd}*(floor(floor(v(pcode)+0.5)/2) - 2*floor(floor(v(pcode)+0.5)/4))
-bp2 p2 0 v = {vdd}*(floor(floor(v(pcode)+0.5)/4) - 2*floor(floor(v(pcode)+0.5)/8))
-bp3 p3 0 v = {vdd}*(floor(floor(v(pcode)+0.5)/8) - 2*floor(floor(v(pcode)+0.5)/16))
+* Each sweep runs through the codes in Gray order, so one bit changes from point to
+* point and every point starts close to its neighbour's solution. The sources hold the
+* sweep point, and point 31 is code 16.
+vpc pcode 0 31
+vnc ncode 0 31
+vtc tcode 0 31
+bp0 p0 0 v = {vdd}*abs((floor(v(pcode)+0.5) - 2*floor(floor(v(pcode)+0.5)/2)) - (floor(floor(v(pcode)+0.5)/2) - 2*floor(floor(v(pcode)+0.5)/4)))
+bp1 p1 0 v = {vdd}*abs((floor(floor(v(pcode)+0.5)/2) - 2*floor(floor(v(pcode)+0.5)/4)) - (floor(floor(v(pcode)+0.5)/4) - 2*floor(floor(v(pcode)+0.5)/8)))
+bp2 p2 0 v = {vdd}*abs((floor(floor(v(pcode)+0.5)/4) - 2*floor(floor(v(pcode)+0.5)/8)) - (floor(floor(v(pcode)+0.5)/8) - 2*floor(floor(v(pcode)+0.5)/16)))
+bp3 p3 0 v = {vdd}*abs((floor(floor(v(pcode)+0.5)/8) - 2*floor(floor(v(pcode)+0.5)/16)) - (floor(floor(v(pcode)+0.5)/16) - 2*floor(floor(v(pcode)+0.5)/32)))
 bp4 p4 0 v = {vdd}*(floor(floor(v(pcode)+0.5)/16) - 2*floor(floor(v(pcode)+0.5)/32))
-bn0 n0 0 v = {vdd}*(floor(v(ncode)+0.5) - 2*floor(floor(v(ncode)+0.5)/2))
-bn1 n1 0 v = {vdd}*(floor(floor(v(ncode)+0.5)/2) - 2*floor(floor(v(ncode)+0.5)/4))
-bn2 n2 0 v = {vdd}*(floor(floor(v(ncode)+0.5)/4) - 2*floor(floor(v(ncode)+0.5)/8))
-bn3 n3 0 v = {vdd}*(floor(floor(v(ncode)+0.5)/8) - 2*floor(floor(v(ncode)+0.5)/16))
+bn0 n0 0 v = {vdd}*abs((floor(v(ncode)+0.5) - 2*floor(floor(v(ncode)+0.5)/2)) - (floor(floor(v(ncode)+0.5)/2) - 2*floor(floor(v(ncode)+0.5)/4)))
+bn1 n1 0 v = {vdd}*abs((floor(floor(v(ncode)+0.5)/2) - 2*floor(floor(v(ncode)+0.5)/4)) - (floor(floor(v(ncode)+0.5)/4) - 2*floor(floor(v(ncode)+0.5)/8)))
+bn2 n2 0 v = {vdd}*abs((floor(floor(v(ncode)+0.5)/4) - 2*floor(floor(v(ncode)+0.5)/8)) - (floor(floor(v(ncode)+0.5)/8) - 2*floor(floor(v(ncode)+0.5)/16)))
+bn3 n3 0 v = {vdd}*abs((floor(floor(v(ncode)+0.5)/8) - 2*floor(floor(v(ncode)+0.5)/16)) - (floor(floor(v(ncode)+0.5)/16) - 2*floor(floor(v(ncode)+0.5)/32)))
 bn4 n4 0 v = {vdd}*(floor(floor(v(ncode)+0.5)/16) - 2*floor(floor(v(ncode)+0.5)/32))
-bt0 t0 0 v = {vdd}*(floor(v(tcode)+0.5) - 2*floor(floor(v(tcode)+0.5)/2))
-bt1 t1 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/2) - 2*floor(floor(v(tcode)+0.5)/4))
-bt2 t2 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/4) - 2*floor(floor(v(tcode)+0.5)/8))
-bt3 t3 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/8) - 2*floor(floor(v(tcode)+0.5)/16))
+bt0 t0 0 v = {vdd}*abs((floor(v(tcode)+0.5) - 2*floor(floor(v(tcode)+0.5)/2)) - (floor(floor(v(tcode)+0.5)/2) - 2*floor(floor(v(tcode)+0.5)/4)))
+bt1 t1 0 v = {vdd}*abs((floor(floor(v(tcode)+0.5)/2) - 2*floor(floor(v(tcode)+0.5)/4)) - (floor(floor(v(tcode)+0.5)/4) - 2*floor(floor(v(tcode)+0.5)/8)))
+bt2 t2 0 v = {vdd}*abs((floor(floor(v(tcode)+0.5)/4) - 2*floor(floor(v(tcode)+0.5)/8)) - (floor(floor(v(tcode)+0.5)/8) - 2*floor(floor(v(tcode)+0.5)/16)))
+bt3 t3 0 v = {vdd}*abs((floor(floor(v(tcode)+0.5)/8) - 2*floor(floor(v(tcode)+0.5)/16)) - (floor(floor(v(tcode)+0.5)/16) - 2*floor(floor(v(tcode)+0.5)/32)))
 bt4 t4 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/16) - 2*floor(floor(v(tcode)+0.5)/32))
 
 * ZQ_CAL AGAINST THE PRECISION RESISTOR
@@ -47,6 +50,24 @@ set supply = "$&supply"
 set half = "$&half"
 set failures = 0
 
+* GRAY ORDER
+* code[i] is the code at sweep point i, point[c] the sweep point of code c.
+let code = vector(32)*0
+let point = vector(32)*0
+let i = 0
+while i lt 32
+  let value = 0
+  let k = 0
+  while k lt 5
+    let upper = floor(i/2^(k + 1)) - 2*floor(i/2^(k + 2))
+    let value = value + 2^k*abs(floor(i/2^k) - 2*floor(i/2^(k + 1)) - upper)
+    let k = k + 1
+  end
+  let code[i] = value
+  let point[value] = i
+  let i = i + 1
+end
+
 * ZQ SAR
 * The logic's search on the leg levels: start at 16, drop a trial bit where the leg is
 * stronger than its target, five steps. A leg is strong when it pulls zq above half the
@@ -61,7 +82,7 @@ foreach leg 0 1 2
   end
   if $leg eq 1
     set name = zqn
-    alter vpc dc = $code_p
+    alter vpc dc = $point_p
     alter vsel0 dc = $supply
     dc vnc 0 31 1
     let strong = v(xcal.mid) lt $half
@@ -77,29 +98,31 @@ foreach leg 0 1 2
     let failures = $failures + 1
     set failures = "$&failures"
   end
-  let code = 16
+  let decision = vector(32)*0
+  let i = 0
+  while i lt 32
+    let value = code[i]
+    let decision[value] = strong[i]
+    let i = i + 1
+  end
+  let result = 16
   let step = 0
   while step lt 5
     let bit = 2^(4 - step)
-    if strong[code] eq 1
-      let code = code - bit
+    if decision[result] eq 1
+      let result = result - bit
     end
     if step lt 4
-      let code = code + bit/2
+      let result = result + bit/2
     end
     let step = step + 1
   end
-  echo "$name = $&code"
+  echo "$name = $&result"
   if $leg eq 0
-    set code_p = "$&code"
+    let value = point[result]
+    set point_p = "$&value"
   end
-  if $leg eq 1
-    set code_n = "$&code"
-  end
-  if $leg eq 2
-    set code_t = "$&code"
-  end
-  if code eq 0 or code eq 31
+  if result eq 0 or result eq 31
     let failures = $failures + 1
     set failures = "$&failures"
     echo "offset: $name ends at its end stop"

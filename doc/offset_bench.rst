@@ -18,14 +18,16 @@ Decks
      - What it does
    * - ``offset_zq.sp``
      - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. One DC sweep over
-       the 32 codes of each leg, then the logic's SAR on those levels (start at 16, a trial bit
-       is dropped where the leg is stronger than its target). A code at an end stop fails the run.
-       The comparator decides at exactly VDD/2 here, because its own offset is the zq bench's.
+       the 32 codes of each leg in Gray order, then the logic's SAR on those levels (start at 16,
+       a trial bit is dropped where the leg is stronger than its target). A code at an end stop
+       fails the run. The comparator decides at exactly VDD/2 here, because its own offset is the
+       zq bench's.
    * - ``offset_hybrid.sp``
      - The driver's 8 slices, the replica's 2 and ref_net on those codes, the channel with the far
-       end and both neighbours at mid-rail through 50 ohm. For the own driver held high and then
-       low: pad and ref from a small sweep of test current into both nodes, their Thevenin
-       resistances from its slopes, and their capacitances from the admittance at 5 GHz.
+       end and both neighbours at mid-rail through 50 ohm. One DC sweep holds the own driver high
+       and then low and steps test current into both nodes in each state, which gives pad and ref
+       and their Thevenin resistances from the slopes. The capacitances come from the admittance
+       at 5 GHz in each state.
    * - ``offset.sp``
      - Four slicers clocked by clk_div, loaded by des4, each on its own copy of the hybrid's
        sources (level, resistance and capacitance), so every slicer takes its own step at once.
@@ -74,7 +76,11 @@ its flag is 0.
 The deck's arithmetic is tested on behavioural stand-ins for clk_div, the slicer and des4
 (``tests/test_offset.py``): four slicers of known offsets reach the SAR's codes and residues, a
 DAC step that goes backwards at the final code clears its flag, a slicer that never resolves
-fails the run, and a missing level file fails it.
+fails the run, and a missing level file fails it. The ZQ deck runs on a zq_cal stand-in whose
+three legs are linear in their codes with different thresholds, so a wrong Gray decoding or a
+pull-up not held at its own code during the pull-down sweep changes the codes, and a leg at an
+end stop fails the run. The hybrid deck runs on linear stand-ins of known levels, resistances and
+capacitances.
 
 Results
 -------

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from duplex import offset
+from duplex import offset, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/offset.sp"
@@ -243,3 +243,49 @@ def test_hybrid_deck_reads_known_nodes(tmp_path):
         assert levels[f"ref_ohm_{own}"] == pytest.approx(150, rel=1e-3)
         assert levels[f"pad_cap_{own}"] == pytest.approx(800e-15, rel=0.02)
         assert levels[f"ref_cap_{own}"] == pytest.approx(150e-15, rel=0.02)
+
+
+# ZQ DECK ON A LINEAR STAND-IN
+
+ZQ_DECK = ROOT / "benches/offset_zq.sp"
+ZQ_STANDINS = Path(__file__).parent / "cases/offset_zq_standins.spice"
+
+
+def run_zq(tmp_path, text_edit=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = ZQ_DECK.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include $root"))
+    standins = ZQ_STANDINS.read_text()
+    if text_edit:
+        standins = text_edit(standins)
+    (tmp_path / "offset_zq.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", standins, body, ""]))
+    result = subprocess.run(["ngspice", "-b", "offset_zq.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    return result.stdout + result.stderr
+
+
+def test_zq_sar_on_gray_sweeps(tmp_path):
+    """Three legs of different thresholds, the pull-down only right with the pull-up held at its code."""
+    log = run_zq(tmp_path)
+    offset.check_log(log)
+    codes = spice.figures(log)
+    assert (codes["zqp"], codes["zqn"], codes["zqt"]) == (11, 9, 7), log
+
+
+@pytest.mark.parametrize("net, code", [(0.5, 0), (3.5, 3), (20.5, 20), (30.5, 30)])
+def test_zq_sar_codes_across_the_range(tmp_path, net, code):
+    log = run_zq(tmp_path, lambda text: text.replace("net=7.5", f"net={net}"))
+    found = spice.figures(log)
+    assert found["zqt"] == code
+    if code == 0:
+        with pytest.raises(offset.OffsetError):
+            offset.check_log(log)
+    else:
+        offset.check_log(log)
+
+
+def test_zq_end_stop_fails(tmp_path):
+    log = run_zq(tmp_path, lambda text: text.replace("up=11.5", "up=40"))
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log)
