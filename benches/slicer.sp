@@ -1,4 +1,4 @@
-yarrow-duplex slicer: trim thresholds, untrimmed offsets and decision time
+yarrow-duplex slicer: trim thresholds and decision time
 * duplex.slicer reads slicer.txt. Trial numbers, codes and common modes must match its
 * TRIALS table.
 

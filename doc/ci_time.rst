@@ -240,3 +240,46 @@ Two earlier starts of the same run were stopped. In the first, the first two off
 killed at their 10-minute limit, because CI's load stretched their 3.5 CPU-minutes past it. The
 limits were then raised to fit each bench's CPU time under that load (blocks 45, lane 120,
 offset 30, ser4 45 and slicer 120 minutes).
+
+slicer_mid
+----------
+
+The row slicer_offset_sys takes its two figures from a bench of its own, ``slicer_mid``, which
+holds the slicer bench's trials n32 and p32 and nothing else: the same trial slicer behind the
+hybrid's resting impedances, both trims at code 32, pad and ref at 0.95 V and at 0.25 V, one
+clk_div whose phases 3 and 1 clock them as in the slicer bench, the same bias starts and the same
+ten-step bisection. The deck stops once its later trial has had 1.5 ns to resolve its last
+decision. The fault slicer_trim_swap now reruns this bench alone, where it reran the whole slicer
+bench, and the slicer bench no longer prints offset_sys_mv.
+
+Both ran with ``/usr/bin/time -v signoff sim signoff/duplex.toml BENCH --corner tt -j 1`` on the
+same schematic netlists, with the machine's load between 5 and 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slicer, n32 and p32
+     - slicer_mid
+     - Change
+   * - offset_sys_mv, 0.95 V
+     - 1.65286
+     - 1.65676
+     - +0.004 mV
+   * - offset_sys_mv, 0.25 V
+     - 0.413913
+     - 0.411418
+     - -0.0025 mV
+   * - offset_sys_mv, 0.95 V, trim-swap fault
+     - 58 (commit d05cddb)
+     - 59.4151
+     -
+   * - CPU seconds (user and system)
+     - 646 (whole bench)
+     - 42
+     -
+
+Both offsets agree within 5 uV, far inside the row's 15 mV. With the fault's patch applied to a
+copy and ``make netlist`` run there, slicer_mid read 59.4 mV at 0.95 V and failed the row at tt
+(45 CPU-s). At ss_hot and ff_cold slicer_mid has not been run.

@@ -1,4 +1,4 @@
-"""Slicer figures from the slicer, slicer_kick and slicer_sys decks: trims, offsets, decision time, kickback."""
+"""Slicer figures from the slicer, slicer_mid, slicer_kick and slicer_sys decks: trims, offsets, decision time, kickback."""
 import argparse
 import os
 import sys
@@ -26,6 +26,7 @@ for _pair, _mode in (("n", 0.95), ("p", 0.25)):
     for _code in TRIM_CODES:
         TRIALS[len(TRIALS)] = (f"{_pair}{_code}", _mode, _pair, _code)
 DECISION_TRIALS = {20: ("d95", 0.95), 21: ("d60", 0.6), 22: ("d25", 0.25)}
+MID_TRIALS = {0: ("n32", 0.95), 1: ("p32", 0.25)}     # slicer_mid deck, both trims at code 32
 STEPS = 10
 READ = 1.3e-9
 KICK_CLOCKS = {"h": ("c70", "c71", "c72", "c73"), "l": ("c80", "c81", "c82", "c83")}
@@ -267,9 +268,6 @@ def slicer_figures(path):
     if len(trims) == 2:
         figures.append(("trim_step_max_mv", max(trim["step_max"] for trim in trims.values())))
         figures.append(("trim_step_min_mv", min(trim["step_min"] for trim in trims.values())))
-    for pair in ("n", "p"):
-        if 32 in found[pair]:
-            figures.append(("offset_sys_mv", abs(found[pair][32]) * 1e3))
 
     times = []
     for index, (name, _) in DECISION_TRIALS.items():
@@ -281,6 +279,24 @@ def slicer_figures(path):
             errors.append(f"trial {name}: {error}")
     if len(times) == len(DECISION_TRIALS) * (STEPS - 1):
         figures.append(("decision_ps", max(times) * 1e12))
+    return figures, errors
+
+
+def mid_figures(path):
+    """Untrimmed offsets at mid code on both resting levels, and the errors of those it could not measure."""
+    t, vectors = read_wrdata(path, single_scale=True)
+    supply = _supply(vectors)
+    figures, errors = [], []
+    for index, (name, _) in MID_TRIALS.items():
+        try:
+            threshold, refined = search_threshold(t, vectors, index, supply)
+        except SlicerError as error:
+            errors.append(f"trial {name}: {error}")
+            continue
+        if not refined:
+            print(f"slicer: threshold of {name} is the middle of its bracket, "
+                  f"because the latch decided against the first stages' release order there", file=sys.stderr)
+        figures.append(("offset_sys_mv", abs(threshold) * 1e3))
     return figures, errors
 
 
@@ -313,13 +329,15 @@ def sys_figures(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", choices=("slicer", "kick", "sys"))
+    parser.add_argument("deck", choices=("slicer", "mid", "kick", "sys"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         if args.deck == "slicer":
             figures, errors = slicer_figures(folder / "slicer.txt")
+        elif args.deck == "mid":
+            figures, errors = mid_figures(folder / "slicer_mid.txt")
         elif args.deck == "kick":
             figures, errors = kick_figures(folder / "slicer_kick.txt")
         else:

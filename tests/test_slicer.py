@@ -4,9 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duplex.slicer import (DECISION_TRIALS, PERIOD, READ, STEPS, SYS_STAIRS, TRIALS, TRIM_CODES, SlicerError, bracket,
-                           decision_time, kickback, main, release_reading, search_steps, search_threshold, slicer_figures,
-                           staircase_threshold, sys_figures, trim_figures, window_edge, zero_crossing)
+from duplex.slicer import (DECISION_TRIALS, MID_TRIALS, PERIOD, READ, STEPS, SYS_STAIRS, TRIALS, TRIM_CODES, SlicerError,
+                           bracket, decision_time, kickback, main, mid_figures, release_reading, search_steps,
+                           search_threshold, slicer_figures, staircase_threshold, sys_figures, trim_figures, window_edge,
+                           zero_crossing)
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
@@ -346,9 +347,9 @@ def test_slicer_figures_from_a_known_search(tmp_path):
     assert found["trim_step_max_mv"] == pytest.approx([2.4], abs=0.05)
     assert found["trim_step_min_mv"] == pytest.approx([2.2], abs=0.05)
     assert found["trim_n_residue_mv"][0] == pytest.approx(0, abs=0.05)
-    # mid-code thresholds 3.11 mV above and 6.73 mV below zero
-    assert found["offset_sys_mv"] == pytest.approx([3.11, 6.73], abs=0.05)
     assert found["decision_ps"][0] == pytest.approx(200, abs=2)
+    # the untrimmed offsets come from the slicer_mid deck
+    assert "offset_sys_mv" not in found
 
 
 def test_slicer_figures_pick_the_worst_in_both_orders(tmp_path):
@@ -368,6 +369,38 @@ def test_slicer_figures_leave_out_a_threshold_beyond_the_window(tmp_path):
     assert "trim_n_reach_mv" not in names and "trim_step_max_mv" not in names
     assert "trim_p_reach_mv" in names
     assert any("n63" in error for error in errors)
+
+
+def mid_run(path, thresholds):
+    t, columns = search_run(thresholds)
+    keep = {name: wave for name, wave in columns.items()
+            if any(name in (f"v(ck{k})", f"v(q{k})", f"v(qb{k})") or name.startswith(f"v(xt{k}.") for k in MID_TRIALS)}
+    write_run(path, t, keep)
+
+
+def test_mid_figures_known_offsets_in_both_orders(tmp_path):
+    mid_run(tmp_path / "slicer_mid.txt", {0: 3.11e-3, 1: -6.73e-3})
+    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
+    assert errors == []
+    assert [name for name, _ in figures] == ["offset_sys_mv", "offset_sys_mv"]
+    assert [value for _, value in figures] == pytest.approx([3.11, 6.73], abs=0.05)
+    mid_run(tmp_path / "slicer_mid.txt", {0: -6.73e-3, 1: 3.11e-3})
+    figures, _ = mid_figures(tmp_path / "slicer_mid.txt")
+    assert [value for _, value in figures] == pytest.approx([6.73, 3.11], abs=0.05)
+
+
+def test_mid_figures_leave_out_an_offset_beyond_the_window(tmp_path):
+    # a trim swap moves the mid-code threshold by some 60 mV, which the window still holds
+    mid_run(tmp_path / "slicer_mid.txt", {0: 58.0e-3, 1: 0.2})
+    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
+    assert [value for _, value in figures] == pytest.approx([58.0], abs=0.05)
+    assert any("p32" in error for error in errors)
+
+
+def test_main_fails_on_a_missing_or_garbled_mid_run(tmp_path):
+    assert main(["mid", "--folder", str(tmp_path)]) != 0
+    (tmp_path / "slicer_mid.txt").write_text("time v(ck0)\n0 0\n1e-9 x\n")
+    assert main(["mid", "--folder", str(tmp_path)]) != 0
 
 
 # DECKS AGAINST THE TABLES
@@ -401,3 +434,12 @@ def test_sys_deck_holds_the_staircase_nodes():
     for clock, pad, ref, q in SYS_STAIRS.values():
         for node in (clock, pad, ref, q):
             assert f"v({node})" in deck
+
+
+def test_mid_deck_matches_its_trial_table():
+    found = deck_trials("benches/slicer_mid.sp")
+    assert found == {index: (mode, "n", 32) for index, (_, mode) in MID_TRIALS.items()}
+    slicer = deck_trials("benches/slicer.sp")
+    for index, (name, mode) in MID_TRIALS.items():
+        trial = [k for k, (trial_name, _, _, _) in TRIALS.items() if trial_name == name][0]
+        assert slicer[trial][0] == mode and slicer[trial][2] == 32
