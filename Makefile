@@ -117,6 +117,8 @@ clock-drift: setup netlist
 CROSSED_RUNS := \
   slice:ss_cold slice:ff_hot slice:fs slice:sf slice:ss_hot_fast_passives slice:ff_cold_slow_passives \
   zq:ss_cold zq:ff_hot zq:fs zq:sf zq:ss_hot_fast_passives zq:ff_cold_slow_passives zq_table:sf \
+  zq_nobias:ss_cold zq_nobias:ff_hot zq_nobias:fs zq_nobias:sf zq_nobias:ss_hot_fast_passives \
+  zq_nobias:ff_cold_slow_passives \
   caps:ss_cold caps:ff_hot caps:ss_hot_fast_passives caps:ff_cold_slow_passives \
   des4:ss_cold des4:ff_hot des4:fs \
   edges:ss_cold edges:ff_cold_slow_passives \

@@ -1,4 +1,4 @@
-yarrow-duplex ZQ comparator: input offset over mismatch and a missing bias
+yarrow-duplex ZQ comparator: input offset over mismatch
 
 * SUPPLY AND BIAS
 * The bias line carries 1 pF of route and decoupling and 1 Mohm of leakage, 0.4 uA. An
@@ -25,13 +25,6 @@ xcmp in clk en bias q qb vdd 0 zq_cmp
 * The output latch is bistable with both inputs at rest and its operating point can sit
 * half way, so each transient starts it low.
 .ic v(xcmp.qn)=0 v(xcmp.qbn)={vdd}
-
-* MISSING BIAS
-* The same cell with nothing on iref, enabled at 1 ns and driven 100 mV either way.
-vlate late 0 pwl(0 0 1n 0 1.1n {vdd})
-vswing swing_s 0 pulse({vdd/2 - 0.1} {vdd/2 + 0.1} 0.5n 50p 50p 12.75n 25.6n)
-rswing swing_s swing 200
-xnobias swing clk late nobias stuck stuckb vdd 0 zq_cmp
 
 .control
 set num_threads=1
@@ -75,12 +68,6 @@ repeat 9
   set k = "$&k"
   destroy all
 end
-
-* MISSING BIAS
-* The biased comparator is disabled for this run, since only the other one is read.
-alter ven dc = 0
-tran 0.5n 44n
-wrdata zq_stuck.txt v(stuck) v(stuckb) v(late)
 quit
 .endc
 .end

@@ -283,3 +283,45 @@ same schematic netlists, with the machine's load between 5 and 8.
 Both offsets agree within 5 uV, far inside the row's 15 mV. With the fault's patch applied to a
 copy and ``make netlist`` run there, slicer_mid read 59.4 mV at 0.95 V and failed the row at tt
 (45 CPU-s). At ss_hot and ff_cold slicer_mid has not been run.
+
+zq
+--
+
+The zq deck held a second zq_cmp with nothing on iref, for the ``zq_no_bias`` row, and every
+run ended with a 44 ns transient of it. That cell was simulated in each of the nine search
+transients of every mismatch sample too, although only the nominal run judges its row. It now
+sits alone in the deck ``benches/zq_nobias.sp`` (bench zq_nobias), which runs once a corner
+with the same clock pulse, enable, swing and solver settings. The zq deck keeps the biased
+comparator and its offset search, and since none of its rows is judged without mismatch,
+signoff runs only the 30 samples.
+
+We ran the old deck (commit fb04028) and the new pair side by side at tt with ``signoff sim
+... --corner tt -j 1``, on the same schematic netlist, with a load of 4 to 7 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Old deck
+     - New decks
+     - Change
+   * - zq_offset_mv, each of the 30 samples
+     -
+     -
+     - none
+   * - zq_offset_mv, 3 sigma of 30 samples
+     - 3.444698
+     - 3.444698
+     - 0
+   * - zq_iref_stuck
+     - 1
+     - 1 (zq_nobias)
+     - 0
+   * - CPU seconds (user and system)
+     - 322 (31 runs)
+     - 138 (30 runs) and 2
+     - -56 %
+
+The clock node now carries one comparator instead of two, and no sample's trip point moved by a
+step of the bisection (62.5 uV), so the load of the second cell did not bear on the offset.

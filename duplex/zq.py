@@ -331,13 +331,15 @@ def timing_run(path, what, names):
 
 
 def comparator_figures(folder):
-    folder = Path(folder)
-    half, steps = read_search((folder / "run.log").read_text())
+    half, steps = read_search((Path(folder) / "run.log").read_text())
     offset = search_offset(half, steps, SEARCH_SPAN, SEARCH_STEPS, SEARCH_STOP)
-    vdd = 2 * half
-    time, waves = timing_run(folder / "zq_stuck.txt", "the missing-bias run", ("v(stuck)", "v(stuckb)", "v(late)"))
+    return {"zq_offset_mv": offset * 1e3}
+
+
+def nobias_figures(folder, vdd):
+    time, waves = timing_run(Path(folder) / "zq_stuck.txt", "the missing-bias run", ("v(stuck)", "v(stuckb)", "v(late)"))
     stuck = stays_stuck(time, waves["v(late)"], waves["v(stuck)"], waves["v(stuckb)"], vdd)
-    return {"zq_offset_mv": offset * 1e3, "zq_iref_stuck": int(stuck)}
+    return {"zq_iref_stuck": int(stuck)}
 
 
 def timing_figures(folder, vdd):
@@ -356,14 +358,22 @@ def print_figures(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the zq and zq_table benches")
-    parser.add_argument("bench", choices=["comparator", "table"])
+    parser = argparse.ArgumentParser(description="Figures of the zq, zq_nobias and zq_table benches")
+    parser.add_argument("bench", choices=["comparator", "nobias", "table"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply of the nobias run")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
     try:
-        figures = comparator_figures(args.folder) if args.bench == "comparator" else table_figures(args.folder)
+        if args.bench == "comparator":
+            figures = comparator_figures(args.folder)
+        elif args.bench == "nobias":
+            if args.vdd is None:
+                raise ZqError("no supply for the nobias run: give --vdd or set SIGNOFF_VDD")
+            figures = nobias_figures(args.folder, float(args.vdd))
+        else:
+            figures = table_figures(args.folder)
     except (ZqError, ValueError, OSError) as error:
         print(f"zq {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -315,8 +315,11 @@ def write_waves(path, time, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def comparator_run(folder, trip=HALF + 1.5e-3, stuck_toggles=False):
+def comparator_run(folder, trip=HALF + 1.5e-3):
     (folder / "run.log").write_text(search_log(trip))
+
+
+def nobias_run(folder, stuck_toggles=False):
     time = np.linspace(0, zq.TIMING_STOP, 4001)
     late = np.where(time > 1e-9, VDD, 0.0)
     stuck = np.zeros_like(time)
@@ -327,23 +330,35 @@ def comparator_run(folder, trip=HALF + 1.5e-3, stuck_toggles=False):
 
 def test_comparator_figures_known_answer(tmp_path):
     comparator_run(tmp_path)
-    figures = zq.comparator_figures(tmp_path)
-    assert figures["zq_offset_mv"] == pytest.approx(1.5, abs=0.07)
-    assert figures["zq_iref_stuck"] == 1
+    assert zq.comparator_figures(tmp_path)["zq_offset_mv"] == pytest.approx(1.5, abs=0.07)
+    comparator_run(tmp_path, trip=HALF - 3e-3)
+    assert zq.comparator_figures(tmp_path)["zq_offset_mv"] == pytest.approx(-3.0, abs=0.07)
 
 
-def test_comparator_figures_bias_not_stuck(tmp_path):
-    comparator_run(tmp_path, stuck_toggles=True)
-    assert zq.comparator_figures(tmp_path)["zq_iref_stuck"] == 0
+def test_nobias_figures_stuck(tmp_path):
+    nobias_run(tmp_path)
+    assert zq.nobias_figures(tmp_path, VDD) == {"zq_iref_stuck": 1}
 
 
-def test_comparator_missing_waves_fails(tmp_path):
-    comparator_run(tmp_path)
-    (tmp_path / "zq_stuck.txt").unlink()
+def test_nobias_figures_bias_not_stuck(tmp_path):
+    nobias_run(tmp_path, stuck_toggles=True)
+    assert zq.nobias_figures(tmp_path, VDD)["zq_iref_stuck"] == 0
+
+
+def test_nobias_missing_waves_fails(tmp_path):
     with pytest.raises(ValueError):
-        zq.comparator_figures(tmp_path)
+        zq.nobias_figures(tmp_path, VDD)
+
+
+def test_nobias_run_cut_short_fails(tmp_path):
+    time = np.linspace(0, zq.TIMING_STOP / 2, 2001)
+    late = np.where(time > 1e-9, VDD, 0.0)
+    write_waves(tmp_path / "zq_stuck.txt", time, {"v(stuck)": 0 * time, "v(stuckb)": VDD + 0 * time, "v(late)": late})
+    with pytest.raises(ValueError):
+        zq.nobias_figures(tmp_path, VDD)
 
 
 def test_main_fails_on_empty_folder(tmp_path):
     assert zq.main(["comparator", "--folder", str(tmp_path)]) == 1
+    assert zq.main(["nobias", "--folder", str(tmp_path), "--vdd", "1.2"]) == 1
     assert zq.main(["table", "--folder", str(tmp_path)]) == 1
