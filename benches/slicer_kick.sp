@@ -144,8 +144,8 @@ end
 echo "slicer: ZQ codes $code_p / $code_n / $code_t"
 
 * KICKBACK
-* 10 ps largest step, where tran 5p alone would force a point every 5 ps
-tran 5p 9.6n 0 10p
+* 20 ps largest step. With 40 ps the kickback reads 0.1 mV high.
+tran 5p 9.6n 0 20p
 wrdata slicer_kick.txt v(padh) v(refh) v(padl) v(refl) v(c70) v(c71) v(c72) v(c73) v(c80) v(c81) v(c82) v(c83)
 quit
 .endc

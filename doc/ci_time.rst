@@ -325,3 +325,42 @@ We ran the old deck (commit fb04028) and the new pair side by side at tt with ``
 
 The clock node now carries one comparator instead of two, and no sample's trip point moved by a
 step of the bisection (62.5 uV), so the load of the second cell did not bear on the offset.
+
+slicer_kick
+-----------
+
+We ran the composed deck of slicer_kick alone in ngspice at tt with ``rusage`` after each
+analysis, on a machine loaded 6 to 7. Of its 444 CPU-s, the ZQ sweep took 68 s (1,160 Newton
+iterations at about 59 ms, since both hybrids and channels sit in the matrix), the transient's
+operating point about 90 s (1,516 iterations with gmin stepping) and the 9.6 ns transient the
+rest (3,775 iterations). The transient's points were spaced by its 10 ps largest step almost
+everywhere, so the largest step is now 20 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Largest step
+     - kickback_mv
+     - transient iterations
+     - CPU s, ngspice alone
+   * - 10 ps (as it was)
+     - 0.0745499
+     - 3,775
+     - 444
+   * - 20 ps (kept)
+     - 0.0776598
+     - 2,245
+     - 317
+   * - 40 ps
+     - 0.178788
+     - 1,555
+     - 276
+
+At 20 ps the figure moves by 3 uV against a limit of 3 mV, and the ZQ codes stay at 12, 11 and
+11. At 40 ps it more than doubles, so that step was not kept. Through ``signoff sim`` the bench
+took 358 CPU-s against 417 before (both with the extraction of sst_slice and ref_net, load 6 to 7).
+``option noopiter`` before the transient saved 101 of the operating point's iterations and 2 % of
+the time with the same figure, which is within the noise, so it was left out. The channel and
+both hybrids stay in the deck, since the row reads the lane's receive side, and the ZQ sweep and
+the operating point now take half of the bench. At ss_hot and ff_cold the deck has not been run.
