@@ -364,3 +364,44 @@ took 358 CPU-s against 417 before (both with the extraction of sst_slice and ref
 the time with the same figure, which is within the noise, so it was left out. The channel and
 both hybrids stay in the deck, since the row reads the lane's receive side, and the ZQ sweep and
 the operating point now take half of the bench. At ss_hot and ff_cold the deck has not been run.
+
+zq_table
+--------
+
+The blocks bench runs ``benches/zq_table.sp`` at each corner for the model's ZQ tables and codes,
+and the zq_table bench ran the same deck a second time for the rows zq_decision, zq_reach_up and
+zq_reach_term. The blocks bench now prints every figure of its run under the deck's names, except
+the three codes nearest the targets, which it prints as zqp_nearest_code, zqn_nearest_code and
+zqt_nearest_code, because zqp_code and so on are the codes that the logic found. The three rows
+read the blocks bench, and the zq_table bench has left ``signoff/duplex.toml``. For ``make
+crossed``, ``corners/crossed.toml`` keeps a zq_table bench with three rows of the same limits.
+
+We ran the blocks bench at tt before (commit fb04028) and after, each with ``BLOCKS_WORKERS=2``
+and ``-j 1``, one after the other at a load of 6 to 10, and the zq_table bench of fb04028 alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run
+     - CPU s
+     - Wall
+     - Figures
+   * - blocks, fb04028
+     - 1,298
+     - 13:24
+     - 28
+   * - blocks, changed
+     - 1,392
+     - 12:33
+     - the same 28, and the 206 of its zq_table run
+   * - zq_table bench, fb04028
+     - 269
+     - 4:30
+     - no longer run
+
+The 206 figures printed by the blocks bench equal those of the zq_table bench, and those that
+``python3 -m duplex.zq table`` reads from the zq_table folder of the old blocks run
+(zq_decision_ns 1.27399 ns in all three). The two blocks runs differ in CPU time by the
+machine's load alone, since their decks are the same. Each corner saves the zq_table bench's
+269 CPU-s at tt.

@@ -63,7 +63,7 @@ First review
      - breaks the logic bench
      - A validity check at the end of every loop, a status code and the driver held quiet.
      - Logic bench cases with the precision resistor open and three times too large, iref missing
-       and the far end absent, row ``logic_bench``; the zq bench's ``zq_no_bias``.
+       and the far end absent, row ``logic_bench``; the zq_nobias bench's ``zq_no_bias``.
    * - R7
      - Every rotation of PRBS7 is PRBS7, so word alignment locks on the first slip tried.
      - breaks word alignment

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duplex import measure, spice
+from duplex import measure, spice, zq
 from duplex.lane import Codes
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
@@ -550,8 +550,7 @@ def composed_run(setup, sub, bench, inputs=None):
 
 
 def zq_tables(setup):
-    """Leg resistance at every code in the zq_cal arrangement, with the codes nearest the targets."""
-    from duplex import zq
+    """Leg resistance at every code in the zq_cal arrangement, the codes nearest the targets and every figure of the run."""
     folder = spice.prepare_folder(setup.folder / "zq_table")
     deck = spice.compose_deck(folder, "zq_table.sp", (spice.ROOT / "benches/zq_table.sp").read_text(),
                               setup.header, setup.cells)
@@ -567,7 +566,16 @@ def zq_tables(setup):
     if "zq_cal_offset_mv" in found:
         table["cmp_offset_v"] = round(float(found["zq_cal_offset_mv"]) * 1e-3, 6)
     codes = Codes(int(found["zqp_code"]), int(found["zqn_code"]), int(found["zqt_code"]))
-    return table, codes
+    return table, codes, found
+
+
+# the logic's codes are printed as zqp_code and so on, so the table's nearest codes take other names
+TABLE_NAMES = {f"{leg}_code": f"{leg}_nearest_code" for leg in ("zqp", "zqn", "zqt")}
+
+
+def zq_table_figures(found):
+    """Every figure of the zq_table run under the name the blocks bench prints it."""
+    return {TABLE_NAMES.get(name, name): value for name, value in found.items()}
 
 
 SLICE_TABLES = {"up_low": "slice_up_low_ohm", "up_high": "slice_up_high_ohm",
@@ -799,7 +807,7 @@ def characterise(setup, pool):
     zq_run = pool.submit(zq_tables, setup)
     clock = clock_path(setup, pool)
     slices = pool.submit(slice_resistance, setup)
-    zq, codes = zq_run.result()
+    zq, codes, zq_figures = zq_run.result()
     assumed = {key: reason for key, (_, reason) in ASSUMED.items() if key.removeprefix("zq.") not in zq}
     for key in ("cmp_offset_v", "cmp_sigma_v"):
         zq.setdefault(key, ASSUMED[f"zq.{key}"][0])
@@ -822,7 +830,7 @@ def characterise(setup, pool):
         missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
     data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slices.result(), missing)
     data["assumed"] = assumed
-    return data, thresholds
+    return data, thresholds, zq_figures
 
 
 def write_parameters(data, path):
@@ -901,7 +909,7 @@ def run(setup, params_path=None):
     spice.SpiceError, on the first part that can't run.
     """
     with ThreadPoolExecutor(workers()) as pool:
-        data, thresholds = characterise(setup, pool)
+        data, thresholds, _ = characterise(setup, pool)
     path = write_parameters(data, params_path or Path(setup.folder) / f"{setup.corner}.json")
     try:
         model = model_figures(path)
@@ -931,7 +939,7 @@ def main(argv=None):
     setup = setup_from_environment(args.corner, args.folder)
     failures = []
     with ThreadPoolExecutor(workers()) as pool:
-        data, thresholds = characterise(setup, pool)
+        data, thresholds, zq_figures = characterise(setup, pool)
     path = write_parameters(data, args.params or setup.folder / f"{setup.corner}.json")
     print(f"blocks: {setup.corner} from the schematics, parameters in {path}")
     for name, reason in data["missing"].items():
@@ -942,6 +950,7 @@ def main(argv=None):
 
     # BLOCK FIGURES
     print(f"zq codes of the block runs: {data['codes_used']['zqp']} / {data['codes_used']['zqn']} / {data['codes_used']['zqt']}")
+    zq.print_figures(zq_table_figures(zq_figures))
     for pair in ("n", "p"):
         print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
         print(f"threshold_{pair}_spread_mv = {1e3 * thresholds[pair]['spread']:.4g}")

@@ -438,3 +438,11 @@ def test_slice_tables_open_side():
     log = slice_log().replace("slice_up_high_ohm_c00 = 541", "slice_up_high_ohm_c00 = -2")
     with pytest.raises(BlockError, match="slice_up_high_ohm_c00"):
         blocks.slice_tables(log)
+
+
+def test_zq_table_figures_rename_only_the_nearest_codes():
+    found = {"zqp_code": 12, "zqn_code": 11, "zqt_code": 10, "zqp_switch_code": 13, "zq_decision_ns": 1.27,
+             "zqp_weakest_ohm": 980.5, "zqt_c00": 0}
+    assert blocks.zq_table_figures(found) == {
+        "zqp_nearest_code": 12, "zqn_nearest_code": 11, "zqt_nearest_code": 10, "zqp_switch_code": 13,
+        "zq_decision_ns": 1.27, "zqp_weakest_ohm": 980.5, "zqt_c00": 0}

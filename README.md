@@ -106,7 +106,7 @@ schematics (last at commit 4c4a9ab).
 | main-path D_clk at the edge votes' boundary (clkpath), schematic | 404 ps | 396 ps | 402 ps | 380 to 420 ps |
 | codes whose edge vote disagrees with the delay tables (clkpath), schematic | 0 | 0 | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
-| ZQ decision time on the word clock (zq_table), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
+| ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
