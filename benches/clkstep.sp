@@ -52,8 +52,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+* trtol 25 with a 20 ps largest step takes 40 % fewer points and moves every figure by under 1 ps at tt
+option trtol=25
 save ck0a wcka ck0b wckb vdd xpatha.xline.gate5 xpatha.xline.gate4 xpatha.xline.gate0 xpatha.xcopyline.gate5
-tran 10p 172n 0 10p
+tran 10p 172n 0 20p
 wrdata clkstep.txt v(ck0a) v(wcka) v(ck0b) v(wckb) v(vdd) v(xpatha.xline.gate5) v(xpatha.xline.gate4)
 + v(xpatha.xline.gate0) v(xpatha.xcopyline.gate5)
 shell PYTHONPATH=$ROOT python3 -m duplex.clocks step clkstep.txt --start 8n --steps 12n:9.8n:16 --clock ck0a --word wcka --tag c31

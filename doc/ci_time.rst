@@ -405,3 +405,73 @@ The 206 figures printed by the blocks bench equal those of the zq_table bench, a
 (zq_decision_ns 1.27399 ns in all three). The two blocks runs differ in CPU time by the
 machine's load alone, since their decks are the same. Each corner saves the zq_table bench's
 269 CPU-s at tt.
+
+clkpath
+-------
+
+The clock path's 64-code sweep runs three times a corner: as two halves in the blocks bench,
+whose model needs the main and copy tables, as the clkpath bench, whose rows need the whole
+sweep, and again when the fault copy_bank_off reruns the clkpath bench for row clk_copy_match.
+At tt the bench took 358 CPU-s (load 3 to 6) in 68,051 time points over 630 ns. Nothing in it
+was cut, for the reasons below.
+
+- Every code is needed, by the step, monotonic and copy-match rows and by the model's tables.
+- The code window cannot be shorter. A delay read 4.8 ns after a code change is 0.03 ps short
+  of its settled value at tt, and the slow bank-switch gates (row clk_switch_slew) are slower
+  at ss_hot. In a window of two ``ck0`` cycles the read edge could not be both 4.8 ns after
+  the change and 2 UI before the next one, which the copy and the vote need.
+- The time step is set by the truncation error, not by the largest step. We ran the first 10
+  codes (111.6 ns) of the deck on its composed netlist at tt. A 20 ps largest step moved the
+  main and copy delays by up to 2.3 and 3.1 ps for 20 % less CPU time (66 to 53 s), and
+  ``method=gear`` moved them by up to 2.6 ps and was no cheaper (72 s).
+- Moving the clock rows to the blocks bench, which already runs the sweep, would make the fault
+  rerun the whole blocks bench at every corner. That costs more than the clkpath bench as long
+  as the rest of the blocks bench (about 930 CPU-s at tt) exceeds the sweep.
+
+clkstep
+-------
+
+Most of the deck's time points sat at its largest step of 10 ps. It now sets ``trtol=25``, as the
+clkpath deck does, with a largest step of 20 ps, which takes 11,368 points against 19,459. Both
+decks ran through ``signoff sim ... clkstep --corner tt -j 1`` on the same schematic netlists,
+the old one at a load of 3 to 6 and the new one at 5 to 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (31/32, 47/48)
+     - Old deck
+     - New deck
+     - Change
+   * - ``ck0`` period error (ps)
+     - 74.489, 33.782
+     - 74.645, 33.046
+     - +0.16, -0.74
+   * - ``wck`` period error (ps)
+     - 64.610, 34.180
+     - 65.597, 33.868
+     - +0.99, -0.31
+   * - settled ``ck0`` edge off the grid (ps)
+     - 9.231, 8.940
+     - 9.526, 8.857
+     - +0.29, -0.08
+   * - slips (rows clk_code_step_31 and _47)
+     - 0, 0
+     - 0, 0
+     -
+   * - fastest switch-gate edge (ps, row clk_switch_slew)
+     - 2007.10
+     - 2007.12
+     - +0.02
+   * - CPU seconds (user and system)
+     - 239
+     - 176
+     - -26 %
+
+Every figure moves by less than 1 ps. The slip rows are flags with a threshold of UI/2, the slew
+row has a limit of 1000 ps, and the period errors are excursions of some tens of picoseconds
+quoted to the picosecond in signoff/pending, so 1 ps is within their use. trtol 25 alone, with
+the step kept at 10 ps, took 216 CPU-s in 18,583 points. A largest step of 40 ps took 168 CPU-s
+but moved the settled offset at 31/32 by 2.5 ps and a ``wck`` error by 2.2 ps, so it was not kept.
+The deck has not been run at ss_hot and ff_cold.
