@@ -153,7 +153,8 @@ foreach k $trials
 end
 reset
 option klu
-tran 5p 10n 0 10p
+* 20 ps largest step in this run alone, which moves the cycle means by less than 0.1 mV
+tran 5p 10n 0 20p
 let half = supply/2
 foreach k $trials
   let first = -1
@@ -194,7 +195,6 @@ let read = 1.3e-9
 let steps = 10
 let window = 0.192
 let half = supply/2
-let tstop = 41e-9
 let failures = $failures
 let mode = vector(23)*0 + 0.95
 let k = 10
@@ -285,10 +285,19 @@ while j lt steps
   end
   let j = j + 1
 end
+
+* END OF THE LAST DECISION
+* The run stops once the last trial's last decision has had the post-processor's 1.5 ns
+* to resolve.
+let k = order[22]
+let at = first[k] + (steps - 1)*word + 1.5e-9
+delete all
+stop when time > $&at
+resume
 let last = length(time) - 1
-if time[last] lt tstop - 1e-12
-  delete all
-  resume
+if time[last] lt at - 1e-12
+  let failures = failures + 1
+  echo "slicer: the transient stopped short of the last decision's end"
 end
 
 set vectors = ""

@@ -49,7 +49,8 @@ foreach k $trials
 end
 reset
 option klu
-tran 5p 10n 0 10p
+* 20 ps largest step in this run alone, which moves the cycle means by less than 0.1 mV
+tran 5p 10n 0 20p
 let half = supply/2
 foreach k $trials
   let first = -1

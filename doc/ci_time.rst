@@ -475,3 +475,97 @@ quoted to the picosecond in signoff/pending, so 1 ps is within their use. trtol 
 the step kept at 10 ps, took 216 CPU-s in 18,583 points. A largest step of 40 ps took 168 CPU-s
 but moved the settled offset at 31/32 by 2.5 ps and a ``wck`` error by 2.2 ps, so it was not kept.
 The deck has not been run at ss_hot and ff_cold.
+
+slicer
+------
+
+We ran the slicer deck's four trials of divider 1 (n8, n16, n31 and n32) in a deck of their own
+with their clk_div, alone in ngspice at tt with ``rusage``, on the composed netlist of the bench.
+Of its 112 CPU-s, the first operating point took 4.6 s (684 iterations), the 10 ns bias run
+29.5 s (3,709 transient iterations over 1,087 points), and the measuring run about 78 s with its
+own operating point, of which the transient to 40.2 ns made 15,058 iterations over 4,426 points. Both transients ran at their
+10 ps largest step almost everywhere.
+
+Two changes were kept. The bias run now takes a largest step of 20 ps, which it uses only to read
+the cycle means of vbp and iref. Those means moved by at most 0.06 mV (vbp) and 0.09 mV (iref),
+the run's iterations fell from 3,709 to 2,143, and the four thresholds stayed the same to 1 uV.
+The measuring run now stops once the last trial's last decision has had 1.5 ns to resolve
+(40.18 ns), where it ran on to 41 ns, which leaves every point before it as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - deck of fb04028
+     - stop at the last decision
+     - and 20 ps bias run
+   * - trim_n_reach_mv
+     - 107.339, 135.322
+     - 107.339, 135.322
+     - 107.339, 135.322
+   * - trim_p_reach_mv
+     - 80.2942, 60.7489
+     - 80.2942, 60.7489
+     - 80.2942, 60.7489
+   * - trim_n_residue_mv
+     - 39.8488
+     - 39.8488
+     - 39.8487
+   * - trim_p_residue_mv
+     - 50.3818
+     - 50.3818
+     - 50.3818
+   * - trim_step_max_mv
+     - 15.7902
+     - 15.7902
+     - 15.7902
+   * - trim_step_min_mv
+     - -30.8365
+     - -30.8365
+     - -30.8365
+   * - decision_ps
+     - 276.873
+     - 276.873
+     - 276.868
+   * - CPU seconds (user and system)
+     - 646
+     - 791
+     - 730
+
+The three runs went through ``signoff sim`` one after the other with the load between 5 and 8.
+The middle run printed the same figures and took more CPU time, so on this machine a CPU figure
+of this bench is good to about 20 %. The iteration counts above put the two changes at about a sixth of the bench, which these
+CPU figures do not resolve. The 20 ps bias run moved trim_n_residue_mv by 0.1 uV and decision_ps by
+0.005 ps, and no row changed from pass to fail.
+
+Several cuts were tried and not kept:
+
+- A largest step of 20 ps in both runs took 40 % less CPU time on divider 1, but moved n8 from
+  -85.4 to -92.8 mV and n16 by 1.1 mV. With 40 ps the thresholds moved by up to 80 mV (n8 to
+  -6.0 mV, n32 to -47.4 mV). The slicer decides inputs within some millivolts of its threshold by
+  its latch's own imbalance (failure note Latch resolving before the pairs), so its decisions follow
+  the measuring run's time steps.
+- A run of its own for each clk_div and its four trials gave the same thresholds, but the four
+  trials of divider 1 took 99 to 109 CPU-s against 646 for all 23, so the cost of a trial (25 to
+  28 CPU-s) does not depend on how many share a run.
+- A bias run with a largest step of 40 ps left the four thresholds as they were, but moved the
+  cycle means by up to 0.25 mV, so 20 ps was kept.
+
+The bench's cost is set by its 23 trials in a 41 ns transient at a 10 ps largest step, which the
+present slicer's thresholds need. It stays near 10 CPU-minutes a corner until the slicer is
+redesigned. The bench has not been run at ss_hot and ff_cold as changed.
+
+ser4 and edges
+--------------
+
+Neither deck was changed. In the ser4 deck alone (ngspice with ``rusage`` at tt) the ZQ sweep took
+31 s and the 37 ns transient 453 s, 12,147 iterations over 3,430 points at the 12 ps largest step,
+which the runt needs (note Bench time step). We tried dropping the first of the two quiet words,
+so the run would end at 33.8 ns. Every printed figure stayed within 0.2 ps (tx_rise_fall_ps 27.222
+against 27.026), and the transient's iterations fell by 8 % to 11,148. But the first window then
+follows the operating point directly, and its runt read 25.0 mV against 3.95 mV, which is a
+start-up transient and not a runt of the serialiser, so the second quiet word was kept. The edges
+deck's power figure is a mean over its window from the rise to the end of the run, which holds
+the run's length, and a 20 ps largest step had moved its edges by more than 1 ps (note Bench time
+step). The edges bench took 150 CPU-s at tt and slicer_cap 2 CPU-s, both as they were.
