@@ -483,8 +483,8 @@ We ran the slicer deck's four trials of divider 1 (n8, n16, n31 and n32) in a de
 with their clk_div, alone in ngspice at tt with ``rusage``, on the composed netlist of the bench.
 Of its 112 CPU-s, the first operating point took 4.6 s (684 iterations), the 10 ns bias run
 29.5 s (3,709 transient iterations over 1,087 points), and the measuring run about 78 s with its
-own operating point, of which the transient to 40.2 ns made 15,058 iterations over 4,426 points. Both transients ran at their
-10 ps largest step almost everywhere.
+own operating point, of which the transient to 40.2 ns made 15,058 iterations over 4,426 points.
+Both transients ran at their 10 ps largest step almost everywhere.
 
 Two changes were kept. The bias run now takes a largest step of 20 ps, which it uses only to read
 the cycle means of vbp and iref. Those means moved by at most 0.06 mV (vbp) and 0.09 mV (iref),
