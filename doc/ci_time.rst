@@ -535,9 +535,9 @@ The measuring run now stops once the last trial's last decision has had 1.5 ns t
 
 The three runs went through ``signoff sim`` one after the other with the load between 5 and 8.
 The middle run printed the same figures and took more CPU time, so on this machine a CPU figure
-of this bench is good to about 20 %. The iteration counts above put the two changes at about a sixth of the bench, which these
-CPU figures do not resolve. The 20 ps bias run moved trim_n_residue_mv by 0.1 uV and decision_ps by
-0.005 ps, and no row changed from pass to fail.
+of this bench is good to about 20 %. The iteration counts above put the two changes at about a
+sixth of the bench, which these CPU figures do not resolve. The 20 ps bias run moved
+trim_n_residue_mv by 0.1 uV and decision_ps by 0.005 ps, and no row changed from pass to fail.
 
 Several cuts were tried and not kept:
 
