@@ -569,3 +569,119 @@ start-up transient and not a runt of the serialiser, so the second quiet word wa
 deck's power figure is a mean over its window from the rise to the end of the run, which holds
 the run's length, and a 20 ps largest step had moved its edges by more than 1 ps (note Bench time
 step). The edges bench took 150 CPU-s at tt and slicer_cap 2 CPU-s, both as they were.
+
+logic
+-----
+
+The logic bench took 235 CPU-s of user time and 5 of system time at a load of 6 to 10 (3:38 of
+wall time, two Icarus runs at a time), and the fault trim_sar_wrong_way reruns it once. Each of
+its 29 cases starts its own simulator and trains the link from reset, which takes 1,152 word
+clocks (14.7 us). The 15 word-rotation cases at two wires took about 185 of the 300 s of
+simulator time summed over the cases, the three corner cases at eight wires about 17 s, and each
+case where calibration can't succeed 2 to 4 s.
+
+No case runs longer than its checks need. After training, a passing case checks 64 more word
+clocks and 128 words of traffic, and a case where an end flags runs to the end of the training
+window, because the checks that the flagged end never raises link_up and keeps the wire quiet,
+and that its partner never comes up, hold up to that point. A profile of one rotation case
+(11.5 s) put 7.3 s in Python, spread over cocotb's scheduler, signal reads and the model's
+receive step, with no single part that a change would remove. Nothing was cut.
+
+slice
+-----
+
+The blocks bench also runs ``benches/slice.sp`` for the model's slice tables, so the slice rows
+could read it as the ZQ table rows do. We tried that at tt: the blocks bench printed the 139
+figures of its slice run equal to those of the slice bench (48 CPU-s), and every slice row was
+met with the same value. It was not kept. The slice bench holds only the extracted sst_slice,
+where the blocks bench also holds cells that have no layout, so signoff would report the six
+slice rows as met on the schematic rather than on the drawn slice, for 48 CPU-s a corner.
+
+blocks
+------
+
+In the blocks run of fb04028 at tt (two workers, load 6 to 10) the decks took about the wall
+times below, which is close to their CPU time, since each ngspice had a core of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Deck
+     - Wall s
+     - Of which
+   * - clkpath, two halves of 32 codes
+     - 470
+     - the same sweep as the clkpath bench
+   * - zq_table
+     - 340
+     - 111 s trip search, 23 s sweeps, 63 s decisions, 74 s timing run, run alone (253 CPU-s)
+   * - pulse_own and the two sequence runs
+     - about 280
+     - 89 s and 107 s for the two longest
+   * - thresholds, n and p
+     - about 250
+     - 23 to 29 s a round, 50 s for the p pair's settling
+   * - slice, hybrid_dc, then training and the driver
+     - about 120
+     - 42 s, 28 s and 48 s
+
+We tried the following on the decks of that run, each on its composed netlist at tt, and kept
+none of them.
+
+- ``trtol=25`` in the pulse decks: pulse_own took 92 CPU-s and the first sequence run 102, no
+  less than before, since most of their steps sit at the 20 ps largest step (850 points over
+  14.95 ns in pulse_own, about 0.1 s each).
+- ``trtol=25`` for zq_table's trip search: 123 s against 111 s, within the noise.
+- Each search step of the zq deck read 5 ns after the first clock edge, in an 8 ns transient,
+  in place of after the second edge at 21 ns: 75 CPU-s against 138 for the 30 samples, but every
+  sample's offset moved by +0.31 to +0.38 mV and the 3 sigma from 3.44 to 3.79 mV, so the first
+  decision after the operating point differs from the one after a reset. The same change in
+  zq_table's trip search and decisions was not tried for that reason.
+
+Blocks, clock path, ZQ and logic in all
+---------------------------------------
+
+At tt, in our runs on this machine at loads of 3 to 10, the benches of this part of CI take the
+CPU time below. The blocks bench runs the same decks as before, and its second run took more time
+at a higher load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Bench
+     - CPU s before
+     - CPU s after
+     - Runs
+   * - blocks
+     - 1,298
+     - 1,298
+     - each corner
+   * - clkpath, and its rerun for the fault copy_bank_off
+     - 358 and 358
+     - 358 and 358
+     - each corner
+   * - clkstep
+     - 239
+     - 176
+     - each corner
+   * - zq, and zq_nobias
+     - 322
+     - 138 and 2
+     - each corner
+   * - zq_table
+     - 269
+     - not run
+     - each corner
+   * - logic, and its rerun for the fault trim_sar_wrong_way
+     - 240 and 240
+     - 240 and 240
+     - once
+
+Over three corners, and taking each corner at the tt figure, these come to about 150 CPU-minutes
+before and 125 after, against the 50 that would keep them to a quarter of the whole of CI. Most of
+what is left is the blocks bench (about 65 CPU-minutes) and the clock path's sweep, which runs
+three times a corner (about 54 CPU-minutes with the halves in the blocks bench), and neither
+could be cut further without moving a figure (sections clkpath and blocks above). ss_hot runs slower
+than tt in most benches, and none of the changed decks has been run at ss_hot or ff_cold.
