@@ -361,7 +361,9 @@ At 20 ps the figure moves by 3 uV against a limit of 3 mV, and the ZQ codes stay
 11. At 40 ps it more than doubles, so that step was not kept. Through ``signoff sim`` the bench
 took 358 CPU-s against 417 before (both with the extraction of sst_slice and ref_net, load 6 to 7).
 ``option noopiter`` before the transient saved 101 of the operating point's iterations and 2 % of
-the time with the same figure, which is within the noise, so it was left out. The channel and
+the time with the same figure, which is within the noise, so it was left out. Initial conditions
+on the two dividers' latches, in the phase that the operating point picks, did not spare the gmin
+stepping (1,803 iterations against 1,516), so they were left out too. The channel and
 both hybrids stay in the deck, since the row reads the lane's receive side, and the ZQ sweep and
 the operating point now take half of the bench. At ss_hot and ff_cold the deck has not been run.
 
