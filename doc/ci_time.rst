@@ -137,43 +137,104 @@ against 341 s, within the noise, so it was left as it is.
 Offset bench
 ------------
 
-Sample 1 ran its three decks alone at tt, on its composed netlists.
+Sample 1 ran its three decks alone at tt, on its composed netlists, first as on commit fb04028
+and then as changed. Newton iterations are the measure that the machine's load does not move.
+The CPU seconds are user plus system time of each ngspice run at a load of 5 to 9 on 8 cores,
+where the same deck ran twice at 21.0 and 27.5 CPU-s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 54
+   :widths: 22 13 13 13 13 26
 
    * - Deck
-     - CPU s
-     - Of which
-   * - offset_zq, 3 sweeps of 32 codes
-     - 22
-     - 2.8 s to read the netlist, 3,301 Newton iterations at about 6.6 ms
+     - Iterations before
+     - Iterations after
+     - CPU s before
+     - CPU s after
+     - Of which, after
+   * - offset_zq
+     - 3,708
+     - 3,367
+     - 26.0
+     - 21.0
+     - 2.8 s to read the netlist, three fresh operating points of about 390 iterations
    * - offset_hybrid
-     - 27
-     - 10 s to read the netlist with the channel, 774 iterations
+     - 905
+     - 567
+     - 27.7
+     - 24.0
+     - about 6 s to read the netlist, three fresh operating points
    * - offset, the slicer deck
-     - 124
-     - 17,731 iterations at about 5.9 ms and 3,540 time points over about 101 ns
+     - 17,778
+     - unchanged
+     - 95.3
+     - unchanged
+     - 3,544 time points over about 101 ns
 
-None of these was cut, for the reasons below.
+Sample 3 then ran its old and new ZQ and hybrid decks side by side, at a load of 3 to 4: the ZQ
+deck took 3,560 and 3,358 iterations in 24.9 and 25.0 CPU-s, with the same codes (11, 9 and
+11), and the hybrid deck 871 and 596 iterations in 26.8 and 20.8 CPU-s, with the same levels.
+So the bench saves about 6 CPU-s a sample, against the 208 measured for it above, which is
+within what the load moves that figure. Two runs of the same two samples with the same decks
+took 234 and 303 CPU-s at loads of 5 to 7 and 3 to 5, so only side-by-side runs and iteration
+counts compare.
 
-- ZQ deck. A step of the sweep takes about 34 iterations, while every fresh operating point of
-  zq_cal needs gmin stepping (about 220 iterations). The five codes that the SAR visits would
-  cost as much as the 32-point sweep, and ``noopiter`` made it 6 % dearer.
+What changed:
+
+- ZQ deck. Each sweep runs through the 32 codes in Gray order, so one bit changes from point to
+  point. The codes are the same on samples 1 and 2 (11, 10 and 11), and the deck's test reads
+  three legs of different thresholds through the Gray decoding.
+- Hybrid deck. One DC sweep holds the own driver high, steps pre to low in four points, and
+  holds it low, with the same nine test-current points in each state, so the low state starts
+  from its neighbour's solution rather than from a fresh operating point. ``option noopiter``
+  skips the first try of the two fresh operating points left for the ``.ac`` runs, since every
+  one of them ended in gmin stepping (788 iterations with this option alone). Levels and
+  resistances are the same to the six printed digits on samples 1 and 2 (resistances within
+  0.1 milliohm). The capacitances moved by 0.02 to 0.16 %, because the high state's ``.ac`` now
+  follows a sweep that ended low and its operating point lands on a slightly different solution
+  (with ``noopiter`` alone they did not move). That is far below what their use as the slicers'
+  source impedance notices.
+
+The slicer deck was not changed. Its iterations are set by clk_div and des4 rather than by the
+slicers' regeneration: over the first 6 words it took 4,348 iterations, 4,405 with every input
+100 mV, and 3,086 with the four slicers replaced by resistors on their outputs. The largest cut
+was clk_div's input written as a B source of time, the same trapezoid without the four
+breakpoints a period that a pulse source sets (ngspice restarts the step at a tenth of the last
+one after each). Together with pad and ref ramped over 200 ps at each pause rather than stepped,
+it took 14,965 iterations against 19,106 on sample 3, and 70.6 against 107.7 CPU-s side by side.
+It was not kept, because the slicer's decisions depend on how finely the clock edges are
+resolved, and the breakpoints resolve them best. With a largest step of 20 ps in place of 50 ps,
+both decks ended every trim of sample 3 at code 63, and so did both with 10 ps (38,664 and
+36,488 iterations). At 50 ps the old deck ended four of eight there (59, 59, 63, 63, 56, 25, 63,
+63), and the changed deck none (7, 12, 30, 24, 34, 32, 57, 31). Over samples 3 to 9 the old deck
+ended 22 of 56 trims at a stop and the changed deck 4, with about as many offsets within 10 mV
+(8 of 84 against 9) and monotonic flags cleared (52 of 56 against 50). So the deck's figures
+at a 50 ps largest step are not converged (failure note Slicer deck not converged in time step),
+and a converged deck would cost more, not less: 21,334 iterations at 20 ps with the B source,
+23,551 with the pulse source.
+
+Tried and not kept:
+
+- ZQ deck. A step of the sweep takes about 24 iterations in Gray order, and every fresh
+  operating point of zq_cal about 390, so the five codes that the SAR visits would cost more
+  than the sweep. The pull-up and network legs in one two-dimensional sweep took 3,572 iterations
+  against 3,367, because the change of select starts a fresh operating point anyway.
+  ``noopiter``, ``vntol=1e-4`` and ``abstol=1e-9`` left the count within 1 %.
 - Hybrid deck. Levels from one operating point a state, with the resistances from the
   impedance at 1 Hz in the same ``.ac`` as the capacitances, took 572 iterations against 774.
   That operating point lands up to 0.14 mV from the fully converged level at the default
   tolerance, against 0.01 mV for the sweep's middle point, which moved rest_high_mv on sample 2
   from -0.376 to -0.243 mV. With ``reltol=1e-5`` it agrees to 1 uV but costs as much as the
-  sweep (25.5 against 23.4 CPU-s side by side), so the sweep was kept.
+  sweep. ``rshunt=1e9`` moved pad_high by 20 uV for 2 % fewer iterations, and
+  ``ng_nomodcheck`` did not shorten the 6 s of reading.
 - Slicer deck. Each slicer decides once a word on its own clk_div phase, so the 31 steps of the
-  schedule take 31 words whatever the settling allows. A plain transient over the same 104 ns,
-  without pauses, took as long as the deck. ``trtol=25`` with a largest step of 100 ps cut the
-  iterations by 16 %, but on the slicer of commit 8c9fe96 it changed most final trim codes
-  (slicer 0 from 63 and 63 to 0 and 27), because that slicer decides small inputs by its latch's
-  own imbalance (note Offset bench). ``method=gear`` took 27 % more iterations, and a looser
-  ``abstol`` and ``vntol`` or ``rshunt`` changed nothing.
+  schedule take 31 words. A largest step of 100 ps in place of 50 ps saved 1.5 % of the
+  iterations with the pulse source and added 13 % with the B source, from rejected steps.
+  ``trtol=25`` cut the iterations by 5 %, 1 kohm to 20 kohm on the trim bus by 4 %, and
+  ``method=gear`` added 27 %. A looser ``abstol`` and ``vntol`` or ``rshunt`` changed
+  nothing. Without des4 the deck took 18,603 iterations against 17,778, and des4 also loads ck0
+  and ck2, which clock slicers 0 and 2. The step, ``trtol``, trim-bus and des4 changes each moved
+  the final trim codes as well.
 
 Whole CI
 --------
@@ -189,8 +250,8 @@ ss_hot and ff_cold were not run, and ss_hot runs slower than tt in most benches.
      - CPU-minutes
      - Source
    * - offset, 90 samples
-     - 312
-     - measured at tt
+     - 303
+     - measured at tt, less the hybrid deck's 6 CPU-s a sample saved
    * - lane
      - 130
      - recorded, before the extracted cells

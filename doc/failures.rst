@@ -566,6 +566,28 @@ End stop lost its code
 The check one code either side of the final code was computed from the clipped code, so a trim at
 an end stop came back one off. A separate final-code vector keeps it, with a test.
 
+Time step too small at the divider's input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sample 2 at tt stopped at 78.7 ns of the slicer deck with a time step too small at ckloc, the
+divider's input, as sample 10 at ss_hot had before, and the deck's pause check failed the run as
+it should. Its cause was not found. With clk_div's input written as a B source of time in place
+of the pulse source (the same trapezoid without breakpoints at its corners) the same sample ran
+to the end, but that deck resolves the clock edges less well (next note), so the pulse source
+stays and this failure is open.
+
+Slicer deck not converged in time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer deck's final trim codes depend on its largest time step. On sample 3 at tt, with a
+largest step of 20 ps in place of 50 ps, all eight trims ended at code 63, where at 50 ps four
+did (59, 59, 63, 63, 56, 25, 63, 63). With 10 ps all eight ended at 63 again. The latch decides
+small inputs by its own imbalance within the few picoseconds in which its input inverters
+switch (note Latch resolving before the pairs), so the numerical error of a 50 ps step around
+the clock edges decides part of the codes. At 20 ps the deck takes about 23,600 iterations
+against 19,100. It stays at 50 ps for now, because its figures miss both rows at either step
+and the finer step costs about a quarter more. The rows' pending text says so.
+
 Layout
 ------
 

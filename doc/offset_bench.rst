@@ -145,7 +145,9 @@ with a time step too small at ckloc, the divider's input, at 40.4 ns, and the de
 failed the run as it should. Its cause was not found.
 
 The trims do not converge, because the slicer does not decide small inputs by their sign when
-clk_div clocks it. At tt without mismatch, with pad and ref at VDD/2 and pad 20 mV above ref
+clk_div clocks it. The deck's own codes are not converged in time step either: sample 3 at tt
+ended all eight trims at code 63 with a largest step of 20 or 10 ps, and four of them at 50 ps
+(failure note Slicer deck not converged in time step). At tt without mismatch, with pad and ref at VDD/2 and pad 20 mV above ref
 through the hybrid's impedances, all four slicers decided low, and with pad 20 mV below ref three
 of four decided high. With des4's bench clocks (40 ps edges through 50 ohm) in place of clk_div,
 the same slicers decided both cases correctly. These were short design decks outside CI, not
