@@ -179,6 +179,12 @@ within what the load moves that figure. Two runs of the same two samples with th
 took 234 and 303 CPU-s at loads of 5 to 7 and 3 to 5, so only side-by-side runs and iteration
 counts compare.
 
+The bench as changed then ran with ``/usr/bin/time -v signoff sim signoff/duplex.toml offset
+--corner tt --samples 2 -j 2`` (commit 1c2bd7d, load 2 to 4). Sample 1 printed every figure as on
+commit fb04028, to the digit, trim codes included. Sample 2 ran to its end, where on fb04028 it
+had stopped at 78.7 ns (failure note Time step too small at the divider's input). Both samples
+took 323 CPU-s together.
+
 What changed:
 
 - ZQ deck. Each sweep runs through the 32 codes in Gray order, so one bit changes from point to

@@ -574,7 +574,9 @@ divider's input, as sample 10 at ss_hot had before, and the deck's pause check f
 it should. Its cause was not found. With clk_div's input written as a B source of time in place
 of the pulse source (the same trapezoid without breakpoints at its corners) the same sample ran
 to the end, but that deck resolves the clock edges less well (next note), so the pulse source
-stays and this failure is open.
+stays. After the hybrid deck's change, whose capacitances differ by at most 0.16 %, sample 2 ran
+to the end with the pulse source too. The failure depends on small changes of the run and is
+open.
 
 Slicer deck not converged in time step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
