@@ -217,7 +217,10 @@ ended 22 of 56 trims at a stop and the changed deck 4, with about as many offset
 (8 of 84 against 9) and monotonic flags cleared (52 of 56 against 50). So the deck's figures
 at a 50 ps largest step are not converged (failure note Slicer deck not converged in time step),
 and a converged deck would cost more, not less: 21,334 iterations at 20 ps with the B source,
-23,551 with the pulse source.
+23,551 with the pulse source. On sample 4 the two decks at 20 ps also printed the same codes
+(0, 18, 63, 63, 0, 0, 63 and 63, every flag 0), in 21,492 and 23,572 iterations and 160 and 174
+CPU-s side by side, against 63, 62, 63, 61, 0, 28, 63 and 60 from the old deck at 50 ps. So the
+B source would save about 9 % of a deck run at 20 ps.
 
 Tried and not kept:
 

@@ -583,7 +583,8 @@ Slicer deck not converged in time step
 
 The slicer deck's final trim codes depend on its largest time step. On sample 3 at tt, with a
 largest step of 20 ps in place of 50 ps, all eight trims ended at code 63, where at 50 ps four
-did (59, 59, 63, 63, 56, 25, 63, 63). With 10 ps all eight ended at 63 again. The latch decides
+did (59, 59, 63, 63, 56, 25, 63, 63). With 10 ps all eight ended at 63 again. On sample 4, 20 ps
+gave 0, 18, 63, 63, 0, 0, 63 and 63 against 63, 62, 63, 61, 0, 28, 63 and 60 at 50 ps. The latch decides
 small inputs by its own imbalance within the few picoseconds in which its input inverters
 switch (note Latch resolving before the pairs), so the numerical error of a 50 ps step around
 the clock edges decides part of the codes. At 20 ps the deck takes about 23,600 iterations
