@@ -175,9 +175,9 @@ Sample 3 then ran its old and new ZQ and hybrid decks side by side, at a load of
 deck took 3,560 and 3,358 iterations in 24.9 and 25.0 CPU-s, with the same codes (11, 9 and
 11), and the hybrid deck 871 and 596 iterations in 26.8 and 20.8 CPU-s, with the same levels.
 So the bench saves about 6 CPU-s a sample, against the 208 measured for it above, which is
-within what the load moves that figure. Two runs of the same two samples with the same decks
+within what the load moves that figure. Two runs of the same two samples on the same trial decks
 took 234 and 303 CPU-s at loads of 5 to 7 and 3 to 5, so only side-by-side runs and iteration
-counts compare.
+counts compare. ``option nodedamping=1`` left the ZQ deck's 3,358 iterations as they were.
 
 The bench as changed then ran with ``/usr/bin/time -v signoff sim signoff/duplex.toml offset
 --corner tt --samples 2 -j 2`` (commit 1c2bd7d, load 2 to 4). Sample 1 printed every figure as on
