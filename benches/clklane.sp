@@ -2,8 +2,7 @@ yarrow-duplex forwarded-clock lane: divider, 1010 serialiser, predriver and driv
 * The lane command runs this short deck for the clock lane's energy, which
 * eight data wires share.
 
-.include $ROOT/spice/sst_drv.spice
-.include $ROOT/spice/clk_lane_tx.spice
+.include levels.spice
 .include $ROOT/spice/channel.spice
 .include clklane_codes.inc
 

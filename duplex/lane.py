@@ -28,14 +28,14 @@ COMPARED_BITS = 128
 SETTLE_WORDS = 3
 TAIL_WORDS = 2
 MAX_LAG = 24
-WORKERS = 3                     # simulations at once
+WORKERS = 3                     # simulations at once, LANE_WORKERS to change
 
-# The PRBS7 run is split into parts that run side by side, each comparing its
+# The PRBS7 run can be split into parts that run side by side, each comparing its
 # share of the bits. A later part's settling words carry the bits that come
 # before its data, so its first bits see the same history as in one long run.
-PRBS_PARTS = 2
-PART_WORDS = 18                 # 64 compared bits, 8 more for the receive pipeline's lag
-SEAM_WORDS = 18                 # data word where the eye window passes to the next part
+# One part takes the least CPU time, because every part settles and ends on its own.
+PRBS_PARTS = 1
+LAG_WORDS = 2                   # 8 bits past the compared ones for the receive pipeline's lag
 TMAX = 20e-12
 
 # The far die's sources ramp linearly over 125 ps (75 ps from 20 to 80 %), the
@@ -280,6 +280,45 @@ def network_params():
     return ".param " + " ".join(f"{k}={v:.6g}" for k, v in far_network().items()) + "\n"
 
 
+def merge_parallel(netlist):
+    """Instances of one subcircuit on exactly the same nodes, written once with m set to their count.
+
+    The four slices that a driver forces up when quiet share every node, and so do the
+    four it forces down, so each four solve as one. Lines with parameters or continuation
+    lines are kept as they are.
+    """
+    lines = netlist.splitlines()
+    kept, first, count = [], {}, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if words and words[0].lower().startswith(".subckt"):
+            first = {}
+        simple = words and words[0][0] in "xX" and len(words) > 2 and not any("=" in w for w in words) \
+            and not following.lstrip().startswith("+")
+        if simple:
+            key = tuple(w.lower() for w in words[1:])
+            if key in first:
+                count[first[key]] += 1
+                continue
+            first[key] = len(kept)
+            count[len(kept)] = 1
+        kept.append(line)
+    for index, number in count.items():
+        if number > 1:
+            kept[index] = f"{kept[index]} m={number}"
+    return "\n".join(kept) + "\n"
+
+
+def lane_levels(setup):
+    """The level netlists, parallel slices merged unless the corner carries mismatch.
+
+    Under mismatch every slice draws its own devices, so merged slices would not be the same circuit.
+    """
+    text = spice.levels_text()
+    return text if "mismatch" in setup.header.lower() else merge_parallel(text)
+
+
 # RUN FOLDER
 
 @dataclass
@@ -330,7 +369,7 @@ def write_lane_deck(setup, sub, bench, stim, tstop):
     folder = spice.prepare_folder(setup.folder / sub)
     (folder / "header.spice").write_text(setup.header)
     (folder / "cells.spice").write_text(setup.cells)
-    (folder / "levels.spice").write_text(spice.levels_text())
+    (folder / "levels.spice").write_text(lane_levels(setup))
     (folder / "channel.spice").write_text((spice.ROOT / "spice/channel.spice").read_text())
     (folder / "stimulus.inc").write_text(stim)
     deck = spice.expand_root((spice.ROOT / "benches" / bench).read_text())
@@ -344,33 +383,6 @@ def run_lane_deck(setup, sub, bench, stim, tstop):
     folder = write_lane_deck(setup, sub, bench, stim, tstop)
     spice.run(folder, bench)
     return folder
-
-
-def long_ck0_phase(setup, codes):
-    """ck0t's phase on the word grid in the long deck's own first words.
-
-    The transmit divider can start in either of two states half a word apart, and the
-    operating point picks one by the whole deck around it. Its level at the operating
-    point can't tell which: the phase run at tt once started with ck0t high and the
-    other phases in a state that resolved half a word late. So the long deck runs its
-    first words, and its own ck0 edges give the grid. Every source of the long runs
-    starts at the same level, so one start serves all.
-    """
-    plan = Plan(own_bits=np.zeros(4, dtype=np.uint8))
-    folder = run_lane_deck(setup, "start", "lane.sp", long_stimulus(plan, codes, setup.vdd), START_WORDS * WORD)
-    t, v = read_run(folder, ["v(ck0t)"])
-    ck0 = rising(t, v["v(ck0t)"], setup.vdd, plan.word_start(1))
-    if ck0.size == 0:
-        raise spice.SpiceError("the long deck's first words gave no ck0")
-    return phase(ck0, WORD)
-
-
-def long_grid(ck0_tx, long_phase):
-    """The phase run's ck0 phase, moved half a word where the long deck's divider started in the other state."""
-    error = (long_phase - ck0_tx + WORD / 2) % WORD - WORD / 2
-    if abs(error) > WORD / 4:
-        return (ck0_tx + WORD / 2) % WORD
-    return ck0_tx
 
 
 def parallel(*calls, workers=WORKERS):
@@ -421,7 +433,7 @@ def codes_from_logic(setup):
 def clock_lane_energy(setup, codes):
     """This die's forwarded-clock lane, its share of one wire's energy per bit."""
     _, found = run_deck(setup, "clklane", "clklane.sp",
-                        {"clklane_codes.inc": code_sources(codes, setup.vdd)},
+                        {"clklane_codes.inc": code_sources(codes, setup.vdd), "levels.spice": lane_levels(setup)},
                         ("clklane_avg_i", "ckfar_high", "ckfar_low"))
     if found["ckfar_high"] - found["ckfar_low"] < setup.vdd / 2:
         raise spice.SpiceError("the forwarded clock does not toggle at the far end")
@@ -711,7 +723,6 @@ def analyse_prbs(runs, vdd, timing, compared=COMPARED_BITS):
 
 # MODEL AGREEMENT
 
-START_WORDS = 3                 # the long deck's first words, for its divider's grid
 HISTORY_UI = 12                 # instants ahead of the eye window that only give the model its history
 
 
@@ -815,19 +826,23 @@ def model_agreement(params, patterns, lane_eye):
 # MAIN
 
 def phase_runs(setup, codes):
-    """Transmit side and clock side in parallel; far and near grids for the long runs."""
+    """Transmit side and clock side in parallel; far and near grids for the long runs.
+
+    The transmit side runs on the long deck with every source starting as in the long
+    runs, so its operating point, and with it the state that the transmit divider starts
+    in, is theirs. The divider can start in either of two states half a word apart, and
+    the whole deck around it picks one.
+    """
     tx_plan = Plan(own_bits=np.array(PHASE_BITS, dtype=np.uint8))
     clock_plan = Plan(own_bits=np.zeros(8, dtype=np.uint8))
-    tx_stim = local_clock(setup.vdd) + own_sources(tx_plan, setup.vdd) + far_sources(tx_plan, setup.vdd) \
-        + near_sources(tx_plan, setup.vdd) + code_sources(codes, setup.vdd) + network_params()
+    tx_stim = long_stimulus(tx_plan, codes, setup.vdd)
     clock_stim = forwarded_clock(clock_plan, setup.vdd) + code_sources(codes, setup.vdd)
-    tx_folder, clock_folder, long_phase = parallel(
-        (run_lane_deck, setup, "phase_tx", "lane_tx_phase.sp", tx_stim, tx_plan.stop),
+    tx_folder, clock_folder = parallel(
+        (run_lane_deck, setup, "phase_tx", "lane.sp", tx_stim, tx_plan.stop),
         (run_lane_deck, setup, "phase_clock", "lane_clock_phase.sp", clock_stim, clock_plan.stop),
-        (long_ck0_phase, setup, codes), workers=setup.workers)
+        workers=setup.workers)
     timing = analyse_tx_phase(tx_folder, setup.vdd, tx_plan)
     timing["sample_phase"] = analyse_clock_phase(clock_folder, setup.vdd, clock_plan)
-    timing["ck0_tx"] = long_grid(timing["ck0_tx"], long_phase)
     return timing
 
 
@@ -844,21 +859,19 @@ def prbs_parts(common, parts):
     """Parts of the PRBS7 run, each comparing its share of the bits.
 
     Part p sends every sequence from bit p * share on, after the bits of its settling
-    words, and owns the eye window from SEAM_WORDS of the part before it.
+    words, and its eye window runs from its data word 2 to the next part's.
     """
     share = COMPARED_BITS // parts
-    if share * parts != COMPARED_BITS or share % 4 or 4 * PART_WORDS < share + 4 \
-            or not share // 4 < SEAM_WORDS <= PART_WORDS:
-        raise ValueError(f"{COMPARED_BITS} compared bits do not split into {parts} parts of {PART_WORDS} words")
+    if share * parts != COMPARED_BITS or share % 4:
+        raise ValueError(f"{COMPARED_BITS} compared bits do not split into {parts} parts of whole words")
+    words = share // 4 + LAG_WORDS
     history = 4 * SETTLE_WORDS
     plans = []
     for number in range(parts):
         offset = number * share
-        own = prbs7(offset + 4 * PART_WORDS, SEED_OWN)
-        first = 2 if number == 0 else SEAM_WORDS - share // 4
-        last = SEAM_WORDS if number < parts - 1 else None
+        own = prbs7(offset + 4 * words, SEED_OWN)
         plans.append(Plan(own_bits=own[offset:], own_history=own[max(0, offset - history):offset], offset=offset,
-                          compared=share, window=(first, last), far_active=True, near_active=True, **common))
+                          compared=share, window=(2, 2 + share // 4), far_active=True, near_active=True, **common))
     return plans
 
 
@@ -881,17 +894,15 @@ def main(argv=None):
     parser.add_argument("--codes", help="zqp,zqn,zqt,delay and optionally trim_n0..3,trim_p0..3 "
                         "to skip the searches (design runs only)")
     parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step in ps (design runs only)")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once (design runs only)")
+    parser.add_argument("--workers", type=int, default=None, help="simulations at once (LANE_WORKERS, else 3)")
     parser.add_argument("--params", help="the model's parameter file, for model_error_pct with fixed codes "
                         "(design runs only)")
     args = parser.parse_args(argv)
 
     setup = setup_from_environment(args)
-    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12 or args.workers != WORKERS
-                          or args.params):
-        raise SystemExit("stand-ins, fixed codes, another tmax, other workers and a parameter file are for "
-                         "design runs only")
-    setup.workers = max(1, args.workers)
+    if setup.signoff and (args.standin or args.codes or args.tmax != TMAX * 1e12 or args.params):
+        raise SystemExit("stand-ins, fixed codes, another tmax and a parameter file are for design runs only")
+    setup.workers = max(1, args.workers or int(os.environ.get("LANE_WORKERS", WORKERS)))
 
     # CODES
     if args.codes:

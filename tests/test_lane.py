@@ -111,8 +111,19 @@ def test_long_runs_put_the_instants_on_the_own_edges():
 TIMING = {"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9, "pad_edge": 91e-12, "ck0_tx": 0.1e-9}
 
 
-def test_prbs_parts_compare_every_bit_once():
+def test_prbs_run_is_one_part_by_default():
     _, parts = lane.long_plans(TIMING)
+    assert len(parts) == 1
+    assert parts[0].offset == 0 and parts[0].compared == lane.COMPARED_BITS
+    assert len(parts[0].own_bits) == lane.COMPARED_BITS + 8
+    assert parts[0].window == (2, 34)
+    lane.check_parts(parts, lane.COMPARED_BITS)
+    lo, hi = parts[0].window_times()
+    assert hi - lo == pytest.approx(128 * lane.UI)
+
+
+def test_prbs_parts_compare_every_bit_once():
+    _, parts = lane.long_plans(TIMING, parts=2)
     assert len(parts) == 2
     assert [plan.offset for plan in parts] == [0, 64]
     assert [plan.compared for plan in parts] == [64, 64]
@@ -121,8 +132,8 @@ def test_prbs_parts_compare_every_bit_once():
     for plan in parts:
         assert len(plan.own_bits) >= plan.compared + 8
     # part one's window ends where part two's starts, counted in the data words of one long run
-    assert parts[0].window == (2, lane.SEAM_WORDS)
-    assert parts[1].offset // 4 + parts[1].window[0] == lane.SEAM_WORDS
+    assert parts[0].window == (2, 18)
+    assert parts[1].offset // 4 + parts[1].window[0] == 18
     # the eye windows together hold one whole PRBS7 period
     windows = [plan.window_times() for plan in parts]
     assert sum(hi - lo for lo, hi in windows) >= 127 * lane.UI
@@ -135,10 +146,10 @@ def waveform(text, name):
 
 
 def test_later_part_sends_what_one_long_run_sends():
-    _, parts = lane.long_plans(TIMING)
+    _, parts = lane.long_plans(TIMING, parts=2)
     later = parts[1]
     common = {name: getattr(later, name) for name in ("ck0_tx", "far_t0", "near_t0", "near_edge")}
-    whole = lane.Plan(own_bits=prbs7(later.offset + 4 * lane.PART_WORDS, lane.SEED_OWN),
+    whole = lane.Plan(own_bits=prbs7(later.offset + len(later.own_bits), lane.SEED_OWN),
                       far_active=True, near_active=True, **common)
     shift = later.offset * lane.UI
     assert shift % lane.WORD == 0
@@ -190,7 +201,7 @@ def test_own_history_must_fill_settling_words():
 def test_forwarded_clock_edges_are_the_same_in_every_run():
     phase_run = lane.forwarded_clock(lane.Plan(own_bits=np.zeros(8, dtype=np.uint8)), 1.2)
     echo, parts = lane.long_plans({"own_edge_phase": 0.7e-9, "sample_phase": 0.3e-9,
-                                   "pad_edge": 91e-12, "ck0_tx": 0.1e-9})
+                                   "pad_edge": 91e-12, "ck0_tx": 0.1e-9}, parts=2)
     for text in (phase_run, *(lane.forwarded_clock(plan, 1.2) for plan in (echo, *parts))):
         values = text[text.index("(") + 1:text.rindex(")")].split()
         times = [float(field.rstrip("p")) for field in values[::2]]
@@ -238,44 +249,66 @@ def test_tail_holds_the_last_own_bit():
         assert values[-1] == pytest.approx(1.2 * plan.own_bits[-1])
 
 
-def test_start_deck_runs_the_first_words(tmp_path):
+def test_transmit_phase_runs_on_the_long_deck(tmp_path):
     setup = lane.Setup(tmp_path, "* header\n", "* cells\n", 1.2, "tt", False)
-    plan = lane.Plan(own_bits=np.zeros(4, dtype=np.uint8))
+    plan = lane.Plan(own_bits=np.array(lane.PHASE_BITS, dtype=np.uint8))
     stimulus = lane.long_stimulus(plan, lane.Codes(), 1.2)
-    lines = (lane.write_lane_deck(setup, "start", "lane.sp", stimulus, lane.START_WORDS * lane.WORD)
+    lines = (lane.write_lane_deck(setup, "phase_tx", "lane.sp", stimulus, plan.stop)
              / "lane.sp").read_text().splitlines()
-    assert f"tran 2p {lane.START_WORDS * lane.WORD * 1e9:.3f}n 0 20p" in lines
-    assert any(line.startswith("wrdata") for line in lines)
+    assert f"tran 2p {plan.stop * 1e9:.3f}n 0 20p" in lines
+    assert any(line.startswith("wrdata") and "v(ck0t)" in line and "v(fpad)" in line for line in lines)
 
 
-def test_long_grid_moves_half_a_word_only_for_the_other_state():
-    word = lane.WORD
-    # the tt case: phase run 0.30 ns, long deck 1.90 ns
-    assert lane.long_grid(0.30e-9, 1.90e-9) == pytest.approx(1.90e-9)
-    assert lane.long_grid(1.90e-9, 0.30e-9) == pytest.approx(0.30e-9)
-    # same state, a few ps apart either way and across the wrap
-    assert lane.long_grid(1.000e-9, 1.004e-9) == pytest.approx(1.000e-9)
-    assert lane.long_grid(0.002e-9, word - 0.003e-9) == pytest.approx(0.002e-9)
-    assert lane.long_grid(word - 0.003e-9, 0.002e-9) == pytest.approx(word - 0.003e-9)
-    # a quarter word off either way is a state, not a jitter
-    assert lane.long_grid(1.0e-9, 1.0e-9 + 0.3 * word) == pytest.approx(1.0e-9 + word / 2)
-    assert lane.long_grid(1.0e-9, 1.0e-9 - 0.3 * word) == pytest.approx(1.0e-9 + word / 2)
+# MERGED SLICES
+
+def test_driver_slices_merge_four_and_four():
+    text = lane.merge_parallel((lane.spice.ROOT / "spice/sst_drv.spice").read_text())
+    slices = [line.split() for line in text.splitlines() if line.endswith("sst_slice m=4")]
+    assert len(slices) == 2
+    assert slices[0][2:4] == ["quiet", "vss"] and slices[1][2:4] == ["vss", "quiet"]
+    assert not any(line.endswith("sst_slice") for line in text.splitlines())
+
+
+def test_only_instances_on_the_same_nodes_merge():
+    text = ".subckt a x y vdd\nx1 x y vdd inv\nx2 y x vdd inv\nx3 x y vdd inv\nx4 x y vdd buf\n.ends\n"
+    lines = lane.merge_parallel(text).splitlines()
+    assert lines == [".subckt a x y vdd", "x1 x y vdd inv m=2", "x2 y x vdd inv", "x4 x y vdd buf", ".ends"]
+
+
+def test_instances_in_different_subcircuits_stay_apart():
+    text = ".subckt a x y\nx1 x y inv\n.ends\n.subckt b x y\nx1 x y inv\n.ends\n"
+    assert "m=" not in lane.merge_parallel(text)
+
+
+def test_instances_with_parameters_or_continuations_stay_apart():
+    text = ".subckt a x y\nx1 x y cap c=1f\nx2 x y cap c=1f\nx3 x y inv\n+ vdd\nx4 x y inv\n+ vdd\n.ends\n"
+    assert lane.merge_parallel(text) == text
+
+
+def test_levels_merge_only_without_mismatch(tmp_path):
+    nominal = lane.Setup(tmp_path, "* tt\n.lib x.lib mos_tt\n", "", 1.2, "tt", False)
+    sampled = lane.Setup(tmp_path, "* tt\n.lib x.lib mos_tt_mismatch\n", "", 1.2, "tt", False)
+    assert "sst_slice m=4" in lane.lane_levels(nominal)
+    assert lane.lane_levels(sampled) == lane.spice.levels_text()
+
 
 def test_long_runs_start_from_the_same_levels():
-    echo, parts = lane.long_plans(TIMING)
-    start = lane.Plan(own_bits=np.zeros(4, dtype=np.uint8))
+    echo, parts = lane.long_plans(TIMING, parts=2)
+    phase = lane.Plan(own_bits=np.array(lane.PHASE_BITS, dtype=np.uint8))
 
     def first_levels(plan):
         text = lane.long_stimulus(plan, lane.Codes(), 1.2)
         return {line.split()[0]: line.split("(")[1].rstrip(")").split()[:2] for line in text.splitlines()
                 if "pwl(" in line}
-    assert first_levels(echo) == first_levels(parts[0]) == first_levels(parts[1]) == first_levels(start)
+    assert first_levels(echo) == first_levels(parts[0]) == first_levels(parts[1]) == first_levels(phase)
     # and nothing moves before the first word's launch, so the operating point is the same
-    text = lane.long_stimulus(parts[1], lane.Codes(), 1.2)
-    for line in text.splitlines():
-        if "pwl(" in line and not line.startswith("vfclk"):
-            values = line.split("(")[1].rstrip(")").split()
-            assert float(values[2].rstrip("p")) * 1e-12 >= parts[1].word_start(0) - 1e-15
+    for plan in (parts[1], phase):
+        text = lane.long_stimulus(plan, lane.Codes(), 1.2)
+        for line in text.splitlines():
+            if "pwl(" in line and not line.startswith("vfclk"):
+                values = line.split("(")[1].rstrip(")").split()
+                if len(values) > 2:
+                    assert float(values[2].rstrip("p")) * 1e-12 >= plan.word_start(0) - 1e-15
 
 
 # KNOWN ANSWERS FROM A SYNTHETIC RUN
