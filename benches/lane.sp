@@ -1,7 +1,7 @@
 yarrow-duplex lane: one data wire both ways at once through the channel
 * The lane command writes the corner's header, cells and stimulus into the run
-* folder and runs this deck there, once with the far end quiet (echo) and once
-* with PRBS7 from both ends and all four neighbours.
+* folder and runs this deck there, for the transmit phase, once with the far end
+* quiet (echo) and once with PRBS7 from both ends and all four neighbours.
 
 .include header.spice
 .include cells.spice

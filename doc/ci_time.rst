@@ -245,6 +245,256 @@ Tried and not kept:
   and ck2, which clock slicers 0 and 2. The step, ``trtol``, trim-bus and des4 changes each moved
   the final trim codes as well.
 
+Lane bench
+----------
+
+The lane bench first runs the blocks bench's characterisation, the model and the logic for its
+codes, then its own transients. This section is about its own transients. We ran them at tt on
+the netlist that ``signoff sim`` composed, with the extracted sst_slice and ref_net, and with the
+codes of the README's tt row, through the bench's own functions and one simulation at a time.
+Commit fb04028 and the changed bench ran side by side from 06:45 and 06:48, while the load of the
+machine stayed between 5 and 11 on 8 cores. The CPU figure of a run is ngspice's own time (every
+run got 98 % of a core or more), and that of the whole command is user plus system time from
+``/usr/bin/time -v``.
+
+.. list-table:: Runs of commit fb04028 at tt
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Run
+     - Simulated
+     - Time points
+     - Iterations
+     - Equations
+     - CPU s
+   * - hybrid_dc
+     - operating points
+     - 0
+     - 942
+     - 11,620
+     - 25
+   * - transmit phase, ``lane_tx_phase.sp``
+     - 28.8 ns
+     - 1,754
+     - 7,085
+     - 15,045
+     - 197
+   * - clock phase
+     - 22.4 ns
+     - 2,050
+     - 8,077
+     - 4,083
+     - 45
+   * - the long deck's first three words
+     - 9.6 ns
+     - 936
+     - 5,317
+     - 16,084
+     - 240
+   * - echo
+     - 49.9 ns
+     - 5,480
+     - 21,768
+     - 16,084
+     - 713
+   * - PRBS7, part one
+     - 75.5 ns
+     - 10,067
+     - 37,385
+     - 16,084
+     - 1,239
+   * - PRBS7, part two
+     - 75.5 ns
+     - 10,780
+     - 39,553
+     - 16,084
+     - 1,414
+   * - clock lane
+     - 16 ns
+     - 1,730
+     - 7,756
+     - 9,451
+     - 622
+   * - whole command
+     -
+     -
+     -
+     -
+     - 4,459
+
+Where the time goes:
+
+- Loading the devices takes 80 to 90 % of every long run (581 of 713 s in the echo run), about
+  29 ms an iteration. The ten extracted sst_slice instances of the data wire hold 2,570 of the
+  long deck's 3,700 transistors. Their 8,610 wiring capacitors cost little, and KLU factors the
+  matrix in about a millisecond.
+- The time points are set by the sources' breakpoints rather than by tmax. The echo run averages
+  9 ps a step with 3.6 iterations a point.
+- The long deck's operating point takes about 1,900 iterations with gmin stepping (a singular
+  matrix at the edge slicer's dnb node), a third of the first-words run.
+- The clock lane's deck solves without KLU, and its eight slices took 80 ms an iteration.
+
+We made three changes:
+
+- Merged slices. sst_drv's eight slices are two groups of four, and each four share every node.
+  The lane now writes its level netlists with each group as one instance with ``m=4``, for the
+  long deck and for the clock lane's deck alike. Under mismatch every slice draws its own
+  devices, so a corner whose header selects a mismatch library keeps the eight instances. A
+  check deck of eight extracted slices against two ``m=4`` instances, driven from 100 ohm into
+  50 ohm, gave the same high and low levels, crossing time and supply current to every printed
+  digit, in 3.7 against 14.7 CPU-s. In the lane an iteration now takes about 17 ms.
+- The transmit phase runs on the long deck. Every source starts there at the level of the long
+  runs, so the operating point, and with it the state that the transmit divider starts in, is
+  theirs. The first-words run is gone. The run now carries the clock path and its forwarded
+  clock (on a grid at 0), so it takes 2,811 time points against 1,754.
+- The PRBS7 run is one part of 39 words (3 settling, 34 data, 2 tail) instead of two of 23.
+  One operating point, three settling words and two tail words are saved. Two parts only
+  helped wall time on a machine with cores to spare, while CI on 2 cores is bound by CPU time.
+  The echo run and the PRBS7 run still start together, and the PRBS7 run now sets the lane's
+  wall time.
+
+.. list-table:: Runs of the changed bench at tt
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Run
+     - Simulated
+     - Time points
+     - Iterations
+     - Equations
+     - CPU s
+   * - hybrid_dc
+     - operating points
+     - 0
+     - 942
+     - 11,620
+     - 28
+   * - transmit phase, ``lane.sp``
+     - 28.8 ns
+     - 2,811
+     - 12,415
+     - 10,072
+     - 237
+   * - clock phase
+     - 22.4 ns
+     - 2,050
+     - 8,077
+     - 4,083
+     - 91
+   * - echo
+     - 49.9 ns
+     - 5,597
+     - 22,004
+     - 10,072
+     - 436
+   * - PRBS7
+     - 126.7 ns
+     - 17,804
+     - 63,815
+     - 10,072
+     - 1,196
+   * - clock lane
+     - 16 ns
+     - 1,730
+     - 6,831
+     - 3,439
+     - 68
+   * - whole command
+     -
+     -
+     -
+     -
+     - 2,026
+
+The clock phase deck did not change and made the same 8,077 iterations in both runs, so its 45
+against 91 s shows how much the load moved a CPU figure. The own transients went from 4,459 to
+2,026 CPU-s at tt, and the command's wall time from 75 to 34 minutes with one simulation at a
+time. That is 34 CPU-minutes, well short of the 13 that CI would need from the lane.
+
+Every figure that the lane prints, from the same codes and composed netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - fb04028
+     - Changed
+     - Change
+   * - errors (far to near, near to far)
+     - 0 (0, 0)
+     - 0 (0, 0)
+     - 0
+   * - bits_each_way
+     - 128
+     - 128
+     - 0
+   * - eye_height_mv
+     - 397.536
+     - 397.598
+     - +0.06 mV
+   * - echo_mv
+     - 16.241
+     - 16.432
+     - +0.19 mV
+   * - static_high_mv, static_low_mv
+     - -2.505, 3.611
+     - -2.505, 3.611
+     - 0
+   * - own_edge_offset_ps
+     - 16.228
+     - 17.175
+     - +0.95 ps
+   * - latency_ns
+     - 1.08662
+     - 1.08753
+     - +0.91 ps
+   * - latency_tx_ns
+     - 0.495632
+     - 0.496206
+     - +0.57 ps
+   * - latency_rx_ns
+     - 0.590987
+     - 0.591326
+     - +0.34 ps
+   * - energy_pj_per_bit (clock lane 0.38472 in both)
+     - 3.39416
+     - 3.39339
+     - -0.02 %
+   * - model_eye_height_mv
+     - 378.599
+     - 378.118
+     - -0.48 mV
+   * - model_error_pct
+     - 4.763
+     - 4.900
+     - +0.14
+   * - pad_edge_ps
+     - 87.0
+     - 86.9
+     - -0.1 ps
+   * - flight_ps
+     - 176.3
+     - 175.3
+     - -1.0 ps
+
+Every figure that a row judges moves by less than 1 ps and 0.5 mV, and no row changes from pass
+to fail or back at tt. The energy and the model's eye move with the one-part window. The flight
+only places the far die's ideal sampler, which has half a UI of room either way. The own edges
+moved most, because the worst own edge is read against instants that are placed on the middle
+of the own edges from the transmit phase run. That middle came out 0.30 ps earlier on the long
+deck (770.62 against 770.92 ps), while the echo run's own edges landed 0.83 ps later (middle of
+their spread 771.06 against 770.23 ps). The two shifts add, which moves the worst of 16 edges
+spread over 33 ps by about 1 ps. We have not separated how much of the 0.83 ps comes from the
+merged slices' different matrix and how much from the forwarded clock's 0.3 ps shift. None of
+ss_hot and ff_cold was run, so the rows there are not checked.
+
+We also read the sampling phase from the transmit phase run on the long deck, whose forwarded
+clock and slicers run as in the clock phase run, to see whether the clock phase run could go.
+It gave 670.54 ps against 670.69 ps, and single instants moved by up to 0.55 ps with the own
+data on the pad against the clock phase run's fixed 100 mV. The clock phase run costs 45 s, so
+it was kept.
+
 Whole CI
 --------
 

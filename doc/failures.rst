@@ -293,9 +293,10 @@ Transmit divider started half a word late
 With the drawn ref_net in the lane, the phase run at tt started with ck0t high but ck1t and ck2t
 in a state that resolved half a word later than in the long runs, and the lane stopped with ck0
 1600 ps off the phase run's word grid. The bench had told the two start states apart by ck0t's
-level at the long deck's operating point, which was the same in both. It now runs the long deck's
-first three words and takes its grid from their ck0 edges, so the long runs start on the grid
-they are planned on.
+level at the long deck's operating point, which was the same in both. It then ran the long deck's
+first three words and took its grid from their ck0 edges, so the long runs started on the grid
+they were planned on. The transmit phase run now runs on the long deck itself, with every source
+starting at the level of the long runs, so its operating point and its divider's state are theirs.
 
 Training the lane
 -----------------
@@ -337,8 +338,9 @@ Transmit divider started half a word off in the lane
 The operating point of the long lane deck picked the other of clk_div's two states than the
 phase run, so data reached ser4 2.5 UI after ck0. A nodeset was ignored, because the operating
 point goes through gmin and source stepping, and an initial condition made it fail. An operating
-point of the long deck now runs beside the phase runs, the launch moves by half a word when
-needed, and every long run checks ck0 against the launch grid.
+point of the long deck then ran beside the phase runs and the launch moved by half a word when
+needed (see Transmit divider started half a word late for how it is done now). Every long run
+checks ck0 against the launch grid.
 
 Clock copy too long, then edge slicer stuck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,10 +1,12 @@
 Lane time step
 ==============
 
-The lane bench runs five transients at each corner: the transmit phase run, the clock phase run,
+The lane bench runs four transients at each corner: the transmit phase run, the clock phase run,
 the echo run (far end quiet, every own 5-bit history) and the PRBS7 run (both ends, all four
-neighbours) in two parts. All of them use a largest time step (tmax) of 20 ps, because the lane
-takes most of the CPU time in CI and a longer step cuts the time points that tmax forces.
+neighbours). All of them use a largest time step (tmax) of 20 ps, because the lane takes most of
+the CPU time in CI and a longer step cuts the time points that tmax forces. The sections below
+were written while the PRBS7 run was split in two parts, which it no longer is (note CI time,
+section Lane bench).
 
 Check against 10 ps
 -------------------
