@@ -40,7 +40,7 @@ the deck as kept, from before sst_slice and ref_net were extracted.
    * - lane
      - 2,597
      - 43:19
-     - recorded in the note Lane time step, not run here
+     - recorded in the note Lane time step, not run here (see Lane bench below)
    * - blocks, 12d2bac
      - more than 1,598
      - 20:04
@@ -489,11 +489,31 @@ spread over 33 ps by about 1 ps. We have not separated how much of the 0.83 ps c
 merged slices' different matrix and how much from the forwarded clock's 0.3 ps shift. None of
 ss_hot and ff_cold was run, so the rows there are not checked.
 
+The whole bench then ran with ``BLOCKS_WORKERS=1 LANE_WORKERS=1 /usr/bin/time -v signoff sim
+signoff/duplex.toml lane --corner tt -j 1`` on the changed bench as committed on fb04028, at a
+load of 4 to 7. It took 3,416 CPU-s in 57 minutes, about 1,370 of them for the blocks
+characterisation that the lane reruns for its codes and about 2,050 for its own runs (from the
+run folders' times, with one simulation at a time). Every row of the lane kept the verdict of
+the design runs at tt: 0 errors, 128 bits each way, eye 397.6 mV, echo 16.11 mV, latency
+1.0872 ns, model error 2.32 %, energy 3.394 pJ/b and own edges 16.36 ps, on the logic's trims
+(32 and 33, against the README's 33 and 31 to 32). Three times the tt figure gives about 171
+CPU-minutes for the lane, against the 130 recorded before the extracted cells, which held
+neither the drawn slices nor the characterisation. ``LANE_WORKERS`` sets how many simulations
+the lane runs at once, 3 when unset.
+
 We also read the sampling phase from the transmit phase run on the long deck, whose forwarded
 clock and slicers run as in the clock phase run, to see whether the clock phase run could go.
 It gave 670.54 ps against 670.69 ps, and single instants moved by up to 0.55 ps with the own
 data on the pad against the clock phase run's fixed 100 mV. The clock phase run costs 45 s, so
 it was kept.
+
+Not yet tried on the lane:
+
+- ``option klu`` in the clock lane's deck, which now takes 68 CPU-s.
+- An operating point shared by the three runs on the long deck, about 1,900 iterations each.
+- Merged slices in the blocks characterisation, whose pulse decks drive lane_tx with its eight
+  slices in the blocks bench and again in the lane bench.
+- A truncation-error tolerance between 7 and 25 (note Lane time step).
 
 Whole CI
 --------
@@ -512,8 +532,9 @@ ss_hot and ff_cold were not run, and ss_hot runs slower than tt in most benches.
      - 303
      - measured at tt, less the hybrid deck's 6 CPU-s a sample saved
    * - lane
-     - 130
-     - recorded, before the extracted cells
+     - 171
+     - signoff sim at tt after the cuts of section Lane bench, with the blocks characterisation
+       that it reruns
    * - blocks
      - 92
      - measured at tt, changed decks (about 30 more before)
@@ -533,8 +554,8 @@ ss_hot and ff_cold were not run, and ss_hot runs slower than tt in most benches.
      - not measured
      -
 
-The parts measured come to about 790 CPU-minutes, so a 2-core machine would need at least
-395 minutes of wall time, far over its 120. On a quiet machine the CPU figures would be lower
+The parts measured come to about 820 CPU-minutes, so a 2-core machine would need at least
+410 minutes of wall time, far over its 120. On a quiet machine the CPU figures would be lower
 (the offset bench was recorded at 138 CPU-s a sample at tt, against 208 here), which still leaves
 at least two to three times the 200 CPU-minutes. The offset bench alone is over that budget, and
 it is set by the slicer deck's 31 words on four slicers. The blocks bench also needs about 30
