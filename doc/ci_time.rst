@@ -507,9 +507,13 @@ It gave 670.54 ps against 670.69 ps, and single instants moved by up to 0.55 ps 
 data on the pad against the clock phase run's fixed 100 mV. The clock phase run costs 45 s, so
 it was kept.
 
+The clock lane's deck also ran with ``option klu`` added, beside the deck as it is, on the same
+netlist and codes. clklane_avg_i, ckfar_high and ckfar_low agreed to every printed digit (energy
+0.38472 pJ/b in both), in 44 against 63 CPU-s. The option is not in the deck yet, because the
+whole bench has not run with it.
+
 Not yet tried on the lane:
 
-- ``option klu`` in the clock lane's deck, which now takes 68 CPU-s.
 - An operating point shared by the three runs on the long deck, about 1,900 iterations each.
 - Merged slices in the blocks characterisation, whose pulse decks drive lane_tx with its eight
   slices in the blocks bench and again in the lane bench.
