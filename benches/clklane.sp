@@ -19,6 +19,7 @@ xwire ckout ckfar wire
 
 .control
 set num_threads=1
+option klu
 save ckout ckfar i(vcl)
 tran 2p 16n 0 10p
 meas tran clklane_avg_i avg i(vcl) from=6.4n to=16n

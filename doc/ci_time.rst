@@ -509,8 +509,8 @@ it was kept.
 
 The clock lane's deck also ran with ``option klu`` added, beside the deck as it is, on the same
 netlist and codes. clklane_avg_i, ckfar_high and ckfar_low agreed to every printed digit (energy
-0.38472 pJ/b in both), in 44 against 63 CPU-s. The option is not in the deck yet, because the
-whole bench has not run with it.
+0.38472 pJ/b in both), in 44 against 63 CPU-s, so the deck now has it. The whole lane bench
+has not run with it outside CI.
 
 Not yet tried on the lane:
 
