@@ -512,11 +512,15 @@ netlist and codes. clklane_avg_i, ckfar_high and ckfar_low agreed to every print
 0.38472 pJ/b in both), in 44 against 63 CPU-s, so the deck now has it. The whole lane bench
 has not run with it outside CI.
 
+The blocks characterisation's pulse decks, which drive lane_tx with its eight slices in the
+blocks bench and again in the lane bench, now take the same merged level netlists. The
+pulse_own deck of the blocks run of fb04028 at tt ran twice side by side, as composed and with
+its levels merged: 97.0 against 49.4 CPU-s, and pad, ref and the four transmit phases agreed
+within 0.1 uV at all 850 points.
+
 Not yet tried on the lane:
 
 - An operating point shared by the three runs on the long deck, about 1,900 iterations each.
-- Merged slices in the blocks characterisation, whose pulse decks drive lane_tx with its eight
-  slices in the blocks bench and again in the lane bench.
 - A truncation-error tolerance between 7 and 25 (note Lane time step).
 
 Whole CI

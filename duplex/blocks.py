@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from duplex import measure, spice, zq
-from duplex.lane import Codes
+from duplex.lane import Codes, lane_levels
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
 
@@ -109,7 +109,7 @@ def run_in(setup, sub, bench, inputs, fill=None, log=None):
 
 def lane_inputs(setup):
     return {"header.spice": setup.header, "cells.spice": setup.cells,
-            "levels.spice": spice.levels_text(),
+            "levels.spice": lane_levels(setup),
             "channel.spice": (spice.ROOT / "spice/channel.spice").read_text()}
 
 

@@ -446,3 +446,11 @@ def test_zq_table_figures_rename_only_the_nearest_codes():
     assert blocks.zq_table_figures(found) == {
         "zqp_nearest_code": 12, "zqn_nearest_code": 11, "zqt_nearest_code": 10, "zqp_switch_code": 13,
         "zq_decision_ns": 1.27, "zqp_weakest_ohm": 980.5, "zqt_c00": 0}
+
+
+def test_pulse_decks_get_merged_slices_only_without_mismatch(tmp_path):
+    nominal = blocks.Setup(tmp_path, "* tt\n.lib x.lib mos_tt\n", "", 1.2, "tt", False)
+    sampled = blocks.Setup(tmp_path, "* tt\n.lib x.lib mos_tt_mismatch\n", "", 1.2, "tt", False)
+    merged = blocks.lane_inputs(nominal)["levels.spice"]
+    assert merged.count("sst_slice m=4") == 2
+    assert blocks.lane_inputs(sampled)["levels.spice"] == blocks.spice.levels_text()
