@@ -663,6 +663,76 @@ edge at ref as 89.6 / 96.4 / 88.0 ps at tt / ss_hot / ff_cold, so both rows are 
 with under 1 ps to spare. The predriver delay is 158 ps at ss_hot and still misses. More margin
 on the pad fall would need less wiring on the P legs' drain nets, which a compact slice could give.
 
+The 60/40 um input stage then put 100 um of gate on so, which ser4 drives through two
+transmission gates. At tt the ser4 bench read 191 ps from select edge to so, a runt of 80 mV on
+so and 27 ps between the pad's rise and fall delays, so two rows that had been met failed. We
+tried two fixes in design decks of the ser4 and edges benches on the extracted slice:
+
+- An inverter in ser4 after the mux (20/10 um, with the retimed bits inverted to keep the
+  polarity) in front of the 60/40 um stage. The mux then drove the inverter's 30 um of gate, so
+  so still took 194 ps at tt and the pad rose 16 ps earlier than it fell. Not kept.
+- A four-stage predrv: 9/5, 30/18 and 100/60 um into the output stage. so carries 14 um of gate,
+  and four inversions keep the polarity from so to pre. With the old 125/72 um output stage the
+  slowest pad edge read 99.56 ps at ss_hot against 99.45 ps before, and a 7/4, 22/13 and
+  60/40 um taper gave 99.54 ps, so the output stage went to 150/86 um, which gives 99.38 ps.
+
+The taper was kept. Its extra stages cost predriver delay, because ser4 no longer carries the
+load of the first stage. Select edge to pad went from 493 to 401 ps at tt. replica_skew moved by
+about 0.1 ps with the shape of pre in every taper tried, to 0.76 ps at ss_hot and 1.18 ps at
+ff_cold against 0.64 and 1.11 ps.
+
+Runs of the ser4 and edges benches by signoff sim, one corner a run, on the schematic ser4 and
+predrv with the extracted sst_slice and ref_net, gave these figures with the taper:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - tx_rise_fall (ps)
+     - 3.8
+     - 5.6
+     - 2.0
+     - at most 8
+   * - ser4_runt (mV)
+     - 44.0
+     - 39.6
+     - 46.2
+     - at most 60
+   * - ser4_delay (ps)
+     - 94.8
+     - 133.5
+     - 69.4
+     - at most 80
+   * - predrv_delay (ps)
+     - 182.6
+     - 241.2
+     - 140.4
+     - at most 140
+   * - pad_edge_max (ps)
+     - 94.39
+     - 99.38
+     - 92.22
+     - at most 100
+   * - pad_edge_min (ps)
+     - 85.01
+     - 90.48
+     - 83.47
+     - at least 55
+   * - replica_edge (ps)
+     - 89.50
+     - 96.13
+     - 87.91
+     - 55 to 100
+   * - replica_skew (ps)
+     - 0.056
+     - 0.761
+     - 1.180
+     - at most 1
+
 Run time
 --------
 

@@ -64,30 +64,30 @@ C {devices/lab_pin.sym} -20 1260 0 0 {name=l38 lab=zqp4}
 C {devices/lab_pin.sym} 20 1290 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 1260 0 0 {name=l40 lab=vss}
 T {min: static code} 45 1215 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MAa l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MAa l=0.13u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l42 lab=in}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l42 lab=c}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l43 lab=a}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l44 lab=vdd}
-T {w 60u: fan-out 3 onto D} 465 -45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=MAb l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w 100u: fan-out 2.3 onto D and the segments} 465 -45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=MAb l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 110 0 0 {name=l45 lab=a}
-C {devices/lab_pin.sym} 400 140 0 0 {name=l46 lab=in}
+C {devices/lab_pin.sym} 400 140 0 0 {name=l46 lab=c}
 C {devices/lab_pin.sym} 440 170 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 440 140 0 0 {name=l48 lab=vss}
-T {w 40u: holds the threshold of a low, so the rise and fall delays to the pad match on the slow edges of so} 465 95 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MDa l=0.13u w=125u ng=63 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w 60u: P/N as D} 465 95 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MDa l=0.13u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 400 280 0 0 {name=l50 lab=a}
 C {devices/lab_pin.sym} 440 310 0 0 {name=l51 lab=pre}
 C {devices/lab_pin.sym} 440 280 0 0 {name=l52 lab=vdd}
-T {w 125u: carries pre with the code at 0, for ten slices of drawn predriver gates} 465 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MDb l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w 150u: carries pre with the code at 0 for ten drawn slices, and holds the slowest pad edge at ss_hot (125u gave 0.2 ps more)} 465 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=MDb l=0.13u w=86u ng=43 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 390 0 0 {name=l53 lab=pre}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l54 lab=a}
 C {devices/lab_pin.sym} 440 450 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 440 420 0 0 {name=l56 lab=vss}
-T {w 72u: carries pre with the code at 0, for ten slices of drawn predriver gates} 465 375 0 0 0.15 0.15 {}
+T {w 86u: carries pre with the code at 0 for ten drawn slices, and holds the slowest pad edge at ss_hot (72u gave 0.2 ps more)} 465 375 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MP0a l=0.13u w=5.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l58 lab=zqpb0}
@@ -216,6 +216,38 @@ C {sg13g2_pr/cap_cpara.sym} 1260 280 0 0 {name=CW2 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 1260 250 0 0 {name=l139 lab=pre}
 C {devices/lab_pin.sym} 1260 310 0 0 {name=l140 lab=vss}
 T {pre stub inside the cell} 1305 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 560 0 0 {name=MBa l=0.13u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 530 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 400 560 0 0 {name=l142 lab=in}
+C {devices/lab_pin.sym} 440 590 0 0 {name=l143 lab=b}
+C {devices/lab_pin.sym} 440 560 0 0 {name=l144 lab=vdd}
+T {w 9u: 14 um of gate on so, which ser4 drives through two TGs} 465 515 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 700 0 0 {name=MBb l=0.13u w=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 670 0 0 {name=l145 lab=b}
+C {devices/lab_pin.sym} 400 700 0 0 {name=l146 lab=in}
+C {devices/lab_pin.sym} 440 730 0 0 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 440 700 0 0 {name=l148 lab=vss}
+T {w 5u: 14 um of gate on so, which ser4 drives through two TGs} 465 655 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 840 0 0 {name=MCa l=0.13u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 810 0 0 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 400 840 0 0 {name=l150 lab=b}
+C {devices/lab_pin.sym} 440 870 0 0 {name=l151 lab=c}
+C {devices/lab_pin.sym} 440 840 0 0 {name=l152 lab=vdd}
+T {w 30u: fan-out 3.4} 465 795 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 980 0 0 {name=MCb l=0.13u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 950 0 0 {name=l153 lab=c}
+C {devices/lab_pin.sym} 400 980 0 0 {name=l154 lab=b}
+C {devices/lab_pin.sym} 440 1010 0 0 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 440 980 0 0 {name=l156 lab=vss}
+T {w 18u: fan-out 3.4} 465 935 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 420 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1260 390 0 0 {name=l157 lab=b}
+C {devices/lab_pin.sym} 1260 450 0 0 {name=l158 lab=vss}
+T {b runs along the C fingers} 1305 375 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 560 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1260 530 0 0 {name=l159 lab=c}
+C {devices/lab_pin.sym} 1260 590 0 0 {name=l160 lab=vss}
+T {c runs along the A fingers} 1305 515 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -580 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=zqp4}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=zqp3}
