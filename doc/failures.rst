@@ -669,8 +669,9 @@ so and 27 ps between the pad's rise and fall delays, so two rows that had been m
 tried two fixes in design decks of the ser4 and edges benches on the extracted slice:
 
 - An inverter in ser4 after the mux (20/10 um, with the retimed bits inverted to keep the
-  polarity) in front of the 60/40 um stage. The mux then drove the inverter's 30 um of gate, so
-  so still took 194 ps at tt and the pad rose 16 ps earlier than it fell. Not kept.
+  polarity) in front of the 60/40 um stage. The mux then drove the inverter's 30 um of gate,
+  which left 194 ps from select edge to so at tt, and the pad rose 16 ps earlier than it fell.
+  Not kept.
 - A four-stage predrv: 9/5, 30/18 and 100/60 um into the output stage. so carries 14 um of gate,
   and four inversions keep the polarity from so to pre. With the old 125/72 um output stage the
   slowest pad edge read 99.56 ps at ss_hot against 99.45 ps before, and a 7/4, 22/13 and
@@ -679,7 +680,9 @@ tried two fixes in design decks of the ser4 and edges benches on the extracted s
 The taper was kept. Its extra stages cost predriver delay, because ser4 no longer carries the
 load of the first stage. Select edge to pad went from 493 to 401 ps at tt. replica_skew moved by
 about 0.1 ps with the shape of pre in every taper tried, to 0.76 ps at ss_hot and 1.18 ps at
-ff_cold against 0.64 and 1.11 ps.
+ff_cold against 0.64 and 1.11 ps. A 150/72 um output stage, whose pre falls more slowly, brought
+it back to 0.68 and 1.11 ps in design decks, but the slowest pad edge went to 92.38 ps at ff_cold
+against 92.22 ps and the ref edge to 88.08 against 87.97 ps, so it was not kept.
 
 Runs of the ser4 and edges benches by signoff sim, one corner a run, on the schematic ser4 and
 predrv with the extracted sst_slice and ref_net, gave these figures with the taper:
@@ -732,6 +735,8 @@ predrv with the extracted sst_slice and ref_net, gave these figures with the tap
      - 0.761
      - 1.180
      - at most 1
+
+The lane, blocks and crossed-corner runs were not repeated with the taper.
 
 Run time
 --------
