@@ -1036,3 +1036,68 @@ what is left is the blocks bench (about 65 CPU-minutes) and the clock path's swe
 three times a corner (about 54 CPU-minutes with the halves in the blocks bench), and neither
 could be cut further without moving a figure (sections clkpath and blocks above). ss_hot runs slower
 than tt in most benches, and none of the changed decks has been run at ss_hot or ff_cold.
+
+The CI run of commit cacb44f
+----------------------------
+
+``.ci/run`` ran in a fresh clone of commit cacb44f with an empty HOME, on this 8-core machine,
+from 08:32. Beside it ran at most four ngspice processes of design runs (the predriver's ser4
+and edges runs, and from 09:14 one lane run). It ended with exit code 0 after 111 minutes of wall
+time and 603 CPU-minutes (user 35,906 s, system 290 s, by ``/usr/bin/time -v``). The verdicts were
+SIGNOFF OPEN for duplex and slicer, and SIGNOFF PASS for ref_net and sst_slice. ``make test``
+passed 579 tests.
+
+The folders' first and last files give the timeline below, in minutes from the start. signoff
+ran eight jobs at a time, and the lane and blocks benches started their own ngspice runs on top,
+so the load stayed between 8 and 25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Part
+     - From
+     - To
+     - Notes
+   * - make clean, make test, make layout
+     - 0
+     - 2
+     - 579 tests in 84 s
+   * - blocks, three corners
+     - 2
+     - 24
+     -
+   * - lane, three corners
+     - 2
+     - 58
+     - with its own blocks characterisation
+   * - offset, 90 samples
+     - 2
+     - 75
+     - 3 samples stopped, see below
+   * - logic, ser4, des4, clkpath, clkstep, slice, edges, caps, zq
+     - 72
+     - 82
+     -
+   * - slicer_mid, slicer_cap, slicer_kick, slicer
+     - 82
+     - 94
+     - the slicer bench took 12 minutes
+   * - the three faults
+     - 94
+     - 107
+     - the clkpath rerun for copy_bank_off at three corners is most of it
+   * - ref_net, slicer and sst_slice configurations
+     - 107
+     - 111
+     -
+
+Three offset samples gave no value (tt 19, ss_hot 1 and ff_cold 30), because the slicer deck
+stopped with a time step too small at ckloc, clk_div's input node (failure note Time step too
+small at the divider's input). Their rows are pending, as is the time step itself.
+
+On 2 cores the same run needs at least 302 minutes, against 120. The offset bench is about 250
+of the 603 CPU-minutes, and it can't come down far while its slicer deck clocks four slicers
+through 31 words on clk_div and des4. The lane reruns the blocks characterisation for its codes
+because the locked rows read figures of both the blocks and the lane bench, and that costs about
+20 CPU-minutes a corner. Neither was changed here.
