@@ -1049,7 +1049,7 @@ passed 579 tests.
 
 The folders' first and last files give the timeline below, in minutes from the start. signoff
 ran eight jobs at a time, and the lane and blocks benches started their own ngspice runs on top,
-so the load stayed between 8 and 25.
+so the load ran between 4 and 25.
 
 .. list-table::
    :header-rows: 1

@@ -67,13 +67,17 @@ def run_deck(tmp_path, text_edit=None, levels=True, slicers=SLICERS):
         if glitch:
             extra += f" glitch={glitch[0]!r} glitch_at={glitch[1]}"
         body = body.replace(f"iref q{k} qb{k} vdd_rx 0 slicer", f"iref q{k} qb{k} vdd_rx 0 slicer{extra}")
-    if text_edit:
-        standins = text_edit(standins)
     if levels:
         (tmp_path / "offset_levels.inc").write_text(offset.levels_include(LEVELS))
-    (tmp_path / "offset.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", standins, body, ""]))
-    result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
+    return run_standins(tmp_path, "offset.sp", lines[0], standins, body, text_edit, 300)
+
+
+def run_standins(tmp_path, name, title, standins, body, text_edit, timeout):
+    """A deck of benches/ on its stand-ins, in tmp_path; ngspice's whole output."""
+    if text_edit:
+        standins = text_edit(standins)
+    (tmp_path / name).write_text("\n".join([title, f".param vdd={VDD}", standins, body, ""]))
+    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=timeout)
     return result.stdout + result.stderr
 
 
@@ -256,13 +260,7 @@ def run_zq(tmp_path, text_edit=None):
         pytest.fail("ngspice is not installed")
     lines = ZQ_DECK.read_text().splitlines()
     body = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include $root"))
-    standins = ZQ_STANDINS.read_text()
-    if text_edit:
-        standins = text_edit(standins)
-    (tmp_path / "offset_zq.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", standins, body, ""]))
-    result = subprocess.run(["ngspice", "-b", "offset_zq.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    return result.stdout + result.stderr
+    return run_standins(tmp_path, "offset_zq.sp", lines[0], ZQ_STANDINS.read_text(), body, text_edit, 120)
 
 
 def test_zq_sar_on_gray_sweeps(tmp_path):
