@@ -1096,8 +1096,9 @@ Three offset samples gave no value (tt 19, ss_hot 1 and ff_cold 30), because the
 stopped with a time step too small at ckloc, clk_div's input node (failure note Time step too
 small at the divider's input). Their rows are pending, as is the time step itself.
 
-On 2 cores the same run needs at least 302 minutes, against 120. The offset bench is about 250
-of the 603 CPU-minutes, and it can't come down far while its slicer deck clocks four slicers
-through 31 words on clk_div and des4. The lane reruns the blocks characterisation for its codes
+On 2 cores the same run needs at least 302 minutes, against 120. The run gives no CPU time for
+each bench. By the tt figure of about 165 CPU-s a sample from the design runs above, the offset
+bench is about 250 of the 603 CPU-minutes, and it can't come down far while its slicer deck
+clocks four slicers through 31 words on clk_div and des4. The lane reruns the blocks characterisation for its codes
 because the locked rows read figures of both the blocks and the lane bench, and that costs about
 20 CPU-minutes a corner. Neither was changed here.
