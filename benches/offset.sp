@@ -1,19 +1,32 @@
-yarrow-duplex slicer offset after trim: four slicers on the hybrid's resting levels, one decision a step
-* duplex.offset writes offset_levels.inc from the hybrid's operating points of the same
-* sample (offset_hybrid.sp): pad and ref levels with the own driver held high and low,
-* and the Thevenin resistance and capacitance of each node. Each slicer sits on its own
-* copy of those sources, so every slicer can take its own step at once.
+yarrow-duplex slicer offset after trim: four slicers at their own pace on the hybrid's resting levels
+* duplex.offset writes offset_levels.inc from the sample's hybrid deck (pad and ref with
+* the own driver held high and low, each node's Thevenin resistance and capacitance) and
+* offset_clock.inc from its clk_div deck (each phase's edges and the divider's output
+* resistance, see offset_clock.sp).
 
 .include offset_levels.inc
+.include offset_clock.inc
 
 vrx vdd_rx 0 {vdd}
 vbench vdd_b 0 {vdd}
 
-* PHASES FROM THE DIVIDER
-vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
-rloc loc_s ckloc 50
-xdiv ckloc ck0 ck1 ck2 ck3 wck vdd_rx 0 clk_div
-cwck wck 0 10f
+* CLOCK
+* Each slicer has its own copy of the clk_div phase that clocks it in the lane, and all
+* four switch at once. A trapezoid behind the divider's output resistance gives the
+* phase's own 20 to 80 % rise and fall at the slicer's pin, and the wire that clk_div
+* carries on each output is placed at the pin.
+vck0 cks0 0 pulse(0 {vdd} {clock_delay} {ramp_rise0} {ramp_fall0} {clock_high0} {clock_period})
+vck1 cks1 0 pulse(0 {vdd} {clock_delay} {ramp_rise1} {ramp_fall1} {clock_high1} {clock_period})
+vck2 cks2 0 pulse(0 {vdd} {clock_delay} {ramp_rise2} {ramp_fall2} {clock_high2} {clock_period})
+vck3 cks3 0 pulse(0 {vdd} {clock_delay} {ramp_rise3} {ramp_fall3} {clock_high3} {clock_period})
+rck0 cks0 ck0 {clock_ohm}
+rck1 cks1 ck1 {clock_ohm}
+rck2 cks2 ck2 {clock_ohm}
+rck3 cks3 ck3 {clock_ohm}
+xcw0 ck0 0 cparasitic C=10f
+xcw1 ck1 0 cparasitic C=10f
+xcw2 ck2 0 cparasitic C=10f
+xcw3 ck3 0 cparasitic C=10f
 
 * HYBRID COPIES
 vpad0 pad_s0 0 {pad_high}
@@ -42,7 +55,7 @@ cref2 ref2 0 {ref_cap_high}
 cref3 ref3 0 {ref_cap_high}
 
 * TRIM CODES
-* One code source a slicer and pair, decoded on the bench side and driven through 1 kohm.
+* phy_ctrl's code for one slicer and pair, decoded on the bench side and driven through 1 kohm
 .subckt trim_bus code b5 b4 b3 b2 b1 b0
 bs0 s0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
 bs1 s1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
@@ -75,47 +88,54 @@ xbp1 cp1 tp15 tp14 tp13 tp12 tp11 tp10 trim_bus
 xbp2 cp2 tp25 tp24 tp23 tp22 tp21 tp20 trim_bus
 xbp3 cp3 tp35 tp34 tp33 tp32 tp31 tp30 trim_bus
 
-* SLICERS AND THEIR DESERIALISER
+* SLICERS
 xs0 pad0 ref0 ck0 tn05 tn04 tn03 tn02 tn01 tn00 tp05 tp04 tp03 tp02 tp01 tp00 iref q0 qb0 vdd_rx 0 slicer
 xs1 pad1 ref1 ck1 tn15 tn14 tn13 tn12 tn11 tn10 tp15 tp14 tp13 tp12 tp11 tp10 iref q1 qb1 vdd_rx 0 slicer
 xs2 pad2 ref2 ck2 tn25 tn24 tn23 tn22 tn21 tn20 tp25 tp24 tp23 tp22 tp21 tp20 iref q2 qb2 vdd_rx 0 slicer
 xs3 pad3 ref3 ck3 tn35 tn34 tn33 tn32 tn31 tn30 tp35 tp34 tp33 tp32 tp31 tp30 iref q3 qb3 vdd_rx 0 slicer
-xdes q0 q1 q2 q3 ck0 ck2 rq0 rq1 rq2 rq3 vdd_rx 0 des4
-crq0 rq0 0 5f
-crq1 rq1 0 5f
-crq2 rq2 0 5f
-crq3 rq3 0 5f
 
+* des4's input and wire on each output
+xcq0 q0 0 cparasitic C=5f
+xcq1 q1 0 cparasitic C=5f
+xcq2 q2 0 cparasitic C=5f
+xcq3 q3 0 cparasitic C=5f
+xcqb0 qb0 0 cparasitic C=5f
+xcqb1 qb1 0 cparasitic C=5f
+xcqb2 qb2 0 cparasitic C=5f
+xcqb3 qb3 0 cparasitic C=5f
+
+* the lane's reference current, shared by the four slicers
 iref vdd_b iref 50u
 riref vdd_b iref 1meg
 
 .csparam supply={vdd}
+.csparam period={clock_period} delay={clock_delay} read={clock_read} largest={largest_step}
+.csparam rise_target0={edge_rise0} rise_target1={edge_rise1} rise_target2={edge_rise2} rise_target3={edge_rise3}
+.csparam fall_target0={edge_fall0} fall_target1={edge_fall1} fall_target2={edge_fall2} fall_target3={edge_fall3}
 .csparam pad_high={pad_high} ref_high={ref_high} pad_low={pad_low} ref_low={ref_low}
+.csparam pad_ohm_high={pad_ohm_high} ref_ohm_high={ref_ohm_high} pad_cap_high={pad_cap_high} ref_cap_high={ref_cap_high}
+.csparam pad_ohm_low={pad_ohm_low} ref_ohm_low={ref_ohm_low} pad_cap_low={pad_cap_low} ref_cap_low={ref_cap_low}
 .csparam pad_ohm_mid={(pad_ohm_high + pad_ohm_low)/2} ref_ohm_mid={(ref_ohm_high + ref_ohm_low)/2}
 .csparam pad_cap_mid={(pad_cap_high + pad_cap_low)/2} ref_cap_mid={(ref_cap_high + ref_cap_low)/2}
-.csparam pad_ohm_low={pad_ohm_low} ref_ohm_low={ref_ohm_low}
-.csparam pad_cap_low={pad_cap_low} ref_cap_low={ref_cap_low}
 
 .control
 option klu
 
 * SCHEDULE
-* Every slicer takes the same 31 steps, one decision a word on its own phase. Its
-* decision is read 1.3 ns after its clock edge, and its next stimulus applied then,
-* 1.9 ns ahead of its next edge.
-*   0        warm-up, not read
-*   1 to 6   trim_n SAR from 32, own driver high
-*   7 to 11  bisection on the input at the final trim_n, 0.75 mV
-*   12, 13   trim_n plus and minus one at the bisection's upper and lower bound
-*   14 to 19 trim_p SAR from 32, own driver low, trim_n held
-*   20 to 26 the same for trim_p
-*   27 to 30 bisection at mid-rail with both trims applied, 1.5 mV
-let word = 3.2e-9
-let read = 1.3e-9
+* One decision a clock period on all four slicers at once, read at "read" after the
+* rising edge, when the next input and codes are applied.
+*   0         warm-up, not used
+*   1 to 6    trim_n SAR from 32, own driver high, trim_p at 32
+*   7 to 12   trim_p SAR from 32, own driver low, trim_n at its code
+*   13 to 17  bisection at the high level with both trims, 0.75 mV
+*   18, 19    trim_n one code up at the upper bound, one down at the lower bound
+*   20 to 24  bisection at the low level with both trims, 0.75 mV
+*   25, 26    trim_p one code up and one down
+*   27 to 30  bisection at mid-rail with both trims, 1.5 mV
 let steps = 31
 let window = 12e-3
 let half = supply/2
-let tstop = word*(steps + 1) + read + 0.2e-9
+let tstop = delay + (steps - 1)*period + read + 0.1e-9
 
 let code_n = vector(4)*0 + 32
 let code_p = vector(4)*0 + 32
@@ -126,185 +146,202 @@ let trial = vector(4)*0 + 32
 let low = vector(4)*0 - window
 let high = vector(4)*0 + window
 let offset = vector(4)*0
-let residue_n = vector(4)*0
-let residue_p = vector(4)*0
-let residue_mid = vector(4)*0
-let bound_n = vector(8)*0
-let bound_p = vector(8)*0
+let flipped = vector(4)*0
+let residue = vector(12)*0
 let monotonic = vector(8)*0 + 1
-let base_pad = vector(4)*0 + pad_high
-let base_ref = vector(4)*0 + ref_high
+let base_pad = pad_high
+let base_ref = ref_high
 let failures = 0
 
-* FIRST EDGES
-stop when time > 3.4e-9
-tran 50p $&tstop 0 50p
-let first = vector(4)*0
-foreach k 0 1 2 3
-  let edge = -1
-  meas tran edge when v(ck$k)=$&half rise=1
-  if edge le 0 or edge ge 3.4e-9
-    let failures = failures + 1
-    let edge = 3.4e-9
-  end
-  let first[$k] = edge
-end
-
-* ORDER OF THE PHASES
-let order = vector(4)
-let taken = vector(4)*0
-let m = 0
-while m lt 4
-  let best = -1
-  foreach k 0 1 2 3
-    if taken[$k] eq 0
-      if best lt 0
-        let best = $k
-      else
-        if first[$k] lt first[best]
-          let best = $k
-        end
-      end
-    end
-  end
-  let order[m] = best
-  let taken[best] = 1
-  let m = m + 1
-end
-
-let j = 1
+let j = 0
 while j lt steps
-  let m = 0
-  while m lt 4
-    let k = order[m]
-    set k = "$&k"
-    let at = first[$k] + j*word + read
-    delete all
-    stop when time > $&at
+  let at = delay + j*period + read
+  delete all
+  stop when time > $&at
+  if j eq 0
+    tran $&largest $&tstop 0 $&largest
+  else
     resume
-    let last = length(time) - 1
-    * The stop time goes through a six-digit string, so the pause may land up to 0.1 ps
-    * short of the time asked for.
-    let reached = time[last]
-    if reached lt at - 1e-12
-      let failures = failures + 1
-      echo "offset: the transient stopped at $&reached short of $&at"
+  end
+  let last = length(time) - 1
+  * The stop time goes through a six-digit string, so the pause may land up to 0.1 ps
+  * short of the time asked for.
+  let reached = time[last]
+  if reached lt at - 1e-12
+    let failures = failures + 1
+    echo "offset: the transient stopped at $&reached short of $&at"
+  end
+
+  * CLOCK EDGES AT THE PINS
+  if j eq 1
+    foreach k 0 1 2 3
+      let edge = -1
+      meas tran edge trig v(ck$k) val=0.2*supply rise=1 targ v(ck$k) val=0.8*supply rise=1
+      let edge = edge*1e12
+      echo "clock_rise_ps = $&edge"
+      let edge = -1
+      meas tran edge trig v(ck$k) val=0.8*supply fall=1 targ v(ck$k) val=0.2*supply fall=1
+      let edge = edge*1e12
+      echo "clock_fall_ps = $&edge"
     end
+  end
+
+  * DECISIONS
+  let decided = vector(4)*0
+  foreach k 0 1 2 3
     let qend = v(q$k)[last]
     let qbend = v(qb$k)[last]
-    let decided = 0
     if qend gt 0.8*supply and qbend lt 0.2*supply
-      let decided = 1
+      let decided[$k] = 1
     else
-      if j gt 0 and (qend gt 0.2*supply or qbend lt 0.8*supply)
+      if qend gt 0.2*supply or qbend lt 0.8*supply
         let failures = failures + 1
         echo "offset: slicer $k left q $&qend qb $&qbend at step $&j"
       end
     end
+  end
 
-    * TRIM SAR
-    * A kept trial bit follows a high decision, as in the logic.
-    if (j ge 1 and j le 6) or (j ge 14 and j le 19)
-      let index = j - 1
-      if j ge 14
-        let index = j - 14
-      end
-      if decided eq 1
+  * TRIM SAR
+  * A trial bit is kept on a high decision, as in the logic.
+  if (j ge 1 and j le 6) or (j ge 7 and j le 12)
+    let index = j - 1
+    if j ge 7
+      let index = j - 7
+    end
+    foreach k 0 1 2 3
+      if decided[$k] eq 1
         let prefix[$k] = trial[$k]
       end
       if index lt 5
         let trial[$k] = prefix[$k] + 2^(4 - index)
       else
         let trial[$k] = prefix[$k]
-        let low[$k] = -window
-        let high[$k] = window
-        let offset[$k] = 0
-      end
-      if j le 6
-        let code_n[$k] = trial[$k]
-        let final_n[$k] = trial[$k]
-      else
-        let code_p[$k] = trial[$k]
-        let final_p[$k] = trial[$k]
       end
     end
+    if j le 6
+      let code_n = trial
+      let final_n = trial
+    else
+      let code_p = trial
+      let final_p = trial
+    end
+    if j eq 6
+      let prefix = vector(4)*0
+      let trial = vector(4)*0 + 32
+      let code_p = trial
+    end
+  end
 
-    * INPUT BISECTION
-    if (j ge 7 and j le 11) or (j ge 20 and j le 24) or j ge 27
-      if decided eq 1
+  * INPUT BISECTION
+  if (j ge 13 and j le 17) or (j ge 20 and j le 24) or j ge 27
+    foreach k 0 1 2 3
+      if decided[$k] eq 1
         let high[$k] = offset[$k]
       else
         let low[$k] = offset[$k]
       end
       let offset[$k] = (low[$k] + high[$k])/2
     end
+  end
 
-    * ONE CODE EITHER SIDE
-    * Up one code the threshold must lie above the bisection's upper bound, down one
-    * code below its lower bound.
-    if j eq 11 or j eq 24
-      if j eq 11
-        let residue_n[$k] = offset[$k]
-        let code_n[$k] = final_n[$k] + 1
-      else
-        let residue_p[$k] = offset[$k]
-        let code_p[$k] = final_p[$k] + 1
-      end
-      let offset[$k] = high[$k]
-    end
-    if j eq 12 or j eq 25
-      let slot = 2*$k
-      if j eq 25
-        let slot = slot + 1
-      end
-      if decided eq 1
-        let monotonic[slot] = 0
-      end
-      if j eq 12
-        let code_n[$k] = final_n[$k] - 1
-      else
-        let code_p[$k] = final_p[$k] - 1
-      end
-      let offset[$k] = low[$k]
-    end
-    if j eq 13 or j eq 26
-      let slot = 2*$k
-      if j eq 26
-        let slot = slot + 1
-      end
-      if decided eq 0
-        let monotonic[slot] = 0
-      end
-      let low[$k] = -window
-      let high[$k] = window
-      let offset[$k] = 0
-      if j eq 13
-        let code_n[$k] = final_n[$k]
-        let prefix[$k] = 0
-        let trial[$k] = 32
-        let base_pad[$k] = pad_low
-        let base_ref[$k] = ref_low
-        alter rpad$k = $&pad_ohm_low
-        alter rref$k = $&ref_ohm_low
-        alter cpad$k = $&pad_cap_low
-        alter cref$k = $&ref_cap_low
-      else
-        let code_p[$k] = final_p[$k]
-        let base_pad[$k] = half
-        let base_ref[$k] = half
-        alter rpad$k = $&pad_ohm_mid
-        alter rref$k = $&ref_ohm_mid
-        alter cpad$k = $&pad_cap_mid
-        alter cref$k = $&ref_cap_mid
-      end
+  * RESIDUES AND ONE CODE EITHER SIDE
+  * A bound that the bisection never moved leaves the threshold outside the window,
+  * where a code either side proves nothing, so that flag is cleared.
+  if j eq 17 or j eq 24 or j eq 30
+    let column = 0
+    if j eq 24
+      let column = 1
     end
     if j eq 30
-      let residue_mid[$k] = offset[$k]
+      let column = 2
     end
+    foreach k 0 1 2 3
+      let residue[3*$k + column] = offset[$k]
+      if j lt 30 and (low[$k] le -window or high[$k] ge window)
+        let monotonic[2*$k + column] = 0
+      end
+    end
+    let offset = high
+    if j eq 17
+      let code_n = final_n + 1
+    end
+    if j eq 24
+      let code_p = final_p + 1
+    end
+  end
+  if j eq 18 or j eq 25
+    let slot = 0
+    if j eq 25
+      let slot = 1
+    end
+    foreach k 0 1 2 3
+      if decided[$k] eq 1
+        let monotonic[2*$k + slot] = 0
+      end
+    end
+    let offset = low
+    if j eq 18
+      let code_n = final_n - 1
+    else
+      let code_p = final_p - 1
+    end
+  end
+  if j eq 19 or j eq 26
+    let slot = 0
+    if j eq 26
+      let slot = 1
+    end
+    foreach k 0 1 2 3
+      if decided[$k] eq 0
+        let monotonic[2*$k + slot] = 0
+      end
+    end
+    let code_n = final_n
+    let code_p = final_p
+    let low = vector(4)*0 - window
+    let high = vector(4)*0 + window
+    let offset = vector(4)*0
+  end
 
-    * APPLY THE NEXT STEP
-    * The end codes have no neighbour outside the DAC, so a search that ends there
-    * fails its monotonic check.
+  * OWN DRIVER LEVELS
+  if j eq 6 or j eq 12 or j eq 19 or j eq 26
+    let base_pad = pad_low
+    let base_ref = ref_low
+    let ohm_pad = pad_ohm_low
+    let ohm_ref = ref_ohm_low
+    let cap_pad = pad_cap_low
+    let cap_ref = ref_cap_low
+    if j eq 12
+      let base_pad = pad_high
+      let base_ref = ref_high
+      let ohm_pad = pad_ohm_high
+      let ohm_ref = ref_ohm_high
+      let cap_pad = pad_cap_high
+      let cap_ref = ref_cap_high
+      let low = vector(4)*0 - window
+      let high = vector(4)*0 + window
+      let offset = vector(4)*0
+    end
+    if j eq 26
+      let base_pad = half
+      let base_ref = half
+      let ohm_pad = pad_ohm_mid
+      let ohm_ref = ref_ohm_mid
+      let cap_pad = pad_cap_mid
+      let cap_ref = ref_cap_mid
+    end
+    foreach k 0 1 2 3
+      alter rpad$k = $&ohm_pad
+      alter rref$k = $&ohm_ref
+      alter cpad$k = $&cap_pad
+      alter cref$k = $&cap_ref
+    end
+  end
+
+  * NEXT STIMULUS
+  * A code beyond an end stop has no unit to switch, so its flag is cleared and the
+  * code held.
+  foreach k 0 1 2 3
     if code_n[$k] lt 0 or code_n[$k] gt 63
       let monotonic[2*$k] = 0
       let code_n[$k] = (code_n[$k] gt 63)*63
@@ -313,20 +350,19 @@ while j lt steps
       let monotonic[2*$k + 1] = 0
       let code_p[$k] = (code_p[$k] gt 63)*63
     end
-    let level = base_pad[$k] + offset[$k]/2
+    let level = base_pad + offset[$k]/2
     alter vpad$k dc = $&level
-    let level = base_ref[$k] - offset[$k]/2
+    let level = base_ref - offset[$k]/2
     alter vref$k dc = $&level
     let level = code_n[$k]
     alter vcn$k dc = $&level
     let level = code_p[$k]
     alter vcp$k dc = $&level
-
+    let trace = decided[$k]
     let trace_n = code_n[$k]
     let trace_p = code_p[$k]
     let trace_mv = offset[$k]*1e3
-    echo "trim step $&j slicer $k decided $&decided codes $&trace_n $&trace_p input $&trace_mv mV"
-    let m = m + 1
+    echo "trim step $&j slicer $k decided $&trace codes $&trace_n $&trace_p input $&trace_mv mV"
   end
   let j = j + 1
 end
@@ -334,12 +370,10 @@ end
 * FIGURES
 if failures eq 0
   foreach k 0 1 2 3
-    let value = abs(residue_n[$k])*1e3
-    echo "offset_mv = $&value"
-    let value = abs(residue_p[$k])*1e3
-    echo "offset_mv = $&value"
-    let value = abs(residue_mid[$k])*1e3
-    echo "offset_mv = $&value"
+    foreach column 0 1 2
+      let value = abs(residue[3*$k + $column])*1e3
+      echo "offset_mv = $&value"
+    end
   end
   foreach k 0 1 2 3
     let value = monotonic[2*$k]
@@ -354,7 +388,7 @@ if failures eq 0
     echo "trim_p_code = $&value"
   end
 else
-  echo "offset: $&failures decisions or measures failed"
+  echo "offset: $&failures decisions or pauses failed"
 end
 quit
 .endc

@@ -1,5 +1,6 @@
-"""Slicer offset after trim on one mismatch sample: the hybrid's levels, then the four slicers."""
+"""Slicer offset after trim on one mismatch sample: ZQ codes, the hybrid's levels, clk_div's edges, then the four slicers."""
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -11,6 +12,14 @@ from duplex.blocks import Setup
 CELLS = ("sst_slice", "ref_net", "zq_cmp", "slicer", "clk_div", "des4")
 LEVELS = ("pad", "ref", "pad_ohm", "ref_ohm", "pad_cap", "ref_cap")
 CODES = ("zqp", "zqn", "zqt")
+PHASES = 4
+
+# SLICER DECK'S CLOCK
+PERIOD = 1.6e-9
+DELAY = 0.2e-9
+READ = 0.8e-9
+LARGEST_STEP = 50e-12
+EDGE_TOLERANCE = 0.1        # of each edge at the slicer's pin against clk_div's
 
 # The slicer deck pauses its transient for every decision. ngspice reports each pause on
 # the line after "condition met", sometimes with the analysis' last return code, so those
@@ -80,6 +89,122 @@ def levels_include(levels):
     return "\n".join(lines) + "\n"
 
 
+# CLOCK OF THE SLICER DECK
+
+def clock_figures(log):
+    """clk_div's phases from the clock deck's log: 20 to 80 % edges, the slicer pin's charge
+    as a capacitance, the wire at the pin and the output resistance at each rail."""
+    found = {"edge_rise_ps": [], "edge_fall_ps": [], "pin_cap": []}
+    single = {}
+    for line in log.splitlines():
+        match = spice.FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in found:
+            found[name].append(value)
+        elif name in ("clock_ohm_up", "clock_ohm_down", "wire_cap"):
+            single[name] = value
+    counts = [len(values) for values in found.values()]
+    if counts != [PHASES] * 3:
+        raise OffsetError(f"the clock deck printed {counts[0]} rises, {counts[1]} falls and {counts[2]} pin "
+                          f"charges, not {PHASES} of each")
+    missing = [name for name in ("clock_ohm_up", "clock_ohm_down", "wire_cap") if name not in single]
+    if missing:
+        raise OffsetError(f"the clock deck printed no {', '.join(missing)}")
+    for name in ("edge_rise_ps", "edge_fall_ps"):
+        if not all(1 < value < 500 for value in found[name]):
+            raise OffsetError(f"the clock deck read {name} outside 1 to 500 ps")
+    if not all(0 < value < 1e-12 for value in found["pin_cap"] + [single["wire_cap"]]):
+        raise OffsetError("the clock deck read a pin or wire capacitance outside 0 to 1 pF")
+    for name in ("clock_ohm_up", "clock_ohm_down"):
+        if not 1 < single[name] < 1e4:
+            raise OffsetError(f"the clock deck read {name} = {single[name]:.3g}")
+    return {"rise": [value * 1e-12 for value in found["edge_rise_ps"]],
+            "fall": [value * 1e-12 for value in found["edge_fall_ps"]],
+            "pin_cap": found["pin_cap"], "wire_cap": single["wire_cap"],
+            "ohm": (single["clock_ohm_up"] + single["clock_ohm_down"]) / 2}
+
+
+def ramp_level(time, ramp, tau):
+    """Normalised response of an RC of time constant tau to a ramp of the given duration."""
+    if time <= 0:
+        return 0.0
+    if ramp <= 0:
+        return 1 - math.exp(-time / tau)
+    if time <= ramp:
+        return (time - tau * (1 - math.exp(-time / tau))) / ramp
+    return 1 - tau / ramp * math.expm1(ramp / tau) * math.exp(-time / tau)
+
+
+def crossing(level, ramp, tau):
+    low, high = 0.0, ramp + 40 * tau
+    for _ in range(100):
+        middle = (low + high) / 2
+        if ramp_level(middle, ramp, tau) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def ramp_edge(ramp, tau):
+    """20 to 80 % time behind the RC."""
+    return crossing(0.8, ramp, tau) - crossing(0.2, ramp, tau)
+
+
+def ramp_for_edge(edge, tau):
+    """Source ramp whose 20 to 80 % time behind the RC equals edge."""
+    if ramp_edge(0.0, tau) > edge:
+        raise OffsetError(f"an edge of {edge * 1e12:.3g} ps is faster than the divider's resistance allows "
+                          f"into the slicer's pin ({tau * 1e12:.3g} ps)")
+    low, high = 0.0, edge / 0.6
+    while ramp_edge(high, tau) < edge:
+        high *= 2
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ramp_edge(middle, tau) < edge:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def clock_include(clock, period=PERIOD, largest=LARGEST_STEP):
+    """offset_clock.inc for the slicer deck: each phase's trapezoid behind the divider's
+    resistance, high for half the period between its 50 % points."""
+    lines = [f".param clock_period={period:.6g} clock_delay={DELAY:.6g} clock_read={READ:.6g} "
+             f"clock_ohm={clock['ohm']:.6g} largest_step={largest:.6g}"]
+    for k in range(PHASES):
+        tau = clock["ohm"] * (clock["pin_cap"][k] + clock["wire_cap"])
+        rise = ramp_for_edge(clock["rise"][k], tau)
+        fall = ramp_for_edge(clock["fall"][k], tau)
+        high = period / 2 - (rise + fall) / 2
+        if high <= 0:
+            raise OffsetError(f"phase {k}'s edges do not fit in a period of {period * 1e9:.3g} ns")
+        lines.append(f".param ramp_rise{k}={rise:.6g} ramp_fall{k}={fall:.6g} clock_high{k}={high:.6g} "
+                     f"edge_rise{k}={clock['rise'][k]:.6g} edge_fall{k}={clock['fall'][k]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def check_pin_edges(log, clock):
+    """The slicer deck's clock at each pin against clk_div's edges."""
+    found = {"clock_rise_ps": [], "clock_fall_ps": []}
+    for line in log.splitlines():
+        match = spice.FIGURE.match(line)
+        if match and match.group(1) in found:
+            found[match.group(1)].append(float(match.group(2)) * 1e-12)
+    for name, targets in (("clock_rise_ps", clock["rise"]), ("clock_fall_ps", clock["fall"])):
+        values = found[name]
+        if len(values) != PHASES:
+            raise OffsetError(f"the slicer deck printed {len(values)} {name}, not {PHASES}")
+        for k, (value, target) in enumerate(zip(values, targets)):
+            if abs(value - target) > EDGE_TOLERANCE * target:
+                raise OffsetError(f"slicer {k}'s clock reads {name} {value * 1e12:.3g} against clk_div's "
+                                  f"{target * 1e12:.3g}")
+    return found
+
+
 def slicer_figures(log):
     """offset_mv and trim_monotonic lines of the slicer deck, in order.
 
@@ -146,6 +271,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Slicer offset after trim on one mismatch sample.")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--folder", help="run folder outside sign-off")
+    parser.add_argument("--largest-step", type=float, default=LARGEST_STEP,
+                        help="largest time step of the slicer deck in seconds")
     args = parser.parse_args(argv)
     setup = setup_from_environment(args.corner, args.folder or f"build/offset/{args.corner}")
 
@@ -162,7 +289,16 @@ def main(argv=None):
     print(f"rest_high_mv = {difference['high']:.4g}")
     print(f"rest_low_mv = {difference['low']:.4g}")
 
-    log = run_deck(setup, "offset.sp", {"offset_levels.inc": levels_include(levels)}, pauses_allowed=True)
+    clock = clock_figures(run_deck(setup, "offset_clock.sp", {"offset_levels.inc": levels_include(levels)}))
+    print(f"clock_ohm = {clock['ohm']:.4g}")
+    for rise, fall in zip(clock["rise"], clock["fall"]):
+        print(f"clock_rise_ps = {rise * 1e12:.4g}")
+        print(f"clock_fall_ps = {fall * 1e12:.4g}")
+
+    log = run_deck(setup, "offset.sp", {"offset_levels.inc": levels_include(levels),
+                                        "offset_clock.inc": clock_include(clock, largest=args.largest_step)},
+                   pauses_allowed=True)
+    check_pin_edges(log, clock)
     offsets, flags, codes_n, codes_p = slicer_figures(log)
     for value in offsets:
         print(f"offset_mv = {value:.4g}")

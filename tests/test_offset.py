@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +9,7 @@ from duplex import offset, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/offset.sp"
+CLOCK_DECK = ROOT / "benches/offset_clock.sp"
 STANDINS = Path(__file__).parent / "cases/offset_standins.spice"
 VDD = 1.2
 
@@ -18,6 +20,7 @@ LEVELS = {"pad_high": 0.95, "ref_high": 0.9529, "pad_ohm_high": 31.3, "ref_ohm_h
 REST_HIGH = LEVELS["pad_high"] - LEVELS["ref_high"]
 REST_LOW = LEVELS["pad_low"] - LEVELS["ref_low"]
 LSB = 4e-3
+CROSS = 0.25
 
 # per slicer: off_n, off_p, the offset that only shows at mid-rail, and a drop of trim_n's
 # threshold from a code up. Slicer 2's drop sits at its final code, so its step from the
@@ -25,10 +28,16 @@ LSB = 4e-3
 SLICERS = [(7.3e-3, -5.2e-3, 6.1e-3, None), (-11.1e-3, 9.7e-3, -3.3e-3, None), (2.05e-3, 0.6e-3, 0.0, (6e-3, 32)),
            (30.0e-3, -21.3e-3, 9.4e-3, None)]
 
+# the stand-in divider's phases: rest state, source ramps of rise and fall, resistance
+PHASES = [("high", 75e-12, 90e-12, 150.0), ("high", 80e-12, 100e-12, 150.0), ("low", 70e-12, 95e-12, 250.0),
+          ("low", 65e-12, 85e-12, 250.0)]
+CLOCK = {"rise": [45e-12, 48e-12, 42e-12, 39e-12], "fall": [54e-12, 60e-12, 57e-12, 51e-12],
+         "pin_cap": [1e-15] * 4, "wire_cap": 10e-15, "ohm": 200.0}
+
 
 # REFERENCE OF THE STAND-IN
 
-def threshold(offset_volts, code, glitch=None, glitch_at=99):
+def own_threshold(offset_volts, code, glitch=None, glitch_at=99):
     value = offset_volts + LSB * (code - 32)
     if glitch and code >= glitch_at:
         value -= glitch
@@ -46,20 +55,24 @@ def sar(level, rest):
 
 
 def expected(slicer):
+    """Codes, the residues at both levels with both trims, mid-rail, and whether each trim's
+    codes either side of its final code move the threshold the right way."""
     off_n, off_p, off_m, glitch = slicer
-    level_n = lambda code: threshold(off_n, code, *(glitch or (None, 99)))
-    level_p = lambda code: threshold(off_p, code)
-    code_n, code_p = sar(level_n, REST_HIGH), sar(level_p, REST_LOW)
-    residue_n = level_n(code_n) - REST_HIGH
-    residue_p = level_p(code_p) - REST_LOW
+    level_n = lambda code: own_threshold(off_n, code, *(glitch or (None, 99)))
+    level_p = lambda code: own_threshold(off_p, code)
+    high = lambda code_n, code_p: level_n(code_n) + CROSS * LSB * (code_p - 32)
+    code_n = sar(lambda code: high(code, 32), REST_HIGH)
+    code_p = sar(level_p, REST_LOW)
+    residue_high = high(code_n, code_p) - REST_HIGH
+    residue_low = level_p(code_p) - REST_LOW
     middle = (level_n(code_n) + level_p(code_p)) / 2 + off_m
-    return code_n, code_p, residue_n, residue_p, middle
+    monotonic_n = level_n(code_n + 1) > level_n(code_n) > level_n(code_n - 1)
+    return code_n, code_p, residue_high, residue_low, middle, monotonic_n
 
 
-def run_deck(tmp_path, text_edit=None, levels=True, slicers=SLICERS):
+def run_deck(tmp_path, text_edit=None, levels=True, slicers=SLICERS, clock=CLOCK):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    standins = STANDINS.read_text()
     lines = DECK.read_text().splitlines()
     body = "\n".join(lines[1:])
     for k, (off_n, off_p, off_m, glitch) in enumerate(slicers):
@@ -69,7 +82,9 @@ def run_deck(tmp_path, text_edit=None, levels=True, slicers=SLICERS):
         body = body.replace(f"iref q{k} qb{k} vdd_rx 0 slicer", f"iref q{k} qb{k} vdd_rx 0 slicer{extra}")
     if levels:
         (tmp_path / "offset_levels.inc").write_text(offset.levels_include(LEVELS))
-    return run_standins(tmp_path, "offset.sp", lines[0], standins, body, text_edit, 300)
+    if clock:
+        (tmp_path / "offset_clock.inc").write_text(offset.clock_include(clock))
+    return run_standins(tmp_path, "offset.sp", lines[0], STANDINS.read_text(), body, text_edit, 300)
 
 
 def run_standins(tmp_path, name, title, standins, body, text_edit, timeout):
@@ -88,11 +103,24 @@ def test_offsets_of_known_slicers(tmp_path):
     offset.check_log(log, pauses_allowed=True)
     offsets, flags, codes_n, codes_p = offset.slicer_figures(log)
     for k, slicer in enumerate(SLICERS):
-        code_n, code_p, residue_n, residue_p, middle = expected(slicer)
+        code_n, code_p, residue_high, residue_low, middle, _ = expected(slicer)
         assert (codes_n[k], codes_p[k]) == (code_n, code_p)
-        assert offsets[3 * k] == pytest.approx(1e3 * abs(residue_n), abs=0.38), log
-        assert offsets[3 * k + 1] == pytest.approx(1e3 * abs(residue_p), abs=0.38)
+        assert offsets[3 * k] == pytest.approx(1e3 * abs(residue_high), abs=0.38), log
+        assert offsets[3 * k + 1] == pytest.approx(1e3 * abs(residue_low), abs=0.38)
         assert offsets[3 * k + 2] == pytest.approx(1e3 * abs(middle), abs=0.76)
+
+
+def test_high_level_is_read_again_after_trim_p(tmp_path):
+    """trim_p moves the stand-in's high-level threshold by 8 mV, so the residue there is not
+    trim_n's alone."""
+    slicer = (1e-3, 0.035, 0.0, None)
+    code_n, code_p, residue_high, *_ = expected(slicer)
+    alone = own_threshold(slicer[0], code_n) - REST_HIGH
+    assert abs(alone) < 4e-3 and abs(residue_high) > 6e-3
+    log = run_deck(tmp_path, slicers=SLICERS[:3] + [slicer])
+    offsets, _, codes_n, codes_p = offset.slicer_figures(log)
+    assert (codes_n[3], codes_p[3]) == (code_n, code_p)
+    assert offsets[9] == pytest.approx(1e3 * abs(residue_high), abs=0.38)
 
 
 def test_offsets_differ_between_slicers(tmp_path):
@@ -111,12 +139,13 @@ def test_trim_codes_follow_the_sar(tmp_path):
         code_n, code_p, *_ = expected(slicer)
         by_step = {int(step[2]): step for step in steps if step[4] == str(k)}
         assert int(float(by_step[6][8])) == code_n, by_step[6]
-        assert int(float(by_step[19][9])) == code_p, by_step[19]
+        assert int(float(by_step[12][9])) == code_p, by_step[12]
 
 
 def test_backward_step_fails_monotonic(tmp_path):
     log = run_deck(tmp_path)
     _, flags, *_ = offset.slicer_figures(log)
+    assert [expected(slicer)[5] for slicer in SLICERS] == [True, True, False, True]
     assert flags == [1, 1, 1, 1, 0, 1, 1, 1]
 
 
@@ -126,8 +155,34 @@ def test_end_stop_keeps_its_code_and_fails_monotonic(tmp_path):
     offsets, flags, codes_n, _ = offset.slicer_figures(log)
     assert codes_n[0] == 0 and flags[0] == 0
     assert offsets[0] > 10
-    steps = [line.split() for line in log.splitlines() if line.startswith("trim step 19 slicer 0 ")]
+    steps = [line.split() for line in log.splitlines() if line.startswith("trim step 12 slicer 0 ")]
     assert len(steps) == 1 and int(float(steps[0][8])) == 0, steps
+
+
+def test_threshold_outside_the_window_clears_its_flag(tmp_path):
+    """trim_p, trained to 7 at the low level, moves the high level's threshold by -25 mV. Its
+    residue there reads at the window's edge, and trim_n's codes either side prove nothing."""
+    slicer = (3e-3, 0.1, 0.0, None)
+    code_n, code_p, residue_high, *_ = expected(slicer)
+    assert code_p < 10 and 0 < code_n < 63 and residue_high < -0.02
+    log = run_deck(tmp_path, slicers=SLICERS[:3] + [slicer])
+    offsets, flags, codes_n, codes_p = offset.slicer_figures(log)
+    assert (codes_n[3], codes_p[3]) == (code_n, code_p)
+    assert offsets[9] > 11 and flags[6] == 0 and flags[7] == 1
+
+
+def test_clock_pins_follow_the_divider(tmp_path):
+    log = run_deck(tmp_path)
+    found = offset.check_pin_edges(log, CLOCK)
+    assert found["clock_rise_ps"][1] > found["clock_rise_ps"][0]
+    assert found["clock_fall_ps"][2] > found["clock_fall_ps"][3]
+
+
+def test_clock_far_from_the_divider_fails(tmp_path):
+    log = run_deck(tmp_path, clock=CLOCK)
+    slow = dict(CLOCK, rise=[edge / 2 for edge in CLOCK["rise"]])
+    with pytest.raises(offset.OffsetError):
+        offset.check_pin_edges(log, slow)
 
 
 def test_unresolved_slicer_fails(tmp_path):
@@ -143,6 +198,86 @@ def test_missing_levels_fail(tmp_path):
     log = run_deck(tmp_path, levels=False)
     with pytest.raises(offset.OffsetError):
         offset.check_log(log, pauses_allowed=True)
+
+
+def test_missing_clock_fails(tmp_path):
+    log = run_deck(tmp_path, clock=None)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log, pauses_allowed=True)
+
+
+# CLOCK DECK ON THE DIVIDER'S STAND-IN
+
+def run_clock(tmp_path, text_edit=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = CLOCK_DECK.read_text().splitlines()
+    (tmp_path / "offset_levels.inc").write_text(offset.levels_include(LEVELS))
+    return run_standins(tmp_path, "offset_clock.sp", lines[0], STANDINS.read_text(), "\n".join(lines[1:]),
+                        text_edit, 120)
+
+
+def test_clock_deck_reads_known_phases(tmp_path):
+    log = run_clock(tmp_path)
+    offset.check_log(log)
+    clock = offset.clock_figures(log)
+    assert clock["ohm"] == pytest.approx(200, rel=1e-3)
+    assert clock["wire_cap"] == pytest.approx(10e-15)
+    for k, (_, rise, fall, ohm) in enumerate(PHASES):
+        tau = ohm * (10e-15 + 1e-15)
+        assert clock["rise"][k] == pytest.approx(offset.ramp_edge(rise, tau), rel=0.02), k
+        assert clock["fall"][k] == pytest.approx(offset.ramp_edge(fall, tau), rel=0.02), k
+        assert clock["pin_cap"][k] == pytest.approx(1e-15, rel=0.2)
+
+
+def test_clock_deck_averages_both_rails(tmp_path):
+    log = run_clock(tmp_path, lambda text: text.replace("r0 s0 ck0 150", "r0 s0 ck0 100"))
+    found = spice.figures(log)
+    assert found["clock_ohm_up"] == pytest.approx(125, rel=1e-3)
+    assert found["clock_ohm_down"] == pytest.approx(250, rel=1e-3)
+    assert offset.clock_figures(log)["ohm"] == pytest.approx(187.5, rel=1e-3)
+
+
+def test_clock_deck_fails_on_a_phase_at_one_rail(tmp_path):
+    log = run_clock(tmp_path, lambda text: text.replace("v2 s2 vss pulse(0 {vdd} 1.5n", "v2 s2 vss pulse(0 0 1.5n"))
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log)
+
+
+def test_clock_deck_fails_when_every_phase_rests_high(tmp_path):
+    def edit(text):
+        return text.replace("pulse(0 {vdd} 1.5n 70p 95p", "pulse({vdd} 0 1.5n 95p 70p").replace(
+            "pulse(0 {vdd} 1.1n 65p 85p", "pulse({vdd} 0 1.1n 85p 65p")
+    log = run_clock(tmp_path, edit)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log)
+
+
+# RAMP BEHIND THE DIVIDER'S RESISTANCE
+
+def test_ramp_edge_limits():
+    assert offset.ramp_edge(0.0, 10e-12) == pytest.approx(10e-12 * math.log(4), rel=1e-6)
+    assert offset.ramp_edge(100e-12, 1e-15) == pytest.approx(60e-12, rel=1e-4)
+    assert offset.ramp_edge(100e-12, 10e-12) > offset.ramp_edge(100e-12, 5e-12) > 60e-12
+
+
+def test_ramp_for_edge_inverts_ramp_edge():
+    for edge, tau in ((45e-12, 3e-12), (60e-12, 12e-12), (120e-12, 40e-12)):
+        assert offset.ramp_edge(offset.ramp_for_edge(edge, tau), tau) == pytest.approx(edge, rel=1e-6)
+    with pytest.raises(offset.OffsetError):
+        offset.ramp_for_edge(10e-12, 10e-12)
+
+
+def test_clock_include_gives_each_phase_its_ramps():
+    text = offset.clock_include(CLOCK)
+    params = dict(item.split("=") for line in text.splitlines() for item in line.split()[1:])
+    assert float(params["clock_ohm"]) == 200
+    for k in range(4):
+        tau = 200 * 11e-15
+        assert offset.ramp_edge(float(params[f"ramp_rise{k}"]), tau) == pytest.approx(CLOCK["rise"][k], rel=1e-4)
+        assert offset.ramp_edge(float(params[f"ramp_fall{k}"]), tau) == pytest.approx(CLOCK["fall"][k], rel=1e-4)
+        high = float(params[f"clock_high{k}"]) + (float(params[f"ramp_rise{k}"]) + float(params[f"ramp_fall{k}"])) / 2
+        assert high == pytest.approx(offset.PERIOD / 2, rel=1e-4)
 
 
 # LOG READERS
