@@ -9,11 +9,15 @@ iref vdd bias 50u
 
 * CODE BUSES
 * Each sweep runs through the codes in Gray order, so one bit changes from point to
-* point and every point starts close to its neighbour's solution. The sources hold the
-* sweep point, and point 31 is code 16.
-vpc pcode 0 31
-vnc ncode 0 31
-vtc tcode 0 31
+* point and every point starts close to its neighbour's solution. The first sweep takes
+* the pull-up's 32 points and then the network's, the second the pull-down's with the
+* pull-up held at its result. Point 31 is code 16.
+vsweep sweep 0 0
+vmode mode 0 0
+vhold hold 0 31
+bpc pcode 0 v = v(mode) > 0.5 ? v(hold) : min(v(sweep), 31)
+bnc ncode 0 v = v(mode) > 0.5 ? v(sweep) : 31
+btc tcode 0 v = v(mode) > 0.5 ? 31 : max(v(sweep) - 32, 0)
 bp0 p0 0 v = {vdd}*abs((floor(v(pcode)+0.5) - 2*floor(floor(v(pcode)+0.5)/2)) - (floor(floor(v(pcode)+0.5)/2) - 2*floor(floor(v(pcode)+0.5)/4)))
 bp1 p1 0 v = {vdd}*abs((floor(floor(v(pcode)+0.5)/2) - 2*floor(floor(v(pcode)+0.5)/4)) - (floor(floor(v(pcode)+0.5)/4) - 2*floor(floor(v(pcode)+0.5)/8)))
 bp2 p2 0 v = {vdd}*abs((floor(floor(v(pcode)+0.5)/4) - 2*floor(floor(v(pcode)+0.5)/8)) - (floor(floor(v(pcode)+0.5)/8) - 2*floor(floor(v(pcode)+0.5)/16)))
@@ -32,8 +36,8 @@ bt4 t4 0 v = {vdd}*(floor(floor(v(tcode)+0.5)/16) - 2*floor(floor(v(tcode)+0.5)/
 
 * ZQ_CAL AGAINST THE PRECISION RESISTOR
 * Only the legs' DC levels are read, so the comparator is biased but never clocked.
-vsel1 sel1 0 0
-vsel0 sel0 0 0
+bsel1 sel1 0 v = v(mode) > 0.5 ? 0 : {vdd}*(v(sweep) > 31.5)
+bsel0 sel0 0 v = {vdd}*(v(mode) > 0.5)
 ven en 0 {vdd}
 vclk clk 0 0
 xcal zq bias clk en sel1 sel0 p4 p3 p2 p1 p0 n4 n3 n2 n1 n0 t4 t3 t2 t1 t0 strong vdd 0 zq_cal
@@ -43,11 +47,11 @@ rzq zq 0 400
 
 .control
 option klu
-* 1 Tohm from every node to ground gives the off stacks a DC path, as in the caps bench.
-option rshunt=1e12
+* 1 Gohm from every node to ground gives the off stacks a DC path. 1 Tohm, as in the caps
+* bench, costs about a tenth more iterations and moves the levels by under 11 uV, against
+* 1.85 mV a code.
+option rshunt=1e9
 let half = supply/2
-set supply = "$&supply"
-set half = "$&half"
 set failures = 0
 
 * GRAY ORDER
@@ -68,41 +72,37 @@ while i lt 32
   let i = i + 1
 end
 
-* ZQ SAR
-* The logic's search on the leg levels: start at 16, drop a trial bit where the leg is
-* stronger than its target, five steps. A leg is strong when it pulls zq above half the
-* supply (pull-up, network) or holds the divider below it (pull-down).
-alter vsel1 dc = 0
-alter vsel0 dc = 0
-foreach leg 0 1 2
-  if $leg eq 0
-    set name = zqp
-    dc vpc 0 31 1
-    let strong = v(zq) gt $half
+* SWEEPS AND ZQ SAR
+* A leg is strong when it pulls zq above half the supply (pull-up, network) or holds
+* the divider below it (pull-down). The logic's search on those levels starts at 16 and
+* drops a trial bit where the leg is stronger than its target, five steps.
+let decision = vector(32)*0
+dc vsweep 0 63 1
+foreach leg 0 2 1
+  if $leg eq 1
+    alter vmode dc = 1
+    alter vhold dc = $point_p
+    dc vsweep 0 31 1
   end
+  set name = zqp
+  let base = 0
+  let strong = v(zq) gt half
   if $leg eq 1
     set name = zqn
-    alter vpc dc = $point_p
-    alter vsel0 dc = $supply
-    dc vnc 0 31 1
-    let strong = v(xcal.mid) lt $half
+    let strong = v(xcal.mid) lt half
   end
   if $leg eq 2
     set name = zqt
-    alter vsel1 dc = $supply
-    alter vsel0 dc = 0
-    dc vtc 0 31 1
-    let strong = v(zq) gt $half
+    let base = 32
   end
-  if length(strong) ne 32
+  if length(strong) ne 32 + 32*($leg ne 1)
     let failures = $failures + 1
     set failures = "$&failures"
   end
-  let decision = vector(32)*0
   let i = 0
   while i lt 32
     let value = code[i]
-    let decision[value] = strong[i]
+    let decision[value] = strong[base + i]
     let i = i + 1
   end
   let result = 16
