@@ -194,7 +194,8 @@ model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes
 | `make rtl-check`, `make rtl-synth` | phy_ctrl through Yosys and Icarus, and its generic cell count |
 
 The test command is `make test`. CI runs it from `.ci/run` in a clean clone, then `make layout` and
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/`, and prints the CPU time of each bench at each
+corner (from `duplex/cpu_time.py`, which reads `/proc` while signoff runs) and `signoff/pending`.
 
 The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen,
 KLayout, Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3.11 with numpy, scipy,
@@ -214,7 +215,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | `benches/` | ngspice decks, and behavioural stand-ins used only while closing the lane |
 | `rtl/` | phy_ctrl, one module a file |
 | `tb/` | the cocotb logic bench and the training command |
-| `duplex/` | the channel generator, the model, the blocks and lane benches and their measurements, the model's parameter files |
+| `duplex/` | the channel generator, the model, the blocks and lane benches and their measurements, the model's parameter files, CI's CPU table |
 | `signoff/` | the sign-off configurations (the lane, and each drawn cell on its own), the locked limits and the pending list |
 | `corners/` | the crossed corners for design runs outside CI |
 | `doc/` | design review, failure notes, engineering notes and plots |
