@@ -65,6 +65,9 @@ NON_NEGATIVE = {"offset_sigma_n", "offset_sigma_p", "noise_rms", "cmp_sigma_v", 
                 "dcd_ps", "phase_error_ps", "tx_rise_fall_ps", "aperture_ps"}
 POSITIVE = {"vdd", "ui_ps", "dt_ps", "target_p", "target_n", "target_t"}
 
+# Files written before the offset bench was recorded lack these, and load without them.
+OPTIONAL = {"slicers": ("residue_sigma", "residue_worst")}
+
 
 def _number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -138,6 +141,7 @@ class Corner:
         self.ui = p["ui_ps"]
         self.hybrid = p["hybrid"]
         self.slicers = p["slicers"]
+        self.residue = self._residue(data["slicers"])
         self.zq = p["zq"]
         self.slice_ohm = p["slice_ohm"]
         self.clock = p["clock"]
@@ -157,6 +161,24 @@ class Corner:
         self.pulse = {name: Pulse(pulse[name], dt, start) for name, start in starts.items()}
 
         self._offsets = {}
+
+    @staticmethod
+    def _residue(slicers):
+        """Offset left after trim (V), sigma and worst, from the offset bench or assumed.
+
+        Carried for the eye and the timing budget but not used by them yet: the voltage
+        eye still takes its offset from offset_after_trim, and the timing eye none.
+        """
+        names = OPTIONAL["slicers"]
+        given = [name for name in names if name in slicers]
+        if not given:
+            return None
+        if len(given) != len(names):
+            raise ParameterError("slicers: residue_sigma and residue_worst come together")
+        residue = {name.removeprefix("residue_"): _number(slicers[name], f"slicers.{name}") for name in names}
+        if min(residue.values()) < 0:
+            raise ParameterError(f"slicers: a negative residue {residue}")
+        return residue
 
     @classmethod
     def load(cls, path):

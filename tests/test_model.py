@@ -469,6 +469,25 @@ def test_bit_error_probability():
         corner.bit_error_probability(0, 20, trims_n[:3], trims_p)
 
 
+def test_offset_residue_is_optional_and_carried():
+    assert Corner(params()).residue is None
+    corner = Corner(params(slicers__residue_sigma=0.002, slicers__residue_worst=0.0065))
+    assert corner.residue == {"sigma": 0.002, "worst": 0.0065}
+    # not in the eye yet
+    assert corner.pda().eye == Corner(params()).pda().eye
+
+
+@pytest.mark.parametrize("changes", [
+    dict(slicers__residue_sigma=0.002),
+    dict(slicers__residue_worst=0.0065),
+    dict(slicers__residue_sigma=-0.002, slicers__residue_worst=0.0065),
+    dict(slicers__residue_sigma="2 mV", slicers__residue_worst=0.0065),
+])
+def test_offset_residue_half_given_or_garbled_fails(changes):
+    with pytest.raises(ParameterError):
+        Corner(params(**changes))
+
+
 def test_pipeline_and_name():
     corner = Corner(params())
     assert corner.pipeline_qclk == 10 and corner.name == "tt"
