@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift crossed layout layout-png
+.PHONY: all setup netlist channel test lane bathtub logic training-plot check clean rtl-check rtl-synth model-params clock-drift slicer-measured crossed layout layout-png
 
 all: netlist
 
@@ -109,6 +109,27 @@ training-plot: setup
 clock-drift: setup netlist
 	signoff sim signoff/duplex.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 --out build/clock_drift
 	$(PYTHON) -m duplex.clock_drift build/clock_drift duplex/data/clock_drift.json
+
+# RECORDED SLICER FIGURES
+# The offset bench's residues and final codes and the slicer bench's trim reach, noise and
+# aperture at every corner, recorded for the blocks bench in duplex/data/slicer_measured.json.
+# signoff sim exits 1 whenever a row misses, so its status is not used here. The generator
+# refuses a run without its figures and fails the target after writing the other corners.
+MEASURED_ROOT := build/slicer_measured
+MEASURED_SAMPLES := 30
+slicer-measured: setup netlist layout
+	@mkdir -p $(MEASURED_ROOT)
+	commit=$$(git describe --always --dirty --abbrev=10); \
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/duplex.toml offset --corner $$corner --samples $(MEASURED_SAMPLES) \
+	    --out $(MEASURED_ROOT)/offset_$$corner > $(MEASURED_ROOT)/offset_$$corner.log 2>&1; \
+	  for bench in $$($(PYTHON) -m duplex.slicer_measured --benches); do \
+	    signoff sim signoff/duplex.toml $$bench --corner $$corner \
+	      --out $(MEASURED_ROOT)/$${bench}_$$corner > $(MEASURED_ROOT)/$${bench}_$$corner.log 2>&1; \
+	  done; \
+	done; \
+	$(PYTHON) -m duplex.slicer_measured $(MEASURED_ROOT) duplex/data/slicer_measured.json \
+	  --commit $$commit --samples $(MEASURED_SAMPLES)
 
 # CROSSED CORNERS
 # Design runs outside CI, two at a time. The costly benches run at some crossings only, to
