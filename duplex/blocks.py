@@ -689,11 +689,13 @@ def clock_tables(logs, bench="clkpath.sp"):
 
 # Figures that no block bench gives yet, taken from the plan's budgets and the design review.
 ASSUMED = {
-    "slicers.offset_sigma_n": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench"),
-    "slicers.offset_sigma_p": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench"),
+    "slicers.offset_sigma_n": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench's codes are recorded"),
+    "slicers.offset_sigma_p": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench's codes are recorded"),
+    "slicers.residue_sigma": (10e-3 / 3, "the specification's 10 mV after trim taken as three sigma, until the offset bench is recorded"),
+    "slicers.residue_worst": (10e-3, "the specification's limit after trim, until the offset bench is recorded"),
     "slicers.noise_rms": (1e-3, "input noise assumed by the model, ngspice transients being noiseless"),
     "clock.jitter_rms_ps": (3.0, "random jitter per clock assumed by the specification"),
-    "timing.aperture_ps": (10.0, "slicer aperture offset of the timing budget, until the slicer bench"),
+    "timing.aperture_ps": (10.0, "slicer aperture offset of the timing budget, until the slicer bench is recorded"),
     "zq.cmp_offset_v": (0.0, "used only where the zq table bench gives no offset of zq_cal"),
     "zq.cmp_sigma_v": (2e-3, "zq_cmp's offset budget of 6 mV at three sigma"),
     "timing.pipeline_qclk": (3, "ser4 one word, des4 and the gearbox one word, pad to pad under one word"),
@@ -718,7 +720,7 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
     ui_ps = UI * 1e12
     data = {
         "generated": (f"by duplex/blocks.py (make model-params) from the schematics at {setup.corner}; "
-                      "every table is a block bench's unless listed under missing or assumed; do not edit"),
+                      "every table is a block bench's unless listed under missing, assumed or recorded; do not edit"),
         "source": f"blocks bench, schematics, {setup.corner}",
         "corner": setup.corner,
         "vdd": setup.vdd,
@@ -747,6 +749,8 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
             "offset_sigma_n": ASSUMED["slicers.offset_sigma_n"][0],
             "offset_sigma_p": ASSUMED["slicers.offset_sigma_p"][0],
             "noise_rms": ASSUMED["slicers.noise_rms"][0],
+            "residue_sigma": ASSUMED["slicers.residue_sigma"][0],
+            "residue_worst": ASSUMED["slicers.residue_worst"][0],
             "measured_codes": list(THRESHOLD_CODES),
             "measured_n": rounded(thresholds["n"]["measured"], 6),
             "measured_p": rounded(thresholds["p"]["measured"], 6),
@@ -781,6 +785,9 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
 
 
 DRIFT = spice.ROOT / "duplex/data/clock_drift.json"
+MEASURED = spice.ROOT / "duplex/data/slicer_measured.json"
+RECORDED = ("slicers.offset_sigma_n", "slicers.offset_sigma_p", "slicers.residue_sigma", "slicers.residue_worst",
+            "slicers.noise_rms", "timing.aperture_ps")
 
 
 def drift_tables(corner):
@@ -792,6 +799,40 @@ def drift_tables(corner):
     if any(not isinstance(table, list) or len(table) != 64 for table in tables.values()):
         raise BlockError(f"{DRIFT.relative_to(spice.ROOT)} holds no 64-code main and copy tables")
     return tables
+
+
+def measured_slicer(corner, path=MEASURED):
+    """Recorded figures of the offset and slicer benches at the corner, by parameter key, with their runs.
+
+    Benches share no results, so these come from a committed file (make slicer-measured).
+    A corner or figure that the file lacks is left to ASSUMED.
+    """
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        corners = json.loads(path.read_text())["corners"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BlockError(f"{path.name} can't be read: {error}") from None
+    figures = {}
+    for key, entry in corners.get(corner, {}).items():
+        value = entry.get("value") if isinstance(entry, dict) else None
+        if key not in RECORDED:
+            raise BlockError(f"{path.name}: {key} is no slicer parameter")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 or not entry.get("runs"):
+            raise BlockError(f"{path.name}: {key} at {corner} has no value and runs")
+        figures[key] = entry
+    return figures
+
+
+def merge_measured(data, figures):
+    """Put recorded figures in the parameter file in place of their assumptions."""
+    for key, entry in figures.items():
+        group, name = key.split(".")
+        data[group][name] = entry["value"]
+        data["assumed"].pop(key, None)
+    data["recorded"] = {key: entry["runs"] for key, entry in figures.items()}
+    return data
 
 
 def characterise(setup, pool):
@@ -830,6 +871,7 @@ def characterise(setup, pool):
         missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
     data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slices.result(), missing)
     data["assumed"] = assumed
+    merge_measured(data, measured_slicer(setup.corner))
     return data, thresholds, zq_figures
 
 
@@ -947,6 +989,8 @@ def main(argv=None):
         failures.append(name)
     for name, reason in data["assumed"].items():
         print(f"assumed: {name}: {reason}")
+    for name, runs in data["recorded"].items():
+        print(f"recorded: {name}: {'; '.join(run['command'] + ' at ' + run['commit'] for run in runs)}")
 
     # BLOCK FIGURES
     print(f"zq codes of the block runs: {data['codes_used']['zqp']} / {data['codes_used']['zqn']} / {data['codes_used']['zqt']}")

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -376,9 +378,9 @@ def test_clock_half_deck_cuts_the_sweep(first):
 
 # COMMITTED PARAMETER FILES
 
-# The drifted clock table beside them is no corner's file.
+# The drifted clock table and the recorded slicer figures beside them are no corner's files.
 CORNER_FILES = [path for path in sorted((blocks.spice.ROOT / "duplex/data").glob("*.json"))
-                if path.stem != "clock_drift"]
+                if path.stem not in ("clock_drift", "slicer_measured")]
 
 
 @pytest.mark.parametrize("path", CORNER_FILES, ids=lambda path: path.stem)
@@ -454,3 +456,69 @@ def test_pulse_decks_get_merged_slices_only_without_mismatch(tmp_path):
     merged = blocks.lane_inputs(nominal)["levels.spice"]
     assert merged.count("sst_slice m=4") == 2
     assert blocks.lane_inputs(sampled)["levels.spice"] == blocks.spice.levels_text()
+
+
+# RECORDED SLICER FIGURES
+
+def recorded_file(tmp_path, corners):
+    run = [{"command": "signoff sim signoff/duplex.toml offset --corner tt --samples 30", "corner": "tt",
+            "commit": "abc1234", "samples": 30}]
+    data = {"generated": "by a test",
+            "corners": {corner: {key: {"value": value, "runs": run} for key, value in figures.items()}
+                        for corner, figures in corners.items()}}
+    path = tmp_path / "slicer_measured.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def assumed_data():
+    data = {"slicers": {"offset_sigma_n": 9e-3, "offset_sigma_p": 9e-3, "noise_rms": 1e-3,
+                        "residue_sigma": 10e-3 / 3, "residue_worst": 10e-3},
+            "timing": {"aperture_ps": 10.0, "pipeline_qclk": 3},
+            "assumed": {key: reason for key, (_, reason) in blocks.ASSUMED.items()}}
+    return data
+
+
+def test_recorded_figure_leaves_assumed_and_an_absent_one_stays():
+    data = assumed_data()
+    blocks.merge_measured(data, {"slicers.residue_worst": {"value": 4.2e-3, "runs": ["offset run"]},
+                                 "timing.aperture_ps": {"value": 6.5, "runs": ["slicer run"]}})
+    assert data["slicers"]["residue_worst"] == 4.2e-3 and data["timing"]["aperture_ps"] == 6.5
+    assert "slicers.residue_worst" not in data["assumed"] and "timing.aperture_ps" not in data["assumed"]
+    assert data["slicers"]["offset_sigma_n"] == 9e-3 and "slicers.offset_sigma_n" in data["assumed"]
+    assert data["slicers"]["residue_sigma"] == 10e-3 / 3 and "slicers.residue_sigma" in data["assumed"]
+    assert data["recorded"] == {"slicers.residue_worst": ["offset run"], "timing.aperture_ps": ["slicer run"]}
+
+
+def test_recorded_figures_of_one_corner(tmp_path):
+    path = recorded_file(tmp_path, {"tt": {"slicers.noise_rms": 0.6e-3, "slicers.offset_sigma_p": 7e-3},
+                                    "ff_cold": {"timing.aperture_ps": 4.0}})
+    tt = blocks.measured_slicer("tt", path)
+    assert {key: entry["value"] for key, entry in tt.items()} == {"slicers.noise_rms": 0.6e-3,
+                                                                  "slicers.offset_sigma_p": 7e-3}
+    assert tt["slicers.noise_rms"]["runs"][0]["commit"] == "abc1234"
+    assert blocks.measured_slicer("ss_hot", path) == {}
+    data = blocks.merge_measured(assumed_data(), blocks.measured_slicer("ss_hot", path))
+    assert set(data["assumed"]) == set(blocks.ASSUMED) and data["recorded"] == {}
+
+
+def test_no_recorded_file_leaves_every_assumption(tmp_path):
+    assert blocks.measured_slicer("tt", tmp_path / "absent.json") == {}
+
+
+@pytest.mark.parametrize("figures", [
+    {"timing.pipeline_qclk": 4},
+    {"slicers.noise_rms": -1e-3},
+    {"slicers.noise_rms": None},
+    {"slicers.noise_rms": "0.6e-3"},
+])
+def test_recorded_file_with_a_bad_figure_fails(tmp_path, figures):
+    with pytest.raises(BlockError):
+        blocks.measured_slicer("tt", recorded_file(tmp_path, {"tt": figures}))
+
+
+def test_garbled_recorded_file_fails(tmp_path):
+    path = tmp_path / "slicer_measured.json"
+    path.write_text('{"corners": {"tt": ')
+    with pytest.raises(BlockError):
+        blocks.measured_slicer("tt", path)
