@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working from the requirements and the plan
-alone. Each finding below has a failing case worked through by hand or with a linear model of the
-channel, a severity, the fix taken into the plan, and the test or run that now covers it. Rows
+We keep every review of the plan and of the built project here as a table. Each finding has its
+failing case, a severity, the fix or the reason for none, and the test or run that covers it. Rows
 named here are rows of ``signoff/duplex.toml``. Where the part that covers a finding is not built
-yet, the finding stands in ``signoff/pending`` under the key given.
+or not met yet, the finding stands in ``signoff/pending`` under the key given. Where no key exists
+there yet, the table names the key that the finding belongs under.
 
 First review
 ------------
+
+The plan was read by reviewers who had no part in it, working from the requirements and the plan
+alone. Each failing case was worked through by hand or with a linear model of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +29,9 @@ First review
      - Two trims a slicer, trim_n through the NMOS pair and trim_p through the PMOS pair, found
        with the own driver held high and then low and the far end quiet.
      - The lane's trim search (both trims of every slicer) and rows ``prbs_tt`` and ``prbs``.
-       The slicer's own bench (``slicer_bench``) and the offset bench (``offset_bench``) are
-       pending.
+       The ``offset`` bench trims both pairs of every slicer on each mismatch sample, and its rows
+       ``offset`` and ``trim_monotonic`` miss at every corner (``duplex:spec:offset`` and
+       ``duplex:spec:trim_monotonic``).
    * - R2
      - At 30 ps edges the pad moves 12.8 mV/ps, so 2 ps of replica skew is 34 mV of echo at
        ff_cold.
@@ -41,9 +45,10 @@ First review
        above a quarter of the pad's, 16 to 28 mV of echo.
      - costs most of the echo margin
      - Balance with MIM at the pad, never by starving ref. Slicer inputs at most 8 fF.
-     - ``caps`` bench with the real slicers on both nodes, row ``cref_match``. The slicer's
-       input capacitance row waits for its bench (``slicer_bench``), and the extracted check for
-       the layout (``layout_ref_net``).
+     - ``caps`` bench with the real slicers on both nodes, row ``cref_match``, with ref_net and
+       sst_slice extracted. The slicer's input capacitance rows of the ``slicer_cap`` bench read
+       8.20 fF at ff_cold against 8 fF (``duplex:spec:slicer_input_cap_inp`` and
+       ``duplex:spec:slicer_input_cap_inn``).
    * - R4
      - A whole-UI wrap of the clock path gives 1.77 ns of latency against 1.5 ns.
      - breaks latency
@@ -55,8 +60,7 @@ First review
      - Counting in ngspice makes the offset bench take 1 to 3 hours on 8 cores.
      - breaks the CI time limit
      - One decision a SAR step in ngspice, counting kept in the model and the logic's bench.
-     - The lane's trim search takes one decision a step. The offset bench is pending
-       (``offset_bench``).
+     - The lane's trim search and the ``offset`` bench take one decision a step.
    * - R6
      - Fixed-length SAR loops never time out, so an open precision resistor trains a 65 ohm
        driver with no flag.
@@ -152,7 +156,9 @@ ran the shortest bench that shows each where one exists.
      - The offset bench must also measure the residual offset at mid-rail common mode with both
        final trim codes applied and include it in offset_mv. A shared latch gets a trim of its
        own if that residue exceeds 10 mV.
-     - Not built with the offset bench, ``review_midrail_offset``.
+     - The ``offset`` bench prints the mid-rail residue with both trims applied among its
+       ``offset_mv`` figures. It misses with the offset row at every corner
+       (``review_midrail_offset``).
    * - S5
      - The delay code is frozen after training. At ff, -40 C, the code trained at 1.26 V (48)
        gives D_clk = 405 ps, the same code at 1.14 V gives 511 ps, and at 1.14 V and 105 C 501 ps
@@ -224,11 +230,12 @@ outside CI.
      - The slicer has no bench of its own, and kickback moves ref four times as far as pad.
      - risk to decision time, offset and echo
      - A slicer bench at every corner.
-     - The ``slicer`` bench prints decision time, input capacitance, offsets and kickback
-       (0.07 to 0.08 mV, met). Decision time misses (278 ps at tt, 398 ps at ss_hot against 200),
-       because the latch resolves before the input pairs' signal arrives, and the trim rows print
-       nothing yet. The failure note Latch resolving before the pairs, and the slicer rows in
-       ``signoff/pending``.
+     - The ``slicer``, ``slicer_mid``, ``slicer_cap`` and ``slicer_kick`` benches print decision
+       time, input capacitance, trim reach and steps, untrimmed offset and kickback (0.07 to
+       0.08 mV, met). Decision time misses (276.9 ps at tt and 395.2 ps at ss_hot against 200,
+       design runs of the ``slicer`` bench on the schematic) and the trim steps scatter, because
+       the latch resolves before the input pairs' signal arrives (failure note Latch resolving
+       before the pairs, findings E1 and F1). The slicer rows stand in ``signoff/pending``.
    * - D7
      - CI took 35 minutes with the lane as its whole critical path.
      - CI time
@@ -271,7 +278,8 @@ One reviewer read revision 2 of the plan and worked its cases by arithmetic.
        take about 490 CPU-minutes.
      - breaks the CI aim
      - Offset bench on the slicers alone with the hybrid's DC levels, short phase runs.
-     - CI time in each run's record. The offset bench is pending (``offset_bench``).
+     - CI time in each run's record. The ``offset`` bench runs the four slicers alone on the
+       hybrid's DC levels.
    * - A3
      - At the 31/32 carry bank 5 switches on against a node that is high and pulls it down 0.7 to
        1 V, which can step the divider.
@@ -291,3 +299,300 @@ One reviewer read revision 2 of the plan and worked its cases by arithmetic.
      - costs echo and margin
      - The edge slicer sits on the clock wire.
      - ``caps`` bench unchanged, row ``cref_match``.
+
+Review of the trained lane and the first drawn cells
+----------------------------------------------------
+
+This reading took the project at commit 515991b: the slicer's netlist and its failure notes, the
+offset, slicer and lane benches, ``signoff/pending``, the CI time notes and the README. The whole
+of CI ran once in a clean clone with an empty HOME. No other deck was rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The slicer decides small inputs by its latch's own imbalance. The clk tail (1.96 um) and
+       the 2.8 um NMOS latch pull oa and ob from 1.2 V to 0.77 V within 60 ps, while the series
+       hold PMOS (1.4 um, gated by ina and dpb) let go about 200 ps after the edge. 0.05 fF on oa
+       turns every 10 mV decision one way, the trims do not converge, the drawn slicer decides 2
+       of 20 bits wrong, and the offset deck's codes change with its time step.
+     - breaks offset, trim_monotonic and the drawn slicer
+     - A slicer after the double-tail latch-type sense amplifier, whose latch waits at its rail
+       until the pairs' difference has built up. The main pairs carry no degeneration, the trims
+       act without cutting their gain, and the core is compact.
+     - Being rebuilt and not landed. Meanwhile the slicer rows stand in ``signoff/pending``
+       (``duplex:spec:slicer_decision``, the ``duplex:spec:slicer_trim_*`` rows and
+       ``layout_slicer``), with ``duplex:spec:offset`` and ``duplex:spec:trim_monotonic``. The
+       imbalance row (10 mV of each sign at 0.25, 0.6 and 0.95 V with 0.5 fF added to oa and then
+       ob) belongs under ``slicer_imbalance``, and the offset deck's codes at two largest time
+       steps under ``offset_time_step``, neither yet in ``signoff/pending``.
+   * - E2
+     - CI is at the edge of its limit. The CI run of cacb44f took 111 minutes and 603
+       CPU-minutes on 8 cores, and a run of 515991b in a clean clone on a quiet machine 74 minutes
+       and 481 CPU-minutes. The offset bench took about 250 of them, the lane about 55 a corner
+       with the characterisation it reruns, and the clock-path sweep ran three times a corner. A
+       2-core machine can't run it.
+     - stops every landing
+     - An aim of 200 CPU-minutes. The offset bench runs at the slicer's own pace, each block deck
+       runs once a corner outside the lane, and every CI run prints each bench's CPU time.
+     - ``.ci/run`` prints each bench's CPU time at each corner and the total
+       (``duplex.cpu_time``, tested in ``tests/test_cpu_time.py``). The offset bench at the
+       slicer's own pace and the block decks run once a corner are not landed, and ``ci_time``
+       in ``signoff/pending`` stands until CI is within 200 CPU-minutes.
+   * - E3
+     - Stepping the delay code across 31/32 moves one ck0 edge by 164 ps for a cycle at ss_hot
+       (74.6 ps at tt, 42 ps at ff_cold, ``clkstep`` deck on the schematic). Tracking steps the
+       code during traffic, so that cycle samples 0.2 UI off.
+     - takes most of the 241 ps timing budget on a live link
+     - Thermometer-coded top bits, so that every code change moves the edge by one step's delay,
+       and a clock-step row within one step at every corner (revised by F4).
+     - Later work, ``clock_carry_excursion`` in ``signoff/pending``.
+   * - E4
+     - The ZQ SAR on a comparator returns the floor, so zqt ends at 10 at tt where 11 is
+       nearest. The lane's echo reads 15.9 mV at tt and 20.5 mV at ff_cold on the logic's codes
+       (``signoff sim`` of the lane on 018260a, extracted sst_slice and ref_net). At tt it read
+       11.3 mV on code 11 before those cells were drawn.
+     - costs the echo_stretch row
+     - The SAR ends on the nearest code through a half-weight unit in every comparison (F5), with
+       a logic bench case of known nearest code.
+     - Later work, ``echo_stretch`` in ``signoff/pending``.
+   * - E5
+     - The parameter files list the slicer offset sigma (9 mV), input noise (1 mV) and aperture
+       (10 ps) as assumed, so margin_ui and the eye budget rest on guesses.
+     - figures unproven
+     - ``make slicer-measured`` runs the ``offset`` bench (30 samples) and the ``slicer`` bench at
+       every corner and records, with the runs that made each value, the residue after trim
+       (sigma and worst over every slicer, level and sample), the untrimmed sigma of each pair,
+       the input noise and the aperture in ``duplex/data/slicer_measured.json``. The untrimmed
+       sigma is the spread of the final trim codes times the trim's mean step from the slicer
+       bench, and it is left out where a final code sits at an end stop. The blocks bench puts
+       each recorded figure in the parameter file in place of its assumption. The residue is a
+       new parameter that neither eye uses yet (G4).
+     - ``tests/test_slicer_measured.py`` (known answers on synthetic runs, the worst in either
+       order, missing and garbled logs, a sample without figures) and the merge tests of
+       ``tests/test_blocks.py``. The file is not generated yet, because both benches are being
+       rebuilt, so ``model_assumptions`` in ``signoff/pending`` stands.
+   * - E6
+     - The README holds two results tables from different commits. The first is from the CI run
+       of 4c4a9ab on schematics, the second mixes a CI run and design runs with extracted cells,
+       and their own-edge and energy figures differ.
+     - a reader cannot tell what the product does
+     - One results table from the last CI run, each figure naming its run, and older figures in
+       the notes.
+     - Later work. ``datasheet`` in ``signoff/pending`` stands for the datasheet, and the README's
+       table belongs under ``review_results_table``, not yet there.
+   * - E7
+     - The engineering notes read as run diaries. The CI time note runs to 1,104 lines of runs
+       tried and kept, and the failure notes to 773 lines.
+     - the next designer cannot find the reasons
+     - Each note states the present design and its reasons in a few paragraphs, each failure note
+       its cause and fix in a few lines, and the runs stay in the commit history.
+     - Later work, under ``review_notes``, not yet in ``signoff/pending``.
+   * - E8
+     - Energy per bit rose by a third with the drawn slice and the tapered predriver. The CI run
+       of 515991b reads 3.51, 3.13 and 3.83 pJ/b at tt, ss_hot and ff_cold against 2.59, 2.33 and
+       2.87 on the schematics before, so the stretch row ``energy`` (3.0) is missed at every
+       corner, and no bench says which block took the 0.9 pJ/b.
+     - the field's headline figure, unexplained
+     - The lane prints energy per bit by block (driver, predriver, serialiser, clock path,
+       receiver, hybrid) from supplies split by block, and the README carries that table.
+     - Later work, under ``review_energy_by_block``, not yet in ``signoff/pending``.
+
+Review of revision 3
+--------------------
+
+One reviewer read the requirements, revision 3 of the plan and the built slicer, failure notes,
+pending list and CI time notes, and worked the cases by arithmetic. Nothing was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A PMOS pair summed onto nodes that start at VDD has no headroom. At ss_hot and 0.22 V its
+       drains start at Vsd = 0 and stay in triode for 0.5 V of the 0.74 V fall, so its pre-gain
+       is about 1. The fall rate differs 2 to 3 times between common modes, which moves the
+       sampling instant by about 100 ps with the own bit.
+     - breaks the imbalance row, the aperture and offset
+     - Each pair is saturated from the clock edge, either on nodes of its own that start at the
+       far rail or folded through cascodes. The aperture is taken at 0.25 V and at 0.95 V.
+     - The rebuilt slicer of E1, not landed. The aperture row at 0.25 and 0.95 V against the
+       edge slicer belongs under ``slicer_aperture``, not yet in ``signoff/pending``, and the
+       imbalance row under ``slicer_imbalance`` (E1).
+   * - F2
+     - Trims of fixed weight act as one trim. With equal weight at every common mode only their
+       sum matters, so trim_n trained at 0.92 V and then trim_p at 0.22 V leave the pairs' offset
+       difference at 0.92 V, about 20 mV worst of 30 samples. The data slicers carry 126 trim
+       unit drains on a latch node and the edge slicer none, which moves their sampling instants
+       apart by up to half an integration time.
+     - breaks offset and timing margin
+     - Each trim is fed from a copy of its own pair's tail or is an auxiliary pair on that tail.
+       The offset bench reads both levels again with both trims applied, and the edge slicer
+       carries the same trim load at mid-code.
+     - Not landed. The offset bench's second reading of both levels and its mid-rail residue
+       stand under ``duplex:spec:offset`` and ``review_midrail_offset``, and the edge slicer's
+       trim load under ``slicer_aperture`` (F1), not yet in ``signoff/pending``.
+   * - F3
+     - Revision 3's CPU table did not match the measured benches. At tt the block decks took
+       2,328 CPU-s, blocks 1,300 to 1,400, the lane's own runs 2,026 and an offset sample about
+       80 s even at 64 ns, about 450 CPU-minutes in all.
+     - nothing lands
+     - A table kept from each CI run's measured CPU time per bench, 60 minutes of wall time on 8
+       cores as a hard limit and 200 CPU-minutes as the aim, and the offset deck clocked with
+       clk_div's edges and output impedance.
+     - The CPU table that ``.ci/run`` prints (E2). The offset deck's clock with clk_div's
+       edges and output impedance is not landed (``duplex:spec:offset``), and ``ci_time`` in
+       ``signoff/pending`` stands.
+   * - F4
+     - Two thermometer bits leave a 79 ps carry. The excursion follows the weight that swaps at
+       once (164 ps at ss_hot for 31 LSB), so the 15/16 carry still swaps 15 LSB, and a bench that
+       steps only the old carries would not see it.
+     - breaks timing margin while tracking
+     - The top four bits thermometer-coded, each unit switched by its own slew-limited gate, and
+       a bench that steps every remaining carry at the code of widest step.
+     - Later work, ``clock_carry_excursion`` in ``signoff/pending``.
+   * - F5
+     - One ZQ step is 1.85 mV at the divider node, and zq_cmp's offset is 3.5 to 3.8 mV at
+       3 sigma. A comparison against VDD/2 returns the floor and can land two steps off, which adds
+       9 mV of echo where the echo budget gave ZQ 1.5 mV. A final code above the trip would fail
+       the present check.
+     - breaks training at the check and the echo budget
+     - A half-weight unit switched into the leg for every comparison and for the check, zq_cmp's
+       offset stored or cancelled below half a step, and 2.3 mV of the echo budget for ZQ.
+     - Later work. ``echo_stretch`` in ``signoff/pending`` stands for the code, and zq_cmp's
+       offset below half a step belongs under ``review_zq_half_step``, not yet there. The
+       ``zq_offset`` row holds the present comparator to 6 mV at 3 sigma.
+
+Review of the model
+-------------------
+
+One reviewer read the model's code and parameter files and recomputed the peak-distortion eye and
+timing margin at tt from the parameter file alone with a script of its own (369.9 mV and 0.380 /
+0.379 UI, as the model gives). The channel's pulse was checked against an FFT of its S21 from an
+independent nodal solve of the channel netlist (peak 447.0 against 444.1 mV, first post-cursor
+10.0 against 10.3 mV). No deck was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The worst eye is taken with own and near-end edges at the sampling instant (theta = 0),
+       which only one end of a link can have. The two ends' offsets add to minus twice the
+       flight, so the other end sits near theta = -370 ps at tt with 346 mV of eye and 24 mV of
+       echo. The worst over a UI is 310.9 mV at -260 ps, with 29.7 mV of echo at -290 ps.
+     - the link is judged at its better end only
+     - The model sweeps theta over a UI and prints the worst eye and echo and the pair of phases
+       that both ends get. The transmit phase becomes a design choice (theta = +215 ps at both
+       ends gives 390 mV at tt).
+     - Later work, under ``review_model_phase``, not yet in ``signoff/pending``.
+   * - G2
+     - The model's echo is built from one superposed pulse taken with the slicers held in reset,
+       so it carries neither kickback nor the 5.6 ps rise-fall difference. It reads 11.5, 13.9
+       and 15.5 mV against the lane's 17.9, 13.2 and 19.5 mV.
+     - the hybrid's key figure is not modelled
+     - The own response from separate rising and falling edge responses with the slicers
+       clocked, and a project row holding the model's echo within 20 % of the lane's echo_mv.
+     - Later work, under ``review_model_echo``, not yet in ``signoff/pending``.
+   * - G3
+     - The near-end crosstalk records start at the source's 50 % point, where NEXT is already
+       6.7 mV, and the earlier instants are dropped. pda reads 369.9 mV at 400.0 ps and 383.4 mV
+       at 399.9 ps.
+     - understates crosstalk for some skews
+     - Each record starts before its response leaves zero, and a record that is not zero at its
+       first sample is refused.
+     - Later work, under ``review_next_records``, not yet in ``signoff/pending``.
+   * - G4
+     - The model's trim is noiseless and lands every slicer on the nearest code of one smooth
+       fit, so from 0 to 30 mV of offset sigma the offset after trim stays at 1.16 to 1.36 mV,
+       and the timing eye takes no offset at all.
+     - the eye and margin ignore offset and noise
+     - The offset bench's residue (the specification's 10 mV until it is recorded) and the input
+       noise enter both the voltage and the timing eye.
+     - The parameter file carries the residue (``slicers.residue_sigma`` and
+       ``slicers.residue_worst``, assumed from the 10 mV limit until recorded, E5), which neither
+       eye uses yet. Later work, under ``review_model_offset``, not yet in ``signoff/pending``.
+   * - G5
+     - The clock pad is unterminated and crosses 8 to 15 ps after the data's half-peak on
+       schematic loads, and the edge slicer's untrimmed offset adds up to 6 ps at 7.1 mV/ps.
+       Neither is in the timing budget, so the right margin is near 0.35 UI, not 0.38.
+     - timing origin misplaced
+     - A clock-to-data arrival item and an edge-slicer offset item in the timing budget, both
+       from benches.
+     - Later work. ``edge_slicer_bench`` in ``signoff/pending`` stands for the edge slicer's
+       decision point, and the arrival item belongs under ``review_clock_arrival``, not yet
+       there.
+
+Review of the logic
+-------------------
+
+One reviewer read rtl/, tb/ and the logic notes, ran Yosys (read_slang and generic synthesis,
+17,718 cells and 3,674 flops, a third of them in trim_sar) and five small Icarus benches of single
+modules and of the sequencer, and ran Monte Carlo trials of the ZQ and delay searches with noisy
+decisions. PRBS7, the training word's 16 rotations, the clock crossings, reset and the delay
+search were found sound. The cocotb bench and the decks were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The ZQ SAR returns one below the flip code for every flip from 2 to 31 (E4). On the tt
+       model zqt ends at 10 (409.6 ohm) where 11 gives 400.0 ohm, and at ff_cold zqp at 5
+       (+2.7 %) where 6 gives 400 ohm.
+     - echo_stretch lost, 2.7 % of the driver's 10 % spent
+     - The half-weight comparison of F5.
+     - Later work, ``echo_stretch`` in ``signoff/pending``.
+   * - H2
+     - Each ZQ step and its check rest on one comparator decision. With 0.3 mV rms of comparator
+       noise the check, which measures again the code nearest the trip, fails on 2.5 % of legs
+       and 14 % of trainings (22 % at 0.5 mV).
+     - random training failures
+     - Each step and the check decided by a majority over the slot's cycles, and a check whose
+       count is near half passes, as in the delay search. The model's comparator gets the zq
+       bench's noise.
+     - Later work, under ``review_zq_majority``, not yet in ``signoff/pending``.
+   * - H3
+     - Some logic bench cases cannot fail on what they claim. ZQ codes are accepted anywhere next
+       to the flip, so the floor passes, failure cases only assert a status of 2 or more, and no
+       case fails the zqt leg, where end A drives a word of ones with the driver on for one cycle
+       into the next guard.
+     - faults pass unseen
+     - Each case asserts its expected codes and status, a zqt failure case is added, and the
+       driver is quiet on the cycle the status appears.
+     - Later work, under ``review_logic_cases``, not yet in ``signoff/pending``.
+   * - H4
+     - Seeding the PRBS7 checker from a zero word predicts zeros for ever, so a wire stuck low
+       after link up, or a far end sending zeros, reads no errors.
+     - the link's only integrity evidence can mislead
+     - The checker never loads a zero state. It stays unseeded and counts the word as 16 errors.
+     - Later work, under ``review_prbs_zero_state``, not yet in ``signoff/pending``.
+   * - H5
+     - A step's verdict can be taken from a done level that was never seen low. If the
+       forwarded clock stops a few cycles after a done rises, done and pass freeze high, and
+       delay, align and confirm pass, so the link comes up with no receive clock.
+     - defeats the lost-clock time-out
+     - A verdict is taken only on a rising edge of the synchronised done while the step is
+       pending.
+     - Later work, under ``review_done_edge``, not yet in ``signoff/pending``.
