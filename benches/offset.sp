@@ -122,19 +122,20 @@ riref vdd_b iref 1meg
 option klu
 
 * SCHEDULE
-* One decision a clock period on all four slicers at once, read at "read" after the
-* rising edge, when the next input and codes are applied.
-*   0         warm-up, not used
-*   1 to 6    trim_n SAR from 32, own driver high, trim_p at 32
-*   7 to 12   trim_p SAR from 32, own driver low, trim_n at its code
-*   13 to 17  bisection at the high level with both trims, 0.75 mV
-*   18, 19    trim_n one code up at the upper bound, one down at the lower bound
-*   20 to 24  bisection at the low level with both trims, 0.75 mV
-*   25, 26    trim_p one code up and one down
-*   27 to 30  bisection at mid-rail with both trims, 1.5 mV
-let steps = 31
+* One decision a clock period on all four slicers at once. Each is read at "read" after
+* the source's rising edge, and the next input and codes are applied then.
+*   0 to 5    trim_n SAR from 32, own driver high, trim_p at 32
+*   6 to 11   trim_p SAR from 32, own driver low, trim_n at its code
+*   12 to 16  bisection at the high level with both trims, 0.75 mV
+*   17, 18    trim_n one code up at the upper bound, one down at the lower bound
+*   19 to 23  bisection at the low level with both trims, 0.75 mV
+*   24, 25    trim_p one code up and one down
+*   26 to 29  bisection at mid-rail with both trims, 1.5 mV
+let steps = 30
 let window = 12e-3
 let half = supply/2
+let low_rail = 0.2*supply
+let high_rail = 0.8*supply
 let tstop = delay + (steps - 1)*period + read + 0.1e-9
 
 let code_n = vector(4)*0 + 32
@@ -146,7 +147,6 @@ let trial = vector(4)*0 + 32
 let low = vector(4)*0 - window
 let high = vector(4)*0 + window
 let offset = vector(4)*0
-let flipped = vector(4)*0
 let residue = vector(12)*0
 let monotonic = vector(8)*0 + 1
 let base_pad = pad_high
@@ -176,11 +176,11 @@ while j lt steps
   if j eq 1
     foreach k 0 1 2 3
       let edge = -1
-      meas tran edge trig v(ck$k) val=0.2*supply rise=1 targ v(ck$k) val=0.8*supply rise=1
+      meas tran edge trig v(ck$k) val=$&low_rail rise=1 targ v(ck$k) val=$&high_rail rise=1
       let edge = edge*1e12
       echo "clock_rise_ps = $&edge"
       let edge = -1
-      meas tran edge trig v(ck$k) val=0.8*supply fall=1 targ v(ck$k) val=0.2*supply fall=1
+      meas tran edge trig v(ck$k) val=$&high_rail fall=1 targ v(ck$k) val=$&low_rail fall=1
       let edge = edge*1e12
       echo "clock_fall_ps = $&edge"
     end
@@ -191,10 +191,10 @@ while j lt steps
   foreach k 0 1 2 3
     let qend = v(q$k)[last]
     let qbend = v(qb$k)[last]
-    if qend gt 0.8*supply and qbend lt 0.2*supply
+    if qend gt high_rail and qbend lt low_rail
       let decided[$k] = 1
     else
-      if qend gt 0.2*supply or qbend lt 0.8*supply
+      if qend gt low_rail or qbend lt high_rail
         let failures = failures + 1
         echo "offset: slicer $k left q $&qend qb $&qbend at step $&j"
       end
@@ -203,10 +203,10 @@ while j lt steps
 
   * TRIM SAR
   * A trial bit is kept on a high decision, as in the logic.
-  if (j ge 1 and j le 6) or (j ge 7 and j le 12)
-    let index = j - 1
-    if j ge 7
-      let index = j - 7
+  if j le 11
+    let index = j
+    if j ge 6
+      let index = j - 6
     end
     foreach k 0 1 2 3
       if decided[$k] eq 1
@@ -218,14 +218,14 @@ while j lt steps
         let trial[$k] = prefix[$k]
       end
     end
-    if j le 6
+    if j le 5
       let code_n = trial
       let final_n = trial
     else
       let code_p = trial
       let final_p = trial
     end
-    if j eq 6
+    if j eq 5
       let prefix = vector(4)*0
       let trial = vector(4)*0 + 32
       let code_p = trial
@@ -233,7 +233,7 @@ while j lt steps
   end
 
   * INPUT BISECTION
-  if (j ge 13 and j le 17) or (j ge 20 and j le 24) or j ge 27
+  if (j ge 12 and j le 16) or (j ge 19 and j le 23) or j ge 26
     foreach k 0 1 2 3
       if decided[$k] eq 1
         let high[$k] = offset[$k]
@@ -247,31 +247,31 @@ while j lt steps
   * RESIDUES AND ONE CODE EITHER SIDE
   * A bound that the bisection never moved leaves the threshold outside the window,
   * where a code either side proves nothing, so that flag is cleared.
-  if j eq 17 or j eq 24 or j eq 30
+  if j eq 16 or j eq 23 or j eq 29
     let column = 0
-    if j eq 24
+    if j eq 23
       let column = 1
     end
-    if j eq 30
+    if j eq 29
       let column = 2
     end
     foreach k 0 1 2 3
       let residue[3*$k + column] = offset[$k]
-      if j lt 30 and (low[$k] le -window or high[$k] ge window)
+      if j lt 29 and (low[$k] le -window or high[$k] ge window)
         let monotonic[2*$k + column] = 0
       end
     end
     let offset = high
-    if j eq 17
+    if j eq 16
       let code_n = final_n + 1
     end
-    if j eq 24
+    if j eq 23
       let code_p = final_p + 1
     end
   end
-  if j eq 18 or j eq 25
+  if j eq 17 or j eq 24
     let slot = 0
-    if j eq 25
+    if j eq 24
       let slot = 1
     end
     foreach k 0 1 2 3
@@ -280,15 +280,15 @@ while j lt steps
       end
     end
     let offset = low
-    if j eq 18
+    if j eq 17
       let code_n = final_n - 1
     else
       let code_p = final_p - 1
     end
   end
-  if j eq 19 or j eq 26
+  if j eq 18 or j eq 25
     let slot = 0
-    if j eq 26
+    if j eq 25
       let slot = 1
     end
     foreach k 0 1 2 3
@@ -304,14 +304,14 @@ while j lt steps
   end
 
   * OWN DRIVER LEVELS
-  if j eq 6 or j eq 12 or j eq 19 or j eq 26
+  if j eq 5 or j eq 11 or j eq 18 or j eq 25
     let base_pad = pad_low
     let base_ref = ref_low
     let ohm_pad = pad_ohm_low
     let ohm_ref = ref_ohm_low
     let cap_pad = pad_cap_low
     let cap_ref = ref_cap_low
-    if j eq 12
+    if j eq 11
       let base_pad = pad_high
       let base_ref = ref_high
       let ohm_pad = pad_ohm_high
@@ -322,7 +322,7 @@ while j lt steps
       let high = vector(4)*0 + window
       let offset = vector(4)*0
     end
-    if j eq 26
+    if j eq 25
       let base_pad = half
       let base_ref = half
       let ohm_pad = pad_ohm_mid

@@ -138,8 +138,8 @@ def test_trim_codes_follow_the_sar(tmp_path):
     for k, slicer in enumerate(SLICERS):
         code_n, code_p, *_ = expected(slicer)
         by_step = {int(step[2]): step for step in steps if step[4] == str(k)}
-        assert int(float(by_step[6][8])) == code_n, by_step[6]
-        assert int(float(by_step[12][9])) == code_p, by_step[12]
+        assert int(float(by_step[5][8])) == code_n, by_step[5]
+        assert int(float(by_step[11][9])) == code_p, by_step[11]
 
 
 def test_backward_step_fails_monotonic(tmp_path):
@@ -155,7 +155,7 @@ def test_end_stop_keeps_its_code_and_fails_monotonic(tmp_path):
     offsets, flags, codes_n, _ = offset.slicer_figures(log)
     assert codes_n[0] == 0 and flags[0] == 0
     assert offsets[0] > 10
-    steps = [line.split() for line in log.splitlines() if line.startswith("trim step 12 slicer 0 ")]
+    steps = [line.split() for line in log.splitlines() if line.startswith("trim step 11 slicer 0 ")]
     assert len(steps) == 1 and int(float(steps[0][8])) == 0, steps
 
 
