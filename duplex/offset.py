@@ -1,4 +1,4 @@
-"""Slicer offset after trim on one mismatch sample: ZQ codes, the hybrid's levels, clk_div's edges, then the four slicers."""
+"""Slicer offset after trim on one mismatch sample."""
 import argparse
 import math
 import os

@@ -206,6 +206,15 @@ def test_missing_clock_fails(tmp_path):
         offset.check_log(log, pauses_allowed=True)
 
 
+def test_garbled_levels_fail(tmp_path):
+    (tmp_path / "offset_clock.inc").write_text(offset.clock_include(CLOCK))
+    (tmp_path / "offset_levels.inc").write_text(offset.levels_include(LEVELS).replace("pad_low=0.25", "pad_low=0.2.5"))
+    log = run_standins(tmp_path, "offset.sp", DECK.read_text().splitlines()[0], STANDINS.read_text(),
+                       "\n".join(DECK.read_text().splitlines()[1:]), None, 300)
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log, pauses_allowed=True)
+
+
 # CLOCK DECK ON THE DIVIDER'S STAND-IN
 
 def run_clock(tmp_path, text_edit=None):
@@ -251,6 +260,54 @@ def test_clock_deck_fails_when_every_phase_rests_high(tmp_path):
     log = run_clock(tmp_path, edit)
     with pytest.raises(offset.OffsetError):
         offset.check_log(log)
+
+
+CLOCK_LOG = """wire_cap = 1E-14
+edge_rise_ps = 47.9
+edge_fall_ps = 60.2
+pin_cap = 2.54E-14
+edge_rise_ps = 43.7
+edge_fall_ps = 56.2
+pin_cap = 2.55E-14
+edge_rise_ps = 46.5
+edge_fall_ps = 57.1
+pin_cap = 2.55E-14
+edge_rise_ps = 43.2
+edge_fall_ps = 55.0
+pin_cap = 2.57E-14
+clock_ohm_up = 242.4
+clock_ohm_down = 218.8
+"""
+
+
+def test_clock_figures_read():
+    clock = offset.clock_figures(CLOCK_LOG)
+    assert clock["rise"] == pytest.approx([47.9e-12, 43.7e-12, 46.5e-12, 43.2e-12])
+    assert clock["fall"] == pytest.approx([60.2e-12, 56.2e-12, 57.1e-12, 55.0e-12])
+    assert clock["pin_cap"][3] == pytest.approx(25.7e-15)
+    assert clock["ohm"] == pytest.approx(230.6)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("wire_cap = 1E-14\n", ""),
+    lambda log: log.replace("edge_rise_ps = 43.2\n", ""),
+    lambda log: log.replace("pin_cap = 2.57E-14", "pin_cap = -2.57E-14"),
+    lambda log: log.replace("edge_fall_ps = 55.0", "edge_fall_ps = -1e+12"),
+    lambda log: log.replace("clock_ohm_down = 218.8", "clock_ohm_down = 0"),
+    lambda log: log.replace("clock_ohm_up = 242.4", "clock_ohm_up = nan"),
+])
+def test_clock_figures_refuse_bad_logs(edit):
+    with pytest.raises(offset.OffsetError):
+        offset.clock_figures(edit(CLOCK_LOG))
+
+
+def test_pin_edges_need_every_slicer():
+    clock = offset.clock_figures(CLOCK_LOG)
+    lines = [f"clock_rise_ps = {rise * 1e12}\nclock_fall_ps = {fall * 1e12}" for rise, fall in
+             zip(clock["rise"], clock["fall"])]
+    offset.check_pin_edges("\n".join(lines), clock)
+    with pytest.raises(offset.OffsetError):
+        offset.check_pin_edges("\n".join(lines[:3]), clock)
 
 
 # RAMP BEHIND THE DIVIDER'S RESISTANCE
