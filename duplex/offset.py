@@ -15,9 +15,9 @@ CODES = ("zqp", "zqn", "zqt")
 PHASES = 4
 
 # SLICER DECK'S CLOCK
-PERIOD = 1.6e-9
+PERIOD = 3.2e-9
 DELAY = 0.2e-9
-READ = 0.8e-9
+READ = 1.45e-9
 LARGEST_STEP = 50e-12
 EDGE_TOLERANCE = 0.1        # of each edge at the slicer's pin against clk_div's
 
