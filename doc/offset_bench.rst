@@ -1,11 +1,12 @@
 Offset bench
 ============
 
-The offset bench gives the slicer offset after trim on every mismatch sample, at tt, ss_hot and
-ff_cold, 30 samples each. It trims the four slicers of one wire the way the logic does, with the
-far end quiet and the own driver held high and then low, on the levels that the sample's own
-hybrid gives. Sign-off runs ``python3 -m duplex.offset`` once a sample, and that command runs three
-decks in turn on the same header, so every deck draws its devices' mismatch from the sample's seed.
+The offset bench gives the slicer offset after trim on every mismatch sample, 30 samples at each
+of tt, ss_hot and ff_cold. It trims the four slicers of one wire as the logic does, with the far
+end quiet and the own driver held high and then low, on the levels that the sample's own hybrid
+gives, and then reads what the trims leave. Sign-off runs ``python3 -m duplex.offset`` once a
+sample. The command runs four decks in turn on the same header, so every deck draws its devices'
+mismatch from the sample's seed.
 
 Decks
 -----
@@ -17,33 +18,52 @@ Decks
    * - Deck
      - What it does
    * - ``offset_zq.sp``
-     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. One DC sweep over
-       the 32 codes of each leg in Gray order, then the logic's SAR on those levels (start at 16,
-       a trial bit is dropped where the leg is stronger than its target). A code at an end stop
-       fails the run. The comparator decides at exactly VDD/2 here, because its own offset is the
-       zq bench's.
+     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. A first DC sweep
+       takes the pull-up's 32 codes and then the network's in Gray order, a second the
+       pull-down's with the pull-up at its result, and the logic's SAR runs on those levels. The
+       comparator decides at exactly VDD/2, because its own offset is the zq bench's. A code at
+       an end stop fails the run.
    * - ``offset_hybrid.sp``
-     - The driver's 8 slices, the replica's 2 and ref_net on those codes, the channel with the far
+     - The driver's 8 slices, the replica's 2 and ref_net on those codes, with the channel's far
        end and both neighbours at mid-rail through 50 ohm. One DC sweep holds the own driver high
-       and then low and steps test current into both nodes in each state, which gives pad and ref
-       and their Thevenin resistances from the slopes. The capacitances come from the admittance
-       at 5 GHz in each state.
+       and then low and steps 1 mA into both nodes, which gives pad and ref and their Thevenin
+       resistances. The capacitances come from the admittance at 5 GHz in each state.
+   * - ``offset_clock.sp``
+     - clk_div at 625 MHz with 50 ps edges through 50 ohm, loaded as in the lane: a slicer on
+       each phase and des4 on ck0 and ck2. It reads each phase's 20 to 80 % rise and fall, the
+       charge that the slicer's clock pin takes on the rise, and the output resistance at both
+       rails from an AC analysis at the operating point.
    * - ``offset.sp``
-     - Four slicers clocked by clk_div, loaded by des4, each on its own copy of the hybrid's
-       sources (level, resistance and capacitance), so every slicer takes its own step at once.
+     - The four slicers, each on its own copy of the hybrid's sources, clocked together and
+       trimmed one SAR step a clock period. q and qb carry 5 fF each for des4's input and wire.
 
-The hybrid cannot sit in the slicers' deck. With its 1,900 transistors in the matrix a transient
-of the four slicers costs 2.8 CPU-s a simulated ns against 0.64 alone (tt, measured on the
-schematics), and the slicers need about 100 ns.
+The hybrid stays out of the slicers' deck, because with its 1,900 transistors in the matrix the
+slicer transient cost more than four times as much (failure note Hybrid and slicers in one transient).
 
-Schedule of the slicer deck
----------------------------
+Clock
+-----
 
-Each slicer decides once a word on its own phase. The deck pauses the transient 1.3 ns after
-each slicer's clock edge, reads q and qb, and sets that slicer's next input and trim codes, which
-then have 1.9 ns to settle before its next edge. A decision whose q and qb are not at
-complementary rails (within 20 % of the supply) fails the run, as does a pause that falls short
-of its time.
+Each slicer's clock is a trapezoid behind the divider's output resistance (the mean of its
+pull-up and pull-down figures), into the slicer's pin with the 10 fF wire that clk_div carries on
+each output. ``duplex.offset`` sets the ramps so that the 20 to 80 % rise and fall at the pin
+equal those of the clk_div phase that clocks the same slicer in the lane. For that it treats the
+pin as the RC of the resistance and the pin's charge over the supply. The four sources switch at
+once. The slicer deck reads its own pins on the first period, and a rise or fall more than 10 %
+away from clk_div's fails the run.
+
+The period is one word, 3.2 ns, high for half of it as clk_div's phases are. Each decision is
+read 1.45 ns after the rising edge, late in the high phase, because a decision close to the
+threshold takes longest. In design runs of the bench at ss_hot without mismatch the present
+slicer left decisions unresolved when read at 0.8 ns (in a 1.6 ns period) and at 1.3 ns, and
+none at 1.45 ns. The next input and codes are applied at the read and have the 1.75 ns to the
+next edge to settle, which holds the whole reset phase.
+
+Schedule
+--------
+
+All four slicers take the same steps. A kept trial bit follows a high decision, as in the logic
+(``rtl/trim_sar.sv``). Every input step is split evenly between pad and ref, so the common mode
+stays put.
 
 .. list-table::
    :header-rows: 1
@@ -51,113 +71,105 @@ of its time.
 
    * - Steps
      - Decision
-   * - 0
-     - warm-up, not read
-   * - 1 to 6
-     - trim_n SAR from 32 with the own driver's levels held high, a trial bit kept on a high
-       decision as in the logic
-   * - 7 to 11
-     - bisection of the input at the final trim_n, +-12 mV, 0.75 mV at the end
-   * - 12, 13
+   * - 0 to 5
+     - trim_n SAR from 32 at the high level (own driver high), trim_p at 32
+   * - 6 to 11
+     - trim_p SAR from 32 at the low level (own driver low), trim_n at its code
+   * - 12 to 16
+     - bisection of the input at the high level with both trims, +-12 mV, 0.75 mV at the end
+   * - 17, 18
      - trim_n one code up at the bisection's upper bound (must decide low) and one code down at
        its lower bound (must decide high)
-   * - 14 to 26
-     - the same for trim_p with the own driver's levels held low, trim_n held at its code
-   * - 27 to 30
+   * - 19 to 23
+     - bisection at the low level with both trims
+   * - 24, 25
+     - trim_p one code up and one code down, as for trim_n
+   * - 26 to 29
      - bisection at mid-rail (pad and ref at VDD/2 through the mean of both states' impedances),
        both trims applied, +-12 mV, 1.5 mV at the end
 
-The input steps are split evenly between pad and ref, so the common mode stays put. An offset
-outside the +-12 mV window reads at least 11.6 mV and fails the 10 mV row. The bench prints 12
-``offset_mv`` values a sample (trim_n, trim_p and mid-rail for each slicer) and 8
-``trim_monotonic`` flags (each slicer and pair). A trim at an end stop has no code beyond it and
-its flag is 0.
+A decision whose q and qb are not at complementary rails (within 20 % of the supply) fails the
+run, as does a pause that falls short of its time, a missing level or clock file, or any ngspice
+error. An offset outside the +-12 mV window reads at least 11.6 mV and fails the 10 mV row. A
+bisection that never moved one of its bounds leaves that level's threshold outside the window,
+where a code either side proves nothing, so the trim's monotonic flag is cleared. A trim at an
+end stop has no code beyond it, and its flag is cleared too.
 
-The deck's arithmetic is tested on behavioural stand-ins for clk_div, the slicer and des4
-(``tests/test_offset.py``): four slicers of known offsets reach the SAR's codes and residues, a
-DAC step that goes backwards at the final code clears its flag, a slicer that never resolves
-fails the run, and a missing level file fails it. The ZQ deck runs on a zq_cal stand-in whose
-three legs are linear in their codes with different thresholds, so a wrong Gray decoding or a
-pull-up not held at its own code during the pull-down sweep changes the codes, and a leg at an
-end stop fails the run. The hybrid deck runs on linear stand-ins of known levels, resistances and
-capacitances.
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Figure
+     - Count
+     - Meaning
+   * - ``offset_mv``
+     - 12
+     - magnitude of the residue at the high level, at the low level and at mid-rail, for slicer
+       0 to 3 in turn
+   * - ``trim_monotonic``
+     - 8
+     - 1 when both codes either side of the final code move the threshold the right way,
+       trim_n then trim_p for each slicer
+   * - ``trim_n_code``, ``trim_p_code``
+     - 4 each
+     - final codes
+   * - ``zqp_code``, ``zqn_code``, ``zqt_code``, ``rest_high_mv``, ``rest_low_mv``,
+       ``clock_ohm``, ``clock_rise_ps``, ``clock_fall_ps``
+     - 
+     - the sample's operating point, which no row reads
+
+Tests
+-----
+
+``tests/test_offset.py`` runs the decks on behavioural stand-ins. Four slicers of known unequal
+offsets reach the SAR's codes and residues, and one whose trim_p moves its high-level threshold
+shows that the high level is read again after trim_p. A DAC step that goes backwards at the
+final code clears its flag, as do an end stop and a threshold outside the window. A slicer that
+never resolves fails the run, as does a missing or garbled level file or a missing clock file.
+The clock deck reads a divider stand-in of known ramps and resistances, unequal in both orders,
+and fails on a phase that never moves or on a divider whose phases all rest high. The ZQ deck
+runs on a zq_cal stand-in whose three legs are linear in their codes with different thresholds,
+so a wrong Gray decoding or a pull-up not held at its own code during the pull-down sweep
+changes the codes, and a leg at an end stop fails the run. The hybrid deck runs on linear
+stand-ins of known levels, resistances and capacitances.
 
 Results
 -------
 
-The runs below are ``signoff sim signoff/duplex.toml offset --corner CORNER --samples 30`` outside
-CI, on the slicer schematic of commit 8c9fe96 (the circuit frozen for layout) and the extracted
-sst_slice. The tt run used the ref_net schematic. The ss_hot and ff_cold runs used the extracted
-ref_net and the pad balance of commit 6550dcc, one sample at a time each, side by side, and were
-stopped after 17 samples each to keep the time left, so they hold 16 samples with figures.
+The figures below come from the slicer frozen for layout (schematic), with clk_div and des4 on
+their schematics and sst_slice and ref_net extracted. That slicer decides small inputs by its
+latch's own imbalance (failure note Latch resolving before the pairs), so these runs show that
+the bench runs end to end and what it costs, not a trimmed slicer. The run is
+``signoff sim signoff/duplex.toml offset --corner tt --samples 3 -j 2`` on commit 1b12ccb.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 60 40
 
    * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - samples run, with figures
-     - 30, 29
-     - 17, 16
-     - 16, 16
-   * - samples with every offset within 10 mV
-     - 0
-     - 0
-     - 0
-   * - worst offset_mv, pairs after trim
-     - 11.6 (outside the window)
-     - 11.6 (outside the window)
-     - 11.6 (outside the window)
-   * - worst offset_mv, mid-rail
-     - 11.2 (outside the window)
-     - 11.2 (outside the window)
-     - 11.2 (outside the window)
-   * - pair offsets within 10 mV
-     - 21 of 232
-     - 17 of 128
-     - 8 of 128
-   * - trim_monotonic flags cleared
-     - 204 of 232
-     - 117 of 128
-     - 122 of 128
-   * - final trim codes at an end stop
-     - 82 of 232
-     - 74 of 128
-     - 105 of 128
-   * - ZQ codes found (zqp, zqn, zqt)
-     - 11-12, 9-11, 11
-     - 17-18, 15-17, 16
-     - 5-6, 4-6, 6
+     - tt, 3 samples
+   * - offset_mv within 10 mV
+     - 5 of 36
+   * - worst offset_mv
+     - 11.62 (outside the window) on every sample
+   * - trim_monotonic flags set
+     - 2 of 24
+   * - final codes at an end stop
+     - 18 of 24
    * - CPU time a sample
-     - 138 s
-     - about 145 s
-     - about 150 s
+     - 195 s
 
-The tt figure is the run's user time over its 30 samples. The other two are the wall time a
-sample with two runs side by side on a shared machine.
+The CPU time is user plus system time of the whole command by ``/usr/bin/time -v`` (586 s), two
+samples at a time on a machine that other runs loaded. Sample 2, run again alone on its own
+header and netlists, took 41 CPU-s in the ZQ deck, 31 in the hybrid deck, 22 in the clock deck
+and 94 in the slicer deck.
 
-Sample 14 at tt stopped on the deck's own check of its pause times, which compared the
-six-digit stop time against the exact one. The check now allows 1 ps. Sample 10 at ss_hot stopped
-with a time step too small at ckloc, the divider's input, at 40.4 ns, and the deck's pause check
-failed the run as it should. Its cause was not found.
-
-The trims do not converge, because the slicer does not decide small inputs by their sign when
-clk_div clocks it. The deck's own codes are not converged in time step either: sample 3 at tt
-ended all eight trims at code 63 with a largest step of 20 or 10 ps, and four of them at 50 ps
-(failure note Slicer deck not converged in time step). At tt without mismatch, with pad and ref at VDD/2 and pad 20 mV above ref
-through the hybrid's impedances, all four slicers decided low, and with pad 20 mV below ref three
-of four decided high. With des4's bench clocks (40 ps edges through 50 ohm) in place of clk_div,
-the same slicers decided both cases correctly. These were short design decks outside CI, not
-committed. In the waveforms the latch nodes split about 80 ps after the clock's 50 % point,
-before the n-pair inverters or the p-pair drains have moved, so the decision comes from the
-latch's own imbalance and not from the input.
-
-A second cause may lie in the trim DAC's PMOS bias. When clocking starts, the PMOS units' drains
-kick ``vbp`` by up to 70 mV, and the bias diode restores its cycle mean with 40 to 80 ns (failure
-note Trim DAC settling in a short run). This bench starts from the operating point and changes the
-p-trim code every word, so its p-trim decisions see a bias that has not settled. A code change
-switches units on the same node and may kick it too, which was not simulated. The slicer bench
-avoids both by giving each code a slicer of its own and starting its bias off by the kick.
+We ran the three samples again with the slicer deck's largest time step at 20 ps in place of
+50 ps (``python3 -m duplex.offset --largest-step 20e-12`` with ``SIGNOFF_HEADER`` and
+``SIGNOFF_NETLIST`` set to each sample's files from that run). Samples 1 and 2 ended on the same
+eight codes, but sample 3 ended slicer 1's trim_n at 56 against 62. On sample 2 the codes held
+while three residues and one flag moved, for example slicer 3's pair residues read 6.4 and 1.9 mV
+against 0.4 and 0.4 mV. The slicer deck took 163 to 169 CPU-s at 20 ps.
