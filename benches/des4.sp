@@ -14,10 +14,11 @@ rck2 ck2_src ck2 50
 rck3 ck3_src ck3 50
 
 * SLICER INPUTS
-* One 1.25 Gb/s stream on inp, 250 mV above or below inn at mid-rail, with its
-* edges half a UI from the sampling instants. Slicer k takes every fourth bit, so
-* the patterns by word are 1101001011, 0110010100, 1000110110 and 0011101001.
-.param lo = {vdd/2 - 0.25} hi = {vdd/2 + 0.25}
+* One 1.25 Gb/s stream on inp, 250 mV and then 10 mV above or below inn at mid-rail,
+* with its edges half a UI from the sampling instants. Slicer k takes every fourth bit,
+* so the patterns by word are 1101001011, 0110010100, 1000110110 and 0011101001.
+.param swing = 0.25
+.param lo = {vdd/2 - swing} hi = {vdd/2 + swing}
 vin stream 0 pwl(0 {hi} 1375p {hi} 1425p {lo} 2175p {lo} 2225p {hi} 2975p {hi} 3025p {lo} 3775p {lo} 3825p {hi}
 + 5375p {hi} 5425p {lo} 7775p {lo} 7825p {hi} 8575p {hi} 8625p {lo} 9375p {lo} 9425p {hi} 10975p {hi} 11025p {lo}
 + 12575p {lo} 12625p {hi} 13375p {hi} 13425p {lo} 14975p {lo} 15025p {hi} 16575p {hi} 16625p {lo} 17375p {lo}
@@ -48,8 +49,6 @@ crq3 rq3 0 5f
 
 .control
 option klu
-* 10 ps largest step, where tran 5p alone would force a point every 5 ps
-tran 5p 35n 0 10p
 
 * FLOP INPUTS AND THEIR CLOCKS
 * Word j is sampled from 1 ns + j x 3.2 ns on. For each flop input: the slicer it
@@ -57,6 +56,13 @@ tran 5p 35n 0 10p
 compose source values 0 1 0 1 2 3
 compose change values 0 0.8e-9 1.6e-9 1.6e-9 1.6e-9 2.4e-9
 compose capture values 1.6e-9 1.6e-9 3.2e-9 3.2e-9 3.2e-9 3.2e-9
+
+foreach swing 0.25 0.01
+alterparam swing = $swing
+reset
+option klu
+* 10 ps largest step, where tran 5p alone would force a point every 5 ps
+tran 5p 35n 0 10p
 let supply = v(vdd)[0]
 let half = supply/2
 let setup = 1
@@ -130,19 +136,25 @@ while j lt 10
 end
 
 * FIGURES
+* The 10 mV run gives the setup margin of slow decisions, and its own flag.
+set name = ""
+if $swing = 0.01
+  set name = "_10mv"
+end
 if failures eq 0
   let setup_ps = setup*1e12
   let hold_ps = hold*1e12
-  echo "des4_setup_ps = $&setup_ps"
-  echo "des4_hold_ps = $&hold_ps"
+  echo "des4_setup{$name}_ps = $&setup_ps"
+  echo "des4_hold{$name}_ps = $&hold_ps"
   if errors eq 0
-    echo "des4_ok = 1"
+    echo "des4_ok{$name} = 1"
   else
-    echo "des4_ok = 0"
+    echo "des4_ok{$name} = 0"
   end
 else
   echo "des4: $&failures measures failed"
-  echo "des4_ok = 0"
+  echo "des4_ok{$name} = 0"
+end
 end
 .endc
 

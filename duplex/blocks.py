@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duplex import measure, spice, zq
+from duplex import measure, slicer, spice, zq
 from duplex.lane import Codes, lane_levels
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
@@ -344,198 +344,115 @@ def figures_of(log, names, bench):
 
 # SLICER THRESHOLDS
 
-THRESHOLD_CODES = (0, 21, 42, 63)     # slicer k holds code k of these for the whole search
-THRESHOLD_WINDOW = 0.16         # V either side of the resting pad minus ref
-THRESHOLD_WORDS = 4             # decisions of each slicer in one run, after a word of settling
-THRESHOLD_ROUNDS = 4            # 320 mV / 5^4, 0.5 mV
-SETTLE_WORDS = 16               # clocked words before the state is kept, three times the bias's time constant
-THRESHOLD_START = 0.55e-9       # first change, half a UI clear of the local clock's edges
-READ_DELAY = 3.05e-9            # clock edge to reading the SR latch, just before the next edge
+THRESHOLD_TRIALS = 4            # trial slicers of a thresholds run, one on each phase
+THRESHOLD_RESOLUTION = 0.1e-3   # V, widest bracket of a search
+THRESHOLD_WORDS = 16            # words a code may take, for the run's length
 
 
-def word_start(word):
-    return THRESHOLD_START + word * WORD
+def threshold_jobs(pair, levels, codes=None):
+    """thresholds.inc for one pair's run: the hybrid's level and resistances, and each trial's codes.
 
-
-def threshold_stimulus(pair, levels, codes, offsets, vdd, rest_code=32, keep_state=False):
-    """thresholds.inc for one run: each slicer's trim code and its offset word by word.
-
-    offsets[w][k] is slicer k's pad minus ref above the resting level in word w. The
-    offset is split evenly between pad and ref so the common mode stays put. The
-    trims never change within a run, because the DAC units take nanoseconds to settle.
+    The codes are dealt out in order, a run of neighbouring codes to each trial, so that
+    each search starts from a guess made at the code before it.
     """
     own = "high" if pair == "n" else "low"
-    pad, ref = levels[f"pad_{own}"], levels[f"ref_{own}"]
-    text = [f".param pad_ohm={levels[f'pad_ohm_{own}']:.6g} ref_ohm={levels[f'ref_ohm_{own}']:.6g} "
-            f"keep_state={int(keep_state)}\n"]
-    edge = 20e-12
+    codes = sorted(codes or slicer.trim_codes())
+    rest = levels[f"ref_{own}"]
+    chunks = np.array_split(np.array(codes), THRESHOLD_TRIALS)
+    jobs = [(trial, int(code)) for trial, chunk in enumerate(chunks) for code in chunk]
+    longest = max(len(chunk) for chunk in chunks)
+    measured = [32 if pair == "p" else code for _, code in jobs], [code if pair == "p" else 32 for _, code in jobs]
 
-    def steps(values):
-        points = [(0.0, values[0])]
-        for word in range(1, len(values)):
-            if values[word] != values[word - 1]:
-                t = word_start(word)
-                points += [(t, values[word - 1]), (t + edge, values[word])]
-        return pwl_text(points)
+    def vector(name, values):
+        return f"compose {name} values {' '.join(str(value) for value in values)}\n"
 
-    for k in range(4):
-        shifts = [offsets[w][k] for w in range(len(offsets))]
-        text.append(f"vpad{k} pad_s{k} 0 pwl({steps([pad + x / 2 for x in shifts])})\n")
-        text.append(f"vref{k} ref_s{k} 0 pwl({steps([ref - x / 2 for x in shifts])})\n")
-        for prefix, trained in (("tn", pair == "n"), ("tp", pair == "p")):
-            code = codes[k] if trained else rest_code
-            for bit in range(6):
-                text.append(f"v{prefix}{k}{bit} {prefix}{k}{bit}_s 0 dc {vdd * (code >> bit & 1)}\n"
-                            f"r{prefix}{k}{bit} {prefix}{k}{bit}_s {prefix}{k}{bit} 1k\n")
-    return "".join(text)
-
-
-def decisions(run, vdd, words, first=0):
-    """Each slicer's decision in words first to words - 1, 1 when pad minus ref was above its threshold.
-
-    A slicer decides on its clock's rising edge and is read READ_DELAY later, when its
-    SR latch must hold complementary rail levels. A decision within a fraction of a
-    millivolt of the threshold can take over a nanosecond at ss_hot, so the latch is
-    read just before the slicer's next edge. Every word must hold exactly one
-    decision of every slicer.
-    """
-    t, v = run
-    result = np.zeros((words - first, 4), dtype=int)
-    for k in range(4):
-        edges = measure.crossings(t, v[f"v(ck{k})"], vdd / 2, "rise")
-        edges = edges[(edges >= word_start(0)) & (edges < word_start(words))]
-        index = np.floor((edges - word_start(0)) / WORD).astype(int)
-        if edges.size != words or np.any(index != np.arange(words)):
-            raise BlockError(f"slicer {k} was clocked {edges.size} times in {words} words")
-        edges = edges[first:]
-        if edges[-1] + READ_DELAY > t[-1]:
-            raise BlockError("the thresholds run ends before the last decision is read")
-        q = np.interp(edges + READ_DELAY, t, v[f"v(q{k})"])
-        qb = np.interp(edges + READ_DELAY, t, v[f"v(qb{k})"])
-        high = (q > 0.8 * vdd) & (qb < 0.2 * vdd)
-        low = (q < 0.2 * vdd) & (qb > 0.8 * vdd)
-        if not np.all(high | low):
-            word = int(np.flatnonzero(~(high | low))[0]) + first
-            raise BlockError(f"slicer {k} left q {q[word - first]:.2f} V and qb {qb[word - first]:.2f} V in word {word}")
-        result[:, k] = high.astype(int)
-    return result
+    lines = [f".param pad_ohm={levels[f'pad_ohm_{own}']:.6g} ref_ohm={levels[f'ref_ohm_{own}']:.6g} rest_ref={rest:.6g}\n",
+             ".control\n",
+             vector("phase", range(THRESHOLD_TRIALS)),
+             vector("hasref", [1] * THRESHOLD_TRIALS),
+             vector("hascode", [1] * THRESHOLD_TRIALS),
+             vector("jtrial", [trial for trial, _ in jobs]),
+             vector("jkind", [1] * len(jobs)),
+             vector("jmode", [f"{rest:.6g}"] * len(jobs)),
+             vector("jcn", measured[0]),
+             vector("jcp", measured[1]),
+             vector("jpair", [0 if pair == "n" else 1] * len(jobs)),
+             vector("jcount", [0] * len(jobs)),
+             vector("jlevel", [0] * len(jobs)),
+             f"let limit = {(3 + longest * THRESHOLD_WORDS) * WORD:.6g}\n",
+             "let largest = 20e-12\nlet lstep = 1e-3\n",
+             f"let lres = {THRESHOLD_RESOLUTION:.6g}\n",
+             "let tstep = 8e-12\nlet tres = 0.5e-12\nlet tguess = 60e-12\nlet amplitude = 20e-3\n",
+             "let edge = 50e-12\nlet lsb = 2.4e-3\nset output = thresholds.txt\n",
+             ".endc\n"]
+    return "".join(lines)
 
 
-def search_thresholds(run_step, words=THRESHOLD_WORDS, window=THRESHOLD_WINDOW, rounds=THRESHOLD_ROUNDS):
-    """Each slicer's threshold by a search of a few decisions a run.
-
-    In every run each slicer decides once in each of its test words, on offsets that
-    split its interval evenly, and its interval shrinks to the offsets around its flip.
-    run_step(offsets) returns the decisions for offsets[w][k], 1 where the slicer saw
-    pad minus ref above its threshold. A slicer remembers its last decision by about a
-    millivolt, so decisions that fall again on a rising offset keep every flip inside
-    the interval, and the widest such band is returned with the thresholds.
-    """
-    low = np.full(4, -window)
-    high = np.full(4, window)
-    fractions = (np.arange(words) + 1) / (words + 1)
-    spread = 0.0
-    for _ in range(rounds):
-        offsets = low[None, :] + (high - low)[None, :] * fractions[:, None]
-        found = np.asarray(run_step(offsets))
-        if found.shape != offsets.shape or not np.all((found == 0) | (found == 1)):
-            raise BlockError(f"a search run gave {found.shape} decisions for {offsets.shape} offsets")
-        for k in range(4):
-            ones = np.flatnonzero(found[:, k] == 1)
-            zeros = np.flatnonzero(found[:, k] == 0)
-            if ones.size and zeros.size and ones[0] < zeros[-1]:
-                spread = max(spread, offsets[zeros[-1], k] - offsets[ones[0], k])
-            new_low = offsets[ones[0] - 1, k] if ones.size and ones[0] > 0 else (low[k] if ones.size else offsets[-1, k])
-            new_high = offsets[zeros[-1] + 1, k] if zeros.size and zeros[-1] < words - 1 else (high[k] if zeros.size else offsets[0, k])
-            low[k], high[k] = new_low, new_high
-    outside = (low <= -window) | (high >= window)
-    if np.any(outside):
-        raise BlockError(f"slicer {int(np.argmax(outside))} flips outside +-{1e3 * window:.0f} mV of the resting level")
-    return (low + high) / 2, spread
+# A search stops and resumes its transient after every decision, and ngspice reports each
+# pause as an interrupted analysis, the first as one without convergence.
+PAUSES = re.compile(r"doanalyses: (pause requested|too many iterations without convergence)|(tran )?simulation interrupted")
 
 
-def fit_thresholds(codes, thresholds, degree=2):
-    """Threshold at every trim code from a polynomial through the tested codes.
-
-    The trim DAC is binary weighted on equal units, so the threshold runs close to a
-    straight line in the code, and the square term takes up the units' compression.
-    Returns the 64 thresholds and the largest residue at a tested code.
-    """
-    codes = np.asarray(codes, dtype=float)
-    thresholds = np.asarray(thresholds, dtype=float)
-    if codes.shape != thresholds.shape or codes.size <= degree + 1 - 1 or not np.all(np.isfinite(thresholds)):
-        raise BlockError("the threshold fit needs a finite threshold at more codes than it has terms")
-    if np.unique(codes).size != codes.size:
-        raise BlockError("the threshold fit needs distinct codes")
-    coefficients = np.polyfit(codes, thresholds, degree)
-    residue = float(np.max(np.abs(np.polyval(coefficients, codes) - thresholds)))
-    table = np.polyval(coefficients, np.arange(64))
-    if np.any(np.diff(table) <= 0):
-        raise BlockError("the fitted threshold does not rise with every trim code")
-    return table, residue
-
-
-def state_lines(raw_text):
-    """.ic lines for every plain node at the last point of an ngspice ASCII raw file.
-
-    Nodes inside devices (with a #) are left to the operating point, and nodes that a
-    bench source drives (the *_s nodes and the supplies) or that the offsets move are
-    left out.
-    """
-    lines = raw_text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise BlockError("the settling run wrote no readable state") from None
-    names = [lines[first + i].split() for i in range(count)]
-    values = " ".join(lines[values_at:]).split()
-    if len(values) % (count + 1) != 0 or len(values) < count + 1:
-        raise BlockError(f"the settling state holds {len(values)} numbers for {count} variables")
-    last = values[-count:]
-    out = []
-    for (index, name, kind), value in zip(names, last):
-        node = name[2:-1] if name.startswith("v(") else name
-        if kind != "voltage" or "#" in node or node.endswith("_s") or node.startswith(("vdd", "pad", "ref")):
+def run_search(setup, sub, bench, inputs):
+    """A search deck of benches/ with its inputs in its own folder: the folder and the log."""
+    folder = spice.prepare_folder(setup.folder / sub)
+    for name, content in inputs.items():
+        (folder / name).write_text(content)
+    (folder / bench).write_text(spice.expand_root((spice.ROOT / "benches" / bench).read_text()))
+    result = subprocess.run(["ngspice", "-b", bench], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"ngspice exited {result.returncode} on {bench}, see {folder / 'run.log'}")
+    for line in result.stdout.splitlines():
+        low = line.strip().lower()
+        if PAUSES.fullmatch(low):
             continue
-        out.append(f".ic v({node})={float(value):.6g}")
-    if not any("vbp" in line for line in out):
-        raise BlockError("the settling state lacks the slicers' bias nodes")
-    return "\n".join(out) + "\n"
+        if low.startswith(("error", "search:")) or "fatal" in low or "interrupted" in low \
+                or "doanalyses" in low or "timestep too small" in low:
+            raise spice.SpiceError(f"ngspice reported '{line.strip()}' on {bench}, see {folder / 'run.log'}")
+    return folder, result.stdout
 
 
-def measure_thresholds(setup, pair, levels, codes=THRESHOLD_CODES, words=THRESHOLD_WORDS):
-    """Threshold of one pair at each tested code, pad minus ref in volts."""
+def read_thresholds(path, pair, rest):
+    """{code: threshold} of one pair's run, pad minus ref in volts, and the widest bracket."""
+    try:
+        _, _, _, words, errors = slicer.read_trials(path, {k: f"ck{k}" for k in range(THRESHOLD_TRIALS)})
+        if errors:
+            raise slicer.SlicerError("; ".join(errors))
+        found = {}
+        for trial_words in words.values():
+            found.update(slicer.group_thresholds(trial_words))
+        table = slicer.trim_thresholds(found, pair, rest)
+    except (slicer.SlicerError, ValueError) as error:
+        raise BlockError(f"thresholds of the {pair} trim: {error}") from None
+    widths = [width for (code_n, code_p, mode), (_, width) in found.items()]
+    return table, max(widths)
+
+
+def measure_thresholds(setup, pair, levels, codes=None):
+    """Threshold of one pair at each code of slicer.trim_codes, and the widest bracket, in volts."""
     own = "high" if pair == "n" else "low"
-    rest = levels[f"pad_{own}"] - levels[f"ref_{own}"]
-    inputs = {"header.spice": setup.header, "cells.spice": setup.cells, "state.inc": ""}
-    sub = f"thresholds_{pair}"
+    inputs = {"header.spice": setup.header, "cells.spice": setup.cells,
+              "thresholds.inc": threshold_jobs(pair, levels, codes)}
+    folder, _ = run_search(setup, f"thresholds_{pair}", "thresholds.sp", inputs)
+    table, widest = read_thresholds(folder / "thresholds.txt", pair, levels[f"ref_{own}"])
+    missing = [code for code in (codes or slicer.trim_codes()) if code not in table]
+    if missing:
+        raise BlockError(f"thresholds of the {pair} trim: none at codes {missing}")
+    if widest > 1.5 * THRESHOLD_RESOLUTION:
+        raise BlockError(f"thresholds of the {pair} trim: a bracket {1e3 * widest:.3f} mV wide")
+    return table, widest
 
-    # the slicers clocked at rest until the p trim DAC's bias has settled
-    # The n trim DAC mirrors straight from iref, and its thresholds came out the same
-    # within 0.5 mV with and without this run at tt and ss_hot, so it is spared.
-    if pair == "p":
-        settle = SETTLE_WORDS * WORD
-        inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, [[0.0] * 4], setup.vdd, keep_state=True)
-        folder, _ = run_in(setup, sub, "thresholds.sp", inputs,
-                           {"tstop": f"{settle * 1e9:.4f}n", "tstart": f"{(settle - 5e-12) * 1e9:.4f}n"}, "settle.log")
-        inputs["state.inc"] = state_lines((folder / "state.raw").read_text())
 
-    stop = word_start(words + 1) + READ_DELAY + 0.2e-9
-    count = [0]
-
-    def run_step(offsets):
-        # word 0 settles the inputs and is not read
-        applied = [list(offsets[0])] + [list(row) for row in offsets]
-        inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, applied, setup.vdd)
-        folder, _ = run_in(setup, sub, "thresholds.sp", inputs, {"tstop": f"{stop * 1e9:.4f}n", "tstart": "0"},
-                           f"round{count[0]}.log")
-        count[0] += 1
-        return decisions(read_wrdata(folder / "thresholds.txt", single_scale=True), setup.vdd, words + 1, first=1)
-
-    offsets, spread = search_thresholds(run_step, words)
-    return rest + offsets, spread
+def threshold_table(measured):
+    """Threshold at every code from the measured ones, and the largest residue at a measured code."""
+    try:
+        table, _ = slicer.trim_table(measured)
+        figures = slicer.trim_figures(measured)
+    except slicer.SlicerError as error:
+        raise BlockError(f"threshold table: {error}") from None
+    return table, figures["residue"] * 1e-3, figures
 
 
 # OTHER BLOCK BENCHES
@@ -747,11 +664,12 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
             "offset_sigma_n": ASSUMED["slicers.offset_sigma_n"][0],
             "offset_sigma_p": ASSUMED["slicers.offset_sigma_p"][0],
             "noise_rms": ASSUMED["slicers.noise_rms"][0],
-            "measured_codes": list(THRESHOLD_CODES),
-            "measured_n": rounded(thresholds["n"]["measured"], 6),
-            "measured_p": rounded(thresholds["p"]["measured"], 6),
-            "about": ("the four slicers are one schematic on equal source impedances, so they share one table, "
-                      "a square fit in the code through the thresholds measured at measured_codes"),
+            "measured_codes": sorted(thresholds["n"]["measured"]),
+            "measured_n": rounded([thresholds["n"]["measured"][code] for code in sorted(thresholds["n"]["measured"])], 6),
+            "measured_p": rounded([thresholds["p"]["measured"][code] for code in sorted(thresholds["p"]["measured"])], 6),
+            "about": ("the four slicers are one schematic on equal source impedances, so they share one table: "
+                      "at each code the threshold measured at its thermometer level plus the binary bits' "
+                      "weights measured from code 0, from the thresholds measured at measured_codes"),
         },
         "zq": zq,
         "slice_ohm": slices,
@@ -820,8 +738,9 @@ def characterise(setup, pool):
     searches = {pair: pool.submit(measure_thresholds, setup, pair, levels) for pair in ("n", "p")}
     for pair, future in searches.items():
         measured, spread = future.result()
-        table, residue = fit_thresholds(THRESHOLD_CODES, measured)
-        thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue}
+        table, residue, figures = threshold_table(measured)
+        thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue,
+                            "figures": figures}
     responses, tx, edge = pulses.result()
 
     clock_table = clock.result()
@@ -952,9 +871,15 @@ def main(argv=None):
     print(f"zq codes of the block runs: {data['codes_used']['zqp']} / {data['codes_used']['zqn']} / {data['codes_used']['zqt']}")
     zq.print_figures(zq_table_figures(zq_figures))
     for pair in ("n", "p"):
+        figures = thresholds[pair]["figures"]
         print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
         print(f"threshold_{pair}_spread_mv = {1e3 * thresholds[pair]['spread']:.4g}")
         print(f"trim_{pair}_lsb_mv = {1e3 * (thresholds[pair]['table'][63] - thresholds[pair]['table'][0]) / 63:.4g}")
+        for reach in figures["reach"]:
+            print(f"trim_{pair}_reach_mv = {reach:.4g}")
+        print(f"trim_{pair}_residue_mv = {figures['residue']:.4g}")
+    print(f"trim_step_max_mv = {max(thresholds[pair]['figures']['step_max'] for pair in 'np'):.4g}")
+    print(f"trim_step_min_mv = {min(thresholds[pair]['figures']['step_min'] for pair in 'np'):.4g}")
     for name in ("tx_rise_ps", "tx_fall_ps", "tx_rise_fall_ps", "pad_edge_ps"):
         print(f"{name} = {data['timing'][name]}")
     print(f"far_peak_mv = {1e3 * max(data['pulse']['far']):.4g}")

@@ -1,8 +1,17 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from duplex import blocks
+from duplex import blocks, slicer
 from duplex.blocks import BlockError
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import slicer_runs  # noqa: E402
 
 UI = blocks.UI
 PS = 1e-12
@@ -112,124 +121,81 @@ def test_own_response_is_taken_against_its_own_rest():
     assert np.max(response) == pytest.approx(0.75 * 0.75, abs=1e-6)
 
 
-# SLICER DECISIONS
+# SLICER THRESHOLDS
 
-def slicer_run(decided, vdd=1.2, resolved=True, skip=None):
-    """Four slicers clocked a UI apart from 1.1 ns, deciding the given bits word by word."""
-    t = np.arange(0.0, blocks.word_start(len(decided)) + 3.5e-9, 5 * PS)
-    v = {}
-    for k in range(4):
-        first = 1.1e-9 + k * UI
-        clock = np.where(((t - first) % (4 * UI) < 2 * UI) & (t >= first), vdd, 0.0)
-        q = np.zeros_like(t)
-        edges = first + 4 * UI * np.arange(len(decided) + 1)
-        for word, edge in enumerate(edges[:len(decided)]):
-            level = vdd * decided[word][k] if (resolved or word not in (0, 1)) else vdd / 2
-            q = np.where(t >= edge + 100 * PS, level, q)
-        if skip == k:
-            clock = np.where((t > edges[1] - UI) & (t < edges[1] + 3 * UI), 0.0, clock)
-        v[f"v(ck{k})"] = clock
-        v[f"v(q{k})"] = q
-        v[f"v(qb{k})"] = np.where(q == vdd / 2, vdd / 2, vdd - q)
-    return t, v
+LEVELS = {"pad_high": 0.95, "ref_high": 0.9529, "pad_ohm_high": 31.3, "ref_ohm_high": 126.0,
+          "pad_low": 0.25, "ref_low": 0.2465, "pad_ohm_low": 31.4, "ref_ohm_low": 126.4}
 
 
-def test_decisions_follow_each_slicer_in_each_word():
-    decided = [[1, 0, 1, 1], [0, 0, 1, 0], [1, 1, 0, 0]]
-    found = blocks.decisions(slicer_run(decided), 1.2, 3)
-    assert found.tolist() == decided
+def compose_vectors(text):
+    return {name: values.split() for name, values in re.findall(r"^compose (\w+) values (.*)$", text, re.M)}
 
 
-def test_an_unresolved_latch_fails():
-    with pytest.raises(BlockError, match="qb"):
-        blocks.decisions(slicer_run([[1, 0, 1, 1], [0, 0, 1, 0]], resolved=False), 1.2, 2)
+def test_threshold_jobs_deal_neighbouring_codes_to_each_trial():
+    text = blocks.threshold_jobs("n", LEVELS, [0, 1, 2, 4, 8, 15, 16, 31, 32])
+    jobs = compose_vectors(text)
+    assert jobs["jtrial"] == ["0", "0", "0", "1", "1", "2", "2", "3", "3"]
+    assert jobs["jcn"] == ["0", "1", "2", "4", "8", "15", "16", "31", "32"]
+    assert set(jobs["jcp"]) == {"32"} and set(jobs["jpair"]) == {"0"} and set(jobs["jmode"]) == {"0.9529"}
+    assert ".param pad_ohm=31.3 ref_ohm=126 rest_ref=0.9529" in text
+    assert all(len(values) == 9 for name, values in jobs.items() if name.startswith("j"))
 
 
-def test_words_before_first_are_not_read():
-    run = slicer_run([[1, 0, 1, 1], [0, 0, 1, 0], [1, 1, 0, 0]], resolved=False)
-    assert blocks.decisions(run, 1.2, 3, first=2).tolist() == [[1, 1, 0, 0]]
+def test_threshold_jobs_of_the_p_trim_at_the_low_level():
+    jobs = compose_vectors(blocks.threshold_jobs("p", LEVELS, [0, 63, 5, 9]))
+    assert jobs["jcp"] == ["0", "5", "9", "63"] and set(jobs["jcn"]) == {"32"}
+    assert set(jobs["jpair"]) == {"1"} and set(jobs["jmode"]) == {"0.2465"}
 
 
-def test_a_missing_clock_edge_fails():
-    with pytest.raises(BlockError, match="clocked"):
-        blocks.decisions(slicer_run([[1, 0, 1, 1], [0, 0, 1, 0], [1, 1, 1, 1]], skip=2), 1.2, 3)
+def threshold_run(path, thresholds, pair="n", rest=0.9529):
+    """A thresholds.txt of four trials, each searching its codes in turn."""
+    codes = sorted(thresholds)
+    trials = {}
+    for trial, chunk in enumerate(np.array_split(np.array(codes), 4)):
+        words = []
+        for code in chunk:
+            key = (int(code), 32) if pair == "n" else (32, int(code))
+            words += [(*key, rest, level) for level in slicer_runs.bisection(thresholds[code], -0.2, 0.2, 12)]
+        trials[trial] = (f"ck{trial}", words)
+
+    def threshold(trial, code_n, code_p, mode):
+        return thresholds[code_n if pair == "n" else code_p]
+    slicer_runs.write_run(path, *slicer_runs.search_run(trials, threshold, lambda *key: 0.0, coded=(0, 1, 2, 3)))
 
 
-# THRESHOLD SEARCH
-
-def comparator(thresholds, memory=0.0):
-    """Decisions of four ideal slicers whose threshold moves by memory away from their last decision."""
-    last = np.zeros(4)
-
-    def run_step(offsets):
-        found = np.zeros(np.shape(offsets), dtype=int)
-        for word, row in enumerate(offsets):
-            for k in range(4):
-                found[word, k] = int(row[k] > thresholds[k] + memory * (2 * last[k] - 1))
-                last[k] = found[word, k]
-        return found
-    return run_step
+def test_read_thresholds_known_answers(tmp_path):
+    truth = {0: -0.0831, 1: -0.0812, 16: -0.0405, 31: -0.0051, 32: -0.0027, 47: 0.0322, 63: 0.0713}
+    threshold_run(tmp_path / "thresholds.txt", truth, "p", 0.2465)
+    found, widest = blocks.read_thresholds(tmp_path / "thresholds.txt", "p", 0.2465)
+    assert sorted(found) == sorted(truth)
+    assert [found[code] for code in sorted(truth)] == pytest.approx([truth[code] for code in sorted(truth)], abs=0.1e-3)
+    assert widest == pytest.approx(0.4 / 2 ** 12, rel=0.01)
 
 
-def test_search_finds_unequal_thresholds():
-    truth = [-0.0743, 0.0212, -0.0011, 0.0689]
-    found, spread = blocks.search_thresholds(comparator(truth))
-    resolution = 2 * blocks.THRESHOLD_WINDOW / (blocks.THRESHOLD_WORDS + 1) ** blocks.THRESHOLD_ROUNDS
-    assert found == pytest.approx(truth, abs=resolution)
-    assert spread == 0.0
+def test_read_thresholds_fail_on_another_level_or_a_garbled_run(tmp_path):
+    threshold_run(tmp_path / "thresholds.txt", {0: -0.08, 16: -0.04, 32: 0.0, 63: 0.07})
+    assert blocks.read_thresholds(tmp_path / "thresholds.txt", "p", 0.2465)[0] == {}
+    (tmp_path / "thresholds.txt").write_text("time v(ck0)\n0 0\n1e-9 x\n")
+    with pytest.raises(BlockError, match="thresholds"):
+        blocks.read_thresholds(tmp_path / "thresholds.txt", "n", 0.9529)
 
 
-def test_search_keeps_flips_inside_and_reports_memory():
-    truth = [-0.05, 0.0, 0.02, 0.05]
-    found, spread = blocks.search_thresholds(comparator(truth, memory=1e-3))
-    assert found == pytest.approx(truth, abs=2e-3)
-    assert 0.0 < spread < 5e-3
+def test_threshold_table_follows_a_wide_unit():
+    codes = slicer.trim_codes()
+    weights = [2.4e-3 * (1 << bit) for bit in range(slicer.BINARY_BITS)]
+    measured = {code: -0.077 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in codes}
+    table, residue, figures = blocks.threshold_table(measured)
+    assert table[37] - table[36] == pytest.approx(2.4e-3) and residue == pytest.approx(0, abs=1e-12)
+    measured[63] += 0.8e-3
+    assert blocks.threshold_table(measured)[1] == pytest.approx(0.8e-3)
 
 
-def test_search_fails_outside_its_window():
-    with pytest.raises(BlockError, match="outside"):
-        blocks.search_thresholds(comparator([0.0, 0.0, 0.25, 0.0]))
-    with pytest.raises(BlockError, match="outside"):
-        blocks.search_thresholds(comparator([0.0, -0.25, 0.0, 0.0]))
-
-
-def test_search_fails_on_a_garbled_run():
-    with pytest.raises(BlockError, match="decisions"):
-        blocks.search_thresholds(lambda offsets: np.zeros((2, 4), dtype=int))
-    with pytest.raises(BlockError, match="decisions"):
-        blocks.search_thresholds(lambda offsets: np.full(np.shape(offsets), 2))
-
-
-# THRESHOLD FIT
-
-def test_fit_recovers_a_known_curve():
-    codes = np.array(blocks.THRESHOLD_CODES)
-    curve = lambda c: -0.075 + 2.4e-3 * c - 4e-6 * c ** 2
-    table, residue = blocks.fit_thresholds(codes, curve(codes))
-    assert table == pytest.approx(curve(np.arange(64)), abs=1e-9)
-    assert residue == pytest.approx(0.0, abs=1e-9)
-    assert table[32] - table[31] == pytest.approx(2.4e-3 - 4e-6 * 63, rel=1e-6)
-
-
-def test_fit_reports_a_step_it_can_not_follow():
-    codes = np.array(blocks.THRESHOLD_CODES)
-    values = -0.075 + 2.4e-3 * codes + np.where(codes >= 32, 8e-3, 0.0)
-    _, residue = blocks.fit_thresholds(codes, values)
-    assert residue > 1e-3
-
-
-def test_fit_fails_on_a_trim_that_falls():
-    with pytest.raises(BlockError, match="rise"):
-        blocks.fit_thresholds(blocks.THRESHOLD_CODES, [0.07, 0.02, -0.02, -0.07])
-
-
-def test_fit_fails_on_missing_or_repeated_codes():
-    with pytest.raises(BlockError):
-        blocks.fit_thresholds([0, 63, 21], [-0.07, 0.07])
-    with pytest.raises(BlockError):
-        blocks.fit_thresholds([0, 21, 21, 63], [-0.07, -0.02, -0.02, 0.07])
-    with pytest.raises(BlockError):
-        blocks.fit_thresholds([0, 21, 42, 63], [-0.07, float("nan"), 0.02, 0.07])
+def test_search_pauses_are_let_pass_and_nothing_else():
+    for line in ("doAnalyses: pause requested", "tran simulation interrupted", "simulation interrupted",
+                 "doAnalyses: Too many iterations without convergence"):
+        assert blocks.PAUSES.fullmatch(line.strip().lower())
+    for line in ("doAnalyses: TRAN:  Timestep too small", "Error: no such vector"):
+        assert not blocks.PAUSES.fullmatch(line.strip().lower())
 
 
 # DECK AND COMMAND OUTPUT
@@ -270,50 +236,6 @@ def test_trained_codes_fail_on_a_missing_trim():
     text = TRAIN_OUTPUT.format(trims=trims()).replace("a_trim_p_2 = 34\n", "")
     with pytest.raises(BlockError, match="trim_p_2"):
         blocks.trained_codes(text)
-
-
-# SETTLED STATE
-
-RAW = """Title: thresholds
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 6
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(xs0.vbp)\tvoltage
-\t2\tv(n.xs0.xm1.nsg13_lv_pmos#gp)\tvoltage
-\t3\tv(pad_s0)\tvoltage
-\t4\tv(ck0)\tvoltage
-\t5\ti(vrx)\tcurrent
-Values:
- 0\t5.1195e-08
-\t0.70
-\t0.5
-\t0.97
-\t0.0
-\t-1e-3
- 1\t5.12e-08
-\t7.4123e-01
-\t0.6
-\t0.98
-\t1.2e-3
-\t-2e-3
-"""
-
-
-def test_state_keeps_the_last_point_of_plain_nodes():
-    lines = blocks.state_lines(RAW).splitlines()
-    assert lines == [".ic v(xs0.vbp)=0.74123", ".ic v(ck0)=0.0012"]
-
-
-def test_state_fails_on_a_cut_file_or_without_the_bias():
-    with pytest.raises(BlockError, match="numbers"):
-        blocks.state_lines(RAW[:RAW.rindex("\t1.2e-3")])
-    with pytest.raises(BlockError, match="bias"):
-        blocks.state_lines(RAW.replace("xs0.vbp", "xs0.other"))
-    with pytest.raises(BlockError, match="no readable state"):
-        blocks.state_lines("Title: thresholds\n")
 
 
 def clock_log(skip=None):
@@ -454,3 +376,22 @@ def test_pulse_decks_get_merged_slices_only_without_mismatch(tmp_path):
     merged = blocks.lane_inputs(nominal)["levels.spice"]
     assert merged.count("sst_slice m=4") == 2
     assert blocks.lane_inputs(sampled)["levels.spice"] == blocks.spice.levels_text()
+
+
+def test_thresholds_deck_on_stand_ins_finds_a_known_trim(tmp_path):
+    """thresholds.sp on the slicer stand-ins, whose n trim is 2.1 mV a code with a step of 1.3 mV at 48."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    standins = (Path(__file__).parent / "cases/slicer_standins.spice").read_text()
+    (tmp_path / "cells.spice").write_text(standins.replace("lsb_n=2m", "lsb_n=2.1m").replace(
+        "unit_at=99 unit_error=0", "unit_at=48 unit_error=1.3m").replace("off_n=0", "off_n=4.4m"))
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "thresholds.inc").write_text(blocks.threshold_jobs("n", LEVELS))
+    deck = (blocks.spice.ROOT / "benches/thresholds.sp").read_text().replace("$ROOT", str(blocks.spice.ROOT))
+    (tmp_path / "thresholds.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "thresholds.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found, widest = blocks.read_thresholds(tmp_path / "thresholds.txt", "n", LEVELS["ref_high"])
+    assert sorted(found) == slicer.trim_codes(), result.stdout[-2000:]
+    for code, value in found.items():
+        assert value == pytest.approx(4.4e-3 + 2.1e-3 * (code - 32) + 1.3e-3 * (code >= 48), abs=blocks.THRESHOLD_RESOLUTION)
+    assert widest <= blocks.THRESHOLD_RESOLUTION

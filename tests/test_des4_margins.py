@@ -153,3 +153,21 @@ def test_missing_flop_input_gives_no_margin(tmp_path):
     assert "des4_setup_ps" not in figures, log
     assert figures["des4_ok"] == 0
 
+
+
+# SMALL INPUTS
+
+def test_ten_millivolt_run_gives_its_own_margin(tmp_path):
+    """q0_n changes 350 ps ahead of ck2 when the stream is 10 mV from inn, and 800 ps ahead at 250 mV."""
+    wide = flop_input("q0_n", {word: 0.8 * NS for word in range(10)})
+    small = flop_input("q0_n", {word: (0.35 if word == changes("q0_n")[1] else 0.8) * NS for word in range(10)})
+
+    def small_inputs(text):
+        text = re.sub(r"vq0n q0_n vss pwl\(.*\)\n", "", text)
+        return text + (f"vq0w q0_wide 0 pwl({wide})\nvq0s q0_small 0 pwl({small})\n"
+                       "bq0n xdut.q0_n 0 v = abs(v(inp) - v(inn)) > 0.1 ? v(q0_wide) : v(q0_small)\n")
+
+    figures, log = run_des4(tmp_path, {}, text_edit=small_inputs)
+    assert figures["des4_setup_ps"] == pytest.approx(800, abs=0.5), log
+    assert figures["des4_setup_10mv_ps"] == pytest.approx(350, abs=0.5)
+    assert figures["des4_ok_10mv"] == 1

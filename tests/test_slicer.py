@@ -1,69 +1,329 @@
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from duplex.slicer import (DECISION_TRIALS, MID_TRIALS, PERIOD, READ, STEPS, SYS_STAIRS, TRIALS, TRIM_CODES, SlicerError,
-                           bracket, decision_time, kickback, main, mid_figures, release_reading, search_steps,
-                           search_threshold, slicer_figures, staircase_threshold, sys_figures, trim_figures, window_edge,
-                           zero_crossing)
+from duplex import slicer
+from duplex.slicer import (PERIOD, READ, SYS_STAIRS, SlicerError, aperture, bracket_threshold, decision_time,
+                           group_instants, group_thresholds, kickback, main, mid_figures, mode_clusters, noise_figures,
+                           noise_rms, slicer_figures, staircase_threshold, step_crossing, step_instant, sys_figures,
+                           trial_words, trim_codes, trim_figures, trim_table, trim_thresholds)
 
 ROOT = Path(__file__).parent.parent
-VDD = 1.2
-PS = 1e-12
-NS = 1e-9
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from slicer_runs import NS, PS, VDD, bisection, edge, search_run, timing, write_run  # noqa: E402
 
 
-def edge(t, start, width, low, high):
-    return low + (high - low) * 0.5 * (1 + np.tanh((t - start) / (width / 2.2)))
+# WORDS
+
+def test_mode_clusters_join_close_levels_only():
+    found = mode_clusters([0.25, 0.2508, 0.95, 0.6012, 0.6, 0.9501])
+    assert list(found) == pytest.approx([0.2504, 0.2504, 0.95005, 0.6006, 0.6006, 0.95005], abs=1e-4)
 
 
-# READINGS
+def test_step_crossing_known_times_both_ways():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    rising = 0.23 + 0.04 * np.clip((t - 2.0 * NS - 37 * PS) / (50 * PS) + 0.5, 0, 1)
+    step, middle, way = step_crossing(t, rising, 2.0 * NS)
+    assert (step, middle, way) == (pytest.approx(37 * PS, abs=0.05 * PS), pytest.approx(0.25), True)
+    falling = 0.27 - 0.04 * np.clip((t - 2.0 * NS + 12 * PS) / (50 * PS) + 0.5, 0, 1)
+    step, _, way = step_crossing(t, falling, 2.0 * NS)
+    assert (step, way) == (pytest.approx(-12 * PS, abs=0.05 * PS), False)
+    assert np.isnan(step_crossing(t, np.full_like(t, 0.25), 2.0 * NS)[0])
 
-def test_zero_crossing_known_answer_in_both_orders():
-    assert zero_crossing(-4e-3, -0.1, 4e-3, 0.3) == pytest.approx(-2e-3)
-    assert zero_crossing(4e-3, 0.3, -4e-3, -0.1) == pytest.approx(-2e-3)
-    # a reading of the other sign gives the same zero
-    assert zero_crossing(-4e-3, 0.1, 4e-3, -0.3) == pytest.approx(-2e-3)
+
+def test_step_crossing_fails_on_a_pulse():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    pulse = 0.25 + 0.04 * ((t > 1.8 * NS) & (t < 2.2 * NS))
+    with pytest.raises(SlicerError, match="once"):
+        step_crossing(t, pulse, 2.0 * NS)
 
 
-def test_zero_crossing_needs_two_readings():
+def test_words_carry_codes_levels_and_settling():
+    words = [(0, 32, 0.95, 0.003), (0, 32, 0.95, -0.004), (63, 32, 0.95, 0.010), (63, 32, 0.95, 0.2),
+             (32, 32, 0.25, 0.0011, 45 * PS, True)]
+    t, columns = search_run({0: ("ck1", words)}, lambda *key: -0.001 if key[1] == 0 else 0.15,
+                            lambda *key: 50 * PS, coded=(0,))
+    found = trial_words(t, columns, 0, "ck1", VDD)
+    assert [(w.code_n, w.code_p, w.mode) for w in found[:5]] == [(0, 32, 0.95)] * 2 + [(63, 32, 0.95)] * 2 + [(32, 32, 0.25)]
+    assert [w.level for w in found[:4]] == pytest.approx([0.003, -0.004, 0.010, 0.2], abs=1e-6)
+    assert [w.decision for w in found[:5]] == [1, 0, 0, 1, 1]
+    # the word after a code or level change is settling
+    assert [w.settle for w in found[:5]] == [False, False, True, False, True]
+    assert found[4].step == pytest.approx(45 * PS, abs=0.1 * PS) and found[4].rising
+    assert found[4].level == pytest.approx(0.0011, abs=1e-6)
+    assert np.diff([w.edge for w in found]) == pytest.approx(PERIOD, abs=1 * PS)
+
+
+def test_words_need_both_codes_or_neither():
+    t, columns = search_run({0: ("ck0", [(0, 32, 0.95, 0.0)])}, lambda *key: 0.0, lambda *key: 0.0, coded=(0,))
+    del columns["v(cp0)"]
+    with pytest.raises(SlicerError, match="one trim code"):
+        trial_words(t, columns, 0, "ck0", VDD)
+
+
+# BRACKETS
+
+def test_bracket_threshold_known_answer_in_any_order():
+    assert bracket_threshold([0.0, -0.002, -0.001, -0.0015], [1, 0, 1, 0]) == (pytest.approx(-0.00125), pytest.approx(0.0005))
+    assert bracket_threshold([-0.0015, -0.001, -0.002, 0.0], [0, 1, 0, 1]) == (pytest.approx(-0.00125), pytest.approx(0.0005))
+
+
+def test_bracket_threshold_fails_one_way_or_against_the_input():
+    with pytest.raises(SlicerError, match="one way"):
+        bracket_threshold([0.0, 0.01], [1, 1])
+    with pytest.raises(SlicerError, match="decided high"):
+        bracket_threshold([0.0, 0.001, -0.001], [1, 0, 0])
+
+
+def test_step_instant_rising_and_falling():
+    # a rising step before the instant is seen high
+    assert step_instant([60e-12, 30e-12, 45e-12, 40e-12], [0, 1, 0, 1], True) == (pytest.approx(42.5e-12), pytest.approx(5e-12))
+    # a falling step before the instant is seen low
+    assert step_instant([60e-12, 30e-12, 45e-12, 40e-12], [1, 0, 1, 0], False) == (pytest.approx(42.5e-12), pytest.approx(5e-12))
+
+
+def test_step_instant_fails_out_of_order_or_all_alike():
+    with pytest.raises(SlicerError, match="taken"):
+        step_instant([30e-12, 40e-12], [0, 1], True)
+    with pytest.raises(SlicerError, match="alike"):
+        step_instant([30e-12, 40e-12], [1, 1], True)
+
+
+def test_group_thresholds_and_instants_from_a_search():
+    words = [(32, 32, 0.25, level) for level in bisection(0.00137)]
+    words += [(32, 32, 0.25, 0.00137, step, True) for step in timing(41.3 * PS, True)]
+    words += [(32, 32, 0.25, 0.00137, step, False) for step in timing(47.9 * PS, False)]
+    instants = {True: 41.3 * PS, False: 47.9 * PS}
+    t, columns = search_run({0: ("ck1", words)}, lambda *key: 0.00137, lambda trial, mode, rising: instants[rising], coded=(0,))
+    found = trial_words(t, columns, 0, "ck1", VDD)
+    threshold, width = group_thresholds(found)[(32, 32, 0.25)]
+    assert threshold == pytest.approx(0.00137, abs=width / 2 + 1e-9) and width == pytest.approx(0.125e-3)
+    timed = group_instants(found)
+    assert timed[(0.25, True)][0] == pytest.approx(41.3 * PS, abs=0.2 * PS)
+    assert timed[(0.25, False)][0] == pytest.approx(47.9 * PS, abs=0.2 * PS)
+
+
+# APERTURE
+
+def aperture_run(instants, centre_error=0.0):
+    """The slicer deck's three trials on ck1: data at 0.25 and 0.95 V, the edge slicer at 0.6 V."""
+    thresholds = {0: 0.0021, 1: -0.0013, 2: 0.0004}
+    modes = {0: 0.25, 1: 0.95, 2: 0.6}
+    trials = {}
+    for trial in (0, 1, 2):
+        words = [(32, 32, modes[trial], level) for level in bisection(thresholds[trial])]
+        for rising in (True, False):
+            words += [(32, 32, modes[trial], thresholds[trial] + centre_error * (trial == 1), step, rising)
+                      for step in timing(instants[trial][rising], rising)]
+        trials[trial] = ("ck1", words)
+    return search_run(trials, lambda trial, *key: thresholds[trial],
+                      lambda trial, mode, rising: instants[trial][rising], coded=(0, 1))
+
+
+def aperture_words(run):
+    t, columns = run
+    return {trial: trial_words(t, columns, trial, "ck1", VDD) for trial in (0, 1, 2)}
+
+
+def test_aperture_is_the_worst_shift_from_the_edge_slicer():
+    instants = {0: {True: 52 * PS, False: 48 * PS}, 1: {True: 41 * PS, False: 57 * PS}, 2: {True: 44 * PS, False: 45 * PS}}
+    assert aperture(aperture_words(aperture_run(instants))) == pytest.approx(12 * PS, abs=0.4 * PS)
+    # the same shift the other way, and on the other data slicer
+    instants = {0: {True: 32 * PS, False: 48 * PS}, 1: {True: 41 * PS, False: 45 * PS}, 2: {True: 44 * PS, False: 45 * PS}}
+    assert aperture(aperture_words(aperture_run(instants))) == pytest.approx(12 * PS, abs=0.4 * PS)
+
+
+def test_aperture_fails_on_a_step_off_its_threshold():
+    instants = {trial: {True: 45 * PS, False: 45 * PS} for trial in (0, 1, 2)}
+    with pytest.raises(SlicerError, match="centred"):
+        aperture(aperture_words(aperture_run(instants, centre_error=3e-3)))
+
+
+def test_slicer_figures_from_a_run_file(tmp_path):
+    instants = {0: {True: 52 * PS, False: 48 * PS}, 1: {True: 41 * PS, False: 57 * PS}, 2: {True: 44 * PS, False: 55 * PS}}
+    write_run(tmp_path / "slicer.txt", *aperture_run(instants))
+    figures, errors = slicer_figures(tmp_path / "slicer.txt")
+    assert errors == []
+    assert figures == [("aperture_ps", pytest.approx(8, abs=0.4))]
+
+
+# TRIM ARITHMETIC
+
+def trim_from_weights(start, binary, units, binary_bits):
+    """Thresholds at every code of a trim whose binary bits and thermometer units have the given weights."""
+    table = {}
+    for code in range(64):
+        value = start + sum(units[:code >> binary_bits])
+        value += sum(binary[bit] for bit in range(binary_bits) if code >> bit & 1)
+        table[code] = value
+    return table
+
+
+def test_trim_codes_of_each_decoding():
+    assert trim_codes(6) == [0, 1, 2, 4, 8, 16, 31, 32, 33, 63]
+    assert trim_codes(4) == [0, 1, 2, 4, 8, 15, 16, 31, 32, 33, 47, 48, 63]
+
+
+def test_trim_figures_of_an_ideal_thermometer_trim():
+    measured = trim_from_weights(-0.08, [2.5e-3 * (1 << bit) for bit in range(4)], [0.04] * 3, 4)
+    trim = trim_figures({code: measured[code] for code in trim_codes(4)}, 4)
+    # code 32 sits 80 mV above code 0 and 77.5 mV below code 63
+    assert trim["reach"] == pytest.approx([80.0, 77.5])
+    assert trim["step_max"] == pytest.approx(2.5)
+    assert trim["step_min"] == pytest.approx(2.5)
+    assert trim["residue"] == pytest.approx(0, abs=1e-9)
+    table, sign = trim_table({code: measured[code] for code in trim_codes(4)}, 4)
+    assert sign == 1 and table == pytest.approx([measured[code] for code in range(64)])
+
+
+def test_trim_figures_of_a_wide_and_a_narrow_unit():
+    # unit 2 is 3 mV wide of 40 and unit 3 2 mV short: the carries into them step 5.5 and 0.5 mV
+    units = [0.04, 0.043, 0.038]
+    measured = trim_from_weights(-0.08, [2.5e-3 * (1 << bit) for bit in range(4)], units, 4)
+    trim = trim_figures({code: measured[code] for code in trim_codes(4)}, 4)
+    assert trim["step_max"] == pytest.approx(5.5)
+    assert trim["step_min"] == pytest.approx(0.5)
+    units = [0.038, 0.043, 0.04]
+    measured = trim_from_weights(-0.08, [2.5e-3 * (1 << bit) for bit in range(4)], units, 4)
+    trim = trim_figures({code: measured[code] for code in trim_codes(4)}, 4)
+    assert trim["step_max"] == pytest.approx(5.5)
+    assert trim["step_min"] == pytest.approx(0.5)
+
+
+def test_trim_figures_flag_a_code_that_goes_backwards():
+    # bit 5 worth 16 steps and bit 4 worth 32: the carry into bit 5 steps back by 31
+    measured = trim_from_weights(0.0, [1e-3 * w for w in (1, 2, 4, 8, 32, 16)], [], 6)
+    trim = trim_figures({code: measured[code] for code in trim_codes(6)}, 6)
+    assert trim["step_min"] == pytest.approx(16 - 47)
+    assert trim["step_max"] == pytest.approx(32 - 15)
+
+
+def test_trim_figures_of_a_falling_trim_count_positive():
+    measured = trim_from_weights(0.07, [-2e-3 * (1 << bit) for bit in range(6)], [], 6)
+    trim = trim_figures({code: measured[code] for code in trim_codes(6)}, 6)
+    assert trim["reach"] == pytest.approx([64.0, 62.0])
+    assert trim["step_min"] == pytest.approx(2.0)
+
+
+def test_trim_residue_from_a_code_off_its_weights():
+    measured = trim_from_weights(-0.08, [2.5e-3 * (1 << bit) for bit in range(4)], [0.04] * 3, 4)
+    found = {code: measured[code] for code in trim_codes(4)}
+    found[47] += 0.6e-3
+    found[33] -= 0.4e-3
+    trim = trim_figures(found, 4)
+    assert trim["residue"] == pytest.approx(0.6)
+    # the measured step 47 to 48 is 0.6 mV short, the one 32 to 33 0.4 mV
+    assert trim["step_min"] == pytest.approx(2.5 - 0.6)
+
+
+def test_trim_figures_need_every_code():
+    measured = trim_from_weights(-0.08, [2.5e-3 * (1 << bit) for bit in range(4)], [0.04] * 3, 4)
+    found = {code: measured[code] for code in trim_codes(4) if code != 47}
+    with pytest.raises(SlicerError, match="47"):
+        trim_figures(found, 4)
+
+
+def test_trim_thresholds_take_one_pair_at_its_level():
+    found = {(0, 32, 0.9501): (-0.08, 1e-4), (63, 32, 0.95): (0.077, 1e-4), (32, 0, 0.95): (0.5, 1e-4),
+             (32, 0, 0.25): (-0.07, 1e-4), (32, 63, 0.2502): (0.071, 1e-4)}
+    assert trim_thresholds(found, "n", 0.95) == {0: -0.08, 63: 0.077}
+    assert trim_thresholds(found, "p", 0.25) == {0: -0.07, 63: 0.071}
+
+
+# MID DECK
+
+def mid_run(offsets, imbalance_wrong=()):
+    """The slicer_mid deck's four trials: two searches at mid code, then 10 mV decisions."""
+    modes = {0: 0.95, 1: 0.25}
+    trials = {}
+    for trial in (0, 1):
+        words = [(32, 32, modes[trial], level) for level in bisection(offsets[trial])]
+        words += [(32, 32, modes[trial], sign * 0.01) for sign in (1, -1, 1)]
+        if trial == 1:
+            words += [(32, 32, 0.6, sign * 0.01) for sign in (1, 1, -1, 1)]
+        trials[trial] = (f"ck{trial}", words)
+    for trial in (2, 3):
+        trials[trial] = (f"ck{trial}", [(32, 32, mode, sign * 0.01) for mode in (0.25, 0.6, 0.95) for sign in (1, 1, -1)])
+
+    def threshold(trial, code_n, code_p, mode):
+        if trial in (2, 3):
+            return 0.02 if (trial, mode) in imbalance_wrong else 0.0
+        return offsets.get(trial, 0.0)
+    return search_run(trials, threshold, lambda *key: 0.0, coded=(0, 1, 2, 3))
+
+
+def test_mid_figures_known_answers_in_both_orders(tmp_path):
+    write_run(tmp_path / "slicer_mid.txt", *mid_run({0: 3.11e-3, 1: -6.73e-3}))
+    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
+    assert errors == []
+    found = {}
+    for name, value in figures:
+        found.setdefault(name, []).append(value)
+    assert found["offset_sys_mv"] == pytest.approx([3.11, 6.73], abs=0.07)
+    assert found["decision_ps"] == pytest.approx([150], abs=6)
+    assert found["imbalance_errors"] == [0]
+    write_run(tmp_path / "slicer_mid.txt", *mid_run({0: -6.73e-3, 1: 3.11e-3}, imbalance_wrong=((2, 0.25), (3, 0.6))))
+    found = {}
+    for name, value in mid_figures(tmp_path / "slicer_mid.txt")[0]:
+        found.setdefault(name, []).append(value)
+    assert found["offset_sys_mv"] == pytest.approx([6.73, 3.11], abs=0.07)
+    # +10 mV decided low twice at 0.25 V on trial 2, and once at 0.6 V on trial 3 after its settling word
+    assert found["imbalance_errors"] == [3]
+
+
+def test_mid_figures_leave_out_an_offset_beyond_the_search(tmp_path):
+    write_run(tmp_path / "slicer_mid.txt", *mid_run({0: 3.11e-3, 1: 0.2}))
+    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
+    assert [value for name, value in figures if name == "offset_sys_mv"] == pytest.approx([3.11], abs=0.07)
+    assert any("trial 1" in error for error in errors)
+
+
+def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
+    for deck in ("slicer", "mid", "kick", "sys", "cap"):
+        assert main([deck, "--folder", str(tmp_path)]) == 1
+    (tmp_path / "slicer_mid.txt").write_text("time v(ck0)\n0 0\n1e-9 x\n")
+    assert main(["mid", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "slicer.txt").write_text("time v(ck1)\n0 0.1\n1e-9 0.2\n")
+    assert main(["slicer", "--folder", str(tmp_path)]) == 1
+
+
+# NOISE
+
+def test_noise_of_a_white_density_over_the_window():
+    frequency = np.logspace(6, 13, 4001)
+    density = np.full_like(frequency, 20e-9)
+    # sinc squared has a noise bandwidth of 1/(2T)
+    assert noise_rms(frequency, density, 100 * PS) == pytest.approx(20e-9 * np.sqrt(1 / (2 * 100 * PS)), rel=0.01)
+    assert noise_rms(frequency, density, 50 * PS) == pytest.approx(20e-9 * np.sqrt(1 / (2 * 50 * PS)), rel=0.01)
+
+
+def test_noise_refuses_a_garbled_spectrum():
     with pytest.raises(SlicerError):
-        zero_crossing(1e-3, 0.2, 1e-3, 0.1)
+        noise_rms([1e6, 1e6], [1e-9, 1e-9], 100 * PS)
     with pytest.raises(SlicerError):
-        zero_crossing(-1e-3, 0.2, 1e-3, 0.2)
+        noise_rms([1e6, 1e7], [1e-9, 1e-9], 0.0)
 
 
-def stage_waves(t, start, times):
-    """Rising mid-rail crossings of ina, inb, dpa and dpb at the given delays, None for a stage that stays low."""
-    return {name: (edge(t, start + delay, 20 * PS, 0, VDD) if delay is not None else np.zeros_like(t))
-            for name, delay in zip(("ina", "inb", "dpa", "dpb"), times)}
+def test_noise_figures_from_the_deck_files(tmp_path):
+    frequency = np.logspace(6, 13, 2001)
+    for index, (level, window) in enumerate(((20e-9, 100e-12), (10e-9, 140e-12), (30e-9, 70e-12))):
+        write_run(tmp_path / f"noise{index}.txt", frequency,
+                  {"inoise_spectrum": np.full_like(frequency, level), "span": np.full_like(frequency, window)})
+    figures, errors = noise_figures(tmp_path)
+    assert errors == []
+    rms = [value for name, value in figures if name == "noise_rms_v"]
+    assert rms == pytest.approx([20e-9 * np.sqrt(5e9), 10e-9 * np.sqrt(1 / 280e-12), 30e-9 * np.sqrt(1 / 140e-12)], rel=0.01)
+    (tmp_path / "noise2.txt").unlink()
+    figures, errors = noise_figures(tmp_path)
+    assert len([name for name, _ in figures if name == "noise_rms_v"]) == 2 and "0.95" in errors[0]
 
 
-def test_release_reading_of_the_nmos_stage():
-    t = np.linspace(0, 2 * NS, 8001)
-    stages = stage_waves(t, 1 * NS, (100 * PS, 103 * PS, None, None))
-    assert release_reading(t, stages, 1 * NS, VDD) == pytest.approx(3 * PS, abs=0.1 * PS)
-    stages = stage_waves(t, 1 * NS, (103 * PS, 100 * PS, None, None))
-    assert release_reading(t, stages, 1 * NS, VDD) == pytest.approx(-3 * PS, abs=0.1 * PS)
-
-
-def test_release_reading_of_the_pmos_stage_and_the_earlier_stage():
-    t = np.linspace(0, 2 * NS, 8001)
-    # dpb releases side a, dpa side b
-    stages = stage_waves(t, 1 * NS, (None, None, 110 * PS, 108 * PS))
-    assert release_reading(t, stages, 1 * NS, VDD) == pytest.approx(2 * PS, abs=0.1 * PS)
-    # the NMOS stage is 20 ps earlier and decides
-    stages = stage_waves(t, 1 * NS, (90 * PS, 91 * PS, 110 * PS, 108 * PS))
-    assert release_reading(t, stages, 1 * NS, VDD) == pytest.approx(1 * PS, abs=0.1 * PS)
-
-
-def test_release_reading_fails_when_a_side_stays_held():
-    t = np.linspace(0, 2 * NS, 8001)
-    with pytest.raises(SlicerError):
-        release_reading(t, stage_waves(t, 1 * NS, (100 * PS, None, None, None)), 1 * NS, VDD)
-
+# DECISION TIME AND STAIRCASE
 
 def test_decision_time_either_way():
     t = np.linspace(0, 3 * NS, 6001)
@@ -73,16 +333,6 @@ def test_decision_time_either_way():
     assert decision_time(t, falling, 1 * NS, VDD) == pytest.approx(300 * PS, abs=1 * PS)
     with pytest.raises(SlicerError):
         decision_time(t, np.zeros_like(t), 1 * NS, VDD)
-
-
-def test_window_edge_takes_the_last_in_the_window():
-    t = np.linspace(0, 10 * NS, 20001)
-    clock = np.zeros_like(t)
-    for start in (1 * NS, 4.2 * NS, 7.4 * NS):
-        clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
-    assert window_edge(t, clock, VDD, 0.5 * NS, 5 * NS) == pytest.approx(4.2 * NS, abs=1 * PS)
-    with pytest.raises(SlicerError):
-        window_edge(t, clock, VDD, 8 * NS, 9 * NS)
 
 
 def staircase(values, bits):
@@ -113,41 +363,6 @@ def test_staircase_threshold_needs_low_then_high():
             staircase_threshold(t, clock, diff, q, VDD)
 
 
-# KICKBACK
-
-def kick_run(step, kick):
-    t = np.linspace(0, 10 * NS, 10001)
-    vectors = {}
-    for level in ("h", "l"):
-        clocks = []
-        for phase in range(4):
-            clock = np.zeros_like(t)
-            start = 1 * NS + phase * 0.8 * NS
-            while start < 9.5 * NS:
-                clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
-                start += PERIOD
-            vectors[f"v(c{'7' if level == 'h' else '8'}{phase})"] = clock
-            clocks.append(start)
-        pad = np.full_like(t, 0.95 if level == "h" else 0.25)
-        ref = pad - 1e-3
-        if level == step:
-            pad = pad + kick * (t > 4 * NS)
-        vectors[f"v(pad{level})"] = pad
-        vectors[f"v(ref{level})"] = ref
-    return t, vectors
-
-
-def test_kickback_from_the_resting_value():
-    t, vectors = kick_run("l", 2e-3)
-    assert kickback(t, vectors, VDD) == pytest.approx(2e-3)
-    t, vectors = kick_run("h", -3e-3)
-    assert kickback(t, vectors, VDD) == pytest.approx(3e-3)
-    t, vectors = kick_run("h", 0.0)
-    assert kickback(t, vectors, VDD) == pytest.approx(0, abs=1e-12)
-
-
-# RUN FILES
-
 def sys_run(path, thresholds):
     """A synthetic slicer_sys.txt: three staircases of 3 mV steps from -18 mV, one decision a step."""
     t = np.linspace(0, 42.4 * NS, 42401)
@@ -167,11 +382,7 @@ def sys_run(path, thresholds):
         columns[f"v({pad})"] = mode + level
         columns[f"v({ref})"] = np.full_like(t, mode)
         columns[f"v({q})"] = decided
-    names = list(columns)
-    with open(path, "w") as out:
-        out.write(" ".join(["time"] + names) + "\n")
-        for i in range(t.size):
-            out.write(" ".join(f"{value:.12e}" for value in [t[i]] + [columns[n][i] for n in names]) + "\n")
+    write_run(path, t, columns)
 
 
 def test_sys_figures_known_offsets(tmp_path):
@@ -191,242 +402,61 @@ def test_sys_figures_refuse_an_offset_beyond_the_staircase(tmp_path):
     assert main(["sys", "--folder", str(tmp_path)]) == 0
 
 
-def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
-    assert main(["sys", "--folder", str(tmp_path)]) == 1
-    (tmp_path / "slicer_sys.txt").write_text("time v(c00)\n0 0.1\n1e-9 garbled\n")
-    assert main(["sys", "--folder", str(tmp_path)]) == 1
-    (tmp_path / "slicer.txt").write_text("time v(c00)\n0 0.1\n1e-9 0.2\n")
-    assert main(["slicer", "--folder", str(tmp_path)]) == 1
-    assert main(["kick", "--folder", str(tmp_path)]) == 1
+# KICKBACK
+
+def kick_run(step, kick):
+    t = np.linspace(0, 10 * NS, 10001)
+    vectors = {}
+    for level in ("h", "l"):
+        for phase in range(4):
+            clock = np.zeros_like(t)
+            start = 1 * NS + phase * 0.8 * NS
+            while start < 9.5 * NS:
+                clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
+                start += PERIOD
+            vectors[f"v(c{'7' if level == 'h' else '8'}{phase})"] = clock
+        pad = np.full_like(t, 0.95 if level == "h" else 0.25)
+        ref = pad - 1e-3
+        if level == step:
+            pad = pad + kick * (t > 4 * NS)
+        vectors[f"v(pad{level})"] = pad
+        vectors[f"v(ref{level})"] = ref
+    return t, vectors
 
 
-# TRIM ARITHMETIC
-
-def staircase_thresholds(step, start=-0.1, weights=None):
-    """Thresholds at the tested codes of a binary trim, code 0 at start, from per-bit weights in volts."""
-    weights = weights or [step * (1 << bit) for bit in range(6)]
-    return {code: start + sum(weights[bit] for bit in range(6) if code >> bit & 1) for code in TRIM_CODES}
-
-
-def test_trim_figures_of_an_ideal_staircase():
-    trim = trim_figures("n", staircase_thresholds(2.5e-3, start=-0.08))
-    # code 32 sits 80 mV above code 0 and 77.5 mV below code 63
-    assert trim["reach"] == pytest.approx([80.0, 77.5])
-    assert trim["step_max"] == pytest.approx(2.5)
-    assert trim["step_min"] == pytest.approx(2.5)
-    assert trim["residue"] == pytest.approx(0, abs=1e-9)
-
-
-def test_trim_figures_of_a_falling_staircase_count_positive():
-    trim = trim_figures("p", staircase_thresholds(-2e-3, start=0.07))
-    assert trim["reach"] == pytest.approx([64.0, 62.0])
-    assert trim["step_min"] == pytest.approx(2.0)
-
-
-def test_trim_figures_flag_a_code_that_goes_backwards():
-    # bit 5 worth 16 steps and bit 4 worth 32: the carry into bit 5 steps back by 31
-    weights = [1e-3 * w for w in (1, 2, 4, 8, 32, 16)]
-    trim = trim_figures("n", staircase_thresholds(0, weights=weights))
-    assert trim["step_min"] == pytest.approx(16 - 47)
-    assert trim["step_max"] == pytest.approx(32 - 15)
-
-
-def test_trim_residue_from_a_code_off_its_weights():
-    thresholds = staircase_thresholds(2e-3)
-    thresholds[33] += 0.6e-3
-    thresholds[63] -= 0.4e-3
-    assert trim_figures("n", thresholds)["residue"] == pytest.approx(0.6)
-    thresholds[33] -= 0.6e-3
-    thresholds[31] += 0.9e-3
-    assert trim_figures("n", thresholds)["residue"] == pytest.approx(0.9)
-
-
-def test_trim_figures_need_every_code():
-    thresholds = staircase_thresholds(2e-3)
-    del thresholds[16]
-    with pytest.raises(SlicerError):
-        trim_figures("n", thresholds)
-
-
-def test_bracket_takes_the_nearest_levels_either_side():
-    levels = [0.0, -0.064, -0.032, -0.048, -0.040, -0.036, -0.038, -0.037]
-    decisions = [1, 0, 1, 0, 0, 1, 0, 1]
-    assert bracket(levels, decisions) == (6, 7)
-    with pytest.raises(SlicerError):
-        bracket(levels, [0] * 8)
-    with pytest.raises(SlicerError):
-        bracket([0.0, 0.01, -0.01], [1, 0, 0])
-
-
-# SEARCH RUN FILES
-
-def search_run(thresholds, first=7.0 * NS, against=()):
-    """A synthetic slicer.txt: every trial bisects its threshold from its third edge, one step a word."""
-    t = np.linspace(0, first + (STEPS + 1) * PERIOD, 16001)
-    columns = {}
-    for index in list(TRIALS) + list(DECISION_TRIALS):
-        clock = np.zeros_like(t)
-        for cycle in range(STEPS + 3):
-            start = first + (cycle - 2) * PERIOD
-            clock += edge(t, start, 40 * PS, 0, VDD) - edge(t, start + 1.6 * NS, 40 * PS, 0, VDD)
-        threshold = thresholds.get(index, 0.0)
-        low, high = -0.192, 0.192
-        level = 0.010 if index in DECISION_TRIALS else 0.0
-        diff = np.full_like(t, level)
-        q = np.zeros_like(t)
-        stages = {name: np.zeros_like(t) for name in ("ina", "inb", "dpa", "dpb")}
-        for step in range(STEPS):
-            at = first + step * PERIOD
-            decided = int(level > threshold)
-            q = np.where(t > at + 200 * PS, VDD * decided, q)
-            # side a released first by 5 ps a mV above the threshold
-            lead = (level - threshold) * 5e3 * PS * (-1 if index in against else 1)
-            stages["ina"] += edge(t, at + 100 * PS - lead / 2, 10 * PS, 0, VDD) - edge(t, at + 1.6 * NS, 10 * PS, 0, VDD)
-            stages["inb"] += edge(t, at + 100 * PS + lead / 2, 10 * PS, 0, VDD) - edge(t, at + 1.6 * NS, 10 * PS, 0, VDD)
-            if index in DECISION_TRIALS:
-                level = 0.010 if step % 2 else -0.010
-            else:
-                low, high = (low, level) if decided else (level, high)
-                level = (low + high) / 2
-            diff = np.where(t > at + READ, level, diff)
-        columns[f"v(ck{index})"] = clock
-        columns[f"v(q{index})"] = q
-        columns[f"v(qb{index})"] = VDD - q
-        columns[f"v(xt{index}.pad)"] = 0.6 + diff
-        columns[f"v(xt{index}.ref)"] = np.full_like(t, 0.6)
-        for name, wave in stages.items():
-            columns[f"v(xt{index}.xs.{name})"] = wave
-    return t, columns
-
-
-def write_run(path, t, columns):
-    names = list(columns)
-    with open(path, "w") as out:
-        out.write(" ".join(["time"] + names) + "\n")
-        for i in range(t.size):
-            out.write(" ".join(f"{value:.12e}" for value in [t[i]] + [columns[n][i] for n in names]) + "\n")
-
-
-def trial_thresholds(n_step, p_step):
-    found = {}
-    for index, (_, _, pair, code) in TRIALS.items():
-        step = n_step if pair == "n" else p_step
-        found[index] = -0.075 + step * code + (0.00131 if pair == "n" else -0.00213)
-    return found
-
-
-def test_search_steps_read_every_decision():
-    t, columns = search_run(trial_thresholds(2.4e-3, 2.2e-3))
-    levels, decisions, edges = search_steps(t, columns, 0, VDD)
-    assert levels[0] == pytest.approx(0)
-    assert list(decisions[:3]) == [1, 0, 1]
-    assert np.diff(edges) == pytest.approx(np.full(STEPS - 1, PERIOD), abs=2 * PS)
-
-
-def test_search_threshold_falls_back_on_the_bracket_when_the_latch_disagrees():
-    thresholds = trial_thresholds(2.4e-3, 2.2e-3)
-    t, columns = search_run(thresholds, against=(3,))
-    found, refined = search_threshold(t, columns, 3, VDD)
-    assert not refined
-    # ten decisions over +-192 mV leave a bracket of 0.375 mV
-    assert found == pytest.approx(thresholds[3], abs=0.19e-3)
-    found, refined = search_threshold(t, columns, 4, VDD)
-    assert refined and found == pytest.approx(thresholds[4], abs=0.02e-3)
-
-
-def test_slicer_figures_from_a_known_search(tmp_path):
-    write_run(tmp_path / "slicer.txt", *search_run(trial_thresholds(2.4e-3, 2.2e-3)))
-    figures, errors = slicer_figures(tmp_path / "slicer.txt")
-    assert errors == []
-    found = {}
-    for name, value in figures:
-        found.setdefault(name, []).append(value)
-    assert found["trim_n_reach_mv"] == pytest.approx([76.8, 74.4], abs=0.05)
-    assert found["trim_p_reach_mv"] == pytest.approx([70.4, 68.2], abs=0.05)
-    # the n step is the larger and the p step the smaller, whichever pair is named first
-    assert found["trim_step_max_mv"] == pytest.approx([2.4], abs=0.05)
-    assert found["trim_step_min_mv"] == pytest.approx([2.2], abs=0.05)
-    assert found["trim_n_residue_mv"][0] == pytest.approx(0, abs=0.05)
-    assert found["decision_ps"][0] == pytest.approx(200, abs=2)
-    # the untrimmed offsets come from the slicer_mid deck
-    assert "offset_sys_mv" not in found
-
-
-def test_slicer_figures_pick_the_worst_in_both_orders(tmp_path):
-    write_run(tmp_path / "slicer.txt", *search_run(trial_thresholds(2.2e-3, 2.6e-3)))
-    figures, _ = slicer_figures(tmp_path / "slicer.txt")
-    found = dict(figures)
-    assert found["trim_step_max_mv"] == pytest.approx(2.6, abs=0.05)
-    assert found["trim_step_min_mv"] == pytest.approx(2.2, abs=0.05)
-
-
-def test_slicer_figures_leave_out_a_threshold_beyond_the_window(tmp_path):
-    thresholds = trial_thresholds(2.4e-3, 2.2e-3)
-    thresholds[9] = 0.2
-    write_run(tmp_path / "slicer.txt", *search_run(thresholds))
-    figures, errors = slicer_figures(tmp_path / "slicer.txt")
-    names = [name for name, _ in figures]
-    assert "trim_n_reach_mv" not in names and "trim_step_max_mv" not in names
-    assert "trim_p_reach_mv" in names
-    assert any("n63" in error for error in errors)
-
-
-def mid_run(path, thresholds):
-    t, columns = search_run(thresholds)
-    keep = {name: wave for name, wave in columns.items()
-            if any(name in (f"v(ck{k})", f"v(q{k})", f"v(qb{k})") or name.startswith(f"v(xt{k}.") for k in MID_TRIALS)}
-    write_run(path, t, keep)
-
-
-def test_mid_figures_known_offsets_in_both_orders(tmp_path):
-    mid_run(tmp_path / "slicer_mid.txt", {0: 3.11e-3, 1: -6.73e-3})
-    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
-    assert errors == []
-    assert [name for name, _ in figures] == ["offset_sys_mv", "offset_sys_mv"]
-    assert [value for _, value in figures] == pytest.approx([3.11, 6.73], abs=0.05)
-    mid_run(tmp_path / "slicer_mid.txt", {0: -6.73e-3, 1: 3.11e-3})
-    figures, _ = mid_figures(tmp_path / "slicer_mid.txt")
-    assert [value for _, value in figures] == pytest.approx([6.73, 3.11], abs=0.05)
-
-
-def test_mid_figures_leave_out_an_offset_beyond_the_window(tmp_path):
-    # a trim swap moves the mid-code threshold by some 60 mV, which the window still holds
-    mid_run(tmp_path / "slicer_mid.txt", {0: 58.0e-3, 1: 0.2})
-    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
-    assert [value for _, value in figures] == pytest.approx([58.0], abs=0.05)
-    assert any("p32" in error for error in errors)
-
-
-def test_main_fails_on_a_missing_or_garbled_mid_run(tmp_path):
-    assert main(["mid", "--folder", str(tmp_path)]) != 0
-    (tmp_path / "slicer_mid.txt").write_text("time v(ck0)\n0 0\n1e-9 x\n")
-    assert main(["mid", "--folder", str(tmp_path)]) != 0
+def test_kickback_from_the_resting_value():
+    t, vectors = kick_run("l", 2e-3)
+    assert kickback(t, vectors, VDD) == pytest.approx(2e-3)
+    t, vectors = kick_run("h", -3e-3)
+    assert kickback(t, vectors, VDD) == pytest.approx(3e-3)
+    t, vectors = kick_run("h", 0.0)
+    assert kickback(t, vectors, VDD) == pytest.approx(0, abs=1e-12)
 
 
 # DECKS AGAINST THE TABLES
 
-def deck_trials(path):
-    found = {}
-    text = (ROOT / path).read_text()
-    for line in text.splitlines():
-        match = re.match(r"xt(\d+) ck(\d+) pad(\d+) ref(\d+) q\d+ qb\d+ vdd 0 trial ?(.*)$", line)
-        if match:
-            index = int(match.group(1))
-            assert {int(match.group(2)), int(match.group(3)), int(match.group(4))} == {index}
-            keys = dict(item.split("=") for item in match.group(5).split())
-            mode = float(re.search(rf"^vref{index} ref{index} 0 (\S+)$", text, re.M).group(1))
-            pair, code = ("p", int(keys["cp"])) if "cp" in keys else ("n", int(keys.get("cn", 32)))
-            found[index] = (mode, pair, code)
-    return found
+def deck_vector(text, name):
+    match = re.search(rf"^compose {name} values (.*)$", text, re.M)
+    return [float(value) for value in match.group(1).split()]
 
 
-def test_slicer_deck_matches_the_trial_table():
-    found = deck_trials("benches/slicer.sp")
-    assert {index: found[index] for index in TRIALS} == {index: (mode, pair, code)
-                                                           for index, (_, mode, pair, code) in TRIALS.items()}
-    assert {index: found[index] for index in DECISION_TRIALS} == {index: (mode, "n", 32)
-                                                                    for index, (_, mode) in DECISION_TRIALS.items()}
-    assert len(found) == len(TRIALS) + len(DECISION_TRIALS)
+@pytest.mark.parametrize("deck, trials", [("benches/slicer.sp", slicer.SLICER_TRIALS),
+                                          ("benches/slicer_mid.sp", slicer.MID_TRIALS)])
+def test_search_decks_match_their_trial_tables(deck, trials):
+    text = (ROOT / deck).read_text()
+    phases = deck_vector(text, "phase")
+    assert {k: f"ck{int(phase)}" for k, phase in enumerate(phases)} == trials
+    for trial, clock in trials.items():
+        assert re.search(rf"^xt{trial} {clock} pad_s{trial} ", text, re.M)
+    lengths = {len(deck_vector(text, name)) for name in ("jtrial", "jkind", "jmode", "jcn", "jcp", "jpair", "jcount", "jlevel")}
+    assert len(lengths) == 1
+
+
+def test_mid_deck_loads_the_imbalance_trials_latch_outputs():
+    text = (ROOT / "benches/slicer_mid.sp").read_text()
+    for trial, node in slicer.IMBALANCE_TRIALS.items():
+        assert re.search(rf"^c\w+ xt{trial}\.xs\.{node} 0 0\.5f$", text, re.M)
+    assert set(slicer.IMBALANCE_TRIALS) <= set(slicer.MID_TRIALS)
 
 
 def test_sys_deck_holds_the_staircase_nodes():
@@ -436,10 +466,71 @@ def test_sys_deck_holds_the_staircase_nodes():
             assert f"v({node})" in deck
 
 
-def test_mid_deck_matches_its_trial_table():
-    found = deck_trials("benches/slicer_mid.sp")
-    assert found == {index: (mode, "n", 32) for index, (_, mode) in MID_TRIALS.items()}
-    slicer = deck_trials("benches/slicer.sp")
-    for index, (name, mode) in MID_TRIALS.items():
-        trial = [k for k, (trial_name, _, _, _) in TRIALS.items() if trial_name == name][0]
-        assert slicer[trial][0] == mode and slicer[trial][2] == 32
+# DECKS ON STAND-INS
+
+STANDINS = Path(__file__).parent / "cases/slicer_standins.spice"
+
+
+def run_deck(tmp_path, deck, edits=()):
+    """A search deck of benches/ on the stand-ins in tmp_path, each (old, new) of edits applied to the deck."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = "\n".join(lines[1:])
+    for old, new in edits:
+        assert old in body
+        body = body.replace(old, new)
+    (tmp_path / "deck.sp").write_text("\n".join([lines[0], ".param vdd=1.2", STANDINS.read_text(), body, ""]))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def rc_delay(resistance, rise=40 * PS, capacitance=1e-15):
+    """Mid-rail crossing of a linear clock edge through an RC, after the edge's own crossing."""
+    t = np.arange(0, 1 * NS, 0.01 * PS)
+    clock = np.clip(t / rise, 0, 1)
+    tau = resistance * capacitance
+    out = np.zeros_like(t)
+    for i in range(1, t.size):
+        out[i] = out[i - 1] + (clock[i] - out[i - 1]) * (t[i] - t[i - 1]) / tau
+    return t[np.argmax(out > 0.5)] - rise / 2
+
+
+def test_slicer_deck_finds_no_aperture_between_equal_slicers(tmp_path):
+    log = run_deck(tmp_path, "benches/slicer.sp")
+    figures, errors = slicer_figures(tmp_path / "slicer.txt")
+    assert errors == [], log[-2000:]
+    assert figures == [("aperture_ps", pytest.approx(0, abs=0.7))]
+
+
+def test_slicer_deck_shifted_edge_slicer(tmp_path):
+    # the edge slicer samples earlier through a shorter delay, and off its own threshold
+    edits = [("xs pad ref ck q qb vdd vss edge_slicer", "xs pad ref ck q qb vdd vss edge_slicer r_delay=25k off=3m")]
+    trial = (ROOT / "benches/slicer_trial.inc").read_text()
+    assert "xs pad ref ck q qb vdd vss edge_slicer" in trial
+    (tmp_path / "trial.inc").write_text(trial.replace(*edits[0]))
+    log = run_deck(tmp_path, "benches/slicer.sp", [(str(ROOT / "benches/slicer_trial.inc"), str(tmp_path / "trial.inc"))])
+    figures, errors = slicer_figures(tmp_path / "slicer.txt")
+    assert errors == [], log[-2000:]
+    # The stand-ins switch on the simulator's time points, so the shift comes out near, not at,
+    # the difference of the two delays.
+    expected = (rc_delay(40e3) - rc_delay(25e3)) / PS
+    assert [name for name, _ in figures] == ["aperture_ps"]
+    assert 0.5 * expected < figures[0][1] < 1.3 * expected
+
+
+def test_mid_deck_finds_known_offsets_and_decisions(tmp_path):
+    edits = [("xs pad ref ck n5 n4 n3 n2 n1 n0 p5 p4 p3 p2 p1 p0 iref q qb vdd vss slicer",
+              "xs pad ref ck n5 n4 n3 n2 n1 n0 p5 p4 p3 p2 p1 p0 iref q qb vdd vss slicer off_n=4.3m off_p=-7.9m")]
+    trial = (ROOT / "benches/slicer_trial.inc").read_text()
+    (tmp_path / "trial.inc").write_text(trial.replace(*edits[0]))
+    log = run_deck(tmp_path, "benches/slicer_mid.sp", [(str(ROOT / "benches/slicer_trial.inc"), str(tmp_path / "trial.inc"))])
+    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
+    assert errors == [], log[-2000:]
+    found = {}
+    for name, value in figures:
+        found.setdefault(name, []).append(value)
+    assert found["offset_sys_mv"] == pytest.approx([4.3, 7.9], abs=0.15)
+    # q follows the decision through 100 kohm into its own 1 fF and the 2 fF of the des4 input stand-in
+    assert found["decision_ps"] == pytest.approx([1e5 * 3e-15 * np.log(2) / PS], abs=3)
+    assert found["imbalance_errors"] == [0]
