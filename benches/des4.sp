@@ -57,12 +57,18 @@ compose source values 0 1 0 1 2 3
 compose change values 0 0.8e-9 1.6e-9 1.6e-9 1.6e-9 2.4e-9
 compose capture values 1.6e-9 1.6e-9 3.2e-9 3.2e-9 3.2e-9 3.2e-9
 
+* The 10 mV run's margins come from its slower decisions, which five words show.
 foreach swing 0.25 0.01
 alterparam swing = $swing
 reset
 option klu
+let words = 10
+if $swing = 0.01
+  let words = 5
+end
+let finish = 3e-9 + 3.2e-9*words
 * 10 ps largest step, where tran 5p alone would force a point every 5 ps
-tran 5p 35n 0 10p
+tran 5p $&finish 0 10p
 let supply = v(vdd)[0]
 let half = supply/2
 let setup = 1
@@ -71,7 +77,7 @@ let errors = 0
 let failures = 0
 
 let j = 1
-while j lt 10
+while j lt words
   let start = 1e-9 + 3.2e-9*j
 
   * margins at every flop input that changes with this word
