@@ -1,17 +1,13 @@
 * des4 setup and hold margins behind four slicers
 
 * SUPPLY AND CLOCKS
-* Quarter phases one UI apart with 40 ps edges. ck2 and ck3 start high as the
-* complements of ck0 and ck1.
+* clk_div's phases from the local clock, as in the lane. ck0 first rises about 0.88 ns in,
+* so the stream below, laid out for ck0 at 1 ns, is delayed by that much.
 vdd vdd 0 {vdd}
-vck0 ck0_src 0 pulse(0 {vdd} 980p 40p 40p 1560p 3200p)
-vck1 ck1_src 0 pulse(0 {vdd} 1780p 40p 40p 1560p 3200p)
-vck2 ck2_src 0 pulse({vdd} 0 980p 40p 40p 1560p 3200p)
-vck3 ck3_src 0 pulse({vdd} 0 1780p 40p 40p 1560p 3200p)
-rck0 ck0_src ck0 50
-rck1 ck1_src ck1 50
-rck2 ck2_src ck2 50
-rck3 ck3_src ck3 50
+vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
+rloc loc_s ckl 50
+xdiv ckl ck0 ck1 ck2 ck3 wck vdd 0 clk_div
+xcw wck 0 cparasitic C=10f
 
 * SLICER INPUTS
 * One 1.25 Gb/s stream on inp, 250 mV and then 10 mV above or below inn at mid-rail,
@@ -25,7 +21,7 @@ vin stream 0 pwl(0 {hi} 1375p {hi} 1425p {lo} 2175p {lo} 2225p {hi} 2975p {hi} 3
 + 17425p {hi} 18975p {hi} 19025p {lo} 19775p {lo} 19825p {hi} 20575p {hi} 20625p {lo} 22175p {lo} 22225p {hi}
 + 22975p {hi} 23025p {lo} 23775p {lo} 23825p {hi} 25375p {hi} 25425p {lo} 26175p {lo} 26225p {hi} 26975p {hi}
 + 27025p {lo} 27775p {lo} 27825p {hi} 28575p {hi} 28625p {lo} 29375p {lo} 29425p {hi} 30175p {hi} 30225p {lo}
-+ 31775p {lo} 31825p {hi})
++ 31775p {lo} 31825p {hi}) td=880p
 rin stream inp 50
 vref ref 0 {vdd/2}
 rref ref inn 50
@@ -51,8 +47,8 @@ crq3 rq3 0 5f
 option klu
 
 * FLOP INPUTS AND THEIR CLOCKS
-* Word j is sampled from 1 ns + j x 3.2 ns on. For each flop input: the slicer it
-* follows, the earliest it can change after the word starts and its capturing edge.
+* Word j is sampled from ck0's first rise + j x 3.2 ns on. For each flop input: the slicer
+* it follows, the earliest it can change after the word starts and its capturing edge.
 compose source values 0 1 0 1 2 3
 compose change values 0 0.8e-9 1.6e-9 1.6e-9 1.6e-9 2.4e-9
 compose capture values 1.6e-9 1.6e-9 3.2e-9 3.2e-9 3.2e-9 3.2e-9
@@ -66,7 +62,7 @@ let words = 10
 if $swing = 0.01
   let words = 5
 end
-let finish = 3e-9 + 3.2e-9*words
+let finish = 4e-9 + 3.2e-9*words
 * 10 ps largest step, where tran 5p alone would force a point every 5 ps
 tran 5p $&finish 0 10p
 let supply = v(vdd)[0]
@@ -75,10 +71,15 @@ let setup = 1
 let hold = 1
 let errors = 0
 let failures = 0
+let first = -1
+meas tran first when v(ck0)=$&half rise=1 > /dev/null
+if first lt 0 or first gt 3.2e-9
+  let failures = failures + 1
+end
 
 let j = 1
 while j lt words
-  let start = 1e-9 + 3.2e-9*j
+  let start = first + 3.2e-9*j
 
   * margins at every flop input that changes with this word
   let m = 0

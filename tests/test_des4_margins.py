@@ -13,7 +13,7 @@ VDD = 1.2
 PS = 1e-12
 NS = 1e-9
 WORD = 3.2 * NS
-FIRST = 1 * NS  # ck0 crosses mid-rail at 1 ns + j x 3.2 ns
+FIRST = 1.88 * NS  # ck0 crosses mid-rail at 1.88 ns + j x 3.2 ns
 
 # Bits of slicer k in words 0 to 9, as the deck's stream gives them.
 PATTERNS = ["1101001011", "0110010100", "1000110110", "0011101001"]

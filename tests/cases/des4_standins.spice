@@ -1,5 +1,19 @@
-* Stand-ins for the cells of benches/des4.sp. The slicers load nothing, and the des4's flop
-* inputs and outputs are sources whose PWL points the test fills in for @NET@.
+* Stand-ins for the cells of benches/des4.sp. The divider's ck0 first rises at 1.88 ns, the
+* slicers load nothing, and the des4's flop inputs and outputs are sources whose PWL points
+* the test fills in for @NET@.
+.subckt clk_div ck ck0 ck1 ck2 ck3 wck vdd vss
+v0 ck0 vss pulse(0 {vdd} 1.86n 40p 40p 1.56n 3.2n)
+v1 ck1 vss pulse(0 {vdd} 2.66n 40p 40p 1.56n 3.2n)
+v2 ck2 vss pulse({vdd} 0 1.86n 40p 40p 1.56n 3.2n)
+v3 ck3 vss pulse({vdd} 0 2.66n 40p 40p 1.56n 3.2n)
+v4 wck vss 0
+rck ck vss 1meg
+.ends
+
+.subckt cparasitic a b c=1f
+c1 a b {c}
+.ends
+
 .subckt slicer inp inn clk tn5 tn4 tn3 tn2 tn1 tn0 tp5 tp4 tp3 tp2 tp1 tp0 iref q qb vdd vss
 riref iref vss 10k
 rq q vss 1meg
