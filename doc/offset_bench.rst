@@ -142,33 +142,46 @@ Results
 The figures below come from the slicer frozen for layout (schematic), with clk_div and des4 on
 their schematics and sst_slice and ref_net extracted. That slicer decides small inputs by its
 latch's own imbalance (failure note Latch resolving before the pairs), so these runs show that
-the bench runs end to end and what it costs, not a trimmed slicer. The run is
-``signoff sim signoff/duplex.toml offset --corner tt --samples 3 -j 2`` on commit 1b12ccb.
+the bench runs end to end and what it costs, not a trimmed slicer. The runs are
+``signoff sim signoff/duplex.toml offset --corner CORNER --samples 3 -j 2``, on commit 1b12ccb at
+tt and on commit 0a692db, whose bench is the same, at ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 20 20 20
 
-   * - Figure
-     - tt, 3 samples
+   * - Figure, 3 samples
+     - tt
+     - ss_hot
+     - ff_cold
    * - offset_mv within 10 mV
      - 5 of 36
+     - 8 of 36
+     - 6 of 36
    * - worst offset_mv
-     - 11.62 (outside the window) on every sample
+     - 11.62 (outside the window)
+     - 11.62 (outside the window)
+     - 11.62 (outside the window)
    * - trim_monotonic flags set
+     - 2 of 24
+     - 2 of 24
      - 2 of 24
    * - final codes at an end stop
      - 18 of 24
+     - 17 of 24
+     - 18 of 24
    * - CPU time a sample
      - 195 s
+     - 187 s
+     - 182 s
 
-The CPU time is user plus system time of the whole command by ``/usr/bin/time -v`` (586 s), two
-samples at a time on a machine that other runs loaded. Sample 2, run again alone on its own
-header and netlists, took 41 CPU-s in the ZQ deck, 31 in the hybrid deck, 22 in the clock deck
-and 94 in the slicer deck.
+The CPU time is user plus system time of the whole command by ``/usr/bin/time -v`` (586, 561 and
+546 s), two samples at a time on a machine that other runs loaded. Every decision of the nine
+samples resolved. Sample 2 at tt, run again alone on its own header and netlists, took 41 CPU-s
+in the ZQ deck, 31 in the hybrid deck, 22 in the clock deck and 94 in the slicer deck.
 
-We ran the three samples again with the slicer deck's largest time step at 20 ps in place of
-50 ps (``python3 -m duplex.offset --largest-step 20e-12`` with ``SIGNOFF_HEADER`` and
+We ran the three samples at tt again with the slicer deck's largest time step at 20 ps in place
+of 50 ps (``python3 -m duplex.offset --largest-step 20e-12`` with ``SIGNOFF_HEADER`` and
 ``SIGNOFF_NETLIST`` set to each sample's files from that run). Samples 1 and 2 ended on the same
 eight codes, but sample 3 ended slicer 1's trim_n at 56 against 62. On sample 2 the codes held
 while three residues and one flag moved, for example slicer 3's pair residues read 6.4 and 1.9 mV
