@@ -36,9 +36,9 @@ let count = vector(ntrials)*0
 let resolution = vector(ntrials)*0
 let threshold = vector(ntrials)*0
 let instant = vector(ntrials)*0 + tguess
-let known_code = vector(2*ntrials)*0 - 1
-let known_level = vector(2*ntrials)*0
-let known_lsb = vector(2*ntrials)*0 + lsb
+* every trim threshold found so far, by pair and code, shared by the trials
+let found = vector(128)*0
+let known = vector(128)*0
 let first = vector(ntrials)*0
 let order = vector(ntrials)
 * a job that has not converged in this many words is left, and its bracket fails later
@@ -104,13 +104,9 @@ while busy gt 0
                 let threshold[$k] = x[$k]
                 let pair = jpair[job[$k]]
                 if pair lt 2
-                  let slot = 2*$k + pair
                   let code = code_n[$k]*(1 - pair) + code_p[$k]*pair
-                  if known_code[slot] ge 0 and abs(code - known_code[slot]) ge 4
-                    let known_lsb[slot] = (x[$k] - known_level[slot])/(code - known_code[slot])
-                  end
-                  let known_code[slot] = code
-                  let known_level[slot] = x[$k]
+                  let found[64*pair + code] = x[$k]
+                  let known[64*pair + code] = 1
                 end
               else
                 let instant[$k] = x[$k]
@@ -176,11 +172,62 @@ while busy gt 0
           let x[$k] = 0
           let pair = jpair[j]
           if pair lt 2
-            let slot = 2*$k + pair
+            * guess from the nearest codes found on either side, or the nearest two on one side
             let code = code_n[$k]*(1 - pair) + code_p[$k]*pair
+            let under = -1
+            let under2 = -1
+            let over = -1
+            let over2 = -1
+            let c = code - 1
+            while c ge 0
+              if known[64*pair + c] eq 1
+                if under lt 0
+                  let under = c
+                else
+                  if under2 lt 0
+                    let under2 = c
+                  end
+                end
+              end
+              let c = c - 1
+            end
+            let c = code + 1
+            while c lt 64
+              if known[64*pair + c] eq 1
+                if over lt 0
+                  let over = c
+                else
+                  if over2 lt 0
+                    let over2 = c
+                  end
+                end
+              end
+              let c = c + 1
+            end
             let x[$k] = (code - 32)*lsb
-            if known_code[slot] ge 0
-              let x[$k] = known_level[slot] + (code - known_code[slot])*known_lsb[slot]
+            let stride[$k] = 4*lstep
+            let between = 0
+            if under ge 0 and over ge 0
+              let between = 1
+            end
+            if under ge 0 and over lt 0
+              let over = under2
+            end
+            if over ge 0 and under lt 0
+              let under = over2
+            end
+            if under ge 0 and over ge 0
+              let x[$k] = found[64*pair + under] + (code - under)*(found[64*pair + over] - found[64*pair + under])/(over - under)
+              let stride[$k] = lstep/(1 + 3*between)
+            else
+              if under ge 0
+                let x[$k] = found[64*pair + under] + (code - under)*lsb
+                let stride[$k] = 2*lstep
+              end
+              if over ge 0
+                let x[$k] = found[64*pair + over] + (code - over)*lsb
+                let stride[$k] = 2*lstep
+              end
             end
           end
         end
