@@ -2,8 +2,9 @@
 * Included after the deck's own control section, which sets the trials (phase, hasref and
 * hascode), their jobs (jtrial, jkind, jmode, jcn, jcp, jpair, jcount and jlevel) and the
 * limits read below. A job's kind is 1 for a threshold, 2 and 3 for the instant of a rising
-* and a falling step, and 4 for jcount decisions at +jlevel and -jlevel in turn. compose takes
-* a negative number in its list as a subtraction, so no list may hold one.
+* and a falling step, and 4 for jcount decisions at +jlevel and -jlevel in turn. A job of
+* trial 99 goes to the first trial that is free. compose takes a negative number in its list
+* as a subtraction, so no list may hold one.
 .control
 option numdgt=12
 set num_threads=1
@@ -40,6 +41,7 @@ let instant = vector(ntrials)*0 + tguess
 let found = vector(128)*0
 let known = vector(128)*0
 let first = vector(ntrials)*0
+let assigned = vector(njobs)*0
 let order = vector(ntrials)
 * a job that has not converged in this many words is left, and its bracket fails later
 let most = 40
@@ -130,10 +132,11 @@ while busy gt 0
     end
 
     * NEXT JOB
+    * the trial's own next job, or the next one that any trial may take
     if stage[$k] eq 0
-      let j = job[$k] + 1
+      let j = 0
       while j lt njobs
-        if jtrial[j] eq $k
+        if assigned[j] eq 0 and (jtrial[j] eq $k or jtrial[j] eq 99)
           break
         end
         let j = j + 1
@@ -144,6 +147,7 @@ while busy gt 0
         alter @vpad{$k}[pulse] = [ $&level $&level 0 1e-12 1e-12 1e-9 1e-7 ]
       else
         let job[$k] = j
+        let assigned[j] = 1
         let kind[$k] = jkind[j]
         let stage[$k] = 2
         if w ge 0 and (jmode[j] ne mode[$k] or jcn[j] ne code_n[$k] or jcp[j] ne code_p[$k])

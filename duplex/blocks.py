@@ -350,18 +350,20 @@ THRESHOLD_WORDS = 16            # words a code may take, for the run's length
 
 
 def threshold_jobs(pair, levels, codes=None):
-    """thresholds.inc for one pair's run: the hybrid's level and resistances, and each trial's codes.
+    """thresholds.inc for one pair's run: the hybrid's level and resistances, and the codes as jobs
+    for whichever trial is free.
 
-    The codes are dealt out in order, a run of neighbouring codes to each trial, so that
-    each search starts from a guess made at the code before it.
+    The codes go farthest first from those before them, so that most searches start from a
+    guess between two codes already found.
     """
     own = "high" if pair == "n" else "low"
-    codes = sorted(codes or slicer.trim_codes())
     rest = levels[f"ref_{own}"]
-    chunks = np.array_split(np.array(codes), THRESHOLD_TRIALS)
-    jobs = [(trial, int(code)) for trial, chunk in enumerate(chunks) for code in chunk]
-    longest = max(len(chunk) for chunk in chunks)
-    measured = [32 if pair == "p" else code for _, code in jobs], [code if pair == "p" else 32 for _, code in jobs]
+    left = sorted(codes or slicer.trim_codes())
+    order = [left.pop(0)]
+    while left:
+        order.append(left.pop(int(np.argmax([min(abs(code - chosen) for chosen in order) for code in left]))))
+    measured = [32 if pair == "p" else code for code in order], [code if pair == "p" else 32 for code in order]
+    share = -(-len(order) // THRESHOLD_TRIALS)
 
     def vector(name, values):
         return f"compose {name} values {' '.join(str(value) for value in values)}\n"
@@ -371,15 +373,15 @@ def threshold_jobs(pair, levels, codes=None):
              vector("phase", range(THRESHOLD_TRIALS)),
              vector("hasref", [1] * THRESHOLD_TRIALS),
              vector("hascode", [1] * THRESHOLD_TRIALS),
-             vector("jtrial", [trial for trial, _ in jobs]),
-             vector("jkind", [1] * len(jobs)),
-             vector("jmode", [f"{rest:.6g}"] * len(jobs)),
+             vector("jtrial", [99] * len(order)),
+             vector("jkind", [1] * len(order)),
+             vector("jmode", [f"{rest:.6g}"] * len(order)),
              vector("jcn", measured[0]),
              vector("jcp", measured[1]),
-             vector("jpair", [0 if pair == "n" else 1] * len(jobs)),
-             vector("jcount", [0] * len(jobs)),
-             vector("jlevel", [0] * len(jobs)),
-             f"let limit = {(3 + longest * THRESHOLD_WORDS) * WORD:.6g}\n",
+             vector("jpair", [0 if pair == "n" else 1] * len(order)),
+             vector("jcount", [0] * len(order)),
+             vector("jlevel", [0] * len(order)),
+             f"let limit = {(3 + share * THRESHOLD_WORDS) * WORD:.6g}\n",
              "let largest = 20e-12\nlet lstep = 1e-3\n",
              f"let lres = {THRESHOLD_RESOLUTION:.6g}\n",
              "let tstep = 8e-12\nlet tres = 0.5e-12\nlet tguess = 60e-12\nlet amplitude = 20e-3\n",

@@ -132,11 +132,11 @@ def compose_vectors(text):
     return {name: values.split() for name, values in re.findall(r"^compose (\w+) values (.*)$", text, re.M)}
 
 
-def test_threshold_jobs_deal_neighbouring_codes_to_each_trial():
+def test_threshold_jobs_go_farthest_first_to_any_trial():
     text = blocks.threshold_jobs("n", LEVELS, [0, 1, 2, 4, 8, 15, 16, 31, 32])
     jobs = compose_vectors(text)
-    assert jobs["jtrial"] == ["0", "0", "0", "1", "1", "2", "2", "3", "3"]
-    assert jobs["jcn"] == ["0", "1", "2", "4", "8", "15", "16", "31", "32"]
+    assert set(jobs["jtrial"]) == {"99"}
+    assert jobs["jcn"] == ["0", "32", "16", "8", "4", "2", "1", "15", "31"]
     assert set(jobs["jcp"]) == {"32"} and set(jobs["jpair"]) == {"0"} and set(jobs["jmode"]) == {"0.9529"}
     assert ".param pad_ohm=31.3 ref_ohm=126 rest_ref=0.9529" in text
     assert all(len(values) == 9 for name, values in jobs.items() if name.startswith("j"))
@@ -144,7 +144,7 @@ def test_threshold_jobs_deal_neighbouring_codes_to_each_trial():
 
 def test_threshold_jobs_of_the_p_trim_at_the_low_level():
     jobs = compose_vectors(blocks.threshold_jobs("p", LEVELS, [0, 63, 5, 9]))
-    assert jobs["jcp"] == ["0", "5", "9", "63"] and set(jobs["jcn"]) == {"32"}
+    assert jobs["jcp"] == ["0", "63", "9", "5"] and set(jobs["jcn"]) == {"32"}
     assert set(jobs["jpair"]) == {"1"} and set(jobs["jmode"]) == {"0.2465"}
 
 
