@@ -144,8 +144,9 @@ end
 echo "slicer: ZQ codes $code_p / $code_n / $code_t"
 
 * KICKBACK
-* 20 ps largest step. With 40 ps the kickback reads 0.1 mV high.
-tran 5p 9.6n 0 20p
+* 20 ps largest step. With 40 ps the kickback reads 0.1 mV high. Each slicer samples twice
+* after the first nanosecond, eight instants a hybrid.
+tran 5p 7.2n 0 20p
 wrdata slicer_kick.txt v(padh) v(refh) v(padl) v(refl) v(c70) v(c71) v(c72) v(c73) v(c80) v(c81) v(c82) v(c83)
 quit
 .endc
