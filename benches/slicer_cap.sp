@@ -19,15 +19,14 @@ xcp cinp ccm cclk vdd 0 0 0 0 0 vdd 0 0 0 0 0 cref1 cq1 cqb1 vdd 0 slicer
 xcn ccm cinn cclk vdd 0 0 0 0 0 vdd 0 0 0 0 0 cref2 cq2 cqb2 vdd 0 slicer
 
 * CLOCKED TRIALS FOR THE INTEGRATION WINDOW
-* Trials 0, 1 and 2 at 0.25, 0.6 and 0.95 V with pad on ref, on ck0, ck1 and ck3, each read on
-* its phase's first rising edge. The second edges gave windows within 5 ps and noise within 2 %.
+* Trials 0, 1 and 2 at 0.25, 0.6 and 0.95 V with pad on ref.
 vloc loc_s 0 pulse(0 {vdd} 100p 50p 50p 750p 1.6n)
 rloc loc_s ckl 50
 xdiv ckl ck0 ck1 ck2 ck3 wck vdd 0 clk_div
 xcw wck 0 cparasitic C=10f
 xd0 ck0 vdd 0 des4_clock
 xd2 ck2 vdd 0 des4_clock
-xl2 ck2 vdd 0 slicer_clock
+xl3 ck3 vdd 0 slicer_clock
 vmid32 code 0 32
 vw0 w0 0 0.25
 xt0 ck0 w0 w0 code code q0 qb0 vdd 0 trial
@@ -36,7 +35,7 @@ vw1 w1 0 0.6
 xt1 ck1 w1 w1 code code q1 qb1 vdd 0 trial
 xq1 q1 vdd 0 des4_input
 vw2 w2 0 0.95
-xt2 ck3 w2 w2 code code q2 qb2 vdd 0 trial
+xt2 ck2 w2 w2 code code q2 qb2 vdd 0 trial
 xq2 q2 vdd 0 des4_input
 
 * FROZEN SLICER FOR THE NOISE
@@ -76,7 +75,6 @@ set rail = "$&level"
 let windows = vector(3)*0
 let frozen = vector(18)*0
 compose modes values 0.25 0.6 0.95
-compose phases values 0 1 3
 set worst_p = 0
 set worst_n = 0
 set failures = 0
@@ -119,7 +117,7 @@ end
 foreach clamp lna lnb lnc lnd lnoa lnob
   alter $clamp = 1e-12
 end
-tran 5p 3.3n 0 10p
+tran 5p 6.6n 0 10p
 let half = $rail/2
 foreach k 0 1 2
   set a = dna
@@ -129,9 +127,7 @@ foreach k 0 1 2
     set b = dpb
   end
   let middle = (v(xt{$k}.xs.$a) + v(xt{$k}.xs.$b))/2
-  let p = phases[$k]
-  set p = "$&p"
-  meas tran opens when v(ck$p)=$&half rise=1
+  meas tran opens when v(ck$k)=$&half rise=2
   meas tran start find middle at=$&opens
   let target = start - half
   if start lt half
