@@ -107,7 +107,7 @@ training-plot: setup
 # DRIFTED CLOCK TABLE
 # Main and copy delay at every code at ff, 105 C, 1.14 V for the logic bench's drift case.
 clock-drift: setup netlist
-	signoff sim signoff/duplex.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 --out build/clock_drift
+	signoff sim corners/crossed.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 --out build/clock_drift
 	$(PYTHON) -m duplex.clock_drift build/clock_drift duplex/data/clock_drift.json
 
 # CROSSED CORNERS

@@ -603,8 +603,9 @@ def slice_tables(log):
 
 
 def slice_resistance(setup):
+    """The slice tables, and every figure line of the run in its order, since slice_ohm is printed twice."""
     _, log = composed_run(setup, "slice", "slice.sp")
-    return slice_tables(log)
+    return slice_tables(log), [line.strip() for line in log.splitlines() if spice.FIGURE.match(line)]
 
 
 CLOCK_HALVES = (0, 32)          # first code of each clkpath run
@@ -635,13 +636,13 @@ def clock_half(setup, first):
 
 
 class ClockPath:
-    """The clock tables, once both halves of the codes have run."""
+    """The logs of both halves of the codes, once they have run."""
 
     def __init__(self, halves):
         self.halves = halves
 
     def result(self):
-        return clock_tables([half.result() for half in self.halves])
+        return [half.result() for half in self.halves]
 
 
 def clock_path(setup, pool):
@@ -681,8 +682,41 @@ def clock_tables(logs, bench="clkpath.sp"):
     found = figures_of(holder, ("dcd_pct", "phase_err_ps"), bench)
     if len(logs) > 1 and figures_of(holder, ("code_for_400",), bench)["code_for_400"] != chosen:
         raise BlockError(f"{bench}: the run that holds code {chosen} took another code as nearest UI/2")
-    tables.update({"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"]})
-    return {key: tables[key] for key in ("dcd_ps", "phase_error_ps", "main_ps", "copy_ps")}
+    tables.update({"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"],
+                   "code_for_400": chosen})
+    return {key: tables[key] for key in ("dcd_ps", "phase_error_ps", "main_ps", "copy_ps", "code_for_400")}
+
+
+def clock_figures(logs, bench="clkpath.sp"):
+    """The clock path's rows from the parts of the sweep, as one run over the 64 codes prints them.
+
+    The fixed delay and the first vote come from the part that holds code 0, the figures
+    at the code nearest UI/2 from the part that holds that code, and the reference error
+    is the worst of the parts.
+    """
+    from duplex.clocks import ClockError, path_figures
+    parts = [spice.figures(log) for log in logs]
+    tables = clock_tables(logs, bench)
+    votes = []
+    for code in range(64):
+        holders = [part for part in parts if f"vote_c{code:02d}" in part]
+        if len(holders) != 1:
+            raise BlockError(f"{bench} printed vote_c{code:02d} in {len(holders)} of its runs, expected one")
+        votes.append(int(holders[0][f"vote_c{code:02d}"]))
+    try:
+        figures = path_figures(np.array(tables["main_ps"]) * 1e-12, np.array(tables["copy_ps"]) * 1e-12, votes)
+    except ClockError as error:
+        raise BlockError(f"{bench}: {error}") from None
+
+    first = [log for log, part in zip(logs, parts) if "main_c00_ps" in part][0]
+    figures.update(figures_of(first, ("fixed_delay_ps", "vote_early_ok"), bench))
+    chosen = [log for log, part in zip(logs, parts) if f"main_c{int(tables['code_for_400']):02d}_ps" in part][0]
+    figures.update(figures_of(chosen, ("code_for_400", "dclk_ps", "dcd_pct", "phase_err_ps"), bench))
+    figures["edge_ref_error_mv"] = max(figures_of(log, ("edge_ref_error_mv",), bench)["edge_ref_error_mv"] for log in logs)
+    for path in ("main", "copy"):
+        figures.update({f"{path}_c{code:02d}_ps": value for code, value in enumerate(tables[f"{path}_ps"])})
+    figures.update({f"vote_c{code:02d}": vote for code, vote in enumerate(votes)})
+    return figures
 
 
 # PARAMETER FILE
@@ -824,13 +858,16 @@ def characterise(setup, pool):
         thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue}
     responses, tx, edge = pulses.result()
 
-    clock_table = clock.result()
+    clock_logs = clock.result()
+    clock_table = clock_tables(clock_logs)
     clock_table.update(drift_tables(setup.corner))
     if setup.corner == "ff_cold" and "drift_main_ps" not in clock_table:
         missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
-    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slices.result(), missing)
+    slice_table, slice_lines = slices.result()
+    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slice_table, missing)
     data["assumed"] = assumed
-    return data, thresholds, zq_figures
+    printed = {"zq": zq_table_figures(zq_figures), "slice": slice_lines, "clock": clock_figures(clock_logs)}
+    return data, thresholds, printed
 
 
 def write_parameters(data, path):
@@ -939,7 +976,7 @@ def main(argv=None):
     setup = setup_from_environment(args.corner, args.folder)
     failures = []
     with ThreadPoolExecutor(workers()) as pool:
-        data, thresholds, zq_figures = characterise(setup, pool)
+        data, thresholds, printed = characterise(setup, pool)
     path = write_parameters(data, args.params or setup.folder / f"{setup.corner}.json")
     print(f"blocks: {setup.corner} from the schematics, parameters in {path}")
     for name, reason in data["missing"].items():
@@ -950,7 +987,9 @@ def main(argv=None):
 
     # BLOCK FIGURES
     print(f"zq codes of the block runs: {data['codes_used']['zqp']} / {data['codes_used']['zqn']} / {data['codes_used']['zqt']}")
-    zq.print_figures(zq_table_figures(zq_figures))
+    zq.print_figures(printed["zq"])
+    print("\n".join(printed["slice"]))
+    zq.print_figures(printed["clock"])
     for pair in ("n", "p"):
         print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
         print(f"threshold_{pair}_spread_mv = {1e3 * thresholds[pair]['spread']:.4g}")

@@ -7,7 +7,7 @@ from pathlib import Path
 from duplex import spice
 from duplex.clocks import CODES
 
-COMMAND = ("signoff sim signoff/duplex.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 "
+COMMAND = ("signoff sim corners/crossed.toml clkpath --corner ff_cold --at temp=105 --at vdd=1.14 "
            "--out build/clock_drift")
 CONDITION = {"process": "ff", "vdd": 1.14, "temp": 105.0}
 HEADER = re.compile(r"^\* run at (\S+), ([-+0-9.]+) V, ([-+0-9.]+) C")

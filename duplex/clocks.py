@@ -103,6 +103,28 @@ def _votes(votes):
     return votes.astype(int)
 
 
+def path_figures(main, copy, votes):
+    """Rows of the clock path that read the tables of every code, delays in seconds."""
+    main = _table("main", main, CODES)
+    copy = _table("copy", copy, CODES)
+    votes = _votes(votes)
+    if votes.size != CODES:
+        raise ClockError(f"votes has {votes.size} entries, expected {CODES}")
+    step = steps(main)
+    count, boundary = vote_boundary(votes, main)
+    figures = {
+        "range_ps": (main[-1] - main[0]) * 1e12,
+        "step_max_ps": np.max(step) * 1e12,
+        "step_min_ps": np.min(step) * 1e12,
+        "copy_match_ps": copy_match(main, copy) * 1e12,
+        "vote_boundaries": count,
+        "vote_mismatches": vote_mismatches(votes, main, copy),
+    }
+    if boundary is not None:
+        figures["vote_boundary_ps"] = boundary * 1e12
+    return figures
+
+
 def period_error(edges, period):
     """Largest |interval - period| between successive edges."""
     edges = _times("edges", edges)
@@ -158,8 +180,10 @@ def sweep(time, vectors, hold, window, first=0, count=CODES):
     run from code 0 tracks the delay from code to code, since code 0 is less than
     a UI long at every corner. A run that starts further up takes its first delay
     from the last pad crossing of the launching polarity, which is unique within
-    2 UI. Only a run over all 64 codes gives the path's rows; a part gives its
-    tables and the figures at its own code nearest UI/2.
+    2 UI. Only a run over all 64 codes gives the rows that read every code; a part
+    gives its tables, the figures at its own code nearest UI/2, the copy's largest
+    difference over its codes (copy_window_ps), and from code 0 the fixed delay and
+    the first vote.
     """
     need = ["v(pad)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)", "v(wck)", "v(xpath.ck)",
             "v(xpath.ck_edge)", "v(edge_q)", "v(xpath.edge_ref)", "v(vdd)"]
@@ -255,38 +279,22 @@ def sweep(time, vectors, hold, window, first=0, count=CODES):
     ref_error = np.max(np.abs(vectors["v(xpath.edge_ref)"][settled] - supply[settled] / 2))
 
     figures = {}
-    if whole:
-        span = main[-1] - main[0]
-        step = steps(main)
-        count_changes, boundary = vote_boundary(votes, main)
-        fixed = np.mean([delay for _, delay in phase_delays(0)])
-
+    if first == 0:
         # the vote at code 0 must be the pad level before the next edge
         pad_level = value_at(time, vectors["v(pad)"], [samples[0]])[0] > half
-        early_ok = int(votes[0] == int(pad_level))
-
-        figures.update({
-            "fixed_delay_ps": fixed * 1e12,
-            "range_ps": span * 1e12,
-            "step_max_ps": np.max(step) * 1e12,
-            "step_min_ps": np.min(step) * 1e12,
-        })
+        figures["fixed_delay_ps"] = np.mean([delay for _, delay in phase_delays(0)]) * 1e12
+        figures["vote_early_ok"] = int(votes[0] == int(pad_level))
     figures.update({
         "code_for_400": int(codes[chosen]),
         "dclk_ps": dclk * 1e12,
         "dcd_pct": dcd,
         "phase_err_ps": phase_err * 1e12,
+        "edge_ref_error_mv": ref_error * 1e3,
     })
     if whole:
-        figures.update({
-            "copy_match_ps": copy_match(main, copy) * 1e12,
-            "vote_boundaries": count_changes,
-            "vote_mismatches": vote_mismatches(votes, main, copy),
-            "vote_early_ok": early_ok,
-        })
-    figures["edge_ref_error_mv"] = ref_error * 1e3
-    if whole and boundary is not None:
-        figures["vote_boundary_ps"] = boundary * 1e12
+        figures.update(path_figures(main, copy, votes))
+    else:
+        figures["copy_window_ps"] = copy_match(main, copy) * 1e12
     for index, code in enumerate(codes):
         figures[f"main_c{code:02d}_ps"] = main[index] * 1e12
     for index, code in enumerate(codes):

@@ -365,6 +365,50 @@ def test_clock_tables_fail_on_halves_that_overlap_or_disagree():
         blocks.clock_tables([half_log(0, 31, 0.7), half_log(32, 49, 0.2)])
 
 
+def figure_half(first, nearest, ref_error, boundary=45):
+    """A half of the sweep as clocks.sweep prints it: 5 ps a code, copy 3 ps long, late from boundary."""
+    lines = [f"code_for_400 = {nearest}", f"dclk_ps = {400 + first / 100}", f"dcd_pct = {0.2 + first / 100}",
+             f"phase_err_ps = {3 + first / 10}", f"edge_ref_error_mv = {ref_error}"]
+    if first == 0:
+        lines += ["fixed_delay_ps = 151.5", "vote_early_ok = 1"]
+    for path in ("main", "copy"):
+        lines += [f"{path}_c{code:02d}_ps = {150 + 5 * code + (3 if path == 'copy' else 0)}"
+                  for code in range(first, first + 32)]
+    lines += [f"vote_c{code:02d} = {int(code >= boundary)}" for code in range(first, first + 32)]
+    return "\n".join(lines)
+
+
+def test_clock_figures_join_two_halves_in_either_order():
+    # 400 ps falls on code 50, in the upper half, and the votes turn late at code 45
+    lower, upper = figure_half(0, 31, 1.5), figure_half(32, 50, 2.5)
+    for logs in ([lower, upper], [upper, lower]):
+        found = blocks.clock_figures(logs)
+        assert found["range_ps"] == pytest.approx(315)
+        assert found["step_max_ps"] == pytest.approx(5) and found["step_min_ps"] == pytest.approx(5)
+        assert found["copy_match_ps"] == pytest.approx(3)
+        assert found["vote_boundaries"] == 1 and found["vote_boundary_ps"] == pytest.approx(372.5)
+        assert found["fixed_delay_ps"] == 151.5 and found["vote_early_ok"] == 1
+        assert found["code_for_400"] == 50 and found["dclk_ps"] == pytest.approx(400.32)
+        assert found["dcd_pct"] == pytest.approx(0.52) and found["phase_err_ps"] == pytest.approx(6.2)
+        assert found["edge_ref_error_mv"] == 2.5
+        assert found["main_c63_ps"] == 465 and found["vote_c44"] == 0 and found["vote_c45"] == 1
+
+
+def test_clock_figures_take_the_worst_reference_error_either_way():
+    assert blocks.clock_figures([figure_half(0, 31, 4.0), figure_half(32, 50, 2.5)])["edge_ref_error_mv"] == 4.0
+    assert blocks.clock_figures([figure_half(0, 31, 2.5), figure_half(32, 50, 4.0)])["edge_ref_error_mv"] == 4.0
+
+
+def test_clock_figures_fail_on_a_missing_vote_or_code_0_figure():
+    lower, upper = figure_half(0, 31, 1.5), figure_half(32, 50, 2.5)
+    with pytest.raises(BlockError, match="vote_c40"):
+        blocks.clock_figures([lower, upper.replace("vote_c40 = 0", "")])
+    with pytest.raises(BlockError, match="fixed_delay_ps"):
+        blocks.clock_figures([lower.replace("fixed_delay_ps = 151.5", ""), upper])
+    with pytest.raises(BlockError, match="dclk_ps"):
+        blocks.clock_figures([lower, upper.replace("dclk_ps", "dclk")])
+
+
 @pytest.mark.parametrize("first", [0, 32])
 def test_clock_half_deck_cuts_the_sweep(first):
     lines = blocks.clock_half_deck(first).splitlines()
@@ -454,3 +498,13 @@ def test_pulse_decks_get_merged_slices_only_without_mismatch(tmp_path):
     merged = blocks.lane_inputs(nominal)["levels.spice"]
     assert merged.count("sst_slice m=4") == 2
     assert blocks.lane_inputs(sampled)["levels.spice"] == blocks.spice.levels_text()
+
+
+def test_slice_run_keeps_every_figure_line_in_order(monkeypatch):
+    log = slice_log() + "\nslice_ohm = 401.5\nnote: not a figure\nslice_ohm = 398.2\nzq_low_ohm = 512\n"
+    monkeypatch.setattr(blocks, "composed_run", lambda setup, sub, bench: (None, log))
+    tables, lines = blocks.slice_resistance(None)
+    assert tables["up_low"][2] == 530
+    assert lines[0] == "slice_up_ohm = 404"
+    assert lines[-3:] == ["slice_ohm = 401.5", "slice_ohm = 398.2", "zq_low_ohm = 512"]
+    assert len(lines) == 1 + 4 * 32 + 3

@@ -5,7 +5,7 @@ import pytest
 
 from duplex import clocks
 from duplex.clocks import (CODES, QUARTER, UI, ClockError, code_steps, copy_match, nearest_code,
-                           period_error, sweep, transitions, vote_boundary, vote_mismatches)
+                           path_figures, period_error, sweep, transitions, vote_boundary, vote_mismatches)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -322,14 +322,49 @@ def test_sweep_from_code_32_gives_the_upper_tables():
     assert upper["code_for_400"] == 32
 
 
-def test_sweep_lower_half_has_the_tables_and_no_path_rows():
+def test_sweep_lower_half_has_the_tables_and_code_0_but_no_whole_path_rows():
     lower = sweep(*synthetic_path(count=32), HOLD, WINDOW, 0, 32)
     assert lower["main_c17_ps"] == pytest.approx(main_delay(17) / PS, abs=0.05)
     assert lower["code_for_400"] == 24
     assert lower["phase_err_ps"] == pytest.approx(6, abs=0.1)
+    assert lower["fixed_delay_ps"] == pytest.approx(205 + 1.5, abs=0.1)
+    assert lower["vote_early_ok"] == 1
+    assert lower["copy_window_ps"] == pytest.approx(4, abs=0.05)
     assert "main_c32_ps" not in lower
-    for name in ("fixed_delay_ps", "range_ps", "copy_match_ps", "vote_mismatches", "vote_boundary_ps"):
+    for name in ("range_ps", "copy_match_ps", "vote_mismatches", "vote_boundary_ps"):
         assert name not in lower
+
+
+def test_sweep_window_of_codes_gives_its_own_copy_difference():
+    # code 40's copy runs 7 ps short, the others 4 ps long
+    window = sweep(*synthetic_path(first=36, count=8), HOLD, WINDOW, 36, 8)
+    assert window["copy_window_ps"] == pytest.approx(7, abs=0.05)
+    assert window["main_c36_ps"] == pytest.approx(main_delay(36) / PS, abs=0.05)
+    assert "fixed_delay_ps" not in window and "copy_match_ps" not in window
+    below = sweep(*synthetic_path(first=8, count=8), HOLD, WINDOW, 8, 8)
+    assert below["copy_window_ps"] == pytest.approx(4, abs=0.05)
+
+
+def test_path_figures_from_the_tables_equal_the_whole_sweep(figures):
+    main = [figures[f"main_c{code:02d}_ps"] * PS for code in range(CODES)]
+    copy = [figures[f"copy_c{code:02d}_ps"] * PS for code in range(CODES)]
+    votes = [figures[f"vote_c{code:02d}"] for code in range(CODES)]
+    found = path_figures(main, copy, votes)
+    for name in ("range_ps", "step_max_ps", "step_min_ps", "copy_match_ps", "vote_boundaries",
+                 "vote_mismatches", "vote_boundary_ps"):
+        assert found[name] == pytest.approx(figures[name], abs=1e-6)
+
+
+def test_path_figures_need_every_code():
+    main = [main_delay(code) for code in range(CODES)]
+    copy = [copy_delay(code) for code in range(CODES)]
+    votes = [int(code > 24) for code in range(CODES)]
+    assert path_figures(main, copy, votes)["copy_match_ps"] == pytest.approx(7, abs=1e-6)
+    assert path_figures(main, copy, votes)["vote_boundary_ps"] == pytest.approx(401, abs=1e-6)
+    with pytest.raises(ClockError):
+        path_figures(main[:32], copy[:32], votes[:32])
+    with pytest.raises(ClockError):
+        path_figures(main, copy, votes[:63])
 
 
 def test_sweep_launched_by_the_other_pad_edge_fails(path):
