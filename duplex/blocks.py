@@ -549,14 +549,23 @@ def composed_run(setup, sub, bench, inputs=None):
     return folder, spice.run(folder, deck.name)
 
 
-def zq_tables(setup):
+def zq_codes_deck():
+    """zq_table.sp without the decisions on transistors and the timing run, which only the ZQ rows read."""
+    deck = (spice.ROOT / "benches/zq_table.sp").read_text()
+    start, stop = deck.find("\n* DECISIONS ON TRANSISTORS\n"), deck.find("\nquit\n")
+    if start < 0 or stop < start:
+        raise BlockError("zq_table.sp has no '* DECISIONS ON TRANSISTORS' section ahead of its quit")
+    return deck[:start] + deck[stop:]
+
+
+def zq_tables(setup, lean=False):
     """Leg resistance at every code in the zq_cal arrangement, the codes nearest the targets and every figure of the run."""
     folder = spice.prepare_folder(setup.folder / "zq_table")
-    deck = spice.compose_deck(folder, "zq_table.sp", (spice.ROOT / "benches/zq_table.sp").read_text(),
-                              setup.header, setup.cells)
+    text = zq_codes_deck() if lean else (spice.ROOT / "benches/zq_table.sp").read_text()
+    deck = spice.compose_deck(folder, "zq_table.sp", text, setup.header, setup.cells)
     spice.run(folder, deck.name, "run.log")
     try:
-        found = zq.table_figures(folder)
+        found = zq.table_figures(folder, transistor_decisions=not lean)
     except (zq.ZqError, ValueError, OSError) as error:
         raise BlockError(f"zq_table.sp: {error}") from None
     table = {}
@@ -828,17 +837,19 @@ def drift_tables(corner):
     return tables
 
 
-def characterise(setup, pool):
+def characterise(setup, pool, lean=False):
     """Every block bench of the corner, then its parameter file as a dictionary.
 
     pool runs one ngspice each. The pulse responses wait on their own runs, so they
-    are followed from a thread of their own, never from one of the pool's.
+    are followed from a thread of their own, never from one of the pool's. A lean run
+    (the lane's) leaves out what only the blocks bench's rows read: the ZQ decisions on
+    transistors and the decision time, and the clock path's row figures.
     """
     missing = {}
 
     # the ZQ tables, and beside them the runs that need no ZQ codes
     # The clock path is the longest run, so it goes ahead of the slices.
-    zq_run = pool.submit(zq_tables, setup)
+    zq_run = pool.submit(zq_tables, setup, lean)
     clock = clock_path(setup, pool)
     slices = pool.submit(slice_resistance, setup)
     zq, codes, zq_figures = zq_run.result()
@@ -866,7 +877,8 @@ def characterise(setup, pool):
     slice_table, slice_lines = slices.result()
     data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slice_table, missing)
     data["assumed"] = assumed
-    printed = {"zq": zq_table_figures(zq_figures), "slice": slice_lines, "clock": clock_figures(clock_logs)}
+    printed = {"zq": zq_table_figures(zq_figures), "slice": slice_lines,
+               "clock": {} if lean else clock_figures(clock_logs)}
     return data, thresholds, printed
 
 
@@ -938,23 +950,19 @@ def driver_ohm(setup, codes):
 # RUN
 
 def run(setup, params_path=None):
-    """Block benches, parameter file, model and logic at one corner.
+    """The lane's characterisation at one corner: block benches, parameter file and logic.
 
     setup needs folder, header, cells, vdd and corner. Returns the parameter file's
-    path and contents, the model's figures and the codes that phy_ctrl found on the
-    model, which the lane bench then uses on transistors. Raises BlockError, or
-    spice.SpiceError, on the first part that can't run.
+    path and contents and the codes that phy_ctrl found on the model, which the lane
+    bench then uses on transistors. Every table of the parameter file is measured as
+    the blocks bench measures it, since training and the model's eye read them all.
+    Raises BlockError, or spice.SpiceError, on the first part that can't run.
     """
     with ThreadPoolExecutor(workers()) as pool:
-        data, thresholds, _ = characterise(setup, pool)
+        data, thresholds, _ = characterise(setup, pool, lean=True)
     path = write_parameters(data, params_path or Path(setup.folder) / f"{setup.corner}.json")
-    try:
-        model = model_figures(path)
-    except ValueError as error:
-        raise BlockError(f"the model did not run: {error}") from None
     codes, train_us = train(path)
-    return {"params": path, "data": data, "thresholds": thresholds, "model": model,
-            "codes": codes, "train_us": train_us}
+    return {"params": path, "data": data, "thresholds": thresholds, "codes": codes, "train_us": train_us}
 
 
 # MAIN

@@ -417,12 +417,9 @@ def hybrid_rest(setup, codes):
 
 
 def codes_from_logic(setup):
-    """Block benches, the model and phy_ctrl trained on it at this corner, as the blocks bench runs them."""
+    """Block benches and phy_ctrl trained on the model at this corner, as the blocks bench runs them."""
     from duplex import blocks
     found = blocks.run(setup)
-    for name, value in found["model"].items():
-        if isinstance(value, (int, float)):
-            print(f"blocks_{name} = {value:.6g}")
     print(f"train_us = {found['train_us']:.6g}")
     codes = found["codes"]
     print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, wire 0), "

@@ -269,7 +269,9 @@ def check_decisions(found, switch, vdd, stop):
                               f"the levels give {expected}")
 
 
-def table_figures(folder, r_ext=400.0):
+def table_figures(folder, r_ext=400.0, transistor_decisions=True):
+    """Figures of a zq_table run. Without transistor decisions the run has only its trip search and sweeps,
+    so the transistor decisions and the decision time are neither checked nor given."""
     folder = Path(folder)
     log = (folder / "run.log").read_text()
     found = [REFERENCE.match(line.strip()) for line in log.splitlines()]
@@ -308,8 +310,9 @@ def table_figures(folder, r_ext=400.0):
             figures[f"{prefix}_c{code:02d}"] = int(strong[code])
         for code in range(CODES):
             figures[f"{prefix}_ohm_c{code:02d}"] = ohms[code]
-    check_decisions(read_decisions(log), switch, supply, SEARCH_STOP)
-    figures.update(timing_figures(folder, supply))
+    if transistor_decisions:
+        check_decisions(read_decisions(log), switch, supply, SEARCH_STOP)
+        figures.update(timing_figures(folder, supply))
     return figures
 
 

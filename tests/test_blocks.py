@@ -508,3 +508,14 @@ def test_slice_run_keeps_every_figure_line_in_order(monkeypatch):
     assert lines[0] == "slice_up_ohm = 404"
     assert lines[-3:] == ["slice_ohm = 401.5", "slice_ohm = 398.2", "zq_low_ohm = 512"]
     assert len(lines) == 1 + 4 * 32 + 3
+
+
+def test_zq_codes_deck_keeps_the_search_and_sweeps_only():
+    whole = (blocks.spice.ROOT / "benches/zq_table.sp").read_text()
+    lean = blocks.zq_codes_deck()
+    for kept in ("* TRIP POINT\n", "dc vpc 0 31 1", "dc vtc 0 31 1", "dc vnc 0 31 1", "wrdata zq_down.txt",
+                 'echo "zq reference $best supply $supply"', "\nquit\n.endc\n.end"):
+        assert kept in lean
+    for cut in ("zq decision", "tran 100p 44n", "zq_clock.txt", "option sparse"):
+        assert cut in whole and cut not in lean
+    assert lean.count("tran 0.5n 21n") == 1

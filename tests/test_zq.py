@@ -280,6 +280,27 @@ def test_table_figures_known_answer(tmp_path):
     assert figures["zq_decision_ns"] == pytest.approx(1.1, abs=0.01)
 
 
+def test_table_without_decisions_gives_the_same_tables(tmp_path):
+    table_run(tmp_path)
+    whole = zq.table_figures(tmp_path)
+    (tmp_path / "zq_clock.txt").unlink()
+    (tmp_path / "run.log").write_text("\n".join(line for line in (tmp_path / "run.log").read_text().splitlines()
+                                                if not line.startswith("zq decision")))
+    lean = zq.table_figures(tmp_path, transistor_decisions=False)
+    assert "zq_decision_ns" not in lean
+    assert lean == {name: value for name, value in whole.items() if name != "zq_decision_ns"}
+    with pytest.raises(zq.ZqError, match="no transistor decision"):
+        zq.table_figures(tmp_path)
+
+
+def test_table_without_decisions_still_needs_the_search(tmp_path):
+    table_run(tmp_path)
+    (tmp_path / "run.log").write_text("\n".join(line for line in (tmp_path / "run.log").read_text().splitlines()
+                                                if not line.startswith("zq step")))
+    with pytest.raises(zq.ZqError, match="search"):
+        zq.table_figures(tmp_path, transistor_decisions=False)
+
+
 def test_table_transistor_disagrees_fails(tmp_path):
     table_run(tmp_path, flip=("zqt", -1))
     with pytest.raises(zq.ZqError, match="zqt code 11"):
