@@ -538,7 +538,9 @@ copies of the decks of commit a0e40bc, with the same command otherwise.
 Order of the block runs
 -----------------------
 
-The blocks and lane benches each characterise the blocks at their corner (``duplex.blocks.run``). Only the hybrid, pulse and threshold runs need the ZQ codes. The ZQ table run now starts together
+The blocks and lane benches each characterise the blocks at their corner
+(``duplex.blocks.characterise``, which the lane runs without the ZQ decisions and timing run).
+Only the hybrid, pulse and threshold runs need the ZQ codes. The ZQ table run now starts together
 with the clock-path runs and the slice run, which need none, and the runs at the ZQ codes follow
 when the ZQ table is read. The parameter file is unchanged by the order: at tt the file of the
 new order equals that of the old one number for number.

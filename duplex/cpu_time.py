@@ -344,7 +344,8 @@ def format_table(record, marks):
     rows = bench_rows(record)
     steps = {after[0]: (after[2] - before[2], after[1] - before[1]) for before, after in zip(marks, marks[1:])}
     configs = [label.removeprefix("signoff:") for label, _, _ in marks if label.startswith("signoff:")]
-    corners = list(CORNERS) + sorted({c for row in rows.values() for c in row["corners"]} - set(CORNERS))
+    # checks outside the benches (extraction, DRC, LVS) have no corner and show in the total only
+    corners = list(CORNERS) + sorted({c for row in rows.values() for c in row["corners"]} - {*CORNERS, "-"})
 
     def order(key):
         config, fault, part = key
@@ -360,7 +361,8 @@ def format_table(record, marks):
         cells = " ".join(f"{row['corners'][c]:>8.0f}" if c in row["corners"] else f"{'':>8}" for c in corners)
         total = sum(row["corners"].values())
         summed += total
-        lines.append(f"{label(key):<{width}} {len(row['points']):>5} {cells} {total:>9.0f}")
+        runs = len(row["points"] - {""})
+        lines.append(f"{label(key):<{width}} {runs if runs else '':>5} {cells} {total:>9.0f}")
 
     launched = sum(launcher["cpu_s"] for launcher in record["launchers"])
     runs = sum(steps[f"signoff:{config}"][0] for config in configs)

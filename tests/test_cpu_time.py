@@ -298,7 +298,8 @@ def tree(part, point, cpu, config="duplex", fault=""):
 def test_table_known_answer():
     record = record_of([tree("lane", "tt", 3000.0), tree("lane", "ss_hot", 3500.0), tree("lane", "ff_cold", 2500.0),
                         tree("zq", "tt_sample_1", 4.0), tree("zq", "tt_sample_2", 6.0),
-                        tree("clkpath", "tt", 300.0, fault="copy_bank_off"), tree("net", "tt", 60.0, config="ref_net")],
+                        tree("clkpath", "tt", 300.0, fault="copy_bank_off"), tree("net", "tt", 60.0, config="ref_net"),
+                        tree("cells", "", 7.0)],
                        [{"config": "duplex", "fault": "", "part": "lane", "point": "tt", "cpu_s": 15.0, "command": "s"}])
     lines = format_table(record, read_marks(MARKS))
     text = "\n".join(lines)
@@ -307,11 +308,14 @@ def test_table_known_answer():
     zq = next(line for line in lines if line.startswith("duplex: zq"))
     assert zq.split()[2:] == ["2", "10", "10"]
     assert next(line for line in lines if "fault copy_bank_off" in line).split()[-1] == "300"
-    assert [line.split(":")[0] for line in lines[1:5]] == ["duplex", "duplex", "duplex, fault copy_bank_off", "ref_net"]
-    assert "benches, summed" in text and " 9370 CPU-s" in text
+    assert [line.split(":")[0] for line in lines[1:6]] == ["duplex", "duplex", "duplex", "duplex, fault copy_bank_off",
+                                                          "ref_net"]
+    cells = next(line for line in lines if line.startswith("duplex: cells"))
+    assert cells.split()[2:] == ["7"] and lines[0].split()[1:] == ["runs", "tt", "ss_hot", "ff_cold", "total"]
+    assert "benches, summed" in text and " 9377 CPU-s" in text
     assert "signoff run duplex, whole" in text and " 9000 CPU-s" in text
-    # 9000 + 110 exact, less 9370 of benches and 15 of signoff
-    assert next(line for line in lines if line.startswith("not seen")).split()[-2] == "-275"
+    # 9000 + 110 exact, less 9377 of benches and 15 of signoff
+    assert next(line for line in lines if line.startswith("not seen")).split()[-2] == "-282"
     assert next(line for line in lines if line.startswith("CI total")).split()[2] == "157.3"
     assert "every 0.25 s" in text
 
