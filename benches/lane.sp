@@ -31,6 +31,8 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 option klu
+* trtol 15 takes a fifth off the run, where 25 moved the latency by 1.5 ps
+option trtol=15
 save pad ref fpad frep ck0t ck1t ck2t ck3t ck0r ck1r ck2r ck3r q0 q1 q2 q3 rq0 rq1 rq2 rq3 i(vtx) i(vrx) i(vck)
 tran {tstep} {tstop} 0 {tmax}
 wrdata lane.txt v(pad) v(ref) v(fpad) v(frep) v(ck0t) v(ck1t) v(ck2t) v(ck3t) v(ck0r) v(ck1r) v(ck2r) v(ck3r) v(q0) v(q1) v(q2) v(q3) v(rq0) v(rq1) v(rq2) v(rq3) i(vtx) i(vrx) i(vck)

@@ -32,6 +32,8 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 option klu
+* trtol 15 takes a fifth off the run, where 25 moved the latency by 1.5 ps
+option trtol=15
 save ck0r ck1r ck2r ck3r ckpad
 tran {tstep} {tstop} 0 {tmax}
 wrdata lane.txt v(ck0r) v(ck1r) v(ck2r) v(ck3r) v(ckpad)

@@ -315,7 +315,63 @@ and the second had ``option trtol=25`` added to ``lane.sp``, ``lane_tx_phase.sp`
 trtol 25 is not kept. The receive latency moves by 1.02 ps and the whole latency by 1.46 ps,
 beyond the 1 ps that a kept setting may move a figure, although every other figure stays
 within 0.4 mV and 0.2 ps. The clock lane's own deck was not changed, so its energy is equal in
-both runs. A tolerance between 7 and 25 (for example 15) has not been run on the lane.
+both runs.
+
+``trtol=15`` is kept in ``lane.sp`` (the transmit phase, echo and PRBS7 runs) and
+``lane_clock_phase.sp``. We ran the lane's own runs at tt twice side by side, one worker each, on
+the netlist that ``signoff sim signoff/duplex.toml lane --corner tt`` composed on commit 717996b
+(schematic cells with the extracted sst_slice and ref_net) and with that run's codes and parameter
+file. The runs called the bench's own functions from a script outside the repository, once on
+the decks of 717996b and once with the option added. The machine's load was 6 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - trtol 7
+     - trtol 15
+     - Change
+   * - errors, bits_each_way
+     - 0, 128
+     - 0, 128
+     - 0
+   * - eye_height_mv
+     - 397.660
+     - 397.457
+     - -0.20 mV
+   * - echo_mv
+     - 15.928
+     - 15.770
+     - -0.16 mV
+   * - own_edge_offset_ps
+     - 4.081
+     - 3.236
+     - -0.85 ps
+   * - latency_ns (tx, rx)
+     - 0.995305 (0.403398, 0.591907)
+     - 0.995659 (0.404047, 0.591612)
+     - +0.35 ps (+0.65, -0.30)
+   * - model_error_pct
+     - 1.798
+     - 1.746
+     - -0.05
+   * - energy_pj_per_bit (clock lane 0.404459 in both)
+     - 3.50908
+     - 3.50955
+     - +0.01 %
+   * - pad_edge_ps, flight_ps (phase runs)
+     - 86.1, 175.3
+     - 86.6, 177.6
+     - +0.5, +2.4 ps
+   * - CPU time (user and system)
+     - 3,194 s
+     - 2,589 s
+     - -19 %
+
+Every gated figure moves by less than 1 ps and 1 mV. The flight only places the far die's ideal
+sampler. The trtol 7 run printed every figure of the signoff run it was taken from, to the
+digit. ss_hot and ff_cold were not run with trtol 15.
 
 Commands
 --------
