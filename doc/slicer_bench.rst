@@ -83,7 +83,16 @@ of its binary bits, each weight measured from code 0. The steps of all 63 code c
 the table. The steps measured directly at each carry and at 32 to 33 are added to them, and the
 largest and smallest of these are the step rows. The additive rows compare every measured code
 with the table, so a binary weight that changes with the thermometer level, or a carry that the
-table does not predict, shows there. The model takes the same table.
+table does not predict, shows there. The model takes the same table, except that where a step of
+it goes backwards the model gets the nearest table that never falls, since the logic's trim search
+assumes one. threshold_n_fit_mv and threshold_p_fit_mv give the largest distance between the
+model's table and a measured threshold.
+
+On the present slicer the p trim's table steps back by up to 106 mV at tt, and even the table
+that never falls leaves flat runs on which the logic's trim check fails: ``python3 -m tb.train``
+on the parameter file of a blocks run at tt on 128147f, with its tables made as now, ends with
+status 6 at end B. The blocks and lane benches stop there until the slicer is replaced. The square fit through four codes that the model had before hid
+those steps.
 
 Sampling instant and noise
 --------------------------

@@ -447,14 +447,35 @@ def measure_thresholds(setup, pair, levels, codes=None):
     return table, widest
 
 
-def threshold_table(measured):
-    """Threshold at every code from the measured ones, and the largest residue at a measured code."""
+def rising(values):
+    """The non-decreasing sequence nearest to values in least squares (pooling adjacent violators)."""
+    pools = []
+    for value in values:
+        pools.append([float(value), 1])
+        while len(pools) > 1 and pools[-2][0] > pools[-1][0]:
+            value, count = pools.pop()
+            pools[-1] = [(pools[-1][0] * pools[-1][1] + value * count) / (pools[-1][1] + count), pools[-1][1] + count]
+    return np.concatenate([np.full(count, value) for value, count in pools])
+
+
+def threshold_table(measured, binary_bits=None):
+    """The model's threshold at every code, its largest distance from a measured threshold, and the trim's figures.
+
+    The table is that of slicer.trim_table. Where a step of it goes backwards, the model takes
+    the nearest table that never falls, because the logic's trim search assumes one. The
+    distance then shows in the fit figure and the backward step in the trim rows.
+    """
     try:
-        table, _ = slicer.trim_table(measured)
-        figures = slicer.trim_figures(measured)
+        bits = slicer.BINARY_BITS if binary_bits is None else binary_bits
+        table, sign = slicer.trim_table(measured, bits)
+        figures = slicer.trim_figures(measured, bits)
     except slicer.SlicerError as error:
         raise BlockError(f"threshold table: {error}") from None
-    return table, figures["residue"] * 1e-3, figures
+    if sign < 0:
+        raise BlockError("threshold table: the threshold falls from code 0 to code 63")
+    table = rising(table)
+    distance = max(abs(table[code] - value) for code, value in measured.items())
+    return table, distance, figures
 
 
 # OTHER BLOCK BENCHES

@@ -191,6 +191,22 @@ def test_threshold_table_follows_a_wide_unit():
     assert blocks.threshold_table(measured)[1] == pytest.approx(0.8e-3)
 
 
+def test_rising_table_pools_what_goes_backwards_only():
+    assert list(blocks.rising([1.0, 3.0, 2.0, 4.0, 0.0, 5.0])) == pytest.approx([1.0, 2.25, 2.25, 2.25, 2.25, 5.0])
+    assert list(blocks.rising([0.5, 1.0, 1.5])) == [0.5, 1.0, 1.5]
+
+
+def test_threshold_table_keeps_a_backward_carry_out_of_the_model_and_in_the_rows():
+    codes = slicer.trim_codes(4)
+    units = [0.040, 0.030, 0.040]
+    measured = {code: -0.08 + sum(units[:code >> 4]) + 2.5e-3 * (code & 15) for code in codes}
+    table, distance, figures = blocks.threshold_table(measured, 4)
+    assert np.all(np.diff(table) >= 0)
+    # unit 2 is 7.5 mV short of the binary part below it, so the carry into it steps back by 7.5 mV
+    assert figures["step_min"] == pytest.approx(-7.5)
+    assert distance == pytest.approx(3.75e-3)
+
+
 def test_search_pauses_are_let_pass_and_nothing_else():
     for line in ("doAnalyses: pause requested", "tran simulation interrupted", "simulation interrupted",
                  "doAnalyses: Too many iterations without convergence"):
