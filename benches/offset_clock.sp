@@ -50,6 +50,8 @@ riref vdd_b iref 1meg
 
 .control
 option klu
+* Both fresh operating points end in gmin stepping, so the first try is skipped.
+option noopiter
 let low = 0.2*supply
 let high = 0.8*supply
 let half = 0.5*supply

@@ -68,9 +68,10 @@ option rshunt=1e12
 
 * BOTH OWN LEVELS
 * Levels and Thevenin resistances from one sweep of test current into each node, and
-* capacitance from the admittance at 5 GHz, where the channel looks like its line
-* impedance and the network's C_b shorts R_b. Both nodes are driven at once in .ac,
-* because pad and ref meet only through the predriver net, which a source holds.
+* capacitance from the admittance at 5 GHz at each resting level, where the channel
+* looks like its line impedance and the network's C_b shorts R_b. Both nodes are driven
+* at once in .ac, because pad and ref meet only through the predriver net, which a
+* source holds.
 * Every fresh operating point here ends in gmin stepping, so the first try is skipped.
 option noopiter
 set failures = 0
@@ -96,11 +97,14 @@ else
     echo "ref_ohm_$own = $&ohm"
   end
 end
+* After the sweep its source is back at point 0, which puts -1 mA into both nodes, so
+* each state's resting point is set again for its .ac.
 foreach state 1 0
   set own = high
+  alter vstep dc = 4
   if $state eq 0
     set own = low
-    alter vown dc = 0
+    alter vstep dc = 16
   end
   ac lin 1 5e9 5e9
   let cap = imag(1/v(pad))/(2*pi*5e9)

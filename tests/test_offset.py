@@ -231,12 +231,12 @@ def test_clock_deck_reads_known_phases(tmp_path):
     offset.check_log(log)
     clock = offset.clock_figures(log)
     assert clock["ohm"] == pytest.approx(200, rel=1e-3)
-    assert clock["wire_cap"] == pytest.approx(10e-15)
+    assert clock["wire_cap"] == pytest.approx(10e-15, rel=1e-6, abs=0)
     for k, (_, rise, fall, ohm) in enumerate(PHASES):
         tau = ohm * (10e-15 + 1e-15)
-        assert clock["rise"][k] == pytest.approx(offset.ramp_edge(rise, tau), rel=0.02), k
-        assert clock["fall"][k] == pytest.approx(offset.ramp_edge(fall, tau), rel=0.02), k
-        assert clock["pin_cap"][k] == pytest.approx(1e-15, rel=0.2)
+        assert clock["rise"][k] == pytest.approx(offset.ramp_edge(rise, tau), rel=0.02, abs=0), k
+        assert clock["fall"][k] == pytest.approx(offset.ramp_edge(fall, tau), rel=0.02, abs=0), k
+        assert clock["pin_cap"][k] == pytest.approx(1e-15, rel=0.2, abs=0)
 
 
 def test_clock_deck_averages_both_rails(tmp_path):
@@ -282,9 +282,9 @@ clock_ohm_down = 218.8
 
 def test_clock_figures_read():
     clock = offset.clock_figures(CLOCK_LOG)
-    assert clock["rise"] == pytest.approx([47.9e-12, 43.7e-12, 46.5e-12, 43.2e-12])
-    assert clock["fall"] == pytest.approx([60.2e-12, 56.2e-12, 57.1e-12, 55.0e-12])
-    assert clock["pin_cap"][3] == pytest.approx(25.7e-15)
+    assert clock["rise"] == pytest.approx([47.9e-12, 43.7e-12, 46.5e-12, 43.2e-12], rel=1e-6, abs=0)
+    assert clock["fall"] == pytest.approx([60.2e-12, 56.2e-12, 57.1e-12, 55.0e-12], rel=1e-6, abs=0)
+    assert clock["pin_cap"][3] == pytest.approx(25.7e-15, rel=1e-6, abs=0)
     assert clock["ohm"] == pytest.approx(230.6)
 
 
@@ -313,14 +313,14 @@ def test_pin_edges_need_every_slicer():
 # RAMP BEHIND THE DIVIDER'S RESISTANCE
 
 def test_ramp_edge_limits():
-    assert offset.ramp_edge(0.0, 10e-12) == pytest.approx(10e-12 * math.log(4), rel=1e-6)
-    assert offset.ramp_edge(100e-12, 1e-15) == pytest.approx(60e-12, rel=1e-4)
+    assert offset.ramp_edge(0.0, 10e-12) == pytest.approx(10e-12 * math.log(4), rel=1e-6, abs=0)
+    assert offset.ramp_edge(100e-12, 1e-15) == pytest.approx(60e-12, rel=1e-4, abs=0)
     assert offset.ramp_edge(100e-12, 10e-12) > offset.ramp_edge(100e-12, 5e-12) > 60e-12
 
 
 def test_ramp_for_edge_inverts_ramp_edge():
     for edge, tau in ((45e-12, 3e-12), (60e-12, 12e-12), (120e-12, 40e-12)):
-        assert offset.ramp_edge(offset.ramp_for_edge(edge, tau), tau) == pytest.approx(edge, rel=1e-6)
+        assert offset.ramp_edge(offset.ramp_for_edge(edge, tau), tau) == pytest.approx(edge, rel=1e-6, abs=0)
     with pytest.raises(offset.OffsetError):
         offset.ramp_for_edge(10e-12, 10e-12)
 
@@ -331,10 +331,10 @@ def test_clock_include_gives_each_phase_its_ramps():
     assert float(params["clock_ohm"]) == 200
     for k in range(4):
         tau = 200 * 11e-15
-        assert offset.ramp_edge(float(params[f"ramp_rise{k}"]), tau) == pytest.approx(CLOCK["rise"][k], rel=1e-4)
-        assert offset.ramp_edge(float(params[f"ramp_fall{k}"]), tau) == pytest.approx(CLOCK["fall"][k], rel=1e-4)
+        assert offset.ramp_edge(float(params[f"ramp_rise{k}"]), tau) == pytest.approx(CLOCK["rise"][k], rel=1e-4, abs=0)
+        assert offset.ramp_edge(float(params[f"ramp_fall{k}"]), tau) == pytest.approx(CLOCK["fall"][k], rel=1e-4, abs=0)
         high = float(params[f"clock_high{k}"]) + (float(params[f"ramp_rise{k}"]) + float(params[f"ramp_fall{k}"])) / 2
-        assert high == pytest.approx(offset.PERIOD / 2, rel=1e-4)
+        assert high == pytest.approx(offset.PERIOD / 2, rel=1e-4, abs=0)
 
 
 # LOG READERS
@@ -361,7 +361,7 @@ def test_hybrid_levels_read():
     levels = offset.hybrid_levels(HYBRID_LOG)
     assert levels["zqn"] == 10
     assert levels["ref_ohm_low"] == pytest.approx(126.406)
-    assert levels["pad_cap_high"] == pytest.approx(603.964e-15)
+    assert levels["pad_cap_high"] == pytest.approx(603.964e-15, rel=1e-6, abs=0)
     text = offset.levels_include(levels)
     assert "pad_high=0.971593" in text and "ref_cap_low=1.50936e-13" in text
 
@@ -413,14 +413,16 @@ HYBRID_DECK = ROOT / "benches/offset_hybrid.sp"
 HYBRID_STANDINS = Path(__file__).parent / "cases/offset_hybrid_standins.spice"
 
 
-def run_hybrid(tmp_path):
+def run_hybrid(tmp_path, text_edit=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     lines = HYBRID_DECK.read_text().splitlines()
     body = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include $root"))
+    standins = HYBRID_STANDINS.read_text()
+    if text_edit:
+        standins = text_edit(standins)
     (tmp_path / "offset_codes.inc").write_text(".param zqp_code=11 zqn_code=10 zqt_code=11\n")
-    (tmp_path / "offset_hybrid.sp").write_text("\n".join([lines[0], f".param vdd={VDD}",
-                                                          HYBRID_STANDINS.read_text(), body, ""]))
+    (tmp_path / "offset_hybrid.sp").write_text("\n".join([lines[0], f".param vdd={VDD}", standins, body, ""]))
     result = subprocess.run(["ngspice", "-b", "offset_hybrid.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     return result.stdout + result.stderr
@@ -437,8 +439,23 @@ def test_hybrid_deck_reads_known_nodes(tmp_path):
         assert levels[f"ref_{own}"] == pytest.approx(ref_source, abs=1e-4)
         assert levels[f"pad_ohm_{own}"] == pytest.approx(pad_ohm, rel=1e-3)
         assert levels[f"ref_ohm_{own}"] == pytest.approx(150, rel=1e-3)
-        assert levels[f"pad_cap_{own}"] == pytest.approx(800e-15, rel=0.02)
-        assert levels[f"ref_cap_{own}"] == pytest.approx(150e-15, rel=0.02)
+        assert levels[f"pad_cap_{own}"] == pytest.approx(800e-15, rel=0.02, abs=0)
+        assert levels[f"ref_cap_{own}"] == pytest.approx(150e-15, rel=0.02, abs=0)
+
+
+def test_hybrid_caps_at_the_resting_levels(tmp_path):
+    """A junction on ref whose capacitance follows its bias: 1 mA through ref's 150 ohm would
+    move it by about 1.5 % of ref's whole capacitance."""
+    junction = "dref vss ref junction\n.model junction d(is=1e-30 cjo=100f vj=0.7 m=0.5)\n"
+    log = run_hybrid(tmp_path, lambda text: text.replace("cnet ref vss 50f\n", "cnet ref vss 50f\n" + junction))
+    offset.check_log(log)
+    levels = offset.hybrid_levels(log + "zqp = 11\nzqn = 10\nzqt = 11\n")
+    for own in ("high", "low"):
+        rest = levels[f"ref_{own}"]
+        expected = 150e-15 + 100e-15 / math.sqrt(1 + rest / 0.7)
+        shifted = 150e-15 + 100e-15 / math.sqrt(1 + (rest - 0.15) / 0.7)
+        assert abs(shifted - expected) > 0.01 * expected
+        assert levels[f"ref_cap_{own}"] == pytest.approx(expected, rel=0.003, abs=0), own
 
 
 # ZQ DECK ON A LINEAR STAND-IN
@@ -455,12 +472,33 @@ def run_zq(tmp_path, text_edit=None):
     return run_standins(tmp_path, "offset_zq.sp", lines[0], ZQ_STANDINS.read_text(), body, text_edit, 120)
 
 
-def test_zq_sar_on_gray_sweeps(tmp_path):
+def test_zq_sar_codes(tmp_path):
     """Three legs of different thresholds, the pull-down only right with the pull-up held at its code."""
     log = run_zq(tmp_path)
-    offset.check_log(log)
+    offset.check_log(log, pauses_allowed=True)
     codes = spice.figures(log)
     assert (codes["zqp"], codes["zqn"], codes["zqt"]) == (11, 9, 7), log
+
+
+def test_zq_sar_visits_the_logic_codes(tmp_path):
+    log = run_zq(tmp_path)
+    visited = {}
+    for line in log.splitlines():
+        if line.startswith("zq step "):
+            words = line.split()
+            visited.setdefault(words[2], []).append(int(float(words[5])))
+    assert visited == {"zqp": [16, 8, 12, 10, 11], "zqt": [16, 8, 4, 6, 7], "zqn": [16, 8, 12, 10, 9]}, log
+
+
+def test_zq_unsettled_level_fails(tmp_path):
+    """zq behind 100 ohm and 10 F, a time constant near the deck's 1,000 s steps, still moves at
+    the end of every pause."""
+    def slow(text):
+        return text.replace("bzq zq vss v", "rslow zqi zq 100\ncslow zq vss 10\nbzq zqi vss v")
+    log = run_zq(tmp_path, slow)
+    assert "did not settle" in log
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log, pauses_allowed=True)
 
 
 @pytest.mark.parametrize("net, code", [(0.5, 0), (3.5, 3), (20.5, 20), (30.5, 30)])
@@ -470,12 +508,12 @@ def test_zq_sar_codes_across_the_range(tmp_path, net, code):
     assert found["zqt"] == code
     if code == 0:
         with pytest.raises(offset.OffsetError):
-            offset.check_log(log)
+            offset.check_log(log, pauses_allowed=True)
     else:
-        offset.check_log(log)
+        offset.check_log(log, pauses_allowed=True)
 
 
 def test_zq_end_stop_fails(tmp_path):
     log = run_zq(tmp_path, lambda text: text.replace("up=11.5", "up=40"))
     with pytest.raises(offset.OffsetError):
-        offset.check_log(log)
+        offset.check_log(log, pauses_allowed=True)
