@@ -2,8 +2,9 @@
 * Included after the deck's own control section, which sets the trials (phase, hasref and
 * hascode), their jobs (jtrial, jkind, jmode, jcn, jcp, jpair, jcount and jlevel) and the
 * limits read below. A job's kind is 1 for a threshold, 2 and 3 for the instant of a rising
-* and a falling step, and 4 for jcount decisions at +jlevel and -jlevel in turn. compose takes
-* a negative number in its list as a subtraction, so no list may hold one.
+* and a falling step, and 4 for jcount decisions at +jlevel and -jlevel in turn. A job of
+* trial 99 goes to the first trial that is free. compose takes a negative number in its list
+* as a subtraction, so no list may hold one.
 .control
 option numdgt=12
 set num_threads=1
@@ -36,10 +37,11 @@ let count = vector(ntrials)*0
 let resolution = vector(ntrials)*0
 let threshold = vector(ntrials)*0
 let instant = vector(ntrials)*0 + tguess
-let known_code = vector(2*ntrials)*0 - 1
-let known_level = vector(2*ntrials)*0
-let known_lsb = vector(2*ntrials)*0 + lsb
+* every trim threshold found so far, by pair and code, shared by the trials
+let found = vector(128)*0
+let known = vector(128)*0
 let first = vector(ntrials)*0
+let assigned = vector(njobs)*0
 let order = vector(ntrials)
 * a job that has not converged in this many words is left, and its bracket fails later
 let most = 40
@@ -104,13 +106,9 @@ while busy gt 0
                 let threshold[$k] = x[$k]
                 let pair = jpair[job[$k]]
                 if pair lt 2
-                  let slot = 2*$k + pair
                   let code = code_n[$k]*(1 - pair) + code_p[$k]*pair
-                  if known_code[slot] ge 0 and abs(code - known_code[slot]) ge 4
-                    let known_lsb[slot] = (x[$k] - known_level[slot])/(code - known_code[slot])
-                  end
-                  let known_code[slot] = code
-                  let known_level[slot] = x[$k]
+                  let found[64*pair + code] = x[$k]
+                  let known[64*pair + code] = 1
                 end
               else
                 let instant[$k] = x[$k]
@@ -134,10 +132,11 @@ while busy gt 0
     end
 
     * NEXT JOB
+    * the trial's own next job, or the next one that any trial may take
     if stage[$k] eq 0
-      let j = job[$k] + 1
+      let j = 0
       while j lt njobs
-        if jtrial[j] eq $k
+        if assigned[j] eq 0 and (jtrial[j] eq $k or jtrial[j] eq 99)
           break
         end
         let j = j + 1
@@ -148,6 +147,7 @@ while busy gt 0
         alter @vpad{$k}[pulse] = [ $&level $&level 0 1e-12 1e-12 1e-9 1e-7 ]
       else
         let job[$k] = j
+        let assigned[j] = 1
         let kind[$k] = jkind[j]
         let stage[$k] = 2
         if w ge 0 and (jmode[j] ne mode[$k] or jcn[j] ne code_n[$k] or jcp[j] ne code_p[$k])
@@ -176,11 +176,62 @@ while busy gt 0
           let x[$k] = 0
           let pair = jpair[j]
           if pair lt 2
-            let slot = 2*$k + pair
+            * guess from the nearest codes found on either side, or the nearest two on one side
             let code = code_n[$k]*(1 - pair) + code_p[$k]*pair
+            let under = -1
+            let under2 = -1
+            let over = -1
+            let over2 = -1
+            let c = code - 1
+            while c ge 0
+              if known[64*pair + c] eq 1
+                if under lt 0
+                  let under = c
+                else
+                  if under2 lt 0
+                    let under2 = c
+                  end
+                end
+              end
+              let c = c - 1
+            end
+            let c = code + 1
+            while c lt 64
+              if known[64*pair + c] eq 1
+                if over lt 0
+                  let over = c
+                else
+                  if over2 lt 0
+                    let over2 = c
+                  end
+                end
+              end
+              let c = c + 1
+            end
             let x[$k] = (code - 32)*lsb
-            if known_code[slot] ge 0
-              let x[$k] = known_level[slot] + (code - known_code[slot])*known_lsb[slot]
+            let stride[$k] = 4*lstep
+            let between = 0
+            if under ge 0 and over ge 0
+              let between = 1
+            end
+            if under ge 0 and over lt 0
+              let over = under2
+            end
+            if over ge 0 and under lt 0
+              let under = over2
+            end
+            if under ge 0 and over ge 0
+              let x[$k] = found[64*pair + under] + (code - under)*(found[64*pair + over] - found[64*pair + under])/(over - under)
+              let stride[$k] = lstep/(1 + 3*between)
+            else
+              if under ge 0
+                let x[$k] = found[64*pair + under] + (code - under)*lsb
+                let stride[$k] = 2*lstep
+              end
+              if over ge 0
+                let x[$k] = found[64*pair + over] + (code - over)*lsb
+                let stride[$k] = 2*lstep
+              end
             end
           end
         end
