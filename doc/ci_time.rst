@@ -200,6 +200,12 @@ What changed:
   follows a sweep that ended low and its operating point lands on a slightly different solution
   (with ``noopiter`` alone they did not move). That is far below what their use as the slicers'
   source impedance notices.
+- ZQ deck, after commit 1d38b36. Each leg's SAR runs on one transient with backward Euler steps
+  of up to 1,000 s, paused for every decision, so each level is the DC solution found from the
+  last code's. On samples 1 to 3 at tt and 1 and 2 at ss_hot and ff_cold it took 11.0 to 18.0
+  CPU-s against 33.8 to 39.6, with the same codes (note Offset bench, section CPU time).
+- Clock deck, after commit 1d38b36. ``option noopiter`` on its two fresh operating points saves
+  202 iterations at tt and ff_cold and 10 at ss_hot, with the same figures.
 
 The slicer deck was not changed. Its iterations are set by clk_div and des4 rather than by the
 slicers' regeneration: over the first 6 words it took 4,348 iterations, 4,405 with every input
@@ -228,14 +234,18 @@ Tried and not kept:
   operating point of zq_cal about 390, so the five codes that the SAR visits would cost more
   than the sweep. The pull-up and network legs in one two-dimensional sweep took 3,572 iterations
   against 3,367, because the change of select starts a fresh operating point anyway.
-  ``noopiter``, ``vntol=1e-4`` and ``abstol=1e-9`` left the count within 1 %.
+  ``noopiter``, ``vntol=1e-4`` and ``abstol=1e-9`` left the count within 1 %. A SAR of fresh
+  operating points with ``noopiter``, 96 to 364 iterations each, took 1,908 to 2,458 iterations
+  on samples 1 to 3 at tt. One long-step transient for all three legs spent up to 1,271
+  iterations on a change of select, so each leg starts its own.
 - Hybrid deck. Levels from one operating point a state, with the resistances from the
   impedance at 1 Hz in the same ``.ac`` as the capacitances, took 572 iterations against 774.
   That operating point lands up to 0.14 mV from the fully converged level at the default
   tolerance, against 0.01 mV for the sweep's middle point, which moved rest_high_mv on sample 2
   from -0.376 to -0.243 mV. With ``reltol=1e-5`` it agrees to 1 uV but costs as much as the
   sweep. ``rshunt=1e9`` moved pad_high by 20 uV for 2 % fewer iterations, and
-  ``ng_nomodcheck`` did not shorten the 6 s of reading.
+  ``ng_nomodcheck`` did not shorten the 6 s of reading. A sweep of 13 points in place of 21
+  saved under 4 % of the iterations over seven samples.
 - Slicer deck. Each slicer decides once a word on its own clk_div phase, so the 31 steps of the
   schedule take 31 words. A largest step of 100 ps in place of 50 ps saved 1.5 % of the
   iterations with the pulse source and added 13 % with the B source, from rejected steps.

@@ -18,16 +18,19 @@ Decks
    * - Deck
      - What it does
    * - ``offset_zq.sp``
-     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. A first DC sweep
-       takes the pull-up's 32 codes and then the network's in Gray order, a second the
-       pull-down's with the pull-up at its result, and the logic's SAR runs on those levels. The
-       comparator decides at exactly VDD/2, because its own offset is the zq bench's. A code at
-       an end stop fails the run.
+     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. The logic's SAR
+       runs on the pull-up, then on the network, then on the pull-down with the pull-up at its
+       result, and a leg not under search rests at mid-code. Each leg is one transient with
+       backward Euler steps of up to 1,000 s, paused for every decision, so each point is the
+       code's DC solution, found by Newton from the last code's. The comparator decides at
+       exactly VDD/2, because its own offset is the zq bench's. A level that moves by more than
+       10 uV over the last step of a pause fails the run, as does a code at an end stop.
    * - ``offset_hybrid.sp``
      - The driver's 8 slices, the replica's 2 and ref_net on those codes, with the channel's far
        end and both neighbours at mid-rail through 50 ohm. One DC sweep holds the own driver high
        and then low and steps 1 mA into both nodes, which gives pad and ref and their Thevenin
-       resistances. The capacitances come from the admittance at 5 GHz in each state.
+       resistances. The capacitances come from the admittance at 5 GHz at each state's resting
+       level.
    * - ``offset_clock.sp``
      - clk_div at 625 MHz with 50 ps edges through 50 ohm, loaded as in the lane: a slicer on
        each phase and des4 on ck0 and ck2. It reads each phase's 20 to 80 % rise and fall, the
@@ -132,9 +135,11 @@ never resolves fails the run, as does a missing or garbled level file or a missi
 The clock deck reads a divider stand-in of known ramps and resistances, unequal in both orders,
 and fails on a phase that never moves or on a divider whose phases all rest high. The ZQ deck
 runs on a zq_cal stand-in whose three legs are linear in their codes with different thresholds,
-so a wrong Gray decoding or a pull-up not held at its own code during the pull-down sweep
-changes the codes, and a leg at an end stop fails the run. The hybrid deck runs on linear
-stand-ins of known levels, resistances and capacitances.
+so a wrong decoding or a pull-up not held at its own code during the pull-down search changes
+the codes. Each search must visit the logic's codes in order. A leg at an end stop fails the
+run, and so does a zq node whose time constant is close to the deck's steps. The hybrid deck
+runs on linear stand-ins of known levels, resistances and capacitances, and on one with a
+junction on ref, whose capacitance must be read at the resting level.
 
 Results
 -------
@@ -186,3 +191,81 @@ of 50 ps (``python3 -m duplex.offset --largest-step 20e-12`` with ``SIGNOFF_HEAD
 eight codes, but sample 3 ended slicer 1's trim_n at 56 against 62. On sample 2 the codes held
 while three residues and one flag moved, for example slicer 3's pair residues read 6.4 and 1.9 mV
 against 0.4 and 0.4 mV. The slicer deck took 163 to 169 CPU-s at 20 ps.
+
+CPU time
+--------
+
+We ran the three decks ahead of the slicer deck alone, as on commit 1d38b36 and as changed, on
+the composed netlists of samples 1 to 3 at tt and samples 1 and 2 at ss_hot and ff_cold, at most
+two ngspice runs at a time on a loaded machine. Iteration counts are the figure that the load
+does not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Deck
+     - CPU s before
+     - CPU s after
+     - Iterations before
+     - Iterations after
+   * - ``offset_zq.sp``
+     - 33.8 to 39.6
+     - 11.0 to 18.0
+     - 2,322 to 3,244
+     - 730 to 996
+   * - ``offset_clock.sp``
+     - 17.6 to 22.5
+     - 16.7 to 23.6
+     - 1,970 to 3,137
+     - 1,768 to 2,935
+   * - ``offset_hybrid.sp``, not cut
+     - 26.8 to 34.3
+     - 26.7 to 32.2
+     - 457 to 596
+     - 438 to 614
+
+- ZQ deck. Its two DC sweeps over 96 codes, each from a fresh operating point, gave way to one
+  operating point a leg and one long backward Euler step a decision. On all seven samples it
+  found the same codes, and every level it decided on was within 1 uV of the sweep's.
+- Clock deck. Its two fresh operating points skip their first Newton try, which saves 202
+  iterations at tt and ff_cold and 10 at ss_hot, under 2 CPU-s a sample. Every figure it prints
+  is the same to the digit.
+
+The hybrid deck's ``.ac`` runs used to take their operating points with -1 mA in both nodes,
+because the sweep source returns to its first point, which put ref 126 mV under its resting
+level. Read at the resting levels, the capacitances moved by 0.04 to 0.22 % on the same seven
+samples, and the levels and resistances not at all.
+
+The whole bench then ran with ``/usr/bin/time -v signoff sim signoff/duplex.toml offset
+--corner CORNER --samples N -j 1`` on commit 69ece1b. Every figure it printed was the same as on
+commit 1d38b36, the slicer deck's codes and offsets included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Samples
+     - CPU s a sample, 1d38b36
+     - CPU s a sample, 69ece1b
+   * - tt
+     - 3
+     - 198
+     - 149
+   * - ss_hot
+     - 2
+     - 202
+     - 147
+   * - ff_cold
+     - 2
+     - 204
+     - 149
+
+About 18 CPU-s of a sample go to reading the netlists, 4 in the ZQ deck, 12 in the hybrid deck
+and 2.5 in the clock deck, because the kit's mismatch wrapper reads its parameter library again
+for each MOSFET (about 3.8 ms each). The hybrid deck's three fresh operating points take about 450
+of its 550 iterations. Its levels still come from the sweep, because a fresh operating point at
+the resting level put pad 0.13 mV from the sweep's level on sample 2 at tt. A sweep of 13 points
+in place of 21 saved under 4 % of the iterations, within what the operating points vary, and
+was not kept.
