@@ -366,6 +366,10 @@ are in git history with the commits that made them.
   the whole slicer bench.
 - Largest steps and tolerances: clkstep at ``trtol=25`` and 20 ps, slicer_kick at 20 ps, and the
   decks of note Bench time step.
+- The offset bench's ZQ deck as one transient a leg with backward Euler steps of up to 1,000 s
+  and a pause for each decision, 11.0 to 18.0 CPU-s against 33.8 to 39.6 on seven samples with
+  the same codes, and ``noopiter`` on the clock deck's two operating points. A whole sample went
+  from 198 to 149 CPU-s at tt with every figure the same (note Offset bench, section CPU time).
 
 Tried and not kept
 ------------------
@@ -380,6 +384,10 @@ Tried and not kept
   0.35 mV.
 - Dropping ser4's first quiet word left a start-up runt of 25 mV in the first window.
 - ``trtol=25`` in the blocks pulse decks and the zq_table trip search saved nothing measurable.
+- In the offset bench, a hybrid sweep of 13 points in place of 21 saved under 4 % of its
+  iterations. A ZQ SAR of fresh operating points took 1,908 to 2,458 iterations against 2,670 to
+  3,244 for the sweeps, and one long-step transient for all three legs spent up to 1,271
+  iterations on a change of select.
 
 Whole CI
 --------
