@@ -339,11 +339,35 @@ def bench_rows(record):
     return rows
 
 
-def format_table(record, marks):
+def read_runs(paths, marks):
+    """(name, start s, end s, CPU s) of each configuration's run, in the order given.
+
+    Each run's ledger is written by the subshell that runs it, so its children's CPU
+    starts at zero, and its seconds count from CI's start like those of the main ledger.
+    """
+    runs = []
+    for path in map(Path, paths):
+        try:
+            own = read_marks(path.read_text())
+        except OSError as error:
+            raise CpuError(f"no ledger for a sign-off run: {error}") from None
+        except CpuError as error:
+            raise CpuError(f"{path.name}: {error}") from None
+        if len(own) != 2:
+            raise CpuError(f"{path.name}: a run's ledger holds a start and an end mark only")
+        if own[0][1] < marks[0][1] or own[1][1] > marks[-1][1]:
+            raise CpuError(f"{path.name}: the run lies outside CI's own start and end")
+        runs.append((path.name, own[0][1], own[1][1], own[1][2] - own[0][2]))
+    if len({run[0] for run in runs}) < len(runs):
+        raise CpuError("two ledgers of sign-off runs have one name")
+    return runs
+
+
+def format_table(record, marks, runs):
     """The table's lines."""
     rows = bench_rows(record)
     steps = {after[0]: (after[2] - before[2], after[1] - before[1]) for before, after in zip(marks, marks[1:])}
-    configs = [label.removeprefix("signoff:") for label, _, _ in marks if label.startswith("signoff:")]
+    configs = [run[0] for run in runs]
     # checks outside the benches (extraction, DRC, LVS) have no corner and show in the total only
     corners = list(CORNERS) + sorted({c for row in rows.values() for c in row["corners"]} - {*CORNERS, "-"})
 
@@ -361,20 +385,20 @@ def format_table(record, marks):
         cells = " ".join(f"{row['corners'][c]:>8.0f}" if c in row["corners"] else f"{'':>8}" for c in corners)
         total = sum(row["corners"].values())
         summed += total
-        runs = len(row["points"] - {""})
-        lines.append(f"{label(key):<{width}} {runs if runs else '':>5} {cells} {total:>9.0f}")
+        runs_of_row = len(row["points"] - {""})
+        lines.append(f"{label(key):<{width}} {runs_of_row if runs_of_row else '':>5} {cells} {total:>9.0f}")
 
     launched = sum(launcher["cpu_s"] for launcher in record["launchers"])
-    runs = sum(steps[f"signoff:{config}"][0] for config in configs)
+    began = marks[0][1]
     lines += ["", f"{'benches, summed':<40} {summed:>9.0f} CPU-s",
               f"{'signoff processes themselves':<40} {launched:>9.0f} CPU-s"]
-    for config in configs:
-        cpu, wall = steps[f"signoff:{config}"]
-        lines.append(f"{'signoff run ' + config + ', whole':<40} {cpu:>9.0f} CPU-s {wall / 60:>7.1f} min")
-    if configs:
-        lines.append(f"{'not seen by the watcher':<40} {runs - summed - launched:>9.0f} CPU-s")
+    for name, start, end, cpu in runs:
+        lines.append(f"{'signoff run ' + name + ', whole':<40} {cpu:>9.0f} CPU-s {(end - start) / 60:>7.1f} min, "
+                     f"minute {(start - began) / 60:.1f} to {(end - began) / 60:.1f}")
+    if runs:
+        lines.append(f"{'not seen by the watcher':<40} {sum(run[3] for run in runs) - summed - launched:>9.0f} CPU-s")
     for name, (cpu, wall) in steps.items():
-        if not name.startswith("signoff:") and name != "end":
+        if name != "end":
             lines.append(f"{name.replace('_', ' ') + ', whole':<40} {cpu:>9.0f} CPU-s {wall / 60:>7.1f} min")
     lines.append(f"{'watcher':<40} {record['watcher_cpu_s']:>9.0f} CPU-s, {record['reads']} reads")
     total_cpu = marks[-1][2] - marks[0][2]
@@ -383,8 +407,8 @@ def format_table(record, marks):
     lines += ["", f"CPU is user plus system time. The watcher reads /proc every {record['interval_s']:g} s, so a bench "
               f"can lose up to {record['interval_s']:g} s of one core for each process that ends, and a process that "
               "starts and ends between two reads is lost whole unless a process of its bench waited for it. "
-              "The whole of each step comes from bash's times, so the row 'not seen by the watcher' holds "
-              "what the benches lost."]
+              "The whole of each step and of each sign-off run comes from bash's times, so the row 'not seen by "
+              "the watcher' holds what the benches lost."]
     return lines
 
 
@@ -405,7 +429,8 @@ def main(argv=None):
     watching.add_argument("--proc", default="/proc")
     tabling = commands.add_parser("table", help="print the table from a record and the shell's ledger")
     tabling.add_argument("record")
-    tabling.add_argument("marks")
+    tabling.add_argument("marks", help="CI's own ledger")
+    tabling.add_argument("runs", nargs="+", help="the ledger of each sign-off run, named as its configuration")
     args = parser.parse_args(argv)
     try:
         if args.mode == "watch":
@@ -414,7 +439,8 @@ def main(argv=None):
             watch(args.root, args.out, args.interval, args.proc)
         else:
             marks = read_marks(Path(args.marks).read_text())
-            print("\n".join(format_table(read_record(args.record), marks)))
+            runs = read_runs(args.runs, marks)
+            print("\n".join(format_table(read_record(args.record), marks, runs)))
     except (CpuError, OSError) as error:
         print(f"cpu_time: {error}", file=sys.stderr)
         return 1

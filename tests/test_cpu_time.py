@@ -9,7 +9,7 @@ import pytest
 
 from duplex import cpu_time
 from duplex.cpu_time import (CpuError, Place, Watcher, bench_rows, format_table, main, place_of, read_marks,
-                             read_record, split_point)
+                             read_record, read_runs, split_point)
 
 TICK = cpu_time.TICK
 
@@ -261,22 +261,33 @@ def ledger(*marks):
     return text
 
 
-MARKS = ledger(("start", 0, 0.0, 0.0), ("make_test_and_layout", 240, 300.0, 20.0), ("signoff:duplex", 3240, 9000.0, 320.0),
-               ("signoff:ref_net", 3300, 9100.0, 330.0), ("end", 3301, 9110.0, 330.5))
+MARKS = ledger(("start", 0, 0.0, 0.0), ("make_test_and_layout", 240, 300.0, 20.0), ("signoff_runs", 3300, 9100.0, 330.0),
+               ("end", 3301, 9110.0, 330.5))
+
+# Each sign-off run's own ledger, written by its subshell, so its CPU starts at zero.
+RUNS = {"duplex": ledger(("start", 240, 0.0, 0.0), ("end", 3240, 8700.0, 300.0)),
+        "ref_net": ledger(("start", 240, 0.0, 0.0), ("end", 300, 100.0, 10.0))}
+
+
+def run_files(folder, runs=RUNS):
+    folder.mkdir(exist_ok=True)
+    for name, text in runs.items():
+        (folder / name).write_text(text)
+    return [folder / name for name in runs]
 
 
 def test_read_marks():
     marks = read_marks(MARKS)
-    assert [m[0] for m in marks] == ["start", "make_test_and_layout", "signoff:duplex", "signoff:ref_net", "end"]
-    assert marks[2][1] == 3240 and marks[2][2] == pytest.approx(9320.0, abs=0.01)
+    assert [m[0] for m in marks] == ["start", "make_test_and_layout", "signoff_runs", "end"]
+    assert marks[2][1] == 3300 and marks[2][2] == pytest.approx(9430.0, abs=0.01)
 
 
 @pytest.mark.parametrize("text", [
     "",
     MARKS.replace("mark end", "mark later"),
     MARKS.replace("mark start 0", "mark start"),
-    MARKS.replace("150m0.000s", "150m0.000"),
-    ledger(("start", 0, 10.0, 0.0), ("signoff:duplex", 100, 5.0, 0.0), ("end", 101, 6.0, 0.0)),
+    MARKS.replace("151m40.000s", "151m40.000"),
+    ledger(("start", 0, 10.0, 0.0), ("signoff_runs", 100, 5.0, 0.0), ("end", 101, 6.0, 0.0)),
     ledger(("start", 50, 0.0, 0.0), ("end", 10, 1.0, 0.0)),
 ])
 def test_bad_marks_fail(text):
@@ -295,13 +306,14 @@ def tree(part, point, cpu, config="duplex", fault=""):
     return {"config": config, "fault": fault, "part": part, "point": point, "cpu_s": cpu, "processes": 1, "command": "x"}
 
 
-def test_table_known_answer():
+def test_table_known_answer(tmp_path):
     record = record_of([tree("lane", "tt", 3000.0), tree("lane", "ss_hot", 3500.0), tree("lane", "ff_cold", 2500.0),
                         tree("zq", "tt_sample_1", 4.0), tree("zq", "tt_sample_2", 6.0),
                         tree("clkpath", "tt", 300.0, fault="copy_bank_off"), tree("net", "tt", 60.0, config="ref_net"),
                         tree("cells", "", 7.0)],
                        [{"config": "duplex", "fault": "", "part": "lane", "point": "tt", "cpu_s": 15.0, "command": "s"}])
-    lines = format_table(record, read_marks(MARKS))
+    marks = read_marks(MARKS)
+    lines = format_table(record, marks, read_runs(run_files(tmp_path / "runs"), marks))
     text = "\n".join(lines)
     lane = next(line for line in lines if line.startswith("duplex: lane"))
     assert lane.split()[2:] == ["3", "3000", "3500", "2500", "9000"]
@@ -313,7 +325,11 @@ def test_table_known_answer():
     cells = next(line for line in lines if line.startswith("duplex: cells"))
     assert cells.split()[2:] == ["7"] and lines[0].split()[1:] == ["runs", "tt", "ss_hot", "ff_cold", "total"]
     assert "benches, summed" in text and " 9377 CPU-s" in text
-    assert "signoff run duplex, whole" in text and " 9000 CPU-s" in text
+    duplex = next(line for line in lines if line.startswith("signoff run duplex, whole"))
+    assert duplex.split()[4:] == ["9000", "CPU-s", "50.0", "min,", "minute", "4.0", "to", "54.0"]
+    ref_net = next(line for line in lines if line.startswith("signoff run ref_net, whole"))
+    assert ref_net.split()[4:] == ["110", "CPU-s", "1.0", "min,", "minute", "4.0", "to", "5.0"]
+    assert next(line for line in lines if line.startswith("signoff runs, whole")).split()[3:6] == ["9110", "CPU-s", "51.0"]
     # 9000 + 110 exact, less 9377 of benches and 15 of signoff
     assert next(line for line in lines if line.startswith("not seen")).split()[-2] == "-282"
     assert next(line for line in lines if line.startswith("CI total")).split()[2] == "157.3"
@@ -341,11 +357,45 @@ def test_missing_or_garbled_record_fails(tmp_path):
         read_record(tmp_path / "bad.json")
 
 
+def test_runs_keep_their_own_figures_in_either_order(tmp_path):
+    marks = read_marks(MARKS)
+    files = run_files(tmp_path / "runs")
+    forward = read_runs(files, marks)
+    backward = read_runs(files[::-1], marks)
+    assert forward == [("duplex", 240, 3240, pytest.approx(9000.0)), ("ref_net", 240, 300, pytest.approx(110.0))]
+    assert backward == forward[::-1]
+    record = record_of([tree("lane", "tt", 50.0), tree("net", "tt", 60.0, config="ref_net")])
+    lines = format_table(record, marks, backward)
+    assert [line.split(":")[0] for line in lines[1:3]] == ["ref_net", "duplex"]
+
+
+@pytest.mark.parametrize("runs", [
+    {"duplex": RUNS["duplex"].replace("mark end", "mark later")},
+    {"duplex": ledger(("start", 240, 0.0, 0.0), ("end", 3240, 8700.0, 300.0), ("end", 3250, 8800.0, 300.0))},
+    {"duplex": ledger(("start", 240, 0.0, 0.0), ("end", 3400, 8700.0, 300.0))},
+    {"duplex": "mark start 240\n0m0.000s 0m0.000s\n0m0.000s 0m0.000s\n"},
+    {"duplex": RUNS["duplex"].replace("145m0.000s", "145m0.000")},
+])
+def test_bad_run_ledgers_fail(tmp_path, runs):
+    with pytest.raises(CpuError):
+        read_runs(run_files(tmp_path / "runs", runs), read_marks(MARKS))
+
+
+def test_a_missing_or_repeated_run_ledger_fails(tmp_path):
+    with pytest.raises(CpuError):
+        read_runs([tmp_path / "duplex"], read_marks(MARKS))
+    first, second = run_files(tmp_path / "first")[0], run_files(tmp_path / "second")[0]
+    with pytest.raises(CpuError):
+        read_runs([first, second], read_marks(MARKS))
+
+
 def test_table_command(tmp_path, capsys):
     (tmp_path / "cpu.json").write_text(json.dumps(record_of([tree("caps", "tt", 95.0)])))
     (tmp_path / "marks").write_text(MARKS)
-    assert main(["table", str(tmp_path / "cpu.json"), str(tmp_path / "marks")]) == 0
+    runs = [str(path) for path in run_files(tmp_path / "runs")]
+    assert main(["table", str(tmp_path / "cpu.json"), str(tmp_path / "marks"), *runs]) == 0
     assert "duplex: caps" in capsys.readouterr().out
-    assert main(["table", str(tmp_path / "none.json"), str(tmp_path / "marks")]) == 1
+    assert main(["table", str(tmp_path / "none.json"), str(tmp_path / "marks"), *runs]) == 1
+    assert main(["table", str(tmp_path / "cpu.json"), str(tmp_path / "marks"), str(tmp_path / "runs/slicer")]) == 1
     (tmp_path / "marks").write_text("mark start 0\n")
-    assert main(["table", str(tmp_path / "cpu.json"), str(tmp_path / "marks")]) == 1
+    assert main(["table", str(tmp_path / "cpu.json"), str(tmp_path / "marks"), *runs]) == 1
