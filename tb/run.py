@@ -115,7 +115,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="cocotb logic bench: two phy_ctrl ends joined by the model")
     parser.add_argument("cases", nargs="*", help="case names (default: every case)")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--folder", type=Path, help="builds and case folders (default build/tb)")
     arguments = parser.parse_args(argv)
+    folder = arguments.folder or BUILD
 
     known = dict(CASES)
     chosen = arguments.cases or [name for name, _ in CASES]
@@ -126,9 +128,10 @@ def main(argv=None):
     started = time.monotonic()
     try:
         for wires in sorted({known[name] for name in chosen}):
-            build_at(wires, BUILD / f"wires{wires}", always=True)
+            build_at(wires, folder / f"wires{wires}", always=True)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            outcomes = list(pool.map(lambda name: run_case(name, known[name]), chosen))
+            outcomes = list(pool.map(lambda name: run_case(name, known[name], build_dir=folder / f"wires{known[name]}",
+                                                           directory=folder / "cases" / name), chosen))
     except CannotRun as error:
         print(f"logic bench can't run: {error}", file=sys.stderr)
         return 2

@@ -116,6 +116,27 @@ def test_runner_with_a_build_error_cannot_run(monkeypatch, tmp_path, capsys):
     assert "build" in capsys.readouterr().err
 
 
+def test_runner_builds_and_runs_in_its_folder(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def build_at(wires, directory, always):
+        calls.append(("build", wires, directory))
+
+    def run_case(name, wires, build_dir=None, directory=None):
+        calls.append(("case", name, build_dir, directory))
+        return name == "corner_tt", {"notes": [], "figures": {}, "misses": ["a miss"] * (name == "corner_tt")}
+
+    monkeypatch.setattr(tb.run, "build_at", build_at)
+    monkeypatch.setattr(tb.run, "run_case", run_case)
+    folder = tmp_path / "run"
+    assert tb.run.main(["rotation_1", "corner_tt", "--folder", str(folder), "--jobs", "1"]) == 0
+    assert sorted(call for call in calls if call[0] == "build") == [("build", 2, folder / "wires2"),
+                                                                     ("build", 8, folder / "wires8")]
+    assert ("case", "rotation_1", folder / "wires2", folder / "cases/rotation_1") in calls
+    assert ("case", "corner_tt", folder / "wires8", folder / "cases/corner_tt") in calls
+    assert "failures = 1" in capsys.readouterr().out
+
+
 def test_runner_rejects_an_unknown_case():
     with pytest.raises(SystemExit):
         tb.run.main(["corner_xx"])
