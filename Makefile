@@ -54,8 +54,22 @@ setup:
 channel:
 	$(PYTHON) -m duplex.channel --write spice/channel.spice --plot doc/img/channel_loss.png
 
+# PYTHON TESTS
+# pytest-xdist is not installed, so each test file runs in a pytest process of its own, as many
+# at a time as there are cores, with each file's output kept together. The slowest files start
+# first. Every file runs when another fails, and the target fails afterwards.
+TESTS_FIRST := tests/test_rtl.py tests/test_model.py tests/test_slicer.py tests/test_offset.py
+TEST_FILES := $(TESTS_FIRST) $(filter-out $(TESTS_FIRST),$(sort $(wildcard tests/test_*.py)))
+TEST_RUNS := $(patsubst tests/%.py,pytest-%,$(TEST_FILES))
+TEST_JOBS ?= $(shell nproc)
+
+.PHONY: $(TEST_RUNS)
+
 test: setup netlist
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -k -j$(TEST_JOBS) -O $(TEST_RUNS)
+
+$(TEST_RUNS): pytest-%:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/$*.py
 
 # LOGIC
 RTL := $(wildcard rtl/*.sv)

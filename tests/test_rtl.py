@@ -120,9 +120,9 @@ def parse_pair(result):
 
 @pytest.fixture(scope="module")
 def pair(tmp_path_factory):
-    """Every case of the pair bench, run four at a time."""
+    """Every case of the pair bench, run six at a time."""
     simulation = compile_pair(RTL, tmp_path_factory.mktemp("pair") / "pair.vvp")
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=6) as pool:
         runs = {name: pool.submit(simulate, simulation, plusargs) for name, plusargs in PAIR_CASES.items()}
         return {name: run.result() for name, run in runs.items()}
 
