@@ -115,12 +115,16 @@ class Watcher:
     own time, the time of the children it has waited for, and the same of its living
     children, read after their parents so that a child waited for between two of
     these reads is left out rather than counted twice. The largest figure of all reads
-    is kept. The unplaced parents of tops (signoff itself) are kept apart.
+    is kept, with the first and last read at which the tree had a process. The unplaced
+    parents of tops (signoff itself) are kept apart.
     """
 
-    def __init__(self, root, proc="/proc"):
+    def __init__(self, root, proc="/proc", clock=time.monotonic):
         self.root = Path(os.path.realpath(root))
         self.proc = str(proc)
+        self.clock = clock
+        self.began = clock()
+        self.moment = 0.0       # s from the watcher's start to the present read
         self.listed = set()
         self.alive = {}         # pid -> key of a followed process
         self.start_of = {}      # key -> start, for ordering
@@ -139,6 +143,7 @@ class Watcher:
         pids = {int(name) for name in names if name.isdigit()}
         if not pids:
             raise CpuError(f"{self.proc} lists no process")
+        self.moment = self.clock() - self.began
 
         # new processes, parents first
         new = [stat for stat in map(lambda pid: read_stat(self.proc, pid), pids - self.listed) if stat]
@@ -165,6 +170,7 @@ class Watcher:
         totals = {}
         for key in reversed(keys):
             if key in now and key in self.place:
+                self.trees[self.top[key]]["last_s"] = self.moment
                 totals[key] = totals.get(key, 0) + now[key].own + now[key].waited
                 parent = self.alive.get(now[key].parent)
                 if parent in now and self.top.get(parent) == self.top[key] and parent != key:
@@ -192,7 +198,8 @@ class Watcher:
             return
         self.looks.pop(key, None)
         self._follow(stat, found, key)
-        self.trees[key] = {"place": found, "ticks": 0, "processes": 1, "command": command(self.proc, stat.pid)}
+        self.trees[key] = {"place": found, "ticks": 0, "processes": 1, "command": command(self.proc, stat.pid),
+                           "first_s": self.moment, "last_s": self.moment}
         launcher = read_stat(self.proc, stat.parent)
         if launcher and launcher.key not in self.launchers:
             self.launchers[launcher.key] = {"place": found, "ticks": 0, "command": command(self.proc, launcher.pid)}
@@ -216,7 +223,8 @@ class Watcher:
             "complete": complete,
             "error": error,
             "trees": [{**vars(tree["place"]), "cpu_s": seconds(tree["ticks"]), "processes": tree["processes"],
-                       "command": tree["command"]} for tree in self.trees.values()],
+                       "command": tree["command"], "first_s": round(tree["first_s"], 1), "last_s": round(tree["last_s"], 1)}
+                      for tree in self.trees.values()],
             "launchers": [{**vars(launcher["place"]), "cpu_s": seconds(launcher["ticks"]),
                            "command": launcher["command"]} for launcher in self.launchers.values()],
         }
@@ -318,6 +326,9 @@ def read_record(path):
                     raise TypeError(name)
             if not tree["cpu_s"] >= 0:
                 raise ValueError("cpu_s")
+        for tree in record["trees"]:
+            if not 0 <= tree["first_s"] <= tree["last_s"]:
+                raise ValueError("first_s and last_s")
         for name in ("interval_s", "watcher_cpu_s", "reads"):
             if not record[name] >= 0:
                 raise ValueError(name)
@@ -327,15 +338,18 @@ def read_record(path):
 
 
 def bench_rows(record):
-    """{(config, fault, part): {"corners": {corner: s}, "points": set, "processes": n}}."""
+    """{(config, fault, part): {"corners": {corner: s}, "points": set, "processes": n, "first": s, "last": s}}."""
     rows = {}
     for tree in record["trees"]:
         corner, _ = split_point(tree["point"])
         row = rows.setdefault((tree["config"], tree["fault"], tree["part"]),
-                              {"corners": {}, "points": set(), "processes": 0})
+                              {"corners": {}, "points": set(), "processes": 0, "first": tree["first_s"],
+                               "last": tree["last_s"]})
         row["corners"][corner or "-"] = row["corners"].get(corner or "-", 0.0) + tree["cpu_s"]
         row["points"].add(tree["point"])
         row["processes"] += tree["processes"]
+        row["first"] = min(row["first"], tree["first_s"])
+        row["last"] = max(row["last"], tree["last_s"])
     return rows
 
 
@@ -378,7 +392,8 @@ def format_table(record, marks, runs):
                 -sum(rows[key]["corners"].values()), part)
 
     width = max([30] + [len(label(key)) for key in rows])
-    lines = [f"{'bench':<{width}} {'runs':>5} " + " ".join(f"{c:>8}" for c in corners) + f" {'total':>9}"]
+    lines = [f"{'bench':<{width}} {'runs':>5} " + " ".join(f"{c:>8}" for c in corners)
+             + f" {'total':>9} {'from':>6} {'to':>6}"]
     summed = 0.0
     for key in sorted(rows, key=order):
         row = rows[key]
@@ -386,10 +401,12 @@ def format_table(record, marks, runs):
         total = sum(row["corners"].values())
         summed += total
         runs_of_row = len(row["points"] - {""})
-        lines.append(f"{label(key):<{width}} {runs_of_row if runs_of_row else '':>5} {cells} {total:>9.0f}")
+        lines.append(f"{label(key):<{width}} {runs_of_row if runs_of_row else '':>5} {cells} {total:>9.0f} "
+                     f"{row['first'] / 60:>6.1f} {row['last'] / 60:>6.1f}")
 
     launched = sum(launcher["cpu_s"] for launcher in record["launchers"])
-    began = marks[0][1]
+    # the sign-off runs, and the watcher with them, start at the last mark before them
+    began = max([mark[1] for mark in marks if mark[1] <= min([run[1] for run in runs] or [0])] or [marks[0][1]])
     lines += ["", f"{'benches, summed':<40} {summed:>9.0f} CPU-s",
               f"{'signoff processes themselves':<40} {launched:>9.0f} CPU-s"]
     for name, start, end, cpu in runs:
@@ -408,7 +425,9 @@ def format_table(record, marks, runs):
               f"can lose up to {record['interval_s']:g} s of one core for each process that ends, and a process that "
               "starts and ends between two reads is lost whole unless a process of its bench waited for it. "
               "The whole of each step and of each sign-off run comes from bash's times, so the row 'not seen by "
-              "the watcher' holds what the benches lost."]
+              "the watcher' holds what the benches lost. From and to are the minutes of the first read that saw a "
+              "run of the bench and of the last read that saw one alive. They and each sign-off run's minutes count "
+              "from the start of the sign-off runs."]
     return lines
 
 

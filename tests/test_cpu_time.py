@@ -92,6 +92,22 @@ def test_deck_run_and_its_launcher(proc):
     assert [launcher["cpu_s"] for launcher in watcher.record(True)["launchers"]] == [2.6]
 
 
+def test_first_and_last_read_of_each_tree(proc):
+    moments = iter([100.0, 101.0, 110.0, 125.0, 140.0])
+    proc.set(100, 10, 1, 1.0)
+    proc.set(200, 50, 100, 1.0, cwd=f"{ROOT}/duplex/spec/caps/tt")
+    watcher = Watcher(ROOT, proc.path, clock=lambda: next(moments))
+    watcher.scan()
+    proc.set(201, 60, 100, 1.0, cwd=f"{ROOT}/duplex/spec/ser4/tt")
+    watcher.scan()
+    proc.end(200)
+    watcher.scan()
+    proc.end(201)
+    watcher.scan()
+    spans = {tree["part"]: (tree["first_s"], tree["last_s"]) for tree in watcher.record(True)["trees"]}
+    assert spans == {"caps": (1.0, 10.0), "ser4": (10.0, 25.0)}
+
+
 def test_a_process_that_ends_between_reads_loses_only_its_last_interval(proc):
     proc.set(100, 10, 1, 1.0)
     proc.set(200, 50, 100, 4.0, cwd=f"{ROOT}/duplex/spec/zq/tt_sample_1")
@@ -177,13 +193,16 @@ def test_a_process_outside_signoff_is_not_counted(proc):
 
 def test_samples_corners_and_fault_reruns_are_summed():
     record = {"trees": [
-        {"config": "duplex", "fault": "", "part": "zq", "point": p, "cpu_s": s, "processes": 2}
-        for p, s in (("tt_sample_1", 4.0), ("tt_sample_2", 5.0), ("ss_hot_sample_1", 6.5))] + [
-        {"config": "duplex", "fault": "copy_bank_off", "part": "clkpath", "point": "ff_cold", "cpu_s": 20.0, "processes": 1}]}
+        {"config": "duplex", "fault": "", "part": "zq", "point": p, "cpu_s": s, "processes": 2, "first_s": first,
+         "last_s": first + 10.0}
+        for p, s, first in (("tt_sample_1", 4.0, 30.0), ("tt_sample_2", 5.0, 12.0), ("ss_hot_sample_1", 6.5, 50.0))] + [
+        {"config": "duplex", "fault": "copy_bank_off", "part": "clkpath", "point": "ff_cold", "cpu_s": 20.0, "processes": 1,
+         "first_s": 0.0, "last_s": 0.0}]}
     rows = bench_rows(record)
     assert rows[("duplex", "", "zq")]["corners"] == {"tt": 9.0, "ss_hot": 6.5}
     assert len(rows[("duplex", "", "zq")]["points"]) == 3
     assert rows[("duplex", "copy_bank_off", "clkpath")]["corners"] == {"ff_cold": 20.0}
+    assert (rows[("duplex", "", "zq")]["first"], rows[("duplex", "", "zq")]["last"]) == (12.0, 60.0)
 
 
 # WATCHER ON THIS MACHINE'S /proc
@@ -302,13 +321,16 @@ def record_of(trees, launchers=(), **changes):
     return record
 
 
-def tree(part, point, cpu, config="duplex", fault=""):
-    return {"config": config, "fault": fault, "part": part, "point": point, "cpu_s": cpu, "processes": 1, "command": "x"}
+def tree(part, point, cpu, config="duplex", fault="", first=0.0, last=60.0):
+    return {"config": config, "fault": fault, "part": part, "point": point, "cpu_s": cpu, "processes": 1, "command": "x",
+            "first_s": first, "last_s": last}
 
 
 def test_table_known_answer(tmp_path):
-    record = record_of([tree("lane", "tt", 3000.0), tree("lane", "ss_hot", 3500.0), tree("lane", "ff_cold", 2500.0),
-                        tree("zq", "tt_sample_1", 4.0), tree("zq", "tt_sample_2", 6.0),
+    record = record_of([tree("lane", "tt", 3000.0, last=2400.0), tree("lane", "ss_hot", 3500.0, first=6.0, last=2700.0),
+                        tree("lane", "ff_cold", 2500.0, last=2100.0),
+                        tree("zq", "tt_sample_2", 6.0, first=1500.0, last=1530.0), tree("zq", "tt_sample_1", 4.0, first=1200.0,
+                                                                                        last=1224.0),
                         tree("clkpath", "tt", 300.0, fault="copy_bank_off"), tree("net", "tt", 60.0, config="ref_net"),
                         tree("cells", "", 7.0)],
                        [{"config": "duplex", "fault": "", "part": "lane", "point": "tt", "cpu_s": 15.0, "command": "s"}])
@@ -316,19 +338,20 @@ def test_table_known_answer(tmp_path):
     lines = format_table(record, marks, read_runs(run_files(tmp_path / "runs"), marks))
     text = "\n".join(lines)
     lane = next(line for line in lines if line.startswith("duplex: lane"))
-    assert lane.split()[2:] == ["3", "3000", "3500", "2500", "9000"]
+    assert lane.split()[2:] == ["3", "3000", "3500", "2500", "9000", "0.0", "45.0"]
     zq = next(line for line in lines if line.startswith("duplex: zq"))
-    assert zq.split()[2:] == ["2", "10", "10"]
-    assert next(line for line in lines if "fault copy_bank_off" in line).split()[-1] == "300"
+    assert zq.split()[2:] == ["2", "10", "10", "20.0", "25.5"]
+    assert next(line for line in lines if "fault copy_bank_off" in line).split()[-3] == "300"
     assert [line.split(":")[0] for line in lines[1:6]] == ["duplex", "duplex", "duplex", "duplex, fault copy_bank_off",
                                                           "ref_net"]
     cells = next(line for line in lines if line.startswith("duplex: cells"))
-    assert cells.split()[2:] == ["7"] and lines[0].split()[1:] == ["runs", "tt", "ss_hot", "ff_cold", "total"]
+    assert cells.split()[2:] == ["7", "0.0", "1.0"]
+    assert lines[0].split()[1:] == ["runs", "tt", "ss_hot", "ff_cold", "total", "from", "to"]
     assert "benches, summed" in text and " 9377 CPU-s" in text
     duplex = next(line for line in lines if line.startswith("signoff run duplex, whole"))
-    assert duplex.split()[4:] == ["9000", "CPU-s", "50.0", "min,", "minute", "4.0", "to", "54.0"]
+    assert duplex.split()[4:] == ["9000", "CPU-s", "50.0", "min,", "minute", "0.0", "to", "50.0"]
     ref_net = next(line for line in lines if line.startswith("signoff run ref_net, whole"))
-    assert ref_net.split()[4:] == ["110", "CPU-s", "1.0", "min,", "minute", "4.0", "to", "5.0"]
+    assert ref_net.split()[4:] == ["110", "CPU-s", "1.0", "min,", "minute", "0.0", "to", "1.0"]
     assert next(line for line in lines if line.startswith("signoff runs, whole")).split()[3:6] == ["9110", "CPU-s", "51.0"]
     # 9000 + 110 exact, less 9377 of benches and 15 of signoff
     assert next(line for line in lines if line.startswith("not seen")).split()[-2] == "-282"
@@ -338,7 +361,8 @@ def test_table_known_answer(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"complete": False}, {"error": "can't list /proc"}, {"trees": [{"config": "duplex"}]}, {"interval_s": None},
-    {"trees": [tree("lane", "tt", -1.0)]},
+    {"trees": [tree("lane", "tt", -1.0)]}, {"trees": [tree("lane", "tt", 1.0, first=70.0, last=60.0)]},
+    {"trees": [tree("lane", "tt", 1.0, first=-1.0)]}, {"trees": [tree("lane", "tt", 1.0, first=None)]},
 ])
 def test_bad_records_fail(tmp_path, change):
     path = tmp_path / "cpu.json"
