@@ -1,12 +1,12 @@
 CI time
 =======
 
-CI (``.ci/run``) runs ``make test`` and ``make layout``, then ``signoff run`` on each
-configuration in ``signoff/``. Nearly all of its CPU time goes to the benches of
+CI (``.ci/run``) runs ``make test`` and ``make layout``, then ``signoff run`` on every
+configuration in ``signoff/`` at once. Nearly all of its CPU time goes to the benches of
 ``signoff/duplex.toml`` at tt, ss_hot and ff_cold. The offset and zq benches run once for each of
 30 mismatch samples at each corner, and each fault reruns the row it is aimed at on its own bench
 at every corner, after all the rows. The configurations of the drawn cells (sst_slice, ref_net
-and slicer) come last. CI must finish within 60 minutes of wall time on 8 cores,
+and slicer) run beside duplex. CI must finish within 60 minutes of wall time on 8 cores,
 and we aim at 200 CPU-minutes, which a 2-core machine would run in about 100 minutes.
 
 Two benches set both figures. The lane bench reruns the blocks characterisation for its codes
@@ -20,14 +20,19 @@ Every CI run prints a table of CPU time (user plus system) for each bench at eac
 the sign-off runs and whatever their verdicts. Two sources feed it:
 
 - ``.ci/run`` marks the ledger after each step with bash's ``times``, which adds up the CPU time of
-  every child the shell has waited for. The marks give the exact CPU and wall time of ``make
-  test`` with ``make layout``, of each ``signoff run`` and of the whole run.
+  every child the shell has waited for. Each ``signoff run`` runs in a subshell that keeps a ledger
+  of its own in the same way, so its CPU and wall time stay exact while the runs overlap. The
+  marks give the exact CPU and wall time of ``make test`` with ``make layout``, of each ``signoff
+  run``, of the sign-off runs together and of the whole run.
 - ``python3 -m duplex.cpu_time watch`` runs beside the sign-off runs and reads ``/proc`` every
   0.25 s. A process whose working folder lies under ``build/signoff``, or whose ``SIGNOFF_DIR``
   does (a command bench), starts a tree, and every process it starts belongs to the same bench,
   corner and sample. The tree's CPU is its own time, that of the children it has waited for, and
   that of its living children, and the largest reading is kept. Runs of a fault's copy sit under
-  ``build/signoff/duplex/faults/NAME/run`` and are filed under that fault.
+  ``build/signoff/duplex/faults/NAME/run`` and are filed under that fault. The watcher also keeps
+  the first read that saw a run of each bench and the last read that saw one alive, and the
+  table prints them as the bench's first and last minute beside each ``signoff run``'s own, so
+  every CI run shows which bench ended last.
 
 A process can lose the CPU it spent in the last 0.25 s before it ended, and one that starts and
 ends between two reads is lost whole unless a process of its own bench waited for it (a post
@@ -281,6 +286,75 @@ copy meets the row at every corner: 6.22 ps at tt, 3.23 ps at ss_hot (115 CPU-s)
 ff_cold (127 CPU-s), by ``signoff sim signoff/duplex.toml clkcopy`` on the schematic clock path of
 58be023, whose cells and deck are those of 493ff9b. The fault was run at tt only.
 
+Sign-off runs side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` starts every ``signoff run`` at once, each in a subshell with a log and a ledger of
+its own, and prints each log whole as soon as its run ends. The exit status of every run counts.
+In the last CI run the slicer, sst_slice and ref_net runs took about 9 minutes after duplex (the
+845 s outside the duplex run, less about 4.5 minutes of ``make test`` and ``make layout``). Beside
+duplex they end within its first 20 minutes in the model of the section Schedule of a CI run, and
+their 19 or so CPU-minutes add about two minutes to it.
+
+Test files side by side
+~~~~~~~~~~~~~~~~~~~~~~~
+
+pytest-xdist is not installed, so ``make test`` runs each test file in a pytest process of its
+own, as many at a time as there are cores (``TEST_JOBS``), the slowest files first, with each
+file's output kept together. Every file runs when another fails, and the target fails afterwards.
+The pair bench of ``tests/test_rtl.py`` runs six cases at a time instead of four. That file sets
+the floor, 81.5 s when run alone at a load of about 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - ``make test`` on this machine (146c9cc and f368e46)
+     - Wall
+     - Tests passed
+   * - One pytest process, load about 5
+     - 3:20
+     - 696
+   * - Eight files at a time, load 12 to 14 from six other ngspice runs
+     - 2:59
+     - 704
+
+The second run had less than half the machine, and on a machine that runs CI alone we expect
+about a minute and a half.
+
+Short bench for the fault trim_sar_wrong_way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault makes the trim SAR keep a trial bit on the wrong majority, and it reran the whole
+logic bench, 29 cases in about 7 CPU-minutes, the longest of the three faults that run after the
+rows. It now reruns ``logic_tt``, the logic bench's typical corner case alone (``python3 -m tb.run
+corner_tt``), behind row ``logic_corner_tt`` at tt. The case builds in its own run folder, so it
+never shares ``build/tb`` with the logic bench running beside it. The logic bench keeps all 29
+cases and its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run (commit)
+     - failures
+     - CPU s
+     - Wall
+   * - ``signoff sim signoff/duplex.toml logic_tt``, clean (8ee351c)
+     - 0
+     - 15.6
+     - 0:16
+   * - The same on a copy with the fault applied
+     - 1
+     - 19.4
+     - 0:20
+   * - The logic bench's 29 cases one at a time, clean (146c9cc)
+     - 0
+     - 422
+     - 7:20
+
+With the fault both ends flag status 5, at cycles 330 and 634, as in the two-wire cases.
+
 The lane's characterisation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -403,18 +477,75 @@ bench and 280 with the offset bench at its aim. That is still above the 200 CPU-
 The lane (214 at this load) and the blocks bench (91) are now the largest parts after the
 offset bench.
 
-Wall time on 8 cores is bounded below by two things:
+Schedule of a CI run
+--------------------
 
-- The CPU time over 8 cores: about 35 minutes at 280 CPU-minutes, about 50 at 400.
-- The lane's path at one corner, which no parallelism shortens: the characterisation with four
-  workers and the training (about 9 minutes at this load, set by the clock-path halves and the
-  threshold runs after the ZQ table), the transmit phase run (about 5 minutes with trtol 15),
-  then the PRBS7 run, 39 words in one transient, which took 41.5 minutes at trtol 7 with the
-  machine loaded 8 to 10, so about 34 with trtol 15. That is about 48 minutes under this load,
-  before the faults and the cell configurations, which run after the rows.
+signoff runs the checks of a configuration side by side, with at most ``-j`` tool runs at a time
+(all 8 cores unless told otherwise). The bench runs of its rows go into one queue in the order of
+the rows, the specification's rows first, and each starts when a slot frees up. In
+``signoff/duplex.toml`` that puts the lane and the blocks bench at three corners first, then the
+90 offset samples and the logic bench, then the benches of the project's own rows in the order of
+their first row, ser4 first and slicer_kick last. A command bench holds one slot whatever it
+starts. The lane's characterisation runs four decks at a time (``BLOCKS_WORKERS``), its own runs
+three (``LANE_WORKERS``) and the blocks bench four, so the first minutes of the duplex run hold
+about 26 decks on 8 cores. The faults run after every row of their configuration, side by side,
+each rerunning its row at every corner on two of the 8 slots. Each configuration is a signoff run
+of its own, which knows nothing of the others.
 
-Both bounds sit near the 60-minute limit under load. If the final CI run shows the lane's path
-setting the wall time, the PRBS7 run can go back to two parts side by side (``PRBS_PARTS = 2``
-in ``duplex/lane.py``). That halves its length, at the CPU cost of a second set of settling and
-tail words and a second operating point (the note Lane time step measured 26 % more CPU for the
-two parts and 23 % less wall time for the whole lane, on an older tree).
+While more than 8 processes run, each gets an equal share of the cores. The wall time of the
+duplex run is then set by two things:
+
+- The CPU over 8 cores, with the tail of the queue, where too few runs are left to fill the
+  cores.
+- The lane's chain at one corner (characterisation and training, the phase runs, then the PRBS7
+  transient of 39 words), the longest single path of CI, which is stretched while the cores are
+  shared.
+
+We modelled a CI run that way, with the CPU figures of the table Benches at tt scaled by 0.75,
+every runnable process taking an equal share of 8 cores, and signoff's queue and slots as above.
+At 0.75 the model gives 76 minutes for the duplex run, as the last CI run took (4,582 s of its
+5,427 s, with the lane and blocks benches stopping early at ss_hot). The model is a rough guide,
+good to a few minutes, and the CPU table of each CI run now gives the real first and last minute
+of every bench.
+
+.. list-table:: Minute at which each step ends, from the model
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - One configuration after another
+     - Side by side, offset at 149 CPU-s a sample
+     - Side by side, offset at 40 CPU-s a sample
+   * - ``make test`` and ``make layout``
+     - 3.8
+     - 1.7
+     - 1.7
+   * - The lane at each corner
+     - 52
+     - 53
+     - 53
+   * - The 90 offset samples
+     - 58
+     - 59
+     - 37
+   * - The rows of duplex
+     - 76
+     - 77
+     - 61
+   * - The faults of duplex
+     - 79
+     - 80
+     - 64
+   * - slicer, sst_slice and ref_net
+     - 86.5
+     - 20
+     - 20
+   * - Whole CI
+     - 86.5
+     - 80
+     - 64
+
+The lanes start first and end well before the rows. The last runs are the long single decks that
+wait behind the 90 offset samples in the queue (ser4, clkstep and slicer_kick), and the run ends
+a few minutes after the CPU over 8 cores. The cuts of this note take about 7 minutes off, and the
+rest of the way to 60 minutes has to come from CPU, most of it from the offset bench.

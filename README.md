@@ -181,7 +181,7 @@ model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes
 
 | command | what it does |
 |---|---|
-| `make test` | installs the Python packages, netlists the schematics and runs pytest, which also elaborates phy_ctrl in Yosys (read_slang) and Icarus |
+| `make test` | installs the Python packages, netlists the schematics and runs pytest on each test file, as many files at a time as there are cores. The tests also elaborate phy_ctrl in Yosys (read_slang) and Icarus |
 | `make layout` | builds the GDS of every drawn cell from its Magic script in `layout/` |
 | `make layout-png` | the layout plots in `doc/img/`, from the built GDS |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
@@ -194,7 +194,7 @@ model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes
 | `make rtl-check`, `make rtl-synth` | phy_ctrl through Yosys and Icarus, and its generic cell count |
 
 The test command is `make test`. CI runs it from `.ci/run` in a clean clone, then `make layout` and
-`signoff run` on every configuration in `signoff/`, and prints the CPU time of each bench at each
+`signoff run` on every configuration in `signoff/` at once, and prints the CPU time of each bench at each
 corner (from `duplex/cpu_time.py`, which reads `/proc` while signoff runs) and `signoff/pending`.
 
 The tools are those of the machine: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen,
