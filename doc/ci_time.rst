@@ -309,18 +309,21 @@ the floor, 81.5 s when run alone at a load of about 5.
    :header-rows: 1
    :widths: 50 25 25
 
-   * - ``make test`` on this machine (146c9cc and f368e46)
+   * - ``make test`` on this machine (commit)
      - Wall
      - Tests passed
-   * - One pytest process, load about 5
+   * - One pytest process, load about 5 (146c9cc)
      - 3:20
      - 696
-   * - Eight files at a time, load 12 to 14 from six other ngspice runs
+   * - Two files at a time (``TEST_JOBS=2``), load about 6 (fcd14e3)
+     - 1:40
+     - 708
+   * - Eight files at a time, load 12 to 14 from six other ngspice runs (f368e46)
      - 2:59
      - 704
 
-The second run had less than half the machine, and on a machine that runs CI alone we expect
-about a minute and a half.
+The last run had less than half the machine. On a machine that runs CI alone we expect about a
+minute and a half at eight files at a time.
 
 Short bench for the fault trim_sar_wrong_way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
