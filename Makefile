@@ -111,25 +111,41 @@ clock-drift: setup netlist
 	$(PYTHON) -m duplex.clock_drift build/clock_drift duplex/data/clock_drift.json
 
 # RECORDED SLICER FIGURES
-# The offset bench's residues and final codes and the slicer bench's trim reach, noise and
-# aperture at every corner, recorded for the blocks bench in duplex/data/slicer_measured.json.
-# signoff sim exits 1 whenever a row misses, so its status is not used here. The generator
+# The offset bench's residues and final codes, the slicer bench's aperture and the slicer_cap
+# bench's noise at every corner, with the trims' threshold tables of the committed parameter
+# files, recorded for the blocks bench in duplex/data/slicer_measured.json. MEASURED_RUNS names
+# the signoff sim --out folders of design runs made on MEASURED_COMMIT; without it the benches
+# run here. signoff sim exits 1 whenever a row misses, so its status is not used. The generator
 # refuses a run without its figures and fails the target after writing the other corners.
+# The threshold tables must come from the slicer that the runs simulate, so parameter files
+# older than the slicer or its threshold deck stop the target before any run.
 MEASURED_ROOT := build/slicer_measured
 MEASURED_SAMPLES := 30
+MEASURED_RUNS ?=
+MEASURED_COMMIT ?=
+MEASURED_PARAMS := $(patsubst %,duplex/data/%.json,$(MODEL_CORNERS))
 slicer-measured: setup netlist layout
-	@mkdir -p $(MEASURED_ROOT)
-	commit=$$(git describe --always --dirty --abbrev=10); \
-	for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/duplex.toml offset --corner $$corner --samples $(MEASURED_SAMPLES) \
-	    --out $(MEASURED_ROOT)/offset_$$corner > $(MEASURED_ROOT)/offset_$$corner.log 2>&1; \
-	  for bench in $$($(PYTHON) -m duplex.slicer_measured --benches); do \
-	    signoff sim signoff/duplex.toml $$bench --corner $$corner \
-	      --out $(MEASURED_ROOT)/$${bench}_$$corner > $(MEASURED_ROOT)/$${bench}_$$corner.log 2>&1; \
+	@git diff --quiet HEAD -- $(MEASURED_PARAMS) || { echo "commit the parameter files first"; exit 1; }
+	params=$$(git log -1 --format=%h -- $(MEASURED_PARAMS)); \
+	git diff --quiet $$params HEAD -- xschem/slicer.sch benches/thresholds.sp || \
+	  { echo "the parameter files of $$params predate the slicer: run make model-params and commit them"; exit 1; }; \
+	commit="$(MEASURED_COMMIT)"; \
+	[ -n "$$commit" ] || commit=$$(git describe --always --dirty --abbrev=10); \
+	runs="$(MEASURED_RUNS)"; \
+	if [ -z "$$runs" ]; then \
+	  rm -rf $(MEASURED_ROOT); mkdir -p $(MEASURED_ROOT); \
+	  for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/duplex.toml offset --corner $$corner --samples $(MEASURED_SAMPLES) \
+	      --out $(MEASURED_ROOT)/offset_$$corner > $(MEASURED_ROOT)/offset_$$corner.log 2>&1; \
+	    for bench in $$($(PYTHON) -m duplex.slicer_measured --benches); do \
+	      signoff sim signoff/duplex.toml $$bench --corner $$corner \
+	        --out $(MEASURED_ROOT)/$${bench}_$$corner > $(MEASURED_ROOT)/$${bench}_$$corner.log 2>&1; \
+	    done; \
 	  done; \
-	done; \
-	$(PYTHON) -m duplex.slicer_measured $(MEASURED_ROOT) duplex/data/slicer_measured.json \
-	  --commit $$commit --samples $(MEASURED_SAMPLES)
+	  runs=$(MEASURED_ROOT); \
+	fi; \
+	$(PYTHON) -m duplex.slicer_measured duplex/data/slicer_measured.json $$runs \
+	  --commit $$commit --samples $(MEASURED_SAMPLES) --params-commit $$params
 
 # CROSSED CORNERS
 # Design runs outside CI, two at a time. The costly benches run at some crossings only, to

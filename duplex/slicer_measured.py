@@ -10,28 +10,30 @@ import numpy as np
 from duplex import spice
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-TRIM_STEPS = 63
-END_STOPS = (0, 63)
+SLICERS = 4
+TRIM_CODES = 64
+END_STOPS = (0, TRIM_CODES - 1)
 
 # FIGURES READ
 # Each bench figure by the name it is printed under, with its scale to the parameter
-# file's unit (V or ps). The readers below take every name from these two tables.
+# file's unit (V or ps). The readers below take every name from these tables.
 OFFSET = {
     "residue": ("offset_mv", 1e-3),
     "code_n": ("trim_n_code", 1.0),
     "code_p": ("trim_p_code", 1.0),
 }
-OFFSET_COUNTS = {"residue": 12, "code_n": 4, "code_p": 4}    # each sample
-SLICER = {
-    "reach_n": ("slicer", "trim_n_reach_mv", 1e-3),
-    "reach_p": ("slicer", "trim_p_reach_mv", 1e-3),
-    "noise": ("slicer", "input_noise_mv", 1e-3),
+# each sample: both resting levels and mid-rail of every slicer, and its two final codes
+OFFSET_COUNTS = {"residue": 3 * SLICERS, "code_n": SLICERS, "code_p": SLICERS}
+DECKS = {
+    "noise": ("slicer_cap", "noise_rms_v", 1.0),
     "aperture": ("slicer", "aperture_ps", 1.0),
 }
-SLICER_COUNTS = {"reach_n": 2, "reach_p": 2}    # code 32 to 0 and to 63
+DECK_COUNTS = {"noise": 3, "aperture": 1}   # noise at 0.25, 0.6 and 0.95 V
+THRESHOLDS = {"code_n": "threshold_n", "code_p": "threshold_p"}
 
 OFFSET_COMMAND = "signoff sim signoff/duplex.toml offset --corner {corner} --samples {samples}"
-SLICER_COMMAND = "signoff sim signoff/duplex.toml {bench} --corner {corner}"
+DECK_COMMAND = "signoff sim signoff/duplex.toml {bench} --corner {corner}"
+PARAMS_COMMAND = "make model-params"
 SAMPLE_HEADER = re.compile(r"^\* (\S+) sample (\d+)\s*$")
 DECK_HEADER = re.compile(r"^\* \S+ at ([^,\s]+),")
 FAILURE = re.compile(r"^\s*(error|offset:|traceback)", re.I)
@@ -41,13 +43,13 @@ ABOUT = {
                               "mid-rail of each slicer and sample), which prints magnitudes, so this is the "
                               "sigma of a residue centred on zero"),
     "slicers.residue_worst": "largest offset_mv of the offset bench over its slicers, levels and samples",
-    "slicers.offset_sigma_n": ("sample standard deviation of the offset bench's final trim_n codes over its "
-                               "slicers and samples, times the NMOS trim's mean step from the slicer bench "
-                               "(its reach from code 32 to codes 0 and 63, over 63 steps)"),
-    "slicers.offset_sigma_p": "as offset_sigma_n, for trim_p and the PMOS trim's reach",
-    "slicers.noise_rms": "the slicer bench's input-referred noise, largest printed value",
-    "timing.aperture_ps": ("the slicer bench's sampling instant against the edge slicer's, largest "
-                           "magnitude over the printed common modes"),
+    "slicers.offset_sigma_n": ("sample standard deviation, over the offset bench's slicers and samples, of the "
+                               "threshold that the corner's parameter file gives each final trim_n code, which "
+                               "is minus the untrimmed offset that the code cancels"),
+    "slicers.offset_sigma_p": "as offset_sigma_n, for trim_p and its threshold table",
+    "slicers.noise_rms": "largest noise_rms_v of the slicer_cap bench over its three common modes",
+    "timing.aperture_ps": ("aperture_ps of the slicer bench, the largest distance of a data slicer's "
+                           "sampling instant at 0.25 and 0.95 V from the edge slicer's"),
 }
 
 
@@ -86,21 +88,41 @@ def read_text(path):
     return path.read_text()
 
 
+def first_line(path):
+    lines = read_text(path).splitlines()
+    return lines[0] if lines else ""
+
+
+# RUN FOLDERS
+
+def find_runs(folders):
+    """Offset samples and deck runs under signoff sim output folders, by corner.
+
+    Returns ({corner: {sample: folder}}, {(bench, corner): [folder, ...]}). Each run's
+    corner is read from its own header, never from a folder name.
+    """
+    samples, decks = {}, {}
+    for out in map(Path, folders):
+        if not out.is_dir():
+            raise MeasuredError(f"{out}: no such folder")
+        for header in sorted(out.glob("**/spec/offset/*/header.spice")):
+            match = SAMPLE_HEADER.match(first_line(header))
+            if not match:
+                raise MeasuredError(f"{header}: not a mismatch sample's header")
+            corner, number = match.group(1), int(match.group(2))
+            if number in samples.setdefault(corner, {}):
+                raise MeasuredError(f"{header}: sample {number} at {corner} is also in {samples[corner][number]}")
+            samples[corner][number] = header.parent
+        for bench in sorted({bench for bench, _, _ in DECKS.values()}):
+            for deck in sorted(out.glob(f"**/spec/{bench}/*/run.sp")):
+                match = DECK_HEADER.match(first_line(deck))
+                if not match:
+                    raise MeasuredError(f"{deck}: no corner in its title line")
+                decks.setdefault((bench, match.group(1)), []).append(deck.parent)
+    return samples, decks
+
+
 # OFFSET BENCH
-
-def sample_folders(out, corner):
-    """Sample number and folder of every mismatch run of the offset bench at the corner."""
-    samples = {}
-    for header in sorted(Path(out).glob("**/spec/offset/*/header.spice")):
-        lines = read_text(header).splitlines()
-        match = SAMPLE_HEADER.match(lines[0]) if lines else None
-        if not match:
-            continue
-        if match.group(1) != corner:
-            raise MeasuredError(f"{header}: a run at {match.group(1)}, not {corner}")
-        samples[int(match.group(2))] = header.parent
-    return samples
-
 
 def offset_sample(folder):
     """Figures of one sample, each count checked, codes whole and inside the trim's range."""
@@ -114,139 +136,149 @@ def offset_sample(folder):
         sample[key] = np.array(values) * OFFSET[key][1]
     if np.any(sample["residue"] < 0):
         raise MeasuredError(f"{folder}: a negative {names['residue']}")
-    for key in ("code_n", "code_p"):
+    for key in THRESHOLDS:
         codes = sample[key]
-        if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > TRIM_STEPS):
-            raise MeasuredError(f"{folder}: {names[key]} outside the codes 0 to {TRIM_STEPS}")
+        if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes >= TRIM_CODES):
+            raise MeasuredError(f"{folder}: {names[key]} outside the codes 0 to {TRIM_CODES - 1}")
+        sample[key] = codes.astype(int)
     return sample
 
 
-def offset_figures(out, corner, samples):
-    """Residues and final codes of every sample of one corner's offset run, pooled."""
-    folders = sample_folders(out, corner)
+def offset_figures(folders, corner, samples):
+    """Residues and final codes of every sample of one corner, each code array slicer by slicer."""
     if sorted(folders) != list(range(1, samples + 1)):
-        raise MeasuredError(f"{out}: offset samples {sorted(folders) or 'none'} at {corner}, "
-                            f"not 1 to {samples}")
+        raise MeasuredError(f"offset samples {sorted(folders) or 'none'} at {corner}, not 1 to {samples}")
     pooled = {key: [] for key in OFFSET}
     for number in sorted(folders):
         for key, values in offset_sample(folders[number]).items():
             pooled[key].append(values)
-    return {key: np.concatenate(values) for key, values in pooled.items()}
+    return {"residue": np.concatenate(pooled["residue"]),
+            **{key: np.array(pooled[key]) for key in THRESHOLDS}}
 
 
-# SLICER BENCHES
+# SLICER DECKS
 
-def bench_folder(out, bench, corner):
-    """The one run folder of a deck bench at the corner, its deck's title checked."""
-    folders = [log.parent for log in Path(out).glob(f"**/spec/{bench}/*/run.log")]
-    if len(folders) != 1:
-        raise MeasuredError(f"{out}: {len(folders)} runs of bench {bench}, expected one")
-    folder = folders[0]
-    lines = read_text(folder / "run.sp").splitlines()
-    match = DECK_HEADER.match(lines[0]) if lines else None
-    if not match or match.group(1) != corner:
-        raise MeasuredError(f"{folder / 'run.sp'}: not a run at {corner}")
-    return folder
-
-
-def slicer_figures(outs, corner):
-    """Every figure of SLICER from the deck's log and its post script's, at one corner.
-
-    outs maps each bench to its output folder.
-    """
+def deck_figures(decks, corner):
+    """Every figure of DECKS from its run's deck log and post script log, at one corner."""
     found = {}
-    for key, (bench, name, scale) in SLICER.items():
-        folder = bench_folder(outs[bench], bench, corner)
+    for key, (bench, name, scale) in DECKS.items():
+        folders = decks.get((bench, corner), [])
+        if len(folders) != 1:
+            raise MeasuredError(f"{len(folders)} runs of bench {bench} at {corner}, expected one")
+        folder = folders[0]
         text = read_text(folder / "run.log")
         if (folder / "post.log").is_file():
             text += "\n" + read_text(folder / "post.log")
         values = read_figures(text, [name], folder)[name]
-        count = SLICER_COUNTS.get(key)
-        if not values or count and len(values) != count:
-            raise MeasuredError(f"{folder}: {len(values)} values of {name}, expected {count or 'some'}")
-        found[key] = np.array(values) * scale
+        if len(values) != DECK_COUNTS[key]:
+            raise MeasuredError(f"{folder}: {len(values)} values of {name}, not {DECK_COUNTS[key]}")
+        values = np.array(values) * scale
+        if np.any(values < 0):
+            raise MeasuredError(f"{folder}: a negative {name}")
+        found[key] = values
     return found
 
 
-def slicer_benches():
-    return sorted({bench for bench, _, _ in SLICER.values()})
+# PARAMETER FILE
+
+def threshold_tables(path, corner):
+    """The slicers' threshold tables of one corner's parameter file, each checked never to fall."""
+    try:
+        data = json.loads(read_text(path))
+        if data["corner"] != corner:
+            raise MeasuredError(f"{path}: a file of {data['corner']}, not {corner}")
+        tables = {key: np.array(data["slicers"][name], dtype=float) for key, name in THRESHOLDS.items()}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasuredError(f"{path}: no threshold tables ({error})") from None
+    for key, table in tables.items():
+        name = THRESHOLDS[key]
+        if table.shape != (SLICERS, TRIM_CODES) or not np.all(np.isfinite(table)):
+            raise MeasuredError(f"{path}: {name} is not {SLICERS} tables of {TRIM_CODES} thresholds")
+        if np.any(np.diff(table, axis=1) < 0) or np.any(table[:, -1] <= table[:, 0]):
+            raise MeasuredError(f"{path}: {name} falls between codes")
+    return tables
 
 
 # FIGURES
 
-def trim_step(reach):
-    """Mean threshold step of one trim from its reach both ways of code 32."""
-    step = float(np.sum(reach)) / TRIM_STEPS
-    if step <= 0:
-        raise MeasuredError("a trim with no reach")
-    return step
+def offset_sigma(codes, table):
+    """Untrimmed offset sigma from the thresholds at the final codes, or the reason it can't be given.
 
-
-def offset_sigma(codes, step):
-    """Untrimmed offset sigma from the spread of final codes, or the reason it can't be given.
-
-    A code at an end stop hides how far its offset lies beyond the trim's reach, so
-    the spread would read low.
+    codes holds one row a sample and one column a slicer. A code at an end stop hides how
+    far its offset lies beyond the trim's reach, so the spread would read low.
     """
     stops = int(np.isin(codes, END_STOPS).sum())
     if stops:
         return None, f"{stops} of {codes.size} final codes at an end stop, so their spread reads low"
     if codes.size < 2:
         return None, "fewer than two final codes"
-    return float(np.std(codes, ddof=1)) * step, None
+    thresholds = table[np.arange(codes.shape[1]), codes]
+    return float(np.std(thresholds, ddof=1)), None
 
 
-def corner_figures(offset, slicer):
+def corner_figures(offset, decks, tables):
     """Parameter file keys and their values at one corner, and those left out with a reason."""
     values, left_out = {}, {}
     residue = offset["residue"]
     values["slicers.residue_sigma"] = float(np.sqrt(np.mean(residue ** 2)))
     values["slicers.residue_worst"] = float(np.max(residue))
-    for pair in ("n", "p"):
-        sigma, reason = offset_sigma(offset[f"code_{pair}"], trim_step(slicer[f"reach_{pair}"]))
+    for key in THRESHOLDS:
+        pair = key[-1]
+        sigma, reason = offset_sigma(offset[key], tables[key])
         if reason:
             left_out[f"slicers.offset_sigma_{pair}"] = reason
         else:
             values[f"slicers.offset_sigma_{pair}"] = sigma
-    values["slicers.noise_rms"] = float(np.max(slicer["noise"]))
-    values["timing.aperture_ps"] = float(np.max(np.abs(slicer["aperture"])))
+    values["slicers.noise_rms"] = float(np.max(decks["noise"]))
+    values["timing.aperture_ps"] = float(np.max(decks["aperture"]))
     return values, left_out
 
 
-def runs_of(key, corner, commit, samples):
+def runs_of(key, corner, commit, samples, params):
+    """The runs behind one value, params being the parameter file's name and commit."""
     offset_run = {"command": OFFSET_COMMAND.format(corner=corner, samples=samples),
                   "corner": corner, "commit": commit, "samples": samples}
-    slicer_runs = [{"command": SLICER_COMMAND.format(bench=bench, corner=corner),
-                    "corner": corner, "commit": commit, "samples": 0} for bench in slicer_benches()]
     if key.startswith("slicers.residue"):
         return [offset_run]
     if key.startswith("slicers.offset_sigma"):
-        return [offset_run] + slicer_runs
-    return slicer_runs
+        return [offset_run, {"command": PARAMS_COMMAND, "corner": corner, "commit": params[1],
+                             "file": params[0], "samples": 0}]
+    bench = DECKS["noise" if key == "slicers.noise_rms" else "aperture"][0]
+    return [{"command": DECK_COMMAND.format(bench=bench, corner=corner),
+             "corner": corner, "commit": commit, "samples": 0}]
 
 
-def table(root, commit, samples, corners=CORNERS):
+def table(folders, commit, samples, params_folder, params_commit, corners=CORNERS):
     """The file's contents and the errors of the corners that could not be read.
 
-    root holds one output folder a bench and corner, named BENCH_CORNER.
+    folders are signoff sim output folders holding the offset runs with their samples and
+    the slicer and slicer_cap runs, one a bench and corner, in any arrangement.
     """
     data = {
-        "generated": ("by `make slicer-measured` (python3 -m duplex.slicer_measured) from offset and "
-                      "slicer bench runs; do not edit"),
+        "generated": ("by `make slicer-measured` (python3 -m duplex.slicer_measured) from offset, slicer "
+                      "and slicer_cap runs and the parameter files' threshold tables; do not edit"),
         "about": ABOUT,
         "corners": {},
         "left_out": {},
     }
+    try:
+        samples_found, decks = find_runs(folders)
+    except (OSError, MeasuredError) as error:
+        return data, [f"runs: {error}"]
     errors = []
+    strays = sorted((set(samples_found) | {corner for _, corner in decks}) - set(corners))
+    if strays:
+        errors.append(f"runs at {', '.join(strays)}, which the model has no parameter file for")
     for corner in corners:
+        params = Path(params_folder) / f"{corner}.json"
         try:
-            offset = offset_figures(Path(root) / f"offset_{corner}", corner, samples)
-            slicer = slicer_figures({bench: Path(root) / f"{bench}_{corner}" for bench in slicer_benches()}, corner)
-            values, left_out = corner_figures(offset, slicer)
+            offset = offset_figures(samples_found.get(corner, {}), corner, samples)
+            values, left_out = corner_figures(offset, deck_figures(decks, corner), threshold_tables(params, corner))
         except (OSError, MeasuredError) as error:
             errors.append(f"{corner}: {error}")
             continue
-        data["corners"][corner] = {key: {"value": value, "runs": runs_of(key, corner, commit, samples)}
+        named = (params.as_posix(), params_commit)
+        data["corners"][corner] = {key: {"value": value, "runs": runs_of(key, corner, commit, samples, named)}
                                    for key, value in values.items()}
         if left_out:
             data["left_out"][corner] = left_out
@@ -255,19 +287,21 @@ def table(root, commit, samples, corners=CORNERS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="measured slicer figures for the model from offset and slicer runs")
-    parser.add_argument("root", nargs="?", help="folder of the runs, one BENCH_CORNER folder each")
     parser.add_argument("json", nargs="?", help="file to write")
+    parser.add_argument("runs", nargs="*", help="signoff sim --out folders of the offset, slicer and slicer_cap runs")
     parser.add_argument("--commit", help="the commit the runs were made on")
     parser.add_argument("--samples", type=int, default=30, help="mismatch samples of each offset run")
-    parser.add_argument("--benches", action="store_true", help="print the slicer benches that are read, and stop")
+    parser.add_argument("--params", default="duplex/data", help="folder of the parameter files CORNER.json")
+    parser.add_argument("--params-commit", help="the commit of the parameter files")
+    parser.add_argument("--benches", action="store_true", help="print the deck benches that are read, and stop")
     args = parser.parse_args(argv)
     if args.benches:
-        print(" ".join(slicer_benches()))
+        print(" ".join(sorted({bench for bench, _, _ in DECKS.values()})))
         return 0
-    if not (args.root and args.json and args.commit):
-        parser.error("root, json and --commit are needed")
+    if not (args.json and args.runs and args.commit and args.params_commit):
+        parser.error("json, run folders, --commit and --params-commit are needed")
 
-    data, errors = table(args.root, args.commit, args.samples)
+    data, errors = table(args.runs, args.commit, args.samples, args.params, args.params_commit)
     for error in errors:
         print(f"error: {error}")
     if not data["corners"]:
