@@ -366,18 +366,20 @@ of CI ran once in a clean clone with an empty HOME. No other deck was rerun.
      - The parameter files list the slicer offset sigma (9 mV), input noise (1 mV) and aperture
        (10 ps) as assumed, so margin_ui and the eye budget rest on guesses.
      - figures unproven
-     - ``make slicer-measured`` runs the ``offset`` bench (30 samples) and the ``slicer`` bench at
-       every corner and records, with the runs that made each value, the residue after trim
-       (sigma and worst over every slicer, level and sample), the untrimmed sigma of each pair,
-       the input noise and the aperture in ``duplex/data/slicer_measured.json``. The untrimmed
-       sigma is the spread of the final trim codes times the trim's mean step from the slicer
-       bench, and it is left out where a final code sits at an end stop. The blocks bench puts
-       each recorded figure in the parameter file in place of its assumption. The residue is a
-       new parameter that neither eye uses yet (G4).
-     - ``tests/test_slicer_measured.py`` (known answers on synthetic runs, the worst in either
-       order, missing and garbled logs, a sample without figures) and the merge tests of
-       ``tests/test_blocks.py``. The file is not generated yet, because both benches are being
-       rebuilt, so ``model_assumptions`` in ``signoff/pending`` stands.
+     - ``make slicer-measured`` takes the runs of the ``offset`` bench (30 samples), the
+       ``slicer`` bench and the ``slicer_cap`` bench at every corner and records, with the runs that
+       made each value, the residue after trim (sigma and worst over every slicer, level and
+       sample), the untrimmed sigma of each pair, the input noise and the aperture in
+       ``duplex/data/slicer_measured.json``. The untrimmed sigma is the spread of the thresholds
+       that the parameter file's table gives the final trim codes, and it is left out where a
+       final code sits at an end stop. The blocks bench puts each recorded figure in the
+       parameter file in place of its assumption. The residue is a new parameter that neither eye
+       uses yet (G4). The note Model parameters lists what is still assumed.
+     - ``tests/test_slicer_measured.py`` (known answers on synthetic runs, an uneven threshold
+       table, the pairs' and slicers' own tables, the worst in either order, missing and garbled
+       logs, runs of another corner, a sample without figures) and the merge tests of
+       ``tests/test_blocks.py``. The file is not generated yet, because no offset run has
+       converged, so ``model_assumptions`` in ``signoff/pending`` stands.
    * - E6
      - The README holds two results tables from different commits. The first is from the CI run
        of 4c4a9ab on schematics, the second mixes a CI run and design runs with extracted cells,

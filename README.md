@@ -189,6 +189,7 @@ model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes
 | `make logic` | the logic bench in Icarus on the model |
 | `make model-params` | the model's parameter files for the three corners, from the block benches |
 | `make bathtub`, `make training-plot` | the bathtub and training plots |
+| `make slicer-measured` | the model's recorded slicer figures from offset, slicer and slicer_cap runs (note Model parameters) |
 | `make clock-drift` | the clock path's delay table at ff, 105 C, 1.14 V for the logic bench's drift cases |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 | `make rtl-check`, `make rtl-synth` | phy_ctrl through Yosys and Icarus, and its generic cell count |
