@@ -110,9 +110,10 @@ A negative figure means the slicer reads the new level although the edge clock c
 the pad did. The figures come from a design deck that holds the delay line at code 0 and lets ``ck0`` (a
 70 ps edge through 200 ohm, not clk_div) drift 1 to 4 ps a cycle against the forwarded clock, on
 the schematics, so each is good to the drift step. That deck is not committed and can't be rerun
-from the repository, so these figures stand only as design notes; the committed check of the
-edge slicer is the vote table of the ``clkpath`` bench, and ``edge_slicer_bench`` in
-``signoff/pending`` holds the missing bench. The rising edge decides the
+from the repository, so these figures stand only as design notes. The committed check of the
+edge slicer is the vote table of ``clkpath.sp`` that the blocks bench reads (rows
+``clk_vote_boundary``, ``clk_vote_single``, ``clk_vote_table`` and ``clk_vote_early``), and
+``edge_slicer_bench`` in ``signoff/pending`` holds the missing bench. The rising edge decides the
 early-to-late boundary near one UI, and the falling edge the wrap near 2 UI, which the sweep
 reaches only at ss_hot. The untrimmed offset moves both by only a few picoseconds on the pad's
 fast crossing (about 5 mV/ps).
@@ -155,13 +156,18 @@ its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which pr
 - ``make clock-drift`` runs the sweep at ff, 105 C, 1.14 V and writes
   ``duplex/data/clock_drift.json``, the drifted table of the logic bench.
 
+The clock rows of ``signoff/duplex.toml`` read the blocks bench's two halves (``blocks.*``), and
+``clkstep`` and ``clkcopy`` (codes 12 to 19 alone, for the fault ``copy_bank_off``) are benches
+of that file. The whole sweep runs only as the ``clkpath`` bench of ``corners/crossed.toml``, for
+the crossed corners and ``make clock-drift``.
+
 Results
 -------
 
-Schematic figures (first-cut transistors with estimated wire loads) from ``signoff sim
-signoff/duplex.toml clkpath`` and ``clkstep`` at each corner, the ``clkpath`` figures with
-``edge_slicer`` as drawn in the schematics of this note. ngspice is noiseless, so the votes
-carry no jitter.
+Schematic figures (first-cut transistors with estimated wire loads) from ``signoff sim`` of the
+``clkpath`` and ``clkstep`` benches at each corner, when both were benches of
+``signoff/duplex.toml``. The ``clkpath`` figures are those of commit b24a1a3, where
+``edge_slicer`` became a cell of its own. ngspice is noiseless, so the votes carry no jitter.
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +235,8 @@ Characterisation in two halves
 
 The blocks bench splits the sweep in two halves so that the clock path, its longest run, takes
 about half the wall time when the pool has a worker for each half. We checked at tt that the
-halves give the whole sweep's tables. The whole sweep is the ``signoff sim signoff/duplex.toml
-clkpath --corner tt`` run of the results above, and the halves come from ``BLOCKS_WORKERS=2
+halves give the whole sweep's tables. The whole sweep is the ``clkpath --corner tt`` run of the
+results above, and the halves come from ``BLOCKS_WORKERS=2
 python3 -m duplex.blocks --corner tt --folder build/blocks_tt --params-only``, both on the
 schematics of commit b24a1a3 (the parameter file rounds the delays to 0.01 ps).
 
@@ -268,8 +274,8 @@ Time step and run time
 
 ``clkpath`` runs with a largest step of 10 ps and the sparse solver, and ``clkstep`` with a
 largest step of 10 ps (it had 5 ps, the default of ``tran 5p 172n``) and the sparse solver. Each
-candidate was run at tt with ``/usr/bin/time signoff sim signoff/duplex.toml BENCH --corner tt``
-on the schematics of a0e40bc and the deck of the commit named, with nothing else changed, and kept only if every printed figure moved by less
+candidate was run at tt with ``/usr/bin/time signoff sim signoff/duplex.toml BENCH --corner tt``,
+when both benches were in that file, on the schematics of a0e40bc and the deck of the commit named, with nothing else changed, and kept only if every printed figure moved by less
 than 1 ps and no vote or flag changed. CPU time is the user time of the whole command on a machine
 shared with other runs, so it is good to about 10 %.
 

@@ -40,9 +40,12 @@ the schematics (first-cut transistors with estimated wire loads), figures marked
 Python model on parameters that the block benches measured at the same corner in the same run,
 and figures marked logic from phy_ctrl in Icarus on that model. None of these comes from an
 extracted layout. The section Drawn cells gives the figures of the extracted cells, which moved
-several of the rows below. The lane compares 128 bits each way in two transients side by side, 64 bits each way
-in each, the second starting on every source's true PRBS7 history. That shows no low error rate,
-and ngspice's devices are silent in transient, so no noise or jitter is in these runs.
+several of the rows below. The slice and clock-path rows were then read from benches of their
+own, slice and clkpath. Their decks now run inside the blocks bench, whose rows read `blocks.*`,
+and the two benches are kept in `corners/crossed.toml` for the crossed corners. The lane compares
+128 bits each way in two transients side by side, 64 bits each way in each, the second starting
+on every source's true PRBS7 history. That shows no low error rate, and ngspice's devices are
+silent in transient, so no noise or jitter is in these runs.
 
 ### The lane on transistors, trained by the logic
 
@@ -82,7 +85,7 @@ model of each corner, the precision resistor open and three times too large, ire
 end absent, word rotations 1 to 15, resets 8 cycles apart, the delay table drifting from its
 ff_cold values to ff, 105 C, 1.14 V during traffic and idle, and register reads and overrides.
 It runs on the parameter files in `duplex/data/`, which `make model-params` generates from the
-schematics (last at commit 4c4a9ab).
+schematics (last at commit 874b1ca).
 
 ### Blocks
 
@@ -90,28 +93,28 @@ schematics (last at commit 4c4a9ab).
 |---|---|---|---|---|
 | ser4 select edge to so, clk_div's phases (ser4), schematic | 108 ps | 150 ps | 79.7 ps | at most 80 ps |
 | transmit rise minus fall, select edge to pad (ser4), schematic | 3.49 ps | 1.34 ps | 3.84 ps | at most 8 ps |
-| slice resistance at the ZQ code, pull-up (slice), schematic | 404 ohm | 396 ohm | 399 ohm | 360 to 440 ohm |
-| slice resistance at the ZQ code, pull-down (slice), schematic | 396 ohm | 403 ohm | 400 ohm | 360 to 440 ohm |
-| slice resistance change from 0.2 to 0.5 V (slice), schematic | 0.547 % | 1.01 % | 0.345 % | at most 1.5 % |
+| slice resistance at the ZQ code, pull-up (slice deck), schematic | 404 ohm | 396 ohm | 399 ohm | 360 to 440 ohm |
+| slice resistance at the ZQ code, pull-down (slice deck), schematic | 396 ohm | 403 ohm | 400 ohm | 360 to 440 ohm |
+| slice resistance change from 0.2 to 0.5 V (slice deck), schematic | 0.547 % | 1.01 % | 0.345 % | at most 1.5 % |
 | fastest pad edge 20-80 % (edges), schematic | 76.2 ps | 96.2 ps | 66.0 ps | at least 55 ps |
 | slowest pad edge 20-80 % (edges), schematic | 78.1 ps | 96.2 ps | 67.7 ps | at most 100 ps |
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0 (clkpath), schematic | 228 ps | 335 ps | 156 ps | at most 350 ps |
-| delay line range (clkpath), schematic | 524 ps | 796 ps | 326 ps | at least 300 ps |
-| largest delay step (clkpath), schematic | 11.0 ps | 17.0 ps | 6.43 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (clkpath), schematic | 400 ps | 401 ps | 401 ps | 390 to 410 ps |
-| clk_copy against the main path, worst code (clkpath), schematic | 10.2 ps | 9.06 ps | 13.6 ps | at most 20 ps |
-| main-path D_clk at the edge votes' boundary (clkpath), schematic | 404 ps | 396 ps | 402 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (clkpath), schematic | 0 | 0 | 0 | 0 |
+| clock path delay at code 0 (clkpath deck), schematic | 228 ps | 335 ps | 156 ps | at most 350 ps |
+| delay line range (clkpath deck), schematic | 524 ps | 796 ps | 326 ps | at least 300 ps |
+| largest delay step (clkpath deck), schematic | 11.0 ps | 17.0 ps | 6.43 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (clkpath deck), schematic | 400 ps | 401 ps | 401 ps | 390 to 410 ps |
+| clk_copy against the main path, worst code (clkpath deck), schematic | 10.2 ps | 9.06 ps | 13.6 ps | at most 20 ps |
+| main-path D_clk at the edge votes' boundary (clkpath deck), schematic | 404 ps | 396 ps | 402 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (clkpath deck), schematic | 0 | 0 | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
-Rows not met, and every part that is not built yet (the slicer and offset benches, the layouts,
-the logic's OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
+Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
+OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
 `signoff/pending` with their best figures, and CI prints that list. The crossed corners
 (slow and cold, fast and hot, fs, sf, passives against transistors) were run once outside CI, and
 the note Crossed corners gives their figures.
@@ -133,12 +136,13 @@ moved.
 sst_slice and ref_net run extracted in every bench of `signoff/duplex.toml`. The slicer does
 not yet: its latch resolves before the input pairs' signal arrives, and the drawn cell's
 capacitance makes that decide 2 of 20 bits wrong in the des4 deck at tt, so the lane still
-simulates its schematic with estimated wire loads. The drawn slice nearly doubled the pad's capacitance
-(592 to 1043 fF at tt), and its predrivers and predrv were resized against the extracted cell.
-Design runs of `signoff sim signoff/duplex.toml edges` on the extracted sst_slice and ref_net
-now give the slowest pad edge as 94.5 / 99.4 / 92.2 ps and the edge at ref as 89.6 / 96.4 /
-88.0 ps at tt / ss_hot / ff_cold, within their rows. The predriver delay (158 ps at ss_hot) still
-misses, as do the replica skew at ff_cold and the own edges' distance from the sampling instants.
+simulates its schematic with estimated wire loads. The drawn slice nearly doubled the pad's
+capacitance (592 to 1043 fF at tt), and its predrivers and predrv were resized against the
+extracted cell. With the four-stage predrv of commit e90075f, runs of `signoff sim
+signoff/duplex.toml edges`, one corner a run on the extracted sst_slice and ref_net, gave the
+slowest pad edge as 94.39 / 99.38 / 92.22 ps and the edge at ref as 89.50 / 96.13 / 87.91 ps at
+tt / ss_hot / ff_cold, within their rows. The predriver delay (182.6 / 241.2 / 140.4 ps against
+140 ps) and the replica skew at ff_cold (1.180 ps against 1 ps) missed in those runs.
 `signoff/pending` lists each miss, and the failure notes Latch resolving before the pairs and The
 drawn slice slows the pad give the causes and what was tried.
 
@@ -169,13 +173,14 @@ with both neighbours, from the schematics (the CI run's lane at tt). `make lane`
 ![Timing bathtub at tt](doc/img/bathtub_tt.png)
 
 The timing bathtub at tt is from the model, on the block benches' parameters of the schematics
-in `duplex/data/tt.json`, with 3 ps rms of random jitter per clock and plus or minus 15 ps of wire
-skew. `make bathtub` remakes it.
+in `duplex/data/tt.json` as written at commit 4c4a9ab, with 3 ps rms of random jitter per clock
+and plus or minus 15 ps of wire skew. `make bathtub` remakes it.
 
 ![Training at tt](doc/img/training_tt.png)
 
 The codes of end A against time from reset at tt are from the logic, phy_ctrl in Icarus on the
-model with the parameters in `duplex/data/tt.json`. `make training-plot` remakes it.
+model with the parameters in `duplex/data/tt.json` as written at commit 4c4a9ab. `make
+training-plot` remakes it.
 
 ## Use
 
