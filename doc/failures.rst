@@ -398,13 +398,12 @@ sample still stalls, which ``signoff/pending`` records.
 Slicer p-trim bias drifts under clocking
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The p-pair threshold at code 0 read -102 mV from the operating point against -75 mV settled,
-because the p-trim bias ``vbp`` rises from 0.684 to 0.744 V over about 50 ns of clocking. The
-threshold bench now clocks the slicers for 51 ns and restores that state for each search run.
-Trim codes changed between words gave thresholds up to 50 mV off, because the DAC units' drains
-and the shared iref settle in nanoseconds, so each run holds its codes throughout. Near the
-threshold at ss_hot the latch had not resolved 1.4 ns after the edge, so decisions are read just
-before the next edge.
+On the slicer before the folded one, the p-pair threshold at code 0 read -102 mV from the
+operating point against -75 mV settled, because clocking raised the p-trim bias ``vbp`` from 0.684
+to 0.744 V over about 50 ns. Codes changed between words gave thresholds up to 50 mV off for the
+same reason. The threshold runs were changed to clock the slicers for 51 ns first and to hold each
+run's codes throughout, and to read decisions just before the next edge, since the latch had not
+resolved 1.4 ns after the edge near the threshold at ss_hot.
 
 Logic sequencing
 ~~~~~~~~~~~~~~~~
@@ -448,108 +447,46 @@ Slicer
 Large trim units on the pair's source node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Trim units of 4 um2 (0.5 x 8 um) put about 0.9 pF of triode channel on sna. The drain reset no
-longer finished within the low half period at ss_hot, and the NMOS pair decided wrong. Isolating
-the array behind 2.9 kohm let the array node sag, and its periodic current disturbed the pair. We
-took 0.3 x 2 um NMOS and 0.6 x 2 um PMOS units, four times the old area, raised the unit current by
-25 % (the diode went from 40 to 32 units) to keep the reach above 60 mV, and widened the drain
-resets (Mrn 1 um, Mrp 0.6 um). The units are still below the 4 um2 that finding D5 asks for.
+On the slicer before the folded one, trim units of 4 um2 (0.5 x 8 um) put about 0.9 pF of triode
+channel on the NMOS pair's source node, so its drain reset did not finish within the low half
+period at ss_hot and the pair decided wrong. The units were cut to 0.3 x 2 um (NMOS) and 0.6 x 2 um
+(PMOS) with wider drain resets, short of the 4 um2 of finding D5. The folded slicer feeds its trim
+current to the integrating nodes through input-gated devices, so no unit sits on a pair's source
+node (note Slicer).
 
 Reset lost behind a drawn slicer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With about 12 fF of wire on dna, the 0.3 um reset PMOS could not both carry the trim DAC's current
-through the pair and charge dna within 1.6 ns at ss_hot, so q stuck. Widening Mrn to 1 um cleared
-it in the des4 deck on the extracted slicer.
+On the slicer before the folded one, with about 12 fF of wire on dna, the 0.3 um reset PMOS could
+not both carry the trim DAC's current through the pair and charge dna within 1.6 ns at ss_hot, so
+q stuck. Widening Mrn to 1 um cleared it in the des4 deck on the extracted slicer.
 
 Latch resolving before the pairs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This one is open. Clocked from clk_div (about 70 ps edges), the slicer does not decide small
-inputs by their sign. Its latch is held high by series PMOS gated by ina (dna inverted) and dpb,
-under an NMOS tail on clk. The tail pulls both outputs from 1.2 V to about 0.77 V within 60 ps of
-the clock edge, while ina and inb cross mid-rail only about 200 ps after it at 0.6 V (tt). The
-input reaches the latch in the few ps in which the inverters switch, so any imbalance of the latch
-nodes turns the earlier common-mode fall into a difference first. The slicer bench reads 278 ps at
-tt and 398 ps at ss_hot for a 10 mV input, the offset bench's trims do not converge, and the drawn
-slicer decides 2 of 20 bits wrong in the des4 deck at tt.
+Clocked from clk_div (about 70 ps edges), the slicer before the folded one did not decide small
+inputs by their sign. Its clocked NMOS tail pulled both latch outputs from 1.2 V to about 0.77 V
+within 60 ps of the edge, while the series hold PMOS let go about 200 ps after it, so any imbalance
+of the latch nodes decided first. 0.05 fF added to ``oa`` turned every 10 mV decision the same way
+at tt. The slicer bench read 278 ps at tt and 398 ps at ss_hot for 10 mV, the offset bench's trims
+did not converge, and the drawn slicer decided 2 of 20 bits wrong in the des4 deck at tt. Wider
+devices, output pull-ups, self-timed tails and a double-tail second stage on the same first stage
+were tried in design decks. Each either still decided by the imbalance, failed once drawn, or
+sampled the input 60 ps after the edge.
 
-A design deck shows how thin the margin is. It drives four schematic slicers from one clk_div
-through the slicer bench's source impedances, with 10 mV of alternating sign at every decision, at
-0.25, 0.6 and 0.95 V. There, 0.05 fF added to oa alone turned every 10 mV decision the same way at
-tt, and 0.2 fF every 50 mV decision (200 mV still decided right). No drawn layout balances oa and
-ob that well. We tried these changes on the schematic in that deck (deck not committed):
-
-- Less source degeneration (down to about 300 ohm, with the trim mirror scaled to keep the reach),
-  wider tails, a 1 um latch PMOS pair, 3 um hold devices and 2 um PMOS in the first inverters: at
-  best 261 ps at tt and 340 ps at ss_hot, and with all of them together 0.5 fF on oa still
-  decided. With 3 um hold devices the outputs wait at 0.9 V instead of 0.77 V, but they still fall
-  before the release.
-- Output pull-ups driven straight from oa and ob: 205 to 214 ps at tt at 0.25 and 0.95 V, but wrong
-  at 0.6 V, because they load the outputs differently after each decision.
-- A self-timed latch tail, switched by ina, inb, dpa and dpb or by a dynamic OR of dna, dnb and
-  the inverted dpa and dpb: wrong at most decisions, because the hold device that turns off first
-  lifts its own node with its channel charge.
-- The second stage turned over into a double-tail latch: oa and ob held low through reset by NMOS
-  stacks (1 um, gated by dna and pb on the a side, pb being dpb inverted), a 6 um PMOS tail on clkb,
-  a CMOS latch (2 um NMOS, 3 um PMOS), the NMOS stage's 1 um tail on clkd one inverter behind clkb,
-  and the SR stage's pull-downs on oa and ob. With 1.8 and 2.3 um input pairs it decided every
-  10 mV input right, also with 0.5 fF on oa at tt and ss_hot, in 305 ps at tt, 413 ps at ss_hot and
-  224 ps at ff_cold, with 7.55 fF of input capacitance at ff_cold. It is not in the schematic. In
-  the layout script (DRC clean, LVS matching without the wire loads) the extracted cell took about
-  500 ps at tt and up to 1 ns at ss_hot, and at 0.25 V at tt it read q high for every 10 mV input,
-  with 15 fF of wiring on oa and ob and 35 fF on clkb. Its margin at 0.25 V seems to rest on dna
-  floating above the supply there, since with dna buffered through two inverters 0.5 fF on oa
-  decided again at every common mode (tt and ss_hot). It also has no ina and inb, whose rising edges the slicer bench reads as the
-  release order.
-- The original orientation sized as that double-tail latch (2.5 um hold devices, 2.5 um tail, a
-  CMOS latch, 1.2 um PMOS in the first inverters): 334 ps at tt, and 0.5 fF on oa decided, because
-  the outputs still fall to 0.9 V before the release.
-- The original circuit with 6 um hold devices (two fingers), a 4 um tail on clk, a CMOS latch
-  (1.5 um NMOS, 2 um PMOS), 1.2 um PMOS in the first inverters, 1.8 and 2.3 um input pairs and
-  the PMOS stage's tail at 2.5 um (4.2 um gave the same figures at ss_hot in the deck). The
-  outputs wait within 0.2 V of the supply until a first stage lets go, and it decided every 10 mV
-  input right with 0.5 fF on oa at tt and ss_hot. It took 377 ps at tt in the deck and 368 to
-  473 ps at ss_hot in the trials of the slicer bench before 00383e9, which also read 6.75 fF of
-  input capacitance and 0.04 to 0.84 mV of untrimmed offset. It samples late, though. At ss_hot it
-  decided on the input of 60 ps after the clock edge at every common mode, so that bench's trial
-  at 0.25 V, whose input steps 60 ps after its edge, read a wrong decision and printed no decision
-  time. This is the closest so far, and it keeps the nodes the bench reads. It was drawn in the
-  layout script (DRC clean, LVS matching without the wire loads), where oa and ob differ by about
-  0.4 fF in their coupling to obi and qb. Its extracted cell was not simulated.
-
-A repair needs a second stage that keeps its outputs at the rail until the pairs' signal arrives,
-without relying on a floating node, a first stage fast enough that the slicer still samples near
-its clock edge, and a layout with far less wiring on the latch nodes and clkb.
+The fix is the folded double-tail slicer (note Slicer). Its latch outputs wait at ground until the
+integrating nodes release them, and in design decks it decided 10 mV of each sign right with
+0.5 fF on either output at all three corners.
 
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The slicer bench printed no trim figures, because away from code 32 its trials ran from the
-operating point into a few clocked words and the trim DAC had not settled. Two mirror nodes are
-slow. When clocking starts, the drains of the PMOS units swing with the pair's sources and kick
-``vbp`` by up to 70 mV through about 1 pF of unit gates, and the bias diode, at 1.6 uA, restores
-its cycle mean with 40 to 80 ns. In clocked operation ``vbp`` also swings about 90 mV within
-every cycle. ``iref`` takes a kick of about 30 mV from the NMOS units and settles with about
-5 ns. The operating point lies within about 2 mV of the clocked mean of ``vbp``, so the error is
-the kick and not the point itself.
-
-The bench now gives every code a slicer of its own from the start. A first run of three clock
-cycles reads each trial's kick on both nodes, and the measuring run starts them off by the kick
-the other way, so that their cycle means start near the operating point. Each trim trial then
-bisects its threshold over eight decisions and the threshold is read from the release order of
-the two decisions that bracket it. The bench also lost its lane receive side and its input
-capacitance slicers, which now have benches of their own (``slicer_kick`` and ``slicer_cap``).
-
-The trim figures are now printed, and most of them miss. In the tt run of the slicer bench on the
-schematic (``signoff sim signoff/duplex.toml slicer --corner tt``) the NMOS trim is monotonic,
-with 107 mV of reach down and 135 mV up, but its top codes reach further than the sum of the bit
-weights (residue 40 mV). The low PMOS codes scatter by up to 16 mV, so that trim goes backwards. The ss_hot and
-ff_cold runs read the same picture. The NMOS reach is met at all three corners, and the PMOS
-reach falls to 57.7 mV one way at ss_hot.
-At 19 of the 20 codes the latch decides against the first stages' release order near the
-threshold (note Latch resolving before the pairs), so the thresholds are the middles of
-0.375 mV brackets and not the release readings' zero crossings.
+The slicer bench of the slicer before the folded one printed no trim figures, because its trials
+ran from the operating point into a few clocked words and the trim DAC had not settled. Clocking
+kicked ``vbp`` by up to 70 mV through about 1 pF of unit gates, and the bias diode restored its
+mean within 40 to 80 ns. The bench was changed to give every code a slicer of its own from the
+start, each started off by the kick read in a short first run. The trims are now measured in the
+blocks bench's threshold runs.
 
 Offset bench
 ------------
@@ -559,8 +496,8 @@ Hybrid and slicers in one transient
 
 With the hybrid's 1,900 transistors in the matrix the slicer transient cost 2.8 CPU-s a simulated
 ns, against 0.64 without them, and the ZQ sweeps beside the hybrid took 106 s against 15 s alone.
-The bench runs three decks a sample on the same seed: ZQ codes, hybrid levels and source
-impedances, then the four slicers fed through those impedances.
+The bench runs its decks of a sample in turn on the same seed, and the four slicers are fed
+through the hybrid's source impedances in a deck of their own.
 
 End stop lost its code
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -571,27 +508,23 @@ an end stop came back one off. A separate final-code vector keeps it, with a tes
 Time step too small at the divider's input
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Sample 2 at tt stopped at 78.7 ns of the slicer deck with a time step too small at ckloc, the
-divider's input, as sample 10 at ss_hot had before, and the deck's pause check failed the run as
-it should. Its cause was not found. With clk_div's input written as a B source of time in place
-of the pulse source (the same trapezoid without breakpoints at its corners) the same sample ran
-to the end, but that deck resolves the clock edges less well (next note), so the pulse source
-stays. After the hybrid deck's change, whose capacitances differ by at most 0.16 %, sample 2 ran
-to the end with the pulse source too. The failure depends on small changes of the run and is
-open.
+On the slicer before the folded one, sample 2 at tt and sample 10 at ss_hot stopped in the offset
+bench's slicer deck with a time step too small at ``ckloc``, clk_div's input, and the deck's pause
+check failed those runs as it should. The cause was not found. A clock written as a B source,
+without breakpoints, ran through but resolved the edges less well, so the pulse source stayed.
+Sample 2 ran to the end after the hybrid deck's capacitances moved by at most 0.16 %, so the
+failure follows small changes of the run. It is open.
 
 Slicer deck not converged in time step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The slicer deck's final trim codes depend on its largest time step. On sample 3 at tt, with a
-largest step of 20 ps in place of 50 ps, all eight trims ended at code 63, where at 50 ps four
-did (59, 59, 63, 63, 56, 25, 63, 63). With 10 ps all eight ended at 63 again. On sample 4, 20 ps
-gave 0, 18, 63, 63, 0, 0, 63 and 63 against 63, 62, 63, 61, 0, 28, 63 and 60 at 50 ps. The latch decides
-small inputs by its own imbalance within the few picoseconds in which its input inverters
-switch (note Latch resolving before the pairs), so the numerical error of a 50 ps step around
-the clock edges decides part of the codes. At 20 ps the deck takes about 23,600 iterations
-against 19,100. It stays at 50 ps for now, because its figures miss both rows at either step
-and the finer step costs about a quarter more. The rows' pending text says so.
+On the slicer before the folded one, the offset bench's final trim codes followed the slicer
+deck's largest time step. On sample 3 at tt all eight trims ended at code 63 with a 20 ps or 10 ps
+step, against four at 50 ps, and sample 4 changed as much. The latch decided small inputs by its
+own imbalance within the few picoseconds in which its input inverters switched (note Latch
+resolving before the pairs), so the numerical error around the clock edges decided part of the
+codes. The fix is the folded slicer, and design review finding E1 asks for the deck's codes to be
+the same at two largest steps.
 
 Layout
 ------
