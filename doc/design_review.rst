@@ -54,8 +54,8 @@ alone. Each failing case was worked through by hand or with a linear model of th
      - breaks latency
      - D_clk is UI/2 exactly. Fixed path at most 350 ps at ss_hot, line range at least 300 ps
        at ff_cold, search from code 0.
-     - ``clkpath`` bench, rows ``clk_fixed``, ``clk_range`` and ``clk_step``; lane
-       ``latency_ns``.
+     - ``clkpath.sp`` in the blocks bench, rows ``clk_fixed``, ``clk_range`` and ``clk_step``;
+       lane ``latency_ns``.
    * - R5
      - Counting in ngspice makes the offset bench take 1 to 3 hours on 8 cores.
      - breaks the CI time limit
@@ -93,7 +93,7 @@ alone. Each failing case was worked through by hand or with a linear model of th
        ohm of slice nonlinearity is 14 mV of eye centre that neither trim sees.
      - costs most of model_agreement
      - Slice resistance within 1.5 % from 0.2 to 0.5 V across it, 75 % or more in rppd.
-     - ``slice`` bench, row ``slice_flatness``.
+     - ``slice.sp`` in the blocks bench, row ``slice_flatness``.
    * - R11
      - Budgets were taken at 1.2 V. At 1.14 V the far eye is 432 mV.
      - minor
@@ -126,8 +126,8 @@ ran the shortest bench that shows each where one exists.
        one copy is then UI/2. The lane bench is not affected, because it measures D_clk on the
        clock path directly.
      - The edge slicer on the clock wire, clocked by ``clk_copy`` (revised by A1). Rows
-       ``clk_copy_match``, ``clk_vote_boundary``, ``clk_vote_single`` and ``clk_vote_early`` of
-       the ``clkpath`` bench, and the logic bench's delay search at every corner.
+       ``clk_copy_match``, ``clk_vote_boundary``, ``clk_vote_single`` and ``clk_vote_early`` from
+       ``clkpath.sp`` in the blocks bench, and the logic bench's delay search at every corner.
    * - S2
      - The two ends fall out of step when their delay searches take different times, because
        the schedule has no handshake. The end that finishes first sends its training word
@@ -387,15 +387,16 @@ of CI ran once in a clean clone with an empty HOME. No other deck was rerun.
      - a reader cannot tell what the product does
      - One results table from the last CI run, each figure naming its run, and older figures in
        the notes.
-     - Later work. ``datasheet`` in ``signoff/pending`` stands for the datasheet, and the README's
-       table belongs under ``review_results_table``, not yet there.
+     - Later work. ``datasheet`` in ``signoff/pending`` stands for the datasheet, and
+       ``review_results_table`` for the README's table.
    * - E7
      - The engineering notes read as run diaries. The CI time note runs to 1,104 lines of runs
        tried and kept, and the failure notes to 773 lines.
      - the next designer cannot find the reasons
      - Each note states the present design and its reasons in a few paragraphs, each failure note
        its cause and fix in a few lines, and the runs stay in the commit history.
-     - Later work, under ``review_notes``, not yet in ``signoff/pending``.
+     - Later work, ``review_notes`` in ``signoff/pending``. The failure notes of the slicer before
+       the folded one are cut to cause and fix.
    * - E8
      - Energy per bit rose by a third with the drawn slice and the tapered predriver. The CI run
        of 515991b reads 3.51, 3.13 and 3.83 pJ/b at tt, ss_hot and ff_cold against 2.59, 2.33 and
@@ -404,7 +405,7 @@ of CI ran once in a clean clone with an empty HOME. No other deck was rerun.
      - the field's headline figure, unexplained
      - The lane prints energy per bit by block (driver, predriver, serialiser, clock path,
        receiver, hybrid) from supplies split by block, and the README carries that table.
-     - Later work, under ``review_energy_by_block``, not yet in ``signoff/pending``.
+     - Later work, ``review_energy_by_block`` in ``signoff/pending``.
 
 Review of revision 3
 --------------------
@@ -472,9 +473,9 @@ pending list and CI time notes, and worked the cases by arithmetic. Nothing was 
      - breaks training at the check and the echo budget
      - A half-weight unit switched into the leg for every comparison and for the check, zq_cmp's
        offset stored or cancelled below half a step, and 2.3 mV of the echo budget for ZQ.
-     - Later work. ``echo_stretch`` in ``signoff/pending`` stands for the code, and zq_cmp's
-       offset below half a step belongs under ``review_zq_half_step``, not yet there. The
-       ``zq_offset`` row holds the present comparator to 6 mV at 3 sigma.
+     - Later work. ``echo_stretch`` in ``signoff/pending`` stands for the code, and
+       ``review_zq_half_step`` for zq_cmp's offset below half a step. The ``zq_offset`` row holds
+       the present comparator to 6 mV at 3 sigma.
 
 Review of the model
 -------------------
@@ -503,7 +504,7 @@ independent nodal solve of the channel netlist (peak 447.0 against 444.1 mV, fir
      - The model sweeps theta over a UI and prints the worst eye and echo and the pair of phases
        that both ends get. The transmit phase becomes a design choice (theta = +215 ps at both
        ends gives 390 mV at tt).
-     - Later work, under ``review_model_phase``, not yet in ``signoff/pending``.
+     - Later work, ``review_model_phase`` in ``signoff/pending``.
    * - G2
      - The model's echo is built from one superposed pulse taken with the slicers held in reset,
        so it carries neither kickback nor the 5.6 ps rise-fall difference. It reads 11.5, 13.9
@@ -511,7 +512,7 @@ independent nodal solve of the channel netlist (peak 447.0 against 444.1 mV, fir
      - the hybrid's key figure is not modelled
      - The own response from separate rising and falling edge responses with the slicers
        clocked, and a project row holding the model's echo within 20 % of the lane's echo_mv.
-     - Later work, under ``review_model_echo``, not yet in ``signoff/pending``.
+     - Later work, ``review_model_echo`` in ``signoff/pending``.
    * - G3
      - The near-end crosstalk records start at the source's 50 % point, where NEXT is already
        6.7 mV, and the earlier instants are dropped. pda reads 369.9 mV at 400.0 ps and 383.4 mV
@@ -519,7 +520,7 @@ independent nodal solve of the channel netlist (peak 447.0 against 444.1 mV, fir
      - understates crosstalk for some skews
      - Each record starts before its response leaves zero, and a record that is not zero at its
        first sample is refused.
-     - Later work, under ``review_next_records``, not yet in ``signoff/pending``.
+     - Later work, ``review_next_records`` in ``signoff/pending``.
    * - G4
      - The model's trim is noiseless and lands every slicer on the nearest code of one smooth
        fit, so from 0 to 30 mV of offset sigma the offset after trim stays at 1.16 to 1.36 mV,
@@ -529,7 +530,7 @@ independent nodal solve of the channel netlist (peak 447.0 against 444.1 mV, fir
        noise enter both the voltage and the timing eye.
      - The parameter file carries the residue (``slicers.residue_sigma`` and
        ``slicers.residue_worst``, assumed from the 10 mV limit until recorded, E5), which neither
-       eye uses yet. Later work, under ``review_model_offset``, not yet in ``signoff/pending``.
+       eye uses yet. Later work, ``review_model_offset`` in ``signoff/pending``.
    * - G5
      - The clock pad is unterminated and crosses 8 to 15 ps after the data's half-peak on
        schematic loads, and the edge slicer's untrimmed offset adds up to 6 ps at 7.1 mV/ps.
@@ -538,8 +539,7 @@ independent nodal solve of the channel netlist (peak 447.0 against 444.1 mV, fir
      - A clock-to-data arrival item and an edge-slicer offset item in the timing budget, both
        from benches.
      - Later work. ``edge_slicer_bench`` in ``signoff/pending`` stands for the edge slicer's
-       decision point, and the arrival item belongs under ``review_clock_arrival``, not yet
-       there.
+       decision point, and ``review_clock_arrival`` for the arrival item.
 
 Review of the logic
 -------------------
@@ -574,7 +574,7 @@ search were found sound. The cocotb bench and the decks were not run.
      - Each step and the check decided by a majority over the slot's cycles, and a check whose
        count is near half passes, as in the delay search. The model's comparator gets the zq
        bench's noise.
-     - Later work, under ``review_zq_majority``, not yet in ``signoff/pending``.
+     - Later work, ``review_zq_majority`` in ``signoff/pending``.
    * - H3
      - Some logic bench cases cannot fail on what they claim. ZQ codes are accepted anywhere next
        to the flip, so the floor passes, failure cases only assert a status of 2 or more, and no
@@ -583,13 +583,13 @@ search were found sound. The cocotb bench and the decks were not run.
      - faults pass unseen
      - Each case asserts its expected codes and status, a zqt failure case is added, and the
        driver is quiet on the cycle the status appears.
-     - Later work, under ``review_logic_cases``, not yet in ``signoff/pending``.
+     - Later work, ``review_logic_cases`` in ``signoff/pending``.
    * - H4
      - Seeding the PRBS7 checker from a zero word predicts zeros for ever, so a wire stuck low
        after link up, or a far end sending zeros, reads no errors.
      - the link's only integrity evidence can mislead
      - The checker never loads a zero state. It stays unseeded and counts the word as 16 errors.
-     - Later work, under ``review_prbs_zero_state``, not yet in ``signoff/pending``.
+     - Later work, ``review_prbs_zero_state`` in ``signoff/pending``.
    * - H5
      - A step's verdict can be taken from a done level that was never seen low. If the
        forwarded clock stops a few cycles after a done rises, done and pass freeze high, and
@@ -597,4 +597,4 @@ search were found sound. The cocotb bench and the decks were not run.
      - defeats the lost-clock time-out
      - A verdict is taken only on a rising edge of the synchronised done while the step is
        pending.
-     - Later work, under ``review_done_edge``, not yet in ``signoff/pending``.
+     - Later work, ``review_done_edge`` in ``signoff/pending``.
