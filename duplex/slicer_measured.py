@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duplex import spice
+from duplex import slicer, spice
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SLICERS = 4
@@ -28,7 +28,7 @@ DECKS = {
     "noise": ("slicer_cap", "noise_rms_v", 1.0),
     "aperture": ("slicer", "aperture_ps", 1.0),
 }
-DECK_COUNTS = {"noise": 3, "aperture": 1}   # noise at 0.25, 0.6 and 0.95 V
+DECK_COUNTS = {"noise": len(slicer.NOISE_MODES), "aperture": 1}
 THRESHOLDS = {"code_n": "threshold_n", "code_p": "threshold_p"}
 
 OFFSET_COMMAND = "signoff sim signoff/duplex.toml offset --corner {corner} --samples {samples}"

@@ -137,8 +137,7 @@ sst_slice and ref_net run extracted in every bench of `signoff/duplex.toml`. The
 not yet: its latch resolves before the input pairs' signal arrives, and the drawn cell's
 capacitance makes that decide 2 of 20 bits wrong in the des4 deck at tt, so the lane still
 simulates its schematic with estimated wire loads. The drawn slice nearly doubled the pad's
-capacitance (592 to 1043 fF at tt), and its predrivers and predrv were resized against the
-extracted cell. With the four-stage predrv of commit e90075f, runs of `signoff sim
+capacitance, and its predrivers and predrv were resized against the extracted cell. With the four-stage predrv of commit e90075f, runs of `signoff sim
 signoff/duplex.toml edges`, one corner a run on the extracted sst_slice and ref_net, gave the
 slowest pad edge as 94.39 / 99.38 / 92.22 ps and the edge at ref as 89.50 / 96.13 / 87.91 ps at
 tt / ss_hot / ff_cold, within their rows. The predriver delay (182.6 / 241.2 / 140.4 ps against
