@@ -115,12 +115,16 @@ class Watcher:
     own time, the time of the children it has waited for, and the same of its living
     children, read after their parents so that a child waited for between two of
     these reads is left out rather than counted twice. The largest figure of all reads
-    is kept. The unplaced parents of tops (signoff itself) are kept apart.
+    is kept, with the first and last read at which the tree had a process. The unplaced
+    parents of tops (signoff itself) are kept apart.
     """
 
-    def __init__(self, root, proc="/proc"):
+    def __init__(self, root, proc="/proc", clock=time.monotonic):
         self.root = Path(os.path.realpath(root))
         self.proc = str(proc)
+        self.clock = clock
+        self.began = clock()
+        self.moment = 0.0       # s from the watcher's start to the present read
         self.listed = set()
         self.alive = {}         # pid -> key of a followed process
         self.start_of = {}      # key -> start, for ordering
@@ -139,6 +143,7 @@ class Watcher:
         pids = {int(name) for name in names if name.isdigit()}
         if not pids:
             raise CpuError(f"{self.proc} lists no process")
+        self.moment = self.clock() - self.began
 
         # new processes, parents first
         new = [stat for stat in map(lambda pid: read_stat(self.proc, pid), pids - self.listed) if stat]
@@ -165,6 +170,7 @@ class Watcher:
         totals = {}
         for key in reversed(keys):
             if key in now and key in self.place:
+                self.trees[self.top[key]]["last_s"] = self.moment
                 totals[key] = totals.get(key, 0) + now[key].own + now[key].waited
                 parent = self.alive.get(now[key].parent)
                 if parent in now and self.top.get(parent) == self.top[key] and parent != key:
@@ -192,7 +198,8 @@ class Watcher:
             return
         self.looks.pop(key, None)
         self._follow(stat, found, key)
-        self.trees[key] = {"place": found, "ticks": 0, "processes": 1, "command": command(self.proc, stat.pid)}
+        self.trees[key] = {"place": found, "ticks": 0, "processes": 1, "command": command(self.proc, stat.pid),
+                           "first_s": self.moment, "last_s": self.moment}
         launcher = read_stat(self.proc, stat.parent)
         if launcher and launcher.key not in self.launchers:
             self.launchers[launcher.key] = {"place": found, "ticks": 0, "command": command(self.proc, launcher.pid)}
@@ -216,7 +223,8 @@ class Watcher:
             "complete": complete,
             "error": error,
             "trees": [{**vars(tree["place"]), "cpu_s": seconds(tree["ticks"]), "processes": tree["processes"],
-                       "command": tree["command"]} for tree in self.trees.values()],
+                       "command": tree["command"], "first_s": round(tree["first_s"], 1), "last_s": round(tree["last_s"], 1)}
+                      for tree in self.trees.values()],
             "launchers": [{**vars(launcher["place"]), "cpu_s": seconds(launcher["ticks"]),
                            "command": launcher["command"]} for launcher in self.launchers.values()],
         }
@@ -318,6 +326,9 @@ def read_record(path):
                     raise TypeError(name)
             if not tree["cpu_s"] >= 0:
                 raise ValueError("cpu_s")
+        for tree in record["trees"]:
+            if not 0 <= tree["first_s"] <= tree["last_s"]:
+                raise ValueError("first_s and last_s")
         for name in ("interval_s", "watcher_cpu_s", "reads"):
             if not record[name] >= 0:
                 raise ValueError(name)
@@ -327,23 +338,50 @@ def read_record(path):
 
 
 def bench_rows(record):
-    """{(config, fault, part): {"corners": {corner: s}, "points": set, "processes": n}}."""
+    """{(config, fault, part): {"corners": {corner: s}, "points": set, "processes": n, "first": s, "last": s}}."""
     rows = {}
     for tree in record["trees"]:
         corner, _ = split_point(tree["point"])
         row = rows.setdefault((tree["config"], tree["fault"], tree["part"]),
-                              {"corners": {}, "points": set(), "processes": 0})
+                              {"corners": {}, "points": set(), "processes": 0, "first": tree["first_s"],
+                               "last": tree["last_s"]})
         row["corners"][corner or "-"] = row["corners"].get(corner or "-", 0.0) + tree["cpu_s"]
         row["points"].add(tree["point"])
         row["processes"] += tree["processes"]
+        row["first"] = min(row["first"], tree["first_s"])
+        row["last"] = max(row["last"], tree["last_s"])
     return rows
 
 
-def format_table(record, marks):
+def read_runs(paths, marks):
+    """(name, start s, end s, CPU s) of each configuration's run, in the order given.
+
+    Each run's ledger is written by the subshell that runs it, so its children's CPU
+    starts at zero, and its seconds count from CI's start like those of the main ledger.
+    """
+    runs = []
+    for path in map(Path, paths):
+        try:
+            own = read_marks(path.read_text())
+        except OSError as error:
+            raise CpuError(f"no ledger for a sign-off run: {error}") from None
+        except CpuError as error:
+            raise CpuError(f"{path.name}: {error}") from None
+        if len(own) != 2:
+            raise CpuError(f"{path.name}: a run's ledger holds a start and an end mark only")
+        if own[0][1] < marks[0][1] or own[1][1] > marks[-1][1]:
+            raise CpuError(f"{path.name}: the run lies outside CI's own start and end")
+        runs.append((path.name, own[0][1], own[1][1], own[1][2] - own[0][2]))
+    if len({run[0] for run in runs}) < len(runs):
+        raise CpuError("two ledgers of sign-off runs have one name")
+    return runs
+
+
+def format_table(record, marks, runs):
     """The table's lines."""
     rows = bench_rows(record)
     steps = {after[0]: (after[2] - before[2], after[1] - before[1]) for before, after in zip(marks, marks[1:])}
-    configs = [label.removeprefix("signoff:") for label, _, _ in marks if label.startswith("signoff:")]
+    configs = [run[0] for run in runs]
     # checks outside the benches (extraction, DRC, LVS) have no corner and show in the total only
     corners = list(CORNERS) + sorted({c for row in rows.values() for c in row["corners"]} - {*CORNERS, "-"})
 
@@ -354,27 +392,30 @@ def format_table(record, marks):
                 -sum(rows[key]["corners"].values()), part)
 
     width = max([30] + [len(label(key)) for key in rows])
-    lines = [f"{'bench':<{width}} {'runs':>5} " + " ".join(f"{c:>8}" for c in corners) + f" {'total':>9}"]
+    lines = [f"{'bench':<{width}} {'runs':>5} " + " ".join(f"{c:>8}" for c in corners)
+             + f" {'total':>9} {'from':>6} {'to':>6}"]
     summed = 0.0
     for key in sorted(rows, key=order):
         row = rows[key]
         cells = " ".join(f"{row['corners'][c]:>8.0f}" if c in row["corners"] else f"{'':>8}" for c in corners)
         total = sum(row["corners"].values())
         summed += total
-        runs = len(row["points"] - {""})
-        lines.append(f"{label(key):<{width}} {runs if runs else '':>5} {cells} {total:>9.0f}")
+        runs_of_row = len(row["points"] - {""})
+        lines.append(f"{label(key):<{width}} {runs_of_row if runs_of_row else '':>5} {cells} {total:>9.0f} "
+                     f"{row['first'] / 60:>6.1f} {row['last'] / 60:>6.1f}")
 
     launched = sum(launcher["cpu_s"] for launcher in record["launchers"])
-    runs = sum(steps[f"signoff:{config}"][0] for config in configs)
+    # the sign-off runs, and the watcher with them, start at the last mark before them
+    began = max([mark[1] for mark in marks if mark[1] <= min([run[1] for run in runs] or [0])] or [marks[0][1]])
     lines += ["", f"{'benches, summed':<40} {summed:>9.0f} CPU-s",
               f"{'signoff processes themselves':<40} {launched:>9.0f} CPU-s"]
-    for config in configs:
-        cpu, wall = steps[f"signoff:{config}"]
-        lines.append(f"{'signoff run ' + config + ', whole':<40} {cpu:>9.0f} CPU-s {wall / 60:>7.1f} min")
-    if configs:
-        lines.append(f"{'not seen by the watcher':<40} {runs - summed - launched:>9.0f} CPU-s")
+    for name, start, end, cpu in runs:
+        lines.append(f"{'signoff run ' + name + ', whole':<40} {cpu:>9.0f} CPU-s {(end - start) / 60:>7.1f} min, "
+                     f"minute {(start - began) / 60:.1f} to {(end - began) / 60:.1f}")
+    if runs:
+        lines.append(f"{'not seen by the watcher':<40} {sum(run[3] for run in runs) - summed - launched:>9.0f} CPU-s")
     for name, (cpu, wall) in steps.items():
-        if not name.startswith("signoff:") and name != "end":
+        if name != "end":
             lines.append(f"{name.replace('_', ' ') + ', whole':<40} {cpu:>9.0f} CPU-s {wall / 60:>7.1f} min")
     lines.append(f"{'watcher':<40} {record['watcher_cpu_s']:>9.0f} CPU-s, {record['reads']} reads")
     total_cpu = marks[-1][2] - marks[0][2]
@@ -383,8 +424,10 @@ def format_table(record, marks):
     lines += ["", f"CPU is user plus system time. The watcher reads /proc every {record['interval_s']:g} s, so a bench "
               f"can lose up to {record['interval_s']:g} s of one core for each process that ends, and a process that "
               "starts and ends between two reads is lost whole unless a process of its bench waited for it. "
-              "The whole of each step comes from bash's times, so the row 'not seen by the watcher' holds "
-              "what the benches lost."]
+              "The whole of each step and of each sign-off run comes from bash's times, so the row 'not seen by "
+              "the watcher' holds what the benches lost. From and to are the minutes of the first read that saw a "
+              "run of the bench and of the last read that saw one alive. They and each sign-off run's minutes count "
+              "from the start of the sign-off runs."]
     return lines
 
 
@@ -405,7 +448,8 @@ def main(argv=None):
     watching.add_argument("--proc", default="/proc")
     tabling = commands.add_parser("table", help="print the table from a record and the shell's ledger")
     tabling.add_argument("record")
-    tabling.add_argument("marks")
+    tabling.add_argument("marks", help="CI's own ledger")
+    tabling.add_argument("runs", nargs="+", help="the ledger of each sign-off run, named as its configuration")
     args = parser.parse_args(argv)
     try:
         if args.mode == "watch":
@@ -414,7 +458,8 @@ def main(argv=None):
             watch(args.root, args.out, args.interval, args.proc)
         else:
             marks = read_marks(Path(args.marks).read_text())
-            print("\n".join(format_table(read_record(args.record), marks)))
+            runs = read_runs(args.runs, marks)
+            print("\n".join(format_table(read_record(args.record), marks, runs)))
     except (CpuError, OSError) as error:
         print(f"cpu_time: {error}", file=sys.stderr)
         return 1
