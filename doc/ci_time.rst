@@ -325,7 +325,7 @@ the floor, 81.5 s when run alone at a load of about 5.
 The last run had less than half the machine. On a machine that runs CI alone we expect about a
 minute and a half at eight files at a time.
 
-``.ci/run`` builds the drawn cells' GDS side by side as well (``make -j8 layout``), 14 s against
+``.ci/run`` builds the drawn cells' GDS side by side as well, one Magic run a core, 14 s against
 23 s one cell after another on this machine at a load of about 6 (29e10b2).
 
 Short bench for the fault trim_sar_wrong_way
