@@ -26,9 +26,11 @@ rhigh high_s high 1k
 rone one_s one 1k
 
 * 31 (011111) against 32 (100000)
-xpatha pada high low low low low low ck0a ck1a ck2a ck3a wcka edge_qa vdd 0 clk_path
+iedgea vdd iedgea 12.5u
+xpatha pada high low low low low low ck0a ck1a ck2a ck3a wcka edge_qa iedgea vdd 0 clk_path
 * 47 (101111) against 48 (110000)
-xpathb padb one high low low low low ck0b ck1b ck2b ck3b wckb edge_qb vdd 0 clk_path
+iedgeb vdd iedgeb 12.5u
+xpathb padb one high low low low low ck0b ck1b ck2b ck3b wckb edge_qb iedgeb vdd 0 clk_path
 
 * LOADS
 * slicer clock inputs on every phase, des4 on ck0 and ck2, core flops on wck and edge_q
