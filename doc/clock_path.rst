@@ -36,6 +36,9 @@ Ports
    * - ``edge_q``
      - out
      - edge vote, valid from 1 ns after the edge clock until the next one (``ck0`` domain)
+   * - ``iref``
+     - in
+     - 12.5 uA from vdd, the edge slicer's bias (as each data slicer's share of the lane's 50 uA)
    * - ``vdd``, ``vss``
      - supply
      -

@@ -522,6 +522,16 @@ A repair needs a second stage that keeps its outputs at the rail until the pairs
 without relying on a floating node, a first stage fast enough that the slicer still samples near
 its clock edge, and a layout with far less wiring on the latch nodes and clkb.
 
+Trim weight set by refilled segment nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut of the folded slicer's trims a clock switch cut each trim path in reset. The
+segment nodes then discharged every cycle and refilled from ``da`` or ``db`` at the clock edge,
+and that charge, not the unit current, set the trim. With the unit currents at zero trim_n still
+moved the threshold by -95 and +130 mV at tt, and the step was about 6 mV. The trim paths now
+conduct through reset, so their nodes start each evaluation at their operating point, and the
+reach follows the unit current.
+
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
