@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duplex import measure, spice, zq
+from duplex import measure, slicer, spice, zq
 from duplex.lane import Codes, lane_levels
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
@@ -344,198 +344,117 @@ def figures_of(log, names, bench):
 
 # SLICER THRESHOLDS
 
-THRESHOLD_CODES = (0, 21, 42, 63)     # slicer k holds code k of these for the whole search
-THRESHOLD_WINDOW = 0.16         # V either side of the resting pad minus ref
-THRESHOLD_WORDS = 4             # decisions of each slicer in one run, after a word of settling
-THRESHOLD_ROUNDS = 4            # 320 mV / 5^4, 0.5 mV
-SETTLE_WORDS = 16               # clocked words before the state is kept, three times the bias's time constant
-THRESHOLD_START = 0.55e-9       # first change, half a UI clear of the local clock's edges
-READ_DELAY = 3.05e-9            # clock edge to reading the SR latch, just before the next edge
+THRESHOLD_TRIALS = 4            # trial slicers of a thresholds run, one on each phase
+THRESHOLD_RESOLUTION = 0.1e-3   # V, widest bracket of a search
+THRESHOLD_WORDS = 16            # words a code may take, for the run's length
 
 
-def word_start(word):
-    return THRESHOLD_START + word * WORD
+def threshold_jobs(pair, levels, codes=None):
+    """thresholds.inc for one pair's run: the hybrid's level and resistances, and the codes as jobs
+    for whichever trial is free.
 
-
-def threshold_stimulus(pair, levels, codes, offsets, vdd, rest_code=32, keep_state=False):
-    """thresholds.inc for one run: each slicer's trim code and its offset word by word.
-
-    offsets[w][k] is slicer k's pad minus ref above the resting level in word w. The
-    offset is split evenly between pad and ref so the common mode stays put. The
-    trims never change within a run, because the DAC units take nanoseconds to settle.
+    The codes go farthest first from those before them, so that most searches start from a
+    guess between two codes already found.
     """
     own = "high" if pair == "n" else "low"
-    pad, ref = levels[f"pad_{own}"], levels[f"ref_{own}"]
-    text = [f".param pad_ohm={levels[f'pad_ohm_{own}']:.6g} ref_ohm={levels[f'ref_ohm_{own}']:.6g} "
-            f"keep_state={int(keep_state)}\n"]
-    edge = 20e-12
+    rest = levels[f"ref_{own}"]
+    left = sorted(codes or slicer.trim_codes())
+    order = [left.pop(0)]
+    while left:
+        order.append(left.pop(int(np.argmax([min(abs(code - chosen) for chosen in order) for code in left]))))
+    measured = [32 if pair == "p" else code for code in order], [code if pair == "p" else 32 for code in order]
+    share = -(-len(order) // THRESHOLD_TRIALS)
 
-    def steps(values):
-        points = [(0.0, values[0])]
-        for word in range(1, len(values)):
-            if values[word] != values[word - 1]:
-                t = word_start(word)
-                points += [(t, values[word - 1]), (t + edge, values[word])]
-        return pwl_text(points)
+    def vector(name, values):
+        return f"compose {name} values {' '.join(str(value) for value in values)}\n"
 
-    for k in range(4):
-        shifts = [offsets[w][k] for w in range(len(offsets))]
-        text.append(f"vpad{k} pad_s{k} 0 pwl({steps([pad + x / 2 for x in shifts])})\n")
-        text.append(f"vref{k} ref_s{k} 0 pwl({steps([ref - x / 2 for x in shifts])})\n")
-        for prefix, trained in (("tn", pair == "n"), ("tp", pair == "p")):
-            code = codes[k] if trained else rest_code
-            for bit in range(6):
-                text.append(f"v{prefix}{k}{bit} {prefix}{k}{bit}_s 0 dc {vdd * (code >> bit & 1)}\n"
-                            f"r{prefix}{k}{bit} {prefix}{k}{bit}_s {prefix}{k}{bit} 1k\n")
-    return "".join(text)
-
-
-def decisions(run, vdd, words, first=0):
-    """Each slicer's decision in words first to words - 1, 1 when pad minus ref was above its threshold.
-
-    A slicer decides on its clock's rising edge and is read READ_DELAY later, when its
-    SR latch must hold complementary rail levels. A decision within a fraction of a
-    millivolt of the threshold can take over a nanosecond at ss_hot, so the latch is
-    read just before the slicer's next edge. Every word must hold exactly one
-    decision of every slicer.
-    """
-    t, v = run
-    result = np.zeros((words - first, 4), dtype=int)
-    for k in range(4):
-        edges = measure.crossings(t, v[f"v(ck{k})"], vdd / 2, "rise")
-        edges = edges[(edges >= word_start(0)) & (edges < word_start(words))]
-        index = np.floor((edges - word_start(0)) / WORD).astype(int)
-        if edges.size != words or np.any(index != np.arange(words)):
-            raise BlockError(f"slicer {k} was clocked {edges.size} times in {words} words")
-        edges = edges[first:]
-        if edges[-1] + READ_DELAY > t[-1]:
-            raise BlockError("the thresholds run ends before the last decision is read")
-        q = np.interp(edges + READ_DELAY, t, v[f"v(q{k})"])
-        qb = np.interp(edges + READ_DELAY, t, v[f"v(qb{k})"])
-        high = (q > 0.8 * vdd) & (qb < 0.2 * vdd)
-        low = (q < 0.2 * vdd) & (qb > 0.8 * vdd)
-        if not np.all(high | low):
-            word = int(np.flatnonzero(~(high | low))[0]) + first
-            raise BlockError(f"slicer {k} left q {q[word - first]:.2f} V and qb {qb[word - first]:.2f} V in word {word}")
-        result[:, k] = high.astype(int)
-    return result
+    lines = [f".param pad_ohm={levels[f'pad_ohm_{own}']:.6g} ref_ohm={levels[f'ref_ohm_{own}']:.6g} rest_ref={rest:.6g}\n",
+             ".control\n",
+             vector("phase", range(THRESHOLD_TRIALS)),
+             vector("hasref", [1] * THRESHOLD_TRIALS),
+             vector("hascode", [1] * THRESHOLD_TRIALS),
+             vector("jtrial", [99] * len(order)),
+             vector("jkind", [1] * len(order)),
+             vector("jmode", [f"{rest:.6g}"] * len(order)),
+             vector("jcn", measured[0]),
+             vector("jcp", measured[1]),
+             vector("jpair", [0 if pair == "n" else 1] * len(order)),
+             vector("jcount", [0] * len(order)),
+             vector("jlevel", [0] * len(order)),
+             f"let limit = {(3 + share * THRESHOLD_WORDS) * WORD:.6g}\n",
+             "let largest = 20e-12\nlet lstep = 1e-3\n",
+             f"let lres = {THRESHOLD_RESOLUTION:.6g}\n",
+             "let tstep = 8e-12\nlet tres = 0.5e-12\nlet tguess = 60e-12\nlet amplitude = 20e-3\n",
+             "let edge = 50e-12\nlet lsb = 2.4e-3\nset output = thresholds.txt\n",
+             ".endc\n"]
+    return "".join(lines)
 
 
-def search_thresholds(run_step, words=THRESHOLD_WORDS, window=THRESHOLD_WINDOW, rounds=THRESHOLD_ROUNDS):
-    """Each slicer's threshold by a search of a few decisions a run.
-
-    In every run each slicer decides once in each of its test words, on offsets that
-    split its interval evenly, and its interval shrinks to the offsets around its flip.
-    run_step(offsets) returns the decisions for offsets[w][k], 1 where the slicer saw
-    pad minus ref above its threshold. A slicer remembers its last decision by about a
-    millivolt, so decisions that fall again on a rising offset keep every flip inside
-    the interval, and the widest such band is returned with the thresholds.
-    """
-    low = np.full(4, -window)
-    high = np.full(4, window)
-    fractions = (np.arange(words) + 1) / (words + 1)
-    spread = 0.0
-    for _ in range(rounds):
-        offsets = low[None, :] + (high - low)[None, :] * fractions[:, None]
-        found = np.asarray(run_step(offsets))
-        if found.shape != offsets.shape or not np.all((found == 0) | (found == 1)):
-            raise BlockError(f"a search run gave {found.shape} decisions for {offsets.shape} offsets")
-        for k in range(4):
-            ones = np.flatnonzero(found[:, k] == 1)
-            zeros = np.flatnonzero(found[:, k] == 0)
-            if ones.size and zeros.size and ones[0] < zeros[-1]:
-                spread = max(spread, offsets[zeros[-1], k] - offsets[ones[0], k])
-            new_low = offsets[ones[0] - 1, k] if ones.size and ones[0] > 0 else (low[k] if ones.size else offsets[-1, k])
-            new_high = offsets[zeros[-1] + 1, k] if zeros.size and zeros[-1] < words - 1 else (high[k] if zeros.size else offsets[0, k])
-            low[k], high[k] = new_low, new_high
-    outside = (low <= -window) | (high >= window)
-    if np.any(outside):
-        raise BlockError(f"slicer {int(np.argmax(outside))} flips outside +-{1e3 * window:.0f} mV of the resting level")
-    return (low + high) / 2, spread
+# A search stops and resumes its transient after every decision, and ngspice reports each
+# pause as an interrupted analysis, the first as one without convergence.
+PAUSES = re.compile(r"doanalyses: (pause requested|too many iterations without convergence)|(tran )?simulation interrupted")
 
 
-def fit_thresholds(codes, thresholds, degree=2):
-    """Threshold at every trim code from a polynomial through the tested codes.
-
-    The trim DAC is binary weighted on equal units, so the threshold runs close to a
-    straight line in the code, and the square term takes up the units' compression.
-    Returns the 64 thresholds and the largest residue at a tested code.
-    """
-    codes = np.asarray(codes, dtype=float)
-    thresholds = np.asarray(thresholds, dtype=float)
-    if codes.shape != thresholds.shape or codes.size <= degree + 1 - 1 or not np.all(np.isfinite(thresholds)):
-        raise BlockError("the threshold fit needs a finite threshold at more codes than it has terms")
-    if np.unique(codes).size != codes.size:
-        raise BlockError("the threshold fit needs distinct codes")
-    coefficients = np.polyfit(codes, thresholds, degree)
-    residue = float(np.max(np.abs(np.polyval(coefficients, codes) - thresholds)))
-    table = np.polyval(coefficients, np.arange(64))
-    if np.any(np.diff(table) <= 0):
-        raise BlockError("the fitted threshold does not rise with every trim code")
-    return table, residue
-
-
-def state_lines(raw_text):
-    """.ic lines for every plain node at the last point of an ngspice ASCII raw file.
-
-    Nodes inside devices (with a #) are left to the operating point, and nodes that a
-    bench source drives (the *_s nodes and the supplies) or that the offsets move are
-    left out.
-    """
-    lines = raw_text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise BlockError("the settling run wrote no readable state") from None
-    names = [lines[first + i].split() for i in range(count)]
-    values = " ".join(lines[values_at:]).split()
-    if len(values) % (count + 1) != 0 or len(values) < count + 1:
-        raise BlockError(f"the settling state holds {len(values)} numbers for {count} variables")
-    last = values[-count:]
-    out = []
-    for (index, name, kind), value in zip(names, last):
-        node = name[2:-1] if name.startswith("v(") else name
-        if kind != "voltage" or "#" in node or node.endswith("_s") or node.startswith(("vdd", "pad", "ref")):
+def run_search(setup, sub, bench, inputs):
+    """A search deck of benches/ with its inputs in its own folder: the folder and the log."""
+    folder = spice.prepare_folder(setup.folder / sub)
+    for name, content in inputs.items():
+        (folder / name).write_text(content)
+    (folder / bench).write_text(spice.expand_root((spice.ROOT / "benches" / bench).read_text()))
+    result = subprocess.run(["ngspice", "-b", bench], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"ngspice exited {result.returncode} on {bench}, see {folder / 'run.log'}")
+    for line in result.stdout.splitlines():
+        low = line.strip().lower()
+        if PAUSES.fullmatch(low):
             continue
-        out.append(f".ic v({node})={float(value):.6g}")
-    if not any("vbp" in line for line in out):
-        raise BlockError("the settling state lacks the slicers' bias nodes")
-    return "\n".join(out) + "\n"
+        if low.startswith(("error", "search:")) or "fatal" in low or "interrupted" in low \
+                or "doanalyses" in low or "timestep too small" in low:
+            raise spice.SpiceError(f"ngspice reported '{line.strip()}' on {bench}, see {folder / 'run.log'}")
+    return folder, result.stdout
 
 
-def measure_thresholds(setup, pair, levels, codes=THRESHOLD_CODES, words=THRESHOLD_WORDS):
-    """Threshold of one pair at each tested code, pad minus ref in volts."""
+def read_thresholds(path, pair, rest):
+    """{code: threshold} of one pair's run, pad minus ref in volts, and the widest bracket."""
+    try:
+        _, _, _, words, errors = slicer.read_trials(path, {k: f"ck{k}" for k in range(THRESHOLD_TRIALS)})
+        if errors:
+            raise slicer.SlicerError("; ".join(errors))
+        found = {}
+        for trial_words in words.values():
+            found.update(slicer.group_thresholds(trial_words))
+        table = slicer.trim_thresholds(found, pair, rest)
+    except (slicer.SlicerError, ValueError) as error:
+        raise BlockError(f"thresholds of the {pair} trim: {error}") from None
+    widths = [width for (code_n, code_p, mode), (_, width) in found.items()]
+    return table, max(widths)
+
+
+def measure_thresholds(setup, pair, levels, codes=None):
+    """Threshold of one pair at each code of slicer.trim_codes, and the widest bracket, in volts."""
     own = "high" if pair == "n" else "low"
-    rest = levels[f"pad_{own}"] - levels[f"ref_{own}"]
-    inputs = {"header.spice": setup.header, "cells.spice": setup.cells, "state.inc": ""}
-    sub = f"thresholds_{pair}"
+    inputs = {"header.spice": setup.header, "cells.spice": setup.cells,
+              "thresholds.inc": threshold_jobs(pair, levels, codes)}
+    folder, _ = run_search(setup, f"thresholds_{pair}", "thresholds.sp", inputs)
+    table, widest = read_thresholds(folder / "thresholds.txt", pair, levels[f"ref_{own}"])
+    missing = [code for code in (codes or slicer.trim_codes()) if code not in table]
+    if missing:
+        raise BlockError(f"thresholds of the {pair} trim: none at codes {missing}")
+    if widest > 1.5 * THRESHOLD_RESOLUTION:
+        raise BlockError(f"thresholds of the {pair} trim: a bracket {1e3 * widest:.3f} mV wide")
+    return table, widest
 
-    # the slicers clocked at rest until the p trim DAC's bias has settled
-    # The n trim DAC mirrors straight from iref, and its thresholds came out the same
-    # within 0.5 mV with and without this run at tt and ss_hot, so it is spared.
-    if pair == "p":
-        settle = SETTLE_WORDS * WORD
-        inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, [[0.0] * 4], setup.vdd, keep_state=True)
-        folder, _ = run_in(setup, sub, "thresholds.sp", inputs,
-                           {"tstop": f"{settle * 1e9:.4f}n", "tstart": f"{(settle - 5e-12) * 1e9:.4f}n"}, "settle.log")
-        inputs["state.inc"] = state_lines((folder / "state.raw").read_text())
 
-    stop = word_start(words + 1) + READ_DELAY + 0.2e-9
-    count = [0]
-
-    def run_step(offsets):
-        # word 0 settles the inputs and is not read
-        applied = [list(offsets[0])] + [list(row) for row in offsets]
-        inputs["thresholds.inc"] = threshold_stimulus(pair, levels, codes, applied, setup.vdd)
-        folder, _ = run_in(setup, sub, "thresholds.sp", inputs, {"tstop": f"{stop * 1e9:.4f}n", "tstart": "0"},
-                           f"round{count[0]}.log")
-        count[0] += 1
-        return decisions(read_wrdata(folder / "thresholds.txt", single_scale=True), setup.vdd, words + 1, first=1)
-
-    offsets, spread = search_thresholds(run_step, words)
-    return rest + offsets, spread
+def threshold_table(measured):
+    """Threshold at every code from the measured ones, and the largest residue at a measured code."""
+    try:
+        table, _ = slicer.trim_table(measured)
+        figures = slicer.trim_figures(measured)
+    except slicer.SlicerError as error:
+        raise BlockError(f"threshold table: {error}") from None
+    return table, figures["residue"] * 1e-3, figures
 
 
 # OTHER BLOCK BENCHES
@@ -549,14 +468,23 @@ def composed_run(setup, sub, bench, inputs=None):
     return folder, spice.run(folder, deck.name)
 
 
-def zq_tables(setup):
+def zq_codes_deck():
+    """zq_table.sp without the decisions on transistors and the timing run, which only the ZQ rows read."""
+    deck = (spice.ROOT / "benches/zq_table.sp").read_text()
+    start, stop = deck.find("\n* DECISIONS ON TRANSISTORS\n"), deck.find("\nquit\n")
+    if start < 0 or stop < start:
+        raise BlockError("zq_table.sp has no '* DECISIONS ON TRANSISTORS' section ahead of its quit")
+    return deck[:start] + deck[stop:]
+
+
+def zq_tables(setup, lean=False):
     """Leg resistance at every code in the zq_cal arrangement, the codes nearest the targets and every figure of the run."""
     folder = spice.prepare_folder(setup.folder / "zq_table")
-    deck = spice.compose_deck(folder, "zq_table.sp", (spice.ROOT / "benches/zq_table.sp").read_text(),
-                              setup.header, setup.cells)
+    text = zq_codes_deck() if lean else (spice.ROOT / "benches/zq_table.sp").read_text()
+    deck = spice.compose_deck(folder, "zq_table.sp", text, setup.header, setup.cells)
     spice.run(folder, deck.name, "run.log")
     try:
-        found = zq.table_figures(folder)
+        found = zq.table_figures(folder, transistor_decisions=not lean)
     except (zq.ZqError, ValueError, OSError) as error:
         raise BlockError(f"zq_table.sp: {error}") from None
     table = {}
@@ -603,8 +531,9 @@ def slice_tables(log):
 
 
 def slice_resistance(setup):
+    """The slice tables, and every figure line of the run in its order, since slice_ohm is printed twice."""
     _, log = composed_run(setup, "slice", "slice.sp")
-    return slice_tables(log)
+    return slice_tables(log), [line.strip() for line in log.splitlines() if spice.FIGURE.match(line)]
 
 
 CLOCK_HALVES = (0, 32)          # first code of each clkpath run
@@ -635,13 +564,13 @@ def clock_half(setup, first):
 
 
 class ClockPath:
-    """The clock tables, once both halves of the codes have run."""
+    """The logs of both halves of the codes, once they have run."""
 
     def __init__(self, halves):
         self.halves = halves
 
     def result(self):
-        return clock_tables([half.result() for half in self.halves])
+        return [half.result() for half in self.halves]
 
 
 def clock_path(setup, pool):
@@ -681,19 +610,54 @@ def clock_tables(logs, bench="clkpath.sp"):
     found = figures_of(holder, ("dcd_pct", "phase_err_ps"), bench)
     if len(logs) > 1 and figures_of(holder, ("code_for_400",), bench)["code_for_400"] != chosen:
         raise BlockError(f"{bench}: the run that holds code {chosen} took another code as nearest UI/2")
-    tables.update({"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"]})
-    return {key: tables[key] for key in ("dcd_ps", "phase_error_ps", "main_ps", "copy_ps")}
+    tables.update({"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"],
+                   "code_for_400": chosen})
+    return {key: tables[key] for key in ("dcd_ps", "phase_error_ps", "main_ps", "copy_ps", "code_for_400")}
+
+
+def clock_figures(logs, bench="clkpath.sp"):
+    """The clock path's rows from the parts of the sweep, as one run over the 64 codes prints them.
+
+    The fixed delay and the first vote come from the part that holds code 0, the figures
+    at the code nearest UI/2 from the part that holds that code, and the reference error
+    is the worst of the parts.
+    """
+    from duplex.clocks import ClockError, path_figures
+    parts = [spice.figures(log) for log in logs]
+    tables = clock_tables(logs, bench)
+    votes = []
+    for code in range(64):
+        holders = [part for part in parts if f"vote_c{code:02d}" in part]
+        if len(holders) != 1:
+            raise BlockError(f"{bench} printed vote_c{code:02d} in {len(holders)} of its runs, expected one")
+        votes.append(int(holders[0][f"vote_c{code:02d}"]))
+    try:
+        figures = path_figures(np.array(tables["main_ps"]) * 1e-12, np.array(tables["copy_ps"]) * 1e-12, votes)
+    except ClockError as error:
+        raise BlockError(f"{bench}: {error}") from None
+
+    first = [log for log, part in zip(logs, parts) if "main_c00_ps" in part][0]
+    figures.update(figures_of(first, ("fixed_delay_ps", "vote_early_ok"), bench))
+    chosen = [log for log, part in zip(logs, parts) if f"main_c{int(tables['code_for_400']):02d}_ps" in part][0]
+    figures.update(figures_of(chosen, ("code_for_400", "dclk_ps", "dcd_pct", "phase_err_ps"), bench))
+    figures["edge_ref_error_mv"] = max(figures_of(log, ("edge_ref_error_mv",), bench)["edge_ref_error_mv"] for log in logs)
+    for path in ("main", "copy"):
+        figures.update({f"{path}_c{code:02d}_ps": value for code, value in enumerate(tables[f"{path}_ps"])})
+    figures.update({f"vote_c{code:02d}": vote for code, vote in enumerate(votes)})
+    return figures
 
 
 # PARAMETER FILE
 
 # Figures that no block bench gives yet, taken from the plan's budgets and the design review.
 ASSUMED = {
-    "slicers.offset_sigma_n": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench"),
-    "slicers.offset_sigma_p": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench"),
+    "slicers.offset_sigma_n": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench's codes are recorded"),
+    "slicers.offset_sigma_p": (9e-3, "mismatch estimate of the design review (finding R1), until the offset bench's codes are recorded"),
+    "slicers.residue_sigma": (10e-3 / 3, "the specification's 10 mV after trim taken as three sigma, until the offset bench is recorded"),
+    "slicers.residue_worst": (10e-3, "the specification's limit after trim, until the offset bench is recorded"),
     "slicers.noise_rms": (1e-3, "input noise assumed by the model, ngspice transients being noiseless"),
     "clock.jitter_rms_ps": (3.0, "random jitter per clock assumed by the specification"),
-    "timing.aperture_ps": (10.0, "slicer aperture offset of the timing budget, until the slicer bench"),
+    "timing.aperture_ps": (10.0, "slicer aperture offset of the timing budget, until the slicer bench is recorded"),
     "zq.cmp_offset_v": (0.0, "used only where the zq table bench gives no offset of zq_cal"),
     "zq.cmp_sigma_v": (2e-3, "zq_cmp's offset budget of 6 mV at three sigma"),
     "timing.pipeline_qclk": (3, "ser4 one word, des4 and the gearbox one word, pad to pad under one word"),
@@ -718,7 +682,7 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
     ui_ps = UI * 1e12
     data = {
         "generated": (f"by duplex/blocks.py (make model-params) from the schematics at {setup.corner}; "
-                      "every table is a block bench's unless listed under missing or assumed; do not edit"),
+                      "every table is a block bench's unless listed under missing, assumed or recorded; do not edit"),
         "source": f"blocks bench, schematics, {setup.corner}",
         "corner": setup.corner,
         "vdd": setup.vdd,
@@ -747,11 +711,14 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
             "offset_sigma_n": ASSUMED["slicers.offset_sigma_n"][0],
             "offset_sigma_p": ASSUMED["slicers.offset_sigma_p"][0],
             "noise_rms": ASSUMED["slicers.noise_rms"][0],
-            "measured_codes": list(THRESHOLD_CODES),
-            "measured_n": rounded(thresholds["n"]["measured"], 6),
-            "measured_p": rounded(thresholds["p"]["measured"], 6),
-            "about": ("the four slicers are one schematic on equal source impedances, so they share one table, "
-                      "a square fit in the code through the thresholds measured at measured_codes"),
+            "residue_sigma": ASSUMED["slicers.residue_sigma"][0],
+            "residue_worst": ASSUMED["slicers.residue_worst"][0],
+            "measured_codes": sorted(thresholds["n"]["measured"]),
+            "measured_n": rounded([thresholds["n"]["measured"][code] for code in sorted(thresholds["n"]["measured"])], 6),
+            "measured_p": rounded([thresholds["p"]["measured"][code] for code in sorted(thresholds["p"]["measured"])], 6),
+            "about": ("the four slicers are one schematic on equal source impedances, so they share one table: "
+                      "at each code the threshold measured at its thermometer level plus the binary bits' "
+                      "weights measured from code 0, from the thresholds measured at measured_codes"),
         },
         "zq": zq,
         "slice_ohm": slices,
@@ -781,6 +748,9 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
 
 
 DRIFT = spice.ROOT / "duplex/data/clock_drift.json"
+MEASURED = spice.ROOT / "duplex/data/slicer_measured.json"
+RECORDED = ("slicers.offset_sigma_n", "slicers.offset_sigma_p", "slicers.residue_sigma", "slicers.residue_worst",
+            "slicers.noise_rms", "timing.aperture_ps")
 
 
 def drift_tables(corner):
@@ -794,17 +764,53 @@ def drift_tables(corner):
     return tables
 
 
-def characterise(setup, pool):
+def measured_slicer(corner, path=MEASURED):
+    """Recorded figures of the offset and slicer benches at the corner, by parameter key, with their runs.
+
+    Benches share no results, so these come from a committed file (make slicer-measured).
+    A corner or figure that the file lacks is left to ASSUMED.
+    """
+    path = Path(path)
+    if not path.exists():
+        return {}
+    try:
+        corners = json.loads(path.read_text())["corners"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BlockError(f"{path.name} can't be read: {error}") from None
+    figures = {}
+    for key, entry in corners.get(corner, {}).items():
+        value = entry.get("value") if isinstance(entry, dict) else None
+        if key not in RECORDED:
+            raise BlockError(f"{path.name}: {key} is no slicer parameter")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 or not entry.get("runs"):
+            raise BlockError(f"{path.name}: {key} at {corner} has no value and runs")
+        figures[key] = entry
+    return figures
+
+
+def merge_measured(data, figures):
+    """Put recorded figures in the parameter file in place of their assumptions."""
+    for key, entry in figures.items():
+        group, name = key.split(".")
+        data[group][name] = entry["value"]
+        data["assumed"].pop(key, None)
+    data["recorded"] = {key: entry["runs"] for key, entry in figures.items()}
+    return data
+
+
+def characterise(setup, pool, lean=False):
     """Every block bench of the corner, then its parameter file as a dictionary.
 
     pool runs one ngspice each. The pulse responses wait on their own runs, so they
-    are followed from a thread of their own, never from one of the pool's.
+    are followed from a thread of their own, never from one of the pool's. A lean run
+    (the lane's) leaves out what only the blocks bench's rows read: the ZQ decisions on
+    transistors and the decision time, and the clock path's row figures.
     """
     missing = {}
 
     # the ZQ tables, and beside them the runs that need no ZQ codes
     # The clock path is the longest run, so it goes ahead of the slices.
-    zq_run = pool.submit(zq_tables, setup)
+    zq_run = pool.submit(zq_tables, setup, lean)
     clock = clock_path(setup, pool)
     slices = pool.submit(slice_resistance, setup)
     zq, codes, zq_figures = zq_run.result()
@@ -820,17 +826,23 @@ def characterise(setup, pool):
     searches = {pair: pool.submit(measure_thresholds, setup, pair, levels) for pair in ("n", "p")}
     for pair, future in searches.items():
         measured, spread = future.result()
-        table, residue = fit_thresholds(THRESHOLD_CODES, measured)
-        thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue}
+        table, residue, figures = threshold_table(measured)
+        thresholds[pair] = {"measured": measured, "spread": spread, "table": table, "residue": residue,
+                            "figures": figures}
     responses, tx, edge = pulses.result()
 
-    clock_table = clock.result()
+    clock_logs = clock.result()
+    clock_table = clock_tables(clock_logs)
     clock_table.update(drift_tables(setup.corner))
     if setup.corner == "ff_cold" and "drift_main_ps" not in clock_table:
         missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
-    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slices.result(), missing)
+    slice_table, slice_lines = slices.result()
+    data = assemble(setup, codes, responses, tx, levels, thresholds, clock_table, zq, slice_table, missing)
     data["assumed"] = assumed
-    return data, thresholds, zq_figures
+    merge_measured(data, measured_slicer(setup.corner))
+    printed = {"zq": zq_table_figures(zq_figures), "slice": slice_lines,
+               "clock": {} if lean else clock_figures(clock_logs)}
+    return data, thresholds, printed
 
 
 def write_parameters(data, path):
@@ -901,23 +913,19 @@ def driver_ohm(setup, codes):
 # RUN
 
 def run(setup, params_path=None):
-    """Block benches, parameter file, model and logic at one corner.
+    """The lane's characterisation at one corner: block benches, parameter file and logic.
 
     setup needs folder, header, cells, vdd and corner. Returns the parameter file's
-    path and contents, the model's figures and the codes that phy_ctrl found on the
-    model, which the lane bench then uses on transistors. Raises BlockError, or
-    spice.SpiceError, on the first part that can't run.
+    path and contents and the codes that phy_ctrl found on the model, which the lane
+    bench then uses on transistors. Every table of the parameter file is measured as
+    the blocks bench measures it, since training and the model's eye read them all.
+    Raises BlockError, or spice.SpiceError, on the first part that can't run.
     """
     with ThreadPoolExecutor(workers()) as pool:
-        data, thresholds, _ = characterise(setup, pool)
+        data, thresholds, _ = characterise(setup, pool, lean=True)
     path = write_parameters(data, params_path or Path(setup.folder) / f"{setup.corner}.json")
-    try:
-        model = model_figures(path)
-    except ValueError as error:
-        raise BlockError(f"the model did not run: {error}") from None
     codes, train_us = train(path)
-    return {"params": path, "data": data, "thresholds": thresholds, "model": model,
-            "codes": codes, "train_us": train_us}
+    return {"params": path, "data": data, "thresholds": thresholds, "codes": codes, "train_us": train_us}
 
 
 # MAIN
@@ -939,7 +947,7 @@ def main(argv=None):
     setup = setup_from_environment(args.corner, args.folder)
     failures = []
     with ThreadPoolExecutor(workers()) as pool:
-        data, thresholds, zq_figures = characterise(setup, pool)
+        data, thresholds, printed = characterise(setup, pool)
     path = write_parameters(data, args.params or setup.folder / f"{setup.corner}.json")
     print(f"blocks: {setup.corner} from the schematics, parameters in {path}")
     for name, reason in data["missing"].items():
@@ -947,14 +955,24 @@ def main(argv=None):
         failures.append(name)
     for name, reason in data["assumed"].items():
         print(f"assumed: {name}: {reason}")
+    for name, runs in data["recorded"].items():
+        print(f"recorded: {name}: {'; '.join(run['command'] + ' at ' + run['commit'] for run in runs)}")
 
     # BLOCK FIGURES
     print(f"zq codes of the block runs: {data['codes_used']['zqp']} / {data['codes_used']['zqn']} / {data['codes_used']['zqt']}")
-    zq.print_figures(zq_table_figures(zq_figures))
+    zq.print_figures(printed["zq"])
+    print("\n".join(printed["slice"]))
+    zq.print_figures(printed["clock"])
     for pair in ("n", "p"):
+        figures = thresholds[pair]["figures"]
         print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
         print(f"threshold_{pair}_spread_mv = {1e3 * thresholds[pair]['spread']:.4g}")
         print(f"trim_{pair}_lsb_mv = {1e3 * (thresholds[pair]['table'][63] - thresholds[pair]['table'][0]) / 63:.4g}")
+        for reach in figures["reach"]:
+            print(f"trim_{pair}_reach_mv = {reach:.4g}")
+        print(f"trim_{pair}_residue_mv = {figures['residue']:.4g}")
+    print(f"trim_step_max_mv = {max(thresholds[pair]['figures']['step_max'] for pair in 'np'):.4g}")
+    print(f"trim_step_min_mv = {min(thresholds[pair]['figures']['step_min'] for pair in 'np'):.4g}")
     for name in ("tx_rise_ps", "tx_fall_ps", "tx_rise_fall_ps", "pad_edge_ps"):
         print(f"{name} = {data['timing'][name]}")
     print(f"far_peak_mv = {1e3 * max(data['pulse']['far']):.4g}")
