@@ -532,6 +532,24 @@ moved the threshold by -95 and +130 mV at tt, and the step was about 6 mV. The t
 conduct through reset, so their nodes start each evaluation at their operating point, and the
 reach follows the unit current.
 
+Trim_n bias drifts under clocking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first folded design the trim_n units pulled straight from ``da`` and ``db`` through the
+input-gated devices. Both integrating nodes fall to ground at the end of every evaluation, the
+gate devices then conduct backwards, and ``ua`` and ``ub`` followed them down, so the units left
+saturation once a cycle and their gate charge moved ``vtn``. The unit diode carries under 1 uA
+into about 1 pF of unit gates, so it restores ``vtn`` with a time constant of about 50 ns. Started
+from the operating point, ``vtn`` was 21 mV low in the first word at tt and 50 mV high at ss_hot,
+and it took about 200 ns to return. The threshold at trim_n code 0 moved from -96 to -75 mV at tt
+over that time, so the reach figures read in short runs were not the settled ones. A PMOS blocker
+above each gate device with a clamp on ``ua`` and ``ub`` still left kicks of 6 to 20 mV, because
+the drains still moved by about 100 mV near the edge of saturation.
+
+The units now pull from PMOS mirror diodes whose voltage does not move, the mirrors copy the
+current into the integrating nodes, and clamps gated by ``vcas`` feed the units where the gate
+devices are off.
+
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
