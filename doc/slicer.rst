@@ -84,8 +84,7 @@ Sizing
 - Latch: 3 um NMOS and PMOS on a 10 um tail. Smaller devices left the winning output rising
   slowly through the inverter threshold and cost about 60 ps at ss_hot.
 - Bias: ``iref`` into a 0.7 um diode gives about 0.6 V. One copy feeds the ``vbp`` diode, a
-  smaller one the long ``vcas`` diode, which is decoupled by four 2 x 2 um NMOS gates. The
-  static current is about 31 uA, ``iref`` included.
+  smaller one the long ``vcas`` diode, which is decoupled by four 2 x 2 um NMOS gates.
 
 Trims
 -----
@@ -96,31 +95,42 @@ from ``iref``. Bits 0 to 3 are binary segments, and bits 4 and 5 are decoded ins
 three equal segments of 16 units, so the code is monotonic by construction. One unit stays on
 the low-code side, so code 32 is balanced. Every segment has exactly one switch to each side.
 
-The steered current reaches the pair's nodes only through a device gated by the input itself:
+The steered current reaches the pair only through a device gated by the input itself:
 
-- ``trim_n`` units go to ``ua`` or ``ub``, and from there through NMOS devices gated by ``inp``
-  and ``inn`` onto ``da`` and ``db``. Below about 0.4 V those devices cannot conduct, so the trim
-  vanishes where the NMOS pair is off.
-- ``trim_p`` units go to ``va`` or ``vb``, and from there through PMOS devices gated by ``inp``
-  and ``inn`` onto ``fa`` and ``fb``. Above about 0.8 V they cannot conduct.
+- ``trim_p`` units go to ``va`` or ``vb``, and from there through 0.6 um PMOS devices gated by
+  ``inp`` and ``inn`` onto ``fa`` and ``fb``. Above about 0.8 V they cannot conduct.
+- ``trim_n`` units pull from ``ua`` or ``ub``, and from there through 0.2 um NMOS devices gated
+  by ``inp`` and ``inn`` from the PMOS mirror diodes ``ga`` and ``gb``. Below about 0.4 V those
+  devices cannot conduct, so the trim vanishes where the NMOS pair is off. Each mirror pushes
+  three times its current into the integrating node of the other side (``ga`` into ``db``).
+
+The trim_n mirror keeps ``vtn`` still. Its line carries about 1 pF of unit gates and its diode
+less than 1 uA, so any charge taken from it returns only with a time constant of about 50 ns.
+The units' drains must therefore not move. The mirror diodes hold the gate devices' drains at a
+fixed level, and clamps from VDD gated by ``vcas`` feed the units where the gate devices are off,
+so the units' drains stay near their operating point at every common mode and in every clock
+phase. The trim_p path
+needs no mirror, because its gate devices' sources never follow ``fa`` and ``fb``. The gate
+devices are narrow because they load the inputs, and the mirror gain lets the trim_n units carry
+a third of the current that the pair needs.
 
 The trim paths are never clocked. A clocked path let ``ua``, ``ub`` and the segment nodes
 discharge every cycle, and the charge that refilled them at the edge acted as a second trim
 twice as strong as the current (note "Trim weight set by refilled segment nodes"). Kept
 conducting, they carry their current through reset and start every evaluation at their operating
-point. The unit diodes see no switched node, so a code change moves no bias voltage.
+point.
 
 Results
 -------
 
-Design decks outside the repository, on the schematic of this note's commit (same netlist as
+Design decks outside the repository, on the schematic of commit bdc0ad4 (same netlist as
 ``make netlist``), clk_div phases from a 625 MHz pulse with 50 ps edges through 50 ohm, the
 hybrid's Thevenin resistances and capacitances (31 ohm and 150 fF at pad, 123 ohm and 40 fF at
 ref), 5 fF on ``q`` and ``qb``, 12.5 uA of ``iref`` from the bench. Thresholds are the mean held
 input over the last six decisions of a delta-modulation loop that halves its step every three
-decisions, with the input split equally between pad and ref.
+decisions, with the input split equally between pad and ref, and a largest time step of 20 ps.
 
-.. list-table:: Design decks, schematic at commit 608cfe9
+.. list-table:: Design decks, schematic at commit bdc0ad4
    :header-rows: 1
 
    * - figure
@@ -134,68 +144,91 @@ decisions, with the input split equally between pad and ref.
      - all right
      - every decision right
    * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
-     - 1 mV, 2 mV at 0.95 V on ``ob``
-     - 1 mV, 6 mV at 0.6 V and 4 mV at 0.95 V on ``ob``
-     - 1 mV, 2 mV at 0.95 V on ``ob``
+     - 1 mV
+     - 1 mV, 4 mV at 0.6 V on ``oa``, 2 mV at 0.25 V and 6 mV at 0.6 V on ``ob``
+     - 1 mV
      - margin, reported
    * - 10 mV, clock 50 % to ``q`` or ``qb`` 50 %, at 0.25 / 0.6 / 0.95 V (ps, worst)
-     - 477 / 429 / 372
-     - 541 / 563 / 483
-     - 456 / 381 / 320
+     - 556 / 494 / 498
+     - 600 / 626 / 530
+     - 593 / 515 / 536
      - near 450 at ss_hot
-   * - sampling instant against the edge slicer's (VDD/2), data slicer at 0.25 / 0.95 V
-     - -0.1 / -7.3 ps
-     - -21.8 / +18.0 ps
-     - -1.9 / -17.8 ps
-     - within 10 ps
-   * - offset at code 32, no mismatch, 0.25 / 0.95 V
-     - -0.5 / -1.2 mV
-     - -0.5 / -1.6 mV
-     - -1.0 / -0.8 mV
-     - 15 mV
    * - trim_n at 0.95 V, code 0 / 63 from code 32
-     - -95.6 / +66.6 mV
-     - -103.0 / +68.7 mV
-     - -109.2 / +77.2 mV
+     - -93.3 / +92.2 mV
+     - -73.8 / +72.4 mV
+     - -119.1 / +118.1 mV
      - 60 mV each way
    * - trim_p at 0.25 V, code 0 / 63 from code 32
-     - -40.6 / +39.0 mV
-     - -34.3 / +33.8 mV
-     - -47.4 / +47.0 mV
+     - -83.4 / +80.1 mV
+     - -64.9 / +61.5 mV
+     - -111.8 / +107.4 mV
      - 60 mV each way
-   * - trim_p code 0 at 0.95 V, trim_n code 0 at 0.25 V, from code 32
-     - +0.3 / +0.2 mV
-     - +0.5 / -0.3 mV
-     - -0.2 / +0.3 mV
-     - small against the own level
    * - mean step over the range, trim_n / trim_p
-     - 2.6 / 1.3 mV
-     - 2.7 / 1.1 mV
-     - 3.0 / 1.5 mV
+     - 2.9 / 2.6 mV
+     - 2.3 / 2.0 mV
+     - 3.8 / 3.5 mV
      - 3 mV
-   * - input capacitance at 1 GHz (``slicer_cap`` bench by ``signoff sim``)
-     - 10.0 fF
+   * - offset at code 32, no mismatch, 0.95 / 0.25 V
+     - -0.0 / -0.4 mV
+     - -0.1 / -0.3 mV
+     - -0.4 / -0.2 mV
+     - 15 mV
+   * - trim_p code 0 at 0.95 V, trim_n code 0 at 0.25 V, from code 32
+     - -0.0 / -0.2 mV
+     - -0.4 / -0.1 mV
+     - -0.1 / -0.3 mV
+     - small against the own level
+   * - ``vtn`` / ``vtp``, mean of the first word against the word before a code change 100 ns later
+     -
+     - within 4.0 / 0.9 mV
+     - within 3.5 / 1.1 mV
+     - one word
+   * - ``vtn`` / ``vtp`` step at a code change (32 to 0 on trim_n, 32 to 63 on trim_p), in the
+       first word after it and 100 ns later
+     -
+     - -9.2 and -5.9 / +11.1 and +5.5 mV
+     - -11.1 and -2.9 / +18.3 and +3.2 mV
+     - one word
+   * - input capacitance at 1 GHz, worst of clock phase and common mode
+     - 8.0 fF
      -
      -
      - 8 fF
 
+The trim bias figures come from a deck that clocks one slicer for each of four code schedules
+for 64 words (205 ns) from the operating point, changes the code after 32 words, and holds the
+input 2 mV above and below the settled threshold of the present code in alternate words. At
+ss_hot and ff_cold every decision before the change was right except the first one of the slicer
+that starts at trim_n code 0. After the change three of four schedules decided wrong, at ss_hot
+within three words and at ff_cold for up to eleven words (32 to 0 on trim_n). The start-up
+error of ``vtn`` is largest in the two schedules at 0.25 V, and its cause was not isolated on this
+schematic.
+The input capacitance comes from an AC deck that drives each input of a slicer at 1 GHz, as the
+``slicer_cap`` bench does, with the clock low and high at 0.25, 0.6 and 0.95 V.
+
 The decision figures come from a deck of eight slicers on two dividers with a staircase of 20, 10,
-6, 4, 2 and 1 mV of alternating sign (largest time step 10 ps at tt and ff_cold, 20 ps at ss_hot).
-The sampling instant comes from a loop that moves the time at which the input flips from +10 to
--10 mV until the decisions alternate. The trim figures use a largest time step of 20 ps.
+6, 4, 2 and 1 mV of alternating sign (largest time step 10 ps). The sampling instant was not
+rerun on this schematic.
 
 Open items
 ----------
 
-- The input capacitance is 10.0 fF at tt against 8 fF. Each input carries, beside its two pair
-  devices, the 1 um input-gated devices of both trims. Their share was not measured.
-- trim_p reaches only 34 to 47 mV. Its unit current should rise by about two thirds (``XMfp``
-  from three to five units), which was not run.
-- The sampling instant moves by up to 22 ps at ss_hot and 18 ps at ff_cold. At ss_hot the
-  0.25 V slicer samples early and the 0.95 V slicer late. The cause was not isolated.
-- The decision takes up to 563 ps at ss_hot.
+- The trim bias does not settle within a word. A trim code change moves ``vtn`` by up to 11 mV
+  and ``vtp`` by up to 18 mV, and they return with the unit diodes' time constant of about 50 ns.
+  At start-up ``vtn`` is up to 4 mV off at 0.25 V. The segments that change sides move between
+  drains at different levels (``ua`` against ``ub``, ``va`` against ``vb``), and the units' gate
+  charge follows their drains. At ss_hot the trim_p units run at about 0.8 V of gate drive and
+  leave saturation on the side that carries most of the current.
+- The trim steps exceed 3 mV at ff_cold (3.8 mV on trim_n, 3.5 mV on trim_p), while the reach at
+  ss_hot is only a few mV above 60 mV. The reach varies by 1.6 to 1.7 times between ss_hot and
+  ff_cold, because the unit currents are long-channel copies of short-channel diodes, and both
+  limits cannot hold with that spread.
+- The decision takes up to 626 ps at ss_hot and 593 ps at ff_cold, against 563 and 456 ps before
+  the trim_n mirrors. Their outputs push current into ``da`` and ``db`` against the discharge,
+  most at ff_cold where the trim currents are largest, and their 3 um devices load both nodes.
+- The sampling instant was not run on this schematic. On commit 608cfe9 it moved by up to 22 ps
+  at ss_hot.
 - Individual trim steps, monotonicity in mismatch samples, the mid-rail residue with both trims,
-  kickback, the des4 margin and the trim bias after a code change were not measured. The trim
-  unit diodes are not switched, but that is an argument, not a run.
+  kickback and the des4 margin were not measured.
 - ``slicer_mid`` reads ``ina``, ``inb``, ``dpa`` and ``dpb`` inside the slicer, which this design
   does not have.
