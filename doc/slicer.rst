@@ -169,12 +169,12 @@ decisions, with the input split equally between pad and ref, and a largest time 
      - 3.8 / 3.5 mV
      - 3 mV
    * - offset at code 32, no mismatch, 0.95 / 0.25 V
-     - -0.0 / -0.4 mV
+     - 0.0 / -0.4 mV
      - -0.1 / -0.3 mV
      - -0.4 / -0.2 mV
      - 15 mV
    * - trim_p code 0 at 0.95 V, trim_n code 0 at 0.25 V, from code 32
-     - -0.0 / -0.2 mV
+     - 0.0 / -0.2 mV
      - -0.4 / -0.1 mV
      - -0.1 / -0.3 mV
      - small against the own level
