@@ -1,0 +1,234 @@
+Slicer
+======
+
+The slicer is a double-tail latch-type sense amplifier with complementary inputs. Its first stage
+sums an NMOS and a PMOS pair on one pair of integrating nodes, ``da`` and ``db``, which are
+precharged to VDD while ``clk`` is low. The NMOS pair integrates on them directly. The PMOS pair
+is folded onto them through NMOS cascodes (gate ``vcas``, about 0.75 V) above clocked sinks at
+the folding nodes ``fa`` and ``fb``, so both pairs work in saturation from the clock edge at
+every common mode from 0.15 to 1.05 V. When ``inp`` is above ``inn``, ``da`` falls faster than
+``db``.
+
+The second stage is a cross-coupled latch on a PMOS tail clocked by ``clkb``. Its outputs ``oa``
+and ``ob`` wait at ground, held by NMOS devices gated directly by ``da`` and ``db``, and the side
+whose integrating node falls first is released first. Each latch output drives an inverter, and
+the inverters drive an SR latch of two NAND gates, so ``oa`` and ``ob`` carry the same load and
+``q`` is high when ``inp`` is above ``inn``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``inp``, ``inn``
+     - in
+     - pad and ref
+   * - ``clk``
+     - in
+     - clock from ``clk_div``, evaluation while high
+   * - ``trim_n5`` .. ``trim_n0``
+     - in
+     - NMOS pair trim, binary, higher code raises the threshold
+   * - ``trim_p5`` .. ``trim_p0``
+     - in
+     - PMOS pair trim, binary, higher code raises the threshold
+   * - ``iref``
+     - in
+     - 12.5 uA from vdd, about 0.6 V
+   * - ``q``, ``qb``
+     - out
+     - decision, held until the next evaluation
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+``edge_slicer`` is the same schematic with both trims tied at code 32, so it carries the same
+trim load as the data slicers. Its ports are ``inp inn clk iref q qb vdd vss``, and
+``clk_path`` passes it an ``iref`` of its own.
+
+Constant discharge current
+--------------------------
+
+The sampling instant follows the time at which ``da`` and ``db`` reach the hold devices'
+threshold, so it follows the current that discharges them. In a plain folded stage that current
+changes three to four times between 0.25 and 0.95 V, because each pair turns off at one end of
+the range. Here both tails are current sources from ``iref`` (switch above the source, so the
+bias gate is not kicked), and each pair has a dump device on its own tail node:
+
+- The NMOS dumps (gate ``vcas``) carry the NMOS tail into ``da`` and ``db`` where the NMOS pair
+  is off.
+- The PMOS dumps (gate ``vbp``, about 0.52 V) carry the PMOS tail into ``fa`` and ``fb`` where
+  the PMOS pair is off.
+
+The common-mode current into ``da`` plus ``db`` is then the NMOS tail plus both sinks less the
+PMOS tail, whichever pair conducts. The PMOS tail is never switched off, because a switched tail
+lets ``sp`` sag during reset and the PMOS pair then starts about 150 ps late at ss_hot, which
+costs the 0.25 V decisions. During reset its current leaves through weak resets on ``fa`` and
+``fb`` (0.3 x 1 um), which hold the folding nodes near their working level. Equalizers on
+``fa``/``fb`` and on ``da``/``db`` clear any difference left from before the edge.
+
+Sizing
+------
+
+- Input pairs: 2 um NMOS and 2.5 um PMOS, both two fingers. They set the input capacitance, and
+  the gain at release is their transconductance times the release time over the capacitance of
+  ``da``.
+- Tails and sinks: about 80 uA of NMOS tail, 35 uA of PMOS tail and 45 uA per sink, so each sink
+  stays above the PMOS tail and trim current of its side at every corner.
+- Hold devices: 4 um, two fingers. Their width decides the 0.5 fF test, since they are the
+  latch's input from the first stage.
+- Latch: 3 um NMOS and PMOS on a 10 um tail. Smaller devices left the winning output rising
+  slowly through the inverter threshold and cost about 60 ps at ss_hot.
+- Bias: ``iref`` into a 0.7 um diode gives about 0.6 V. One copy feeds the ``vbp`` diode, a
+  smaller one the long ``vcas`` diode, which is decoupled by four 2 x 2 um NMOS gates.
+
+Trims
+-----
+
+Each trim steers 64 units of current between the two sides of its own pair. The units are long
+devices (NMOS 0.15 x 8 um, PMOS 0.3 x 8 um) on unit diodes of their own (``vtn``, ``vtp``) fed
+from ``iref``. Bits 0 to 3 are binary segments, and bits 4 and 5 are decoded inside the cell to
+three equal segments of 16 units, so the code is monotonic by construction. One unit stays on
+the low-code side, so code 32 is balanced. Every segment has exactly one switch to each side.
+
+The steered current reaches the pair only through a device gated by the input itself:
+
+- ``trim_p`` units go to ``va`` or ``vb``, and from there through 0.6 um PMOS devices gated by
+  ``inp`` and ``inn`` onto ``fa`` and ``fb``. Above about 0.8 V they cannot conduct.
+- ``trim_n`` units pull from ``ua`` or ``ub``, and from there through 0.2 um NMOS devices gated
+  by ``inp`` and ``inn`` from the PMOS mirror diodes ``ga`` and ``gb``. Below about 0.4 V those
+  devices cannot conduct, so the trim vanishes where the NMOS pair is off. Each mirror pushes
+  three times its current into the integrating node of the other side (``ga`` into ``db``).
+
+The trim_n mirror keeps ``vtn`` still. Its line carries about 1 pF of unit gates and its diode
+less than 1 uA, so any charge taken from it returns only with a time constant of about 50 ns.
+The units' drains must therefore not move. The mirror diodes hold the gate devices' drains at a
+fixed level, and clamps from VDD gated by ``vcas`` feed the units where the gate devices are off,
+so the units' drains stay near their operating point at every common mode and in every clock
+phase. The trim_p path
+needs no mirror, because its gate devices' sources never follow ``fa`` and ``fb``. The gate
+devices are narrow because they load the inputs, and the mirror gain lets the trim_n units carry
+a third of the current that the pair needs.
+
+The trim paths are never clocked. A clocked path let ``ua``, ``ub`` and the segment nodes
+discharge every cycle, and the charge that refilled them at the edge acted as a second trim
+twice as strong as the current (note "Trim weight set by refilled segment nodes"). Kept
+conducting, they carry their current through reset and start every evaluation at their operating
+point.
+
+Results
+-------
+
+Design decks outside the repository, on the schematic of commit bdc0ad4 (same netlist as
+``make netlist``), clk_div phases from a 625 MHz pulse with 50 ps edges through 50 ohm, the
+hybrid's Thevenin resistances and capacitances (31 ohm and 150 fF at pad, 123 ohm and 40 fF at
+ref), 5 fF on ``q`` and ``qb``, 12.5 uA of ``iref`` from the bench. Thresholds are the mean held
+input over the last six decisions of a delta-modulation loop that halves its step every three
+decisions, with the input split equally between pad and ref, and a largest time step of 20 ps.
+
+.. list-table:: Design decks, schematic at commit bdc0ad4
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - budget
+   * - 10 mV of each sign with 0.5 fF on ``oa``, then on ``ob``, 0.25 / 0.6 / 0.95 V
+     - all right
+     - all right
+     - all right
+     - every decision right
+   * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
+     - 1 mV
+     - 1 mV, 4 mV at 0.6 V on ``oa``, 2 mV at 0.25 V and 6 mV at 0.6 V on ``ob``
+     - 1 mV
+     - margin, reported
+   * - 10 mV, clock 50 % to ``q`` or ``qb`` 50 %, at 0.25 / 0.6 / 0.95 V (ps, worst)
+     - 556 / 494 / 498
+     - 600 / 626 / 530
+     - 593 / 515 / 536
+     - near 450 at ss_hot
+   * - trim_n at 0.95 V, code 0 / 63 from code 32
+     - -93.3 / +92.2 mV
+     - -73.8 / +72.4 mV
+     - -119.1 / +118.1 mV
+     - 60 mV each way
+   * - trim_p at 0.25 V, code 0 / 63 from code 32
+     - -83.4 / +80.1 mV
+     - -64.9 / +61.5 mV
+     - -111.8 / +107.4 mV
+     - 60 mV each way
+   * - mean step over the range, trim_n / trim_p
+     - 2.9 / 2.6 mV
+     - 2.3 / 2.0 mV
+     - 3.8 / 3.5 mV
+     - 3 mV
+   * - offset at code 32, no mismatch, 0.95 / 0.25 V
+     - 0.0 / -0.4 mV
+     - -0.1 / -0.3 mV
+     - -0.4 / -0.2 mV
+     - 15 mV
+   * - trim_p code 0 at 0.95 V, trim_n code 0 at 0.25 V, from code 32
+     - 0.0 / -0.2 mV
+     - -0.4 / -0.1 mV
+     - -0.1 / -0.3 mV
+     - small against the own level
+   * - ``vtn`` / ``vtp``, mean of the first word against the word before a code change 100 ns later
+     -
+     - within 4.0 / 0.9 mV
+     - within 3.5 / 1.1 mV
+     - one word
+   * - ``vtn`` / ``vtp`` step at a code change (32 to 0 on trim_n, 32 to 63 on trim_p), in the
+       first word after it and 100 ns later
+     -
+     - -9.2 and -5.9 / +11.1 and +5.5 mV
+     - -11.1 and -2.9 / +18.3 and +3.2 mV
+     - one word
+   * - input capacitance at 1 GHz, worst of clock phase and common mode
+     - 8.0 fF
+     -
+     -
+     - 8 fF
+
+The trim bias figures come from a deck that clocks one slicer for each of four code schedules
+for 64 words (205 ns) from the operating point, changes the code after 32 words, and holds the
+input 2 mV above and below the settled threshold of the present code in alternate words. At
+ss_hot and ff_cold every decision before the change was right except the first one of the slicer
+that starts at trim_n code 0. After the change three of four schedules decided wrong, at ss_hot
+within three words and at ff_cold for up to eleven words (32 to 0 on trim_n). The start-up
+error of ``vtn`` is largest in the two schedules at 0.25 V, and its cause was not isolated on this
+schematic.
+The input capacitance comes from an AC deck that drives each input of a slicer at 1 GHz, as the
+``slicer_cap`` bench does, with the clock low and high at 0.25, 0.6 and 0.95 V.
+
+The decision figures come from a deck of eight slicers on two dividers with a staircase of 20, 10,
+6, 4, 2 and 1 mV of alternating sign (largest time step 10 ps). The sampling instant was not
+rerun on this schematic.
+
+Open items
+----------
+
+- The trim bias does not settle within a word. A trim code change moves ``vtn`` by up to 11 mV
+  and ``vtp`` by up to 18 mV, and they return with the unit diodes' time constant of about 50 ns.
+  At start-up ``vtn`` is up to 4 mV off at 0.25 V. The segments that change sides move between
+  drains at different levels (``ua`` against ``ub``, ``va`` against ``vb``), and the units' gate
+  charge follows their drains. At ss_hot the trim_p units run at about 0.8 V of gate drive and
+  leave saturation on the side that carries most of the current.
+- The trim steps exceed 3 mV at ff_cold (3.8 mV on trim_n, 3.5 mV on trim_p), while the reach at
+  ss_hot is only a few mV above 60 mV. The reach varies by 1.6 to 1.7 times between ss_hot and
+  ff_cold, because the unit currents are long-channel copies of short-channel diodes, and both
+  limits cannot hold with that spread.
+- The decision takes up to 626 ps at ss_hot and 593 ps at ff_cold, against 563 and 456 ps before
+  the trim_n mirrors. Their outputs push current into ``da`` and ``db`` against the discharge,
+  most at ff_cold where the trim currents are largest, and their 3 um devices load both nodes.
+- The sampling instant was not run on this schematic. On commit 608cfe9 it moved by up to 22 ps
+  at ss_hot.
+- Individual trim steps, monotonicity in mismatch samples, the mid-rail residue with both trims,
+  kickback and the des4 margin were not measured.
+- ``slicer_mid`` reads ``ina``, ``inb``, ``dpa`` and ``dpb`` inside the slicer, which this design
+  does not have.
