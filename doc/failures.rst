@@ -450,9 +450,9 @@ Large trim units on the pair's source node
 On the slicer before the folded one, trim units of 4 um2 (0.5 x 8 um) put about 0.9 pF of triode
 channel on the NMOS pair's source node, so its drain reset did not finish within the low half
 period at ss_hot and the pair decided wrong. The units were cut to 0.3 x 2 um (NMOS) and 0.6 x 2 um
-(PMOS) with wider drain resets, short of the 4 um2 of finding D5. The folded slicer feeds its trim
-current to the integrating nodes through input-gated devices, so no unit sits on a pair's source
-node (note Slicer).
+(PMOS) with wider drain resets, short of the 4 um2 of finding D5. The folded slicer's trim units
+reach the pair only through input-gated devices, so no unit sits on a pair's source node (note
+Slicer).
 
 Reset lost behind a drawn slicer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -134,10 +134,11 @@ moved.
 | slicer | 23107 um2 | clean | fails on the schematic's wire loads | offset_sys_mv (slicer) | no value | no value | no value | at most 15 mV |
 
 sst_slice and ref_net run extracted in every bench of `signoff/duplex.toml`. The slicer does
-not yet: its latch resolves before the input pairs' signal arrives, and the drawn cell's
-capacitance makes that decide 2 of 20 bits wrong in the des4 deck at tt, so the lane still
-simulates its schematic with estimated wire loads. The drawn slice nearly doubled the pad's
-capacitance, and its predrivers and predrv were resized against the extracted cell. With the four-stage predrv of commit e90075f, runs of `signoff sim
+not yet. Its drawn cell is the slicer before the folded one, whose latch resolved before the
+input pairs' signal arrived and decided 2 of 20 bits wrong in the des4 deck at tt, so the lane
+simulates the folded slicer's schematic with estimated wire loads. The drawn slice nearly
+doubled the pad's capacitance, and its predrivers and predrv were resized against the extracted
+cell. With the four-stage predrv of commit e90075f, runs of `signoff sim
 signoff/duplex.toml edges`, one corner a run on the extracted sst_slice and ref_net, gave the
 slowest pad edge as 94.39 / 99.38 / 92.22 ps and the edge at ref as 89.50 / 96.13 / 87.91 ps at
 tt / ss_hot / ff_cold, within their rows. The predriver delay (182.6 / 241.2 / 140.4 ps against
