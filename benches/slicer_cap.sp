@@ -39,9 +39,10 @@ xt2 ck2 w2 w2 code code q2 qb2 vdd 0 trial
 xq2 q2 vdd 0 des4_input
 
 * FROZEN SLICER FOR THE NOISE
-* Clock held high. Each integrating node and each latch output hangs on 1 kH from a
-* source that the control section sets to its voltage half way through the window, so the
-* operating point is that of mid-integration and the nodes integrate freely above 1 MHz.
+* Clock held high. The integrating nodes, the folding nodes and the latch outputs each hang
+* on 1 kH from a source that the control section sets to its voltage half way through the
+* window, so the operating point is that of mid-integration and the nodes integrate freely
+* above 1 MHz.
 vnck nck 0 {vdd}
 vnp np_s 0 dc 0.6 ac 1
 vnr nr_s 0 0.6
@@ -50,12 +51,12 @@ vna na 0 0.6
 vnb nb 0 0.6
 vnc nc 0 0.6
 vnd nd 0 0.6
-vnoa noa 0 1.2
-vnob nob 0 1.2
-lna xn.xs.dna na 1k
-lnb xn.xs.dnb nb 1k
-lnc xn.xs.dpa nc 1k
-lnd xn.xs.dpb nd 1k
+vnoa noa 0 0
+vnob nob 0 0
+lna xn.xs.da na 1k
+lnb xn.xs.db nb 1k
+lnc xn.xs.fa nc 1k
+lnd xn.xs.fb nd 1k
 lnoa xn.xs.oa noa 1k
 lnob xn.xs.ob nob 1k
 
@@ -73,6 +74,7 @@ set wr_vecnames
 let level = supply
 set rail = "$&level"
 let windows = vector(3)*0
+set windows_found = 0
 let frozen = vector(18)*0
 compose modes values 0.25 0.6 0.95
 set worst_p = 0
@@ -110,34 +112,32 @@ else
 end
 
 * INTEGRATION WINDOW
-* It opens at the clock's mid-rail crossing and closes when the integrating nodes' common
-* mode has moved by half the supply. The pair that integrates is the PMOS pair at 0.25 V and
-* the NMOS pair at 0.6 and 0.95 V.
+* It opens at the clock's mid-rail crossing and closes when the common mode of da and db
+* has fallen by half the supply. Both pairs sum onto da and db at every level.
 * The frozen slicer's clamps are shorted for the transient, where 1 kH makes it stiff.
 foreach clamp lna lnb lnc lnd lnoa lnob
   alter $clamp = 1e-12
 end
 tran 5p 6.6n 0 10p
 let half = $rail/2
+* A failed measure keeps its old value, so each starts from one that fails the window.
 foreach k 0 1 2
-  set a = dna
-  set b = dnb
-  if $k = 0
-    set a = dpa
-    set b = dpb
-  end
-  let middle = (v(xt{$k}.xs.$a) + v(xt{$k}.xs.$b))/2
+  let middle = (v(xt{$k}.xs.da) + v(xt{$k}.xs.db))/2
+  let opens = -1
+  let start = -1
+  let closes = -1
   meas tran opens when v(ck$k)=$&half rise=2
   meas tran start find middle at=$&opens
   let target = start - half
-  if start lt half
-    let target = start + half
-  end
   meas tran closes when middle=$&target cross=1 from=$&opens
+  if opens gt 0 and start gt half and closes gt opens
+    let count = $windows_found + 1
+    set windows_found = "$&count"
+  end
   let windows[$k] = closes - opens
   let at = opens + windows[$k]/2
   let n = 0
-  foreach node dna dnb dpa dpb oa ob
+  foreach node da db fa fb oa ob
     meas tran level find v(xt{$k}.xs.$node) at=$&at
     let frozen[6*$k + n] = level
     let n = n + 1
@@ -152,12 +152,6 @@ foreach clamp lna lnb lnc lnd lnoa lnob
   alter $clamp = 1e3
 end
 foreach k 0 1 2
-  set a = dna
-  set b = dnb
-  if $k = 0
-    set a = dpa
-    set b = dpb
-  end
   let level = modes[$k]
   alter vnp dc = $&level
   alter vnr dc = $&level
@@ -167,11 +161,16 @@ foreach k 0 1 2
     alter $source dc = $&level
     let n = n + 1
   end
-  noise v(xn.xs.$a,xn.xs.$b) vnp dec 20 1e6 1e12
+  noise v(xn.xs.da,xn.xs.db) vnp dec 20 1e6 1e12
   * the spectrum's plot comes before the totals'
   setplot previous
   let span = inoise_spectrum*0 + windows[$k]
-  wrdata noise{$k}.txt inoise_spectrum span
+  if $windows_found = 3
+    wrdata noise{$k}.txt inoise_spectrum span
+  end
+end
+if $windows_found < 3
+  echo "slicer: the integration window was not found at every level"
 end
 quit
 .endc

@@ -42,12 +42,14 @@ xs pad ref ck n5 n4 n3 n2 n1 n0 p5 p4 p3 p2 p1 p0 iref q qb vdd vss slicer
 
 * EDGE SLICER TRIAL
 * The edge slicer as on the clock wire: pad behind the same source as a trial slicer's,
-* against edge_ref's VDD/2, which also comes out on ref.
+* against edge_ref's VDD/2, which also comes out on ref. clk_path gives it a 12.5 uA
+* reference of its own.
 .subckt edge_trial ck pad_s ref q qb vdd vss
 rpad pad_s pad 31
 cpad pad vss 150f
 xref ref vdd vss edge_ref
-xs pad ref ck q qb vdd vss edge_slicer
+iref vdd iref 12.5u
+xs pad ref ck iref q qb vdd vss edge_slicer
 .ends
 
 * LOADS OF THE LANE
@@ -64,8 +66,10 @@ xmn vss ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xmp vdd ck vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 m=1
 .ends
 
+* The slicer's gates on clk: 13 um of NMOS in six fingers, 4.5 um of PMOS in four, and its
+* 10 fF of clock wire.
 .subckt slicer_clock ck vdd vss
-xmn vss ck vss vss sg13_lv_nmos w=6u l=0.13u ng=4 m=1
-xmp vdd ck vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 m=1
-xcw ck vss cparasitic C=3f
+xmn vss ck vss vss sg13_lv_nmos w=13u l=0.13u ng=6 m=1
+xmp vdd ck vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=4 m=1
+xcw ck vss cparasitic C=10f
 .ends

@@ -181,10 +181,8 @@ def test_read_thresholds_fail_on_another_level_or_a_garbled_run(tmp_path):
         blocks.read_thresholds(tmp_path / "thresholds.txt", "n", 0.9529)
 
 
-def test_threshold_table_follows_a_wide_unit():
-    codes = slicer.trim_codes()
-    weights = [2.4e-3 * (1 << bit) for bit in range(slicer.BINARY_BITS)]
-    measured = {code: -0.077 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in codes}
+def test_threshold_table_of_an_even_trim():
+    measured = {code: -0.077 + 2.4e-3 * code for code in slicer.trim_codes()}
     table, residue, figures = blocks.threshold_table(measured)
     assert table[37] - table[36] == pytest.approx(2.4e-3) and residue == pytest.approx(0, abs=1e-12)
     measured[63] += 0.8e-3
