@@ -437,7 +437,8 @@ def mid_figures(path):
         if trial not in words:
             continue
         try:
-            found = group_thresholds(words[trial])
+            # the trial's 10 mV decisions at other levels form no bracket of their own
+            found = group_thresholds([word for word in words[trial] if abs(word.mode - mode) <= MODE_GAP])
             match = [value for (code_n, code_p, level), value in found.items()
                      if (code_n, code_p) == (32, 32) and abs(level - mode) <= MODE_GAP]
             if len(match) != 1:

@@ -237,8 +237,11 @@ def test_trim_thresholds_take_one_pair_at_its_level():
 
 # MID DECK
 
-def mid_run(offsets, imbalance_wrong=()):
-    """The slicer_mid deck's four trials: two searches at mid code, then 10 mV decisions."""
+def mid_run(offsets, imbalance_wrong=(), middle=None):
+    """The slicer_mid deck's four trials: two searches at mid code, then 10 mV decisions.
+
+    Trial 1's threshold at 0.6 V is middle where given, and its offset otherwise.
+    """
     modes = {0: 0.95, 1: 0.25}
     trials = {}
     for trial in (0, 1):
@@ -253,6 +256,8 @@ def mid_run(offsets, imbalance_wrong=()):
     def threshold(trial, code_n, code_p, mode):
         if trial in (2, 3):
             return 0.02 if (trial, mode) in imbalance_wrong else 0.0
+        if trial == 1 and mode == 0.6 and middle is not None:
+            return middle
         return offsets.get(trial, 0.0)
     return search_run(trials, threshold, lambda *key: 0.0, coded=(0, 1, 2, 3))
 
@@ -281,6 +286,14 @@ def test_mid_figures_leave_out_an_offset_beyond_the_search(tmp_path):
     figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
     assert [value for name, value in figures if name == "offset_sys_mv"] == pytest.approx([3.11], abs=0.07)
     assert any("trial 1" in error for error in errors)
+
+
+def test_mid_figures_keep_the_offsets_when_the_middle_level_decides_one_way(tmp_path):
+    write_run(tmp_path / "slicer_mid.txt", *mid_run({0: 3.11e-3, 1: -6.73e-3}, middle=0.02))
+    figures, errors = mid_figures(tmp_path / "slicer_mid.txt")
+    assert [value for name, value in figures if name == "offset_sys_mv"] == pytest.approx([3.11, 6.73], abs=0.07)
+    assert "decision_ps" not in [name for name, _ in figures]
+    assert any("0.6 V" in error for error in errors)
 
 
 def test_main_fails_on_a_missing_or_garbled_run(tmp_path):
