@@ -4,10 +4,12 @@ Slicer benches
 We measure the slicer on trial slicers. Each sits behind the hybrid's resting impedances (31 ohm
 and 150 fF at pad, 123 ohm and 40 fF at ref), takes 12.5 uA into iref, is clocked by a phase of a
 real clk_div from the local clock and drives des4's input inverter on q. A phase without a trial
-slicer carries a slicer's clock input in gate load, and ck0 and ck2 carry des4's clock pins as
-clk_div's own dummies carry them on ck1 and ck3, so no phase rises into a lighter divider than in
-the lane. A trial's trim codes are set as voltages on two nodes (33 V for code 33), which the
-trial turns into bits behind 1 kohm as the core's flops would hold them.
+slicer carries the gates that the slicer puts on clk (13 um of NMOS and 4.5 um of PMOS) and its
+10 fF of clock wire, and ck0 and ck2 carry des4's clock pins as clk_div's own dummies carry them
+on ck1 and ck3, so no phase rises into a lighter divider than in the lane. A trial's trim codes
+are set as voltages on two nodes (33 V for code 33), which the trial turns into bits behind
+1 kohm as the core's flops would hold them. The edge slicer's trial takes 12.5 uA of its own,
+as ``clk_path`` gives it.
 
 Search over successive words
 ----------------------------
@@ -78,7 +80,8 @@ trim_n at the high level and trim_p at the low level with the other trim at code
 With B binary bits below the thermometer-decoded top bits (``BINARY_BITS`` in
 ``duplex/slicer.py``), a trim is measured at code 0, at each binary bit alone, at each thermometer
 unit with no binary bit set, at the code below each unit (the binary part's carry into it), and at
-31, 33 and 63. The table takes a code's threshold as that of its thermometer level plus the weights
+31, 33 and 63. The slicer has four binary bits, so the codes are 0, 1, 2, 4, 8, 15, 16, 31, 32,
+33, 47, 48 and 63. The table takes a code's threshold as that of its thermometer level plus the weights
 of its binary bits, each weight measured from code 0. The steps of all 63 code changes follow from
 the table. The steps measured directly at each carry and at 32 to 33 are added to them, and the
 largest and smallest of these are the step rows. The additive rows compare every measured code
@@ -87,12 +90,6 @@ table does not predict, shows there. The model takes the same table, except that
 it goes backwards the model gets the nearest table that never falls, since the logic's trim search
 assumes one. threshold_n_fit_mv and threshold_p_fit_mv give the largest distance between the
 model's table and a measured threshold.
-
-On the present slicer the p trim's table steps back by up to 106 mV at tt, and even the table
-that never falls leaves flat runs on which the logic's trim check fails: ``python3 -m tb.train``
-on the parameter file of a blocks run at tt on 128147f, with its tables made as now, ends with
-status 6 at end B. The blocks and lane benches stop there until the slicer is replaced. The square fit through four codes that the model had before hid
-those steps.
 
 Sampling instant and noise
 --------------------------
@@ -105,71 +102,76 @@ three on the same clock.
 
 ngspice's devices are silent in a transient, so the noise is an estimate from a .noise run, and we
 quote it as such. A clocked trial gives the integration window at each level, from the clock's
-mid-rail crossing until the integrating nodes' common mode has moved by half the supply, and the
-node voltages half way through it. A second slicer holds its clock high with those nodes and the
-latch outputs on 1 kH from sources at those voltages, which fixes its operating point at
-mid-integration and leaves the nodes to integrate above 1 MHz. The input-referred density at the
-nodes, integrated over the window's sinc-squared response, is ``noise_rms_v``. It leaves out the
-latch's own noise and the change of operating point through the window.
+mid-rail crossing until the common mode of ``da`` and ``db`` has fallen by half the supply, and
+the voltages of ``da``, ``db``, ``fa``, ``fb``, ``oa`` and ``ob`` half way through it. A second
+slicer holds its clock high with those nodes on 1 kH from sources at those voltages, which fixes
+its operating point at mid-integration and leaves the nodes to integrate above 1 MHz. The
+input-referred density at ``da`` against ``db``, integrated over the window's sinc-squared
+response, is ``noise_rms_v``. It leaves out the latch's own noise and the change of operating
+point through the window.
 
-Results on the present slicer
------------------------------
+Results
+-------
 
-These runs check the benches on the slicer of 8c9fe96 before its redesign (``signoff sim
-signoff/duplex.toml BENCH --corner C``, schematic). They ran on 7ecb006, whose decks are those of
-104a993 but for slicer_kick, except slicer and slicer_mid at tt and slicer_kick on 104a993 and
-des4 at tt on 128147f. They are not the new slicer's figures.
+These are the benches on the folded-summing slicer with the mirrored trim_n path, by ``signoff sim
+signoff/duplex.toml BENCH --corner tt`` on the schematics of 0dbf569 (the same schematics and decks
+as 30e0b35, on which slicer, slicer_mid, slicer_cap, des4 and blocks ran). slicer_kick ran on
+c022b35, on the slicer before the trim_n mirrors.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 60 40
 
    * - Figure
      - tt
-     - ss_hot
-     - ff_cold
    * - aperture_ps
-     - 85.0
-     - 89.4
-     - 65.4
+     - 156.4
+   * - sampling instant, data slicer at 0.25 / 0.95 V, either step
+     - 155.9 / 204.4 ps
+   * - sampling instant, edge slicer, rising / falling step
+     - 108.4 / 48.1 ps
    * - offset_sys_mv, 0.95 / 0.25 V
-     - 1.63, 0.63
-     - 1.38, 0.38
-     - 1.63, 0.38
+     - 0.38, 0.38
    * - decision_ps
-     - 255.5
-     - 363.3
-     - 187.8
+     - 579.1
    * - imbalance_errors (of 12)
-     - 6
-     - 6
-     - 6
+     - 0
+   * - input_cap_inp_ff, input_cap_inn_ff
+     - 8.03, 8.03
    * - noise_rms_v, 0.25 / 0.6 / 0.95 V
-     - 1.26, 0.74, 1.19 mV
-     - 1.08, 0.80, 1.40 mV
-     - 1.01, 0.62, 1.11 mV
+     - 0.93, 1.40, 0.63 mV
    * - des4_setup_10mv_ps
-     - 497.5
-     - 382.1
-     - 572.8
+     - 208.3
    * - kickback_mv
-     - 0.079
-     -
-     -
+     - 0.107
+   * - trim_n_reach_mv, to code 0 / to code 63
+     - 91.4, 105.1
+   * - trim_p_reach_mv, to code 0 / to code 63
+     - 94.9, 78.4
+   * - trim_step_max_mv, trim_step_min_mv
+     - 13.72, -25.82
+   * - trim_n_residue_mv, trim_p_residue_mv
+     - 28.24, 11.98
+   * - cref_error_pct (caps)
+     - 3.41
 
-The present slicer's thresholds and instants follow the time step (failure note Latch resolving
-before the pairs). With a largest step of 10 ps in place of 20 ps, at tt, the offsets stayed within
-0.25 mV and the imbalance errors stayed 6, decision_ps rose from 255.5 to 261.8 ps and aperture_ps
-fell from 85.0 to 74.5 ps, the edge slicer's instant for a rising step moving by 14 ps.
+The logic trains on the model's tables at tt (train_us 14.77, trims at codes 24 and 25 on the n
+pair and 29 on the p pair). Both trims reach beyond 60 mV each way, but neither is additive, so
+the step rows miss. The steps measured directly at the carries and at 32 to 33 are 1.6 to 4.3 mV,
+all positive. On the n trim, bit 2 alone moves the threshold by 20.7 mV from code 0 against 4.3
+mV for bit 1, and the table built from code 0's weights misses code 31 by 28.2 mV. The p trim
+moves about 3.2 mV a unit from code 0 to 16 and 2.6 mV from 48 to 63, and its table misses code
+47 by 12.0 mV.
+
+The edge slicer samples 60 ps earlier on a falling step than on a rising one, while the data
+slicers take both alike, and its votes in the blocks bench's clock path turn between codes 2 and
+3. The cause was not isolated.
 
 CPU time
 --------
 
-At tt, by ``/usr/bin/time`` around ``signoff sim`` on a machine loaded 7 to 10 on 8 cores, so
-good to about 20 %: slicer 106 CPU-s, slicer_mid 89, slicer_cap 68, des4 218 (both runs),
-slicer_kick 506. The blocks bench's two threshold runs took 400 CPU-s on the present slicer, whose
-scattered thresholds make the searches long (``duplex.blocks.measure_thresholds`` called at tt on
-dd87d2b with the hybrid at 0.95 and 0.9529 V, 31.3 and 126 ohm, and at 0.25 and 0.2465 V, 31.4 and
-126.4 ohm). slicer_kick's cost is its ZQ sweep (about 1,200 Newton iterations)
-and the operating point of the powered lane sides (about 1,500, by dynamic gmin stepping), not its
-transient.
+At tt, by ``/usr/bin/time`` around ``signoff sim`` on a machine loaded 6 to 8 on 8 cores, so good
+to about 20 %: slicer 104 CPU-s, slicer_mid 79, slicer_cap 84, des4 189, caps 159, slicer_kick
+564 and blocks 1,846 (two workers, 16 minutes of wall time). slicer_kick's cost is its ZQ sweep
+(about 1,200 Newton iterations) and the operating point of the powered lane sides (about 1,500,
+by dynamic gmin stepping), not its transient.
