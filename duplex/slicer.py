@@ -23,7 +23,7 @@ OFFSET_BRACKET = 0.3e-3         # and for an untrimmed offset
 TIME_BRACKET = 1e-12            # widest bracket accepted for a sampling instant
 CENTRE_SLACK = 1e-3             # a step centred this far off the threshold biases the instant
 KICK_SETTLE = 1.0e-9              # the first instants after the operating point are left out
-BINARY_BITS = 6                 # low trim bits that are binary weighted, the rest thermometer-decoded
+BINARY_BITS = 4                 # low trim bits that are binary weighted, the rest thermometer-decoded
 TRIM_MODES = {"n": 0.95, "p": 0.25}
 DECISION_LEVEL = 10e-3
 DECISION_MODES = (0.25, 0.6, 0.95)
@@ -437,7 +437,8 @@ def mid_figures(path):
         if trial not in words:
             continue
         try:
-            found = group_thresholds(words[trial])
+            # the trial's 10 mV decisions at other levels form no bracket of their own
+            found = group_thresholds([word for word in words[trial] if abs(word.mode - mode) <= MODE_GAP])
             match = [value for (code_n, code_p, level), value in found.items()
                      if (code_n, code_p) == (32, 32) and abs(level - mode) <= MODE_GAP]
             if len(match) != 1:
