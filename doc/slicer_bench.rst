@@ -114,64 +114,108 @@ Results
 -------
 
 These are the benches on the folded-summing slicer with the mirrored trim_n path, by ``signoff sim
-signoff/duplex.toml BENCH --corner tt`` on the schematics of 0dbf569 (the same schematics and decks
-as 30e0b35, on which slicer, slicer_mid, slicer_cap, des4 and blocks ran). slicer_kick ran on
-c022b35, on the slicer before the trim_n mirrors.
+signoff/duplex.toml BENCH --corner C`` on the schematics of 0dbf569, whose schematics and decks
+are those of 30e0b35, on which slicer, slicer_mid, slicer_cap, des4 and blocks ran at tt.
+slicer_kick ran at tt only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
    * - aperture_ps
      - 156.4
-   * - sampling instant, data slicer at 0.25 / 0.95 V, either step
-     - 155.9 / 204.4 ps
-   * - sampling instant, edge slicer, rising / falling step
+     - 81.0
+     - 70.0
+   * - sampling instant, data slicer at 0.25 V, rising / falling step
+     - 155.9 / 156.0 ps
+     - 121.5 / 95.2 ps
+     - 190.3 / 174.1 ps
+   * - sampling instant, data slicer at 0.95 V, rising / falling step
+     - 204.4 / 204.5 ps
+     - 164.5 / 162.2 ps
+     - 270.3 / 262.9 ps
+   * - sampling instant, edge slicer at VDD/2, rising / falling step
      - 108.4 / 48.1 ps
+     - 83.5 / 91.7 ps
+     - 200.3 / 199.0 ps
    * - offset_sys_mv, 0.95 / 0.25 V
      - 0.38, 0.38
+     - 0.38, 0.63
+     - 0.13, 0.38
    * - decision_ps
      - 579.1
+     - 641.5
+     - 616.3
    * - imbalance_errors (of 12)
+     - 0
+     - 0
      - 0
    * - input_cap_inp_ff, input_cap_inn_ff
      - 8.03, 8.03
+     - 7.95, 7.96
+     - 8.63, 8.63
    * - noise_rms_v, 0.25 / 0.6 / 0.95 V
      - 0.93, 1.40, 0.63 mV
+     - 1.27, 3.52, 0.83 mV
+     - 0.76, 0.63, 0.53 mV
    * - des4_setup_10mv_ps
      - 208.3
+     - -1725.9 (words wrong)
+     - 215.4
    * - kickback_mv
-     - 0.107
+     - 0.186
+     -
+     -
    * - trim_n_reach_mv, to code 0 / to code 63
      - 91.4, 105.1
+     - 69.9, 75.1
+     - 123.0, 145.8
    * - trim_p_reach_mv, to code 0 / to code 63
      - 94.9, 78.4
+     - 73.7, 63.4
+     - 127.0, 100.7
    * - trim_step_max_mv, trim_step_min_mv
      - 13.72, -25.82
+     - 12.92, -20.17
+     - 13.20, -20.98
    * - trim_n_residue_mv, trim_p_residue_mv
      - 28.24, 11.98
+     - 21.77, 14.85
+     - 24.81, 19.53
+   * - train_us
+     - 14.77
+     - 14.77
+     - 14.77
    * - cref_error_pct (caps)
      - 3.41
+     - 1.62
+     - 6.34
 
-The logic trains on the model's tables at tt (train_us 14.77, trims at codes 24 and 25 on the n
-pair and 29 on the p pair). Both trims reach beyond 60 mV each way, but neither is additive, so
-the step rows miss. The steps measured directly at the carries and at 32 to 33 are 1.6 to 4.3 mV,
-all positive. On the n trim, bit 2 alone moves the threshold by 20.7 mV from code 0 against 4.3
-mV for bit 1, and the table built from code 0's weights misses code 31 by 28.2 mV. The p trim
-moves about 3.2 mV a unit from code 0 to 16 and 2.6 mV from 48 to 63, and its table misses code
-47 by 12.0 mV.
+The logic trains on the model's tables at every corner. Both trims reach beyond 60 mV each way,
+but neither is additive, so the step rows miss. The steps measured directly at the carries and at
+32 to 33 are 1.6 to 4.3 mV at tt, all positive. On the n trim at tt, bit 2 alone moves the
+threshold by 20.7 mV from code 0 against 4.3 mV for bit 1, and the table built from code 0's
+weights misses code 31 by 28.2 mV. The p trim moves about 3.2 mV a unit from code 0 to 16 and 2.6
+mV from 48 to 63 at tt, and its table misses code 47 by 12.0 mV. Each code is read from the second
+word after its change, and how far the trim bias's settling after a change (note Slicer) moves
+these tables was not run.
 
-The edge slicer samples 60 ps earlier on a falling step than on a rising one, while the data
-slicers take both alike, and its votes in the blocks bench's clock path turn between codes 2 and
-3. The cause was not isolated.
+The data slicers sample 43 to 89 ps later at 0.95 V than at 0.25 V. At tt the edge slicer samples
+60 ps earlier on a falling step than on a rising one, and its votes in the blocks bench's clock
+path turn between codes 2 and 3 (at ff_cold they never turn). With 10 mV at its inputs at ss_hot,
+des4 receives wrong words. The causes were not isolated.
 
 CPU time
 --------
 
 At tt, by ``/usr/bin/time`` around ``signoff sim`` on a machine loaded 6 to 8 on 8 cores, so good
-to about 20 %: slicer 104 CPU-s, slicer_mid 79, slicer_cap 84, des4 189, caps 159, slicer_kick
-564 and blocks 1,846 (two workers, 16 minutes of wall time). slicer_kick's cost is its ZQ sweep
-(about 1,200 Newton iterations) and the operating point of the powered lane sides (about 1,500,
-by dynamic gmin stepping), not its transient.
+to about 20 %: slicer 104 CPU-s, slicer_mid 79, slicer_cap 84, des4 189, caps 159, slicer_kick 624
+and blocks 1,846 (two workers, 16 minutes of wall time). At ss_hot slicer took 154 CPU-s,
+slicer_mid 93, slicer_cap 112, des4 198 and blocks 2,069 (one worker), and blocks took 2,120 at
+ff_cold (one worker). slicer_kick's cost is its ZQ sweep (about 1,200 Newton iterations) and the
+operating point of the powered lane sides (about 1,500, by dynamic gmin stepping), not its
+transient.
