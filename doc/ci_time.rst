@@ -296,6 +296,15 @@ In the last CI run the slicer, sst_slice and ref_net runs took about 9 minutes a
 duplex they end within its first 20 minutes in the model of the section Schedule of a CI run, and
 their 19 or so CPU-minutes add about two minutes to it.
 
+The kickback row ahead of the short benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+slicer_kick is one of the longest single runs of CI (561 CPU-s and 9:24 at tt by ``signoff sim
+signoff/duplex.toml slicer_kick --corner tt`` on the folded slicer of c96978a, schematic, load 11
+to 15). Its row was the last of ``signoff/duplex.toml``, so its three runs started after the 90 zq
+samples and ended the rows alone. The row now stands after the ser4 rows. In the model of the
+section Schedule of a CI run this takes about 4 minutes off the duplex run, and no row changed.
+
 Test files side by side
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -491,7 +500,7 @@ signoff runs the checks of a configuration side by side, with at most ``-j`` too
 the rows, the specification's rows first, and each starts when a slot frees up. In
 ``signoff/duplex.toml`` that puts the lane and the blocks bench at three corners first, then the
 90 offset samples and the logic bench, then the benches of the project's own rows in the order of
-their first row, ser4 first and slicer_kick last. A command bench holds one slot whatever it
+their first row, ser4 and slicer_kick first. A command bench holds one slot whatever it
 starts. The lane's characterisation runs four decks at a time (``BLOCKS_WORKERS``), its own runs
 three (``LANE_WORKERS``) and the blocks bench four, so the first minutes of the duplex run hold
 about 26 decks on 8 cores. The faults run after every row of their configuration, side by side,
@@ -536,22 +545,22 @@ of every bench.
      - 37
    * - The rows of duplex
      - 76
-     - 77
-     - 61
+     - 73
+     - 58
    * - The faults of duplex
      - 79
-     - 80
-     - 64
+     - 76
+     - 61
    * - slicer, sst_slice and ref_net
      - 86.5
      - 20
      - 20
    * - Whole CI
      - 86.5
-     - 80
-     - 64
+     - 76
+     - 61
 
-The lanes start first and end well before the rows. The last runs are the long single decks that
-wait behind the 90 offset samples in the queue (ser4, clkstep and slicer_kick), and the run ends
-a few minutes after the CPU over 8 cores. The cuts of this note take about 7 minutes off, and the
-rest of the way to 60 minutes has to come from CPU, most of it from the offset bench.
+The lanes start first and end well before the rows. The runs that wait behind the 90 offset
+samples in the queue end the rows, and the whole run ends a few minutes after the CPU over
+8 cores. The cuts of this note take about 10 minutes off, and the rest of the way to 60 minutes
+has to come from CPU, most of it from the offset bench.
