@@ -152,6 +152,7 @@ let monotonic = vector(8)*0 + 1
 let base_pad = pad_high
 let base_ref = ref_high
 let failures = 0
+let slowest = 0
 
 let j = 0
 while j lt steps
@@ -187,16 +188,43 @@ while j lt steps
   end
 
   * DECISIONS
+  * The read comes before the clock falls, while the latch outputs oa and ob still hold
+  * the decision. A latch that had not resolved by the falling edge would leave q at the
+  * last decision, which q alone cannot show.
   let decided = vector(4)*0
+  let start = delay + j*period
   foreach k 0 1 2 3
     let qend = v(q$k)[last]
     let qbend = v(qb$k)[last]
-    if qend gt high_rail and qbend lt low_rail
+    let oaend = v(xs{$k}.oa)[last]
+    let obend = v(xs{$k}.ob)[last]
+    let winner = -1
+    if qend gt high_rail and qbend lt low_rail and oaend gt high_rail and obend lt low_rail
       let decided[$k] = 1
+      let winner = 1
+    end
+    if qend lt low_rail and qbend gt high_rail and oaend lt low_rail and obend gt high_rail
+      let winner = 0
+    end
+    if winner lt 0
+      let failures = failures + 1
+      echo "offset: slicer $k left q $&qend qb $&qbend oa $&oaend ob $&obend at step $&j"
     else
-      if qend gt low_rail or qbend lt high_rail
+      let edge_at = -1
+      let latch_at = -1
+      meas tran edge_at when v(ck$k)=$&half rise=1 td=$&start
+      if winner eq 1
+        meas tran latch_at when v(xs{$k}.oa)=$&half rise=1 td=$&edge_at
+      else
+        meas tran latch_at when v(xs{$k}.ob)=$&half rise=1 td=$&edge_at
+      end
+      if edge_at le start or latch_at le edge_at
         let failures = failures + 1
-        echo "offset: slicer $k left q $&qend qb $&qbend at step $&j"
+        echo "offset: slicer $k has no clock edge or latch output to time at step $&j"
+      else
+        if latch_at - edge_at gt slowest
+          let slowest = latch_at - edge_at
+        end
       end
     end
   end
@@ -369,6 +397,8 @@ end
 
 * FIGURES
 if failures eq 0
+  let value = slowest*1e12
+  echo "decision_ps = $&value"
   foreach k 0 1 2 3
     foreach column 0 1 2
       let value = abs(residue[3*$k + $column])*1e3

@@ -15,11 +15,14 @@ rloc loc_s ckloc 50
 xdiv ckloc ck0 ck1 ck2 ck3 wck vdd 0 clk_div
 xcwck wck 0 cparasitic C=10f
 
-* test currents for the resistance at each phase's resting rail, AC only
-itest0 0 ck0 dc 0 ac 1
-itest1 0 ck1 dc 0 ac 1
-itest2 0 ck2 dc 0 ac 1
-itest3 0 ck3 dc 0 ac 1
+* TEST CURRENTS
+* 20 uA into each phase 1.3 ns after its last edge, for the output resistance at its
+* resting rail. ck1 and ck3 move on the input's falling edges, ck0 and ck2 on its rising
+* edges, and both tests come after the last edge that the deck measures.
+itest0 0 ck0 pwl(0 0 4.8n 0 4.802n 20u)
+itest1 0 ck1 pwl(0 0 4n 0 4.002n 20u)
+itest2 0 ck2 pwl(0 0 4.8n 0 4.802n 20u)
+itest3 0 ck3 pwl(0 0 4n 0 4.002n 20u)
 
 * SLICERS AND DESERIALISER
 * Each slicer's clock pin is fed through a 0 V source, which gives the charge that the
@@ -46,11 +49,11 @@ xcrq3 rq3 0 cparasitic C=5f
 iref vdd_b iref 50u
 riref vdd_b iref 1meg
 
-.csparam supply={vdd} wire={10f*cap_cpara}
+.csparam supply={vdd} wire={10f*cap_cpara} test=20u
 
 .control
 option klu
-* Both fresh operating points end in gmin stepping, so the first try is skipped.
+* The fresh operating point ends in gmin stepping, so the first try is skipped.
 option noopiter
 let low = 0.2*supply
 let high = 0.8*supply
@@ -58,28 +61,49 @@ let half = 0.5*supply
 set failures = 0
 echo "wire_cap = $&wire"
 
-* OUTPUT RESISTANCE
-* The slicer's decision draws on its clock while the phase rests at a rail, so the
-* resistance is read there, at the operating point, where two phases sit high and two low.
-ac lin 1 1e3 1e3
-
-* EDGES
 * Every phase rises and falls once between the second and the fifth input edge, where
 * the divider runs as it does later.
-tran 10p 4n 0 10p
+tran 10p 4.9n 0 10p
 let up = 0
 let down = 0
 let ups = 0
 let downs = 0
 foreach k 0 1 2 3
-  let ohm = real(ac1.ck$k)
-  if v(ck$k)[0] gt half
-    let up = up + ohm
-    let ups = ups + 1
-  else
-    let down = down + ohm
-    let downs = downs + 1
+
+  * OUTPUT RESISTANCE
+  * The slicer's decision draws on its clock while the phase rests at a rail, so the
+  * resistance is read there, once the phase and its slicer have settled. The divider's
+  * operating point can sit with a phase near mid-rail, so it is not read there.
+  let test_at = 4.8e-9
+  if $k eq 1 or $k eq 3
+    let test_at = 4.0e-9
   end
+  let still = -1
+  let before = -1
+  let after = -1
+  let at = test_at - 50e-12
+  meas tran still find v(ck$k) at=$&at
+  let at = test_at - 10e-12
+  meas tran before find v(ck$k) at=$&at
+  let at = test_at + 90e-12
+  meas tran after find v(ck$k) at=$&at
+  let ohm = (after - before)/test
+  let drift = abs(before - still)
+  if still lt -0.5 or after lt -0.5 or drift gt 0.2e-3 or (before gt low and before lt high)
+    let failures = $failures + 1
+    set failures = "$&failures"
+    echo "offset: phase $k is not at rest for the resistance test"
+  else
+    if before gt half
+      let up = up + ohm
+      let ups = ups + 1
+    else
+      let down = down + ohm
+      let downs = downs + 1
+    end
+  end
+
+  * EDGES
   let rise = -1
   let fall = -1
   let middle = -1

@@ -170,10 +170,12 @@ def ramp_for_edge(edge, tau):
     return (low + high) / 2
 
 
-def clock_include(clock, period=PERIOD, largest=LARGEST_STEP):
+def clock_include(clock, period=PERIOD, read=READ, largest=LARGEST_STEP):
     """offset_clock.inc for the slicer deck: each phase's trapezoid behind the divider's
     resistance, high for half the period between its 50 % points."""
-    lines = [f".param clock_period={period:.6g} clock_delay={DELAY:.6g} clock_read={READ:.6g} "
+    if not 0 < read < period / 2:
+        raise OffsetError(f"a read at {read * 1e9:.3g} ns falls outside the high half of a {period * 1e9:.3g} ns period")
+    lines = [f".param clock_period={period:.6g} clock_delay={DELAY:.6g} clock_read={read:.6g} "
              f"clock_ohm={clock['ohm']:.6g} largest_step={largest:.6g}"]
     for k in range(PHASES):
         tau = clock["ohm"] * (clock["pin_cap"][k] + clock["wire_cap"])
@@ -228,6 +230,18 @@ def slicer_figures(log):
     return offsets, flags, found["trim_n_code"], found["trim_p_code"]
 
 
+def decision_time(log, read):
+    """The slowest decision of the slicer deck, clock pin to latch output at 50 %, which must
+    come before the read."""
+    values = [float(match.group(2)) * 1e-12 for match in map(spice.FIGURE.match, log.splitlines())
+              if match and match.group(1) == "decision_ps"]
+    if len(values) != 1:
+        raise OffsetError(f"the slicer deck printed {len(values)} decision times, not 1")
+    if not 0 < values[0] < read:
+        raise OffsetError(f"the slowest decision took {values[0] * 1e12:.4g} ps against a read at {read * 1e12:.4g} ps")
+    return values[0]
+
+
 def setup_from_environment(corner, folder):
     """The sample's header and cells under sign-off, else the schematics at a corner."""
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -273,6 +287,9 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder outside sign-off")
     parser.add_argument("--largest-step", type=float, default=LARGEST_STEP,
                         help="largest time step of the slicer deck in seconds")
+    parser.add_argument("--period", type=float, default=PERIOD, help="slicer deck's clock period in seconds")
+    parser.add_argument("--read", type=float, default=READ,
+                        help="time from the slicer deck's rising clock edge to each read in seconds")
     args = parser.parse_args(argv)
     setup = setup_from_environment(args.corner, args.folder or f"build/offset/{args.corner}")
 
@@ -296,10 +313,11 @@ def main(argv=None):
         print(f"clock_fall_ps = {fall * 1e12:.4g}")
 
     log = run_deck(setup, "offset.sp", {"offset_levels.inc": levels_include(levels),
-                                        "offset_clock.inc": clock_include(clock, largest=args.largest_step)},
+                                        "offset_clock.inc": clock_include(clock, args.period, args.read, args.largest_step)},
                    pauses_allowed=True)
     check_pin_edges(log, clock)
     offsets, flags, codes_n, codes_p = slicer_figures(log)
+    print(f"decision_ps = {decision_time(log, args.read) * 1e12:.4g}")
     for value in offsets:
         print(f"offset_mv = {value:.4g}")
     for flag in flags:

@@ -194,6 +194,37 @@ def test_unresolved_slicer_fails(tmp_path):
         offset.slicer_figures(log)
 
 
+def test_latch_resolving_after_the_read_fails(tmp_path):
+    """oa and ob behind 10 ns, so q holds a decision that the latch has not yet made."""
+    log = run_deck(tmp_path, lambda text: text.replace("roa oai oa 10k", "roa oai oa 1meg").replace(
+        "rob obi ob 10k", "rob obi ob 1meg"))
+    assert "oa" in [line for line in log.splitlines() if line.startswith("offset: slicer")][0]
+    with pytest.raises(offset.OffsetError):
+        offset.check_log(log, pauses_allowed=True)
+
+
+def test_decision_time_of_known_latch(tmp_path):
+    """The stand-in's latch outputs follow the clock behind 10 kohm and 10 fF, 69 ps to 50 %,
+    and behind 20 kohm, 139 ps."""
+    log = run_deck(tmp_path)
+    assert offset.decision_time(log, offset.READ) == pytest.approx(100e-12 * math.log(2), abs=15e-12)
+    log = run_deck(tmp_path, lambda text: text.replace("roa oai oa 10k", "roa oai oa 20k").replace(
+        "rob obi ob 10k", "rob obi ob 20k"))
+    assert offset.decision_time(log, offset.READ) == pytest.approx(200e-12 * math.log(2), abs=15e-12)
+
+
+@pytest.mark.parametrize("text", ["", "decision_ps = 350\ndecision_ps = 360\n", "decision_ps = -20\n",
+                                  f"decision_ps = {offset.READ * 1e12 + 1}\n"])
+def test_decision_time_refuses_bad_logs(text):
+    with pytest.raises(offset.OffsetError):
+        offset.decision_time("offset_mv = 1.5\n" + text, offset.READ)
+
+
+def test_read_must_fall_in_the_high_half():
+    with pytest.raises(offset.OffsetError):
+        offset.clock_include(CLOCK, period=1.6e-9, read=0.9e-9)
+
+
 def test_missing_levels_fail(tmp_path):
     log = run_deck(tmp_path, levels=False)
     with pytest.raises(offset.OffsetError):

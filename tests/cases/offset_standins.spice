@@ -5,7 +5,9 @@
 * threshold that is linear in each trim code: off_n + lsb (trim_n - 32) + cross lsb (trim_p - 32)
 * when the common mode is high, off_p + lsb (trim_p - 32) when it is low, and the mean of both
 * pairs' own terms plus off_m at mid-rail. From glitch_at up, trim_n's threshold drops by
-* glitch, which makes the DAC go backwards there.
+* glitch, which makes the DAC go backwards there. While the clock is high, the latch
+* outputs oa and ob follow the held decision behind 10 kohm and 10 fF, and they rest low
+* while it is low. The clock pin is 1 fF.
 .param cap_cpara=1
 
 .subckt cparasitic plus minus c=0
@@ -38,11 +40,19 @@ bcm cm vss v = (v(inp,vss) + v(inn,vss))/2/v(vdd,vss)
 bth th vss v = (v(cm) > 0.65)*(v(thn) + {cross}*(v(thp) - {off_p})) + (v(cm) < 0.35)*v(thp)
 + + (v(cm) >= 0.35)*(v(cm) <= 0.65)*((v(thn) + v(thp))/2 + {off_m})
 bd d vss v = v(vdd,vss)*(v(inp,inn) > v(th))
-rdelay clk clkd 100k
+cpin clk vss 1f
+bdelay clkc vss v = v(clk,vss)
+rdelay clkc clkd 100k
 cdelay clkd vss 1f
 bhold vss hold i = 10m*(v(d,vss) - v(hold,vss))*(v(clk,vss) > 0.5*v(vdd,vss))*(v(clkd,vss) < 0.5*v(vdd,vss))
 chold hold vss 10f
 rhold hold vss 1g
+boa oai vss v = v(hold,vss)*(v(clk,vss) > 0.5*v(vdd,vss))
+bob obi vss v = (v(vdd,vss) - v(hold,vss))*(v(clk,vss) > 0.5*v(vdd,vss))
+roa oai oa 10k
+coa oa vss 10f
+rob obi ob 10k
+cob ob vss 10f
 bq q vss v = v(hold,vss)
 bqb qb vss v = v(vdd,vss) - v(hold,vss)
 riref iref vss 10k
