@@ -293,7 +293,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setup = setup_from_environment(args.corner, args.folder or f"build/offset/{args.corner}")
 
-    codes = spice.figures(run_deck(setup, "offset_zq.sp", {}, pauses_allowed=True))
+    codes = spice.figures(run_deck(setup, "offset_zq.sp", {}))
     missing = [code for code in CODES if code not in codes]
     if missing:
         raise OffsetError(f"the ZQ deck printed no {', '.join(missing)}")

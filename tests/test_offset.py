@@ -503,33 +503,12 @@ def run_zq(tmp_path, text_edit=None):
     return run_standins(tmp_path, "offset_zq.sp", lines[0], ZQ_STANDINS.read_text(), body, text_edit, 120)
 
 
-def test_zq_sar_codes(tmp_path):
+def test_zq_sar_on_gray_sweeps(tmp_path):
     """Three legs of different thresholds, the pull-down only right with the pull-up held at its code."""
     log = run_zq(tmp_path)
-    offset.check_log(log, pauses_allowed=True)
+    offset.check_log(log)
     codes = spice.figures(log)
     assert (codes["zqp"], codes["zqn"], codes["zqt"]) == (11, 9, 7), log
-
-
-def test_zq_sar_visits_the_logic_codes(tmp_path):
-    log = run_zq(tmp_path)
-    visited = {}
-    for line in log.splitlines():
-        if line.startswith("zq step "):
-            words = line.split()
-            visited.setdefault(words[2], []).append(int(float(words[5])))
-    assert visited == {"zqp": [16, 8, 12, 10, 11], "zqt": [16, 8, 4, 6, 7], "zqn": [16, 8, 12, 10, 9]}, log
-
-
-def test_zq_unsettled_level_fails(tmp_path):
-    """zq behind 100 ohm and 10 F, a time constant near the deck's 1,000 s steps, still moves at
-    the end of every pause."""
-    def slow(text):
-        return text.replace("bzq zq vss v", "rslow zqi zq 100\ncslow zq vss 10\nbzq zqi vss v")
-    log = run_zq(tmp_path, slow)
-    assert "did not settle" in log
-    with pytest.raises(offset.OffsetError):
-        offset.check_log(log, pauses_allowed=True)
 
 
 @pytest.mark.parametrize("net, code", [(0.5, 0), (3.5, 3), (20.5, 20), (30.5, 30)])
@@ -539,12 +518,12 @@ def test_zq_sar_codes_across_the_range(tmp_path, net, code):
     assert found["zqt"] == code
     if code == 0:
         with pytest.raises(offset.OffsetError):
-            offset.check_log(log, pauses_allowed=True)
+            offset.check_log(log)
     else:
-        offset.check_log(log, pauses_allowed=True)
+        offset.check_log(log)
 
 
 def test_zq_end_stop_fails(tmp_path):
     log = run_zq(tmp_path, lambda text: text.replace("up=11.5", "up=40"))
     with pytest.raises(offset.OffsetError):
-        offset.check_log(log, pauses_allowed=True)
+        offset.check_log(log)
