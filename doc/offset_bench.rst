@@ -18,13 +18,11 @@ Decks
    * - Deck
      - What it does
    * - ``offset_zq.sp``
-     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. The logic's SAR
-       runs on the pull-up, then on the network, then on the pull-down with the pull-up at its
-       result, and a leg not under search rests at mid-code. Each leg is one transient with
-       backward Euler steps of up to 1,000 s, paused for every decision, so each point is the
-       code's DC solution, found by Newton from the last code's. The comparator decides at
-       exactly VDD/2, because its own offset is the zq bench's. A level that moves by more than
-       10 uV over the last step of a pause fails the run, as does a code at an end stop.
+     - zq_cal against the 400 ohm precision resistor, as zq_table arranges it. A first DC sweep
+       takes the pull-up's 32 codes and then the network's in Gray order, a second the
+       pull-down's with the pull-up at its result, and the logic's SAR runs on those levels. The
+       comparator decides at exactly VDD/2, because its own offset is the zq bench's. A code at
+       an end stop fails the run.
    * - ``offset_hybrid.sp``
      - The driver's 8 slices, the replica's 2 and ref_net on those codes, with the channel's far
        end and both neighbours at mid-rail through 50 ohm. One DC sweep holds the own driver high
@@ -34,8 +32,8 @@ Decks
    * - ``offset_clock.sp``
      - clk_div at 625 MHz with 50 ps edges through 50 ohm, loaded as in the lane: a slicer on
        each phase and des4 on ck0 and ck2. It reads each phase's 20 to 80 % rise and fall, the
-       charge that the slicer's clock pin takes on the rise, and the output resistance at both
-       rails from an AC analysis at the operating point.
+       charge that the slicer's clock pin takes on the rise, and the output resistance at the
+       phase's resting rail.
    * - ``offset.sp``
      - The four slicers, each on its own copy of the hybrid's sources, clocked together and
        trimmed one SAR step a clock period. q and qb carry 5 fF each for des4's input and wire.
@@ -54,12 +52,20 @@ pin as the RC of the resistance and the pin's charge over the supply. The four s
 once. The slicer deck reads its own pins on the first period, and a rise or fall more than 10 %
 away from clk_div's fails the run.
 
+The clock deck reads the output resistance in its transient. It steps 20 uA into each phase
+1.3 ns after that phase's last edge, when the phase and the slicer on it have settled, and
+divides the step in voltage by the current. A phase that moves by more than 0.2 mV in the 40 ps
+before the step fails the run. An AC analysis at the operating point does not serve, because
+clk_div's operating point can leave a phase near mid-rail. On sample 1 at tt it held ck0 at
+1.04 V, where the AC analysis read 1.9 kohm and no ramp could reach clk_div's edges.
+
 The period is one word, 3.2 ns, high for half of it as clk_div's phases are. Each decision is
-read 1.45 ns after the rising edge, late in the high phase, because a decision close to the
-threshold takes longest. In design runs of the bench at ss_hot without mismatch the present
-slicer left decisions unresolved when read at 0.8 ns (in a 1.6 ns period) and at 1.3 ns, and
-none at 1.45 ns. The next input and codes are applied at the read and have the 1.75 ns to the
-next edge to settle, which holds the whole reset phase.
+read 1.45 ns after the rising edge, while the clock is still high, and the next input and codes
+are applied then. A decision counts only when q, qb and the latch outputs oa and ob all sit
+within 20 % of the supply from their rails, with q on the side of oa. oa and ob are read as
+well as q, because a latch that resolved only after the clock fell would leave q at the last
+decision. The deck times each decision from the clock pin's 50 % point to the winning latch
+output's and prints the slowest as ``decision_ps``.
 
 Schedule
 --------
@@ -91,12 +97,12 @@ stays put.
      - bisection at mid-rail (pad and ref at VDD/2 through the mean of both states' impedances),
        both trims applied, +-12 mV, 1.5 mV at the end
 
-A decision whose q and qb are not at complementary rails (within 20 % of the supply) fails the
-run, as does a pause that falls short of its time, a missing level or clock file, or any ngspice
-error. An offset outside the +-12 mV window reads at least 11.6 mV and fails the 10 mV row. A
-bisection that never moved one of its bounds leaves that level's threshold outside the window,
-where a code either side proves nothing, so the trim's monotonic flag is cleared. A trim at an
-end stop has no code beyond it, and its flag is cleared too.
+A decision that does not count fails the run, as does a pause that falls short of its time, a
+missing level or clock file, or any ngspice error. An offset outside the +-12 mV window reads at
+least 11.6 mV and fails the 10 mV row. A bisection that never moved one of its bounds leaves that
+level's threshold outside the window, where a code either side proves nothing, so the trim's
+monotonic flag is cleared. A trim at an end stop has no code beyond it, and its flag is cleared
+too.
 
 Figures
 -------
@@ -120,7 +126,7 @@ Figures
      - 4 each
      - final codes
    * - ``zqp_code``, ``zqn_code``, ``zqt_code``, ``rest_high_mv``, ``rest_low_mv``,
-       ``clock_ohm``, ``clock_rise_ps``, ``clock_fall_ps``
+       ``clock_ohm``, ``clock_rise_ps``, ``clock_fall_ps``, ``decision_ps``
      - 
      - the sample's operating point, which no row reads
 
@@ -131,25 +137,24 @@ Tests
 offsets reach the SAR's codes and residues, and one whose trim_p moves its high-level threshold
 shows that the high level is read again after trim_p. A DAC step that goes backwards at the
 final code clears its flag, as do an end stop and a threshold outside the window. A slicer that
-never resolves fails the run, as does a missing or garbled level file or a missing clock file.
-The clock deck reads a divider stand-in of known ramps and resistances, unequal in both orders,
-and fails on a phase that never moves or on a divider whose phases all rest high. The ZQ deck
-runs on a zq_cal stand-in whose three legs are linear in their codes with different thresholds,
-so a wrong decoding or a pull-up not held at its own code during the pull-down search changes
-the codes. Each search must visit the logic's codes in order. A leg at an end stop fails the
-run, and so does a zq node whose time constant is close to the deck's steps. The hybrid deck
+never resolves fails the run, and so does one whose latch outputs settle only after the read,
+as does a missing or garbled level file or a missing clock file. The stand-in's latch outputs
+follow the clock behind 10 kohm and 10 fF, and the deck must time them at 69 ps, and at 139 ps
+behind 20 kohm, within 15 ps. The clock deck reads a divider stand-in of known ramps and
+resistances, unequal in both orders, and fails on a phase that never moves or on a divider whose
+phases all rest high. The ZQ deck runs on a zq_cal stand-in whose three legs are linear in their
+codes with different thresholds, so a wrong decoding or a pull-up not held at its own code during
+the pull-down search changes the codes, and a leg at an end stop fails the run. The hybrid deck
 runs on linear stand-ins of known levels, resistances and capacitances, and on one with a
 junction on ref, whose capacitance must be read at the resting level.
 
 Results
 -------
 
-The figures below come from the slicer frozen for layout (schematic), with clk_div and des4 on
-their schematics and sst_slice and ref_net extracted. That slicer decides small inputs by its
-latch's own imbalance (failure note Latch resolving before the pairs), so these runs show that
-the bench runs end to end and what it costs, not a trimmed slicer. The runs are
-``signoff sim signoff/duplex.toml offset --corner CORNER --samples 3 -j 2``, on commit 1b12ccb at
-tt and on commit 0a692db, whose bench is the same, at ss_hot and ff_cold.
+The figures below come from the slicer of commit c96978a on its schematic, with clk_div and
+des4 on their schematics and sst_slice and ref_net extracted. The runs are ``signoff sim
+signoff/duplex.toml offset --corner CORNER --samples 3`` on commit 754669d at tt and on commit
+bdbc795 at ss_hot and ff_cold, whose decks and slicer are the same.
 
 .. list-table::
    :header-rows: 1
@@ -160,112 +165,132 @@ tt and on commit 0a692db, whose bench is the same, at ss_hot and ff_cold.
      - ss_hot
      - ff_cold
    * - offset_mv within 10 mV
-     - 5 of 36
-     - 8 of 36
-     - 6 of 36
-   * - worst offset_mv
-     - 11.62 (outside the window)
-     - 11.62 (outside the window)
-     - 11.62 (outside the window)
-   * - trim_monotonic flags set
-     - 2 of 24
-     - 2 of 24
-     - 2 of 24
+     - 28 of 36
+     - 25 of 36
+     - 34 of 36
+   * - offset_mv within 10 mV, high / low / mid-rail
+     - 12 / 12 / 4 of 12
+     - 12 / 11 / 2 of 12
+     - 12 / 12 / 10 of 12
+   * - worst offset_mv, high / low level
+     - 3.38 / 6.38
+     - 6.38 / 11.62 (beyond 11.25 mV)
+     - 6.38 / 3.38
+   * - worst offset_mv, mid-rail
+     - 11.25 (beyond 10.5 mV)
+     - 11.25 (beyond 10.5 mV)
+     - 11.25 (beyond 10.5 mV)
+   * - trim_monotonic flags set, trim_n / trim_p
+     - 11 / 5 of 12
+     - 10 / 2 of 12
+     - 12 / 6 of 12
    * - final codes at an end stop
-     - 18 of 24
-     - 17 of 24
-     - 18 of 24
+     - 0 of 24
+     - 0 of 24
+     - 0 of 24
+   * - slowest decision (decision_ps)
+     - 770 ps
+     - 917 ps
+     - 916 ps
    * - CPU time a sample
-     - 195 s
+     - not timed
+     - 184 s
      - 187 s
-     - 182 s
 
-The CPU time is user plus system time of the whole command by ``/usr/bin/time -v`` (586, 561 and
-546 s), two samples at a time on a machine that other runs loaded. Every decision of the nine
-samples resolved. Sample 2 at tt, run again alone on its own header and netlists, took 41 CPU-s
-in the ZQ deck, 31 in the hybrid deck, 22 in the clock deck and 94 in the slicer deck.
+Every decision of the nine samples resolved before its read. The CPU time is user plus system time
+of the whole command by ``/usr/bin/time -v``, one sample at a time and two commands at once on a
+machine that other runs loaded. A mid-rail residue of 11.25 mV is the last bracket of that
+bisection, a threshold beyond 10.5 mV, so the mid-rail figures tell only that most residues
+there exceed 10 mV. Every flag cleared at tt comes from a wrong decision one code up or one code
+down, which the deck applies for a single period, just after the trim bias has moved with the
+code (section Trim bias).
 
-We ran the three samples at tt again with the slicer deck's largest time step at 20 ps in place
-of 50 ps (``python3 -m duplex.offset --largest-step 20e-12`` with ``SIGNOFF_HEADER`` and
-``SIGNOFF_NETLIST`` set to each sample's files from that run). Samples 1 and 2 ended on the same
-eight codes, but sample 3 ended slicer 1's trim_n at 56 against 62. On sample 2 the codes held
-while three residues and one flag moved, for example slicer 3's pair residues read 6.4 and 1.9 mV
-against 0.4 and 0.4 mV. The slicer deck took 163 to 169 CPU-s at 20 ps.
+Trim bias
+---------
+
+The deck changes trim codes every period and the common mode four times, and it takes the trim
+bias to settle within a period. On the present slicer it does not. We ran a design deck outside
+the repository with one slicer of commit c96978a on its schematic at tt without mismatch, both
+trims at 32, clocked at 3.2 ns behind 227 ohm, and pad and ref stepped together from 0.95 to
+0.25 V and back, each level held for 150 ns. ``vtn`` and ``vtp`` sat at 488.0 and 377.8 mV at
+0.95 V. At 0.25 V they fell to 460.9 and 298.3 mV within two periods and were still rising by 0.2
+and 0.5 mV a period after 150 ns. Back at 0.95 V they rose to 515.2 and 444.8 mV and were still
+2.9 and 13.8 mV high after 145 ns. The slicer note gives the moves at a code change. Each level's
+first decisions and the single-period codes either side of a final code therefore see trim
+currents away from their settled values, and the figures above carry that error. In the lane
+the common mode changes with every own bit, so neither bias settles there either.
+
+Period
+------
+
+The deck keeps the lane's period, because neither a shorter period nor an earlier read holds
+every figure. These design runs used the sample runs' levels and clock on the slicer of commit
+3790b8b, the deck of commit 4da563c and ``--period`` and ``--read``:
+
+- With a 1.6 ns period and the read at 0.7 ns, q was still moving at the read on all three
+  samples at tt, although oa and ob had resolved.
+- With a 2.0 ns period and the read at 0.9 ns, q was still moving at the read on all three
+  samples at ss_hot. On samples 1 to 3 at tt six of the 24 final codes moved from those of the
+  3.2 ns period, five by one code and sample 1's slicer 0 trim_p by seven (31 against 38).
+
+The present slicer takes up to 917 ps from the clock to its latch output at ss_hot, later than a
+read at 0.9 ns.
+
+Largest time step
+-----------------
+
+We ran the slicer deck of samples 1 to 3 at tt again with its largest time step at 20 ps in place
+of 50 ps, composed as ``duplex.offset`` composes it, on each sample's header, netlist, levels and
+clock from the runs above (commit bdbc795, schematic slicer). All 24 final codes were the same as
+at 50 ps. Two of the 36 residues moved, slicer 1's at the low level on sample 1 from 0.38 to
+3.38 mV and slicer 3's at the high level on sample 3 from 1.13 to 0.38 mV, and slicer 1's trim_p
+flag on sample 1 went from 0 to 1. The deck took 6,766 to 6,945 time points at 20 ps against
+4,276 at 50 ps (sample 1), and 162 to 192 CPU-s against 109 s.
 
 CPU time
 --------
 
-We ran the three decks ahead of the slicer deck alone, as on commit 1d38b36 and as changed, on
-the composed netlists of samples 1 to 3 at tt and samples 1 and 2 at ss_hot and ff_cold, at most
-two ngspice runs at a time on a loaded machine. Iteration counts are the figure that the load
-does not move.
+A sample costs about 185 CPU-s, against an aim of 40. We timed each deck alone beside one other
+run, and a deck's CPU time follows the machine's load by up to a third.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 22 18 60
 
    * - Deck
-     - CPU s before
-     - CPU s after
-     - Iterations before
-     - Iterations after
+     - CPU s
+     - What sets it
    * - ``offset_zq.sp``
-     - 33.8 to 39.6
-     - 11.0 to 18.0
-     - 2,322 to 3,244
-     - 730 to 996
+     - 26 to 40
+     - two Gray-order DC sweeps of 64 and 32 points on zq_cal (eight samples at three corners)
+   * - ``offset_hybrid.sp``
+     - 30
+     - reading ten extracted driver slices of 257 transistors each, and three fresh operating
+       points (sample 1 at tt)
    * - ``offset_clock.sp``
-     - 17.6 to 22.5
-     - 16.7 to 23.6
-     - 1,970 to 3,137
-     - 1,768 to 2,935
-   * - ``offset_hybrid.sp``, not cut
-     - 26.8 to 34.3
-     - 26.7 to 32.2
-     - 457 to 596
-     - 438 to 614
+     - 21 to 22
+     - one fresh operating point and 4.9 ns of transient on clk_div, four slicers and des4
+       (sample 2 at tt, slicer of commit 3790b8b)
+   * - ``offset.sp``
+     - 109
+     - 4,276 time points and 13,498 Newton iterations over 30 periods, 90 % of the time in the
+       transistors' evaluation (sample 1 at tt)
 
-- ZQ deck. Its two DC sweeps over 96 codes, each from a fresh operating point, gave way to one
-  operating point a leg and one long backward Euler step a decision. On all seven samples it
-  found the same codes, and every level it decided on was within 1 uV of the sweep's.
-- Clock deck. Its two fresh operating points skip their first Newton try, which saves 202
-  iterations at tt and ff_cold and 10 at ss_hot, under 2 CPU-s a sample. Every figure it prints
-  is the same to the digit.
+The slicer deck alone is above the aim, and its figures move with any change of its numerics.
+These cuts were tried at tt and not kept:
 
-The hybrid deck's ``.ac`` runs used to take their operating points with -1 mA in both nodes,
-because the sweep source returns to its first point, which put ref 126 mV under its resting
-level. Read at the resting levels, the capacitances moved by 0.04 to 0.22 % on the same seven
-samples, and the levels and resistances not at all.
+- A shorter period (section Period).
+- ``trtol=15`` in the slicer deck moved three final codes of sample 1 by one (slicer of commit
+  3790b8b).
+- The hybrid's levels, resistances and capacitances from one ``.ac`` at each state, with two
+  fresh operating points in place of three, took 24.8 against 30.4 CPU-s side by side on sample 1.
+  Its levels came within 10 uV of the sweep's once the operating points were converged to a
+  relative tolerance of 1e-5, but that moved sample 1's slicer 0 mid-rail residue from 2.25 to
+  0.75 mV.
+- Saving only the 20 vectors that the slicer deck reads gave the same figures for about 2 % less
+  time, within the load's spread.
 
-The whole bench then ran with ``/usr/bin/time -v signoff sim signoff/duplex.toml offset
---corner CORNER --samples N -j 1`` on commit 69ece1b. Every figure it printed was the same as on
-commit 1d38b36, the slicer deck's codes and offsets included.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - Samples
-     - CPU s a sample, 1d38b36
-     - CPU s a sample, 69ece1b
-   * - tt
-     - 3
-     - 198
-     - 149
-   * - ss_hot
-     - 2
-     - 202
-     - 147
-   * - ff_cold
-     - 2
-     - 204
-     - 149
-
-About 18 CPU-s of a sample go to reading the netlists, 4 in the ZQ deck, 12 in the hybrid deck
-and 2.5 in the clock deck, because the kit's mismatch wrapper reads its parameter library again
-for each MOSFET (about 3.8 ms each). The hybrid deck's three fresh operating points take about 450
-of its 550 iterations. Its levels still come from the sweep, because a fresh operating point at
-the resting level put pad 0.13 mV from the sweep's level on sample 2 at tt. A sweep of 13 points
-in place of 21 saved under 4 % of the iterations, within what the operating points vary, and
-was not kept.
+The ZQ deck went back from long backward Euler steps (11 to 18 CPU-s) to its sweeps, because the
+long steps stopped with a time step too small at the pull-up's first code change on sample 3 at
+ff_cold. The sweeps give that sample 6, 5 and 6 and the same codes as the long steps on samples 1
+to 3 at tt and ss_hot and 1 and 2 at ff_cold.
