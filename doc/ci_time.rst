@@ -564,3 +564,10 @@ The lanes start first and end well before the rows. The runs that wait behind th
 samples in the queue end the rows, and the whole run ends a few minutes after the CPU over
 8 cores. The cuts of this note take about 10 minutes off, and the rest of the way to 60 minutes
 has to come from CPU, most of it from the offset bench.
+
+The PRBS7 run stays in one part. Two parts side by side (``PRBS_PARTS = 2`` in
+``duplex/lane.py``) shorten the lane's longest transient from 39 to 23 words, at the CPU of a
+second set of settling and tail words (the note Lane time step measured 26 % more CPU for the two
+parts on an older tree). In the model they end the lanes about 4 minutes earlier and the whole
+run about a minute later, because the lanes are not what ends it. If the CPU table of a CI run
+shows the lane ending last, two parts are the first change to make.
