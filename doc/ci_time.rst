@@ -519,9 +519,9 @@ duplex run is then set by two things:
 We modelled a CI run that way, with the CPU figures of the table Benches at tt scaled by 0.75,
 every runnable process taking an equal share of 8 cores, and signoff's queue and slots as above.
 At 0.75 the model gives 76 minutes for the duplex run, as the last CI run took (4,582 s of its
-5,427 s, with the lane and blocks benches stopping early at ss_hot). The model is a rough guide,
-good to a few minutes, and the CPU table of each CI run now gives the real first and last minute
-of every bench.
+5,427 s, with the lane and blocks benches stopping early at ss_hot). The model leaves out
+everything but the sharing of the cores, so its minutes are a rough guide, and the CPU table of
+each CI run now gives the real first and last minute of every bench.
 
 .. list-table:: Minute at which each step ends, from the model
    :header-rows: 1
