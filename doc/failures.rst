@@ -506,6 +506,15 @@ The units now pull from PMOS mirror diodes whose voltage does not move, the mirr
 current into the integrating nodes, and clamps gated by ``vcas`` feed the units where the gate
 devices are off.
 
+Trim reach spread over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit diodes were first fed by long devices (0.3 x 8 um PMOS on ``vbp``, 0.15 x 8 um NMOS on
+``iref``) mirroring short-channel diodes. Their current moved with the threshold difference
+between long and short devices, by 2.2 times between ss_hot and ff_cold for trim_p, so 60 mV of
+reach at ss_hot gave steps of 3.5 to 3.8 mV at ff_cold. The feeds are now devices of the same
+size as the bias diodes, and the unit diodes have more units to keep the unit current.
+
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
