@@ -90,8 +90,10 @@ Trims
 -----
 
 Each trim steers 64 units of current between the two sides of its own pair. The units are long
-devices (NMOS 0.15 x 8 um, PMOS 0.3 x 8 um) on unit diodes of their own (``vtn``, ``vtp``) fed
-from ``iref``. Bits 0 to 3 are binary segments, and bits 4 and 5 are decoded inside the cell to
+devices (NMOS 0.15 x 8 um, PMOS 0.3 x 8 um) on unit diodes of their own (``vtn`` with 56 units,
+``vtp`` with 29 units). Each unit diode is fed by a device of the same size as a bias diode
+(``fn`` as the ``vbp`` diode, ``fp`` as the ``iref`` diode), so it carries about 12 uA at every
+corner and the unit current stays a fixed share of ``iref``. Bits 0 to 3 are binary segments, and bits 4 and 5 are decoded inside the cell to
 three equal segments of 16 units, so the code is monotonic by construction. One unit stays on
 the low-code side, so code 32 is balanced. Every segment has exactly one switch to each side.
 
@@ -123,14 +125,15 @@ point.
 Results
 -------
 
-Design decks outside the repository, on the schematic of commit bdc0ad4 (same netlist as
+Design decks outside the repository, on the schematic of commit ca04fcf (same netlist as
 ``make netlist``), clk_div phases from a 625 MHz pulse with 50 ps edges through 50 ohm, the
 hybrid's Thevenin resistances and capacitances (31 ohm and 150 fF at pad, 123 ohm and 40 fF at
 ref), 5 fF on ``q`` and ``qb``, 12.5 uA of ``iref`` from the bench. Thresholds are the mean held
 input over the last six decisions of a delta-modulation loop that halves its step every three
-decisions, with the input split equally between pad and ref, and a largest time step of 20 ps.
+decisions down to 0.5 mV, with the input split equally between pad and ref, and a largest time
+step of 20 ps.
 
-.. list-table:: Design decks, schematic at commit bdc0ad4
+.. list-table:: Design decks, schematic at commit ca04fcf
    :header-rows: 1
 
    * - figure
@@ -144,91 +147,97 @@ decisions, with the input split equally between pad and ref, and a largest time 
      - all right
      - every decision right
    * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
-     - 1 mV
-     - 1 mV, 4 mV at 0.6 V on ``oa``, 2 mV at 0.25 V and 6 mV at 0.6 V on ``ob``
+     - 1 mV, 2 mV at 0.6 V on ``ob``
+     - 1 mV, 6 mV at 0.6 V on ``oa`` and ``ob``, 2 mV at 0.25 V on ``ob``
      - 1 mV
      - margin, reported
    * - 10 mV, clock 50 % to ``q`` or ``qb`` 50 %, at 0.25 / 0.6 / 0.95 V (ps, worst)
-     - 556 / 494 / 498
-     - 600 / 626 / 530
-     - 593 / 515 / 536
+     - 505 / 465 / 438
+     - 562 / 613 / 493
+     - 497 / 460 / 427
      - near 450 at ss_hot
    * - trim_n at 0.95 V, code 0 / 63 from code 32
-     - -93.3 / +92.2 mV
-     - -73.8 / +72.4 mV
-     - -119.1 / +118.1 mV
+     - -79.6 / +79.8 mV
+     - -65.9 / +65.6 mV
+     - -94.8 / +94.9 mV
      - 60 mV each way
    * - trim_p at 0.25 V, code 0 / 63 from code 32
-     - -83.4 / +80.1 mV
-     - -64.9 / +61.5 mV
-     - -111.8 / +107.4 mV
+     - -68.0 / +65.0 mV
+     - -62.9 / +60.2 mV
+     - -77.9 / +74.8 mV
      - 60 mV each way
    * - mean step over the range, trim_n / trim_p
-     - 2.9 / 2.6 mV
-     - 2.3 / 2.0 mV
-     - 3.8 / 3.5 mV
+     - 2.53 / 2.11 mV
+     - 2.09 / 1.95 mV
+     - 3.01 / 2.42 mV
      - 3 mV
    * - offset at code 32, no mismatch, 0.95 / 0.25 V
-     - 0.0 / -0.4 mV
-     - -0.1 / -0.3 mV
-     - -0.4 / -0.2 mV
+     - -0.7 / -0.2 mV
+     - -0.3 / -0.5 mV
+     - -1.0 / 0.0 mV
      - 15 mV
    * - trim_p code 0 at 0.95 V, trim_n code 0 at 0.25 V, from code 32
-     - 0.0 / -0.2 mV
-     - -0.4 / -0.1 mV
-     - -0.1 / -0.3 mV
+     - +0.4 / -0.3 mV
+     - -0.2 / -0.2 mV
+     - +0.6 / -0.4 mV
      - small against the own level
    * - ``vtn`` / ``vtp``, mean of the first word against the word before a code change 100 ns later
      -
-     - within 4.0 / 0.9 mV
-     - within 3.5 / 1.1 mV
+     - within 1.2 / 10.9 mV
+     - within 2.1 / 0.8 mV
      - one word
    * - ``vtn`` / ``vtp`` step at a code change (32 to 0 on trim_n, 32 to 63 on trim_p), in the
        first word after it and 100 ns later
      -
-     - -9.2 and -5.9 / +11.1 and +5.5 mV
-     - -11.1 and -2.9 / +18.3 and +3.2 mV
+     - -6.9 and +0.8 / +5.6 and +3.4 mV
+     - -2.4 and -0.1 / +8.1 and -0.3 mV
      - one word
    * - input capacitance at 1 GHz, worst of clock phase and common mode
-     - 8.0 fF
-     -
-     -
+     - 8.02 fF
+     - 7.99 fF
+     - 8.63 fF
      - 8 fF
 
 The trim bias figures come from a deck that clocks one slicer for each of four code schedules
-for 64 words (205 ns) from the operating point, changes the code after 32 words, and holds the
-input 2 mV above and below the settled threshold of the present code in alternate words. At
-ss_hot and ff_cold every decision before the change was right except the first one of the slicer
-that starts at trim_n code 0. After the change three of four schedules decided wrong, at ss_hot
-within three words and at ff_cold for up to eleven words (32 to 0 on trim_n). The start-up
-error of ``vtn`` is largest in the two schedules at 0.25 V, and its cause was not isolated on this
-schematic.
+(trim_n 32 to 0 and 0 to 63 at 0.95 V, trim_p 32 to 63 and 63 to 0 at 0.25 V) for 64 words
+(205 ns) from the operating point, changes the code after 32 words, and holds the input 2 mV
+above and below the settled threshold of the present code in alternate words. At ss_hot three
+schedules decided one word wrong within two words after the change, and the trim_p schedule that
+starts at code 63 also decided its second word wrong. At ff_cold each schedule decided one word wrong,
+within two words after the change, or in its first word for the slicer that starts at trim_n
+code 0.
+
 The input capacitance comes from an AC deck that drives each input of a slicer at 1 GHz, as the
 ``slicer_cap`` bench does, with the clock low and high at 0.25, 0.6 and 0.95 V.
 
 The decision figures come from a deck of eight slicers on two dividers with a staircase of 20, 10,
-6, 4, 2 and 1 mV of alternating sign (largest time step 10 ps). The sampling instant was not
-rerun on this schematic.
+6, 4, 2 and 1 mV of alternating sign (largest time step 10 ps). The sampling instant comes from
+a loop that moves the time at which the input flips from +20 to -20 mV until the decisions
+alternate (largest time step 10 ps, ss_hot only).
 
 Open items
 ----------
 
-- The trim bias does not settle within a word. A trim code change moves ``vtn`` by up to 11 mV
-  and ``vtp`` by up to 18 mV, and they return with the unit diodes' time constant of about 50 ns.
-  At start-up ``vtn`` is up to 4 mV off at 0.25 V. The segments that change sides move between
-  drains at different levels (``ua`` against ``ub``, ``va`` against ``vb``), and the units' gate
-  charge follows their drains. At ss_hot the trim_p units run at about 0.8 V of gate drive and
-  leave saturation on the side that carries most of the current.
-- The trim steps exceed 3 mV at ff_cold (3.8 mV on trim_n, 3.5 mV on trim_p), while the reach at
-  ss_hot is only a few mV above 60 mV. The reach varies by 1.6 to 1.7 times between ss_hot and
-  ff_cold, because the unit currents are long-channel copies of short-channel diodes, and both
-  limits cannot hold with that spread.
-- The decision takes up to 626 ps at ss_hot and 593 ps at ff_cold, against 563 and 456 ps before
-  the trim_n mirrors. Their outputs push current into ``da`` and ``db`` against the discharge,
-  most at ff_cold where the trim currents are largest, and their 3 um devices load both nodes.
-- The sampling instant was not run on this schematic. On commit 608cfe9 it moved by up to 22 ps
-  at ss_hot.
-- Individual trim steps, monotonicity in mismatch samples, the mid-rail residue with both trims,
-  kickback and the des4 margin were not measured.
+- The trim bias does not settle within a word after a code change. ``vtn`` moves by up to 7 mV
+  and ``vtp`` by up to 6 mV at ss_hot (2 and 8 mV at ff_cold), and one or two decisions 2 mV from the threshold go
+  wrong. The segments that change sides move between drains at different levels (``ua`` against
+  ``ub``, ``va`` against ``vb``), and the units' gate charge follows their drains. The trim_p
+  units run at about 0.85 V of gate drive at ss_hot, close to the edge of saturation, and at
+  ss_hot and 0.25 V with trim_p at code 32 ``vtp`` also starts 11 mV off its clocked level.
+- The trim_n steps average 3.01 mV at ff_cold, at the limit, and trim_p reaches +60.2 mV at
+  ss_hot, within the loop's resolution of the limit. trim_n still varies by 1.45 times between
+  ss_hot and ff_cold.
+- The input capacitance is 8.63 fF at ff_cold and 8.02 fF at tt, against 8 fF. The input-gated
+  trim devices are 0.2 um (NMOS) and 0.6 um (PMOS), and at 1 um each they cost 2.1 fF more at
+  tt than at 0.3 um.
+- The decision takes up to 613 ps at ss_hot, against 563 ps before the trim_n mirrors. Their
+  outputs push current into ``da`` and ``db`` against the discharge, and their 3 um devices load
+  both nodes.
+- The sampling instant moved badly at ss_hot: against the slicer at VDD/2 the 0.25 V slicer
+  samples 7.8 ps late and the 0.95 V slicer 65.7 ps late (18 ps on commit 608cfe9, before the
+  trim_n mirrors). It was not run at tt and ff_cold, and its cause was not isolated.
+- Decisions at a largest time step of 10 ps against 20 ps, individual trim steps, monotonicity in
+  mismatch samples, the mid-rail residue with both trims, kickback and the des4 margin were not
+  measured. The ``slicer_cap`` bench was not run on this schematic.
 - ``slicer_mid`` reads ``ina``, ``inb``, ``dpa`` and ``dpb`` inside the slicer, which this design
   does not have.
