@@ -193,7 +193,8 @@ step of 20 ps.
      - -2.4 and -0.1 / +8.1 and -0.3 mV
      - one word
    * - input capacitance at 1 GHz, worst of clock phase and common mode
-     - 8.02 fF
+     - 8.02 fF, and 8.02 / 8.03 fF (``inp`` / ``inn``) by ``signoff sim signoff/duplex.toml
+       slicer_cap --corner tt`` at commit dc4674c
      - 7.99 fF
      - 8.63 fF
      - 8 fF
@@ -227,7 +228,8 @@ Open items
 - The trim_n steps average 3.01 mV at ff_cold, at the limit, and trim_p reaches +60.2 mV at
   ss_hot, within the loop's resolution of the limit. trim_n still varies by 1.45 times between
   ss_hot and ff_cold.
-- The input capacitance is 8.63 fF at ff_cold and 8.02 fF at tt, against 8 fF. The input-gated
+- The input capacitance is 8.63 fF at ff_cold and 8.02 fF at tt (also by the ``slicer_cap``
+  bench), against 8 fF. The input-gated
   trim devices are 0.2 um (NMOS) and 0.6 um (PMOS), and at 1 um each they cost 2.1 fF more at
   tt than at 0.3 um.
 - The decision takes up to 613 ps at ss_hot, against 563 ps before the trim_n mirrors. Their
@@ -238,6 +240,6 @@ Open items
   trim_n mirrors). It was not run at tt and ff_cold, and its cause was not isolated.
 - Decisions at a largest time step of 10 ps against 20 ps, individual trim steps, monotonicity in
   mismatch samples, the mid-rail residue with both trims, kickback and the des4 margin were not
-  measured. The ``slicer_cap`` bench was not run on this schematic.
+  measured.
 - ``slicer_mid`` reads ``ina``, ``inb``, ``dpa`` and ``dpb`` inside the slicer, which this design
   does not have.
