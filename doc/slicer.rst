@@ -214,7 +214,7 @@ The input capacitance comes from an AC deck that drives each input of a slicer a
 The decision figures come from a deck of eight slicers on two dividers with a staircase of 20, 10,
 6, 4, 2 and 1 mV of alternating sign (largest time step 10 ps). The sampling instant comes from
 a loop that moves the time at which the input flips from +20 to -20 mV until the decisions
-alternate (largest time step 10 ps, ss_hot only).
+alternate (largest time step 10 ps).
 
 Open items
 ----------
@@ -235,9 +235,11 @@ Open items
 - The decision takes up to 613 ps at ss_hot, against 563 ps before the trim_n mirrors. Their
   outputs push current into ``da`` and ``db`` against the discharge, and their 3 um devices load
   both nodes.
-- The sampling instant moved badly at ss_hot: against the slicer at VDD/2 the 0.25 V slicer
-  samples 7.8 ps late and the 0.95 V slicer 65.7 ps late (18 ps on commit 608cfe9, before the
-  trim_n mirrors). It was not run at tt and ff_cold, and its cause was not isolated.
+- The sampling instant misses by far. Against the slicer at VDD/2 the 0.95 V slicer samples
+  49.0 ps late at tt, 65.7 ps at ss_hot and 18.8 ps at ff_cold, and the 0.25 V slicer +14.3,
+  +7.8 and -16.5 ps (at most 22 ps on commit 608cfe9, before the trim_n mirrors). The slicers at
+  0.6 V and at VDD/2 differ by 12 ps at ss_hot and 31 ps at ff_cold, so the instant changes
+  steeply near mid-rail. The cause was not isolated.
 - Decisions at a largest time step of 10 ps against 20 ps, individual trim steps, monotonicity in
   mismatch samples, the mid-rail residue with both trims, kickback and the des4 margin were not
   measured.
