@@ -116,7 +116,8 @@ Results
 These are the benches on the folded-summing slicer with the mirrored trim_n path, by ``signoff sim
 signoff/duplex.toml BENCH --corner C`` on the schematics of 0dbf569, whose schematics and decks
 are those of 30e0b35, on which slicer, slicer_mid, slicer_cap, des4 and blocks ran at tt.
-slicer_kick ran at tt only.
+slicer_kick ran at tt only. The trim bias of dc4674c, whose unit diodes are fed by copies of the
+bias diodes, came after these runs, and the benches were not rerun on it.
 
 .. list-table::
    :header-rows: 1
