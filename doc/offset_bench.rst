@@ -153,27 +153,27 @@ Results
 
 The figures below come from the slicer of commit c96978a on its schematic, with clk_div and
 des4 on their schematics and sst_slice and ref_net extracted. The runs are ``signoff sim
-signoff/duplex.toml offset --corner CORNER --samples 3`` on commit 754669d at tt and on commit
-bdbc795 at ss_hot and ff_cold, whose decks and slicer are the same.
+signoff/duplex.toml offset --corner CORNER --samples N`` on commit bdbc795, 30 samples at tt with
+``-j 2`` and 3 samples at ss_hot and at ff_cold with ``-j 1``.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure, 3 samples
-     - tt
-     - ss_hot
-     - ff_cold
+   * - Figure
+     - tt, 30 samples
+     - ss_hot, 3 samples
+     - ff_cold, 3 samples
    * - offset_mv within 10 mV
-     - 28 of 36
+     - 289 of 360
      - 25 of 36
      - 34 of 36
    * - offset_mv within 10 mV, high / low / mid-rail
-     - 12 / 12 / 4 of 12
+     - 120 / 115 / 54 of 120
      - 12 / 11 / 2 of 12
      - 12 / 12 / 10 of 12
    * - worst offset_mv, high / low level
-     - 3.38 / 6.38
+     - 3.38 / 11.62 (beyond 11.25 mV)
      - 6.38 / 11.62 (beyond 11.25 mV)
      - 6.38 / 3.38
    * - worst offset_mv, mid-rail
@@ -181,11 +181,11 @@ bdbc795 at ss_hot and ff_cold, whose decks and slicer are the same.
      - 11.25 (beyond 10.5 mV)
      - 11.25 (beyond 10.5 mV)
    * - trim_monotonic flags set, trim_n / trim_p
-     - 11 / 5 of 12
+     - 113 / 58 of 120
      - 10 / 2 of 12
      - 12 / 6 of 12
    * - final codes at an end stop
-     - 0 of 24
+     - 2 of 240
      - 0 of 24
      - 0 of 24
    * - slowest decision (decision_ps)
@@ -193,17 +193,18 @@ bdbc795 at ss_hot and ff_cold, whose decks and slicer are the same.
      - 917 ps
      - 916 ps
    * - CPU time a sample
-     - not timed
+     - 182 s
      - 184 s
      - 187 s
 
-Every decision of the nine samples resolved before its read. The CPU time is user plus system time
-of the whole command by ``/usr/bin/time -v``, one sample at a time and two commands at once on a
-machine that other runs loaded. A mid-rail residue of 11.25 mV is the last bracket of that
+Every decision of the 36 samples resolved before its read. The CPU time is user plus system
+time of the whole command by ``/usr/bin/time -v`` over its samples, on a machine that other runs
+loaded. The ss_hot and ff_cold commands ran at the same time. A mid-rail residue of 11.25 mV is the last bracket of that
 bisection, a threshold beyond 10.5 mV, so the mid-rail figures tell only that most residues
-there exceed 10 mV. Every flag cleared at tt comes from a wrong decision one code up or one code
-down, which the deck applies for a single period, just after the trim bias has moved with the
-code (section Trim bias).
+there exceed 10 mV. Of the 69 flags cleared at tt, 3 belong to a threshold outside the window and
+2 to a code at an end stop. The other 64 come from a wrong decision one code up or one code down,
+which the deck applies for a single period, just after the trim bias has moved with the code
+(section Trim bias).
 
 Trim bias
 ---------
@@ -250,7 +251,7 @@ flag on sample 1 went from 0 to 1. The deck took 6,766 to 6,945 time points at 2
 CPU time
 --------
 
-A sample costs about 185 CPU-s, against an aim of 40. We timed each deck alone beside one other
+A sample costs about 182 to 187 CPU-s, against an aim of 40. We timed each deck alone beside one other
 run, and a deck's CPU time follows the machine's load by up to a third.
 
 .. list-table::
