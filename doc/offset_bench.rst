@@ -154,7 +154,8 @@ Results
 The figures below come from the slicer of commit c96978a on its schematic, with clk_div and
 des4 on their schematics and sst_slice and ref_net extracted. The runs are ``signoff sim
 signoff/duplex.toml offset --corner CORNER --samples N`` on commit bdbc795, 30 samples at tt with
-``-j 2`` and 3 samples at ss_hot and at ff_cold with ``-j 1``.
+``-j 2`` and 3 samples at ss_hot and at ff_cold with ``-j 1``. The slicer of commit ca04fcf feeds
+its trim unit diodes from copies of the bias diodes and has not been run on this bench.
 
 .. list-table::
    :header-rows: 1
