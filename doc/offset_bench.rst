@@ -155,7 +155,9 @@ The figures below come from the slicer of commit c96978a on its schematic, with 
 des4 on their schematics and sst_slice and ref_net extracted. The runs are ``signoff sim
 signoff/duplex.toml offset --corner CORNER --samples N`` on commit bdbc795, 30 samples at tt with
 ``-j 2`` and 3 samples at ss_hot and at ff_cold with ``-j 1``. The slicer of commit ca04fcf feeds
-its trim unit diodes from copies of the bias diodes and has not been run on this bench.
+its trim unit diodes from copies of the bias diodes. On it, samples 1 and 2 at tt (``--samples 2
+-j 2`` on commit 4bafcb9) left 19 of 24 residues within 10 mV, every pair's within 3.4 mV and 5 of
+the 8 mid-rail residues at 11.25 mV, set 14 of 16 flags, and took 196 CPU-s a sample.
 
 .. list-table::
    :header-rows: 1
