@@ -298,6 +298,19 @@ first three words and took its grid from their ck0 edges, so the long runs start
 they were planned on. The transmit phase run now runs on the long deck itself, with every source
 starting at the level of the long runs, so its operating point and its divider's state are theirs.
 
+Operating point lost with the folded-summing edge slicer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the folded-summing slicers, the transmit phase run stopped at its operating point, because
+dynamic gmin, true gmin and source stepping all failed and the transient start then ran out of
+time step. The same deck converged with the new data slicers and the previous edge slicer, and
+with the previous pair. No node was left without a DC path. The deck left the start of both
+clk_div keepers to the Newton search, and each keeper has two solutions, so the new edge slicer
+only changed the path that the search took. Both dividers now get a nodeset at the state that
+their leak devices give on power-up (u0 and u1 low in the transmit divider, with ckloc low, and
+u1 and u2 low in the receive divider, with ck high). The operating point then converges in
+dynamic gmin stepping, and the clock phase run starts its divider as the long runs do.
+
 Training the lane
 -----------------
 

@@ -826,9 +826,8 @@ def phase_runs(setup, codes):
     """Transmit side and clock side in parallel; far and near grids for the long runs.
 
     The transmit side runs on the long deck with every source starting as in the long
-    runs, so its operating point, and with it the state that the transmit divider starts
-    in, is theirs. The divider can start in either of two states half a word apart, and
-    the whole deck around it picks one.
+    runs, so its operating point is theirs. The divider could start in either of two
+    states half a word apart, so the deck nodesets the one its leak devices give.
     """
     tx_plan = Plan(own_bits=np.array(PHASE_BITS, dtype=np.uint8))
     clock_plan = Plan(own_bits=np.zeros(8, dtype=np.uint8))
