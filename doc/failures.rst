@@ -304,12 +304,17 @@ Operating point lost with the folded-summing edge slicer
 With the folded-summing slicers, the transmit phase run stopped at its operating point, because
 dynamic gmin, true gmin and source stepping all failed and the transient start then ran out of
 time step. The same deck converged with the new data slicers and the previous edge slicer, and
-with the previous pair. No node was left without a DC path. The deck left the start of both
-clk_div keepers to the Newton search, and each keeper has two solutions, so the new edge slicer
-only changed the path that the search took. Both dividers now get a nodeset at the state that
-their leak devices give on power-up (u0 and u1 low in the transmit divider, with ckloc low, and
-u1 and u2 low in the receive divider, with ck high). The operating point then converges in
-dynamic gmin stepping, and the clock phase run starts its divider as the long runs do.
+with the previous pair. No node lacks a DC path, since the deck converges once the states below
+are set. The deck had left three bistable
+stages to the Newton search: both clk_div keepers and the edge slicer's output latch, which is
+symmetric in DC (the previous edge slicer's latch sat at its balance point, 0.645 V at tt). The
+new edge slicer changed the path that the search took, and it found no solution.
+
+Both dividers now get a nodeset at the state that their leak devices give on power-up (u0 and
+u1 low in the transmit divider with ckloc low, u1 and u2 low in the receive divider with ck
+high), and edge_q gets a nodeset low. At tt, the dividers' nodesets or the edge latch's alone
+were enough. On the tt codes at ss_hot, the dividers' alone failed gmin stepping, and both
+together converge in dynamic gmin stepping. The clock phase run now also starts its divider as the long runs do.
 
 Training the lane
 -----------------
