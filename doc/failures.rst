@@ -314,7 +314,7 @@ Both dividers now get a nodeset at the state that their leak devices give on pow
 u1 low in the transmit divider with ckloc low, u1 and u2 low in the receive divider with ck
 high), and edge_q gets a nodeset low. At tt, the dividers' nodesets or the edge latch's alone
 were enough. On the tt codes at ss_hot, the dividers' alone failed gmin stepping, and both
-together converge in dynamic gmin stepping. The clock phase run now also starts its divider as the long runs do.
+together converge in dynamic gmin stepping there and at ff_cold. The clock phase run now also starts its divider as the long runs do.
 
 Training the lane
 -----------------
