@@ -515,6 +515,18 @@ between long and short devices, by 2.2 times between ss_hot and ff_cold for trim
 reach at ss_hot gave steps of 3.5 to 3.8 mV at ff_cold. The feeds are now devices of the same
 size as the bias diodes, and the unit diodes have more units to keep the unit current.
 
+Sampling instant moved by the trim_n mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim_n mirrors only pushed current, three times each side's share, into the other
+side's integrating node. That current slowed the discharge wherever the gate devices conducted,
+so the 0.95 V slicer sampled later than the 0.25 V one. Near mid-rail the 1 um mirror diodes
+carried well under 1 uA and lagged the input, so the edge slicer sampled a falling step long
+before a rising one. The slicer bench read 78.5 ps (``signoff sim signoff/duplex.toml slicer
+--corner tt`` at commit 72bba12, schematic). Each mirror now pushes 1.5 times its current into
+the other side and pulls as much from its own, and the mirror diodes are 0.3 um. The same bench
+then reads 31.0 ps at commit c62c8e4, still above its 10 ps (note Slicer, Open items).
+
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -103,8 +103,11 @@ The steered current reaches the pair only through a device gated by the input it
   ``inp`` and ``inn`` onto ``fa`` and ``fb``. Above about 0.8 V they cannot conduct.
 - ``trim_n`` units pull from ``ua`` or ``ub``, and from there through 0.2 um NMOS devices gated
   by ``inp`` and ``inn`` from the PMOS mirror diodes ``ga`` and ``gb``. Below about 0.4 V those
-  devices cannot conduct, so the trim vanishes where the NMOS pair is off. Each mirror pushes
-  three times its current into the integrating node of the other side (``ga`` into ``db``).
+  devices cannot conduct, and below about 0.75 V the clamps described below take most of the unit
+  current, so the trim vanishes where the NMOS pair is off. Each mirror pushes
+  1.5 times its current into the integrating node of the other side (``ga`` into ``db``), and an
+  NMOS copy of the same mirror pulls 1.5 times its current from its own side (``ga`` from
+  ``da``).
 
 The trim_n mirror keeps ``vtn`` still. Its line carries about 1 pF of unit gates and its diode
 less than 1 uA, so any charge taken from it returns only with a time constant of about 50 ns.
@@ -116,6 +119,14 @@ needs no mirror, because its gate devices' sources never follow ``fa`` and ``fb`
 devices are narrow because they load the inputs, and the mirror gain lets the trim_n units carry
 a third of the current that the pair needs.
 
+Push and pull are equal, so the trim changes the difference between the currents that discharge
+``da`` and ``db`` but not their sum, and the sampling instant at 0.95 V does not depend on the
+trim_n current. Near mid-rail the gate devices carry only a small part of the unit current
+(0.42 uA at 0.6 V against 6.1 uA at 0.95 V in an operating-point sweep of one slicer at tt), and
+that part still follows the input. The mirror diodes are 0.3 um so that their gate capacitance
+follows such a small current within the evaluation. With 1 um diodes the edge slicer sampled a
+falling step 44.8 ps before a rising one (design run of the slicer bench at tt).
+
 The trim paths are never clocked. A clocked path let ``ua``, ``ub`` and the segment nodes
 discharge every cycle, and the charge that refilled them at the edge acted as a second trim
 twice as strong as the current (note "Trim weight set by refilled segment nodes"). Kept
@@ -124,6 +135,65 @@ point.
 
 Results
 -------
+
+The slicer bench and the design decks below ran on the schematic of commit c62c8e4, which has
+the split trim_n mirrors. The slicer bench was run as ``signoff sim signoff/duplex.toml slicer
+--corner tt``. The imbalance deck is the one described after the second table.
+
+.. list-table:: Slicer bench and design decks, schematic at commit c62c8e4
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - budget
+   * - sampling instant after the clock edge, falling / rising step, 0.25 V data slicer (ps)
+     - 122.1 / 121.4
+     -
+     -
+     -
+   * - the same, 0.95 V data slicer (ps)
+     - 103.6 / 104.9
+     -
+     -
+     -
+   * - the same, edge slicer on ``edge_ref`` (ps)
+     - 91.1 / 95.0
+     -
+     -
+     -
+   * - ``slicer_aperture``, largest data slicer instant against the edge slicer's (ps)
+     - 31.0
+     -
+     -
+     - 10
+   * - 10 mV of each sign with 0.5 fF on ``oa``, then on ``ob``, 0.25 / 0.6 / 0.95 V
+     - all right
+     - all right
+     - all right
+     - every decision right
+   * - trim_n / trim_p reach, smaller of code 0 and code 63 from code 32, by the blocks bench
+     - 78.53 / 64.97 mV
+     -
+     -
+     - 60 mV each way
+   * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
+     - 1 mV, 2 mV at 0.95 V on ``ob``
+     - 1 mV, 10 mV at 0.6 V on ``oa``, 6 mV at 0.6 V and 4 mV at 0.95 V on ``ob``
+     - 1 mV
+     - margin, reported
+   * - 10 mV, clock 50 % to ``q`` or ``qb`` 50 %, at 0.25 / 0.6 / 0.95 V (ps, worst)
+     - 492 / 443 / 357
+     - 558 / 650 / 470
+     - 480 / 397 / 310
+     - near 450 at ss_hot
+
+The reach row comes from ``BLOCKS_WORKERS=2 signoff sim signoff/duplex.toml blocks --corner
+tt``. The trim_n mirrors changed after commit ca04fcf. The rows of the next table that depend on
+them (trim_n reach at ss_hot and ff_cold, steps, offset at code 32 and the trim bias) were not
+rerun on commit c62c8e4. The trim units, clamps, gate devices and input devices are the same, so the input
+capacitance is unchanged.
 
 Design decks outside the repository, on the schematic of commit ca04fcf (same netlist as
 ``make netlist``), clk_div phases from a 625 MHz pulse with 50 ps edges through 50 ohm, the
@@ -146,6 +216,11 @@ step of 20 ps.
      - all right
      - all right
      - every decision right
+   * - trim_n / trim_p reach, smaller of code 0 and code 63 from code 32, by the blocks bench
+     - 78.53 / 64.97 mV
+     -
+     -
+     - 60 mV each way
    * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
      - 1 mV, 2 mV at 0.6 V on ``ob``
      - 1 mV, 6 mV at 0.6 V on ``oa`` and ``ob``, 2 mV at 0.25 V on ``ob``
@@ -232,14 +307,17 @@ Open items
   bench), against 8 fF. The input-gated
   trim devices are 0.2 um (NMOS) and 0.6 um (PMOS), and at 1 um each they cost 2.1 fF more at
   tt than at 0.3 um.
-- The decision takes up to 613 ps at ss_hot, against 563 ps before the trim_n mirrors. Their
-  outputs push current into ``da`` and ``db`` against the discharge, and their 3 um devices load
-  both nodes.
-- The sampling instant misses by far. Against the slicer at VDD/2 the 0.95 V slicer samples
-  49.0 ps late at tt, 65.7 ps at ss_hot and 18.8 ps at ff_cold, and the 0.25 V slicer +14.3,
-  +7.8 and -16.5 ps (at most 22 ps on commit 608cfe9, before the trim_n mirrors). The slicers at
-  0.6 V and at VDD/2 differ by 12 ps at ss_hot and 31 ps at ff_cold, so the instant changes
-  steeply near mid-rail. The cause was not isolated.
+- The decision takes up to 650 ps at ss_hot (0.6 V), against 563 ps before the trim_n mirrors.
+- The sampling instant still misses at tt. The 0.25 V slicer samples 16.5 to 18.5 ps after the
+  0.95 V slicer, and the edge slicer 9.9 to 12.5 ps before it, so the aperture is 31.0 ps
+  against 10 ps. The trim_n path still moves the edge slicer's instant, which was 109.6 / 112.3 ps
+  (falling / rising) with the mirror outputs removed in a design run of the slicer bench at tt.
+  The instants at ss_hot and ff_cold were not
+  measured on commit c62c8e4.
+- The clock-path rows of the blocks bench are not met at tt on commit c62c8e4. The edge votes
+  turn late between codes 11 and 12 (``clk_vote_boundary`` 317.9 ps against 380 to 420 ps), seven
+  votes disagree with the delay tables (``clk_vote_table``) and ``clk_copy_match`` reads 22.5 ps
+  against 20 ps, from ``BLOCKS_WORKERS=2 signoff sim signoff/duplex.toml blocks --corner tt``.
 - Decisions at a largest time step of 10 ps against 20 ps, individual trim steps, monotonicity in
   mismatch samples, the mid-rail residue with both trims, kickback and the des4 margin were not
   measured.
