@@ -178,6 +178,11 @@ the split trim_n mirrors. The slicer bench was run as ``signoff sim signoff/dupl
      -
      -
      - 60 mV each way
+   * - ``slicer_mid`` bench: imbalance errors, systematic offset, decision time
+     - 0, 0.625 mV, 511.8 ps
+     -
+     -
+     - 0, 15 mV, 200 ps
    * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
      - 1 mV, 2 mV at 0.95 V on ``ob``
      - 1 mV, 10 mV at 0.6 V on ``oa``, 6 mV at 0.6 V and 4 mV at 0.95 V on ``ob``
@@ -190,7 +195,7 @@ the split trim_n mirrors. The slicer bench was run as ``signoff sim signoff/dupl
      - near 450 at ss_hot
 
 The reach row comes from ``BLOCKS_WORKERS=2 signoff sim signoff/duplex.toml blocks --corner
-tt``. The trim_n mirrors changed after commit ca04fcf. The rows of the next table that depend on
+tt`` and the ``slicer_mid`` row from ``signoff sim signoff/duplex.toml slicer_mid --corner tt``. The trim_n mirrors changed after commit ca04fcf. The rows of the next table that depend on
 them (trim_n reach at ss_hot and ff_cold, steps, offset at code 32 and the trim bias) were not
 rerun on commit c62c8e4. The trim units, clamps, gate devices and input devices are the same, so the input
 capacitance is unchanged.
@@ -321,5 +326,3 @@ Open items
 - Decisions at a largest time step of 10 ps against 20 ps, individual trim steps, monotonicity in
   mismatch samples, the mid-rail residue with both trims, kickback and the des4 margin were not
   measured.
-- ``slicer_mid`` reads ``ina``, ``inb``, ``dpa`` and ``dpb`` inside the slicer, which this design
-  does not have.
