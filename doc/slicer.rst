@@ -178,6 +178,16 @@ the split trim_n mirrors. The slicer bench was run as ``signoff sim signoff/dupl
      -
      -
      - 60 mV each way
+   * - trim_n at 0.95 V and trim_p at 0.25 V, code 0 / 63 from code 32, design deck
+     -
+     - -64.2 / +61.4 mV and -61.9 / +61.0 mV
+     -
+     - 60 mV each way
+   * - offset at code 32, no mismatch, 0.95 / 0.25 V, design deck
+     -
+     - -0.5 / -0.7 mV
+     -
+     - 15 mV
    * - ``slicer_mid`` bench: imbalance errors, systematic offset, decision time
      - 0, 0.625 mV, 511.8 ps
      -
@@ -196,8 +206,9 @@ the split trim_n mirrors. The slicer bench was run as ``signoff sim signoff/dupl
 
 The reach row comes from ``BLOCKS_WORKERS=2 signoff sim signoff/duplex.toml blocks --corner
 tt`` and the ``slicer_mid`` row from ``signoff sim signoff/duplex.toml slicer_mid --corner tt``. The trim_n mirrors changed after commit ca04fcf. The rows of the next table that depend on
-them (trim_n reach at ss_hot and ff_cold, steps, offset at code 32 and the trim bias) were not
-rerun on commit c62c8e4. The trim units, clamps, gate devices and input devices are the same, so the input
+them (trim reach at ff_cold, steps, offset at tt and ff_cold and the trim bias) were not rerun on
+commit c62c8e4. The reach and offset design deck is the threshold loop described after the next
+table. The trim units, clamps, gate devices and input devices are the same, so the input
 capacitance is unchanged.
 
 Design decks outside the repository, on the schematic of commit ca04fcf (same netlist as
@@ -226,6 +237,16 @@ step of 20 ps.
      -
      -
      - 60 mV each way
+   * - trim_n at 0.95 V and trim_p at 0.25 V, code 0 / 63 from code 32, design deck
+     -
+     - -64.2 / +61.4 mV and -61.9 / +61.0 mV
+     -
+     - 60 mV each way
+   * - offset at code 32, no mismatch, 0.95 / 0.25 V, design deck
+     -
+     - -0.5 / -0.7 mV
+     -
+     - 15 mV
    * - smallest input of the staircase decided right with 0.5 fF (20 down to 1 mV)
      - 1 mV, 2 mV at 0.6 V on ``ob``
      - 1 mV, 6 mV at 0.6 V on ``oa`` and ``ob``, 2 mV at 0.25 V on ``ob``
