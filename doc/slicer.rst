@@ -344,6 +344,9 @@ Open items
   turn late between codes 11 and 12 (``clk_vote_boundary`` 317.9 ps against 380 to 420 ps), seven
   votes disagree with the delay tables (``clk_vote_table``) and ``clk_copy_match`` reads 22.5 ps
   against 20 ps, from ``BLOCKS_WORKERS=2 signoff sim signoff/duplex.toml blocks --corner tt``.
+  With the trim_n gate devices pulling straight from ``da`` and ``db`` (no mirrors, no clamps) on
+  the present units, the votes turn between codes 12 and 13 (326.8 ps) in the same bench's
+  clock-path runs, so the slicer's instant is not the whole cause.
 - Decisions at a largest time step of 10 ps against 20 ps, individual trim steps, monotonicity in
   mismatch samples, the mid-rail residue with both trims, kickback and the des4 margin were not
   measured.
