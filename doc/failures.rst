@@ -581,6 +581,22 @@ resolving before the pairs), so the numerical error around the clock edges decid
 codes. The fix is the folded slicer, and design review finding E1 asks for the deck's codes to be
 the same at two largest steps.
 
+Divider resistance read at its operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock deck took clk_div's output resistance from an AC analysis at the operating point. On
+sample 1 at tt that point held ck0 at 1.04 V, between the rails, where the analysis read 1.9 kohm
+and the sample failed. The deck now steps 20 uA into each phase in the transient, 1.3 ns after
+its last edge, and fails a phase that is still moving before the step.
+
+ZQ search on long backward Euler steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ZQ deck's SAR on long backward Euler steps stopped with a time step too small at
+``xcal.down`` on sample 3 at ff_cold, so that sample gave no codes. The deck is back on
+Gray-order DC sweeps, which give the same codes on the other samples at 26 to 40 CPU-s against
+11 to 18.
+
 Layout
 ------
 
