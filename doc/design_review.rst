@@ -326,12 +326,13 @@ of CI ran once in a clean clone with an empty HOME. No other deck was rerun.
      - A slicer after the double-tail latch-type sense amplifier, whose latch waits at its rail
        until the pairs' difference has built up. The main pairs carry no degeneration, the trims
        act without cutting their gain, and the core is compact.
-     - Being rebuilt and not landed. Meanwhile the slicer rows stand in ``signoff/pending``
-       (``duplex:spec:slicer_decision``, the ``duplex:spec:slicer_trim_*`` rows and
-       ``layout_slicer``), with ``duplex:spec:offset`` and ``duplex:spec:trim_monotonic``. The
-       imbalance row (10 mV of each sign at 0.25, 0.6 and 0.95 V with 0.5 fF added to oa and then
-       ob) belongs under ``slicer_imbalance``, and the offset deck's codes at two largest time
-       steps under ``offset_time_step``, neither yet in ``signoff/pending``.
+     - The folded-summing double-tail slicer (note Slicer). Row ``slicer_imbalance`` of the
+       slicer_mid bench (10 mV of each sign at 0.25, 0.6 and 0.95 V with 0.5 fF added to oa and
+       then ob) reads 0 wrong decisions at every corner. The offset deck's final codes were the
+       same at 50 and 20 ps largest steps on three samples at tt (note Offset bench). The
+       decision time, trim steps and layout stay open under ``duplex:spec:slicer_decision``, the
+       ``duplex:spec:slicer_trim_*`` rows and ``layout_slicer``, with ``duplex:spec:offset`` and
+       ``duplex:spec:trim_monotonic``.
    * - E2
      - CI is at the edge of its limit. The CI run of cacb44f took 111 minutes and 603
        CPU-minutes on 8 cores, and a run of 515991b in a clean clone on a quiet machine 74 minutes
@@ -430,9 +431,10 @@ pending list and CI time notes, and worked the cases by arithmetic. Nothing was 
      - breaks the imbalance row, the aperture and offset
      - Each pair is saturated from the clock edge, either on nodes of its own that start at the
        far rail or folded through cascodes. The aperture is taken at 0.25 V and at 0.95 V.
-     - The rebuilt slicer of E1, not landed. The aperture row at 0.25 and 0.95 V against the
-       edge slicer belongs under ``slicer_aperture``, not yet in ``signoff/pending``, and the
-       imbalance row under ``slicer_imbalance`` (E1).
+     - The slicer of E1 folds its PMOS pair through NMOS cascodes onto the NMOS pair's nodes, so
+       both pairs are saturated from the edge. Row ``slicer_aperture`` of the slicer bench takes
+       the instant at 0.25 and 0.95 V against the edge slicer's and misses
+       (``duplex:spec:slicer_aperture``), and ``slicer_imbalance`` is met (E1).
    * - F2
      - Trims of fixed weight act as one trim. With equal weight at every common mode only their
        sum matters, so trim_n trained at 0.92 V and then trim_p at 0.22 V leave the pairs' offset
@@ -443,9 +445,11 @@ pending list and CI time notes, and worked the cases by arithmetic. Nothing was 
      - Each trim is fed from a copy of its own pair's tail or is an auxiliary pair on that tail.
        The offset bench reads both levels again with both trims applied, and the edge slicer
        carries the same trim load at mid-code.
-     - Not landed. The offset bench's second reading of both levels and its mid-rail residue
-       stand under ``duplex:spec:offset`` and ``review_midrail_offset``, and the edge slicer's
-       trim load under ``slicer_aperture`` (F1), not yet in ``signoff/pending``.
+     - Each trim steers units of current through devices gated by its own pair's inputs, and
+       the edge slicer carries both trims at code 32 (note Slicer). The offset bench's second
+       reading of both levels and its mid-rail residue stand under ``duplex:spec:offset`` and
+       ``review_midrail_offset``, the trim bias that does not settle within a word under
+       ``slicer_trim_bias_settling``, and the instants under ``duplex:spec:slicer_aperture``.
    * - F3
      - Revision 3's CPU table did not match the measured benches. At tt the block decks took
        2,328 CPU-s, blocks 1,300 to 1,400, the lane's own runs 2,026 and an offset sample about
