@@ -609,6 +609,17 @@ The ZQ deck's SAR on long backward Euler steps stopped with a time step too smal
 Gray-order DC sweeps, which give the same codes on the other samples at 26 to 40 CPU-s against
 11 to 18.
 
+Flat trim table fails training at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's trim table adds code 0's four binary weights to each thermometer segment's base. On
+the folded-summing slicer at ss_hot those weights sum to 40.6 mV for trim_n, where the measured
+segments span only 24.5 to 35.1 mV, so the table steps back at the carries and the non-falling
+fit flattens codes 29 to 34 at 6.63 mV. A slicer whose threshold sits there reads half its
+decisions high in the trim SAR's check four codes up, and end b flags status 5. The measured
+codes themselves rise at every step. The fix is to scale the binary weights in each segment so
+that its top code meets the measured one, in ``slicer.trim_table``. It is not made yet.
+
 Layout
 ------
 
