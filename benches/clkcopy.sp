@@ -31,7 +31,8 @@ rcode1 code1_s code1 1k
 rcode0 code0_s code0 1k
 
 * PATH AND ITS LOADS
-xpath pad code5 code4 code3 code2 code1 code0 ck0 ck1 ck2 ck3 wck edge_q vdd 0 clk_path
+iedge vdd iedge 12.5u
+xpath pad code5 code4 code3 code2 code1 code0 ck0 ck1 ck2 ck3 wck edge_q iedge vdd 0 clk_path
 cslicer0 ck0 0 6f
 cslicer1 ck1 0 6f
 cslicer2 ck2 0 6f
