@@ -1,0 +1,17 @@
+* CLOCK LOAD OF THE LINK'S RECEIVE WIRES
+* Each receive wire puts one slicer clk pin on every phase and des4's clock pins on ck0 and
+* ck2, and adds its share of the clock spine. The pins are the charge that one clock edge draws
+* over VDD, worst of tt, ss_hot and ff_cold (41.0 fF a slicer, 16.7 fF a des4 pin, from the
+* clkpins bench), rounded up. The spine is 150 um of wire a wire pitch at about 0.2 fF/um.
+.subckt link_clock_load ck0 ck1 ck2 ck3 vss wires=8
+cslicer0 ck0 vss {wires * 42f}
+cslicer1 ck1 vss {wires * 42f}
+cslicer2 ck2 vss {wires * 42f}
+cslicer3 ck3 vss {wires * 42f}
+cdes0 ck0 vss {wires * 17f}
+cdes2 ck2 vss {wires * 17f}
+xspine0 ck0 vss cparasitic C={wires * 30f}
+xspine1 ck1 vss cparasitic C={wires * 30f}
+xspine2 ck2 vss cparasitic C={wires * 30f}
+xspine3 ck3 vss cparasitic C={wires * 30f}
+.ends
