@@ -131,12 +131,13 @@ moved.
 |---|---|---|---|---|---|---|---|---|
 | sst_slice | 11041 um2 | clean | match | slice_ohm up / down at the ZQ code (slice) | 394.6 / 396.8 ohm | 396.6 / 394.5 ohm | 399.7 / 400.9 ohm | 360 to 440 ohm |
 | ref_net | 13919 um2 | clean | match | z_error_pct, worst of DC and 625 MHz (net) | 7.54 % | 9.84 % | 5.89 % | at most 10 % |
-| slicer | 23107 um2 | clean | fails on the schematic's wire loads | offset_sys_mv (slicer) | no value | no value | no value | at most 15 mV |
+| slicer | 23107 um2 | clean | does not match (the drawn cell is the earlier slicer) | offset_sys_mv (slicer) | no value | no value | no value | at most 15 mV |
 
 sst_slice and ref_net run extracted in every bench of `signoff/duplex.toml`. The slicer does
-not yet. Its drawn cell is the slicer before the folded one, whose latch resolved before the
-input pairs' signal arrived and decided 2 of 20 bits wrong in the des4 deck at tt, so the lane
-simulates the folded slicer's schematic with estimated wire loads. The drawn slice nearly
+not. Its drawn cell is the slicer before the folded-summing one, so it does not match the
+schematic, and the extracted drawn cell reads q high for every input of its configuration's
+staircase (-18 to +18 mV at tt, `signoff run signoff/slicer.toml` on b74fe36), so it decides
+nothing. The lane simulates the folded-summing slicer's schematic with estimated wire loads. The drawn slice nearly
 doubled the pad's capacitance, and its predrivers and predrv were resized against the extracted
 cell. With the four-stage predrv of commit e90075f, runs of `signoff sim
 signoff/duplex.toml edges`, one corner a run on the extracted sst_slice and ref_net, gave the
