@@ -22,6 +22,9 @@ IREF = 50e-6              # A, ZQ comparator bias from the bench
 WIRE_SKEW_PS = 15.0       # uncorrected skew between the clock wire and a data wire
 MISMATCH_SEED = 0x5D1C    # with the wire index, seeds that wire's slicer offsets and skew
 NOMINAL_WIRE = 0          # the transistor lane's wire, free of mismatch
+VOTE_GUARD_PS = 20.0      # a code this near a clock pad crossing may vote either way
+OFFSET_STEP_PS = 0.1      # grid of the edge slicer's fitted sampling offset
+IDEAL_VOTE = "no measured votes in the file: a vote is late when main plus copy delay exceeds one UI"
 
 
 class ParameterError(ValueError):
@@ -65,8 +68,9 @@ NON_NEGATIVE = {"offset_sigma_n", "offset_sigma_p", "noise_rms", "cmp_sigma_v", 
                 "dcd_ps", "phase_error_ps", "tx_rise_fall_ps", "aperture_ps"}
 POSITIVE = {"vdd", "ui_ps", "dt_ps", "target_p", "target_n", "target_t"}
 
-# Files written before the offset bench was recorded lack these, and load without them.
-OPTIONAL = {"slicers": ("residue_sigma", "residue_worst")}
+# Files written before the offset bench was recorded, or before the clock path's votes were
+# carried, lack these, and load without them.
+OPTIONAL = {"slicers": ("residue_sigma", "residue_worst"), "clock": ("votes", "search_code")}
 
 
 def _number(value, where):
@@ -146,6 +150,12 @@ class Corner:
         self.slice_ohm = p["slice_ohm"]
         self.clock = p["clock"]
         self.timing = p["timing"]
+        if not isinstance(data.get("assumed", {}), dict):
+            raise ParameterError("assumed: expected an object of reasons")
+        self.assumed = dict(data.get("assumed", {}))
+        self.edge_votes, self.search_code = self._measured_votes(data["clock"])
+        if self.edge_votes is None:
+            self.assumed["clock.votes"] = IDEAL_VOTE
         self.pipeline_qclk = int(round(p["timing"]["pipeline_qclk"]))
         if self.pipeline_qclk != p["timing"]["pipeline_qclk"] or self.pipeline_qclk < 0:
             raise ParameterError("timing.pipeline_qclk: expected a whole number of cycles")
@@ -179,6 +189,23 @@ class Corner:
         if min(residue.values()) < 0:
             raise ParameterError(f"slicers: a negative residue {residue}")
         return residue
+
+    def _measured_votes(self, clock):
+        """The sweep's edge votes and the code that delay_loop returned on them, or None and None."""
+        names = OPTIONAL["clock"]
+        given = [name for name in names if name in clock]
+        if not given:
+            return None, None
+        if len(given) != len(names):
+            raise ParameterError("clock: votes and search_code come together")
+        votes = _table(clock["votes"], DELAY_CODES, "clock.votes")
+        if not np.all((votes == 0) | (votes == 1)):
+            raise ParameterError("clock.votes: expected levels of 0 and 1")
+        code = _number(clock["search_code"], "clock.search_code")
+        if code != int(code) or not 0 <= code < DELAY_CODES:
+            raise ParameterError(f"clock.search_code: expected a code of 0..{DELAY_CODES - 1}, got {code}")
+        reach = self.clock["main_ps"] + self.clock["copy_ps"]
+        return EdgeVotes(votes.astype(int), reach, self.ui), int(code)
 
     @classmethod
     def load(cls, path):
@@ -303,15 +330,30 @@ class Corner:
         return math.sqrt(2) * self.clock["jitter_rms_ps"]
 
     def edge_late_probability(self, code, drift=0.0):
-        """The edge slicer samples the clock wire D_clk plus the copy's delay after an edge, so
-        a vote is late when that passes the next edge one UI on."""
-        excess = self.d_clk_ps(code, drift) + self.copy_ps(code, drift) - self.ui
-        return _gauss_above(excess, self.vote_jitter_ps())
+        """Chance that edge_q reads the clock pad high, which is a late vote up to 2 UI.
+
+        The edge slicer samples the clock wire D_clk plus the copy's delay after the
+        falling crossing that launched ck0. With measured votes the level follows them,
+        and without them a vote is late when that sum passes the next crossing one UI on.
+        """
+        reach = self.d_clk_ps(code, drift) + self.copy_ps(code, drift)
+        if self.edge_votes is None:
+            return _gauss_above(reach - self.ui, self.vote_jitter_ps())
+        return self.edge_votes.high_probability(reach, self.vote_jitter_ps())
 
     def trained_delay(self, drift=0.0):
-        """Code at which the votes turn from early to late: where the delay SAR ends."""
+        """Code where the delay SAR ends: delay_loop's own result on the measured votes, or
+        without them the code whose votes turn from early to late."""
+        if self.search_code is not None:
+            if drift != 0.0:
+                raise ValueError("the search code comes from the votes of the undrifted tables")
+            return self.search_code
         excess = [self.d_clk_ps(c, drift) + self.copy_ps(c, drift) - self.ui for c in range(DELAY_CODES)]
         return int(np.argmin(np.abs(excess)))
+
+    def lock_offset_ps(self, code):
+        """D_clk at code less UI/2, within half a UI, since a whole UI later samples the next bit alike."""
+        return float((self.d_clk_ps(code) % self.ui) - self.ui / 2)
 
     # EYES
     def eye_height(self, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0, own_offset_ps=0.0):
@@ -401,7 +443,9 @@ class Corner:
             items={
                 "wire skew": WIRE_SKEW_PS,
                 "tracking dither": float(dither),
-                "copy mismatch": abs(self.clock["copy_ps"][code] - main[code]) / 2,
+                # measured votes place the lock point with the copy's error and the slicer's offset in it
+                **({"copy mismatch": abs(self.clock["copy_ps"][code] - main[code]) / 2} if self.edge_votes is None
+                   else {"lock point off UI/2": abs(self.lock_offset_ps(code))}),
                 "far rise and fall": self.timing["tx_rise_fall_ps"],
                 "duty-cycle error": self.clock["dcd_ps"],
                 "clk_div phase error": self.clock["phase_error_ps"],
@@ -464,6 +508,90 @@ def model_error_pct(model_eye, lane_eye):
     return 100.0 * abs(model_eye - lane_eye) / lane_eye
 
 
+# EDGE VOTES
+class EdgeVotes:
+    """The edge slicer's level at every code from the sweep's votes.
+
+    The slicer reads the clock pad main + copy + offset after the falling crossing that
+    launched ck0, so the level is low below one UI, high from one to two UI, and so on.
+    One offset must reproduce every vote outside the guard of a pad crossing. Where the
+    sweep saw a change, the level changes midway between its two codes, which keeps
+    every measured vote, and beyond the sweep it changes at the fitted crossings.
+    """
+
+    def __init__(self, votes, reach, ui):
+        self.votes = np.asarray(votes, dtype=int)
+        reach = np.asarray(reach, dtype=float)
+        if np.any(np.diff(reach) <= 0):
+            raise ParameterError("clock: main plus copy delay must rise with the code to place the votes")
+        self.ui = ui
+        self.offset, self.worst = fit_vote_offset(self.votes, reach, ui)
+        if self.worst > VOTE_GUARD_PS:
+            raise ParameterError(f"clock.votes: no sampling offset reproduces the votes; the best, "
+                                 f"{self.offset:.1f} ps, leaves a vote {self.worst:.1f} ps from a pad "
+                                 f"crossing against the {VOTE_GUARD_PS:g} ps guard")
+        self.start, self.changes = self._changes(reach)
+
+    def _level(self, reach):
+        return int(math.floor((reach + self.offset) / self.ui)) % 2
+
+    def _changes(self, reach):
+        """Level below every change, and each change as (position, level above it)."""
+        ui, votes = self.ui, self.votes
+        first = math.floor((reach[0] + self.offset) / ui) - 4
+        last = math.ceil((reach[-1] + self.offset) / ui) + 4
+        fitted = ui * np.arange(first, last + 1) - self.offset
+        below = sorted(fitted[fitted < reach[0]], reverse=True)
+        above = sorted(fitted[fitted > reach[-1]])
+
+        # an end code inside the guard may disagree with the fit, and its vote stands
+        nearest = fitted[np.argmin(np.abs(fitted - reach[0]))]
+        if self._level(reach[0]) != votes[0]:
+            if nearest < reach[0]:
+                below.pop(0)
+            else:
+                below.insert(0, reach[0] - (reach[1] - reach[0]) / 2)
+        nearest = fitted[np.argmin(np.abs(fitted - reach[-1]))]
+        if self._level(reach[-1]) != votes[-1]:
+            if nearest > reach[-1]:
+                above.pop(0)
+            else:
+                above.insert(0, reach[-1] + (reach[-1] - reach[-2]) / 2)
+
+        changes = [(position, int(votes[0]) ^ (index % 2)) for index, position in enumerate(below)][::-1]
+        changes += [((reach[code] + reach[code + 1]) / 2, int(votes[code + 1]))
+                    for code in np.flatnonzero(np.diff(votes))]
+        changes += [(position, int(votes[-1]) ^ ((index + 1) % 2)) for index, position in enumerate(above)]
+        start = int(votes[0]) ^ (len(below) % 2)
+        return start, changes
+
+    def high_probability(self, reach, sigma):
+        """Chance of a high level at main + copy = reach (ps) with sampling jitter sigma (ps)."""
+        probability, level = float(self.start), self.start
+        for position, after in self.changes:
+            probability += (after - level) * _gauss_above(reach - position, sigma)
+            level = after
+        return min(max(probability, 0.0), 1.0)
+
+
+def fit_vote_offset(votes, reach, ui, step=OFFSET_STEP_PS):
+    """Sampling offset (ps) that best reproduces the votes, and how far from a pad crossing
+    its worst disagreeing vote lies (0 when it reproduces all).
+
+    Of the offsets within half a UI that leave the same worst, the one whose agreeing
+    votes lie farthest from a crossing is taken.
+    """
+    offsets = np.arange(-ui / 2, ui / 2, step)
+    phase = np.asarray(reach, dtype=float)[None, :] + offsets[:, None]
+    level = np.floor(phase / ui).astype(int) % 2
+    distance = np.abs(phase - ui * np.round(phase / ui))
+    wrong = level != np.asarray(votes)[None, :]
+    worst = np.where(wrong, distance, 0.0).max(axis=1)
+    margin = np.where(wrong, np.inf, distance).min(axis=1)
+    best = np.lexsort((-margin, worst))[0]
+    return float(offsets[best]), float(worst[best])
+
+
 # HELPERS
 def _gauss_above(mean, sigma):
     """P(mean + noise > 0) for Gaussian noise of sigma; a step when sigma is zero."""
@@ -490,6 +618,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = Corner.load(args.params)
     print(f"model: {corner.name} from {corner.source}")
+    if corner.edge_votes is None:
+        print(f"assumed: clock.votes: {IDEAL_VOTE}")
     for name, value in corner.summary().items():
         print(f"{name} = {value:.6g}")
     return 0

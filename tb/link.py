@@ -79,7 +79,7 @@ class Conditions:
     iref: float = 50e-6
     far_present: bool = True
     rotation: int = 0  # bits by which this end's received word boundary lags the far end's
-    edge_polarity: int = 0  # edge_q for an early vote: the clock wire's level just before the edge
+    edge_polarity: int = 0  # 1 inverts edge_q against the clock pad's level, which the logic must learn
     phase_ns: float = 0.0  # start of this end's transmit clocks
 
 
@@ -210,6 +210,11 @@ class Link:
             probability = self._late_cache[key] = self.corner.edge_late_probability(delay_code, key[1])
         return probability
 
+    def edge_vote(self, end, delay_code):
+        """edge_q for one ck0 cycle: the clock pad's level as the model draws it at the code."""
+        high = self.rng.random() < self._late_probability(delay_code)
+        return int(high) ^ end.conditions.edge_polarity
+
     def _codes(self, end):
         """Trims and delay code in force; an unknown code reads as 0."""
         key = (str(end.trim_n.value), str(end.trim_p.value), str(end.dly_code.value))
@@ -260,9 +265,7 @@ class Link:
                 decisions = np.where(far_quiet, quiet_decisions, decisions)
             end.des_q.value = pack(decisions)
 
-            # edge vote on the forwarded clock
-            late = self.rng.random() < self._late_probability(delay_code)
-            end.edge_q.value = int(late) ^ end.conditions.edge_polarity
+            end.edge_q.value = self.edge_vote(end, delay_code)
 
     # WORD CLOCK: ZQ COMPARATOR, DELAY LINE, CORE DATA, MONITOR
     async def _word(self, end):

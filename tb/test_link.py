@@ -117,11 +117,10 @@ def check_codes(link, record, name):
                                             f"{int(codes[wire, slicer])}, the model's 50 % point {ideal}")
     record.figures[f"trim_distance_{name}"] = worst
 
-    # delay within one code of the votes' 50 % point
+    # delay within one code of where the search ends on the model's votes without jitter
     code = read(end.dly_code)
-    late = [corner.edge_late_probability(other, link.drift) for other in range(64)]
-    ideal = min(range(64), key=lambda other: abs(late[other] - 0.5))
-    record.check(abs(code - ideal) <= 1, f"end {name}: dly_code {code}, the votes' 50 % point {ideal}")
+    ideal = corner.trained_delay(link.drift)
+    record.check(abs(code - ideal) <= 1, f"end {name}: dly_code {code}, the model's search code {ideal}")
     record.figures[f"delay_distance_{name}"] = abs(code - ideal)
 
 

@@ -455,6 +455,155 @@ def test_clock_path_and_edge_votes():
             plain.d_clk_ps(*bad)
 
 
+# MEASURED EDGE VOTES
+# main + copy = 425 + 20 code: one UI lies between codes 18 and 19 and two UI between 58 and 59,
+# so a slicer that decides 5 ps after the edge clock votes high from 19 to 58.
+
+def measured(votes, code, main=200.0, copy=225.0, jitter=0.0, **changes):
+    codes = np.arange(64)
+    given = {"clock__main_ps": list(main + 10.0 * codes), "clock__copy_ps": list(copy + 10.0 * codes),
+             "clock__votes": [int(level) for level in votes], "clock__search_code": code,
+             "clock__jitter_rms_ps": jitter}
+    return params(**{**given, **changes})
+
+
+def runs(*pairs):
+    return [level for level, count in pairs for _ in range(count)]
+
+
+EARLY_FIRST = runs((0, 19), (1, 40), (0, 5))
+
+
+def probabilities(corner, drift=0.0):
+    return np.array([corner.edge_late_probability(code, drift) for code in range(64)])
+
+
+@pytest.mark.parametrize("votes, code, shift", [
+    (EARLY_FIRST, 18, 0.0),
+    # code 0 already late: main + copy = 825 + 20 code passes two UI between codes 38 and 39
+    (runs((1, 39), (0, 25)), 38, 200.0),
+])
+def test_measured_votes_hold_at_every_code_without_jitter(votes, code, shift):
+    corner = Corner(measured(votes, code, main=200.0 + shift, copy=225.0 + shift))
+    offset = 5.0
+    assert corner.edge_votes.offset == pytest.approx(offset, abs=0.05)
+    assert corner.edge_votes.worst == 0.0
+    assert probabilities(corner).tolist() == votes
+    assert corner.trained_delay() == code
+    assert "clock.votes" not in corner.assumed
+
+
+def test_jitter_spreads_each_measured_change():
+    corner = Corner(measured(EARLY_FIRST, 18, jitter=3.0))
+    sigma = math.sqrt(2) * 3.0
+    late = probabilities(corner)
+    # each change sits midway between its codes, 10 ps from either
+    assert late[19] == pytest.approx(0.5 * math.erfc(-10.0 / sigma / math.sqrt(2)), abs=1e-9)
+    assert late[18] == pytest.approx(1 - late[19], abs=1e-9)
+    assert late[58] == pytest.approx(late[19], abs=1e-9) and late[59] == pytest.approx(late[18], abs=1e-9)
+    assert late[19] == pytest.approx(0.9908, abs=1e-4)
+    assert np.all(late[:17] < 1e-9) and np.all(late[21:57] > 1 - 1e-9) and np.all(late[61:] < 1e-9)
+
+
+def test_wrap_table_keeps_the_search_code():
+    # late from code 0, past two UI from code 35: the search ends on the wrap
+    votes = runs((1, 35), (0, 29))
+    corner = Corner(measured(votes, 34, main=400.0, copy=505.0, jitter=3.0))
+    assert corner.trained_delay() == 34
+    assert corner.edge_late_probability(34) == pytest.approx(0.9908, abs=1e-4)
+    assert corner.edge_late_probability(35) == pytest.approx(0.0092, abs=1e-4)
+    assert corner.edge_late_probability(0) == 1.0 and corner.edge_late_probability(63) == 0.0
+    assert corner.d_clk_ps(corner.trained_delay()) == pytest.approx(740.0)
+
+
+def test_a_table_that_no_offset_reproduces_is_refused():
+    # the second change 160 ps early against the first
+    with pytest.raises(ParameterError, match="no sampling offset"):
+        Corner(measured(runs((0, 19), (1, 32), (0, 13)), 18))
+    # votes the inverse of the pad level, which an offset within half a UI can't give
+    with pytest.raises(ParameterError, match="no sampling offset"):
+        Corner(measured([1 - level for level in EARLY_FIRST], 18))
+
+
+def test_votes_inside_the_guard_stand_at_an_end_code():
+    # main + copy = 775 + 20 code: code 0 reads high 25 ps before one UI, and the change at
+    # 41/42 asks for an offset of -15 to 5 ps; 15 ps leaves both votes 10 ps inside the guard
+    votes = runs((1, 42), (0, 22))
+    corner = Corner(measured(votes, 41, main=375.0, copy=400.0))
+    assert corner.edge_votes.offset == pytest.approx(15.0, abs=0.05)
+    assert corner.edge_votes.worst == pytest.approx(10.0, abs=0.05)
+    assert probabilities(corner).tolist() == votes
+
+    # 20 ps earlier, code 0 passes below its own vote's change, half a step under it
+    codes = np.arange(64)
+    drifted = Corner(measured(votes, 41, main=375.0, copy=400.0,
+                              clock__drift_main_ps=list(365.0 + 10.0 * codes),
+                              clock__drift_copy_ps=list(390.0 + 10.0 * codes)))
+    assert drifted.edge_late_probability(0, drift=1.0) == 0.0
+    assert drifted.edge_late_probability(1, drift=1.0) == 1.0
+
+
+def test_drifted_tables_meet_the_measured_changes_and_the_fitted_crossings():
+    codes = np.arange(64)
+    corner = Corner(measured(EARLY_FIRST, 18, clock__drift_main_ps=list(220.0 + 10.0 * codes),
+                             clock__drift_copy_ps=list(245.0 + 10.0 * codes)))
+    # 40 ps later is two codes up
+    assert probabilities(corner, drift=1.0)[:62].tolist() == EARLY_FIRST[2:]
+    assert probabilities(corner, drift=0.5)[:63].tolist() == EARLY_FIRST[1:]
+
+    # 760 ps later, code 61 on passes three UI less the 5 ps offset, beyond the sweep
+    far = Corner(measured(EARLY_FIRST, 18, clock__drift_main_ps=list(580.0 + 10.0 * codes),
+                          clock__drift_copy_ps=list(605.0 + 10.0 * codes)))
+    assert probabilities(far, drift=1.0)[58:].tolist() == [0, 0, 0, 1, 1, 1]
+    with pytest.raises(ValueError):
+        corner.trained_delay(drift=1.0)
+
+
+def test_lock_point_off_ui_2_replaces_the_copy_mismatch():
+    eye = {"pulse__far": list(0.4 * trapezoid()), "pulse__far_start_ps": 100.0}
+    corner = Corner(measured(EARLY_FIRST, 18, **eye))
+    budget = corner.timing_budget()
+    assert "copy mismatch" not in budget.items
+    assert budget.items["lock point off UI/2"] == pytest.approx(20.0)
+    assert budget.items["tracking dither"] == pytest.approx(10.0)
+
+    # on the wrap the search ends where D_clk is one UI, on the bit edge
+    wrap = Corner(measured(runs((1, 39), (0, 25)), 38, main=400.0, copy=425.0, **eye))
+    assert wrap.lock_offset_ps(38) == pytest.approx(380.0)
+    assert wrap.timing_budget().items["lock point off UI/2"] == pytest.approx(380.0)
+    assert min(wrap.margin_ui()) < 0 < min(corner.margin_ui())
+
+    # a whole UI later samples the next bit alike
+    codes = np.arange(64)
+    line = Corner(params(clock__main_ps=list(600.0 + 10.0 * codes)))
+    assert line.lock_offset_ps(60) == pytest.approx(0.0)
+    assert line.lock_offset_ps(59) == pytest.approx(-10.0)
+    assert line.lock_offset_ps(0) == pytest.approx(200.0)
+
+
+def test_files_without_votes_keep_the_ideal_vote_and_say_so():
+    corner = Corner(params())
+    assert corner.edge_votes is None and corner.search_code is None
+    assert "clock.votes" in corner.assumed
+    assert "copy mismatch" in corner.timing_budget().items
+
+
+@pytest.mark.parametrize("change", [
+    {"clock__votes": EARLY_FIRST[:63]},
+    {"clock__votes": EARLY_FIRST[:63] + [2]},
+    {"clock__search_code": 64},
+    {"clock__search_code": 18.5},
+    {"assumed": ["clock.votes"]},
+])
+def test_garbled_votes_are_refused(change):
+    with pytest.raises(ParameterError):
+        Corner(measured(EARLY_FIRST, 18, **change))
+    alone = measured(EARLY_FIRST, 18)
+    del alone["clock"]["search_code"]
+    with pytest.raises(ParameterError, match="together"):
+        Corner(alone)
+
+
 def test_bit_error_probability():
     corner = Corner(params(pulse__far=list(0.1 * trapezoid()), pulse__far_start_ps=100.0))
     trims_n = [corner.trained_trim(0, k, "n") for k in range(4)]

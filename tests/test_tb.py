@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 import tb.run
-from tb.link import TRAINING_CYCLES, codes_of, delay_excess, pack, rotate, slot_bounds, unpack
+from duplex.model import Corner
+from tb.corners import SYNTHETIC
+from tb.link import TRAINING_CYCLES, Conditions, Link, codes_of, delay_excess, pack, rotate, slot_bounds, unpack
 from tb.test_link import traffic_errors
 
 
@@ -70,6 +72,42 @@ def test_delay_bound_follows_the_drift():
 def test_delay_bound_at_the_end_codes():
     line = LinearLine(400.0, 10.0)
     assert delay_excess(line, 0, 0.0)[0] == pytest.approx(-20.0)
+
+
+# EDGE VOTES
+# On the synthetic corner main + copy = 311 + 10.4 code, so a slicer deciding 5 ps after
+# the edge clock reads the pad high from code 47 (799.8 ps) and low up to 46 (789.4 ps).
+MEASURED = [0] * 47 + [1] * 17
+
+
+def voted_corner(jitter=0.0):
+    data = json.loads(SYNTHETIC.read_text())
+    data["clock"].update(votes=MEASURED, search_code=46, jitter_rms_ps=jitter)
+    return Corner(data)
+
+
+@pytest.mark.parametrize("polarity", [0, 1])
+def test_edge_votes_follow_the_measured_levels_in_either_polarity(polarity):
+    link = Link(None, voted_corner(), 2, 5, Conditions(edge_polarity=polarity))
+    end = link.ends["a"]
+    assert [link.edge_vote(end, code) for code in range(64)] == [level ^ polarity for level in MEASURED]
+    assert link.corner.trained_delay() == 46
+
+
+def test_edge_votes_on_the_drifted_tables():
+    # drifted main + copy = 350.8 + 14.04 code passes the change at 794.6 ps from code 32
+    link = Link(None, voted_corner(), 2, 5)
+    link.drift = 1.0
+    assert [link.edge_vote(link.ends["b"], code) for code in range(64)] == [0] * 32 + [1] * 32
+
+
+def test_edge_votes_spread_by_the_jitter():
+    # code 47 lies 5.2 ps past the change, against 6.0 ps of jitter: high 80.7 % of the time
+    link = Link(None, voted_corner(jitter=4.24), 2, 5)
+    end = link.ends["a"]
+    highs = np.mean([link.edge_vote(end, 47) for _ in range(4000)])
+    assert highs == pytest.approx(0.807, abs=0.02)
+    assert sum(link.edge_vote(end, 44) for _ in range(1000)) == 0
 
 
 # TRAFFIC CHECK
