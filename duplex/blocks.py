@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duplex import measure, slicer, spice, zq
+from duplex import measure, slicer, spice, vote_search, zq
 from duplex.lane import Codes, lane_levels
 from duplex.spice import uncomment_top
 from duplex.waves import read_wrdata
@@ -36,6 +36,10 @@ NODE_OF = {"far": "far_s", "next1": "n1_s", "next2": "n2_s", "fext1": "fn1_s", "
 
 class BlockError(RuntimeError):
     pass
+
+
+class TrainingFailed(BlockError):
+    """The logic ran on the model and did not train."""
 
 
 @dataclass
@@ -646,12 +650,7 @@ def clock_figures(logs, bench="clkpath.sp"):
     from duplex.clocks import ClockError, path_figures
     parts = [spice.figures(log) for log in logs]
     tables = clock_tables(logs, bench)
-    votes = []
-    for code in range(64):
-        holders = [part for part in parts if f"vote_c{code:02d}" in part]
-        if len(holders) != 1:
-            raise BlockError(f"{bench} printed vote_c{code:02d} in {len(holders)} of its runs, expected one")
-        votes.append(int(holders[0][f"vote_c{code:02d}"]))
+    votes = clock_votes(logs, bench)
     try:
         figures = path_figures(np.array(tables["main_ps"]) * 1e-12, np.array(tables["copy_ps"]) * 1e-12, votes)
     except ClockError as error:
@@ -665,6 +664,39 @@ def clock_figures(logs, bench="clkpath.sp"):
     for path in ("main", "copy"):
         figures.update({f"{path}_c{code:02d}_ps": value for code, value in enumerate(tables[f"{path}_ps"])})
     figures.update({f"vote_c{code:02d}": vote for code, vote in enumerate(votes)})
+    return figures
+
+
+def clock_votes(logs, bench="clkpath.sp"):
+    """The edge vote (edge_q's level) at every code, from the parts of the sweep."""
+    if isinstance(logs, str):
+        logs = [logs]
+    parts = [spice.figures(log) for log in logs]
+    votes = []
+    for code in range(64):
+        holders = [part for part in parts if f"vote_c{code:02d}" in part]
+        if len(holders) != 1:
+            raise BlockError(f"{bench} printed vote_c{code:02d} in {len(holders)} of its runs, expected one")
+        vote = holders[0][f"vote_c{code:02d}"]
+        if vote not in (0, 1):
+            raise BlockError(f"{bench} printed vote_c{code:02d} = {vote:g}, not a level")
+        votes.append(int(vote))
+    return votes
+
+
+def clock_search(main_ps, votes, folder):
+    """delay_loop's search in Icarus on the sweep's votes, and D_clk at the code it returns.
+
+    A failed search returns a code too, but training stops there, so D_clk is left out
+    and its row fails by the missing value.
+    """
+    try:
+        found = vote_search.search(votes, folder)
+    except vote_search.SearchError as error:
+        raise BlockError(f"delay search on the clock path's votes: {error}") from None
+    figures = {"vote_search_code": found.code, "vote_search_pass": int(found.passed)}
+    if found.passed:
+        figures["trained_dclk_ps"] = float(main_ps[found.code])
     return figures
 
 
@@ -751,6 +783,8 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
             "jitter_rms_ps": ASSUMED["clock.jitter_rms_ps"][0],
             "dcd_ps": round(clock["dcd_ps"], 3),
             "phase_error_ps": round(clock["phase_error_ps"], 3),
+            "votes": clock["votes"],
+            "search_code": clock["search_code"],
         },
         "timing": {
             "tx_rise_fall_ps": round(abs(tx["rise_delay"] - tx["fall_delay"]) * 1e12, 2),
@@ -854,6 +888,9 @@ def characterise(setup, pool, lean=False):
 
     clock_logs = clock.result()
     clock_table = clock_tables(clock_logs)
+    clock_table["votes"] = clock_votes(clock_logs)
+    search = clock_search(clock_table["main_ps"], clock_table["votes"], setup.folder / "vote_search")
+    clock_table["search_code"] = search["vote_search_code"]
     clock_table.update(drift_tables(setup.corner))
     if setup.corner == "ff_cold" and "drift_main_ps" not in clock_table:
         missing["clock.drift_main_ps"] = "no drifted clock-path table in duplex/data/clock_drift.json (make clock-drift)"
@@ -862,7 +899,7 @@ def characterise(setup, pool, lean=False):
     data["assumed"] = assumed
     merge_measured(data, measured_slicer(setup.corner))
     printed = {"zq": zq_table_figures(zq_figures), "slice": slice_lines,
-               "clock": {} if lean else clock_figures(clock_logs)}
+               "clock": {} if lean else {**clock_figures(clock_logs), **search}}
     return data, thresholds, printed
 
 
@@ -888,6 +925,7 @@ def model_figures(path):
             "delay_code": summary["delay_code"], "d_clk_ps": summary["d_clk_ps"]}
 
 
+NOT_TRAINED = 3           # tb.train's exit when the link ran and did not train
 TRAINED = re.compile(r"^(?:a_)?(zqp_code|zqn_code|zqt_code|delay_code|trim_n_\d|trim_p_\d|train_us) = ([-+0-9.eE]+)$")
 
 
@@ -897,7 +935,8 @@ def train(path):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         tail = " | ".join(result.stdout.strip().splitlines()[-3:])
-        raise BlockError(f"tb.train exited {result.returncode}: {tail}")
+        failure = TrainingFailed if result.returncode == NOT_TRAINED else BlockError
+        raise failure(f"tb.train exited {result.returncode}: {tail}")
     return trained_codes(result.stdout)
 
 
@@ -984,6 +1023,9 @@ def main(argv=None):
     zq.print_figures(printed["zq"])
     print("\n".join(printed["slice"]))
     zq.print_figures(printed["clock"])
+    if not printed["clock"]["vote_search_pass"]:
+        print(f"blocks: delay_loop's search fails on the clock path's votes at code "
+              f"{printed['clock']['vote_search_code']}, so trained_dclk_ps is not printed", file=sys.stderr)
     for pair in ("n", "p"):
         figures = thresholds[pair]["figures"]
         print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
@@ -1011,25 +1053,29 @@ def main(argv=None):
         failures.append("model")
 
     # LOGIC ON THE MODEL
+    # A link that does not train on the model leaves out only the figures of its codes, so the
+    # rows of the block runs are still judged. A logic bench that can't run fails the bench.
     codes = None
     try:
         codes, train_us = train(path)
         print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, trims of wire 0)")
         print_codes(codes)
         print(f"train_us = {train_us:.4g}")
+    except TrainingFailed as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        print("blocks: no trained codes, so the codes, train_us and driver_ohm are not printed", file=sys.stderr)
     except BlockError as error:
         print(f"blocks: {error}", file=sys.stderr)
         failures.append("logic")
 
     # DRIVER AT THE LOGIC'S CODES
-    try:
-        if codes is None:
-            raise BlockError("no codes from the logic, so the driver is not measured")
-        up, down = driver_ohm(setup, codes)
-        print(f"driver_ohm = {up:.4g}\ndriver_ohm = {down:.4g}")
-    except (BlockError, spice.SpiceError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        failures.append("driver")
+    if codes is not None:
+        try:
+            up, down = driver_ohm(setup, codes)
+            print(f"driver_ohm = {up:.4g}\ndriver_ohm = {down:.4g}")
+        except (BlockError, spice.SpiceError) as error:
+            print(f"blocks: {error}", file=sys.stderr)
+            failures.append("driver")
 
     if failures:
         print(f"blocks: failed or missing: {', '.join(failures)}", file=sys.stderr)

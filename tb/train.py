@@ -8,6 +8,7 @@ from pathlib import Path
 from tb.run import BUILD, FULL_WIRES, CannotRun, build_at, run_case
 
 CODES = ("zqp_code", "zqn_code", "zqt_code", "delay_code")
+NOT_TRAINED = 3             # exit when the link ran and did not train; 2 when it could not run
 
 
 def main(argv=None):
@@ -34,8 +35,11 @@ def main(argv=None):
         print(f"train: {error}", file=sys.stderr)
         return 2
     if failed:
-        print("train: the link did not train: " + "; ".join(result["misses"]), file=sys.stderr)
-        return 1
+        # a case stopped by an exception has not judged the link
+        stopped = any(miss.startswith("stopped by an exception") for miss in result["misses"])
+        print(f"train: the link {'could not be run' if stopped else 'did not train'}: " + "; ".join(result["misses"]),
+              file=sys.stderr)
+        return 2 if stopped else NOT_TRAINED
 
     figures = result["figures"]
     ends = {}

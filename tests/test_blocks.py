@@ -253,6 +253,99 @@ def test_trained_codes_fail_on_a_missing_trim():
         blocks.trained_codes(text)
 
 
+@pytest.mark.parametrize("returncode, failure", [(3, blocks.TrainingFailed), (2, BlockError), (1, BlockError)])
+def test_train_tells_a_link_that_did_not_train_from_one_that_did_not_run(monkeypatch, returncode, failure):
+    def run(*args, **kwargs):
+        return subprocess.CompletedProcess(args, returncode, stdout="train: the link did not train\n")
+
+    monkeypatch.setattr(blocks.subprocess, "run", run)
+    with pytest.raises(failure) as caught:
+        blocks.train("tt.json")
+    assert isinstance(caught.value, blocks.TrainingFailed) == (returncode == 3)
+
+
+def test_train_module_exits_apart_on_no_training_and_on_a_crash(monkeypatch, tmp_path):
+    import tb.train
+    params = tmp_path / "tt.json"
+    params.write_text("{}")
+    monkeypatch.setattr(tb.train, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(tb.train, "build_at", lambda *args, **kwargs: None)
+    for misses, code in ((["end b flagged status 5 at cycle 634"], 3),
+                         (["stopped by an exception, see sim.log"], 2)):
+        monkeypatch.setattr(tb.train, "run_case", lambda *args, misses=misses, **kwargs: (1, {"misses": misses}))
+        assert tb.train.main([str(params)]) == code
+    assert tb.train.NOT_TRAINED == blocks.NOT_TRAINED
+
+
+def bench_main(monkeypatch, tmp_path, train, search_pass=1):
+    """blocks.main on stand-ins for every run, training replaced by train."""
+    clock = {"fixed_delay_ps": 228.5, "vote_search_code": 21, "vote_search_pass": search_pass}
+    if search_pass:
+        clock["trained_dclk_ps"] = 400.3
+    figures = {"reach": [40.0], "residue": 1.0, "step_max": 3.0, "step_min": 1.0}
+    thresholds = {pair: {"figures": figures, "residue": 1e-3, "spread": 1e-4, "table": np.arange(64) * 1e-3}
+                  for pair in "np"}
+    data = {"missing": {}, "assumed": {}, "recorded": {}, "codes_used": {"zqp": 11, "zqn": 11, "zqt": 10},
+            "timing": {"tx_rise_ps": 90.0, "tx_fall_ps": 92.0, "tx_rise_fall_ps": 2.0, "pad_edge_ps": 60.0},
+            "pulse": {"far": [0.1, 0.2], "own": [0.3, -0.1]}}
+    printed = {"zq": {"zq_decision_ns": 1.27}, "slice": ["slice_up_ohm = 404"], "clock": clock}
+    drivers = []
+
+    def driver_ohm(setup, codes):
+        drivers.append(codes)
+        return 40.0, 41.0
+
+    monkeypatch.setattr(blocks, "setup_from_environment", lambda corner, folder: blocks.Setup(
+        tmp_path, "", "", 1.2, "tt", False))
+    monkeypatch.setattr(blocks, "characterise", lambda setup, pool: (data, thresholds, printed))
+    monkeypatch.setattr(blocks, "model_figures", lambda path: {
+        "margin_left": 0.3, "margin_right": 0.31, "pda_eye_mv": 80.0, "delay_code": 21, "d_clk_ps": 400.3})
+    monkeypatch.setattr(blocks, "train", train)
+    monkeypatch.setattr(blocks, "driver_ohm", driver_ohm)
+    code = blocks.main([])
+    return code, drivers
+
+
+def test_a_link_that_does_not_train_leaves_out_only_its_codes(monkeypatch, tmp_path, capsys):
+    def train(path):
+        raise blocks.TrainingFailed("tb.train exited 3: end b flagged status 5 at cycle 634")
+
+    code, drivers = bench_main(monkeypatch, tmp_path, train)
+    out, err = capsys.readouterr()
+    assert code == 0 and not drivers
+    assert "trained_dclk_ps = 400.3" in out and "fixed_delay_ps = 228.5" in out and "margin_ui = 0.3" in out
+    assert "delay_code =" not in out and "train_us" not in out and "driver_ohm" not in out
+    assert "status 5" in err and "not printed" in err
+
+
+def test_a_logic_bench_that_can_not_run_fails_the_bench(monkeypatch, tmp_path, capsys):
+    def train(path):
+        raise BlockError("tb.train exited 2: Icarus build failed")
+
+    code, drivers = bench_main(monkeypatch, tmp_path, train)
+    assert code == 1 and not drivers
+    assert "logic" in capsys.readouterr().err
+
+
+def test_trained_link_prints_its_codes_and_the_driver(monkeypatch, tmp_path, capsys):
+    from duplex.lane import Codes
+    codes = Codes(11, 11, 10, 21, [32] * 4, [31] * 4)
+    code, drivers = bench_main(monkeypatch, tmp_path, lambda path: (codes, 14.8))
+    out = capsys.readouterr().out
+    assert code == 0 and drivers == [codes]
+    assert "delay_code = 21" in out and "train_us = 14.8" in out and "driver_ohm = 41" in out
+
+
+def test_failed_search_leaves_d_clk_out_with_its_reason(monkeypatch, tmp_path, capsys):
+    def train(path):
+        raise blocks.TrainingFailed("tb.train exited 3: end a flagged status 7")
+
+    code, _ = bench_main(monkeypatch, tmp_path, train, search_pass=0)
+    out, err = capsys.readouterr()
+    assert code == 0 and "vote_search_pass = 0" in out and "trained_dclk_ps" not in out
+    assert "search fails" in err
+
+
 def clock_log(skip=None):
     lines = ["dcd_pct = 0.3", "phase_err_ps = 3.9"]
     for path in ("main", "copy"):
@@ -344,6 +437,38 @@ def test_clock_figures_fail_on_a_missing_vote_or_code_0_figure():
         blocks.clock_figures([lower.replace("fixed_delay_ps = 151.5", ""), upper])
     with pytest.raises(BlockError, match="dclk_ps"):
         blocks.clock_figures([lower, upper.replace("dclk_ps", "dclk")])
+
+
+def test_clock_votes_of_both_halves_and_a_garbled_vote():
+    lower, upper = figure_half(0, 31, 1.5, boundary=45), figure_half(32, 50, 2.5, boundary=45)
+    assert blocks.clock_votes([upper, lower]) == [0] * 45 + [1] * 19
+    with pytest.raises(BlockError, match="vote_c40 = 2"):
+        blocks.clock_votes([lower, upper.replace("vote_c40 = 0", "vote_c40 = 2")])
+    with pytest.raises(BlockError, match="vote_c63 in 0"):
+        blocks.clock_votes([lower, upper.replace("vote_c63 = 1", "")])
+
+
+def test_clock_search_gives_the_code_and_d_clk_there(tmp_path):
+    main = 150.0 + 5.0 * np.arange(64)
+    found = blocks.clock_search(main, [0] * 45 + [1] * 19, tmp_path / "edge")
+    assert found == {"vote_search_code": 44, "vote_search_pass": 1, "trained_dclk_ps": 370.0}
+
+    # code 0 already late and the edge clock past 2 UI from code 34: the search ends on the wrap
+    wrap = blocks.clock_search(main, [1] * 34 + [0] * 30, tmp_path / "wrap")
+    assert wrap == {"vote_search_code": 33, "vote_search_pass": 1, "trained_dclk_ps": 315.0}
+
+
+def test_clock_search_that_fails_leaves_d_clk_out(tmp_path):
+    found = blocks.clock_search(150.0 + 5.0 * np.arange(64), [0] * 64, tmp_path)
+    assert found == {"vote_search_code": 63, "vote_search_pass": 0}
+
+
+def test_clock_search_that_can_not_run_raises(tmp_path, monkeypatch):
+    with pytest.raises(BlockError, match="63"):
+        blocks.clock_search(np.zeros(64), [0] * 63, tmp_path / "short")
+    monkeypatch.setattr(blocks.vote_search.shutil, "which", lambda tool: None)
+    with pytest.raises(BlockError, match="not on PATH"):
+        blocks.clock_search(np.zeros(64), [0] * 64, tmp_path / "tools")
 
 
 @pytest.mark.parametrize("first", [0, 32])
