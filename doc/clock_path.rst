@@ -156,12 +156,25 @@ its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which pr
   is always launched by a falling pad crossing and the delay stays below 2 UI. Each half prints
   its tables and the duty-cycle and phase errors at its own code nearest UI/2, and the half that
   holds the code nearest UI/2 of all 64 gives them.
+- The blocks bench then runs ``rtl/delay_loop.sv`` itself on the 64 votes of the two halves
+  (``duplex/vote_search.py`` with ``tb/delay_search_tb.sv`` in Icarus) and prints the code it
+  returns (``vote_search_code``), its pass flag (``vote_search_pass``) and D_clk at that code
+  from the main table (``trained_dclk_ps``, row ``clk_trained``). The testbench clocks the loop
+  at 78.125 MHz and gives it the table's level at the code in force, four times a word, because
+  ngspice is noiseless and the edge slicer repeats its decision every ``ck0`` cycle at a fixed
+  code. A failed search leaves ``trained_dclk_ps`` out, so its row fails by the missing value.
+  A link that does not train on the model (``tb.train``) leaves out only the figures of its
+  codes (the trained codes, ``train_us`` and ``driver_ohm``), with the reason on stderr, so the
+  clock rows are still judged at that corner. A run that can't simulate or parse still fails
+  the whole bench.
+- ``benches/clkpins.sp`` measures the clock pins that ``benches/link_clock_load.inc`` stands in
+  for. It is described under Clock pins below.
 - ``make clock-drift`` runs the sweep at ff, 105 C, 1.14 V and writes
   ``duplex/data/clock_drift.json``, the drifted table of the logic bench.
 
 The clock rows of ``signoff/duplex.toml`` read the blocks bench's two halves (``blocks.*``), and
-``clkstep`` and ``clkcopy`` (codes 12 to 19 alone, for the fault ``copy_bank_off``) are benches
-of that file. The whole sweep runs only as the ``clkpath`` bench of ``corners/crossed.toml``, for
+``clkstep``, ``clkcopy`` (codes 12 to 19 alone, for the fault ``copy_bank_off``) and ``clkpins``
+are benches of that file. The whole sweep runs only as the ``clkpath`` bench of ``corners/crossed.toml``, for
 the crossed corners and ``make clock-drift``.
 
 Results
@@ -229,9 +242,51 @@ every corner, so the vote boundary lies within half a step of UI/2 plus half the
 and no code outside the 20 ps guard votes against the tables.
 
 Note that at ss_hot the line reaches past one UI. From code 36 on, main plus copy delay exceeds
-2 UI there, and the vote turns early again. The delay search never reaches that region, because
-code 32 already votes late at ss_hot, but a model of the vote that only compares the sum against
-1 UI is wrong there.
+2 UI there, and the vote turns early again. Where code 0 already votes late, as it can with a
+heavier clock load, ``delay_loop`` learns the inverted polarity at code 0 and ends on that
+late-to-early change near 2 UI, with D_clk near one UI. The ``clk_trained`` row reads D_clk at the
+code the loop returns on the sweep's own votes, so it catches this where ``clk_half_ui`` can't,
+and the model trains on the same votes (note Model parameters).
+
+Clock pins
+----------
+
+``benches/link_clock_load.inc`` loads each phase with the clock pins of the link's eight receive
+wires as capacitors. Their values are the charge that one rising edge draws at a pin, divided by
+VDD, which ``benches/clkpins.sp`` measures. ``clk_div`` is driven from a 50 ohm source with 50 ps
+edges at 625 MHz and clocks one slicer on ``ck0`` (both trims at 32, 12.5 uA of reference
+current, inputs 10 mV apart about mid-rail) and one ``des4`` on ``ck0`` and ``ck2``, fed by the
+slicer's outputs. A 0 V source sits in each pin's lead. The charge is integrated from 0.4 ns
+before the phase's 50 % crossing to 1.2 ns after it. That holds the slicer's decision, which draws
+pin current for about a nanosecond after the edge, and keeps clear of the other phases' rises
+0.8 ns either side, which bump every phase of ``clk_div``.
+
+.. list-table:: Pin charge over VDD (fF), ``signoff sim signoff/duplex.toml clkpins`` on commit f7fb04d, schematic
+   :header-rows: 1
+
+   * - pin
+     - tt
+     - ss_hot
+     - ff_cold
+     - row
+   * - slicer ``clk`` on ``ck0``
+     - 40.67
+     - 40.65
+     - 41.07
+     - ``clk_pin_slicer``, at most 42
+   * - ``des4`` ``ck0``
+     - 16.42
+     - 16.33
+     - 16.56
+     - ``clk_pin_des4_ck0``, at most 17
+   * - ``des4`` ``ck2``
+     - 16.37
+     - 16.32
+     - 16.62
+     - ``clk_pin_des4_ck2``, at most 17
+
+The rows' limits are the values of ``link_clock_load.inc``, so the clock decks' load stays an
+upper bound of the pins it stands for.
 
 Characterisation in two halves
 ------------------------------

@@ -28,9 +28,42 @@ Measured tables
    * - ``slice_ohm``
      - slice resistance tables from ``slice.sp``
    * - ``clock``
-     - main and copy delay at every code, duty-cycle and phase error, from ``clkpath.sp``
+     - main and copy delay at every code, duty-cycle and phase error, the edge vote at every code
+       (``votes``), from ``clkpath.sp``, and the code that ``delay_loop`` returns on those votes
+       in Icarus (``search_code``)
    * - ``timing``
      - transmit rise and fall delay and pad edge, from the pulse runs
+
+Edge votes
+----------
+
+The logic bench draws ``edge_q`` from ``edge_late_probability``, the chance that the edge slicer
+reads the clock pad high. The slicer samples the pad main + copy + a after the falling crossing
+that launched ``ck0``, so the pad reads low below one UI, high from one to two UI, low again from
+two to three UI, and so on. We fit the one sampling offset a within half a UI that reproduces the
+file's votes, and a file whose votes no offset reproduces outside 20 ps of a pad crossing is
+refused. Of the offsets that leave the same worst vote, the one farthest from every crossing is
+taken.
+
+Without jitter the model gives the measured vote at every code. Each change of the measured
+votes is placed midway between its two codes in main + copy, and beyond the sweep the fitted
+crossings are used. An end code within the guard that disagrees with the fit keeps its own vote,
+and the crossing the fit put on the wrong side of it is moved half a step beyond it. The clock
+jitter (``vote_jitter_ps``, the two clocks' rms jitter added in quadrature) spreads every change
+as a Gaussian. The drifted tables of the logic bench's drift cases are read against the same
+changes and crossings. ``Conditions.edge_polarity`` inverts ``edge_q`` on top of the pad's level,
+so the logic is tested with either polarity.
+
+``trained_delay`` is the file's ``search_code``, the code where ``delay_loop`` ends on the
+measured votes, and the timing budget runs at that code. There the measured votes already hold
+the copy's error and the slicer's offset, so the budget's copy mismatch item is replaced by the
+distance of D_clk from UI/2, taken within half a UI because a whole UI later samples the next bit
+alike.
+
+A file without ``votes`` and ``search_code`` still loads. The model then keeps the ideal vote,
+late when main plus copy delay exceeds one UI, trains on the code nearest that, and lists
+``clock.votes`` among its assumptions. The committed files in ``duplex/data`` were written before
+the votes were carried, so they run on the ideal vote until the next ``make model-params``.
 
 Recorded slicer figures
 -----------------------

@@ -17,7 +17,7 @@ the other end's outputs:
 | `rx_qclk`, `rx_wclk` | the far end's transmit clocks, delayed by 156 ps of flight plus `d_clk_ps(dly_code, drift)` at the receiving end's code, held low when the far end is absent |
 | `des_q` | the far end's `ser_d`, `pipeline_qclk` quarter clocks and the case's rotation later, each bit inverted with `bit_error_probability` at the receiving end's delay code and trims |
 | `des_q`, far end quiet | a draw per slicer with `slicer_probability` for the own bit in force (pair n for a high bit, p for a low one) at that pair's trim, or 0.5 when both ends are quiet |
-| `edge_q` | one vote per `rx_qclk` cycle, late with `edge_late_probability(dly_code, drift)`, inverted when the case's edge polarity is 1 |
+| `edge_q` | one vote per `rx_qclk` cycle, high with `edge_late_probability(dly_code, drift)` (the clock pad's level, from the measured votes where the parameter file carries them), inverted when the case's edge polarity is 1 |
 | `zq_strong` | `zq_strong` of the leg that `zq_sel` selects at its code, one `tx_wclk` cycle after the comparator saw that code, low while `zq_en` is low |
 | `tx_data` | a seeded random word per wire and cycle, or zero while the case is idle |
 
@@ -53,7 +53,9 @@ at any word cycle after reset fails the case.
 In the corner cases every code that an end trained is also checked against the model's own
 answers at that end's conditions: each ZQ code must lie within one code of the comparator's flip,
 each trim within two codes of the code where `slicer_probability` is nearest 0.5, and `dly_code`
-within one code of the code where `edge_late_probability` is nearest 0.5.
+within one code of the model's `trained_delay`. That is the code where `delay_loop` ended on the
+measured votes in Icarus, or, for a parameter file without votes, the code where the ideal vote
+turns late.
 
 In the drift cases D_clk at the code in force must stay within two steps of UI/2 (one step of
 quantisation and one of tracking dither, the steps taken from the table at that drift) at every
@@ -85,7 +87,7 @@ run.
 | command | what it does |
 |---|---|
 | `python3 -m tb.run [CASE ...]` | builds at each width, runs the cases two at a time and prints a line per case, `failures = N` and `reset_unknowns = N`; exits with 2 when the simulation can't run (no Icarus, a build error, a crash) |
-| `python3 -m tb.train PARAMS [--out FILE] [--trace FILE]` | trains one link on that corner's parameters at 8 wires and prints each end's codes (trims of wire 0) and `train_us`, from reset release to `link_up` in simulation time |
+| `python3 -m tb.train PARAMS [--out FILE] [--trace FILE]` | trains one link on that corner's parameters at 8 wires and prints each end's codes (trims of wire 0) and `train_us`, from reset release to `link_up` in simulation time; exits with 3 when the link did not train and with 2 when the simulation can't run or a case stopped on an exception |
 | `make logic` | the whole bench |
 | `make training-plot` | `doc/img/training_tt.png`, the codes of end A against time at tt |
 
