@@ -435,6 +435,14 @@ class Corner:
         main = self.clock["main_ps"]
         steps = np.diff(main)
         dither = max(abs(steps[max(code - 1, 0)]), abs(steps[min(code, steps.size - 1)]))
+
+        # lock point
+        # Measured votes place it with the copy's error and the slicer's offset already in it.
+        if self.edge_votes is None:
+            lock = {"copy mismatch": abs(self.clock["copy_ps"][code] - main[code]) / 2}
+        else:
+            lock = {"lock point off UI/2": abs(self.lock_offset_ps(code))}
+
         return bathtub.Budget(
             ui=self.ui,
             random_rms=self.vote_jitter_ps(),
@@ -443,9 +451,7 @@ class Corner:
             items={
                 "wire skew": WIRE_SKEW_PS,
                 "tracking dither": float(dither),
-                # measured votes place the lock point with the copy's error and the slicer's offset in it
-                **({"copy mismatch": abs(self.clock["copy_ps"][code] - main[code]) / 2} if self.edge_votes is None
-                   else {"lock point off UI/2": abs(self.lock_offset_ps(code))}),
+                **lock,
                 "far rise and fall": self.timing["tx_rise_fall_ps"],
                 "duty-cycle error": self.clock["dcd_ps"],
                 "clk_div phase error": self.clock["phase_error_ps"],
