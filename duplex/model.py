@@ -520,9 +520,12 @@ class EdgeVotes:
 
     The slicer reads the clock pad main + copy + offset after the falling crossing that
     launched ck0, so the level is low below one UI, high from one to two UI, and so on.
-    One offset must reproduce every vote outside the guard of a pad crossing. Where the
-    sweep saw a change, the level changes midway between its two codes, which keeps
-    every measured vote, and beyond the sweep it changes at the fitted crossings.
+    It may decide a rising pad and a falling one at different offsets. Where the sweep saw
+    changes of both directions, each direction's offset is the mean of its changes;
+    otherwise one offset serves both. The offsets must reproduce every vote outside the
+    guard of a pad crossing. Where the sweep saw a change, the level changes midway between
+    its two codes, which keeps every measured vote, and beyond the sweep it changes at the
+    fitted crossings.
     """
 
     def __init__(self, votes, reach, ui):
@@ -531,22 +534,21 @@ class EdgeVotes:
         if np.any(np.diff(reach) <= 0):
             raise ParameterError("clock: main plus copy delay must rise with the code to place the votes")
         self.ui = ui
-        self.offset, self.worst = fit_vote_offset(self.votes, reach, ui)
+        (self.offset, self.falling_offset), self.worst = fit_vote_offsets(self.votes, reach, ui)
         if self.worst > VOTE_GUARD_PS:
             raise ParameterError(f"clock.votes: no sampling offset reproduces the votes; the best, "
-                                 f"{self.offset:.1f} ps, leaves a vote {self.worst:.1f} ps from a pad "
-                                 f"crossing against the {VOTE_GUARD_PS:g} ps guard")
+                                 f"{self.offset:.1f} ps rising and {self.falling_offset:.1f} ps falling, "
+                                 f"leaves a vote {self.worst:.1f} ps from a pad crossing against the "
+                                 f"{VOTE_GUARD_PS:g} ps guard")
         self.start, self.changes = self._changes(reach)
 
     def _level(self, reach):
-        return int(math.floor((reach + self.offset) / self.ui)) % 2
+        return int(vote_levels([reach], self.ui, self.offset, self.falling_offset)[0])
 
     def _changes(self, reach):
         """Level below every change, and each change as (position, level above it)."""
         ui, votes = self.ui, self.votes
-        first = math.floor((reach[0] + self.offset) / ui) - 4
-        last = math.ceil((reach[-1] + self.offset) / ui) + 4
-        fitted = ui * np.arange(first, last + 1) - self.offset
+        fitted = pad_crossings(reach[0] - 4 * ui, reach[-1] + 4 * ui, ui, self.offset, self.falling_offset)
         below = sorted(fitted[fitted < reach[0]], reverse=True)
         above = sorted(fitted[fitted > reach[-1]])
 
@@ -578,6 +580,54 @@ class EdgeVotes:
             probability += (after - level) * _gauss_above(reach - position, sigma)
             level = after
         return min(max(probability, 0.0), 1.0)
+
+
+def vote_levels(reach, ui, rising, falling):
+    """Pad level (0 low, 1 high) at main + copy = reach after the launching falling crossing,
+    with the slicer deciding a rising pad rising ps and a falling one falling ps late."""
+    reach = np.asarray(reach, dtype=float)
+    last_rise = (2 * np.floor((reach + rising - ui) / (2 * ui)) + 1) * ui - rising
+    last_fall = 2 * np.floor((reach + falling) / (2 * ui)) * ui - falling
+    return (last_rise > last_fall).astype(int)
+
+
+def pad_crossings(low, high, ui, rising, falling):
+    """Sorted positions of the pad crossings seen by the slicer between low and high (ps)."""
+    first, last = math.floor(low / ui) - 1, math.ceil(high / ui) + 1
+    whole = np.arange(first, last + 1)
+    positions = whole * ui - np.where(whole % 2 == 1, rising, falling)
+    return np.sort(positions[(positions >= low) & (positions <= high)])
+
+
+def _worst(votes, reach, ui, rising, falling):
+    """How far from a crossing the worst disagreeing vote lies, 0 when all agree."""
+    wrong = vote_levels(reach, ui, rising, falling) != np.asarray(votes)
+    if not wrong.any():
+        return 0.0
+    crossings = pad_crossings(reach[0] - ui, reach[-1] + ui, ui, rising, falling)
+    return float(max(np.min(np.abs(crossings - value)) for value in np.asarray(reach)[wrong]))
+
+
+def fit_vote_offsets(votes, reach, ui, step=OFFSET_STEP_PS):
+    """Rising and falling sampling offsets (ps) that reproduce the votes, and how far from a
+    pad crossing the worst disagreeing vote lies (0 when they reproduce all).
+
+    With measured changes of both directions, each offset is the mean of its own changes,
+    wrapped to within half a UI. Otherwise one offset is fitted for both.
+    """
+    votes, reach = np.asarray(votes), np.asarray(reach, dtype=float)
+    changes = np.flatnonzero(np.diff(votes))
+    middles = (reach[changes] + reach[changes + 1]) / 2
+    ups, downs = middles[votes[changes + 1] == 1], middles[votes[changes + 1] == 0]
+    if ups.size and downs.size:
+        def wrapped(values):
+            return (values + ui) % (2 * ui) - ui
+        rising, falling = wrapped(ui - ups), wrapped(-downs)
+        if np.all(np.abs(rising) < ui / 2) and np.all(np.abs(falling) < ui / 2):
+            pair = float(np.mean(rising)), float(np.mean(falling))
+            return pair, _worst(votes, reach, ui, *pair)
+    offset, worst = fit_vote_offset(votes, reach, ui, step)
+    return (offset, offset), worst
 
 
 def fit_vote_offset(votes, reach, ui, step=OFFSET_STEP_PS):

@@ -516,10 +516,20 @@ def test_wrap_table_keeps_the_search_code():
     assert corner.d_clk_ps(corner.trained_delay()) == pytest.approx(740.0)
 
 
+def test_rising_and_falling_offsets_apart():
+    # the falling pad decided 80 ps earlier than the rising one: the change to early comes at 54/55
+    votes = runs((0, 19), (1, 36), (0, 9))
+    corner = Corner(measured(votes, 18))
+    assert corner.edge_votes.offset == pytest.approx(5.0, abs=0.05)
+    assert corner.edge_votes.falling_offset == pytest.approx(85.0, abs=0.05)
+    assert corner.edge_votes.worst == 0.0
+    assert probabilities(corner).tolist() == votes
+
+
 def test_a_table_that_no_offset_reproduces_is_refused():
-    # the second change 160 ps early against the first
+    # a late vote alone among early codes, 180 ps short of one UI
     with pytest.raises(ParameterError, match="no sampling offset"):
-        Corner(measured(runs((0, 19), (1, 32), (0, 13)), 18))
+        Corner(measured(runs((0, 10), (1, 1), (0, 8), (1, 40), (0, 5)), 18))
     # votes the inverse of the pad level, which an offset within half a UI can't give
     with pytest.raises(ParameterError, match="no sampling offset"):
         Corner(measured([1 - level for level in EARLY_FIRST], 18))
