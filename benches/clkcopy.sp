@@ -1,6 +1,7 @@
 yarrow-duplex clock path: main path and copy at codes 12 to 19, either side of bank 4's switch
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/clk_path.spice
+.include $ROOT/benches/link_clock_load.inc
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -31,14 +32,9 @@ rcode1 code1_s code1 1k
 rcode0 code0_s code0 1k
 
 * PATH AND ITS LOADS
-iedge vdd iedge 12.5u
-xpath pad code5 code4 code3 code2 code1 code0 ck0 ck1 ck2 ck3 wck edge_q iedge vdd 0 clk_path
-cslicer0 ck0 0 6f
-cslicer1 ck1 0 6f
-cslicer2 ck2 0 6f
-cslicer3 ck3 0 6f
-cdes0 ck0 0 10f
-cdes2 ck2 0 10f
+xpath pad code5 code4 code3 code2 code1 code0 ck0 ck1 ck2 ck3 wck edge_q vdd 0 clk_path
+* the clock pins of the link's eight receive wires on the phases, core flops on wck and edge_q
+xload ck0 ck1 ck2 ck3 0 link_clock_load wires=8
 ccore wck 0 10f
 cvote edge_q 0 5f
 

@@ -1,6 +1,7 @@
 yarrow-duplex clock path: delay code stepped across the 31/32 and 47/48 carries at sixteen clock phases
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/clk_path.spice
+.include $ROOT/benches/link_clock_load.inc
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -26,24 +27,16 @@ rhigh high_s high 1k
 rone one_s one 1k
 
 * 31 (011111) against 32 (100000)
-iedgea vdd iedgea 12.5u
-xpatha pada high low low low low low ck0a ck1a ck2a ck3a wcka edge_qa iedgea vdd 0 clk_path
+xpatha pada high low low low low low ck0a ck1a ck2a ck3a wcka edge_qa vdd 0 clk_path
 * 47 (101111) against 48 (110000)
-iedgeb vdd iedgeb 12.5u
-xpathb padb one high low low low low ck0b ck1b ck2b ck3b wckb edge_qb iedgeb vdd 0 clk_path
+xpathb padb one high low low low low ck0b ck1b ck2b ck3b wckb edge_qb vdd 0 clk_path
 
 * LOADS
-* slicer clock inputs on every phase, des4 on ck0 and ck2, core flops on wck and edge_q
-cs0a ck0a 0 16f
-cs1a ck1a 0 6f
-cs2a ck2a 0 16f
-cs3a ck3a 0 6f
+* the clock pins of the link's eight receive wires on the phases, core flops on wck and edge_q
+xloada ck0a ck1a ck2a ck3a 0 link_clock_load wires=8
 cwa wcka 0 10f
 cea edge_qa 0 5f
-cs0b ck0b 0 16f
-cs1b ck1b 0 6f
-cs2b ck2b 0 16f
-cs3b ck3b 0 6f
+xloadb ck0b ck1b ck2b ck3b 0 link_clock_load wires=8
 cwb wckb 0 10f
 ceb edge_qb 0 5f
 

@@ -19,6 +19,7 @@ vbench vdd_b 0 {vdd}
 .include $ROOT/benches/lane_transmit.inc
 .include $ROOT/benches/lane_receive.inc
 .include $ROOT/benches/lane_far.inc
+.include $ROOT/benches/link_clock_load.inc
 .include $ROOT/benches/lane_clock.inc
 * This die's own forwarded-clock lane runs in its own short deck (clklane.sp),
 * which gives its energy, so its 1300 devices stay out of the long run.

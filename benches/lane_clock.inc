@@ -1,9 +1,9 @@
 * FORWARDED CLOCK
 rfclk fclk_s fclk 50
 xwin ckpad fclk wire
-* the edge slicer's share of the reference current
-iedge vdd_ck iedge 12.5u
-xclkpath ckpad code5 code4 code3 code2 code1 code0 ck0r ck1r ck2r ck3r wckr edge_q iedge vdd_ck 0 clk_path
+xclkpath ckpad code5 code4 code3 code2 code1 code0 ck0r ck1r ck2r ck3r wckr edge_q vdd_ck 0 clk_path
+* clock pins of the link's other seven receive wires, since this lane's lane_rx is the eighth
+xload ck0r ck1r ck2r ck3r 0 link_clock_load wires=7
 cedge edge_q 0 5f
 cwckr wckr 0 10f
 * Start the receive divider where its leak devices put it with ck high, and the edge slicer's

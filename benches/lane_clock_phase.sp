@@ -15,6 +15,7 @@ vck vdd_ck 0 {vdd}
 vbench vdd_b 0 {vdd}
 
 .include $ROOT/benches/lane_receive.inc
+.include $ROOT/benches/link_clock_load.inc
 .include $ROOT/benches/lane_clock.inc
 
 * PAD AND REF AT REST

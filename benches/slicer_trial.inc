@@ -42,14 +42,12 @@ xs pad ref ck n5 n4 n3 n2 n1 n0 p5 p4 p3 p2 p1 p0 iref q qb vdd vss slicer
 
 * EDGE SLICER TRIAL
 * The edge slicer as on the clock wire: pad behind the same source as a trial slicer's,
-* against edge_ref's VDD/2, which also comes out on ref. clk_path gives it a 12.5 uA
-* reference of its own.
+* against edge_ref's VDD/2, which also comes out on ref.
 .subckt edge_trial ck pad_s ref q qb vdd vss
 rpad pad_s pad 31
 cpad pad vss 150f
 xref ref vdd vss edge_ref
-iref vdd iref 12.5u
-xs pad ref ck iref q qb vdd vss edge_slicer
+xs pad ref ck q qb vdd vss edge_slicer
 .ends
 
 * LOADS OF THE LANE

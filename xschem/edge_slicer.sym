@@ -20,9 +20,6 @@ T {inn} -55 -35 0 0 0.15 0.15 {}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=clk dir=in}
 L 4 -80 -10 -60 -10 {}
 T {clk} -55 -15 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=iref dir=in}
-L 4 -80 10 -60 10 {}
-T {iref} -55 5 0 0 0.15 0.15 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=q dir=out}
 L 4 60 -50 80 -50 {}
 T {q} 55 -55 0 1 0.15 0.15 {}
