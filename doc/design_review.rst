@@ -602,3 +602,9 @@ search were found sound. The cocotb bench and the decks were not run.
      - A verdict is taken only on a rising edge of the synchronised done while the step is
        pending.
      - Later work, ``review_done_edge`` in ``signoff/pending``.
+   * - H6
+     - With eight wires' clock pins on the phases the fixed clock path passes UI/2 at ss_hot,
+       the vote at code 0 reads late and delay_loop locks near one UI.
+     - breaks timing margin
+     - Phase drivers, a copy holding them, a StrongARM edge slicer; ss_hot stays open.
+     - ``clk_trained``, ``clk_fixed``

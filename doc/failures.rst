@@ -224,6 +224,33 @@ the search for the pad crossing in the UI before the clock edge failed. The
 bench now looks half a UI either side of where the previous code's delay puts
 the crossing.
 
+The delay search locks on the far data's crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock pins of eight receive wires on each phase (712 fF on ``ck0``), the divider's
+output inverters took D_clk at code 0 to 570 ps at ss_hot, and the copy carried neither that
+load nor the decision delay of the folded-summing edge slicer (about 108 ps on a rising pad at
+tt). The vote at code 0 read late, ``delay_loop`` learnt the inverted polarity there and ended
+near one UI, with the slicers' clock on the far data's crossing, at ss_hot and, with eight
+wires, at tt. Each phase now has its own driver (``clk_buf``), the divider is sized for the
+rising ``ck0``, ``clk_copy`` holds the divider's input stage, a pass gate and latch node, the
+ring driver and the phase driver device for device, and the edge slicer is a StrongARM slicer
+that decides at its clock's crossing. Training now ends at 405 ps at tt and 401 ps at ff_cold
+on the sweep's own votes. At ss_hot D_clk at code 0 stays at 460 to 471 ps, past UI/2, so the
+search still ends near one UI there. Four attempts, each a design run at static codes with the
+link's load, D_clk at code 0 at ss_hot:
+
+- phase drivers of 8u/48u and 16u/96u: 543 and 520 ps;
+- the cp path, pass gates and drivers sized for the rising edge: 402 ps, but ``ck0`` stayed
+  high 300 ps into ``ck2`` at tt;
+- faster line stages as well: 381 ps, but the line's range at ff_cold fell to 250 ps against
+  the 300 ps of ``clk_range``;
+- duty and phases balanced (kept): 460 ps (471 ps with the 3u complement pass gate).
+
+A fixed path under UI/2 at ss_hot with this load needs fewer stages between the line and the
+slicers than receiver, two line stages, the divider's input stage, its pass gate and ring
+driver and two driver stages; it stays open as ``clk_trained`` and ``clk_fixed``.
+
 Measurement failures
 --------------------
 
