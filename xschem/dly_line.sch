@@ -16,18 +16,18 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {1.5u: about 110 ps of range a node at ff_cold} 345 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2p l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2p l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=stage1}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=out}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {P/N 1.6: equal rise and fall into the divider} 645 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2n l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.6u, P/N 1.6: equal rise and fall into the divider's input stage and pass gate} 645 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2n l=0.13u w=2.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=stage1}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {same drive as stage 1} 945 -60 0 0 0.15 0.15 {}
+T {2.25u: 1.5 times stage 1's drive for the divider's input, with bank c 1.5 times larger} 945 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Ca1 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=in}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=in_1}
@@ -146,56 +146,56 @@ C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=Cwb model=cparasitic C=2f spicepr
 C {devices/lab_pin.sym} 900 970 0 0 {name=l85 lab=stage1}
 C {devices/lab_pin.sym} 900 1030 0 0 {name=l86 lab=vss}
 T {bank wiring} 945 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=Cc1 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=Cc1 model=cap_cmim w=1.56e-6 l=1.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l87 lab=out}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l88 lab=out_1}
-T {2.41 fF: a third of bit 1, times 0.85 to match twice bit 0} 1245 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mc1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.62 fF: 1.5 times a third of bit 1 for M2's 1.5 times drive, times 0.85 to match twice bit 0} 1245 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mc1 l=0.13u w=0.225u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l89 lab=out_1}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l90 lab=gate1}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l92 lab=vss}
-T {minimum width} 1545 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=Cc2 model=cap_cmim w=1.94e-6 l=1.94e-6 m=1 spiceprefix=X}
+T {0.225u: 1.5 times minimum, as its MIM} 1545 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=Cc2 model=cap_cmim w=2.38e-6 l=2.38e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l93 lab=out}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l94 lab=out_2}
-T {5.67 fF: a third of bit 2} 45 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=Mc2 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8.50 fF: 1.5 times a third of bit 2, for M2's 1.5 times drive} 45 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=Mc2 l=0.13u w=0.345u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1220 0 0 {name=l95 lab=out_2}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l96 lab=gate2}
 C {devices/lab_pin.sym} 320 1280 0 0 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 320 1250 0 0 {name=l98 lab=vss}
-T {0.23u: 0.04u a fF, the same RC for every bit} 345 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=Cc3 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
+T {0.345u: 0.04u a fF of the other banks, times 1.5 with its MIM} 345 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1250 0 0 {name=Cc3 model=cap_cmim w=3.37e-6 l=3.37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1220 0 0 {name=l99 lab=out}
 C {devices/lab_pin.sym} 600 1280 0 0 {name=l100 lab=out_3}
-T {11.33 fF: a third of bit 3} 645 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mc3 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17.0 fF: 1.5 times a third of bit 3} 645 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=Mc3 l=0.13u w=0.675u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 0 {name=l101 lab=out_3}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l102 lab=gate3}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 920 1250 0 0 {name=l104 lab=vss}
-T {0.45u: 0.04u a fF, the same RC for every bit} 945 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1250 0 0 {name=Cc4 model=cap_cmim w=3.89e-6 l=3.89e-6 m=1 spiceprefix=X}
+T {0.675u: as Mc2} 945 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1250 0 0 {name=Cc4 model=cap_cmim w=4.76e-6 l=4.76e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1220 0 0 {name=l105 lab=out}
 C {devices/lab_pin.sym} 1200 1280 0 0 {name=l106 lab=out_4}
-T {22.67 fF: a third of bit 4} 1245 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Mc4 l=0.13u w=0.91u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {34.0 fF: 1.5 times a third of bit 4} 1245 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Mc4 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l107 lab=out_4}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l108 lab=gate4}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l110 lab=vss}
-T {0.91u: 0.04u a fF, the same RC for every bit} 1545 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Cc5 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+T {1.36u: as Mc2} 1545 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Cc5 model=cap_cmim w=6.74e-6 l=6.74e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l111 lab=out}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l112 lab=out_5}
-T {45.33 fF: a third of bit 5} 45 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=Mc5 l=0.13u w=1.81u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {68.0 fF: 1.5 times a third of bit 5} 45 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=Mc5 l=0.13u w=2.71u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l113 lab=out_5}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l114 lab=gate5}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l116 lab=vss}
-T {1.81u: 0.04u a fF, the same RC for every bit} 345 1440 0 0 0.15 0.15 {}
+T {2.71u: as Mc2} 345 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=Cwc model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 0 {name=l117 lab=out}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l118 lab=vss}
