@@ -2,18 +2,22 @@ Clock path
 ==========
 
 The forwarded 625 MHz clock enters ``clk_path`` at its pad. ``clk_rx`` squares it, ``dly_line``
-delays it by a 6-bit code, and ``clk_div`` makes the four quarter-rate phases ``ck0`` to ``ck3``
-one UI apart and the word clock ``wck``. Slicer ``k`` of every data wire samples on ``ck_k``, so
-the sampling instant is the far clock edge at the pad plus D_clk, and training must bring D_clk
-to UI/2 (400 ps).
+delays it by a 6-bit code, ``clk_div`` makes four quarter-rate phases one UI apart on a ring of two
+latches, and a ``clk_buf`` a phase drives ``ck0`` to ``ck3`` onto the link's eight receive wires.
+Slicer ``k`` of every data wire samples on ``ck_k``, so the sampling instant is the far clock edge
+at the pad plus D_clk, and training must bring D_clk to UI/2 (400 ps). ``wck``, the word clock,
+comes from the divider's ring.
 
 The data slicers cannot see where UI/2 lies, so ``clk_path`` also holds an edge slicer on the
-clock pad. It is ``edge_slicer`` against ``edge_ref`` (VDD/2), clocked by the edge
-clock, which is ``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock
-wire 2 D_clk after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2,
-so the vote is early below UI/2 and late above it. At code 0 every vote is early, and the logic
-learns there which level of ``edge_q`` means early. One edge slicer serves the eight wires of a
-direction and loads no data wire.
+clock pad. It is ``edge_slicer`` against ``edge_ref`` (VDD/2), clocked by the edge clock, which is
+``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock wire 2 D_clk
+after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2, so the vote
+is early below UI/2 and late above it, and the logic learns at code 0 which level of ``edge_q``
+means early. That holds only where D_clk at code 0 is below UI/2: at tt and ff_cold it is (320
+and 225 ps with the link's load), at ss_hot it is not (460 ps), so there the vote at code 0 is
+late and the search ends near one UI (rows ``clk_fixed`` and ``clk_trained`` in
+``signoff/pending``). One edge slicer serves the eight wires of a direction and loads no data
+wire.
 
 Ports
 -----
@@ -30,18 +34,34 @@ Ports
    * - ``code5`` .. ``code0``
      - in
      - delay code of both lines, higher code more delay (``dly_code``)
-   * - ``ck0`` .. ``ck3``, ``wck``
+   * - ``ck0`` .. ``ck3``
      - out
-     - quarter-rate phases and word clock
+     - quarter-rate phases, each driving the clock pins of eight receive wires
+   * - ``wck``
+     - out
+     - word clock
    * - ``edge_q``
      - out
      - edge vote, valid from 1 ns after the edge clock until the next one (``ck0`` domain)
-   * - ``iref``
-     - in
-     - 12.5 uA from vdd, the edge slicer's bias (as each data slicer's share of the lane's 50 uA)
    * - ``vdd``, ``vss``
      - supply
      -
+
+Phase drivers
+-------------
+
+Each phase carries one slicer clock pin and, on ``ck0`` and ``ck2``, one ``des4`` clock pin for
+each of the eight receive wires, and a share of the clock spine: 712 fF on ``ck0`` and ``ck2``
+and 576 fF on ``ck1`` and ``ck3`` (``benches/link_clock_load.inc``). The divider's ring nodes
+could not drive that in time, so ``clk_buf`` (32u/16u into 144u/72u) sits between each ring node
+and its phase. The rising edge samples, so the stages that raise a phase are the wide ones: the
+cp inverter, the pass gates' NMOS, the ring driver's PMOS, the first buffer stage's NMOS and the
+second's PMOS. The falling devices are sized so that ``ck0`` still falls within about 80 ps of
+``ck2`` rising at tt.
+
+The complement clock (``cn``) reaches the latches of ``ck1`` and ``ck3`` through a 3u pass gate
+and one inversion, set against the two inversions of ``cp`` so that the four phases stay within
+10 ps of their UI grid at the code nearest UI/2.
 
 Edge clock
 ----------
@@ -50,76 +70,28 @@ The copy is ``clk_copy`` and a second ``dly_line`` on the same code. The line is
 so the variable part of D_clk is copied exactly. ``clk_copy`` copies the fixed part:
 
 - the line is driven by 0.88 of the ``clk_rx`` output stage, because the real stage is slowed by
-  the slow edge at its AC-coupled input and the copy's input is the sharp ``ck0``;
-- the line is loaded by the input stage of ``clk_div``, device for device;
-- two inversions after the line drive the edge slicer's clock, and one inversion at ``ck0``
-  stands for the divider's gate stage.
+  the slow edge at its AC-coupled input and the copy's input is the sharp ``ck0``; one more
+  inversion ahead of it lets a rising ``ck0`` send a rising edge down the copy's line;
+- after the line come the divider's input stage, a pass gate and latch node with its keepers,
+  the ring driver and a ``clk_buf``, device for device, so the copy's ``cp`` opens its pass gate
+  as the divider's opens the gate that launches ``ck0``;
+- the copy's ``clk_buf`` drives only the edge slicer, so it is faster than the loaded phase
+  drivers by about the delay of the extra inversion at the copy's input.
 
-The copy matches the main path within 20 ps at every code and corner. A copy error d moves the
-lock point by d/2.
+A copy error d moves the lock point by d/2.
 
 Edge slicer
 -----------
 
-``edge_slicer`` is the data slicer's input stage, latch and SR latch, device for device, without
-the trim DAC. The edge slicer never trims, and a biased DAC would be harmful there: the clock pad
-swings rail to rail, and the DAC's current through the fully-on input pair held the latch out of
-precharge at ss_hot, after which ``edge_q`` never changed.
-
-Where the slicer takes its decision depends on the charge held on its input pairs' source
-nodes, which follow the pad between decisions. A rising pad is read late by the time the NMOS
-sources (``sna``, ``snb``) take to follow it up from the low level, and a falling pad by the time
-the PMOS sources (``spa``, ``spb``) take to follow it down. With the idle DAC units on those
-nodes, the slicer decided on the rising pad as it was 27 ps before the edge clock's 50 %
-crossing (tt), so the votes turned late only once the edge clock was that far past the pad
-crossing. With nothing on the nodes it decided 22 ps after the crossing. A 4.6 fF MIM capacitor
-on each NMOS source and 18.4 fF on each PMOS source put the rising pad's decision within 5 ps
-of the edge clock's crossing at every corner, and keep the falling pad's within the 20 ps guard
-at ss_hot, the only corner whose sweep reaches the wrap at 2 UI:
-
-.. list-table:: Edge clock past the pad crossing at which the vote changes (ps)
-   :header-rows: 1
-
-   * - pad edge
-     - tt
-     - ss_hot
-     - ff_cold
-   * - rising, DAC units (slicer)
-     - 27
-     -
-     -
-   * - rising, no capacitors
-     - -22
-     -
-     -
-   * - rising, 4.6 fF on all four sources
-     - -4 (with 3.8 fF)
-     - -6
-     - 4
-   * - falling, 4.6 fF on all four sources
-     - -24
-     - -54
-     -
-   * - rising, 4.6 fF and 18.4 fF (kept)
-     - 5
-     - 2
-     - 4
-   * - falling, 4.6 fF and 18.4 fF (kept)
-     - 41
-     - -14
-     - 52
-
-A negative figure means the slicer reads the new level although the edge clock crossed before
-the pad did. The figures come from a design deck that holds the delay line at code 0 and lets ``ck0`` (a
-70 ps edge through 200 ohm, not clk_div) drift 1 to 4 ps a cycle against the forwarded clock, on
-the schematics, so each is good to the drift step. That deck is not committed and can't be rerun
-from the repository, so these figures stand only as design notes. The committed check of the
-edge slicer is the vote table of ``clkpath.sp`` that the blocks bench reads (rows
-``clk_vote_boundary``, ``clk_vote_single``, ``clk_vote_table`` and ``clk_vote_early``), and
-``edge_slicer_bench`` in ``signoff/pending`` holds the missing bench. The rising edge decides the
-early-to-late boundary near one UI, and the falling edge the wrap near 2 UI, which the sweep
-reaches only at ss_hot. The untrimmed offset moves both by only a few picoseconds on the pad's
-fast crossing (about 5 mV/ps).
+``edge_slicer`` is a StrongARM slicer with an NMOS and a PMOS input pair, each with rppd source
+degeneration, a latch whose hold devices are released by the first stages, and an SR latch. It
+has no trim and no bias input. A MIM capacitor on each input pair's source nodes (4.6 fF on the
+NMOS sources, 18.4 fF on the PMOS ones) holds them between decisions, so the slicer decides on
+the pad as it is at the edge clock's crossing: a rising pad is read within 5 ps of that crossing
+at every corner (+5, +2 and +4 ps at tt, ss_hot and ff_cold, from a design deck with a drifting
+edge clock that is not committed). The untrimmed offset moves the decision by only a few picoseconds on the pad's
+fast crossing (about 5 mV/ps). No committed bench gives the decision point apart from the votes
+(``edge_slicer_bench`` in ``signoff/pending``).
 
 Code changes
 ------------
@@ -180,10 +152,12 @@ the crossed corners and ``make clock-drift``.
 Results
 -------
 
-Schematic figures (first-cut transistors with estimated wire loads) from ``signoff sim`` of the
-``clkpath`` and ``clkstep`` benches at each corner, when both were benches of
-``signoff/duplex.toml``. The ``clkpath`` figures are those of commit b24a1a3, where
-``edge_slicer`` became a cell of its own. ngspice is noiseless, so the votes carry no jitter.
+Schematic figures with ``link_clock_load``'s eight wires on the phases, on the schematics of
+9197b34. The ss_hot column is ``signoff sim signoff/duplex.toml blocks --corner ss_hot``; the tt
+and ff_cold columns come from design runs of the blocks bench's own clock functions
+(``clock_path``, ``clock_figures`` and ``clock_search`` of ``duplex/blocks.py``, the two halves of
+``clkpath.sp`` and ``delay_loop`` in Icarus on their votes) from a script that is not committed.
+ngspice is noiseless, so the votes carry no jitter.
 
 .. list-table::
    :header-rows: 1
@@ -193,60 +167,50 @@ Schematic figures (first-cut transistors with estimated wire loads) from ``signo
      - ss_hot
      - ff_cold
    * - fixed delay at code 0 (ps)
-     - 228.2
-     - 334.3
-     - 155.7
+     - 316.2
+     - 454.3
+     - 222.3
    * - range, largest and smallest step (ps)
-     - 523.5, 11.0, 5.2
-     - 795.5, 16.9, 5.1
-     - 326.1, 6.5, 3.3
+     - 507.5, 10.7, 5.7
+     - 767.6, 16.9, 6.5
+     - 316.2, 6.0, 3.6
    * - code nearest UI/2 and its D_clk (ps)
-     - 21, 400.0
-     - 6, 400.6
-     - 47, 401.2
+     - 11, 399.9
+     - 0, 454.3
+     - 36, 403.8
    * - duty-cycle error (%), phase error (ps)
-     - 0.29, 2.1
-     - 0.17, 3.6
-     - 0.26, 5.0
+     - 0.08, 7.6
+     - 0.19, 2.5
+     - 0.04, 7.1
    * - copy against main path, worst code (ps)
-     - 10.1
-     - 9.4
-     - 14.1
-   * - main-path D_clk at the vote boundary (ps)
-     - 403.5
-     - 395.6
-     - 401.6
+     - 17.1
+     - 14.8
+     - 21.2
+   * - main-path D_clk at the first vote boundary (ps)
+     - 409.2
+     - 754.6
+     - 403.2
    * - codes whose vote disagrees with the tables
+     - 1
+     - 27
      - 0
-     - 0
-     - 0
+   * - code delay_loop returns on the votes, and D_clk there (ps)
+     - 12, 404.8
+     - 27, 784.9
+     - 36, 400.4
    * - edge_ref against VDD/2 (mV)
-     - 0.96
-     - 0.74
-     - 1.19
-   * - worst ``ck0`` period error at 31/32 and 47/48 (ps)
-     - 74, 34
-     - 164, 57
-     - 42, 28
-   * - settled ``ck0`` edge off the grid, worst (ps)
-     - 9.2
-     - 16.0
-     - 5.1
-   * - fastest switch-gate edge, 10 to 90 % (ps)
-     - 2007
-     - 2606
-     - 1538
+     - 0.94
+     - 0.77
+     - 1.18
 
-The edge slicer's decision sits within 5 ps of the edge clock's crossing on the rising pad at
-every corner, so the vote boundary lies within half a step of UI/2 plus half the copy's error,
-and no code outside the 20 ps guard votes against the tables.
-
-Note that at ss_hot the line reaches past one UI. From code 36 on, main plus copy delay exceeds
-2 UI there, and the vote turns early again. Where code 0 already votes late, as it can with a
-heavier clock load, ``delay_loop`` learns the inverted polarity at code 0 and ends on that
-late-to-early change near 2 UI, with D_clk near one UI. The ``clk_trained`` row reads D_clk at the
-code the loop returns on the sweep's own votes, so it catches this where ``clk_half_ui`` can't,
-and the model trains on the same votes (note Model parameters).
+At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 454 ps at code
+0, so main plus copy delay is past one UI at every code, the vote at code 0 is late, and the
+search ends at the late-to-early change near 2 UI, with D_clk near one UI: the slicers' clock on
+the far data's crossing. The model refuses those votes (no sampling offset reproduces them within
+its 20 ps guard), so the blocks bench exits 1 at ss_hot and no row of it has a value there. The
+``clk_trained`` row reads D_clk at the code the loop returns on the sweep's own votes, so it
+catches this where ``clk_half_ui`` can't, and the model trains on the same votes (note Model
+parameters).
 
 Clock pins
 ----------

@@ -5,11 +5,12 @@ We measure the slicer on trial slicers. Each sits behind the hybrid's resting im
 and 150 fF at pad, 123 ohm and 40 fF at ref), takes 12.5 uA into iref, is clocked by a phase of a
 real clk_div from the local clock and drives des4's input inverter on q. A phase without a trial
 slicer carries the gates that the slicer puts on clk (13 um of NMOS and 4.5 um of PMOS) and its
-10 fF of clock wire, and ck0 and ck2 carry des4's clock pins as clk_div's own dummies carry them
-on ck1 and ck3, so no phase rises into a lighter divider than in the lane. A trial's trim codes
+10 fF of clock wire, and ck0 and ck2 carry des4's clock pins. In the lane each phase reaches the
+slicers through clk_buf with eight wires' clock pins on it, so these benches' clock edges are not
+the lane's (``bench_clock_drivers`` in ``signoff/pending``). A trial's trim codes
 are set as voltages on two nodes (33 V for code 33), which the trial turns into bits behind
-1 kohm as the core's flops would hold them. The edge slicer's trial takes 12.5 uA of its own,
-as ``clk_path`` gives it.
+1 kohm as the core's flops would hold them. The edge slicer's trial is ``clk_path``'s StrongARM edge
+slicer, which takes no bias current.
 
 Search over successive words
 ----------------------------
@@ -139,7 +140,7 @@ bias diodes, came after these runs, and the benches were not rerun on it.
      - 204.4 / 204.5 ps
      - 164.5 / 162.2 ps
      - 270.3 / 262.9 ps
-   * - sampling instant, edge slicer at VDD/2, rising / falling step
+   * - sampling instant, edge slicer at VDD/2, rising / falling step (the folded-summing edge slicer of those runs)
      - 108.4 / 48.1 ps
      - 83.5 / 91.7 ps
      - 200.3 / 199.0 ps
@@ -205,9 +206,7 @@ mV from 48 to 63 at tt, and its table misses code 47 by 12.0 mV. Each code is re
 word after its change, and how far the trim bias's settling after a change (note Slicer) moves
 these tables was not run.
 
-The data slicers sample 43 to 89 ps later at 0.95 V than at 0.25 V. At tt the edge slicer samples
-60 ps earlier on a falling step than on a rising one, and its votes in the blocks bench's clock
-path turn between codes 2 and 3 (at ff_cold they never turn). With 10 mV at its inputs at ss_hot,
+The data slicers sample 43 to 89 ps later at 0.95 V than at 0.25 V. With 10 mV at its inputs at ss_hot,
 des4 receives wrong words. The causes were not isolated.
 
 CPU time

@@ -25,8 +25,8 @@ tracks the clock's drift on the same edge votes during traffic and idle.
                                                                                                        v       neighbours)
                       slicer x4 (pad against ref, trim_n, trim_p) --> q0..q3 --> des4 --> rq0..rq3 --> phy_ctrl (trims, PRBS7, alignment)
                            ^ ck0..ck3
- clock pad --> clk_rx --> dly_line --> clk_div ------------------------------------------- forwarded 625 MHz clock
-     |                       ^ dly_code      | ck0
+ clock pad --> clk_rx --> dly_line --> clk_div --> clk_buf x4 ----------------------------- forwarded 625 MHz clock
+     |                       ^ dly_code                  | ck0 (eight wires' clock pins)
      +--> edge slicer <-- clk_copy + dly_line (same code)    edge_q --> phy_ctrl (delay SAR, tracking)
             ^ edge_ref (VDD/2)
  zq_cal: sst_slice, ref_net leg, zq_cmp against the 400 ohm resistor --> zq_strong --> phy_ctrl (zqp, zqn, zqt)
@@ -61,7 +61,12 @@ silent in transient, so no noise or jitter is in these runs.
 | latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 0.971 ns | 1.16 ns | 0.836 ns | at most 1.5 ns |
 | energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 2.59 pJ | 2.33 pJ | 2.87 pJ | stretch, at most 3.0 pJ |
 
-The lane runs on exactly the codes that phy_ctrl found on the model of its corner (end A, wire 0):
+In the CI run the lane ran on the codes that phy_ctrl found on the model of its corner (end A,
+wire 0). Their delay codes come from the model's ideal edge vote, which that run's model took. The
+model now trains on delay_loop's search over the clock path's own votes, which ends at code 12 at
+tt and 36 at ff_cold with the link's clock load, and near one UI at ss_hot (note Clock path,
+section Results). The codes below and the timing margin of the model table therefore hold at the
+model's ideal delay code only; at ss_hot the delay search on the transistors' votes fails:
 
 | corner | zqp / zqn / zqt | delay code | trim_n (slicers 0..3) | trim_p (slicers 0..3) |
 |---|---|---|---|---|
@@ -74,7 +79,7 @@ The lane runs on exactly the codes that phy_ctrl found on the model of its corne
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.6 / 49.6 ohm | 50.7 / 49.5 ohm | 51.3 / 50.1 ohm | 45 to 55 ohm |
-| timing margin at an estimated 1e-12, left / right (blocks, model) | 0.380 / 0.379 UI | 0.375 / 0.371 UI | 0.389 / 0.389 UI | at least 0.25 UI |
+| timing margin at an estimated 1e-12, left / right, at the model's ideal delay code (blocks, model) | 0.380 / 0.379 UI | 0.375 / 0.371 UI | 0.389 / 0.389 UI | at least 0.25 UI |
 | training from reset to link up (blocks, logic on the model) | 14.77 us | 14.77 us | 14.77 us | at most 20 us |
 | peak-distortion eye, worst (lane, model) | 371 mV | 341 mV | 387 mV |  |
 | cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
@@ -101,17 +106,23 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0 (clkpath deck), schematic | 228 ps | 335 ps | 156 ps | at most 350 ps |
-| delay line range (clkpath deck), schematic | 524 ps | 796 ps | 326 ps | at least 300 ps |
-| largest delay step (clkpath deck), schematic | 11.0 ps | 17.0 ps | 6.43 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (clkpath deck), schematic | 400 ps | 401 ps | 401 ps | 390 to 410 ps |
-| clk_copy against the main path, worst code (clkpath deck), schematic | 10.2 ps | 9.06 ps | 13.6 ps | at most 20 ps |
-| main-path D_clk at the edge votes' boundary (clkpath deck), schematic | 404 ps | 396 ps | 402 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (clkpath deck), schematic | 0 | 0 | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (clock runs of 9197b34), schematic | 316 ps | 454 ps | 222 ps | at most 350 ps |
+| delay line range (clock runs of 9197b34), schematic | 508 ps | 768 ps | 316 ps | at least 300 ps |
+| largest delay step (clock runs of 9197b34), schematic | 10.7 ps | 16.9 ps | 6.02 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (clock runs of 9197b34), schematic | 400 ps | 454 ps (code 0) | 404 ps | 390 to 410 ps |
+| D_clk at the code that delay_loop returns on the clock path's votes (clock runs of 9197b34), schematic | 405 ps | 785 ps | 400 ps | 380 to 420 ps |
+| clk_copy against the main path, worst code (clock runs of 9197b34), schematic | 17.1 ps | 14.8 ps | 21.2 ps | at most 20 ps |
+| main-path D_clk at the edge votes' first boundary (clock runs of 9197b34), schematic | 409 ps | 755 ps | 403 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (clock runs of 9197b34), schematic | 1 | 27 | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
+
+The clock-path rows come from the runs that the note Clock path names in its section Results, on
+the schematics of 9197b34 with the link's eight-wire clock load, not from the CI run above. At
+ss_hot the path takes 454 ps at code 0, so the delay search on its own votes ends near one UI,
+with the slicers' clock on the far data's crossing.
 
 Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
 OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
