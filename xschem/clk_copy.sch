@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 280 250 0 0 {name=l28 lab=ck_b}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l29 lab=cp}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l30 lab=vdd}
 T {as Mcpp of clk_div} 345 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcpn l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcpn l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l31 lab=cp}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l32 lab=ck_b}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l33 lab=vss}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1480 250 0 0 {name=l44 lab=ck_pass}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l45 lab=cn}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l46 lab=vdd}
 T {as Mcnp of clk_div} 1545 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mcnn l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mcnn l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l47 lab=cn}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l48 lab=ck_pass}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l49 lab=vss}

@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ck_b}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=cp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
 T {8u: the rising cp opens the gates that launch ck0 and ck2, into four gates and the wire} 645 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mcpn l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mcpn l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=cp}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=ck_b}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {the falling cp only closes them} 945 -60 0 0 0.15 0.15 {}
+T {4.8u, P/N 1.7: cp falls as fast as it rises, so the pass gates close in time and the phases keep their duty} 945 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mcgn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=ck}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=vdd}
@@ -46,12 +46,12 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=ck_pass}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l27 lab=cn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l28 lab=vdd}
 T {4u: the rising cn opens the gates that launch ck1 and ck3} 45 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=Mcnn l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=Mcnn l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l29 lab=cn}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l30 lab=ck_pass}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l32 lab=vss}
-T {the falling cn only closes them} 345 190 0 0 0.15 0.15 {}
+T {2.4u, P/N 1.7, as Mcpn} 345 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 250 0 0 {name=Ccp model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l33 lab=cp}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l34 lab=vss}
