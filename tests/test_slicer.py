@@ -518,9 +518,9 @@ def test_slicer_deck_finds_no_aperture_between_equal_slicers(tmp_path):
 
 def test_slicer_deck_shifted_edge_slicer(tmp_path):
     # the edge slicer samples earlier through a shorter delay, and off its own threshold
-    edits = [("xs pad ref ck iref q qb vdd vss edge_slicer", "xs pad ref ck iref q qb vdd vss edge_slicer r_delay=25k off=3m")]
+    edits = [("xs pad ref ck q qb vdd vss edge_slicer", "xs pad ref ck q qb vdd vss edge_slicer r_delay=25k off=3m")]
     trial = (ROOT / "benches/slicer_trial.inc").read_text()
-    assert "xs pad ref ck iref q qb vdd vss edge_slicer" in trial
+    assert "xs pad ref ck q qb vdd vss edge_slicer" in trial
     (tmp_path / "trial.inc").write_text(trial.replace(*edits[0]))
     log = run_deck(tmp_path, "benches/slicer.sp", [(str(ROOT / "benches/slicer_trial.inc"), str(tmp_path / "trial.inc"))])
     figures, errors = slicer_figures(tmp_path / "slicer.txt")

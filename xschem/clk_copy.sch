@@ -32,49 +32,49 @@ C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C3 model=cparasitic C=2f spiceprefi
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=line_in}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=vss}
 T {wire to the line, as in clk_rx} 1245 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mcip l=0.13u w=2.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mcip l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=line_out}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l21 lab=ck_b}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 T {as Mcip of clk_div: the same load on the line} 1545 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mcin l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=Mcin l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l23 lab=ck_b}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l24 lab=line_out}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l26 lab=vss}
 T {as Mcin of clk_div} 45 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=Mcpp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=Mcpp l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l28 lab=ck_b}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l29 lab=cp}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l30 lab=vdd}
 T {as Mcpp of clk_div} 345 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcpn l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcpn l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l31 lab=cp}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l32 lab=ck_b}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l34 lab=vss}
 T {as Mcpn of clk_div} 645 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=Mcgn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=Mcgn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l35 lab=ck_pass}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l37 lab=line_out}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l38 lab=vss}
 T {as Mcgn of clk_div} 945 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=Mcgp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=Mcgp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l39 lab=line_out}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l41 lab=ck_pass}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l42 lab=vdd}
 T {as Mcgp of clk_div} 1245 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=Mcnp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=Mcnp l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l44 lab=ck_pass}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l45 lab=cn}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l46 lab=vdd}
 T {as Mcnp of clk_div} 1545 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mcnn l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mcnn l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l47 lab=cn}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l48 lab=ck_pass}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l49 lab=vss}
@@ -88,49 +88,49 @@ C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=Ccn model=cparasitic C=3f spicepre
 C {devices/lab_pin.sym} 600 470 0 0 {name=l53 lab=cn}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l54 lab=vss}
 T {as Ccn of clk_div} 645 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mtbn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mtbn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l55 lab=r}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l56 lab=cp}
 C {devices/lab_pin.sym} 920 530 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 920 500 0 0 {name=l58 lab=vss}
 T {as Mtu0n of clk_div: r falls through it when cp rises, as u0 does before ck0 rises} 945 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=Mtbp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=Mtbp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l60 lab=cn}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l61 lab=r}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l62 lab=vdd}
 T {as Mtu0p of clk_div} 1245 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=Mtan l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=Mtan l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=l63 lab=r}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l64 lab=cn}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l66 lab=vss}
 T {as Mtu1n of clk_div: r rises through it when cn rises, so r follows every edge} 1545 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=Mtap l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=Mtap l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l68 lab=cp}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l69 lab=r}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l70 lab=vdd}
 T {as Mtu1p of clk_div} 45 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=Mdcn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=Mdcn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l72 lab=cp}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l74 lab=vss}
 T {gate load of the divider's other pass gate on cp} 345 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=Mdcp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=Mdcp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l76 lab=cn}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l78 lab=vdd}
 T {gate load of the divider's other pass gate on cn} 645 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=Mddn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=Mddn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 880 750 0 0 {name=l80 lab=cn}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l82 lab=vss}
 T {gate load of the divider's other pass gate on cn} 945 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=Mddp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=Mddp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l84 lab=cp}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l85 lab=vdd}
@@ -166,13 +166,13 @@ C {devices/lab_pin.sym} 880 1000 0 0 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l106 lab=vss}
 T {as Maleak of clk_div} 945 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=Mdp l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=Mdp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l108 lab=r}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l109 lab=p}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l110 lab=vdd}
 T {as Md0p of clk_div} 1245 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mdn l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mdn l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l111 lab=p}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l112 lab=r}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l113 lab=vss}
@@ -182,37 +182,37 @@ C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=Cw model=cparasitic C=10f spicepref
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l115 lab=p}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l116 lab=vss}
 T {as Cw0 of clk_div} 45 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=Mgn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1250 0 0 {name=Mgn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1220 0 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l118 lab=p}
 C {devices/lab_pin.sym} 320 1280 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 320 1250 0 0 {name=l120 lab=vss}
-T {gate load of the word-clock gates and pass-gate diffusion on ck0 of clk_div} 345 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=Mgp l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate load of the word-clock gates on ck0 of clk_div} 345 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=Mgp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l122 lab=p}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 620 1250 0 0 {name=l124 lab=vdd}
 T {as Mgn} 645 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1250 0 0 {name=Map l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1250 0 0 {name=Map l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l126 lab=p}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l127 lab=a2}
 C {devices/lab_pin.sym} 920 1250 0 0 {name=l128 lab=vdd}
 T {as Map of clk_buf} 945 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=Man l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=Man l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l129 lab=a2}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l130 lab=p}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l132 lab=vss}
 T {as Man of clk_buf} 1245 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1250 0 0 {name=Mbp l=0.13u w=144u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1250 0 0 {name=Mbp l=0.13u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l134 lab=a2}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l135 lab=out}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l136 lab=vdd}
 T {as Mbp of clk_buf, but unloaded: its gain on the link's load pays back the extra inversion at the input} 1545 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mbn l=0.13u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mbn l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l137 lab=out}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l138 lab=a2}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l139 lab=vss}

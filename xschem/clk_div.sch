@@ -4,54 +4,54 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mcip l=0.13u w=2.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mcip l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ck_b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {first inversion of cp; sized with Mcin for the line's rising edge, which launches ck0} 45 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mcin l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first inversion of cp, light load on the line} 45 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mcin l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ck_b}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ck}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {3.2u: the falling ck_b that raises cp comes through it} 345 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mcpp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P/N 1.6: equal rise and fall} 345 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mcpp l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ck_b}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=cp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {8u: the rising cp opens the gates that launch ck0 and ck2, into four gates and the wire} 645 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mcpn l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives four pass-gate gates and the wire} 645 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mcpn l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=cp}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=ck_b}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {4.8u, P/N 1.7: cp falls as fast as it rises, so the pass gates close in time and the phases keep their duty} 945 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mcgn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {P/N 1.6: equal rise and fall} 945 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mcgn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=ck}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=ck_pass}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {3u: set against the ck_b inverter so ck1 and ck3 launch as ck0 and ck2 do} 1245 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mcgp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5u: set against the ci inverter so both latches capture alike, phase error under 4 ps} 1245 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mcgp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=ck_pass}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=ck}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdd}
 T {same width as its NMOS} 1545 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=Mcnp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=Mcnp l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l26 lab=ck_pass}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l27 lab=cn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l28 lab=vdd}
-T {4u: the rising cn opens the gates that launch ck1 and ck3} 45 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=Mcnn l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as the cp inverter} 45 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=Mcnn l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l29 lab=cn}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l30 lab=ck_pass}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l32 lab=vss}
-T {2.4u, P/N 1.7, as Mcpn} 345 190 0 0 0.15 0.15 {}
+T {P/N 1.6: equal rise and fall} 345 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 250 0 0 {name=Ccp model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l33 lab=cp}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l34 lab=vss}
@@ -60,30 +60,30 @@ C {sg13g2_pr/cap_cpara.sym} 900 250 0 0 {name=Ccn model=cparasitic C=3f spicepre
 C {devices/lab_pin.sym} 900 220 0 0 {name=l35 lab=cn}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l36 lab=vss}
 T {wire to both latches} 945 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=Mtu0n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=Mtu0n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l37 lab=ck1}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l38 lab=cp}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l39 lab=u0}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l40 lab=vss}
-T {3u: u0 falls through it when cp rises, and the falling u0 launches the rising ck0} 1245 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=Mtu0p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5u: charges the 20 fF driver gate against the keeper} 1245 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=Mtu0p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l41 lab=u0}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l42 lab=cn}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l43 lab=ck1}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l44 lab=vdd}
-T {3u: u0 rises through it when cn falls; with Md0n it sets the time ck0 falls} 1545 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mtu2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same width as its NMOS} 1545 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mtu2n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l45 lab=ck3}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l46 lab=cp}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l47 lab=u2}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l48 lab=vss}
-T {3u: as Mtu0n, for ck2} 45 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=Mtu2p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5u: charges the 20 fF driver gate against the keeper} 45 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=Mtu2p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l49 lab=u2}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l50 lab=cn}
 C {devices/lab_pin.sym} 320 530 0 0 {name=l51 lab=ck3}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l52 lab=vdd}
-T {3u, as Mtu0p} 345 440 0 0 0.15 0.15 {}
+T {same width as its NMOS} 345 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=Makp l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l54 lab=u0}
@@ -114,30 +114,30 @@ C {devices/lab_pin.sym} -20 750 0 0 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l72 lab=vss}
 T {0.15/4u, a few uA: leaves the latch resolved at the .op and at power-up} 45 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=Mtu1n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=Mtu1n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l73 lab=ck2}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l74 lab=cn}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l75 lab=u1}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l76 lab=vss}
-T {3u: as Mtu0n, for ck1 on cn} 345 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=Mtu1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5u: charges the 20 fF driver gate against the keeper} 345 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=Mtu1p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l77 lab=u1}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l78 lab=cp}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l79 lab=ck2}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l80 lab=vdd}
-T {3u, as Mtu0p} 645 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=Mtu3n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same width as its NMOS} 645 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=Mtu3n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l81 lab=ck0}
 C {devices/lab_pin.sym} 880 750 0 0 {name=l82 lab=cn}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l83 lab=u3}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l84 lab=vss}
-T {3u: as Mtu0n, for ck3 on cn} 945 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=Mtu3p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5u: charges the 20 fF driver gate against the keeper} 945 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=Mtu3p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l85 lab=u3}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l86 lab=cp}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l87 lab=ck0}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l88 lab=vdd}
-T {3u, as Mtu0p} 1245 690 0 0 0.15 0.15 {}
+T {same width as its NMOS} 1245 690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=Mbkp l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 720 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l90 lab=u1}
@@ -168,70 +168,70 @@ C {devices/lab_pin.sym} 880 1000 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l108 lab=vss}
 T {0.15/4u, a few uA: leaves the latch resolved at the .op and at power-up} 945 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=Md0p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=Md0p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l110 lab=u0}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l111 lab=ck0}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l112 lab=vdd}
-T {16u pull-up: the rising edge samples; drives clk_buf's input and the ring} 1245 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Md0n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 1245 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Md0n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l113 lab=ck0}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l114 lab=u0}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l116 lab=vss}
-T {8u: the falling edge into clk_buf's 48u input, so ck0 keeps its duty} 1545 940 0 0 0.15 0.15 {}
+T {3u: the falling edge only resets the slicer} 1545 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=Cw0 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l117 lab=ck0}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l118 lab=vss}
-T {ring wire and the phase driver's input} 45 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1250 0 0 {name=Md1p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock wire to the slicers and des4} 45 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1250 0 0 {name=Md1p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1220 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l120 lab=u1}
 C {devices/lab_pin.sym} 320 1280 0 0 {name=l121 lab=ck1}
 C {devices/lab_pin.sym} 320 1250 0 0 {name=l122 lab=vdd}
-T {16u pull-up, as Md0p} 345 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=Md1n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 345 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=Md1n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 0 {name=l123 lab=ck1}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l124 lab=u1}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 620 1250 0 0 {name=l126 lab=vss}
-T {as Md0n} 645 1190 0 0 0.15 0.15 {}
+T {3u: the falling edge only resets the slicer} 645 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 900 1250 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 1220 0 0 {name=l127 lab=ck1}
 C {devices/lab_pin.sym} 900 1280 0 0 {name=l128 lab=vss}
-T {ring wire and the phase driver's input} 945 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=Md2p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock wire to the slicers and des4} 945 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=Md2p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l130 lab=u2}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l131 lab=ck2}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l132 lab=vdd}
-T {16u pull-up, as Md0p} 1245 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Md2n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 1245 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Md2n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l133 lab=ck2}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l134 lab=u2}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l136 lab=vss}
-T {as Md0n} 1545 1190 0 0 0.15 0.15 {}
+T {3u: the falling edge only resets the slicer} 1545 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l137 lab=ck2}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l138 lab=vss}
-T {ring wire and the phase driver's input} 45 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=Md3p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clock wire to the slicers and des4} 45 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=Md3p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l139 lab=vdd}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l140 lab=u3}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l141 lab=ck3}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l142 lab=vdd}
-T {16u pull-up, as Md0p} 345 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=Md3n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 345 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=Md3n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l143 lab=ck3}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l144 lab=u3}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l146 lab=vss}
-T {as Md0n} 645 1440 0 0 0.15 0.15 {}
+T {3u: the falling edge only resets the slicer} 645 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 1470 0 0 {name=l147 lab=ck3}
 C {devices/lab_pin.sym} 900 1530 0 0 {name=l148 lab=vss}
-T {ring wire and the phase driver's input} 945 1440 0 0 0.15 0.15 {}
+T {clock wire to the slicers and des4} 945 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mwaman l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l149 lab=word1_b}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l150 lab=ck2}
@@ -560,30 +560,30 @@ C {sg13g2_pr/cap_cpara.sym} 1200 3750 0 0 {name=Cww model=cparasitic C=10f spice
 C {devices/lab_pin.sym} 1200 3720 0 0 {name=l365 lab=wck}
 C {devices/lab_pin.sym} 1200 3780 0 0 {name=l366 lab=vss}
 T {wire to the core} 1245 3690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3750 0 0 {name=Mdum1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3750 0 0 {name=Mdum1n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3720 0 0 {name=l367 lab=vss}
 C {devices/lab_pin.sym} 1480 3750 0 0 {name=l368 lab=ck1}
 C {devices/lab_pin.sym} 1520 3780 0 0 {name=l369 lab=vss}
 C {devices/lab_pin.sym} 1520 3750 0 0 {name=l370 lab=vss}
-T {gate load: the word-clock gates on ck0 and ck2} 1545 3690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=Mdum1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate load: des4 clock pins (10 fF) and the word-clock gates on ck0 and ck2} 1545 3690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=Mdum1p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3970 0 0 {name=l371 lab=vdd}
 C {devices/lab_pin.sym} -20 4000 0 0 {name=l372 lab=ck1}
 C {devices/lab_pin.sym} 20 4030 0 0 {name=l373 lab=vdd}
 C {devices/lab_pin.sym} 20 4000 0 0 {name=l374 lab=vdd}
-T {as Mdum1n} 45 3940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4000 0 0 {name=Mdum3n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half of the same gate load} 45 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4000 0 0 {name=Mdum3n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 3970 0 0 {name=l375 lab=vss}
 C {devices/lab_pin.sym} 280 4000 0 0 {name=l376 lab=ck3}
 C {devices/lab_pin.sym} 320 4030 0 0 {name=l377 lab=vss}
 C {devices/lab_pin.sym} 320 4000 0 0 {name=l378 lab=vss}
-T {as Mdum1n} 345 3940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 4000 0 0 {name=Mdum3p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate load: des4 clock pins (10 fF) and the word-clock gates on ck0 and ck2} 345 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4000 0 0 {name=Mdum3p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 3970 0 0 {name=l379 lab=vdd}
 C {devices/lab_pin.sym} 580 4000 0 0 {name=l380 lab=ck3}
 C {devices/lab_pin.sym} 620 4030 0 0 {name=l381 lab=vdd}
 C {devices/lab_pin.sym} 620 4000 0 0 {name=l382 lab=vdd}
-T {as Mdum1n} 645 3940 0 0 0.15 0.15 {}
+T {PMOS half of the same gate load} 645 3940 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=ck}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=ck0}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=ck1}

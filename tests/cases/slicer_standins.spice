@@ -40,7 +40,7 @@ rob ob vss 1meg
 riref iref vss 10k
 .ends
 
-.subckt edge_slicer inp inn clk iref q qb vdd vss off=0 r_delay=40k
+.subckt edge_slicer inp inn clk q qb vdd vss off=0 r_delay=40k
 bd d vss v = v(vdd,vss)*(v(inp,inn) > {off})
 rdelay clk clkd {r_delay}
 cdelay clkd vss 1f
