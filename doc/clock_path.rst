@@ -13,8 +13,8 @@ clock pad. It is ``edge_slicer`` against ``edge_ref`` (VDD/2), clocked by the ed
 ``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock wire 2 D_clk
 after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2, so the vote
 is early below UI/2 and late above it, and the logic learns at code 0 which level of ``edge_q``
-means early. That holds only where D_clk at code 0 is below UI/2: at tt and ff_cold it is (320
-and 225 ps with the link's load), at ss_hot it is not (460 ps), so there the vote at code 0 is
+means early. That holds only where D_clk at code 0 is below UI/2: at tt and ff_cold it is (353
+and 248 ps with the link's load), at ss_hot it is not (508 ps), so there the vote at code 0 is
 late and the search ends near one UI (rows ``clk_fixed`` and ``clk_trained`` in
 ``signoff/pending``). One edge slicer serves the eight wires of a direction and loads no data
 wire.
@@ -53,15 +53,13 @@ Phase drivers
 Each phase carries one slicer clock pin and, on ``ck0`` and ``ck2``, one ``des4`` clock pin for
 each of the eight receive wires, and a share of the clock spine: 712 fF on ``ck0`` and ``ck2``
 and 576 fF on ``ck1`` and ``ck3`` (``benches/link_clock_load.inc``). The divider's ring nodes
-could not drive that in time, so ``clk_buf`` (32u/16u into 144u/72u) sits between each ring node
-and its phase. The rising edge samples, so the stages that raise a phase are the wide ones: the
-cp inverter, the pass gates' NMOS, the ring driver's PMOS, the first buffer stage's NMOS and the
-second's PMOS. The falling devices are sized so that ``ck0`` still falls within about 80 ps of
-``ck2`` rising at tt.
-
-The complement clock (``cn``) reaches the latches of ``ck1`` and ``ck3`` through a 3u pass gate
-and one inversion, set against the two inversions of ``cp`` so that the four phases stay within
-10 ps of their UI grid at the code nearest UI/2.
+could not drive that in time, so ``clk_buf`` (24u/12u into 120u/60u) sits between each ring node
+and its phase. Its input is what the divider's 8u/3u ring driver carries at speed, and its output
+stage drives the wires with a fan-out of about four. ``clk_div`` keeps the sizes with which it
+also clocks the transmitter: a faster divider (16u/8u ring drivers, wider pass gates and input
+stage) saved about 40 ps at tt but skewed the transmit path's rise against its fall past its 8 ps
+and moved the trim tables that the slicer benches measure on its phases (failure note The delay
+search locks on the far data's crossing).
 
 Edge clock
 ----------
@@ -73,8 +71,8 @@ so the variable part of D_clk is copied exactly. ``clk_copy`` copies the fixed p
   the slow edge at its AC-coupled input and the copy's input is the sharp ``ck0``; one more
   inversion ahead of it lets a rising ``ck0`` send a rising edge down the copy's line;
 - after the line come the divider's input stage, a pass gate and latch node with its keepers,
-  the ring driver and a ``clk_buf``, device for device, so the copy's ``cp`` opens its pass gate
-  as the divider's opens the gate that launches ``ck0``;
+  the ring driver with the word-clock gates' load and a ``clk_buf``, device for device, so the
+  copy's ``cp`` opens its pass gate as the divider's opens the gate that launches ``ck0``;
 - the copy's ``clk_buf`` drives only the edge slicer, so it is faster than the loaded phase
   drivers by about the delay of the extra inversion at the copy's input.
 
@@ -153,10 +151,10 @@ Results
 -------
 
 Schematic figures with ``link_clock_load``'s eight wires on the phases, on the schematics of
-9197b34. The ss_hot column is ``signoff sim signoff/duplex.toml blocks --corner ss_hot``; the tt
-and ff_cold columns come from design runs of the blocks bench's own clock functions
-(``clock_path``, ``clock_figures`` and ``clock_search`` of ``duplex/blocks.py``, the two halves of
-``clkpath.sp`` and ``delay_loop`` in Icarus on their votes) from a script that is not committed.
+c6db53d, from design runs of the blocks bench's own clock functions (``clock_path``,
+``clock_figures`` and ``clock_search`` of ``duplex/blocks.py``: the two halves of ``clkpath.sp``
+and ``delay_loop`` in Icarus on their votes) from a script that is not committed. At ss_hot only
+the delay at code 0 was run, at a static code in a short deck with the same sources and loads.
 ngspice is noiseless, so the votes carry no jitter.
 
 .. list-table::
@@ -167,46 +165,48 @@ ngspice is noiseless, so the votes carry no jitter.
      - ss_hot
      - ff_cold
    * - fixed delay at code 0 (ps)
-     - 316.2
-     - 454.3
-     - 222.3
+     - 353.2
+     - 508
+     - 247.7
    * - range, largest and smallest step (ps)
-     - 507.5, 10.7, 5.7
-     - 767.6, 16.9, 6.5
-     - 316.2, 6.0, 3.6
+     - 524.8, 11.1, 5.4
+     -
+     - 326.7, 6.5, 4.0
    * - code nearest UI/2 and its D_clk (ps)
-     - 11, 399.9
-     - 0, 454.3
-     - 36, 403.8
+     - 7, 404.9
+     - 0, 508
+     - 30, 401.6
    * - duty-cycle error (%), phase error (ps)
-     - 0.08, 7.6
-     - 0.19, 2.5
-     - 0.04, 7.1
+     - 0.21, 4.9
+     -
+     - 0.16, 4.0
    * - copy against main path, worst code (ps)
-     - 17.1
-     - 14.8
-     - 21.2
+     - 15.9
+     -
+     - 20.4
    * - main-path D_clk at the first vote boundary (ps)
-     - 409.2
-     - 754.6
-     - 403.2
+     - 406.4
+     -
+     - 402.5
    * - codes whose vote disagrees with the tables
-     - 1
-     - 27
+     - 0
+     -
      - 0
    * - code delay_loop returns on the votes, and D_clk there (ps)
-     - 12, 404.8
-     - 27, 784.9
-     - 36, 400.4
+     - 7, 402.8
+     -
+     - 30, 399.7
    * - edge_ref against VDD/2 (mV)
      - 0.94
-     - 0.77
+     -
      - 1.18
 
-At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 454 ps at code
-0, so main plus copy delay is past one UI at every code, the vote at code 0 is late, and the
-search ends at the late-to-early change near 2 UI, with D_clk near one UI: the slicers' clock on
-the far data's crossing. The model refuses those votes (no sampling offset reproduces them within
+At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes more than UI/2
+at code 0, so main plus copy delay is past one UI at every code, the vote at code 0 is late, and
+the search ends at the late-to-early change near 2 UI, with D_clk near one UI: the slicers' clock
+on the far data's crossing. ``signoff sim signoff/duplex.toml blocks --corner ss_hot`` on
+9197b34, whose divider was the faster one, read 454 ps at code 0, the search ending at code 27
+with D_clk 785 ps, and the model refused those votes (no sampling offset reproduces them within
 its 20 ps guard), so the blocks bench exits 1 at ss_hot and no row of it has a value there. The
 ``clk_trained`` row reads D_clk at the code the loop returns on the sweep's own votes, so it
 catches this where ``clk_half_ui`` can't, and the model trains on the same votes (note Model

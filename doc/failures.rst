@@ -232,24 +232,31 @@ output inverters took D_clk at code 0 to 570 ps at ss_hot, and the copy carried 
 load nor the decision delay of the folded-summing edge slicer (about 108 ps on a rising pad at
 tt). The vote at code 0 read late, ``delay_loop`` learnt the inverted polarity there and ended
 near one UI, with the slicers' clock on the far data's crossing, at ss_hot and, with eight
-wires, at tt. Each phase now has its own driver (``clk_buf``), the divider is sized for the
-rising ``ck0``, ``clk_copy`` holds the divider's input stage, a pass gate and latch node, the
-ring driver and the phase driver device for device, and the edge slicer is a StrongARM slicer
-that decides at its clock's crossing. Training now ends at 405 ps at tt and 401 ps at ff_cold
-on the sweep's own votes. At ss_hot D_clk at code 0 stays at 460 to 471 ps, past UI/2, so the
-search still ends near one UI there. Four attempts, each a design run at static codes with the
-link's load, D_clk at code 0 at ss_hot:
+wires, at tt. Each phase now has its own driver (``clk_buf``), ``clk_copy`` holds the divider's
+input stage, a pass gate and latch node, the ring driver and a phase driver device for device,
+and the edge slicer is a StrongARM slicer that decides at its clock's crossing. Training now ends
+at 402.8 ps at tt and 399.7 ps at ff_cold on the sweep's own votes. At ss_hot D_clk at code 0
+stays past UI/2, so the search still ends near one UI there, and at tt the fixed delay is 353 ps
+against the 350 ps of ``clk_fixed``. Five attempts, each a design run with the link's load, D_clk
+at code 0 at ss_hot:
 
 - phase drivers of 8u/48u and 16u/96u: 543 and 520 ps;
-- the cp path, pass gates and drivers sized for the rising edge: 402 ps, but ``ck0`` stayed
-  high 300 ps into ``ck2`` at tt;
+- the divider's cp path, pass gates and ring drivers sized for the rising edge: 402 ps, but
+  ``ck0`` stayed high 300 ps into ``ck2`` at tt;
 - faster line stages as well: 381 ps, but the line's range at ff_cold fell to 250 ps against
   the 300 ps of ``clk_range``;
-- duty and phases balanced (kept): 460 ps (471 ps with the 3u complement pass gate).
+- duty and phases balanced, a 3u complement pass gate and a line output stage 1.5 times stronger
+  with its bank 1.5 times larger: 453 ps. That divider also clocks the transmitter and the slicer
+  benches: its 16u/8u ring drivers skewed the transmit path's rise against its fall to 8.6 ps at
+  tt and 10 to 12 ps at ss_hot against 8, and with its cp and cn at P/N 1.7 the trim_n table that
+  the thresholds deck measures changed and training on the model stopped at trim_n at tt;
+- the divider back at its earlier sizes, ``clk_buf`` at 24u/12u into 120u/60u (kept): 508 ps,
+  353 ps at tt.
 
 A fixed path under UI/2 at ss_hot with this load needs fewer stages between the line and the
-slicers than receiver, two line stages, the divider's input stage, its pass gate and ring
-driver and two driver stages; it stays open as ``clk_trained`` and ``clk_fixed``.
+slicers than the receiver, two line stages, the divider's input stage, its pass gate and ring
+driver and two driver stages, or a receive divider of its own; it stays open as ``clk_trained``
+and ``clk_fixed``.
 
 Measurement failures
 --------------------

@@ -63,8 +63,8 @@ silent in transient, so no noise or jitter is in these runs.
 
 In the CI run the lane ran on the codes that phy_ctrl found on the model of its corner (end A,
 wire 0). Their delay codes come from the model's ideal edge vote, which that run's model took. The
-model now trains on delay_loop's search over the clock path's own votes, which ends at code 12 at
-tt and 36 at ff_cold with the link's clock load, and near one UI at ss_hot (note Clock path,
+model now trains on delay_loop's search over the clock path's own votes, which ends at code 7 at
+tt and 30 at ff_cold with the link's clock load, and near one UI at ss_hot (note Clock path,
 section Results). The codes below and the timing margin of the model table therefore hold at the
 model's ideal delay code only; at ss_hot the delay search on the transistors' votes fails:
 
@@ -106,23 +106,24 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0, eight wires' clock load (clock runs of 9197b34), schematic | 316 ps | 454 ps | 222 ps | at most 350 ps |
-| delay line range (clock runs of 9197b34), schematic | 508 ps | 768 ps | 316 ps | at least 300 ps |
-| largest delay step (clock runs of 9197b34), schematic | 10.7 ps | 16.9 ps | 6.02 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (clock runs of 9197b34), schematic | 400 ps | 454 ps (code 0) | 404 ps | 390 to 410 ps |
-| D_clk at the code that delay_loop returns on the clock path's votes (clock runs of 9197b34), schematic | 405 ps | 785 ps | 400 ps | 380 to 420 ps |
-| clk_copy against the main path, worst code (clock runs of 9197b34), schematic | 17.1 ps | 14.8 ps | 21.2 ps | at most 20 ps |
-| main-path D_clk at the edge votes' first boundary (clock runs of 9197b34), schematic | 409 ps | 755 ps | 403 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (clock runs of 9197b34), schematic | 1 | 27 | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (clock runs of c6db53d), schematic | 353 ps | 508 ps | 248 ps | at most 350 ps |
+| delay line range (clock runs of c6db53d), schematic | 525 ps | | 327 ps | at least 300 ps |
+| largest delay step (clock runs of c6db53d), schematic | 11.1 ps | | 6.48 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (clock runs of c6db53d), schematic | 405 ps | 508 ps (code 0) | 402 ps | 390 to 410 ps |
+| D_clk at the code that delay_loop returns on the clock path's votes (clock runs of c6db53d), schematic | 403 ps | | 400 ps | 380 to 420 ps |
+| clk_copy against the main path, worst code (clock runs of c6db53d), schematic | 15.9 ps | | 20.4 ps | at most 20 ps |
+| main-path D_clk at the edge votes' first boundary (clock runs of c6db53d), schematic | 406 ps | | 402 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (clock runs of c6db53d), schematic | 0 | | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
 The clock-path rows come from the runs that the note Clock path names in its section Results, on
-the schematics of 9197b34 with the link's eight-wire clock load, not from the CI run above. At
-ss_hot the path takes 454 ps at code 0, so the delay search on its own votes ends near one UI,
-with the slicers' clock on the far data's crossing.
+the schematics of c6db53d with the link's eight-wire clock load, not from the CI run above. At
+ss_hot only the delay at code 0 was run: the path takes 508 ps there, so the delay search on its
+own votes ends near one UI, with the slicers' clock on the far data's crossing, and the blocks
+bench has no values at ss_hot.
 
 Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
 OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
