@@ -173,65 +173,65 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l110 lab=u0}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l111 lab=ck0}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l112 lab=vdd}
-T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 1245 940 0 0 0.15 0.15 {}
+T {8u pull-up: the rising edge samples; drives clk_buf in the receiver and ser4 in the transmitter} 1245 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Md0n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 970 0 0 {name=l113 lab=ck0}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l114 lab=u0}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l116 lab=vss}
-T {3u: the falling edge only resets the slicer} 1545 940 0 0 0.15 0.15 {}
+T {3u: the falling edge only ends the phase} 1545 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=Cw0 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l117 lab=ck0}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l118 lab=vss}
-T {clock wire to the slicers and des4} 45 1190 0 0 0.15 0.15 {}
+T {clock wire to clk_buf or ser4} 45 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1250 0 0 {name=Md1p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1220 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 280 1250 0 0 {name=l120 lab=u1}
 C {devices/lab_pin.sym} 320 1280 0 0 {name=l121 lab=ck1}
 C {devices/lab_pin.sym} 320 1250 0 0 {name=l122 lab=vdd}
-T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 345 1190 0 0 0.15 0.15 {}
+T {8u pull-up, as Md0p} 345 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=Md1n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 0 {name=l123 lab=ck1}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l124 lab=u1}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 620 1250 0 0 {name=l126 lab=vss}
-T {3u: the falling edge only resets the slicer} 645 1190 0 0 0.15 0.15 {}
+T {3u: the falling edge only ends the phase} 645 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 900 1250 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 1220 0 0 {name=l127 lab=ck1}
 C {devices/lab_pin.sym} 900 1280 0 0 {name=l128 lab=vss}
-T {clock wire to the slicers and des4} 945 1190 0 0 0.15 0.15 {}
+T {clock wire to clk_buf or ser4} 945 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=Md2p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l130 lab=u2}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l131 lab=ck2}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l132 lab=vdd}
-T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 1245 1190 0 0 0.15 0.15 {}
+T {8u pull-up, as Md0p} 1245 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1250 0 0 {name=Md2n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l133 lab=ck2}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l134 lab=u2}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l136 lab=vss}
-T {3u: the falling edge only resets the slicer} 1545 1190 0 0 0.15 0.15 {}
+T {3u: the falling edge only ends the phase} 1545 1190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l137 lab=ck2}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l138 lab=vss}
-T {clock wire to the slicers and des4} 45 1440 0 0 0.15 0.15 {}
+T {clock wire to clk_buf or ser4} 45 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=Md3p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l139 lab=vdd}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l140 lab=u3}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l141 lab=ck3}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l142 lab=vdd}
-T {8u pull-up: the rising edge samples, 40 fF of slicer, des4 and wire} 345 1440 0 0 0.15 0.15 {}
+T {8u pull-up, as Md0p} 345 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=Md3n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l143 lab=ck3}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l144 lab=u3}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l146 lab=vss}
-T {3u: the falling edge only resets the slicer} 645 1440 0 0 0.15 0.15 {}
+T {3u: the falling edge only ends the phase} 645 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 1470 0 0 {name=l147 lab=ck3}
 C {devices/lab_pin.sym} 900 1530 0 0 {name=l148 lab=vss}
-T {clock wire to the slicers and des4} 945 1440 0 0 0.15 0.15 {}
+T {clock wire to clk_buf or ser4} 945 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mwaman l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l149 lab=word1_b}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l150 lab=ck2}
@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 1520 3720 0 0 {name=l367 lab=vss}
 C {devices/lab_pin.sym} 1480 3750 0 0 {name=l368 lab=ck1}
 C {devices/lab_pin.sym} 1520 3780 0 0 {name=l369 lab=vss}
 C {devices/lab_pin.sym} 1520 3750 0 0 {name=l370 lab=vss}
-T {gate load: des4 clock pins (10 fF) and the word-clock gates on ck0 and ck2} 1545 3690 0 0 0.15 0.15 {}
+T {gate load: the word-clock gates on ck0 and ck2, and des4's clock pins where des4 is clocked straight from the divider} 1545 3690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=Mdum1p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3970 0 0 {name=l371 lab=vdd}
 C {devices/lab_pin.sym} -20 4000 0 0 {name=l372 lab=ck1}
