@@ -150,12 +150,9 @@ the crossed corners and ``make clock-drift``.
 Results
 -------
 
-Schematic figures with ``link_clock_load``'s eight wires on the phases, on the schematics of
-c6db53d, from design runs of the blocks bench's own clock functions (``clock_path``,
-``clock_figures`` and ``clock_search`` of ``duplex/blocks.py``: the two halves of ``clkpath.sp``
-and ``delay_loop`` in Icarus on their votes) from a script that is not committed. At ss_hot only
-the delay at code 0 was run, at a static code in a short deck with the same sources and loads.
-ngspice is noiseless, so the votes carry no jitter.
+Schematic figures with ``link_clock_load``'s eight wires on the phases, from the blocks bench of
+the CI run of 8b9dcfb (the two halves of ``clkpath.sp`` and ``delay_loop`` in Icarus on their
+votes). ngspice is noiseless, so the votes carry no jitter.
 
 .. list-table::
    :header-rows: 1
@@ -166,48 +163,45 @@ ngspice is noiseless, so the votes carry no jitter.
      - ff_cold
    * - fixed delay at code 0 (ps)
      - 353.2
-     - 508
+     - 507.4
      - 247.7
    * - range, largest and smallest step (ps)
      - 524.8, 11.1, 5.4
-     -
+     - 803.7, 17.7, 6.1
      - 326.7, 6.5, 4.0
    * - code nearest UI/2 and its D_clk (ps)
      - 7, 404.9
-     - 0, 508
+     - 0, 507.4
      - 30, 401.6
    * - duty-cycle error (%), phase error (ps)
      - 0.21, 4.9
-     -
+     - 0.00, 1.8
      - 0.16, 4.0
    * - copy against main path, worst code (ps)
      - 15.9
-     -
+     - 12.8
      - 20.4
    * - main-path D_clk at the first vote boundary (ps)
      - 406.4
-     -
+     - 791.2
      - 402.5
    * - codes whose vote disagrees with the tables
      - 0
-     -
+     - 23
      - 0
    * - code delay_loop returns on the votes, and D_clk there (ps)
      - 7, 402.8
-     -
+     - 22, 784.4
      - 30, 399.7
    * - edge_ref against VDD/2 (mV)
-     - 0.94
-     -
-     - 1.18
+     - 0.86
+     - 0.76
+     - 1.17
 
-At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes more than UI/2
-at code 0, so main plus copy delay is past one UI at every code, the vote at code 0 is late, and
-the search ends at the late-to-early change near 2 UI, with D_clk near one UI: the slicers' clock
-on the far data's crossing. ``signoff sim signoff/duplex.toml blocks --corner ss_hot`` on
-9197b34, whose divider was the faster one, read 454 ps at code 0, the search ending at code 27
-with D_clk 785 ps, and the model refused those votes (no sampling offset reproduces them within
-its 20 ps guard), so the blocks bench exits 1 at ss_hot and no row of it has a value there. The
+At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 507 ps at code
+0, so main plus copy delay is past one UI at every code, the vote at code 0 is late, and the
+search ends at the late-to-early change near 2 UI, with D_clk near one UI: the slicers' clock on
+the far data's crossing, where the model's timing margin on that code reads -0.107 UI. The
 ``clk_trained`` row reads D_clk at the code the loop returns on the sweep's own votes, so it
 catches this where ``clk_half_ui`` can't, and the model trains on the same votes (note Model
 parameters).

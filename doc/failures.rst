@@ -253,6 +253,11 @@ at code 0 at ss_hot:
 - the divider back at its earlier sizes, ``clk_buf`` at 24u/12u into 120u/60u (kept): 508 ps,
   353 ps at tt.
 
+In the CI run of 8b9dcfb the lane at ff_cold lost one far bit in slicer 0: its input was -229 mV
+at the sampling instant and its q went high as ``ck1`` rose 800 ps after ``ck0``, before the slicer
+had resolved. The cause was not isolated further; the sharper phase edges of ``clk_buf`` are the
+change in that lane.
+
 A fixed path under UI/2 at ss_hot with this load needs fewer stages between the line and the
 slicers than the receiver, two line stages, the divider's input stage, its pass gate and ring
 driver and two driver stages, or a receive divider of its own; it stays open as ``clk_trained``

@@ -34,8 +34,9 @@ tracks the clock's drift on the same edge votes during traffic and idle.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/duplex.toml` in a clean clone of commit
-4c4a9ab (the CI run), by the bench named in its row. Figures marked schematic come from ngspice on
+Every figure below was printed by `signoff run signoff/duplex.toml` in a clean clone, by the bench
+named in its row: the lane, model and logic tables and the clock-path rows in the CI run of
+8b9dcfb, the other rows in the CI run of 4c4a9ab (the CI run). Figures marked schematic come from ngspice on
 the schematics (first-cut transistors with estimated wire loads), figures marked model from the
 Python model on parameters that the block benches measured at the same corner in the same run,
 and figures marked logic from phy_ctrl in Icarus on that model. None of these comes from an
@@ -49,39 +50,46 @@ silent in transient, so no noise or jitter is in these runs.
 
 ### The lane on transistors, trained by the logic
 
+The lane and model figures here are from the CI run of 8b9dcfb, with the link's eight-wire clock
+load on the receive phases. At ss_hot training on the model stops at trim_n (failure note Flat
+trim table fails training at ss_hot), so the lane has no figures there.
+
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | 0 | 0 | 0 |
-| bits compared each way (lane, schematic) | 128 | 128 | 128 | at least 127 |
-| eye height, pad minus ref, worst slicer (lane, schematic) | 397 mV | 370 mV | 416 mV | at least 100 mV |
-| model's eye on the lane's own bits (lane, model) | 379 mV | 352 mV | 394 mV |  |
-| model against the lane's eye height (lane, model and schematic) | 4.50 % | 4.81 % | 5.29 % | at most 20 % |
-| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 17.9 mV | 13.2 mV | 19.5 mV | at most 30 mV (stretch 15) |
-| own edges from the sampling instants, worst (lane, schematic) | 5.43 ps | 6.39 ps | 4.01 ps | at most 10 ps |
-| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 0.971 ns | 1.16 ns | 0.836 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 2.59 pJ | 2.33 pJ | 2.87 pJ | stretch, at most 3.0 pJ |
+| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | no value | 1 (far to near) | 0 |
+| bits compared each way (lane, schematic) | 128 | no value | 128 | at least 127 |
+| eye height, pad minus ref, worst slicer (lane, schematic) | 399 mV | no value | 413 mV | at least 100 mV |
+| model's eye on the lane's own bits (lane, model) | 391 mV | no value | 409 mV |  |
+| model against the lane's eye height (lane, model and schematic) | 1.93 % | no value | 1.03 % | at most 20 % |
+| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.3 mV | no value | 18.8 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst (lane, schematic) | 7.11 ps | no value | 3.98 ps | at most 10 ps |
+| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | no value | 1.46 ns | at most 1.5 ns |
+| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.88 pJ | no value | 4.34 pJ | stretch, at most 3.0 pJ |
 
-In the CI run the lane ran on the codes that phy_ctrl found on the model of its corner (end A,
-wire 0). Their delay codes come from the model's ideal edge vote, which that run's model took. The
-model now trains on delay_loop's search over the clock path's own votes, which ends at code 7 at
-tt and 30 at ff_cold with the link's clock load, and near one UI at ss_hot (note Clock path,
-section Results). The codes below and the timing margin of the model table therefore hold at the
-model's ideal delay code only; at ss_hot the delay search on the transistors' votes fails:
+At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant, its q
+stayed low until ``ck1`` rose 800 ps after ``ck0`` and then went high, before the slicer had
+resolved (its decision takes 500 to 600 ps, row slicer_decision).
+
+The lane ran on the codes that phy_ctrl found on the model of its corner (end A, wire 0). The
+model's delay code is the one that delay_loop's search returns on the clock path's own votes, so
+the lane and the timing margin run on the code the chip finds. At ss_hot that search ends at code
+22, D_clk 784 ps, with the slicers' clock on the far data's crossing, where the model's timing
+margin reads -0.107 UI:
 
 | corner | zqp / zqn / zqt | delay code | trim_n (slicers 0..3) | trim_p (slicers 0..3) |
 |---|---|---|---|---|
-| tt | 11 / 11 / 10 | 20 | 33 33 33 33 | 31 31 32 32 |
-| ss_hot | 17 / 17 / 16 | 5 | 32 32 32 32 | 32 32 32 32 |
-| ff_cold | 5 / 6 / 6 | 46 | 31 31 31 31 | 31 31 32 32 |
+| tt | 11 / 11 / 10 | 7 | 28 28 28 28 | 32 32 32 32 |
+| ss_hot | not trained | 22 (search on the votes) | not trained | not trained |
+| ff_cold | 6 / 6 / 6 | 30 | 28 28 28 28 | 32 32 32 32 |
 
 ### Model and logic
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.6 / 49.6 ohm | 50.7 / 49.5 ohm | 51.3 / 50.1 ohm | 45 to 55 ohm |
-| timing margin at an estimated 1e-12, left / right, at the model's ideal delay code (blocks, model) | 0.380 / 0.379 UI | 0.375 / 0.371 UI | 0.389 / 0.389 UI | at least 0.25 UI |
-| training from reset to link up (blocks, logic on the model) | 14.77 us | 14.77 us | 14.77 us | at most 20 us |
-| peak-distortion eye, worst (lane, model) | 371 mV | 341 mV | 387 mV |  |
+| driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.7 / 49.7 ohm | not trained | 50.0 / 50.2 ohm | 45 to 55 ohm |
+| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.375 / 0.374 UI | -0.106 / -0.107 UI | 0.392 / 0.392 UI | at least 0.25 UI |
+| training from reset to link up (blocks, logic on the model) | 14.77 us | stops at trim_n | 14.77 us | at most 20 us |
+| peak-distortion eye, worst (blocks, model) | 376 mV | 351 mV | 381 mV |  |
 | cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
 | outputs unknown after reset in Icarus (logic) | 0 (no corner) | | | 0 |
 
@@ -106,24 +114,22 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0, eight wires' clock load (clock runs of c6db53d), schematic | 353 ps | 508 ps | 248 ps | at most 350 ps |
-| delay line range (clock runs of c6db53d), schematic | 525 ps | | 327 ps | at least 300 ps |
-| largest delay step (clock runs of c6db53d), schematic | 11.1 ps | | 6.48 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (clock runs of c6db53d), schematic | 405 ps | 508 ps (code 0) | 402 ps | 390 to 410 ps |
-| D_clk at the code that delay_loop returns on the clock path's votes (clock runs of c6db53d), schematic | 403 ps | | 400 ps | 380 to 420 ps |
-| clk_copy against the main path, worst code (clock runs of c6db53d), schematic | 15.9 ps | | 20.4 ps | at most 20 ps |
-| main-path D_clk at the edge votes' first boundary (clock runs of c6db53d), schematic | 406 ps | | 402 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (clock runs of c6db53d), schematic | 0 | | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (blocks, CI run of 8b9dcfb), schematic | 353 ps | 507 ps | 248 ps | at most 350 ps |
+| delay line range (blocks, CI run of 8b9dcfb), schematic | 525 ps | 804 ps | 327 ps | at least 300 ps |
+| largest delay step (blocks, CI run of 8b9dcfb), schematic | 11.1 ps | 17.7 ps | 6.48 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (blocks, CI run of 8b9dcfb), schematic | 405 ps | 507 ps (code 0) | 402 ps | 390 to 410 ps |
+| D_clk at the code that delay_loop returns on the clock path's votes (blocks, CI run of 8b9dcfb), schematic | 403 ps | 784 ps | 400 ps | 380 to 420 ps |
+| clk_copy against the main path, worst code (blocks, CI run of 8b9dcfb), schematic | 15.9 ps | 12.8 ps | 20.4 ps | at most 20 ps |
+| main-path D_clk at the edge votes' first boundary (blocks, CI run of 8b9dcfb), schematic | 406 ps | 791 ps | 402 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (blocks, CI run of 8b9dcfb), schematic | 0 | 23 | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
-The clock-path rows come from the runs that the note Clock path names in its section Results, on
-the schematics of c6db53d with the link's eight-wire clock load, not from the CI run above. At
-ss_hot only the delay at code 0 was run: the path takes 508 ps there, so the delay search on its
-own votes ends near one UI, with the slicers' clock on the far data's crossing, and the blocks
-bench has no values at ss_hot.
+The clock-path rows come from the CI run of 8b9dcfb, with the link's eight-wire clock load, not
+from the CI run named above. At ss_hot the path takes 507 ps at code 0, so the delay search on its
+own votes ends near one UI, with the slicers' clock on the far data's crossing.
 
 Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
 OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
