@@ -254,9 +254,9 @@ at code 0 at ss_hot:
   353 ps at tt.
 
 In the CI run of 8b9dcfb the lane at ff_cold lost one far bit in slicer 0: its input was -229 mV
-at the sampling instant and its q went high as ``ck1`` rose 800 ps after ``ck0``, before the slicer
-had resolved. The cause was not isolated further; the sharper phase edges of ``clk_buf`` are the
-change in that lane.
+at the sampling instant and stayed below -220 mV, yet its q rose about 750 ps after ``ck0``, just
+before ``ck1`` rose. The cause was not isolated; the phase edges of ``clk_buf`` and the trained
+code are what changed in that lane.
 
 A fixed path under UI/2 at ss_hot with this load needs fewer stages between the line and the
 slicers than the receiver, two line stages, the divider's input stage, its pass gate and ring

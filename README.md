@@ -66,9 +66,9 @@ trim table fails training at ss_hot), so the lane has no figures there.
 | latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | no value | 1.46 ns | at most 1.5 ns |
 | energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.88 pJ | no value | 4.34 pJ | stretch, at most 3.0 pJ |
 
-At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant, its q
-stayed low until ``ck1`` rose 800 ps after ``ck0`` and then went high, before the slicer had
-resolved (its decision takes 500 to 600 ps, row slicer_decision).
+At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant and
+stayed below -220 mV, yet its q rose about 750 ps after ``ck0``, just before ``ck1`` rose. The
+cause was not isolated.
 
 The lane ran on the codes that phy_ctrl found on the model of its corner (end A, wire 0). The
 model's delay code is the one that delay_loop's search returns on the clock path's own votes, so
