@@ -55,9 +55,9 @@ each of the eight receive wires, and a share of the clock spine: 712 fF on ``ck0
 and 576 fF on ``ck1`` and ``ck3`` (``benches/link_clock_load.inc``). The divider's ring nodes
 could not drive that in time, so ``clk_buf`` (24u/12u into 120u/60u) sits between each ring node
 and its phase. Its input is what the divider's 8u/3u ring driver carries at speed, and its output
-stage drives the wires with a fan-out of about four. ``clk_div`` keeps the sizes with which it
+stage drives the wires with a fan-out of about three. ``clk_div`` keeps the sizes with which it
 also clocks the transmitter: a faster divider (16u/8u ring drivers, wider pass gates and input
-stage) saved about 40 ps at tt but skewed the transmit path's rise against its fall past its 8 ps
+stage) saved about 30 ps at tt but skewed the transmit path's rise against its fall past its 8 ps
 and moved the trim tables that the slicer benches measure on its phases (failure note The delay
 search locks on the far data's crossing).
 
