@@ -10,12 +10,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {6u: the extra inversion that lets ck0's rise launch a rise into the line; its delay is paid back by the unloaded output stage} 45 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Min l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Min l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {P/N 2: rise and fall alike} 345 -60 0 0 0.15 0.15 {}
+T {6u, P/N 1: ck0's sampling rise pulls a down fast, so the copy gains what the skewed phase driver gains on its sampling edge} 345 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3p l=0.13u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=a}
@@ -194,25 +194,25 @@ C {devices/lab_pin.sym} 580 1250 0 0 {name=l122 lab=p}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 620 1250 0 0 {name=l124 lab=vdd}
 T {as Mgn} 645 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1250 0 0 {name=Map l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1250 0 0 {name=Map l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1220 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 880 1250 0 0 {name=l126 lab=p}
 C {devices/lab_pin.sym} 920 1280 0 0 {name=l127 lab=a2}
 C {devices/lab_pin.sym} 920 1250 0 0 {name=l128 lab=vdd}
 T {as Map of clk_buf} 945 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=Man l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=Man l=0.13u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l129 lab=a2}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l130 lab=p}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l132 lab=vss}
 T {as Man of clk_buf} 1245 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1250 0 0 {name=Mbp l=0.13u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1250 0 0 {name=Mbp l=0.13u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1220 0 0 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l134 lab=a2}
 C {devices/lab_pin.sym} 1520 1280 0 0 {name=l135 lab=out}
 C {devices/lab_pin.sym} 1520 1250 0 0 {name=l136 lab=vdd}
 T {as Mbp of clk_buf, but unloaded: its gain on the link's load pays back the extra inversion at the input} 1545 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mbn l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mbn l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l137 lab=out}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l138 lab=a2}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l139 lab=vss}
