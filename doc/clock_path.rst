@@ -13,9 +13,9 @@ clock pad. It is ``edge_slicer`` against ``edge_ref`` (VDD/2), clocked by the ed
 ``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock wire 2 D_clk
 after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2, so the vote
 is early below UI/2 and late above it, and the logic learns at code 0 which level of ``edge_q``
-means early. That holds only where D_clk at code 0 is below UI/2: at tt and ff_cold it is (353
-and 248 ps with the link's load), at ss_hot it is not (508 ps), so there the vote at code 0 is
-late and the search ends near one UI (rows ``clk_fixed`` and ``clk_trained`` in
+means early. That holds only where D_clk at code 0 is below UI/2: at tt and ff_cold it is (330
+and 231 ps with the link's load), at ss_hot it is not (475 ps), so there the vote at code 0 is
+late and the search does not end at UI/2 (rows ``clk_fixed`` and ``clk_trained`` in
 ``signoff/pending``). One edge slicer serves the eight wires of a direction and loads no data
 wire.
 
@@ -53,9 +53,13 @@ Phase drivers
 Each phase carries one slicer clock pin and, on ``ck0`` and ``ck2``, one ``des4`` clock pin for
 each of the eight receive wires, and a share of the clock spine: 712 fF on ``ck0`` and ``ck2``
 and 576 fF on ``ck1`` and ``ck3`` (``benches/link_clock_load.inc``). The divider's ring nodes
-could not drive that in time, so ``clk_buf`` (24u/12u into 120u/60u) sits between each ring node
+could not drive that in time, so ``clk_buf`` (18u/18u into 150u/40u) sits between each ring node
 and its phase. Its input is what the divider's 8u/3u ring driver carries at speed, and its output
-stage drives the wires with a fan-out of about three. ``clk_div`` keeps the sizes with which it
+stage drives the wires with a fan-out of about three. Both stages favour the rising edge, which
+samples: the first stage's P/N of 1 puts its trip point low, so its output starts to fall early,
+and the 40u pull-down of the output stage only ends the phase, so ``ck0`` falls after ``ck2`` has
+risen (about 130 ps after it at tt and 180 ps at ss_hot in design runs at code 0). The skew took
+23 ps off the fixed delay at tt and 33 ps at ss_hot against a driver of 24u/12u into 120u/60u. ``clk_div`` keeps the sizes with which it
 also clocks the transmitter: a faster divider (16u/8u ring drivers, wider pass gates and input
 stage) saved about 30 ps at tt but skewed the transmit path's rise against its fall past its 8 ps
 and moved the trim tables that the slicer benches measure on its phases (failure note The delay
@@ -74,7 +78,8 @@ so the variable part of D_clk is copied exactly. ``clk_copy`` copies the fixed p
   the ring driver with the word-clock gates' load and a ``clk_buf``, device for device, so the
   copy's ``cp`` opens its pass gate as the divider's opens the gate that launches ``ck0``;
 - the copy's ``clk_buf`` drives only the edge slicer, so it is faster than the loaded phase
-  drivers by about the delay of the extra inversion at the copy's input.
+  drivers by about the delay of the extra inversion at the copy's input, which is sized, as
+  ``clk_buf`` is, for the rising ``ck0`` that launches the copy (6u/6u).
 
 A copy error d moves the lock point by d/2.
 
@@ -150,9 +155,9 @@ the crossed corners and ``make clock-drift``.
 Results
 -------
 
-Schematic figures with ``link_clock_load``'s eight wires on the phases, from the blocks bench of
-the CI run of 8b9dcfb (the two halves of ``clkpath.sp`` and ``delay_loop`` in Icarus on their
-votes). ngspice is noiseless, so the votes carry no jitter.
+Schematic figures with ``link_clock_load``'s eight wires on the phases, from design runs of the
+blocks bench's clock functions on c6b3949 (the two halves of ``clkpath.sp`` and ``delay_loop`` in
+Icarus on their votes, one corner a run). ngspice is noiseless, so the votes carry no jitter.
 
 .. list-table::
    :header-rows: 1
@@ -162,49 +167,48 @@ votes). ngspice is noiseless, so the votes carry no jitter.
      - ss_hot
      - ff_cold
    * - fixed delay at code 0 (ps)
-     - 353.2
-     - 507.4
-     - 247.7
+     - 330.2
+     - 475.3
+     - 230.7
    * - range, largest and smallest step (ps)
-     - 524.8, 11.1, 5.4
-     - 803.7, 17.7, 6.1
-     - 326.7, 6.5, 4.0
+     - 524.9, 11.1, 5.5
+     - 803.5, 17.8, 6.3
+     - 326.8, 6.5, 3.9
    * - code nearest UI/2 and its D_clk (ps)
-     - 7, 404.9
-     - 0, 507.4
-     - 30, 401.6
+     - 10, 404.9
+     - 0, 475.3
+     - 33, 401.7
    * - duty-cycle error (%), phase error (ps)
-     - 0.21, 4.9
-     - 0.00, 1.8
-     - 0.16, 4.0
+     - 0.15, 3.6
+     - 0.01, 1.9
+     - 0.20, 5.3
    * - copy against main path, worst code (ps)
-     - 15.9
-     - 12.8
-     - 20.4
+     - 16.2
+     - 16.5
+     - 15.2
    * - main-path D_clk at the first vote boundary (ps)
-     - 406.4
-     - 791.2
-     - 402.5
+     - 407.6
+     - 758.8
+     - 406.1
    * - codes whose vote disagrees with the tables
      - 0
-     - 23
+     - 24
      - 0
    * - code delay_loop returns on the votes, and D_clk there (ps)
-     - 7, 402.8
-     - 22, 784.4
-     - 30, 399.7
+     - 10, 403.4
+     - 24, no pass
+     - 34, 403.5
    * - edge_ref against VDD/2 (mV)
-     - 0.86
-     - 0.76
-     - 1.17
+     - 0.90
+     - 0.75
+     - 1.19
 
-At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 507 ps at code
-0, so main plus copy delay is past one UI at every code, the vote at code 0 is late, and the
-search ends at the late-to-early change near 2 UI, with D_clk near one UI: the slicers' clock on
-the far data's crossing, where the model's timing margin on that code reads -0.107 UI. The
-``clk_trained`` row reads D_clk at the code the loop returns on the sweep's own votes, so it
-catches this where ``clk_half_ui`` can't, and the model trains on the same votes (note Model
-parameters).
+At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 475 ps at code
+0, so main plus copy delay is past one UI at every code and the vote at code 0 is late. The votes
+then turn at the far data's crossing near 2 UI, where they read 0, 1, 0 at codes 23 to 25, and
+the search's check of the codes either side fails, so it returns no code. The ``clk_trained``
+row reads D_clk at the code the loop returns on the sweep's own votes, so it catches this where
+``clk_half_ui`` can't, and the model trains on the same votes (note Model parameters).
 
 Clock pins
 ----------

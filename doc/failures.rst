@@ -234,11 +234,11 @@ tt). The vote at code 0 read late, ``delay_loop`` learnt the inverted polarity t
 near one UI, with the slicers' clock on the far data's crossing, at ss_hot and, with eight
 wires, at tt. Each phase now has its own driver (``clk_buf``), ``clk_copy`` holds the divider's
 input stage, a pass gate and latch node, the ring driver and a phase driver device for device,
-and the edge slicer is a StrongARM slicer that decides at its clock's crossing. Training now ends
-at 402.8 ps at tt and 399.7 ps at ff_cold on the sweep's own votes. At ss_hot D_clk at code 0
-stays past UI/2, so the search still ends near one UI there, and at tt the fixed delay is 353 ps
-against the 350 ps of ``clk_fixed``. Five attempts, each a design run with the link's load, D_clk
-at code 0 at ss_hot:
+and the edge slicer is a StrongARM slicer that decides at its clock's crossing. ``clk_buf`` is sized
+for its rising edge, which samples, and the copy's replica and input inversion alike. Training now
+ends within a code of UI/2 at tt and ff_cold on the sweep's own votes, and the fixed delay at tt is
+under the 350 ps of ``clk_fixed``. At ss_hot D_clk at code 0 stays past UI/2, so the vote there
+reads late. Six attempts, each a design run with the link's load, D_clk at code 0 at ss_hot:
 
 - phase drivers of 8u/48u and 16u/96u: 543 and 520 ps;
 - the divider's cp path, pass gates and ring drivers sized for the rising edge: 402 ps, but
@@ -250,18 +250,19 @@ at code 0 at ss_hot:
   benches: its 16u/8u ring drivers skewed the transmit path's rise against its fall to 8.6 ps at
   tt and 10 to 12 ps at ss_hot against 8, and with its cp and cn at P/N 1.7 the trim_n table that
   the thresholds deck measures changed and training on the model stopped at trim_n at tt;
-- the divider back at its earlier sizes, ``clk_buf`` at 24u/12u into 120u/60u (kept): 508 ps,
-  353 ps at tt.
+- the divider back at its earlier sizes, ``clk_buf`` at 24u/12u into 120u/60u: 508 ps, 353 ps at
+  tt;
+- ``clk_buf`` skewed for its rising edge, 18u/18u into 150u/40u (kept): 475 ps, 330 ps at tt. A
+  symmetric ``clk_buf`` of 30u/15u into 150u/75u gained 1 to 4 ps, and line stages 1.25 times
+  stronger gained 5 ps and cut the range at ff_cold to 282 ps.
 
-In the CI run of 8b9dcfb the lane at ff_cold lost one far bit in slicer 0: its input was -229 mV
-at the sampling instant and stayed below -220 mV, yet its q rose about 750 ps after ``ck0``, just
-before ``ck1`` rose. The cause was not isolated; the phase edges of ``clk_buf`` and the trained
-code are what changed in that lane.
-
-A fixed path under UI/2 at ss_hot with this load needs fewer stages between the line and the
-slicers than the receiver, two line stages, the divider's input stage, its pass gate and ring
-driver and two driver stages, or a receive divider of its own; it stays open as ``clk_trained``
-and ``clk_fixed``.
+Why ss_hot is out of reach with this path: from the line's output to 712 fF the path needs about
+four inverting stages at a fan-out of four, and at ss_hot such a stage takes 65 to 80 ps in these
+runs (``clk_buf``'s two stages take 158 ps on the 24u/12u sizing), so the divider and drivers take
+at least 260 ps; the receiver and the line at code 0 add 118 ps, and the line cannot be faster
+without losing range at ff_cold. A fixed path under 350 ps at ss_hot needs fewer stages between
+the line and the slicers, or a lighter clock load a phase; it stays open as ``clk_fixed`` and
+``clk_trained``.
 
 Measurement failures
 --------------------
@@ -583,6 +584,18 @@ before a rising one. The slicer bench read 78.5 ps (``signoff sim signoff/duplex
 --corner tt`` at commit 72bba12, schematic). Each mirror now pushes 1.5 times its current into
 the other side and pulls as much from its own, and the mirror diodes are 0.3 um. The same bench
 then reads 31.0 ps at commit c62c8e4, still above its 10 ps (note Slicer, Open items).
+
+Slicer 0 loses a bit at 0 V common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the lane at ff_cold slicer 0 read a far 0 as a 1 with pad minus ref at -229 mV, the pad at
+0.01 V and ref at 0.24 V, below the common modes that the slicer is built for. The PMOS tail runs
+in reset and leaves through the resets of the folding nodes, and with the 0.3 x 1 um resets
+``fa`` and ``fb`` stood at 0.81 and 0.59 V at the clock edge. The cascodes (gate ``vcas``) were
+then off, the NMOS pair was off at that common mode, the sinks could not pull ``fa`` down against
+most of the PMOS tail, and ``da`` and ``db`` fell alike for 600 ps until the latch resolved the
+wrong way (the lane's prbs1 deck of the CI run of 8b9dcfb, rerun to 67.5 ns with the slicer's
+nodes saved, schematic).
 
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -66,9 +66,13 @@ trim table fails training at ss_hot), so the lane has no figures there.
 | latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | no value | 1.46 ns | at most 1.5 ns |
 | energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.88 pJ | no value | 4.34 pJ | stretch, at most 3.0 pJ |
 
-At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant and
-stayed below -220 mV, yet its q rose about 750 ps after ``ck0``, just before ``ck1`` rose. The
-cause was not isolated.
+At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant, with
+the pad at 0.01 V and ref at 0.24 V, below the common modes that the slicer is built for. The
+folding nodes had risen to 0.81 and 0.59 V during reset, so the cascodes that fold the PMOS pair
+onto ``da`` and ``db`` were off at the clock edge, the NMOS pair was off at that common mode, and
+``da`` and ``db`` fell alike for 600 ps until the latch resolved the wrong way (the lane's prbs1
+deck of that run, rerun with the slicer's nodes saved; failure note Slicer 0 loses a bit at 0 V
+common mode).
 
 The lane ran on the codes that phy_ctrl found on the model of its corner (end A, wire 0). The
 model's delay code is the one that delay_loop's search returns on the clock path's own votes, so
@@ -114,22 +118,24 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0, eight wires' clock load (blocks, CI run of 8b9dcfb), schematic | 353 ps | 507 ps | 248 ps | at most 350 ps |
-| delay line range (blocks, CI run of 8b9dcfb), schematic | 525 ps | 804 ps | 327 ps | at least 300 ps |
-| largest delay step (blocks, CI run of 8b9dcfb), schematic | 11.1 ps | 17.7 ps | 6.48 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (blocks, CI run of 8b9dcfb), schematic | 405 ps | 507 ps (code 0) | 402 ps | 390 to 410 ps |
-| D_clk at the code that delay_loop returns on the clock path's votes (blocks, CI run of 8b9dcfb), schematic | 403 ps | 784 ps | 400 ps | 380 to 420 ps |
-| clk_copy against the main path, worst code (blocks, CI run of 8b9dcfb), schematic | 15.9 ps | 12.8 ps | 20.4 ps | at most 20 ps |
-| main-path D_clk at the edge votes' first boundary (blocks, CI run of 8b9dcfb), schematic | 406 ps | 791 ps | 402 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (blocks, CI run of 8b9dcfb), schematic | 0 | 23 | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (blocks, design runs on c6b3949), schematic | 330 ps | 475 ps | 231 ps | at most 350 ps |
+| delay line range (blocks, design runs on c6b3949), schematic | 525 ps | 803 ps | 327 ps | at least 300 ps |
+| largest delay step (blocks, design runs on c6b3949), schematic | 11.1 ps | 17.8 ps | 6.50 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (blocks, design runs on c6b3949), schematic | 405 ps | 475 ps (code 0) | 402 ps | 390 to 410 ps |
+| D_clk at the code that delay_loop returns on the clock path's votes (blocks, design runs on c6b3949), schematic | 403 ps | no code (check fails) | 403 ps | 380 to 420 ps |
+| clk_copy against the main path, worst code (blocks, design runs on c6b3949), schematic | 16.2 ps | 16.5 ps | 15.2 ps | at most 20 ps |
+| main-path D_clk at the edge votes' first boundary (blocks, design runs on c6b3949), schematic | 408 ps | 759 ps | 406 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (blocks, design runs on c6b3949), schematic | 0 | 24 | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
-The clock-path rows come from the CI run of 8b9dcfb, with the link's eight-wire clock load, not
-from the CI run named above. At ss_hot the path takes 507 ps at code 0, so the delay search on its
-own votes ends near one UI, with the slicers' clock on the far data's crossing.
+The clock-path rows come from design runs of the blocks bench's clock functions on c6b3949 (the two
+halves of the clock-path sweep and delay_loop in Icarus on their votes, one corner a run), with
+the link's eight-wire clock load, not from the CI run named above. At ss_hot the path takes 475 ps
+at code 0, so the vote at code 0 is late and the delay search on its own votes returns no code
+that passes its check.
 
 Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
 OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
