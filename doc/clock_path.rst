@@ -206,7 +206,10 @@ Icarus on their votes, one corner a run). ngspice is noiseless, so the votes car
 At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 475 ps at code
 0, so main plus copy delay is past one UI at every code and the vote at code 0 is late. The votes
 then turn at the far data's crossing near 2 UI, where they read 0, 1, 0 at codes 23 to 25, and
-the search's check of the codes either side fails, so it returns no code. The ``clk_trained``
+the search's check of the codes either side fails, so it returns no code. No sampling offset of
+the edge slicer reproduces those votes, so the model refuses the corner's parameter file there,
+and the blocks bench leaves out the model's and the logic's figures at ss_hot, as it does for a
+link that does not train, while the block rows are still judged. The ``clk_trained``
 row reads D_clk at the code the loop returns on the sweep's own votes, so it catches this where
 ``clk_half_ui`` can't, and the model trains on the same votes (note Model parameters).
 

@@ -1044,10 +1044,21 @@ def main(argv=None):
         return 1 if failures else 0
 
     # MODEL
+    # Edge votes that no sampling offset reproduces are a finding on the clock path at this
+    # corner, like a link that does not train: the model and the logic can't run on them, so
+    # their figures are left out and their rows are not met, while the rows of the block runs
+    # are still judged. Any other fault of the model fails the bench.
+    from duplex.model import VoteFitError
+    refused = None
     try:
         model = model_figures(path)
         print(f"pda_eye_mv = {model['pda_eye_mv']:.4g}")
         print(f"margin_ui = {model['margin_left']:.4g}\nmargin_ui = {model['margin_right']:.4g}")
+    except VoteFitError as error:
+        refused = error
+        print(f"blocks: the model refuses the clock path's votes: {error}", file=sys.stderr)
+        print("blocks: so margin_ui, pda_eye_mv, the codes, train_us and driver_ohm are not printed",
+              file=sys.stderr)
     except (ImportError, ValueError) as error:
         print(f"blocks: the model did not run: {error}", file=sys.stderr)
         failures.append("model")
@@ -1057,6 +1068,8 @@ def main(argv=None):
     # rows of the block runs are still judged. A logic bench that can't run fails the bench.
     codes = None
     try:
+        if refused is not None:
+            raise TrainingFailed(f"not run: the model refuses this corner's parameters ({refused})")
         codes, train_us = train(path)
         print(f"codes: found by phy_ctrl on the model at {setup.corner} (end A, trims of wire 0)")
         print_codes(codes)

@@ -31,6 +31,10 @@ class ParameterError(ValueError):
     pass
 
 
+class VoteFitError(ParameterError):
+    """The clock path's measured edge votes fit no sampling offset of the edge slicer."""
+
+
 # PARAMETER FILE
 # A leaf is a scalar (None), a series of at least two samples (0), a table of fixed length
 # (n), or a table of tables (rows, n). Tables marked nullable may be null.
@@ -536,10 +540,10 @@ class EdgeVotes:
         self.ui = ui
         (self.offset, self.falling_offset), self.worst = fit_vote_offsets(self.votes, reach, ui)
         if self.worst > VOTE_GUARD_PS:
-            raise ParameterError(f"clock.votes: no sampling offset reproduces the votes; the best, "
-                                 f"{self.offset:.1f} ps rising and {self.falling_offset:.1f} ps falling, "
-                                 f"leaves a vote {self.worst:.1f} ps from a pad crossing against the "
-                                 f"{VOTE_GUARD_PS:g} ps guard")
+            raise VoteFitError(f"clock.votes: no sampling offset reproduces the votes; the best, "
+                               f"{self.offset:.1f} ps rising and {self.falling_offset:.1f} ps falling, "
+                               f"leaves a vote {self.worst:.1f} ps from a pad crossing against the "
+                               f"{VOTE_GUARD_PS:g} ps guard")
         self.start, self.changes = self._changes(reach)
 
     def _level(self, reach):

@@ -277,8 +277,8 @@ def test_train_module_exits_apart_on_no_training_and_on_a_crash(monkeypatch, tmp
     assert tb.train.NOT_TRAINED == blocks.NOT_TRAINED
 
 
-def bench_main(monkeypatch, tmp_path, train, search_pass=1):
-    """blocks.main on stand-ins for every run, training replaced by train."""
+def bench_main(monkeypatch, tmp_path, train, search_pass=1, model=None):
+    """blocks.main on stand-ins for every run, training replaced by train and the model by model."""
     clock = {"fixed_delay_ps": 228.5, "vote_search_code": 21, "vote_search_pass": search_pass}
     if search_pass:
         clock["trained_dclk_ps"] = 400.3
@@ -298,8 +298,8 @@ def bench_main(monkeypatch, tmp_path, train, search_pass=1):
     monkeypatch.setattr(blocks, "setup_from_environment", lambda corner, folder: blocks.Setup(
         tmp_path, "", "", 1.2, "tt", False))
     monkeypatch.setattr(blocks, "characterise", lambda setup, pool: (data, thresholds, printed))
-    monkeypatch.setattr(blocks, "model_figures", lambda path: {
-        "margin_left": 0.3, "margin_right": 0.31, "pda_eye_mv": 80.0, "delay_code": 21, "d_clk_ps": 400.3})
+    monkeypatch.setattr(blocks, "model_figures", model or (lambda path: {
+        "margin_left": 0.3, "margin_right": 0.31, "pda_eye_mv": 80.0, "delay_code": 21, "d_clk_ps": 400.3}))
     monkeypatch.setattr(blocks, "train", train)
     monkeypatch.setattr(blocks, "driver_ohm", driver_ohm)
     code = blocks.main([])
@@ -325,6 +325,34 @@ def test_a_logic_bench_that_can_not_run_fails_the_bench(monkeypatch, tmp_path, c
     code, drivers = bench_main(monkeypatch, tmp_path, train)
     assert code == 1 and not drivers
     assert "logic" in capsys.readouterr().err
+
+
+def test_votes_the_model_refuses_leave_out_the_model_and_the_logic(monkeypatch, tmp_path, capsys):
+    from duplex.model import VoteFitError
+    trained = []
+
+    def model(path):
+        raise VoteFitError("clock.votes: no sampling offset reproduces the votes")
+
+    code, drivers = bench_main(monkeypatch, tmp_path, lambda path: trained.append(path), model=model)
+    out, err = capsys.readouterr()
+    assert code == 0 and not drivers and not trained
+    assert "fixed_delay_ps = 228.5" in out and "slice_up_ohm = 404" in out
+    assert "margin_ui" not in out and "pda_eye_mv" not in out and "train_us" not in out
+    assert "refuses the clock path's votes" in err and "not printed" in err
+
+
+def test_any_other_fault_of_the_model_fails_the_bench(monkeypatch, tmp_path, capsys):
+    from duplex.model import ParameterError
+
+    def model(path):
+        raise ParameterError("clock.main_ps: expected 64 values, got 63")
+
+    from duplex.lane import Codes
+    codes = Codes(11, 11, 10, 21, [32] * 4, [31] * 4)
+    code, _ = bench_main(monkeypatch, tmp_path, lambda path: (codes, 14.8), model=model)
+    out, err = capsys.readouterr()
+    assert code == 1 and "margin_ui" not in out and "the model did not run" in err
 
 
 def test_trained_link_prints_its_codes_and_the_driver(monkeypatch, tmp_path, capsys):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from duplex import bathtub, channel, eye, pulse
-from duplex.model import Corner, ParameterError, compare_with_lane, model_error_pct
+from duplex.model import Corner, ParameterError, VoteFitError, compare_with_lane, model_error_pct
 from duplex.prbs import prbs7
 
 from test_channel import run_ngspice, terminated
@@ -528,7 +528,7 @@ def test_rising_and_falling_offsets_apart():
 
 def test_a_table_that_no_offset_reproduces_is_refused():
     # a late vote alone among early codes, 180 ps short of one UI
-    with pytest.raises(ParameterError, match="no sampling offset"):
+    with pytest.raises(VoteFitError, match="no sampling offset"):
         Corner(measured(runs((0, 10), (1, 1), (0, 8), (1, 40), (0, 5)), 18))
     # votes the inverse of the pad level, which an offset within half a UI can't give
     with pytest.raises(ParameterError, match="no sampling offset"):
