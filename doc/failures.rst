@@ -597,9 +597,11 @@ most of the PMOS tail, and ``da`` and ``db`` fell alike for 600 ps until the lat
 wrong way (the lane's prbs1 deck of the CI run of 8b9dcfb, rerun to 67.5 ns with the slicer's
 nodes saved, schematic). Resets of 0.6 x 0.5 um held ``fa`` and ``fb`` at 0.12 to 0.22 V before
 each edge in the same deck, and slicer 0 read that bit right; sinks of 3.5 um in place of 2.5 um
-also read it right. With those resets the slicer decided 10 mV in 431 ps at tt and 410 ps at
+also read it right there, but with them training on the model stopped at trim_n at tt and at
+ff_cold (the lane bench on 6f172aa). With those resets the slicer decided 10 mV in 431 ps at tt and 410 ps at
 ff_cold (512 and 501 ps before) and ``des4_setup_10mv`` rose by 63 and 65 ps (``signoff sim`` of
-slicer_mid and des4 on 122707d, schematic), but the trim_n table that the thresholds deck
+slicer_mid and des4 on 122707d, schematic), and the lane at ff_cold read no error with a
+latency of 1.137 ns (lane bench on 122707d), but the trim_n table that the thresholds deck
 measures moved, and training on the model stopped at trim_n at tt (the lane bench on 122707d,
 end b status 5 at cycle 634), so the resets were not kept. The fix waits for trims whose tables
 training can follow (``slicer_trim_n_additive``).
