@@ -155,9 +155,9 @@ the crossed corners and ``make clock-drift``.
 Results
 -------
 
-Schematic figures with ``link_clock_load``'s eight wires on the phases, from design runs of the
-blocks bench's clock functions on c6b3949 (the two halves of ``clkpath.sp`` and ``delay_loop`` in
-Icarus on their votes, one corner a run). ngspice is noiseless, so the votes carry no jitter.
+Schematic figures with ``link_clock_load``'s eight wires on the phases, from the blocks bench of
+the CI run of 070fbd0 (the two halves of ``clkpath.sp`` and ``delay_loop`` in Icarus on their
+votes). ngspice is noiseless, so the votes carry no jitter.
 
 .. list-table::
    :header-rows: 1

@@ -35,8 +35,8 @@ tracks the clock's drift on the same edge votes during traffic and idle.
 ## Results
 
 Every figure below was printed by `signoff run signoff/duplex.toml` in a clean clone, by the bench
-named in its row: the lane, model and logic tables and the clock-path rows in the CI run of
-8b9dcfb, the other rows in the CI run of 4c4a9ab (the CI run). Figures marked schematic come from ngspice on
+named in its row: the lane, model and logic tables and the clock-path rows in the CI run of 070fbd0,
+the other rows in the CI run of 4c4a9ab (the CI run). Figures marked schematic come from ngspice on
 the schematics (first-cut transistors with estimated wire loads), figures marked model from the
 Python model on parameters that the block benches measured at the same corner in the same run,
 and figures marked logic from phy_ctrl in Icarus on that model. None of these comes from an
@@ -50,9 +50,10 @@ silent in transient, so no noise or jitter is in these runs.
 
 ### The lane on transistors, trained by the logic
 
-The lane and model figures here are from the CI run of 8b9dcfb, with the link's eight-wire clock
-load on the receive phases. At ss_hot training on the model stops at trim_n (failure note Flat
-trim table fails training at ss_hot), so the lane has no figures there.
+The lane and model figures here are from the CI run of 070fbd0, with the link's eight-wire clock
+load on the receive phases. At ss_hot the model refuses the clock path's edge votes, which no
+sampling offset of the edge slicer reproduces (note Clock path, Results), so the logic does not
+train there and the lane has no figures there.
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
@@ -60,40 +61,39 @@ trim table fails training at ss_hot), so the lane has no figures there.
 | bits compared each way (lane, schematic) | 128 | no value | 128 | at least 127 |
 | eye height, pad minus ref, worst slicer (lane, schematic) | 399 mV | no value | 413 mV | at least 100 mV |
 | model's eye on the lane's own bits (lane, model) | 391 mV | no value | 409 mV |  |
-| model against the lane's eye height (lane, model and schematic) | 1.93 % | no value | 1.03 % | at most 20 % |
-| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.3 mV | no value | 18.8 mV | at most 30 mV (stretch 15) |
-| own edges from the sampling instants, worst (lane, schematic) | 7.11 ps | no value | 3.98 ps | at most 10 ps |
-| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | no value | 1.46 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.88 pJ | no value | 4.34 pJ | stretch, at most 3.0 pJ |
+| model against the lane's eye height (lane, model and schematic) | 2.03 % | no value | 0.91 % | at most 20 % |
+| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.2 mV | no value | 19.1 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst (lane, schematic) | 7.32 ps | no value | 2.91 ps | at most 10 ps |
+| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | no value | 1.44 ns | at most 1.5 ns |
+| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.89 pJ | no value | 4.35 pJ | stretch, at most 3.0 pJ |
 
 At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant, with
 the pad at 0.01 V and ref at 0.24 V, below the common modes that the slicer is built for. The
 folding nodes had risen to 0.81 and 0.59 V during reset, so the cascodes that fold the PMOS pair
 onto ``da`` and ``db`` were off at the clock edge, the NMOS pair was off at that common mode, and
 ``da`` and ``db`` fell alike for 600 ps until the latch resolved the wrong way (the lane's prbs1
-deck of that run, rerun with the slicer's nodes saved; failure note Slicer 0 loses a bit at 0 V
-common mode).
+deck of the CI run of 8b9dcfb, which lost the same bit, rerun with the slicer's nodes saved;
+failure note Slicer 0 loses a bit at 0 V common mode).
 
 The lane ran on the codes that phy_ctrl found on the model of its corner (end A, wire 0). The
 model's delay code is the one that delay_loop's search returns on the clock path's own votes, so
-the lane and the timing margin run on the code the chip finds. At ss_hot that search ends at code
-22, D_clk 784 ps, with the slicers' clock on the far data's crossing, where the model's timing
-margin reads -0.107 UI:
+the lane and the timing margin run on the code the chip finds. At ss_hot that search fails its
+check at code 24, D_clk 781 ps, with the slicers' clock on the far data's crossing:
 
 | corner | zqp / zqn / zqt | delay code | trim_n (slicers 0..3) | trim_p (slicers 0..3) |
 |---|---|---|---|---|
-| tt | 11 / 11 / 10 | 7 | 28 28 28 28 | 32 32 32 32 |
-| ss_hot | not trained | 22 (search on the votes) | not trained | not trained |
-| ff_cold | 6 / 6 / 6 | 30 | 28 28 28 28 | 32 32 32 32 |
+| tt | 11 / 11 / 10 | 10 | 28 28 28 28 | 32 32 32 32 |
+| ss_hot | not trained | none (the search fails at code 24) | not trained | not trained |
+| ff_cold | 6 / 6 / 6 | 34 | 28 28 28 28 | 32 32 32 32 |
 
 ### Model and logic
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.7 / 49.7 ohm | not trained | 50.0 / 50.2 ohm | 45 to 55 ohm |
-| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.375 / 0.374 UI | -0.106 / -0.107 UI | 0.392 / 0.392 UI | at least 0.25 UI |
-| training from reset to link up (blocks, logic on the model) | 14.77 us | stops at trim_n | 14.77 us | at most 20 us |
-| peak-distortion eye, worst (blocks, model) | 376 mV | 351 mV | 381 mV |  |
+| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.377 / 0.376 UI | no value (votes refused) | 0.386 / 0.386 UI | at least 0.25 UI |
+| training from reset to link up (blocks, logic on the model) | 14.77 us | not run (votes refused) | 14.77 us | at most 20 us |
+| peak-distortion eye, worst (blocks, model) | 376 mV | no value (votes refused) | 381 mV |  |
 | cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
 | outputs unknown after reset in Icarus (logic) | 0 (no corner) | | | 0 |
 
@@ -118,22 +118,21 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0, eight wires' clock load (blocks, design runs on c6b3949), schematic | 330 ps | 475 ps | 231 ps | at most 350 ps |
-| delay line range (blocks, design runs on c6b3949), schematic | 525 ps | 803 ps | 327 ps | at least 300 ps |
-| largest delay step (blocks, design runs on c6b3949), schematic | 11.1 ps | 17.8 ps | 6.50 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (blocks, design runs on c6b3949), schematic | 405 ps | 475 ps (code 0) | 402 ps | 390 to 410 ps |
-| D_clk at the code that delay_loop returns on the clock path's votes (blocks, design runs on c6b3949), schematic | 403 ps | no code (check fails) | 403 ps | 380 to 420 ps |
-| clk_copy against the main path, worst code (blocks, design runs on c6b3949), schematic | 16.2 ps | 16.5 ps | 15.2 ps | at most 20 ps |
-| main-path D_clk at the edge votes' first boundary (blocks, design runs on c6b3949), schematic | 408 ps | 759 ps | 406 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (blocks, design runs on c6b3949), schematic | 0 | 24 | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (blocks, CI run of 070fbd0), schematic | 330 ps | 475 ps | 231 ps | at most 350 ps |
+| delay line range (blocks, CI run of 070fbd0), schematic | 525 ps | 803 ps | 327 ps | at least 300 ps |
+| largest delay step (blocks, CI run of 070fbd0), schematic | 11.1 ps | 17.8 ps | 6.50 ps | at most 20 ps |
+| D_clk at the code nearest UI/2 (blocks, CI run of 070fbd0), schematic | 405 ps | 475 ps (code 0) | 402 ps | 390 to 410 ps |
+| D_clk at the code that delay_loop returns on the clock path's votes (blocks, CI run of 070fbd0), schematic | 403 ps | no code (check fails) | 403 ps | 380 to 420 ps |
+| clk_copy against the main path, worst code (blocks, CI run of 070fbd0), schematic | 16.2 ps | 16.5 ps | 15.2 ps | at most 20 ps |
+| main-path D_clk at the edge votes' first boundary (blocks, CI run of 070fbd0), schematic | 408 ps | 759 ps | 406 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (blocks, CI run of 070fbd0), schematic | 0 | 24 | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
-The clock-path rows come from design runs of the blocks bench's clock functions on c6b3949 (the two
-halves of the clock-path sweep and delay_loop in Icarus on their votes, one corner a run), with
-the link's eight-wire clock load, not from the CI run named above. At ss_hot the path takes 475 ps
+The clock-path rows come from the CI run of 070fbd0, with the link's eight-wire clock load, not
+from the CI run named above. At ss_hot the path takes 475 ps
 at code 0, so the vote at code 0 is late and the delay search on its own votes returns no code
 that passes its check.
 
