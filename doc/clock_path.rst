@@ -59,7 +59,8 @@ stage drives the wires with a fan-out of about three. Both stages favour the ris
 samples: the first stage's P/N of 1 puts its trip point low, so its output starts to fall early,
 and the 40u pull-down of the output stage only ends the phase, so ``ck0`` falls after ``ck2`` has
 risen (about 130 ps after it at tt and 180 ps at ss_hot in design runs at code 0). The skew took
-23 ps off the fixed delay at tt and 33 ps at ss_hot against a driver of 24u/12u into 120u/60u. ``clk_div`` keeps the sizes with which it
+23 ps off the fixed delay at tt and 32 ps at ss_hot against a driver of 24u/12u into 120u/60u
+(CI runs of 8b9dcfb and 070fbd0). ``clk_div`` keeps the sizes with which it
 also clocks the transmitter: a faster divider (16u/8u ring drivers, wider pass gates and input
 stage) saved about 30 ps at tt but skewed the transmit path's rise against its fall past its 8 ps
 and moved the trim tables that the slicer benches measure on its phases (failure note The delay

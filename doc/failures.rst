@@ -257,9 +257,9 @@ reads late. Six attempts, each a design run with the link's load, D_clk at code 
   stronger gained 5 ps and cut the range at ff_cold to 282 ps.
 
 Why ss_hot is out of reach with this path: from the line's output to 712 fF the path needs about
-four inverting stages at a fan-out of four, and at ss_hot such a stage takes 65 to 80 ps in these
-runs (``clk_buf``'s two stages take 158 ps on the 24u/12u sizing), so the divider and drivers take
-at least 260 ps; the receiver and the line at code 0 add 118 ps, and the line cannot be faster
+four inverting stages at a fan-out of four, and at ss_hot such a stage takes 75 to 83 ps (the two
+stages of the 24u/12u ``clk_buf``, at fan-outs of about four and five, took 75 and 83 ps in a
+design deck at code 0), so the divider and drivers take about 300 ps; the receiver and the line at code 0 add 118 ps, and the line cannot be faster
 without losing range at ff_cold. A fixed path under 350 ps at ss_hot needs fewer stages between
 the line and the slicers, or a lighter clock load a phase; it stays open as ``clk_fixed`` and
 ``clk_trained``.
