@@ -55,10 +55,18 @@ class Setup:
 
 # RUN FOLDER
 
-def setup_from_environment(corner=None, folder=None):
+CLOCK_CELLS = ["clk_rx", "dly_line", "clk_div", "clk_buf", "clk_copy", "edge_ref", "edge_slicer"]
+
+
+def setup_from_environment(corner=None, folder=None, needed=None):
+    """The corner's run folder, models and cells, from sign-off or from build/netlist.
+
+    needed lists the cells that the runs instantiate, by default every leaf cell.
+    """
+    needed = leaf_cells() if needed is None else needed
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        missing = [cell for cell in leaf_cells() if f".subckt {cell} " not in cells.lower()]
+        missing = [cell for cell in needed if f".subckt {cell} " not in cells.lower()]
         if missing:
             raise BlockError(f"the sign-off netlist lacks {', '.join(missing)}")
         return Setup(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
@@ -67,7 +75,7 @@ def setup_from_environment(corner=None, folder=None):
 
     corner = corner or "tt"
     parts = []
-    for cell in leaf_cells():
+    for cell in needed:
         path = spice.ROOT / f"build/netlist/{cell}.spice"
         if not path.exists():
             raise BlockError(f"missing netlist {path}: run make netlist")
@@ -697,7 +705,22 @@ def clock_search(main_ps, votes, folder):
     figures = {"vote_search_code": found.code, "vote_search_pass": int(found.passed)}
     if found.passed:
         figures["trained_dclk_ps"] = float(main_ps[found.code])
+        figures["trained_phase_ps"] = float(main_ps[found.code]) % (UI * 1e12)
     return figures
+
+
+def clock_only(setup):
+    """The clock path's sweep and delay_loop's search on its votes, and nothing else of the corner."""
+    with ThreadPoolExecutor(len(CLOCK_HALVES)) as pool:
+        logs = clock_path(setup, pool).result()
+    tables = clock_tables(logs)
+    found = {**clock_figures(logs), **clock_search(tables["main_ps"], clock_votes(logs), setup.folder / "vote_search")}
+    print(f"blocks: the clock path alone at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C, from the schematics")
+    zq.print_figures(found)
+    if not found["vote_search_pass"]:
+        print(f"blocks: delay_loop's search fails on the clock path's votes at code {found['vote_search_code']}, "
+              "so trained_dclk_ps and trained_phase_ps are not printed", file=sys.stderr)
+    return 0
 
 
 # PARAMETER FILE
@@ -1002,8 +1025,11 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder outside sign-off")
     parser.add_argument("--params", help="where to write the parameter file")
     parser.add_argument("--params-only", action="store_true", help="stop once the parameter file is written")
+    parser.add_argument("--clock-only", action="store_true", help="run only the clock path's sweep and search")
     args = parser.parse_args(argv)
 
+    if args.clock_only:
+        return clock_only(setup_from_environment(args.corner, args.folder, CLOCK_CELLS))
     setup = setup_from_environment(args.corner, args.folder)
     failures = []
     with ThreadPoolExecutor(workers()) as pool:
@@ -1025,7 +1051,8 @@ def main(argv=None):
     zq.print_figures(printed["clock"])
     if not printed["clock"]["vote_search_pass"]:
         print(f"blocks: delay_loop's search fails on the clock path's votes at code "
-              f"{printed['clock']['vote_search_code']}, so trained_dclk_ps is not printed", file=sys.stderr)
+              f"{printed['clock']['vote_search_code']}, so trained_dclk_ps and trained_phase_ps are not printed",
+              file=sys.stderr)
     for pair in ("n", "p"):
         figures = thresholds[pair]["figures"]
         print(f"threshold_{pair}_fit_mv = {1e3 * thresholds[pair]['residue']:.4g}")
