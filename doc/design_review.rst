@@ -52,10 +52,11 @@ alone. Each failing case was worked through by hand or with a linear model of th
    * - R4
      - A whole-UI wrap of the clock path gives 1.77 ns of latency against 1.5 ns.
      - breaks latency
-     - D_clk is UI/2 exactly. Fixed path at most 350 ps at ss_hot, line range at least 300 ps
-       at ff_cold, search from code 0.
-     - ``clkpath.sp`` in the blocks bench, rows ``clk_fixed``, ``clk_range`` and ``clk_step``;
-       lane ``latency_ns``.
+     - D_clk is UI/2, or a whole UI more where the fixed path passes UI/2. Latency counts from
+       the far data's own crossing, so a clock one UI later samples the next bit with no more
+       latency. Line range at least 300 ps at ff_cold.
+     - ``clkpath.sp`` in the blocks bench, rows ``clk_half_ui``, ``clk_range`` and
+       ``clk_step``; lane ``latency_ns``.
    * - R5
      - Counting in ngspice makes the offset bench take 1 to 3 hours on 8 cores.
      - breaks the CI time limit
@@ -606,5 +607,7 @@ search were found sound. The cocotb bench and the decks were not run.
      - With eight wires' clock pins on the phases the fixed clock path passes UI/2 at ss_hot,
        the vote at code 0 reads late and delay_loop locks near one UI.
      - breaks timing margin
-     - Phase drivers, a copy holding them, a StrongARM edge slicer; ss_hot stays open.
-     - ``clk_trained``, ``clk_fixed``
+     - Low is early at every code, so delay_loop's search ends where the votes turn from low to
+       high, the centre of a far eye, UI/2 or 3 UI/2 after the launching crossing, whichever
+       level code 0 reads.
+     - ``clk_trained``, ``clk_trained_ss_cold_low``
