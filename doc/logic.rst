@@ -221,21 +221,30 @@ slot. At 4 LSB from the final code the decisions are far from 50 %, so 32 are en
 Delay
 ~~~~~
 
-The delay search uses the edge slicer on the forwarded clock, one vote a quarter cycle. A step
-applies a code, waits 2 word cycles for the line's slew-limited bank switches, and counts 14 words
-(56 votes).
+The delay search uses the edge slicer on the forwarded clock, one vote a quarter cycle. The edge
+clock samples the clock pad main plus copy delay (about 2 D_clk) after a falling crossing, so
+``edge_q`` is low while D_clk lies between a data crossing (n UI) and the next far-eye centre
+(UI/2 + n UI) and high from there to the following crossing. A low vote is early and a high vote
+late at every code and corner. The search therefore ends at a low-to-high change, which is an eye
+centre whatever level code 0 reads. A centre one UI on samples the next bit equally well, and the
+word alignment takes up the extra bit.
 
-- Step 0 is taken at code 0, where every vote is early. The level seen most there becomes the
-  early level (``polarity``).
-- Steps 1 to 6 are a SAR from code 32. A bit is kept when most votes are early.
-- Step 7 measures the SAR result plus 1. If most of its votes are late, the result stands and
-  step 8 needs the result minus 1 to vote early. Otherwise that code sits at the crossing and
-  becomes the result. The code below it voted early in the SAR, and step 8 needs the code above it
+A step applies a code, waits 2 word cycles for the line's slew-limited bank switches, and counts
+14 words (56 votes).
+
+- Steps 0 to 5 are a SAR from code 32. A bit is kept when most votes are early.
+- Step 6 measures the SAR result plus 1. If most of its votes are late, the result stands and
+  step 7 needs the result minus 1 to vote early. Otherwise that code sits at the crossing and
+  becomes the result. The code below it voted early in the SAR, and step 7 needs the code above it
   to vote late. Either way the codes one step either side of the final code vote in
   opposite directions, and a code that votes near 50 % can't fail the search on its own. A final
   code of 0 or 63 fails.
 - If every vote of the search had the same level, no edge was seen and the step fails with its
   own code.
+
+With votes free of noise the SAR ends on a code that votes early below one that votes late. Where
+code 0 reads high and the line ends before the next centre, the range holds only the far data's
+crossing, and the search runs into an end stop and fails.
 
 After ``link_up`` the same votes keep the code centred during traffic and idle alike. Each word
 adds its late votes and subtracts its early votes. At a sum of 64 the code steps down by one, at
@@ -327,9 +336,9 @@ address not listed, or not word aligned, completes with ``pslverr``.
      - [4:0] ``zqp``, [12:8] ``zqn``, [20:16] ``zqt``
    * - 0x010
      - DELAY
-     - RW, [9:8] RO
+     - RW, [9] RO
      - 0
-     - [5:0] ``dly_code``, [8] early level of ``edge_q``, [9] delay search passed
+     - [5:0] ``dly_code``, [9] delay search passed, [8:6] reserved (read 0)
    * - 0x014
      - ROTATION
      - RO
@@ -446,7 +455,7 @@ delay code. The cases are:
 - both ends reach ``link_up`` with resets up to 8 cycles apart either way and rotations 0, 3, 5,
   9 and 15;
 - both ends train with edge votes that are random at one code or late with probability 0.15,
-  0.5 and 0.85 around the lock code;
+  0.5 and 0.85 around the lock code, and each delay code ends within one code of its lock code;
 - overridden ZQ codes and trims reach the outputs and read back, tracking follows a lock point
   that moves by 6 codes and holds while disabled, and the PRBS7 counters count exactly 10 flipped
   bits and clear;

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "rtl/delay_loop.sv", ROOT / "tb/delay_search_tb.sv")
 TOP = "delay_search_tb"
 CODES = 64
-CYCLE_LIMIT = 200         # word cycles from start: nine steps of 16, and room
-OUTPUTS = ("code", "pass", "polarity", "reason", "cycles")
+CYCLE_LIMIT = 200         # word cycles from start: eight steps of 16, and room
+OUTPUTS = ("code", "pass", "reason", "cycles")
 LINE = re.compile(r"^([a-z]+) = (\S+)$")
 
 
@@ -25,7 +25,6 @@ class SearchError(RuntimeError):
 class Search:
     code: int
     passed: bool
-    polarity: int         # edge_q level that delay_loop took as early
     reason: int           # 0 no edge seen, 1 check failed; only read when the search fails
     cycles: int
 
@@ -65,7 +64,7 @@ def read_votes(path):
 # SEARCH IN ICARUS
 
 def search(votes, folder, limit=CYCLE_LIMIT):
-    """The code, pass flag and polarity that rtl/delay_loop.sv returns on the votes.
+    """The code and pass flag that rtl/delay_loop.sv returns on the votes.
 
     The table is written to folder, where the testbench is compiled and run.
     """
@@ -111,9 +110,9 @@ def parse(text, where="the search"):
     missing = [name for name in OUTPUTS if name not in found]
     if missing:
         raise SearchError(f"no {', '.join(missing)} ({where})")
-    if found["code"] >= CODES or max(found[name] for name in ("pass", "polarity", "reason")) > 1:
+    if found["code"] >= CODES or max(found[name] for name in ("pass", "reason")) > 1:
         raise SearchError(f"outputs out of range: {found} ({where})")
-    return Search(found["code"], bool(found["pass"]), found["polarity"], found["reason"], found["cycles"])
+    return Search(found["code"], bool(found["pass"]), found["reason"], found["cycles"])
 
 
 # MAIN
@@ -131,7 +130,6 @@ def main(argv=None):
         return 1
     print(f"vote_search_code = {found.code}")
     print(f"vote_search_pass = {int(found.passed)}")
-    print(f"vote_search_polarity = {found.polarity}")
     if not found.passed:
         print(f"vote_search_reason = {found.reason}")
     return 0

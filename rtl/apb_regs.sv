@@ -21,7 +21,6 @@ module apb_regs #(
     input  logic [8:0]          count,
     input  logic [14:0]         zq_codes,        // zqt, zqn, zqp as applied
     input  logic [5:0]          dly_trained,
-    input  logic                polarity,
     input  logic                delay_locked,
     input  logic [WIRES*4-1:0]  rotation,
     input  logic [WIRES-1:0]    aligned,
@@ -104,7 +103,7 @@ module apb_regs #(
             ADDR_CONTROL:     read_value = {27'd0, delay_override, trim_override, zq_override,
                                             prbs_enable, track_enable};
             ADDR_ZQ:          read_value = {11'd0, zq_read[14:10], 3'd0, zq_read[9:5], 3'd0, zq_read[4:0]};
-            ADDR_DELAY:       read_value = {22'd0, delay_locked, polarity, 2'd0, dly_read};
+            ADDR_DELAY:       read_value = {22'd0, delay_locked, 3'd0, dly_read};
             ADDR_ROTATION:    read_value = 32'(rotation);
             ADDR_ALIGNED:     read_value = 32'(aligned);
             ADDR_ERROR_CLEAR: read_value = 32'd0;

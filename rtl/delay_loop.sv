@@ -7,7 +7,6 @@ module delay_loop (
     input  logic       track,
     input  logic [3:0] votes,        // four edge samples a word, oldest in bit 0
     output logic [5:0] dly_code,
-    output logic       polarity,     // edge_q level that means early
     output logic       locked,
     output logic       finish,
     output logic       pass,
@@ -16,11 +15,16 @@ module delay_loop (
 
     localparam logic [3:0] STEP_LAST  = 4'd15;
     localparam logic [5:0] HALF_VOTES = 6'd28;    // 14 words counted a step
-    localparam logic [3:0] STEP_UPPER = 4'd7;     // SAR result plus one
+    localparam logic [3:0] STEP_UPPER = 4'd6;     // SAR result plus one
     localparam logic signed [7:0] TRACK_LIMIT = 8'sd64;
 
+    // The edge clock samples the clock pad main + copy (about 2 D_clk) after a falling
+    // crossing, so edge_q is low wherever D_clk lies between a data crossing (n UI) and
+    // the next far-eye centre (UI/2 + n UI). Low means early at every code and corner.
+    localparam logic EARLY_LEVEL = 1'b0;
+
     logic       busy;
-    logic [3:0] step;            // 0 polarity at code 0, 1 to 6 SAR bits, 7 result plus one, 8 check
+    logic [3:0] step;            // 0 to 5 SAR bits, 6 result plus one, 7 check
     logic [3:0] cycle;
     logic [5:0] ones;
     logic [5:0] ones_total;      // including the word of the step's last cycle
@@ -34,9 +38,9 @@ module delay_loop (
     logic signed [7:0] net;
 
     assign ones_word  = 3'(votes[0]) + 3'(votes[1]) + 3'(votes[2]) + 3'(votes[3]);
-    assign late_word  = polarity ? 3'd4 - ones_word : ones_word;
+    assign late_word  = EARLY_LEVEL ? 3'd4 - ones_word : ones_word;
     assign ones_total = ones + 6'(ones_word);
-    assign early      = polarity ? ones_total : 6'd56 - ones_total;
+    assign early      = EARLY_LEVEL ? ones_total : 6'd56 - ones_total;
 
     // SEARCH
     // Votes are counted in cycles 2 to 15 of a step, which leaves the line's
@@ -51,7 +55,6 @@ module delay_loop (
             seen_high <= 1'b0;
             seen_low  <= 1'b0;
             check_low <= 1'b0;
-            polarity  <= 1'b0;
             locked    <= 1'b0;
             finish    <= 1'b0;
             pass      <= 1'b0;
@@ -70,7 +73,7 @@ module delay_loop (
                 result    <= 6'd0;
                 seen_high <= 1'b0;
                 seen_low  <= 1'b0;
-                dly_code  <= 6'd0;
+                dly_code  <= 6'd32;
                 net       <= 8'sd0;
             end else if (busy && abort) begin
                 busy <= 1'b0;
@@ -86,15 +89,11 @@ module delay_loop (
                     ones <= 6'd0;
                     step <= step + 4'd1;
                     case (step)
-                        4'd0: begin
-                            polarity <= ones_total > HALF_VOTES;
-                            dly_code <= 6'd32;
-                        end
-                        4'd1, 4'd2, 4'd3, 4'd4, 4'd5: begin
+                        4'd0, 4'd1, 4'd2, 4'd3, 4'd4: begin
                             result   <= (early > HALF_VOTES) ? dly_code : result;
-                            dly_code <= ((early > HALF_VOTES) ? dly_code : result) | (6'd16 >> (step - 4'd1));
+                            dly_code <= ((early > HALF_VOTES) ? dly_code : result) | (6'd16 >> step);
                         end
-                        4'd6: begin
+                        4'd5: begin
                             result   <= (early > HALF_VOTES) ? dly_code : result;
                             if (early > HALF_VOTES)
                                 dly_code <= (dly_code == 6'd63) ? dly_code : dly_code + 6'd1;

@@ -44,7 +44,7 @@ module phy_ctrl #(
     output logic [WIRES*24-1:0]   trim_p
 );
 
-    localparam int BUNDLE = WIRES * 69 + 8;   // read-back snapshot from the receive domain
+    localparam int BUNDLE = WIRES * 69 + 7;   // read-back snapshot from the receive domain
 
     // RESETS PER CLOCK
     logic tx_wclk_rst_n;
@@ -98,7 +98,6 @@ module phy_ctrl #(
     logic [WIRES*24-1:0] trim_n_trained;
     logic [WIRES*24-1:0] trim_p_trained;
     logic [5:0]          dly_trained;
-    logic                polarity;
     logic                delay_locked;
     logic [WIRES*4-1:0]  rotation;
     logic [WIRES-1:0]    aligned;
@@ -205,7 +204,6 @@ module phy_ctrl #(
         .trim_n       (trim_n_trained),
         .trim_p       (trim_p_trained),
         .dly_code     (dly_trained),
-        .polarity     (polarity),
         .delay_locked (delay_locked),
         .rx_data      (rx_data),
         .rotation     (rotation),
@@ -251,11 +249,11 @@ module phy_ctrl #(
     );
 
     assign bundle_rx = {trim_n_trained, trim_p_trained, errors, rotation, aligned,
-                        delay_locked, polarity, dly_trained};
+                        delay_locked, dly_trained};
 
     cdc_mailbox #(
         .WIDTH (BUNDLE),
-        .RESET ({{WIRES*8{6'd32}}, {WIRES*21{1'b0}}, 8'd0})
+        .RESET ({{WIRES*8{6'd32}}, {WIRES*21{1'b0}}, 7'd0})
     ) u_read_back (
         .src_clk   (rx_wclk),
         .src_rst_n (rx_wclk_rst_n),
@@ -284,13 +282,12 @@ module phy_ctrl #(
         .count          (count),
         .zq_codes       ({zqt, zqn, zqp}),
         .dly_trained    (bundle_tx[5:0]),
-        .polarity       (bundle_tx[6]),
-        .delay_locked   (bundle_tx[7]),
-        .aligned        (bundle_tx[8 +: WIRES]),
-        .rotation       (bundle_tx[8 + WIRES +: WIRES*4]),
-        .errors         (bundle_tx[8 + WIRES*5 +: WIRES*16]),
-        .trim_p_trained (bundle_tx[8 + WIRES*21 +: WIRES*24]),
-        .trim_n_trained (bundle_tx[8 + WIRES*45 +: WIRES*24]),
+        .delay_locked   (bundle_tx[6]),
+        .aligned        (bundle_tx[7 +: WIRES]),
+        .rotation       (bundle_tx[7 + WIRES +: WIRES*4]),
+        .errors         (bundle_tx[7 + WIRES*5 +: WIRES*16]),
+        .trim_p_trained (bundle_tx[7 + WIRES*21 +: WIRES*24]),
+        .trim_n_trained (bundle_tx[7 + WIRES*45 +: WIRES*24]),
         .track_enable   (track_enable),
         .prbs_enable    (prbs_enable),
         .zq_override    (zq_override),

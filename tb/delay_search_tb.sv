@@ -10,7 +10,6 @@ module delay_search_tb;
     logic       start = 1'b0;
     logic [3:0] votes = 4'd0;
     logic [5:0] dly_code;
-    logic       polarity;
     logic       locked;
     logic       finish;
     logic       pass;
@@ -23,7 +22,7 @@ module delay_search_tb;
 
     delay_loop dut (
         .clk, .rst_n, .start, .abort(1'b0), .track(1'b0), .votes,
-        .dly_code, .polarity, .locked, .finish, .pass, .reason
+        .dly_code, .locked, .finish, .pass, .reason
     );
 
     always #6.4 clk = ~clk;     // 78.125 MHz word clock
@@ -70,7 +69,6 @@ module delay_search_tb;
         end else begin
             $display("code = %0d", dly_code);
             $display("pass = %b", pass);
-            $display("polarity = %b", polarity);
             $display("reason = %b", reason);
             $display("cycles = %0d", cycles);
         end

@@ -15,32 +15,43 @@ def table(*runs):
 
 
 # KNOWN ANSWERS
-# delay_loop learns at code 0 which level means early, and its SAR ends on the
-# highest code that still votes early, checked one code below.
+# A low edge_q is early at every code, so the SAR ends on the highest code below a
+# low-to-high change (a far-eye centre), checked one code below. A high-to-low change is the
+# far data's crossing and must never be taken.
 
-@pytest.mark.parametrize("early", [0, 1])
-def test_search_ends_below_the_boundary_in_either_polarity(tmp_path, early):
-    found = search(table((early, 22), (1 - early, 42)), tmp_path)
-    assert (found.code, found.passed, found.polarity) == (21, True, early)
+def test_search_ends_below_the_change_when_code_0_reads_low(tmp_path):
+    found = search(table((0, 22), (1, 42)), tmp_path)
+    assert (found.code, found.passed) == (21, True)
     assert found.cycles < vote_search.CYCLE_LIMIT
 
 
-def test_search_ends_on_the_wrap_when_code_0_is_already_late(tmp_path):
+def test_search_passes_the_far_crossing_when_code_0_reads_high(tmp_path):
+    # high to code 9, low to 39, high again: the centre lies at 39/40, the crossing at 9/10
+    found = search(table((1, 10), (0, 30), (1, 24)), tmp_path)
+    assert (found.code, found.passed) == (39, True)
+
+
+def test_search_with_only_the_far_crossing_fails(tmp_path):
+    # code 0 high and one high-to-low change: no eye centre in the range
     found = search(table((1, 34), (0, 30)), tmp_path)
-    assert (found.code, found.passed, found.polarity) == (33, True, 1)
+    assert (found.code, found.passed, found.reason) == (0, False, 0)
 
 
-@pytest.mark.parametrize("level", [0, 1])
-def test_search_without_a_change_fails_with_no_edge_seen(tmp_path, level):
+@pytest.mark.parametrize("level, code", [(0, 63), (1, 0)])
+def test_search_without_a_change_fails_with_no_edge_seen(tmp_path, level, code):
     found = search([level] * 64, tmp_path)
-    assert (found.code, found.passed, found.reason) == (63, False, 0)
+    assert (found.code, found.passed, found.reason) == (code, False, 0)
 
 
 def test_boundaries_near_the_ends(tmp_path):
-    assert search(table((0, 2), (1, 62)), tmp_path / "low").code == 1
-    assert search(table((0, 63), (1, 1)), tmp_path / "high").code == 62
-    low = search(table((1, 2), (0, 62)), tmp_path / "low_inverted")
-    assert (low.code, low.passed, low.polarity) == (1, True, 1)
+    low = search(table((0, 2), (1, 62)), tmp_path / "low")
+    high = search(table((0, 63), (1, 1)), tmp_path / "high")
+    assert (low.code, low.passed) == (1, True)
+    assert (high.code, high.passed) == (62, True)
+
+    # code 0 alone reads high, so the change at 61/62 is the only centre
+    far = search(table((1, 1), (0, 61), (1, 2)), tmp_path / "far")
+    assert (far.code, far.passed) == (61, True)
 
     # code 0 as the result can't be checked below, so the search fails
     end = search(table((0, 1), (1, 63)), tmp_path / "end")
@@ -48,10 +59,15 @@ def test_boundaries_near_the_ends(tmp_path):
 
 
 def test_measured_tables_with_the_link_load(tmp_path):
+    # ss_hot reads high to code 20, low to 48 and high again. The change at 20/21 is the far
+    # data's crossing and the one at 48/49 the far-eye centre a UI on, where the search ends.
     ss_hot = search(read_votes(VOTES / "ss_hot_link.txt"), tmp_path / "ss_hot")
+    assert (ss_hot.code, ss_hot.passed) == (48, True)
+
+    # tt reads high from code 0 with one change, the far data's crossing at 51/52, and never
+    # reaches the next centre, so the search runs down to code 0 without seeing a low vote.
     tt = search(read_votes(VOTES / "tt_link.txt"), tmp_path / "tt")
-    assert (ss_hot.code, ss_hot.passed, ss_hot.polarity) == (20, True, 1)
-    assert (tt.code, tt.passed, tt.polarity) == (51, True, 1)
+    assert (tt.code, tt.passed, tt.reason) == (0, False, 0)
 
 
 # TABLES
@@ -103,17 +119,18 @@ def test_compile_error_raises(tmp_path, monkeypatch):
         search(table((0, 22), (1, 42)), tmp_path / "run")
 
 
-GOOD = "code = 21\npass = 1\npolarity = 0\nreason = 0\ncycles = 145\n"
+GOOD = "code = 21\npass = 1\nreason = 0\ncycles = 129\n"
 
 
 def test_parse_known_output():
-    assert parse(GOOD) == vote_search.Search(21, True, 0, 0, 145)
+    assert parse(GOOD) == vote_search.Search(21, True, 0, 129)
 
 
 @pytest.mark.parametrize("text", [
     GOOD.replace("code = 21", "code = x"),
     GOOD.replace("pass = 1", "pass = z"),
-    GOOD.replace("polarity = 0\n", ""),
+    GOOD.replace("reason = 0\n", ""),
+    GOOD + "polarity = 0\n",
     GOOD + "WARNING: votes.txt: Not enough words in the file\n",
     GOOD + "code = 22\n",
     GOOD.replace("code = 21", "code = 64"),

@@ -135,18 +135,19 @@ module phy_ctrl_pair_tb;
     end
 
     // EDGE SLICERS
-    // A's early level is high and B's is low. B's votes are random at code 40.
-    // With +soft, A's votes are late with probability 0.15, 0.5 and 0.85 at
-    // one code below, at and above its lock code.
+    // An edge slicer reads high (late) from its lock code up, A's at lock_a and
+    // B's above code 40, where its votes are random. With +soft, A's votes are
+    // late with probability 0.15, 0.5 and 0.85 at one code below, at and above
+    // its lock code.
     bit soft_votes;
     int seed = 1;
     function automatic logic soft_vote(input int code, input int lock, input int draw);
-        if (code < lock - 1) return 1'b1;
-        if (code > lock + 1) return 1'b0;
-        return draw >= (code == lock - 1 ? 150 : (code == lock ? 500 : 850));
+        if (code < lock - 1) return 1'b0;
+        if (code > lock + 1) return 1'b1;
+        return draw < (code == lock - 1 ? 150 : (code == lock ? 500 : 850));
     endfunction
     always @(posedge qclk_b)
-        edge_a <= edges_stuck ? 1'b1 : (soft_votes ? soft_vote(dly_a, lock_a, $urandom(seed) % 1000) : (dly_a < lock_a));
+        edge_a <= edges_stuck ? 1'b1 : (soft_votes ? soft_vote(dly_a, lock_a, $urandom(seed) % 1000) : (dly_a >= lock_a));
     always @(posedge qclk_a) edge_b <= (dly_b == 6'd40) ? noise[3] : (dly_b > 6'd40);
 
     // CORE DATA
@@ -267,6 +268,14 @@ module phy_ctrl_pair_tb;
             @(posedge wclk_b); first_word = rx_data_b[31:16];
             @(posedge wclk_b); second_word = rx_data_b[31:16];
             expect_equal("B receives A's counter step", 16'(second_word - first_word), 1);
+            if (dly_a < lock_a - 1 || dly_a > lock_a + 1) begin
+                $display("FAIL A trained dly_code %0d with its lock code at %0d", dly_a, lock_a);
+                failures++;
+            end
+            if (dly_b < 6'd39 || dly_b > 6'd41) begin
+                $display("FAIL B trained dly_code %0d with its lock code at 40", dly_b);
+                failures++;
+            end
             apb_read(12'h004, value, error);
             expect_equal("status register", value[3:0], 1);
             apb_read(12'h00C, value, error);
