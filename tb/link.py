@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 from collections import deque
@@ -7,6 +8,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
+from scipy.special import ndtr
 
 QCLK_NS = 3.2
 WCLK_NS = 12.8
@@ -66,11 +68,56 @@ def codes_of(value, wires):
 
 
 def delay_excess(corner, code, drift):
-    """How far D_clk at code lies from UI/2 beyond one step of quantisation and one of dither."""
+    """How far D_clk at code, less whole UIs, lies from UI/2 beyond one step of quantisation and
+    one of dither. A whole UI later samples the next bit alike."""
     d_clk = corner.d_clk_ps(code, drift)
     steps = [abs(corner.d_clk_ps(other, drift) - d_clk) for other in (code - 1, code + 1) if 0 <= other < 64]
     bound = 2.0 * max(steps)
-    return abs(d_clk - corner.ui / 2) - bound, d_clk, bound
+    return abs(d_clk % corner.ui - corner.ui / 2) - bound, d_clk, bound
+
+
+# CLOCK PATH OF ONE END
+DELAY_TABLES = ("main_ps", "copy_ps", "drift_main_ps", "drift_copy_ps")
+
+
+def slower(corner, extra_ps):
+    """The corner with main and copy delays extra_ps longer at every code and drift, as on a die
+    at a slower corner or at the end of a longer clock wire."""
+    if not extra_ps:
+        return corner
+    view = copy.copy(corner)
+    view.clock = {name: table + extra_ps if name in DELAY_TABLES and table is not None else table
+                  for name, table in corner.clock.items()}
+    view.search_code = None  # found on the corner's own votes
+    return view
+
+
+def pad_high_probability(corner, code, drift):
+    """Chance that edge_q reads the clock pad high at code.
+
+    The edge slicer samples the pad main + copy after the falling crossing that launched ck0, so
+    the pad is low up to one UI, high to two, low to three and so on. With measured votes the
+    model places the changes, and without them they lie at whole UIs.
+    """
+    if corner.edge_votes is not None:
+        return corner.edge_late_probability(code, drift)
+    reach = corner.d_clk_ps(code, drift) + corner.copy_ps(code, drift)
+    sigma = corner.vote_jitter_ps()
+    crossings = corner.ui * np.arange(1, reach // corner.ui + 3)
+    signs = np.where(np.arange(crossings.size) % 2 == 0, 1.0, -1.0)
+    passed = ndtr((reach - crossings) / sigma) if sigma > 0 else (reach > crossings).astype(float)
+    return float(np.clip(np.sum(signs * passed), 0.0, 1.0))
+
+
+def search_code(late):
+    """Where delay_loop's search ends on votes without noise, late[code] true for a late code."""
+    result = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if not late[result | bit]:
+            result |= bit
+    if result < 63 and not late[result + 1]:
+        result += 1
+    return result
 
 
 @dataclass
@@ -79,7 +126,7 @@ class Conditions:
     iref: float = 50e-6
     far_present: bool = True
     rotation: int = 0  # bits by which this end's received word boundary lags the far end's
-    edge_polarity: int = 0  # 1 inverts edge_q against the clock pad's level, which the logic must learn
+    clock_extra_ps: float = 0.0  # added to this end's main and copy delays at every code
     phase_ns: float = 0.0  # start of this end's transmit clocks
 
 
@@ -102,6 +149,7 @@ class End:
         self.name = name
         self.wires = wires
         self.conditions = Conditions()
+        self.clock = None  # the corner with this end's clock path
         self.trace = Trace()
         self.history = deque(maxlen=16)
         self.sent = []
@@ -133,6 +181,7 @@ class Link:
         self.ends["b"].conditions = conditions_b or Conditions(phase_ns=1.1)
         for index, end in enumerate(self.ends.values()):
             end.data_rng = np.random.default_rng(seed * 7 + index + 1)
+            end.clock = slower(corner, end.conditions.clock_extra_ps)
         self.pipeline = int(corner.pipeline_qclk)
         if self.pipeline < 1:
             raise ValueError(f"pipeline of {self.pipeline} quarter clocks leaves no time to deliver a bit")
@@ -149,7 +198,7 @@ class Link:
         for end in self.ends.values():
             end.rst_n.value = 0
             end.far_clock.value = int(end.conditions.far_present)
-            end.rx_delay_ps.value = round(FLIGHT_PS + self.corner.d_clk_ps(0, 0.0))
+            end.rx_delay_ps.value = round(FLIGHT_PS + end.clock.d_clk_ps(0, 0.0))
         for end in sorted(self.ends.values(), key=lambda end: end.conditions.phase_ns):
             self.tasks.append(soon(self._clocks(end)))
         for end in self.ends.values():
@@ -190,30 +239,36 @@ class Link:
             self._slicer_cache[key] = table
         return table
 
-    def _error_table(self, delay_code, wire_codes_n, wire_codes_p):
+    def _error_table(self, end, delay_code, wire_codes_n, wire_codes_p):
         drift = round(self.drift, 3)
-        key = (delay_code, wire_codes_n.tobytes(), wire_codes_p.tobytes(), drift)
+        key = (end.conditions.clock_extra_ps, delay_code, wire_codes_n.tobytes(), wire_codes_p.tobytes(), drift)
         table = self._error_cache.get(key)
         if table is None:
             table = np.array([
-                self.corner.bit_error_probability(
+                end.clock.bit_error_probability(
                     wire, delay_code, [int(code) for code in wire_codes_n[wire]],
                     [int(code) for code in wire_codes_p[wire]], drift)
                 for wire in range(self.wires)])
             self._error_cache[key] = table[:, None]
         return self._error_cache[key]
 
-    def _late_probability(self, delay_code):
-        key = (delay_code, round(self.drift, 3))
+    def _late_probability(self, end, delay_code):
+        key = (end.conditions.clock_extra_ps, delay_code, round(self.drift, 3))
         probability = self._late_cache.get(key)
         if probability is None:
-            probability = self._late_cache[key] = self.corner.edge_late_probability(delay_code, key[1])
+            probability = self._late_cache[key] = pad_high_probability(end.clock, delay_code, key[2])
         return probability
 
     def edge_vote(self, end, delay_code):
         """edge_q for one ck0 cycle: the clock pad's level as the model draws it at the code."""
-        high = self.rng.random() < self._late_probability(delay_code)
-        return int(high) ^ end.conditions.edge_polarity
+        return int(self.rng.random() < self._late_probability(end, delay_code))
+
+    def trained_delay(self, end):
+        """The code where the search should end at this end: the model's own on the corner's clock
+        path, or delay_loop's SAR on the end's votes without jitter on a slower one."""
+        if not end.conditions.clock_extra_ps:
+            return self.corner.trained_delay(self.drift)
+        return search_code([self._late_probability(end, code) > 0.5 for code in range(64)])
 
     def _codes(self, end):
         """Trims and delay code in force; an unknown code reads as 0."""
@@ -251,7 +306,7 @@ class Link:
             draws = self.rng.random((self.wires, 4))
 
             # far data through the eye at this end's codes
-            errors = draws < self._error_table(delay_code, codes_n, codes_p)
+            errors = draws < self._error_table(end, delay_code, codes_n, codes_p)
             decisions = far_bits ^ errors.astype(np.uint8)
 
             # far end quiet: echo residue and offset against the trims
@@ -310,7 +365,7 @@ class Link:
             code = read(end.dly_code)
             if code is not None and (code != delay_code or self.drift != drift):
                 delay_code, drift = code, self.drift
-                end.rx_delay_ps.value = round(FLIGHT_PS + self.corner.d_clk_ps(delay_code, drift))
+                end.rx_delay_ps.value = round(FLIGHT_PS + end.clock.d_clk_ps(delay_code, drift))
 
             # core data, one random word a wire a cycle, or zero while idle
             if end.idle:
@@ -346,7 +401,7 @@ class Link:
 
         # D_clk against UI/2 once trained
         if values["link_up"] and values["dly_code"] is not None:
-            excess = delay_excess(self.corner, values["dly_code"], self.drift)[0]
+            excess = delay_excess(end.clock, values["dly_code"], self.drift)[0]
             trace.worst_delay_excess_ps = max(trace.worst_delay_excess_ps, excess)
 
     async def _watch_link_up(self, end):

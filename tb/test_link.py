@@ -10,6 +10,7 @@ from tb.corners import SYNTHETIC, corner_file, load_corner
 
 RESET_SYNC_CYCLES = 4  # release synchroniser and status register behind the slot counter
 TRAFFIC_WORDS = 96
+SLOWER_TT_PS = 500.0  # D_clk at code 0 731 ps at tt, with the centre a UI on at code 56
 
 
 # RESULTS
@@ -119,7 +120,7 @@ def check_codes(link, record, name):
 
     # delay within one code of where the search ends on the model's votes without jitter
     code = read(end.dly_code)
-    ideal = corner.trained_delay(link.drift)
+    ideal = link.trained_delay(end)
     record.check(abs(code - ideal) <= 1, f"end {name}: dly_code {code}, the model's search code {ideal}")
     record.figures[f"delay_distance_{name}"] = abs(code - ideal)
 
@@ -175,11 +176,11 @@ def check_flagged(link, record, name, slot, partner=True):
 
 
 # CORNERS
-async def corner_case(dut, name, seed, polarity):
+async def corner_case(dut, name, seed, extra_ps=(0.0, 0.0)):
     record = Record()
     corner = load_corner(corner_file(name))
-    link = await bring_up(dut, corner, seed, record, Conditions(edge_polarity=polarity[0]),
-                          Conditions(edge_polarity=polarity[1], phase_ns=1.1))
+    link = await bring_up(dut, corner, seed, record, Conditions(clock_extra_ps=extra_ps[0]),
+                          Conditions(clock_extra_ps=extra_ps[1], phase_ns=1.1))
     await until_trained(link)
     check_trained(link, record)
     for name in link.ends:
@@ -190,19 +191,21 @@ async def corner_case(dut, name, seed, polarity):
     record.finish()
 
 
+# An end with a slower clock path reads late at code 0 and trains on the far-eye centre a UI
+# on. ff_cold's line spans less than UI/2, so no extra delay leaves a centre in its range.
 @cocotb.test()
 async def corner_tt(dut):
-    await corner_case(dut, "tt", 11, (0, 1))
+    await corner_case(dut, "tt", 11, (0.0, SLOWER_TT_PS))
 
 
 @cocotb.test()
 async def corner_ss_hot(dut):
-    await corner_case(dut, "ss_hot", 12, (1, 0))
+    await corner_case(dut, "ss_hot", 12, (134.0, 0.0))  # D_clk at code 0 473 ps, as with the link's clock load
 
 
 @cocotb.test()
 async def corner_ff_cold(dut):
-    await corner_case(dut, "ff_cold", 13, (1, 1))
+    await corner_case(dut, "ff_cold", 13)
 
 
 # CALIBRATION THAT CAN'T SUCCEED
@@ -248,7 +251,8 @@ async def rotation_case(dut, rotation):
     record = Record()
     corner = load_corner(corner_file("tt"))
     link = await bring_up(dut, corner, 100 + rotation, record, Conditions(rotation=(16 - rotation) % 16),
-                          Conditions(rotation=rotation, phase_ns=0.3 + 0.15 * rotation, edge_polarity=rotation % 2))
+                          Conditions(rotation=rotation, phase_ns=0.3 + 0.15 * rotation,
+                                     clock_extra_ps=SLOWER_TT_PS if rotation % 2 else 0.0))
     await until_trained(link)
     check_trained(link, record)
     await check_traffic(link, record)
@@ -305,7 +309,7 @@ async def drift_case(dut, idle, seed, ramp_words=625, hold_words=160):
     record.check(moved > 0.0, f"{corner.path} has no drifted delay table, so nothing drifts")
     record.figures["table_drift_ps"] = round(moved, 1)
     record.figures["drift_table"] = corner.path
-    link = await bring_up(dut, corner, seed, record, Conditions(), Conditions(phase_ns=1.9, edge_polarity=1))
+    link = await bring_up(dut, corner, seed, record, Conditions(), Conditions(phase_ns=1.9))
     await until_trained(link)
     check_trained(link, record)
     if idle:
@@ -504,7 +508,7 @@ async def reset_unknowns(dut):
 async def train_link(dut):
     record = Record()
     corner = load_corner(os.environ["TB_PARAMS"])
-    link = await bring_up(dut, corner, 61, record, Conditions(), Conditions(phase_ns=1.1, edge_polarity=1))
+    link = await bring_up(dut, corner, 61, record, Conditions(), Conditions(phase_ns=1.1))
     await until_trained(link, extra=16)
     check_trained(link, record)
     record.figures["trace"] = {name: end.trace.cycles for name, end in link.ends.items()}

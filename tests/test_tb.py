@@ -7,7 +7,9 @@ import pytest
 import tb.run
 from duplex.model import Corner
 from tb.corners import SYNTHETIC
-from tb.link import TRAINING_CYCLES, Conditions, Link, codes_of, delay_excess, pack, rotate, slot_bounds, unpack
+from duplex import vote_search
+from tb.link import (TRAINING_CYCLES, Conditions, Link, codes_of, delay_excess, pack, rotate, search_code, slot_bounds,
+                     unpack)
 from tb.test_link import traffic_errors
 
 
@@ -74,6 +76,13 @@ def test_delay_bound_at_the_end_codes():
     assert delay_excess(line, 0, 0.0)[0] == pytest.approx(-20.0)
 
 
+def test_delay_bound_takes_whole_uis_off():
+    line = LinearLine(1000.0, 10.0)
+    assert delay_excess(line, 20, 0.0)[0] == pytest.approx(-20.0)
+    assert delay_excess(line, 23, 0.0)[0] == pytest.approx(10.0)
+    assert delay_excess(line, 60, 0.0)[0] == pytest.approx(380.0)
+
+
 # EDGE VOTES
 # On the synthetic corner main + copy = 311 + 10.4 code, so a slicer deciding 5 ps after
 # the edge clock reads the pad high from code 47 (799.8 ps) and low up to 46 (789.4 ps).
@@ -86,12 +95,11 @@ def voted_corner(jitter=0.0):
     return Corner(data)
 
 
-@pytest.mark.parametrize("polarity", [0, 1])
-def test_edge_votes_follow_the_measured_levels_in_either_polarity(polarity):
-    link = Link(None, voted_corner(), 2, 5, Conditions(edge_polarity=polarity))
+def test_edge_votes_follow_the_measured_levels():
+    link = Link(None, voted_corner(), 2, 5)
     end = link.ends["a"]
-    assert [link.edge_vote(end, code) for code in range(64)] == [level ^ polarity for level in MEASURED]
-    assert link.corner.trained_delay() == 46
+    assert [link.edge_vote(end, code) for code in range(64)] == MEASURED
+    assert link.trained_delay(end) == 46
 
 
 def test_edge_votes_on_the_drifted_tables():
@@ -108,6 +116,43 @@ def test_edge_votes_spread_by_the_jitter():
     highs = np.mean([link.edge_vote(end, 47) for _ in range(4000)])
     assert highs == pytest.approx(0.807, abs=0.02)
     assert sum(link.edge_vote(end, 44) for _ in range(1000)) == 0
+
+
+# SLOWER CLOCK PATH
+# main = copy = 205 + 12 code, so main + copy = 410 + 24 code passes one UI after code 16 and two
+# after code 49. End B's 260 ps more put code 0 at 465 ps, late, with two UI passed after code 27
+# and three after code 61, where D_clk reaches the centre a UI on (1200 ps).
+def line_corner():
+    data = json.loads(SYNTHETIC.read_text())
+    line = [205.0 + 12.0 * code for code in range(64)]
+    data["clock"].update(main_ps=line, copy_ps=line, drift_main_ps=None, drift_copy_ps=None, jitter_rms_ps=0.0)
+    return Corner(data)
+
+
+def test_a_slower_end_reads_the_pad_a_ui_on():
+    link = Link(None, line_corner(), 2, 5, Conditions(), Conditions(clock_extra_ps=260.0))
+    a, b = link.ends["a"], link.ends["b"]
+    assert [link.edge_vote(a, code) for code in range(64)] == [0] * 17 + [1] * 33 + [0] * 14
+    assert [link.edge_vote(b, code) for code in range(64)] == [1] * 28 + [0] * 34 + [1] * 2
+    assert (link.trained_delay(a), link.trained_delay(b)) == (16, 61)
+    assert (b.clock.d_clk_ps(0), b.clock.copy_ps(0), a.clock.d_clk_ps(0)) == (465.0, 465.0, 205.0)
+    assert link.corner.d_clk_ps(0) == 205.0
+    assert delay_excess(b.clock, 61, 0.0)[0] == pytest.approx(-21.0)
+
+
+def runs(*pairs):
+    return [level for level, count in pairs for _ in range(count)]
+
+
+@pytest.mark.parametrize("votes", [
+    runs((0, 22), (1, 42)),
+    runs((1, 10), (0, 30), (1, 24)),
+    runs((1, 28), (0, 34), (1, 2)),
+    runs((1, 34), (0, 30)),
+    runs((0, 63), (1, 1)),
+])
+def test_search_code_is_delay_loops_result(tmp_path, votes):
+    assert search_code([bool(level) for level in votes]) == vote_search.search(votes, tmp_path).code
 
 
 # TRAFFIC CHECK
