@@ -621,7 +621,8 @@ def clock_tables(logs, bench="clkpath.sp"):
     with the received clock's duty-cycle error and the divider's phase error.
 
     logs is one log of the whole sweep or the logs of its parts. The duty-cycle and
-    phase errors come from the part that holds the code nearest UI/2.
+    phase errors come from the part that holds the code nearest a far-eye centre
+    (UI/2 + n UI), as clocks.nearest_code picks it.
     """
     from duplex.clocks import nearest_code
     if isinstance(logs, str):
@@ -642,7 +643,7 @@ def clock_tables(logs, bench="clkpath.sp"):
     holder = [log for log, part in zip(logs, parts) if f"main_c{chosen:02d}_ps" in part][0]
     found = figures_of(holder, ("dcd_pct", "phase_err_ps"), bench)
     if len(logs) > 1 and figures_of(holder, ("code_for_400",), bench)["code_for_400"] != chosen:
-        raise BlockError(f"{bench}: the run that holds code {chosen} took another code as nearest UI/2")
+        raise BlockError(f"{bench}: the run that holds code {chosen} took another code as nearest an eye centre")
     tables.update({"dcd_ps": found["dcd_pct"] / 100 * 2 * UI * 1e12, "phase_error_ps": found["phase_err_ps"],
                    "code_for_400": chosen})
     return {key: tables[key] for key in ("dcd_ps", "phase_error_ps", "main_ps", "copy_ps", "code_for_400")}
@@ -652,7 +653,7 @@ def clock_figures(logs, bench="clkpath.sp"):
     """The clock path's rows from the parts of the sweep, as one run over the 64 codes prints them.
 
     The fixed delay and the first vote come from the part that holds code 0, the figures
-    at the code nearest UI/2 from the part that holds that code, and the reference error
+    at the code nearest an eye centre from the part that holds that code, and the reference error
     is the worst of the parts.
     """
     from duplex.clocks import ClockError, path_figures

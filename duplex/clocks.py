@@ -38,11 +38,18 @@ def _table(name, values, length=None):
 
 # CODE TABLES
 
-def nearest_code(delays, target=TARGET):
-    """Code whose delay is nearest target; of two equally near, the lower code."""
+def nearest_code(delays):
+    """Code whose delay is nearest a far-eye centre, UI/2 + n UI with n >= 0; of two equally
+    near, the lower code."""
     delays = _table("delays", delays)
-    distance = np.round(np.abs(delays - target) / 1e-15)    # whole femtoseconds, so ties are exact
+    centres = TARGET + UI * np.maximum(np.round((delays - TARGET) / UI), 0)
+    distance = np.round(np.abs(delays - centres) / 1e-15)    # whole femtoseconds, so ties are exact
     return int(np.argmin(distance))
+
+
+def within_ui(delay):
+    """A delay less whole UIs, since a whole UI later samples the next bit alike."""
+    return delay - UI * np.floor(delay / UI)
 
 
 def steps(delays):
@@ -60,40 +67,38 @@ def copy_match(main, copy):
 
 
 def vote_boundary(votes, delays):
-    """Early-to-late boundaries of the votes, and the main delay at the first one.
+    """Low-to-high changes of the votes, and the main delay less whole UIs at the first one.
 
-    Code 0 votes early by definition, so early is the level of the first vote. A
-    late-to-early change is no boundary: it is where the edge clock reaches the
-    clock edge after next (main plus copy delay past 2 UI). The delay returned is the
-    mean of the two codes around the first boundary, or None where there is none.
+    The edge clock samples the clock pad main + copy after the falling crossing that
+    launched ck0, so a low vote is early and a high one late at every code. A low-to-high
+    change lies where D_clk is UI/2 + n UI, a far-eye centre, and a high-to-low one where
+    it is n UI, the far data's crossing. The delay returned is the mean of the two codes
+    around the first low-to-high change, or None where there is none.
     """
     votes = _votes(votes)
     delays = _table("delays", delays, votes.size)
-    early = votes[0]
-    rises = np.flatnonzero((votes[:-1] == early) & (votes[1:] != early)) + 1
+    rises = np.flatnonzero((votes[:-1] == 0) & (votes[1:] == 1)) + 1
     if rises.size == 0:
         return 0, None
     first = rises[0]
-    return int(rises.size), float((delays[first - 1] + delays[first]) / 2)
+    return int(rises.size), float(within_ui((delays[first - 1] + delays[first]) / 2))
 
 
 def vote_mismatches(votes, main, copy, guard=20e-12):
-    """Codes whose vote disagrees with the delay tables, up to the wrap.
+    """Codes whose vote disagrees with the pad level that the delay tables give.
 
-    The edge clock samples the clock wire main + copy after the edge that launched
-    ck0, so a vote is late where that sum exceeds 1 UI. Codes whose sum is within
-    guard of 1 UI are left out, because there the slicer's aperture and offset
-    decide, and so are codes past 2 UI less guard, which lie beyond the whole-UI
-    wrap that the delay search never reaches.
+    The pad is low while main + copy lies between an even and the next odd number of
+    UIs and high between an odd and the next even number. Codes whose sum is within
+    guard of a whole number of UIs are left out, because there the slicer's aperture
+    and offset decide.
     """
     votes = _votes(votes)
     main = _table("main", main, votes.size)
     copy = _table("copy", copy, votes.size)
     reach = main + copy
-    late = reach > UI
-    judged = (np.abs(reach - UI) >= guard) & (reach < 2 * UI - guard)
-    wrong = (votes != votes[0]) != late
-    return int(np.count_nonzero(wrong & judged))
+    level = np.floor(reach / UI).astype(int) % 2
+    judged = np.abs(reach - UI * np.round(reach / UI)) >= guard
+    return int(np.count_nonzero((votes != level) & judged))
 
 
 def _votes(votes):
@@ -180,10 +185,11 @@ def sweep(time, vectors, hold, window, first=0, count=CODES):
     run from code 0 tracks the delay from code to code, since code 0 is less than
     a UI long at every corner. A run that starts further up takes its first delay
     from the last pad crossing of the launching polarity, which is unique within
-    2 UI. Only a run over all 64 codes gives the rows that read every code; a part
-    gives its tables, the figures at its own code nearest UI/2, the copy's largest
-    difference over its codes (copy_window_ps), and from code 0 the fixed delay and
-    the first vote.
+    2 UI. The duty-cycle and phase errors are taken at the code nearest a far-eye
+    centre (code_for_400), and dclk_ps is D_clk there less whole UIs. Only a run over
+    all 64 codes gives the rows that read every code; a part gives its tables, the
+    figures at its own code nearest an eye centre, the copy's largest difference over
+    its codes (copy_window_ps), and from code 0 the fixed delay and the first vote.
     """
     need = ["v(pad)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)", "v(wck)", "v(xpath.ck)",
             "v(xpath.ck_edge)", "v(edge_q)", "v(xpath.edge_ref)", "v(vdd)"]
@@ -259,11 +265,11 @@ def sweep(time, vectors, hold, window, first=0, count=CODES):
 
     chosen = nearest_code(main)
     at_target = phase_delays(chosen)
-    dclk = np.mean([delay for _, delay in at_target])
+    dclk = within_ui(np.mean([delay for _, delay in at_target]))
     offsets = np.array([own for own, _ in at_target]) - at_target[0][0]
     phase_err = np.max(np.abs(offsets - np.arange(4) * UI))
 
-    # duty cycle at the divider input, code nearest UI/2
+    # duty cycle at the divider input, same code
     start = hold + chosen * window
     ck = vectors["v(xpath.ck)"]
     rise = _between(crossings(time, ck, half, "rise"), start + window / 2, start + window - 2 * UI)

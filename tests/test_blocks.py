@@ -396,10 +396,10 @@ def test_clock_tables_fail_on_a_missing_code():
         blocks.clock_tables(clock_log().replace("dcd_pct = 0.3", ""))
 
 
-def half_log(first, nearest, dcd):
+def half_log(first, nearest, dcd, start=150, slope=5):
     lines = [f"dcd_pct = {dcd}", "phase_err_ps = 3.9", f"code_for_400 = {nearest}"]
     for path in ("main", "copy"):
-        lines += [f"{path}_c{code:02d}_ps = {150 + 5 * code + (3 if path == 'copy' else 0)}"
+        lines += [f"{path}_c{code:02d}_ps = {start + slope * code + (3 if path == 'copy' else 0)}"
                   for code in range(first, first + 32)]
     return "\n".join(lines)
 
@@ -414,6 +414,17 @@ def test_clock_tables_join_two_halves_in_either_order():
         assert tables["dcd_ps"] == pytest.approx(0.2 / 100 * 1600)
 
 
+def test_clock_tables_take_the_centre_a_ui_on_from_its_half():
+    # 600 to 1230 ps: 1200 ps at code 60 is nearer 3 UI/2 than code 0 is to UI/2
+    lower, upper = half_log(0, 0, 0.7, 600, 10), half_log(32, 60, 0.2, 600, 10)
+    for logs in ([lower, upper], [upper, lower]):
+        tables = blocks.clock_tables(logs)
+        assert tables["code_for_400"] == 60
+        assert tables["dcd_ps"] == pytest.approx(0.2 / 100 * 1600)
+    with pytest.raises(BlockError, match="another code"):
+        blocks.clock_tables([lower, half_log(32, 59, 0.2, 600, 10)])
+
+
 def test_clock_tables_fail_on_halves_that_overlap_or_disagree():
     with pytest.raises(BlockError, match="main_c32_ps in 2 of its runs"):
         blocks.clock_tables([half_log(0, 31, 0.7), half_log(32, 50, 0.2), half_log(32, 50, 0.2)])
@@ -423,16 +434,18 @@ def test_clock_tables_fail_on_halves_that_overlap_or_disagree():
         blocks.clock_tables([half_log(0, 31, 0.7), half_log(32, 49, 0.2)])
 
 
-def figure_half(first, nearest, ref_error, boundary=45):
-    """A half of the sweep as clocks.sweep prints it: 5 ps a code, copy 3 ps long, late from boundary."""
+def figure_half(first, nearest, ref_error, boundary=45, start=150, slope=5, votes=None):
+    """A half of the sweep as clocks.sweep prints it: slope ps a code from start, copy 3 ps long,
+    late from boundary unless the 64 votes are given."""
+    votes = votes or [int(code >= boundary) for code in range(64)]
     lines = [f"code_for_400 = {nearest}", f"dclk_ps = {400 + first / 100}", f"dcd_pct = {0.2 + first / 100}",
              f"phase_err_ps = {3 + first / 10}", f"edge_ref_error_mv = {ref_error}"]
     if first == 0:
-        lines += ["fixed_delay_ps = 151.5", "vote_early_ok = 1"]
+        lines += [f"fixed_delay_ps = {start + 1.5}", "vote_early_ok = 1"]
     for path in ("main", "copy"):
-        lines += [f"{path}_c{code:02d}_ps = {150 + 5 * code + (3 if path == 'copy' else 0)}"
+        lines += [f"{path}_c{code:02d}_ps = {start + slope * code + (3 if path == 'copy' else 0)}"
                   for code in range(first, first + 32)]
-    lines += [f"vote_c{code:02d} = {int(code >= boundary)}" for code in range(first, first + 32)]
+    lines += [f"vote_c{code:02d} = {votes[code]}" for code in range(first, first + 32)]
     return "\n".join(lines)
 
 
@@ -450,6 +463,19 @@ def test_clock_figures_join_two_halves_in_either_order():
         assert found["dcd_pct"] == pytest.approx(0.52) and found["phase_err_ps"] == pytest.approx(6.2)
         assert found["edge_ref_error_mv"] == 2.5
         assert found["main_c63_ps"] == 465 and found["vote_c44"] == 0 and found["vote_c45"] == 1
+
+
+def test_clock_figures_of_a_slow_path_take_the_low_to_high_change():
+    # 600 to 1230 ps: main + copy passes two UI between codes 19 and 20 and three UI between 59 and 60
+    votes = [1] * 20 + [0] * 40 + [1] * 4
+    lower = figure_half(0, 0, 1.5, start=600, slope=10, votes=votes)
+    upper = figure_half(32, 60, 2.5, start=600, slope=10, votes=votes)
+    for logs in ([lower, upper], [upper, lower]):
+        found = blocks.clock_figures(logs)
+        assert found["vote_boundaries"] == 1 and found["vote_boundary_ps"] == pytest.approx(395.0)
+        assert found["vote_mismatches"] == 0 and found["vote_early_ok"] == 1
+        assert found["code_for_400"] == 60 and found["dclk_ps"] == pytest.approx(400.32)
+        assert found["dcd_pct"] == pytest.approx(0.52) and found["phase_err_ps"] == pytest.approx(6.2)
 
 
 def test_clock_figures_take_the_worst_reference_error_either_way():
@@ -479,11 +505,18 @@ def test_clock_votes_of_both_halves_and_a_garbled_vote():
 def test_clock_search_gives_the_code_and_d_clk_there(tmp_path):
     main = 150.0 + 5.0 * np.arange(64)
     found = blocks.clock_search(main, [0] * 45 + [1] * 19, tmp_path / "edge")
-    assert found == {"vote_search_code": 44, "vote_search_pass": 1, "trained_dclk_ps": 370.0}
+    assert found == {"vote_search_code": 44, "vote_search_pass": 1, "trained_dclk_ps": 370.0,
+                     "trained_phase_ps": 370.0}
 
-    # code 0 already late and the edge clock past 2 UI from code 34: the search ends on the wrap
+    # the measured sweep at ss, 1.14 V, -40 C: high from code 0, the search ends below the low-to-high change
+    table = np.loadtxt(Path(__file__).parent / "cases" / "clock_sweep_ss_1v14_m40.txt")
+    slow = blocks.clock_search(table[:, 1], table[:, 3].astype(int).tolist(), tmp_path / "slow")
+    assert slow == {"vote_search_code": 59, "vote_search_pass": 1, "trained_dclk_ps": 1246.76,
+                    "trained_phase_ps": pytest.approx(446.76)}
+
+    # high from code 0 to the high-to-low change and low above it: no eye centre, so the search fails
     wrap = blocks.clock_search(main, [1] * 34 + [0] * 30, tmp_path / "wrap")
-    assert wrap == {"vote_search_code": 33, "vote_search_pass": 1, "trained_dclk_ps": 315.0}
+    assert wrap == {"vote_search_code": 0, "vote_search_pass": 0}
 
 
 def test_clock_search_that_fails_leaves_d_clk_out(tmp_path):

@@ -5,7 +5,8 @@ import pytest
 
 from duplex import clocks
 from duplex.clocks import (CODES, QUARTER, UI, ClockError, code_steps, copy_match, nearest_code,
-                           path_figures, period_error, sweep, transitions, vote_boundary, vote_mismatches)
+                           path_figures, period_error, sweep, transitions, vote_boundary, vote_mismatches,
+                           within_ui)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -32,12 +33,44 @@ def test_nearest_code_miss_below_wins():
 
 def test_nearest_code_tie_takes_the_lower_code():
     assert nearest_code(np.array([300, 395, 405, 500]) * PS) == 1
+    assert nearest_code(np.array([420, 800, 1180]) * PS) == 0
+    assert nearest_code(np.array([1180, 800, 420]) * PS) == 0
+
+
+def test_nearest_code_takes_the_centre_a_ui_on():
+    # 1195 ps is 5 ps from 3 UI/2, 412 ps is 12 ps from UI/2
+    delays = np.array([412, 800, 1195, 1230]) * PS
+    assert nearest_code(delays) == 2
+    assert nearest_code(delays[::-1]) == 1
+    delays = np.array([405, 800, 1190, 1230]) * PS
+    assert nearest_code(delays) == 0
+    assert nearest_code(delays[::-1]) == 3
+
+
+def test_nearest_code_without_a_centre_in_range():
+    delays = np.array([500, 600, 700]) * PS
+    assert nearest_code(delays) == 0
+    assert nearest_code(delays[::-1]) == 2
+    delays = np.array([820, 900, 1000]) * PS
+    assert nearest_code(delays) == 2
+    assert nearest_code(delays[::-1]) == 0
+
+
+def test_nearest_code_counts_centres_from_ui_2():
+    # -350 ps would lie 50 ps from a centre a UI before UI/2
+    assert nearest_code(np.array([-350, 460]) * PS) == 1
 
 
 @pytest.mark.parametrize("delays", [[], [[1e-10, 2e-10]], [1e-10, np.nan]])
 def test_nearest_code_bad_table(delays):
     with pytest.raises(ClockError):
         nearest_code(delays)
+
+
+def test_within_ui():
+    assert within_ui(1257.44 * PS) == pytest.approx(457.44 * PS, abs=1e-18)
+    assert within_ui(400 * PS) == pytest.approx(400 * PS, abs=1e-18)
+    assert within_ui(2 * UI + 5 * PS) == pytest.approx(5 * PS, abs=1e-18)
 
 
 # COPY MATCH AND VOTES
@@ -55,49 +88,131 @@ def test_copy_match_needs_equal_tables():
         copy_match(np.ones(4) * PS, np.ones(3) * PS)
 
 
-def test_vote_boundary_either_polarity():
-    delays = np.array([300, 350, 390, 410, 450]) * PS
-    count, boundary = vote_boundary([0, 0, 0, 1, 1], delays)
-    assert count == 1
-    assert boundary == pytest.approx(400 * PS)
-    count, boundary = vote_boundary([1, 1, 0, 0, 0], delays)
-    assert count == 1
-    assert boundary == pytest.approx(370 * PS)
+def test_vote_boundary_low_is_early_whatever_code_0_reads():
+    # tt: low from code 0, high past one UI of main + copy, low again past two
+    count, boundary = vote_boundary([0, 0, 1, 1, 1, 0, 0], np.array([300, 380, 420, 500, 780, 820, 860]) * PS)
+    assert (count, boundary) == (1, pytest.approx(400 * PS))
+
+    # ss_hot: high from code 0, low past two UI, high again past three
+    count, boundary = vote_boundary([1, 1, 0, 0, 1, 1], np.array([700, 780, 820, 1180, 1220, 1260]) * PS)
+    assert (count, boundary) == (1, pytest.approx(400 * PS))
+
+    # the tt levels inverted change low to high only near the data crossing, 800 ps
+    count, boundary = vote_boundary([1, 1, 0, 0, 0, 1, 1], np.array([300, 380, 420, 500, 790, 830, 860]) * PS)
+    assert (count, boundary) == (1, pytest.approx(10 * PS))
 
 
-def test_vote_boundary_counts_early_to_late_changes_only():
+def test_vote_boundary_counts_low_to_high_changes_only():
     delays = np.arange(6) * 100 * PS
-    assert vote_boundary([0, 0, 1, 0, 1, 1], delays)[0] == 2
-    assert vote_boundary([1, 0, 1, 0, 1, 0], delays)[0] == 3
+    assert vote_boundary([0, 0, 1, 0, 1, 1], delays) == (2, pytest.approx(150 * PS))
+    assert vote_boundary([1, 0, 1, 0, 1, 0], delays) == (2, pytest.approx(150 * PS))
     assert vote_boundary([0, 0, 1, 1, 0, 0], delays) == (1, pytest.approx(150 * PS))
     assert vote_boundary([1, 1, 1, 1, 1, 1], delays) == (0, None)
+    assert vote_boundary([1, 1, 0, 0, 0, 0], delays) == (0, None)
 
 
-def test_vote_mismatches_follow_the_tables_up_to_the_wrap():
-    main = np.array([300, 380, 420, 500, 770, 820, 900]) * PS
+def test_vote_mismatches_follow_the_pad_over_several_ui():
+    main = np.array([300, 380, 420, 500, 770, 820, 900, 1180, 1230]) * PS
     copy = main + 5 * PS
-    # sums 605, 765, 845, 1005, 1545, 1645, 1805; the last two are past the wrap
-    votes = np.array([0, 0, 1, 1, 1, 1, 0])
+    # sums 605, 765, 845, 1005, 1545, 1645, 1805, 2365, 2465: low, low, high (one UI) to low (two) to high (three)
+    votes = np.array([0, 0, 1, 1, 1, 0, 0, 0, 1])
     assert vote_mismatches(votes, main, copy) == 0
-    assert vote_mismatches(1 - votes, main, copy) == 0
-    assert vote_mismatches([0, 0, 1, 1, 1, 0, 1], main, copy) == 0
-    assert vote_mismatches([0, 1, 0, 1, 1, 1, 1], main, copy) == 2
-    main, copy, votes = main[[0, 2, 3, 4]], copy[[0, 2, 3, 4]], np.array([0, 1, 1, 1])
-    assert vote_mismatches(votes, main, copy) == 0
-    assert vote_mismatches(votes, main[::-1], copy[::-1]) == 2
+    assert vote_mismatches(1 - votes, main, copy) == 9
+    assert vote_mismatches([0, 0, 1, 1, 1, 0, 0, 1, 1], main, copy) == 1
+    assert vote_mismatches(votes, main[::-1], copy[::-1]) == 6
+    assert vote_mismatches(votes[::-1], main[::-1], copy[::-1]) == 0
 
 
-def test_vote_mismatches_skip_codes_at_a_boundary():
-    main = np.array([300, 398, 405]) * PS
+def test_vote_mismatches_skip_codes_near_every_whole_ui():
+    main = np.array([300, 398, 405, 795, 1205]) * PS
     copy = main
-    assert vote_mismatches([0, 0, 0], main, copy) == 0
-    assert vote_mismatches([0, 0, 0], main, copy, guard=5 * PS) == 1
+    # sums 600, 796, 810, 1590, 2410: all but the first within 20 ps of 1, 2 or 3 UI
+    assert vote_mismatches([1, 0, 0, 0, 0], main, copy) == 1
+    assert vote_mismatches([0, 1, 0, 0, 0], main, copy) == 0
+    # 5 ps leaves only 796 ps out, and 810, 1590 and 2410 ps read high
+    assert vote_mismatches([0, 0, 0, 0, 0], main, copy, guard=5 * PS) == 3
+    assert vote_mismatches([0, 0, 1, 1, 1], main, copy, guard=5 * PS) == 0
 
 
 @pytest.mark.parametrize("votes", [[0, 2, 1], [], [0.5, 1, 1]])
 def test_vote_boundary_bad_votes(votes):
     with pytest.raises(ClockError):
         vote_boundary(votes, np.arange(len(votes)) * PS)
+
+
+@pytest.mark.parametrize("votes, main, copy", [
+    ([0, 1, 1], [300, 400], [300, 400, 500]),
+    ([0, 1], [300, np.nan], [300, 400]),
+    ([0, 1], [300, 400], [300, 400, 500]),
+    ([0, 3], [300, 400], [300, 400]),
+])
+def test_vote_mismatches_bad_tables(votes, main, copy):
+    with pytest.raises(ClockError):
+        vote_mismatches(votes, np.array(main) * PS, np.array(copy) * PS)
+
+
+# SHAPED TABLES
+# tt: main 326 to 852 ps, copy 6 ps longer. ss_hot: main 473 to 1277 ps, copy 4 ps shorter.
+
+def linear(first, last):
+    return (first + (last - first) * np.arange(CODES) / (CODES - 1)) * PS
+
+
+def runs(*pairs):
+    return [level for level, count in pairs for _ in range(count)]
+
+
+def test_tt_shaped_tables():
+    main = linear(326, 852)
+    # main + copy passes one UI between codes 8 and 9, and two UI between 56 and 57
+    votes = runs((0, 9), (1, 48), (0, 7))
+    found = path_figures(main, main + 6 * PS, votes)
+    assert found["vote_boundaries"] == 1
+    assert found["vote_boundary_ps"] == pytest.approx(326 + 526 * 8.5 / 63, abs=1e-6)
+    assert found["vote_mismatches"] == 0
+    assert nearest_code(main) == 9
+    # codes 8, 9, 56 and 57 lie within 20 ps of one or two UI
+    assert path_figures(main, main + 6 * PS, [1 - vote for vote in votes])["vote_mismatches"] == 60
+
+
+def test_ss_hot_shaped_tables():
+    main = linear(473, 1277)
+    # main + copy passes two UI between codes 25 and 26, and three UI between 57 and 58
+    votes = runs((1, 26), (0, 32), (1, 6))
+    found = path_figures(main, main - 4 * PS, votes)
+    assert found["vote_boundaries"] == 1
+    assert found["vote_boundary_ps"] == pytest.approx(473 + 804 * 57.5 / 63 - 800, abs=1e-6)
+    assert found["vote_mismatches"] == 0
+    assert nearest_code(main) == 57
+    assert within_ui(main[57]) / PS == pytest.approx(473 + 804 * 57 / 63 - 800)
+
+
+def measured(name):
+    table = np.loadtxt(CASES / name)
+    assert table.shape == (CODES, 4) and np.all(table[:, 0] == np.arange(CODES))
+    return table[:, 1] * PS, table[:, 2] * PS, table[:, 3].astype(int)
+
+
+def test_measured_tables_at_ss_cold():
+    main, copy, votes = measured("clock_sweep_ss_1v14_m40.txt")
+    found = path_figures(main, copy, votes)
+    # high to code 26, low to 59, high from 60
+    assert found["vote_boundaries"] == 1
+    assert found["vote_boundary_ps"] == pytest.approx((1246.76 + 1268.12) / 2 - 800, abs=1e-6)
+    # codes 58 and 59 reach 2422.6 and 2446.0 ps yet vote low
+    assert found["vote_mismatches"] == 2
+    assert nearest_code(main) == 55
+
+
+def test_measured_tables_at_ss_hot():
+    main, copy, votes = measured("clock_sweep_ss_1v14_105.txt")
+    found = path_figures(main, copy, votes)
+    # code 24 votes high between two low codes, 44 ps before two UI, so its change comes first
+    assert found["vote_boundaries"] == 2
+    assert found["vote_boundary_ps"] == pytest.approx((765.543 + 780.955) / 2, abs=1e-6)
+    # code 23 reaches 1526.4 ps yet votes low
+    assert found["vote_mismatches"] == 1
+    assert nearest_code(main) == 56
 
 
 # PERIODS
@@ -273,8 +388,9 @@ def test_sweep_vote_against_the_pad_fails_the_early_check(path):
     flipped["v(edge_q)"] = VDD - vectors["v(edge_q)"]
     found = sweep(time, flipped, HOLD, WINDOW)
     assert found["vote_early_ok"] == 0
-    assert found["vote_boundaries"] == 1
-    assert found["vote_mismatches"] == 0
+    assert found["vote_boundaries"] == 0 and "vote_boundary_ps" not in found
+    # every code but 23 to 25, whose main + copy lies within 20 ps of one UI
+    assert found["vote_mismatches"] == 61
 
 
 def test_sweep_unresolved_vote_fails(path):
@@ -310,7 +426,8 @@ def test_sweep_stopped_clock_fails(path):
 # PARTS OF THE SWEEP
 
 def test_sweep_from_code_32_gives_the_upper_tables():
-    # 845 ps at code 32, past one UI, so the first delay rests on the launching polarity
+    # 845 ps at code 32, past one UI, so the first delay rests on the launching polarity.
+    # 3 UI/2 falls 5 ps under code 50, and 405 ps at code 10 is as near UI/2.
     whole = sweep(*synthetic_path(slope=20), HOLD, WINDOW)
     upper = sweep(*synthetic_path(first=32, count=32, slope=20), HOLD, WINDOW, 32, 32)
     assert upper["main_c32_ps"] == pytest.approx(845, abs=0.05)
@@ -319,7 +436,9 @@ def test_sweep_from_code_32_gives_the_upper_tables():
             assert upper[f"{path}_c{code:02d}_ps"] == pytest.approx(whole[f"{path}_c{code:02d}_ps"], abs=0.05)
         assert upper[f"vote_c{code:02d}"] == whole[f"vote_c{code:02d}"]
     assert "main_c31_ps" not in upper
-    assert upper["code_for_400"] == 32
+    assert upper["code_for_400"] == 50 and whole["code_for_400"] == 10
+    assert upper["dclk_ps"] == pytest.approx(405 + 1.5, abs=0.1)
+    assert whole["dclk_ps"] == pytest.approx(405 + 1.5, abs=0.1)
 
 
 def test_sweep_lower_half_has_the_tables_and_code_0_but_no_whole_path_rows():
