@@ -24,7 +24,8 @@ MISMATCH_SEED = 0x5D1C    # with the wire index, seeds that wire's slicer offset
 NOMINAL_WIRE = 0          # the transistor lane's wire, free of mismatch
 VOTE_GUARD_PS = 20.0      # a code this near a clock pad crossing may vote either way
 OFFSET_STEP_PS = 0.1      # grid of the edge slicer's fitted sampling offset
-IDEAL_VOTE = "no measured votes in the file: a vote is late when main plus copy delay exceeds one UI"
+IDEAL_VOTE = ("no measured votes in the file: a vote is late (high) while main plus copy delay lies "
+              "between an odd and the next even number of UIs")
 
 
 class ParameterError(ValueError):
@@ -334,42 +335,59 @@ class Corner:
         return math.sqrt(2) * self.clock["jitter_rms_ps"]
 
     def edge_late_probability(self, code, drift=0.0):
-        """Chance that edge_q reads the clock pad high, which is a late vote up to 2 UI.
+        """Chance that edge_q reads the clock pad high, which is a late vote at every code.
 
         The edge slicer samples the clock wire D_clk plus the copy's delay after the
-        falling crossing that launched ck0. With measured votes the level follows them,
-        and without them a vote is late when that sum passes the next crossing one UI on.
+        falling crossing that launched ck0. With measured votes the level follows them.
+        Without them the pad is low while that sum lies between an even and the next odd
+        number of UIs and high from there to the next even number.
         """
         reach = self.d_clk_ps(code, drift) + self.copy_ps(code, drift)
-        if self.edge_votes is None:
-            return _gauss_above(reach - self.ui, self.vote_jitter_ps())
-        return self.edge_votes.high_probability(reach, self.vote_jitter_ps())
+        sigma = self.vote_jitter_ps()
+        if self.edge_votes is not None:
+            return self.edge_votes.high_probability(reach, sigma)
+        crossings = self.ui * np.arange(1, math.floor(reach / self.ui) + 3)
+        high = sum((-1) ** index * _gauss_above(reach - crossing, sigma) for index, crossing in enumerate(crossings))
+        return min(max(high, 0.0), 1.0)
 
     def trained_delay(self, drift=0.0):
-        """Code where the delay SAR ends: delay_loop's own result on the measured votes, or
-        without them the code whose votes turn from early to late."""
+        """Code where the delay search ends: delay_loop's own result on the measured votes, or
+        without them its SAR on the ideal levels, which ends just below a low-to-high change."""
         if self.search_code is not None:
             if drift != 0.0:
                 raise ValueError("the search code comes from the votes of the undrifted tables")
             return self.search_code
-        excess = [self.d_clk_ps(c, drift) + self.copy_ps(c, drift) - self.ui for c in range(DELAY_CODES)]
-        return int(np.argmin(np.abs(excess)))
+        late = [math.floor((self.d_clk_ps(c, drift) + self.copy_ps(c, drift)) / self.ui) % 2 == 1
+                for c in range(DELAY_CODES)]
+        code = 0
+        for bit in (32, 16, 8, 4, 2, 1):
+            if not late[code | bit]:
+                code |= bit
+
+        # delay_loop's check of the code above
+        if code < DELAY_CODES - 1 and not late[code + 1]:
+            code += 1
+        return code
 
     def lock_offset_ps(self, code):
-        """D_clk at code less UI/2, within half a UI, since a whole UI later samples the next bit alike."""
-        return float((self.d_clk_ps(code) % self.ui) - self.ui / 2)
+        """D_clk at code less whole UIs, less UI/2."""
+        return float(self.within_ui(self.d_clk_ps(code)) - self.ui / 2)
+
+    def within_ui(self, phase_ps):
+        """A sampling phase less whole UIs, since a whole UI later samples the next bit alike."""
+        return float(phase_ps - self.ui * math.floor(phase_ps / self.ui))
 
     # EYES
     def eye_height(self, own, far, next1, next2, fext1, fext2, phase_ps=None, first_slicer=0, own_offset_ps=0.0):
         """Worst eye over the slicers by superposing the pulse responses on the given bits.
 
-        Bits are 0 or 1, and 0.5 for a quiet driver. Far bit n is sampled at phase_ps
-        (default UI/2) after its boundary on the far grid, and own bit n starts at that
-        instant, or own_offset_ps after it. The near-end neighbours' bit n starts with
+        Bits are 0 or 1, and 0.5 for a quiet driver. Far bit n is sampled at phase_ps less
+        whole UIs (default UI/2) after its boundary on the far grid, and own bit n starts at
+        that instant, or own_offset_ps after it. The near-end neighbours' bit n starts with
         own bit n and the far-end neighbours' with far bit n. Far bit n goes to slicer
         (first_slicer + n) mod 4. Returns an eye.Superposed.
         """
-        phase = self.ui / 2 if phase_ps is None else phase_ps
+        phase = self.ui / 2 if phase_ps is None else self.within_ui(phase_ps)
         sources = {"own": own, "far": far, "next1": next1, "next2": next2, "fext1": fext1, "fext2": fext2}
         return eye.superpose(self.hybrid["diff_low"], self._cursors(phase, own_offset_ps), sources, first_slicer)
 
@@ -405,8 +423,11 @@ class Corner:
                    for w in wires for k in range(SLICERS) for pair in PAIRS)
 
     def pda(self, phase_ps=None, offset=None):
-        """Worst eye by peak distortion at one sampling phase, in the slicers' frame."""
-        phase = self.ui / 2 if phase_ps is None else phase_ps
+        """Worst eye by peak distortion at one sampling phase less whole UIs, in the slicers' frame."""
+        phase = self.ui / 2 if phase_ps is None else self.within_ui(phase_ps)
+        return self._peak_distortion(phase, offset)
+
+    def _peak_distortion(self, phase, offset=None):
         return eye.peak_distortion(
             self._cursors(phase),
             static_step=self.hybrid["diff_high"] - self.hybrid["diff_low"],
@@ -418,7 +439,8 @@ class Corner:
         """Chance of a wrong bit, averaged over the four slicers and the own bit.
 
         The far levels are the worst-case ones of peak distortion at the wire's
-        sampling phase, so this is an upper estimate. Slicer noise is the only random term.
+        sampling phase, D_clk plus the wire's skew less whole UIs, so this is an upper
+        estimate. Slicer noise is the only random term.
         """
         if len(trims_n) != SLICERS or len(trims_p) != SLICERS:
             raise ValueError("need one trim_n and one trim_p code for every slicer")
@@ -470,8 +492,9 @@ class Corner:
 
     def ddj_ps(self, step=1.0):
         """Data-dependent jitter each side: how far the worst-case eye's edges sit inside the UI."""
+        # the scan runs past both boundaries of one bit, so its phases keep their whole UIs
         phases = np.arange(-self.ui / 2, 1.5 * self.ui + step / 2, step)
-        heights = np.array([self.pda(t, offset=0.0).eye for t in phases])
+        heights = np.array([self._peak_distortion(t, offset=0.0).eye for t in phases])
         return eye.edges_inside(phases, heights, self.ui)
 
     def summary(self):

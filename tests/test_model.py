@@ -336,8 +336,8 @@ def test_corner_timing_budget():
     corner = Corner(params(pulse__far=list(0.4 * trapezoid()), pulse__far_start_ps=100.0,
                            clock__dcd_ps=16.0, clock__phase_error_ps=10.0,
                            timing__tx_rise_fall_ps=8.0, timing__aperture_ps=10.0))
-    # main + copy = 420 + 20 code reaches one UI at code 19
-    assert corner.trained_delay() == 19
+    # main + copy = 420 + 20 code reaches one UI at code 19, so the search ends at 18
+    assert corner.trained_delay() == 18
     budget = corner.timing_budget()
     assert budget.items["copy mismatch"] == pytest.approx(10.0)
     assert budget.items["tracking dither"] == pytest.approx(10.0)
@@ -441,7 +441,13 @@ def test_clock_path_and_edge_votes():
     assert corner.edge_late_probability(19) == pytest.approx(0.5)
     assert corner.edge_late_probability(18) < 1e-3 and corner.edge_late_probability(20) > 0.999
     assert corner.edge_late_probability(9, drift=1.0) == pytest.approx(0.5)
-    assert corner.trained_delay(drift=1.0) == 9
+    assert corner.trained_delay(drift=1.0) == 8
+
+    # two UI at code 59, where the pad falls again
+    assert corner.edge_late_probability(59) == pytest.approx(0.5)
+    assert corner.edge_late_probability(58) > 0.999 and corner.edge_late_probability(60) < 1e-3
+    assert corner.edge_late_probability(49, drift=1.0) == pytest.approx(0.5)
+    assert corner.edge_late_probability(48, drift=1.0) > 0.999
 
     # one sigma of the two clocks' jitter
     sigma = math.sqrt(2) * 3.0
@@ -620,12 +626,79 @@ def test_bit_error_probability():
     trims_p = [corner.trained_trim(0, k, "p") for k in range(4)]
     assert corner.bit_error_probability(0, 20, trims_n, trims_p) < 1e-12
 
-    # a trim far off, the sampling point on an edge, or the eye's far side
+    # a trim far off, or the sampling point on the bit boundary (D_clk 800 ps)
     assert corner.bit_error_probability(0, 20, [63] + trims_n[1:], trims_p) > 1e-3
     assert corner.bit_error_probability(0, 20, trims_n, trims_p[:3] + [0]) > 1e-3
-    assert corner.bit_error_probability(0, 63, trims_n, trims_p) > 0.1
+    assert corner.bit_error_probability(0, 60, trims_n, trims_p) > 0.1
     with pytest.raises(ValueError):
         corner.bit_error_probability(0, 20, trims_n[:3], trims_p)
+
+
+def test_a_ui_later_samples_the_next_bit_alike():
+    codes = np.arange(64)
+    far = {"pulse__far": list(0.4 * trapezoid() + 0.05 * np.roll(trapezoid(), 80)), "pulse__far_start_ps": 100.0}
+    early = Corner(params(clock__main_ps=list(200.0 + 10.0 * codes), **far))
+    late = Corner(params(clock__main_ps=list(1000.0 + 10.0 * codes), **far))
+    assert late.pda(1200.0).eye == pytest.approx(early.pda(400.0).eye, abs=1e-12)
+    assert early.pda(400.0).eye == pytest.approx(0.35, abs=1e-9)
+    assert late.pda(-400.0).eye == pytest.approx(early.pda(400.0).eye, abs=1e-12)
+
+    # every wire's skew, the ones that carry D_clk past a bit boundary included
+    for wire in range(8):
+        trims_n = [early.trained_trim(wire, k, "n") for k in range(4)]
+        trims_p = [early.trained_trim(wire, k, "p") for k in range(4)]
+        for code in (20, 58, 59, 60, 61, 63):
+            assert late.bit_error_probability(wire, code, trims_n, trims_p) == \
+                pytest.approx(early.bit_error_probability(wire, code, trims_n, trims_p), rel=1e-9, abs=1e-300)
+    assert early.bit_error_probability(0, 20, trims_n, trims_p) < 1e-12
+
+    bits = prbs7(64, 3).astype(float)
+    quiet = np.full(64, 0.5)
+    low = np.zeros(64)
+    at_centre = early.eye_height(low, bits, quiet, quiet, quiet, quiet, phase_ps=400.0)
+    a_ui_on = late.eye_height(low, bits, quiet, quiet, quiet, quiet, phase_ps=1200.0)
+    assert a_ui_on.height == pytest.approx(at_centre.height, abs=1e-12)
+    assert a_ui_on.height == pytest.approx(0.35, abs=1e-9)
+
+
+def linear(first, last):
+    return list(first + (last - first) * np.arange(64) / 63)
+
+
+def test_search_without_votes_ends_below_a_low_to_high_change():
+    # tt: main + copy passes one UI between codes 8 and 9
+    tt = Corner(params(clock__main_ps=linear(326.0, 852.0), clock__copy_ps=linear(332.0, 858.0)))
+    assert tt.trained_delay() == 8
+    assert tt.d_clk_ps(8) == pytest.approx(326.0 + 526.0 * 8 / 63)
+
+    # ss_hot: high from code 0, low past two UI at code 26 and high again past three at 58
+    ss_hot = Corner(params(clock__main_ps=linear(473.0, 1277.0), clock__copy_ps=linear(469.0, 1273.0)))
+    assert [ss_hot.edge_late_probability(code) > 0.5 for code in (0, 25, 26, 57, 58)] == [True, True, False,
+                                                                                        False, True]
+    assert ss_hot.trained_delay() == 57
+    assert ss_hot.d_clk_ps(57) == pytest.approx(1200.4, abs=0.1)
+    assert ss_hot.lock_offset_ps(57) == pytest.approx(0.4, abs=0.1)
+
+
+def test_measured_votes_at_ss_cold_fit_a_late_rising_decision():
+    table = np.loadtxt(CASES / "clock_sweep_ss_1v14_m40.txt")
+    votes = table[:, 3].astype(int).tolist()
+    corner = Corner(params(clock__main_ps=list(table[:, 1]), clock__copy_ps=list(table[:, 2]),
+                           clock__votes=votes, clock__search_code=59, clock__jitter_rms_ps=0.0))
+    # high to low at 1600.2 ps of main + copy, low to high at 2464.3 ps rather than 2400
+    assert corner.edge_votes.falling_offset == pytest.approx(-0.15, abs=0.01)
+    assert corner.edge_votes.offset == pytest.approx(-64.33, abs=0.01)
+    assert corner.edge_votes.worst == 0.0
+    assert probabilities(corner).tolist() == votes
+    assert corner.lock_offset_ps(59) == pytest.approx(46.76, abs=0.01)
+
+
+def test_measured_votes_at_ss_hot_fit_no_offset():
+    # code 24 votes high 44 ps before two UI between low codes 23 and 25
+    table = np.loadtxt(CASES / "clock_sweep_ss_1v14_105.txt")
+    with pytest.raises(VoteFitError, match="32.2 ps rising .* leaves a vote 41.4 ps"):
+        Corner(params(clock__main_ps=list(table[:, 1]), clock__copy_ps=list(table[:, 2]),
+                      clock__votes=table[:, 3].astype(int).tolist(), clock__search_code=57))
 
 
 def test_offset_residue_is_optional_and_carried():
@@ -736,7 +809,8 @@ def test_synthetic_corner_figures():
     assert figures["margin_ui"] == pytest.approx(0.36, abs=0.02)
     assert min(corner.margin_ui()) == pytest.approx(figures["margin_ui"])
     assert 300 < figures["pda_eye_mv"] < 420
-    assert figures["delay_code"] == 20
+    # main + copy 785.8 ps at code 19 and 802.8 ps at code 20
+    assert figures["delay_code"] == 19
 
 
 def test_bathtub_command_writes_a_small_plot(tmp_path):
