@@ -5,19 +5,30 @@ The forwarded 625 MHz clock enters ``clk_path`` at its pad. ``clk_rx`` squares i
 delays it by a 6-bit code, ``clk_div`` makes four quarter-rate phases one UI apart on a ring of two
 latches, and a ``clk_buf`` a phase drives ``ck0`` to ``ck3`` onto the link's eight receive wires.
 Slicer ``k`` of every data wire samples on ``ck_k``, so the sampling instant is the far clock edge
-at the pad plus D_clk, and training must bring D_clk to UI/2 (400 ps). ``wck``, the word clock,
-comes from the divider's ring.
+at the pad plus D_clk, and training must bring D_clk to the centre of a far eye, UI/2 (400 ps) or
+a whole UI later. ``wck``, the word clock, comes from the divider's ring.
 
 The data slicers cannot see where UI/2 lies, so ``clk_path`` also holds an edge slicer on the
 clock pad. It is ``edge_slicer`` against ``edge_ref`` (VDD/2), clocked by the edge clock, which is
-``ck0`` delayed by a copy of D_clk. The edge slicer therefore samples the clock wire 2 D_clk
-after the edge that launched ``ck0``. That is the next clock edge when D_clk is UI/2, so the vote
-is early below UI/2 and late above it, and the logic learns at code 0 which level of ``edge_q``
-means early. That holds only where D_clk at code 0 is below UI/2: at tt and ff_cold it is (330
-and 231 ps with the link's load), at ss_hot it is not (475 ps), so there the vote at code 0 is
-late and the search does not end at UI/2 (rows ``clk_fixed`` and ``clk_trained`` in
-``signoff/pending``). One edge slicer serves the eight wires of a direction and loads no data
-wire.
+``ck0`` delayed by a copy of D_clk. A ``ck0`` rise is launched by a falling crossing of the pad,
+so the edge slicer samples the pad main + copy (about 2 D_clk) after a falling crossing.
+``edge_q`` is low while that sum lies between an even and the next odd number of UIs, and high
+between an odd and the next even number. Low is early and high is late at every code and corner.
+
+As the code rises, ``edge_q`` changes from low to high where D_clk is UI/2 + n UI, the centre of
+a far eye, and from high to low where D_clk is n UI, the far data's crossing. ``delay_loop``
+takes low as early, so its search ends on a low-to-high change, an eye centre UI/2 or 3 UI/2
+after the launching crossing, whichever level code 0 reads:
+
+- at tt and ff_cold, D_clk at code 0 is below UI/2 (330 and 231 ps with the link's load in the
+  CI run of 070fbd0), code 0 reads low and the search ends near 400 ps;
+- at ss_hot it is above UI/2 (475 ps in the same run), code 0 reads high, the votes fall near
+  D_clk = 800 ps and rise again near 1200 ps, where the search ends.
+
+At 1200 ps the slicers sample the bit after the one launched with the clock edge, and they sample
+it as well as 400 ps samples its predecessor. The latency of the specification counts from the
+far data's own crossing, so it does not grow. One edge slicer serves the eight wires of a
+direction and loads no data wire.
 
 Ports
 -----
@@ -120,7 +131,8 @@ its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which pr
 
 - ``benches/clkpath.sp`` sweeps codes 0 to 63, one every 9.6 ns (three ``ck0`` cycles), and
   gives the main and copy delay at every code (``main_cNN_ps``, ``copy_cNN_ps``), the vote at
-  every code (``vote_cNN``), the code nearest UI/2 and the path's rows.
+  every code (``vote_cNN``), the path's rows, and the duty-cycle and phase errors at the code
+  nearest an eye centre (``code_for_400``), whose D_clk less whole UIs is ``dclk_ps``.
 - ``benches/clkstep.sp`` steps the code across 31/32 and across 47/48, sixteen times each, every
   step 0.2 ns later in the ``ck0`` cycle than the one before. It prints the worst ``ck0`` and
   ``wck`` period error, the largest offset of a settled ``ck0`` edge from the grid, a slip flag,
@@ -130,15 +142,17 @@ its slicers and des4, and hand their waveforms to ``duplex/clocks.py``, which pr
   the 12 ns start, so code 32 meets the same carry and window as in the whole sweep, and it
   takes its first delay from the last falling pad crossing before ``ck0``, since a ``ck0`` rise
   is always launched by a falling pad crossing and the delay stays below 2 UI. Each half prints
-  its tables and the duty-cycle and phase errors at its own code nearest UI/2, and the half that
-  holds the code nearest UI/2 of all 64 gives them.
+  its tables and the duty-cycle and phase errors at its own code nearest an eye centre, and the
+  half that holds that code of all 64 gives them.
 - The blocks bench then runs ``rtl/delay_loop.sv`` itself on the 64 votes of the two halves
   (``duplex/vote_search.py`` with ``tb/delay_search_tb.sv`` in Icarus) and prints the code it
-  returns (``vote_search_code``), its pass flag (``vote_search_pass``) and D_clk at that code
-  from the main table (``trained_dclk_ps``, row ``clk_trained``). The testbench clocks the loop
+  returns (``vote_search_code``), its pass flag (``vote_search_pass``), D_clk at that code from
+  the main table (``trained_dclk_ps``) and D_clk there less whole UIs (``trained_phase_ps``, row
+  ``clk_trained``). The testbench clocks the loop
   at 78.125 MHz and gives it the table's level at the code in force, four times a word, because
   ngspice is noiseless and the edge slicer repeats its decision every ``ck0`` cycle at a fixed
-  code. A failed search leaves ``trained_dclk_ps`` out, so its row fails by the missing value.
+  code. A failed search leaves ``trained_dclk_ps`` and ``trained_phase_ps`` out, so the row
+  fails by the missing value.
   A link that does not train on the model (``tb.train``) leaves out only the figures of its
   codes (the trained codes, ``train_us`` and ``driver_ohm``), with the reason on stderr, so the
   clock rows are still judged at that corner. A run that can't simulate or parse still fails
@@ -204,15 +218,16 @@ votes). ngspice is noiseless, so the votes carry no jitter.
      - 0.75
      - 1.19
 
-At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 475 ps at code
-0, so main plus copy delay is past one UI at every code and the vote at code 0 is late. The votes
-then turn at the far data's crossing near 2 UI, where they read 0, 1, 0 at codes 23 to 25, and
-the search's check of the codes either side fails, so it returns no code. No sampling offset of
-the edge slicer reproduces those votes, so the model refuses the corner's parameter file there,
-and the blocks bench leaves out the model's and the logic's figures at ss_hot, as it does for a
-link that does not train, while the block rows are still judged. The ``clk_trained``
-row reads D_clk at the code the loop returns on the sweep's own votes, so it catches this where
-``clk_half_ui`` can't, and the model trains on the same votes (note Model parameters).
+In this run the vote rows and ``delay_loop`` still took the level at code 0 as early, so at ss_hot
+they looked for the high-to-low change near the far data's crossing, and the code nearest UI/2 was
+read without the centre a UI on. At tt and ff_cold the search ends within a code of UI/2. At
+ss_hot the votes read 0, 1, 0 at codes 23 to 25, just below 2 UI of main plus copy, and the loop's
+check of the codes either side failed. No sampling offset of the edge slicer reproduces those
+votes, so the model refuses the corner's parameter file there, and the blocks bench leaves out the
+model's and the logic's figures at ss_hot, as it does for a link that does not train, while the
+block rows are still judged. The ``clk_trained`` row reads D_clk less whole UIs at the code the
+loop returns on the sweep's own votes, and the model trains on the same votes (note Model
+parameters).
 
 Clock pins
 ----------

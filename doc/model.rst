@@ -40,10 +40,15 @@ Edge votes
 The logic bench draws ``edge_q`` from ``edge_late_probability``, the chance that the edge slicer
 reads the clock pad high. The slicer samples the pad main + copy + a after the falling crossing
 that launched ``ck0``, so the pad reads low below one UI, high from one to two UI, low again from
-two to three UI, and so on. We fit the one sampling offset a within half a UI that reproduces the
-file's votes, and a file whose votes no offset reproduces outside 20 ps of a pad crossing is
-refused. Of the offsets that leave the same worst vote, the one farthest from every crossing is
-taken.
+two to three UI, and so on. Low is early and high is late at every code, and ``delay_loop``'s
+search ends on a low-to-high change, an eye centre UI/2 or 3 UI/2 after the launching crossing,
+whichever level code 0 reads.
+
+The slicer may decide a rising pad and a falling one at different offsets. Where the sweep saw
+changes of both directions, each direction's offset is the mean of its changes, wrapped to within
+half a UI. Otherwise we fit one offset within half a UI for both, and of the offsets that leave
+the same worst vote, the one farthest from every crossing is taken. A file whose votes no offset
+reproduces outside 20 ps of a pad crossing is refused.
 
 Without jitter the model gives the measured vote at every code. Each change of the measured
 votes is placed midway between its two codes in main + copy, and beyond the sweep the fitted
@@ -51,19 +56,28 @@ crossings are used. An end code within the guard that disagrees with the fit kee
 and the crossing the fit put on the wrong side of it is moved half a step beyond it. The clock
 jitter (``vote_jitter_ps``, the two clocks' rms jitter added in quadrature) spreads every change
 as a Gaussian. The drifted tables of the logic bench's drift cases are read against the same
-changes and crossings. ``Conditions.edge_polarity`` inverts ``edge_q`` on top of the pad's level,
-so the logic is tested with either polarity.
+changes and crossings.
 
 ``trained_delay`` is the file's ``search_code``, the code where ``delay_loop`` ends on the
 measured votes, and the timing budget runs at that code. There the measured votes already hold
 the copy's error and the slicer's offset, so the budget's copy mismatch item is replaced by the
-distance of D_clk from UI/2, taken within half a UI because a whole UI later samples the next bit
-alike.
+distance of D_clk less whole UIs from UI/2.
 
-A file without ``votes`` and ``search_code`` still loads. The model then keeps the ideal vote,
-late when main plus copy delay exceeds one UI, trains on the code nearest that, and lists
-``clock.votes`` among its assumptions. The committed files in ``duplex/data`` were written before
-the votes were carried, so they run on the ideal vote until the next ``make model-params``.
+A file without ``votes`` and ``search_code`` still loads. The model then keeps the ideal levels
+(pad crossings at whole UIs of main + copy), trains on the code where ``delay_loop``'s SAR ends
+on them, just below a low-to-high change, and lists ``clock.votes`` among its assumptions. The
+committed files in ``duplex/data`` were written before the votes were carried, so they run on the
+ideal levels until the next ``make model-params``.
+
+Sampling phase
+--------------
+
+The far eye is sampled D_clk plus the wire's skew after the far bit's boundary. ``pda``,
+``eye_height`` and ``bit_error_probability`` take that phase less whole UIs, because a whole UI
+later samples the next bit alike, so a code near 1200 ps gives the eye and error of one near
+400 ps. The reduction is made after the skew is added, so a phase pushed past a bit boundary by
+the skew samples the bit it has reached. The data-dependent jitter scan (``ddj_ps``) runs over
+the full phase from -UI/2 to 3 UI/2, past both boundaries of one bit, and is not reduced.
 
 Recorded slicer figures
 -----------------------
