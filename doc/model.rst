@@ -44,11 +44,18 @@ two to three UI, and so on. Low is early and high is late at every code, and ``d
 search ends on a low-to-high change, an eye centre UI/2 or 3 UI/2 after the launching crossing,
 whichever level code 0 reads.
 
-The slicer may decide a rising pad and a falling one at different offsets. Where the sweep saw
-changes of both directions, each direction's offset is the mean of its changes, wrapped to within
-half a UI. Otherwise we fit one offset within half a UI for both, and of the offsets that leave
-the same worst vote, the one farthest from every crossing is taken. A file whose votes no offset
-reproduces outside 20 ps of a pad crossing is refused.
+The slicer may decide a rising pad and a falling one at different offsets. Each change of the
+measured votes belongs to the pad crossing nearest to it, a rising one at an odd number of UIs and
+a falling one at an even number. Where the sweep saw crossings of both directions, each
+direction's offset is the mean of its crossings' offsets, which must lie within half a UI.
+Otherwise we fit one offset within half a UI for both, and of the offsets that leave the same
+worst vote, the one farthest from every crossing is taken. A falling crossing lies on the far
+data's crossing, where the search never ends, and there the votes may change more than once: at
+ss_hot the edge slicer reads a falling pad low up to 73 ps before its crossing and high again 43
+ps before it (codes 22 to 25 of the clkcross run on bc637a2, schematic). Such a crossing is placed
+at the mean of its changes, and the votes between its first and last change stand as measured. A
+rising crossing must change once. A file whose votes no offset reproduces outside 20 ps of a pad
+crossing and outside those spans is refused.
 
 Without jitter the model gives the measured vote at every code. Each change of the measured
 votes is placed midway between its two codes in main + copy, and beyond the sweep the fitted

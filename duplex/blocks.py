@@ -470,22 +470,39 @@ def rising(values):
     return np.concatenate([np.full(count, value) for value, count in pools])
 
 
+def segment_table(measured, binary_bits):
+    """Threshold at all 64 codes, each segment's span shared by the binary weights."""
+    span = 1 << binary_bits
+    weights = np.array([measured[1 << bit] - measured[0] for bit in range(binary_bits)])
+    if abs(weights.sum()) == 0:
+        raise BlockError("threshold table: the binary weights sum to zero")
+    table = np.empty(64)
+    for code in range(64):
+        base = code & ~(span - 1)
+        share = sum(weights[bit] for bit in range(binary_bits) if code >> bit & 1) / weights.sum()
+        table[code] = measured[base] + share * (measured[base + span - 1] - measured[base])
+    return table
+
+
 def threshold_table(measured, binary_bits=None):
     """The model's threshold at every code, its largest distance from a measured threshold, and the trim's figures.
 
-    The table is that of slicer.trim_table. Where a step of it goes backwards, the model takes
-    the nearest table that never falls, because the logic's trim search assumes one. The
-    distance then shows in the fit figure and the backward step in the trim rows.
+    Each thermometer segment runs from its measured base to the measured code below the next
+    unit, and the binary bits share that span in proportion to their weights measured from code
+    0. Their weights sum to more than a segment's span on the folded-summing slicer, so the
+    additive table of slicer.trim_table, which the trim rows judge, steps back at the carries.
+    Where a step still goes backwards, the model takes the nearest table that never falls,
+    because the logic's trim search assumes one. The distance then shows in the fit figure.
     """
     try:
         bits = slicer.BINARY_BITS if binary_bits is None else binary_bits
-        table, sign = slicer.trim_table(measured, bits)
+        _, sign = slicer.trim_table(measured, bits)
         figures = slicer.trim_figures(measured, bits)
     except slicer.SlicerError as error:
         raise BlockError(f"threshold table: {error}") from None
     if sign < 0:
         raise BlockError("threshold table: the threshold falls from code 0 to code 63")
-    table = rising(table)
+    table = rising(segment_table(measured, bits))
     distance = max(abs(table[code] - value) for code, value in measured.items())
     return table, distance, figures
 
@@ -794,8 +811,9 @@ def assemble(setup, codes, responses, tx, levels, thresholds, clock, zq, slices,
             "measured_n": rounded([thresholds["n"]["measured"][code] for code in sorted(thresholds["n"]["measured"])], 6),
             "measured_p": rounded([thresholds["p"]["measured"][code] for code in sorted(thresholds["p"]["measured"])], 6),
             "about": ("the four slicers are one schematic on equal source impedances, so they share one table: "
-                      "at each code the threshold measured at its thermometer level plus the binary bits' "
-                      "weights measured from code 0, from the thresholds measured at measured_codes"),
+                      "each thermometer segment spans its measured base to the measured code below the next "
+                      "unit, shared by the binary bits in proportion to their weights measured from code 0, "
+                      "from the thresholds measured at measured_codes"),
         },
         "zq": zq,
         "slice_ohm": slices,

@@ -626,33 +626,68 @@ def pad_crossings(low, high, ui, rising, falling):
     return np.sort(positions[(positions >= low) & (positions <= high)])
 
 
-def _worst(votes, reach, ui, rising, falling):
-    """How far from a crossing the worst disagreeing vote lies, 0 when all agree."""
+def _worst(votes, reach, ui, rising, falling, windows=()):
+    """How far from a crossing the worst disagreeing vote lies, 0 when all agree.
+
+    A vote inside one of windows, the span of a crossing where the sweep saw the level
+    change more than once, stands as measured.
+    """
+    reach = np.asarray(reach)
     wrong = vote_levels(reach, ui, rising, falling) != np.asarray(votes)
+    for low, high in windows:
+        wrong &= ~((reach >= low) & (reach <= high))
     if not wrong.any():
         return 0.0
     crossings = pad_crossings(reach[0] - ui, reach[-1] + ui, ui, rising, falling)
-    return float(max(np.min(np.abs(crossings - value)) for value in np.asarray(reach)[wrong]))
+    return float(max(np.min(np.abs(crossings - value)) for value in reach[wrong]))
+
+
+def crossing_groups(votes, reach, ui):
+    """The measured level changes gathered by the pad crossing nearest to each, or None.
+
+    Each group is (whole UIs of the crossing, mean position of its changes, first and last
+    position). A rising pad crossing lies at an odd number of UIs and a falling one at an
+    even number, so a group must change the level once net in the pad's direction. Near a
+    falling crossing, which lies on the far data's crossing where delay_loop never locks, the
+    level may change more than once: at ss_hot the edge slicer reads a falling pad low up to
+    73 ps before its crossing. Near a rising crossing, where the search ends, it must change
+    once. None means some group breaks these rules.
+    """
+    votes, reach = np.asarray(votes), np.asarray(reach, dtype=float)
+    changes = np.flatnonzero(np.diff(votes))
+    middles = (reach[changes] + reach[changes + 1]) / 2
+    ups = votes[changes + 1] == 1
+    nearest = np.round(middles / ui).astype(int)
+    groups = []
+    for whole in np.unique(nearest):
+        member = nearest == whole
+        net = int(np.sum(np.where(ups[member], 1, -1)))
+        if net != (1 if whole % 2 else -1) or (whole % 2 and np.count_nonzero(member) > 1):
+            return None
+        groups.append((int(whole), float(np.mean(middles[member])), float(middles[member][0]),
+                       float(middles[member][-1])))
+    return groups
 
 
 def fit_vote_offsets(votes, reach, ui, step=OFFSET_STEP_PS):
     """Rising and falling sampling offsets (ps) that reproduce the votes, and how far from a
     pad crossing the worst disagreeing vote lies (0 when they reproduce all).
 
-    With measured changes of both directions, each offset is the mean of its own changes,
-    wrapped to within half a UI. Otherwise one offset is fitted for both.
+    With measured changes near crossings of both directions, each offset is the mean of its
+    crossings' offsets, where a falling crossing whose level changed more than once is placed
+    at the mean of its changes and the votes between them stand as measured. Otherwise one
+    offset is fitted for both.
     """
     votes, reach = np.asarray(votes), np.asarray(reach, dtype=float)
-    changes = np.flatnonzero(np.diff(votes))
-    middles = (reach[changes] + reach[changes + 1]) / 2
-    ups, downs = middles[votes[changes + 1] == 1], middles[votes[changes + 1] == 0]
-    if ups.size and downs.size:
-        def wrapped(values):
-            return (values + ui) % (2 * ui) - ui
-        rising, falling = wrapped(ui - ups), wrapped(-downs)
-        if np.all(np.abs(rising) < ui / 2) and np.all(np.abs(falling) < ui / 2):
-            pair = float(np.mean(rising)), float(np.mean(falling))
-            return pair, _worst(votes, reach, ui, *pair)
+    groups = crossing_groups(votes, reach, ui)
+    if groups:
+        offsets = {1: [], 0: []}
+        for whole, position, _, _ in groups:
+            offsets[whole % 2].append(whole * ui - position)
+        if offsets[1] and offsets[0] and all(abs(value) < ui / 2 for value in offsets[1] + offsets[0]):
+            pair = float(np.mean(offsets[1])), float(np.mean(offsets[0]))
+            windows = [(first, last) for _, _, first, last in groups if last > first]
+            return pair, _worst(votes, reach, ui, *pair, windows)
     offset, worst = fit_vote_offset(votes, reach, ui, step)
     return (offset, offset), worst
 

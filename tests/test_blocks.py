@@ -185,8 +185,25 @@ def test_threshold_table_of_an_even_trim():
     measured = {code: -0.077 + 2.4e-3 * code for code in slicer.trim_codes()}
     table, residue, figures = blocks.threshold_table(measured)
     assert table[37] - table[36] == pytest.approx(2.4e-3) and residue == pytest.approx(0, abs=1e-12)
-    measured[63] += 0.8e-3
+    measured[33] += 0.8e-3
     assert blocks.threshold_table(measured)[1] == pytest.approx(0.8e-3)
+
+
+def test_threshold_table_shares_each_segment_among_the_binary_weights():
+    # binary weights 3, 6, 12 and 24 mV sum to 45 mV, but each segment measures only 30 mV
+    # and each carry 2 mV, so the additive table steps back 15 mV at every carry
+    measured = {0: 0.0, 1: 3e-3, 2: 6e-3, 4: 12e-3, 8: 24e-3}
+    for unit in range(4):
+        measured[unit << 4] = unit * 0.032
+        measured[(unit << 4) + 15] = unit * 0.032 + 0.030
+    measured[33] = 0.032 * 2 + 0.030 * 3 / 45
+    assert set(measured) == set(slicer.trim_codes(4))
+    table, distance, figures = blocks.threshold_table(measured, 4)
+    assert table[15] == pytest.approx(measured[15]) and table[31] == pytest.approx(measured[31])
+    assert table[47] - table[32] == pytest.approx(0.030 * 15 / 15)
+    assert table[40] - table[32] == pytest.approx(0.030 * 24 / 45)
+    assert np.all(np.diff(table) > 0)
+    assert figures["step_min"] == pytest.approx(-13.0)
 
 
 def test_rising_table_pools_what_goes_backwards_only():

@@ -693,12 +693,30 @@ def test_measured_votes_at_ss_cold_fit_a_late_rising_decision():
     assert corner.lock_offset_ps(59) == pytest.approx(46.76, abs=0.01)
 
 
-def test_measured_votes_at_ss_hot_fit_no_offset():
-    # code 24 votes high 44 ps before two UI between low codes 23 and 25
+def test_measured_votes_at_ss_hot_stand_where_the_falling_pad_is_decided_more_than_once():
+    # codes 22 to 25 read 1, 0, 1, 0 up to 87 ps before two UI, where the pad falls on the
+    # far data's crossing; the rising pad at three UI changes once, 20 ps late
     table = np.loadtxt(CASES / "clock_sweep_ss_1v14_105.txt")
-    with pytest.raises(VoteFitError, match="32.2 ps rising .* leaves a vote 41.4 ps"):
+    votes = table[:, 3].astype(int).tolist()
+    corner = Corner(params(clock__main_ps=list(table[:, 1]), clock__copy_ps=list(table[:, 2]),
+                           clock__votes=votes, clock__search_code=57))
+    reach = table[:, 1] + table[:, 2]
+    changes = np.flatnonzero(np.diff(votes))
+    middles = (reach[changes] + reach[changes + 1]) / 2
+    assert corner.edge_votes.offset == pytest.approx(2400 - middles[-1])
+    assert corner.edge_votes.falling_offset == pytest.approx(1600 - np.mean(middles[:3]))
+    assert corner.edge_votes.worst == 0.0
+    assert np.round(probabilities(corner)).astype(int).tolist() == votes
+
+
+def test_a_rising_crossing_decided_more_than_once_is_refused():
+    # the same table with code 58 low again: the search's own crossing must change once
+    table = np.loadtxt(CASES / "clock_sweep_ss_1v14_105.txt")
+    votes = table[:, 3].astype(int).tolist()
+    votes[59] = 0
+    with pytest.raises(VoteFitError, match="no sampling offset"):
         Corner(params(clock__main_ps=list(table[:, 1]), clock__copy_ps=list(table[:, 2]),
-                      clock__votes=table[:, 3].astype(int).tolist(), clock__search_code=57))
+                      clock__votes=votes, clock__search_code=57))
 
 
 def test_offset_residue_is_optional_and_carried():
