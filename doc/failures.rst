@@ -227,42 +227,25 @@ the crossing.
 The delay search locks on the far data's crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the clock pins of eight receive wires on each phase (712 fF on ``ck0``), the divider's
-output inverters took D_clk at code 0 to 570 ps at ss_hot, and the copy carried neither that
-load nor the decision delay of the folded-summing edge slicer (about 108 ps on a rising pad at
-tt). The vote at code 0 read late, ``delay_loop`` learnt the inverted polarity there and ended
-near one UI, with the slicers' clock on the far data's crossing, at ss_hot and, with eight
-wires, at tt. Each phase now has its own driver (``clk_buf``), ``clk_copy`` holds the divider's
-input stage, a pass gate and latch node, the ring driver and a phase driver device for device,
-and the edge slicer is a StrongARM slicer that decides at its clock's crossing. ``clk_buf`` is sized
-for its rising edge, which samples, and the copy's replica and input inversion alike. Training now
-ends within a code of UI/2 at tt and ff_cold on the sweep's own votes, and the fixed delay at tt is
-under the 350 ps of ``clk_fixed``. At ss_hot D_clk at code 0 stays past UI/2, so the vote there
-reads late. Six attempts, each a design run with the link's load, D_clk at code 0 at ss_hot:
+``delay_loop`` took the level of ``edge_q`` at code 0 as early. That holds only where D_clk at code
+0 is below UI/2. With the clock pins of eight receive wires on each phase, D_clk at code 0 is
+475 ps at ss_hot and 462 ps at ss, 1.14 V, -40 C, so code 0 read late, the loop took high as early,
+and its SAR looked for the high-to-low change where D_clk is one UI, with the slicers' clock on the
+far data's crossing. At ss_hot it then failed its check at code 24, and at ss, 1.14 V, -40 C it
+passed at code 26 (D_clk 800 ps).
 
-- phase drivers of 8u/48u and 16u/96u: 543 and 520 ps;
-- the divider's cp path, pass gates and ring drivers sized for the rising edge: 402 ps, but
-  ``ck0`` stayed high 300 ps into ``ck2`` at tt;
-- faster line stages as well: 381 ps, but the line's range at ff_cold fell to 250 ps against
-  the 300 ps of ``clk_range``;
-- duty and phases balanced, a 3u complement pass gate and a line output stage 1.5 times stronger
-  with its bank 1.5 times larger: 453 ps. That divider also clocks the transmitter and the slicer
-  benches: its 16u/8u ring drivers skewed the transmit path's rise against its fall to 8.6 ps at
-  tt and 10 to 12 ps at ss_hot against 8, and with its cp and cn at P/N 1.7 the trim_n table that
-  the thresholds deck measures changed and training on the model stopped at trim_n at tt;
-- the divider back at its earlier sizes, ``clk_buf`` at 24u/12u into 120u/60u: 508 ps, 353 ps at
-  tt;
-- ``clk_buf`` skewed for its rising edge, 18u/18u into 150u/40u (kept): 475 ps, 330 ps at tt. A
-  symmetric ``clk_buf`` of 30u/15u into 150u/75u gained 1 to 4 ps, and line stages 1.25 times
-  stronger gained 5 ps and cut the range at ff_cold to 282 ps.
+The edge slicer samples the clock pad main + copy after the falling crossing that launched
+``ck0``, so low is early and high is late at every code, and a low-to-high change lies at a far
+eye's centre, UI/2 or 3 UI/2 after that crossing. ``delay_loop`` now takes low as early always,
+starts its SAR at code 32 and ends just below a low-to-high change, whichever level code 0 reads.
+At ss_hot it ends at code 57 (D_clk 1210 ps, 410 ps less one UI) in the blocks bench.
 
-Why ss_hot is out of reach with this path: from the line's output to 712 fF the path needs about
-four inverting stages at a fan-out of four, and at ss_hot such a stage takes 75 to 83 ps (the two
-stages of the 24u/12u ``clk_buf``, at fan-outs of about four and five, took 75 and 83 ps in a
-design deck at code 0), so the divider and drivers take about 300 ps; the receiver and the line at code 0 add 118 ps, and the line cannot be faster
-without losing range at ff_cold. A fixed path under 350 ps at ss_hot needs fewer stages between
-the line and the slicers, or a lighter clock load a phase; it stays open as ``clk_fixed`` and
-``clk_trained``.
+Six earlier attempts tried to bring D_clk at code 0 under UI/2 at ss_hot instead. Phase drivers,
+divider resizing and faster line stages reached 381 to 543 ps there, each with a cost elsewhere
+(duty, the range at ff_cold, the transmit path's rise against its fall, the trim tables). From
+the line's output to 712 fF the path needs about four stages at a fan-out of four, 75 to 83 ps
+each at ss_hot, so 350 ps is out of reach with this load. The skewed ``clk_buf`` (18u/18u into
+150u/40u) was kept. With the search centring on a later eye the fixed delay bears on no row.
 
 Measurement failures
 --------------------
@@ -673,13 +656,15 @@ Gray-order DC sweeps, which give the same codes on the other samples at 26 to 40
 Flat trim table fails training at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's trim table adds code 0's four binary weights to each thermometer segment's base. On
+The model's trim table added code 0's four binary weights to each thermometer segment's base. On
 the folded-summing slicer at ss_hot those weights sum to 40.6 mV for trim_n, where the measured
-segments span only 24.5 to 35.1 mV, so the table steps back at the carries and the non-falling
-fit flattens codes 29 to 34 at 6.63 mV. A slicer whose threshold sits there reads half its
-decisions high in the trim SAR's check four codes up, and end b flags status 5. The measured
-codes themselves rise at every step. The fix is to scale the binary weights in each segment so
-that its top code meets the measured one, in ``slicer.trim_table``. It is not made yet.
+segments span only 24.5 to 35.1 mV, so the table stepped back at the carries and the non-falling
+fit flattened codes 29 to 34 at 6.63 mV. A slicer whose threshold sat there read half its
+decisions high in the trim SAR's check four codes up, and end b flagged status 5. The model's
+table now shares each segment's measured span among the binary bits in proportion to their
+weights (``blocks.threshold_table``), which keeps it within 3.7 mV of every measured code at
+ss_hot (8.9 mV before), and training on the model passes there. The trim rows still judge the
+additive table of ``slicer.trim_table``, which is what the slicer's trim DAC gives.
 
 Layout
 ------
