@@ -357,17 +357,8 @@ class Corner:
             if drift != 0.0:
                 raise ValueError("the search code comes from the votes of the undrifted tables")
             return self.search_code
-        late = [math.floor((self.d_clk_ps(c, drift) + self.copy_ps(c, drift)) / self.ui) % 2 == 1
-                for c in range(DELAY_CODES)]
-        code = 0
-        for bit in (32, 16, 8, 4, 2, 1):
-            if not late[code | bit]:
-                code |= bit
-
-        # delay_loop's check of the code above
-        if code < DELAY_CODES - 1 and not late[code + 1]:
-            code += 1
-        return code
+        return search_code([math.floor((self.d_clk_ps(c, drift) + self.copy_ps(c, drift)) / self.ui) % 2 == 1
+                            for c in range(DELAY_CODES)])
 
     def lock_offset_ps(self, code):
         """D_clk at code less whole UIs, less UI/2."""
@@ -708,6 +699,19 @@ def fit_vote_offset(votes, reach, ui, step=OFFSET_STEP_PS):
     margin = np.where(wrong, np.inf, distance).min(axis=1)
     best = np.lexsort((-margin, worst))[0]
     return float(offsets[best]), float(worst[best])
+
+
+def search_code(late):
+    """Where delay_loop's search ends on votes without noise, late[code] true for a late code."""
+    code = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if not late[code | bit]:
+            code |= bit
+
+    # delay_loop's check of the code above
+    if code < DELAY_CODES - 1 and not late[code + 1]:
+        code += 1
+    return code
 
 
 # HELPERS

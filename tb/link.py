@@ -8,7 +8,8 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
-from scipy.special import ndtr
+
+from duplex.model import search_code
 
 QCLK_NS = 3.2
 WCLK_NS = 12.8
@@ -90,34 +91,6 @@ def slower(corner, extra_ps):
                   for name, table in corner.clock.items()}
     view.search_code = None  # found on the corner's own votes
     return view
-
-
-def pad_high_probability(corner, code, drift):
-    """Chance that edge_q reads the clock pad high at code.
-
-    The edge slicer samples the pad main + copy after the falling crossing that launched ck0, so
-    the pad is low up to one UI, high to two, low to three and so on. With measured votes the
-    model places the changes, and without them they lie at whole UIs.
-    """
-    if corner.edge_votes is not None:
-        return corner.edge_late_probability(code, drift)
-    reach = corner.d_clk_ps(code, drift) + corner.copy_ps(code, drift)
-    sigma = corner.vote_jitter_ps()
-    crossings = corner.ui * np.arange(1, reach // corner.ui + 3)
-    signs = np.where(np.arange(crossings.size) % 2 == 0, 1.0, -1.0)
-    passed = ndtr((reach - crossings) / sigma) if sigma > 0 else (reach > crossings).astype(float)
-    return float(np.clip(np.sum(signs * passed), 0.0, 1.0))
-
-
-def search_code(late):
-    """Where delay_loop's search ends on votes without noise, late[code] true for a late code."""
-    result = 0
-    for bit in (32, 16, 8, 4, 2, 1):
-        if not late[result | bit]:
-            result |= bit
-    if result < 63 and not late[result + 1]:
-        result += 1
-    return result
 
 
 @dataclass
@@ -256,7 +229,7 @@ class Link:
         key = (end.conditions.clock_extra_ps, delay_code, round(self.drift, 3))
         probability = self._late_cache.get(key)
         if probability is None:
-            probability = self._late_cache[key] = pad_high_probability(end.clock, delay_code, key[2])
+            probability = self._late_cache[key] = end.clock.edge_late_probability(delay_code, key[2])
         return probability
 
     def edge_vote(self, end, delay_code):
