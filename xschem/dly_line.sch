@@ -4,30 +4,30 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1p l=0.13u w=2.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1p l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=stage1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {2.3u: this ratio cancels the slower falling edges of the three banks} 45 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1n l=0.13u w=1.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.0u: P/N 1.53, so the slow rise of stage 1 at ss offsets the slow rises of clk_rx and the output at long codes} 45 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1n l=0.13u w=1.31u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=stage1}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {1.5u: about 110 ps of range a node at ff_cold} 345 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2p l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.31u: weaker than the output stage, so bank b makes up the range that the stronger output gives away at ss_hot} 345 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2p l=0.13u w=4.14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=stage1}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=out}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {3.6u, P/N 1.6: equal rise and fall into the divider's input stage and pass gate} 645 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2n l=0.13u w=2.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4.14u, P/N 1.6: 1.15 times stronger, because a slow ck edge at long codes turns into duty and phase error in the divider} 645 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2n l=0.13u w=2.59u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=stage1}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {2.25u: 1.5 times stage 1's drive for the divider's input, with bank c 1.5 times larger} 945 -60 0 0 0.15 0.15 {}
+T {2.59u: scaled with M2p, bank c keeps its 1.5 times size} 945 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Ca1 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=in}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=in_1}
