@@ -418,6 +418,60 @@ ss_hot (41 ps before it at tt, where the sweep never reaches the wrap), the risi
 5 ps at every corner, and clk_vote_table is met at all three corners with clk_copy_match
 (10.1, 9.4 and 14.1 ps) and clk_vote_boundary (403.5, 395.6 and 401.6 ps) still met.
 
+Edge slicer late at cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the search ending where the votes turn from low to high, the edge slicer's sampling instant
+sets the lock. In the clock path's sweep at each crossing of supply and temperature (clkcross on
+bc637a2, schematic) it reads a rising pad 19 to 64 ps after its clock's crossing at -40 C (64 ps
+at ss, 1.14 V) and within 17 ps at 105 C, which puts the lock up to 32 ps of D_clk past the
+centre. At ss, 1.14 V, 105 C it also reads a falling pad low 73 ps before the crossing and high
+again 43 ps before it (codes 22 to 25 of the sweep), which the search never uses but the vote rows
+count. A design deck of the slicer with its real pad, reference and clock found the cause: at cold
+with the pad at VDD/2 only the NMOS half decides, and the latch tail (on ``clk``) starts to
+regenerate before the hold devices are released, since the NMOS degeneration delays the release
+and the first stage's drain kicks the release inverter the wrong way. Two rounds of design runs
+did not close it:
+
+- 29 sizings of the degeneration, latch tail, hold, release inverters, PMOS pair and source
+  capacitors: the best (degeneration 1.4u, PMOS pair 5u, latch tail 1.5u) read +17 ps at ss,
+  1.14 V, -40 C and -17 ps at ff, 1.14 V, 105 C against the 15 ps sought, because every change
+  that moves the cold corner moves the hot one by about half as much;
+- 25 designs with the latch tail clocked two inverters after ``clk``: the early commit and the
+  non-monotonic falling pad at ss_hot are gone, but the first stage then reads 34 to 74 ps late
+  depending on the corner, and no sizing brought that spread inside 15 ps.
+
+A first stage that decides sooner at slow corners, for example with lighter drains, is the next
+step. The slicer is kept as it was.
+
+Copy short at the top codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The copy's line steps 5 to 8 % less than the main line at every code, so the copy runs 51 ps
+short at code 59 at ss, 1.14 V, -40 C (58 ps worst over the codes), and 40 ps at tt, 1.14 V,
+-40 C, while the three sign-off corners stay within 17 ps. Two causes were found with a static-code
+design deck. The main line's driver, clk_rx's output stage, has an AC-coupled gate that falls only
+to 0.08 to 0.15 V and drifts back during the line's slow input edge, so it drives weaker than the
+copy's replica, whose gate goes to 0 V. And the main line switches every UI while the copy's
+switches every 2 UI, so at the top codes stage 1 of the main line does not settle between edges
+(42 ps at code 63 at ss_hot, 23 ps at ss, 1.14 V, -40 C). 20 designs of the copy's input and of
+clk_rx's output stage were run. The closest, clk_rx's output stage doubled with the copy's replica
+at 0.88 of it, held every code within 22 ps at six crossings, but no copy fed by ``ck0`` alone can
+follow the switching rate. A copy line that switches every UI, fed from two phases, is the next
+step. The copy is kept as it was.
+
+Divider phase error at long codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where the search ends near 3 UI/2, at ss_hot code 56, the received clock's duty-cycle error was
+1.34 % and the divider's phase error 10.92 ps (blocks bench, schematic), because clk_rx's output,
+stage 1 and the line's output all rise more slowly than they fall under the banks' load. Stage 1
+now has P/N 1.53 (2.0u/1.31u) and the output stage is 1.15 times stronger (4.14u/2.59u), so stage
+1's slow rise cancels the other two. In clkcross design runs with these sizes the phase error at the
+code nearest a far eye's centre is 2.58 ps at ss_hot, 7.88 ps at tt and 5.31 ps at ff_cold, with
+the range, steps and copy match within their rows. Of 39 sizings, those that held tt's short codes
+within 7 ps lost range at ss_hot.
+
 ZQ comparator
 ~~~~~~~~~~~~~
 
