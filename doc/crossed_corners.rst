@@ -455,9 +455,9 @@ Clock path at every supply and temperature
 The clock path with the link's eight-wire clock load ran at each crossing of slow, typical and
 fast transistors (passives wcs, typ and bcs with them) with 1.14 and 1.26 V and -40 and 105 C,
 by ``signoff sim signoff/duplex.toml clkcross --corner C --at vdd=V --at temp=T`` on commit
-bc637a2 (schematic, the sweep of the blocks bench alone). ``delay_loop`` of commit 340e582, which
-takes low as early at every code, then ran in Icarus on each run's 64 votes. The trained phase is
-D_clk less whole UIs at the code it returns, against the 380 to 420 ps of ``clk_trained``.
+4b54319 (schematic). The bench is the blocks bench's sweep alone, with ``delay_loop`` in Icarus on
+its 64 votes. The trained phase is D_clk less whole UIs at the code the search returns, against
+the 380 to 420 ps of ``clk_trained``.
 
 .. list-table::
    :header-rows: 1
@@ -468,76 +468,76 @@ D_clk less whole UIs at the code it returns, against the 380 to 420 ps of ``clk_
      - code returned, D_clk (ps)
      - trained phase (ps)
    * - ss, 1.14 V, 105 C (ss_hot)
-     - 475.4, 1278.9
-     - 16.5
-     - 57, 1210.0
-     - 410.0
+     - 479.7, 1284.0
+     - 10.6
+     - 56, 1205.1
+     - 405.1
    * - ss, 1.14 V, -40 C
-     - 462.4, 1304.4
-     - 57.8
-     - 59, 1246.8
-     - **446.8**
+     - 466.6, 1313.3
+     - 50.6
+     - 58, 1241.8
+     - **441.8**
    * - ss, 1.26 V, 105 C
-     - 385.6, 1036.0
-     - 6.7
-     - 2, 401.4
-     - 401.4
+     - 389.1, 1042.5
+     - 7.0
+     - 1, 398.2
+     - 398.2
    * - ss, 1.26 V, -40 C
-     - 357.5, 986.6
-     - 21.6
-     - 8, 425.7
-     - **425.7**
+     - 360.5, 995.0
+     - 18.4
+     - 7, 422.4
+     - **422.4**
    * - tt, 1.14 V, 105 C
-     - 372.7, 954.3
-     - 14.5
-     - 3, 395.3
-     - 395.3
+     - 376.0, 962.4
+     - 11.2
+     - 2, 391.0
+     - 391.0
    * - tt, 1.14 V, -40 C
-     - 368.4, 973.4
-     - 40.1
-     - 5, 408.0
-     - 408.0
+     - 371.5, 982.0
+     - 38.3
+     - 5, 413.2
+     - 413.2
    * - tt, 1.26 V, 105 C
-     - 307.0, 780.4
-     - 12.0
-     - 13, 394.5
-     - 394.5
+     - 309.6, 788.9
+     - 12.1
+     - 12, 390.6
+     - 390.6
    * - tt, 1.26 V, -40 C
-     - 290.0, 753.2
-     - 13.1
-     - 17, 410.3
-     - 410.3
+     - 292.4, 761.2
+     - 12.3
+     - 17, 414.7
+     - 414.7
    * - ff, 1.14 V, 105 C
-     - 291.8, 696.0
-     - 14.7
-     - 16, 385.7
-     - 385.7
+     - 294.5, 705.2
+     - 14.9
+     - 16, 390.0
+     - 390.0
    * - ff, 1.14 V, -40 C
-     - 288.0, 704.6
-     - 20.1
-     - 19, 407.3
-     - 407.3
+     - 290.6, 713.0
+     - 19.9
+     - 18, 404.5
+     - 404.5
    * - ff, 1.26 V, 105 C
-     - 242.9, 577.0
-     - 18.2
-     - 29, 391.8
-     - 391.8
+     - 245.2, 584.7
+     - 17.9
+     - 28, 390.3
+     - 390.3
    * - ff, 1.26 V, -40 C (ff_cold)
-     - 229.7, 556.5
-     - 15.2
-     - 34, 403.5
-     - 403.5
+     - 231.8, 563.2
+     - 15.5
+     - 33, 403.6
+     - 403.6
 
-Every crossing trains on a far eye's centre: at slow transistors and 1.14 V the line's range holds
-3 UI/2 and the search ends there, elsewhere it ends near UI/2. The narrowest reach is at ss,
-1.26 V, 105 C, where code 0 is 386 ps, 14 ps short of UI/2, and a path 14 ps slower there would
+Every crossing trains on a far eye's centre. At slow transistors and 1.14 V the line's range holds
+3 UI/2 and the search ends there, and elsewhere it ends near UI/2. The narrowest reach is at ss,
+1.26 V, 105 C, where code 0 is 389 ps, 11 ps short of UI/2, and a path 11 ps slower there would
 hold no centre within codes 1 to 62. The two misses are at -40 C with slow transistors. There the
-edge slicer reads a rising pad about 64 ps late (the vote turns at main + copy 64 ps past three
-UI at 1.14 V and 63 ps past one UI at 1.26 V), and at 1.14 V the copy also runs 51 ps short of the
-main path near code 59, so the votes change about (64 + 51) / 2 ps of D_clk past the centre and
-the search ends one code below that. Row
-``clk_trained_ss_cold_low`` holds the 1.14 V crossing in CI, and the failure notes Edge slicer
-late at cold and Copy short at the top codes give the causes and what was tried.
+edge slicer reads a rising pad about 55 ps late (the votes turn at main + copy 55 ps past three UI
+at 1.14 V and past one UI at 1.26 V), and at 1.14 V the copy also runs 39 ps short of the main
+path near code 58, so the votes change about (55 + 39) / 2 ps of D_clk past the centre and the
+search ends one code below that. Row ``clk_trained_ss_cold_low`` holds the 1.14 V crossing in CI,
+and the failure notes Edge slicer late at cold and Copy short at the top codes give the causes and
+what was tried.
 
 What failed
 -----------

@@ -423,10 +423,10 @@ Edge slicer late at cold
 
 With the search ending where the votes turn from low to high, the edge slicer's sampling instant
 sets the lock. In the clock path's sweep at each crossing of supply and temperature (clkcross on
-bc637a2, schematic) it reads a rising pad 19 to 64 ps after its clock's crossing at -40 C (64 ps
-at ss, 1.14 V) and within 17 ps at 105 C, which puts the lock up to 32 ps of D_clk past the
-centre. At ss, 1.14 V, 105 C it also reads a falling pad low 73 ps before the crossing and high
-again 43 ps before it (codes 22 to 25 of the sweep), which the search never uses but the vote rows
+4b54319, schematic) it reads a rising pad up to 55 ps after its clock's crossing at -40 C with
+slow transistors and within 18 ps at 105 C, which puts the lock up to 28 ps of D_clk past the
+centre. At ss, 1.14 V, -40 C it also reads a falling pad low 88 ps before the crossing and high
+again 59 ps before it (codes 22 to 26 of the sweep), which the search never uses but the vote rows
 count. A design deck of the slicer with its real pad, reference and clock found the cause: at cold
 with the pad at VDD/2 only the NMOS half decides, and the latch tail (on ``clk``) starts to
 regenerate before the hold devices are released, since the NMOS degeneration delays the release
@@ -447,9 +447,9 @@ step. The slicer is kept as it was.
 Copy short at the top codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The copy's line steps 5 to 8 % less than the main line at every code, so the copy runs 51 ps
-short at code 59 at ss, 1.14 V, -40 C (58 ps worst over the codes), and 40 ps at tt, 1.14 V,
--40 C, while the three sign-off corners stay within 17 ps. Two causes were found with a static-code
+The copy's line steps 5 to 8 % less than the main line at every code, so the copy runs 39 ps
+short at code 58 at ss, 1.14 V, -40 C (51 ps worst over the codes), and 38 ps at tt, 1.14 V,
+-40 C, while the three sign-off corners stay within 16 ps (clkcross on 4b54319). Two causes were found with a static-code
 design deck. The main line's driver, clk_rx's output stage, has an AC-coupled gate that falls only
 to 0.08 to 0.15 V and drifts back during the line's slow input edge, so it drives weaker than the
 copy's replica, whose gate goes to 0 V. And the main line switches every UI while the copy's

@@ -51,8 +51,9 @@ direction's offset is the mean of its crossings' offsets, which must lie within 
 Otherwise we fit one offset within half a UI for both, and of the offsets that leave the same
 worst vote, the one farthest from every crossing is taken. A falling crossing lies on the far
 data's crossing, where the search never ends, and there the votes may change more than once: at
-ss_hot the edge slicer reads a falling pad low up to 73 ps before its crossing and high again 43
-ps before it (codes 22 to 25 of the clkcross run on bc637a2, schematic). Such a crossing is placed
+ss, 1.14 V, -40 C the edge slicer reads a falling pad low 88 ps before its crossing, high again 59
+ps before it and low from 6 ps before it (codes 22 to 26 of the clkcross run on 4b54319,
+schematic). Such a crossing is placed
 at the mean of its changes, and the votes between its first and last change stand as measured. A
 rising crossing must change once. A file whose votes no offset reproduces outside 20 ps of a pad
 crossing and outside those spans is refused.

@@ -640,9 +640,9 @@ def crossing_groups(votes, reach, ui):
     position). A rising pad crossing lies at an odd number of UIs and a falling one at an
     even number, so a group must change the level once net in the pad's direction. Near a
     falling crossing, which lies on the far data's crossing where delay_loop never locks, the
-    level may change more than once: at ss_hot the edge slicer reads a falling pad low up to
-    73 ps before its crossing. Near a rising crossing, where the search ends, it must change
-    once. None means some group breaks these rules.
+    level may change more than once, since the edge slicer can read a falling pad low well
+    before its crossing and high again after. Near a rising crossing, where the search ends, it
+    must change once. None means some group breaks these rules.
     """
     votes, reach = np.asarray(votes), np.asarray(reach, dtype=float)
     changes = np.flatnonzero(np.diff(votes))
