@@ -423,9 +423,9 @@ Edge slicer late at cold
 
 With the search ending where the votes turn from low to high, the edge slicer's sampling instant
 sets the lock. In the clock path's sweep at each crossing of supply and temperature (clkcross on
-4b54319, schematic) it reads a rising pad up to 55 ps after its clock's crossing at -40 C with
-slow transistors and within 18 ps at 105 C, which puts the lock up to 28 ps of D_clk past the
-centre. At ss, 1.14 V, -40 C it also reads a falling pad low 88 ps before the crossing and high
+4b54319, schematic) it reads a rising pad 18 to 55 ps after its clock's crossing at -40 C (55 ps
+with slow transistors) and within 18 ps at 105 C, which puts the lock up to 28 ps of D_clk past
+the centre. At ss, 1.14 V, -40 C it also reads a falling pad low 88 ps before the crossing and high
 again 59 ps before it (codes 22 to 26 of the sweep), which the search never uses but the vote rows
 count. A design deck of the slicer with its real pad, reference and clock found the cause: at cold
 with the pad at VDD/2 only the NMOS half decides, and the latch tail (on ``clk``) starts to
