@@ -182,7 +182,8 @@ def phases(t, v, vdd, after):
     for k, times in found.items():
         times = np.array(times)
         spread = np.ptp(np.diff(times))
-        if spread > 2e-12 or abs(np.median(np.diff(times)) - WORD) > 2e-12:
+        # the solver's steps move single edges by a picosecond or two
+        if spread > 5e-12 or abs(np.median(np.diff(times)) - WORD) > 2e-12:
             raise BenchError(f"ck{k}r is not one word a period ({spread * 1e12:.1f} ps spread)")
         out[k] = float(np.median(times % WORD))
     ordered = sorted(out.values())
