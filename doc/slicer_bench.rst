@@ -68,8 +68,54 @@ Benches
    * - ``slicer_kick``
      - the lane's receive side on each own level
      - slicer_kickback
+   * - ``slicer_lane``
+     - four slicers into des4 on the lane's receive clock and levels
+     - slicer_lane_errors, slicer_lane_decision_tt, _ss_hot and _ff_cold
 
 slicer_mid is also the short bench of the fault slicer_trim_swap.
+
+Slicers on the lane's clock and levels
+--------------------------------------
+
+The other slicer benches hold the common mode at 0.25, 0.6 and 0.95 V and clock from clk_div's
+ring. In the lane the common mode follows both bits, and with both ends sending a 0 the pad sits
+within a few millivolts of ground and ref near 0.23 V. The ``slicer_lane`` bench
+(``duplex/slicer_lane.py``, deck ``benches/slicer_lane.sp``) drives the four data slicers as
+``lane_rx`` does:
+
+- one pad source through 31 ohm with the pad's 150 fF and one ref source through 123 ohm with
+  40 fF, the four slicers on both, trims at code 32 and 50 uA into the shared iref
+- q0 to q3 into des4, whose outputs carry the core flops' 5 fF
+- the forwarded clock through the wire and ``clk_path`` at delay code 32, with the link's clock
+  load of seven more wires and the whole spine, as in ``benches/lane_clock.inc``
+
+The levels of the four (own, far) states come from the model's parameter file of the corner
+(``duplex/data/CORNER.json``). Own 0 and own 1 give the hybrid's resting levels with the far
+end at mid-rail, and the far bit moves pad by half the peak of the far end's pulse response
+either way. At tt (the parameter file of tt) this puts pad at 0.004, 0.448, 0.753 and 1.197 V and ref at 0.225 and 0.974 V,
+so pad minus ref is about 222 mV either way at common modes of 0.11, 0.34, 0.86 and 1.09 V.
+
+The command runs the deck twice. A 20 ns run with pad and ref held at their first levels gives
+each phase's sampling instant (its rising VDD/2 crossing) after 12 ns. The second run places
+144 bits on those instants: far PRBS7 (seed 0x71) with 100 ps edges centred UI/2 before each
+instant, and own PRBS7 (seed 0x54) moving pad and ref together with 100 ps edges centred on
+the instant. Each edge leads by its node's RC delay (5.6 ps at pad, 8.9 ps at ref), so that the
+node crossings land on their marks. With these seeds every slicer sees the pad reach ground at
+least twice from each of the other three states.
+
+The post reads each decision's bit as the sign of pad minus ref a quarter UI after its instant,
+and puts it at the low common mode where the pad is then below VDD/8. q is read at the slicer's
+next instant and must lie within 10 % of VDD of the rail of the bit, or the decision counts as
+wrong. Where q changes, the delay is from the instant to q's last VDD/2 crossing before the next
+instant. The run fails unless every far crossing (pad minus ref through zero) lies within 20 ps
+of UI/2 before its instant and every own edge (ref through its middle) within 10 ps of its
+instant.
+
+The delay rows follow from the latency row (1.5 ns, select edge to pad plus far crossing to SR
+latch). The far crossing lies UI/2 ahead of the instant, so clock to q may take 1500 ps less the
+transmit part less 400 ps. The transmit parts are 460 ps at tt and 540 ps at ss_hot (lane design
+run on 0f1b4f7) and 285 ps at ff_cold (the lane's echo deck at ff_cold on fe572ae, schematic,
+ZQ codes 6 / 6 / 6), which gives 640, 560 and 815 ps.
 
 Trims
 -----
