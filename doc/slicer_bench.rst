@@ -117,6 +117,45 @@ transmit part less 400 ps. The transmit parts are 460 ps at tt and 540 ps at ss_
 run on 0f1b4f7) and 285 ps at ff_cold (the lane's echo deck at ff_cold on fe572ae, schematic,
 ZQ codes 6 / 6 / 6), which gives 640, 560 and 815 ps.
 
+The bench ran by ``signoff sim signoff/duplex.toml slicer_lane --corner C`` on the schematics of
+5e28a8e at tt and ss_hot and of e99e388 at ff_cold, which differ only in how much spread the clock
+run accepts. Every far crossing lay within 1.6 ps of its mark and every own edge within 1.4 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - errors (of 143 decisions, 34 with the pad near ground)
+     - 1
+     - 0
+     - 2
+   * - decision_low_ps, worst / median
+     - 699.9 / 541.6
+     - 739.9 / 601.6
+     - 712.2 / 536.0
+   * - decision_other_ps, worst / median
+     - 435.1 / 353.5
+     - 508.3 / 389.4
+     - 429.8 / 317.2
+   * - limit of decision_ps
+     - 640
+     - 560
+     - 815
+   * - CPU time of ``signoff sim``
+     - 276 s
+     - 258 s
+     - 290 s
+
+Every wrong decision has the pad at 0.004 V and ref at 0.23 to 0.24 V. At tt slicer 1 left q high
+for a far 0, and at ff_cold slicer 1 did the same and slicer 0 turned q from low to high, as
+slicer 0 did in the lane (failure note Slicer 0 loses a bit at 0 V common mode). The decisions with
+the pad near ground are the slowest at every corner and miss the rows at tt and ss_hot. The other
+common modes stay within the limits.
+
 Trims
 -----
 
