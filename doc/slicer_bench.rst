@@ -92,8 +92,9 @@ within a few millivolts of ground and ref near 0.23 V. The ``slicer_lane`` bench
 The levels of the four (own, far) states come from the model's parameter file of the corner
 (``duplex/data/CORNER.json``). Own 0 and own 1 give the hybrid's resting levels with the far
 end at mid-rail, and the far bit moves pad by half the peak of the far end's pulse response
-either way. At tt (the parameter file of tt) this puts pad at 0.004, 0.448, 0.753 and 1.197 V and ref at 0.225 and 0.974 V,
-so pad minus ref is about 222 mV either way at common modes of 0.11, 0.34, 0.86 and 1.09 V.
+either way. At tt the file puts pad at 0.004, 0.448, 0.753 and 1.197 V and ref at 0.225 and
+0.974 V, so pad minus ref is about 222 mV either way at common modes of 0.11, 0.34, 0.86 and
+1.09 V.
 
 The command runs the deck twice. A 20 ns run with pad and ref held at their first levels gives
 each phase's sampling instant (its rising VDD/2 crossing) after 12 ns. The second run places

@@ -1,6 +1,6 @@
 """Writes the synthetic slicer_lane run slicer_lane/slicer_lane.txt beside this file.
 
-Every waveform is piecewise linear with its corners on a 25 ps grid, so the file holds it
+Every waveform is piecewise linear with its corners on a 12.5 ps grid, so the file holds it
 exactly and each figure of the analysis has a known value. The tests write variants of it
 with write_run.
 """
