@@ -50,22 +50,25 @@ silent in transient, so no noise or jitter is in these runs.
 
 ### The lane on transistors, trained by the logic
 
-The lane and model figures here are from the CI run of 070fbd0, with the link's eight-wire clock
-load on the receive phases. At ss_hot the model refuses the clock path's edge votes, which no
-sampling offset of the edge slicer reproduces (note Clock path, Results), so the logic does not
-train there and the lane has no figures there.
+The lane and model figures at tt and ff_cold are from the CI run of 070fbd0, with the link's
+eight-wire clock load on the receive phases. At ss_hot the delay search ends on the far eye's
+centre one UI on, and training comes up there. The ss_hot column is from `signoff sim
+signoff/duplex.toml lane --corner ss_hot` and `blocks --corner ss_hot` on fe572ae, whose circuits
+and benches are those of the CI run of 4b54319; that run's latency, own-edge and error figures
+came out the same to the last digit. Two binding rows miss at ss_hot. Two far bits of 128 were
+wrong at des4, and the latency is 1.58 ns against 1.5 ns.
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | no value | 1 (far to near) | 0 |
-| bits compared each way (lane, schematic) | 128 | no value | 128 | at least 127 |
-| eye height, pad minus ref, worst slicer (lane, schematic) | 399 mV | no value | 413 mV | at least 100 mV |
-| model's eye on the lane's own bits (lane, model) | 391 mV | no value | 409 mV |  |
-| model against the lane's eye height (lane, model and schematic) | 2.03 % | no value | 0.91 % | at most 20 % |
-| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.2 mV | no value | 19.1 mV | at most 30 mV (stretch 15) |
-| own edges from the sampling instants, worst (lane, schematic) | 7.32 ps | no value | 2.91 ps | at most 10 ps |
-| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | no value | 1.44 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.89 pJ | no value | 4.35 pJ | stretch, at most 3.0 pJ |
+| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | 2 (far to near), missed | 1 (far to near) | 0 |
+| bits compared each way (lane, schematic) | 128 | 128 | 128 | at least 127 |
+| eye height, pad minus ref, worst slicer (lane, schematic) | 399 mV | 374 mV | 413 mV | at least 100 mV |
+| model's eye on the lane's own bits (lane, model) | 391 mV | 370 mV | 409 mV |  |
+| model against the lane's eye height (lane, model and schematic) | 2.03 % | 1.24 % | 0.91 % | at most 20 % |
+| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.2 mV | 8.49 mV | 19.1 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst (lane, schematic) | 7.32 ps | 10.01 ps, missed | 2.91 ps | at most 10 ps |
+| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | 1.58 ns (0.54 + 1.04), missed | 1.44 ns | at most 1.5 ns |
+| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.89 pJ | 3.42 pJ | 4.35 pJ | stretch, at most 3.0 pJ |
 
 At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant, with
 the pad at 0.01 V and ref at 0.24 V, below the common modes that the slicer is built for. The
@@ -77,23 +80,24 @@ failure note Slicer 0 loses a bit at 0 V common mode).
 
 The lane ran on the codes that phy_ctrl found on the model of its corner (end A, wire 0). The
 model's delay code is the one that delay_loop's search returns on the clock path's own votes, so
-the lane and the timing margin run on the code the chip finds. At ss_hot that search fails its
-check at code 24, D_clk 781 ps, with the slicers' clock on the far data's crossing:
+the lane and the timing margin run on the code the chip finds. At ss_hot the search returns code
+56, D_clk 1205 ps, which puts the slicers' clock 405 ps after the far crossing one UI later than
+at the other corners:
 
 | corner | zqp / zqn / zqt | delay code | trim_n (slicers 0..3) | trim_p (slicers 0..3) |
 |---|---|---|---|---|
 | tt | 11 / 11 / 10 | 10 | 28 28 28 28 | 32 32 32 32 |
-| ss_hot | not trained | none (the search fails at code 24) | not trained | not trained |
+| ss_hot | 17 / 16 / 16 | 56 | 32 32 32 32 | 32 32 32 32 |
 | ff_cold | 6 / 6 / 6 | 34 | 28 28 28 28 | 32 32 32 32 |
 
 ### Model and logic
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.7 / 49.7 ohm | not trained | 50.0 / 50.2 ohm | 45 to 55 ohm |
-| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.377 / 0.376 UI | no value (votes refused) | 0.386 / 0.386 UI | at least 0.25 UI |
-| training from reset to link up (blocks, logic on the model) | 14.77 us | not run (votes refused) | 14.77 us | at most 20 us |
-| peak-distortion eye, worst (blocks, model) | 376 mV | no value (votes refused) | 381 mV |  |
+| driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.7 / 49.7 ohm | 50.7 / 50.4 ohm | 50.0 / 50.2 ohm | 45 to 55 ohm |
+| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.377 / 0.376 UI | 0.349 / 0.348 UI | 0.386 / 0.386 UI | at least 0.25 UI |
+| training from reset to link up (blocks, logic on the model) | 14.77 us | 14.77 us | 14.77 us | at most 20 us |
+| peak-distortion eye, worst (blocks, model) | 376 mV | 353 mV | 381 mV |  |
 | cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
 | outputs unknown after reset in Icarus (logic) | 0 (no corner) | | | 0 |
 
@@ -118,23 +122,27 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0, eight wires' clock load (blocks, CI run of 070fbd0), schematic | 330 ps | 475 ps | 231 ps | at most 350 ps |
-| delay line range (blocks, CI run of 070fbd0), schematic | 525 ps | 803 ps | 327 ps | at least 300 ps |
-| largest delay step (blocks, CI run of 070fbd0), schematic | 11.1 ps | 17.8 ps | 6.50 ps | at most 20 ps |
-| D_clk at the code nearest UI/2 (blocks, CI run of 070fbd0), schematic | 405 ps | 475 ps (code 0) | 402 ps | 390 to 410 ps |
-| D_clk at the code that delay_loop returns on the clock path's votes (blocks, CI run of 070fbd0), schematic | 403 ps | no code (check fails) | 403 ps | 380 to 420 ps |
-| clk_copy against the main path, worst code (blocks, CI run of 070fbd0), schematic | 16.2 ps | 16.5 ps | 15.2 ps | at most 20 ps |
-| main-path D_clk at the edge votes' first boundary (blocks, CI run of 070fbd0), schematic | 408 ps | 759 ps | 406 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (blocks, CI run of 070fbd0), schematic | 0 | 24 | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (blocks), schematic | 330 ps | 480 ps | 231 ps |  |
+| delay line range (blocks), schematic | 525 ps | 804 ps | 327 ps | at least 300 ps |
+| largest delay step (blocks), schematic | 11.1 ps | 18.3 ps | 6.50 ps | at most 20 ps |
+| D_clk less whole UIs at the code nearest UI/2 plus whole UIs (blocks), schematic | 405 ps | 404 ps (code 56) | 402 ps | 390 to 410 ps |
+| D_clk less whole UIs at the code that delay_loop returns on the clock path's votes (blocks), schematic | 403 ps | 405 ps (code 56, D_clk 1205 ps) | 403 ps | 380 to 420 ps |
+| clk_copy against the main path, worst code (blocks), schematic | 16.2 ps | 10.6 ps | 15.2 ps | at most 20 ps |
+| main-path D_clk less whole UIs where the edge votes turn from low to high (blocks), schematic | 408 ps | 410 ps | 406 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (blocks), schematic | 0 | 1, missed | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
 | des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
 | des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
 
-The clock-path rows come from the CI run of 070fbd0, with the link's eight-wire clock load, not
-from the CI run named above. At ss_hot the path takes 475 ps
-at code 0, so the vote at code 0 is late and the delay search on its own votes returns no code
-that passes its check.
+The clock-path rows come from the CI run of 070fbd0 at tt and ff_cold and from `signoff sim
+signoff/duplex.toml blocks --corner ss_hot` on fe572ae at ss_hot, with the link's eight-wire clock
+load, not from the CI run named above. At ss_hot the path takes 480 ps at code 0, more than UI/2,
+so the search passes the far eye's first centre and returns code 56, one UI on. The delay at code
+0 has no limit of its own, because the search takes a low vote as early at every code. At
+ss_hot the vote at code 24 already reads low with main plus copy at 1573 ps, 27 ps short of the
+pad's fall at two UI in the tables, so one vote disagrees. The search ends on the rising change
+between codes 56 and 57 and does not use the falling one.
 
 Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
 OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
