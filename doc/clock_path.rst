@@ -170,9 +170,12 @@ the crossed corners and ``make clock-drift``.
 Results
 -------
 
-Schematic figures with ``link_clock_load``'s eight wires on the phases, from the blocks bench of
-the CI run of 070fbd0 (the two halves of ``clkpath.sp`` and ``delay_loop`` in Icarus on their
-votes). ngspice is noiseless, so the votes carry no jitter.
+Schematic figures with ``link_clock_load``'s eight wires on the phases, from the blocks bench (the
+two halves of ``clkpath.sp`` and ``delay_loop`` in Icarus on their votes). The tt and ff_cold
+columns are from the CI run of 070fbd0, whose dly_line had the stage sizes before 7a0a02e, and the
+ss_hot column from ``signoff sim signoff/duplex.toml blocks --corner ss_hot`` on fe572ae. ngspice
+is noiseless, so the votes carry no jitter. D_clk less whole UIs is given where the code lies a UI
+or more on.
 
 .. list-table::
    :header-rows: 1
@@ -183,51 +186,47 @@ votes). ngspice is noiseless, so the votes carry no jitter.
      - ff_cold
    * - fixed delay at code 0 (ps)
      - 330.2
-     - 475.3
+     - 480.3
      - 230.7
    * - range, largest and smallest step (ps)
      - 524.9, 11.1, 5.5
-     - 803.5, 17.8, 6.3
+     - 804.2, 18.3, 5.8
      - 326.8, 6.5, 3.9
-   * - code nearest UI/2 and its D_clk (ps)
+   * - code nearest UI/2 plus whole UIs, and D_clk less whole UIs (ps)
      - 10, 404.9
-     - 0, 475.3
+     - 56, 403.6
      - 33, 401.7
    * - duty-cycle error (%), phase error (ps)
      - 0.15, 3.6
-     - 0.01, 1.9
+     - 0.78, 2.6
      - 0.20, 5.3
    * - copy against main path, worst code (ps)
      - 16.2
-     - 16.5
+     - 10.6
      - 15.2
-   * - main-path D_clk at the first vote boundary (ps)
+   * - main-path D_clk less whole UIs where the votes turn from low to high (ps)
      - 407.6
-     - 758.8
+     - 409.8
      - 406.1
    * - codes whose vote disagrees with the tables
      - 0
-     - 24
+     - 1
      - 0
    * - code delay_loop returns on the votes, and D_clk there (ps)
      - 10, 403.4
-     - 24, no pass
+     - 56, 1205.1
      - 34, 403.5
    * - edge_ref against VDD/2 (mV)
      - 0.90
      - 0.75
      - 1.19
 
-In this run the vote rows and ``delay_loop`` still took the level at code 0 as early, so at ss_hot
-they looked for the high-to-low change near the far data's crossing, and the code nearest UI/2 was
-read without the centre a UI on. At tt and ff_cold the search ends within a code of UI/2. At
-ss_hot the votes read 0, 1, 0 at codes 23 to 25, just below 2 UI of main plus copy, and the loop's
-check of the codes either side failed. No sampling offset of the edge slicer reproduces those
-votes, so the model refuses the corner's parameter file there, and the blocks bench leaves out the
-model's and the logic's figures at ss_hot, as it does for a link that does not train, while the
-block rows are still judged. The ``clk_trained`` row reads D_clk less whole UIs at the code the
-loop returns on the sweep's own votes, and the model trains on the same votes (note Model
-parameters).
+At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 480 ps at code
+0, more than UI/2, so the search ends on the far eye's centre one UI on, at code 56, 405.1 ps
+after the crossing less one UI (row ``clk_trained``). There the vote at code 24 reads low with
+main plus copy at 1573 ps, 27 ps before the pad's fall at two UI in the tables, which is the one
+disagreeing vote. It moves only the high-to-low change on the far data's crossing, which the search
+does not use. The model trains on the same votes (note Model parameters).
 
 Clock pins
 ----------
