@@ -116,7 +116,8 @@ The delay rows follow from the latency row (1.5 ns, select edge to pad plus far 
 latch). The far crossing lies UI/2 ahead of the instant, so clock to q may take 1500 ps less the
 transmit part less 400 ps. The transmit parts are 405 ps at tt, 541 ps at ss_hot and 305 ps at
 ff_cold (``latency_tx_ns`` of the lane by ``signoff sim`` at each corner on 4829a24, schematic),
-which gives 695, 559 and 795 ps.
+which leaves 695, 559 and 795 ps. The tt row holds 640 ps, the figure of a transmit part of
+460 ps, so it is 55 ps tighter than the latency row needs there.
 
 The bench ran by ``signoff sim signoff/duplex.toml slicer_lane --corner C`` on the schematics of
 5e28a8e at tt and ss_hot and of e99e388 at ff_cold, which differ only in how much spread the clock
@@ -143,7 +144,7 @@ run accepts. Every far crossing lay within 1.6 ps of its mark and every own edge
      - 508.3 / 389.4
      - 429.8 / 317.2
    * - limit of decision_ps
-     - 695
+     - 640
      - 559
      - 795
    * - CPU time of ``signoff sim``
