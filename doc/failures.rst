@@ -625,23 +625,26 @@ then reads 31.0 ps at commit c62c8e4, still above its 10 ps (note Slicer, Open i
 Slicer 0 loses a bit at 0 V common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the lane at ff_cold slicer 0 read a far 0 as a 1 with pad minus ref at -229 mV, the pad at
-0.01 V and ref at 0.24 V, below the common modes that the slicer is built for. The PMOS tail runs
-in reset and leaves through the resets of the folding nodes, and with the 0.3 x 1 um resets
-``fa`` and ``fb`` stood at 0.81 and 0.59 V at the clock edge. The cascodes (gate ``vcas``) were
-then off, the NMOS pair was off at that common mode, the sinks could not pull ``fa`` down against
-most of the PMOS tail, and ``da`` and ``db`` fell alike for 600 ps until the latch resolved the
-wrong way (the lane's prbs1 deck of the CI run of 8b9dcfb, rerun to 67.5 ns with the slicer's
-nodes saved, schematic). Resets of 0.6 x 0.5 um held ``fa`` and ``fb`` at 0.12 to 0.22 V before
-each edge in the same deck, and slicer 0 read that bit right; sinks of 3.5 um in place of 2.5 um
-also read it right there, but with them training on the model stopped at trim_n at tt and at
-ff_cold (the lane bench on 6f172aa). With those resets the slicer decided 10 mV in 431 ps at tt and 410 ps at
-ff_cold (512 and 501 ps before) and ``des4_setup_10mv`` rose by 63 and 65 ps (``signoff sim`` of
-slicer_mid and des4 on 122707d, schematic), and the lane at ff_cold read no error with a
-latency of 1.137 ns (lane bench on 122707d), but the trim_n table that the thresholds deck
-measures moved, and training on the model stopped at trim_n at tt (the lane bench on 122707d,
-end b status 5 at cycle 634), so the resets were not kept. The fix waits for trims whose tables
-training can follow (``slicer_trim_n_additive``).
+With both ends sending a 0 the pad sits within a few millivolts of ground and ref near 0.23 V,
+so the NMOS pair is off and the PMOS pair decides alone. The PMOS tail runs through reset and
+leaves through the resets of the folding nodes. With resets of 0.3 x 1 um the whole tail flowed
+into the pad side's folding node, and ``fa`` and ``fb`` stood at 0.81 and 0.59 V at the clock
+edge. The cascodes (gate ``vcas``) were then off, the sinks could not pull ``fa`` down against
+most of the PMOS tail, and ``da`` and ``db`` fell alike for about 600 ps. In the lane at ff_cold
+slicer 0 read a far 0 as a 1 with the pad at 0.01 V and ref at 0.24 V (the lane's prbs1 deck of
+the CI run of 8b9dcfb, rerun with the slicer's nodes saved, schematic), and the ``slicer_lane``
+bench read 1 wrong decision at tt and 2 at ff_cold, with clock to q up to 699.9, 739.9 and
+712.2 ps at tt, ss_hot and ff_cold (signoff sim on 5e28a8e and e99e388, schematic).
+
+The resets are now 0.4 x 0.5 um. They hold the folding nodes at 0.23 to 0.43 V at tt in reset
+(design deck, schematic), so the cascodes conduct from the clock edge. Resets of 0.6 x 0.5 um
+also read every bit right and were faster, but they hold the folding nodes near 0.2 V, and the
+charge that the cascodes then move from ``da`` and ``db`` shortens the integration: ``slicer_mid``
+at ss_hot decided 10 mV at 0.6 V wrong both ways with 0.5 fF on a latch output (signoff sim on
+4829a24). With 0.4 x 0.5 um that test is right at every corner again, and the figures are in
+the slicer note (table Decisions at the lane's levels). Training on the model follows the
+changed trim_n table, because the model shares each segment's measured span among its binary
+weights (note Flat trim table fails training at ss_hot).
 
 Trim DAC settling in a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,9 +5,10 @@ The slicer is a double-tail latch-type sense amplifier with complementary inputs
 sums an NMOS and a PMOS pair on one pair of integrating nodes, ``da`` and ``db``, which are
 precharged to VDD while ``clk`` is low. The NMOS pair integrates on them directly. The PMOS pair
 is folded onto them through NMOS cascodes (gate ``vcas``, about 0.75 V) above clocked sinks at
-the folding nodes ``fa`` and ``fb``, so both pairs work in saturation from the clock edge at
-every common mode from 0.15 to 1.05 V. When ``inp`` is above ``inn``, ``da`` falls faster than
-``db``.
+the folding nodes ``fa`` and ``fb``. Between them the two pairs decide at every common mode that
+the lane gives the slicer, from 0.11 V with the pad at ground and ref near 0.23 V to 1.09 V with
+the pad at VDD at tt (table Decisions at the lane's levels). With the pad at ground the NMOS pair is off
+and the PMOS pair decides alone. When ``inp`` is above ``inn``, ``da`` falls faster than ``db``.
 
 The second stage is a cross-coupled latch on a PMOS tail clocked by ``clkb``. Its outputs ``oa``
 and ``ob`` wait at ground, held by NMOS devices gated directly by ``da`` and ``db``, and the side
@@ -46,9 +47,10 @@ Ports
      - supply
      -
 
-``edge_slicer`` is the same schematic with both trims tied at code 32, so it carries the same
-trim load as the data slicers. Its ports are ``inp inn clk iref q qb vdd vss``, and
-``clk_path`` passes it an ``iref`` of its own.
+``edge_slicer`` is a StrongARM slicer of its own, described in the clock path note. It has no
+folding nodes and compares the clock pad with VDD/2, so it never sees the low common modes of
+the data slicers and keeps its own sizes when the data slicer changes. The data slicer's
+sampling instant against it is the ``slicer_aperture`` row of the slicer bench.
 
 Constant discharge current
 --------------------------
@@ -67,9 +69,15 @@ bias gate is not kicked), and each pair has a dump device on its own tail node:
 The common-mode current into ``da`` plus ``db`` is then the NMOS tail plus both sinks less the
 PMOS tail, whichever pair conducts. The PMOS tail is never switched off, because a switched tail
 lets ``sp`` sag during reset and the PMOS pair then starts about 150 ps late at ss_hot, which
-costs the 0.25 V decisions. During reset its current leaves through weak resets on ``fa`` and
-``fb`` (0.3 x 1 um), which hold the folding nodes near their working level. Equalizers on
-``fa``/``fb`` and on ``da``/``db`` clear any difference left from before the edge.
+costs the 0.25 V decisions. During reset its current leaves through resets on ``fa`` and ``fb``
+(NMOS 0.4 x 0.5 um, gate ``clkb``). With the pad at ground the whole PMOS tail flows into one
+folding node, and the resets must still hold it low enough for the cascode to conduct at the
+clock edge (0.23 to 0.43 V at tt in a design deck), or the sinks spend the evaluation pulling it
+down and ``da`` and ``db`` fall alike. Stronger resets hold the folding nodes further below their
+working level, and the charge that the cascodes then move from ``da`` and ``db`` shortens the
+integration, which 0.6 x 0.5 um resets paid for with wrong decisions in the 0.5 fF test at
+ss_hot (note Slicer 0 loses a bit at 0 V common mode). Equalizers on ``fa``/``fb`` and on
+``da``/``db`` clear any difference left from before the edge.
 
 Sizing
 ------
@@ -135,6 +143,93 @@ point.
 
 Results
 -------
+
+Decisions at the lane's levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from ``signoff sim signoff/duplex.toml BENCH --corner C`` on the schematic of
+commit 42ceca5. The lane runs on the corner's trained codes with the extracted sst_slice and
+ref_net, and every other bench on schematics alone. ``slicer_lane`` drives the four data
+slicers from the lane's receive clock with pad and ref at the lane's four levels (note Slicer
+benches, section Slicers on the lane's clock and levels). Its low common mode is the pad near
+ground with ref near 0.23 V, about 0.11 V.
+
+.. list-table:: Schematic at commit 42ceca5
+   :header-rows: 1
+
+   * - figure (bench)
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - wrong decisions of 143, 34 with the pad near ground (slicer_lane)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clock to q with the pad near ground, worst / median (slicer_lane)
+     - 497.6 / 435.9 ps
+     - 505.0 / 467.2 ps
+     - 536.9 / 483.8 ps
+     - 640 / 559 / 795 ps
+   * - clock to q at the other common modes, worst / median (slicer_lane)
+     - 377.2 / 334.4 ps
+     - 443.2 / 358.9 ps
+     - 385.1 / 297.7 ps
+     - as above
+   * - PRBS7 errors both ways, 128 bits each way (lane)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - latency, select edge to pad plus far crossing to SR latch (lane)
+     - 1.278 ns
+     - 1.429 ns
+     - 1.190 ns
+     - 1.5 ns
+   * - 10 mV, clock to q (slicer_mid)
+     - 461.8 ps
+     - 587.0 ps
+     - 451.1 ps
+     - 200 ps
+   * - 10 mV either way with 0.5 fF on ``oa`` or ``ob``, wrong of 12 (slicer_mid)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampling instant against the edge slicer (slicer)
+     - 126.6 ps
+     - 112.6 ps
+     - 146.0 ps
+     - 10 ps
+   * - des4 setup margin with 10 mV at the slicer inputs (des4)
+     - 278.1 ps
+     - 119.9 ps
+     - 331.9 ps
+     - at least 150 ps
+   * - input capacitance, ``inp`` / ``inn`` (slicer_cap)
+     - 8.05 / 8.05 fF
+     - 7.53 / 7.53 fF
+     - 8.65 / 8.65 fF
+     - 8 fF
+   * - kickback (slicer_kick)
+     - 0.086 mV
+     - 0.094 mV
+     - 0.078 mV
+     - 3 mV
+
+The slicer therefore decides every bit of the lane right from the pad at ground to the pad at
+VDD at all three corners. The rows that still miss are the 200 ps decision time, the aperture,
+the des4 setup margin at ss_hot and the input capacitance at tt and ff_cold, all on the pending
+list.
+On the schematic of 86e5a19, with resets of 0.3 x 1 um, ``slicer_lane`` read 1 wrong decision
+at tt and 2 at ff_cold and clock to q of 699.9, 739.9 and 712.2 ps with the pad near ground.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The tables below are older and were not rerun with the present resets. Their decision times,
+instants and trim figures are those of the schematics of the commits they name.
 
 The slicer bench and the design decks below ran on the schematic of commit c62c8e4, which has
 the split trim_n mirrors. The slicer bench was run as ``signoff sim signoff/duplex.toml slicer
@@ -333,7 +428,7 @@ Open items
   bench), against 8 fF. The input-gated
   trim devices are 0.2 um (NMOS) and 0.6 um (PMOS), and at 1 um each they cost 2.1 fF more at
   tt than at 0.3 um.
-- The decision takes up to 650 ps at ss_hot (0.6 V), against 563 ps before the trim_n mirrors.
+- ``slicer_mid`` decides 10 mV in up to 587.0 ps at ss_hot on commit 42ceca5, against 200 ps.
 - The sampling instant still misses at tt. The 0.25 V slicer samples 16.5 to 18.5 ps after the
   0.95 V slicer, and the edge slicer 9.9 to 12.5 ps before it, so the aperture is 31.0 ps
   against 10 ps. The trim_n path still moves the edge slicer's instant, which was 109.6 / 112.3 ps

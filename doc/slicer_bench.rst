@@ -158,6 +158,10 @@ slicer 0 did in the lane (failure note Slicer 0 loses a bit at 0 V common mode).
 the pad near ground are the slowest at every corner and miss the rows at tt and ss_hot. The other
 common modes stay within the limits.
 
+Those runs had folding-node resets of 0.3 x 1 um. With the resets of 42ceca5 the bench reads no
+wrong decision at any corner and meets every delay row (slicer note, table Decisions at the
+lane's levels).
+
 Trims
 -----
 

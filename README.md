@@ -34,9 +34,10 @@ tracks the clock's drift on the same edge votes during traffic and idle.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/duplex.toml` in a clean clone, by the bench
-named in its row: the lane, model and logic tables and the clock-path rows in the CI run of 070fbd0,
-the other rows in the CI run of 4c4a9ab (the CI run). Figures marked schematic come from ngspice on
+Every figure below was printed by signoff, by the bench named in its row: the lane table by
+`signoff sim` on 42ceca5 as its section says, the model and logic tables and the clock-path rows
+by `signoff run signoff/duplex.toml` in a clean clone in the CI run of 070fbd0, and the other rows
+in the CI run of 4c4a9ab (the CI run). Figures marked schematic come from ngspice on
 the schematics (first-cut transistors with estimated wire loads), figures marked model from the
 Python model on parameters that the block benches measured at the same corner in the same run,
 and figures marked logic from phy_ctrl in Icarus on that model. None of these comes from an
@@ -50,33 +51,31 @@ silent in transient, so no noise or jitter is in these runs.
 
 ### The lane on transistors, trained by the logic
 
-The lane and model figures at tt and ff_cold are from the CI run of 070fbd0, with the link's
-eight-wire clock load on the receive phases. At ss_hot the delay search ends on the far eye's
-centre one UI on, and training comes up there. The ss_hot column is from `signoff sim
-signoff/duplex.toml lane --corner ss_hot` and `blocks --corner ss_hot` on fe572ae, whose circuits
-and benches are those of the CI run of 4b54319; that run's latency, own-edge and error figures
-came out the same to the last digit. Two binding rows miss at ss_hot. Two far bits of 128 were
-wrong at des4, and the latency is 1.58 ns against 1.5 ns.
+The lane and model figures are from `signoff sim signoff/duplex.toml lane --corner C` at each
+corner on 42ceca5 (schematic slicer and clock path, extracted sst_slice and ref_net), with the
+link's eight-wire clock load on the receive phases. Training comes up at all three corners, and
+every binding row of the lane is met.
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | 2 (far to near), missed | 1 (far to near) | 0 |
+| PRBS7 errors both ways, far end, neighbours and own driver all active (lane, schematic) | 0 | 0 | 0 | 0 |
 | bits compared each way (lane, schematic) | 128 | 128 | 128 | at least 127 |
 | eye height, pad minus ref, worst slicer (lane, schematic) | 399 mV | 374 mV | 413 mV | at least 100 mV |
-| model's eye on the lane's own bits (lane, model) | 391 mV | 370 mV | 409 mV |  |
-| model against the lane's eye height (lane, model and schematic) | 2.03 % | 1.24 % | 0.91 % | at most 20 % |
-| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.2 mV | 8.49 mV | 19.1 mV | at most 30 mV (stretch 15) |
-| own edges from the sampling instants, worst (lane, schematic) | 7.32 ps | 10.01 ps, missed | 2.91 ps | at most 10 ps |
-| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.46 ns | 1.58 ns (0.54 + 1.04), missed | 1.44 ns | at most 1.5 ns |
-| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.89 pJ | 3.42 pJ | 4.35 pJ | stretch, at most 3.0 pJ |
+| model's eye on the lane's own bits (lane, model) | 390 mV | 370 mV | 410 mV |  |
+| model against the lane's eye height (lane, model and schematic) | 2.33 % | 1.08 % | 0.69 % | at most 20 % |
+| residual echo at the sampling instants, far end quiet, every own 5-bit history (lane, schematic) | 16.3 mV | 8.36 mV | 18.8 mV | at most 30 mV (stretch 15) |
+| own edges from the sampling instants, worst (lane, schematic) | 7.32 ps | 7.77 ps | 5.99 ps | at most 10 ps |
+| latency, select edge to pad plus far crossing to SR latch (lane, schematic) | 1.28 ns (0.40 + 0.87) | 1.43 ns (0.54 + 0.89) | 1.19 ns (0.30 + 0.89) | at most 1.5 ns |
+| energy per bit of one wire, both directions, one PRBS7 period (lane, schematic) | 3.89 pJ | 3.43 pJ | 4.36 pJ | stretch, at most 3.0 pJ |
 
-At ff_cold slicer 0 lost one far bit: pad minus ref was -229 mV at its sampling instant, with
-the pad at 0.01 V and ref at 0.24 V, below the common modes that the slicer is built for. The
-folding nodes had risen to 0.81 and 0.59 V during reset, so the cascodes that fold the PMOS pair
-onto ``da`` and ``db`` were off at the clock edge, the NMOS pair was off at that common mode, and
-``da`` and ``db`` fell alike for 600 ps until the latch resolved the wrong way (the lane's prbs1
-deck of the CI run of 8b9dcfb, which lost the same bit, rerun with the slicer's nodes saved;
-failure note Slicer 0 loses a bit at 0 V common mode).
+With both ends sending a 0 the pad sits within a few millivolts of ground and ref near 0.23 V,
+where the slicer's NMOS pair is off and the PMOS pair decides alone. The slicer decides there
+and at every other level of the lane, from the pad at ground to the pad at VDD. Its folding
+nodes are reset by 0.4 x 0.5 um devices, so the cascodes that fold the PMOS pair onto ``da`` and
+``db`` conduct from the clock edge (failure note Slicer 0 loses a bit at 0 V common mode). The
+``slicer_lane`` bench reads no wrong decision of 143 at any corner, and clock to q with the pad
+near ground takes at most 497.6, 505.0 and 536.9 ps at tt, ss_hot and ff_cold against 640, 559
+and 795 ps (signoff sim on 42ceca5, schematic).
 
 The lane ran on the codes that phy_ctrl found on the model of its corner (end A, wire 0). The
 model's delay code is the one that delay_loop's search returns on the clock path's own votes, so
@@ -86,9 +85,9 @@ at the other corners:
 
 | corner | zqp / zqn / zqt | delay code | trim_n (slicers 0..3) | trim_p (slicers 0..3) |
 |---|---|---|---|---|
-| tt | 11 / 11 / 10 | 10 | 28 28 28 28 | 32 32 32 32 |
+| tt | 11 / 11 / 10 | 10 | 32 32 32 32 | 32 32 32 32 |
 | ss_hot | 17 / 16 / 16 | 56 | 32 32 32 32 | 32 32 32 32 |
-| ff_cold | 6 / 6 / 6 | 34 | 28 28 28 28 | 32 32 32 32 |
+| ff_cold | 6 / 6 / 6 | 33 | 31 31 31 31 | 32 32 32 32 |
 
 ### Model and logic
 
