@@ -170,12 +170,10 @@ the crossed corners and ``make clock-drift``.
 Results
 -------
 
-Schematic figures with ``link_clock_load``'s eight wires on the phases, from the blocks bench (the
-two halves of ``clkpath.sp`` and ``delay_loop`` in Icarus on their votes). The tt and ff_cold
-columns are from the CI run of 070fbd0, whose dly_line had the stage sizes before 7a0a02e, and the
-ss_hot column from ``signoff sim signoff/duplex.toml blocks --corner ss_hot`` on fe572ae. ngspice
-is noiseless, so the votes carry no jitter. D_clk less whole UIs is given where the code lies a UI
-or more on.
+Schematic figures with ``link_clock_load``'s eight wires on the phases, from ``signoff sim
+signoff/duplex.toml blocks --corner C`` on 42ceca5 (the two halves of ``clkpath.sp`` and
+``delay_loop`` in Icarus on their votes). ngspice is noiseless, so the votes carry no jitter.
+D_clk less whole UIs is given where the code lies a UI or more on.
 
 .. list-table::
    :header-rows: 1
@@ -185,43 +183,45 @@ or more on.
      - ss_hot
      - ff_cold
    * - fixed delay at code 0 (ps)
-     - 330.2
+     - 333.7
      - 480.3
-     - 230.7
+     - 233.0
    * - range, largest and smallest step (ps)
-     - 524.9, 11.1, 5.5
+     - 530.4, 10.5, 5.1
      - 804.2, 18.3, 5.8
-     - 326.8, 6.5, 3.9
+     - 331.4, 6.2, 3.6
    * - code nearest UI/2 plus whole UIs, and D_clk less whole UIs (ps)
-     - 10, 404.9
+     - 9, 403.5
      - 56, 403.6
-     - 33, 401.7
+     - 32, 400.1
    * - duty-cycle error (%), phase error (ps)
-     - 0.15, 3.6
+     - 0.34, 7.9
      - 0.78, 2.6
-     - 0.20, 5.3
+     - 0.22, 5.3
    * - copy against main path, worst code (ps)
-     - 16.2
+     - 14.7
      - 10.6
-     - 15.2
+     - 15.5
    * - main-path D_clk less whole UIs where the votes turn from low to high (ps)
-     - 407.6
+     - 411.8
      - 409.8
-     - 406.1
+     - 405.5
    * - codes whose vote disagrees with the tables
-     - 0
+     - 1
      - 1
      - 0
    * - code delay_loop returns on the votes, and D_clk there (ps)
-     - 10, 403.4
+     - 10, 407.2
      - 56, 1205.1
-     - 34, 403.5
+     - 33, 403.6
    * - edge_ref against VDD/2 (mV)
-     - 0.90
+     - 0.89
      - 0.75
      - 1.19
 
-At tt and ff_cold the search ends within a code of UI/2. At ss_hot the path takes 480 ps at code
+At tt and ff_cold the search ends within a code of UI/2. At tt one vote disagrees, at the
+pad's fall at two UI of main plus copy, which the edge slicer reads late (failure note Edge slicer
+late at cold). At ss_hot the path takes 480 ps at code
 0, more than UI/2, so the search ends on the far eye's centre one UI on, at code 56, 405.1 ps
 after the crossing less one UI (row ``clk_trained``). There the vote at code 24 reads low with
 main plus copy at 1573 ps, 27 ps before the pad's fall at two UI in the tables, which is the one

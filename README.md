@@ -36,9 +36,9 @@ tracks the clock's drift on the same edge votes during traffic and idle.
 
 Every figure below was printed by signoff, by the bench named in its row: the lane table by
 `signoff sim` on 42ceca5 as its section says, the model and logic tables and the clock-path rows
-by `signoff run signoff/duplex.toml` in a clean clone in the CI run of 070fbd0, and the other rows
-in the CI run of 4c4a9ab (the CI run). Figures marked schematic come from ngspice on
-the schematics (first-cut transistors with estimated wire loads), figures marked model from the
+by `signoff sim signoff/duplex.toml blocks --corner C` on 42ceca5, and the other rows by
+`signoff run signoff/duplex.toml` in a clean clone in the CI run of 4c4a9ab (the CI run), where a
+row names no other run. Figures marked schematic come from ngspice on the schematics (first-cut transistors with estimated wire loads), figures marked model from the
 Python model on parameters that the block benches measured at the same corner in the same run,
 and figures marked logic from phy_ctrl in Icarus on that model. None of these comes from an
 extracted layout. The section Drawn cells gives the figures of the extracted cells, which moved
@@ -94,9 +94,9 @@ at the other corners:
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | driver impedance after ZQ at the logic's codes, pull-up / pull-down (blocks, schematic) | 50.7 / 49.7 ohm | 50.7 / 50.4 ohm | 50.0 / 50.2 ohm | 45 to 55 ohm |
-| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.377 / 0.376 UI | 0.349 / 0.348 UI | 0.386 / 0.386 UI | at least 0.25 UI |
+| timing margin at an estimated 1e-12, left / right, on the delay code of the search on the clock path's votes (blocks, model) | 0.362 / 0.361 UI | 0.350 / 0.348 UI | 0.384 / 0.384 UI | at least 0.25 UI |
 | training from reset to link up (blocks, logic on the model) | 14.77 us | 14.77 us | 14.77 us | at most 20 us |
-| peak-distortion eye, worst (blocks, model) | 376 mV | 353 mV | 381 mV |  |
+| peak-distortion eye, worst (blocks, model) | 376 mV | 354 mV | 382 mV |  |
 | cases failed in the logic bench (logic, logic on the model) | 0 (no corner) | | | 0 |
 | outputs unknown after reset in Icarus (logic) | 0 (no corner) | | | 0 |
 
@@ -121,27 +121,27 @@ schematics (last at commit 874b1ca).
 | replica skew against the pad (edges), schematic | 0.337 ps | 0.329 ps | 0.511 ps | at most 1 ps |
 | replica and network power (edges), schematic | 1.84 mW | 1.66 mW | 2.01 mW | at most 2.8 mW |
 | 4 C_ref against C_pad (caps), schematic | 1.15 % | 1.51 % | 1.14 % | at most 5 % |
-| clock path delay at code 0, eight wires' clock load (blocks), schematic | 330 ps | 480 ps | 231 ps |  |
-| delay line range (blocks), schematic | 525 ps | 804 ps | 327 ps | at least 300 ps |
-| largest delay step (blocks), schematic | 11.1 ps | 18.3 ps | 6.50 ps | at most 20 ps |
-| D_clk less whole UIs at the code nearest UI/2 plus whole UIs (blocks), schematic | 405 ps | 404 ps (code 56) | 402 ps | 390 to 410 ps |
-| D_clk less whole UIs at the code that delay_loop returns on the clock path's votes (blocks), schematic | 403 ps | 405 ps (code 56, D_clk 1205 ps) | 403 ps | 380 to 420 ps |
-| clk_copy against the main path, worst code (blocks), schematic | 16.2 ps | 10.6 ps | 15.2 ps | at most 20 ps |
-| main-path D_clk less whole UIs where the edge votes turn from low to high (blocks), schematic | 408 ps | 410 ps | 406 ps | 380 to 420 ps |
-| codes whose edge vote disagrees with the delay tables (blocks), schematic | 0 | 1, missed | 0 | 0 |
+| clock path delay at code 0, eight wires' clock load (blocks), schematic | 334 ps | 480 ps | 233 ps |  |
+| delay line range (blocks), schematic | 530 ps | 804 ps | 331 ps | at least 300 ps |
+| largest delay step (blocks), schematic | 10.5 ps | 18.3 ps | 6.19 ps | at most 20 ps |
+| D_clk less whole UIs at the code nearest UI/2 plus whole UIs (blocks), schematic | 403 ps (code 9) | 404 ps (code 56) | 400 ps (code 32) | 390 to 410 ps |
+| D_clk less whole UIs at the code that delay_loop returns on the clock path's votes (blocks), schematic | 407 ps (code 10) | 405 ps (code 56, D_clk 1205 ps) | 404 ps (code 33) | 380 to 420 ps |
+| clk_copy against the main path, worst code (blocks), schematic | 14.7 ps | 10.6 ps | 15.5 ps | at most 20 ps |
+| main-path D_clk less whole UIs where the edge votes turn from low to high (blocks), schematic | 412 ps | 410 ps | 405 ps | 380 to 420 ps |
+| codes whose edge vote disagrees with the delay tables (blocks), schematic | 1, missed | 1, missed | 0 | 0 |
 | ZQ comparator offset, 3 sigma over 30 samples (zq), schematic | 3.54 mV | 3.81 mV | 3.53 mV | at most 6 mV |
 | ZQ decision time on the word clock (zq_table deck in the blocks bench), schematic | 1.56 ns | 1.99 ns | 1.00 ns | at most 6.4 ns |
-| des4 setup margin with 250 mV slicer inputs (des4), schematic | 578 ps | 499 ps | 634 ps | at least 150 ps |
-| des4 hold margin with 250 mV slicer inputs (des4), schematic | 1671 ps | 1697 ps | 1654 ps | at least 150 ps |
+| des4 setup margin with 250 mV slicer inputs (des4 by signoff sim on 42ceca5), schematic | 360 ps | 290 ps | 404 ps | at least 150 ps |
+| des4 hold margin with 250 mV slicer inputs (des4 by signoff sim on 42ceca5), schematic | 1689 ps | 1726 ps | 1664 ps | at least 150 ps |
 
-The clock-path rows come from the CI run of 070fbd0 at tt and ff_cold and from `signoff sim
-signoff/duplex.toml blocks --corner ss_hot` on fe572ae at ss_hot, with the link's eight-wire clock
+The clock-path rows come from the blocks bench on 42ceca5, with the link's eight-wire clock
 load, not from the CI run named above. At ss_hot the path takes 480 ps at code 0, more than UI/2,
 so the search passes the far eye's first centre and returns code 56, one UI on. The delay at code
 0 has no limit of its own, because the search takes a low vote as early at every code. At
 ss_hot the vote at code 24 already reads low with main plus copy at 1573 ps, 27 ps short of the
-pad's fall at two UI in the tables, so one vote disagrees. The search ends on the rising change
-between codes 56 and 57 and does not use the falling one.
+pad's fall at two UI in the tables, so one vote disagrees. At tt one vote disagrees at the same
+fall (failure note Edge slicer late at cold). The search ends on the rising change, between codes
+56 and 57 at ss_hot, and does not use the falling one.
 
 Rows not met, and every part that is not built yet (the slicer's layout in the lane, the logic's
 OpenROAD flow, the eight-wire link, return loss and the datasheet), stand in
