@@ -76,6 +76,8 @@ also clocks the transmitter: a faster divider (16u/8u ring drivers, wider pass g
 stage) saved about 30 ps at tt but skewed the transmit path's rise against its fall past its 8 ps
 and moved the trim tables that the slicer benches measure on its phases (failure note The delay
 search locks on the far data's crossing).
+On the transmit side each wire's ``clk_div`` drives its own ``ser4`` from the ring, with no
+``clk_buf``.
 
 Edge clock
 ----------

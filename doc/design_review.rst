@@ -611,3 +611,25 @@ search were found sound. The cocotb bench and the decks were not run.
        high, the centre of a far eye, UI/2 or 3 UI/2 after the launching crossing, whichever
        level code 0 reads.
      - ``clk_trained``, ``clk_trained_ss_cold_low``
+
+Review of the documents
+-----------------------
+
+One reader checked the documents against the lane's benches and ran the lane deck once at ss_hot
+with the eight wires' ser4 on one clk_div, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Read as one transmit clk_div for the link, eight wires' ser4 on its phases fail the
+       latency row at ss_hot.
+     - breaks latency
+     - Each wire's own clk_div drives one ser4 (README, note Clock path).
+     - Row ``latency``.

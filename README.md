@@ -19,7 +19,7 @@ tracks the clock's drift on the same edge votes during traffic and idle.
 ```
                        this die                                   |  package  |   far die (bench)
  tx_data --> phy_ctrl gearbox --> d0..d3 --> ser4 --> predrv --pre--+--> sst_drv (8 x 400 ohm) --- pad ===== channel ===== Thevenin 50 ohm
-             ck0..ck3 (TX clk_div)                                 |                                |       (3 coupled    PRBS7, quiet at VDD/2,
+             ck0..ck3 (the wire's own TX clk_div)                  |                                |       (3 coupled    PRBS7, quiet at VDD/2,
                                                                    +--> replica_seg (2 x 400 ohm) - ref      lines, NEXT   ideal hybrid and sampler
                                                                                     ref_net (zqt) --'  |       from both
                                                                                                        v       neighbours)
@@ -53,8 +53,10 @@ silent in transient, so no noise or jitter is in these runs.
 
 The lane and model figures are from `signoff sim signoff/duplex.toml lane --corner C` at each
 corner on 42ceca5 (schematic slicer and clock path, extracted sst_slice and ref_net), with the
-link's eight-wire clock load on the receive phases. Training comes up at all three corners, and
-every binding row of the lane is met.
+link's eight-wire clock load on the receive phases and the wire's own ser4 alone on its transmit
+clk_div's phases. Each data wire and the clock wire take their transmit phases from a clk_div of
+their own, which drives one ser4. With the eight wires' ser4 on one clk_div the latency row fails
+at ss_hot. Training comes up at all three corners, and every binding row of the lane is met.
 
 | figure (bench, source) | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
